@@ -1,0 +1,185 @@
+"""Edge-time measurements of the loop's transient runs: period, cycle count and reference spur."""
+
+import math
+
+import numpy as np
+
+
+# phase floor of double-precision edge times over microsecond runs
+RESOLUTION_RAD = 1e-7
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file written for `names` (one time column before each vector)."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    if rows.shape[0] < 2 or rows.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path}: expected {2 * len(names)} columns for {names}, found {rows.shape[1]}")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError(f"{path}: non-finite values")
+    time = rows[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return time, {name: rows[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising=True):
+    """Times where value crosses level in one direction, by linear interpolation."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasurementError("time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("non-finite samples")
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = value[index], value[index + 1]
+    t0, t1 = time[index], time[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasurementError("fewer than two edges")
+    result = np.diff(edges)
+    if np.any(result <= 0):
+        raise MeasurementError("edges out of order")
+    return result
+
+
+def cycles_per_ref(out_edges, ref_edges):
+    """Output edges counted in each whole reference cycle [ref_k, ref_k+1)."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    periods(ref_edges)
+    if out_edges.size == 0:
+        raise MeasurementError("no output edges")
+    if out_edges[0] > ref_edges[0] or out_edges[-1] < ref_edges[-1]:
+        raise MeasurementError("output edges do not span the reference cycles")
+    counts = np.searchsorted(out_edges, ref_edges[1:]) - np.searchsorted(out_edges, ref_edges[:-1])
+    return counts.astype(int)
+
+
+def corrections(out_edges, ref_edges, ratio):
+    """Phase correction of each reference cycle, positive where the injection advanced the ring.
+
+    The free-running period of a cycle is the median of its output periods, which leaves out the one or two
+    periods that the injection pulse disturbs. The correction is the time that `ratio` free-running periods
+    would take less the time that the ring took from the first output edge of the cycle to the first of the next.
+    """
+    out_edges = np.asarray(out_edges, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    counts = cycles_per_ref(out_edges, ref_edges)
+    if np.any(counts != ratio):
+        raise MeasurementError(f"cycle counts {sorted(set(counts.tolist()))} differ from {ratio}")
+    result = []
+    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+        first = np.searchsorted(out_edges, start)
+        span = out_edges[first:first + ratio + 1]
+        if span.size < ratio + 1:
+            raise MeasurementError("run ends inside a reference cycle")
+        free = np.median(np.diff(span))
+        result.append(ratio * free - (span[-1] - span[0]))
+    return np.array(result)
+
+
+def phase_deviation(edges):
+    """Excess phase in radians at each edge, against the least-squares straight line through the edges."""
+    edges = np.asarray(edges, dtype=float)
+    periods(edges)
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return 2 * math.pi * (edges - (intercept + slope * index)) / slope, slope
+
+
+def spur_dbc(edges, fref):
+    """Reference spur in dBc from edge times, by the Fourier coefficient of the excess phase at fref.
+
+    The edges must cover a whole number of reference cycles. For small phase modulation each sideband is
+    half the phase amplitude, relative to the carrier.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if not (fref > 0 and math.isfinite(fref)):
+        raise MeasurementError("reference frequency must be positive")
+    phase, period = phase_deviation(edges)
+    span = edges[-1] - edges[0] + period
+    cycles = span * fref
+    if abs(cycles - round(cycles)) > 0.02 or round(cycles) < 1:
+        raise MeasurementError(f"edges span {cycles:.3f} reference cycles, not a whole number")
+    rotation = np.exp(-2j * math.pi * fref * edges)
+    amplitude = 2 * abs(np.sum(phase * rotation)) / edges.size
+    if amplitude < RESOLUTION_RAD:
+        raise MeasurementError("modulation at the reference frequency below the edge-time resolution")
+    return 20 * math.log10(amplitude / 2)
+
+
+def fm_spur_dbc(kvco_hz_per_volt, ripple_volt, fref):
+    """Narrow-band FM estimate Kvco * Vm / (4 pi fref), with Kvco in rad/s/V."""
+    value = 2 * math.pi * kvco_hz_per_volt * ripple_volt / (4 * math.pi * fref)
+    if not value > 0:
+        raise MeasurementError("the estimate needs a positive gain and ripple")
+    return 20 * math.log10(value)
+
+
+def worst(values, pick):
+    """The worst of a set of figures: pick is 'min' or 'max'."""
+    values = [float(value) for value in values]
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MeasurementError("no finite figures to choose from")
+    if pick == "min":
+        return min(values)
+    if pick == "max":
+        return max(values)
+    raise MeasurementError(f"unknown choice {pick}")
+
+
+def read_raw(path):
+    """Read an ngspice binary raw file of one real transient analysis into (time, {name: vector})."""
+    try:
+        data = open(path, "rb").read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasurementError(f"{path}: not a binary raw file")
+    header = data[:marker].decode("latin-1").splitlines()
+    fields = {}
+    names = []
+    reading = False
+    for line in header:
+        if reading:
+            parts = line.split()
+            if len(parts) >= 3:
+                names.append(parts[1].lower())
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            reading = True
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path}: header lacks variable or point count") from error
+    if "complex" in fields.get("flags", "") or len(names) != count or count < 2:
+        raise MeasurementError(f"{path}: unexpected variables {names}")
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if values.size < count * points or points < 2:
+        raise MeasurementError(f"{path}: holds {values.size} values, expected {count * points}")
+    table = values[: count * points].reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time does not increase")
+    return time, {name: table[:, index] for index, name in enumerate(names) if index > 0}

@@ -1,0 +1,176 @@
+"""Settling run of the whole transistor loop at 1.0 GHz from its own balance point.
+
+The divider reset and the loop enable are released once near the start, with the ring already injection
+locked. Every control line is static after that, so no logic acts in the measured part of the run.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ammolite import balance, loopdeck, measure  # noqa: E402
+from ammolite.measure import MeasurementError  # noqa: E402
+
+SETTLE_CYCLES = 14
+BALANCE_CYCLES = 6
+STEP_PS = 100
+QUIET_PS = 0.5
+QUIET_CYCLES = 20
+RUN_LENGTHS = (45, 70)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def balance_search(loop, band, vctrl, release, currents, tolerance):
+    """Search on vctrl for zero net pump charge per reference cycle: secant steps, then a kept bracket."""
+    controls = balance.closed_loop(release, loop.vdd)
+    cycles = SETTLE_CYCLES + BALANCE_CYCLES
+    edges = np.array([balance.FIRST_EDGE + k * balance.TREF for k in range(cycles + 1)])
+    history = []
+
+    def charge_at(guess):
+        attempt = len(history)
+        time, vectors = loop.simulate(f"balance{attempt}", band, guess, cycles, controls)
+        counts = measure.cycles_per_ref(loop.edges(time, vectors, "clk_out"), edges[SETTLE_CYCLES:])
+        if np.any(counts != balance.RATIO):
+            raise MeasurementError(f"balance run {attempt} at {guess:.4f} V is not locked: {counts.tolist()}")
+        charge = float(np.mean(balance.pump_balance(loop, time, vectors, edges, currents, BALANCE_CYCLES)))
+        history.append((guess, charge))
+        print(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {charge * 1e15:+.4f} fC per cycle")
+        return charge
+
+    # positive net charge raises vctrl in the closed loop, so step that way until the sign turns
+    low = (vctrl, charge_at(vctrl))
+    if abs(low[1]) < tolerance:
+        return vctrl, low[1], history
+    step = 0.01 if low[1] > 0 else -0.01
+    high = None
+    for attempt in range(4):
+        guess = low[0] + step
+        charge = charge_at(guess)
+        if abs(charge) < tolerance:
+            return guess, charge, history
+        if (charge > 0) != (low[1] > 0):
+            high = (guess, charge)
+            break
+        low = (guess, charge)
+        step *= 2
+    if high is None:
+        raise MeasurementError(f"no balance point found near {vctrl:.4f} V: {history}")
+
+    # regula falsi with the Illinois weight
+    side = 0
+    for attempt in range(8):
+        (v0, q0), (v1, q1) = low, high
+        guess = v1 - q1 * (v1 - v0) / (q1 - q0)
+        charge = charge_at(guess)
+        if abs(charge) < tolerance:
+            return guess, charge, history
+        if (charge > 0) == (q1 > 0):
+            high = (guess, charge)
+            if side == 1:
+                low = (v0, q0 / 2)
+            side = 1
+        else:
+            low = (guess, charge)
+            if side == -1:
+                high = (v1, q1 / 2)
+            side = -1
+    raise MeasurementError(f"balance search did not converge: {history}")
+
+
+def stepped_edges(cycles, step_cycle, step):
+    return [balance.FIRST_EDGE + k * balance.TREF + (step if k >= step_cycle else 0.0) for k in range(cycles + 1)]
+
+
+def settle(loop, band, vctrl, release):
+    controls = balance.closed_loop(release, loop.vdd)
+    step_cycle = SETTLE_CYCLES + 2
+    for length in RUN_LENGTHS:
+        cycles = step_cycle + length
+        edges = np.array(stepped_edges(cycles, step_cycle, STEP_PS * 1e-12))
+        time, vectors = loop.simulate(f"settle{length}", band, vctrl, cycles, controls, ref_edges=edges)
+        out = loop.edges(time, vectors, "clk_out")
+        after = edges[step_cycle - 1:]
+        corrections = measure.corrections(out, after, balance.RATIO)
+        changes = np.abs(np.diff(corrections))
+        quiet = 0
+        for change in changes:
+            quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
+        if quiet >= QUIET_CYCLES:
+            return time, vectors, edges, step_cycle, corrections
+        print(f"# settle run of {length} cycles ended {quiet} quiet cycles short of {QUIET_CYCLES}")
+    raise MeasurementError("the injection's correction did not settle within the longest run")
+
+
+def pull_fraction(loop, out, edges, step_cycle):
+    """beta from the decay of the counted edge's offset after the reference step."""
+    offsets = []
+    for edge in edges[step_cycle:]:
+        offsets.append(out[out > edge][0] - edge)
+    offsets = np.array(offsets)
+    settled = np.median(offsets[-10:])
+    errors = offsets - settled
+    ratios = [errors[k + 1] / errors[k] for k in range(len(errors) - 1) if abs(errors[k]) > 10e-12]
+    if len(ratios) < 2:
+        raise MeasurementError("too few cycles after the step to read beta")
+    return 1 - float(np.median(ratios[:4]))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", nargs="*", default=[], help="blocks simulated by their behavioural views")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    views = {block: loopdeck.BEHAVIOURAL[block] for block in args.behavioural}
+    loop = balance.Loop(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
+                        float(os.environ["SIGNOFF_VDD"]), views)
+
+    vpreset = loop.vdd / 2
+    band, table = balance.find_band(loop, vpreset)
+    gain, centre = balance.tuning_gain(loop, band, vpreset)
+    start = vpreset + (balance.TARGET - centre) / gain
+    print(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V, first vctrl {start:.4f} V")
+
+    release, offset = balance.align_divider(loop, band, start, SETTLE_CYCLES)
+    currents = balance.pump_currents(loop, start)
+    tolerance = 1e-12 * min(currents)
+    vctrl, residual, history = balance_search(loop, band, start, release, currents, tolerance)
+
+    time, vectors, edges, step_cycle, corrections = settle(loop, band, vctrl, release)
+    out = loop.edges(time, vectors, "clk_out")
+    last = edges[-QUIET_CYCLES - 1:]
+    counts = measure.cycles_per_ref(out, last)
+    window = out[(out >= last[0]) & (out < last[-1])]
+    spur = measure.spur_dbc(window, loopdeck.FREF)
+    beta = pull_fraction(loop, out, edges, step_cycle)
+    epsilon = float(np.mean(corrections[-QUIET_CYCLES:]))
+
+    for count in counts:
+        figure("cycles_per_ref", count)
+    figure("spur_dbc", spur)
+    figure("correction_ps", epsilon * 1e12)
+    figure("beta", beta)
+    figure("delta_t_ps", epsilon * (1 - beta) / beta * 1e12)
+    figure("start_residual_fc", residual * 1e15)
+    figure("vctrl_balance_v", vctrl)
+    figure("band", band)
+    figure("kvco_mhz_per_v", gain / 1e6)
+    figure("icp_ua", np.mean(currents) * 1e6)
+    figure("runs", loop.runs)
+    figure("cpu_s", loop.cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"settle failed: {error}", file=sys.stderr)
+        sys.exit(1)
