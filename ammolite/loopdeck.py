@@ -17,6 +17,7 @@ BEHAVIOURAL_FILES = ("behavioural/ring_beh.spice", "behavioural/dividers_beh.spi
 PROBES = ("ref", "xtop.refd", "xtop.fb", "xtop.inj", "clk_out", "xtop.out_div", "xtop.up", "xtop.dn", "xtop.vctrl")
 
 FREF = 100e6
+KICK = 0.3e-9
 
 
 def top_text(views):
@@ -28,8 +29,12 @@ def top_text(views):
 
 
 def reference_pwl(edges, high, edge_time=100e-12, period=1 / FREF):
-    """A reference clock whose rising edges start at `edges`, high for half a period."""
-    points = ["0 0"]
+    """A reference clock whose rising edges start at `edges`, high for half a period.
+
+    A short pulse at KICK comes first: its injection starts the ring, whose operating point is balanced.
+    """
+    points = ["0 0", f"{KICK:.6e} 0", f"{KICK + edge_time:.6e} {high}", f"{KICK + 4 * edge_time:.6e} {high}",
+              f"{KICK + 5 * edge_time:.6e} 0"]
     for start in edges:
         fall = start + period / 2
         points += [f"{start:.6e} 0", f"{start + edge_time:.6e} {high}", f"{fall:.6e} {high}",
@@ -42,7 +47,7 @@ def band_bits(code):
 
 
 def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls, initial=None,
-              step=5e-12, raw="loop.raw", probes=PROBES):
+              step=20e-12, fine_from=None, fine_step=5e-12, raw="loop.raw", probes=PROBES):
     """Text of one loop run. `controls` maps en, inj_en, ftl_en, preset, nsel to 0/1 or a PWL string for div_rst."""
     lines = [title, f".include {header}", f".include {netlist}"]
     if any(view != block for block, view in views.items()):
@@ -62,14 +67,27 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
     lines += [
         "xtop vdd 0 ref en inj_en ftl_en preset nsel div_rst band5 band4 band3 band2 band1 band0 clk_out pre_clk"
         " ammolite",
-        "* clock spine: 0.5 pF in two sections of met3",
-        "rspine1 clk_out spine1 12",
-        "cspine1 spine1 0 0.25p",
-        "rspine2 spine1 spine2 12",
-        "cspine2 spine2 0 0.25p",
+        "* clock spine: 500 um of 2 um met3 in five sections, 0.5 pF of clock pins at the far end",
+        "rspine1 clk_out spine1 2.5",
+        "cspine1 spine1 0 20f",
+        "rspine2 spine1 spine2 2.5",
+        "cspine2 spine2 0 20f",
+        "rspine3 spine2 spine3 2.5",
+        "cspine3 spine3 0 20f",
+        "rspine4 spine3 spine4 2.5",
+        "cspine4 spine4 0 20f",
+        "rspine5 spine4 spine5 2.5",
+        "cspine5 spine5 0 20f",
+        "cpins spine5 0 0.5p",
         "cprelogic pre_clk 0 3f",
     ]
-    settings = {"xtop.vctrl": vctrl, "xtop.xlpf.z": vctrl}
+    if fine_from is not None:
+        lines += [
+            "* time points every fine_step from fine_from on, where the spur is read",
+            f"vfine fine 0 pulse(0 1 {fine_from:.6e} {fine_step:.3e} {fine_step:.3e} 0 {2 * fine_step:.3e})",
+            "rfine fine 0 1meg",
+        ]
+    settings = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": vctrl}
     settings.update(initial or {})
     lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in settings.items()))
     lines += [
@@ -90,7 +108,7 @@ def run(deck_text, folder, name):
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
-    deck.write_text(deck_text.replace("write loop.raw", f"write {raw.name}"))
+    deck.write_text(re.sub(r"^write \S+$", f"write {raw.name}", deck_text, flags=re.MULTILINE))
     log = folder / f"{name}.log"
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -103,3 +121,44 @@ def run(deck_text, folder, name):
     if os.environ.get("AMMOLITE_KEEP_RAW") != "1":
         raw.unlink()
     return time, vectors, seconds
+
+
+def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12, raw="ring.raw"):
+    """Free-running ring with its bias and its real loads, vctrl held by a bench source."""
+    ring = views.get("ring", "ring")
+    lines = [title, f".include {header}", f".include {netlist}"]
+    if any(view != block for block, view in views.items()):
+        lines += [f".include {ROOT / name}" for name in BEHAVIOURAL_FILES]
+    lines += [
+        f"vvdd vdd 0 {vdd}",
+        f"ven en 0 {vdd}",
+        f"vlow low 0 0",
+        f"vctrl vctrl 0 {vctrl:.6g}",
+        f"xbias vdd 0 en ibias_cp ibias_ring vpreset {views.get('bias', 'bias')}",
+        "vcp_load vdd ibias_cp 0.6",
+    ]
+    for bit, level in zip((5, 4, 3, 2, 1, 0), band_bits(band)):
+        lines.append(f"vband{bit} band{bit} 0 dc {vdd * level}")
+    lines += [
+        "* one injection pulse starts the ring, whose operating point is the balanced one",
+        f"vkick kick 0 pwl(0 0 {KICK:.3e} 0 {KICK + 50e-12:.3e} {vdd} {KICK + 250e-12:.3e} {vdd} {KICK + 300e-12:.3e} 0)",
+        f"xring vdd 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf {ring}",
+        f"xdiv2 vdd 0 out_div low div2_out {views.get('div2', 'div2')}",
+        f"xdiv45 vdd 0 div2_out en low fb {views.get('div45', 'div45')}",
+        f"xpre32 vdd 0 out_pre low pre_clk {views.get('pre32', 'pre32')}",
+        f"xoutbuf vdd 0 out_buf clk_out {views.get('outbuf', 'outbuf')}",
+        "cspine clk_out 0 0.6p",
+        "cfb fb 0 3f",
+        "cprelogic pre_clk 0 3f",
+    ]
+    lines += [
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "save v(out_div)",
+        f"tran {step:.3e} {stop:.6e} 0 {step:.3e}",
+        f"write {raw}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -57,16 +57,37 @@ def periods(edges):
     return result
 
 
-def cycles_per_ref(out_edges, ref_edges):
-    """Output edges counted in each whole reference cycle [ref_k, ref_k+1)."""
+def boundaries(out_edges, ref_edges):
+    """Reference edges moved by one common offset to midway between output edges.
+
+    A count that starts on an output edge changes with picoseconds of jitter or of a reference step, so
+    every window starts half an output period before the typical first output edge of its cycle.
+    """
     out_edges = np.asarray(out_edges, dtype=float)
     ref_edges = np.asarray(ref_edges, dtype=float)
     periods(ref_edges)
-    if out_edges.size == 0:
-        raise MeasurementError("no output edges")
-    if out_edges[0] > ref_edges[0] or out_edges[-1] < ref_edges[-1]:
+    if out_edges.size < 2:
+        raise MeasurementError("fewer than two output edges")
+    period = float(np.median(periods(out_edges)))
+    following = []
+    for edge in ref_edges:
+        later = out_edges[out_edges >= edge]
+        if later.size:
+            following.append(later[0] - edge)
+    if not following:
+        raise MeasurementError("no output edge after any reference edge")
+    # circular mean, because an edge just before a reference edge is one just after it, a period on
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(following) / period)))
+    return ref_edges + (angle / (2 * np.pi) * period - period / 2)
+
+
+def cycles_per_ref(out_edges, ref_edges):
+    """Output edges counted in each whole reference cycle, the windows set midway between output edges."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    starts = boundaries(out_edges, ref_edges)
+    if out_edges[0] > starts[0] or out_edges[-1] < starts[-1]:
         raise MeasurementError("output edges do not span the reference cycles")
-    counts = np.searchsorted(out_edges, ref_edges[1:]) - np.searchsorted(out_edges, ref_edges[:-1])
+    counts = np.searchsorted(out_edges, starts[1:]) - np.searchsorted(out_edges, starts[:-1])
     return counts.astype(int)
 
 
@@ -78,12 +99,11 @@ def corrections(out_edges, ref_edges, ratio):
     would take less the time that the ring took from the first output edge of the cycle to the first of the next.
     """
     out_edges = np.asarray(out_edges, dtype=float)
-    ref_edges = np.asarray(ref_edges, dtype=float)
     counts = cycles_per_ref(out_edges, ref_edges)
     if np.any(counts != ratio):
         raise MeasurementError(f"cycle counts {sorted(set(counts.tolist()))} differ from {ratio}")
     result = []
-    for start, stop in zip(ref_edges[:-1], ref_edges[1:]):
+    for start in boundaries(out_edges, ref_edges)[:-1]:
         first = np.searchsorted(out_edges, start)
         span = out_edges[first:first + ratio + 1]
         if span.size < ratio + 1:

@@ -17,8 +17,8 @@ bpreset vctrl vss i={(v(preset,vss)>0.9)*(v(vctrl,vss)-v(vpreset,vss))/rpreset}
 .ends
 
 .subckt lpf_beh vctrl vss r=20e3 c1=100e-12 c2=5e-12
-rz vctrl z {r}
-c1 z vss {c1}
+rz vctrl zero {r}
+c1 zero vss {c1}
 c2 vctrl vss {c2}
 .ends
 
@@ -37,8 +37,12 @@ adac [inj_d refd_d] [inj refd] dac_inj
 
 .subckt bias_beh vdd vss en ibias_cp ibias_ring vpreset
 vpre vpreset vss 0.9
+* the sinks fade below 0.2 V, so a pin with no consumer settles instead of floating
+bcp ibias_cp vss i={10u*min(1, max(0, v(ibias_cp,vss)/0.2))}
+bring ibias_ring vss i={20u*min(1, max(0, v(ibias_ring,vss)/0.2))}
 .ends
 
 .subckt outbuf_beh vdd vss in out
-rout in out 100
+bdrive drive vss v={v(vdd,vss)/2*(1+tanh(20*(v(in,vss)-v(vdd,vss)/2)))}
+rout drive out 25
 .ends

@@ -16,32 +16,34 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ammolite import balance, loopdeck, measure  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 
-SETTLE_CYCLES = 14
-BALANCE_CYCLES = 6
+PRELOCK_CYCLES = 4
+BALANCE_CYCLES = 4
+STEP_CYCLE = 6
 STEP_PS = 100
 QUIET_PS = 0.5
 QUIET_CYCLES = 20
-RUN_LENGTHS = (45, 70)
+SPUR_CYCLES = 10
+RUN_LENGTHS = (40, 60)
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def balance_search(loop, band, vctrl, release, currents, tolerance):
-    """Search on vctrl for zero net pump charge per reference cycle: secant steps, then a kept bracket."""
-    controls = balance.closed_loop(release, loop.vdd)
-    cycles = SETTLE_CYCLES + BALANCE_CYCLES
-    edges = np.array([balance.FIRST_EDGE + k * balance.TREF for k in range(cycles + 1)])
+def balance_search(loop, band, vctrl, timing, currents, tolerance):
+    """Search on vctrl for zero net pump charge per reference cycle: steps until the sign turns, then a bracket."""
+    cycles = PRELOCK_CYCLES + BALANCE_CYCLES
+    edges = timing.edges(cycles)
+    controls = timing.controls(loop.vdd)
     history = []
 
     def charge_at(guess):
         attempt = len(history)
-        time, vectors = loop.simulate(f"balance{attempt}", band, guess, cycles, controls)
-        counts = measure.cycles_per_ref(loop.edges(time, vectors, "clk_out"), edges[SETTLE_CYCLES:])
+        time, vectors = loop.simulate(f"balance{attempt}", band, guess, edges, edges[-1] + 2e-9, controls)
+        counts = measure.cycles_per_ref(loop.edges(time, vectors, "clk_out"), edges[PRELOCK_CYCLES:])
         if np.any(counts != balance.RATIO):
             raise MeasurementError(f"balance run {attempt} at {guess:.4f} V is not locked: {counts.tolist()}")
-        charge = float(np.mean(balance.pump_balance(loop, time, vectors, edges, currents, BALANCE_CYCLES)))
+        charge = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, BALANCE_CYCLES)))
         history.append((guess, charge))
         print(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {charge * 1e15:+.4f} fC per cycle")
         return charge
@@ -49,7 +51,7 @@ def balance_search(loop, band, vctrl, release, currents, tolerance):
     # positive net charge raises vctrl in the closed loop, so step that way until the sign turns
     low = (vctrl, charge_at(vctrl))
     if abs(low[1]) < tolerance:
-        return vctrl, low[1], history
+        return low[0], low[1], history
     step = 0.01 if low[1] > 0 else -0.01
     high = None
     for attempt in range(4):
@@ -67,7 +69,7 @@ def balance_search(loop, band, vctrl, release, currents, tolerance):
 
     # regula falsi with the Illinois weight
     side = 0
-    for attempt in range(8):
+    for attempt in range(6):
         (v0, q0), (v1, q1) = low, high
         guess = v1 - q1 * (v1 - v0) / (q1 - q0)
         charge = charge_at(guess)
@@ -86,38 +88,30 @@ def balance_search(loop, band, vctrl, release, currents, tolerance):
     raise MeasurementError(f"balance search did not converge: {history}")
 
 
-def stepped_edges(cycles, step_cycle, step):
-    return [balance.FIRST_EDGE + k * balance.TREF + (step if k >= step_cycle else 0.0) for k in range(cycles + 1)]
-
-
-def settle(loop, band, vctrl, release):
-    controls = balance.closed_loop(release, loop.vdd)
-    step_cycle = SETTLE_CYCLES + 2
+def settle(loop, band, vctrl, timing):
+    """Runs from the balance point with the reference stepped late by STEP_PS, until the correction is quiet."""
+    controls = timing.controls(loop.vdd)
     for length in RUN_LENGTHS:
-        cycles = step_cycle + length
-        edges = np.array(stepped_edges(cycles, step_cycle, STEP_PS * 1e-12))
-        time, vectors = loop.simulate(f"settle{length}", band, vctrl, cycles, controls, ref_edges=edges)
+        cycles = STEP_CYCLE + length
+        edges = timing.edges(cycles, STEP_CYCLE, STEP_PS * 1e-12)
+        fine_from = edges[-SPUR_CYCLES - 1] - 2e-9
+        time, vectors = loop.simulate(f"settle{length}", band, vctrl, edges, edges[-1] + 2e-9, controls,
+                                      fine_from=fine_from)
         out = loop.edges(time, vectors, "clk_out")
-        after = edges[step_cycle - 1:]
-        corrections = measure.corrections(out, after, balance.RATIO)
-        changes = np.abs(np.diff(corrections))
+        corrections = measure.corrections(out, edges[STEP_CYCLE - 1:], balance.RATIO)
         quiet = 0
-        for change in changes:
+        for change in np.abs(np.diff(corrections)):
             quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
         if quiet >= QUIET_CYCLES:
-            return time, vectors, edges, step_cycle, corrections
+            return out, edges, corrections
         print(f"# settle run of {length} cycles ended {quiet} quiet cycles short of {QUIET_CYCLES}")
     raise MeasurementError("the injection's correction did not settle within the longest run")
 
 
-def pull_fraction(loop, out, edges, step_cycle):
+def pull_fraction(out, edges):
     """beta from the decay of the counted edge's offset after the reference step."""
-    offsets = []
-    for edge in edges[step_cycle:]:
-        offsets.append(out[out > edge][0] - edge)
-    offsets = np.array(offsets)
-    settled = np.median(offsets[-10:])
-    errors = offsets - settled
+    offsets = balance.first_after(out, edges[STEP_CYCLE:])
+    errors = offsets - np.median(offsets[-10:])
     ratios = [errors[k + 1] / errors[k] for k in range(len(errors) - 1) if abs(errors[k]) > 10e-12]
     if len(ratios) < 2:
         raise MeasurementError("too few cycles after the step to read beta")
@@ -127,6 +121,8 @@ def pull_fraction(loop, out, edges, step_cycle):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--behavioural", nargs="*", default=[], help="blocks simulated by their behavioural views")
+    parser.add_argument("--band", type=int, help="skip the band search and use this band")
+    parser.add_argument("--vctrl", type=float, help="first vctrl, with --band")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     views = {block: loopdeck.BEHAVIOURAL[block] for block in args.behavioural}
@@ -134,24 +130,27 @@ def main():
                         float(os.environ["SIGNOFF_VDD"]), views)
 
     vpreset = loop.vdd / 2
-    band, table = balance.find_band(loop, vpreset)
-    gain, centre = balance.tuning_gain(loop, band, vpreset)
-    start = vpreset + (balance.TARGET - centre) / gain
-    print(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V, first vctrl {start:.4f} V")
+    if args.band is None:
+        band, table = balance.find_band(loop, vpreset)
+        gain, centre = balance.tuning_gain(loop, band, vpreset)
+        start = vpreset + (balance.TARGET - centre) / gain
+        print(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V, first vctrl {start:.4f} V")
+    else:
+        band, gain, start = args.band, float("nan"), args.vctrl
 
-    release, offset = balance.align_divider(loop, band, start, SETTLE_CYCLES)
+    timing, offset = balance.align(loop, band, start)
+    print(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {offset * 1e12:+.1f} ps from refd")
     currents = balance.pump_currents(loop, start)
     tolerance = 1e-12 * min(currents)
-    vctrl, residual, history = balance_search(loop, band, start, release, currents, tolerance)
+    vctrl, residual, history = balance_search(loop, band, start, timing, currents, tolerance)
 
-    time, vectors, edges, step_cycle, corrections = settle(loop, band, vctrl, release)
-    out = loop.edges(time, vectors, "clk_out")
-    last = edges[-QUIET_CYCLES - 1:]
-    counts = measure.cycles_per_ref(out, last)
-    window = out[(out >= last[0]) & (out < last[-1])]
+    out, edges, corrections = settle(loop, band, vctrl, timing)
+    counts = measure.cycles_per_ref(out, edges[-QUIET_CYCLES - 1:])
+    spur_edges = edges[-SPUR_CYCLES - 1:]
+    window = out[(out >= spur_edges[0]) & (out < spur_edges[-1])]
     spur = measure.spur_dbc(window, loopdeck.FREF)
-    beta = pull_fraction(loop, out, edges, step_cycle)
-    epsilon = float(np.mean(corrections[-QUIET_CYCLES:]))
+    beta = pull_fraction(out, edges)
+    epsilon = float(np.mean(corrections[-SPUR_CYCLES:]))
 
     for count in counts:
         figure("cycles_per_ref", count)
@@ -162,8 +161,9 @@ def main():
     figure("start_residual_fc", residual * 1e15)
     figure("vctrl_balance_v", vctrl)
     figure("band", band)
-    figure("kvco_mhz_per_v", gain / 1e6)
-    figure("icp_ua", np.mean(currents) * 1e6)
+    if args.band is None:
+        figure("kvco_mhz_per_v", gain / 1e6)
+    figure("icp_ua", float(np.mean(currents)) * 1e6)
     figure("runs", loop.runs)
     figure("cpu_s", loop.cpu)
 

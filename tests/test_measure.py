@@ -155,3 +155,18 @@ def test_wrdata_reads_two_vectors(tmp_path):
 def test_crossings_refuses_mismatched_arrays():
     with pytest.raises(measure.MeasurementError):
         measure.crossings([0, 1, 2], [0, 1], 0.5)
+
+
+def test_cycles_per_ref_holds_through_a_reference_step_onto_an_edge():
+    index = np.arange(-5, 80)
+    cycle = np.floor(index / 10)
+    follow = np.where(cycle >= 4, 100e-12 * (1 - 0.6 ** (cycle - 3)), 0.0)
+    out = index * 1e-9 + 5e-12 + follow
+    ref = np.concatenate([np.arange(0.0, 40e-9, 10e-9), np.arange(40e-9, 75e-9, 10e-9) + 100e-12])
+    assert measure.cycles_per_ref(out, ref).tolist() == [10] * 7
+
+
+def test_boundaries_sit_midway_between_output_edges():
+    out = np.arange(0.0, 60e-9, 1e-9) + 0.3e-9
+    ref = np.arange(5e-9, 55e-9, 10e-9)
+    assert np.allclose(measure.boundaries(out, ref) - ref, -0.2e-9, atol=1e-15)

@@ -1,0 +1,55 @@
+.subckt bias vdd vss en ibias_cp ibias_ring vpreset
+
+* enable
+xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_off gate_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_off gate_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* pmos mirror, 1:1, 8/4 for matching
+xmp_left gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_right gate_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* nmos pair, unit 8/4, k = 4
+* the unit is also the output unit, so 5 uA a branch gives 10 and 20 uA at 2 and 4 units.
+* w/l = 2 keeps vdsat near 0.15 V, because a 4/1 pmos load leaves a pin at only 0.3 to 0.6 V.
+* the resistor drops only about 70 mV, so a pair offset moves the current twice as much in percent.
+* the 32 um2 unit holds that spread near 4 percent.
+xmn_diode gate_n gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_wide gate_p gate_n source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+
+* source resistor, 13 kohm for 5 uA
+* w=0.69 for matching at a still short 27.5 um
+xr_source source vss vss sky130_fd_pr__res_high_po w=0.69 l=27.5
+
+* outputs, 2 and 4 units
+xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xmn_ring ibias_ring gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+
+* preset divider, 2 x 100 kohm
+* 9 uA through 200 kohm, 50 kohm seen from vpreset.
+* the bottom strip is 1.7 um longer to make up for the switch's 1.7 kohm.
+xmp_divider divider_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xr_top divider_top vpreset vss sky130_fd_pr__res_high_po w=0.35 l=100
+xr_bottom vpreset vss vss sky130_fd_pr__res_high_po w=0.35 l=101.7
+
+* start-up
+* the pull-up is gated by gate_n, so it is fully on at zero current and draws under 3 percent of the core current once running.
+* two 0.42/6 in series stand in for a 0.42/12, because the kit's 0.42/20 bin has a negative pclm at ss and the simulator refuses it.
+* the kick pulls gate_p to vss, never to gate_n, because gate_p sits below gate_n at ff cold and a kick to gate_n then holds the core off.
+xmp_enable pullup_enable enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_pullup_upper pullup_middle gate_n pullup_enable vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_pullup_lower kick gate_n pullup_middle vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_sense kick gate_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_clear kick enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_kick gate_p kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* wire estimate
+cw_gate_n gate_n vss 8f
+cw_gate_p gate_p vss 6f
+cw_source source vss 4f
+cw_kick kick vss 2f
+cw_vpreset vpreset vss 6f
+cw_ibias_cp ibias_cp vss 4f
+cw_ibias_ring ibias_ring vss 4f
+.ends

@@ -1,0 +1,139 @@
+.subckt ring_stage in out vdd vss vbp vbn
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13.92 pd=88.06 ps=100.64 $ 8x its diode, l=0.5 for flicker
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice the starve current at full swing
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 8x its diode
+cw_top top vss 2f $ wire estimate
+cw_bottom bottom vss 2f $ wire estimate
+.ends
+
+* Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 2 um) with switches scaled alike. Their off
+* plate follows the ring node through a keeper that conducts while the node is low, so the plate
+* swings from 0 V to about 1.7 V and never below ground. Bits 0 and 1 divide a unit MIM against
+* a MIM to vss (quarter and half a unit step, because a smaller MIM is not sensible). Their off
+* plate swings only about 0.6 V, and a keeper to vdd lifts it to about vdd - vt, so it also stays
+* above ground.
+.subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
+
+* bit 0
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ sets the quarter step
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 1
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bits 2 to 5
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um a unit
+xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
+xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt ring_tap in out vdd vss
+xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ same small load on every ring node
+xp1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+cw_stage1 stage1 vss 1f $ wire estimate
+cw_stage2 stage2 vss 1f $ wire estimate
+.ends
+
+.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf cnode_extra=0
+
+* starving bias
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
+xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 5 uA at vctrl = 1.3 V, sets the fine gain
+xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
+cw_ibias_ring ibias_ring vss 6f $ wire estimate
+cw_vbn vbn vss 6f $ wire estimate
+cw_vbp vbp vss 6f $ wire estimate
+
+* ring
+xstage1 ring3 ring1 vdd vss vbp vbn ring_stage
+xstage2 ring1 ring2 vdd vss vbp vbn ring_stage
+xstage3 ring2 ring3 vdd vss vbp vbn ring_stage
+
+* band bit buffers
+xbuffer5n bit5_n band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer5p bit5_n band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver5n bit5 bit5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver5p bit5 bit5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer4n bit4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer4p bit4_n band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver4n bit4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver4p bit4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer3n bit3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer3p bit3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver3n bit3 bit3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver3p bit3 bit3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer2n bit2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer2p bit2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver2n bit2 bit2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver2p bit2 bit2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer1n bit1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer1p bit1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver1n bit1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver1p bit1 bit1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer0n bit0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer0p bit0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver0n bit0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver0p bit0 bit0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_bit5 bit5 vss 12f $ wire estimate, all three banks
+cw_bit4 bit4 vss 12f $ wire estimate
+cw_bit3 bit3 vss 12f $ wire estimate
+cw_bit2 bit2 vss 12f $ wire estimate
+cw_bit1 bit1 vss 12f $ wire estimate
+cw_bit0 bit0 vss 12f $ wire estimate
+cw_bit5_n bit5_n vss 12f $ wire estimate
+cw_bit4_n bit4_n vss 12f $ wire estimate
+cw_bit3_n bit3_n vss 12f $ wire estimate
+cw_bit2_n bit2_n vss 12f $ wire estimate
+cw_bit1_n bit1_n vss 12f $ wire estimate
+cw_bit0_n bit0_n vss 12f $ wire estimate
+
+* band banks
+xbank1 ring1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n ring_bank
+xbank2 ring2 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n ring_bank
+xbank3 ring3 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n ring_bank
+xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ fixed node capacitance
+xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+
+* injection switch and its dummies
+xinject ring1 inj vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2x the starve current
+xdummy2 ring2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy3 ring3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* taps
+* out_div rises when the injected node falls, so the divider counts the edge that the switch pulls.
+xtap1 ring1 out_div vdd vss ring_tap
+xtap2 ring2 out_pre vdd vss ring_tap
+xtap3 ring3 out_buf vdd vss ring_tap
+cw_out_div out_div vss 10f $ wire estimate
+cw_out_pre out_pre vss 10f $ wire estimate
+cw_out_buf out_buf vss 10f $ wire estimate
+
+* ring node wires
+cw_ring1 ring1 vss {8f+cnode_extra} $ wire estimate, 40 um across the bank
+cw_ring2 ring2 vss {8f+cnode_extra} $ wire estimate
+cw_ring3 ring3 vss {8f+cnode_extra} $ wire estimate
+.ends
