@@ -27,7 +27,7 @@ class Loop:
         self.views = views or {}
         # xspice bridges resolve an edge to one time step, so behavioural digital views need a fine one
         digital = {"injpulse", "div2", "div45", "pfd", "pre32"}
-        self.step = 2e-12 if digital & set(self.views) else 20e-12
+        self.step = 5e-12 if digital & set(self.views) else 20e-12
         self.cpu = 0.0
         self.runs = 0
 

@@ -30,7 +30,12 @@ def read_wrdata(path, names):
 
 
 def crossings(time, value, level, rising=True):
-    """Times where value crosses level in one direction, by linear interpolation."""
+    """Times where value crosses level in one direction.
+
+    Each crossing comes from a cubic through the four samples around it, time as a function of value, where
+    they are monotonic, and from the straight line between the two nearest samples elsewhere. A straight line
+    misreads a curved edge sampled every 20 ps by about a picosecond.
+    """
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
@@ -39,12 +44,26 @@ def crossings(time, value, level, rising=True):
         raise MeasurementError("non-finite samples")
     above = value > level
     if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
+        found = np.nonzero(~above[:-1] & above[1:])[0]
     else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    v0, v1 = value[index], value[index + 1]
-    t0, t1 = time[index], time[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        found = np.nonzero(above[:-1] & ~above[1:])[0]
+    result = np.empty(found.size)
+    for position, index in enumerate(found):
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        estimate = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if 1 <= index <= time.size - 3:
+            local_time = time[index - 1:index + 3]
+            local_value = value[index - 1:index + 3] - level
+            steps = np.diff(local_value)
+            if np.all(steps > 0) or np.all(steps < 0):
+                scale = abs(local_value[-1] - local_value[0])
+                cubic = np.polyfit(local_value / scale, local_time - t0, 3)
+                candidate = t0 + np.polyval(cubic, 0.0)
+                if t0 <= candidate <= t1:
+                    estimate = candidate
+        result[position] = estimate
+    return result
 
 
 def periods(edges):

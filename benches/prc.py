@@ -5,6 +5,10 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+
+from ammolite.measure import MeasurementError, crossings  # noqa: E402
+
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
 NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 WORKDIR = os.environ.get("SIGNOFF_DIR", ".")
@@ -67,36 +71,6 @@ def read_table(name):
     if data.shape[0] < 10 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
         raise BenchError(f"waveform file {path} is empty or garbled")
     return {key: data[:, index] for index, key in enumerate(names)}
-
-
-def crossings(time_axis, wave, level, rising=True):
-    """Times where wave crosses level in the given direction.
-
-    The crossing is taken from a cubic through the four samples around it (time as a function of
-    voltage) when they are monotonic, else by linear interpolation.
-    """
-    offset = wave - level
-    if rising:
-        hits = np.nonzero((offset[:-1] < 0) & (offset[1:] >= 0))[0]
-    else:
-        hits = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
-    times = []
-    for index in hits:
-        t0, t1 = time_axis[index], time_axis[index + 1]
-        v0, v1 = offset[index], offset[index + 1]
-        estimate = t0 - v0 * (t1 - t0) / (v1 - v0)
-        if 1 <= index <= len(wave) - 3:
-            t_local = time_axis[index - 1:index + 3]
-            v_local = offset[index - 1:index + 3]
-            steps = np.diff(v_local)
-            if np.all(steps > 0) or np.all(steps < 0):
-                scale = max(abs(v_local[-1] - v_local[0]), 1e-12)
-                coefficients = np.polyfit(v_local / scale, t_local - t0, 3)
-                cubic = t0 + np.polyval(coefficients, 0.0)
-                if t0 <= cubic <= t1:
-                    estimate = cubic
-        times.append(estimate)
-    return np.array(times)
 
 
 def pad_source(name, node, edges, stop):
@@ -340,6 +314,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except BenchError as error:
+    except (BenchError, MeasurementError) as error:
         print(f"prc bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -23,7 +23,7 @@ STEP_PS = 100
 QUIET_PS = 0.5
 QUIET_CYCLES = 20
 SPUR_CYCLES = 10
-RUN_LENGTHS = (40, 60)
+RUN_LENGTHS = (36, 56)
 
 
 def figure(name, value):
@@ -94,7 +94,7 @@ def settle(loop, band, vctrl, timing):
     for length in RUN_LENGTHS:
         cycles = STEP_CYCLE + length
         edges = timing.edges(cycles, STEP_CYCLE, STEP_PS * 1e-12)
-        fine_from = edges[-SPUR_CYCLES - 1] - 2e-9
+        fine_from = edges[-QUIET_CYCLES - 3] - 2e-9
         time, vectors = loop.simulate(f"settle{length}", band, vctrl, edges, edges[-1] + 2e-9, controls,
                                       fine_from=fine_from)
         out = loop.edges(time, vectors, "clk_out")

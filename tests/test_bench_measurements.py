@@ -44,11 +44,12 @@ def test_overlap_without_neighbours_fails():
 
 def test_prc_crossings_of_a_sine():
     time = np.linspace(0, 10e-9, 4001)
-    wave = 0.9 + 0.9 * np.sin(2 * math.pi * 1e9 * time)
+    wave = 0.9 + 0.9 * np.sin(2 * math.pi * 1e9 * (time - 0.1e-9))
     rising = prc.crossings(time, wave, 0.9, rising=True)
     falling = prc.crossings(time, wave, 0.9, rising=False)
+    assert rising[0] == pytest.approx(0.1e-9, abs=1e-14)
     assert np.allclose(np.diff(rising), 1e-9, atol=1e-14)
-    assert falling[1] - rising[0] == pytest.approx(0.5e-9, abs=1e-14)
+    assert falling[0] - rising[0] == pytest.approx(0.5e-9, abs=1e-14)
 
 
 def synthetic_prc(beta, period=1e-9, points=40):

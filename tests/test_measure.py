@@ -170,3 +170,10 @@ def test_boundaries_sit_midway_between_output_edges():
     out = np.arange(0.0, 60e-9, 1e-9) + 0.3e-9
     ref = np.arange(5e-9, 55e-9, 10e-9)
     assert np.allclose(measure.boundaries(out, ref) - ref, -0.2e-9, atol=1e-15)
+
+
+def test_crossings_of_a_coarsely_sampled_edge_are_exact_to_a_tenth_of_a_picosecond():
+    time = np.arange(0.0, 10e-9, 20e-12) + 3.7e-12
+    value = 0.9 + 0.9 * np.tanh((np.sin(2 * math.pi * 1e9 * time)) * 2.0) / np.tanh(2.0)
+    edges = measure.crossings(time, value, 0.9)
+    assert np.allclose(edges - np.round(edges / 1e-9) * 1e-9, 0.0, atol=0.1e-12)
