@@ -58,7 +58,7 @@ def circuit(env, cnode=0.0, solver="sparse"):
         f".param cnode={cnode:.4e}",
         "",
         "* ring under test",
-        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 0 out_div out_pre out_buf ring cnode_extra={cnode}",
+        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf ring cnode_extra={cnode}",
         f"vring vring 0 {vdd}",
         f"vctrl vctrl 0 {VCTRL_PRESET}",
         "ibias ibias_ring 0 20u",
@@ -85,8 +85,8 @@ def circuit(env, cnode=0.0, solver="sparse"):
         print(f"note: {name} is a placeholder, its input is stood in for by a 1 um / 2 um inverter gate", file=sys.stderr)
     lines += [
         "",
-        "* start away from the metastable point",
-        ".ic v(xdut.ring1)=0",
+        "* one injection pulse starts the ring; holding a node with .ic stalls the operating point at ff",
+        f"vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd} 0.55n {vdd} 0.6n 0)",
         ".save v(xdut.ring1) i(vring)",
     ]
     return lines
