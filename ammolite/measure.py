@@ -113,22 +113,25 @@ def cycles_per_ref(out_edges, ref_edges):
 def corrections(out_edges, ref_edges, ratio):
     """Phase correction of each reference cycle, positive where the injection advanced the ring.
 
-    The free-running period of a cycle is the median of its output periods, which leaves out the one or two
-    periods that the injection pulse disturbs. The correction is the time that `ratio` free-running periods
-    would take less the time that the ring took from the first output edge of the cycle to the first of the next.
+    The pulled edge shortens one output period and lengthens the next, so the free-running period of a cycle
+    is the mean of its periods less the two that lie furthest from their median. The correction is the time
+    that `ratio` free-running periods would take less the time that the ring took over the cycle.
     """
     out_edges = np.asarray(out_edges, dtype=float)
     counts = cycles_per_ref(out_edges, ref_edges)
     if np.any(counts != ratio):
         raise MeasurementError(f"cycle counts {sorted(set(counts.tolist()))} differ from {ratio}")
+    if ratio < 4:
+        raise MeasurementError("too few output periods in a reference cycle to find the free-running one")
     result = []
     for start in boundaries(out_edges, ref_edges)[:-1]:
         first = np.searchsorted(out_edges, start)
         span = out_edges[first:first + ratio + 1]
         if span.size < ratio + 1:
             raise MeasurementError("run ends inside a reference cycle")
-        free = np.median(np.diff(span))
-        result.append(ratio * free - (span[-1] - span[0]))
+        spans = np.diff(span)
+        undisturbed = np.argsort(np.abs(spans - np.median(spans)))[:ratio - 2]
+        result.append(ratio * float(np.mean(spans[undisturbed])) - (span[-1] - span[0]))
     return np.array(result)
 
 

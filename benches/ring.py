@@ -186,12 +186,16 @@ def searched(text):
 
 
 def points(text):
+    """{(label, code, vctrl): (frequency, supply current)}; a band with no whole count in its window reads 0 Hz."""
     found = {}
     for label, code, vctrl, f, current in re.findall(r"(?m)^ring_point (\S+) (\S+) (\S+) (\S+) (\S+)", text):
-        if float(f) <= 0:
-            raise BenchError(f"no oscillation measured for {label} code {code} at vctrl = {vctrl} V")
-        found[(label, int(code), float(vctrl))] = (float(f), -float(current))
+        found[(label, int(code), float(vctrl))] = (max(float(f), 0.0), -float(current))
     return found
+
+
+def oscillating(ranges, code, what):
+    if min(ranges[code]) <= 0:
+        raise BenchError(f"no oscillation measured for {what} in band {code}")
 
 
 def inband(target, low, high):
@@ -281,6 +285,8 @@ def main():
                 ranges[code] = (measured[(label(target), code, VCTRL_LOW)][0], measured[(label(target), code, VCTRL_HIGH)][0])
             except KeyError:
                 raise BenchError(f"band {code} was not measured for {name} MHz") from None
+        # a neighbour slower than the measurement window reads 0 Hz and so shares no range with the best band
+        oscillating(ranges, best[target], f"{name} MHz")
         figures[f"inband_{name}_pct"] = inband(target, *ranges[best[target]])
         figures[f"overlap_{name}_pct"] = overlap(target, ranges, best[target])
         figures[f"best_band_{name}"] = best[target]
@@ -290,6 +296,8 @@ def main():
         below, above = (measured[key + (round(v, 3),)][0] for v in (VCTRL_PRESET - KVCO_STEP, VCTRL_PRESET + KVCO_STEP))
         low, high = (measured[key + (v,)][0] for v in (VCTRL_LOW, VCTRL_HIGH))
         preset, current = searched(search_text)[key]
+        if min(below, above) <= 0:
+            raise BenchError("no oscillation measured about the preset vctrl")
         figures["kvco_mhz_per_v"] = (above - below) / (2 * KVCO_STEP) / 1e6
         figures["fine_range_pct"] = (high - low) / preset * 100
         figures["power_mw"] = current * vdd * 1e3
@@ -316,6 +324,8 @@ def main():
         measured = points(text)
         for target in TARGETS:
             ends = [measured[(label(target, True), chosen[target], v)][0] for v in (VCTRL_LOW, VCTRL_HIGH)]
+            if min(ends) <= 0:
+                raise BenchError(f"no oscillation measured in the margin run for {target / 1e6:.0f} MHz")
             figures[f"inband_{target / 1e6:.0f}_extra_pct"] = inband(target, *ends)
 
     figures["cpu_s"] = cpu

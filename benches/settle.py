@@ -16,9 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ammolite import balance, loopdeck, measure  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 
-PRELOCK_CYCLES = 4
+PRELOCK_CYCLES = 10
 BALANCE_CYCLES = 4
-STEP_CYCLE = 6
+STEP_CYCLE = 12
 STEP_PS = 100
 QUIET_PS = 0.5
 QUIET_CYCLES = 20
@@ -103,19 +103,26 @@ def settle(loop, band, vctrl, timing):
         for change in np.abs(np.diff(corrections)):
             quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
         if quiet >= QUIET_CYCLES:
-            return out, edges, corrections
+            return time, vectors, out, edges, corrections
         print(f"# settle run of {length} cycles ended {quiet} quiet cycles short of {QUIET_CYCLES}")
     raise MeasurementError("the injection's correction did not settle within the longest run")
 
 
 def pull_fraction(out, edges):
-    """beta from the decay of the counted edge's offset after the reference step."""
-    offsets = balance.first_after(out, edges[STEP_CYCLE:])
-    errors = offsets - np.median(offsets[-10:])
-    ratios = [errors[k + 1] / errors[k] for k in range(len(errors) - 1) if abs(errors[k]) > 10e-12]
-    if len(ratios) < 2:
+    """beta, the share of the phase error that one injection removes, from the response to the step.
+
+    The phase error of each cycle is the first output edge's offset from its reference edge, less its
+    settled value. beta is one less the median ratio of successive errors while the error lies between 5 and
+    60 ps, where the phase response is read at its operating point.
+    """
+    references = edges[STEP_CYCLE - 1:]
+    starts = measure.boundaries(out, references)
+    offsets = np.array([out[np.searchsorted(out, start)] - edge for start, edge in zip(starts, references)])
+    error = np.median(offsets[-QUIET_CYCLES // 2:]) - offsets
+    chosen = (error[:-1] > 5e-12) & (error[:-1] < 60e-12)
+    if np.count_nonzero(chosen) < 3:
         raise MeasurementError("too few cycles after the step to read beta")
-    return 1 - float(np.median(ratios[:4]))
+    return 1 - float(np.median(error[1:][chosen] / error[:-1][chosen]))
 
 
 def main():
@@ -144,7 +151,8 @@ def main():
     tolerance = 1e-12 * min(currents)
     vctrl, residual, history = balance_search(loop, band, start, timing, currents, tolerance)
 
-    out, edges, corrections = settle(loop, band, vctrl, timing)
+    time, vectors, out, edges, corrections = settle(loop, band, vctrl, timing)
+    end_charge = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, SPUR_CYCLES)))
     counts = measure.cycles_per_ref(out, edges[-QUIET_CYCLES - 1:])
     spur_edges = edges[-SPUR_CYCLES - 1:]
     window = out[(out >= spur_edges[0]) & (out < spur_edges[-1])]
@@ -159,6 +167,7 @@ def main():
     figure("beta", beta)
     figure("delta_t_ps", epsilon * (1 - beta) / beta * 1e12)
     figure("start_residual_fc", residual * 1e15)
+    figure("end_residual_fc", end_charge * 1e15)
     figure("vctrl_balance_v", vctrl)
     figure("band", band)
     if args.band is None:

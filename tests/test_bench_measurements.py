@@ -70,3 +70,13 @@ def test_operating_slope_of_a_reversed_curve_fails():
     offsets, shifts = synthetic_prc(0.4)
     with pytest.raises(prc.BenchError):
         prc.operating_slope(offsets, shifts + 0.6e-9, 1e-9)
+
+
+def test_overlap_with_a_neighbour_below_the_window_is_negative():
+    ranges = {9: (1.00e9, 1.08e9), 10: (0.97e9, 1.05e9), 11: (0.0, 0.0)}
+    assert ring.overlap(1e9, ranges, 10) < -90
+
+
+def test_a_best_band_that_does_not_oscillate_fails():
+    with pytest.raises(ring.BenchError):
+        ring.oscillating({10: (0.0, 1.05e9)}, 10, "1000 MHz")

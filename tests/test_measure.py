@@ -67,6 +67,16 @@ def test_correction_has_the_sign_and_size_of_the_period_error():
     assert np.allclose(measure.corrections(fast, ref, 10), -30e-12, atol=1e-13)
 
 
+def test_correction_ignores_the_two_periods_around_the_pulled_edge():
+    periods = np.tile([1e-9 - 6e-12, 1e-9 + 5e-12, 1e-9 - 0.7e-12, 1e-9 + 0.5e-12, 1e-9 - 0.3e-12,
+                       1e-9 + 0.3e-12, 1e-9 - 0.2e-12, 1e-9 + 0.2e-12, 1e-9 + 0.5e-12, 1e-9 - 0.3e-12], 8)
+    edges = np.concatenate([[0.0], np.cumsum(periods)]) + 0.3e-9 - 1e-8
+    ref = np.arange(0.0, 6e-8, 1e-8)
+    expected = 10 * np.mean(periods[2:10]) - np.sum(periods[:10])
+    assert np.allclose(measure.corrections(edges, ref, 10), expected, atol=1e-15)
+    assert expected == pytest.approx(1.0e-12, abs=1e-15)
+
+
 def test_correction_refuses_a_wrong_ratio():
     edges = locked_edges(1.003e-9, 10, 6, 0.0)
     ref = np.arange(0.0, 5e-8, 1e-8) + 0.5e-9
