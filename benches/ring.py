@@ -163,11 +163,20 @@ def run(env, name, control, cnode=0.0, solver="klu"):
     return done.stdout, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
-def best_code(target, lo, flo, hi, fhi, top=CODES):
+def best_code(target, lo, flo, hi, fhi, top=CODES, visited=None):
+    """The bracketing code nearer the target; where neither oscillates in its window (a ring that is not
+    monotonic in its code), the nearest of every code that the search visited."""
     candidates = [(code, f) for code, f in ((lo, flo), (hi, fhi)) if 0 <= code < top and f > 0]
+    if not candidates and visited:
+        candidates = [(code, f) for code, f in visited.items() if 0 <= code < top and f > 0]
     if not candidates:
         raise BenchError(f"no band measured near {target / 1e6:.0f} MHz")
     return min(candidates, key=lambda pair: abs(math.log(pair[1] / target)))[0]
+
+
+def visited(text, name):
+    """{code: frequency} of every code that the search called name measured."""
+    return {code: f for (label, code), (f, current) in searched(text).items() if label == name}
 
 
 def brackets(text):
@@ -260,7 +269,7 @@ def main():
     for target in TARGETS:
         if label(target) not in found:
             raise BenchError(f"the search for {target / 1e6:.0f} MHz did not finish")
-        best[target] = best_code(target, *found[label(target)])
+        best[target] = best_code(target, *found[label(target)], visited=visited(text, label(target)))
 
     # band ends and neighbours, fine gain at the 1.0 GHz band, then the margin search
     control = []
@@ -304,10 +313,10 @@ def main():
         figures["c0_ff"] = c0 * 1e15
 
         # margin: the same search with 0.3 C0 more on every ring node, then the chosen band's ends
-        # extra capacitance only slows the ring, so the margin search needs no code above best + 1
+        # the margin search covers every code, so a ring that is not monotonic in its code still reads a figure
         control = []
         for target in TARGETS:
-            control += search(vdd, target, label(target, True), min(best[target] + 2, CODES))
+            control += search(vdd, target, label(target, True), CODES)
         text, seconds = run(env, "ring_margin_search", control, MARGIN * c0)
         cpu += seconds
         extra = brackets(text)
@@ -316,7 +325,8 @@ def main():
         for target in TARGETS:
             if label(target, True) not in extra:
                 raise BenchError(f"the margin search for {target / 1e6:.0f} MHz did not finish")
-            chosen[target] = best_code(target, *extra[label(target, True)], min(best[target] + 2, CODES))
+            chosen[target] = best_code(target, *extra[label(target, True)], CODES,
+                                       visited=visited(text, label(target, True)))
             for vctrl in (VCTRL_LOW, VCTRL_HIGH):
                 control += point(vdd, target, label(target, True), chosen[target], vctrl)
         text, seconds = run(env, "ring_margin", control, MARGIN * c0)

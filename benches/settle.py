@@ -104,7 +104,7 @@ def settle(loop, band, vctrl, timing):
             quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
         if quiet >= QUIET_CYCLES:
             return time, vectors, out, edges, corrections
-        print(f"# settle run of {length} cycles ended {quiet} quiet cycles short of {QUIET_CYCLES}")
+        print(f"# settle run of {length} cycles ended with {quiet} of {QUIET_CYCLES} quiet cycles")
     raise MeasurementError("the injection's correction did not settle within the longest run")
 
 

@@ -20,8 +20,9 @@ covers it. A finding whose covering part is not built yet names that part and is
        correction is beta delta t / (1 - beta). With beta = 0.7 and delta t = 25 ps it is 58 ps, -24.7 dBc.
      - blocks the spur rows
      - beta held within 0.3 to 0.5, abs(delta t) within 15 ps, trimmed refd delay as the fallback.
-     - The settle bench prints beta and delta t from the same run as the spur. The skewed-refd repeats
-       (+10 and +20 ps) belong to the corner and model benches, which are not built yet.
+     - The settle bench prints beta (from the decay of a 100 ps reference step) and delta t from the same
+       run as the spur; the prc bench gives the slope of the phase response at each corner. The skewed-refd
+       repeats (+10 and +20 ps) belong to the corner and model benches, which are not built yet.
    * - R2
      - A 4-code step from code 0 at ss stopped on code 8, 3.6 % slow, and from code 63 a wrapping counter
        never set fail.
@@ -35,8 +36,10 @@ covers it. A finding whose covering part is not built yet names that part and is
      - blocks the spur, lock and sign rows
      - Each loop run finds its own balance point on transistors first, and the settle run stops on a change
        of less than 0.5 ps per cycle over 20 cycles.
-     - The settle bench: its balance search and stop rule, with the start residual printed. The corner-run
-       repeat from the model's vctrl plus and minus 10 mV waits for the corner bench.
+     - The settle bench: its balance search on the transistor loop (net pump charge per cycle from the up and
+       down widths and the pump's own currents) and its stop rule, with the start residual and the residual
+       at the end of the run printed. The corner-run repeat from the model's vctrl plus and minus 10 mV
+       waits for the corner bench.
    * - R4
      - A 0.8 MHz crossover gives 1.2 MHz at -3 dB, and 1.5 to 2.5 MHz where the loop gain doubles.
      - violates a stated limit
@@ -47,12 +50,14 @@ covers it. A finding whose covering part is not built yet names that part and is
      - blocks the band rows at ss and ff
      - Node capacitance dominated by MIM and device capacitance, schematic span 0.70 to 1.20 GHz, fine range
        at least 8 %, bank re-centred after extraction.
-     - The ring bench at every corner, with its margin run at an extra 0.3 C0 on every node.
+     - The ring bench at every corner, with its margin run at an extra 0.3 C0 on every node (rows
+       band_800_extraction_margin and band_1000_extraction_margin). The extracted ring is not drawn yet.
    * - R6
      - A fixed-delay pulse is 0.48 T at ss, so beta rises and the spur grows as beta / (1 - beta).
      - degrades margin
      - Pulse width selected by nsel and checked at the widest case.
-     - The injpulse and prc benches at every corner and both N.
+     - The injpulse and prc benches at every corner and both N (rows injection_width and injection_slope).
+       The fixed-delay pulse misses both at ss and ff, and the rows are open.
    * - R7
      - Loss of the reference left locked high and the loop running to a rail.
      - wrong status in the field

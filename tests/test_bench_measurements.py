@@ -80,3 +80,17 @@ def test_overlap_with_a_neighbour_below_the_window_is_negative():
 def test_a_best_band_that_does_not_oscillate_fails():
     with pytest.raises(ring.BenchError):
         ring.oscillating({10: (0.0, 1.05e9)}, 10, "1000 MHz")
+
+
+def test_best_code_takes_the_nearer_bracket_member_in_both_orders():
+    assert ring.best_code(1e9, 15, 1.01e9, 16, 0.97e9) == 15
+    assert ring.best_code(1e9, 15, 1.04e9, 16, 0.99e9) == 16
+
+
+def test_best_code_falls_back_to_the_nearest_visited_code():
+    assert ring.best_code(1e9, 0, -1, 1, -1, visited={16: 0.89e9, 24: 0.75e9, 0: -1}) == 16
+
+
+def test_best_code_with_nothing_oscillating_fails():
+    with pytest.raises(ring.BenchError):
+        ring.best_code(1e9, 0, -1, 1, -1, visited={0: -1})
