@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench clean
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet clean
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -27,6 +27,13 @@ settle:
 
 bench:
 	signoff sim signoff/ammolite.toml $(BENCH) --corner $(CORNER)
+
+# HEADER and NETLIST name the header.spice and cells.spice that a signoff run of the settle bench left
+swaps:
+	$(PYTHON) scripts/swaps.py $(HEADER) $(NETLIST)
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py build/signoff/ammolite/report.json "$(RUN)"
 
 clean:
 	rm -rf build spec

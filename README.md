@@ -24,7 +24,7 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of this commit (commit 7b1432f, run on 2026-12-20 in a fresh clone with an empty HOME, 31 minutes on 8 cores).
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit d818b4f (run on 2026-12-20 in a fresh clone with an empty HOME, 31 minutes on 8 cores, verdict SIGNOFF OPEN with every miss listed and the planted fault caught).
 Every figure is from the schematic netlists: junction areas and estimated wire loads, no layout. The worst
 value over the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) is given, and the typical one where the row
 is held at typical only. `doc/datasheet.md` has every row of the run, and `signoff/pending` every row that is
@@ -53,7 +53,7 @@ preset vctrl with a fine gain of 143 MHz/V. The balance search ended at vctrl = 
 of -0.005 fC per cycle, and the last ten cycles of the settled run read +0.009 fC, so the balance held. The
 settled correction is -2.6 ps, the injection removes 34 % of a phase error in each reference cycle (beta, read
 from the decay of the 100 ps step), and the delta t that they imply is -5.1 ps. The run used 18 ngspice runs and
-1219 s of CPU. The spur is read from the clk_out edges of the last ten cycles, at a 5 ps time step.
+1278 s of CPU. The spur is read from the clk_out edges of the last ten cycles, at a 5 ps time step.
 
 The block budgets of the architecture are held as the project's own rows at every corner. The bias, dividers,
 PFD and charge pump, and output buffer meet theirs. The injection pulse width and the phase-response slope miss
@@ -63,9 +63,19 @@ These rows are open, with their reasons.
 
 ![settle run](doc/figures/settle_tt.png)
 
+The plot comes from a development run of the same settle bench on the cells of commit 7b1432f at
+tt_27c_1v80, with band 16 given instead of searched and the waveforms kept (AMMOLITE_KEEP_RAW=1), drawn by
+`scripts/plot_settle.py`. That run read -54.1 dBc, a correction of -2.4 ps and beta 0.32.
+
 Rows that no bench answers yet (the corner run, power, the model, the agreement, the logic and its flow) are
 listed in `signoff/pending`, as are the ring layout and three of the four planned faults. The planted fault
 that is built (band bit 4 driven from the wrong polarity, `tests/faults/`) fails the row band_1000_overlap.
+The loop was closed with behavioural blocks first, and `doc/loop_swaps.md` keeps those runs.
+
+![ring bands](doc/figures/bands_tt.png)
+
+The band ends that the ring bench measured at tt_27c_1v80 in the run named above, drawn by
+`scripts/plot_bands.py`: each bar is one band over vctrl 0.5 to 1.3 V.
 
 ## Sign-off
 
@@ -106,10 +116,10 @@ benches in parallel, so its wall time is set by the settle bench.
 
 | bench | runs in CI | CPU of one run (s) |
 |---|---|---|
-| settle | tt | 1219 |
-| ring | tt, ss, ff, and 8 mismatch samples at tt | 213, 193, 256; samples 121 to 195 |
-| prc | tt, ss, ff | 192, 192, 202 |
-| dividers | tt, ss, ff | 200, 164, 177 (elapsed) |
+| settle | tt | 1278 |
+| ring | tt, ss, ff, and 8 mismatch samples at tt | 236, 241, 234; samples 140 to 225 |
+| prc | tt, ss, ff | 208, 186, 184 |
+| dividers | tt, ss, ff | 200, 164, 177 (elapsed, from the run of commit 7b1432f) |
 | pfdcp | tt, ss, ff | 199, 194, 187 (from its design runs) |
 | injpulse | tt, ss, ff | about 45 (from its design runs) |
 | bias | tt, ss, ff | about 3 (from its design runs) |
