@@ -1,6 +1,7 @@
 """Band choice, divider alignment and balance search of the whole loop, shared by the loop benches."""
 
 import re
+import resource
 import subprocess
 
 import numpy as np
@@ -214,7 +215,11 @@ def pump_currents(loop, vctrl):
     lines += [".control", "set num_threads=1", "op", "print i(vhold_source) i(vhold_sink)", ".endc", ".end"]
     deck = loop.folder / "pump.sp"
     deck.write_text("\n".join(lines) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=loop.folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    loop.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    loop.runs += 1
     (loop.folder / "pump.log").write_text(result.stdout + result.stderr)
     source = re.search(r"i\(vhold_source\)\s*=\s*([-0-9.eE+]+)", result.stdout)
     sink = re.search(r"i\(vhold_sink\)\s*=\s*([-0-9.eE+]+)", result.stdout)

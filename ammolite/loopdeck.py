@@ -46,7 +46,7 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
 
 
-def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls, initial=None,
+def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls,
               step=20e-12, fine_from=None, fine_step=5e-12, raw="loop.raw", probes=PROBES):
     """Text of one loop run. `controls` maps en, inj_en, ftl_en, preset, nsel to 0/1 or a PWL string for div_rst."""
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -88,7 +88,6 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
             "rfine fine 0 1meg",
         ]
     settings = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": vctrl}
-    settings.update(initial or {})
     lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in settings.items()))
     lines += [
         ".options method=trap",
