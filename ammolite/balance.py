@@ -118,7 +118,7 @@ def enable_pwl(release, vdd, edge=50e-12):
 
 def closed_loop(release, vdd):
     """Controls of a locked run: injection on, the loop closed once the divider counts."""
-    return dict(en=1, inj_en=1, ftl_en=enable_pwl(release, vdd), preset=0, nsel=1, div_rst=reset_pwl(release, vdd))
+    return dict(en=1, inj_en=1, ftl_en=enable_pwl(release, vdd), preset=0, nsel=1, div_rst=reset_pwl(release, vdd), pre_rst=0)
 
 
 def first_after(edges, instants):
@@ -141,7 +141,7 @@ def align(loop, band, vctrl):
     """
     period = 1 / TARGET
     edges = np.array([FIRST_EDGE + k * TREF for k in range(ALIGN_CYCLES + 1)])
-    controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=1, div_rst=1)
+    controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=1, div_rst=1, pre_rst=0)
     time, vectors = loop.simulate("align0", band, vctrl, edges, edges[-1] + 2e-9, controls)
     ring = loop.edges(time, vectors, "xtop.out_div")
     lock_offset = float(np.median(first_after(ring, edges[-4:-1])))

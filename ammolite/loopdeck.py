@@ -48,7 +48,7 @@ def band_bits(code):
 
 def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls,
               step=20e-12, fine_from=None, fine_step=5e-12, raw="loop.raw", probes=PROBES):
-    """Text of one loop run. `controls` maps en, inj_en, ftl_en, preset, nsel to 0/1 or a PWL string for div_rst."""
+    """Text of one loop run. `controls` maps en, inj_en, ftl_en, preset, nsel, pre_rst to 0/1 or a PWL string for div_rst."""
     lines = [title, f".include {header}", f".include {netlist}"]
     if any(view != block for block, view in views.items()):
         lines += [f".include {ROOT / name}" for name in BEHAVIOURAL_FILES]
@@ -58,14 +58,14 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
         f"vrefsrc refsrc 0 {reference_pwl(ref_edges, vdd)}",
         "rref refsrc ref 50",
     ]
-    for name in ("en", "inj_en", "ftl_en", "preset", "nsel", "div_rst"):
+    for name in ("en", "inj_en", "ftl_en", "preset", "nsel", "div_rst", "pre_rst"):
         value = controls[name]
         source = value if isinstance(value, str) else f"dc {vdd * value}"
         lines.append(f"v{name} {name} 0 {source}")
     for bit, level in zip((5, 4, 3, 2, 1, 0), band_bits(band)):
         lines.append(f"vband{bit} band{bit} 0 dc {vdd * level}")
     lines += [
-        "xtop vdd 0 ref en inj_en ftl_en preset nsel div_rst band5 band4 band3 band2 band1 band0 clk_out pre_clk"
+        "xtop vdd 0 ref en inj_en ftl_en preset nsel div_rst pre_rst band5 band4 band3 band2 band1 band0 clk_out pre_clk"
         " ammolite",
         "* clock spine: 500 um of 2 um met3 in five sections, 0.5 pF of clock pins at the far end",
         "rspine1 clk_out spine1 2.5",
@@ -141,7 +141,7 @@ def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12
     lines += [
         "* one injection pulse starts the ring, whose operating point is the balanced one",
         f"vkick kick 0 pwl(0 0 {KICK:.3e} 0 {KICK + 50e-12:.3e} {vdd} {KICK + 250e-12:.3e} {vdd} {KICK + 300e-12:.3e} 0)",
-        f"xring vdd 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf {ring}",
+        f"xring vdd 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn {ring}",
         f"xdiv2 vdd 0 out_div low div2_out {views.get('div2', 'div2')}",
         f"xdiv45 vdd 0 div2_out en low fb {views.get('div45', 'div45')}",
         f"xpre32 vdd 0 out_pre low pre_clk {views.get('pre32', 'pre32')}",

@@ -22,7 +22,7 @@ c1 zero vss {c1}
 c2 vctrl vss {c2}
 .ends
 
-.subckt injpulse_beh vdd vss ref inj_en nsel inj refd width=300e-12 inj_delay=100e-12 refd_delay=150e-12
+.subckt injpulse_beh vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd width=300e-12 inj_delay=100e-12 refd_delay=150e-12
 aref [ref inj_en] [ref_d en_d] adc_inj
 adel ref_d ref_w inv_width
 apulse [ref_d ref_w en_d] inj_d and_inj

@@ -58,7 +58,7 @@ def circuit(env, cnode=0.0, solver="sparse"):
         f".param cnode={cnode:.4e}",
         "",
         "* ring under test",
-        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf ring cnode_extra={cnode}",
+        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring cnode_extra={cnode}",
         f"vring vring 0 {vdd}",
         f"vctrl vctrl 0 {VCTRL_PRESET}",
         "ibias ibias_ring 0 20u",

@@ -1,11 +1,11 @@
 .subckt cp vdd vss up upb dn dnb ibias_cp ftl_en preset vpreset vctrl
 
 * current mirrors
-xmirror_reference ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ long channel for matching, vsg near 1 v at 10 ua
-xmirror_up source ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ up source, 1:1
-xmirror_feed nbias ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 $ feeds the nmos reference, 1:2
+xmirror_reference ibias_cp ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ long channel for matching, vsg near 1 v at 10 ua
+xmirror_up source ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ up source, 1:1
+xmirror_feed nbias ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 $ feeds the nmos reference, 1:2
 xmirror_nref nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 ua reference saves power
-xmirror_down sink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ down sink, 2:1
+xmirror_down sink nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ down sink, 2:1
 
 * loop enable, in series with the sources
 xenable_up steer_source ftl_en_b source vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ acts as a cascode when on
@@ -22,12 +22,12 @@ xsteer_down vctrl dn steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.14
 xsteer_down_dump dump dnb steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dump buffer, complementary inputs cover vctrl 0.5 to 1.3 v
-xbuffer_ntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 $ 10 ua, so the buffer absorbs a steady 10 ua
+xbuffer_ntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ 10 ua, so the buffer absorbs a steady 10 ua
 xbuffer_nin nload vctrl ntail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion pair
 xbuffer_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbuffer_nload nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xbuffer_nout dump nload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbuffer_ptail ptail ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ 10 ua
+xbuffer_ptail ptail ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=4 m=4 $ 10 ua
 xbuffer_pin pload vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbuffer_pfb dump dump ptail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbuffer_pload pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

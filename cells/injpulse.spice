@@ -1,4 +1,4 @@
-.subckt injpulse vdd vss ref inj_en nsel inj refd
+.subckt injpulse vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd
 
 * reference buffer
 xbuffer1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small load on the pad net

@@ -6,6 +6,6 @@ xzero vctrl zero vss sky130_fd_pr__res_high_po w=1.41 l={resistor_length}
 
 * integrating and ripple capacitors
 * unit 25 um x 25 um is 1.265 pf, so 79 units give 100 pf and 4 units 5.1 pf
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m={c1_units}
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m={c2_units}
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c1_units} m={c1_units}
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c2_units} m={c2_units}
 .ends

@@ -17,13 +17,13 @@ cw_bottom bottom vss 2f $ wire estimate
 
 * bit 0
 xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2 $ sets the quarter step
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ sets the quarter step
 xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
 xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -31,13 +31,13 @@ xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0
 xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um a unit
 xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
 xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=4
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
 xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=8
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
 xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
@@ -53,7 +53,7 @@ cw_stage1 stage1 vss 1f $ wire estimate
 cw_stage2 stage2 vss 1f $ wire estimate
 .ends
 
-.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf cnode_extra=0
+.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn cnode_extra=0
 
 * starving bias
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block

@@ -1,15 +1,15 @@
 * ammolite top level: every leaf block joined, with estimated route loads between them
-.subckt ammolite vdd vss ref en inj_en ftl_en preset nsel div_rst
+.subckt ammolite vdd vss ref en inj_en ftl_en preset nsel div_rst pre_rst
 + band5 band4 band3 band2 band1 band0 clk_out pre_clk
 
 * bias
 xbias vdd vss en ibias_cp ibias_ring vpreset bias
 
 * reference path
-xinjpulse vdd vss ref inj_en nsel inj refd injpulse
+xinjpulse vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd injpulse
 
 * oscillator
-xring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf ring
+xring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring
 
 * feedback divider
 xdiv2 vdd vss out_div div_rst div2_out div2
@@ -22,7 +22,7 @@ xlpf vctrl vss lpf
 
 * outputs
 xoutbuf vdd vss out_buf clk_out outbuf
-xpre32 vdd vss out_pre div_rst pre_clk pre32
+xpre32 vdd vss out_pre pre_rst pre_clk pre32
 
 * route estimates between blocks
 cw_inj inj vss 8f
