@@ -1,0 +1,669 @@
+"""Edge-by-edge model of the analog side of ammolite-clock, resolved at events."""
+
+import dataclasses
+import bisect
+import heapq
+import json
+import math
+
+import numpy as np
+
+FREF = 100e6
+BANDS = 64
+PRESCALE = 32
+CONTROLS = ("band", "inj_en", "ftl_en", "preset", "nsel", "div_rst", "pre_rst")
+
+# series below this |x|, where the closed forms lose digits to cancellation
+SERIES_LIMIT = 1e-2
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def phi1(x):
+    """(exp(x) - 1) / x, the mean of exp(x u) for u over [0, 1]."""
+    if abs(x) < SERIES_LIMIT:
+        return 1 + x / 2 + x * x / 6 + x ** 3 / 24 + x ** 4 / 120
+    return math.expm1(x) / x
+
+
+def psi(x):
+    """Integral of u exp(x u) for u over [0, 1]."""
+    if abs(x) < SERIES_LIMIT:
+        return 1 / 2 + x / 3 + x * x / 8 + x ** 3 / 30 + x ** 4 / 144
+    return (x * math.exp(x) - math.expm1(x)) / (x * x)
+
+
+def interpolate(x, y, value):
+    """Straight line between the two points of increasing x around value (x[0] <= value <= x[-1])."""
+    index = min(max(bisect.bisect_right(x, value) - 1, 0), len(x) - 2)
+    x0, x1 = x[index], x[index + 1]
+    return y[index] + (y[index + 1] - y[index]) * (value - x0) / (x1 - x0)
+
+
+class Trajectory:
+    """vctrl(s) = c + d s + a0 exp(r0 s) + a1 exp(r1 s) between two events, and the zero node likewise."""
+
+    __slots__ = ("c", "d", "a0", "r0", "a1", "r1", "zero_c", "zero_a0", "zero_a1")
+
+    def __init__(self, c, d, a0, r0, a1, r1, zero_c, zero_a0, zero_a1):
+        self.c, self.d = c, d
+        self.a0, self.r0, self.a1, self.r1 = a0, r0, a1, r1
+        self.zero_c, self.zero_a0, self.zero_a1 = zero_c, zero_a0, zero_a1
+
+    def vctrl(self, s):
+        value = self.c + self.d * s + self.a0 * math.exp(self.r0 * s)
+        if self.a1:
+            value += self.a1 * math.exp(self.r1 * s)
+        return value
+
+    def zero(self, s):
+        value = self.zero_c + self.d * s + self.zero_a0 * math.exp(self.r0 * s)
+        if self.zero_a1:
+            value += self.zero_a1 * math.exp(self.r1 * s)
+        return value
+
+    def integrals(self, s):
+        """Integrals of vctrl and of vctrl squared over [0, s]."""
+        c, d, a0, r0, a1, r1 = self.c, self.d, self.a0, self.r0, self.a1, self.r1
+        mean0 = phi1(r0 * s)
+        linear = c * s + d * s * s / 2 + a0 * s * mean0
+        square = (c * c * s + c * d * s * s + d * d * s ** 3 / 3 + 2 * c * a0 * s * mean0
+                  + a0 * a0 * s * phi1(2 * r0 * s))
+        if d:
+            square += 2 * d * a0 * s * s * psi(r0 * s)
+        if a1:
+            mean1 = phi1(r1 * s)
+            linear += a1 * s * mean1
+            square += 2 * c * a1 * s * mean1 + a1 * a1 * s * phi1(2 * r1 * s) + 2 * a0 * a1 * s * phi1((r0 + r1) * s)
+            if d:
+                square += 2 * d * a1 * s * s * psi(r1 * s)
+        return linear, square
+
+
+class LoopFilter:
+    """R in series with C1 from vctrl to ground, C2 from vctrl to ground, and the preset path to vpreset."""
+
+    def __init__(self, resistance, c1, c2, preset_resistance, vpreset):
+        if not (resistance > 0 and c1 > 0 and c2 > 0 and preset_resistance > 0):
+            raise ModelError("filter and preset values must be positive")
+        self.resistance = resistance
+        self.c1 = c1
+        self.c2 = c2
+        self.preset_resistance = preset_resistance
+        self.vpreset = vpreset
+        self.total = c1 + c2
+        self.tau = resistance * c1 * c2 / self.total
+
+        # preset mode: x' = A x + b with x = (vctrl, zero)
+        a00 = -(1 / resistance + 1 / preset_resistance) / c2
+        a01 = 1 / (resistance * c2)
+        a10 = 1 / (resistance * c1)
+        a11 = -1 / (resistance * c1)
+        trace = a00 + a11
+        determinant = a00 * a11 - a01 * a10
+        root = math.sqrt(trace * trace / 4 - determinant)
+        self.preset_rates = (trace / 2 + root, trace / 2 - root)
+        self.a00, self.a01 = a00, a01
+
+    def trajectory(self, vctrl, zero, current, preset):
+        if not preset:
+            # total charge rises at the current, the difference across R relaxes with tau
+            charge = self.c1 * zero + self.c2 * vctrl
+            difference = vctrl - zero
+            settled = current * self.tau / self.c2
+            step = difference - settled
+            return Trajectory((charge + self.c1 * settled) / self.total, current / self.total,
+                              self.c1 * step / self.total, -1 / self.tau, 0.0, 0.0,
+                              (charge - self.c2 * settled) / self.total, -self.c2 * step / self.total, 0.0)
+        final = self.vpreset + current * self.preset_resistance
+        # eigenvectors (a01, rate - a00); solve for the two mode weights
+        r0, r1 = self.preset_rates
+        e0 = (self.a01, r0 - self.a00)
+        e1 = (self.a01, r1 - self.a00)
+        x0, x1 = vctrl - final, zero - final
+        determinant = e0[0] * e1[1] - e1[0] * e0[1]
+        w0 = (x0 * e1[1] - e1[0] * x1) / determinant
+        w1 = (e0[0] * x1 - x0 * e0[1]) / determinant
+        return Trajectory(final, 0.0, w0 * e0[0], r0, w1 * e1[0], r1, final, w0 * e0[1], w1 * e1[1])
+
+
+class Tuning:
+    """Ring frequency f = p0 + p1 v + p2 v^2 in each band, through the table's points at its vctrl values."""
+
+    def __init__(self, vctrl_points, table_hz, vctrl_min, vctrl_max):
+        points = np.asarray(vctrl_points, dtype=float)
+        table = np.asarray(table_hz, dtype=float)
+        if points.ndim != 1 or not 1 <= points.size <= 3 or np.any(np.diff(points) <= 0):
+            raise ModelError("the tuning table needs one to three increasing vctrl values")
+        if table.shape != (BANDS, points.size) or not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise ModelError(f"the tuning table must hold {BANDS} rows of {points.size} positive frequencies")
+        self.coefficients = []
+        self.shapes = []
+        for row in table:
+            coefficients, shape = self._fit(points, row, vctrl_min, vctrl_max)
+            self.coefficients.append(coefficients)
+            self.shapes.append(shape)
+
+    @staticmethod
+    def _fit(points, row, vctrl_min, vctrl_max):
+        """The interpolating quadratic where it is positive and monotonic over the vctrl range, else a line."""
+        span = np.linspace(vctrl_min, vctrl_max, 65)
+        if points.size == 3:
+            p2, p1, p0 = np.polyfit(points, row, 2)
+            slope = p1 + 2 * p2 * span
+            if (np.all(slope > 0) or np.all(slope < 0)) and np.all(p0 + p1 * span + p2 * span ** 2 > 0):
+                return (float(p0), float(p1), float(p2)), "quadratic"
+        if points.size == 1:
+            return (float(row[0]), 0.0, 0.0), "constant"
+        p1, p0 = np.polyfit(points, row, 1)
+        if not np.all(p0 + p1 * span > 0):
+            raise ModelError("a band's frequency falls to zero inside the vctrl range")
+        return (float(p0), float(p1), 0.0), "line"
+
+    def frequency(self, band, vctrl):
+        p0, p1, p2 = self.coefficients[band]
+        return p0 + p1 * vctrl + p2 * vctrl * vctrl
+
+    def gain(self, band, vctrl):
+        """Fine gain in Hz/V."""
+        p0, p1, p2 = self.coefficients[band]
+        return p1 + 2 * p2 * vctrl
+
+    def cycles(self, band, trajectory, s):
+        """Ring cycles over [0, s] of a filter trajectory: the phase integral."""
+        p0, p1, p2 = self.coefficients[band]
+        linear, square = trajectory.integrals(s)
+        return p0 * s + p1 * linear + p2 * square
+
+    def vctrl_for(self, band, frequency, vctrl_min, vctrl_max):
+        """vctrl within the range at which the band runs at `frequency`, None where it cannot."""
+        p0, p1, p2 = self.coefficients[band]
+        if p2 == 0:
+            roots = [] if p1 == 0 else [(frequency - p0) / p1]
+        else:
+            discriminant = p1 * p1 - 4 * p2 * (p0 - frequency)
+            if discriminant < 0:
+                return None
+            roots = [(-p1 + sign * math.sqrt(discriminant)) / (2 * p2) for sign in (1, -1)]
+        inside = [root for root in roots if vctrl_min <= root <= vctrl_max]
+        return inside[0] if inside else None
+
+
+class PhaseResponse:
+    """Phase shift against lateness, both in ring periods, periodic; positive shift advances the ring."""
+
+    def __init__(self, lateness, shift):
+        lateness = np.asarray(lateness, dtype=float)
+        shift = np.asarray(shift, dtype=float)
+        if lateness.ndim != 1 or lateness.shape != shift.shape or lateness.size < 4:
+            raise ModelError("the phase response needs at least four (lateness, shift) pairs")
+        if not (np.all(np.isfinite(lateness)) and np.all(np.isfinite(shift))):
+            raise ModelError("the phase response holds non-finite values")
+        if np.any(np.abs(lateness) > 0.5) or np.any(np.abs(shift) >= 0.5):
+            raise ModelError("lateness and shift must be fractions of a period within half a period")
+        order = np.argsort(lateness)
+        self.lateness = lateness[order]
+        self.shift = shift[order]
+        if np.any(np.diff(self.lateness) <= 0):
+            raise ModelError("the phase response repeats a lateness")
+        # one period's points with a copy of each end beyond it, for plain interpolation
+        self._x = [float(self.lateness[-1] - 1)] + self.lateness.tolist() + [float(self.lateness[0] + 1)]
+        self._y = [float(self.shift[-1])] + self.shift.tolist() + [float(self.shift[0])]
+
+    def __call__(self, lateness):
+        lateness = (lateness + 0.5) % 1.0 - 0.5
+        return interpolate(self._x, self._y, lateness)
+
+    def operating_point(self):
+        """Lateness and slope where the shift rises through zero, the stable point of injection lock."""
+        x = np.concatenate([self.lateness, [self.lateness[0] + 1]])
+        y = np.concatenate([self.shift, [self.shift[0]]])
+        found = []
+        for index in range(len(x) - 1):
+            if y[index] < 0 <= y[index + 1]:
+                slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
+                # a rise of more than one period per period is the wrap at half a period, not a lock point
+                if slope < 1:
+                    found.append((x[index] - y[index] / slope, slope))
+        if len(found) != 1:
+            raise ModelError(f"the phase response has {len(found)} stable zero crossings, expected one")
+        crossing, slope = found[0]
+        return (crossing + 0.5) % 1.0 - 0.5, slope
+
+
+class Pump:
+    """Net charge per reference cycle against the offset of fb behind refd, static currents beyond the curve."""
+
+    def __init__(self, offsets, charges, source, sink, reset):
+        offsets = np.asarray(offsets, dtype=float)
+        charges = np.asarray(charges, dtype=float)
+        if offsets.ndim != 1 or offsets.shape != charges.shape or offsets.size < 3:
+            raise ModelError("the pump curve needs at least three (offset, charge) pairs")
+        if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))) or np.any(np.diff(offsets) <= 0):
+            raise ModelError("the pump curve must have increasing finite offsets and finite charges")
+        if not (offsets[0] < 0 < offsets[-1]):
+            raise ModelError("the pump curve must span both signs of offset")
+        if not (source > 0 and sink > 0 and reset > 0):
+            raise ModelError("pump currents and reset width must be positive")
+        self.offsets = offsets
+        self.charges = charges
+        self._x = offsets.tolist()
+        self._y = charges.tolist()
+        self.source = source
+        self.sink = sink
+        self.reset = reset
+
+    def charge(self, offset):
+        if offset > self.offsets[-1]:
+            return float(self.charges[-1] + self.source * (offset - self.offsets[-1]))
+        if offset < self.offsets[0]:
+            return float(self.charges[0] + self.sink * (offset - self.offsets[0]))
+        return interpolate(self._x, self._y, offset)
+
+    def residual(self, offset):
+        """Charge of a pair beyond what the lone pulse (the offset's width at the static current) delivered."""
+        static = self.source * offset if offset > 0 else self.sink * offset
+        return self.charge(offset) - static
+
+    def gain(self, offset=None):
+        """Charge per second of offset: the slope of the curve's segment that holds the offset (default: its zero)."""
+        if offset is None:
+            offset = self.balance()
+        index = int(np.clip(np.searchsorted(self.offsets, offset) - 1, 0, self.offsets.size - 2))
+        return float((self.charges[index + 1] - self.charges[index]) / (self.offsets[index + 1] - self.offsets[index]))
+
+    def balance(self):
+        """Offset of zero net charge."""
+        for index in range(self.offsets.size - 1):
+            q0, q1 = self.charges[index], self.charges[index + 1]
+            if q0 <= 0 < q1:
+                return float(self.offsets[index] - q0 * (self.offsets[index + 1] - self.offsets[index]) / (q1 - q0))
+        raise ModelError("the pump curve does not rise through zero")
+
+
+def inverse_capacitance_table(fastest_hz, slowest_hz, fine_range=0.09, vctrl=(0.5, 0.9, 1.3), vpreset=0.9):
+    """Synthetic band table: 1/(a + b code) at vpreset, the fine range spread linearly over vctrl."""
+    a = 1 / fastest_hz
+    b = (1 / slowest_hz - a) / (BANDS - 1)
+    span = vctrl[-1] - vctrl[0]
+    return [[(1 + fine_range * (v - vpreset) / span) / (a + b * code) for v in vctrl] for code in range(BANDS)]
+
+
+@dataclasses.dataclass
+class Parameters:
+    """Everything the model takes from the block benches of one corner; SI units, ring periods for the PRC."""
+
+    corner: str
+    fref: float
+    vdd: float
+    tuning_vctrl: list
+    tuning_hz: list
+    prc_n10: dict
+    prc_n8: dict
+    pulse_delay: float
+    refd_delay: float
+    divider_delay_n10: float
+    divider_delay_n8: float
+    prescaler_delay: float
+    pump_offsets: list
+    pump_charges: list
+    pump_source: float
+    pump_sink: float
+    pump_reset: float
+    filter_resistance: float
+    filter_c1: float
+    filter_c2: float
+    vpreset: float
+    preset_resistance: float
+    vctrl_min: float
+    vctrl_max: float
+    sources: dict = dataclasses.field(default_factory=dict)
+
+    def __post_init__(self):
+        self.check()
+
+    def check(self):
+        """Build every part once, so that a garbled set fails here and not inside a run."""
+        for field in dataclasses.fields(self):
+            value = getattr(self, field.name)
+            if field.type is float and not (isinstance(value, (int, float)) and math.isfinite(value)):
+                raise ModelError(f"parameter {field.name} is not a finite number: {value!r}")
+        if not (self.fref > 0 and self.vdd > 0 and self.vctrl_min < self.vctrl_max):
+            raise ModelError("fref, vdd and the vctrl range must be positive and ordered")
+        for name in ("pulse_delay", "refd_delay", "divider_delay_n10", "divider_delay_n8", "prescaler_delay"):
+            if not 0 <= getattr(self, name) < 1 / self.fref:
+                raise ModelError(f"{name} must lie within one reference period")
+        for name in ("prc_n10", "prc_n8"):
+            response = getattr(self, name)
+            if not isinstance(response, dict) or set(response) != {"lateness", "shift"}:
+                raise ModelError(f"{name} must hold lateness and shift")
+        self.parts()
+
+    def parts(self):
+        return dict(
+            tuning=Tuning(self.tuning_vctrl, self.tuning_hz, self.vctrl_min, self.vctrl_max),
+            filter=LoopFilter(self.filter_resistance, self.filter_c1, self.filter_c2, self.preset_resistance,
+                              self.vpreset),
+            pump=Pump(self.pump_offsets, self.pump_charges, self.pump_source, self.pump_sink, self.pump_reset),
+            responses={1: PhaseResponse(**self.prc_n10), 0: PhaseResponse(**self.prc_n8)},
+        )
+
+    def to_dict(self):
+        return json.loads(json.dumps(dataclasses.asdict(self)))
+
+    @classmethod
+    def from_dict(cls, values):
+        if not isinstance(values, dict):
+            raise ModelError("parameters must be a dict")
+        names = {field.name for field in dataclasses.fields(cls)}
+        missing = names - set(values) - {"sources"}
+        unknown = set(values) - names
+        if missing or unknown:
+            raise ModelError(f"parameters missing {sorted(missing)}, unknown {sorted(unknown)}")
+        return cls(**values)
+
+    def replace(self, **changes):
+        return dataclasses.replace(self, **changes)
+
+    @classmethod
+    def fit(cls, environment):
+        from ammolite import fits
+        return fits.fit(environment)
+
+    @classmethod
+    def nominal(cls):
+        """Typical set from the block benches at tt_27c_1v80 (prc and pfdcp runs of commit 5797a74, first-cut
+        injpulse and ring figures), for use until the fits run.
+
+        The divider delay is chosen so that the nominal loop balances near the delta t of the settle run.
+        """
+        vctrl = [0.5, 0.9, 1.3]
+        # 1/(a + b code): 0.9925 GHz at band 16 and 0.8082 GHz at band 26, 141 MHz/V near 1.0 GHz
+        table = [[(1 + 0.141 * (v - 0.9)) / (0.640e-9 + 0.02298e-9 * code) for v in vctrl] for code in range(BANDS)]
+        prc_n10 = dict(
+            lateness=[-0.458, -0.365, -0.311, -0.269, -0.227, -0.193, -0.144, -0.119, -0.106, -0.051, 0.011, 0.064,
+                      0.116, 0.171, 0.226, 0.239, 0.349, 0.384, 0.437, 0.484],
+            shift=[-0.456, -0.188, -0.318, -0.32, -0.301, -0.273, -0.224, -0.199, -0.185, -0.125, -0.063, -0.025,
+                   -0.007, 0.01, 0.043, 0.054, 0.17, 0.218, 0.292, 0.366])
+        prc_n8 = dict(
+            lateness=[-0.484, -0.442, -0.393, -0.341, -0.301, -0.275, -0.221, -0.18, -0.151, -0.147, -0.062, -0.017,
+                      0.056, 0.128, 0.185, 0.236, 0.284, 0.326, 0.385, 0.42],
+            shift=[-0.442, -0.049, -0.267, -0.349, -0.339, -0.326, -0.277, -0.242, -0.212, -0.205, -0.116, -0.07,
+                   -0.02, 0.004, 0.037, 0.079, 0.127, 0.18, 0.26, 0.312])
+        offsets = [-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12]
+        charges = [value * 1e-15 for value in (-0.307939, -0.158596, -0.077841, 0.00838746, 0.0962558, 0.180159,
+                                                0.333147)]
+        return cls(
+            corner="nominal", fref=FREF, vdd=1.8, tuning_vctrl=vctrl, tuning_hz=table,
+            prc_n10=prc_n10, prc_n8=prc_n8,
+            pulse_delay=197e-12, refd_delay=736e-12, divider_delay_n10=405e-12, divider_delay_n8=405e-12,
+            prescaler_delay=400e-12,
+            pump_offsets=offsets, pump_charges=charges, pump_source=9.89e-6, pump_sink=9.96e-6, pump_reset=132e-12,
+            filter_resistance=20e3, filter_c1=100e-12, filter_c2=5.1e-12,
+            vpreset=0.9, preset_resistance=51e3, vctrl_min=0.0, vctrl_max=1.8,
+            sources={"all": "typical set from block benches at tt_27c_1v80"},
+        )
+
+
+class Analog:
+    """The ring, injection, dividers, PFD, pump and filter, advanced from event to event."""
+
+    def __init__(self, parameters, seed=0, vctrl=0.0):
+        self.parameters = parameters
+        parts = parameters.parts()
+        self.tuning = parts["tuning"]
+        self.filter = parts["filter"]
+        self.pump = parts["pump"]
+        self.responses = parts["responses"]
+        self.fref = parameters.fref
+        random = np.random.default_rng(seed)
+
+        self.time = 0.0
+        self._vctrl = float(vctrl)
+        self._zero = float(vctrl)
+        self.phase = float(random.uniform(0.0, 1.0))
+        self.counted = math.floor(self.phase)
+        self._start_divider = int(random.integers(0, 10))
+        self._start_prescaler = int(random.integers(0, PRESCALE))
+
+        self._reference_on = True
+        self._next_reference = 0
+        self.prescaler_stopped = False
+        self.forced_frequency = None
+
+        self.controls = None
+        self.band = 0
+        self.ratio = 10
+        self._events = []
+        self._order = 0
+        self._divider_next = None
+        self._prescaler_next = None
+
+        self._pfd = "idle"
+        self._pfd_since = 0.0
+        self._reset_current = 0.0
+
+        self.lateness = None
+        self.correction = None
+        self.offset = None
+        self.references = 0
+        self.cycles_per_reference = None
+        self._counted_at_reference = self.counted
+
+    # observables
+
+    @property
+    def vctrl(self):
+        return self._vctrl
+
+    @property
+    def frequency(self):
+        if self.forced_frequency is not None:
+            return self.forced_frequency
+        return self.tuning.frequency(self.band, self._vctrl)
+
+    @property
+    def locked_phase_error(self):
+        """Lateness of the ring edge at the last injection, in seconds (None before the first)."""
+        return self.lateness
+
+    @property
+    def reference_on(self):
+        return self._reference_on
+
+    @reference_on.setter
+    def reference_on(self, value):
+        value = bool(value)
+        if value and not self._reference_on:
+            self._next_reference = math.floor(self.time * self.fref) + 1
+        self._reference_on = value
+
+    # events
+
+    def _push(self, time, kind):
+        self._order += 1
+        heapq.heappush(self._events, (time, self._order, kind))
+
+    def _drop(self, kind):
+        self._events = [event for event in self._events if event[2] != kind]
+        heapq.heapify(self._events)
+
+    def _apply(self, controls):
+        if not isinstance(controls, dict) or set(controls) != set(CONTROLS):
+            raise ModelError(f"controls must hold exactly {CONTROLS}")
+        band = int(controls["band"])
+        if not 0 <= band < BANDS:
+            raise ModelError(f"band {band} outside 0 to {BANDS - 1}")
+        levels = {name: int(controls[name]) for name in CONTROLS if name != "band"}
+        if any(level not in (0, 1) for level in levels.values()):
+            raise ModelError("control lines must be 0 or 1")
+        previous = self.controls
+        self.band = band
+        self.ratio = 10 if levels["nsel"] else 8
+        first_edge = math.floor(self.phase + 0.5) + 1
+
+        # the divider counts from the first rising edge after a whole low phase following release
+        if levels["div_rst"]:
+            self._divider_next = None
+            self._drop("fb")
+        elif previous is None:
+            self._divider_next = first_edge + self._start_divider % self.ratio
+        elif previous["div_rst"]:
+            self._divider_next = first_edge
+
+        # pre32 has its own reset; its output first rises on the 16th counted edge after release
+        if levels["pre_rst"]:
+            self._prescaler_next = None
+            self._drop("pre_clk")
+        elif previous is None:
+            self._prescaler_next = first_edge + self._start_prescaler
+        elif previous["pre_rst"]:
+            self._prescaler_next = first_edge + PRESCALE // 2 - 1
+
+        self.controls = dict(levels, band=band)
+
+    def _current(self):
+        if not self.controls["ftl_en"]:
+            return 0.0
+        if self._pfd == "up":
+            current = self.pump.source
+        elif self._pfd == "down":
+            current = -self.pump.sink
+        elif self._pfd == "reset":
+            current = self._reset_current
+        else:
+            return 0.0
+        # the pump runs out of headroom at the rails
+        if (current > 0 and self._vctrl >= self.parameters.vctrl_max) or \
+                (current < 0 and self._vctrl <= self.parameters.vctrl_min):
+            return 0.0
+        return current
+
+    def _cycles(self, trajectory, s):
+        if self.forced_frequency is not None:
+            return self.forced_frequency * s
+        return self.tuning.cycles(self.band, trajectory, s)
+
+    def _crossing(self, trajectory, span, needed):
+        """Time within the span at which the ring has made `needed` more cycles, by safeguarded Newton."""
+        low, high = 0.0, span
+        s = min(span, needed / max(self.frequency, 1.0))
+        for _ in range(60):
+            error = self._cycles(trajectory, s) - needed
+            if abs(error) < 1e-10:
+                return s
+            if error > 0:
+                high = s
+            else:
+                low = s
+            rate = self.forced_frequency if self.forced_frequency is not None else \
+                self.tuning.frequency(self.band, trajectory.vctrl(s))
+            step = s - error / rate if rate > 0 else -1.0
+            s = step if low < step < high else (low + high) / 2
+        raise ModelError("the ring phase did not converge onto an edge")
+
+    def _move(self, trajectory, s, cycles=None):
+        if s > 0:
+            self.phase += self._cycles(trajectory, s) if cycles is None else cycles
+            self._vctrl = min(max(trajectory.vctrl(s), self.parameters.vctrl_min), self.parameters.vctrl_max)
+            self._zero = trajectory.zero(s)
+            self.time += s
+        self.counted = max(self.counted, math.floor(self.phase))
+
+    def _target(self):
+        targets = [edge for edge in (self._divider_next, self._prescaler_next) if edge is not None]
+        return min(targets) if targets else None
+
+    def _edge(self, edge):
+        """The ring has made edge number `edge`: feed the divider and the prescaler."""
+        p = self.parameters
+        if edge == self._divider_next:
+            self._push(self.time + (p.divider_delay_n10 if self.ratio == 10 else p.divider_delay_n8), "fb")
+            self._divider_next += self.ratio
+        if edge == self._prescaler_next:
+            if not self.prescaler_stopped:
+                self._push(self.time + p.prescaler_delay, "pre_clk")
+            self._prescaler_next += PRESCALE
+
+    def _reference_edge(self):
+        p = self.parameters
+        self.references += 1
+        self.cycles_per_reference = self.counted - self._counted_at_reference
+        self._counted_at_reference = self.counted
+        if self.controls["inj_en"]:
+            self._push(self.time + p.pulse_delay, "inject")
+        self._push(self.time + p.refd_delay, "refd")
+
+    def _inject(self):
+        if self.forced_frequency is not None:
+            return
+        frequency = self.frequency
+        lateness = round(self.phase) - self.phase
+        shift = self.responses[self.controls["nsel"]](lateness)
+        self.phase += shift
+        self.counted = max(self.counted, math.floor(self.phase))
+        self.lateness = lateness / frequency
+        self.correction = shift / frequency
+
+    def _pair(self, offset):
+        self.offset = offset
+        self._reset_current = self.pump.residual(offset) / self.pump.reset
+        self._pfd = "reset"
+        self._push(self.time + self.pump.reset, "reset_end")
+
+    def _handle(self, kind, edges):
+        if kind == "reference":
+            self._reference_edge()
+        elif kind == "inject":
+            self._inject()
+        elif kind == "refd":
+            if self._pfd == "down":
+                self._pair(self._pfd_since - self.time)
+            elif self._pfd == "idle":
+                self._pfd, self._pfd_since = "up", self.time
+        elif kind == "fb":
+            if self._pfd == "up":
+                self._pair(self.time - self._pfd_since)
+            elif self._pfd == "idle":
+                self._pfd, self._pfd_since = "down", self.time
+        elif kind == "reset_end":
+            self._pfd = "idle"
+            self._reset_current = 0.0
+        elif kind == "pre_clk":
+            edges.append(self.time)
+
+    def advance(self, until, controls):
+        """Run to `until` with the controls held; return the pre_clk rising edges in (time, until]."""
+        if not until >= self.time:
+            raise ModelError(f"cannot run back from {self.time} to {until}")
+        self._apply(controls)
+        edges = []
+        while True:
+            # edges passed by an injection's jump happen now
+            target = self._target()
+            while target is not None and target <= self.counted:
+                self._edge(target)
+                target = self._target()
+
+            reference = self._next_reference / self.fref if self._reference_on else math.inf
+            timed = self._events[0][0] if self._events else math.inf
+            stop = min(reference, timed, until)
+            trajectory = self.filter.trajectory(self._vctrl, self._zero, self._current(), self.controls["preset"])
+            span = stop - self.time
+            cycles = self._cycles(trajectory, span) if span > 0 else 0.0
+            if target is not None and cycles >= target - self.phase:
+                self._move(trajectory, self._crossing(trajectory, span, target - self.phase))
+                self.counted = max(self.counted, target)
+                continue
+            self._move(trajectory, span, cycles)
+            self.time = stop
+            if stop == reference:
+                self._next_reference += 1
+                self._reference_edge()
+            elif stop == timed:
+                _, _, kind = heapq.heappop(self._events)
+                self._handle(kind, edges)
+            else:
+                return edges
