@@ -307,6 +307,7 @@ class Parameters:
     divider_delay_n10: float
     divider_delay_n8: float
     prescaler_delay: float
+    prescaler_first: int
     pump_offsets: list
     pump_charges: list
     pump_source: float
@@ -332,6 +333,8 @@ class Parameters:
                 raise ModelError(f"parameter {field.name} is not a finite number: {value!r}")
         if not (self.fref > 0 and self.vdd > 0 and self.vctrl_min < self.vctrl_max):
             raise ModelError("fref, vdd and the vctrl range must be positive and ordered")
+        if not (isinstance(self.prescaler_first, int) and 1 <= self.prescaler_first <= PRESCALE):
+            raise ModelError(f"prescaler_first must be a whole number of edges from 1 to {PRESCALE}")
         for name in ("pulse_delay", "refd_delay", "divider_delay_n10", "divider_delay_n8", "prescaler_delay"):
             if not 0 <= getattr(self, name) < 1 / self.fref:
                 raise ModelError(f"{name} must lie within one reference period")
@@ -374,11 +377,8 @@ class Parameters:
 
     @classmethod
     def nominal(cls):
-        """Typical set from the block benches at tt_27c_1v80 (prc and pfdcp runs of commit 5797a74, first-cut
-        injpulse and ring figures), for use until the fits run.
-
-        The divider delay is chosen so that the nominal loop balances near the delta t of the settle run.
-        """
+        """Typical set from the block runs at tt_27c_1v80 on the cells of commit 5797a74 (prc and pfdcp benches,
+        and the fits' delay, prescaler, filter and preset runs), for use until the fits run."""
         vctrl = [0.5, 0.9, 1.3]
         # 1/(a + b code): 0.9925 GHz at band 16 and 0.8082 GHz at band 26, 141 MHz/V near 1.0 GHz
         table = [[(1 + 0.141 * (v - 0.9)) / (0.640e-9 + 0.02298e-9 * code) for v in vctrl] for code in range(BANDS)]
@@ -398,11 +398,11 @@ class Parameters:
         return cls(
             corner="nominal", fref=FREF, vdd=1.8, tuning_vctrl=vctrl, tuning_hz=table,
             prc_n10=prc_n10, prc_n8=prc_n8,
-            pulse_delay=197e-12, refd_delay=736e-12, divider_delay_n10=405e-12, divider_delay_n8=405e-12,
-            prescaler_delay=400e-12,
+            pulse_delay=222e-12, refd_delay=785e-12, divider_delay_n10=420e-12, divider_delay_n8=420e-12,
+            prescaler_delay=1016e-12, prescaler_first=1,
             pump_offsets=offsets, pump_charges=charges, pump_source=9.89e-6, pump_sink=9.96e-6, pump_reset=132e-12,
-            filter_resistance=20e3, filter_c1=100e-12, filter_c2=5.1e-12,
-            vpreset=0.9, preset_resistance=51e3, vctrl_min=0.0, vctrl_max=1.8,
+            filter_resistance=20.2e3, filter_c1=99.9e-12, filter_c2=5.07e-12,
+            vpreset=0.8995, preset_resistance=51.5e3, vctrl_min=0.0, vctrl_max=1.8,
             sources={"all": "typical set from block benches at tt_27c_1v80"},
         )
 
@@ -430,7 +430,7 @@ class Analog:
 
         self._reference_on = True
         self._next_reference = 0
-        self.prescaler_stopped = False
+        self._prescaler_stopped = False
         self.forced_frequency = None
 
         self.controls = None
@@ -477,8 +477,19 @@ class Analog:
     def reference_on(self, value):
         value = bool(value)
         if value and not self._reference_on:
-            self._next_reference = math.floor(self.time * self.fref) + 1
+            # an edge within a millionth of a period of now counts as past
+            self._next_reference = math.floor(self.time * self.fref + 1e-6) + 1
         self._reference_on = value
+
+    @property
+    def prescaler_stopped(self):
+        return self._prescaler_stopped
+
+    @prescaler_stopped.setter
+    def prescaler_stopped(self, value):
+        self._prescaler_stopped = bool(value)
+        if self._prescaler_stopped:
+            self._drop("pre_clk")
 
     # events
 
@@ -513,14 +524,14 @@ class Analog:
         elif previous["div_rst"]:
             self._divider_next = first_edge
 
-        # pre32 has its own reset; its output first rises on the 16th counted edge after release
+        # pre32 has its own reset; its output first rises on a fitted number of edges after release
         if levels["pre_rst"]:
             self._prescaler_next = None
             self._drop("pre_clk")
         elif previous is None:
             self._prescaler_next = first_edge + self._start_prescaler
         elif previous["pre_rst"]:
-            self._prescaler_next = first_edge + PRESCALE // 2 - 1
+            self._prescaler_next = first_edge + self.parameters.prescaler_first - 1
 
         self.controls = dict(levels, band=band)
 
@@ -583,7 +594,7 @@ class Analog:
             self._push(self.time + (p.divider_delay_n10 if self.ratio == 10 else p.divider_delay_n8), "fb")
             self._divider_next += self.ratio
         if edge == self._prescaler_next:
-            if not self.prescaler_stopped:
+            if not self._prescaler_stopped:
                 self._push(self.time + p.prescaler_delay, "pre_clk")
             self._prescaler_next += PRESCALE
 
