@@ -90,6 +90,7 @@ module ammolite_ctrl (
         .pre_clk      (pre_clk),
         .rst_n        (ring_rst_n),
         .window_toggle(window_toggle),
+        .tracking     (ftl_en),
         .held_count   (held_count),
         .count_toggle (count_toggle),
         .ref_lost     (ref_lost)

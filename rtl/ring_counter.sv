@@ -1,10 +1,11 @@
 module ring_counter #(
     parameter int WIDTH = 10,
-    parameter int FIRST_WINDOW = 323
+    parameter int SEARCH_LIMIT = 768
 ) (
     input  logic             pre_clk,
     input  logic             rst_n,
     input  logic             window_toggle,
+    input  logic             tracking,
     output logic [WIDTH-1:0] held_count,
     output logic             count_toggle,
     output logic             ref_lost
@@ -12,6 +13,7 @@ module ring_counter #(
 
     logic             window_sync;
     logic             window_seen;
+    logic             tracking_sync;
     logic [WIDTH-1:0] running;
     logic [WIDTH-1:0] closing;
     logic [WIDTH-1:0] last_window;
@@ -25,11 +27,20 @@ module ring_counter #(
         .out  (window_sync)
     );
 
+    sync_bit tracking_sync_bit (
+        .clk  (pre_clk),
+        .rst_n(rst_n),
+        .in   (tracking),
+        .out  (tracking_sync)
+    );
+
     assign boundary = window_sync != window_seen;
     assign closing = &running ? running : running + 1'b1;
 
-    // two windows of ring time, from the last whole window
-    assign limit = {last_window, 1'b0} + 'd4;
+    // With the band fixed the limit is 1.5 windows of ring time, within two windows even with a ring 25 % slow.
+    // A band step can raise the count by more than half, so until the loop closes it is 1.5 windows at 100 MHz.
+    assign limit = tracking_sync ? {2'b00, last_window} + {3'b000, last_window[WIDTH-1:1]}
+                                 : (WIDTH + 2)'(SEARCH_LIMIT);
 
     always_ff @(posedge pre_clk or negedge rst_n)
         if (!rst_n) begin
@@ -37,7 +48,7 @@ module ring_counter #(
             running <= '0;
             held_count <= '0;
             count_toggle <= 1'b0;
-            last_window <= WIDTH'(FIRST_WINDOW);
+            last_window <= '0;
             ref_lost <= 1'b0;
         end else begin
             window_seen <= window_sync;
@@ -46,9 +57,7 @@ module ring_counter #(
                 count_toggle <= ~count_toggle;
                 running <= '0;
                 ref_lost <= 1'b0;
-                // the window that ends a reference loss is no measure of the ring
-                if (!ref_lost)
-                    last_window <= closing;
+                last_window <= closing;
             end else begin
                 running <= closing;
                 if ({2'b00, running} >= limit || &running)

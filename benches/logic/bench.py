@@ -18,6 +18,9 @@ LOCK_LIMIT = 400e-6
 ACQUIRE_TIME = 20e-6
 HOLD = 11e-6
 
+# lock is declared about 0.1 us after a window ends, so this stops the reference just after a window starts
+AFTER_BOUNDARY = 4 * WINDOW - 0.1e-6
+
 # ring span of the synthetic band tables, fastest over slowest band
 SPAN = 2.6
 
@@ -27,10 +30,11 @@ PHASES = 8
 
 
 class Case:
-    def __init__(self, name, scenario, check, parameters=None, phases=1):
+    def __init__(self, name, scenario, check, parameters=None, phases=1, loses_reference=False):
         self.name = name
         self.check = check
         self.parameters = parameters
+        self.loses_reference = loses_reference
         self.runs = [(name, scenario)] if phases == 1 else \
             [(f"{name}_phase{index}", shifted(scenario, index * PHASE_STEP)) for index in range(phases)]
 
@@ -82,6 +86,14 @@ def setup(nsel=1, code=None, control=0):
 
 def lock_run(nsel=1, code=None, control=0, after=(), hold=HOLD, duration=LOCK_LIMIT + 50e-6, stop="locked"):
     return dict(duration=duration, actions=setup(nsel, code, control) + list(after), stop_after={stop: hold})
+
+
+def reference_loss(nsel, delay, length=30e-6):
+    """The reference stops delay after lock and returns length later, both between reference edges."""
+    return dict(duration=LOCK_LIMIT + 200e-6, actions=setup(nsel) + [
+        dict(after="locked", delay=delay + 2.5e-9, reference_on=False, mark="stop"),
+        dict(after="locked", delay=delay + length + 2.5e-9, reference_on=True, mark="restart")],
+        stop_after={"locked#2": HOLD})
 
 
 def fail_run(nsel=1, code=None, writes=(), duration=LOCK_LIMIT):
@@ -177,7 +189,7 @@ def gap_case(result):
     return checks.failed
 
 
-def reference_loss_case(result):
+def reference_loss_case(result, nsel):
     checks = Checks(result)
     record = result["record"]
     stop = cosim.mark(record, "stop")
@@ -190,8 +202,8 @@ def reference_loss_case(result):
             checks.expect(cosim.level_at(record, name, lost[0] + 1e-9) == level, f"{name} not {level} under ref_lost")
     if checks.expect(unlocked, "locked never fell"):
         checks.expect(unlocked[0] - stop <= 2 * WINDOW, f"locked fell {(unlocked[0] - stop) / WINDOW:.2f} windows after the stop")
-    checks.expect(all(value == 0 for when, value in cosim.changes(record, "nsel") if when > SETUP + 100e-9),
-                  "N changed from 8")
+    checks.expect(all(value == nsel for when, value in cosim.changes(record, "nsel") if when > SETUP + 100e-9),
+                  "N changed")
     checks.expect(cosim.falls(record, "ref_lost", after=restart), "ref_lost never cleared")
     relocks = [when for when in result["locks"] if when > restart]
     if checks.expect(relocks, "never relocked"):
@@ -202,7 +214,7 @@ def reference_loss_case(result):
                           f"injection {(injections[0] - closes[0]) * 1e6:.1f} us after the loop closed")
             during = cosim.rises(record, "inj_en", after=stop)
             checks.expect(during[0] >= closes[0], "injection enabled before the loop closed again")
-    checks.lock_windows_within(126, 130)
+    checks.lock_windows_within(target(nsel) - 2, target(nsel) + 2)
     checks.expect(result["fails"] == 0 and result["alarms"] == 0, "fail or alarm raised")
     return checks.failed
 
@@ -382,13 +394,13 @@ def cases(parameters):
         Case("mon_lo_above_mon_hi", fail_run(1, writes=[(MON_LO, 170)]), must_fail),
         Case("search_window_above_16n", fail_run(1, writes=[(SEARCH_LO, 161), (SEARCH_HI, 170)]), must_fail),
         Case("n8_with_n10_thresholds", fail_run(0, writes=[(SEARCH_LO, 158), (SEARCH_HI, 162)]), must_fail),
-        Case("reference_loss_n8", dict(duration=LOCK_LIMIT + 200e-6, actions=setup(0) + [
-            dict(after="locked", delay=20e-6 + 2.5e-9, reference_on=False, mark="stop"),
-            dict(after="locked", delay=50e-6 + 2.5e-9, reference_on=True, mark="restart")],
-            stop_after={"locked#2": HOLD}), reference_loss_case),
+        Case("reference_loss_n8", reference_loss(0, 20e-6), lambda r: reference_loss_case(r, 0),
+             loses_reference=True),
+        Case("reference_loss_after_boundary", reference_loss(1, AFTER_BOUNDARY),
+             lambda r: reference_loss_case(r, 1), loses_reference=True),
         Case("reference_late_50us", dict(duration=LOCK_LIMIT + 100e-6, reference_at_start=False, actions=[
             dict(at=50e-6 + 2.5e-9, reference_on=True, mark="reference")], stop_after={"locked": HOLD}),
-            late_reference_case),
+            late_reference_case, loses_reference=True),
         Case("prescaler_stopped_after_lock", lock_run(1, after=[
             dict(after="locked", delay=20e-6, prescaler_stopped=True, mark="fault")], hold=60e-6),
             stopped_prescaler_case),
@@ -442,6 +454,9 @@ def main():
                 results[name] = cosim.run(name, case.parameters or parameters, scenario, base=folder / "cosim")
                 runs.append(results[name])
             failed = case.check(runs[0] if len(runs) == 1 else runs)
+            if not case.loses_reference:
+                failed += [f"ref_lost rose at {when * 1e6:.2f} us" for result in runs
+                           for when in cosim.rises(result["record"], "ref_lost")]
         except (CosimError, ModelError, KeyError, ValueError) as error:
             failed = [f"could not run: {error}"]
             crashed += 1
