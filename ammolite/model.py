@@ -302,6 +302,8 @@ class Parameters:
     tuning_hz: list
     prc_n10: dict
     prc_n8: dict
+    beta_n10: float
+    beta_n8: float
     pulse_delay: float
     refd_delay: float
     divider_delay_n10: float
@@ -331,6 +333,8 @@ class Parameters:
             value = getattr(self, field.name)
             if field.type is float and not (isinstance(value, (int, float)) and math.isfinite(value)):
                 raise ModelError(f"parameter {field.name} is not a finite number: {value!r}")
+        if not (0 < self.beta_n10 < 1 and 0 < self.beta_n8 < 1):
+            raise ModelError("the phase-response slopes must lie between 0 and 1")
         if not (self.fref > 0 and self.vdd > 0 and self.vctrl_min < self.vctrl_max):
             raise ModelError("fref, vdd and the vctrl range must be positive and ordered")
         if not (isinstance(self.prescaler_first, int) and 1 <= self.prescaler_first <= PRESCALE):
@@ -397,7 +401,7 @@ class Parameters:
                                                 0.333147)]
         return cls(
             corner="nominal", fref=FREF, vdd=1.8, tuning_vctrl=vctrl, tuning_hz=table,
-            prc_n10=prc_n10, prc_n8=prc_n8,
+            prc_n10=prc_n10, prc_n8=prc_n8, beta_n10=0.406, beta_n8=0.402,
             pulse_delay=222e-12, refd_delay=785e-12, divider_delay_n10=420e-12, divider_delay_n8=420e-12,
             prescaler_delay=1016e-12, prescaler_first=1,
             pump_offsets=offsets, pump_charges=charges, pump_source=9.89e-6, pump_sink=9.96e-6, pump_reset=132e-12,

@@ -1,0 +1,617 @@
+"""Fits of the model's parameters from short block runs at one corner, through the corner's header and netlist."""
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from ammolite import loopdeck, measure
+from ammolite.measure import MeasurementError
+from ammolite.model import BANDS, FREF, LoopFilter, ModelError, Parameters, Trajectory
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+TARGETS = {1: 1.0e9, 0: 0.8e9}
+VCTRL_POINTS = (0.5, 0.9, 1.3)
+VCTRL_PRESET = 0.9
+LAW_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
+RING_SETTLE = 3e-9
+RING_WINDOW = 6e-9
+# time steps of the law runs: 2.2 GHz at code 0 falling as 1/(1 + 0.036 code), 1.4 times the typical ring
+LAW_FASTEST = 2.2e9
+LAW_SLOWING = 0.036
+TARGET_HEADROOM = 1.2
+DIVIDER_RELEASE = 2e-9
+DELAY_STEP = 10e-12
+DELAY_STOP = 7e-9
+PRESCALE = 32
+PRESCALER_PERIODS = 6
+PRESCALER_RELEASE = 1e-9
+STEPS_PER_CYCLE = 52
+MINIMUM_STEPS = 50
+PRESCALER_RELEASE = 3e-9
+PRC_PHASES = 30
+PUMP_OFFSETS = (-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12)
+PUMP_VCTRL = 0.9
+PUMP_FINE_STEP = 4e-12
+PUMP_COARSE_STEP = 50e-12
+PUMP_WINDOW = (-50e-12, 1300e-12)
+PRESET_START = 0.0
+PRESET_SPAN = 60e-6
+
+
+class FitError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Corner:
+    """Netlists, supply and run folder of one corner, and the CPU seconds of each part of the fit."""
+
+    def __init__(self, environment):
+        try:
+            self.header = environment["SIGNOFF_HEADER"]
+            self.netlist = environment["SIGNOFF_NETLIST"]
+            self.vdd = float(environment["SIGNOFF_VDD"])
+        except KeyError as missing:
+            raise FitError(f"{missing} is not set; the fits run through signoff") from None
+        except ValueError:
+            raise FitError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
+        for path in (self.header, self.netlist):
+            if not Path(path).is_file():
+                raise FitError(f"{path} does not exist")
+        self.name = environment.get("SIGNOFF_CORNER", "unnamed")
+        self.folder = Path(environment.get("SIGNOFF_DIR", ".")) / "fits"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.cpu = {}
+
+    def transient(self, name, lines, probes, stop, step):
+        """Run a transient deck of `lines` and return (time, vectors) of the probes."""
+        text = [f"ammolite fit {name}", f".include {self.header}", f".include {self.netlist}"] + lines + [
+            ".options method=trap",
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(probes),
+            f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+            "write fit.raw",
+            ".endc",
+            ".end",
+        ]
+        try:
+            time, vectors, seconds = loopdeck.run("\n".join(text) + "\n", self.folder, name)
+        except MeasurementError as error:
+            raise FitError(str(error)) from None
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
+        return time, vectors
+
+    def printed(self, name, lines, control):
+        """Run a deck whose control block prints; return its output."""
+        text = [f"ammolite fit {name}", f".include {self.header}", f".include {self.netlist}"] + lines + [
+            ".control", "set num_threads=1"] + control + [".endc", ".end"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(text) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        if result.returncode != 0 or re.search(r"(?im)^\s*error\b", result.stdout + result.stderr):
+            raise FitError(f"ngspice failed on {deck}: see {deck.with_suffix('.log')}")
+        return result.stdout
+
+    def edges(self, time, vectors, node, rising=True):
+        return measure.crossings(time, vectors[f"v({node})"], self.vdd / 2, rising)
+
+
+def band_levels(code):
+    return {bit: (code >> bit) & 1 for bit in range(6)}
+
+
+# tuning table
+
+def ring_lines(vdd):
+    """One ring with its bias block and its taps' next stages, vctrl and the band code from bench sources.
+
+    div2 sits on out_div, and out_pre and out_buf carry kit gates the size of the first stages of pre32 and
+    outbuf, because the taps are buffered inside the ring and what lies behind those gates does not reach it.
+    """
+    import prc
+    bands = " ".join(f"band{bit}" for bit in range(5, -1, -1))
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"vctrl vctrl 0 {VCTRL_PRESET}",
+        *[f"vband{bit} band{bit} 0 0" for bit in range(6)],
+        "* one injection pulse starts the ring, whose operating point is the balanced one",
+        f"vkick kick 0 pwl(0 0 {loopdeck.KICK:.3e} 0 {loopdeck.KICK + 50e-12:.3e} {vdd} "
+        f"{loopdeck.KICK + 250e-12:.3e} {vdd} {loopdeck.KICK + 300e-12:.3e} 0)",
+        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "vcp_load vdd ibias_cp 0.6",
+        f"xring vdd 0 vctrl ibias_ring {bands} kick out_div out_pre out_buf vbp vbn ring",
+        "xdiv2 vdd 0 out_div 0 half div2",
+    ]
+    lines += prc.gate_load("pre", "out_pre", 0.64, 1.28).splitlines()
+    lines += prc.gate_load("buf", "out_buf", 0.7, 2.0).splitlines()
+    return lines
+
+
+def ring_runs(corner, name, points):
+    """Free-running frequency at each (code, vctrl, highest expected frequency), one transient each on one
+    circuit, the time step set by the highest expected frequency."""
+    vdd = corner.vdd
+    control = []
+    for index, (code, vctrl, highest) in enumerate(points):
+        step = 1 / (STEPS_PER_CYCLE * highest)
+        control += [f"alter vband{bit} dc = {vdd * level}" for bit, level in band_levels(code).items()]
+        control += [
+            f"alter vctrl dc = {vctrl:.4f}",
+            f"tran {step:.4e} {RING_SETTLE + RING_WINDOW:.4e} 0 {step:.4e}",
+            f"wrdata {name}_{index}.txt v(out_div)",
+            "destroy all",
+        ]
+    corner.printed(name, ring_lines(vdd) + [".options method=trap klu"], control)
+    found = []
+    for index, (code, vctrl, highest) in enumerate(points):
+        path = corner.folder / f"{name}_{index}.txt"
+        try:
+            time, vectors = measure.read_wrdata(path, ["out_div"])
+            edges = measure.crossings(time, vectors["out_div"], vdd / 2)
+        except MeasurementError as error:
+            raise FitError(f"{name}: band {code} at {vctrl} V: {error}") from None
+        path.unlink()
+        settled = edges[edges > RING_SETTLE]
+        if settled.size < 3:
+            raise FitError(f"{name}: band {code} at {vctrl} V made {settled.size} edges after settling")
+        periods = np.diff(settled)
+        if np.ptp(periods) > 0.01 * np.mean(periods):
+            raise FitError(f"{name}: band {code} at {vctrl} V has not settled, periods spread "
+                           f"{np.ptp(periods) * 1e12:.1f} ps")
+        frequency = (settled.size - 1) / (settled[-1] - settled[0])
+        if frequency > highest * STEPS_PER_CYCLE / MINIMUM_STEPS:
+            raise FitError(f"{name}: band {code} runs at {frequency / 1e9:.3f} GHz, too fast for its time step")
+        found.append(dict(code=code, vctrl=vctrl, frequency=frequency))
+    return found
+
+
+def law_design(codes):
+    """Columns of the period law: a constant and one weight for each band bit."""
+    return np.array([[1.0] + [float((code >> bit) & 1) for bit in range(6)] for code in codes])
+
+
+def band_law(points):
+    """Period = a(v) + b(v) C(code), C summing the bit weights read at the preset vctrl.
+
+    `points` maps (code, vctrl) to a frequency. Returns the weights, the (a, b) of each vctrl and the worst
+    relative error of the law at the measured points.
+    """
+    preset = [(code, 1 / f) for (code, vctrl), f in points.items() if vctrl == VCTRL_PRESET]
+    codes = [code for code, _ in preset]
+    if len(set(codes)) < 7:
+        raise FitError("the band law needs at least seven distinct codes at the preset vctrl")
+    solution, *_ = np.linalg.lstsq(law_design(codes), np.array([period for _, period in preset]), rcond=None)
+    weights = solution[1:]
+
+    def capacitance(code):
+        return float(sum(weights[bit] for bit in range(6) if (code >> bit) & 1))
+
+    laws = {}
+    for vctrl in VCTRL_POINTS:
+        at = [(code, 1 / f) for (code, v), f in points.items() if v == vctrl]
+        spread = {capacitance(code) for code, _ in at}
+        if len(spread) < 2:
+            raise FitError(f"the band law at {vctrl} V needs two codes of different capacitance")
+        design = np.array([[1.0, capacitance(code)] for code, _ in at])
+        (a, b), *_ = np.linalg.lstsq(design, np.array([period for _, period in at]), rcond=None)
+        laws[vctrl] = (float(a), float(b))
+    error = max(abs((laws[v][0] + laws[v][1] * capacitance(code)) * f - 1) for (code, v), f in points.items())
+    return capacitance, laws, error
+
+
+def fit_tuning(corner):
+    """Band law from the law codes at the preset vctrl, then the band that the law puts nearest each target and
+    its neighbours at the preset vctrl and at both ends of the fine range."""
+    points = [(code, VCTRL_PRESET, LAW_FASTEST / (1 + LAW_SLOWING * code)) for code in LAW_CODES]
+    measured = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_law", points)}
+    solution, *_ = np.linalg.lstsq(law_design(LAW_CODES), np.array([1 / measured[(code, VCTRL_PRESET)]
+                                                                    for code in LAW_CODES]), rcond=None)
+
+    def predicted(code):
+        return 1 / float((law_design([code]) @ solution)[0])
+
+    centres = {nsel: min(range(BANDS), key=lambda code: abs(math.log(predicted(code) / target)))
+               for nsel, target in TARGETS.items()}
+    points = []
+    for nsel, centre in centres.items():
+        for code in range(max(centre - 1, 0), min(centre + 1, BANDS - 1) + 1):
+            for vctrl in VCTRL_POINTS:
+                if (code, vctrl) not in measured:
+                    points.append((code, vctrl, TARGET_HEADROOM * predicted(code)))
+    for ring in ring_runs(corner, "tuning_targets", points):
+        measured[(ring["code"], ring["vctrl"])] = ring["frequency"]
+
+    # the band nearest each target at the preset vctrl, among the measured ones
+    chosen = {}
+    for nsel, centre in centres.items():
+        codes = range(max(centre - 1, 0), min(centre + 1, BANDS - 1) + 1)
+        chosen[nsel] = min(codes, key=lambda code: abs(math.log(measured[(code, VCTRL_PRESET)] / TARGETS[nsel])))
+
+    capacitance, laws, error = band_law(measured)
+    table = []
+    for code in range(BANDS):
+        row = []
+        for vctrl in VCTRL_POINTS:
+            a, b = laws[vctrl]
+            row.append(measured.get((code, vctrl), 1 / (a + b * capacitance(code))))
+        table.append(row)
+    return table, chosen, error
+
+
+# injection and delays
+
+def prc_module(corner):
+    import prc
+    prc.HEADER, prc.NETLIST, prc.WORKDIR, prc.VDD = corner.header, corner.netlist, str(corner.folder), corner.vdd
+    prc.PHASES = PRC_PHASES
+    return prc
+
+
+def fit_phase_response(corner, chosen, table):
+    """Phase response at both N with the prc bench's own measurement, on fewer phases."""
+    prc = prc_module(corner)
+    responses, betas = {}, {}
+    for nsel, code in chosen.items():
+        tag = f"n{10 if nsel else 8}"
+        before = cpu_seconds()
+        try:
+            offsets, shifts, period, residual = prc.phase_response(code, nsel, 1 / table[code][1], tag)
+            crossing, slope = prc.operating_slope(offsets, shifts, period)
+        except (prc.BenchError, MeasurementError) as error:
+            raise FitError(f"phase response at {tag}: {error}") from None
+        corner.cpu[f"prc_{tag}"] = cpu_seconds() - before
+        responses[nsel] = dict(lateness=[float(value) for value in offsets / period],
+                               shift=[float(value) for value in shifts / period])
+        betas[nsel] = float(slope)
+    return responses, betas
+
+
+def fit_delays(corner, chosen):
+    """Reference to inj and to refd, and out_div to fb, in the IP's own connection at both N.
+
+    Each ring runs in its chosen band with its bias block and is started by the pulse of one reference edge,
+    which comes through 50 ohm and a kit gate. The divider is released after the pulse, the PFD sits on refd and
+    fb, and out_pre and out_buf carry gates the size of the first stages of pre32 and outbuf.
+    """
+    import prc
+    vdd = corner.vdd
+    edges = [1e-9]
+    stop = DELAY_STOP
+    lines = [".options klu", f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {VCTRL_PRESET}",
+             f"vdiv_rst div_rst 0 pwl(0 {vdd} {DIVIDER_RELEASE:.3e} {vdd} {DIVIDER_RELEASE + 50e-12:.3e} 0)"]
+    probes = []
+    for nsel, code in chosen.items():
+        tag = f"d{nsel}"
+        level = "vdd" if nsel else "0"
+        bands = " ".join(f"band{bit}_{tag}" for bit in range(5, -1, -1))
+        lines += prc.band_sources(tag, code).splitlines()
+        lines += prc.pad_source(tag, f"ref_{tag}", edges, stop).splitlines()
+        lines += [
+            f"xbias_{tag} vdd 0 vdd ibias_cp_{tag} ibias_ring_{tag} vpreset_{tag} bias",
+            f"vcp_{tag} vdd ibias_cp_{tag} 0.6",
+            f"xpulse_{tag} vdd 0 ref_{tag} vdd {level} vbp_{tag} vbn_{tag} {bands} inj_{tag} refd_{tag} injpulse",
+            f"xring_{tag} vdd 0 vctrl ibias_ring_{tag} {bands} inj_{tag} out_div_{tag} out_pre_{tag} out_buf_{tag} "
+            f"vbp_{tag} vbn_{tag} ring",
+            f"xdiv2_{tag} vdd 0 out_div_{tag} div_rst half_{tag} div2",
+            f"xdiv45_{tag} vdd 0 half_{tag} {level} div_rst fb_{tag} div45",
+            f"xpfd_{tag} vdd 0 refd_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
+            f"cw_inj_{tag} inj_{tag} 0 8f",
+            f"cw_refd_{tag} refd_{tag} 0 10f",
+            f"cw_fb_{tag} fb_{tag} 0 10f",
+            f"cw_half_{tag} half_{tag} 0 4f",
+        ]
+        lines += prc.gate_load(f"pre_{tag}", f"out_pre_{tag}", 0.64, 1.28).splitlines()
+        lines += prc.gate_load(f"buf_{tag}", f"out_buf_{tag}", 0.7, 2.0).splitlines()
+        probes += [f"v({node}_{tag})" for node in ("ref", "inj", "refd", "out_div", "fb")]
+    time, vectors = corner.transient("delays", lines, probes, stop, DELAY_STEP)
+    found = {}
+    for nsel in chosen:
+        tag = f"d{nsel}"
+        rising = {node: corner.edges(time, vectors, f"{node}_{tag}") for node in ("ref", "inj", "refd", "out_div", "fb")}
+        for node in ("ref", "inj", "refd"):
+            if rising[node].size != len(edges):
+                raise FitError(f"delay run at nsel = {nsel}: {rising[node].size} edges on {node}, expected {len(edges)}")
+        ring = rising["out_div"]
+        if ring.size < 3:
+            raise FitError(f"delay run at nsel = {nsel}: the ring made {ring.size} edges")
+        period = float(np.median(np.diff(ring)))
+        divider = []
+        for edge in rising["fb"][rising["fb"] > DIVIDER_RELEASE]:
+            before = ring[ring < edge]
+            if before.size:
+                divider.append(edge - before[-1])
+        if not divider:
+            raise FitError(f"delay run at nsel = {nsel}: no fb edge after the divider's release")
+        delay = float(np.median(divider))
+        if not 0 < delay < 0.9 * period:
+            raise FitError(f"divider delay {delay * 1e12:.0f} ps is not within one ring period")
+        found[nsel] = dict(inj=float(rising["inj"][0] - rising["ref"][0]),
+                           refd=float(rising["refd"][0] - rising["ref"][0]), divider=delay)
+    return found
+
+
+def fit_prescaler(corner):
+    """pre32's delay from the clock edge that it counts to its output, and how many edges after release its
+    output first rises.
+
+    The ripple delay can exceed a clock period, so two pre32 run from clocks of two periods. Both outputs first
+    rise k edges after release plus the delay, which gives k from the difference of the two times.
+    """
+    vdd = corner.vdd
+    periods = {"fast": 1 / (1.25 * TARGETS[1]), "slow": 1 / TARGETS[1]}
+    first = PRESCALER_RELEASE + 0.25e-9
+    lines = [f"vdd vdd 0 {vdd}", f"vrst rst 0 pwl(0 {vdd} {PRESCALER_RELEASE:.3e} {vdd} "
+                                 f"{PRESCALER_RELEASE + 50e-12:.3e} 0)"]
+    for name, period in periods.items():
+        # falling edges of the source at first + j period, through a kit gate pair that inverts twice
+        lines += [
+            f"vclock_{name} source_{name} 0 pulse({vdd} 0 {first:.4e} 40p 40p {period / 2 - 40e-12:.4e} {period:.4e})",
+            f"rclock_{name} source_{name} pad_{name} 50",
+            f"xclock1n_{name} mid_{name} pad_{name} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 "
+            "pd=1.42 ps=1.42",
+            f"xclock1p_{name} mid_{name} pad_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 "
+            "as=0.2436 pd=2.26 ps=2.26",
+            f"xclock2n_{name} clock_{name} mid_{name} 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 "
+            "as=0.4872 pd=3.94 ps=3.94",
+            f"xclock2p_{name} clock_{name} mid_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 "
+            "as=0.9744 pd=7.3 ps=7.3",
+            f"cw_clock_{name} clock_{name} 0 10f",
+            f"xpre32_{name} vdd 0 clock_{name} rst pre_clk_{name} pre32",
+            f"cpre_{name} pre_clk_{name} 0 3f",
+        ]
+    stop = first + PRESCALER_PERIODS * periods["slow"]
+    probes = [f"v({node}_{name})" for name in periods for node in ("clock", "pre_clk")]
+    time, vectors = corner.transient("prescaler", lines, probes, stop, periods["fast"] / STEPS_PER_CYCLE)
+    rises = {}
+    for name, period in periods.items():
+        output = corner.edges(time, vectors, f"pre_clk_{name}")
+        counted = corner.edges(time, vectors, f"clock_{name}", rising=False)
+        if output.size == 0 or counted.size == 0:
+            raise FitError(f"pre32 made no output edge from its {name} clock")
+        rises[name] = (output[0], counted[0])
+    # edges counted from the first one at the pre32 clock pin: t = t0 + k T + delay
+    (fast_rise, fast_first), (slow_rise, slow_first) = rises["fast"], rises["slow"]
+    edges = ((slow_rise - slow_first) - (fast_rise - fast_first)) / (periods["slow"] - periods["fast"])
+    count = round(edges)
+    if abs(edges - count) > 0.2 or not 0 <= count <= PRESCALE:
+        raise FitError(f"pre32's first output edge is not a whole number of clock edges after release: {edges:.2f}")
+    delay = float(slow_rise - slow_first - count * periods["slow"])
+    if not 0 < delay < 3 * periods["slow"]:
+        raise FitError(f"prescaler delay {delay * 1e12:.0f} ps is out of range")
+    return delay, count + 1
+
+
+# pump
+
+def pump_lines(corner):
+    vdd = corner.vdd
+    period = 1 / FREF
+    first = 1e-9
+    refd = [first + k * period for k in range(len(PUMP_OFFSETS) + 1)]
+    fb = [refd[0]] + [edge + offset for edge, offset in zip(refd[1:], PUMP_OFFSETS)]
+
+    def clock(edges):
+        points = ["0 0"]
+        for edge in edges:
+            points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {vdd}", f"{edge + period / 2:.6e} {vdd}",
+                       f"{edge + period / 2 + 50e-12:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    # time points every PUMP_FINE_STEP where the pump pulses are, coarse ones between
+    fine = ["0 0"]
+    level = 0
+    for edge in refd:
+        instant = edge + PUMP_WINDOW[0]
+        while instant < edge + PUMP_WINDOW[1]:
+            fine.append(f"{instant:.6e} {level}")
+            level = 1 - level
+            instant += PUMP_FINE_STEP
+    lines = [
+        f"vvdd vdd 0 {vdd}",
+        f"vrefd_source refd_source 0 {clock(refd)}",
+        f"vfb_source fb_source 0 {clock(fb)}",
+        f"vfine fine 0 pwl({' '.join(fine)})",
+        "rfine fine 0 1meg",
+    ]
+    # each clock through a source impedance and two kit inverters, because the PFD's drivers are gates
+    for name in ("refd", "fb"):
+        lines += [
+            f"rsource_{name} {name}_source {name}_pad 50",
+            f"xdrive1n_{name} {name}_mid {name}_pad 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
+            "pd=1.88 ps=1.88",
+            f"xdrive1p_{name} {name}_mid {name}_pad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
+            "pd=2.58 ps=2.58",
+            f"xdrive2n_{name} {name} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
+            "pd=1.88 ps=1.88",
+            f"xdrive2p_{name} {name} {name}_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
+            "pd=2.58 ps=2.58",
+            f"cw_{name} {name} 0 10f",
+        ]
+    lines += [
+        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "vring_load vdd ibias_ring 1.3",
+        "xpfd vdd 0 refd fb up upb dn dnb pfd",
+        "xcp vdd 0 up upb dn dnb ibias_cp vdd 0 vpreset vctrl cp",
+        f"vhold vctrl 0 {PUMP_VCTRL}",
+    ]
+    return lines, refd, fb
+
+
+def static_currents(corner):
+    """Source and sink currents into vctrl with up or dn held on, each pump with its own bias block."""
+    lines = [f"vvdd vdd 0 {corner.vdd}"]
+    for name, up, down in (("source", "vdd", "0"), ("sink", "0", "vdd")):
+        upb = "0" if up == "vdd" else "vdd"
+        downb = "0" if down == "vdd" else "vdd"
+        lines += [
+            f"xbias_{name} vdd 0 vdd ibias_cp_{name} ibias_ring_{name} vpreset_{name} bias",
+            f"vring_{name} vdd ibias_ring_{name} 1.3",
+            f"xcp_{name} vdd 0 {up} {upb} {down} {downb} ibias_cp_{name} vdd 0 vpreset_{name} vctrl_{name} cp",
+            f"vhold_{name} vctrl_{name} 0 {PUMP_VCTRL}",
+        ]
+    output = corner.printed("pump_static", lines, ["op", "print i(vhold_source) i(vhold_sink)"])
+    found = {}
+    for name in ("source", "sink"):
+        match = re.search(rf"i\(vhold_{name}\)\s*=\s*([-+0-9.eE]+)", output)
+        if match is None:
+            raise FitError(f"the static pump run printed no {name} current")
+        found[name] = float(match.group(1))
+    # a source's current is positive flowing into its plus node, here vctrl
+    source, sink = found["source"], -found["sink"]
+    if not (source > 0 and sink > 0):
+        raise FitError(f"static pump currents of the wrong sign: {source:.3g}, {sink:.3g} A")
+    return source, sink
+
+
+def fit_pump(corner):
+    """Net charge into vctrl in each reference cycle against the offset of fb, the static currents and the
+    overlap of up and dn."""
+    lines, refd, fb = pump_lines(corner)
+    stop = refd[-1] + 1 / FREF - 1e-9
+    time, vectors = corner.transient("pump", lines, ["i(vhold)", "v(up)", "v(dn)"], stop, PUMP_COARSE_STEP)
+    into = vectors["i(vhold)"]
+    charges = []
+    for edge in refd[1:]:
+        window = (time >= edge - 1e-9) & (time <= edge + 1 / FREF - 1e-9)
+        charges.append(float(np.trapezoid(into[window], time[window])))
+    if any(not math.isfinite(charge) for charge in charges):
+        raise FitError("the pump run gave a non-finite charge")
+
+    # every pump pulse must lie in the finely stepped window after its edges
+    for node in ("up", "dn"):
+        for rising in (True, False):
+            for instant in corner.edges(time, vectors, node, rising):
+                if not any(edge + PUMP_WINDOW[0] < instant < edge + PUMP_WINDOW[1] for edge in refd):
+                    raise FitError(f"the {node} pulse edge at {instant * 1e9:.3f} ns lies outside the fine window")
+
+    # overlap of up and dn in the cycle with no offset
+    index = PUMP_OFFSETS.index(0.0) + 1
+    window = (time >= refd[index] + PUMP_WINDOW[0]) & (time <= refd[index] + PUMP_WINDOW[1])
+    both = (vectors["v(up)"] > corner.vdd / 2) & (vectors["v(dn)"] > corner.vdd / 2) & window
+    overlap = float(np.trapezoid(both.astype(float), time))
+    if not overlap > 0:
+        raise FitError("up and dn never overlap: the reset pulse is missing")
+    source, sink = static_currents(corner)
+    return list(PUMP_OFFSETS), charges, source, sink, overlap
+
+
+# filter and preset
+
+def fit_filter(corner):
+    """R, C1 and C2 from the impedance of the lpf cell, 1 Hz to 10 GHz."""
+    output = corner.printed("filter", ["xlpf vctrl 0 lpf", "iac 0 vctrl dc 0 ac 1"], [
+        "ac dec 10 1 10g",
+        "let zreal = real(v(vctrl))",
+        "let zimag = imag(v(vctrl))",
+        "print frequency zreal zimag",
+    ])
+    rows = re.findall(r"(?m)^\s*\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$", output)
+    if len(rows) < 50:
+        raise FitError(f"the filter run printed {len(rows)} impedance points")
+    table = np.array(rows, dtype=float)
+    frequency, impedance = table[:, 0], table[:, 1] + 1j * table[:, 2]
+    omega = 2 * math.pi * frequency
+
+    def model(values):
+        r, c1, c2 = np.exp(values)
+        s = 1j * omega
+        return (1 + s * r * c1) / (s * (c1 + c2) * (1 + s * r * c1 * c2 / (c1 + c2)))
+
+    def residual(values):
+        ratio = np.log(model(values) / impedance)
+        return np.concatenate([ratio.real, ratio.imag])
+
+    total = 1 / (omega[0] * abs(impedance[0]))
+    c2 = 1 / (omega[-1] * abs(impedance[-1]))
+    middle = np.argmin(np.angle(impedance) + math.pi / 2 < 0.5)
+    guess = np.log([max(abs(impedance[middle]), 1.0), max(total - c2, 0.1 * total), c2])
+    fitted = optimize.least_squares(residual, guess, max_nfev=200)
+    if not fitted.success:
+        raise FitError(f"the filter fit failed: {fitted.message}")
+    worst = float(np.max(np.abs(residual(fitted.x))))
+    r, c1, c2 = (float(value) for value in np.exp(fitted.x))
+    return r, c1, c2, worst
+
+
+def fit_preset(corner, resistance, c1, c2):
+    """vpreset and the preset path's resistance, from vctrl settling with preset = 1 through the bias block."""
+    lines = [
+        f"vvdd vdd 0 {corner.vdd}",
+        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "vring_load vdd ibias_ring 1.3",
+        "xcp vdd 0 0 vdd 0 vdd ibias_cp 0 vdd vpreset vctrl cp",
+        "xlpf vctrl 0 lpf",
+        f".ic v(vctrl)={PRESET_START} v(xlpf.zero)={PRESET_START}",
+    ]
+    time, vectors = corner.transient("preset", lines, ["v(vctrl)", "v(xlpf.zero)"], PRESET_SPAN, 20e-9)
+    vctrl = vectors["v(vctrl)"]
+    final = float(np.mean(vctrl[time > 0.95 * PRESET_SPAN]))
+
+    def simulated(values):
+        vpreset, preset_resistance = values[0], math.exp(values[1])
+        trajectory = LoopFilter(resistance, c1, c2, preset_resistance, vpreset).trajectory(
+            PRESET_START, PRESET_START, 0.0, True)
+        return np.array([trajectory.vctrl(instant) for instant in time])
+
+    def residual(values):
+        return simulated(values) - vctrl
+
+    crossing = time[np.argmax(vctrl > PRESET_START + 0.63 * (final - PRESET_START))]
+    guess = [final, math.log(max(crossing / (c1 + c2) - resistance * c1 / (c1 + c2), 1e3))]
+    fitted = optimize.least_squares(residual, guess, max_nfev=200)
+    if not fitted.success:
+        raise FitError(f"the preset fit failed: {fitted.message}")
+    worst = float(np.max(np.abs(residual(fitted.x))))
+    settle = time[np.nonzero(np.abs(vctrl - final) > 1e-3 * abs(final))[0][-1]]
+    return float(fitted.x[0]), float(math.exp(fitted.x[1])), worst, float(settle)
+
+
+def fit(environment=None):
+    """Parameters of the model at the corner that `environment` (default: os.environ) describes."""
+    corner = Corner(os.environ if environment is None else environment)
+    start = cpu_seconds()
+
+    table, chosen, law_error = fit_tuning(corner)
+    responses, betas = fit_phase_response(corner, chosen, table)
+    delays = fit_delays(corner, chosen)
+    prescaler, prescaler_first = fit_prescaler(corner)
+    offsets, charges, source, sink, overlap = fit_pump(corner)
+    resistance, c1, c2, filter_error = fit_filter(corner)
+    vpreset, preset_resistance, preset_error, preset_settle = fit_preset(corner, resistance, c1, c2)
+    report = dict(band_n10=chosen[1], band_n8=chosen[0], tuning_law_error_pct=law_error * 100,
+                  pulse_delay_n8=delays[0]["inj"], refd_delay_n8=delays[0]["refd"],
+                  filter_fit_error=filter_error, preset_fit_error_v=preset_error, preset_settle_s=preset_settle,
+                  cpu_s=dict(corner.cpu), fit_cpu_s=cpu_seconds() - start)
+    try:
+        return Parameters(
+            corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=list(VCTRL_POINTS), tuning_hz=table,
+            prc_n10=responses[1], prc_n8=responses[0], beta_n10=betas[1], beta_n8=betas[0],
+            pulse_delay=delays[1]["inj"], refd_delay=delays[1]["refd"],
+            divider_delay_n10=delays[1]["divider"], divider_delay_n8=delays[0]["divider"], prescaler_delay=prescaler,
+            prescaler_first=prescaler_first,
+            pump_offsets=offsets, pump_charges=charges, pump_source=source, pump_sink=sink, pump_reset=overlap,
+            filter_resistance=resistance, filter_c1=c1, filter_c2=c2,
+            vpreset=vpreset, preset_resistance=preset_resistance, vctrl_min=0.0, vctrl_max=corner.vdd,
+            sources=report,
+        )
+    except ModelError as error:
+        raise FitError(f"the fitted parameters do not form a model: {error}") from None

@@ -1,0 +1,190 @@
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ammolite import cosim, fits, loopgain  # noqa: E402
+from ammolite.cosim import CosimError  # noqa: E402
+from ammolite.fits import FitError  # noqa: E402
+from ammolite.loopgain import LoopError  # noqa: E402
+from ammolite.model import ModelError  # noqa: E402
+
+# band placements of the search sweep, in band steps at the 1.0 GHz target, and its count phases
+PLACEMENTS = (0.0, 0.25, 0.5, 0.75)
+PHASE_DELAYS = (0.0, 13e-9)
+END_CODES = (0, 63)
+MONITOR_OFFSET = 0.03
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise BenchError(f"figure {name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def note(text):
+    print(text, file=sys.stderr)
+
+
+def describe(case):
+    state = "on" if case["injection"] == "on" else "off"
+    return (f"N = {case['ratio']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} "
+            f"MHz/V, charge gain {case['gain'] * 1e3:.4f} fC/ps, injection {state}")
+
+
+def fitted_figures(parameters):
+    parts = parameters.parts()
+    tuning, pump, responses = parts["tuning"], parts["pump"], parts["responses"]
+    report = parameters.sources
+    figure("fit_cpu_s", report["fit_cpu_s"])
+    figure("filter_r_kohm", parameters.filter_resistance / 1e3)
+    figure("filter_c1_pf", parameters.filter_c1 * 1e12)
+    figure("filter_c2_pf", parameters.filter_c2 * 1e12)
+    figure("charge_gain_fc_per_ps", pump.gain() * 1e3)
+    figure("vpreset_v", parameters.vpreset)
+    figure("preset_resistance_kohm", parameters.preset_resistance / 1e3)
+    figure("preset_settle_us", report["preset_settle_s"] * 1e6)
+    for nsel, ratio in ((1, 10), (0, 8)):
+        band = report[f"band_n{ratio}"]
+        lateness, slope = responses[nsel].operating_point()
+        vctrl = tuning.vctrl_for(band, ratio * parameters.fref, parameters.vctrl_min, parameters.vctrl_max)
+        if vctrl is None:
+            raise BenchError(f"band {band} does not reach {ratio * 100} MHz at any vctrl")
+        period = 1 / (ratio * parameters.fref)
+        delay = parameters.divider_delay_n10 if nsel else parameters.divider_delay_n8
+        # refd less the counted edge at the lock point, with the pump's own balance offset
+        delta = parameters.refd_delay + pump.balance() - (parameters.pulse_delay + lateness * period + delay)
+        suffix = "" if nsel else "_n8"
+        figure(f"kvco_mhz_per_v{suffix}", tuning.gain(band, vctrl) / 1e6)
+        figure(f"lock_vctrl_v{suffix}", vctrl)
+        figure(f"beta{suffix}", parameters.beta_n10 if nsel else parameters.beta_n8)
+        figure(f"delta_t_ps{suffix}", delta * 1e12)
+    note(f"model fit at {parameters.corner}: bands {report['band_n10']} and {report['band_n8']}, band law within "
+         f"{report['tuning_law_error_pct']:.2f} % of the measured bands, filter fit within "
+         f"{report['filter_fit_error']:.1e} (log of impedance), preset fit within "
+         f"{report['preset_fit_error_v'] * 1e3:.2f} mV; CPU s by run: "
+         + ", ".join(f"{name} {seconds:.1f}" for name, seconds in report["cpu_s"].items()))
+
+
+def loop_figures(parameters):
+    summary = loopgain.summary(parameters)
+    figure("phase_margin_deg", summary["phase_margin_deg"])
+    figure("tracking_bw_mhz", summary["tracking_bw_mhz"])
+    figure("crossover_mhz", summary["crossover_mhz"])
+    on = [case for case in summary["cases"] if case["injection"] == "on"]
+    figure("phase_margin_injection_deg", loopgain.worst(on, "margin", "min")["margin"])
+    note(f"least margin {summary['phase_margin_deg']:.1f} deg: {describe(summary['worst_margin'])}")
+    note(f"widest bandwidth {summary['tracking_bw_mhz']:.3f} MHz: {describe(summary['worst_bandwidth'])}")
+    note(f"highest crossover {summary['crossover_mhz']:.3f} MHz: {describe(summary['worst_crossover'])}")
+
+
+def logic_bench():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import bench
+    return bench
+
+
+def scaled(parameters, factor):
+    """The fitted band table with every band faster by `factor`, which moves the targets across the bands."""
+    return parameters.replace(tuning_hz=[[value * factor for value in row] for row in parameters.tuning_hz])
+
+
+def rtl_figures(parameters, folder):
+    logic = logic_bench()
+    base = folder / "cosim"
+
+    # lock from reset at both end codes and both N
+    locks = []
+    for nsel in (1, 0):
+        for code in END_CODES:
+            name = f"lock_n{10 if nsel else 8}_from_{code}"
+            result = cosim.run(name, parameters, logic.lock_run(nsel, code), base=base)
+            if result["lock_time"] is None or result["fails"]:
+                raise BenchError(f"{name}: no lock (final state {result['final_state']})")
+            locks.append(result["lock_time"])
+            note(f"{name}: search ended on {result['end_codes']}, lock {result['lock_time'] * 1e6:.1f} us")
+    figure("lock_time_us", max(locks) * 1e6)
+
+    # monitor: output forced 3 % off N fref with the loop open, after lock
+    windows = []
+    for nsel, ratio in ((1, 10), (0, 8)):
+        for sign in (1, -1):
+            forced = ratio * parameters.fref * (1 + sign * MONITOR_OFFSET)
+            name = f"monitor_n{ratio}_{'plus' if sign > 0 else 'minus'}"
+            scenario = logic.lock_run(nsel, after=[dict(after="locked", delay=10e-6, forced_frequency=forced,
+                                                        mark="fault")], hold=40e-6)
+            result = cosim.run(name, parameters, scenario, base=base)
+            count = cosim.windows_to(result["record"], "alarm", cosim.mark(result["record"], "fault"))
+            if count is None:
+                raise BenchError(f"{name}: no alarm within the run")
+            windows.append(count)
+            note(f"{name}: alarm {count:.2f} windows after the output was forced to {forced / 1e9:.4f} GHz")
+    figure("monitor_flag_windows", max(windows))
+
+    # no false flag in a locked millisecond
+    scenario = logic.lock_run(1, hold=1e-3, duration=logic.LOCK_LIMIT + 1.05e-3)
+    result = cosim.run("monitor_quiet_1ms", parameters, scenario, base=base)
+    if not result["locks"] or result["end"] - result["locks"][0] < 1e-3 - 1e-6:
+        raise BenchError("the quiet run did not reach lock and run a millisecond after it")
+    if len(result["locks"]) > 1 or result["fails"]:
+        note(f"monitor_quiet_1ms: lock fell {len(result['locks']) - 1} times, fail rose {result['fails']} times")
+    figure("monitor_false_flags", result["alarms"])
+
+    # band search sweep: placement, end code and count phase, N = 10
+    worst, failures = 0.0, 0
+    step = band_step(parameters)
+    for placement in PLACEMENTS:
+        moved = scaled(parameters, 1 + placement * step)
+        for code in END_CODES:
+            for index, delay in enumerate(PHASE_DELAYS):
+                name = f"sweep_{round(placement * 100)}_from_{code}_phase{index}"
+                result = cosim.run(name, moved, logic.shifted(logic.lock_run(1, code), delay), base=base)
+                if result["lock_time"] is None or result["fails"]:
+                    failures += 1
+                    note(f"{name}: no lock (final state {result['final_state']})")
+                    continue
+                worst = max(worst, result["lock_time"])
+    figure("search_sweep_worst_us", worst * 1e6)
+    figure("search_sweep_failures", failures)
+
+
+def band_step(parameters):
+    """Relative frequency step between the two bands around 1.0 GHz at vpreset."""
+    tuning = parameters.parts()["tuning"]
+    target = 10 * parameters.fref
+    values = [tuning.frequency(code, parameters.vpreset) for code in range(len(parameters.tuning_hz))]
+    below = min(range(len(values)), key=lambda code: abs(math.log(values[code] / target)))
+    upper = values[max(below - 1, 0)]
+    return abs(math.log(upper / values[below]))
+
+
+def main():
+    started = cpu_seconds()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    parameters = fits.fit()
+    fitted_figures(parameters)
+    loop_figures(parameters)
+    rtl_figures(parameters, folder)
+    figure("cpu_s", cpu_seconds() - started)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FitError, ModelError, LoopError, CosimError, BenchError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
