@@ -6,80 +6,153 @@ import subprocess
 
 import numpy as np
 
-from ammolite import loopdeck, measure
+from ammolite import loopdeck, loopmeasure, measure
 from ammolite.measure import MeasurementError
 
 TARGET = 1.0e9
 RATIO = 10
 TREF = 1 / loopdeck.FREF
 FIRST_EDGE = 5e-9
-ALIGN_CYCLES = 12
+ALIGN_CYCLES = 8
 ALIGN_RUN_CYCLES = 5
+
+# free-running ring runs
+# the slowest band at the slow corner and the lowest vctrl runs at about 0.4 GHz; 0.3 GHz leaves room
+SLOWEST = 0.3e9
+RING_SETTLE = 5e-9
+RING_EDGES = 5
+
+# short locked runs and the balance search
+PRELOCK_CYCLES = 10
+BALANCE_CYCLES = 4
+START_ERROR = 40e-12
+MAX_STEP = 0.03
+FILTER_FREQUENCY = 100e3
 
 
 class Loop:
-    """One corner's loop: the netlists, the view of each block and the run folder."""
+    """One corner's loop: the netlists, the view of each block, the run folder and the division ratio."""
 
-    def __init__(self, header, netlist, folder, vdd, views=None):
+    def __init__(self, header, netlist, folder, vdd, views=None, ratio=RATIO):
+        if ratio not in (8, 10):
+            raise MeasurementError(f"the divider divides by 8 or 10, not {ratio}")
         self.header = header
         self.netlist = netlist
         self.folder = folder
         self.vdd = vdd
         self.views = views or {}
+        self.ratio = ratio
+        self.target = ratio * loopdeck.FREF
+        self.nsel = 1 if ratio == 10 else 0
         # xspice bridges resolve an edge to one time step, so behavioural digital views need a fine one
         digital = {"injpulse", "div2", "div45", "pfd", "pre32"}
         self.step = 5e-12 if digital & set(self.views) else 20e-12
+        # at least 50 steps a cycle up to 1.2 times the target
+        self.ring_step = min(self.step, 1 / (50 * 1.2 * self.target))
         self.cpu = 0.0
         self.runs = 0
+        self.session = None
 
     def simulate(self, name, band, vctrl, ref_edges, stop, controls, fine_from=None):
         deck = loopdeck.loop_deck(f"ammolite loop {name}", self.header, self.netlist, self.views, self.vdd, band,
                                   vctrl, ref_edges, stop, controls, fine_from=fine_from, step=self.step)
         return self._run(deck, name)
 
-    def free_run(self, name, band, vctrl, stop=25e-9):
-        deck = loopdeck.ring_deck(f"ammolite ring {name}", self.header, self.netlist, self.views, self.vdd, band,
-                                  vctrl, stop)
-        return self._run(deck, name)
+    def free_run(self, name, band, vctrl, stop):
+        """One run of the free-running ring, in an ngspice session kept for every such run."""
+        if self.session is None:
+            lines = loopdeck.ring_circuit("ammolite ring", self.header, self.netlist, self.views, self.vdd, band,
+                                          vctrl)
+            self.session = loopdeck.Session(lines + [".save v(out_div)"], self.folder, "ring")
+        sources = {"vctrl": vctrl}
+        sources.update({f"vband{bit}": self.vdd * level
+                        for bit, level in zip((5, 4, 3, 2, 1, 0), loopdeck.band_bits(band))})
+        self.runs += 1
+        return self.session.transient(name, sources, self.ring_step, stop, ["v(out_div)"])
+
+    def close(self):
+        """End the ring session and count its CPU time."""
+        if self.session is not None:
+            self.cpu += self.session.close()
+            self.session = None
 
     def _run(self, deck, name):
+        self.close()
         time, vectors, cpu = loopdeck.run(deck, self.folder, name)
         self.cpu += cpu
         self.runs += 1
         return time, vectors
+
+    def spice(self, name, lines):
+        """Run a small deck of this corner and return its standard output."""
+        self.close()
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        self.runs += 1
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise MeasurementError(f"ngspice failed on {deck}: see {self.folder / (name + '.log')}")
+        return result.stdout
+
+    def includes(self, blocks):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        if any(self.views.get(block, block) != block for block in blocks):
+            lines += [f".include {loopdeck.ROOT / name}" for name in loopdeck.BEHAVIOURAL_FILES]
+        return lines
 
     def edges(self, time, vectors, probe, rising=True):
         return measure.crossings(time, vectors[f"v({probe})"], self.vdd / 2, rising)
 
 
 class Timing:
-    """Where a short locked run puts its reference edges and releases the divider and the loop."""
+    """Where a short locked run puts its reference edges and releases the divider and the loop.
 
-    def __init__(self, first_edge, release_offset):
+    `error` delays every reference edge after the first from where the ring already is, so that each run
+    starts with a known phase error whose decay gives beta.
+    """
+
+    def __init__(self, first_edge, release_offset, nsel=1, error=0.0):
         self.first_edge = first_edge
         self.release_offset = release_offset
+        self.nsel = nsel
+        self.error = error
 
     def edges(self, cycles, step_cycle=None, step=0.0):
-        return np.array([self.first_edge + k * TREF + (step if step_cycle is not None and k >= step_cycle else 0.0)
+        return np.array([self.first_edge + k * TREF + self.error
+                         + (step if step_cycle is not None and k >= step_cycle else 0.0)
                          for k in range(cycles + 1)])
 
     def controls(self, vdd):
-        release = self.first_edge + TREF + self.release_offset
-        return closed_loop(release, vdd)
+        release = self.first_edge + self.error + TREF + self.release_offset
+        return closed_loop(release, vdd, self.nsel)
+
+    def with_error(self, error):
+        return Timing(self.first_edge, self.release_offset, self.nsel, error)
 
 
 def free_frequency(loop, band, vctrl, name):
-    """Free-running frequency of the ring with its bias and loads, vctrl held."""
-    time, vectors = loop.free_run(name, band, vctrl)
+    """Free-running frequency of the ring with its bias and loads, vctrl held.
+
+    The run is long enough for RING_EDGES edges at the slowest frequency that any band reaches after the
+    bias has settled. A ring slower than that still reads its frequency from the edges it made, while a ring
+    that stopped fails.
+    """
+    stop = RING_SETTLE + (RING_EDGES + 0.5) / SLOWEST
+    time, vectors = loop.free_run(name, band, vctrl, stop)
     edges = loop.edges(time, vectors, "out_div")
-    edges = edges[edges > time[-1] - 15e-9]
-    if edges.size < 8:
-        raise MeasurementError(f"{name}: the ring does not oscillate at band {band}")
-    return 1 / np.mean(measure.periods(edges))
+    try:
+        return loopmeasure.ring_frequency(edges, RING_SETTLE, time[-1])
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: band {band} at {vctrl:.4f} V: {error}") from None
 
 
-def find_band(loop, vctrl, target=TARGET):
+def find_band(loop, vctrl, target=None):
     """Band nearest the target at vctrl, by bisection over a code that slows as it rises."""
+    target = loop.target if target is None else target
     low, high = 0, 63
     found = {}
 
@@ -88,14 +161,16 @@ def find_band(loop, vctrl, target=TARGET):
             found[code] = free_frequency(loop, code, vctrl, f"band{code}")
         return found[code]
 
-    if frequency(low) < target or frequency(high) > target:
-        raise MeasurementError(f"target outside the bands: {frequency(low):.4g} to {frequency(high):.4g} Hz")
+    # the end codes are measured only where the bisection reaches them
     while high - low > 1:
         middle = (low + high) // 2
         if frequency(middle) > target:
             low = middle
         else:
             high = middle
+    if frequency(low) < target or frequency(high) > target:
+        raise MeasurementError(f"target outside the bands: {frequency(low):.4g} Hz at band {low},"
+                               f" {frequency(high):.4g} Hz at band {high}")
     best = min((low, high), key=lambda code: abs(frequency(code) - target))
     return best, found
 
@@ -116,9 +191,10 @@ def enable_pwl(release, vdd, edge=50e-12):
     return f"pwl(0 0 {start:.6e} 0 {start + edge:.6e} {vdd})"
 
 
-def closed_loop(release, vdd):
+def closed_loop(release, vdd, nsel=1):
     """Controls of a locked run: injection on, the loop closed once the divider counts."""
-    return dict(en=1, inj_en=1, ftl_en=enable_pwl(release, vdd), preset=0, nsel=1, div_rst=reset_pwl(release, vdd), pre_rst=0)
+    return dict(en=1, inj_en=1, ftl_en=enable_pwl(release, vdd), preset=0, nsel=nsel,
+                div_rst=reset_pwl(release, vdd), pre_rst=0)
 
 
 def first_after(edges, instants):
@@ -139,9 +215,9 @@ def align(loop, band, vctrl):
     every later run where the ring already is. The divider reset is then released midway between ring edges
     and moved by whole ring periods until fb lands within half a period of refd.
     """
-    period = 1 / TARGET
+    period = 1 / loop.target
     edges = np.array([FIRST_EDGE + k * TREF for k in range(ALIGN_CYCLES + 1)])
-    controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=1, div_rst=1, pre_rst=0)
+    controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=loop.nsel, div_rst=1, pre_rst=0)
     time, vectors = loop.simulate("align0", band, vctrl, edges, edges[-1] + 2e-9, controls)
     ring = loop.edges(time, vectors, "xtop.out_div")
     lock_offset = float(np.median(first_after(ring, edges[-4:-1])))
@@ -150,20 +226,19 @@ def align(loop, band, vctrl):
         raise MeasurementError("the ring made too few edges before the first injection")
     free_period = float(np.median(np.diff(free[-3:])))
     candidates = free[-1] + free_period * np.arange(-6, 1) - lock_offset
-    timing = Timing(float(candidates[candidates > 2e-9][0]), lock_offset + 0.5 * period)
+    timing = Timing(float(candidates[candidates > 2e-9][0]), lock_offset + 0.5 * period, loop.nsel)
 
-    for attempt in range(1, 6):
-        edges = timing.edges(ALIGN_RUN_CYCLES)
-        controls = dict(timing.controls(loop.vdd), ftl_en=0)
-        time, vectors = loop.simulate(f"align{attempt}", band, vctrl, edges, edges[-1] + 2e-9, controls)
-        refd = loop.edges(time, vectors, "xtop.refd")
-        fb = loop.edges(time, vectors, "xtop.fb")
-        offset = first_after(fb, refd[-2:-1] - period / 2)[0] - period / 2
-        slots = round(offset / period)
-        if slots == 0:
-            return timing, offset
-        timing.release_offset -= slots * period
-    raise MeasurementError(f"divider alignment did not converge: fb {offset * 1e12:.1f} ps from refd")
+    # one period of release moves fb by exactly one period, so one run finds the slot; the balance runs
+    # check the count of every cycle
+    edges = timing.edges(ALIGN_RUN_CYCLES)
+    controls = dict(timing.controls(loop.vdd), ftl_en=0)
+    time, vectors = loop.simulate("align1", band, vctrl, edges, edges[-1] + 2e-9, controls)
+    refd = loop.edges(time, vectors, "xtop.refd")
+    fb = loop.edges(time, vectors, "xtop.fb")
+    offset = first_after(fb, refd[-2:-1] - period / 2)[0] - period / 2
+    slots = round(offset / period)
+    timing.release_offset -= slots * period
+    return timing, offset - slots * period
 
 
 def pulse_widths(time, signal, level):
@@ -193,15 +268,24 @@ def pump_charges(loop, time, vectors, ref_edges, currents, cycles):
     return np.array(charges)
 
 
+def filter_charges(time, vectors, ref_edges, capacitance, cycles):
+    """Net charge into the filter in each of the last `cycles` reference cycles, from its own node voltages.
+
+    The cycles are cut half a reference period before each reference edge, where no pump pulse is on, so
+    that they hold the same pulses as the width reading.
+    """
+    boundaries = np.asarray(ref_edges[-cycles - 1:], dtype=float) - TREF / 2
+    return loopmeasure.filter_charges(time, vectors["v(xtop.xlpf.zero)"], vectors["v(xtop.vctrl)"], boundaries,
+                                      *capacitance)
+
+
 def pump_currents(loop, vctrl):
     """Source and sink currents of the charge pump at vctrl, fed by the bias block, from an operating point."""
     if loop.views.get("cp", "cp") != "cp":
         return 10e-6, 10e-6
     bias = loop.views.get("bias", "bias")
     vdd = loop.vdd
-    lines = ["ammolite charge pump currents", f".include {loop.header}", f".include {loop.netlist}"]
-    if bias != "bias":
-        lines += [f".include {loopdeck.ROOT / name}" for name in loopdeck.BEHAVIOURAL_FILES]
+    lines = ["ammolite charge pump currents"] + loop.includes(("bias",))
     lines += [f"vvdd vdd 0 {vdd}", f"von on 0 {vdd}"]
     for name, up, down in (("source", "on", "0"), ("sink", "0", "on")):
         upb = "0" if up == "on" else "on"
@@ -213,17 +297,10 @@ def pump_currents(loop, vctrl):
             f"vhold_{name} vctrl_{name} 0 {vctrl:.6g}",
         ]
     lines += [".control", "set num_threads=1", "op", "print i(vhold_source) i(vhold_sink)", ".endc", ".end"]
-    deck = loop.folder / "pump.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=loop.folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    loop.cpu += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    loop.runs += 1
-    (loop.folder / "pump.log").write_text(result.stdout + result.stderr)
-    source = re.search(r"i\(vhold_source\)\s*=\s*([-0-9.eE+]+)", result.stdout)
-    sink = re.search(r"i\(vhold_sink\)\s*=\s*([-0-9.eE+]+)", result.stdout)
-    if result.returncode != 0 or not source or not sink:
+    output = loop.spice("pump", lines)
+    source = re.search(r"i\(vhold_source\)\s*=\s*([-0-9.eE+]+)", output)
+    sink = re.search(r"i\(vhold_sink\)\s*=\s*([-0-9.eE+]+)", output)
+    if not source or not sink:
         raise MeasurementError(f"charge pump operating point failed: see {loop.folder / 'pump.log'}")
     # a source's current is positive flowing into its plus node, which is vctrl here
     source_current = float(source.group(1))
@@ -231,3 +308,109 @@ def pump_currents(loop, vctrl):
     if not (source_current > 0 and sink_current > 0):
         raise MeasurementError(f"charge pump currents of the wrong sign: {source_current}, {sink_current}")
     return source_current, sink_current
+
+
+def filter_capacitance(loop, vctrl):
+    """C1 and C2 of the loop filter at this corner, from a small-signal run of the filter cell alone."""
+    lpf = loop.views.get("lpf", "lpf")
+    lines = ["ammolite filter capacitance"] + loop.includes(("lpf",))
+    lines += [
+        f"xlpf vctrl 0 {lpf}",
+        f"vdrive vctrl 0 dc {vctrl:.6g} ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {FILTER_FREQUENCY:.6g} {FILTER_FREQUENCY:.6g}",
+        "let zero_real = real(v(xlpf.zero))",
+        "let zero_imag = imag(v(xlpf.zero))",
+        "let drive_real = real(i(vdrive))",
+        "let drive_imag = imag(i(vdrive))",
+        "echo filter_ac $&zero_real $&zero_imag $&drive_real $&drive_imag",
+        ".endc",
+        ".end",
+    ]
+    output = loop.spice("filter", lines)
+    found = re.search(r"^filter_ac (\S+) (\S+) (\S+) (\S+)", output, flags=re.MULTILINE)
+    if not found:
+        raise MeasurementError(f"filter run printed no result: see {loop.folder / 'filter.log'}")
+    zero = complex(float(found.group(1)), float(found.group(2)))
+    # the source's current is positive into its plus node, so the filter takes its negative
+    current = -complex(float(found.group(3)), float(found.group(4)))
+    return loopmeasure.filter_capacitance(FILTER_FREQUENCY, zero, current)
+
+
+class Reading:
+    """One short locked run at one vctrl: both readings of the net charge, and what the figures need."""
+
+    def __init__(self, vctrl, filter_charge, width_charge, spread, run):
+        self.vctrl = vctrl
+        self.filter_charge = filter_charge
+        self.width_charge = width_charge
+        self.spread = spread
+        self.run = run
+
+
+def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
+    """A short run started in lock; fine_cycles of 5 ps time points at its end, where the spur is read."""
+    edges = timing.edges(PRELOCK_CYCLES + cycles)
+    controls = timing.controls(loop.vdd)
+    fine_from = edges[-fine_cycles - 1] - 2e-9 if fine_cycles else None
+    time, vectors = loop.simulate(name, band, vctrl, edges, edges[-1] + 2e-9, controls, fine_from=fine_from)
+    out = loop.edges(time, vectors, "clk_out")
+    counts = measure.cycles_per_ref(out, edges[PRELOCK_CYCLES:])
+    if np.any(counts != loop.ratio):
+        raise MeasurementError(f"run {name} at {vctrl:.4f} V is not locked: {counts.tolist()}")
+    return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts)
+
+
+def read_charge(loop, run, cycles, currents, capacitance, vctrl):
+    by_filter = filter_charges(run["time"], run["vectors"], run["edges"], capacitance, cycles)
+    by_width = pump_charges(loop, run["time"], run["vectors"], run["edges"], currents, cycles)
+    spread = float(np.std(by_filter, ddof=1) / np.sqrt(cycles)) if cycles > 1 else float("nan")
+    return Reading(vctrl, float(np.mean(by_filter)), float(np.mean(by_width)), spread, run)
+
+
+def charge_gain(loop, gain_hz_per_volt, currents, beta=0.4, pump_factor=2.0):
+    """First estimate of d(net charge per cycle)/d(vctrl), before two runs give a measured one.
+
+    A vctrl higher by dv makes the free-running ring gain ratio * Kvco * dv / f0^2 of time each reference
+    cycle. The injection holds the ring, so the PFD sees (1 - beta) of it, and the pump returns charge
+    against it at its charge gain, which the pfdcp bench reads as about twice Icp.
+    """
+    lead = loop.ratio * gain_hz_per_volt / loop.target ** 2
+    return -pump_factor * float(np.mean(currents)) * (1 - beta) * lead
+
+
+def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, fine_cycles=0,
+                   attempts=5, report=print):
+    """Newton search on vctrl for zero net charge into the filter per reference cycle.
+
+    Each run is short and starts in lock. The first step uses the estimated charge gain, later steps the
+    gain that the last two runs measured. From the third run on, or once a run is within the tolerance,
+    every run reads fine_cycles cycles at 5 ps time points, so that the one that ends the search serves the
+    figures. Returns the last reading and every reading.
+    """
+    history = []
+    guess = vctrl
+    fine = False
+    for attempt in range(attempts):
+        cycles = fine_cycles if fine and fine_cycles else BALANCE_CYCLES
+        run = locked_run(loop, band, guess, timing, cycles, f"balance{attempt}", fine_cycles if fine else 0)
+        reading = read_charge(loop, run, cycles, currents, capacitance, guess)
+        history.append(reading)
+        report(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {reading.filter_charge * 1e15:+.4f}"
+               f" +- {reading.spread * 1e15:.4f} fC a cycle from the filter, {reading.width_charge * 1e15:+.4f} fC"
+               f" from the pump widths")
+        if abs(reading.filter_charge) < tolerance and (fine or not fine_cycles):
+            return reading, history
+        if len(history) >= 2:
+            previous = history[-2]
+            if reading.vctrl != previous.vctrl:
+                measured = (reading.filter_charge - previous.filter_charge) / (reading.vctrl - previous.vctrl)
+                # keep the estimate where two runs were too close to resolve a gain of the right sign
+                if measured < 0:
+                    gain = measured
+        step = float(np.clip(-reading.filter_charge / gain, -MAX_STEP, MAX_STEP))
+        fine = fine or abs(reading.filter_charge) < tolerance or len(history) >= 2
+        guess = round(guess + step, 6)
+    raise MeasurementError("balance search did not converge: "
+                           + ", ".join(f"{r.vctrl:.5f} V {r.filter_charge * 1e15:+.4f} fC" for r in history))

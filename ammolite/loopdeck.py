@@ -6,7 +6,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-from ammolite.measure import MeasurementError, read_raw
+from ammolite.measure import MeasurementError, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -14,7 +14,8 @@ BLOCKS = ("bias", "injpulse", "ring", "div2", "div45", "pfd", "cp", "lpf", "outb
 BEHAVIOURAL = {name: f"{name}_beh" for name in BLOCKS}
 BEHAVIOURAL_FILES = ("behavioural/ring_beh.spice", "behavioural/dividers_beh.spice", "behavioural/loop_beh.spice")
 
-PROBES = ("ref", "xtop.refd", "xtop.fb", "xtop.inj", "clk_out", "xtop.out_div", "xtop.up", "xtop.dn", "xtop.vctrl")
+PROBES = ("ref", "xtop.refd", "xtop.fb", "xtop.inj", "clk_out", "xtop.out_div", "xtop.up", "xtop.dn", "xtop.vctrl",
+          "xtop.xlpf.zero")
 
 FREF = 100e6
 KICK = 0.3e-9
@@ -90,7 +91,8 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
     settings = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": vctrl}
     lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in settings.items()))
     lines += [
-        ".options method=trap",
+        # klu reads the same edges as the default solver to below a femtosecond, in about two thirds the time
+        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
@@ -122,8 +124,8 @@ def run(deck_text, folder, name):
     return time, vectors, seconds
 
 
-def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12, raw="ring.raw"):
-    """Free-running ring with its bias and its real loads, vctrl held by a bench source."""
+def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
+    """Lines of the free-running ring with its bias and its real loads, vctrl held by a bench source."""
     ring = views.get("ring", "ring")
     lines = [title, f".include {header}", f".include {netlist}"]
     if any(view != block for block, view in views.items()):
@@ -142,16 +144,24 @@ def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12
         "* one injection pulse starts the ring, whose operating point is the balanced one",
         f"vkick kick 0 pwl(0 0 {KICK:.3e} 0 {KICK + 50e-12:.3e} {vdd} {KICK + 250e-12:.3e} {vdd} {KICK + 300e-12:.3e} 0)",
         f"xring vdd 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn {ring}",
-        f"xdiv2 vdd 0 out_div low div2_out {views.get('div2', 'div2')}",
-        f"xdiv45 vdd 0 div2_out en low fb {views.get('div45', 'div45')}",
+        "* the dividers are held in reset, as in the band search; a free-running div45 with a static clock",
+        "* leaves its dynamic nodes to leakage, and at ff_m40c_1v89 the operating point then fails",
+        f"xdiv2 vdd 0 out_div en div2_out {views.get('div2', 'div2')}",
+        f"xdiv45 vdd 0 div2_out en en fb {views.get('div45', 'div45')}",
         f"xpre32 vdd 0 out_pre low pre_clk {views.get('pre32', 'pre32')}",
         f"xoutbuf vdd 0 out_buf clk_out {views.get('outbuf', 'outbuf')}",
         "cspine clk_out 0 0.6p",
         "cfb fb 0 3f",
         "cprelogic pre_clk 0 3f",
+        ".options method=trap klu",
     ]
+    return lines
+
+
+def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12, raw="ring.raw"):
+    """Free-running ring deck of one run."""
+    lines = ring_circuit(title, header, netlist, views, vdd, band, vctrl)
     lines += [
-        ".options method=trap",
         ".control",
         "set num_threads=1",
         "save v(out_div)",
@@ -161,3 +171,72 @@ def ring_deck(title, header, netlist, views, vdd, band, vctrl, stop, step=20e-12
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its circuit between runs, which saves the 12 s of model
+    parsing that each new process costs."""
+
+    FAILURES = re.compile(r"(?im)^\s*error\b|simulation\(s\) aborted|timestep too small")
+
+    def __init__(self, lines, folder, name):
+        self.folder = Path(folder)
+        self.name = name
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines + [".end"]) + "\n")
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.count = 0
+        self.command(["set num_threads=1", "set noaskquit"])
+
+    def command(self, lines):
+        """Send control lines and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"ammolite_session_{self.count}"
+        try:
+            self.process.stdin.write("\n".join(lines + [f"echo {marker}"]) + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise MeasurementError(f"ngspice session {self.name} ended: see {self.log.name}") from None
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            output.append(line)
+        else:
+            raise MeasurementError(f"ngspice session {self.name} ended: see {self.log.name}")
+        text = "".join(output)
+        if self.FAILURES.search(text):
+            raise MeasurementError(f"ngspice failed in session {self.name}: see {self.log.name}")
+        return text
+
+    def transient(self, name, sources, step, stop, probes):
+        """Set dc sources, run a transient and return (time, {probe: vector})."""
+        table = self.folder / f"{name}.txt"
+        if table.exists():
+            table.unlink()
+        lines = [f"alter {source} dc = {value:.6g}" for source, value in sources.items()]
+        lines += [f"tran {step:.3e} {stop:.6e} 0 {step:.3e}", f"wrdata {table.name} " + " ".join(probes),
+                  "destroy all"]
+        self.command(lines)
+        time, vectors = read_wrdata(table, list(probes))
+        if os.environ.get("AMMOLITE_KEEP_RAW") != "1":
+            table.unlink()
+        return time, vectors
+
+    def close(self):
+        """End the process; returns its CPU seconds."""
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            pass
+        for line in self.process.stdout:
+            self.log.write(line)
+        self.process.wait()
+        self.log.close()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)

@@ -16,6 +16,7 @@ CYCLES = 10
 STEPS_PER_CYCLE = 56    # at least 50 up to 1.1 times the target
 PROBE_CAP = 20e-15    # added to each ring node to estimate C0
 MARGIN = 0.3
+STOPPED = -2          # frequency read for a ring with fewer than three edges after the skip
 
 
 class BenchError(Exception):
@@ -105,17 +106,23 @@ def measurement(vdd, target, slowest, vctrl=None):
     lines += [
         f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
         "let first = -1",
+        "let third = -1",
         "let last = -1",
         "let iring = 0",
         f"meas tran first when v(xdut.ring1)={vdd / 2} rise=1 td={SKIP:.4e}",
+        f"meas tran third when v(xdut.ring1)={vdd / 2} rise=3 td={SKIP:.4e}",
         f"meas tran last when v(xdut.ring1)={vdd / 2} rise={CYCLES + 1} td={SKIP:.4e}",
         "if last > first",
         "  meas tran iring avg i(vring) from=$&first to=$&last",
         "end",
-        "let f = -1",
-        "if first > 0",
-        "  if last > first",
-        f"    let f = {CYCLES}/(last - first)",
+        # a ring with three edges after the skip runs, only slower than the window
+        f"let f = {STOPPED}",
+        "if third > first",
+        "  let f = -1",
+        "  if first > 0",
+        "    if last > first",
+        f"      let f = {CYCLES}/(last - first)",
+        "    end",
         "  end",
         "end",
         "set frequency = \"$&f\"",
@@ -186,19 +193,26 @@ def brackets(text):
     return found
 
 
+def running(label, code, frequency):
+    """A band that stopped fails the bench, so that it is never read as a slow band."""
+    if frequency == STOPPED:
+        raise BenchError(f"the ring stopped in band {code} ({label})")
+    return frequency
+
+
 def searched(text):
     """{(label, code): (frequency, supply current)} of every band that a search measured."""
     found = {}
     for label, code, f, current in re.findall(r"(?m)^ring_search (\S+) (\S+) (\S+) (\S+)", text):
-        found[(label, int(float(code)))] = (float(f), -float(current))
+        found[(label, int(float(code)))] = (running(label, code, float(f)), -float(current))
     return found
 
 
 def points(text):
-    """{(label, code, vctrl): (frequency, supply current)}; a band with no whole count in its window reads 0 Hz."""
+    """{(label, code, vctrl): (frequency, supply current)}; a band too slow for its window reads 0 Hz."""
     found = {}
     for label, code, vctrl, f, current in re.findall(r"(?m)^ring_point (\S+) (\S+) (\S+) (\S+) (\S+)", text):
-        found[(label, int(code), float(vctrl))] = (max(float(f), 0.0), -float(current))
+        found[(label, int(code), float(vctrl))] = (max(running(label, code, float(f)), 0.0), -float(current))
     return found
 
 

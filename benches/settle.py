@@ -16,76 +16,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ammolite import balance, loopdeck, measure  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 
-PRELOCK_CYCLES = 10
-BALANCE_CYCLES = 4
 STEP_CYCLE = 12
 STEP_PS = 100
 QUIET_PS = 0.5
 QUIET_CYCLES = 20
 SPUR_CYCLES = 10
 RUN_LENGTHS = (36, 56)
+# the filter reading resolves about 0.002 fC a cycle over four cycles (doc/blocks/loop.md)
+TOLERANCE = 0.01e-15
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
-
-
-def balance_search(loop, band, vctrl, timing, currents, tolerance):
-    """Search on vctrl for zero net pump charge per reference cycle: steps until the sign turns, then a bracket."""
-    cycles = PRELOCK_CYCLES + BALANCE_CYCLES
-    edges = timing.edges(cycles)
-    controls = timing.controls(loop.vdd)
-    history = []
-
-    def charge_at(guess):
-        attempt = len(history)
-        time, vectors = loop.simulate(f"balance{attempt}", band, guess, edges, edges[-1] + 2e-9, controls)
-        counts = measure.cycles_per_ref(loop.edges(time, vectors, "clk_out"), edges[PRELOCK_CYCLES:])
-        if np.any(counts != balance.RATIO):
-            raise MeasurementError(f"balance run {attempt} at {guess:.4f} V is not locked: {counts.tolist()}")
-        charge = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, BALANCE_CYCLES)))
-        history.append((guess, charge))
-        print(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {charge * 1e15:+.4f} fC per cycle")
-        return charge
-
-    # positive net charge raises vctrl in the closed loop, so step that way until the sign turns
-    low = (vctrl, charge_at(vctrl))
-    if abs(low[1]) < tolerance:
-        return low[0], low[1], history
-    step = 0.01 if low[1] > 0 else -0.01
-    high = None
-    for attempt in range(4):
-        guess = low[0] + step
-        charge = charge_at(guess)
-        if abs(charge) < tolerance:
-            return guess, charge, history
-        if (charge > 0) != (low[1] > 0):
-            high = (guess, charge)
-            break
-        low = (guess, charge)
-        step *= 2
-    if high is None:
-        raise MeasurementError(f"no balance point found near {vctrl:.4f} V: {history}")
-
-    # regula falsi with the Illinois weight
-    side = 0
-    for attempt in range(6):
-        (v0, q0), (v1, q1) = low, high
-        guess = v1 - q1 * (v1 - v0) / (q1 - q0)
-        charge = charge_at(guess)
-        if abs(charge) < tolerance:
-            return guess, charge, history
-        if (charge > 0) == (q1 > 0):
-            high = (guess, charge)
-            if side == 1:
-                low = (v0, q0 / 2)
-            side = 1
-        else:
-            low = (guess, charge)
-            if side == -1:
-                high = (v1, q1 / 2)
-            side = -1
-    raise MeasurementError(f"balance search did not converge: {history}")
 
 
 def settle(loop, band, vctrl, timing):
@@ -148,11 +90,14 @@ def main():
     timing, offset = balance.align(loop, band, start)
     print(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {offset * 1e12:+.1f} ps from refd")
     currents = balance.pump_currents(loop, start)
-    tolerance = 1e-12 * min(currents)
-    vctrl, residual, history = balance_search(loop, band, start, timing, currents, tolerance)
+    capacitance = balance.filter_capacitance(loop, start)
+    estimate = balance.charge_gain(loop, gain if np.isfinite(gain) else 150e6, currents)
+    reading, history = balance.balance_search(loop, band, start, timing, currents, capacitance, estimate, TOLERANCE)
+    vctrl = reading.vctrl
 
     time, vectors, out, edges, corrections = settle(loop, band, vctrl, timing)
-    end_charge = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, SPUR_CYCLES)))
+    end_filter = float(np.mean(balance.filter_charges(time, vectors, edges, capacitance, SPUR_CYCLES)))
+    end_widths = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, SPUR_CYCLES)))
     counts = measure.cycles_per_ref(out, edges[-QUIET_CYCLES - 1:])
     spur_edges = edges[-SPUR_CYCLES - 1:]
     window = out[(out >= spur_edges[0]) & (out < spur_edges[-1])]
@@ -166,13 +111,18 @@ def main():
     figure("correction_ps", epsilon * 1e12)
     figure("beta", beta)
     figure("delta_t_ps", epsilon * (1 - beta) / beta * 1e12)
-    figure("start_residual_fc", residual * 1e15)
-    figure("end_residual_fc", end_charge * 1e15)
+    figure("start_residual_fc", reading.filter_charge * 1e15)
+    figure("start_residual_widths_fc", reading.width_charge * 1e15)
+    figure("end_residual_fc", end_filter * 1e15)
+    figure("end_residual_widths_fc", end_widths * 1e15)
+    figure("balance_runs", len(history))
     figure("vctrl_balance_v", vctrl)
     figure("band", band)
     if args.band is None:
         figure("kvco_mhz_per_v", gain / 1e6)
     figure("icp_ua", float(np.mean(currents)) * 1e6)
+    figure("c1_pf", capacitance[0] * 1e12)
+    figure("c2_pf", capacitance[1] * 1e12)
     figure("runs", loop.runs)
     figure("cpu_s", loop.cpu)
 
