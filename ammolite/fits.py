@@ -19,11 +19,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 TARGETS = {1: 1.0e9, 0: 0.8e9}
-VCTRL_POINTS = (0.5, 0.9, 1.3)
-VCTRL_PRESET = 0.9
+FINE_RANGE = (0.5, 1.3)
 LAW_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 RING_SETTLE = 3e-9
 RING_WINDOW = 6e-9
+# each run lasts at least three periods of a ring that is this much slower than its time step's frequency
+RING_WINDOW_CYCLES = 3
+RING_SPREAD = 2.0
 # time steps of the law runs: 2.2 GHz at code 0 falling as 1/(1 + 0.036 code), 1.4 times the typical ring
 LAW_FASTEST = 2.2e9
 LAW_SLOWING = 0.036
@@ -121,7 +123,7 @@ def band_levels(code):
 
 # tuning table
 
-def ring_lines(vdd):
+def ring_lines(vdd, vctrl):
     """One ring with its bias block and its taps' next stages, vctrl and the band code from bench sources.
 
     div2 sits on out_div, and out_pre and out_buf carry kit gates the size of the first stages of pre32 and
@@ -131,7 +133,7 @@ def ring_lines(vdd):
     bands = " ".join(f"band{bit}" for bit in range(5, -1, -1))
     lines = [
         f"vdd vdd 0 {vdd}",
-        f"vctrl vctrl 0 {VCTRL_PRESET}",
+        f"vctrl vctrl 0 {vctrl:.4f}",
         *[f"vband{bit} band{bit} 0 0" for bit in range(6)],
         "* one injection pulse starts the ring, whose operating point is the balanced one",
         f"vkick kick 0 pwl(0 0 {loopdeck.KICK:.3e} 0 {loopdeck.KICK + 50e-12:.3e} {vdd} "
@@ -146,21 +148,22 @@ def ring_lines(vdd):
     return lines
 
 
-def ring_runs(corner, name, points):
+def ring_runs(corner, name, points, vpreset):
     """Free-running frequency at each (code, vctrl, highest expected frequency), one transient each on one
     circuit, the time step set by the highest expected frequency."""
     vdd = corner.vdd
     control = []
     for index, (code, vctrl, highest) in enumerate(points):
         step = 1 / (STEPS_PER_CYCLE * highest)
+        window = max(RING_WINDOW, RING_WINDOW_CYCLES * RING_SPREAD / highest)
         control += [f"alter vband{bit} dc = {vdd * level}" for bit, level in band_levels(code).items()]
         control += [
             f"alter vctrl dc = {vctrl:.4f}",
-            f"tran {step:.4e} {RING_SETTLE + RING_WINDOW:.4e} 0 {step:.4e}",
+            f"tran {step:.4e} {RING_SETTLE + window:.4e} 0 {step:.4e}",
             f"wrdata {name}_{index}.txt v(out_div)",
             "destroy all",
         ]
-    corner.printed(name, ring_lines(vdd) + [".options method=trap klu"], control)
+    corner.printed(name, ring_lines(vdd, vpreset) + [".options method=trap klu"], control)
     found = []
     for index, (code, vctrl, highest) in enumerate(points):
         path = corner.folder / f"{name}_{index}.txt"
@@ -171,7 +174,7 @@ def ring_runs(corner, name, points):
             raise FitError(f"{name}: band {code} at {vctrl} V: {error}") from None
         path.unlink()
         settled = edges[edges > RING_SETTLE]
-        if settled.size < 3:
+        if settled.size < RING_WINDOW_CYCLES:
             raise FitError(f"{name}: band {code} at {vctrl} V made {settled.size} edges after settling")
         periods = np.diff(settled)
         if np.ptp(periods) > 0.01 * np.mean(periods):
@@ -189,13 +192,13 @@ def law_design(codes):
     return np.array([[1.0] + [float((code >> bit) & 1) for bit in range(6)] for code in codes])
 
 
-def band_law(points):
-    """Period = a(v) + b(v) C(code), C summing the bit weights read at the preset vctrl.
+def band_law(points, vctrl_points):
+    """Period = a(v) + b(v) C(code), C summing the bit weights read at the middle vctrl, the preset.
 
-    `points` maps (code, vctrl) to a frequency. Returns the weights, the (a, b) of each vctrl and the worst
-    relative error of the law at the measured points.
+    `points` maps (code, vctrl) to a frequency. Returns C, the (a, b) of each vctrl and the worst relative error
+    of the law at the measured points.
     """
-    preset = [(code, 1 / f) for (code, vctrl), f in points.items() if vctrl == VCTRL_PRESET]
+    preset = [(code, 1 / f) for (code, vctrl), f in points.items() if vctrl == vctrl_points[1]]
     codes = [code for code, _ in preset]
     if len(set(codes)) < 7:
         raise FitError("the band law needs at least seven distinct codes at the preset vctrl")
@@ -206,7 +209,7 @@ def band_law(points):
         return float(sum(weights[bit] for bit in range(6) if (code >> bit) & 1))
 
     laws = {}
-    for vctrl in VCTRL_POINTS:
+    for vctrl in vctrl_points:
         at = [(code, 1 / f) for (code, v), f in points.items() if v == vctrl]
         spread = {capacitance(code) for code, _ in at}
         if len(spread) < 2:
@@ -218,43 +221,46 @@ def band_law(points):
     return capacitance, laws, error
 
 
-def fit_tuning(corner):
-    """Band law from the law codes at the preset vctrl, then the band that the law puts nearest each target and
-    its neighbours at the preset vctrl and at both ends of the fine range."""
-    points = [(code, VCTRL_PRESET, LAW_FASTEST / (1 + LAW_SLOWING * code)) for code in LAW_CODES]
-    measured = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_law", points)}
-    solution, *_ = np.linalg.lstsq(law_design(LAW_CODES), np.array([1 / measured[(code, VCTRL_PRESET)]
+def fit_tuning(corner, vpreset):
+    """Band law from the law codes at the preset vctrl, then the bands around each target that the law points
+    to: two either side at the preset vctrl, one either side at both ends of the fine range."""
+    vctrl_points = (FINE_RANGE[0], vpreset, FINE_RANGE[1])
+    points = [(code, vpreset, LAW_FASTEST / (1 + LAW_SLOWING * code)) for code in LAW_CODES]
+    measured = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_law", points,
+                                                                                      vpreset)}
+    solution, *_ = np.linalg.lstsq(law_design(LAW_CODES), np.array([1 / measured[(code, vpreset)]
                                                                     for code in LAW_CODES]), rcond=None)
 
     def predicted(code):
         return 1 / float((law_design([code]) @ solution)[0])
 
+    def around(centre, reach):
+        return range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1)
+
     centres = {nsel: min(range(BANDS), key=lambda code: abs(math.log(predicted(code) / target)))
                for nsel, target in TARGETS.items()}
     points = []
-    for nsel, centre in centres.items():
-        for code in range(max(centre - 1, 0), min(centre + 1, BANDS - 1) + 1):
-            for vctrl in VCTRL_POINTS:
-                if (code, vctrl) not in measured:
+    for centre in centres.values():
+        for code in around(centre, 2):
+            for vctrl in vctrl_points if code in around(centre, 1) else (vpreset,):
+                if (code, vctrl) not in measured and (code, vctrl) not in [point[:2] for point in points]:
                     points.append((code, vctrl, TARGET_HEADROOM * predicted(code)))
-    for ring in ring_runs(corner, "tuning_targets", points):
+    for ring in ring_runs(corner, "tuning_targets", points, vpreset):
         measured[(ring["code"], ring["vctrl"])] = ring["frequency"]
 
     # the band nearest each target at the preset vctrl, among the measured ones
-    chosen = {}
-    for nsel, centre in centres.items():
-        codes = range(max(centre - 1, 0), min(centre + 1, BANDS - 1) + 1)
-        chosen[nsel] = min(codes, key=lambda code: abs(math.log(measured[(code, VCTRL_PRESET)] / TARGETS[nsel])))
+    chosen = {nsel: min(around(centre, 1), key=lambda code: abs(math.log(measured[(code, vpreset)] / TARGETS[nsel])))
+              for nsel, centre in centres.items()}
 
-    capacitance, laws, error = band_law(measured)
+    capacitance, laws, error = band_law(measured, vctrl_points)
     table = []
     for code in range(BANDS):
         row = []
-        for vctrl in VCTRL_POINTS:
+        for vctrl in vctrl_points:
             a, b = laws[vctrl]
             row.append(measured.get((code, vctrl), 1 / (a + b * capacitance(code))))
         table.append(row)
-    return table, chosen, error
+    return list(vctrl_points), table, chosen, error
 
 
 # injection and delays
@@ -285,7 +291,7 @@ def fit_phase_response(corner, chosen, table):
     return responses, betas
 
 
-def fit_delays(corner, chosen):
+def fit_delays(corner, chosen, vpreset):
     """Reference to inj and to refd, and out_div to fb, in the IP's own connection at both N.
 
     Each ring runs in its chosen band with its bias block and is started by the pulse of one reference edge,
@@ -296,7 +302,7 @@ def fit_delays(corner, chosen):
     vdd = corner.vdd
     edges = [1e-9]
     stop = DELAY_STOP
-    lines = [".options klu", f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {VCTRL_PRESET}",
+    lines = [".options klu", f"vdd vdd 0 {vdd}", f"vctrl vctrl 0 {vpreset:.4f}",
              f"vdiv_rst div_rst 0 pwl(0 {vdd} {DIVIDER_RELEASE:.3e} {vdd} {DIVIDER_RELEASE + 50e-12:.3e} 0)"]
     probes = []
     for nsel, code in chosen.items():
@@ -590,20 +596,20 @@ def fit(environment=None):
     corner = Corner(os.environ if environment is None else environment)
     start = cpu_seconds()
 
-    table, chosen, law_error = fit_tuning(corner)
-    responses, betas = fit_phase_response(corner, chosen, table)
-    delays = fit_delays(corner, chosen)
-    prescaler, prescaler_first = fit_prescaler(corner)
-    offsets, charges, source, sink, overlap = fit_pump(corner)
     resistance, c1, c2, filter_error = fit_filter(corner)
     vpreset, preset_resistance, preset_error, preset_settle = fit_preset(corner, resistance, c1, c2)
+    vctrl_points, table, chosen, law_error = fit_tuning(corner, vpreset)
+    responses, betas = fit_phase_response(corner, chosen, table)
+    delays = fit_delays(corner, chosen, vpreset)
+    prescaler, prescaler_first = fit_prescaler(corner)
+    offsets, charges, source, sink, overlap = fit_pump(corner)
     report = dict(band_n10=chosen[1], band_n8=chosen[0], tuning_law_error_pct=law_error * 100,
                   pulse_delay_n8=delays[0]["inj"], refd_delay_n8=delays[0]["refd"],
                   filter_fit_error=filter_error, preset_fit_error_v=preset_error, preset_settle_s=preset_settle,
                   cpu_s=dict(corner.cpu), fit_cpu_s=cpu_seconds() - start)
     try:
         return Parameters(
-            corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=list(VCTRL_POINTS), tuning_hz=table,
+            corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=vctrl_points, tuning_hz=table,
             prc_n10=responses[1], prc_n8=responses[0], beta_n10=betas[1], beta_n8=betas[0],
             pulse_delay=delays[1]["inj"], refd_delay=delays[1]["refd"],
             divider_delay_n10=delays[1]["divider"], divider_delay_n8=delays[0]["divider"], prescaler_delay=prescaler,

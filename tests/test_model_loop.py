@@ -150,7 +150,7 @@ def test_filter_fit_fails_on_a_garbled_run(text):
 def test_band_law_needs_enough_codes():
     points = {(code, 0.9): 1e9 / (1 + 0.02 * code) for code in (0, 1, 2)}
     with pytest.raises(FitError):
-        fits.band_law(points)
+        fits.band_law(points, (0.5, 0.9, 1.3))
 
 
 def test_band_law_reads_a_binary_bank():
@@ -158,7 +158,7 @@ def test_band_law_reads_a_binary_bank():
         return (1 + 0.1 * (vctrl - 0.9)) / (0.6e-9 + 0.02e-9 * code)
     points = {(code, 0.9): frequency(code, 0.9) for code in (0, 1, 2, 4, 8, 16, 32, 63)}
     points.update({(code, vctrl): frequency(code, vctrl) for code in (15, 26) for vctrl in (0.5, 1.3)})
-    capacitance, laws, error = fits.band_law(points)
+    capacitance, laws, error = fits.band_law(points, (0.5, 0.9, 1.3))
     assert error < 1e-9
     a, b = laws[0.5]
     assert 1 / (a + b * capacitance(40)) == pytest.approx(frequency(40, 0.5), rel=1e-9)
