@@ -22,8 +22,41 @@ PRESET, SEARCH, ACQUIRE, INJECT, LOCKED, ALARM, FAIL = range(7)
 STATES = ("preset", "search", "acquire", "inject", "locked", "alarm", "fail")
 
 
+# register writes after reset, and the scenario lengths
+SETUP = 200e-9
+LOCK_LIMIT = 400e-6
+HOLD = 11e-6
+
+
 class CosimError(RuntimeError):
     pass
+
+
+# scenarios
+
+def start_writes(nsel=1, code=None, control=0):
+    """Register writes that restart the sequence at N (nsel 1: N = 10), from a band code if given."""
+    actions = []
+    if code is not None:
+        actions.append(dict(at=SETUP, write=[BAND, code]))
+    actions.append(dict(at=SETUP + 40e-9, write=[CTRL, (NSEL if nsel else 0) | START | control]))
+    return actions
+
+
+def lock_scenario(nsel=1, code=None, control=0, after=(), hold=HOLD, duration=LOCK_LIMIT + 50e-6, stop="locked"):
+    """Lock from reset; the run ends hold after the first lock (stop "locked#2": after the second)."""
+    return dict(duration=duration, actions=start_writes(nsel, code, control) + list(after), stop_after={stop: hold})
+
+
+def forced_scenario(frequency, nsel=1, delay=10e-6, hold=40e-6):
+    """Lock, then force the ring to frequency with the loop open, delay after lock; marked as the fault."""
+    return lock_scenario(nsel, after=[dict(after="locked", delay=delay, forced_frequency=frequency, mark="fault")],
+                         hold=hold)
+
+
+def locked_scenario(length, nsel=1):
+    """Lock, then stay locked for length."""
+    return lock_scenario(nsel, hold=length, duration=LOCK_LIMIT + length + 50e-6)
 
 
 def sources():
@@ -44,8 +77,8 @@ def build(folder):
     try:
         runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=folder, timescale=("1ns", "1ps"),
                      build_args=["-g2012"], log_file=folder / "build.log", always=True)
-    except Exception as error:
-        raise CosimError(f"Icarus build failed ({error}); see {folder / 'build.log'}") from error
+    except (Exception, SystemExit) as error:
+        raise CosimError(f"Icarus build failed ({error!r}); see {folder / 'build.log'}") from None
     return runner
 
 
@@ -55,8 +88,10 @@ _built = {}
 def run(name, parameters, options=None, base=None):
     """Run one scenario in a fresh folder under base (default $SIGNOFF_DIR/cosim); return its analysed results.
 
-    parameters is an ammolite.model.Parameters. options holds the scenario: duration (s), actions, stop_after,
-    reference_at_start, release and seed (see benches/logic/scenario.py).
+    parameters is an ammolite.model.Parameters. options is a scenario such as lock_scenario() returns: duration (s),
+    actions, stop_after, and optionally reference_at_start, release (s) and seed. The result holds lock_time (s
+    from reset release, None without lock), end_codes, alarms, alarm_windows (from the fault mark), the final
+    state and pins, ref_lost_windows (from the stop mark) and the whole record.
     """
     options = dict(options or {})
     if "duration" not in options:
@@ -85,8 +120,9 @@ def run(name, parameters, options=None, base=None):
         runner.test(test_module="scenario", hdl_toplevel=TOP, test_dir=folder, build_dir=base / "build",
                     results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
                     extra_env={"AMMOLITE_SCENARIO": str(folder / "scenario.json"), "AMMOLITE_RESULTS": str(results)})
-    except Exception as error:
-        raise CosimError(f"scenario {name}: the simulation failed ({error}); see {folder / 'sim.log'}") from error
+    except (Exception, SystemExit) as error:
+        # the runner exits instead of raising when it runs under pytest
+        raise CosimError(f"scenario {name}: the simulation failed ({error!r}); see {folder / 'sim.log'}") from None
     from cocotb_tools.check_results import get_results
     try:
         tests, failed = get_results(folder / "results.xml")
@@ -173,6 +209,8 @@ def analyse(record):
     release = mark(record, "release")
     locks = rises(record, "locked")
     final = record["final"]
+    faults = [time for time, name in record["marks"] if name == "fault"]
+    stops = [time for time, name in record["marks"] if name == "stop"]
     return dict(
         record=record,
         release=release,
@@ -185,6 +223,8 @@ def analyse(record):
         alarm=bool(final["alarm"]),
         ref_lost=bool(final["ref_lost"]),
         alarms=len(rises(record, "alarm")),
+        alarm_windows=windows_to(record, "alarm", faults[0]) if len(faults) == 1 else None,
+        ref_lost_windows=windows_to(record, "ref_lost", stops[0]) if len(stops) == 1 else None,
         fails=len(rises(record, "fail")),
         end=record["end"],
     )

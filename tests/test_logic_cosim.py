@@ -85,6 +85,12 @@ def test_record_without_a_part_fails():
         cosim.analyse(run)
 
 
+def test_analysis_reads_windows_from_the_fault_mark():
+    result = cosim.analyse(locked_run(alarm_at=60e-6 + 2.5 * WINDOW))
+    assert result["alarm_windows"] == pytest.approx(2.5)
+    assert result["ref_lost_windows"] is None
+
+
 def test_analysis_of_a_locked_run():
     result = cosim.analyse(locked_run())
     assert result["lock_time"] == pytest.approx(86e-6 - 1e-7)
@@ -158,6 +164,18 @@ def test_registers_read_their_reset_values(tmp_path):
 def test_scenario_without_duration_fails(tmp_path):
     with pytest.raises(CosimError):
         cosim.run("endless", Parameters.nominal(), {}, base=tmp_path)
+
+
+def test_scenario_with_an_unknown_action_fails(tmp_path):
+    scenario = dict(duration=1e-6, actions=[dict(at=0.5e-6, supply_on=False)])
+    with pytest.raises(CosimError):
+        cosim.run("unknown", Parameters.nominal(), scenario, base=tmp_path)
+
+
+def test_scenario_waiting_for_an_unknown_pin_fails(tmp_path):
+    scenario = dict(duration=1e-6, stop_after={"lock": 1e-6})
+    with pytest.raises(CosimError):
+        cosim.run("unknown", Parameters.nominal(), scenario, base=tmp_path)
 
 
 def test_garbled_parameters_fail():

@@ -9,15 +9,13 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from ammolite import cosim
-from ammolite.cosim import (ACQUIRE, AUTO_RECAL, BAND, CTRL, MANUAL_BAND, MON_HI, MON_LO, NSEL, PRESET, SEARCH,
-                            SEARCH_HI, SEARCH_LO, START, WINDOW, CosimError)
+from ammolite.cosim import (ACQUIRE, AUTO_RECAL, BAND, CTRL, HOLD, LOCK_LIMIT, MANUAL_BAND, MON_HI, MON_LO, NSEL,
+                            PRESET, SEARCH, SEARCH_HI, SEARCH_LO, SETUP, WINDOW, CosimError, forced_scenario,
+                            lock_scenario, locked_scenario, start_writes)
 from ammolite.model import BANDS, ModelError, Tuning, inverse_capacitance_table
 
-SETUP = 200e-9
-LOCK_LIMIT = 400e-6
 ACQUIRE_TIME = 20e-6
-HOLD = 11e-6
-
+PRESET_WAIT = 54e-6
 # lock is declared about 0.1 us after a window ends, so this stops the reference just after a window starts
 AFTER_BOUNDARY = 4 * WINDOW - 0.1e-6
 
@@ -76,28 +74,16 @@ def gap_table(parameters):
 
 # scenarios
 
-def setup(nsel=1, code=None, control=0):
-    actions = []
-    if code is not None:
-        actions.append(dict(at=SETUP, write=[BAND, code]))
-    actions.append(dict(at=SETUP + 40e-9, write=[CTRL, (NSEL if nsel else 0) | START | control]))
-    return actions
-
-
-def lock_run(nsel=1, code=None, control=0, after=(), hold=HOLD, duration=LOCK_LIMIT + 50e-6, stop="locked"):
-    return dict(duration=duration, actions=setup(nsel, code, control) + list(after), stop_after={stop: hold})
-
-
 def reference_loss(nsel, delay, length=30e-6):
     """The reference stops delay after lock and returns length later, both between reference edges."""
-    return dict(duration=LOCK_LIMIT + 200e-6, actions=setup(nsel) + [
+    return dict(duration=LOCK_LIMIT + 200e-6, actions=start_writes(nsel) + [
         dict(after="locked", delay=delay + 2.5e-9, reference_on=False, mark="stop"),
         dict(after="locked", delay=delay + length + 2.5e-9, reference_on=True, mark="restart")],
         stop_after={"locked#2": HOLD})
 
 
 def fail_run(nsel=1, code=None, writes=(), duration=LOCK_LIMIT):
-    actions = setup(nsel, code) + [dict(at=SETUP + 80e-9 + 40e-9 * index, write=list(write))
+    actions = start_writes(nsel, code) + [dict(at=SETUP + 80e-9 + 40e-9 * index, write=list(write))
                                    for index, write in enumerate(writes)]
     return dict(duration=duration, actions=actions, stop_after={"fail": 1e-6})
 
@@ -381,13 +367,13 @@ def cases(parameters):
     registers, expected = register_scenario()
 
     return [
-        Case("end_code_n10_from_0", lock_run(1, 0), lambda r: end_code_case(r, 1, 0)),
-        Case("end_code_n10_from_63", lock_run(1, 63), lambda r: end_code_case(r, 1, 63)),
-        Case("end_code_n8_from_0", lock_run(0, 0), lambda r: end_code_case(r, 0, 0)),
-        Case("end_code_n8_from_63", lock_run(0, 63), lambda r: end_code_case(r, 0, 63)),
-        Case("table_1g16_from_0", lock_run(1, 0, hold=0), lambda r: phase_sweep(r, 6, 8), fast, phases=PHASES),
-        Case("table_1g056_from_0", lock_run(1, 0), lambda r: search_case(r, nearest_code(early, 1)), early),
-        Case("table_1g044_from_32", lock_run(1, 32), lambda r: search_case(r, nearest_code(late, 1)), late),
+        Case("end_code_n10_from_0", lock_scenario(1, 0), lambda r: end_code_case(r, 1, 0)),
+        Case("end_code_n10_from_63", lock_scenario(1, 63), lambda r: end_code_case(r, 1, 63)),
+        Case("end_code_n8_from_0", lock_scenario(0, 0), lambda r: end_code_case(r, 0, 0)),
+        Case("end_code_n8_from_63", lock_scenario(0, 63), lambda r: end_code_case(r, 0, 63)),
+        Case("table_1g16_from_0", lock_scenario(1, 0, hold=0), lambda r: phase_sweep(r, 6, 8), fast, phases=PHASES),
+        Case("table_1g056_from_0", lock_scenario(1, 0), lambda r: search_case(r, nearest_code(early, 1)), early),
+        Case("table_1g044_from_32", lock_scenario(1, 32), lambda r: search_case(r, nearest_code(late, 1)), late),
         Case("no_band_too_slow_from_63", fail_run(1, 63), lambda r: fail_at_end_code(r, 0), slow),
         Case("no_band_too_fast_from_0", fail_run(1, 0), lambda r: fail_at_end_code(r, 63), too_fast),
         Case("no_band_gap", fail_run(1, 32, duration=LOCK_LIMIT + 100e-6), gap_case, gap),
@@ -401,22 +387,19 @@ def cases(parameters):
         Case("reference_late_50us", dict(duration=LOCK_LIMIT + 100e-6, reference_at_start=False, actions=[
             dict(at=50e-6 + 2.5e-9, reference_on=True, mark="reference")], stop_after={"locked": HOLD}),
             late_reference_case, loses_reference=True),
-        Case("prescaler_stopped_after_lock", lock_run(1, after=[
+        Case("prescaler_stopped_after_lock", lock_scenario(1, after=[
             dict(after="locked", delay=20e-6, prescaler_stopped=True, mark="fault")], hold=60e-6),
             stopped_prescaler_case),
         Case("prescaler_never_started", dict(duration=LOCK_LIMIT, actions=[
             dict(at=0.0, prescaler_stopped=True)], stop_after={"fail": 1e-6}), dead_prescaler_case),
-        Case("divider_reset_in_search", lock_run(1, 63), divider_reset_case),
-        Case("n_written_after_lock", lock_run(1, after=[
+        Case("divider_reset_in_search", lock_scenario(1, 63), divider_reset_case),
+        Case("n_written_after_lock", lock_scenario(1, after=[
             dict(after="locked", delay=10e-6, write=[CTRL, 0], mark="write")], duration=2 * LOCK_LIMIT,
             stop="locked#2"), new_n_case),
-        Case("monitor_plus_3pct", lock_run(1, after=[
-            dict(after="locked", delay=10e-6, forced_frequency=1.03e9, mark="fault")], hold=40e-6), monitor_case),
-        Case("monitor_minus_3pct", lock_run(1, after=[
-            dict(after="locked", delay=10e-6, forced_frequency=0.97e9, mark="fault")], hold=40e-6), monitor_case),
-        Case("locked_1ms_no_alarm", lock_run(1, hold=1e-3, duration=LOCK_LIMIT + 1.05e-3),
-             lambda r: quiet_case(r, 1e-3)),
-        Case("auto_recal_after_alarm", lock_run(1, control=AUTO_RECAL, after=[
+        Case("monitor_plus_3pct", forced_scenario(1.03e9), monitor_case),
+        Case("monitor_minus_3pct", forced_scenario(0.97e9), monitor_case),
+        Case("locked_1ms_no_alarm", locked_scenario(1e-3), lambda r: quiet_case(r, 1e-3)),
+        Case("auto_recal_after_alarm", lock_scenario(1, control=AUTO_RECAL, after=[
             dict(after="locked", delay=10e-6, forced_frequency=1.03e9, mark="fault"),
             dict(after="locked", delay=30e-6, forced_frequency=None, mark="cleared")], duration=2 * LOCK_LIMIT,
             stop="locked#2"), auto_recal_case),
@@ -442,6 +425,9 @@ def main():
         return 1
     fitted = time.process_time() + cpu_children()
     print(f"# model fitted at {parameters.corner} in {fitted - started:.0f} s of CPU")
+    settle = parameters.sources.get("preset_settle_s") if isinstance(parameters.sources, dict) else None
+    if settle is not None:
+        print(f"# vctrl preset settles in {settle * 1e6:.1f} us (fit), the sequencer waits {PRESET_WAIT * 1e6:.0f} us")
 
     failures = 0
     crashed = 0
@@ -453,13 +439,18 @@ def main():
             for name, scenario in case.runs:
                 results[name] = cosim.run(name, case.parameters or parameters, scenario, base=folder / "cosim")
                 runs.append(results[name])
-            failed = case.check(runs[0] if len(runs) == 1 else runs)
+        except (CosimError, ModelError) as error:
+            failed = [f"could not run: {error}"]
+            crashed += 1
+        else:
+            # a record that lacks what a check needs, such as a fault never applied because lock never came, fails it
+            try:
+                failed = case.check(runs[0] if len(runs) == 1 else runs)
+            except CosimError as error:
+                failed = [f"could not check: {error}"]
             if not case.loses_reference:
                 failed += [f"ref_lost rose at {when * 1e6:.2f} us" for result in runs
                            for when in cosim.rises(result["record"], "ref_lost")]
-        except (CosimError, ModelError, KeyError, ValueError) as error:
-            failed = [f"could not run: {error}"]
-            crashed += 1
         failures += len(failed)
         spent = time.process_time() + cpu_children() - begun
         print(f"# case {case.name}: {'passed' if not failed else 'FAILED: ' + '; '.join(failed)}"
@@ -491,6 +482,11 @@ def summary(runs):
         text += f", search ended on {codes[0] if len(codes) == 1 else sorted({code[0] for code in codes})}"
     if locks:
         text += f", lock {max(locks) * 1e6:.1f} us" + (" at worst" if len(locks) > 1 else "")
+    for result in runs:
+        if result["alarm_windows"] is not None:
+            text += f", alarm {result['alarm_windows']:.2f} windows after the fault"
+        if result["ref_lost_windows"] is not None:
+            text += f", ref_lost {result['ref_lost_windows']:.2f} windows after the stop"
     return text
 
 

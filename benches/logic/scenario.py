@@ -18,6 +18,10 @@ CHUNK_PS = 2_000_000
 HALF_PERIOD_PS = 5_000
 REGISTER_SLOT_PS = 20_000
 
+KINDS = {"write", "read", "reset", "reference_on", "prescaler_stopped", "forced_frequency"}
+TIMING = {"at", "after", "delay", "mark"}
+PINS = ("locked", "fail", "alarm", "ref_lost")
+
 
 def seconds(ps):
     # exact for the 10 ns grid, so that the model's reference edges fall on the same float times
@@ -42,9 +46,14 @@ class Run:
         self.analog.reference_on = bool(scenario.get("reference_at_start", True))
         self.end = picoseconds(scenario["duration"])
         self.stops = {event: picoseconds(delay) for event, delay in scenario.get("stop_after", {}).items()}
+        for event in list(self.stops) + [action["after"] for action in scenario.get("actions", []) if "after" in action]:
+            if event.split("#")[0] not in PINS:
+                raise ValueError(f"no status pin {event!r} to wait for")
         self.actions = []
         self.waiting = []
         for action in scenario.get("actions", []):
+            if len(KINDS & set(action)) != 1 or set(action) - KINDS - TIMING or ("at" in action) == ("after" in action):
+                raise ValueError(f"action {action} needs one of {sorted(KINDS)} and either at or after")
             if "after" in action:
                 self.waiting.append(action)
             else:
