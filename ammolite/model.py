@@ -118,7 +118,7 @@ class LoopFilter:
                               self.c1 * step / self.total, -1 / self.tau, 0.0, 0.0,
                               (charge - self.c2 * settled) / self.total, -self.c2 * step / self.total, 0.0)
         final = self.vpreset + current * self.preset_resistance
-        # eigenvectors (a01, rate - a00); solve for the two mode weights
+        # the eigenvectors are (a01, rate - a00)
         r0, r1 = self.preset_rates
         e0 = (self.a01, r0 - self.a00)
         e1 = (self.a01, r1 - self.a00)
@@ -528,7 +528,7 @@ class Analog:
         elif previous["div_rst"]:
             self._divider_next = first_edge
 
-        # pre32 has its own reset; its output first rises on a fitted number of edges after release
+        # pre32 has a reset of its own, and its output first rises a fitted number of edges after release
         if levels["pre_rst"]:
             self._prescaler_next = None
             self._drop("pre_clk")

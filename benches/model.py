@@ -18,6 +18,8 @@ PLACEMENTS = (0.0, 0.25, 0.5, 0.75)
 PHASE_DELAYS = (0.0, 13e-9)
 END_CODES = (0, 63)
 MONITOR_OFFSET = 0.03
+QUIET = 1e-3
+RELEASE = 100e-9
 
 
 class BenchError(RuntimeError):
@@ -92,10 +94,11 @@ def loop_figures(parameters):
     note(f"highest crossover {summary['crossover_mhz']:.3f} MHz: {describe(summary['worst_crossover'])}")
 
 
-def logic_bench():
-    sys.path.insert(0, str(ROOT / "benches" / "logic"))
-    import bench
-    return bench
+def shifted(scenario, delay, seed):
+    """The scenario with reset release and every timed action later by delay, and the model's own start phase
+    drawn from seed, which together move the count phase."""
+    actions = [dict(action, at=action["at"] + delay) if "at" in action else action for action in scenario["actions"]]
+    return dict(scenario, actions=actions, release=scenario.get("release", RELEASE) + delay, seed=seed)
 
 
 def scaled(parameters, factor):
@@ -104,7 +107,6 @@ def scaled(parameters, factor):
 
 
 def rtl_figures(parameters, folder):
-    logic = logic_bench()
     base = folder / "cosim"
 
     # lock from reset at both end codes and both N
@@ -112,7 +114,7 @@ def rtl_figures(parameters, folder):
     for nsel in (1, 0):
         for code in END_CODES:
             name = f"lock_n{10 if nsel else 8}_from_{code}"
-            result = cosim.run(name, parameters, logic.lock_run(nsel, code), base=base)
+            result = cosim.run(name, parameters, cosim.lock_scenario(nsel, code), base=base)
             if result["lock_time"] is None or result["fails"]:
                 raise BenchError(f"{name}: no lock (final state {result['final_state']})")
             locks.append(result["lock_time"])
@@ -125,10 +127,8 @@ def rtl_figures(parameters, folder):
         for sign in (1, -1):
             forced = ratio * parameters.fref * (1 + sign * MONITOR_OFFSET)
             name = f"monitor_n{ratio}_{'plus' if sign > 0 else 'minus'}"
-            scenario = logic.lock_run(nsel, after=[dict(after="locked", delay=10e-6, forced_frequency=forced,
-                                                        mark="fault")], hold=40e-6)
-            result = cosim.run(name, parameters, scenario, base=base)
-            count = cosim.windows_to(result["record"], "alarm", cosim.mark(result["record"], "fault"))
+            result = cosim.run(name, parameters, cosim.forced_scenario(forced, nsel), base=base)
+            count = result["alarm_windows"]
             if count is None:
                 raise BenchError(f"{name}: no alarm within the run")
             windows.append(count)
@@ -136,9 +136,8 @@ def rtl_figures(parameters, folder):
     figure("monitor_flag_windows", max(windows))
 
     # no false flag in a locked millisecond
-    scenario = logic.lock_run(1, hold=1e-3, duration=logic.LOCK_LIMIT + 1.05e-3)
-    result = cosim.run("monitor_quiet_1ms", parameters, scenario, base=base)
-    if not result["locks"] or result["end"] - result["locks"][0] < 1e-3 - 1e-6:
+    result = cosim.run("monitor_quiet_1ms", parameters, cosim.locked_scenario(QUIET), base=base)
+    if not result["locks"] or result["end"] - result["locks"][0] < QUIET - 1e-6:
         raise BenchError("the quiet run did not reach lock and run a millisecond after it")
     if len(result["locks"]) > 1 or result["fails"]:
         note(f"monitor_quiet_1ms: lock fell {len(result['locks']) - 1} times, fail rose {result['fails']} times")
@@ -152,7 +151,8 @@ def rtl_figures(parameters, folder):
         for code in END_CODES:
             for index, delay in enumerate(PHASE_DELAYS):
                 name = f"sweep_{round(placement * 100)}_from_{code}_phase{index}"
-                result = cosim.run(name, moved, logic.shifted(logic.lock_run(1, code), delay), base=base)
+                scenario = shifted(cosim.lock_scenario(1, code), delay, seed=index)
+                result = cosim.run(name, moved, scenario, base=base)
                 if result["lock_time"] is None or result["fails"]:
                     failures += 1
                     note(f"{name}: no lock (final state {result['final_state']})")
