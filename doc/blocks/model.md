@@ -1,0 +1,144 @@
+# Edge-by-edge model (model)
+
+The model (ammolite/model.py) simulates the analog side of ammolite-clock in Python from one event to the next:
+reference edges, injection pulses, refd and fb edges, the ends of the pump's pulses, counted ring edges that the
+divider or the prescaler needs, and pre_clk edges. Between two events every state has a closed form, so the
+model takes no fixed time step. Its parameters are fitted at each corner from short block runs through the
+corner's own header and netlist (ammolite/fits.py), and the model bench (benches/model.py) uses them for the
+linearised loop figures (ammolite/loopgain.py) and for runs of the RTL against the model under cocotb.
+
+## Equations
+
+The state is the ring's phase φ in cycles, vctrl (v, on C2) and the filter's zero node (z, on C1). Between events
+the pump current i and the preset switch p (0 or 1) are constant:
+
+    C2 dv/dt = i - (v - z)/R - p (v - vpreset)/Rp
+    C1 dz/dt = (v - z)/R
+
+With the preset open the total charge C1 z + C2 v rises at i, and v - z relaxes towards i τ/C2 with
+τ = R C1 C2/(C1 + C2). With the preset closed the pair has two real negative eigenvalues. In both cases
+
+    v(s) = c + d s + a0 exp(r0 s) + a1 exp(r1 s)
+
+from the last event. The ring runs at f(v) = p0 + p1 v + p2 v² in each band, the quadratic through the
+tuning table's three points (a straight line where the quadratic is not positive and monotonic from 0 V to vdd),
+so the phase gained over s is p0 s + p1 ∫v + p2 ∫v², which is integrated in closed form. The time of a given
+phase is found by Newton's method on that closed form, bracketed, to 1e-10 of a cycle.
+
+| event | what the model does |
+|---|---|
+| reference edge, at k/fref | with inj_en = 1 schedules the pulse after the pulse delay; schedules refd after the refd delay |
+| injection pulse | lateness x = round(φ) - φ (periods, positive for a ring edge still to come); φ += PRC(x) |
+| counted ring edge (φ an integer) | every N-th one schedules fb after the divider delay, every 32nd one pre_clk after the prescaler delay |
+| refd, fb | tri-state PFD: the first edge starts a lone up (refd) or down (fb) pulse at the static current |
+| second edge of a pair | offset = t(fb) - t(refd); the rest of the measured charge, Q(offset) - I·offset, flows over the reset overlap |
+
+Beyond the measured offsets (±20 ps) the charge grows at the static currents. ftl_en = 0 steers every pulse
+away from the filter. The pump delivers nothing towards a rail that vctrl has reached. An injection that pushes
+φ across an integer makes that edge at the pulse, and an edge already counted is never counted again when an
+injection delays the ring. After div_rst falls the divider counts from the first rising edge that follows a whole
+low phase, and fb then comes every N edges. pre32 has its own reset, and its output first rises a fitted number
+of counted edges after release. A forced frequency replaces f(v) and turns the injection off.
+
+## Interface
+
+| use | call |
+|---|---|
+| parameters | `Parameters.fit(environment)`, `Parameters.nominal()`, `Parameters.from_dict`, `to_dict`, `replace` |
+| model | `Analog(parameters, seed=0, vctrl=0.0)`: seed draws the ring's start phase and the dividers' power-up states |
+| run | `advance(until, controls)` returns the pre_clk rising edges in (time, until] |
+| controls | `band` 0 to 63, `inj_en`, `ftl_en`, `preset`, `nsel` (1: N = 10), `div_rst`, `pre_rst` |
+| scenario | `reference_on`, `prescaler_stopped`, `forced_frequency` (None: normal) |
+| observables | `time`, `vctrl`, `frequency`, `locked_phase_error` (= `lateness`, s), `correction` (s), `offset` (PFD, s), `cycles_per_reference`, `references` |
+
+`inverse_capacitance_table(fastest, slowest)` gives a synthetic 1/(a + b code) band table for the logic's
+search cases.
+
+## Parameters and fits
+
+Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so a change of any cell moves the fit.
+
+| parameter | fitted from |
+|---|---|
+| filter_resistance, filter_c1, filter_c2 | AC run of the lpf cell, 1 Hz to 10 GHz, least squares on the log of Z(s) |
+| vpreset, preset_resistance | vctrl from 0 V with preset = 1, bias block, cp and lpf, 60 µs; least squares on the model's own preset solution with the fitted R, C1, C2 |
+| tuning_vctrl, tuning_hz | one ring with its bias block and div2, kit gates for the first stages of pre32 and outbuf, started by one injection pulse; codes 0, 1, 2, 4, 8, 16, 32, 63 at vpreset give each bit's weight, then the bands that this law puts nearest each target, two either side at vpreset and one either side at 0.5 and 1.3 V; measured bands enter the table as measured, the rest from the law period = a(v) + b(v) C(code) |
+| prc_n10, prc_n8, beta_n10, beta_n8 | the prc bench's own measurement and slope estimator, 30 pulses, in the band nearest each target |
+| pulse_delay, refd_delay, divider_delay_n10, divider_delay_n8 | both nearest bands with bias block, injpulse on the ring's bias lines, div2 and div45 released after one reference pulse, the PFD on refd and fb |
+| prescaler_delay, prescaler_first | two pre32 clocked at 1.0 and 1.25 GHz after one release |
+| pump_offsets, pump_charges, pump_reset | PFD and pump fed by the bias block, vctrl held at 0.9 V, fb offset by -20 to +20 ps; charge integrated from the held source; up and dn overlap at zero offset |
+| pump_source, pump_sink | operating point with up or dn held on, each pump with its own bias block |
+
+The fit fails, and with it the model bench, on any ngspice error, a ring that does not oscillate or settle, a
+ring faster than its time step allows, a missing edge, a pump pulse outside its finely stepped window, or a set
+of values that does not form a model (Parameters checks every part when it is made).
+
+## Linear loop
+
+With g the slope of the pump's charge against offset (C per second of offset), Kvco in Hz/V and
+Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R C1 C2/(C1 + C2))), the loop from the PFD's offset to the divided edge is
+
+    injection off:  G(s) = g Z(s) Kvco / (N s)
+    injection on:   G(s) = g Z(s) Kvco (1 - β) / (N fref (exp(s/fref) - 1 + β))
+
+The second form comes from the lateness recursion x[k+1] = (1 - β) x[k] + Kvco v[k]/(N fref²), in which the
+PFD sees (1 - β) x. Far below the filter's zero it is an integrator, whose control-voltage time constant is
+N fref β (C1 + C2)/(g Kvco (1 - β)). The phase margin is the least over every crossover, and the closed-loop
+bandwidth is the highest frequency at which G/(1 + G) is within 3 dB of its low end. The bench takes the worst
+over both N, the band nearest each target at vpreset and the bands either side, Kvco at 0.5 V, 1.3 V and the
+lock vctrl, the pump slopes of every measured segment within 10 ps of its balance, and injection off and on.
+
+## Model bench
+
+`signoff sim signoff/ammolite.toml model --corner CORNER` fits the model, prints the fitted values and the loop
+figures, then runs the RTL against the model through ammolite/cosim.py with the logic bench's own scenarios:
+
+| figure | run |
+|---|---|
+| lock_time_us | lock from reset, searches from code 0 and from code 63, N = 10 and 8; the latest |
+| monitor_flag_windows | after lock, the output forced 3 % above and below N·fref at both N with the loop open; windows from the fault to alarm, the most |
+| monitor_false_flags | alarms in a millisecond of lock at N = 10 |
+| search_sweep_worst_us, search_sweep_failures | lock from reset at N = 10, every band faster by 0, 1/4, 1/2 and 3/4 of the band step at 1.0 GHz, from codes 0 and 63, reset released 0 and 13 ns later; the latest lock and the runs that did not lock |
+| delta_t_ps, delta_t_ps_n8 | refd delay plus the pump's balance offset, less the pulse delay, the PRC's lock lateness and the divider delay |
+
+The model gives no random jitter yet (model.jitter_rms_ps is not printed).
+
+## Results
+
+Model bench, one run at each corner, on the cells of commit 5797a74 with the model code of commit 252f5e5
+(`signoff sim signoff/ammolite.toml model --corner CORNER`). The slow corner misses the margin, and every
+corner misses the bandwidth.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| phase_margin_deg | 57.7 | 48.4 | 61.3 |
+| tracking_bw_mhz | 1.35 | 1.56 | 1.42 |
+| crossover_mhz | 0.83 | 0.95 | 0.89 |
+| phase_margin_injection_deg | 91.3 | 91.1 | 92.4 |
+| lock_time_us | 143.5 | 153.7 | 133.3 |
+| monitor_flag_windows | 2.05 | 2.05 | 2.05 |
+| monitor_false_flags | 0 | 0 | 0 |
+| search_sweep_worst_us (failures) | 153.8 (0) | 153.8 (0) | 128.1 (0) |
+| bands nearest 1.0 GHz / 800 MHz at vpreset | 16 / 26 | 10 / 20 | 28 / 40 |
+| charge_gain_fc_per_ps | 0.0178 | 0.0321 | 0.0157 |
+| kvco_mhz_per_v, N = 10 / 8, at the lock vctrl | 121.8 / 95.5 | 71.3 / 62.8 | 168.9 / 132.3 |
+| beta, N = 10 / 8 | 0.39 / 0.51 | 0.59 / 0.65 | 0.31 / 0.32 |
+| delta_t_ps, N = 10 / 8 | 4.0 / 13.4 | -6.1 / -10.9 | -14.9 / 23.3 |
+| filter R (kohm), C1, C2 (pF) | 20.2, 99.9, 5.07 | 24.2, 112.3, 5.69 | 16.9, 88.3, 4.47 |
+| vpreset (V), preset resistance (kohm) | 0.899, 51.5 | 0.854, 60.2 | 0.945, 44.0 |
+| preset settling to 0.1 % (µs) | 47.3 | 54.3 | 36.6 |
+| band law, worst error at a measured band (%) | 1.37 | 2.42 | 1.08 |
+| fit CPU (s) | 216 | 210 | 234 |
+| bench CPU (s) | 353 | 349 | 366 |
+
+At every corner the least margin and the widest bandwidth come from N = 8 in the band below the nearest one
+(the faster neighbour) at vctrl = 1.3 V, where Kvco is highest: 132 MHz/V at tt_27c_1v80, 75 MHz/V with a
+charge gain of 0.035 fC/ps at ss_125c_1v71, and 191 MHz/V at ff_m40c_1v89. Kvco there is the slope at the
+end of the quadratic through the band's three measured points. The band law misses code 0 the most (2.4 % at
+ss_125c_1v71), because the fastest bands are not linear in the bank's capacitance, and code 0 enters the table as
+measured. About 40 % of the fit's CPU goes to the phase responses and 15 % to the pump's charge curve.
+
+With the filter resistor at a quarter of its length (the planted fault) the AC fit reads 5.26 kohm at
+tt_27c_1v80 against 20.2 kohm, and with the rest of that corner's fit the least margin falls from 57.9 to
+27.4 deg. That check ran the fit's filter run on a patched copy of the cells and the loop analysis on the
+typical fit, not the whole bench.
