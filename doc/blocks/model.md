@@ -138,7 +138,6 @@ end of the quadratic through the band's three measured points. The band law miss
 ss_125c_1v71), because the fastest bands are not linear in the bank's capacitance, and code 0 enters the table as
 measured. About 40 % of the fit's CPU goes to the phase responses and 15 % to the pump's charge curve.
 
-With the filter resistor at a quarter of its length (the planted fault) the AC fit reads 5.26 kohm at
-tt_27c_1v80 against 20.2 kohm, and with the rest of that corner's fit the least margin falls from 57.9 to
-27.4 deg. That check ran the fit's filter run on a patched copy of the cells and the loop analysis on the
-typical fit, not the whole bench.
+The planted fault (tests/faults/lpf_quarter_resistor.patch) draws the filter resistor at a quarter of its
+length. The whole model bench on a patched copy of commit 8b23a98 at tt_27c_1v80 read R = 5.26 kohm from the
+AC fit and a least margin of 30.6 deg (N = 10, band 16, vctrl = 0.5 V), so the row phase_margin fails there.
