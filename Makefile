@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet clean
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet clean corner-skew corner-start settle-slow ff-operating-point
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -31,6 +31,23 @@ bench:
 # HEADER and NETLIST name the header.spice and cells.spice that a signoff run of the settle bench left
 swaps:
 	$(PYTHON) scripts/swaps.py $(HEADER) $(NETLIST)
+
+# corner-run sweeps outside CI; HEADER and NETLIST name the header.spice and cells.spice that a corner-bench
+# run left at tt_27c_1v80, BAND, GAIN and CENTRE the band, fine gain (Hz/V) and band frequency it printed
+SWEEP_RING = $(if $(BAND),--band $(BAND) --gain $(GAIN) --centre $(CENTRE))
+
+corner-skew:
+	$(PYTHON) scripts/corner_sweep.py calibrate $(HEADER) $(NETLIST) build/sweeps/skew
+	$(PYTHON) scripts/corner_sweep.py skew $(HEADER) $(NETLIST) build/sweeps/skew 0 0.75 1.55 $(SWEEP_RING) --jobs 3
+
+corner-start:
+	$(PYTHON) scripts/corner_sweep.py start $(HEADER) $(NETLIST) build/sweeps/start -10 10 $(SWEEP_RING)
+
+settle-slow:
+	signoff sim signoff/ammolite.toml settle --corner ss_125c_1v71 --samples 0
+
+ff-operating-point:
+	$(PYTHON) scripts/ff_operating_point.py $(HEADER) $(NETLIST) build/sweeps/operating_point
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/ammolite/report.json "$(RUN)"

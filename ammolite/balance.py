@@ -23,7 +23,7 @@ RING_SETTLE = 5e-9
 RING_EDGES = 5
 
 # short locked runs and the balance search
-PRELOCK_CYCLES = 10
+PRELOCK_CYCLES = 8
 BALANCE_CYCLES = 4
 START_ERROR = 40e-12
 MAX_STEP = 0.03
@@ -339,14 +339,16 @@ def filter_capacitance(loop, vctrl):
 
 
 class Reading:
-    """One short locked run at one vctrl: both readings of the net charge, and what the figures need."""
+    """One short locked run at one vctrl: the mean net charge of its last cycles by both readings, the charge
+    that the filter reading settles at, and the run itself."""
 
-    def __init__(self, vctrl, filter_charge, width_charge, spread, run):
+    def __init__(self, vctrl, filter_charge, width_charge, settled, run):
         self.vctrl = vctrl
         self.filter_charge = filter_charge
         self.width_charge = width_charge
-        self.spread = spread
+        self.settled = settled
         self.run = run
+        self.cycles = None
 
 
 def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
@@ -363,54 +365,67 @@ def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
 
 
 def read_charge(loop, run, cycles, currents, capacitance, vctrl):
+    """Both readings of the run's last `cycles` cycles, and the filter charge that the run settles at.
+
+    The search steps on the settled value, because the charge of each cycle still follows the decaying phase
+    error of the start for a few per cent of its first value.
+    """
     by_filter = filter_charges(run["time"], run["vectors"], run["edges"], capacitance, cycles)
     by_width = pump_charges(loop, run["time"], run["vectors"], run["edges"], currents, cycles)
-    spread = float(np.std(by_filter, ddof=1) / np.sqrt(cycles)) if cycles > 1 else float("nan")
-    return Reading(vctrl, float(np.mean(by_filter)), float(np.mean(by_width)), spread, run)
+    reading = Reading(vctrl, float(np.mean(by_filter)), float(np.mean(by_width)),
+                      loopmeasure.settled_value(by_filter), run)
+    reading.cycles = by_filter
+    return reading
 
 
-def charge_gain(loop, gain_hz_per_volt, currents, beta=0.4, pump_factor=2.0):
+def charge_gain(loop, gain_hz_per_volt, currents, beta=0.35, pump_factor=2.0):
     """First estimate of d(net charge per cycle)/d(vctrl), before two runs give a measured one.
 
     A vctrl higher by dv makes the free-running ring gain ratio * Kvco * dv / f0^2 of time each reference
-    cycle. The injection holds the ring, so the PFD sees (1 - beta) of it, and the pump returns charge
-    against it at its charge gain, which the pfdcp bench reads as about twice Icp.
+    cycle. The injection then holds the ring (1 - beta) / beta of that further ahead, so fb arrives that
+    much earlier against refd, and the pump returns charge against it at its charge gain, which the pfdcp
+    bench reads as about twice Icp.
     """
     lead = loop.ratio * gain_hz_per_volt / loop.target ** 2
-    return -pump_factor * float(np.mean(currents)) * (1 - beta) * lead
+    return -pump_factor * float(np.mean(currents)) * (1 - beta) / beta * lead
 
 
 def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, fine_cycles=0,
-                   attempts=5, report=print):
+                   attempts=6, report=print):
     """Newton search on vctrl for zero net charge into the filter per reference cycle.
 
-    Each run is short and starts in lock. The first step uses the estimated charge gain, later steps the
-    gain that the last two runs measured. From the third run on, or once a run is within the tolerance,
-    every run reads fine_cycles cycles at 5 ps time points, so that the one that ends the search serves the
-    figures. Returns the last reading and every reading.
+    Each run is short and starts in lock, and the charge that it settles at is taken. The first step uses the
+    estimated charge gain, later steps the gain that the last two runs measured. With fine_cycles, the search ends on a run that reads its last
+    fine_cycles cycles at 5 ps time points, so that it serves the figures. That run is made once a coarse
+    run is within the tolerance, or within three times it with a measured gain, and it must itself be
+    within the tolerance. Returns the last reading and every reading.
     """
     history = []
     guess = vctrl
     fine = False
     for attempt in range(attempts):
-        cycles = fine_cycles if fine and fine_cycles else BALANCE_CYCLES
+        cycles = fine_cycles if fine else BALANCE_CYCLES
         run = locked_run(loop, band, guess, timing, cycles, f"balance{attempt}", fine_cycles if fine else 0)
         reading = read_charge(loop, run, cycles, currents, capacitance, guess)
         history.append(reading)
-        report(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {reading.filter_charge * 1e15:+.4f}"
-               f" +- {reading.spread * 1e15:.4f} fC a cycle from the filter, {reading.width_charge * 1e15:+.4f} fC"
-               f" from the pump widths")
-        if abs(reading.filter_charge) < tolerance and (fine or not fine_cycles):
-            return reading, history
-        if len(history) >= 2:
-            previous = history[-2]
-            if reading.vctrl != previous.vctrl:
-                measured = (reading.filter_charge - previous.filter_charge) / (reading.vctrl - previous.vctrl)
-                # keep the estimate where two runs were too close to resolve a gain of the right sign
-                if measured < 0:
-                    gain = measured
-        step = float(np.clip(-reading.filter_charge / gain, -MAX_STEP, MAX_STEP))
-        fine = fine or abs(reading.filter_charge) < tolerance or len(history) >= 2
-        guess = round(guess + step, 6)
+        report(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {reading.filter_charge * 1e15:+.4f} fC a cycle"
+               f" from the filter (settling at {reading.settled * 1e15:+.4f}), {reading.width_charge * 1e15:+.4f} fC"
+               f" from the pump widths{', fine' if fine else ''}")
+        if reading.cycles is not None:
+            report("#   cycles " + " ".join(f"{value * 1e15:+.4f}" for value in reading.cycles))
+        charge = reading.settled
+        if abs(charge) < tolerance:
+            if fine or not fine_cycles:
+                return reading, history
+            fine = True
+            continue
+        measured = False
+        if len(history) >= 2 and history[-2].vctrl != guess:
+            slope = (charge - history[-2].settled) / (guess - history[-2].vctrl)
+            # keep the previous gain where two runs were too close to resolve one of the right sign
+            if slope < 0:
+                gain, measured = slope, True
+        fine = bool(fine_cycles) and (fine or (measured and abs(charge) < 3 * tolerance))
+        guess = round(guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP)), 6)
     raise MeasurementError("balance search did not converge: "
-                           + ", ".join(f"{r.vctrl:.5f} V {r.filter_charge * 1e15:+.4f} fC" for r in history))
+                           + ", ".join(f"{r.vctrl:.5f} V {r.settled * 1e15:+.4f} fC" for r in history))

@@ -19,8 +19,8 @@ from ammolite import balance, loopdeck, loopmeasure, measure  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 
 SPUR_CYCLES = 10
-# the filter reading resolves about 0.002 fC a cycle over four cycles (doc/blocks/loop.md)
-TOLERANCE = 0.01e-15
+# a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
+TOLERANCE = 0.02e-15
 
 
 def figure(name, value):
@@ -82,7 +82,8 @@ def corner_run(loop, offset, report, ring=None):
         vctrl_balance_v=final.vctrl,
         start_residual_fc=final.filter_charge * 1e15,
         start_residual_widths_fc=final.width_charge * 1e15,
-        first_residual_fc=history[0].filter_charge * 1e15,
+        start_residual_settled_fc=final.settled * 1e15,
+        first_residual_fc=history[0].settled * 1e15,
         balance_runs=len(history),
         band=band,
         kvco_mhz_per_v=gain / 1e6,
@@ -95,8 +96,8 @@ def corner_run(loop, offset, report, ring=None):
 
 FIGURES = (("beta", ""), ("delta_t", "ps"), ("correction", "ps"), ("ripple", "uv"), ("start_vctrl", "v"),
            ("vctrl_balance", "v"), ("start_residual", "fc"), ("start_residual_widths", "fc"),
-           ("first_residual", "fc"), ("balance_runs", ""), ("band", ""), ("kvco", "mhz_per_v"), ("icp", "ua"),
-           ("c1", "pf"), ("c2", "pf"))
+           ("start_residual_settled", "fc"), ("first_residual", "fc"), ("balance_runs", ""), ("band", ""),
+           ("kvco", "mhz_per_v"), ("icp", "ua"), ("c1", "pf"), ("c2", "pf"))
 
 
 def print_figures(results, suffix):

@@ -22,8 +22,8 @@ QUIET_PS = 0.5
 QUIET_CYCLES = 20
 SPUR_CYCLES = 10
 RUN_LENGTHS = (36, 56)
-# the filter reading resolves about 0.002 fC a cycle over four cycles (doc/blocks/loop.md)
-TOLERANCE = 0.01e-15
+# a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
+TOLERANCE = 0.02e-15
 
 
 def figure(name, value):
@@ -113,6 +113,7 @@ def main():
     figure("delta_t_ps", epsilon * (1 - beta) / beta * 1e12)
     figure("start_residual_fc", reading.filter_charge * 1e15)
     figure("start_residual_widths_fc", reading.width_charge * 1e15)
+    figure("start_residual_settled_fc", reading.settled * 1e15)
     figure("end_residual_fc", end_filter * 1e15)
     figure("end_residual_widths_fc", end_widths * 1e15)
     figure("balance_runs", len(history))

@@ -1,15 +1,15 @@
 """Corner-run sweeps outside CI: refd skewed late (R1) and the first vctrl moved by +-10 mV (R3).
 
 Usage:
-  python3 scripts/corner_sweep.py skew HEADER NETLIST FOLDER [SKEW_PS ...]
+  python3 scripts/corner_sweep.py skew HEADER NETLIST FOLDER [LOAD_LENGTH_UM ...]
   python3 scripts/corner_sweep.py start HEADER NETLIST FOLDER [OFFSET_MV ...]
   python3 scripts/corner_sweep.py calibrate HEADER NETLIST FOLDER
 
 HEADER and NETLIST are the header.spice and cells.spice of a corner-bench run at one corner. Each point runs
 the corner bench's flow (alignment, Newton balance search, ten cycles at 5 ps) at N = 10 in a folder of its
 own under FOLDER, with the band and fine gain given by --band, --gain and --centre from that run. A skew is
-made on a copy of the cells: a kit MIM capacitor on refd inside injpulse, sized by `calibrate`, which
-measures the refd delay against that capacitance. Nothing of this reaches the product netlists.
+made on a copy of the cells: the gate of a kit nfet on refd inside injpulse, its length chosen from
+`calibrate`, which measures the refd delay against that length. Nothing of this reaches the product netlists.
 """
 
 import argparse
@@ -28,8 +28,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 from ammolite import balance, measure  # noqa: E402
 import corner  # noqa: E402
 
-# MIM side lengths tried for the refd skew, um
-CALIBRATION_SIDES = (0, 2, 3, 4)
+# gate lengths of the kit nfet that loads refd for the skew, um (0: none)
+CALIBRATION_LENGTHS = (0, 0.3, 0.75, 1.0, 1.55)
 
 
 def spice_folder(folder):
@@ -42,11 +42,12 @@ def vdd_of(header):
     return float(re.search(r"^\.param vdd=(\S+)", Path(header).read_text(), flags=re.MULTILINE).group(1))
 
 
-def skewed_netlist(netlist, side, target):
-    """A copy of the cells with a side x side um MIM from refd to vss inside injpulse."""
+def skewed_netlist(netlist, length, target):
+    """A copy of the cells with the gate of a 0.84 um wide kit nfet of this length on refd inside injpulse."""
     text = Path(netlist).read_text()
-    if side:
-        card = f"xskew refd vss sky130_fd_pr__cap_mim_m3_1 w={side} l={side}\n"
+    if length:
+        card = (f"xskew vss refd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l={length} ad=0.2436 as=0.2436 pd=2.26"
+                " ps=2.26\n")
         text, count = re.subn(r"(?ims)^(\.subckt\s+injpulse\b.*?)(^\.ends)", lambda m: m[1] + card + m[2], text,
                               count=1)
         if count != 1:
@@ -55,10 +56,10 @@ def skewed_netlist(netlist, side, target):
     return target
 
 
-def refd_delay(header, netlist, folder, side):
+def refd_delay(header, netlist, folder, length):
     """Delay from ref to refd of injpulse loaded as in the top level, for one skew capacitor."""
     vdd = vdd_of(header)
-    cells = skewed_netlist(netlist, side, folder / f"cells_{side}.spice")
+    cells = skewed_netlist(netlist, length, folder / f"cells_{length}.spice")
     lines = [
         "refd delay", f".include {header}", f".include {cells}",
         f"vvdd vdd 0 {vdd}", f"ven inj_en 0 {vdd}", f"vnsel nsel 0 {vdd}",
@@ -72,7 +73,7 @@ def refd_delay(header, netlist, folder, side):
         f"meas tran delay trig v(ref) val={vdd / 2} rise=2 targ v(refd) val={vdd / 2} rise=2",
         "echo refd_delay $&delay", ".endc", ".end",
     ]
-    deck = folder / f"refd_{side}.sp"
+    deck = folder / f"refd_{length}.sp"
     deck.write_text("\n".join(lines) + "\n")
     import subprocess
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -120,9 +121,9 @@ def main():
     spice_folder(folder)
 
     if args.mode == "calibrate":
-        delays = [refd_delay(header, netlist, folder, side) for side in CALIBRATION_SIDES]
-        for side, delay in zip(CALIBRATION_SIDES, delays):
-            print(f"mim {side} um: refd delay {delay * 1e12:.2f} ps, skew {(delay - delays[0]) * 1e12:+.2f} ps")
+        delays = [refd_delay(header, netlist, folder, length) for length in CALIBRATION_LENGTHS]
+        for length, delay in zip(CALIBRATION_LENGTHS, delays):
+            print(f"load l = {length} um: refd delay {delay * 1e12:.2f} ps, skew {(delay - delays[0]) * 1e12:+.2f} ps")
         return
 
     ring = (args.band, args.gain, args.centre) if args.band is not None else None
@@ -130,9 +131,9 @@ def main():
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for point in args.points:
             if args.mode == "skew":
-                side = point
-                cells = skewed_netlist(netlist, side, folder / f"cells_skew_{side:g}.spice")
-                jobs[f"mim {side:g} um"] = pool.submit(one_point, header, cells, folder / f"skew_{side:g}", 0.0, ring)
+                cells = skewed_netlist(netlist, point, folder / f"cells_skew_{point:g}.spice")
+                jobs[f"load l = {point:g} um"] = pool.submit(one_point, header, cells, folder / f"skew_{point:g}", 0.0,
+                                                             ring)
             else:
                 jobs[f"start {point:+g} mV"] = pool.submit(one_point, header, netlist, folder / f"start_{point:+g}",
                                                            point * 1e-3, ring)

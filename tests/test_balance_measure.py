@@ -169,7 +169,7 @@ def linear_search(monkeypatch, root, slope, start, estimate):
 
     def read(loop, run, cycles, currents, capacitance, vctrl):
         charge = slope * (vctrl - root)
-        return balance.Reading(vctrl, charge, charge * 0.8, 0.0, run)
+        return balance.Reading(vctrl, charge + 0.004e-15, charge * 0.8, charge, run)
 
     monkeypatch.setattr(balance, "locked_run", run)
     monkeypatch.setattr(balance, "read_charge", read)
@@ -181,7 +181,7 @@ def linear_search(monkeypatch, root, slope, start, estimate):
 def test_balance_search_finds_the_root_from_either_side(monkeypatch, start):
     # the estimate is 2.5 times too small, as the pump's charge gain can make it
     final, history = linear_search(monkeypatch, 0.8803, -0.016e-15 / 1e-3, start, -0.0064e-15 / 1e-3)
-    assert abs(final.filter_charge) < 0.01e-15
+    assert abs(final.settled) < 0.01e-15
     assert final.vctrl == pytest.approx(0.8803, abs=1e-3)
     assert final.run["fine"] == 10
     assert len(history) <= 4
@@ -202,6 +202,32 @@ def test_charge_gain_estimate_is_negative_and_scales_with_ratio():
 
     ten = balance.charge_gain(Ten(), 143e6, (10e-6, 10e-6))
     eight = balance.charge_gain(Eight(), 143e6, (10e-6, 10e-6))
-    assert ten == pytest.approx(-2 * 10e-6 * 0.6 * 10 * 143e6 / 1e18)
+    assert ten == pytest.approx(-2 * 10e-6 * 0.65 / 0.35 * 10 * 143e6 / 1e18)
     assert ten < 0 and eight < 0
     assert eight / ten == pytest.approx(8 / 0.64 / 10)
+
+
+# settled value of a run's cycle charges
+
+def test_settled_value_of_a_geometric_approach():
+    series = 0.0295e-15 - 0.02e-15 * 0.6 ** np.arange(10, 14)
+    assert loopmeasure.settled_value(series) == pytest.approx(0.0295e-15, rel=1e-9)
+
+
+def test_settled_value_from_above_alike():
+    series = -0.08e-15 + 0.05e-15 * 0.7 ** np.arange(4)
+    assert loopmeasure.settled_value(series) == pytest.approx(-0.08e-15, rel=1e-9)
+
+
+def test_settled_value_of_a_series_without_a_limit_is_its_mean():
+    assert loopmeasure.settled_value([1.0, 3.0, 2.0]) == pytest.approx(2.0)
+    assert loopmeasure.settled_value([1.0, 2.0, 3.5]) == pytest.approx(6.5 / 3)
+    # a steady drift has no limit either
+    assert loopmeasure.settled_value([0.0, -1.0, -2.0, -3.0]) == pytest.approx(-1.5)
+
+
+def test_settled_value_fails_on_short_or_garbled_series():
+    with pytest.raises(MeasurementError):
+        loopmeasure.settled_value([1.0, 2.0])
+    with pytest.raises(MeasurementError):
+        loopmeasure.settled_value([1.0, float("nan"), 2.0])
