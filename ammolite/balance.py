@@ -349,6 +349,7 @@ class Reading:
         self.settled = settled
         self.run = run
         self.cycles = None
+        self.resolution = 0.0
 
 
 def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
@@ -375,6 +376,7 @@ def read_charge(loop, run, cycles, currents, capacitance, vctrl):
     reading = Reading(vctrl, float(np.mean(by_filter)), float(np.mean(by_width)),
                       loopmeasure.settled_value(by_filter), run)
     reading.cycles = by_filter
+    reading.resolution = float(np.std(by_filter, ddof=1) / np.sqrt(by_filter.size))
     return reading
 
 
@@ -398,7 +400,8 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
     estimated charge gain, later steps the gain that the last two runs measured. With fine_cycles, the search ends on a run that reads its last
     fine_cycles cycles at 5 ps time points, so that it serves the figures. That run is made once a coarse
     run is within the tolerance, or within three times it with a measured gain, and it must itself be
-    within the tolerance. Returns the last reading and every reading.
+    within the tolerance or twice the standard error of its cycle charges. Returns the last reading and every
+    reading.
     """
     history = []
     guess = vctrl
@@ -412,9 +415,11 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
                f" from the filter (settling at {reading.settled * 1e15:+.4f}), {reading.width_charge * 1e15:+.4f} fC"
                f" from the pump widths{', fine' if fine else ''}")
         if reading.cycles is not None:
-            report("#   cycles " + " ".join(f"{value * 1e15:+.4f}" for value in reading.cycles))
+            report("#   cycles " + " ".join(f"{value * 1e15:+.4f}" for value in reading.cycles)
+                   + f", resolving {reading.resolution * 1e15:.4f} fC")
         charge = reading.settled
-        if abs(charge) < tolerance:
+        # where the cycle charges scatter (ff_m40c_1v89), a run is balanced within what its reading resolves
+        if abs(charge) < (max(tolerance, 2 * reading.resolution) if fine else tolerance):
             if fine or not fine_cycles:
                 return reading, history
             fine = True

@@ -231,3 +231,21 @@ def test_settled_value_fails_on_short_or_garbled_series():
         loopmeasure.settled_value([1.0, 2.0])
     with pytest.raises(MeasurementError):
         loopmeasure.settled_value([1.0, float("nan"), 2.0])
+
+
+def test_a_scattered_fine_run_is_balanced_within_what_it_resolves(monkeypatch):
+    def run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
+        return dict(vctrl=vctrl, fine=fine_cycles)
+
+    def read(loop, run, cycles, currents, capacitance, vctrl):
+        # the coarse run reads within the tolerance, the fine one 0.03 fC off with 0.02 fC of standard error
+        charge = 0.005e-15 if not run["fine"] else 0.03e-15
+        reading = balance.Reading(vctrl, charge, charge, charge, run)
+        reading.resolution = 0.02e-15 if run["fine"] else 0.0
+        return reading
+
+    monkeypatch.setattr(balance, "locked_run", run)
+    monkeypatch.setattr(balance, "read_charge", read)
+    final, history = balance.balance_search(LinearLoop(), 27, 0.994, None, None, None, -0.1e-12, 0.02e-15,
+                                            fine_cycles=10, report=lambda line: None)
+    assert len(history) == 2 and final.run["fine"] == 10
