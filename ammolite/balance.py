@@ -13,7 +13,8 @@ TARGET = 1.0e9
 RATIO = 10
 TREF = 1 / loopdeck.FREF
 FIRST_EDGE = 5e-9
-ALIGN_CYCLES = 8
+ALIGN_CYCLES = 12
+LOCK_SPREAD = 10e-12
 ALIGN_RUN_CYCLES = 5
 
 # free-running ring runs
@@ -216,11 +217,20 @@ def align(loop, band, vctrl):
     and moved by whole ring periods until fb lands within half a period of refd.
     """
     period = 1 / loop.target
-    edges = np.array([FIRST_EDGE + k * TREF for k in range(ALIGN_CYCLES + 1)])
     controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=loop.nsel, div_rst=1, pre_rst=0)
-    time, vectors = loop.simulate("align0", band, vctrl, edges, edges[-1] + 2e-9, controls)
-    ring = loop.edges(time, vectors, "xtop.out_div")
-    lock_offset = float(np.median(first_after(ring, edges[-4:-1])))
+    # a ring that starts near half a period from the injection locks slowly, so the run is made longer
+    # until the counted edge holds still
+    for cycles in (ALIGN_CYCLES, 2 * ALIGN_CYCLES):
+        edges = np.array([FIRST_EDGE + k * TREF for k in range(cycles + 1)])
+        time, vectors = loop.simulate("align0", band, vctrl, edges, edges[-1] + 2e-9, controls)
+        ring = loop.edges(time, vectors, "xtop.out_div")
+        offsets = first_after(ring, edges[-5:-1])
+        if np.ptp(offsets) < LOCK_SPREAD:
+            break
+    else:
+        raise MeasurementError(f"the ring did not injection-lock in {cycles} cycles: the counted edge moved by"
+                               f" {np.ptp(offsets) * 1e12:.1f} ps over the last four")
+    lock_offset = float(offsets[-1])
     free = ring[ring < FIRST_EDGE]
     if free.size < 3:
         raise MeasurementError("the ring made too few edges before the first injection")
