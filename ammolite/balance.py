@@ -151,6 +151,48 @@ def free_frequency(loop, band, vctrl, name):
         raise MeasurementError(f"{name}: band {band} at {vctrl:.4f} V: {error}") from None
 
 
+def loop_frequency(loop, band, vctrl, name="loop_ring"):
+    """Free-running frequency of the ring inside the whole loop deck, vctrl held by the filter.
+
+    Only the start pulse reaches the ring, the divider is held in reset and the pump is open. Under mismatch
+    this is the ring of the loop runs, while the ring-alone deck draws its own devices.
+    """
+    stop = RING_SETTLE + (RING_EDGES + 0.5) / SLOWEST
+    controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=loop.nsel, div_rst=1, pre_rst=0)
+    time, vectors = loop.simulate(name, band, vctrl, np.array([]), stop, controls)
+    edges = loop.edges(time, vectors, "xtop.out_div")
+    try:
+        return loopmeasure.ring_frequency(edges, RING_SETTLE, time[-1])
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: band {band} at {vctrl:.4f} V in the loop deck: {error}") from None
+
+
+def loop_band(loop, band, gain, vctrl, report=print, largest_error=0.015):
+    """Band and start vctrl for the ring of the loop deck, from the band that the ring alone gave.
+
+    The loop deck's ring is run free at vctrl. Where it misses the target by more than `largest_error`
+    (about half a band step), the next band towards the target is tried while that comes nearer. The start
+    then comes from the fine gain, and one more run at the start corrects it for the curvature.
+    """
+    frequency = loop_frequency(loop, band, vctrl, f"loop_band{band}")
+    report(f"# the loop deck's ring runs at {frequency / 1e9:.4f} GHz in band {band}")
+    direction = 1 if frequency > loop.target else -1
+    while abs(frequency - loop.target) > largest_error * loop.target and 0 <= band + direction <= 63:
+        neighbour = loop_frequency(loop, band + direction, vctrl, f"loop_band{band + direction}")
+        report(f"# the loop deck's ring runs at {neighbour / 1e9:.4f} GHz in band {band + direction}")
+        if abs(neighbour - loop.target) >= abs(frequency - loop.target):
+            break
+        band, frequency = band + direction, neighbour
+        if (frequency > loop.target) != (direction > 0):
+            break
+    start = vctrl + (loop.target - frequency) / gain
+    check = loop_frequency(loop, band, start, "loop_start")
+    start += (loop.target - check) / gain
+    report(f"# at {start - (loop.target - check) / gain:.4f} V it runs at {check / 1e9:.4f} GHz, so the start is"
+           f" {start:.4f} V")
+    return band, start, frequency
+
+
 def find_band(loop, vctrl, target=None):
     """Band nearest the target at vctrl, by bisection over a code that slows as it rises."""
     target = loop.target if target is None else target

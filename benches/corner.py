@@ -1,7 +1,8 @@
 """Corner run of the whole transistor loop: balance point found on transistors, then ten locked cycles read.
 
-The ring alone gives the band and its fine gain, the fitted ring gives the first vctrl, and short runs of the
-whole loop started in lock move vctrl by Newton steps on the net charge that enters the filter each cycle.
+The ring alone gives the band and its fine gain, the ring of the loop deck, run free, confirms the band and
+gives the first vctrl, and short runs of the whole loop started in lock move vctrl by Newton steps on the net
+charge that enters the filter each cycle.
 The run that ends the search holds its last ten reference cycles at 5 ps time points, and every figure of the
 transistor loop comes from those cycles.
 """
@@ -38,9 +39,13 @@ def corner_run(loop, offset, report, ring=None):
         gain, centre = balance.tuning_gain(loop, band, vpreset)
     else:
         band, gain, centre = ring
-    start = vpreset + (loop.target - centre) / gain
+    fitted = vpreset + (loop.target - centre) / gain
     report(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V; fitted ring at"
-           f" {loop.target / 1e9:.1f} GHz from {start:.4f} V")
+           f" {loop.target / 1e9:.1f} GHz from {fitted:.4f} V")
+
+    # under mismatch the loop deck draws its own devices, so its ring is another sample than the ring alone
+    ring_band = band
+    band, start, loop_ring = balance.loop_band(loop, band, gain, vpreset, report)
     start += offset
 
     timing, fb_offset = balance.align(loop, band, start)
@@ -79,6 +84,9 @@ def corner_run(loop, offset, report, ring=None):
         correction_ps=epsilon * 1e12,
         ripple_uv=ripple * 1e6,
         start_vctrl_v=start,
+        fitted_vctrl_v=fitted,
+        ring_band=ring_band,
+        loop_ring_ghz=loop_ring / 1e9,
         vctrl_balance_v=final.vctrl,
         start_residual_fc=final.filter_charge * 1e15,
         start_residual_widths_fc=final.width_charge * 1e15,
@@ -97,7 +105,8 @@ def corner_run(loop, offset, report, ring=None):
 FIGURES = (("beta", ""), ("delta_t", "ps"), ("correction", "ps"), ("ripple", "uv"), ("start_vctrl", "v"),
            ("vctrl_balance", "v"), ("start_residual", "fc"), ("start_residual_widths", "fc"),
            ("start_residual_settled", "fc"), ("first_residual", "fc"), ("balance_runs", ""), ("band", ""),
-           ("kvco", "mhz_per_v"), ("icp", "ua"), ("c1", "pf"), ("c2", "pf"))
+           ("kvco", "mhz_per_v"), ("fitted_vctrl", "v"), ("ring_band", ""), ("loop_ring", "ghz"), ("icp", "ua"),
+           ("c1", "pf"), ("c2", "pf"))
 
 
 def print_figures(results, suffix):
