@@ -1,3 +1,5 @@
+import argparse
+import json
 import math
 import os
 import resource
@@ -7,10 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ammolite import cosim, fits, loopgain  # noqa: E402
+from ammolite import agree, balance, cosim, fits, loopgain  # noqa: E402
+from ammolite.agree import AgreementError  # noqa: E402
 from ammolite.cosim import CosimError  # noqa: E402
 from ammolite.fits import FitError  # noqa: E402
 from ammolite.loopgain import LoopError  # noqa: E402
+from ammolite.measure import MeasurementError  # noqa: E402
 from ammolite.model import ModelError  # noqa: E402
 
 # band placements of the search sweep, in band steps at the 1.0 GHz target, and its count phases
@@ -172,19 +176,46 @@ def band_step(parameters):
     return abs(math.log(upper / values[below]))
 
 
+def agreement_figures(parameters, folder):
+    """The corner's whole transistor loop and the model on the same reference steps."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"the corner's netlists and supply are not set: {error}") from None
+    loop_folder = folder / "loop"
+    loop_folder.mkdir(parents=True, exist_ok=True)
+    loop = balance.Loop(header, netlist, loop_folder, vdd, ratio=agree.RATIO)
+    try:
+        results, record = agree.compare(parameters, loop, report=note)
+    finally:
+        loop.close()
+    # every series and the fitted parameters, for plots; no bench reads it back
+    (folder / "agree.json").write_text(json.dumps(record, indent=1))
+    for name, value in results.items():
+        figure(name, value)
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--agree", action="store_true",
+                        help="after the fits, compare the model with the transistor loop on reference steps")
+    args = parser.parse_args()
     started = cpu_seconds()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     parameters = fits.fit()
     fitted_figures(parameters)
-    loop_figures(parameters)
-    rtl_figures(parameters, folder)
+    if args.agree:
+        agreement_figures(parameters, folder)
+    else:
+        loop_figures(parameters)
+        rtl_figures(parameters, folder)
     figure("cpu_s", cpu_seconds() - started)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (FitError, ModelError, LoopError, CosimError, BenchError) as error:
-        print(f"model bench failed: {error}", file=sys.stderr)
+    except (FitError, ModelError, LoopError, CosimError, BenchError, MeasurementError, AgreementError) as error:
+        print(f"{'agree' if '--agree' in sys.argv else 'model'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
