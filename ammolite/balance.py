@@ -25,6 +25,8 @@ RING_EDGES = 5
 
 # short locked runs and the balance search
 PRELOCK_CYCLES = 8
+# cycles more before the ten read cycles of a final run, so that its start error has died away there
+FINAL_EXTRA_CYCLES = 8
 BALANCE_CYCLES = 4
 START_ERROR = 40e-12
 MAX_STEP = 0.03
@@ -405,13 +407,14 @@ class Reading:
 
 
 def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
-    """A short run started in lock; fine_cycles of 5 ps time points at its end, where the spur is read."""
-    edges = timing.edges(PRELOCK_CYCLES + cycles)
+    """A short run started in lock; a final one (fine_cycles) reads them at 5 ps time points at its end."""
+    prelock = PRELOCK_CYCLES + (FINAL_EXTRA_CYCLES if fine_cycles else 0)
+    edges = timing.edges(prelock + cycles)
     controls = timing.controls(loop.vdd)
     fine_from = edges[-fine_cycles - 1] - 2e-9 if fine_cycles else None
     time, vectors = loop.simulate(name, band, vctrl, edges, edges[-1] + 2e-9, controls, fine_from=fine_from)
     out = loop.edges(time, vectors, "clk_out")
-    counts = measure.cycles_per_ref(out, edges[PRELOCK_CYCLES:])
+    counts = measure.cycles_per_ref(out, edges[prelock:])
     if np.any(counts != loop.ratio):
         raise MeasurementError(f"run {name} at {vctrl:.4f} V is not locked: {counts.tolist()}")
     return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts)
