@@ -38,6 +38,7 @@ SPAN = 1e-3
 MODEL_RELEASE = 20
 MODEL_SETTLE = 25
 MODEL_SPAN = 0.03
+MODEL_STEP = 2e-3
 MODEL_SLOPE_SPAN = 0.01
 
 
@@ -229,14 +230,27 @@ def model_balance(parameters, band):
     pump = parameters.parts()["pump"]
     lock = model_vctrl_for_drift(parameters, band, 0.0)
     target = pump.balance()
+    period = 1 / (RATIO * parameters.fref)
 
     def error(vctrl):
-        return model_offset(parameters, band, vctrl) - target
+        offset = model_offset(parameters, band, vctrl)
+        # far from lock the divider's edge slips against refd, and the offset jumps by a reference period
+        return offset - target if abs(offset) < period / 2 else None
 
-    low, high = lock - MODEL_SPAN, lock + MODEL_SPAN
-    if error(low) * error(high) > 0:
-        raise AgreementError(f"the model's balance lies outside {low:.3f} to {high:.3f} V")
-    vctrl = optimize.brentq(error, low, high, xtol=1e-7)
+    # bracket by steps outward from the frequency lock, on either side
+    bracket = None
+    for reach in np.arange(MODEL_STEP, MODEL_SPAN + MODEL_STEP / 2, MODEL_STEP):
+        for low, high in ((lock - reach, lock - reach + MODEL_STEP), (lock + reach - MODEL_STEP, lock + reach)):
+            below, above = error(low), error(high)
+            if below is not None and above is not None and below * above <= 0:
+                bracket = (low, high)
+                break
+        if bracket:
+            break
+    if bracket is None:
+        raise AgreementError(f"the model's balance lies beyond {MODEL_SPAN * 1e3:.0f} mV of its frequency lock"
+                             f" at {lock:.4f} V")
+    vctrl = optimize.brentq(lambda value: model_offset(parameters, band, value) - target, *bracket, xtol=1e-7)
     delta = 0.5e-3
     slope = (pump.charge(model_offset(parameters, band, vctrl + delta))
              - pump.charge(model_offset(parameters, band, vctrl - delta))) / (2 * delta)

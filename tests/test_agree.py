@@ -230,6 +230,18 @@ def test_model_balance_puts_the_pfd_at_the_pump_balance(nominal):
     assert slope < 0
 
 
+def test_model_balance_passes_over_a_slipped_divider():
+    # bands four times as steep slip the divider against refd 20 mV above the lock, where the offset jumps
+    # by a reference period and an end-to-end bracket has one sign
+    parameters = Parameters.nominal()
+    table = [[row[1] * (1 + 4 * (value / row[1] - 1)) for value in row] for row in parameters.tuning_hz]
+    steep = parameters.replace(tuning_hz=table)
+    lock = agree.model_vctrl_for_drift(steep, 16, 0.0)
+    assert agree.model_offset(steep, 16, lock + 0.03) > TREF / 2
+    vctrl, _ = agree.model_balance(steep, 16)
+    assert agree.model_offset(steep, 16, vctrl) == pytest.approx(steep.parts()["pump"].balance(), abs=1e-15)
+
+
 def test_model_injection_step_pulls_back_by_its_slope(nominal):
     parameters, band, vctrl, _ = nominal
     offsets, samples = agree.model_step(parameters, band, vctrl, agree.INJECTION_STEP, agree.INJECTION_CYCLES, True)
