@@ -448,19 +448,26 @@ def charge_gain(loop, gain_hz_per_volt, currents, beta=0.35, pump_factor=2.0):
 
 
 def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, fine_cycles=0,
-                   attempts=6, report=print):
+                   attempts=8, report=print):
     """Newton search on vctrl for zero net charge into the filter per reference cycle.
 
     Each run is short and starts in lock, and the charge that it settles at is taken. The first step uses the
-    estimated charge gain, later steps the gain that the last two runs measured. With fine_cycles, the search ends on a run that reads its last
-    fine_cycles cycles at 5 ps time points, so that it serves the figures. That run is made once a coarse
-    run is within the tolerance, or within three times it with a measured gain, and it must itself be
-    within the tolerance or twice the standard error of its cycle charges. Returns the last reading and every
-    reading.
+    estimated charge gain, later steps the gain that the last two runs measured. Once two runs lie on either
+    side of the balance, the steps stay inside that bracket by regula falsi, whose retained end is halved
+    after it has been kept twice and bisected after three times, because the charge can be nearly flat on
+    one side and steep on the other.
+    With fine_cycles, the search ends on a run that reads its last fine_cycles cycles at 5 ps time points,
+    so that it serves the figures. That run is made once a coarse run is within the tolerance, or within
+    three times it with a measured gain, and it must itself be within the tolerance or twice the standard
+    error of its cycle charges. Returns the last reading and every reading.
     """
     history = []
     guess = vctrl
     fine = False
+    # (vctrl, charge) on the side of positive charge, which lies at the lower vctrl, and of negative charge
+    positive = negative = None
+    last_side = None
+    repeats = 0
     for attempt in range(attempts):
         cycles = fine_cycles if fine else BALANCE_CYCLES
         run = locked_run(loop, band, guess, timing, cycles, f"balance{attempt}", fine_cycles if fine else 0)
@@ -479,13 +486,34 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
                 return reading, history
             fine = True
             continue
+
         measured = False
         if len(history) >= 2 and history[-2].vctrl != guess:
             slope = (charge - history[-2].settled) / (guess - history[-2].vctrl)
             # keep the previous gain where two runs were too close to resolve one of the right sign
             if slope < 0:
                 gain, measured = slope, True
+        side = charge > 0
+        if side:
+            positive = (guess, charge)
+        else:
+            negative = (guess, charge)
+        # Illinois: an end kept twice in a row has its charge halved, and one kept three times is bisected
+        repeats = repeats + 1 if side == last_side else 0
+        if repeats and positive and negative:
+            if side:
+                negative = (negative[0], negative[1] / 2)
+            else:
+                positive = (positive[0], positive[1] / 2)
+        last_side = side
+        if positive and negative:
+            (low, low_charge), (high, high_charge) = positive, negative
+            guess = low + low_charge * (high - low) / (low_charge - high_charge)
+            if repeats >= 2 or not min(low, high) < guess < max(low, high):
+                guess = (low + high) / 2
+        else:
+            guess = guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP))
         fine = bool(fine_cycles) and (fine or (measured and abs(charge) < 3 * tolerance))
-        guess = round(guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP)), 6)
+        guess = round(guess, 6)
     raise MeasurementError("balance search did not converge: "
                            + ", ".join(f"{r.vctrl:.5f} V {r.settled * 1e15:+.4f} fC" for r in history))

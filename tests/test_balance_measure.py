@@ -249,3 +249,24 @@ def test_a_scattered_fine_run_is_balanced_within_what_it_resolves(monkeypatch):
     final, history = balance.balance_search(LinearLoop(), 27, 0.994, None, None, None, -0.1e-12, 0.02e-15,
                                             fine_cycles=10, report=lambda line: None)
     assert len(history) == 2 and final.run["fine"] == 10
+
+
+def test_balance_search_closes_in_on_a_root_beside_a_flat_stretch(monkeypatch):
+    def charge_at(vctrl):
+        # falling 0.02 fC per mV to +0.03 fC at 0.9070 V, then 0.2 fC per mV
+        flat = 0.03e-15 - 0.02e-15 * (vctrl - 0.9070) / 1e-3
+        return flat if vctrl < 0.9070 else flat - 0.2e-15 * (vctrl - 0.9070) / 1e-3
+
+    def run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
+        return dict(vctrl=vctrl, fine=fine_cycles)
+
+    def read(loop, run, cycles, currents, capacitance, vctrl):
+        charge = charge_at(vctrl)
+        return balance.Reading(vctrl, charge, charge, charge, run)
+
+    monkeypatch.setattr(balance, "locked_run", run)
+    monkeypatch.setattr(balance, "read_charge", read)
+    final, history = balance.balance_search(LinearLoop(), 15, 0.9087, None, None, None, -0.05e-12, 0.02e-15,
+                                            fine_cycles=10, report=lambda line: None)
+    assert abs(final.settled) < 0.02e-15 and final.run["fine"] == 10
+    assert len(history) <= 8
