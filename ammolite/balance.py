@@ -417,7 +417,7 @@ def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
     counts = measure.cycles_per_ref(out, edges[prelock:])
     if np.any(counts != loop.ratio):
         raise MeasurementError(f"run {name} at {vctrl:.4f} V is not locked: {counts.tolist()}")
-    return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts)
+    return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts, fine=fine_cycles)
 
 
 def read_charge(loop, run, cycles, currents, capacitance, vctrl):
@@ -485,14 +485,20 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
             if fine or not fine_cycles:
                 return reading, history
             fine = True
+            positive = negative = last_side = None
+            repeats = 0
             continue
 
         measured = False
-        if len(history) >= 2 and history[-2].vctrl != guess:
+        # a gain only from two runs of the same kind, which settle alike
+        same_kind = len(history) >= 2 and (history[-2].run.get("fine") or 0) == (run.get("fine") or 0)
+        if same_kind and history[-2].vctrl != guess:
             slope = (charge - history[-2].settled) / (guess - history[-2].vctrl)
             # keep the previous gain where two runs were too close to resolve one of the right sign
             if slope < 0:
                 gain, measured = slope, True
+        run_fine = fine
+        newton = guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP))
         side = charge > 0
         if side:
             positive = (guess, charge)
@@ -512,8 +518,14 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
             if repeats >= 2 or not min(low, high) < guess < max(low, high):
                 guess = (low + high) / 2
         else:
-            guess = guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP))
-        fine = bool(fine_cycles) and (fine or (measured and abs(charge) < 3 * tolerance))
+            guess = newton
+        if fine_cycles and not fine and measured and abs(charge) < 3 * tolerance:
+            fine = True
+        if fine and not run_fine:
+            # the final runs read later cycles, which settle elsewhere at ff_m40c_1v89, so they start a
+            # bracket of their own
+            positive = negative = last_side = None
+            repeats = 0
         guess = round(guess, 6)
     raise MeasurementError("balance search did not converge: "
                            + ", ".join(f"{r.vctrl:.5f} V {r.settled * 1e15:+.4f} fC" for r in history))
