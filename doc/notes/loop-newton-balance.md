@@ -17,3 +17,9 @@ The search now steps on the value that the cycle charges settle at, from the rat
 place of (1 - beta), with beta 0.35, which is within a factor of 2.5 of the gains measured at the three
 corners. Why the measured gain is so much larger than twice Icp times the PFD offset that the injection
 model predicts was not found. Every later step uses the gain that the last two runs measured.
+
+With a bracket, a search at ff_m40c_1v89 then ran out of runs on the other side: its coarse runs (8 cycles,
+then 4 read) put the root between 0.99362 V (+0.016 fC) and 0.99387 V (-0.067 fC), while the final runs,
+which read cycles 16 to 25, read +0.053 to +0.082 fC at 0.99362 to 0.99383 V. The charge there settles
+later than the coarse runs can see. The final runs now start a bracket of their own, and a gain is taken
+only from two runs of the same kind.

@@ -1,0 +1,110 @@
+# Loop benches
+
+The corner and settle benches run the whole IP on transistors: every block of `top/ammolite.spice` as its
+cell, the clock spine as five RC sections and 0.5 pF of pins, and the reference through 50 ohm with 100 ps
+edges. Each bench finds its own balance point first, because the control voltage of the injection-locked
+loop settles in about 100 us, far beyond a transistor run. The control lines are static once the divider
+reset and the loop enable have been released near the start of each run, so no logic acts in the read
+cycles.
+
+## Corner run
+
+The corner bench (`benches/corner.py`, bench corner) runs N = 10 at each corner and in each mismatch sample,
+and N = 8 as well at tt_27c_1v80.
+
+1. The ring alone, with its bias block and real loads and the dividers held in reset, runs free at the
+   preset vctrl (vdd/2). A bisection over the band code finds the band nearest N·fref, and runs at
+   vctrl ± 0.1 V give its fine gain. All these runs share one ngspice process.
+2. The ring inside the loop deck runs free with only the start pulse, the divider in reset and the pump
+   open, at the preset vctrl and then at the vctrl that the fine gain predicts for N·fref. This gives the
+   start. Where that ring misses N·fref by more than 1.5 % at the preset vctrl, the next band towards the
+   target is tried while it comes nearer. Under mismatch each deck draws its own devices, so the ring
+   alone and the ring of the loop deck are two samples.
+3. An open-loop run of 12 reference cycles with the divider in reset injection-locks the ring from its
+   start. It gives the ring's phase before the first injection and the offset of the counted edge, which
+   must hold within 10 ps over the last four cycles (else the run is repeated with 24 cycles). Every later
+   run places its first reference edge where the ring already is, 40 ps late, so that it starts in lock with
+   a known phase error whose decay gives beta. A second open-loop run moves the divider release by the whole
+   ring periods that put fb within half a period of refd.
+4. The pump's source and sink currents come from an operating point of the pump fed by the bias block, and
+   C1 and C2 from a small-signal run of the lpf cell at the corner.
+5. Closed-loop runs of 8 cycles and 4 read cycles move vctrl by Newton steps on the net charge into the
+   filter, and by regula falsi with Illinois halving once two runs bracket the balance. The run that ends
+   the search holds 16 cycles before ten read cycles at 5 ps time points, and every figure comes from those
+   ten cycles.
+
+The search stops when the charge that a run settles at is within 0.02 fC a cycle, or, in the final run,
+within twice the standard error of its ten cycle charges where that is larger. The model of the loop does
+not give the start here, because its fit takes about 6 minutes of CPU at a corner, half of this bench's
+budget.
+
+## Balance reading
+
+The net charge of a reference cycle is read from the filter itself: C1 times the change of the zero node
+plus C2 times the change of vctrl, over cycles cut half a reference period before each reference edge, where
+no pump pulse is on. C1 and C2 come from the lpf cell at the corner (the current into vctrl and the voltage of
+the zero node at 100 kHz), so they follow the corner's MIM capacitance. The reading of the pump widths (pulse
+widths at vdd/2 times the pump's DC currents) is printed beside it. The two differ by 0.02 to 0.5 fC a cycle,
+so the widths reading cannot place the balance point to the tolerance.
+
+The charge of each cycle follows the phase error that the run starts with, which the injection shrinks by
+0.6 to 0.7 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
+of their last two changes. A series that does not shrink geometrically (a slow drift of about 0.001 fC a
+cycle at ss_125c_1v71, a scatter of about 0.03 fC at ff_m40c_1v89) is read by its mean. Against 20 ps, the
+5 ps time points change a cycle's reading by less than 0.0002 fC (tt_27c_1v80, one 30-cycle run read both
+ways).
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| cycles_per_ref | output cycles in each of the ten read cycles, one line each |
+| correction_sign | 1 where in every read cycle the correction has the sign of the time that the ring, running free, would have lost against the reference, so that it removes it |
+| spur_dbc | reference spur from the clk_out edges of the read cycles |
+| spur_fm_dbc | narrow-band FM estimate from this corner's fine gain and the vctrl ripple at fref in the read cycles |
+| beta | share of the start phase error removed per injection, from the decay of the first edge offset |
+| delta_t_ps | correction × (1 - beta) / beta |
+| correction_ps | mean correction of the read cycles |
+| start_residual_fc, start_residual_widths_fc | mean net charge per read cycle, from the filter and from the widths |
+| start_residual_settled_fc | the charge that the final run settles at |
+| first_residual_fc | settled charge of the first run, at the start |
+| vctrl_balance_v, start_vctrl_v, fitted_vctrl_v | balance point, start, and the vctrl where the ring alone runs at N·fref |
+| band, ring_band, loop_ring_ghz | band of the loop runs, band that the ring alone chose, loop deck's ring at the preset vctrl |
+| kvco_mhz_per_v | fine gain of the ring alone |
+
+The N = 8 figures carry `_n8` after their stem (cycles_per_ref_n8, spur_n8_dbc, beta_n8, delta_t_n8_ps),
+and the project holds them in rows of its own at typical: exactly 8 cycles, a correction of the right sign,
+and a spur of at most -30 dBc.
+
+## Sweeps outside CI
+
+These runs are make targets on the cells of commit 5797a74 at tt_27c_1v80, with band 15 and the fine gain
+given from the corner bench (143.2 MHz/V), each point a whole corner flow from the alignment on.
+
+R1, refd skewed late (`make corner-skew`, bench code of commit 819a7aa). A copy of the cells loads refd inside
+injpulse with the gate of a kit nfet 0.84 um wide, whose length sets the skew: 0.75 um gives +10.2 ps and
+1.55 um gives +20.8 ps against the unloaded refd (injpulse alone, 20 fF on refd and inj). The prc bench read
+beta = 0.406 at tt_27c_1v80 (N = 10, same cells), so the correction should move by beta / (1 - beta) = 0.68
+ps per ps of skew.
+
+| skew | vctrl | correction | beta (decay) | delta t | spur | CPU |
+|---|---|---|---|---|---|---|
+| 0 | 0.84840 V | -4.37 ps | 0.315 | -9.5 ps | -48.7 dBc | 827 s |
+| +10.2 ps | 0.84364 V | +1.79 ps | 0.297 | +4.2 ps | -47.6 dBc | 627 s |
+| +20.8 ps | no balance | | | | | |
+
+The slope between the first two points is 0.60 ps per ps, 12 % below 0.68, and its sign is the expected one.
+At +20.8 ps the search of that code stopped after six runs: the settled charge read -0.084 to -0.093 fC from
+0.8388 to 0.8414 V and +0.085 fC at 0.8376 V, and the Newton steps did not close in on the root. The search
+has since been given a bracket (regula falsi with Illinois halving), which the point has not been rerun
+with.
+
+R3, start moved (`make corner-start`, bench code of commit 19a2768). The corner run of that code at
+tt_27c_1v80 balanced at 0.84824 V with a spur of -49.01 dBc and a correction of -4.10 ps.
+
+| start | vctrl at balance | correction | spur | spur difference | CPU |
+|---|---|---|---|---|---|
+| -10 mV | 0.84825 V | -4.11 ps | -49.02 dBc | 0.01 dB | 858 s |
+| +10 mV | 0.84828 V | -4.21 ps | -48.77 dBc | 0.24 dB | 664 s |
+
+Both agree with the unmoved run within the 0.5 dB that the review asks for.
