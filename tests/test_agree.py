@@ -1,4 +1,8 @@
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +11,7 @@ from ammolite import agree
 from ammolite.agree import AgreementError
 from ammolite.model import Parameters
 
+ROOT = Path(__file__).resolve().parent.parent
 TREF = 10e-9
 DECAY = 0.6 ** np.arange(20)
 
@@ -297,3 +302,13 @@ def test_settled_slope_of_a_known_ramp():
         agree.settled_slope([1e-12])
     with pytest.raises(AgreementError):
         agree.settled_slope([1e-12, math.nan, 2e-12])
+
+
+def test_the_bench_fails_without_its_corner(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py"), "--agree"], env=environment,
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode != 0
+    assert "agree bench failed" in result.stderr
+    assert "phase_step_error_pct" not in result.stdout

@@ -141,3 +141,93 @@ measured. About 40 % of the fit's CPU goes to the phase responses and 15 % to th
 The planted fault (tests/faults/lpf_quarter_resistor.patch) draws the filter resistor at a quarter of its
 length. The whole model bench on a patched copy of commit 8b23a98 at tt_27c_1v80 read R = 5.26 kohm from the
 AC fit and a least margin of 30.6 deg (N = 10, band 16, vctrl = 0.5 V), so the row phase_margin fails there.
+
+## Agreement with the transistor loop
+
+The agree bench (`python3 benches/model.py --agree`, ammolite/agree.py) fits the model as the model bench does
+and then takes the whole transistor loop of the same corner and the model through two reference steps at
+N = 10. Both run in the band that the fit puts nearest 1.0 GHz at vpreset. Each cycle k of a model run is the
+cycle k of the transistor run, so the two series are compared cycle by cycle.
+
+| run | transistor loop | model |
+|---|---|---|
+| start | divider alignment, then the balance search of the corner bench (ammolite/balance.py) from the model's balance vctrl, to 0.05 fC a cycle | the vctrl at which the injection-locked model, vctrl held, puts the PFD at the pump's balance offset |
+| injection on | at its balance, the reference 50 ps late from edge 8 on, 20 cycles after the step | at its balance, the same cycles |
+| injection off | at the vctrl of free-running lock, estimated from the drift of the balance runs; inj_en falls midway through cycle 4, the reference steps 1 ns late on edge 8 | the same cycles, at the vctrl at which its cycles 5 to 7 show the transistor run's slope |
+
+The injection-off run lasts 1.3 times as many cycles after the step as the model, started at its own free-running
+lock, takes to reach its vctrl peak, and each loop's vctrl must have passed its peak and fallen back by 2 % before
+the run ends. The three cycles before the step (cycles 5 to 7) are the settled cycles. With injection off they
+show the drift that the start leaves, and the model is matched on their slope because the transistor's drift
+reading under injection lock is about 3 ps a cycle off (doc/notes/agree-open-start.md).
+
+The phase of a cycle is the offset of one counted out_div edge from its reference edge. In the transistor run
+this is the first out_div edge after the injection pulse of cycle 4 ends, and every tenth edge after it, so the
+edge is found by its number and the 1 ns step, one whole output period, is seen. The edge after the pulse is
+taken because the edge that rises during the pulse shows only part of the correction
+(doc/notes/agree-pulled-edge.md). In the model it is the edge that the divider counts, after the injection's
+phase jump. vctrl is sampled midway through each cycle, where no pump pulse is on. Each response is its values
+after the step less the mean of the settled cycles, which must agree within 5 % of the response's peak, and is
+taken as a percentage of its own peak (its largest magnitude, with its sign). A part is the largest difference
+of the two percentages over the cycles after the step:
+
+| figure | part |
+|---|---|
+| injection_on_error_pct | phase, injection on, 20 cycles |
+| injection_off_vctrl_error_pct | vctrl, injection off |
+| injection_off_phase_error_pct | phase, injection off |
+| phase_step_error_pct | the largest of the three, held to the specification's 20 % (row model_agreement) |
+
+A response twice as large reads 0 %, one of the opposite sign 200 %. The bench fails on any fit, simulation or
+measurement that fails, on a settled cycle that does not count ten output cycles, on an injection-on cycle
+after the step that does not, and on a vctrl that has not passed its peak. It leaves agree.json in its run
+folder with the fitted parameters and every series, which no bench reads.
+
+### Agreement results
+
+Agree bench, one run at each corner on commit 4b36ff7 in a fresh clone (`signoff sim signoff/ammolite.toml agree
+--corner CORNER`), one ngspice thread. Every corner meets the 20 % row. The plots below come from the tt and ss
+runs' agree.json, drawn by `scripts/plot_agree.py`.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| phase_step_error_pct | 8.23 | 14.58 | 5.31 |
+| injection_on_error_pct | 2.45 | 14.58 | 5.31 |
+| injection_off_vctrl_error_pct | 2.72 | 2.24 | 0.38 |
+| injection_off_phase_error_pct | 8.23 | 8.77 | 4.40 |
+| band | 16 | 10 | 28 |
+| balance vctrl, transistor / model (V) | 0.98441 / 0.97118 | 0.83574 / 0.77574 | 0.98119 / 0.97892 |
+| balance runs, residual (fC a cycle) | 4, -0.029 | 3, -0.024 | 3, -0.004 |
+| first cycle after the 50 ps step, transistor / model (ps) | -35.4 / -34.9 | -22.4 / -16.7 | -40.8 / -36.4 |
+| decay a cycle after the 50 ps step, transistor / model | 0.71 / 0.70 | 0.48 / 0.33 | 0.77 / 0.74 |
+| injection-off start vctrl, transistor / model (V) | 0.98246 / 0.97070 | 0.82049 / 0.76125 | 0.97778 / 0.97222 |
+| settled slope before the 1 ns step (ps a cycle) | +2.29 | +1.68 | +5.12 |
+| cycles after the 1 ns step | 29 | 39 | 23 |
+| vctrl peak, transistor / model (mV at cycle) | -15.26 at 19 / -15.10 at 20 | -20.08 at 26 / -19.27 at 27 | -12.64 at 14 / -12.49 at 15 |
+| phase at the last cycle, transistor / model (ps) | -443.6 / -525.5 | -435.3 / -522.6 | -464.7 / -508.6 |
+| fit CPU (s) | 188 | 192 | 212 |
+| transistor runs, CPU (s) | 8, 1068 | 7, 995 | 7, 1148 |
+| bench CPU (s) | 1257 | 1189 | 1362 |
+
+With injection off the two vctrl responses agree within 3 % of their peaks, while the phase comes back faster
+on transistors. Over the cycles after the step the transistor ring's phase moved by 139 MHz/V of mid-cycle
+vctrl deviation at tt_27c_1v80 against the model's 117, 81 against 69 at ss_125c_1v71 and 177 against 160 at
+ff_m40c_1v89, 10 to 19 % more (least squares of the phase change of each cycle beyond the settled slope on the
+vctrl deviation). The model's fine gain comes from the tuning fit's ring, which runs with its bias block and
+its taps' first loads but without the rest of the loop, and its balance vctrl lies 13 mV (tt) and 60 mV (ss)
+below the transistor loop's in the same band. Which part of the loop adds the gain was not found.
+
+With injection on, the first cycle and the decay agree at tt_27c_1v80 and ff_m40c_1v89. At ss_125c_1v71 the
+model's phase-response curve pulls harder than the transistor loop does: the model removes 67 % of the error in
+each cycle where the loop removes about 52 %, although the fitted slope at the lock point is 0.59. This is the
+largest part at that corner. The curve is fitted from single pulses into the free-running ring (prc bench),
+and the step moves the lateness 50 ps from the lock point, where the fitted curve is steeper.
+
+The bench's CPU is over its budget of about 15 minutes a corner. Seven or eight transistor runs cost 1.0 to 1.15
+ks: two for the divider alignment, three or four short balance runs from the model's balance, the 28-cycle
+injection-on run and the injection-off run of 31 to 47 cycles, at about 8 s of CPU a reference cycle and 12 s a
+run for the kit's models.
+
+![agreement at tt](../figures/agree_tt.png)
+
+![agreement at ss](../figures/agree_ss.png)
