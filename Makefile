@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet clean corner-skew corner-start settle-slow ff-operating-point
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -51,6 +51,27 @@ ff-operating-point:
 
 datasheet:
 	$(PYTHON) scripts/datasheet.py build/signoff/ammolite/report.json "$(RUN)"
+
+# pfdcp and bias benches at the named corners and at the crossings of the specification's ranges, outside CI,
+# then the linear loop estimate over all of them
+PUMP_DIR := build/pump_crossings
+PUMP_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89 ss_m40c_1v71 ff_125c_1v71 ff_m40c_1v89_rc_high ss_125c_1v71_rc_low
+
+pump-crossings:
+	mkdir -p $(PUMP_DIR)
+	printf '%s\n' 'include = "signoff/ammolite.toml"' 'name = "crossings"' \
+		'[[corner]]' 'name = "ss_m40c_1v71"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' 'res = "high"' 'cap = "high"' \
+		'[[corner]]' 'name = "ff_125c_1v71"' 'process = "ff"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
+		'[[corner]]' 'name = "ff_m40c_1v89_rc_high"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
+		'[[corner]]' 'name = "ss_125c_1v71_rc_low"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
+		> $(PUMP_DIR)/crossings.toml
+	for corner in $(PUMP_CORNERS); do \
+		signoff sim $(PUMP_DIR)/crossings.toml pfdcp --corner $$corner --out $(PUMP_DIR)/pfdcp_$$corner --samples 0 -j 1 \
+			| tee $(PUMP_DIR)/pfdcp_$$corner.log; \
+		signoff sim $(PUMP_DIR)/crossings.toml bias --corner $$corner --out $(PUMP_DIR)/bias_$$corner --samples 0 -j 1 \
+			| tee $(PUMP_DIR)/bias_$$corner.log; \
+	done
+	$(PYTHON) scripts/pump_loop.py $(PUMP_DIR)/pfdcp_*.log | tee $(PUMP_DIR)/loop.txt
 
 clean:
 	rm -rf build spec

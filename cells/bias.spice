@@ -26,12 +26,12 @@ xr_source source vss vss sky130_fd_pr__res_high_po w=0.69 l=27.5
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 xmn_ring ibias_ring gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
 
-* preset divider, 2 x 100 kohm
-* 9 uA through 200 kohm, 50 kohm seen from vpreset.
+* preset divider, 2 x 50 kohm
+* 18 uA through 100 kohm, 25 kohm seen from vpreset, which sets how fast the loop filter presets.
 * the bottom strip is 1.7 um longer to make up for the switch's 1.7 kohm.
 xmp_divider divider_top enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xr_top divider_top vpreset vss sky130_fd_pr__res_high_po w=0.35 l=100
-xr_bottom vpreset vss vss sky130_fd_pr__res_high_po w=0.35 l=101.7
+xr_top divider_top vpreset vss sky130_fd_pr__res_high_po w=0.35 l=48
+xr_bottom vpreset vss vss sky130_fd_pr__res_high_po w=0.35 l=49.7
 
 * start-up
 * the pull-up is gated by gate_n, so it is fully on at zero current and draws under 3 percent of the core current once running.

@@ -1,6 +1,6 @@
 # Bias (bias)
 
-The bias block is a beta multiplier (constant-gm reference) with a 13 kohm sky130_fd_pr__res_high_po source resistor and a width ratio of 4 between its NMOS pair. Each branch carries 5 uA. The NMOS diode of the core is also the unit of the two output mirrors, which sink 10 uA (2 units) from ibias_cp and 20 uA (4 units) from ibias_ring. Every unit is 8/4 um, PMOS and NMOS alike. vpreset comes from two 100 kohm res_high_po strips in series across the supply. A start-up circuit pulls the PMOS mirror's gate to ground while the core carries no current and releases it once the core runs.
+The bias block is a beta multiplier (constant-gm reference) with a 13 kohm sky130_fd_pr__res_high_po source resistor and a width ratio of 4 between its NMOS pair. Each branch carries 5 uA. The NMOS diode of the core is also the unit of the two output mirrors, which sink 10 uA (2 units) from ibias_cp and 20 uA (4 units) from ibias_ring. Every unit is 8/4 um, PMOS and NMOS alike. vpreset comes from two 50 kohm res_high_po strips in series across the supply. A start-up circuit pulls the PMOS mirror's gate to ground while the core carries no current and releases it once the core runs.
 
 ## Ports
 
@@ -11,7 +11,7 @@ The bias block is a beta multiplier (constant-gm reference) with a 13 kohm sky13
 | en | input | 1 runs the block. 0 turns the core, the outputs, the divider and the start-up off |
 | ibias_cp | output | 10 uA sunk, into the charge pump's diode-connected PMOS |
 | ibias_ring | output | 20 uA sunk, into the ring's diode-connected PMOS |
-| vpreset | output | vdd/2 from a 200 kohm divider (50 kohm source resistance), for gates and the charge pump's preset switch |
+| vpreset | output | vdd/2 from a 100 kohm divider (25 kohm source resistance), for the charge pump's preset switch |
 
 ## Operation
 
@@ -37,18 +37,29 @@ The testbench (deck bench bias) loads each output pin with a diode-connected 4/1
 
 ## Results
 
-Schematic with junction areas and wire estimates, signoff sim of bench bias.
+Schematic with junction areas and wire estimates, signoff sim of bench bias, from the runs of `make pump-crossings` (about 3 s of CPU a run).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | ibias_cp_1us_ua / ibias_cp_1ms_ua | 9.99 / 9.99 | 10.55 / 10.55 | 10.06 / 10.06 |
 | ibias_ring_1us_ua / ibias_ring_1ms_ua | 19.85 / 19.85 | 20.93 / 20.93 | 19.99 / 19.99 |
 | started_1us / started_1ms | 1 / 1 | 1 / 1 | 1 / 1 |
-| vpreset_v | 0.900 | 0.855 | 0.945 |
+| vpreset_v | 0.899 | 0.854 | 0.945 |
 | startup_current_ua | 0.062 | 0.064 | 0.071 |
-| bias_power_mw | 0.088 | 0.084 | 0.096 |
+| bias_power_mw | 0.104 | 0.097 | 0.117 |
 | off_current_na | 0.46 | 9.1 | 0.11 |
 
-The named corners pair high resistors with 125 C and low resistors with -40 C, and these nearly cancel, because the current of a beta multiplier varies as 1/(mobility x R squared). The crossings do not cancel. Runs of the same bench outside signoff gave ibias_cp from 6.85 uA (ff devices, high resistors, -40 C, 1.89 V) to 15.8 uA (ss devices, low resistors, 125 C, 1.71 V), with ibias_ring twice that. Every crossing run started from both ramps. The crossings run were ss devices with high resistors at -40 C, ss with low resistors at -40 C and at 125 C, ff with low resistors at 125 C (all at 1.71 V), ff with high resistors at -40 C and at 125 C (1.89 V), and sf and fs devices at typical. Off current reaches 0.29 uA with ff devices at 125 C.
+The named corners pair high resistors with 125 C and low resistors with -40 C, and these nearly cancel, because the current of a beta multiplier varies as 1/(mobility x R squared). The crossings do not cancel:
 
-Under mismatch (scratch runs with MC_MM_SWITCH = 1, ten seeds at typical and six each at ss_125c_1v71 and ff_m40c_1v89), the output currents spread with a standard deviation of 3.7 % at typical, and every sample started from both ramps. With a steady supply the outputs reach 90 % within 0.11 us of en rising at every corner.
+| figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
+|---|---|---|---|---|
+| ibias_cp_1ms_ua | 6.93 | 14.99 | 6.85 | 15.79 |
+| ibias_ring_1ms_ua | 13.76 | 29.66 | 13.64 | 31.08 |
+| started_1us / started_1ms | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| vpreset_v | 0.853 | 0.854 | 0.949 | 0.849 |
+| bias_power_mw | 0.074 | 0.133 | 0.083 | 0.140 |
+| off_current_na | 0.026 | 224 | 0.11 | 9.1 |
+
+Every crossing started from both ramps and stays within the 0.15 mW. Earlier runs of the same bench outside signoff, with the 2 x 100 kohm divider, also covered ss with low resistors at -40 C, ff with high resistors at 125 C, and sf and fs devices at typical, all of which started.
+
+Under mismatch (scratch runs with MC_MM_SWITCH = 1, ten seeds at typical and six each at ss_125c_1v71 and ff_m40c_1v89, with the 2 x 100 kohm divider), the output currents spread with a standard deviation of 3.7 % at typical, and every sample started from both ramps. With a steady supply the outputs reach 90 % within 0.11 us of en rising at every corner.

@@ -2,11 +2,13 @@
 
 ## Phase-frequency detector
 
-The PFD is a tri-state detector built from two NAND-gate edge-triggered flip-flops with D tied high, one clocked by refd and one by fb, and a common delayed reset. Each flip-flop is the four-NAND core of the classic six-NAND D flip-flop. Its node x2 falls on the clock's rising edge and is the inverted output, so the output latch of the classic cell is left out. A lockout latch (x1, x3, x4) holds x2 high after a reset until the clock has fallen again.
+The PFD is a tri-state detector built from two NAND-gate edge-triggered flip-flops with D tied high, one clocked by refd and one by fb, and a common delayed reset. Each flip-flop is the four-NAND core of the classic six-NAND D flip-flop. Its node x2 falls on the clock's rising edge and is the inverted output. A lockout latch (x1, x3, x4) holds x2 high after a reset until the clock has fallen again.
 
-The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 6.5 um sky130_fd_pr__res_high_po strip (about 6.5 kohm), and an inverter drives clear_b into eight gate inputs. The reset loop holds five gates, and the kit's slow PMOS pull-ups make it about 400 ps long at typical. The rising edges of up and dn are therefore held back by an eight-inverter lag chain of the same gate types: an output NAND combines x2's inverse with its lagged copy, so each output rises only after the chain and falls as soon as the reset arrives. The gate delays of the loop and of the chain cancel at every corner, and the overlap of up and dn is what the resistor adds beyond them.
+The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 25 um sky130_fd_pr__res_high_po strip, and an inverter drives clear_b into the eight clear inputs of the flip-flops. Two more inverters copy clear_b onto stop_b, which drives only the two output gates.
 
-upb is x2's inverse buffered by two inverters and up is the same node through a pass gate and one inverter, so each pair switches within about 10 ps of each other. Every output drives one steering gate of the charge pump.
+Each output pulse is formed by a three-input NAND of qi (x2 inverted), a lagged copy of qi, and stop_b. The pulse starts when the lagged copy rises, six inverters after x2 fell, and ends when stop_b falls. Both outputs therefore end on the same edge, taken from the reset line and not from the heavily loaded x2 node, and the width difference of up and dn equals the offset of their starting edges. qi blocks a second pulse after the reset, because it falls one gate after x2 rises while stop_b returns only five gates later. The overlap of up and dn is the reset loop's delay less the lag. The lag chain's falling stages use long, weak NMOS devices, so that the lag spreads over corners like the slow edges of the reset loop and the overlap stays within 100 to 150 ps at the three corners.
+
+upb is the NAND output buffered by two inverters and up is the same node through a pass gate and one inverter, so each pair switches within about 10 ps of each other. Every output drives one steering gate of the charge pump.
 
 | port | direction | function |
 |---|---|---|
@@ -18,9 +20,13 @@ upb is x2's inverse buffered by two inverters and up is the same node through a 
 
 ## Charge pump
 
-A diode-connected PMOS (20/2 um) on ibias_cp takes the 10 uA that the bias block sinks, which places the pin about 1 V below vdd. Long-channel 1:1 PMOS and 2:1 NMOS mirrors (through a 5 uA NMOS reference branch) give the 10 uA source and sink. Each current passes a static loop-enable switch and then a complementary steering pair to vctrl or to the dump node. With ftl_en = 0 the enable switches open and two further switches send both currents to the dump node, so no charge reaches vctrl. A turned-on enable switch acts as a cascode, and vctrl sees only the steering switches.
+A diode-connected PMOS of eight 5/8 um units takes the 10 uA that the bias block sinks on ibias_cp. Four units mirror it into the 5 uA up source, and four more feed an NMOS reference of four 2/8 um units, whose copy is the 5 uA down sink. The long units sit in strong inversion, which keeps the up and down currents within 1.3 % of each other over vctrl and corners.
 
-The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail, so that one input pair is always active from 0.5 V to 1.3 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (4 um NMOS, 8 um PMOS) from vctrl to vpreset. Note that the bias block's vpreset has a 50 kohm source resistance, which sets the time the filter takes to reach vpreset.
+Each current passes a cascode and then a complementary steering pair to vctrl or to the dump node. The cascode gates come from weak diode-connected devices fed from one mirror unit each, which leave at least 0.3 V across the up mirror and 0.25 V across the down mirror. The cascodes also serve as the loop enable: with ftl_en = 0 their gates are pulled to the rails, and two further switches send both currents to the dump node, so no charge reaches vctrl.
+
+The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail, so that one input pair is always active from 0.5 V to 1.3 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (2/0.25 um NMOS, 4/0.25 um PMOS) from vctrl to vpreset.
+
+The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the mismatch of the switch pair, and the charge that this moves is the largest part of the pump's offset under mismatch (see the note on the steering node).
 
 | port | direction | function |
 |---|---|---|
@@ -34,50 +40,107 @@ The dump node is held at vctrl by a unity-gain follower made of an NMOS-input an
 
 ## Loop filter
 
-The filter is a res_high_po resistor in series with C1 from vctrl to vss, with C2 from vctrl to vss. The values are set by subcircuit parameters that count geometry: resistor_length (um of a 1.41 um wide strip, default 86.5 for 20 kohm), c1_units and c2_units (25 um x 25 um MIM units of 1.265 pF, default 79 and 4 for 100 pF and 5.1 pF). A value is changed by one edit on the .subckt line or on the instance.
+The filter is a res_high_po resistor in series with C1 from vctrl to vss, with C2 from vctrl to vss. The values are set by subcircuit parameters that count geometry: resistor_length (um of a 1.41 um wide strip, default 75.4 for 17.6 kohm), c1_units and c2_units (25 um x 25 um MIM units of 1.265 pF, default 160 and 6 for 202 pF and 7.6 pF). C2/C1 is 1/27 and the MIM area is 0.104 mm2.
 
-| port | function |
+## Loop gain
+
+With injection off, the pump delivers a net charge of g per reference cycle per second of offset. An offset of theta rad at the reference is theta/(2 pi fref) s, so the average pump current is Kpd theta with Kpd = g/(2 pi) A/rad, and the open loop is
+
+G(s) = Kpd Z(s) 2 pi Kvco / (N s), with Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))),
+
+with Kvco in Hz/V. The closed-loop bandwidth is where |G/(1 + G)| falls 3 dB below its low end. g is the slope of the charge curve that the pfdcp bench prints at each corner, taken as its least and greatest value within 10 ps of the curve's zero crossing, and R, C1 and C2 are the filter values that the same run reads. Kvco spans 80 to 180 MHz/V at every corner, 0.8 times the lowest and 1.2 times the highest fine gain that the ring is to have, which covers the bands and a later change of the ring. `scripts/pump_loop.py` evaluates every combination of slope, Kvco and N = 8 or 10 with the loop of `ammolite/loopgain.py`.
+
+The first cut's PFD and pump gave 1.5 to 3 times Icp because the PFD's output pulses ended before they had settled (see the note on the charge gain). The present PFD and pump give 1.20, 1.42 and 1.15 times the pump current at tt, ss and ff. The product of charge gain and filter resistance still moves by 2.2:1 from ff to ss, the filter's zero moves 1.8:1 with it, and together with Kvco and N the crossover spans more than 10:1 relative to the zero. With C2/C1 = 1/20 no resistor and capacitor met a bandwidth of 0.8 MHz with 55 degrees of margin at all three corners (at best 53 degrees), so the filter uses C2/C1 = 1/27.
+
+Linear estimate from the pfdcp runs of `make pump-crossings` (cells as committed with this document), Kvco 80 and 180 MHz/V, N = 8 and 10:
+
+| corner | bandwidth, worst (MHz) | margin, worst (deg) | crossover, highest (MHz) |
+|---|---|---|---|
+| tt_27c_1v80 | 0.538 | 64.4 | 0.358 |
+| ss_125c_1v71 | 0.809 | 57.7 | 0.498 |
+| ff_m40c_1v89 | 0.448 | 56.2 | 0.315 |
+| ss devices, -40 C, 1.71 V, high R and C | 0.435 | 63.6 | 0.290 |
+| ff devices, 125 C, 1.71 V, low R and C | 0.805 | 65.1 | 0.522 |
+| ff devices, -40 C, 1.89 V, high R and C | 0.408 | 61.8 | 0.273 |
+| ss devices, 125 C, 1.71 V, low R and C | no figure | no figure | no figure |
+
+The widest bandwidth is 0.809 MHz (ss_125c_1v71, N = 8, Kvco 180 MHz/V) and the least margin 56.2 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). With ss devices and low resistors at 125 C the PFD gives no output pulse from -20 to 20 ps (see Results), so that crossing has no loop figure. The model bench computes the margin with injection on as well.
+
+## Preset
+
+The filter presets through the bias block's divider (25 kohm), the preset switch and the zero resistor. The pfdcp bench starts the filter at 0 V and reads when both filter nodes are within 0.1 % of vpreset. The control logic must hold preset for at least the longest of these times before the band search reads its first window.
+
+| corner | preset_settle_us |
 |---|---|
-| vctrl | control voltage |
-| vss | ground |
+| tt_27c_1v80 | 69.9 |
+| ss_125c_1v71 | 94.0 |
+| ff_m40c_1v89 | 50.5 |
+| ss devices, -40 C, 1.71 V, high R and C | 119.7 |
+| ff devices, 125 C, 1.71 V, low R and C | 56.3 |
+| ff devices, -40 C, 1.89 V, high R and C | 83.8 |
+| ss devices, 125 C, 1.71 V, low R and C | 57.8 |
+
+The longest time, 120 us with slow devices at -40 C, sets the wait, so the logic holds preset for at least 12,000 reference cycles.
 
 ## Testbench
 
-The testbench (deck bench pfdcp) drives refd and fb from 50 ps pulse sources through pairs of kit-sized inverters (0.65 um n, 1 um p) at 100 MHz. One PFD and charge pump drive vctrl held at 0.9 V by an ideal source, whose current is integrated over each 10 ns cycle. The fb edge is offset by -20, -10, -5, 0, 5, 10 and 20 ps in successive cycles after one settling cycle. ftl_en then falls, and the current into vctrl is averaged over a cycle with 500 ps up pulses. Two more charge pumps with static inputs (up on, dn on) give the DC currents over vctrl = 0.5, 0.9 and 1.3 V, and a third holds the loop filter with preset = 1 from 0.8 V. ibias_cp is an ideal 10 uA sink in every instance. The transient uses trap integration with a 2 ps maximum step. Figures are sums over the simulated time points, so a failed analysis leaves them undefined and voids the run.
+The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources through pairs of kit-sized inverters (0.65 um n, 1 um p) at 100 MHz, each loaded by the 10 fF route estimate of the top level. Every charge pump takes ibias_cp and vpreset from its own bias block, whose ring output is loaded by a diode-connected PMOS. One PFD and charge pump drive vctrl held at 0.9 V by an ideal source, whose current is integrated over each 10 ns cycle. The fb edge is offset by -20, -10, -5, 0, 5, 10 and 20 ps in successive cycles after one settling cycle. ftl_en then falls, and the current into vctrl is averaged over a cycle with 500 ps up pulses. Two more charge pumps with static inputs (up on, dn on) give the DC currents over vctrl = 0.5, 0.9 and 1.3 V. A fourth pump holds a loop filter with preset = 1 from 0 V, and an AC source reads a fifth filter's values. The pulse transient uses trap integration with a 5 ps maximum step (a 2 ps step moved no charge by more than 0.001 fC at tt), and the preset transient runs for 200 us with a 100 ns step once the sources have stopped. Figures are sums over the simulated time points, so a failed analysis leaves them undefined and voids the run.
 
 | figure | meaning |
 |---|---|
+| lpf_r_kohm, lpf_c1_pf, lpf_c2_pf | filter values: 1/Re(Y) at 10 MHz, total less C2 at 10 Hz, Im(Y)/omega at 1 GHz |
 | icp_up_ua, icp_dn_ua | static source and sink current at vctrl = 0.9 V |
 | cp_mismatch_pct | worst \|Iup - Idn\| / mean over vctrl 0.5, 0.9 and 1.3 V |
-| reset_width_ps | time per cycle with up and dn both above vdd/2, refd and fb aligned |
+| charge_m20ps_fc to charge_p20ps_fc | net charge into vctrl in the cycle with fb 20, 10, 5 ps early, aligned, 5, 10, 20 ps late |
+| reset_width_ps | overlap of up and dn above vdd/2, refd and fb aligned, from interpolated crossings |
 | up_skew_ps, dn_skew_ps | time per edge with a signal and its complement on the same side of vdd/2 |
-| charge_at_p5ps_fc, charge_at_m5ps_fc | net charge into vctrl per cycle with fb 5 ps late and 5 ps early |
 | charge_gain_fc_per_ps | slope of the net charge between -10 and +10 ps |
 | charge_monotonic | 1 when the charge rises at every step of the offset sweep |
-| cp_offset_ps | offset of fb at which the net charge crosses zero, by linear interpolation |
+| cp_offset_ps | offset of fb at which the net charge crosses zero, by linear interpolation, or along the end segment when the curve stays on one side of zero from -20 to 20 ps |
 | leak_ftl_off_na | mean current into vctrl with ftl_en = 0 while pulses run |
 | pfdcp_power_uw | supply power of the PFD and charge pump, the 10 uA reference branch included |
-| preset_error_mv | distance of the filter node from vpreset 100 ns after a start at 0.8 V |
+| preset_v, preset_settle_us | filter voltage after 200 us of preset, and the time both filter nodes take to come within 0.1 % of it |
 
 ## Results
 
-Schematic with junction areas and wire estimates, signoff sim of bench pfdcp, one run at each corner.
+Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` (signoff sim, one run a corner, CPU 3 to 3.6 min a run on one thread).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| icp_up_ua | 9.89 | 9.90 | 9.89 |
-| icp_dn_ua | 9.96 | 9.91 | 10.00 |
-| cp_mismatch_pct | 1.67 | 1.85 | 2.10 |
-| reset_width_ps | 132 | 146 | 108 |
-| up_skew_ps, dn_skew_ps | 8, 10 | 11, 11 | 5, 5 |
-| charge_at_p5ps_fc | 0.096 | 0.252 | 0.092 |
-| charge_at_m5ps_fc | -0.078 | -0.052 | -0.058 |
-| charge_gain_fc_per_ps | 0.0169 | 0.0295 | 0.0147 |
+| lpf_r_kohm, lpf_c1_pf, lpf_c2_pf | 17.6, 202, 7.6 | 21.1, 227, 8.5 | 14.7, 179, 6.7 |
+| icp_up_ua, icp_dn_ua | 4.97, 4.93 | 5.25, 5.24 | 4.99, 4.93 |
+| cp_mismatch_pct | 0.76 | 0.60 | 1.21 |
+| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.086, -0.032, -0.004, 0.027, 0.057, 0.087, 0.145 | -0.112, -0.045, -0.010, 0.027, 0.065, 0.103, 0.177 | -0.097, -0.047, -0.019, 0.010, 0.041, 0.067, 0.119 |
+| reset_width_ps | 129.5 | 128.9 | 109.7 |
+| up_skew_ps, dn_skew_ps | 7.5, 7.5 | 10, 12.5 | 7.5, 5 |
+| charge_gain_fc_per_ps | 0.00593 | 0.00743 | 0.00570 |
 | charge_monotonic | 1 | 1 | 1 |
-| cp_offset_ps | -0.49 | -3.21 | -1.15 |
-| leak_ftl_off_na | -3.7 | -1.9 | -6.6 |
-| pfdcp_power_uw | 170 | 162 | 180 |
-| preset_error_mv | 7.8 | 9.0 | 3.4 |
-| CPU time of the run (s) | 199 | 194 | 187 |
+| cp_offset_ps | -4.38 | -3.64 | -1.76 |
+| leak_ftl_off_na | -3.3 | -1.5 | -6.9 |
+| pfdcp_power_uw | 196 | 189 | 210 |
+| preset_v | 0.899 | 0.854 | 0.945 |
 
-The reset overlap lies within 100 to 150 ps at all three corners, with 4 ps of margin at the slow corner. The charge gain is above Icp x 1 ps (0.01 fC/ps) because the pulse-width difference grows faster than the input offset, by 1.5 to 2 times at typical and fast and by about 2.9 times at the slow corner. The charge stays monotonic from -20 to +20 ps. The loop model must take the charge gain from this bench at each corner. A steady 10 uA into the dump node pulls it up to 130 mV from vctrl, so long acquisition pulses disturb the dump-side current source. The static offset from charge-pump mismatch and switching charge stays within the 5 ps charge-pump budget at every corner, the largest being -3.2 ps at the slow corner. The filter measured 105 pF at 1 Hz and 5.1 pF above 100 MHz. Mismatch samples and the crossings of the specification's ranges were not run.
+The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners. The charge gain is 1.20, 1.42 and 1.15 times the pump current. Every corner balances with fb 1.8 to 4.4 ps early, which the pump's switching charge and the up and dn paths' skew set, and this adds to the loop's timing error.
+
+Crossings of the specification's ranges (same runs):
+
+| figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
+|---|---|---|---|---|
+| icp_up_ua, icp_dn_ua | 3.44, 3.39 | 7.46, 7.45 | 3.39, 3.34 | 7.86, 7.85 |
+| cp_mismatch_pct | 1.41 | 1.49 | 1.61 | 2.60 |
+| reset_width_ps | 151.0 | 102.1 | 174.8 | no pulse |
+| charge_gain_fc_per_ps | 0.00420 | 0.00954 | 0.00368 | 0.0000 |
+| cp_offset_ps | -0.30 | -1.62 | -1.07 | none |
+| pfdcp_power_uw | 156 | 226 | 192 | |
+
+Two crossings break the overlap row. The overlap is the reset loop's delay, of which the delay resistor's stage is the largest part, less the gate delay of the lag chain. Fast devices with high resistors lengthen it to 175 ps, and slow devices with low resistors at 125 C shorten it below zero, so that neither output pulses for offsets within 20 ps (the charge stays at 0.00013 fC, a dead zone). The first cut's PFD, run in a scratch deck at the second crossing, also lost its pulses with the edges aligned. A delay that tracks both the devices and the resistors is needed and is not built.
+
+Mismatch, 8 samples at tt_27c_1v80 (signoff sim with --samples 8, 27.5 min of CPU for the nominal run and the eight samples):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| cp_offset_ps | 0.20 | -22.69 | 15.70 | 1.47 | -14.52 | 4.22 | 3.05 | 8.14 |
+
+The offsets spread with a standard deviation of 12.3 ps, and four samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.069 fC, while the up and down mirrors account for about 1 ps; the rest is the steering node's charge (see the note on the steering node). Across the samples the overlap stays within 121 to 135 ps, the charge gain within 0.0057 to 0.0061 fC/ps, and the charge is monotonic in every sample.
+
+Under mismatch the two static pumps draw their currents from two separate bias blocks, so cp_mismatch_pct in the samples also holds the mismatch between bias blocks. The row holds only the named corners' runs.
