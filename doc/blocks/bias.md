@@ -37,7 +37,7 @@ The testbench (deck bench bias) loads each output pin with a diode-connected 4/1
 
 ## Results
 
-Schematic with junction areas and wire estimates, signoff sim of bench bias, from the runs of `make pump-crossings` (about 3 s of CPU a run).
+Schematic with junction areas and wire estimates, signoff sim of bench bias, from the runs of `make pump-crossings` on the cells of commit 2520551 (about 3 s of CPU a run).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|

@@ -52,7 +52,7 @@ with Kvco in Hz/V. The closed-loop bandwidth is where |G/(1 + G)| falls 3 dB bel
 
 The first cut's PFD and pump gave 1.5 to 3 times Icp because the PFD's output pulses ended before they had settled (see the note on the charge gain). The present PFD and pump give 1.20, 1.42 and 1.15 times the pump current at tt, ss and ff. The product of charge gain and filter resistance still moves by 2.2:1 from ff to ss, the filter's zero moves 1.8:1 with it, and together with Kvco and N the crossover spans more than 10:1 relative to the zero. With C2/C1 = 1/20 no resistor and capacitor met a bandwidth of 0.8 MHz with 55 degrees of margin at all three corners (at best 53 degrees), so the filter uses C2/C1 = 1/27.
 
-Linear estimate from the pfdcp runs of `make pump-crossings` (cells as committed with this document), Kvco 80 and 180 MHz/V, N = 8 and 10:
+Linear estimate from the pfdcp runs of `make pump-crossings` on the cells of commit 2520551, Kvco 80 and 180 MHz/V, N = 8 and 10:
 
 | corner | bandwidth, worst (MHz) | margin, worst (deg) | crossover, highest (MHz) |
 |---|---|---|---|
@@ -103,7 +103,7 @@ The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources throu
 
 ## Results
 
-Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` (signoff sim, one run a corner, CPU 3 to 3.6 min a run on one thread).
+Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` on the cells of commit 2520551 (signoff sim, one run a corner, CPU 3 to 3.6 min a run on one thread).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
