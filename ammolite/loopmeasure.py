@@ -147,21 +147,23 @@ def decay_fraction(offsets, settled, low=2e-12, high=100e-12):
     return 1 - float(np.median(error[1:][chosen] / error[:-1][chosen]))
 
 
-def settled_value(series, largest_ratio=0.9):
+def settled_value(series, largest_ratio=0.7):
     """Value that a series approaching its end geometrically settles at, from its last three terms.
 
     After a locked run starts, the net charge of each cycle follows the ring's phase error, which the
     injection shrinks by the same factor every cycle. The remaining steps then add up to the last step times
     r / (1 - r), r being the ratio of the last two steps. A series whose last steps do not shrink in the same
-    direction by at least `largest_ratio` has no such limit (a drift or a scatter), and its mean is taken.
+    direction by at least `largest_ratio` has no limit that its last steps can place (a drift, a scatter or a
+    slow rise), and the mean of its later half is taken.
     """
     series = np.asarray(series, dtype=float)
     if series.ndim != 1 or series.size < 3 or not np.all(np.isfinite(series)):
         raise MeasurementError("a settled value needs three or more finite terms")
     last, before = series[-1] - series[-2], series[-2] - series[-3]
+    later = float(np.mean(series[series.size // 2:]))
     if before == 0 or last == 0:
-        return float(np.mean(series))
+        return later
     ratio = last / before
     if not 0 < ratio < largest_ratio:
-        return float(np.mean(series))
+        return later
     return float(series[-1] + last * ratio / (1 - ratio))

@@ -219,11 +219,13 @@ def test_settled_value_from_above_alike():
     assert loopmeasure.settled_value(series) == pytest.approx(-0.08e-15, rel=1e-9)
 
 
-def test_settled_value_of_a_series_without_a_limit_is_its_mean():
-    assert loopmeasure.settled_value([1.0, 3.0, 2.0]) == pytest.approx(2.0)
-    assert loopmeasure.settled_value([1.0, 2.0, 3.5]) == pytest.approx(6.5 / 3)
+def test_settled_value_of_a_series_without_a_limit_is_the_mean_of_its_later_half():
+    assert loopmeasure.settled_value([1.0, 3.0, 2.0]) == pytest.approx(2.5)
+    assert loopmeasure.settled_value([1.0, 2.0, 3.5]) == pytest.approx(2.75)
     # a steady drift has no limit either
-    assert loopmeasure.settled_value([0.0, -1.0, -2.0, -3.0]) == pytest.approx(-1.5)
+    assert loopmeasure.settled_value([0.0, -1.0, -2.0, -3.0]) == pytest.approx(-2.5)
+    # nor does a slow rise, whose last steps would multiply by r / (1 - r) = 9
+    assert loopmeasure.settled_value([-0.13, -0.10, -0.073]) == pytest.approx(-0.0865)
 
 
 def test_settled_value_fails_on_short_or_garbled_series():
