@@ -27,8 +27,8 @@ module ctrl_sequencer #(
     output logic             alarm
 );
 
-    // vctrl settles to its preset with a time constant of up to 9 us at ss, and this waits 6 of them
-    localparam int PRESET_CYCLES = 5400;
+    // the filter reaches 0.1 % of vpreset from 0 V in 94 us at ss and 120 us with ss devices cold
+    localparam int PRESET_CYCLES = 12000;
 
     // the tracking loop acquires with injection off (bandwidth 0.3 to 0.8 MHz)
     localparam int ACQUIRE_CYCLES = 2000;

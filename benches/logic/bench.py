@@ -15,7 +15,7 @@ from ammolite.cosim import (ACQUIRE, AUTO_RECAL, BAND, CTRL, HOLD, LOCK_LIMIT, M
 from ammolite.model import BANDS, ModelError, Tuning, inverse_capacitance_table
 
 ACQUIRE_TIME = 20e-6
-PRESET_WAIT = 54e-6
+PRESET_WAIT = 120e-6
 # lock is declared about 0.1 us after a window ends, so this stops the reference just after a window starts
 AFTER_BOUNDARY = 4 * WINDOW - 0.1e-6
 

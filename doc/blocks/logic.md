@@ -63,7 +63,7 @@ The sequence runs by itself after reset. Each state sets the analog controls, wh
 
 | constant | value | reason |
 |---|---|---|
-| PRESET_CYCLES | 5400 (54 us) | six time constants of the vctrl preset at ss (about 9 us) |
+| PRESET_CYCLES | 12000 (120 us) | the filter within 0.1 % of vpreset from 0 V: 94 us at ss, 120 us with ss devices at -40 C (pfdcp bench) |
 | ACQUIRE_CYCLES | 2000 (20 us) | acquisition of the tracking loop with injection off, bandwidth 0.3 to 0.8 MHz |
 | lock timeout | 8 windows after injection is enabled | |
 | coarse step | 4 codes while the count is more than 8 from 16·N | |
