@@ -48,9 +48,10 @@ widths at vdd/2 times the pump's DC currents) is printed beside it. The two diff
 so the widths reading cannot place the balance point to the tolerance.
 
 The charge of each cycle follows the phase error that the run starts with, which the injection shrinks by
-0.6 to 0.7 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
-of their last two changes. A series that does not shrink geometrically (a slow drift of about 0.001 fC a
-cycle at ss_125c_1v71, a scatter of about 0.03 fC at ff_m40c_1v89) is read by its mean. Against 20 ps, the
+0.5 to 0.7 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
+of their last two changes where that ratio is below 0.7. A series whose last steps do not shrink that fast
+(a slow drift of about 0.001 fC a cycle at ss_125c_1v71, a scatter of about 0.03 fC at ff_m40c_1v89, a slow
+rise) is read by the mean of its later half. Against 20 ps, the
 5 ps time points change a cycle's reading by less than 0.0002 fC (tt_27c_1v80, one 30-cycle run read both
 ways).
 
@@ -75,6 +76,39 @@ ways).
 The N = 8 figures carry `_n8` after their stem (cycles_per_ref_n8, spur_n8_dbc, beta_n8, delta_t_n8_ps),
 and the project holds them in rows of its own at typical: exactly 8 cycles, a correction of the right sign,
 and a spur of at most -30 dBc.
+
+## Results
+
+Corner bench on the cells of commit 5797a74 (schematic, with junction areas and estimated wire loads), run
+through `signoff sim` on 2026-12-20. The runs at tt_27c_1v80 and ss_125c_1v71 and samples 1 to 3 ran the
+bench of commit 7ccd279. The run at ff_m40c_1v89 ran the bench of commit 7f270f9, whose final runs start a
+bracket of their own, after the bench of commit 7ccd279 had stopped there without a balance. Samples 4 and 5
+were stopped with that run and were rerun outside signoff on the header and cells that it wrote for them:
+sample 4 by the bench of commit 7f270f9, sample 5 by that of commit ace142f, after the bench of commit
+7f270f9 had stopped on it without a balance. CPU is that of the whole bench run at N = 10, one ngspice
+thread.
+
+| run | band | vctrl | counts | sign | correction | beta | delta t | spur | FM estimate | residual, filter / widths | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 15 | 0.84836 V | 10 × 10 | 1 | -3.99 ps | 0.308 | -8.95 ps | -49.1 dBc | -114.8 dBc | +0.011 / -0.039 fC | 1072 s |
+| ss_125c_1v71 | 10 | 0.83539 V | 10 × 10 | 1 | -13.07 ps | 0.528 | -11.67 ps | -35.9 dBc | -133.3 dBc | -0.004 / -0.140 fC | 1188 s |
+| ff_m40c_1v89 | 27 | 0.99438 V | 10 × 10 | 1 | -3.95 ps | 0.230 | -13.20 ps | -47.8 dBc | -109.7 dBc | +0.005 / -0.001 fC | 1328 s |
+| tt, sample 1 | 17 (15 alone) | 0.93143 V | 10 × 10 | 1 | -6.31 ps | 0.302 | -14.61 ps | -44.8 dBc | -122.6 dBc | -0.005 / -0.262 fC | 906 s |
+| tt, sample 2 | 16 (17 alone) | 0.94829 V | 10 × 10 | 1 | +7.22 ps | 0.333 | +14.45 ps | -40.5 dBc | -114.0 dBc | -0.006 / +0.381 fC | 814 s |
+| tt, sample 3 | 14 (16 alone) | 0.86898 V | 10 × 10 | 1 | -7.91 ps | 0.329 | -16.10 ps | -42.3 dBc | -119.7 dBc | -0.006 / -0.120 fC | 1049 s |
+| tt, sample 4 | 15 (15 alone) | 0.90736 V | 10 × 10 | 1 | +0.86 ps | 0.316 | +1.87 ps | -49.4 dBc | -111.9 dBc | +0.003 / +0.177 fC | 1043 s |
+| SAMPLE5_ROW
+
+At N = 8 (tt_27c_1v80, same run, band 26, 0.85805 V) every read cycle held 8 output cycles, the sign read 1,
+the correction +0.65 ps with beta 0.307 and delta t +1.47 ps, and the spur -51.1 dBc (FM estimate -116.0
+dBc), in 548 s of CPU. The tt_27c_1v80 run took 1620 s with both ratios.
+
+The worst spur over the corners is -35.9 dBc at ss_125c_1v71, inside the specification's -30 dBc and just
+inside the -35 dBc stretch, where the wider injection pulse of the slow corner gives beta 0.53. Delta t lies
+within its 15 ps budget at the three corners (-9.0, -11.7 and -13.2 ps), and reaches 14 to 16 ps under
+mismatch, past the budget in sample 3. The bench takes 15 to
+20 minutes of CPU a corner at N = 10 against the 12 minutes planned, mostly in four to seven balance runs of
+12 to 26 reference cycles each.
 
 ## Sweeps outside CI
 

@@ -23,3 +23,9 @@ then 4 read) put the root between 0.99362 V (+0.016 fC) and 0.99387 V (-0.067 fC
 which read cycles 16 to 25, read +0.053 to +0.082 fC at 0.99362 to 0.99383 V. The charge there settles
 later than the coarse runs can see. The final runs now start a bracket of their own, and a gain is taken
 only from two runs of the same kind.
+
+In mismatch sample 5 at tt_27c_1v80 the search then ran out of runs between 0.98422 and 0.98479 V. The mean
+charge of every coarse run there was negative (-0.05 to -0.18 fC), while the settled values swung between
++0.25 and -0.16 fC: the cycle charges still rose with a ratio near 0.9 between their last steps, and the
+extrapolation multiplied the last step by up to nine. The settled value is now extrapolated only where the
+last steps shrink by 0.7 or faster, and read as the mean of the later half of the cycles elsewhere.
