@@ -27,9 +27,16 @@ vsource_reset source_reset 0 pwl(0 {vdd} {release} {vdd} {release+edge} 0)
 xreset1 vdd 0 source_reset reset_bar bench_inverter wn=0.84 wp=1.68
 xreset2 vdd 0 reset_bar rst bench_inverter wn=2 wp=4
 
+* pfd input
+* the gates that the pfd's fb input puts on its net, with the pfd's own wire
+.subckt pfd_input vdd vss in
+xn vss in vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xp vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2.34 l=0.15 ad=0.6786 as=0.6786 pd=5.26 ps=5.26
+cw in vss 1f
+.ends pfd_input
+
 * loads
-* the pfd does not exist yet, so fb is loaded by an nfet and a pfet gate as an estimate of its nand input
-* (about 2.6 fF), and pre32's out by the gates of an inverter as a flip-flop's clock pin (about 2 fF).
+* pre32's out is loaded by the gates of an inverter as a flip-flop's clock pin (about 2 fF).
 
 * div2 and div45 at 1.3 GHz, nsel high
 xfast1 vdd 0 source13 fast_bar bench_inverter
@@ -37,8 +44,9 @@ xfast2 vdd 0 fast_bar fast_clk bench_inverter
 cw_fast_clk fast_clk 0 3f $ wire estimate of the ring tap
 xfast_div2 vdd 0 fast_clk rst fast_half div2
 xfast_div45 vdd 0 fast_half vdd rst fast_fb div45
-xfast_load_n 0 fast_fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xfast_load_p vdd fast_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfast_pfd vdd 0 fast_fb pfd_input
+cw_fast_fb fast_fb 0 10f $ route to the pfd
+cw_fast_half fast_half 0 4f $ route from div2 to div45
 
 * div2 and div45 at 1.0 GHz, nsel high, on their own supply
 xten1 vdd 0 source10 ten_bar bench_inverter
@@ -46,8 +54,9 @@ xten2 vdd 0 ten_bar ten_clk bench_inverter
 cw_ten_clk ten_clk 0 3f $ wire estimate of the ring tap
 xten_div2 vdd_div 0 ten_clk rst ten_half div2
 xten_div45 vdd_div 0 ten_half vdd rst ten_fb div45
-xten_load_n 0 ten_fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xten_load_p vdd ten_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xten_pfd vdd 0 ten_fb pfd_input
+cw_ten_fb ten_fb 0 10f $ route to the pfd
+cw_ten_half ten_half 0 4f $ route from div2 to div45
 
 * div2 and div45 at 1.0 GHz, nsel low
 xeight1 vdd 0 source10 eight_bar bench_inverter
@@ -55,8 +64,9 @@ xeight2 vdd 0 eight_bar eight_clk bench_inverter
 cw_eight_clk eight_clk 0 3f $ wire estimate of the ring tap
 xeight_div2 vdd 0 eight_clk rst eight_half div2
 xeight_div45 vdd 0 eight_half 0 rst eight_fb div45
-xeight_load_n 0 eight_fb 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xeight_load_p vdd eight_fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xeight_pfd vdd 0 eight_fb pfd_input
+cw_eight_fb eight_fb 0 10f $ route to the pfd
+cw_eight_half eight_half 0 4f $ route from div2 to div45
 
 * pre32 at 2.4 GHz
 xtop1 vdd 0 source24 top_bar bench_inverter
@@ -118,6 +128,12 @@ let fb_delay_ps = 1e12*((half_fifth - clock_first - fifth_edge*t10) + (fb_third 
 let release_edge = ceil((reset_low - clock_first)/t10)
 let first_periods = floor((fb_first - half_first)/(2*t10))
 let fb_first_edges = half_edge + 2*first_periods - release_edge + 1
+meas tran eight_clock_first when v(eight_clk)=half rise=1
+meas tran eight_half_fifth when v(eight_half)=half rise=5
+meas tran eight_fb_third when v(eight_fb)=half rise=3
+let eight_fifth_edge = floor((eight_half_fifth - eight_clock_first)/t10)
+let eight_fb_periods = floor((eight_fb_third - eight_half_fifth)/(2*t10))
+let fb_delay_n8_ps = 1e12*((eight_half_fifth - eight_clock_first - eight_fifth_edge*t10) + (eight_fb_third - eight_half_fifth - eight_fb_periods*2*t10))
 
 * power at 1.0 GHz over whole output periods
 meas tran div_current avg i(vsupply_div) from=20n to=50n
@@ -129,6 +145,7 @@ echo "div2_ratio_1g3 = $&div2_ratio_1g3"
 echo "div_ratio_n10 = $&div_ratio_n10"
 echo "div_ratio_n8 = $&div_ratio_n8"
 echo "fb_delay_ps = $&fb_delay_ps"
+echo "fb_delay_n8_ps = $&fb_delay_n8_ps"
 echo "fb_first_edges = $&fb_first_edges"
 echo "pre32_ratio_2g4 = $&pre32_ratio_2g4"
 echo "pre32_ratio_1g0 = $&pre32_ratio_1g0"

@@ -19,12 +19,23 @@ VCTRL = 0.9
 REF_EDGE = 50e-12
 KICK = 1e-9
 WARM_UP = 12e-9
-PHASES = 40
+PHASES = 24
+FINE_PULSES = 24
+FINE_SPAN = 0.1
+FLAT_SPAN = 0.08
+FLAT_WINDOW = 0.02
 SLOT_CYCLES = 6
 SKIP_EDGES = 2
 WINDOW_EDGES = 3
 STEPS_PER_CYCLE = 50
 SETTLED_PS = 3.0
+# below the slowest band at the slow corners and the lowest vctrl
+SLOWEST = 0.3e9
+# gate widths and wire of the pfd input, and the top level's route to it
+PFD_INPUT_N = 3.0
+PFD_INPUT_P = 2.34
+PFD_INPUT_WIRE = 1e-15
+ROUTE_WIRE = 10e-15
 
 
 class BenchError(Exception):
@@ -107,13 +118,15 @@ def ring_with_loads(name, enable, nsel, full_loads, supply="vdd"):
 
     With full_loads the prescaler and the output buffer with its spine sit on the other taps. Without
     it those taps carry kit gates the size of the first stage of pre32 and of outbuf: the taps are
-    buffered inside the ring, so what lies behind those gates does not reach the ring's nodes.
+    buffered inside the ring, so what lies behind those gates does not reach the ring's nodes. inj and
+    refd carry the top level's route capacitance, and refd the gates of the PFD's refd input.
     """
     bands = " ".join(f"band{bit}_{name}" for bit in range(5, -1, -1))
     text = (f"ibias_{name} ibias_{name} 0 {BIAS_RING}\n"
             f"xring_{name} vdd 0 vctrl ibias_{name} {bands} inj_{name} div_{name} pre_{name} buf_{name} vbp_{name} vbn_{name} ring\n"
             f"xpulse_{name} {supply} 0 ref_{name} {enable} {nsel} vbp_{name} vbn_{name} {bands} inj_{name} refd_{name} injpulse\n"
-            f"xdiv2_{name} vdd 0 div_{name} 0 half_{name} div2\n")
+            f"xdiv2_{name} vdd 0 div_{name} 0 half_{name} div2\n"
+            f"cw_inj_{name} inj_{name} 0 8f\n")
     if full_loads:
         text += (f"xpre32_{name} vdd 0 pre_{name} 0 prescaled_{name} pre32\n"
                  f"xoutbuf_{name} vdd 0 buf_{name} spine_{name} outbuf\n"
@@ -121,18 +134,28 @@ def ring_with_loads(name, enable, nsel, full_loads, supply="vdd"):
     else:
         text += gate_load(f"pre_{name}", f"pre_{name}", 0.64, 1.28)
         text += gate_load(f"buf_{name}", f"buf_{name}", 0.7, 2.0)
-    # the pfd is not in this bench: its refd input is a kit gate pair of about its size
-    text += gate_load(f"refd_{name}", f"refd_{name}", 0.84, 0.84)
+    text += pfd_input(f"refd_{name}", f"refd_{name}")
     return text
+
+
+def pfd_input(name, node):
+    """The gates that a PFD input puts on its net, with the PFD's own wire and the top level's route."""
+    return (gate_load(name, node, PFD_INPUT_N, PFD_INPUT_P)
+            + f"cw_{name} {node} 0 {PFD_INPUT_WIRE + ROUTE_WIRE:.4g}\n")
 
 
 def supplies():
     return f"vdd vdd 0 {VDD}\nvctrl vctrl 0 {VCTRL}\n"
 
 
-def free_running_frequencies(codes):
-    """Free-running frequency at each band code, read 3 to 10 ns after one starting pulse."""
-    start, stop = KICK + 3e-9, KICK + 10e-9
+def free_running_frequencies(codes, slowest):
+    """Free-running frequency at each band code, read after one starting pulse.
+
+    The run lasts long enough for four edges at the slowest frequency that the codes can reach, and a
+    ring with fewer than three edges after its first 3 ns is taken as stopped.
+    """
+    start = KICK + 3e-9
+    stop = start + max(7e-9, 4.5 / slowest)
     body = supplies()
     names = []
     for code in codes:
@@ -160,7 +183,7 @@ def band_search(targets):
     The next code is placed by false position on the period, which a binary capacitor bank makes
     nearly linear in the code, and falls back to the middle when that repeats a code.
     """
-    measured = free_running_frequencies([0, 63])
+    measured = free_running_frequencies([0, 63], SLOWEST)
     bounds = {target: [0, 63] for target in targets}
     for _ in range(8):
         wanted = {}
@@ -177,7 +200,7 @@ def band_search(targets):
             break
         new = sorted(set(wanted.values()) - set(measured))
         if new:
-            measured.update(free_running_frequencies(new))
+            measured.update(free_running_frequencies(new, 0.9 * min(measured[high] for _, high in bounds.values())))
         for target, code in wanted.items():
             if measured[code] > target:
                 bounds[target][0] = code
@@ -194,42 +217,39 @@ def band_search(targets):
     return chosen, measured
 
 
-def phase_response(code, nsel, period, tag):
-    """Single pulses into the free-running ring, each on a ring that has settled from the last one.
-
-    Pulse k lands at the fraction frac(g * k * (k + 1) / 2) of a cycle of the nominal edge train, with
-    g the golden ratio. Both these positions and their increments are spread evenly over the cycle,
-    so the pulses cover it whether a pulse leaves the ring's phase alone or resets it. The
-    unperturbed edge train around each pulse is the quadratic in edge count that fits the settled
-    edges before and after it, with a step at the pulse. The step is the shift, positive for an
-    advance, and the lateness is the unperturbed out_div edge nearest the pulse minus the time at
-    which inj rises through half the supply.
-    """
-    golden = (5 ** 0.5 - 1) / 2
-    first = KICK + WARM_UP
-    edges = [first + (k * SLOT_CYCLES + (golden * k * (k + 1) / 2) % 1.0) * period for k in range(PHASES)]
-    stop = first + (PHASES * SLOT_CYCLES + 1) * period
+def pulse_run(code, nsel, period, tag, name, pad_edges, stop):
+    """One transient of the free-running ring with its pulse generator; returns out_div edges and pulses."""
     body = supplies() + band_sources(tag, code)
     body += f"venable enable 0 {VDD}\nvnsel nsel 0 {VDD * nsel}\n"
     body += ring_with_loads(tag, "enable", "nsel", full_loads=False)
-    body += pad_source(tag, f"ref_{tag}", [KICK] + edges, stop)
-    deck = f"prc_{tag}"
+    body += pad_source(tag, f"ref_{tag}", [KICK] + list(pad_edges), stop)
+    deck = f"prc_{tag}_{name}"
     step = period / STEPS_PER_CYCLE
     run_deck(deck, body, f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata {deck}.txt v(div_{tag}) v(inj_{tag})")
     table = read_table(deck + ".txt")
     ring_edges = crossings(table["time"], table[f"v(div_{tag})"], VDD / 2)
     pulses = crossings(table["time"], table[f"v(inj_{tag})"], VDD / 2)
-    if len(pulses) != PHASES + 1:
-        raise BenchError(f"{tag}: {len(pulses)} injection pulses, expected {PHASES + 1}")
-    pulses = pulses[1:]
-    warm = ring_edges[(ring_edges > pulses[0] - 6 * period) & (ring_edges < pulses[0])]
+    if len(pulses) != len(pad_edges) + 1:
+        raise BenchError(f"{tag} {name}: {len(pulses)} injection pulses, expected {len(pad_edges) + 1}")
+    return ring_edges, pulses[1:]
+
+
+def pulse_effects(ring_edges, pulses, period, tag):
+    """Lateness and shift of each pulse, and the local ring period at each.
+
+    The unperturbed edge train around each pulse is the quadratic in edge count that fits the settled
+    edges before and after it, with a step at the pulse. The step is the shift, positive for an
+    advance, and the lateness is the unperturbed out_div edge nearest the pulse minus the time at
+    which inj rises through half the supply.
+    """
+    warm = ring_edges[(ring_edges > pulses[0] - SLOT_CYCLES * period) & (ring_edges < pulses[0])]
     if len(warm) < 4:
         raise BenchError(f"{tag}: the ring has too few edges before the first pulse")
     local_period = np.mean(np.diff(warm))
-    offsets, shifts, residual = [], [], 0.0
+    offsets, shifts, periods, residual = [], [], [], 0.0
     boundaries = list(pulses) + [np.inf]
     for index, pulse in enumerate(pulses):
-        earlier = pulses[index - 1] if index else pulse - 6 * period
+        earlier = pulses[index - 1] if index else pulse - SLOT_CYCLES * period
         before = ring_edges[(ring_edges < pulse) & (ring_edges > earlier)]
         before = before[SKIP_EDGES:][-WINDOW_EDGES:] if index else before[-WINDOW_EDGES:]
         after = ring_edges[(ring_edges > pulse) & (ring_edges < boundaries[index + 1])][SKIP_EDGES:]
@@ -252,62 +272,151 @@ def phase_response(code, nsel, period, tag):
         shift = (shift + local_period / 2) % local_period - local_period / 2
         offsets.append(lateness)
         shifts.append(shift)
+        periods.append((pulse, solution[1] + 2 * solution[2] * nearest))
     if residual > SETTLED_PS * 1e-12:
         raise BenchError(f"{tag}: ring edges not settled around the pulses, residual {residual * 1e12:.2f} ps")
+    return np.array(offsets), np.array(shifts), np.array(periods), warm, residual
+
+
+def aimed_edges(warm, periods, offsets, shifts, crossing, delay, start):
+    """Reference edges whose pulses land within FINE_SPAN of a period of the crossing.
+
+    Until its first pulse the second run repeats the first one, so the first aim is taken from the
+    first run's warm-up edges. Each later aim follows the ring by its local period from the first run
+    and by the shift that the first run's curve predicts for the pulse before it.
+    """
+    golden = (5 ** 0.5 - 1) / 2
     order = np.argsort(offsets)
-    return np.array(offsets)[order], np.array(shifts)[order], local_period, residual
+    curve_x, curve_y = offsets[order], shifts[order]
+    warm_period = np.mean(np.diff(warm))
+    target = warm[-1]
+    edges = []
+    for index in range(FINE_PULSES):
+        aim = crossing + FINE_SPAN * warm_period * (2 * ((golden * index) % 1.0) - 1)
+        while target - aim - delay < start:
+            target += warm_period
+        pad = target - aim - delay
+        edges.append(pad)
+        local = np.interp(target, periods[:, 0], periods[:, 1])
+        target += SLOT_CYCLES * local - np.interp(aim, curve_x, curve_y)
+    return edges
+
+
+def phase_response(code, nsel, period, tag):
+    """Shift of single pulses against their lateness, over the whole cycle and near the operating point.
+
+    A first run places pulse k at frac(g * k * (k + 1) / 2) of a cycle of the nominal edge train, with
+    g the golden ratio. Both these positions and their increments are spread evenly over the cycle,
+    so the pulses cover it whether a pulse leaves the ring's phase alone or resets it. A second run
+    aims its pulses within FINE_SPAN of a period of the crossing that the first run found, so that the
+    slope there rests on many points.
+    """
+    golden = (5 ** 0.5 - 1) / 2
+    first = KICK + WARM_UP
+    coarse = [first + (k * SLOT_CYCLES + (golden * k * (k + 1) / 2) % 1.0) * period for k in range(PHASES)]
+    stop = first + (PHASES * SLOT_CYCLES + 1) * period
+    ring_edges, pulses = pulse_run(code, nsel, period, tag, "coarse", coarse, stop)
+    offsets, shifts, periods, warm, residual = pulse_effects(ring_edges, pulses, period, tag)
+    local_period = np.mean(np.diff(warm))
+    crossing, _ = operating_slope(offsets, shifts, local_period)
+    delay = float(np.mean(pulses - np.array(coarse)))
+
+    fine = aimed_edges(warm, periods, offsets, shifts, crossing, delay, first)
+    stop = fine[-1] + (SLOT_CYCLES + 1) * period
+    ring_edges, pulses = pulse_run(code, nsel, period, tag, "fine", fine, stop)
+    fine_offsets, fine_shifts, _, _, fine_residual = pulse_effects(ring_edges, pulses, period, tag)
+    landed = np.sum(np.abs(fine_offsets - crossing) <= 1.5 * FINE_SPAN * local_period)
+    if landed < FINE_PULSES * 2 // 3:
+        raise BenchError(f"{tag}: only {landed} of {FINE_PULSES} aimed pulses landed near the operating point")
+    offsets = np.concatenate([offsets, fine_offsets])
+    shifts = np.concatenate([shifts, fine_shifts])
+    order = np.argsort(offsets)
+    return offsets[order], shifts[order], local_period, max(residual, fine_residual)
 
 
 def operating_slope(offsets, shifts, period):
     """Slope of the shift against lateness where it rises through zero (a late ring edge is advanced).
 
     A step of more than twice the lateness step between neighbours is the wrap of the shift at half a
-    period, not a crossing. The curve bends near the crossing, so the slope is the derivative at the
-    crossing of a quadratic fitted to the points within 10 % of a period of it, and never to fewer
-    than the six nearest.
+    period, not a crossing. Sign changes within 10 % of a period of each other are one crossing seen
+    through the scatter of dense points. The curve bends near the crossing, so the crossing and the
+    slope are the root and the derivative there of a quadratic fitted to the points within 10 % of a
+    period of the sign changes, and never to fewer than the six nearest.
     """
+    order = np.argsort(offsets)
+    offsets, shifts = np.asarray(offsets)[order], np.asarray(shifts)[order]
     x = np.concatenate([offsets - period, offsets, offsets + period])
     y = np.concatenate([shifts, shifts, shifts])
     count = len(offsets)
-    candidates = []
+    changes = []
     for index in range(count, 2 * count):
         rise, run = y[index + 1] - y[index], x[index + 1] - x[index]
         if y[index] < 0 <= y[index + 1] and rise < 2 * run:
-            crossing = x[index] - y[index] * run / rise
-            distance = np.abs(x - crossing)
-            near = distance <= max(0.1 * period, np.sort(distance)[5])
-            coefficients = np.polyfit((x[near] - crossing) / period, y[near] / period, 2)
-            candidates.append((crossing, coefficients[1]))
-    if len(candidates) != 1:
-        raise BenchError(f"the phase response has {len(candidates)} stable zero crossings, expected one")
-    crossing, slope = candidates[0]
+            changes.append(x[index] - y[index] * run / rise)
+    groups = []
+    for change in changes:
+        if groups and change - groups[-1][-1] <= 0.1 * period:
+            groups[-1].append(change)
+        else:
+            groups.append([change])
+    if len(groups) > 1 and groups[0][0] + period - groups[-1][-1] <= 0.1 * period:
+        groups[0] = groups.pop() + [change + period for change in groups[0]]
+    if len(groups) != 1:
+        raise BenchError(f"the phase response has {len(groups)} stable zero crossings, expected one")
+    centre = float(np.mean(groups[0]))
+    distance = np.abs(x - centre)
+    near = distance <= max(0.1 * period, np.sort(distance)[5])
+    coefficients = np.polyfit((x[near] - centre) / period, y[near] / period, 2)
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12 and abs(r.real) <= 0.1]
+    if not roots:
+        raise BenchError("the fit near the operating point has no zero crossing")
+    root = min(roots, key=abs)
+    slope = float(np.polyval(np.polyder(coefficients), root))
+    crossing = centre + root * period
     if crossing >= period / 2:
         crossing -= period
     return crossing, slope
 
 
+def least_slope(offsets, shifts, period, crossing):
+    """Least slope of straight lines through the points within 2 % of a period of each point near the crossing.
+
+    A flat zone around the operating point shows as a slope near zero on one of these short lines.
+    """
+    slopes = []
+    for centre in offsets[np.abs(offsets - crossing) <= FLAT_SPAN * period]:
+        near = np.abs(offsets - centre) <= FLAT_WINDOW * period
+        if np.sum(near) >= 3 and np.ptp(offsets[near]) >= FLAT_WINDOW * period:
+            slopes.append(np.polyfit(offsets[near], shifts[near], 1)[0])
+    if len(slopes) < 5:
+        raise BenchError(f"only {len(slopes)} short lines fit near the operating point")
+    return min(slopes)
+
+
 def main():
     os.makedirs(WORKDIR, exist_ok=True)
-    cases = [("n10", 1.0e9, 1), ("n8", 0.8e9, 0)]
-    bands, _ = band_search([frequency for _, frequency, _ in cases])
-    rows, results = [], {}
-    for tag, target, nsel in cases:
+    cases = [("n10", 1.0e9, 1, ""), ("n8", 0.8e9, 0, "_n8")]
+    bands, _ = band_search([frequency for _, frequency, _, _ in cases])
+    rows = []
+    for tag, target, nsel, suffix in cases:
         code, frequency = bands[target]
         offsets, shifts, period, residual = phase_response(code, nsel, 1.0 / frequency, tag)
         crossing, slope = operating_slope(offsets, shifts, period)
-        results[tag] = (slope, shifts)
+        flattest = least_slope(offsets, shifts, period, crossing)
         print(f"{tag}: band {code}, {frequency / 1e9:.4f} GHz free-running, period at the pulses "
-              f"{period * 1e12:.1f} ps, operating lateness {crossing * 1e12:.1f} ps, "
-              f"fit residual {residual * 1e12:.2f} ps", file=sys.stderr)
+              f"{period * 1e12:.1f} ps, fit residual {residual * 1e12:.2f} ps, "
+              f"{np.sum(np.abs(offsets - crossing) <= 0.1 * period)} points within 10 % of the crossing",
+              file=sys.stderr)
+        print(f"beta{suffix} = {slope:.4f}")
+        print(f"prc_least_slope{suffix} = {flattest:.4f}")
+        print(f"prc_lateness{suffix}_ps = {crossing * 1e12:.2f}")
+        if not suffix:
+            print(f"prc_max_advance_ps = {max(shifts.max(), 0.0) * 1e12:.2f}")
+            print(f"prc_max_delay_ps = {max(-shifts.min(), 0.0) * 1e12:.2f}")
         for offset, shift in zip(offsets, shifts):
             rows.append(f"{tag},{code},{1 / period:.6e},{offset * 1e12:.3f},{shift * 1e12:.3f}")
     with open(os.path.join(WORKDIR, "prc.csv"), "w") as handle:
         handle.write("case,band,ring_hz,lateness_ps,shift_ps\n" + "\n".join(rows) + "\n")
-    shifts = results["n10"][1]
-    print(f"beta = {results['n10'][0]:.4f}")
-    print(f"beta_n8 = {results['n8'][0]:.4f}")
-    print(f"prc_max_advance_ps = {max(shifts.max(), 0.0) * 1e12:.2f}")
-    print(f"prc_max_delay_ps = {max(-shifts.min(), 0.0) * 1e12:.2f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
 
 

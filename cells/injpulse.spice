@@ -1,106 +1,239 @@
+.subckt injpulse_stage in out vdd vss vbp vbn
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13.92 pd=88.06 ps=100.64 $ as ring_stage
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+cw_top top vss 2f $ wire estimate
+cw_bottom bottom vss 2f $ wire estimate
+.ends
+
+* the first replica stage carries four times the ring stage's starving current through the ring
+* stage's own inverter pair, so it is fast and still follows the ring's bias
+.subckt injpulse_stage_fast in out vdd vss vbp vbn
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13.92 pd=88.06 ps=100.64 mult=4 m=4
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 mult=4 m=4
+cw_top top vss 8f $ wire estimate, four starving devices
+cw_bottom bottom vss 8f $ wire estimate
+.ends
+
+.subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
+
+* bit 0
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bit 1
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bits 2 to 5
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
+xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
+xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=8 m=8
+xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+.subckt injpulse_tap in out vdd vss
+xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as ring_tap
+xp1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+cw_stage1 stage1 vss 1f $ wire estimate
+cw_stage2 stage2 vss 1f $ wire estimate
+.ends
+
+* tspc flip-flop of the dividers with its data input held high, so qbar falls on every rising
+* clock edge. reset holds qbar high, and its release must precede the clock edge by a precharge time.
+.subckt injpulse_flop clk rst qbar vdd vss
+xp_hold_data hold_stack vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the dividers' flops
+xp_hold_clock hold clk hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_hold_data hold vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_precharge_reset precharge_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_precharge_clock precharge clk precharge_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_precharge_hold precharge hold precharge_foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn_precharge_clock precharge_foot clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn_precharge_reset precharge rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_qbar qbar precharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_qbar_clock qbar clk qbar_foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn_qbar_precharge qbar_foot precharge vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+cw_hold hold vss 0.5f $ wire estimate
+cw_precharge precharge vss 0.5f $ wire estimate
+cw_qbar qbar vss 0.5f $ wire estimate
+.ends
+
 .subckt injpulse vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd
 
 * reference buffer
-xbuffer1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small load on the pad net
-xbuffer1_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuffer2_n ref_buf ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives both nands and the width chain
+xbuffer1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three inverters and the flip-flop resets
+xbuffer1_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xbuffer2_n ref_buf ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbuffer2_p ref_buf ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-cw_ref_b ref_b vss 1f  $ wire estimate, 5 um
-cw_ref_buf ref_buf vss 3f  $ wire estimate, 15 um
+xdrive_n ref_drive ref_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp edge into the first replica stage
+xdrive_p ref_drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+cw_ref_b ref_b vss 2f $ wire estimate
+cw_ref_buf ref_buf vss 1f $ wire estimate
+cw_ref_drive ref_drive vss 2f $ wire estimate
 
-* width chain
-xwidth_n width_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel sets most of the width
-xwidth_p width_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_width_b width_b vss 1f  $ wire estimate, 5 um
+* pulse start
+xstart1_n start_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xstart1_p start_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstart_load vss start_b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sets where the pulse starts
+xstart2_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstart2_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+cw_start_b start_b vss 1f $ wire estimate
+cw_start start vss 2f $ wire estimate
 
-* extension for n = 8
-xextend1_n extend_1 width_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ adds a quarter of the n = 10 width
-xextend1_p extend_1 width_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xextend2_n extend_2 extend_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xextend2_p extend_2 extend_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_extend_1 extend_1 vss 1f  $ wire estimate, 5 um
-cw_extend_2 extend_2 vss 1f  $ wire estimate, 5 um
+* band bits
+xbuffer5n bit5_n band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer5p bit5_n band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver5n bit5 bit5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver5p bit5 bit5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer4n bit4_n band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer4p bit4_n band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver4n bit4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver4p bit4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer3n bit3_n band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer3p bit3_n band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver3n bit3 bit3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver3p bit3 bit3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer2n bit2_n band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer2p bit2_n band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver2n bit2 bit2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver2p bit2 bit2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer1n bit1_n band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer1p bit1_n band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver1n bit1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver1p bit1 bit1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbuffer0n bit0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbuffer0p bit0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdriver0n bit0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdriver0p bit0 bit0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_bit5 bit5 vss 8f $ wire estimate, both banks
+cw_bit4 bit4 vss 8f $ wire estimate
+cw_bit3 bit3 vss 8f $ wire estimate
+cw_bit2 bit2 vss 8f $ wire estimate
+cw_bit1 bit1 vss 8f $ wire estimate
+cw_bit0 bit0 vss 8f $ wire estimate
+cw_bit5_n bit5_n vss 8f $ wire estimate
+cw_bit4_n bit4_n vss 8f $ wire estimate
+cw_bit3_n bit3_n vss 8f $ wire estimate
+cw_bit2_n bit2_n vss 8f $ wire estimate
+cw_bit1_n bit1_n vss 8f $ wire estimate
+cw_bit0_n bit0_n vss 8f $ wire estimate
 
-* width select
+* replica bias
+* the replica stages and the pulse source sit behind res_high_po and mim filters on the ring's bias
+* lines. their switching kicked the unfiltered lines by 15 mV and moved the ring's edges by 12 ps.
+xfilter_p vbp bias_p vss sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm, 250 ns with its mim
+xfilter_n vbn bias_n vss sky130_fd_pr__res_high_po w=0.35 l=100
+xfilter_d vbp bias_d vss sky130_fd_pr__res_high_po w=0.35 l=100
+xhold_p bias_p vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2 $ holds the line through a replica edge
+xhold_n bias_n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
+xhold_d bias_d vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
+
+* replica stages
+xreplica1 ref_drive replica_1 vdd vss bias_p bias_n injpulse_stage_fast
+xreplica2 replica_1 replica_2 vdd vss bias_p bias_n injpulse_stage
+xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ gates of a ring stage as the next stage's load
+xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* replica nodes, loaded as ring nodes
+xbank1 replica_1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
+xbank2 replica_2 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
+xfixed1 replica_1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as the ring's fixed node capacitance
+xfixed2 replica_2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xdummy1 replica_1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the injection switch
+xdummy2 replica_2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtap1_n tap_1 replica_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a ring tap's input
+xtap1_p tap_1 replica_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
+xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_replica_1 replica_1 vss 8f $ wire estimate, as a ring node
+cw_replica_2 replica_2 vss 8f $ wire estimate
+cw_tap_1 tap_1 vss 1f $ wire estimate
+cw_late_b late_b vss 1f $ wire estimate
+
+* width extension for n = 8
+* one more unit on the second replica node, switched as a band bit, adds about 2 % of the period
 xselect_n nsel_b nsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselect_p nsel_b nsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick10_na pick_10 width_b pick10_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick10_nb pick10_mid nsel vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick10_pa pick_10 width_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick10_pb pick_10 nsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick8_na pick_8 extend_2 pick8_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick8_nb pick8_mid nsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick8_pa pick_8 extend_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpick8_pb pick_8 nsel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmerge_na late_b pick_10 merge_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmerge_nb merge_mid pick_8 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmerge_pa late_b pick_10 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xmerge_pb late_b pick_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_nsel_b nsel_b vss 1f  $ wire estimate, 5 um
-cw_pick_10 pick_10 vss 1f  $ wire estimate, 5 um
-cw_pick_8 pick_8 vss 1f  $ wire estimate, 5 um
-cw_late_b late_b vss 1f  $ wire estimate, 5 um
+xextend_cap replica_2 extend_plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xextend_switch extend_plate nsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xextend_keeper extend_plate nsel replica_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_nsel_b nsel_b vss 1f $ wire estimate
 
-* pulse nand and driver
-xpulse_na inj_b ref_buf pulse_m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1  $ reference input nearest the output for the earliest edge
-xpulse_nb pulse_m1 late_b pulse_m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpulse_nc pulse_m2 inj_en vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xpulse_pa inj_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulse_pb inj_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpulse_pc inj_b inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdriver_n inj inj_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ about 50 ps edges into the switch gate
-xdriver_p inj inj_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cw_inj_b inj_b vss 1f  $ wire estimate, 5 um
-cw_inj inj vss 4f  $ wire estimate, 20 um
+* pulse nand
+xpulse_na inj_b start pulse_m1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ start input nearest the output for the earliest edge
+xpulse_nb pulse_m1 late_b pulse_m2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpulse_nc pulse_m2 inj_en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xpulse_pa inj_b start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp end of the pulse
+xpulse_pb inj_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpulse_pc inj_b inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cw_inj_b inj_b vss 1f $ wire estimate
 
-* replica of the pulse path
-* same nand and driver as the pulse path, with the other inputs tied high.
-xreplica_na replica_b ref_buf replica_m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xreplica_nb replica_m1 vdd replica_m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xreplica_nc replica_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xreplica_pa replica_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_pb replica_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_pc replica_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_driver_n replica replica_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xreplica_driver_p replica replica_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xreplica_load vss replica vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ stands for the ring's injection switch gate
-cw_replica_b replica_b vss 1f  $ wire estimate, 5 um
-cw_replica replica vss 4f  $ wire estimate, 20 um
+* pulse driver
+* the pulse rises by charge from the source node and then settles where the level diode takes the
+* source current. that current is a copy of the ring's starving current, so the level falls where
+* the switch is strong and rises where it is weak.
+xsource source bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ a ring starving device of four sevenths the width, on the same bias
+xdriver_p inj inj_b source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ passes the source current with little drop
+xdriver_n inj inj_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp end of the pulse
+xlevel inj inj vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ narrow fingers for a level that follows the corner
+cw_source source vss 2f $ wire estimate
+cw_inj inj vss 4f $ wire estimate, 20 um
 
-* refd delay section
-* its length is trimmed at integration so that refd reaches the pfd with the counted ring edge.
-* each stage adds about 40 ps at typical; keep the count even so that refd rises on ref.
-xdelay1_n delay_1 replica vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum inverter, one unit of trim
-xdelay1_p delay_1 replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_1 delay_1 vss 1f  $ wire estimate, 5 um
-xdelay2_n delay_2 delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay2_p delay_2 delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_2 delay_2 vss 1f  $ wire estimate, 5 um
-xdelay3_n delay_3 delay_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay3_p delay_3 delay_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_3 delay_3 vss 1f  $ wire estimate, 5 um
-xdelay4_n delay_4 delay_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay4_p delay_4 delay_3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_4 delay_4 vss 1f  $ wire estimate, 5 um
-
-xdelay5_n delay_5 delay_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long stages cover the ring tap and divider delay, about 95 ps each
-xdelay5_p delay_5 delay_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_5 delay_5 vss 1f $ wire estimate, 5 um
-xdelay6_n delay_6 delay_5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay6_p delay_6 delay_5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_6 delay_6 vss 1f $ wire estimate, 5 um
-xdelay7_n delay_7 delay_6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ shorter stages set the fine trim
-xdelay7_p delay_7 delay_6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_7 delay_7 vss 1f $ wire estimate, 5 um
-xdelay8_n delay_8 delay_7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdelay8_p delay_8 delay_7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_delay_8 delay_8 vss 1f $ wire estimate, 5 um
-
-* refd output
-xoutput1_n refd_b delay_8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoutput1_p refd_b delay_8 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xoutput2_n refd refd_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the pfd input and its wire
-xoutput2_p refd refd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-cw_refd_b refd_b vss 1f  $ wire estimate, 5 um
-cw_refd refd vss 4f  $ wire estimate, 20 um
+* refd path
+* refd passes the same gates as the counted edge: a copy of the pulse nand and driver on the
+* switch's gate, a stand-in for the injected node, a ring tap, div2's input buffer and flip-flop, and
+* div45's retiming flip-flop with its output inverter. the flip-flops are reset while ref is low.
+xcopy_na copy_b start copy_m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcopy_nb copy_m1 vdd copy_m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcopy_nc copy_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcopy_pa copy_b start vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_pb copy_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_pc copy_b vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcopy_driver_p copy copy_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcopy_driver_n copy copy_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the injection switch's gate
+cw_copy_b copy_b vss 1f $ wire estimate
+cw_copy copy vss 12f $ wire estimate, as inj with its route
+xstand_n stand copy vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stands for the injected node's fall
+xstand_p stand copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_stand stand vss 2f $ wire estimate
+xcopy_tap stand counted vdd vss injpulse_tap
+cw_counted counted vss 10f $ wire estimate, as out_div
+xclock1_n clock_bar counted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as div2's input buffer
+xclock1_p clock_bar counted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock2_n clock clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xclock2_p clock clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+cw_clock_bar clock_bar vss 0.5f $ wire estimate
+cw_clock clock vss 1f $ wire estimate
+xhalf_flop clock ref_b half_qbar vdd vss injpulse_flop
+xhalf_hold_n vss half_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div2's flip-flop feeds qbar back to its hold stage
+xhalf_hold_p vdd half_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xhalf_n half half_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as div2's output inverter
+xhalf_p half half_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xhalf_load_n vss half vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ clock gates of div45's other three flip-flops
+xhalf_load_p vdd half vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+cw_half half vss 7f $ wire estimate, div2's output and the route to div45
+xretime_flop half ref_b retime_qbar vdd vss injpulse_flop
+xretime_n refd retime_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as div45's output inverter, so refd and fb have the same edge into the pfd
+xretime_p refd retime_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_refd refd vss 1f $ wire estimate
 .ends injpulse

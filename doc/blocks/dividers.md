@@ -52,13 +52,13 @@ The speed target (1.3 GHz for div2, 2.4 GHz at ff for pre32) is met with large m
 
 ## Testbench
 
-The testbench (deck bench dividers) drives each divider from a pulse source with 40 ps edges through two minimum kit inverters and 3 fF of tap wire, which gives 52 ps (tt) to 62 ps (ss) edges (20-80 %) at div2's clk pin. rst comes through two kit inverters from a ramp at 4.6 ns. div2's load is a real div45. fb is loaded by an nfet and a pfet gate of 0.84 um each (about 2.6 fF) as an estimate of the PFD's NAND input, and pre32's out by an nfet of 0.42 um and a pfet of 0.84 um (about 2 fF) as an estimate of a standard-cell flip-flop's clock pin. One transient of 58 ns with trap integration and an 8 ps maximum step (50 steps per 2.4 GHz cycle) holds five circuits: div2 and div45 at 1.3 GHz with nsel = 1, two div2 and div45 chains at 1.0 GHz (nsel = 1 on its own supply, nsel = 0), and pre32 at 2.4 GHz and at 1.0 GHz (on its own supply). Every figure comes from crossing times at vdd/2 found by meas, so a missing edge voids the run.
+The testbench (deck bench dividers) drives each divider from a pulse source with 40 ps edges through two minimum kit inverters and 3 fF of tap wire, which gives 52 ps (tt) to 62 ps (ss) edges (20-80 %) at div2's clk pin. rst comes through two kit inverters from a ramp at 4.6 ns. Each block is loaded with its next stage as in the top level. div2's load is a real div45 and the 4 fF route between them. fb is loaded by the gates that the PFD's fb input presents (3 um of nfet and 2.34 um of pfet gate), the PFD's own 1 fF of wire and the 10 fF route, and pre32's out by an nfet of 0.42 um and a pfet of 0.84 um (about 2 fF) as an estimate of a standard-cell flip-flop's clock pin. One transient of 58 ns with trap integration and an 8 ps maximum step (50 steps per 2.4 GHz cycle) holds five circuits: div2 and div45 at 1.3 GHz with nsel = 1, two div2 and div45 chains at 1.0 GHz (nsel = 1 on its own supply, nsel = 0), and pre32 at 2.4 GHz and at 1.0 GHz (on its own supply). Every figure comes from crossing times at vdd/2 found by meas, so a missing edge voids the run.
 
 | figure | meaning |
 |---|---|
 | div2_ratio_1g3 | input periods per div2 output period at 1.3 GHz, over 20 output periods |
 | div_ratio_n10, div_ratio_n8 | input periods per fb period at 1.0 GHz, over 3 and 4 fb periods |
-| fb_delay_ps | counted rising clk edge (at div2's pin) to fb rising, steady state, nsel = 1 |
+| fb_delay_ps, fb_delay_n8_ps | counted rising clk edge (at div2's pin) to fb rising, steady state, nsel = 1 and nsel = 0 |
 | fb_first_edges | input rising edges from rst release up to and including the one that the first fb edge follows |
 | pre32_ratio_2g4, pre32_ratio_1g0 | input periods per pre32 output period, between steady output edges |
 | div_power_mw | div2 and div45 at 1.0 GHz, N = 10, over three fb periods |
@@ -68,22 +68,23 @@ fb_delay_ps is found in two legs, each shorter than its own clock period: the in
 
 ## Results
 
-Schematic with junction areas and wire estimates, deck bench dividers.
+Schematic with junction areas and wire estimates, deck bench dividers, one run at each corner with the loads above (signoff sim, 2026-12-20). fb_delay_ps grew from 310, 414 and 240 ps with the earlier 2.6 fF load to the values below, because div45's minimum output inverter now drives about 23 fF.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|
 | div2_ratio_1g3 | 2 | 2 | 2 | 2 |
 | div_ratio_n10 | 10 | 10 | 10 | 10 |
-| div_ratio_n8 | 8 | 8 | 8.0001 | 8 |
-| fb_delay_ps | 310 | 414 | 240 | fixed, short |
+| div_ratio_n8 | 7.9999 | 8.0000 | 8.0001 | 8 |
+| fb_delay_ps | 427.9 | 550.5 | 344.3 | fixed, short |
+| fb_delay_n8_ps | 427.9 | 550.5 | 344.1 | fixed, short |
 | fb_first_edges | 1 | 1 | 1 | fixed |
 | pre32_ratio_2g4 | 32 | 32 | 32 | 32 |
 | pre32_ratio_1g0 | 32 | 32 | 32 | 32 |
-| div_power_mw | 0.124 | 0.116 | 0.134 | 0.5 at tt |
+| div_power_mw | 0.136 | 0.126 | 0.147 | 0.5 at tt |
 | pre32_power_mw | 0.083 | 0.077 | 0.089 | 0.5 at tt |
-| CPU time of the run (s) | 134 | 116 | 143 | |
+| elapsed time of the run (s) | 167 | 123 | 144 | |
 
-The ratios print to the precision of the meas interpolation on the 8 ps grid (8.0001 is a 0.4 ps error over 32 ns). fb_delay_ps is the same for N = 8 and N = 10 to within 0.1 ps in a separate scratch run at tt and ss, because both come through the same retime flip-flop. The input capacitances in the port table are the charge drawn by a 100 ps rising ramp at the clk pin at tt, divided by vdd.
+The ratios print to the precision of the meas interpolation on the 8 ps grid (8.0001 is a 0.4 ps error over 32 ns). fb_delay_ps is the same for N = 8 and N = 10 to within 0.3 ps, because both come through the same retime flip-flop. The input capacitances in the port table are the charge drawn by a 100 ps rising ramp at the clk pin at tt, divided by vdd.
 
 The highest input frequency at which each divider still divides exactly was found in scratch runs with the bench's drivers and loads, in steps of 0.5 GHz (0.1 GHz near the limit at ss). pre32 fails by dividing by 48 (its first stage then divides by 3).
 

@@ -1,6 +1,6 @@
 # Injection pulse generator (injpulse)
 
-The injection pulse generator turns each rising edge of the 100 MHz reference into a positive pulse on inj, which drives the gate of the ring's NMOS injection switch. The reference is buffered by two inverters and split into a direct path and a width chain. A three-input NAND of the buffered reference, the inverted and delayed reference and inj_en goes low for the length of the width chain, and an inverter drives inj. inj_en = 0 holds the NAND output high and inj low. The same buffered reference also feeds a replica of the NAND and the driver, loaded by a 4 um kit gate that stands for the injection switch, and a delay section of minimum inverters, which give refd for the PFD.
+The injection pulse generator turns each rising edge of the 100 MHz reference into a pulse on inj, which drives the gate of the ring's NMOS injection switch, and it sends the reference on to the PFD as refd. The pulse ends when a chain of replica ring stages, biased from the ring's own bias lines and loaded by a copy of the ring's band bank, has passed its edge through two stages. The width therefore follows the ring's period over corners, bands and vctrl. The pulse is held at a level that follows the strength of the injection switch, and refd passes the same gate types as the edge that the divider counts.
 
 ## Ports
 
@@ -10,51 +10,102 @@ The injection pulse generator turns each rising edge of the 100 MHz reference in
 | vss | supply | ground |
 | ref | input | 100 MHz reference, rising edge counts |
 | inj_en | input | 1 enables the pulse, 0 holds inj low |
-| nsel | input | 1 for N = 10 (T = 1.0 ns), 0 for N = 8 (T = 1.25 ns) |
-| inj | output | positive pulse to the ring's injection switch gate |
-| refd | output | reference edge for the PFD, delayed through the replica and the delay section |
+| nsel | input | 1 for N = 10, 0 for N = 8, which widens the pulse by about 2 % of the period |
+| vbp, vbn | bias | the ring's starving bias lines, taken through filters |
+| band5 to band0 | input | band code, the same as the ring's |
+| inj | output | pulse to the injection switch gate |
+| refd | output | reference edge for the PFD |
 
 ## Pulse width
 
-The width is set by one inverter with L = 0.45 um (0.42 um n, 1.0 um p) and by the select gates behind it. nsel = 0 routes the delayed edge through two more minimum inverters, which add a quarter of the N = 10 width, so the width over the period is nearly the same at both N. The width is set for the typical corner. Because every part of the width is a gate delay, it spreads 1.85:1 from ff to ss while the locked period does not, and the PRC slope follows the width steeply (see the note on width tracking). The slope therefore misses its budget at ss.
+The reference is buffered twice. A strong inverter (ref_drive) drives the first replica stage, and a slower branch through a gate-loaded inverter (start) starts the pulse. The first replica stage (injpulse_stage_fast) has the ring stage's inverter pair and four of its starving devices, so it is fast and still follows the ring's bias. The second (injpulse_stage) is the ring stage device for device, and its node carries what a ring node carries: a copy of the band bank (injpulse_bank) driven by the same band code, the fixed MIM, a dummy injection switch, a tap inverter, the gates of a further ring stage and the node's wire estimate. A copy of the ring tap's first inverter on that node ends the pulse through the NAND. The tests in tests/test_replica.py compare both stages, the bank and the refd path's tap with the ring's subcircuits device for device, with the fast stage's starving devices counted four times.
 
-## refd delay section
+The two replica stages set about 0.23 of the ring period. The rest of the width is gate delay of the end path (the tap inverter on a slow node and the NAND) less that of the start path. That remainder is larger at the slow corner and smaller at the fast corner on purpose: it widens the pulse where the injection switch is weak and narrows it where the switch is strong, which holds the phase-response slope near the middle of its window. At nsel = 0 one more unit MIM, switched like a band bit, is added to the second replica node, which widens the N = 8 pulse by about 2 % of the period.
 
-refd passes through the same NAND and driver type as inj, with the NAND's other inputs tied high, and then through four minimum inverters and a two-stage output buffer. The four inverters are the delay section. Each adds about 40 ps at typical, 54 ps at ss and 29 ps at ff, and their number must stay even. The section is trimmed at integration so that refd reaches the PFD together with the divider's edge from the injected ring edge.
+## Replica bias
+
+The replica stages and the pulse source do not sit on the ring's bias lines themselves. Each takes its line through a 100 kohm res_high_po strip and holds it on 2.5 pF of MIM. No DC current flows in the strips, so the held lines carry the ring's levels, and the charge that a replica stage kicks into its starving gates stays on the MIM (see the note on the bias kick). The filters settle in about 1 us, which is short against the tracking loop's time constants.
+
+## Pulse level
+
+The NAND's output switches the driver. During the pulse a 12 um pfet connects inj to a source node that sits at vdd between pulses and is fed by a copy of the ring's starving pfet (four sevenths of its width) on the filtered vbp. inj first rises by charge sharing with the source node and then settles where a diode-connected nfet of four 0.42 um fingers takes the source current. The level follows the corner as the switch's strength does: 1.37 V at ss_125c_1v71, 1.31 V at tt_27c_1v80 and 1.21 V at ff_m40c_1v89 (peaks in the injpulse bench). A 4 um nfet ends the pulse. With inj_en = 0 the NAND holds the driver off and inj stays within a millivolt of ground.
+
+## refd path
+
+refd follows the counted edge through copies of its gates: the pulse NAND and driver (with the switch's gate and the inj route as load), an inverter that stands for the injected node's fall, a copy of the ring tap with the out_div wire, div2's input buffer, a TSPC flip-flop of the dividers' type with div2's output inverter and its load (the clock gates of div45 and the route), and a second such flip-flop with div45's minimum output inverter, whose load is the PFD input and its route as for fb. The flip-flops have their data inputs tied high and are reset while ref is low, so each rising reference edge makes one rising edge of refd. The stand-in inverter's width (3.36 um) sets the remaining offset. Because refd is not gated by inj_en, the PFD has its reference edge with injection off, as the start-up sequence needs.
+
+The error that matters for the spur is delta t, refd's arrival less that of fb when the ring edge sits at the operating point of the phase response. From the block benches it is estimated as refd_delay_ps less the sum of inj_delay_ps (injpulse bench), the operating lateness (prc bench, measured from the injection instant to out_div) and fb_delay_ps (dividers bench, from the counted edge at div2's input to fb). The estimate leaves out the PFD and pump offset, which has its own 5 ps budget, and the corner bench measures the loop's own delta t.
+
+| delta t estimate (ps) | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| N = 10 | +0.4 | -5.3 | -6.9 |
+| N = 8 | +8.7 | -7.7 | +9.7 |
+
+The paths' budget is 10 ps. The spread comes mostly from the operating lateness, which is 16 ps shorter at N = 8 than at N = 10 at ff and 8 ps shorter at tt.
 
 ## Testbenches
 
-Both benches drive ref from a pulse source through 50 ohm and a kit inverter (1 um n, 2 um p) with 50 ps edges, sink 20 uA from the ring's ibias_ring, hold vctrl at 0.9 V, and load refd with a kit gate pair (0.84 um n and p) in place of the PFD, which is not part of these benches. Every deck starts from the operating point and fires one reference edge at 1 ns, whose pulse starts the ring.
+Both benches drive ref from a pulse source through 50 ohm and a kit inverter (1 um n, 2 um p) with 50 ps edges, sink 20 uA from the ring's ibias_ring, and hold vctrl at 0.9 V. Each ring is started by the pulse of one reference edge at 1 ns. inj carries the top level's 8 fF route, and refd the gates of the PFD's refd input (3 um of nfet and 2.34 um of pfet gate) with 11 fF of wire. Both benches find, by a bracketing search over the band code, the band nearest 1.0 GHz and the band nearest 800 MHz, and run N = 10 and N = 8 in those bands. The search runs long enough for four edges at 0.3 GHz in its first step, so that the slowest band at the slow corners is read and not taken for a stopped ring.
 
-The injpulse bench runs three rings with their own pulse generators in one transient: N = 10, N = 8 and one with inj_en = 0, which must keep inj below 10 % of vdd. Each ring free-runs at band 32 with div2, pre32 and outbuf with a 0.5 pF spine on its taps. Width, delays and power are taken on the second reference edge, and the power is the average of the generator's own supply over one reference period.
+The injpulse bench runs three rings with their own generators in one transient: N = 10, N = 8 and one with inj_en = 0, which must keep inj below 10 % of vdd. Each ring carries div2, pre32 and outbuf with a 0.5 pF spine. The ring's period is read from out_div between the two pulses, and the width, the delays and the power are taken at the second reference edge. The power is the average of the generator's own supply over one reference period, and includes the charge for the PFD input and its wire on refd.
+
+The prc bench fires single pulses into one free-running ring whose other taps carry gates the size of the first stages of pre32 and outbuf. A first run places 24 pulses, six ring cycles apart, at frac(0.618 k(k+1)/2) of a cycle, which spreads them over the cycle. The unperturbed edge train around each pulse is a quadratic in edge count fitted to up to three settled out_div edges on each side, with a step at the pulse, and the step is the shift (positive is an advance). Lateness is the time from inj's rising edge to the unperturbed out_div edge nearest it. A second run aims 24 more pulses within 10 % of a period of the crossing that the first run found, each placed from the first run's edges and local period and from the shift that its curve predicts for the pulse before. beta is the derivative at the crossing of a quadratic fitted to the points within 10 % of a period of it, and the least slope is the smallest slope of straight lines through the points within 2 % of a period of each point within 8 % of the crossing. The fit residual must stay below 3 ps and the curve must have one stable crossing. The curves are written to prc.csv.
 
 | figure | meaning |
 |---|---|
-| width_over_t, width_over_t_n8 | inj above vdd/2, over 1.0 ns and 1.25 ns |
-| inj_delay_ps | ref to inj rising, at vdd/2, N = 10 |
-| refd_delay_ps | ref to refd rising, at vdd/2, N = 10 |
-| injpulse_power_uw | generator supply, N = 10, switch gate included |
-
-The prc bench finds the band nearest 1.0 GHz and 800 MHz at vctrl = 0.9 V by a bracketing search, then fires 40 single pulses into one free-running ring, one every six cycles after a 12 ns warm-up. Pulse k lands at frac(0.618 k(k+1)/2) of a cycle, which spreads the pulses over the cycle. The unperturbed edge train around each pulse is a quadratic in edge count fitted to up to three settled out_div edges on each side, with a step at the pulse, and the step is the phase shift (positive is an advance). Lateness is the time from inj's rising edge to the unperturbed out_div edge nearest it. beta is the slope of a straight line through the points within 6 % of a period of the zero crossing where the shift rises through zero, and the fit residual must stay below 3 ps. out_div carries div2, while out_pre and out_buf carry kit gates the size of the first stages of pre32 and outbuf, to keep the run within its CPU budget. The curves are written to prc.csv (lateness and shift in ps). prc_max_advance_ps and prc_max_delay_ps are taken from the N = 10 curve.
+| width_over_t, width_over_t_n8 | inj above vdd/2, over the ring's period in the same run |
+| inj_delay_ps, inj_delay_n8_ps | ref to inj rising, at vdd/2 |
+| refd_delay_ps, refd_delay_n8_ps | ref to refd rising, at vdd/2 |
+| injpulse_power_uw, injpulse_power_n8_uw | generator supply over one reference period |
+| beta, beta_n8 | slope of the phase response at its operating point |
+| prc_least_slope, prc_least_slope_n8 | least slope near the operating point, which shows a flat zone |
+| prc_lateness_ps, prc_lateness_n8_ps | lateness of the operating point |
+| prc_max_advance_ps, prc_max_delay_ps | extremes of the N = 10 curve |
 
 ## Results
 
-Schematic, with the ring cell as it stood during these runs (2 um injection switch). The prc figures come from one run at each corner and the widths, delays and power from the injpulse bench. beta moved by up to 0.08 between runs at ff that differed only in where the pulses fell, because the curve bends near the crossing.
+Schematic, from one run of each bench at each corner on the cells committed with this document (signoff sim, 2026-12-20). The CPU times are each bench's own report, with one ngspice thread on a shared machine. The band search's first step was lengthened after these runs, for the crossing with ss devices cold, and it picks the same bands at these three corners.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| width_over_t (N = 10) | 0.255 | 0.360 | 0.195 |
-| width_over_t_n8 | 0.263 | 0.367 | 0.201 |
-| inj_delay_ps | 197.1 | 265.1 | 154.0 |
-| refd_delay_ps | 456.7 | 621.5 | 352.2 |
-| injpulse_power_uw | 37.1 | 34.4 | 40.2 |
-| beta (N = 10) | 0.406 | 0.661 | 0.313 |
-| beta_n8 | 0.403 | 0.720 | 0.347 |
-| prc_max_advance_ps | 387.9 | 343.4 | 458.0 |
-| prc_max_delay_ps | 461.8 | 473.4 | 495.4 |
+| width_over_t | 0.292 | 0.319 | 0.270 |
+| width_over_t_n8 | 0.294 | 0.324 | 0.267 |
+| beta | 0.382 | 0.384 | 0.447 |
+| beta_n8 | 0.376 | 0.396 | 0.383 |
+| prc_least_slope | 0.276 | 0.323 | 0.305 |
+| prc_least_slope_n8 | 0.273 | 0.280 | 0.259 |
+| prc_lateness_ps, N = 10 / 8 | 154.4 / 146.1 | 208.5 / 210.7 | 127.5 / 111.2 |
+| prc_max_advance_ps | 220.8 | 166.9 | 339.6 |
+| prc_max_delay_ps | 164.9 | 154.5 | 177.4 |
+| inj_delay_ps (both N) | 319.4 | 431.9 | 244.4 |
+| refd_delay_ps (both N) | 902.1 | 1185.6 | 709.4 |
+| injpulse_power_uw | 194.0 | 175.1 | 213.4 |
+| injpulse_power_n8_uw | 214.8 | 196.8 | 235.8 |
+| pulse level, peak (V) | 1.31 | 1.37 | 1.21 |
 | band, N = 10 / N = 8 | 16 / 26 | 9 / 18 | 26 / 39 |
-| operating lateness, N = 10 / N = 8 (ps) | 138 / 137 | 228 / 240 | 100 / 90 |
-| prc CPU (s) | 178 | 160 | 194 |
-| injpulse CPU (s) | 45 | 45 | 47 |
+| injpulse CPU (s) | 151 | 173 | 146 |
+| prc CPU (s) | 317 | 288 | 322 |
 
-beta lies within 0.3 to 0.5 at tt and ff for both N and is above 0.65 at ss, where the pulse is 0.36 T wide. The width stays within 0.25 T to 0.35 T at tt only. The note on width tracking gives the cause and the changes that would hold the budget.
+The widths and slopes meet their windows at every corner and both N. The width is at its narrowest at ff (0.267 at N = 8) and its widest at ss (0.324), as intended. The power budget of 0.2 mW holds at 1.0 GHz at tt. At N = 8 the replica nodes carry more of the bank and the generator takes 215 uW at tt, and at ff_m40c_1v89 it takes 213 and 236 uW.
+
+## Crossings
+
+The injpulse and prc benches were run once, outside CI, at the crossings of the specification's ranges, with `signoff sim signoff/ammolite.toml BENCH --corner ss_125c_1v71 --at temp=-40` (ss devices cold) and `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` (ff devices hot at the low supply), on the cells committed with this document.
+
+| figure | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | window |
+|---|---|---|---|
+| width_over_t | 0.308 | 0.303 | 0.25 to 0.35 |
+| width_over_t_n8 | 0.313 | 0.296 | 0.25 to 0.35 |
+| beta | 0.274, missed | 0.534, missed | 0.3 to 0.5 |
+| beta_n8 | 0.306 | 0.449 | 0.3 to 0.5 |
+| prc_least_slope, N = 10 / 8 | 0.198 / 0.217 | 0.395 / 0.317 | at least 0.1 |
+| prc_lateness_ps, N = 10 / 8 | 168.7 / 170.9 | 195.4 / 185.8 | |
+| inj_delay_ps | 404.7 | 305.4 | |
+| refd_delay_ps | 1187.0 | 843.9 | |
+| injpulse_power_uw, N = 10 / 8 | 153.8 / 175.3 | 203.8 / 224.8 | 200 at tt |
+| pulse level, peak (V) | 1.32 | 1.25 | |
+| band, N = 10 / N = 8 | 1 / 10 | 33 / 48 | |
+| injpulse CPU (s) | 214 | 215 | |
+| prc CPU (s) | 391 | 389 | |
+
+The width holds its window at both crossings, but the slope does not at N = 10: 0.27 with ss devices cold and 0.53 with ff devices hot. With ss devices cold the width (0.308) and the pulse level (1.32 V) are close to those at tt, yet the slope is 0.27 against 0.38 there, and with ff devices hot the width is 0.303 and the level 1.25 V and the slope is 0.53. The slope therefore moves with temperature through the ring itself, which neither the level nor the gate-delay part of the width follows, since both were set against the named corners, where the slow devices are hot and the fast ones cold. These two cases are not mended and stand as open items. At ss, -40 C the band nearest 1.0 GHz is band 1, next to the fast end of the bank.
