@@ -22,6 +22,8 @@ The reference is buffered twice. A strong inverter (ref_drive) drives the first 
 
 The two replica stages set about 0.23 of the ring period. The rest of the width is gate delay of the end path (the tap inverter on a slow node and the NAND) less that of the start path. That remainder is larger at the slow corner and smaller at the fast corner on purpose: it widens the pulse where the injection switch is weak and narrows it where the switch is strong, which holds the phase-response slope near the middle of its window. At nsel = 0 one more unit MIM, switched like a band bit, is added to the second replica node, which widens the N = 8 pulse by about 2 % of the period.
 
+The replica chain is driven from ref and has no path back to its input, so it cannot oscillate by itself, and each reference edge overwrites whatever state it held. With the ring's bias off the replica stages do not switch, and a pulse enabled by inj_en then lasts as long as ref is high, so injection must be enabled only once the ring runs.
+
 ## Replica bias
 
 The replica stages and the pulse source do not sit on the ring's bias lines themselves. Each takes its line through a 100 kohm res_high_po strip and holds it on 2.5 pF of MIM. No DC current flows in the strips, so the held lines carry the ring's levels, and the charge that a replica stage kicks into its starving gates stays on the MIM (see the note on the bias kick). The filters settle in about 1 us, which is short against the tracking loop's time constants.
