@@ -8,6 +8,8 @@ import math
 
 import numpy as np
 
+from ammolite import measure
+
 FREF = 100e6
 BANDS = 64
 PRESCALE = 32
@@ -218,19 +220,10 @@ class PhaseResponse:
 
     def operating_point(self):
         """Lateness and slope where the shift rises through zero, the stable point of injection lock."""
-        x = np.concatenate([self.lateness, [self.lateness[0] + 1]])
-        y = np.concatenate([self.shift, [self.shift[0]]])
-        found = []
-        for index in range(len(x) - 1):
-            if y[index] < 0 <= y[index + 1]:
-                slope = (y[index + 1] - y[index]) / (x[index + 1] - x[index])
-                # a rise of more than one period per period is the wrap at half a period, not a lock point
-                if slope < 1:
-                    found.append((x[index] - y[index] / slope, slope))
-        if len(found) != 1:
-            raise ModelError(f"the phase response has {len(found)} stable zero crossings, expected one")
-        crossing, slope = found[0]
-        return (crossing + 0.5) % 1.0 - 0.5, slope
+        try:
+            return measure.operating_slope(self.lateness, self.shift, 1.0)
+        except measure.MeasurementError as error:
+            raise ModelError(str(error)) from None
 
 
 class Pump:

@@ -7,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
 
+from ammolite import measure  # noqa: E402
 from ammolite.measure import MeasurementError, crossings  # noqa: E402
 
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -335,47 +336,10 @@ def phase_response(code, nsel, period, tag):
 
 
 def operating_slope(offsets, shifts, period):
-    """Slope of the shift against lateness where it rises through zero (a late ring edge is advanced).
-
-    A step of more than twice the lateness step between neighbours is the wrap of the shift at half a
-    period, not a crossing. Sign changes within 10 % of a period of each other are one crossing seen
-    through the scatter of dense points. The curve bends near the crossing, so the crossing and the
-    slope are the root and the derivative there of a quadratic fitted to the points within 10 % of a
-    period of the sign changes, and never to fewer than the six nearest.
-    """
-    order = np.argsort(offsets)
-    offsets, shifts = np.asarray(offsets)[order], np.asarray(shifts)[order]
-    x = np.concatenate([offsets - period, offsets, offsets + period])
-    y = np.concatenate([shifts, shifts, shifts])
-    count = len(offsets)
-    changes = []
-    for index in range(count, 2 * count):
-        rise, run = y[index + 1] - y[index], x[index + 1] - x[index]
-        if y[index] < 0 <= y[index + 1] and rise < 2 * run:
-            changes.append(x[index] - y[index] * run / rise)
-    groups = []
-    for change in changes:
-        if groups and change - groups[-1][-1] <= 0.1 * period:
-            groups[-1].append(change)
-        else:
-            groups.append([change])
-    if len(groups) > 1 and groups[0][0] + period - groups[-1][-1] <= 0.1 * period:
-        groups[0] = groups.pop() + [change + period for change in groups[0]]
-    if len(groups) != 1:
-        raise BenchError(f"the phase response has {len(groups)} stable zero crossings, expected one")
-    centre = float(np.mean(groups[0]))
-    distance = np.abs(x - centre)
-    near = distance <= max(0.1 * period, np.sort(distance)[5])
-    coefficients = np.polyfit((x[near] - centre) / period, y[near] / period, 2)
-    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-12 and abs(r.real) <= 0.1]
-    if not roots:
-        raise BenchError("the fit near the operating point has no zero crossing")
-    root = min(roots, key=abs)
-    slope = float(np.polyval(np.polyder(coefficients), root))
-    crossing = centre + root * period
-    if crossing >= period / 2:
-        crossing -= period
-    return crossing, slope
+    try:
+        return measure.operating_slope(offsets, shifts, period)
+    except MeasurementError as error:
+        raise BenchError(str(error)) from None
 
 
 def least_slope(offsets, shifts, period, crossing):
