@@ -97,7 +97,11 @@ thread.
 | tt, sample 2 | 16 (17 alone) | 0.94829 V | 10 × 10 | 1 | +7.22 ps | 0.333 | +14.45 ps | -40.5 dBc | -114.0 dBc | -0.006 / +0.381 fC | 814 s |
 | tt, sample 3 | 14 (16 alone) | 0.86898 V | 10 × 10 | 1 | -7.91 ps | 0.329 | -16.10 ps | -42.3 dBc | -119.7 dBc | -0.006 / -0.120 fC | 1049 s |
 | tt, sample 4 | 15 (15 alone) | 0.90736 V | 10 × 10 | 1 | +0.86 ps | 0.316 | +1.87 ps | -49.4 dBc | -111.9 dBc | +0.003 / +0.177 fC | 1043 s |
-| SAMPLE5_ROW
+| tt, sample 5 | no balance | | | | | | | | | | |
+
+Sample 5 has no figures. The bench of commit 7f270f9 stopped on it after eight runs between 0.98422 and
+0.98479 V (see the note on the Newton balance search), and its rerun with the bench of commit ace142f was
+stopped unfinished to free the processor for the run below.
 
 At N = 8 (tt_27c_1v80, same run, band 26, 0.85805 V) every read cycle held 8 output cycles, the sign read 1,
 the correction +0.65 ps with beta 0.307 and delta t +1.47 ps, and the spur -51.1 dBc (FM estimate -116.0
@@ -109,6 +113,12 @@ within its 15 ps budget at the three corners (-9.0, -11.7 and -13.2 ps), and rea
 mismatch, past the budget in sample 3. The bench takes 15 to
 20 minutes of CPU a corner at N = 10 against the 12 minutes planned, mostly in four to seven balance runs of
 12 to 26 reference cycles each.
+
+After the pulse-width repair and the pump and filter resizing landed (cells of commit 56c6904), the bench of
+that commit ran at ss_125c_1v71: band 10, balance at 0.81571 V in 3 runs, 10 output cycles in every read
+cycle, sign 1, correction +4.55 ps, beta 0.334, delta t +9.06 ps, spur -40.8 dBc (FM estimate -131.5 dBc),
+residual +0.0004 fC by the filter and -0.029 fC by the widths, 693 s of CPU. The runs at tt_27c_1v80,
+ff_m40c_1v89 and in the mismatch samples on these cells had not finished when this was written.
 
 ## Sweeps outside CI
 
@@ -142,3 +152,9 @@ tt_27c_1v80 balanced at 0.84824 V with a spur of -49.01 dBc and a correction of 
 | +10 mV | 0.84828 V | -4.21 ps | -48.77 dBc | 0.24 dB | 664 s |
 
 Both agree with the unmoved run within the 0.5 dB that the review asks for.
+
+Settle bench at ss_125c_1v71 (`make settle-slow`, bench of commit 7f270f9, cells of commit 5797a74), where the
+band search had stopped before: band 10, balance at 0.83551 V in 5 runs (start residual -0.007 fC by the
+filter, -0.142 fC by the widths), 10 output cycles in each of the last 20 reference cycles, spur -35.8 dBc,
+correction -13.27 ps, beta 0.544 from the 100 ps step, delta t -11.1 ps, end residual -0.022 fC by the
+filter and -0.153 fC by the widths, 18 ngspice runs and 1040 s of CPU.
