@@ -100,7 +100,7 @@ thread.
 | tt, sample 5 | no balance | | | | | | | | | | |
 
 Sample 5 has no figures. The bench of commit 7f270f9 stopped on it after eight runs between 0.98422 and
-0.98479 V (see the note on the Newton balance search), and its rerun with the bench of commit ace142f was
+0.98479 V (see the note "Loop: the first Newton balance search wandered near its root"), and its rerun with the bench of commit ace142f was
 stopped unfinished to free the processor for the run below.
 
 At N = 8 (tt_27c_1v80, same run, band 26, 0.85805 V) every read cycle held 8 output cycles, the sign read 1,
