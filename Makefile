@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -57,7 +57,7 @@ datasheet:
 PUMP_DIR := build/pump_crossings
 PUMP_CORNERS := tt_27c_1v80 ss_125c_1v71 ff_m40c_1v89 ss_m40c_1v71 ff_125c_1v71 ff_m40c_1v89_rc_high ss_125c_1v71_rc_low
 
-pump-crossings:
+$(PUMP_DIR)/crossings.toml:
 	mkdir -p $(PUMP_DIR)
 	printf '%s\n' 'include = "signoff/ammolite.toml"' 'name = "crossings"' \
 		'[[corner]]' 'name = "ss_m40c_1v71"' 'process = "ss"' 'vdd = 1.71' 'temp = -40' 'res = "high"' 'cap = "high"' \
@@ -65,6 +65,8 @@ pump-crossings:
 		'[[corner]]' 'name = "ff_m40c_1v89_rc_high"' 'process = "ff"' 'vdd = 1.89' 'temp = -40' 'res = "high"' 'cap = "high"' \
 		'[[corner]]' 'name = "ss_125c_1v71_rc_low"' 'process = "ss"' 'vdd = 1.71' 'temp = 125' 'res = "low"' 'cap = "low"' \
 		> $(PUMP_DIR)/crossings.toml
+
+pump-crossings: $(PUMP_DIR)/crossings.toml
 	for corner in $(PUMP_CORNERS); do \
 		signoff sim $(PUMP_DIR)/crossings.toml pfdcp --corner $$corner --out $(PUMP_DIR)/pfdcp_$$corner --samples 0 -j 1 \
 			| tee $(PUMP_DIR)/pfdcp_$$corner.log; \
@@ -72,6 +74,20 @@ pump-crossings:
 			| tee $(PUMP_DIR)/bias_$$corner.log; \
 	done
 	$(PYTHON) scripts/pump_loop.py $(PUMP_DIR)/pfdcp_*.log | tee $(PUMP_DIR)/loop.txt
+
+# each block's shortest bench and the model at the four crossings, four corners at a time
+CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ff_m40c_1v89_rc_high ss_125c_1v71_rc_low
+CROSSING_BENCHES := bias outbuf dividers injpulse prc pfdcp model
+
+crossings: $(PUMP_DIR)/crossings.toml
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+		( for bench in $(CROSSING_BENCHES); do \
+			signoff sim $(PUMP_DIR)/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
+				--samples 0 -j 1 > build/crossings/$${bench}_$$corner.log 2>&1; \
+		done ) & \
+	done; wait
+	grep -h "^[a-z]* [a-z0-9_]*: \|row " build/crossings/*.log
 
 clean:
 	rm -rf build spec
