@@ -117,8 +117,11 @@ mismatch, past the budget in sample 3. The bench takes 15 to
 After the pulse-width repair and the pump and filter resizing landed (cells of commit 56c6904), the bench of
 that commit ran at ss_125c_1v71: band 10, balance at 0.81571 V in 3 runs, 10 output cycles in every read
 cycle, sign 1, correction +4.55 ps, beta 0.334, delta t +9.06 ps, spur -40.8 dBc (FM estimate -131.5 dBc),
-residual +0.0004 fC by the filter and -0.029 fC by the widths, 693 s of CPU. The runs at tt_27c_1v80,
-ff_m40c_1v89 and in the mismatch samples on these cells had not finished when this was written.
+residual +0.0004 fC by the filter and -0.029 fC by the widths, 693 s of CPU. At ff_m40c_1v89 it read band
+27, balance at 0.98908 V in 3 runs, 10 output cycles in every read cycle, sign 1, correction +5.12 ps, beta
+0.312, delta t +11.27 ps, spur -43.7 dBc (FM estimate -124.5 dBc), residual -0.009 fC by the filter and
++0.015 fC by the widths, 955 s of CPU. The runs at tt_27c_1v80 (both N) and in the mismatch samples on these
+cells were not made.
 
 ## Sweeps outside CI
 
