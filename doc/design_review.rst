@@ -20,31 +20,33 @@ covers it. A finding whose covering part is not built yet names that part and is
        correction is beta delta t / (1 - beta). With beta = 0.7 and delta t = 25 ps it is 58 ps, -24.7 dBc.
      - blocks the spur rows
      - beta held within 0.3 to 0.5, abs(delta t) within 15 ps, trimmed refd delay as the fallback.
-     - The settle bench prints beta (from the decay of a 100 ps reference step) and delta t from the same
-       run as the spur; the prc bench gives the slope of the phase response at each corner. The skewed-refd
-       repeats (+10 and +20 ps) belong to the corner and model benches, which are not built yet.
+     - The settle and corner benches print beta and delta t from the same run as the spur, at every corner
+       and at N = 8; the prc bench gives the slope of the phase response at each corner. ``make
+       corner-skew`` repeats the corner run with refd skewed late on a copy of the cells (doc/blocks/loop.md).
    * - R2
      - A 4-code step from code 0 at ss stopped on code 8, 3.6 % slow, and from code 63 a wrapping counter
        never set fail.
      - blocks lock time and the logic rows
      - Coarse steps undone by single steps, saturating counter, fail on an end code still out of window,
        on thresholds that do not bracket 16 N and on a lock timeout.
-     - cocotb cases with a 1/C band table and a model sweep; the logic is not built yet.
+     - The logic bench's cases with 1/C band tables (the 1.16 GHz table from code 0 must end on code 6, a
+       ring too slow from code 63 must fail, MON_LO above MON_HI must fail) and the model bench's sweep over
+       band placement, end code and count phase at every corner.
    * - R3
      - A 100 ns transistor run keeps the model's fit error as its start error, so the spur read from it is
        the fit's, and the old stop rule (error below 5 ps) could never be met.
      - blocks the spur, lock and sign rows
      - Each loop run finds its own balance point on transistors first, and the settle run stops on a change
        of less than 0.5 ps per cycle over 20 cycles.
-     - The settle bench: its balance search on the transistor loop (net pump charge per cycle from the up and
-       down widths and the pump's own currents) and its stop rule, with the start residual and the residual
-       at the end of the run printed. The corner-run repeat from the model's vctrl plus and minus 10 mV
-       waits for the corner bench.
+     - The settle and corner benches: the balance search on the transistor loop (net charge read from the
+       filter) and the stop rule, with the start and end residuals printed. ``make corner-start`` repeats
+       the corner run from the start vctrl plus and minus 10 mV (doc/blocks/loop.md).
    * - R4
      - A 0.8 MHz crossover gives 1.2 MHz at -3 dB, and 1.5 to 2.5 MHz where the loop gain doubles.
      - violates a stated limit
      - Crossover about 0.3 MHz, the bandwidth taken as the closed-loop -3 dB figure over corners, N and band.
-     - The model bench's tracking_bandwidth figure; not built yet.
+     - The model bench's tracking_bandwidth and phase_margin rows at every corner, worst over N, band and
+       injection state, with the crossover printed.
    * - R5
      - With a 0.6 extraction slow-down on a 0.8 estimate the fastest band at ss falls to 0.86 GHz.
      - blocks the band rows at ss and ff
@@ -55,14 +57,15 @@ covers it. A finding whose covering part is not built yet names that part and is
    * - R6
      - A fixed-delay pulse is 0.48 T at ss, so beta rises and the spur grows as beta / (1 - beta).
      - degrades margin
-     - Pulse width selected by nsel and checked at the widest case.
-     - The injpulse and prc benches at every corner and both N (rows injection_width and injection_slope).
-       The fixed-delay pulse misses both at ss and ff, and the rows are open.
+     - Pulse width taken from replica ring stages (L3 below).
+     - The injpulse and prc benches at every corner and both N (rows injection_width, injection_slope and
+       their N = 8 twins).
    * - R7
      - Loss of the reference left locked high and the loop running to a rail.
      - wrong status in the field
      - ref_lost from a pre_clk watchdog resets the reference domain.
-     - cocotb case with a stopped reference; the logic is not built yet.
+     - The logic bench's reference-loss cases at N = 8 (locked falls, ref_lost rises within two windows,
+       relock with injection only after acquisition).
    * - R8
      - A full 64-band sweep, a ring-rate behavioural settle and the logic at the 1 GHz step overrun CI.
      - CI past its aim
@@ -70,7 +73,7 @@ covers it. A finding whose covering part is not built yet names that part and is
      - Each deck's CPU time is recorded in the README from its own run.
 
 A second reading of the plan found five more cases. Each holds for the plan as written. None was simulated
-for this table, and each part that it concerns is listed in ``signoff/pending`` until it is built.
+for this table. S1 belongs to the ring's repair and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,25 +98,167 @@ for this table, and each part that it concerns is listed in ``signoff/pending`` 
      - wrong status in the field
      - A reference-domain timeout treats a count not returned within one more window as zero, raising the
        alarm in mission mode and fail during the search.
-     - cocotb case that stops pre_clk after lock and one that never starts it. The logic is not built yet.
+     - The logic bench's cases that stop pre_clk after lock and that never start it.
    * - S3
      - ref_lost resets the registers, so a 30 us reference loss at N = 8 restarts at the reset value N = 10
        and locks at 1.0 GHz with no alarm.
      - wrong status in the field
      - ref_lost resets only the sequencer and the loop and injection controls. CTRL, the thresholds and the
        band code are cleared by the external reset alone.
-     - cocotb reference-loss case at N = 8. The logic is not built yet.
+     - The logic bench's reference-loss case at N = 8, which must relock at N = 8.
    * - S4
      - ref_lost holds the window counter in reset, so the toggle that would clear it never comes, and a
        reference that starts 50 us after the supply never starts the IP.
      - IP never starts
      - A free-running reference divider outside the ref_lost reset clears the watchdog after several toggles,
        and the reference-domain reset is released synchronously to clk_ref.
-     - cocotb case with the reference starting 50 us late. The logic is not built yet.
+     - The logic bench's case with the reference starting 50 us after the supply.
    * - S5
      - With injection on, a 20-cycle comparison of a 50 ps step sees the tracking loop only as about 2 % of
        the step, so a model with no charge pump at all passes the 20 % agreement row.
      - the model row proves too little
      - Add an injection-off run with a 1 ns step, comparing vctrl and output phase each as a percentage of its
        own peak, and report the worst.
-     - The agree bench. Not built yet.
+     - The agree bench: a 1 ns step with injection off beside the 50 ps step with it on, on transistors and
+       in the model at every corner.
+
+Review of the first transistor loop
+-----------------------------------
+
+The loop that first locked at typical was read as a designer would read it: its cells, its loop deck and
+balance search, the block benches' figures at the three corners, and one balance deck rerun with a current
+probe into the filter. Each finding below has its repair and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - L1
+     - The balance search read the pump charge as up and down widths times the pump's DC currents. A probe
+       into the filter read +0.21 to +0.23 fC a cycle where the widths read +0.17 fC (tt, vctrl 0.8452 V),
+       four times the search's stop tolerance.
+     - misplaces the balance point of every loop run
+     - The net charge is read from the filter, C1 times the change of the zero node plus C2 times the change
+       of vctrl over each cycle, with C1 and C2 from the lpf cell at the corner. Tolerance 0.02 fC a cycle.
+     - The corner and settle benches print both readings (start_residual_fc and
+       start_residual_widths_fc).
+   * - L2
+     - The net pump charge grew by 0.017, 0.029 and 0.015 fC per ps of offset at tt, ss and ff, 1.5 to 3
+       times Icp, which put the closed-loop bandwidth at 1.1 to 1.44 MHz and the margin at 50 deg at ss.
+     - violates tracking_bandwidth
+     - The PFD's outputs end straight from the reset line, so the width difference follows the offset. The
+       pump is a cascoded 5 uA pump, and the filter is 17.6 kohm, 202 pF and 7.6 pF.
+     - The pfdcp bench's charge curve at every corner, the model bench's tracking_bandwidth and
+       phase_margin rows, and ``make pump-crossings`` over Kvco 80 to 180 MHz/V.
+   * - L3
+     - The fixed-delay pulse was 0.195 of the period at ff and 0.36 at ss, for beta 0.31 to 0.72.
+     - blocks the spur rows at ss
+     - The pulse ends through replica ring stages on the ring's bias lines, loaded by a copy of the bank that
+       follows the band code.
+     - The injpulse and prc benches at every corner and both N; tests/test_replica.py compares the replica
+       with the ring device for device.
+   * - L4
+     - refd was an inverter chain standing for a path of TSPC flip-flops, and ff and N = 8 were never
+       measured.
+     - degrades the spur margin
+     - refd passes copies of the counted path: the pulse gate and driver, the ring tap, div2's input buffer
+       and two TSPC flip-flops with their loads.
+     - The corner bench prints delta t and beta at every corner, at N = 8 at tt and in every mismatch sample.
+   * - L5
+     - pre32 shared div_rst, so a search with the divider held in reset counted zero, and ref_lost stopped
+       the watchdog's own clock.
+     - IP never starts after a reference loss
+     - pre32 has its own reset (pre_rst), which follows the external reset alone.
+     - The logic bench's cases with the divider held in reset during the search and with the reference lost.
+   * - L6
+     - The filter preset through about 71 kohm into 105 pF, so a search after a 5 us wait read its first
+       windows 1.5 to 3 % slow.
+     - can pick a neighbouring band
+     - The preset divider is halved, and the sequencer holds the preset for 120 us, the settling time to
+       0.1 % with ss devices at -40 C.
+     - The pfdcp bench's preset_settle_us at every corner; the model's lock time includes the preset.
+   * - L7
+     - The pump's offset under mismatch was estimated at sigma 3.9 ps against a 5 ps budget, no bench ran the
+       pump with mismatch, and arrayed devices lacked mult=.
+     - degrades the spur under mismatch
+     - mult= on every arrayed device, long mirror units, and the project's row cp_offset_mismatch with 8
+       samples.
+     - The pfdcp bench with 8 mismatch samples. The row is not met (see signoff/pending).
+   * - L8
+     - N = 8 had never been closed on transistors.
+     - an untested mode
+     - The corner bench also runs N = 8 at tt.
+     - Rows lock_n8_typical, correction_sign_n8_typical and spur_n8_typical.
+   * - L9
+     - inj_en changed 0.2 to 0.6 ns after the reference edge, inside the injection pulse.
+     - runt pulses
+     - inj_en is registered on the falling edge of clk_ref.
+     - The logic bench checks that inj_en changes only in the low half of clk_ref.
+   * - L10
+     - Benches loaded fb and refd with 2.6 fF where the PFD gate and wire are 20 to 25 fF.
+     - misread delays
+     - Every block bench loads its block with its next stage, as in the top level.
+     - The injpulse, prc and dividers benches.
+   * - L11
+     - The free-running run asked for 8 edges in 15 ns, so band 63 at ss (418 MHz) read as a stopped ring
+       and the settle bench stopped at ss.
+     - a bench that cannot run at ss
+     - Runs last long enough for 0.3 GHz, and a stopped ring is told from a slow one by its edges.
+     - The corner bench at ss; tests/test_balance_ring.py.
+   * - L12
+     - Every deck with the ring and its bias fell back to a transient operating point at ff, about 11
+       minutes of CPU per deck.
+     - corner runs past their budget
+     - The cause is div45 with a static clock, whose dynamic nodes are held by leakage alone at -40 C. The
+       free-running decks hold the dividers in reset, as the IP does during the search.
+     - The corner bench at ff; ``make ff-operating-point`` repeats the diagnosis.
+
+Review of the plan for the remaining work
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - P1
+     - Drawing the ring removes its cnode_extra parameter and its subcircuits from the netlist, which breaks
+       the ring bench, the band-bit fault and any replica that instantiates ring_stage.
+     - benches stop working once the ring is drawn
+     - The replica's stage and bank are injpulse's own copies, compared device for device with the ring's.
+       The ring's nodes as labelled ports and the fault in the layout script come with the layout.
+     - tests/test_replica.py. The layout part is listed in signoff/pending.
+   * - P2
+     - The ring's repair and its extraction move Kvco, the node capacitance and the replica's tracking after
+       the loop was sized, so rows met before can fail.
+     - rows met now may fail later
+     - The loop is sized for Kvco from 80 to 180 MHz/V, and every row is closed again on the extracted ring.
+     - ``make pump-crossings`` (linear loop over that span); the extracted ring's runs are listed in
+       signoff/pending.
+   * - P3
+     - A balance search at about 4 s a reference cycle, repeated in the corner and agree benches, would
+       exceed an hour of CI on 8 cores.
+     - CI past its aim
+     - Newton steps on the filter charge, then regula falsi once the balance is bracketed; the benches are
+       given minutes from their measured time.
+     - The CPU time of each bench in README.md.
+   * - P4
+     - The crossings of the specification's ranges (ss devices cold, ff devices hot at low supply, passives
+       against transistors) were in no plan.
+     - faults outside the named corners go unseen
+     - Each block's shortest bench and the model's loop figures run once at the crossings, outside CI.
+     - ``make crossings`` and ``make pump-crossings``, recorded in doc/crossings.md.
+   * - P5
+     - An N = 8 corner run printing corner.cycles_per_ref = 8 would fail lock_corners (exactly 10).
+     - a false failure
+     - N = 8 figures carry names of their own.
+     - The corner bench's _n8 figures and their rows.
