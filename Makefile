@@ -77,7 +77,7 @@ pump-crossings: $(PUMP_DIR)/crossings.toml
 
 # each block's shortest bench and the model at the four crossings, four corners at a time
 CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ff_m40c_1v89_rc_high ss_125c_1v71_rc_low
-CROSSING_BENCHES := bias outbuf dividers injpulse prc pfdcp model
+CROSSING_BENCHES := bias outbuf dividers ring injpulse prc pfdcp model
 
 crossings: $(PUMP_DIR)/crossings.toml
 	mkdir -p build/crossings

@@ -12,8 +12,9 @@ TREF = balance.TREF
 RATIO = 10
 
 # both loops run the same reference cycles: the step lands on edge STEP_CYCLE and the cycles before it set
-# the settled values
-STEP_CYCLE = 8
+# the settled values; the transistor loop's counted edge still moved 2 ps over cycles 5 to 7 after its start
+# at tt_27c_1v80, against 1.7 ps allowed, so the step comes on edge 12
+STEP_CYCLE = 12
 SETTLED_CYCLES = 3
 INJECTION_STEP = 50e-12
 INJECTION_CYCLES = 20

@@ -30,6 +30,8 @@ RING_SPREAD = 2.0
 LAW_FASTEST = 2.2e9
 LAW_SLOWING = 0.036
 TARGET_HEADROOM = 1.2
+RETRY_SETTLE = 4
+RETRY_HEADROOM = 1.2
 DIVIDER_RELEASE = 2e-9
 DELAY_STEP = 10e-12
 DELAY_STOP = 7e-9
@@ -150,22 +152,41 @@ def ring_lines(vdd, vctrl):
 
 def ring_runs(corner, name, points, vpreset):
     """Free-running frequency at each (code, vctrl, highest expected frequency), one transient each on one
-    circuit, the time step set by the highest expected frequency."""
+    circuit, the time step set by the highest expected frequency.
+
+    A run that had not settled or made too few edges, or that ran too fast for its time step, is run once
+    more in a second deck with a longer settling time and window or a finer step. The law's expected
+    frequencies hold at the named corners, and the ring's bias settles more slowly where its current is low
+    (ss devices at -40 C).
+    """
+    found, again = ring_pass(corner, name, [(code, vctrl, highest, RING_SETTLE, 1) for code, vctrl, highest in points],
+                             vpreset)
+    if again:
+        retried, failed = ring_pass(corner, f"{name}_again", [point for point, _ in again], vpreset)
+        if failed:
+            raise FitError(failed[0][1])
+        found += retried
+    return found
+
+
+def ring_pass(corner, name, points, vpreset):
+    """Runs of (code, vctrl, highest, settle, window stretch); returns the frequencies found and, for each
+    run to repeat, its new point and the reason."""
     vdd = corner.vdd
     control = []
-    for index, (code, vctrl, highest) in enumerate(points):
+    for index, (code, vctrl, highest, settle, stretch) in enumerate(points):
         step = 1 / (STEPS_PER_CYCLE * highest)
-        window = max(RING_WINDOW, RING_WINDOW_CYCLES * RING_SPREAD / highest)
+        window = stretch * max(RING_WINDOW, RING_WINDOW_CYCLES * RING_SPREAD / highest)
         control += [f"alter vband{bit} dc = {vdd * level}" for bit, level in band_levels(code).items()]
         control += [
             f"alter vctrl dc = {vctrl:.4f}",
-            f"tran {step:.4e} {RING_SETTLE + window:.4e} 0 {step:.4e}",
+            f"tran {step:.4e} {settle + window:.4e} 0 {step:.4e}",
             f"wrdata {name}_{index}.txt v(out_div)",
             "destroy all",
         ]
     corner.printed(name, ring_lines(vdd, vpreset) + [".options method=trap klu"], control)
-    found = []
-    for index, (code, vctrl, highest) in enumerate(points):
+    found, again = [], []
+    for index, (code, vctrl, highest, settle, stretch) in enumerate(points):
         path = corner.folder / f"{name}_{index}.txt"
         try:
             time, vectors = measure.read_wrdata(path, ["out_div"])
@@ -173,18 +194,23 @@ def ring_runs(corner, name, points, vpreset):
         except MeasurementError as error:
             raise FitError(f"{name}: band {code} at {vctrl} V: {error}") from None
         path.unlink()
-        settled = edges[edges > RING_SETTLE]
+        settled = edges[edges > settle]
         if settled.size < RING_WINDOW_CYCLES:
-            raise FitError(f"{name}: band {code} at {vctrl} V made {settled.size} edges after settling")
+            again.append(((code, vctrl, highest, RETRY_SETTLE * settle, RETRY_SETTLE * stretch),
+                          f"{name}: band {code} at {vctrl} V made {settled.size} edges after settling"))
+            continue
         periods = np.diff(settled)
-        if np.ptp(periods) > 0.01 * np.mean(periods):
-            raise FitError(f"{name}: band {code} at {vctrl} V has not settled, periods spread "
-                           f"{np.ptp(periods) * 1e12:.1f} ps")
         frequency = (settled.size - 1) / (settled[-1] - settled[0])
-        if frequency > highest * STEPS_PER_CYCLE / MINIMUM_STEPS:
-            raise FitError(f"{name}: band {code} runs at {frequency / 1e9:.3f} GHz, too fast for its time step")
-        found.append(dict(code=code, vctrl=vctrl, frequency=frequency))
-    return found
+        if np.ptp(periods) > 0.01 * np.mean(periods):
+            again.append(((code, vctrl, highest, RETRY_SETTLE * settle, RETRY_SETTLE * stretch),
+                          f"{name}: band {code} at {vctrl} V has not settled, periods spread "
+                          f"{np.ptp(periods) * 1e12:.1f} ps"))
+        elif frequency > highest * STEPS_PER_CYCLE / MINIMUM_STEPS:
+            again.append(((code, vctrl, RETRY_HEADROOM * frequency, settle, stretch),
+                          f"{name}: band {code} runs at {frequency / 1e9:.3f} GHz, too fast for its time step"))
+        else:
+            found.append(dict(code=code, vctrl=vctrl, frequency=frequency))
+    return found, again
 
 
 def law_design(codes):

@@ -69,7 +69,9 @@ def circuit(env, cnode=0.0, solver="sparse"):
         "",
         "* next stages on their own supply",
         f"vloads vloads 0 {vdd}",
-        "vreset reset 0 0",
+        # the dividers start in reset and run from 1 ns: with the ring balanced at mid-rail and
+        # a static clock their dynamic nodes leave the operating point without a defined start
+        f"vreset reset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         "xdivider vloads 0 out_div reset divided div2",
         "xprescaler vloads 0 out_pre reset prescaled pre32",
         "xbuffer vloads 0 out_buf spine outbuf",

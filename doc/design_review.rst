@@ -215,8 +215,10 @@ probe into the filter. Each finding below has its repair and the test or run tha
        minutes of CPU per deck.
      - corner runs past their budget
      - The cause is div45 with a static clock, whose dynamic nodes are held by leakage alone at -40 C. The
-       free-running decks hold the dividers in reset, as the IP does during the search.
-     - The corner bench at ff; ``make ff-operating-point`` repeats the diagnosis.
+       free-running decks hold the dividers in reset, as the IP does during the search. The ring bench's
+       dividers start in reset and run from 1 ns, after a mismatch sample at tt met the same fallback.
+     - The corner bench at ff; ``make ff-operating-point`` repeats the diagnosis; the ring bench's 8
+       mismatch samples.
 
 Review of the plan for the remaining work
 -----------------------------------------
@@ -256,7 +258,9 @@ Review of the plan for the remaining work
        against transistors) were in no plan.
      - faults outside the named corners go unseen
      - Each block's shortest bench and the model's loop figures run once at the crossings, outside CI.
-     - ``make crossings`` and ``make pump-crossings``, recorded in doc/crossings.md.
+     - ``make crossings`` and ``make pump-crossings``, recorded in doc/crossings.md. The misses there (the
+       PFD's reset at ss hot with low resistors, the ring's current at ss cold, beta, the model's fits)
+       are listed in signoff/pending.
    * - P5
      - An N = 8 corner run printing corner.cycles_per_ref = 8 would fail lock_corners (exactly 10).
      - a false failure

@@ -1,0 +1,109 @@
+# Crossings
+
+The specification's rows are held at three named corners, where slow devices are hot and fast devices cold.
+The ranges also allow the crossings of those pairs, and the passives can sit at the opposite end to the
+transistors. Each block's shortest bench and the model bench were run once at four crossings, outside CI,
+with `make crossings`, and the pfdcp and bias benches with `make pump-crossings`, which adds the linear loop
+estimate of `scripts/pump_loop.py`. Both targets write their configuration to
+`build/pump_crossings/crossings.toml`.
+
+| corner | devices | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_m40c_1v71 | ss | 1.71 V | -40 C | high |
+| ff_125c_1v71 | ff | 1.71 V | 125 C | low |
+| ff_m40c_1v89_rc_high | ff | 1.89 V | -40 C | high |
+| ss_125c_1v71_rc_low | ss | 1.71 V | 125 C | low |
+
+Every figure below comes from the run of 2026-12-20 on the cells of commit 4888dcb, with the ring bench of
+this commit (its dividers start in reset) and the model's fits of this commit. A row that holds at tt_27c_1v80 alone
+(injection_power, outbuf_power) is printed here for its spread, and is no miss.
+
+## Blocks
+
+| figure | limit | ss_m40c_1v71 | ff_125c_1v71 | ff_m40c_1v89_rc_high | ss_125c_1v71_rc_low |
+|---|---|---|---|---|---|
+| bias: ibias_ring (uA) | | 13.76 | 29.66 | 13.64 | 31.08 |
+| bias: ibias_cp (uA) | | 6.93 | 14.99 | 6.85 | 15.79 |
+| bias: power (mW) | 0.15 | 0.074 | 0.133 | 0.083 | 0.140 |
+| bias: starts on both ramps | 1 | 1 | 1 | 1 | 1 |
+| dividers: every ratio and count | exact | met | met | met | met |
+| outbuf: rise / fall (ps) | 100 | 98.5 / 80 | 78 / 81 | 68 / 61 | 92.5 / 99 |
+| outbuf: duty (%) | 45 to 55 | 48.2 | 50.7 | 49.5 | 50.2 |
+| outbuf: power (mW), typical only | 2.8 | 2.48 | 2.59 | 3.05 | 2.54 |
+| ring: 800 MHz band overlap (%) | 3 | 3.49 | 9.17 | 7.80 | **-8.67** |
+| ring: 1.0 GHz band overlap (%) | 3 | **2.67** | 8.00 | 6.63 | 5.96 |
+| ring: fine range (%) | 8 | **6.41** | 10.03 | 10.19 | 8.05 |
+| ring: fine gain (MHz/V) | 150 | 131 | 144 | 149.6 | 122 |
+| ring: 800 MHz and 1.0 GHz with 0.3 C0 more (%) | 0 | 2.21, **-16.5** | 4.95, 4.91 | 3.35, 4.60 | 3.99, 3.35 |
+| injpulse: width at N = 10 and 8 (T) | 0.25 to 0.35 | 0.308, 0.313 | 0.303, 0.296 | 0.272, 0.275 | 0.317, 0.315 |
+| injpulse: power at N = 10 and 8 (uW), typical only | 200 | 154, 175 | 204, 225 | 214, 238 | 175, 196 |
+| prc: beta at N = 10 | 0.3 to 0.5 | **0.274** | **0.534** | 0.456 | 0.370 |
+| prc: beta at N = 8 | 0.3 to 0.5 | 0.306 | 0.449 | 0.420 | 0.362 |
+| prc: least slope at N = 10 and 8 | 0.1 | 0.198, 0.217 | 0.395, 0.317 | 0.304, 0.167 | 0.308, 0.245 |
+| pfdcp: reset width (ps) | 100 to 150 | **151.0** | 102.1 | **174.8** | **no pulse** |
+| pfdcp: charge gain (fC/ps) | | 0.0042 | 0.0095 | 0.0037 | 0 |
+| pfdcp: pump mismatch (%) | 3 | 1.41 | 1.49 | 1.61 | |
+| pfdcp: preset settling to 0.1 % (us) | | 119.7 | 56.3 | 83.8 | |
+
+## Misses
+
+**The PFD gives no pulse at ss_125c_1v71 with low resistors and capacitors.** The up and down outputs start
+after the lag chain, a chain of weak long devices, and end on the delayed reset, whose delay is set by a
+25 um sky130_fd_pr__res_high_po strip. The overlap is the difference of a resistor delay and a device delay.
+With slow hot devices and low resistance the reset arrives before the lag chain releases the output, so
+neither output rises and the pump moves no charge at any offset (the charge reads 0.13 aC a cycle from -20 to
++20 ps). The other way round, fast cold devices with high resistance widen the overlap to 175 ps. A reset
+delay built from devices that track the lag chain is the repair. It is listed in `signoff/pending` as
+ammolite-crossing-pfd-reset.
+
+**The ring cannot reach 1.0 GHz at ss_m40c_1v71.** The constant-gm bias sets its current in inverse
+proportion to mobility and to the square of its resistor, so it gives the ring 13.8 uA at ss_m40c_1v71 and
+31.1 uA at ss_125c_1v71 with low resistors, against 19.9 to 20.9 uA at the named corners, where device speed
+and current partly cancel. With the bias block at ss_m40c_1v71 and vctrl at its preset 0.838 V, the model's
+band-law deck, rerun for 60 ns a band, read 796 MHz in band 0, 765 in band 1, 628 in band 8, 514 in band 16
+and 249 in band 63. The ring bench feeds the ring an ideal 20 uA, so its figures at the crossings show the
+devices' spread alone: 1.0 GHz fell in band 1 there, with 2.67 % overlap, 6.41 % fine range, and no band left
+after 0.3 C0 more on every node. The prc and injpulse benches use the same ideal current. The ring's current
+and its benches' bias belong to the ring's repair, and the row is ammolite-crossing-ring-bias.
+
+**beta leaves 0.3 to 0.5 at N = 10.** It reads 0.274 at ss_m40c_1v71 and 0.534 at ff_125c_1v71, on the ideal
+20 uA ring current, while the width holds between 0.272 and 0.317 of the period everywhere. The injection's
+strength against the ring's stage current moves with process and temperature together, and its cause is not
+separated yet. The row is ammolite-crossing-injection-slope.
+
+**Two 800 MHz bands coincide at ss_125c_1v71 with low resistors and capacitors.** Codes 35 and 36 read
+762.36 and 762.37 MHz at vctrl 0.5 V, so the chosen band 35 has no step to its slower neighbour and the
+overlap reads -8.67 %. Bits 0 and 1 together weigh as much as bit 2 there, the cause of
+band_800_overlap_mismatch, which lighter bit-0 and bit-1 cells are to mend with the ring's repair.
+
+**The preset has no margin at ss_m40c_1v71.** vctrl settles to 0.1 % in 119.7 us there, against the 120 us
+that the sequencer waits before the search.
+
+The reset width of 151 ps at ss_m40c_1v71, the injpulse power at N = 8 (225 and 238 uW at the fast crossings,
+listed as ammolite-injpulse-power-n8) and the output buffer's 3.05 mW at ff_m40c_1v89_rc_high are the
+remaining figures outside their limits.
+
+## Loop
+
+The linear estimate over the pfdcp runs of `make pump-crossings` other than ss_125c_1v71_rc_low (which has
+no charge curve), with Kvco from 80 to 180 MHz/V at N = 8 and 10, gives:
+
+| corner | -3 dB bandwidth, largest (MHz) | phase margin, least (deg) |
+|---|---|---|
+| tt_27c_1v80 | 0.538 | 64.4 |
+| ss_125c_1v71 | 0.809 | 57.7 |
+| ff_m40c_1v89 | 0.448 | 56.2 |
+| ss_m40c_1v71 | 0.435 | 63.6 |
+| ff_125c_1v71 | 0.805 | 65.1 |
+| ff_m40c_1v89_rc_high | 0.408 | 61.8 |
+
+The model bench ran once at each crossing, with its band-law runs repeated where they had not settled (note
+"Model: band-law runs too short or too coarse at the crossings"). At ff_m40c_1v89_rc_high it gives a phase
+margin of 64.9 deg, a -3 dB bandwidth of 0.466 MHz (crossover 0.307 MHz), a lock time of 236 us, the monitor's
+flag in 2.05 windows and no false flag, in 654 s of CPU. Its phase-response fit read beta 0.565 and delta t
+-68.6 ps there, but that fit's ring runs on the prc bench's ideal 20 uA where the bias block gives 13.6 uA, so
+neither figure describes the IP at this corner. At ss_m40c_1v71 the fit stopped with "band 0 does not reach
+1000 MHz at any vctrl", which agrees with the band law above. At ff_125c_1v71 (N = 8) and at
+ss_125c_1v71_rc_low (N = 10) the phase-response fit found too few ring edges between two pulses, because its
+ring ran about 16 % slower on the ideal 20 uA than the band chosen on the bias block's current (1493 ps
+periods where 1250 ps were expected at ff_125c_1v71). The row is ammolite-crossing-model.
