@@ -78,7 +78,36 @@ def main():
                    f"{SOURCES.get(bench, bench)} |")
     if notes:
         out += ["", "## Open rows", ""] + notes
+    out += cpu_table(Path(report).parent / "spec")
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(out) + "\n")
+
+
+def cpu_seconds(folder):
+    """CPU time that a bench run printed, or the elapsed time of a plain deck; None where neither is found."""
+    command = folder / "command.log"
+    if command.exists():
+        text = command.read_text()
+        found = re.findall(r"(?m)^cpu_total_s = (\S+)$", text) or re.findall(r"(?m)^cpu_s = (\S+)$", text)
+        found = found or re.findall(r"(?m)^# (\S+) s of CPU in all$", text) or re.findall(r"(?m)cpu (\S+) s$", text)
+        return float(found[-1]) if found else None
+    run = folder / "run.log"
+    if run.exists():
+        found = re.findall(r"Total elapsed time \(seconds\) = (\S+)", run.read_text())
+        return float(found[-1]) if found else None
+    return None
+
+
+def cpu_table(spec):
+    """One line a bench: its runs and the CPU time of each, from the run folders beside the report."""
+    lines = ["", "## CPU time", "",
+             "CPU time of each run in the same signoff run, one thread, as the bench printed it (elapsed time for a",
+             "plain deck). A run that printed neither is left blank.", "",
+             "| bench | run | seconds |", "|---|---|---|"]
+    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            seconds = cpu_seconds(run)
+            lines.append(f"| {bench.name} | {run.name} | {'' if seconds is None else f'{seconds:.0f}'} |")
+    return lines
 
 
 if __name__ == "__main__":

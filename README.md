@@ -24,57 +24,83 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of commit d818b4f (run on 2026-12-20 in a fresh clone with an empty HOME, 31 minutes on 8 cores, verdict SIGNOFF OPEN with every miss listed and the planted fault caught).
-Every figure is from the schematic netlists: junction areas and estimated wire loads, no layout. The worst
-value over the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) is given, and the typical one where the row
-is held at typical only. `doc/datasheet.md` has every row of the run, and `signoff/pending` every row that is
-not met or not built yet, with its reason.
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 2572715, the CI run of
+that commit on 2026-12-20 in a fresh clone with an empty HOME: 89 minutes on 8 cores, verdict SIGNOFF OPEN
+with every miss listed, and the three planted faults caught. Every figure is from the schematic netlists
+(junction areas and estimated wire loads, no layout) or from the model fitted to them at the same corner, and
+the table names which. The worst value over the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples
+of a row is given. `doc/datasheet.md` has every row of the run, and `signoff/pending` every row that is not
+met or not built yet, with its reason.
 
-| row | limit | figure | run | status |
+| row | limit | worst figure | run | status |
 |---|---|---|---|---|
-| band_800_inside | at least 0 % | 2.58 % at ss_125c_1v71 | ring bench, three corners | met |
-| band_800_overlap | at least 3 % | 4.56 % at ss_125c_1v71 | ring bench, three corners | met |
-| band_1000_inside | at least 0 % | 2.32 % at ss_125c_1v71 | ring bench, three corners | met |
-| band_1000_overlap | at least 3 % | 3.72 % at ss_125c_1v71 | ring bench, three corners | met |
-| band_1000_overlap_mismatch | at least 3 %, 8 samples | 6.39 % | ring bench, tt, 8 mismatch samples | met |
-| band_800_overlap_mismatch | at least 3 %, 8 samples | -10.0 % in sample 5 | ring bench, tt, 8 mismatch samples | open |
-| lock_settle_typical | exactly 10 | 10 in each of the last 20 reference cycles | settle bench, whole transistor loop, tt | met |
-| spur_settle_typical | at most -30 dBc | -50.9 dBc | settle bench, whole transistor loop, tt | met |
-| every other locked row | | not built yet | | open |
+| band_800_inside | at least 0 % | 2.582 % at ss_125c_1v71 | schematic, ring bench | met |
+| band_800_overlap | at least 3 % | 4.55987 % at ss_125c_1v71 | schematic, ring bench | met |
+| band_1000_inside | at least 0 % | 2.321 % at ss_125c_1v71 | schematic, ring bench | met |
+| band_1000_overlap | at least 3 % | 3.716 % at ss_125c_1v71 | schematic, ring bench | met |
+| band_1000_overlap_mismatch | at least 3 % | 6.3941 % at tt_27c_1v80 | schematic, ring bench | met |
+| band_800_overlap_mismatch | at least 3 % | -10.0151 % at tt_27c_1v80 sample 5 | schematic, ring bench | open |
+| lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | schematic, whole transistor loop, settle bench | met |
+| lock_corners | at least 10, at most 10 | 10 at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
+| correction_sign_corners | at least 1 | 1 at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
+| spur_settle_typical | at most -30 dBc | -41.279 dBc at tt_27c_1v80 | schematic, whole transistor loop, settle bench | met |
+| spur_corners | at most -30 dBc | -40.8194 dBc at ss_125c_1v71 | schematic, transistor loop, corner bench | met |
+| spur_mismatch | at most -30 dBc | -30.446 dBc at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
+| power_typical | at most 12 mW | there is no [[bench]] named power yet | schematic, transistor loop and synthesised logic | open |
+| jitter_typical | at most 8 ps | no value: the model prints no jitter yet | model | open |
+| lock_time | at most 400 us | 220.3 us at ss_125c_1v71 | model | met |
+| phase_margin | at least 50 deg | 58.1713 deg at ff_m40c_1v89 | model | met |
+| tracking_bandwidth | at most 1 MHz | 0.455086 MHz at ff_m40c_1v89 | model | met |
+| monitor_detect | at most 3 windows | 2.05469 windows at tt_27c_1v80 | model | met |
+| monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model | met |
+| model_agreement | at most 20 % | 12.0612 % at ff_m40c_1v89 | model and transistor loop | met |
+| logic_bench | at most 0 | 0 at tt_27c_1v80 | RTL with model | met |
+| logic_end_codes | at least 2 | 2 at tt_27c_1v80 | RTL with model | met |
+| logic_no_band | at least 1 | 3 at tt_27c_1v80 | RTL with model | met |
+| logic_reset | at most 0 | 0 at tt_27c_1v80 | RTL in Icarus | met |
+| flow_setup | at least 0 ns | there is no [[bench]] named flow yet | logic flow | open |
+| flow_hold | at least 0 ns | there is no [[bench]] named flow yet | logic flow | open |
+| flow_corners | at least 2 | there is no [[bench]] named flow yet | logic flow | open |
+| flow_derate | at least 5 % | there is no [[bench]] named flow yet | logic flow | open |
+| flow_route | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
+| flow_antenna | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
 
-The settle run holds every block as transistors and no behavioural view. It finds its own balance point first
-(a short run at each vctrl, corrected by the PFD's net charge per cycle), then steps the reference 100 ps late
-and runs until the injection's correction changes by less than 0.5 ps a cycle for 20 cycles. The divider
-reset and the loop enable are released once near the start of each run, with the ring already injection
-locked, and every control line is static after that, so no logic acts in the run.
+The project's own rows hold the architecture's block budgets at every corner. All are met except the
+pump's offset under mismatch (cp_offset_mismatch, -22.7 to +15.7 ps in 8 samples against 5 ps) and the ring's
+fine range and gain (6.5 % at ss_125c_1v71, 192 MHz/V at ff_m40c_1v89). The injection pulse width lies at 0.267
+to 0.324 of the period and beta at 0.375 to 0.435 over the three corners and both N. At N = 8 the corner run at
+tt_27c_1v80 counted 8 cycles in every read cycle with a correction of the right sign and a spur of -43.2 dBc.
 
-The same settle run read these figures. The band search picked band 15, which runs at 1.008 GHz at the
-preset vctrl with a fine gain of 143 MHz/V. The balance search ended at vctrl = 0.8475 V with a net pump charge
-of -0.005 fC per cycle, and the last ten cycles of the settled run read +0.009 fC, so the balance held. The
-settled correction is -2.6 ps, the injection removes 34 % of a phase error in each reference cycle (beta, read
-from the decay of the 100 ps step), and the delta t that they imply is -5.1 ps. The run used 18 ngspice runs and
-1278 s of CPU. The spur is read from the clk_out edges of the last ten cycles, at a 5 ps time step.
+The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
+N = 8 at typical. Each run finds its own balance point by short closed-loop runs started in lock (the net pump
+charge read from the filter), then reads ten reference cycles: the output count of each, the sign of the
+injection's correction and the spur from the clk_out edges. doc/blocks/loop.md has every run's figures. The
+model (ammolite/model.py) is fitted at each corner from short block runs and closes the loop with the RTL
+through cocotb for lock time and the monitor, and the agree bench compares it with the transistor loop on a
+50 ps step with injection on and a 1 ns step with injection off (doc/blocks/model.md). The logic bench runs 27
+cases of the RTL against the model fitted at typical (doc/blocks/logic.md).
 
-The block budgets of the architecture are held as the project's own rows at every corner. The bias, dividers,
-PFD and charge pump, and output buffer meet theirs. The injection pulse width and the phase-response slope miss
-at ss_125c_1v71 and ff_m40c_1v89 (beta 0.66 at ss against 0.3 to 0.5), because the width is a fixed gate
-delay. The ring's fine range (6.5 % at ss against 8 %) and fine gain (192 MHz/V at ff against 150) miss too.
-These rows are open, with their reasons.
+![agreement at tt](doc/figures/agree_tt.png)
+
+The responses of the agree run at tt_27c_1v80 (bench of commit 4a37747, cells of commit 4888dcb), drawn by
+`scripts/plot_agree.py`, each as a percentage of its own peak.
 
 ![settle run](doc/figures/settle_tt.png)
 
-The plot comes from a development run of the same settle bench on the cells of commit 7b1432f at
-tt_27c_1v80, with band 16 given instead of searched and the waveforms kept (AMMOLITE_KEEP_RAW=1), drawn by
-`scripts/plot_settle.py`. That run read -54.1 dBc, a correction of -2.4 ps and beta 0.32.
+The settle bench holds every block as transistors through a 100 ps reference step until the correction is
+steady (rows lock_settle_typical and spur_settle_typical). The plot comes from a development run of it on
+the cells of commit 7b1432f at tt_27c_1v80, with band 16 given and the waveforms kept, drawn by
+`scripts/plot_settle.py`.
 
-Rows that no bench answers yet (the corner run, power, the model, the agreement, the logic and its flow) are
-listed in `signoff/pending`, as are the ring layout and three of the four planned faults. The planted fault
-that is built (band bit 4 driven from the wrong polarity, `tests/faults/`) fails the row band_1000_overlap.
-The loop was closed with behavioural blocks first, and `doc/loop_swaps.md` keeps those runs.
+Outside the named corners the IP does not hold. `make crossings` ran each block's bench and the model at ss
+devices cold, ff devices hot at 1.71 V, and the passives against the transistors (doc/crossings.md). With ss
+devices at -40 C the bias block's ring current falls to 13.8 uA and no band reaches 1.0 GHz. With ss devices
+at 125 C and low resistors the PFD's reset overtakes its lag chain and the pump moves no charge. These and the
+other misses there are open rows.
 
 ![ring bands](doc/figures/bands_tt.png)
 
-The band ends that the ring bench measured at tt_27c_1v80 in the run named above, drawn by
+The band ends that the ring bench measured at tt_27c_1v80 in the run of commit d818b4f, drawn by
 `scripts/plot_bands.py`: each bar is one band over vctrl 0.5 to 1.3 V.
 
 ## Sign-off
@@ -96,32 +122,50 @@ make settle
 
 `make test` is the test command that CI runs (`.ci/run`): the Python tests, then `signoff run` on every
 configuration in `signoff/`, then the list of open items. One bench runs at one corner with
-`make bench BENCH=ring CORNER=ss_125c_1v71`.
+`make bench BENCH=ring CORNER=ss_125c_1v71`. Longer runs outside CI are make targets, each recorded in doc/:
+
+| target | run | recorded in |
+|---|---|---|
+| crossings | each block's bench and the model at four crossings of process, supply, temperature and passives | doc/crossings.md |
+| pump-crossings | pfdcp and bias at the named corners and the crossings, then the linear loop estimate | doc/crossings.md |
+| corner-skew | the corner run with refd skewed late by +10 and +20 ps (review case R1) | doc/blocks/loop.md |
+| corner-start | the corner run started 10 mV either side of its start (review case R3) | doc/blocks/loop.md |
+| settle-slow | the settle bench at ss_125c_1v71 | doc/blocks/loop.md |
+| ff-operating-point | operating points of the loop decks' parts at ff_m40c_1v89 | doc/notes/loop-ff-operating-point.md |
+| datasheet | doc/datasheet.md from a signoff run's report.json | doc/datasheet.md |
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block |
 | top/ | the top subcircuit |
+| rtl/ | the control logic, SystemVerilog |
 | behavioural/ | behavioural views of the blocks |
-| benches/ | ngspice decks and command benches |
-| ammolite/ | loop decks, balance search and edge-time measurements |
-| tests/ | pytest cases of the measurement code, planted faults |
-| doc/ | block notes, design failures, design review |
+| benches/ | ngspice decks and command benches; benches/logic holds the cocotb bench |
+| ammolite/ | the model and its fits, loop decks, balance search and edge-time measurements |
+| scripts/ | sweeps, the linear loop estimate, plots and the datasheet |
+| tests/ | pytest cases, planted faults |
+| doc/ | block notes, design failures, design review, crossings, datasheet |
 | signoff/ | sign-off configuration, locked limits, open items |
 
 ## CPU time
 
-CPU time of one run of each bench, one ngspice thread, from the run named above unless stated. CI runs the
-benches in parallel, so its wall time is set by the settle bench.
+CPU time of each bench run in the CI run named above, one ngspice thread, with eight runs sharing the
+processor; `doc/datasheet.md` lists every run. CI took 89 minutes on 8 cores, over its aim of 60: 66 minutes
+for the benches and 23 for the three planted faults, of which the filter-resistor fault reruns the model bench
+at the three corners. The corner and agree benches are over their planned CPU and are listed in
+`signoff/pending`.
 
 | bench | runs in CI | CPU of one run (s) |
 |---|---|---|
-| settle | tt | 1278 |
-| ring | tt, ss, ff, and 8 mismatch samples at tt | 236, 241, 234; samples 140 to 225 |
-| prc | tt, ss, ff | 208, 186, 184 |
-| dividers | tt, ss, ff | 200, 164, 177 (elapsed, from the run of commit 7b1432f) |
-| pfdcp | tt, ss, ff | 199, 194, 187 (from its design runs) |
-| injpulse | tt, ss, ff | about 45 (from its design runs) |
-| bias | tt, ss, ff | about 3 (from its design runs) |
-| outbuf | tt, ss, ff | about 3 (from its design runs) |
-| band-bit fault | the ring bench again at tt, ss, ff | as the ring bench |
+| corner | tt (both N), ss, ff; 5 mismatch samples at tt | 2532, 872, 1161; samples 952 to 2019 |
+| agree | tt, ss, ff | 2121, 2288, 2086 |
+| settle | tt | 1003 |
+| model | tt, ss, ff | 684, 637, 731 |
+| logic | once (model fitted at tt) | 679 |
+| prc | tt, ss, ff | 419, 407, 458 |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 195, 193, 228; samples 105 to 123 |
+| injpulse | tt, ss, ff | 208, 210, 196 |
+| dividers | tt, ss, ff | 188, 160, 167 (elapsed) |
+| pfdcp | tt, ss, ff; 8 mismatch samples at tt | not printed; 3 to 4 minutes a run in its design runs |
+| bias, outbuf, reset | tt, ss, ff (reset once) | not printed; seconds |
+| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1383 s of wall time in all |

@@ -148,30 +148,36 @@ The planted fault (tests/faults/search_direction.patch) makes the search step th
 
 ## Results
 
-From one run of the logic bench (signoff sim, bench logic, tt_27c_1v80, commit c5c17ef, 2026-12-20), with the model fitted at typical (209 s of CPU) and 371 s of CPU in all, one thread. The fit gave a preset settling time of 47.3 us at typical against the sequencer's 54 us. Lock times count from reset release and include the 54 us preset wait.
+From the logic bench in the CI run of commit 2572715 (signoff run in a fresh clone, bench logic,
+tt_27c_1v80, 2026-12-20), with the model fitted at typical (483 s of CPU) and 679 s of CPU in all, one thread,
+eight runs sharing the processor. The fit gave a preset settling time of 54.0 us at typical against the
+sequencer's 120 us. Lock times count from reset release and include the 120 us preset wait.
 
 | case | result |
 |---|---|
-| end_code_n10_from_0 | search ended on code 16, lock at 102.5 us |
-| end_code_n10_from_63 | code 15, lock at 143.5 us |
-| end_code_n8_from_0 | code 26, lock at 123.0 us |
-| end_code_n8_from_63 | code 27, lock at 128.2 us |
-| table_1g16_from_0 | code 6 at all eight phases. Seven read 186, 169, 154, 158, 161 (the coarse step through code 8 and back), one read 186, 168, 165, 161. Lock at 102.5 us at worst |
-| table_1g056_from_0 | code 2, lock at 97.4 us |
-| table_1g044_from_32 | code 2, lock at 133.2 us |
+| end_code_n10_from_0 | search ended on code 16, lock at 169.1 us |
+| end_code_n10_from_63 | code 15, lock at 210.1 us |
+| end_code_n8_from_0 | code 26, lock at 189.6 us |
+| end_code_n8_from_63 | code 27, lock at 194.7 us |
+| table_1g16_from_0 | code 6 at all eight phases, each through counts of about 186, 169, 155, 157 and 161 (the coarse step through code 8 and back). Lock at 169.1 us at worst |
+| table_1g056_from_0 | code 2, lock at 164.0 us |
+| table_1g044_from_32 | code 2, lock at 199.8 us |
 | no_band_too_slow_from_63, no_band_too_fast_from_0, no_band_gap | fail in all three (gap: search ended on code 32, then lock timeout) |
 | mon_lo_above_mon_hi, search_window_above_16n, n8_with_n10_thresholds | fail, loop never closed |
-| reference_loss_n8 | ref_lost 0.62 windows after the stop, relock on code 28 |
-| reference_loss_after_boundary | ref_lost 1.61 windows after the stop, relock on code 16 |
-| reference_late_50us | lock at 157.6 us |
+| reference_loss_n8 | ref_lost 0.60 windows after the stop, relock on code 27 |
+| reference_loss_after_boundary | ref_lost 1.55 windows after the stop, relock on code 16 |
+| reference_late_50us | lock at 224.1 us |
 | prescaler_stopped_after_lock | alarm 2.07 windows after the stop |
 | prescaler_never_started | fail in the search |
-| divider_reset_in_search | passed, lock at 143.5 us |
+| divider_reset_in_search | passed, lock at 210.1 us |
 | n_written_after_lock | relock at N = 8 on code 28 |
-| monitor_plus_3pct, monitor_minus_3pct | alarm 2.04 and 2.05 windows after the fault |
+| monitor_plus_3pct, monitor_minus_3pct | alarm 2.05 and 2.04 windows after the fault |
 | locked_1ms_no_alarm | no alarm in 1 ms |
-| auto_recal_after_alarm | alarm 2.04 windows after the fault, relock on code 16 |
-| manual_band | lock at 82.1 us on code 16 |
+| auto_recal_after_alarm | alarm 2.05 windows after the fault, relock on code 16 |
+| manual_band | lock at 148.6 us on code 16 |
 | registers, inj_en_in_low_half | passed |
 
-Every check passed: failures = 0, end_codes_locked = 2, no_band_failures = 3. The 1 ms locked run took 27 s of CPU. The reset bench (signoff sim, bench reset, same commit) printed unknown_outputs = 0. With the planted fault applied to a copy, the same cases run against the model's nominal parameters gave 60 failed checks and no lock in any search.
+Every check passed: failures = 0, end_codes_locked = 2, no_band_failures = 3. The 1 ms locked run took 28 s of
+CPU. The reset bench in the same run printed unknown_outputs = 0. The planted fault
+(tests/faults/search_direction.patch) is applied to a copy by signoff's fault check, which runs the logic
+bench on it and requires the row logic_bench to fail.

@@ -79,49 +79,29 @@ and a spur of at most -30 dBc.
 
 ## Results
 
-Corner bench on the cells of commit 5797a74 (schematic, with junction areas and estimated wire loads), run
-through `signoff sim` on 2026-12-20. The runs at tt_27c_1v80 and ss_125c_1v71 and samples 1 to 3 ran the
-bench of commit 7ccd279. The run at ff_m40c_1v89 ran the bench of commit 7f270f9, whose final runs start a
-bracket of their own, after the bench of commit 7ccd279 had stopped there without a balance. Samples 4 and 5
-were stopped with that run and were rerun outside signoff on the header and cells that it wrote for them:
-sample 4 by the bench of commit 7f270f9, sample 5 by that of commit ace142f, after the bench of commit
-7f270f9 had stopped on it without a balance. CPU is that of the whole bench run at N = 10, one ngspice
-thread.
+Corner bench of commit 2572715 on its cells, from the CI run of that commit in a fresh clone (signoff run,
+2026-12-20). Every run balanced and held its count in all ten read cycles, with a correction of the right
+sign. CPU is that of the run at N = 10, one ngspice thread, with eight runs sharing the processor; the
+tt_27c_1v80 run took 2532 s with both ratios. The band in parentheses is the one that the ring alone chose.
 
 | run | band | vctrl | counts | sign | correction | beta | delta t | spur | FM estimate | residual, filter / widths | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_27c_1v80 | 15 | 0.84836 V | 10 × 10 | 1 | -3.99 ps | 0.308 | -8.95 ps | -49.1 dBc | -114.8 dBc | +0.011 / -0.039 fC | 1072 s |
-| ss_125c_1v71 | 10 | 0.83539 V | 10 × 10 | 1 | -13.07 ps | 0.528 | -11.67 ps | -35.9 dBc | -133.3 dBc | -0.004 / -0.140 fC | 1188 s |
-| ff_m40c_1v89 | 27 | 0.99438 V | 10 × 10 | 1 | -3.95 ps | 0.230 | -13.20 ps | -47.8 dBc | -109.7 dBc | +0.005 / -0.001 fC | 1328 s |
-| tt, sample 1 | 17 (15 alone) | 0.93143 V | 10 × 10 | 1 | -6.31 ps | 0.302 | -14.61 ps | -44.8 dBc | -122.6 dBc | -0.005 / -0.262 fC | 906 s |
-| tt, sample 2 | 16 (17 alone) | 0.94829 V | 10 × 10 | 1 | +7.22 ps | 0.333 | +14.45 ps | -40.5 dBc | -114.0 dBc | -0.006 / +0.381 fC | 814 s |
-| tt, sample 3 | 14 (16 alone) | 0.86898 V | 10 × 10 | 1 | -7.91 ps | 0.329 | -16.10 ps | -42.3 dBc | -119.7 dBc | -0.006 / -0.120 fC | 1049 s |
-| tt, sample 4 | 15 (15 alone) | 0.90736 V | 10 × 10 | 1 | +0.86 ps | 0.316 | +1.87 ps | -49.4 dBc | -111.9 dBc | +0.003 / +0.177 fC | 1043 s |
-| tt, sample 5 | no balance | | | | | | | | | | |
+| tt_27c_1v80 | 15 (15 alone) | 0.84427 V | 10 × 10 | 1 | +2.95 ps | 0.298 | +6.96 ps | -44.6 dBc | -123.0 dBc | -0.022 / -0.035 fC | 1305 s |
+| ss_125c_1v71 | 10 (10 alone) | 0.81571 V | 10 × 10 | 1 | +4.55 ps | 0.334 | +9.06 ps | -40.8 dBc | -131.5 dBc | +0.000 / -0.029 fC | 872 s |
+| ff_m40c_1v89 | 27 (27 alone) | 0.98908 V | 10 × 10 | 1 | +5.12 ps | 0.312 | +11.27 ps | -43.7 dBc | -124.5 dBc | -0.009 / +0.015 fC | 1161 s |
+| tt_27c_1v80, N = 8 | 26 | 0.85371 V | 8 × 10 | 1 | +6.64 ps | 0.299 | +15.61 ps | -43.2 dBc | -127.0 dBc | | |
+| tt, sample 1 | 15 (15 alone) | 0.87141 V | 10 × 10 | 1 | +1.48 ps | 0.297 | +3.50 ps | -47.3 dBc | -124.6 dBc | +0.013 / -0.047 fC | 2019 s |
+| tt, sample 2 | 14 (17 alone) | 0.96327 V | 10 × 10 | 1 | +13.62 ps | 0.490 | +14.19 ps | -35.7 dBc | -146.9 dBc | +0.000 / -0.094 fC | 1346 s |
+| tt, sample 3 | 16 (16 alone) | 0.83365 V | 10 × 10 | 1 | +9.97 ps | 0.304 | +22.84 ps | -38.5 dBc | -127.5 dBc | +0.019 / +0.010 fC | 952 s |
+| tt, sample 4 | 15 (15 alone) | 0.79276 V | 10 × 10 | 1 | +28.76 ps | 0.469 | +32.59 ps | -30.4 dBc | -128.9 dBc | +0.018 / +0.084 fC | 1125 s |
+| tt, sample 5 | 15 (15 alone) | 0.81507 V | 10 × 10 | 1 | +0.98 ps | 0.274 | +2.61 ps | -48.9 dBc | -130.5 dBc | +0.010 / +0.001 fC | 1000 s |
 
-Sample 5 has no figures. The bench of commit 7f270f9 stopped on it after eight runs between 0.98422 and
-0.98479 V (see the note "Loop: the first Newton balance search wandered near its root"), and its rerun with the bench of commit ace142f was
-stopped unfinished to free the processor for the run below.
-
-At N = 8 (tt_27c_1v80, same run, band 26, 0.85805 V) every read cycle held 8 output cycles, the sign read 1,
-the correction +0.65 ps with beta 0.307 and delta t +1.47 ps, and the spur -51.1 dBc (FM estimate -116.0
-dBc), in 548 s of CPU. The tt_27c_1v80 run took 1620 s with both ratios.
-
-The worst spur over the corners is -35.9 dBc at ss_125c_1v71, inside the specification's -30 dBc and just
-inside the -35 dBc stretch, where the wider injection pulse of the slow corner gives beta 0.53. Delta t lies
-within its 15 ps budget at the three corners (-9.0, -11.7 and -13.2 ps), and reaches 14 to 16 ps under
-mismatch, past the budget in sample 3. The bench takes 15 to
-20 minutes of CPU a corner at N = 10 against the 12 minutes planned, mostly in four to seven balance runs of
-12 to 26 reference cycles each.
-
-After the pulse-width repair and the pump and filter resizing landed (cells of commit 56c6904), the bench of
-that commit ran at ss_125c_1v71: band 10, balance at 0.81571 V in 3 runs, 10 output cycles in every read
-cycle, sign 1, correction +4.55 ps, beta 0.334, delta t +9.06 ps, spur -40.8 dBc (FM estimate -131.5 dBc),
-residual +0.0004 fC by the filter and -0.029 fC by the widths, 693 s of CPU. At ff_m40c_1v89 it read band
-27, balance at 0.98908 V in 3 runs, 10 output cycles in every read cycle, sign 1, correction +5.12 ps, beta
-0.312, delta t +11.27 ps, spur -43.7 dBc (FM estimate -124.5 dBc), residual -0.009 fC by the filter and
-+0.015 fC by the widths, 955 s of CPU. The runs at tt_27c_1v80 (both N) and in the mismatch samples on these
-cells were not made.
+The worst spur is -30.4 dBc in sample 4, inside the specification's -30 dBc with no margin, and -40.8 dBc
+over the three corners, inside the -35 dBc stretch. delta t lies within its 15 ps budget at the three corners
+(+7.0, +9.1 and +11.3 ps) and reaches +15.6 ps at N = 8 and +22.8 and +32.6 ps in samples 3 and 4, where
+the corrections are +10.0 and +28.8 ps. The pump's own offset under mismatch (row cp_offset_mismatch, sigma
+12.3 ps) moves the balance point by the same order, and the bench does not split the two. Both are listed in
+signoff/pending. The bench took 872 to 2019 s of CPU a run at N = 10, over the 12 minutes planned.
 
 ## Sweeps outside CI
 

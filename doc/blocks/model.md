@@ -105,42 +105,44 @@ The model gives no random jitter yet (model.jitter_rms_ps is not printed).
 
 ## Results
 
-Model bench, one run at each corner, on the cells of commit 5797a74 with the model code of commit 252f5e5
-(`signoff sim signoff/ammolite.toml model --corner CORNER`). The slow corner misses the margin, and every
-corner misses the bandwidth.
+Model bench, one run at each corner, from the CI run of commit 2572715 in a fresh clone (signoff run,
+2026-12-20), one thread, eight runs sharing the processor. Every corner meets lock_time, phase_margin,
+tracking_bandwidth, monitor_detect and monitor_false_flags.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| phase_margin_deg | 57.7 | 48.4 | 61.3 |
-| tracking_bw_mhz | 1.35 | 1.56 | 1.42 |
-| crossover_mhz | 0.83 | 0.95 | 0.89 |
-| phase_margin_injection_deg | 91.3 | 91.1 | 92.4 |
-| lock_time_us | 143.5 | 153.7 | 133.3 |
+| phase_margin_deg | 65.0 | 67.7 | 58.2 |
+| tracking_bw_mhz | 0.393 | 0.337 | 0.455 |
+| crossover_mhz | 0.272 | 0.229 | 0.320 |
+| phase_margin_injection_deg | 90.7 | 90.7 | 90.4 |
+| lock_time_us | 210.1 | 220.3 | 199.9 |
 | monitor_flag_windows | 2.05 | 2.05 | 2.05 |
 | monitor_false_flags | 0 | 0 | 0 |
-| search_sweep_worst_us (failures) | 153.8 (0) | 153.8 (0) | 128.1 (0) |
+| search_sweep_worst_us (failures) | 220.3 (0) | 220.3 (0) | 194.7 (0) |
 | bands nearest 1.0 GHz / 800 MHz at vpreset | 16 / 26 | 10 / 20 | 28 / 40 |
-| charge_gain_fc_per_ps | 0.0178 | 0.0321 | 0.0157 |
-| kvco_mhz_per_v, N = 10 / 8, at the lock vctrl | 121.8 / 95.5 | 71.3 / 62.8 | 168.9 / 132.3 |
-| beta, N = 10 / 8 | 0.39 / 0.51 | 0.59 / 0.65 | 0.31 / 0.32 |
-| delta_t_ps, N = 10 / 8 | 4.0 / 13.4 | -6.1 / -10.9 | -14.9 / 23.3 |
-| filter R (kohm), C1, C2 (pF) | 20.2, 99.9, 5.07 | 24.2, 112.3, 5.69 | 16.9, 88.3, 4.47 |
-| vpreset (V), preset resistance (kohm) | 0.899, 51.5 | 0.854, 60.2 | 0.945, 44.0 |
-| preset settling to 0.1 % (µs) | 47.3 | 54.3 | 36.6 |
-| band law, worst error at a measured band (%) | 1.37 | 2.42 | 1.08 |
-| fit CPU (s) | 216 | 210 | 234 |
-| bench CPU (s) | 353 | 349 | 366 |
+| charge_gain_fc_per_ps | 0.0059 | 0.0074 | 0.0059 |
+| kvco_mhz_per_v, N = 10 / 8, at the lock vctrl | 121.9 / 95.4 | 71.2 / 62.7 | 168.8 / 132.3 |
+| beta, N = 10 / 8 | 0.377 / 0.380 | 0.390 / 0.378 | 0.437 / 0.385 |
+| delta_t_ps, N = 10 / 8 | 6.0 / 12.6 | 2.7 / 7.6 | -2.0 / 82.2 |
+| filter R (kohm), C1, C2 (pF) | 17.6, 202.4, 7.60 | 21.1, 227.4, 8.53 | 14.7, 178.8, 6.71 |
+| vpreset (V), preset resistance (kohm) | 0.896, 26.4 | 0.848, 31.1 | 0.943, 22.5 |
+| preset settling to 0.1 % (us) | 54.0 | 56.8 | 45.6 |
+| band law, worst error at a measured band (%) | 1.38 | 2.43 | 1.08 |
+| fit CPU (s) | 504 | 461 | 553 |
+| bench CPU (s) | 684 | 637 | 731 |
 
-At every corner the least margin and the widest bandwidth come from N = 8 in the band below the nearest one
-(the faster neighbour) at vctrl = 1.3 V, where Kvco is highest: 132 MHz/V at tt_27c_1v80, 75 MHz/V with a
-charge gain of 0.035 fC/ps at ss_125c_1v71, and 191 MHz/V at ff_m40c_1v89. Kvco there is the slope at the
-end of the quadratic through the band's three measured points. The band law misses code 0 the most (2.4 % at
-ss_125c_1v71), because the fastest bands are not linear in the bank's capacitance, and code 0 enters the table as
-measured. About 40 % of the fit's CPU goes to the phase responses and 15 % to the pump's charge curve.
+The least margin comes from N = 10 at vctrl 0.5 V at tt_27c_1v80 and ff_m40c_1v89 (Kvco 85 and 92 MHz/V,
+charge gain 0.0053 and 0.0049 fC/ps), and from N = 8 at vctrl 1.3 V at ss_125c_1v71. The widest bandwidth
+comes from N = 8 at vctrl 1.3 V in the band below the nearest one at every corner, where Kvco is highest (132,
+75 and 190 MHz/V). Kvco there is the slope at the end of the quadratic through the band's three measured
+points. About two thirds of the fit's CPU goes to the two phase responses. The fitted delta t at N = 8 and
+ff_m40c_1v89 reads 82.2 ps, where the corner bench's transistor loop at N = 10 reads +11.3 ps and no
+transistor run at N = 8 and ff was made; its cause was not found.
 
 The planted fault (tests/faults/lpf_quarter_resistor.patch) draws the filter resistor at a quarter of its
-length. The whole model bench on a patched copy of commit 8b23a98 at tt_27c_1v80 read R = 5.26 kohm from the
-AC fit and a least margin of 30.6 deg (N = 10, band 16, vctrl = 0.5 V), so the row phase_margin fails there.
+length. In the fault check of the CI run of commit 2572715 the model bench on the patched copy read R = 4.62,
+5.52 and 3.87 kohm from the AC fit and a least margin of 23.6, 28.2 and 18.5 deg at tt_27c_1v80, ss_125c_1v71
+and ff_m40c_1v89, so the row phase_margin fails at every corner.
 
 ## Agreement with the transistor loop
 
@@ -185,48 +187,42 @@ folder with the fitted parameters and every series, which no bench reads.
 
 ### Agreement results
 
-Agree bench, one run at each corner on commit 4b36ff7 in a fresh clone (`signoff sim signoff/ammolite.toml agree
---corner CORNER`), one ngspice thread. Every corner meets the 20 % row. The plots below come from the tt and ss
-runs' agree.json, drawn by `scripts/plot_agree.py`.
+Agree bench, one run at each corner with the bench of commit 4a37747 on the cells of commit 4888dcb
+(`signoff sim signoff/ammolite.toml agree --corner CORNER`), one ngspice thread, the three corners and other
+runs sharing the processor. Every corner meets the 20 % row. The plots below come from the tt and ss runs'
+agree.json, drawn by `scripts/plot_agree.py`.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| phase_step_error_pct | 8.23 | 14.58 | 5.31 |
-| injection_on_error_pct | 2.45 | 14.58 | 5.31 |
-| injection_off_vctrl_error_pct | 2.72 | 2.24 | 0.38 |
-| injection_off_phase_error_pct | 8.23 | 8.77 | 4.40 |
+| phase_step_error_pct | 5.49 | 4.42 | 12.06 |
+| injection_on_error_pct | 5.49 | 1.47 | 12.06 |
+| injection_off_vctrl_error_pct | 0.76 | 1.69 | 1.43 |
+| injection_off_phase_error_pct | 1.80 | 4.42 | 3.45 |
 | band | 16 | 10 | 28 |
-| balance vctrl, transistor / model (V) | 0.98441 / 0.97118 | 0.83574 / 0.77574 | 0.98119 / 0.97892 |
-| balance runs, residual (fC a cycle) | 4, -0.029 | 3, -0.024 | 3, -0.004 |
-| first cycle after the 50 ps step, transistor / model (ps) | -35.4 / -34.9 | -22.4 / -16.7 | -40.8 / -36.4 |
-| decay a cycle after the 50 ps step, transistor / model | 0.71 / 0.70 | 0.48 / 0.33 | 0.77 / 0.74 |
-| injection-off start vctrl, transistor / model (V) | 0.98246 / 0.97070 | 0.82049 / 0.76125 | 0.97778 / 0.97222 |
-| settled slope before the 1 ns step (ps a cycle) | +2.29 | +1.68 | +5.12 |
-| cycles after the 1 ns step | 29 | 39 | 23 |
-| vctrl peak, transistor / model (mV at cycle) | -15.26 at 19 / -15.10 at 20 | -20.08 at 26 / -19.27 at 27 | -12.64 at 14 / -12.49 at 15 |
-| phase at the last cycle, transistor / model (ps) | -443.6 / -525.5 | -435.3 / -522.6 | -464.7 / -508.6 |
-| fit CPU (s) | 188 | 192 | 212 |
-| transistor runs, CPU (s) | 8, 1068 | 7, 995 | 7, 1148 |
-| bench CPU (s) | 1257 | 1189 | 1362 |
+| balance vctrl, transistor / model (V) | 0.97913 / 0.97169 | 0.81429 / 0.76276 | 0.97703 / 0.97703 |
+| balance runs, residual (fC a cycle) | 3, +0.035 | 4, +0.023 | 1, -0.030 |
+| first cycle after the 50 ps step, transistor / model (ps) | -35.3 / -33.8 | -33.7 / -32.9 | -34.8 / -33.6 |
+| injection-off start vctrl, transistor / model (V) | 0.98275 / 0.97129 | 0.82107 / 0.76253 | 0.97897 / 0.97456 |
+| settled slope before the 1 ns step (ps a cycle) | +2.75 | +1.61 | +2.14 |
+| cycles after the 1 ns step | 46 | 62 | 37 |
+| vctrl peak, transistor / model (mV at cycle) | -6.72 at 31 / -6.77 at 30 | -8.61 at 41 / -8.78 at 42 | -5.78 at 23 / -5.94 at 24 |
+| phase at the last cycle, transistor / model (ps) | -553.5 / -571.1 | -547.5 / -591.6 | -592.3 / -626.1 |
+| fit CPU (s) | 446 | 408 | 470 |
+| transistor runs, CPU (s) | 7, 1587 | 8, 1714 | 5, 1510 |
+| bench CPU (s) | 2034 | 2124 | 1982 |
 
-With injection off the two vctrl responses agree within 3 % of their peaks, while the phase comes back faster
-on transistors. Over the cycles after the step the transistor ring's phase moved by 139 MHz/V of mid-cycle
-vctrl deviation at tt_27c_1v80 against the model's 117, 81 against 69 at ss_125c_1v71 and 177 against 160 at
-ff_m40c_1v89, 10 to 19 % more (least squares of the phase change of each cycle beyond the settled slope on the
-vctrl deviation). The model's fine gain comes from the tuning fit's ring, which runs with its bias block and
-its taps' first loads but without the rest of the loop, and its balance vctrl lies 13 mV (tt) and 60 mV (ss)
-below the transistor loop's in the same band. Which part of the loop adds the gain was not found.
+With injection off the two vctrl responses agree within 1.7 % of their peaks, and the phase within 4.5 %. The
+model's balance vctrl lies 7 mV (tt) and 52 mV (ss) below the transistor loop's in the same band, because the
+tuning fit's ring runs with its bias block and its taps' first loads but without the rest of the loop.
 
-With injection on, the first cycle and the decay agree at tt_27c_1v80 and ff_m40c_1v89. At ss_125c_1v71 the
-model's phase-response curve pulls harder than the transistor loop does: the model removes 67 % of the error in
-each cycle where the loop removes about 52 %, although the fitted slope at the lock point is 0.59. This is the
-largest part at that corner. The curve is fitted from single pulses into the free-running ring (prc bench),
-and the step moves the lateness 50 ps from the lock point, where the fitted curve is steeper.
+With injection on, the worst part at ff_m40c_1v89 is the tail of the 50 ps step: the model removes the last
+third of the error more slowly than the transistor loop, by up to 12 % of the peak at the sixth cycle. The
+model's decay follows its fitted slope at the lock point (beta 0.437). Why the transistor loop's error falls
+faster from the sixth cycle on was not found.
 
-The bench's CPU is over its budget of about 15 minutes a corner. Seven or eight transistor runs cost 1.0 to 1.15
-ks: two for the divider alignment, three or four short balance runs from the model's balance, the 28-cycle
-injection-on run and the injection-off run of 31 to 47 cycles, at about 8 s of CPU a reference cycle and 12 s a
-run for the kit's models.
+The bench's CPU is over its budget of about 15 minutes a corner (listed in signoff/pending). Five to eight
+transistor runs cost 1.5 to 1.7 ks: two for the divider alignment, one to four short balance runs from the
+model's balance, the 32-cycle injection-on run and the injection-off run of 49 to 74 cycles.
 
 ![agreement at tt](../figures/agree_tt.png)
 
