@@ -98,7 +98,7 @@ def cpu_seconds(folder):
 
 
 def cpu_table(spec):
-    """One line a bench: its runs and the CPU time of each, from the run folders beside the report."""
+    """One line for each run of each bench, with its CPU time, from the run folders beside the report."""
     lines = ["", "## CPU time", "",
              "CPU time of each run in the same signoff run, one thread, as the bench printed it (elapsed time for a",
              "plain deck). A run that printed neither is left blank.", "",

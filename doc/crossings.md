@@ -14,8 +14,11 @@ estimate of `scripts/pump_loop.py`. Both targets write their configuration to
 | ff_m40c_1v89_rc_high | ff | 1.89 V | -40 C | high |
 | ss_125c_1v71_rc_low | ss | 1.71 V | 125 C | low |
 
-Every figure below comes from the run of 2026-12-20 on the cells of commit 4888dcb, with the ring bench of
-this commit (its dividers start in reset) and the model's fits of this commit. A row that holds at tt_27c_1v80 alone
+Every figure below comes from runs of 2026-12-20 on the cells of commit 4888dcb, which commit 4a37747 leaves
+unchanged. The block benches ran through `make crossings`. The ring bench, which joined the target afterwards,
+and the model bench ran through `signoff sim` on the same configuration with the benches of commit 4a37747,
+the model at ff_125c_1v71, ff_m40c_1v89_rc_high and ss_125c_1v71_rc_low with an earlier form of the band-law
+repeat that lengthened only the window of a run with too few edges. A row that holds at tt_27c_1v80 alone
 (injection_power, outbuf_power) is printed here for its spread, and is no miss.
 
 ## Blocks
@@ -50,9 +53,9 @@ this commit (its dividers start in reset) and the model's fits of this commit. A
 **The PFD gives no pulse at ss_125c_1v71 with low resistors and capacitors.** The up and down outputs start
 after the lag chain, a chain of weak long devices, and end on the delayed reset, whose delay is set by a
 25 um sky130_fd_pr__res_high_po strip. The overlap is the difference of a resistor delay and a device delay.
-With slow hot devices and low resistance the reset arrives before the lag chain releases the output, so
-neither output rises and the pump moves no charge at any offset (the charge reads 0.13 aC a cycle from -20 to
-+20 ps). The other way round, fast cold devices with high resistance widen the overlap to 175 ps. A reset
+With slow hot devices and low resistance the reset can arrive before the lag chain releases the output. The
+run shows neither output rising, and the pump moving no charge at any offset (0.13 aC a cycle from -20 to +20
+ps); the node waveforms were not examined. The other way round, fast cold devices with high resistance widen the overlap to 175 ps. A reset
 delay built from devices that track the lag chain is the repair. It is listed in `signoff/pending` as
 ammolite-crossing-pfd-reset.
 
