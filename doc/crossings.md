@@ -18,8 +18,9 @@ Every figure below comes from runs of 2026-12-20 on the cells of commit 4888dcb,
 unchanged. The block benches ran through `make crossings`. The ring bench, which joined the target afterwards,
 and the model bench ran through `signoff sim` on the same configuration with the benches of commit 4a37747,
 the model at ff_125c_1v71, ff_m40c_1v89_rc_high and ss_125c_1v71_rc_low with an earlier form of the band-law
-repeat that lengthened only the window of a run with too few edges. A row that holds at tt_27c_1v80 alone
-(injection_power, outbuf_power) is printed here for its spread, and is no miss.
+repeat, which lengthened the window of a repeated run only where it had made too few edges, not where it had
+not settled. A row that holds at tt_27c_1v80 alone (injection_power, outbuf_power) is printed here for its
+spread, and is no miss.
 
 ## Blocks
 
