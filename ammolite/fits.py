@@ -142,7 +142,7 @@ def ring_lines(vdd, vctrl):
         f"{loopdeck.KICK + 250e-12:.3e} {vdd} {loopdeck.KICK + 300e-12:.3e} 0)",
         "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
         "vcp_load vdd ibias_cp 0.6",
-        f"xring vdd 0 vctrl ibias_ring {bands} kick out_div out_pre out_buf vbp vbn ring",
+        f"xring vdd 0 vctrl ibias_ring {bands} kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
         "xdiv2 vdd 0 out_div 0 half div2",
     ]
     lines += prc.gate_load("pre", "out_pre", 0.64, 1.28).splitlines()
@@ -342,7 +342,7 @@ def fit_delays(corner, chosen, vpreset):
             f"vcp_{tag} vdd ibias_cp_{tag} 0.6",
             f"xpulse_{tag} vdd 0 ref_{tag} vdd {level} vbp_{tag} vbn_{tag} {bands} inj_{tag} refd_{tag} injpulse",
             f"xring_{tag} vdd 0 vctrl ibias_ring_{tag} {bands} inj_{tag} out_div_{tag} out_pre_{tag} out_buf_{tag} "
-            f"vbp_{tag} vbn_{tag} ring",
+            f"vbp_{tag} vbn_{tag} ring1_{tag} ring2_{tag} ring3_{tag} ring",
             f"xdiv2_{tag} vdd 0 out_div_{tag} div_rst half_{tag} div2",
             f"xdiv45_{tag} vdd 0 half_{tag} {level} div_rst fb_{tag} div45",
             f"xpfd_{tag} vdd 0 refd_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",

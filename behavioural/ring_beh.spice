@@ -1,5 +1,5 @@
 * behavioural ring: excess phase theta integrated against an exact carrier f0*time
-.subckt ring_beh vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn
+.subckt ring_beh vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 + f0=1e9 kvco=1e8 vcenter=0.9 kinj=2.1e8 phase0=0 bandstep=0.008
 
 * band code from the bit levels
@@ -16,4 +16,9 @@ btheta vss theta i={(time>0)*(kvco*(v(vctrl,vss)-vcenter) - f0*bandstep*(v(code,
 bdiv out_div vss v={v(vdd,vss)/2*(1+tanh(8*sin(2*pi*(f0*time+v(theta,vss)+phase0))))}
 bpre out_pre vss v={v(vdd,vss)/2*(1+tanh(8*sin(2*pi*(f0*time+v(theta,vss)+phase0))))}
 bbuf out_buf vss v={v(vdd,vss)/2*(1+tanh(8*sin(2*pi*(f0*time+v(theta,vss)+phase0))))}
+
+* the ring nodes of the transistor ring, held for benches that load them
+rring1 ring1 vss 1meg
+rring2 ring2 vss 1meg
+rring3 ring3 vss 1meg
 .ends

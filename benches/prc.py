@@ -124,7 +124,7 @@ def ring_with_loads(name, enable, nsel, full_loads, supply="vdd"):
     """
     bands = " ".join(f"band{bit}_{name}" for bit in range(5, -1, -1))
     text = (f"ibias_{name} ibias_{name} 0 {BIAS_RING}\n"
-            f"xring_{name} vdd 0 vctrl ibias_{name} {bands} inj_{name} div_{name} pre_{name} buf_{name} vbp_{name} vbn_{name} ring\n"
+            f"xring_{name} vdd 0 vctrl ibias_{name} {bands} inj_{name} div_{name} pre_{name} buf_{name} vbp_{name} vbn_{name} ring1_{name} ring2_{name} ring3_{name} ring\n"
             f"xpulse_{name} {supply} 0 ref_{name} {enable} {nsel} vbp_{name} vbn_{name} {bands} inj_{name} refd_{name} injpulse\n"
             f"xdiv2_{name} vdd 0 div_{name} 0 half_{name} div2\n"
             f"cw_inj_{name} inj_{name} 0 8f\n")

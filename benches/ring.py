@@ -59,8 +59,12 @@ def circuit(env, cnode=0.0, solver="sparse"):
         f".param cnode={cnode:.4e}",
         "",
         "* ring under test",
-        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring cnode_extra={cnode}",
+        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
         f"vring vring 0 {vdd}",
+        # the capacitance probe and the margin load: a known capacitance on each ring node
+        "cnode1 ring1 0 {cnode}",
+        "cnode2 ring2 0 {cnode}",
+        "cnode3 ring3 0 {cnode}",
         f"vctrl vctrl 0 {VCTRL_PRESET}",
         "ibias ibias_ring 0 20u",
     ]
@@ -90,7 +94,7 @@ def circuit(env, cnode=0.0, solver="sparse"):
         "",
         "* one injection pulse starts the ring; holding a node with .ic stalls the operating point at ff",
         f"vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd} 0.55n {vdd} 0.6n 0)",
-        ".save v(xdut.ring1) i(vring)",
+        ".save v(ring1) i(vring)",
     ]
     return lines
 
@@ -111,9 +115,9 @@ def measurement(vdd, target, slowest, vctrl=None):
         "let third = -1",
         "let last = -1",
         "let iring = 0",
-        f"meas tran first when v(xdut.ring1)={vdd / 2} rise=1 td={SKIP:.4e}",
-        f"meas tran third when v(xdut.ring1)={vdd / 2} rise=3 td={SKIP:.4e}",
-        f"meas tran last when v(xdut.ring1)={vdd / 2} rise={CYCLES + 1} td={SKIP:.4e}",
+        f"meas tran first when v(ring1)={vdd / 2} rise=1 td={SKIP:.4e}",
+        f"meas tran third when v(ring1)={vdd / 2} rise=3 td={SKIP:.4e}",
+        f"meas tran last when v(ring1)={vdd / 2} rise={CYCLES + 1} td={SKIP:.4e}",
         "if last > first",
         "  meas tran iring avg i(vring) from=$&first to=$&last",
         "end",

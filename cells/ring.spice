@@ -3,8 +3,6 @@ xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice the starve current at full swing
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 8x its diode
-cw_top top vss 2f $ wire estimate
-cw_bottom bottom vss 2f $ wire estimate
 .ends
 
 * Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 2 um) with switches scaled alike. Their off
@@ -49,11 +47,9 @@ xn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 xp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-cw_stage1 stage1 vss 1f $ wire estimate
-cw_stage2 stage2 vss 1f $ wire estimate
 .ends
 
-.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn cnode_extra=0
+.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 
 * starving bias
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
@@ -63,9 +59,6 @@ xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.4
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
-cw_ibias_ring ibias_ring vss 6f $ wire estimate
-cw_vbn vbn vss 6f $ wire estimate
-cw_vbp vbp vss 6f $ wire estimate
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage
@@ -97,18 +90,6 @@ xbuffer0n bit0_n band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xbuffer0p bit0_n band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdriver0n bit0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdriver0p bit0 bit0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_bit5 bit5 vss 12f $ wire estimate, all three banks
-cw_bit4 bit4 vss 12f $ wire estimate
-cw_bit3 bit3 vss 12f $ wire estimate
-cw_bit2 bit2 vss 12f $ wire estimate
-cw_bit1 bit1 vss 12f $ wire estimate
-cw_bit0 bit0 vss 12f $ wire estimate
-cw_bit5_n bit5_n vss 12f $ wire estimate
-cw_bit4_n bit4_n vss 12f $ wire estimate
-cw_bit3_n bit3_n vss 12f $ wire estimate
-cw_bit2_n bit2_n vss 12f $ wire estimate
-cw_bit1_n bit1_n vss 12f $ wire estimate
-cw_bit0_n bit0_n vss 12f $ wire estimate
 
 * band banks
 xbank1 ring1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n ring_bank
@@ -128,12 +109,4 @@ xdummy3 ring3 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 xtap1 ring1 out_div vdd vss ring_tap
 xtap2 ring2 out_pre vdd vss ring_tap
 xtap3 ring3 out_buf vdd vss ring_tap
-cw_out_div out_div vss 10f $ wire estimate
-cw_out_pre out_pre vss 10f $ wire estimate
-cw_out_buf out_buf vss 10f $ wire estimate
-
-* ring node wires
-cw_ring1 ring1 vss {8f+cnode_extra} $ wire estimate, 40 um across the bank
-cw_ring2 ring2 vss {8f+cnode_extra} $ wire estimate
-cw_ring3 ring3 vss {8f+cnode_extra} $ wire estimate
 .ends

@@ -84,6 +84,9 @@ def differences(original, copy, multiplicity=None):
     if len(original_ports) != len(copy_ports):
         found.append(f"{len(copy_ports)} ports against {len(original_ports)}")
     rename = dict(zip(copy_ports, original_ports))
+    # wire loads are not copied: the ring's are drawn and extracted, the replica's are its own estimate
+    original_devices = {name: device for name, device in original_devices.items() if not name.startswith("cw_")}
+    copy_devices = {name: device for name, device in copy_devices.items() if not name.startswith("cw_")}
     for name in sorted(set(original_devices) | set(copy_devices)):
         if name not in copy_devices or name not in original_devices:
             found.append(f"{name}: present in one subcircuit only")
@@ -166,7 +169,6 @@ def test_a_wrong_multiplicity_is_caught():
     original, copy = pair("injpulse_stage_fast", "ring_stage")
     found = differences(original, copy)
     assert any(line.startswith("xstarvep: m ") for line in found)
-    assert any(line.startswith("cw_top: value") for line in found)
 
 
 def test_a_dropped_device_is_caught():
