@@ -10,18 +10,19 @@ xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8
 * swings from 0 V to about 1.7 V and never below ground. Bits 0 and 1 divide a unit MIM against
 * a MIM to vss (quarter and half a unit step, because a smaller MIM is not sensible). Their off
 * plate swings only about 0.6 V, and a keeper to vdd lifts it to about vdd - vt, so it also stays
-* above ground.
+* above ground. Dividers of three and six units keep the two cells together well below one unit,
+* so that mismatch cannot reverse the step from code x11 to the next x00.
 .subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
 xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2 $ sets the quarter step
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=3 m=3 $ sets the quarter step
 xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
 xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=4 m=4
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6 $ sets the half step
 xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
