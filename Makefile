@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -10,7 +10,16 @@ all:
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: all pytest signoff pending
+test: all pytest layout signoff pending
+
+layout: build/layout/ring.gds
+
+# the ring drawn from the kit's device generators; Magic writes its generated cells beside the GDS
+build/layout/ring.gds: layout/ring.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/ring.tcl < /dev/null > magic.log 2>&1
+	test -s build/layout/ring.gds
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,560 @@
+# run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
+
+# parts that change with the tuning branch and bits 0 and 1
+set sizes {
+    tune      {nfet 1 1 1}
+    degen     {0.35 150 6}
+    cap0      1
+    divider0  3
+    switch0   {0.84 1}
+    keeper0   {0.42 1}
+    cap1      2
+    divider1  6
+    switch1   {1.68 1}
+    keeper1   {0.42 1}
+}
+set unit {2 2}
+
+snap internal
+set pitch 0.7
+set mimpitch 5.4
+
+proc i {um} { return [expr {round($um * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc via {layer x y} {
+    set half [dict get {via1 0.13 via2 0.14 via3 0.16 mcon 0.085} $layer]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    switch $layer {
+        via1 { rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}] }
+        via2 { rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}] }
+        via3 { rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+               rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+        mcon { rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}] }
+    }
+}
+
+# rectangles of a generated cell, by layer, in um about its origin
+proc shapes {def} {
+    writeall force $def
+    set layers [dict create]
+    set layer ""
+    set file [open $def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend layers $layer [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+)} $line -> x y]} { dict set layers origin [list [expr {-$x / 200.0}] [expr {-$y / 200.0}]] }
+    }
+    close $file
+    return $layers
+}
+
+proc shift {boxes dx dy} {
+    set moved {}
+    foreach b $boxes {
+        lassign $b x1 y1 x2 y2
+        lappend moved [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return $moved
+}
+
+# place a generated cell with its bounding box's left edge at x and its bottom (b) or top (t) edge at y
+proc place {name gencell params x y {edge b}} {
+    box values 0 0 0 0
+    magic::gencell sky130::$gencell $name {*}$params
+    set layers [shapes [instance list celldef $name]]
+    lassign [dict get $layers origin] ox oy
+    select cell $name
+    lassign [box values] bx1 by1 bx2 by2
+    set dx [expr {$x - $bx1 / 200.0}]
+    set dy [expr {$edge eq "b" ? $y - $by1 / 200.0 : $y - $by2 / 200.0}]
+    move to [i $x] [i [expr {$edge eq "b" ? $y : $y - ($by2 - $by1) / 200.0}]]
+    select clear
+    set width [expr {($bx2 - $bx1) / 200.0}]
+    set height [expr {($by2 - $by1) / 200.0}]
+    set bottom [expr {$edge eq "b" ? $y : $y - $height}]
+    set ::box($name) [list $x $bottom [expr {$x + $width}] [expr {$bottom + $height}]]
+    set ::right($name) [expr {$x + $width}]
+    lappend ::devices($::cell) $name
+    return [list [expr {$ox + $dx}] [expr {$oy + $dy}] $layers]
+}
+
+# a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet
+proc mos {name type w l x y {nf 1} {edge b}} {
+    if {$type eq "nfet"} { set c {topc 1 botc 0}; set tap psubdiffcont } else { set c {topc 0 botc 1}; set tap nsubdiffcont }
+    lassign [place $name sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
+    set gates [dict get $layers polycont]
+    set ::G($name) {}
+    set ::SD($name) {}
+    foreach contact [dict get $layers viali] {
+        set moved [lindex [shift [list $contact] $ox $oy] 0]
+        if {$contact in $gates} { lappend ::G($name) $moved } else { lappend ::SD($name) $moved }
+    }
+    set ::SD($name) [lsort -real -index 0 $::SD($name)]
+    set ::G($name) [lsort -real -index 0 $::G($name)]
+    set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers $tap]] 0]] $ox $oy] 0]
+    return $::right($name)
+}
+
+# high-resistance poly folded into segments; each bend reads as 2 w of length
+proc resistor {name w l segments x y} {
+    set length [expr {round(($l + 2 * $w * ($segments - 1)) / $segments * 100) / 100.0}]
+    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $length nx $segments snake 1] $x $y] ox oy layers
+    set ::SD($name) {}
+    foreach end [lsort -real -index 0 [shift [dict get $layers xpolycontact] $ox $oy]] {
+        lassign $end x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        via mcon $xc [expr {$y1 + 0.3}]
+        lappend ::SD($name) [list [expr {$xc - 0.085}] [expr {$y1 + 0.215}] [expr {$xc + 0.085}] [expr {$y1 + 0.385}]]
+    }
+    set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers psubdiffcont]] 0]] $ox $oy] 0]
+    return $::right($name)
+}
+
+# tracks: horizontal metal2 of one net in one channel
+proc track {net y} { set ::T($net,$y) [list $y 1e9 -1e9] }
+
+proc reach {net y x} {
+    lassign $::T($net,$y) ty x1 x2
+    set ::T($net,$y) [list $ty [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+}
+
+proc tracks {} {
+    foreach key [array names ::T] {
+        lassign $::T($key) y x1 x2
+        if {$x2 < $x1} { continue }
+        rect m2 [expr {$x1 - 0.3}] [expr {$y - 0.17}] [expr {$x2 + 0.3}] [expr {$y + 0.17}]
+    }
+    array unset ::T
+    select top cell
+    set ::size($::cell) [lmap v [box values] {expr {$v / 200.0}}]
+    select clear
+}
+
+# metal1 stub from a contact to its track, with the via
+proc stub {net y contact} {
+    lassign $contact x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    if {$y < $y1} {
+        rect m1 [expr {$x1 - 0.03}] [expr {$y - 0.16}] [expr {$x2 + 0.03}] $y2
+    } else {
+        rect m1 [expr {$x1 - 0.03}] $y1 [expr {$x2 + 0.03}] [expr {$y + 0.16}]
+    }
+    via via1 $x $y
+    reach $net $y $x
+}
+
+proc gate {name net y} {
+    set pads $::G($name)
+    if {[llength $pads] > 1} {
+        lassign [lindex $pads 0] x1 y1
+        lassign [lindex $pads end] - - x2 y2
+        rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
+    }
+    stub $net $y [lindex $pads [expr {[llength $pads] / 2}]]
+}
+
+proc drain {name index net y} { stub $net $y [lindex $::SD($name) $index] }
+
+# alternate stripes: even ones to the first net, odd ones to the second
+proc fingers {name even odd yeven yodd} {
+    set k 0
+    foreach contact $::SD($name) {
+        if {$k % 2 == 0} { stub $even $yeven $contact } else { stub $odd $yodd $contact }
+        incr k
+    }
+}
+
+proc body {name net y} {
+    lassign $::B($name) x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2}]
+    set yc [expr {($y1 + $y2) / 2}]
+    via mcon $x $yc
+    stub $net $y [list [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]]
+}
+
+# vertical metal3 through every track of a net, down to the cell's edge for a port
+proc riser {net x {bottom ""} {top ""}} {
+    set ys {}
+    foreach key [array names ::T $net,*] {
+        set y [lindex $::T($key) 0]
+        lappend ys $y
+        reach $net $y $x
+        via via2 $x $y
+    }
+    if {$top ne ""} { lappend ys $top }
+    set high [tcl::mathfunc::max {*}$ys]
+    set low [expr {$bottom eq "" ? [tcl::mathfunc::min {*}$ys] : $bottom}]
+    if {$high - $low < 0.5} { set high [expr {$low + 0.5}] }
+    rect m3 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$high + 0.17}]
+    if {$bottom ne ""} { set ::port($::cell,$net) $x }
+}
+
+# one track a net, upwards from y; returns the next free height
+proc channel {name nets y} {
+    foreach net $nets {
+        set ::Y($name,$net) $y
+        track $net $y
+        set y [expr {$y + $::pitch}]
+    }
+    return $y
+}
+
+proc y {name net} { return $::Y($name,$net) }
+
+proc begin {name} {
+    set ::cell $name
+    cellname create $name
+    load $name
+    array unset ::T
+}
+
+proc ports {nets} {
+    set x 0.5
+    foreach net $nets {
+        riser $net $x 0
+        set x [expr {$x + 0.8}]
+    }
+    return [expr {$x + 0.5}]
+}
+
+proc top {names} {
+    set high -1e9
+    foreach name $names { set high [expr {max($high, [lindex $::box($name) 3])}] }
+    return $high
+}
+
+# ring stage: current-starved inverter, with one injection switch or its dummy on the output
+proc stage {} {
+    begin ring_stage
+    set y [channel nsd {vss bottom out} 0.8]
+    set yn [expr {$y + 0.2}]
+    set x 8.0
+    foreach name {xn_a xn_b} { set x [mos $name nfet 4 0.15 $x $yn] }
+    set x [mos xstarven nfet 6 0.5 $x $yn 8]
+    set x [mos xinject nfet 2 0.15 $x $yn]
+    set y [channel gates {in vbn g vbp} [expr {[top {xn_a xn_b xstarven xinject}] + 0.8}]]
+    set yp [expr {$y + 0.2}]
+    set x 8.0
+    foreach name {xp_a xp_b} { set x [mos $name pfet 8 0.15 $x $yp] }
+    set x [mos xstarvep pfet 6 0.5 $x $yp 14]
+    channel psd {vdd top out} [expr {[top {xp_a xp_b xstarvep}] + 0.8}]
+
+    foreach name {xn_a xn_b} {
+        gate $name in [y gates in]
+        drain $name 0 out [y nsd out]
+        drain $name 1 bottom [y nsd bottom]
+        body $name vss [y nsd vss]
+    }
+    gate xstarven vbn [y gates vbn]
+    fingers xstarven vss bottom [y nsd vss] [y nsd bottom]
+    body xstarven vss [y nsd vss]
+    gate xinject g [y gates g]
+    drain xinject 0 out [y nsd out]
+    drain xinject 1 vss [y nsd vss]
+    body xinject vss [y nsd vss]
+    foreach name {xp_a xp_b} {
+        gate $name in [y gates in]
+        drain $name 0 out [y psd out]
+        drain $name 1 top [y psd top]
+        body $name vdd [y psd vdd]
+    }
+    gate xstarvep vbp [y gates vbp]
+    fingers xstarvep vdd top [y psd vdd] [y psd top]
+    body xstarvep vdd [y psd vdd]
+    ports {vss vdd vbn vbp g in out}
+    tracks
+}
+
+# tap buffer: three inverters, each twice the last
+proc tap {} {
+    begin ring_tap
+    set y [channel nsd {vss stage1 stage2 out} 0.8]
+    set yn [expr {$y + 0.2}]
+    set x 6.5
+    foreach {name w} {xn1 0.42 xn2 0.84 xn3 1.68} { set x [mos $name nfet $w 0.15 $x $yn] }
+    set y [channel gates {in stage1 stage2} [expr {[top {xn1 xn2 xn3}] + 0.8}]]
+    set yp [expr {$y + 0.2}]
+    set x 6.5
+    foreach {name w} {xp1 0.84 xp2 1.68 xp3 3.36} { set x [mos $name pfet $w 0.15 $x $yp] }
+    channel psd {vdd stage1 stage2 out} [expr {[top {xp1 xp2 xp3}] + 0.8}]
+
+    foreach {stage input output} {1 in stage1 2 stage1 stage2 3 stage2 out} {
+        foreach {type channel rail} {n nsd vss p psd vdd} {
+            gate x$type$stage $input [y gates $input]
+            drain x$type$stage 0 $output [y $channel $output]
+            drain x$type$stage 1 $rail [y $channel $rail]
+            body x$type$stage $rail [y $channel $rail]
+        }
+    }
+    set x [ports {vss vdd in out}]
+    riser stage1 $x
+    riser stage2 [expr {$x + 0.8}]
+    tracks
+}
+
+# one MIM unit centred at x y: its plate (metal3), top contact and bottom-plate pad (metal4)
+proc mim {name x y} {
+    lassign $::unit w l
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x - 1.93}] [expr {$y - 1.2}]] ox oy layers
+    set ::M($name) [lindex [shift [dict get $layers mimcapcontact] $ox $oy] 0]
+}
+
+# metal4 from a unit's top contact to a strap at height y
+proc topplate {name y} {
+    lassign $::M($name) x1 y1 x2 y2
+    rect m4 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+}
+
+# band bank: binary MIM units on the node, each bit's plate grounded by its switch
+proc bank {} {
+    begin ring_bank
+    set sizes $::sizes
+    set y [channel sd {vss vdd node plate0 plate1 plate2 plate3 plate4 plate5} 0.8]
+    set yn [expr {$y + 0.2}]
+    set x 14.0
+    foreach bit {0 1 2 3 4 5} {
+        switch $bit {
+            0 - 1 { lassign [dict get $sizes switch$bit] w count; lassign [dict get $sizes keeper$bit] kw kl }
+            default { set w 0.84; set count [expr {1 << ($bit - 2)}]; set kw 0.42; set kl 0.15 }
+        }
+        if {$w > 1.68} { set count [expr {round($count * $w / 1.68)}]; set w 1.68 }
+        set ::parts($bit) {}
+        for {set k 0} {$k < $count} {incr k} {
+            lappend ::parts($bit) xswitch${bit}_$k
+            set x [mos xswitch${bit}_$k nfet $w 0.15 $x $yn]
+        }
+        set x [mos xkeeper$bit nfet $kw $kl $x $yn]
+    }
+    set y [channel gates {bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n} [expr {[top $::devices(ring_bank)] + 0.8}]]
+
+    foreach bit {0 1 2 3 4 5} {
+        foreach name $::parts($bit) {
+            gate $name bit$bit [y gates bit$bit]
+            drain $name 0 plate$bit [y sd plate$bit]
+            drain $name 1 vss [y sd vss]
+            body $name vss [y sd vss]
+        }
+        gate xkeeper$bit bit${bit}_n [y gates bit${bit}_n]
+        drain xkeeper$bit 0 plate$bit [y sd plate$bit]
+        drain xkeeper$bit 1 [expr {$bit < 2 ? "vdd" : "node"}] [y sd [expr {$bit < 2 ? "vdd" : "node"}]]
+        body xkeeper$bit vss [y sd vss]
+    }
+
+    # MIM columns: a lower and an upper unit share a plate, one riser a group
+    set strap [expr {$y + 0.6}]
+    set lower [expr {$strap + 2.6}]
+    set upper [expr {$lower + 3.0}]
+    set over [expr {$upper + 2.6}]
+    set first 16.5
+    set column 0
+    set xc [expr {$first}]
+    mim xcap2 $xc [expr {$upper + 0.8}]
+    mim xcap0_0 $xc $lower
+    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1]]
+    set nodes {xcap2 xcap0_0}
+    set lowers {xcap0_0}
+    riser plate0 [expr {$xc - 1.0}] "" [expr {$lower - 1.0}]
+    foreach {group net count} $groups {
+        set start [expr {$column + 1}]
+        for {set k 0} {$k < $count} {incr k} {
+            if {$k % 2 == 0} {
+                incr column
+                set xc [expr {$first + $column * $::mimpitch}]
+                mim x${group}_$k $xc $lower
+                lappend lowers x${group}_$k
+                if {$column > $start} {
+                    rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
+                }
+            } else {
+                mim x${group}_$k $xc $upper
+                rect m3 [expr {$xc - 1.93}] [expr {$lower + 1.1}] [expr {$xc + 1.93}] [expr {$upper - 1.1}]
+            }
+            lappend nodes x${group}_$k
+        }
+        if {$count > 0} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - 1.0}] }
+    }
+    set nodeend [expr {$first + $column * $::mimpitch}]
+
+    # dividers to vss, with the fixed node capacitor over the first
+    set dividers {}
+    set xfixed [expr {$first + ($column + 1) * $::mimpitch}]
+    mim xfixed $xfixed $upper
+    rect m3 [expr {$xfixed - 1.93}] [expr {$lower + 1.1}] [expr {$xfixed + 1.93}] [expr {$upper - 1.1}]
+    lappend nodes xfixed
+    foreach {group net} {divider1 plate1 divider0 plate0} {
+        set start [expr {$column + 1}]
+        for {set k 0} {$k < [dict get $sizes $group]} {incr k} {
+            incr column
+            set xc [expr {$first + $column * $::mimpitch}]
+            mim x${group}_$k $xc $lower
+            topplate x${group}_$k $strap
+            if {$column > $start - 1 && $xc > $xfixed} {
+                rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
+            }
+        }
+        set x1 [expr {$first + $start * $::mimpitch}]
+        rect m4 [expr {$x1 - 1.6}] [expr {$strap - 0.25}] [expr {$xc + 0.1}] [expr {$strap + 0.25}]
+        via via3 [expr {$x1 + 1.0}] $strap
+        riser $net [expr {$x1 + 1.0}] "" $strap
+    }
+    riser vss [expr {$xfixed - 1.0}] "" [expr {$lower - 1.0}]
+
+    # node straps below the lower row and above the upper row, joined on the left
+    foreach name $lowers { topplate $name $strap }
+    foreach name $nodes { if {$name ni $lowers} { topplate $name $over } }
+    rect m4 12.75 [expr {$strap - 0.25}] [expr {$nodeend + 0.1}] [expr {$strap + 0.25}]
+    rect m4 12.75 [expr {$over - 0.25}] [expr {$xfixed + 0.1}] [expr {$over + 0.25}]
+    rect m4 12.75 [expr {$strap - 0.25}] 13.25 [expr {$over + 0.25}]
+    via via3 [expr {$first + 1.0}] $strap
+    riser node [expr {$first + 1.0}] "" $strap
+
+    # bit 2 plate leaves on the left, past the lower unit
+    rect m3 12.43 [expr {$upper + 0.5}] [expr {$first - 1.9}] [expr {$upper + 1.1}]
+    riser plate2 12.6 "" [expr {$upper + 1.1}]
+
+    ports {vss vdd node bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n}
+    tracks
+}
+
+# band bit drivers: band to bit_n to bit, one inverter pair a bit
+proc drivers {} {
+    begin ring_drivers
+    set bits {0 1 2 3 4 5}
+    set nets {}
+    foreach bit $bits { lappend nets bit${bit}_n bit$bit }
+    set y [channel nsd [concat vss $nets] 0.8]
+    set yn [expr {$y + 0.2}]
+    set x 18.0
+    foreach bit $bits { foreach stage {buffer driver} { set x [mos x${stage}${bit}n nfet 0.42 0.15 $x $yn] } }
+    set gates {}
+    foreach bit $bits { lappend gates band$bit bit${bit}_n }
+    set y [channel gates $gates [expr {[top $::devices(ring_drivers)] + 0.8}]]
+    set yp [expr {$y + 0.2}]
+    set x 18.0
+    foreach bit $bits { foreach stage {buffer driver} { set x [mos x${stage}${bit}p pfet 0.84 0.15 $x $yp] } }
+    channel psd [concat vdd $nets] [expr {[top $::devices(ring_drivers)] + 0.8}]
+
+    foreach bit $bits {
+        foreach {stage input output} [list buffer band$bit bit${bit}_n driver bit${bit}_n bit$bit] {
+            foreach {type channel rail} {n nsd vss p psd vdd} {
+                set name x${stage}${bit}$type
+                gate $name $input [y gates $input]
+                drain $name 0 $output [y $channel $output]
+                drain $name 1 $rail [y $channel $rail]
+                body $name $rail [y $channel $rail]
+            }
+        }
+    }
+    set ports {vss vdd}
+    foreach bit $bits { lappend ports band$bit bit$bit bit${bit}_n }
+    ports $ports
+    tracks
+}
+
+# starving bias: the tuning branch sets the mirror's current from vctrl
+proc bias {} {
+    begin ring_bias
+    lassign [dict get $::sizes tune] - tw tl tnf
+    set y [channel nsd {vss ibias_ring vbn vbp degen} 0.8]
+    set yn [expr {$y + 0.2}]
+    set x 10.0
+    set x [mos xdioden nfet 3 0.5 $x $yn 2]
+    set x [mos xmirrorn nfet 3 0.5 $x $yn 2]
+    set x [mos xtune nfet $tw $tl $x $yn $tnf]
+    lassign [dict get $::sizes degen] rw rl rn
+    set x [resistor xdegen $rw $rl $rn $x $yn]
+    set y [channel gates {vbn vctrl ibias_ring vbp} [expr {[top $::devices(ring_bias)] + 0.8}]]
+    set yp [expr {$y + 0.2}]
+    set x 10.0
+    set x [mos xdiode pfet 3 0.5 $x $yp]
+    set x [mos xmirror pfet 3 0.5 $x $yp 4]
+    set x [mos xdiodep pfet 3.5 0.5 $x $yp 3]
+    channel psd {vdd ibias_ring vbn vbp} [expr {[top $::devices(ring_bias)] + 0.8}]
+
+    gate xdioden vbn [y gates vbn]
+    fingers xdioden vss vbn [y nsd vss] [y nsd vbn]
+    gate xmirrorn vbn [y gates vbn]
+    fingers xmirrorn vss vbp [y nsd vss] [y nsd vbp]
+    gate xtune vctrl [y gates vctrl]
+    fingers xtune ibias_ring degen [y nsd ibias_ring] [y nsd degen]
+    drain xdegen 0 degen [y nsd degen]
+    drain xdegen 1 vss [y nsd vss]
+    foreach name {xdioden xmirrorn xtune xdegen} { body $name vss [y nsd vss] }
+    gate xdiode ibias_ring [y gates ibias_ring]
+    fingers xdiode ibias_ring vdd [y psd ibias_ring] [y psd vdd]
+    gate xmirror ibias_ring [y gates ibias_ring]
+    fingers xmirror vdd vbn [y psd vdd] [y psd vbn]
+    gate xdiodep vbp [y gates vbp]
+    fingers xdiodep vdd vbp [y psd vdd] [y psd vbp]
+    foreach name {xdiode xmirror xdiodep} { body $name vdd [y psd vdd] }
+    set x [ports {vss vdd vctrl ibias_ring vbn vbp}]
+    riser degen $x
+    tracks
+}
+
+# top: the pieces side by side over one channel that joins their ports
+proc ring {} {
+    begin ring
+    set nets {vss vdd vctrl ibias_ring vbn vbp inj}
+    foreach bit {0 1 2 3 4 5} { lappend nets band$bit bit$bit bit${bit}_n }
+    lappend nets out_div out_pre out_buf vss ring1 vss ring2 vss ring3 vss
+    set base 0.8
+    foreach net [lreverse $nets] {
+        track $net $base
+        set ::Y(top,$net) $base
+        set base [expr {$base + $::pitch}]
+    }
+    set base [expr {$base + 0.5}]
+
+    set x 0.0
+    set pieces [list ring_drivers {} ring_bias {}]
+    foreach k {1 2 3} {
+        set before [expr {($k + 1) % 3 + 1}]
+        lappend pieces ring_stage [list g [expr {$k == 1 ? "inj" : "vss"}] in ring$before out ring$k]
+        lappend pieces ring_tap [list in ring$k out [lindex {out_div out_pre out_buf} [expr {$k - 1}]]]
+        lappend pieces ring_bank [list node ring$k]
+    }
+    set ringstart ""
+    foreach {piece map} $pieces {
+        lassign $::size($piece) x1 y1 x2 y2
+        set left [expr {$x - $x1}]
+        getcell $piece child 0 0 parent [i $left] [i $base]
+        if {$piece eq "ring_stage" && $ringstart eq ""} { set ringstart $x }
+        foreach key [array names ::port $piece,*] {
+            set net [lindex [split $key ,] 1]
+            if {[dict exists $map $net]} { set net [dict get $map $net] }
+            riser $net [expr {$left + $::port($key)}] "" $base
+        }
+        set x [expr {$x + $x2 - $x1 + 1.0}]
+    }
+    foreach k {1 2 3} {
+        reach ring$k $::Y(top,ring$k) $ringstart
+        reach ring$k $::Y(top,ring$k) [expr {$x - 1.0}]
+    }
+
+    foreach key [array names ::T] {
+        lassign $::T($key) y x1 x2
+        set net [lindex [split $key ,] 0]
+        if {[info exists labelled($net)] || $x2 < $x1} { continue }
+        set labelled($net) 1
+        box values [i [expr {$x1 - 0.2}]] [i [expr {$y - 0.1}]] [i [expr {$x1}]] [i [expr {$y + 0.1}]]
+        label $net c m2
+    }
+    tracks
+}
+
+stage
+tap
+bank
+drivers
+bias
+ring
+gds write ring
+quit -noprompt
