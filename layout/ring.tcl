@@ -199,6 +199,7 @@ proc riser {net x {bottom ""} {top ""}} {
 # one track a net, upwards from y; returns the next free height
 proc channel {name nets y} {
     foreach net $nets {
+        if {$net eq "-"} { set y [expr {$y + $::pitch}]; continue }
         set ::Y($name,$net) $y
         track $net $y
         set y [expr {$y + $::pitch}]
@@ -233,18 +234,18 @@ proc top {names} {
 # ring stage: current-starved inverter, with one injection switch or its dummy on the output
 proc stage {} {
     begin ring_stage
-    set y [channel nsd {vss bottom out} 0.8]
+    set y [channel nsd {vss bottom - out} 0.8]
     set yn [expr {$y + 0.2}]
     set x 8.0
     foreach name {xn_a xn_b} { set x [mos $name nfet 4 0.15 $x $yn] }
-    set x [mos xstarven nfet 6 0.5 $x $yn 8]
     set x [mos xinject nfet 2 0.15 $x $yn]
-    set y [channel gates {in vbn g vbp} [expr {[top {xn_a xn_b xstarven xinject}] + 0.8}]]
+    set x [mos xstarven nfet 6 0.5 $x $yn 8]
+    set y [channel gates {vbn g - in - vbp} [expr {[top {xn_a xn_b xstarven xinject}] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 8.0
     foreach name {xp_a xp_b} { set x [mos $name pfet 8 0.15 $x $yp] }
     set x [mos xstarvep pfet 6 0.5 $x $yp 14]
-    channel psd {vdd top out} [expr {[top {xp_a xp_b xstarvep}] + 0.8}]
+    channel psd {vdd top - out} [expr {[top {xp_a xp_b xstarvep}] + 0.8}]
 
     foreach name {xn_a xn_b} {
         gate $name in [y gates in]
@@ -316,21 +317,22 @@ proc topplate {name y} {
 proc bank {} {
     begin ring_bank
     set sizes $::sizes
-    set y [channel sd {vss vdd node plate0 plate1 plate2 plate3 plate4 plate5} 0.8]
+    set y [channel sd {node - vdd vss plate0 plate1 plate2 plate3 plate4 plate5} 0.8]
     set yn [expr {$y + 0.2}]
+
+    # keepers on the node first, so that its track stays short
     set x 14.0
+    foreach bit {5 4 3 2 1 0} {
+        if {$bit < 2} { lassign [dict get $sizes keeper$bit] kw kl } else { set kw 0.42; set kl 0.15 }
+        set x [mos xkeeper$bit nfet $kw $kl $x $yn]
+    }
     foreach bit {0 1 2 3 4 5} {
-        switch $bit {
-            0 - 1 { lassign [dict get $sizes switch$bit] w count; lassign [dict get $sizes keeper$bit] kw kl }
-            default { set w 0.84; set count [expr {1 << ($bit - 2)}]; set kw 0.42; set kl 0.15 }
-        }
-        if {$w > 1.68} { set count [expr {round($count * $w / 1.68)}]; set w 1.68 }
+        if {$bit < 2} { lassign [dict get $sizes switch$bit] w count } else { set w 0.84; set count [expr {1 << ($bit - 2)}] }
         set ::parts($bit) {}
         for {set k 0} {$k < $count} {incr k} {
             lappend ::parts($bit) xswitch${bit}_$k
             set x [mos xswitch${bit}_$k nfet $w 0.15 $x $yn]
         }
-        set x [mos xkeeper$bit nfet $kw $kl $x $yn]
     }
     set y [channel gates {bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n} [expr {[top $::devices(ring_bank)] + 0.8}]]
 
@@ -341,26 +343,28 @@ proc bank {} {
             drain $name 1 vss [y sd vss]
             body $name vss [y sd vss]
         }
+        set far [expr {$bit < 2 ? "vdd" : "node"}]
         gate xkeeper$bit bit${bit}_n [y gates bit${bit}_n]
-        drain xkeeper$bit 0 plate$bit [y sd plate$bit]
-        drain xkeeper$bit 1 [expr {$bit < 2 ? "vdd" : "node"}] [y sd [expr {$bit < 2 ? "vdd" : "node"}]]
+        drain xkeeper$bit 0 $far [y sd $far]
+        drain xkeeper$bit 1 plate$bit [y sd plate$bit]
         body xkeeper$bit vss [y sd vss]
     }
 
-    # MIM columns: a lower and an upper unit share a plate, one riser a group
+    # MIM columns: an upper unit shares its lower neighbour's plate, and its top plate joins
+    # the lower one's straight down; one node strap runs under the lower row
     set strap [expr {$y + 0.6}]
     set lower [expr {$strap + 2.6}]
     set upper [expr {$lower + 3.0}]
-    set over [expr {$upper + 2.6}]
     set first 16.5
     set column 0
-    set xc [expr {$first}]
+    set xc $first
     mim xcap2 $xc [expr {$upper + 0.8}]
     mim xcap0_0 $xc $lower
-    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1]]
-    set nodes {xcap2 xcap0_0}
-    set lowers {xcap0_0}
+    topplate xcap0_0 $strap
+    lassign $::M(xcap2) x1 - x2 y2
+    rect m4 $x1 [lindex $::M(xcap0_0) 1] $x2 $y2
     riser plate0 [expr {$xc - 1.0}] "" [expr {$lower - 1.0}]
+    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1] fixed vss 1]
     foreach {group net count} $groups {
         set start [expr {$column + 1}]
         for {set k 0} {$k < $count} {incr k} {
@@ -368,26 +372,26 @@ proc bank {} {
                 incr column
                 set xc [expr {$first + $column * $::mimpitch}]
                 mim x${group}_$k $xc $lower
-                lappend lowers x${group}_$k
+                topplate x${group}_$k $strap
                 if {$column > $start} {
                     rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
                 }
             } else {
                 mim x${group}_$k $xc $upper
                 rect m3 [expr {$xc - 1.93}] [expr {$lower + 1.1}] [expr {$xc + 1.93}] [expr {$upper - 1.1}]
+                lassign $::M(x${group}_$k) x1 - x2 y2
+                rect m4 $x1 [lindex $::M(x${group}_[expr {$k - 1}]) 1] $x2 $y2
             }
-            lappend nodes x${group}_$k
         }
-        if {$count > 0} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - 1.0}] }
+        if {$count > 0 && $group ne "fixed"} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - 1.0}] }
     }
-    set nodeend [expr {$first + $column * $::mimpitch}]
+    set nodeend $xc
+    rect m4 [expr {$first - 1.6}] [expr {$strap - 0.25}] [expr {$nodeend + 0.1}] [expr {$strap + 0.25}]
+    via via3 [expr {$first + 1.0}] $strap
+    riser node [expr {$first + 1.0}] "" $strap
 
-    # dividers to vss, with the fixed node capacitor over the first
-    set dividers {}
-    set xfixed [expr {$first + ($column + 1) * $::mimpitch}]
-    mim xfixed $xfixed $upper
-    rect m3 [expr {$xfixed - 1.93}] [expr {$lower + 1.1}] [expr {$xfixed + 1.93}] [expr {$upper - 1.1}]
-    lappend nodes xfixed
+    # dividers to vss, their plates bridged to the fixed capacitor's
+    set xfixed $xc
     foreach {group net} {divider1 plate1 divider0 plate0} {
         set start [expr {$column + 1}]
         for {set k 0} {$k < [dict get $sizes $group]} {incr k} {
@@ -395,9 +399,7 @@ proc bank {} {
             set xc [expr {$first + $column * $::mimpitch}]
             mim x${group}_$k $xc $lower
             topplate x${group}_$k $strap
-            if {$column > $start - 1 && $xc > $xfixed} {
-                rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
-            }
+            rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
         }
         set x1 [expr {$first + $start * $::mimpitch}]
         rect m4 [expr {$x1 - 1.6}] [expr {$strap - 0.25}] [expr {$xc + 0.1}] [expr {$strap + 0.25}]
@@ -406,20 +408,11 @@ proc bank {} {
     }
     riser vss [expr {$xfixed - 1.0}] "" [expr {$lower - 1.0}]
 
-    # node straps below the lower row and above the upper row, joined on the left
-    foreach name $lowers { topplate $name $strap }
-    foreach name $nodes { if {$name ni $lowers} { topplate $name $over } }
-    rect m4 12.75 [expr {$strap - 0.25}] [expr {$nodeend + 0.1}] [expr {$strap + 0.25}]
-    rect m4 12.75 [expr {$over - 0.25}] [expr {$xfixed + 0.1}] [expr {$over + 0.25}]
-    rect m4 12.75 [expr {$strap - 0.25}] 13.25 [expr {$over + 0.25}]
-    via via3 [expr {$first + 1.0}] $strap
-    riser node [expr {$first + 1.0}] "" $strap
-
     # bit 2 plate leaves on the left, past the lower unit
     rect m3 12.43 [expr {$upper + 0.5}] [expr {$first - 1.9}] [expr {$upper + 1.1}]
     riser plate2 12.6 "" [expr {$upper + 1.1}]
 
-    ports {vss vdd node bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n}
+    ports {node vss vdd bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n}
     tracks
 }
 
@@ -499,53 +492,99 @@ proc bias {} {
     tracks
 }
 
-# top: the pieces side by side over one channel that joins their ports
+# metal3 from a port at height top down to the tracks of its net that lie above floor
+proc drop {net x top floor} {
+    set low $top
+    foreach key [array names ::T $net,*] {
+        set y [lindex $::T($key) 0]
+        if {$y < $floor || $y > $top} { continue }
+        reach $net $y $x
+        via via2 $x $y
+        set low [expr {min($low, $y)}]
+    }
+    if {$low == $top} { error "port $net at $x has no track" }
+    rect m3 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$top + 0.17}]
+}
+
+# top: one row for the drivers and the bias, then one row a ring node (bank, stage, tap),
+# each over its own channel; shared nets run up the left edge, the ring nodes up a gap
+# between the banks and the stages, each over two rows so that all three are alike
 proc ring {} {
     begin ring
-    set nets {vss vdd vctrl ibias_ring vbn vbp inj}
-    foreach bit {0 1 2 3 4 5} { lappend nets band$bit bit$bit bit${bit}_n }
-    lappend nets out_div out_pre out_buf vss ring1 vss ring2 vss ring3 vss
-    set base 0.8
-    foreach net [lreverse $nets] {
-        track $net $base
-        set ::Y(top,$net) $base
-        set base [expr {$base + $::pitch}]
-    }
-    set base [expr {$base + 0.5}]
-
-    set x 0.0
-    set pieces [list ring_drivers {} ring_bias {}]
+    set bits {}
+    foreach bit {0 1 2 3 4 5} { lappend bits bit$bit bit${bit}_n }
+    set bands {band0 band1 band2 band3 band4 band5}
+    set rows [list [list [concat vss vdd vctrl ibias_ring vbn vbp $bands $bits] ring_drivers {} ring_bias {}]]
     foreach k {1 2 3} {
         set before [expr {($k + 1) % 3 + 1}]
-        lappend pieces ring_stage [list g [expr {$k == 1 ? "inj" : "vss"}] in ring$before out ring$k]
-        lappend pieces ring_tap [list in ring$k out [lindex {out_div out_pre out_buf} [expr {$k - 1}]]]
-        lappend pieces ring_bank [list node ring$k]
-    }
-    set ringstart ""
-    foreach {piece map} $pieces {
-        lassign $::size($piece) x1 y1 x2 y2
-        set left [expr {$x - $x1}]
-        getcell $piece child 0 0 parent [i $left] [i $base]
-        if {$piece eq "ring_stage" && $ringstart eq ""} { set ringstart $x }
-        foreach key [array names ::port $piece,*] {
-            set net [lindex [split $key ,] 1]
-            if {[dict exists $map $net]} { set net [dict get $map $net] }
-            riser $net [expr {$left + $::port($key)}] "" $base
-        }
-        set x [expr {$x + $x2 - $x1 + 1.0}]
-    }
-    foreach k {1 2 3} {
-        reach ring$k $::Y(top,ring$k) $ringstart
-        reach ring$k $::Y(top,ring$k) [expr {$x - 1.0}]
+        set out [lindex {out_div out_pre out_buf} [expr {$k - 1}]]
+        set gate [expr {$k == 1 ? "inj" : "vss"}]
+        set nets [concat ring$before - - vdd vbp vbn vss $out - - ring$k - - $bits [expr {$k == 1 ? "inj" : ""}]]
+        lappend rows [list $nets ring_bank [list node ring$k] gap {} ring_stage [list g $gate in ring$before out ring$k] ring_tap [list in ring$k out $out]]
     }
 
-    foreach key [array names ::T] {
-        lassign $::T($key) y x1 x2
-        set net [lindex [split $key ,] 0]
-        if {[info exists labelled($net)] || $x2 < $x1} { continue }
-        set labelled($net) 1
-        box values [i [expr {$x1 - 0.2}]] [i [expr {$y - 0.1}]] [i [expr {$x1}]] [i [expr {$y + 0.1}]]
-        label $net c m2
+    set y 0.8
+    set row 0
+    foreach entry $rows {
+        set floor $y
+        foreach net [lindex $entry 0] {
+            if {$net ne "-"} {
+                track $net $y
+                set ::Y(row$row,$net) $y
+            }
+            set y [expr {$y + $::pitch}]
+        }
+        set base [expr {$y + 0.5}]
+        set x 0.0
+        set height 0
+        foreach {piece map} [lrange $entry 1 end] {
+            if {$piece eq "gap"} {
+                set ::gap $x
+                set x [expr {$x + 10.0}]
+                continue
+            }
+            lassign $::size($piece) x1 y1 x2 y2
+            set width [expr {$x2 - $x1}]
+            # the bank is mirrored, so that its ports face the stage
+            if {$piece eq "ring_bank"} {
+                set origin [expr {$x + $x2}]
+                getcell $piece h child 0 0 parent [i $origin] [i $base]
+            } else {
+                set origin [expr {$x - $x1}]
+                getcell $piece child 0 0 parent [i $origin] [i $base]
+            }
+            foreach key [array names ::port $piece,*] {
+                set net [lindex [split $key ,] 1]
+                if {[dict exists $map $net]} { set net [dict get $map $net] }
+                set px [expr {$piece eq "ring_bank" ? $origin - $::port($key) : $origin + $::port($key)}]
+                drop $net $px $base $floor
+            }
+            set x [expr {$x + $width + 1.0}]
+            set height [expr {max($height, $y2)}]
+        }
+        set y [expr {$base + $height + 1.5}]
+        incr row
+    }
+
+    set x -1.0
+    foreach net [concat vss vdd vbn vbp $bits] {
+        riser $net $x
+        set x [expr {$x - 0.8}]
+    }
+    set span [expr {$::Y(row3,ring3) - $::Y(row1,ring3)}]
+    foreach k {1 2 3} {
+        set low [dict get [list 1 $::Y(row1,ring1) 2 [expr {$::Y(row3,ring2) - $span}] 3 $::Y(row1,ring3)] $k]
+        riser ring$k [expr {$::gap + 2.5 * $k - 1.0}] $low [expr {$low + $span}]
+    }
+
+    foreach net [concat vdd vss vctrl ibias_ring $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
+        foreach key [lsort [array names ::T $net,*]] {
+            lassign $::T($key) y x1 x2
+            if {$x2 < $x1} { continue }
+            box values [i $x1] [i [expr {$y - 0.1}]] [i [expr {$x1 + 0.2}]] [i [expr {$y + 0.1}]]
+            label $net c m2
+            break
+        }
     }
     tracks
 }

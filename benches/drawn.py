@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ring as ringbench  # noqa: E402
+from ring import BenchError  # noqa: E402
+
+LOW_TARGET, HIGH_TARGET = 800e6, 1000e6
+FASTEST, SLOWEST = 0, 63
+VCTRL_HIGH, VCTRL_LOW = 1.3, 0.5
+LOADS = ("cells/div2.spice", "cells/pre32.spice", "cells/outbuf.spice")
+# highest frequency that each point's time step still resolves with 56 steps a cycle, and the
+# lowest that its window still counts; a point outside is run again with a window around it
+WINDOWS = {"fast": (2.0e9, 0.4), "slow": (1.0e9, 0.3)}
+
+
+def circuit(env):
+    vdd = env["vdd"]
+    root = Path.cwd()
+    lines = [
+        "* extracted ring with its next stages",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+    ]
+    lines += [f".include {root / load}" for load in LOADS]
+    lines += [
+        ".options method=trap",
+        "",
+        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
+        f"vring vring 0 {vdd}",
+        f"vctrl vctrl 0 {ringbench.VCTRL_PRESET}",
+        "ibias ibias_ring 0 20u",
+    ]
+    lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
+    lines += [
+        "",
+        "* next stages on their own supply, dividers held in reset for the first ns",
+        f"vloads vloads 0 {vdd}",
+        f"vreset reset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
+        "xdivider vloads 0 out_div reset divided div2",
+        "xprescaler vloads 0 out_pre reset prescaled pre32",
+        "xbuffer vloads 0 out_buf spine outbuf",
+        "cspine spine 0 0.5p",
+        "",
+        "* one injection kick starts the ring",
+        f"vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd} 0.55n {vdd} 0.6n 0)",
+        ".save v(ring1) i(vring)",
+    ]
+    return lines
+
+
+def control(vdd, points):
+    lines = []
+    for label, code, vctrl, (target, slowest) in points:
+        lines += [f"let code = {code}"] + ringbench.measurement(vdd, target, slowest, vctrl)
+        lines.append(f"echo drawn_point {label} {code} {vctrl} $&f")
+    return lines
+
+
+def frequencies(text, labels):
+    """{label: Hz} from the drawn_point lines; a missing, stopped or unread point fails."""
+    found = {}
+    for label, code, vctrl, value in re.findall(r"(?m)^drawn_point (\S+) (\S+) (\S+) (\S+)\s*$", text):
+        try:
+            frequency = float(value)
+        except ValueError:
+            raise BenchError(f"unreadable frequency {value!r} for {label}") from None
+        if frequency <= 0:
+            raise BenchError(f"no oscillation counted in band {code} at vctrl {vctrl} V ({label})")
+        found[label] = frequency
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise BenchError(f"no frequency printed for {', '.join(missing)}")
+    return found
+
+
+def span_margin(fastest, slowest):
+    """Lesser margin, in %, by which the fastest band passes 1.0 GHz and the slowest stays under 800 MHz."""
+    if fastest <= 0 or slowest <= 0:
+        raise BenchError("band frequencies must be positive")
+    high = (fastest - HIGH_TARGET) / HIGH_TARGET * 100
+    low = (LOW_TARGET - slowest) / LOW_TARGET * 100
+    return min(high, low), high, low
+
+
+def run(env, name, points):
+    deck = env["folder"] / f"{name}.sp"
+    log = env["folder"] / f"{name}.log"
+    text = circuit(env) + ["", ".control", "set num_threads=1", "setplot const"] + control(env["vdd"], points)
+    deck.write_text("\n".join(text + [".endc", ".end", ""]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=env["folder"])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small",
+                                         done.stdout + done.stderr):
+        raise BenchError(f"ngspice failed in {deck}; see {log}")
+    return done.stdout, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def main():
+    env = ringbench.environment()
+    points = [("fast", FASTEST, VCTRL_HIGH, WINDOWS["fast"]), ("slow", SLOWEST, VCTRL_LOW, WINDOWS["slow"])]
+    text, cpu = run(env, "drawn", points)
+    found = frequencies(text, [label for label, *_ in points])
+
+    # a point faster than its step resolves, or slower than its window, runs again around its frequency
+    again = []
+    for label, code, vctrl, (target, slowest) in points:
+        if not slowest * target <= found[label] <= target:
+            again.append((label, code, vctrl, (1.2 * found[label], 0.6)))
+    if again:
+        text, seconds = run(env, "drawn_again", again)
+        cpu += seconds
+        found.update(frequencies(text, [label for label, *_ in again]))
+
+    margin, high, low = span_margin(found["fast"], found["slow"])
+    figures = {
+        "span_margin_pct": margin,
+        "fastest_ghz": found["fast"] / 1e9,
+        "slowest_ghz": found["slow"] / 1e9,
+        "high_margin_pct": high,
+        "low_margin_pct": low,
+        "cpu_s": cpu,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"drawn bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
