@@ -53,12 +53,17 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 .subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 
 * starving bias
+* The tuning current is split between the diode at ibias_ring, which feeds both starving lines, and
+* vbp, which feeds the pfet line alone. From ss_125c_1v71 to ff_m40c_1v89 the ring's gain from both
+* lines rises by about 1.36 and its gain from the pfet line falls by about 1.35, so the split holds
+* the fine range within a few percent over corners.
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
-xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=150 $ about 5 uA at vctrl = 1.3 V, sets the fine gain
+xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fiftieth of the tuning current, times 4 in the mirror
+xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ about 33 uA at vctrl = 1.3 V, sets the fine gain
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
 xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.5 ad=3.045 as=3.045 pd=21.58 ps=21.58
 
 * ring
