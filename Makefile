@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout figures-layout
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -20,6 +20,9 @@ build/layout/ring.gds: layout/ring.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/ring.tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/ring.gds
+
+figures-layout: build/layout/ring.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ring.gds doc/figures/ring_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q

@@ -15,7 +15,7 @@ VCTRL_HIGH, VCTRL_LOW = 1.3, 0.5
 LOADS = ("cells/div2.spice", "cells/pre32.spice", "cells/outbuf.spice")
 # highest frequency that each point's time step still resolves with 56 steps a cycle, and the
 # lowest that its window still counts; a point outside is run again with a window around it
-WINDOWS = {"fast": (2.0e9, 0.4), "slow": (1.0e9, 0.3)}
+WINDOWS = {"fast": (2.0e9, 0.25), "slow": (1.0e9, 0.2)}
 
 
 def circuit(env):
@@ -62,13 +62,17 @@ def control(vdd, points):
 
 
 def frequencies(text, labels):
-    """{label: Hz} from the drawn_point lines; a missing, stopped or unread point fails."""
+    """{label: Hz} from the drawn_point lines, None where the ring ran slower than its window;
+    a missing, stopped or unread point fails."""
     found = {}
     for label, code, vctrl, value in re.findall(r"(?m)^drawn_point (\S+) (\S+) (\S+) (\S+)\s*$", text):
         try:
             frequency = float(value)
         except ValueError:
             raise BenchError(f"unreadable frequency {value!r} for {label}") from None
+        if frequency == -1:
+            found[label] = None
+            continue
         if frequency <= 0:
             raise BenchError(f"no oscillation counted in band {code} at vctrl {vctrl} V ({label})")
         found[label] = frequency
@@ -108,15 +112,20 @@ def main():
     text, cpu = run(env, "drawn", points)
     found = frequencies(text, [label for label, *_ in points])
 
-    # a point faster than its step resolves, or slower than its window, runs again around its frequency
+    # a point faster than its step resolves runs again around its frequency, one slower than its
+    # window again below it
     again = []
     for label, code, vctrl, (target, slowest) in points:
-        if not slowest * target <= found[label] <= target:
+        if found[label] is None:
+            again.append((label, code, vctrl, (slowest * target, 0.2)))
+        elif found[label] > target:
             again.append((label, code, vctrl, (1.2 * found[label], 0.6)))
     if again:
         text, seconds = run(env, "drawn_again", again)
         cpu += seconds
         found.update(frequencies(text, [label for label, *_ in again]))
+        if None in found.values():
+            raise BenchError("a band ran slower than every window")
 
     margin, high, low = span_margin(found["fast"], found["slow"])
     figures = {

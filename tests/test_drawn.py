@@ -46,6 +46,10 @@ def test_frequencies_fails_on_garbled_or_stopped_points():
     with pytest.raises(drawn.BenchError):
         drawn.frequencies("drawn_point fast 0 1.3 1.2e9x\ndrawn_point slow 63 0.5 6e8\n", ["fast", "slow"])
     with pytest.raises(drawn.BenchError):
-        drawn.frequencies("drawn_point fast 0 1.3 -1\ndrawn_point slow 63 0.5 6e8\n", ["fast", "slow"])
-    with pytest.raises(drawn.BenchError):
         drawn.frequencies("drawn_point fast 0 1.3 -2\ndrawn_point slow 63 0.5 6e8\n", ["fast", "slow"])
+
+
+def test_frequencies_marks_a_ring_slower_than_its_window():
+    found = drawn.frequencies("drawn_point fast 0 1.3 -1\ndrawn_point slow 63 0.5 6e8\n", ["fast", "slow"])
+    assert found["fast"] is None
+    assert found["slow"] == pytest.approx(6e8)
