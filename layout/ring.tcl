@@ -1,9 +1,12 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the tuning branch and bits 0 and 1
+# parts that change with the tuning branch and bits 0 and 1: MOSFETs as total w, l and fingers,
+# the resistor as w and l, MIMs in units
 set sizes {
-    tune      {nfet 1 1 1}
-    degen     {0.35 150 6}
+    tune      {0.42 4 1}
+    tunep     {8 1 2}
+    mirrorn   {5.2 0.5 2}
+    degen     {0.35 11}
     cap0      1
     divider0  3
     switch0   {0.84 1}
@@ -55,6 +58,16 @@ proc shapes {def} {
     return $layers
 }
 
+# whether a rectangle lies within one of a list
+proc over {inner boxes} {
+    lassign $inner x1 y1 x2 y2
+    foreach b $boxes {
+        lassign $b bx1 by1 bx2 by2
+        if {$x1 >= $bx1 && $y1 >= $by1 && $x2 <= $bx2 && $y2 <= $by2} { return 1 }
+    }
+    return 0
+}
+
 proc shift {boxes dx dy} {
     set moved {}
     foreach b $boxes {
@@ -88,13 +101,24 @@ proc place {name gencell params x y {edge b}} {
 # a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet
 proc mos {name type w l x y {nf 1} {edge b}} {
     if {$type eq "nfet"} { set c {topc 1 botc 0}; set tap psubdiffcont } else { set c {topc 0 botc 1}; set tap nsubdiffcont }
+    # a gate contact over 3 um long would be wide metal beside the drains: local interconnect only,
+    # with one contact to metal in its middle
+    if {$l > 3} { lappend c viagate 0 }
     lassign [place $name sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
-    set gates [dict get $layers polycont]
     set ::G($name) {}
     set ::SD($name) {}
     foreach contact [dict get $layers viali] {
         set moved [lindex [shift [list $contact] $ox $oy] 0]
-        if {$contact in $gates} { lappend ::G($name) $moved } else { lappend ::SD($name) $moved }
+        if {[over $contact [dict get $layers polycont]]} { lappend ::G($name) $moved } else { lappend ::SD($name) $moved }
+    }
+    if {$::G($name) eq ""} {
+        foreach contact [shift [dict get $layers polycont] $ox $oy] {
+            lassign $contact x1 y1 x2 y2
+            set xc [expr {($x1 + $x2) / 2}]
+            set yc [expr {($y1 + $y2) / 2}]
+            via mcon $xc $yc
+            lappend ::G($name) [list [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]]
+        }
     }
     set ::SD($name) [lsort -real -index 0 $::SD($name)]
     set ::G($name) [lsort -real -index 0 $::G($name)]
@@ -102,19 +126,21 @@ proc mos {name type w l x y {nf 1} {edge b}} {
     return $::right($name)
 }
 
-# high-resistance poly folded into segments; each bend reads as 2 w of length
-proc resistor {name w l segments x y} {
-    set length [expr {round(($l + 2 * $w * ($segments - 1)) / $segments * 100) / 100.0}]
-    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $length nx $segments snake 1] $x $y] ox oy layers
-    set ::SD($name) {}
-    foreach end [lsort -real -index 0 [shift [dict get $layers xpolycontact] $ox $oy]] {
-        lassign $end x1 y1 x2 y2
-        set xc [expr {($x1 + $x2) / 2}]
-        via mcon $xc [expr {$y1 + 0.3}]
-        lappend ::SD($name) [list [expr {$xc - 0.085}] [expr {$y1 + 0.215}] [expr {$xc + 0.085}] [expr {$y1 + 0.385}]]
-    }
+# high-resistance poly, straight, so that its drawn length is its length; the upper end's
+# wire turns down beside the guard ring
+proc resistor {name w l x y} {
+    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx 1] $x $y] ox oy layers
+    lassign [lsort -real -index 1 [shift [dict get $layers viali] $ox $oy]] low high
+    set ::SD($name) [list $low]
+    lassign $high x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2}]
+    set side [expr {$::right($name) + 0.4}]
+    rect m1 [expr {$xc - 0.115}] [expr {$y2 - 0.445}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+    set bottom [lindex $::box($name) 1]
+    rect m1 [expr {$side - 0.115}] [expr {$bottom + 0.2}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+    lappend ::SD($name) [list [expr {$side - 0.085}] [expr {$bottom + 0.2}] [expr {$side + 0.085}] [expr {$bottom + 0.4}]]
     set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers psubdiffcont]] 0]] $ox $oy] 0]
-    return $::right($name)
+    return [expr {$side + 1.0}]
 }
 
 # tracks: horizontal metal2 of one net in one channel
@@ -454,15 +480,16 @@ proc drivers {} {
 # starving bias: the tuning branch sets the mirror's current from vctrl
 proc bias {} {
     begin ring_bias
-    lassign [dict get $::sizes tune] - tw tl tnf
     set y [channel nsd {vss ibias_ring vbn vbp degen} 0.8]
     set yn [expr {$y + 0.2}]
     set x 10.0
     set x [mos xdioden nfet 3 0.5 $x $yn 2]
-    set x [mos xmirrorn nfet 3 0.5 $x $yn 2]
-    set x [mos xtune nfet $tw $tl $x $yn $tnf]
-    lassign [dict get $::sizes degen] rw rl rn
-    set x [resistor xdegen $rw $rl $rn $x $yn]
+    foreach name {mirrorn tune tunep} {
+        lassign [dict get $::sizes $name] w l nf
+        set x [mos x$name nfet [expr {$w / $nf}] $l $x $yn $nf]
+    }
+    lassign [dict get $::sizes degen] rw rl
+    set x [resistor xdegen $rw $rl $x $yn]
     set y [channel gates {vbn vctrl ibias_ring vbp} [expr {[top $::devices(ring_bias)] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 10.0
@@ -477,9 +504,11 @@ proc bias {} {
     fingers xmirrorn vss vbp [y nsd vss] [y nsd vbp]
     gate xtune vctrl [y gates vctrl]
     fingers xtune ibias_ring degen [y nsd ibias_ring] [y nsd degen]
+    gate xtunep vctrl [y gates vctrl]
+    fingers xtunep degen vbp [y nsd degen] [y nsd vbp]
     drain xdegen 0 degen [y nsd degen]
     drain xdegen 1 vss [y nsd vss]
-    foreach name {xdioden xmirrorn xtune xdegen} { body $name vss [y nsd vss] }
+    foreach name {xdioden xmirrorn xtune xtunep xdegen} { body $name vss [y nsd vss] }
     gate xdiode ibias_ring [y gates ibias_ring]
     fingers xdiode ibias_ring vdd [y psd ibias_ring] [y psd vdd]
     gate xmirror ibias_ring [y gates ibias_ring]
