@@ -1,0 +1,7 @@
+# Layout: the drawn ring nodes carry twice the schematic's capacitance
+
+The first layout placed the three stages, taps and banks side by side over one channel, with the ring nodes on metal2 tracks across the whole block between vss tracks, so that all three were alike. Magic's extraction put 150.6 fF of wiring on each node, 92 fF of it to vss, and band 0 ran at about 0.66 GHz at tt_27c_1v80 against 1.70 GHz on the schematic. The tracks were 370 um long, and most of their capacitance was to the shielding vss tracks beside them.
+
+Rows of one node each (bank, stage and tap over their own channel) brought the wiring down to 98 fF a node, and mirroring the banks so that their ports face a gap that carries the ring risers, putting the node keepers first in the bank and joining the upper MIM units straight down to the lower ones brought it to 80.5 fF. Band 0 then ran at 0.714 GHz at tt_27c_1v80, 0.624 GHz at ss_125c_1v71 and 0.852 GHz at ff_m40c_1v89 (drawn bench), and drawn_span reads -28.6, -37.6 and -14.8 %.
+
+About 13 fF of each node comes with the kit's 2 um x 2 um MIM units as Magic extracts them, and a further 25 fF with the stages, taps and bank devices that the node joins. A tighter layout could save perhaps 15 to 25 fF of the remainder, which is not enough for 1.05 GHz at ss_125c_1v71. The miss stays open until the bank is re-centred from this extraction.
