@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+import math
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ring  # noqa: E402
+from ring import BenchError  # noqa: E402
+
+FREF = 100e6
+WINDOW_CYCLES = 512
+PRESCALE = 32
+START_CODE = 32
+COARSE_STEP = 4
+COARSE_DISTANCE = 8
+WINDOW_LIMIT = 64
+STATE_LIMIT = 200000
+THRESHOLDS = {8: (126, 130), 10: (158, 162)}
+VCTRL_LOW, VCTRL_HIGH = ring.VCTRL_LOW, ring.VCTRL_HIGH
+HEADROOM = 1.15       # first guess of the fastest frequency a run must resolve
+SLOWEST = 0.6         # shortest window holds eleven edges down to this share of the guess
+RERUNS = 3
+RUNS_AT_ONCE = 2
+
+# temperature (C) and supply (V)
+CONDITIONS = {
+    "cold_high": (-40.0, 1.89),
+    "hot_low": (125.0, 1.71),
+    "hot_high": (125.0, 1.89),
+    "cold_low": (-40.0, 1.71),
+}
+
+# search condition, run condition, run temperature at the search supply
+DIRECTIONS = {
+    "warm": ("cold_high", "hot_low", "hot_high"),
+    "cool": ("hot_low", "cold_high", "cold_low"),
+}
+
+COARSE, FINE, UNDO = "coarse", "fine", "undo"
+
+
+def count_of(frequency):
+    """Exact prescaled count of one search window; the counter reads its floor or its ceiling."""
+    return frequency * WINDOW_CYCLES / (FREF * PRESCALE)
+
+
+def decide(code, mode, previous, count, target, low, high):
+    """One window of the sequencer's search. previous is None or (above, coarse, count, code).
+    Returns ("end", code or None for a failed search) or ("next", code, mode, previous)."""
+    exact = count == target
+    above = count > target
+    distance = abs(count - target)
+    in_search = low <= count <= high
+    reversal = previous is not None and above != previous[0]
+    at_end = code == 63 if above else code == 0
+    coarse = mode == COARSE and distance > COARSE_DISTANCE
+    step = COARSE_STEP if coarse else 1
+
+    if exact or (mode != UNDO and in_search):
+        return ("end", code)
+    if reversal and not previous[1]:
+        return ("end", previous[3] if abs(previous[2] - target) < distance else code)
+    if reversal:
+        return ("next", (code + (1 if above else -1)) % 64, UNDO, (above, False, count, code))
+    if at_end:
+        return ("end", code if in_search else None)
+    if not coarse and mode == COARSE:
+        mode = FINE
+    stepped = min(code + step, 63) if above else max(code - step, 0)
+    return ("next", stepped, mode, (above, coarse, count, code))
+
+
+def search_ends(reading, n):
+    """Every code that the search can end on when each window reads the floor or the ceiling of its count.
+    reading(code) gives the exact count of a band; None in the result is a failed search."""
+    target = 16 * n
+    low, high = THRESHOLDS[n]
+    ends = set()
+    seen = set()
+    pending = [(0, START_CODE, COARSE, None)]
+    while pending:
+        state = pending.pop()
+        if state in seen:
+            continue
+        seen.add(state)
+        if len(seen) > STATE_LIMIT:
+            raise BenchError(f"the search at N = {n} branches into more than {STATE_LIMIT} states")
+        window, code, mode, previous = state
+        if window == WINDOW_LIMIT:
+            raise BenchError(f"the search at N = {n} did not end within {WINDOW_LIMIT} windows")
+        exact = reading(code)
+        if not (isinstance(exact, (int, float)) and math.isfinite(exact) and exact >= 0):
+            raise BenchError(f"band {code} has no count ({exact!r})")
+        for count in {math.floor(exact), math.ceil(exact)}:
+            outcome = decide(code, mode, previous, count, target, low, high)
+            if outcome[0] == "end":
+                ends.add(outcome[1])
+            else:
+                pending.append((window + 1,) + outcome[1:])
+    return ends
+
+
+def margin(target, ends):
+    """Distance of target inside the range of two band ends, in % of target; negative outside."""
+    values = list(ends)
+    if len(values) != 2 or not all(isinstance(v, (int, float)) and math.isfinite(v) and v > 0 for v in values):
+        raise BenchError(f"band ends {values!r} are not two frequencies")
+    low, high = min(values), max(values)
+    return min(target - low, high - target) / target * 100
+
+
+def drift(first, middle, second):
+    """Total, temperature and supply drift in % from the band's frequencies at the first condition, at the
+    second temperature with the first supply, and at the second condition."""
+    for value in (first, middle, second):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise BenchError(f"drift needs three frequencies, got {value!r}")
+    return (second / first - 1) * 100, (middle / first - 1) * 100, (second / middle - 1) * 100
+
+
+def worst(cases):
+    """The case with the least margin, as (name, margin)."""
+    if not cases:
+        raise BenchError("no case to judge")
+    return min(cases.items(), key=lambda item: item[1])
+
+
+def parse(text, tag, fields):
+    """Numbers of the one line starting with tag."""
+    found = re.findall(rf"(?m)^{tag} (.*)$", text)
+    if len(found) != 1:
+        raise BenchError(f"expected one '{tag}' line, found {len(found)}")
+    words = found[0].split()
+    try:
+        values = [float(word) for word in words]
+    except ValueError:
+        raise BenchError(f"garbled '{tag}' line: {found[0]!r}") from None
+    if len(values) != fields or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"garbled '{tag}' line: {found[0]!r}")
+    return values
+
+
+def circuit(env, condition, solver):
+    """The ring bench's circuit at a condition, with the bias block in place of its ideal 20 uA."""
+    temperature, vdd = CONDITIONS[condition]
+    lines = ring.circuit(dict(env, vdd=vdd), 0.0, solver)
+    sources = [index for index, line in enumerate(lines) if line.split()[:2] == ["ibias", "ibias_ring"]]
+    if len(sources) != 1:
+        raise BenchError("the ring bench's circuit no longer has one ideal ibias_ring source")
+    lines[sources[0]:sources[0] + 1] = [
+        "",
+        "* bias block as at the top level, its other outputs loaded as there",
+        f"vbias vbias 0 {vdd}",
+        "xbias vbias 0 vbias ibias_cp bias_ring vpreset bias",
+        "vsense ibias_ring bias_ring 0",
+        "xcp_reference ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8",
+        "xpreset_load 0 vpreset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    ]
+    # the header sets the corner's temperature; a later .temp takes over
+    lines += [".save v(vpreset) i(vsense)", f".temp {temperature:g}"]
+    return lines
+
+
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.points = {}
+        self.bias = {}
+        self.log = []
+
+    def simulate(self, name, control, condition):
+        for solver in ("sparse", "klu"):
+            deck = self.env["folder"] / f"{name}.sp"
+            log = self.env["folder"] / f"{name}.log"
+            text = circuit(self.env, condition, solver) + ["", ".control", "set num_threads=1", "setplot const"]
+            deck.write_text("\n".join(text + control + [".endc", ".end", ""]))
+            done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=self.env["folder"])
+            output = done.stdout + done.stderr
+            log.write_text(output)
+            failed = done.returncode != 0 or re.search(
+                r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small", output)
+            if not failed:
+                return done.stdout
+        # the operating point of some bands needs the other solver, so both are tried before the run fails
+        raise BenchError(f"ngspice failed in {deck} with either solver; see {log}")
+
+    def operating_point(self, condition):
+        control = ["op", "let vp = v(vpreset)", "let ib = i(vsense)", "echo drift_bias $&vp $&ib"]
+        preset, current = parse(self.simulate(f"drift_op_{condition}", control, condition), "drift_bias", 2)
+        if not 5e-6 < current < 60e-6:
+            raise BenchError(f"the bias block gives {current * 1e6:.2f} uA to the ring at {condition}")
+        self.bias[condition] = (preset, current)
+        return preset
+
+    def frequency(self, condition, code, vctrl, guess):
+        """Frequency and ring supply current of a band, rerun until the window holds the ring and the step
+        is 56 to a cycle of the frequency measured."""
+        key = (condition, code, round(vctrl, 6))
+        if key in self.points:
+            return self.points[key]
+        vdd = CONDITIONS[condition][1]
+        reference = guess * HEADROOM
+        for _ in range(RERUNS):
+            control = [f"let code = {code}"] + ring.measurement(vdd, reference, SLOWEST, vctrl)
+            control.append("echo drift_point $&f $&iring")
+            name = f"drift_{condition}_{code}_{vctrl:.4f}".replace(".", "p")
+            f, current = parse(self.simulate(name, control, condition), "drift_point", 2)
+            if f == ring.STOPPED:
+                raise BenchError(f"the ring stopped in band {code} at {condition}, vctrl {vctrl:.3f} V")
+            if f < 0:
+                reference *= SLOWEST
+            elif f > reference:
+                reference = f * 1.02
+            else:
+                self.points[key] = (f, -current)
+                self.log.append(f"{condition} band {code} vctrl {vctrl:.4f} V: {f / 1e6:.2f} MHz")
+                return self.points[key]
+        raise BenchError(f"band {code} at {condition} was not resolved in {RERUNS} runs")
+
+    def search(self, condition):
+        """Bands that the logic's search can end on at a condition, at the bias block's preset vctrl."""
+        preset = self.operating_point(condition)
+        chosen = {}
+        for n in THRESHOLDS:
+            ends = search_ends(lambda code: count_of(self.frequency(condition, code, preset, n * FREF)[0]), n)
+            if None in ends or not ends:
+                raise BenchError(f"the search at {condition} ends in failure at N = {n}")
+            chosen[n] = sorted(ends)
+        return preset, chosen
+
+
+def main():
+    env = ring.environment()
+    bench = Bench(env)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # searches at both first conditions
+    searched = list(DIRECTIONS.values())
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        results = dict(zip((first for first, _, _ in searched),
+                           pool.map(bench.search, (first for first, _, _ in searched))))
+        list(pool.map(bench.operating_point, (middle for _, _, middle in searched)))
+
+    # band ends at the second condition, and the band at the search's vctrl at the second and middle ones
+    jobs = []
+    for direction, (first, second, middle) in DIRECTIONS.items():
+        preset, chosen = results[first]
+        for n, codes in chosen.items():
+            for code in codes:
+                guess = bench.points[(first, code, round(preset, 6))][0]
+                jobs += [(second, code, VCTRL_LOW, guess), (second, code, VCTRL_HIGH, guess),
+                         (second, code, preset, guess), (middle, code, preset, guess)]
+    # one run a point, so that no two runs write the same deck
+    jobs = list({job[:3]: job for job in jobs}.values())
+    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+        list(pool.map(lambda job: bench.frequency(*job), jobs))
+
+    figures = {}
+    cases = {}
+    for direction, (first, second, middle) in DIRECTIONS.items():
+        preset, chosen = results[first]
+        for n, codes in chosen.items():
+            target = n * FREF
+            name = f"{direction}_{n * 100}"
+            margins = {}
+            for code in codes:
+                ends = [bench.points[(second, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH)]
+                margins[code] = margin(target, ends)
+            code, cases[name] = worst(margins)
+            total, temperature, supply = drift(*(bench.points[(c, code, round(preset, 6))][0] for c in (first, middle, second)))
+            low, high = (bench.points[(second, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH))
+            figures[f"margin_{name}_pct"] = cases[name]
+            figures[f"band_{name}"] = code
+            figures[f"bands_possible_{name}"] = len(codes)
+            figures[f"low_{name}_mhz"] = low / 1e6
+            figures[f"high_{name}_mhz"] = high / 1e6
+            figures[f"drift_{name}_pct"] = total
+            figures[f"drift_{name}_temperature_pct"] = temperature
+            figures[f"drift_{name}_supply_pct"] = supply
+    figures["s1_margin_pct"] = worst(cases)[1]
+    for condition, (preset, current) in bench.bias.items():
+        figures[f"vpreset_{condition}_v"] = preset
+        figures[f"ibias_ring_{condition}_ua"] = current * 1e6
+
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    for line in bench.log:
+        print(line, file=sys.stderr)
+    for direction, (first, _, _) in DIRECTIONS.items():
+        for n, codes in results[first][1].items():
+            print(f"{direction} N = {n}: search at {first} can end on bands {codes}", file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
