@@ -23,13 +23,13 @@ cw_bottom bottom vss 8f $ wire estimate
 * bit 0
 xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=3 m=3
-xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
 xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
 xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6
-xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bits 2 to 5

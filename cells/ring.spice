@@ -11,19 +11,21 @@ xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8
 * a MIM to vss (quarter and half a unit step, because a smaller MIM is not sensible). Their off
 * plate swings only about 0.6 V, and a keeper to vdd lifts it to about vdd - vt, so it also stays
 * above ground. Dividers of three and six units keep the two cells together well below one unit,
-* so that mismatch cannot reverse the step from code x11 to the next x00.
+* so that mismatch cannot reverse the step from code x11 to the next x00. Their switches are 1.5
+* times the unit width, because the larger plate capacitance otherwise left the cells at about two
+* thirds of their weight at ss_125c_1v71.
 .subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
 xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=3 m=3 $ sets the quarter step
-xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
 xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=2 m=2
 xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=6 m=6 $ sets the half step
-xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bits 2 to 5
@@ -58,9 +60,9 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * lines rises by about 1.36 and its gain from the pfet line falls by about 1.35, so the split holds
 * the fine range within a few percent over corners.
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
-xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a fiftieth of the tuning current, times 4 in the mirror
+xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about a thirtieth of the tuning current, times 4 in the mirror
 xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ about 33 uA at vctrl = 1.3 V, sets the fine gain
+xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=12 $ about 31 uA at vctrl = 1.3 V, sets the fine gain
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
