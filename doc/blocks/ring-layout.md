@@ -59,4 +59,4 @@ The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the 
 | ss_125c_1v71 | 0.624 | 0.295 | -37.6 | 89 |
 | ff_m40c_1v89 | 0.852 | 0.445 | -14.8 | 104 |
 
-These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/layout_C -j 1` on the layout of commit 6df199b and the bench of commit f6e8e88, with up to four other ngspice runs on the machine. The row drawn_span (at least 5 %) is missed at every corner, on the fast side: no band reaches 1.0 GHz. The same bench on the schematic of commit a78e22a (`--schematic`) reads a fastest band of 1.634 GHz at tt_27c_1v80 and 2.070 GHz at ff_m40c_1v89, so the extracted ring runs at 0.41 to 0.44 of its schematic in band 0, and at 0.77 to 0.79 in band 63. The slow end keeps 44 % or more of margin at every corner. The bank has to be re-centred from this extraction (less fixed node capacitance or stronger stages) before the drawn ring can cover 1.0 GHz; see the note on the node capacitance.
+These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/layout_C -j 1` on the layout of commit 6df199b and the bench of commit f6e8e88, with up to four other ngspice runs on the machine. The row drawn_span (at least 5 %) is missed at every corner, on the fast side: no band reaches 1.0 GHz. The same bench on the schematic of commit a78e22a (`--schematic`) reads a fastest band of 1.634, 1.390 and 2.070 GHz and a slowest band of 0.455, 0.384 and 0.565 GHz at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, so the extracted ring runs at 0.41 to 0.45 of its schematic in band 0 and at 0.77 to 0.79 in band 63. The slow end keeps 44 % or more of margin at every corner. The bank has to be re-centred from this extraction (less fixed node capacitance or stronger stages) before the drawn ring can cover 1.0 GHz; see the note on the node capacitance.
