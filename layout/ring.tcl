@@ -1,19 +1,19 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the tuning branch and bits 0 and 1: MOSFETs as total w, l and fingers,
-# the resistor as w and l, MIMs in units
+# parts that change with the tuning branch and bits 0 and 1: tuning MOSFETs as total w, l and
+# fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
 set sizes {
-    tune      {0.42 4 1}
+    tune      {0.42 2.5 1}
     tunep     {8 1 2}
     mirrorn   {5.2 0.5 2}
-    degen     {0.35 11}
+    degen     {0.35 12}
     cap0      1
     divider0  3
-    switch0   {0.84 1}
+    switch0   {1.26 1}
     keeper0   {0.42 1}
     cap1      2
     divider1  6
-    switch1   {1.68 1}
+    switch1   {2.52 1}
     keeper1   {0.42 1}
 }
 set unit {2 2}
@@ -22,10 +22,11 @@ snap internal
 set pitch 0.7
 set mimpitch 5.4
 
-proc i {um} { return [expr {round($um * 200)}] }
+# um to Magic's internal grid of 5 nm
+proc grid {um} { return [expr {round($um * 200)}] }
 
 proc rect {layer x1 y1 x2 y2} {
-    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -87,7 +88,7 @@ proc place {name gencell params x y {edge b}} {
     lassign [box values] bx1 by1 bx2 by2
     set dx [expr {$x - $bx1 / 200.0}]
     set dy [expr {$edge eq "b" ? $y - $by1 / 200.0 : $y - $by2 / 200.0}]
-    move to [i $x] [i [expr {$edge eq "b" ? $y : $y - ($by2 - $by1) / 200.0}]]
+    move to [grid $x] [grid [expr {$edge eq "b" ? $y : $y - ($by2 - $by1) / 200.0}]]
     select clear
     set width [expr {($bx2 - $bx1) / 200.0}]
     set height [expr {($by2 - $by1) / 200.0}]
@@ -577,10 +578,10 @@ proc ring {} {
             # the bank is mirrored, so that its ports face the stage
             if {$piece eq "ring_bank"} {
                 set origin [expr {$x + $x2}]
-                getcell $piece h child 0 0 parent [i $origin] [i $base]
+                getcell $piece h child 0 0 parent [grid $origin] [grid $base]
             } else {
                 set origin [expr {$x - $x1}]
-                getcell $piece child 0 0 parent [i $origin] [i $base]
+                getcell $piece child 0 0 parent [grid $origin] [grid $base]
             }
             foreach key [array names ::port $piece,*] {
                 set net [lindex [split $key ,] 1]
@@ -610,7 +611,7 @@ proc ring {} {
         foreach key [lsort [array names ::T $net,*]] {
             lassign $::T($key) y x1 x2
             if {$x2 < $x1} { continue }
-            box values [i $x1] [i [expr {$y - 0.1}]] [i [expr {$x1 + 0.2}]] [i [expr {$y + 0.1}]]
+            box values [grid $x1] [grid [expr {$y - 0.1}]] [grid [expr {$x1 + 0.2}]] [grid [expr {$y + 0.1}]]
             label $net c m2
             break
         }
