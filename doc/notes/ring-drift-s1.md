@@ -1,0 +1,153 @@
+# Ring: the searched band does not hold over temperature and supply (review case S1)
+
+The band is searched once, at the preset vctrl, and the tracking loop must then hold N·fref inside that
+band's fine range (vctrl 0.5 to 1.3 V) for as long as the part runs. The drift bench (bench drift, row
+ring_drift_s1) feeds the ring from the bias block, loads its taps with div2, pre32 and outbuf with its 0.5
+pF spine as the ring bench does, and works at tt process with its own temperatures and supplies. At the
+first condition it finds every band on which the logic's search can end: the sequencer's search is replayed
+window by window from code 32 on the measured counts (frequency × 512 / (32 · 100 MHz)), each window reading
+the floor or the ceiling of its count, at the preset vctrl that the bias block gives (vpreset, 0.945 V at
+-40 C and 1.89 V, 0.854 V at 125 C and 1.71 V), not the ring bench's 0.9 V. At the second condition it
+measures each such band at vctrl 0.5 and 1.3 V, and the margin is the distance of N·fref inside that range
+in % of N·fref (negative outside), the worse band counting. The drift is the band's frequency change at the
+search's vctrl, split into a temperature part (second temperature, first supply) and a supply part.
+
+## What the bench gave
+
+A signoff sim of bench drift at tt_27c_1v80 on the schematic cells of commit 6df199b (ring of
+commit a78e22a, bias of commit 2520551), 2026-12-21, 819 s of ngspice CPU on a shared machine.
+
+| case | search | band(s) the search can end on | run | band at vctrl 0.5 / 1.3 V (MHz) | margin |
+|---|---|---|---|---|---|
+| warm, N = 8 | -40 C, 1.89 V | 18, 19 | 125 C, 1.71 V | 1160 / 1246 (band 18) | -45.0 % |
+| warm, N = 10 | -40 C, 1.89 V | 10 | 125 C, 1.71 V | 1424 / 1510 | -42.4 % |
+| cool, N = 8 | 125 C, 1.71 V | 40 | -40 C, 1.89 V | 491 / 567 | -29.1 % |
+| cool, N = 10 | 125 C, 1.71 V | 27, 28 | -40 C, 1.89 V | 614 / 694 (band 28) | -30.6 % |
+
+s1_margin_pct is -45.0 %. No case keeps its target inside the band, and in every case the target lies far
+outside the whole fine range.
+
+| case | drift at fixed vctrl | temperature part | supply part |
+|---|---|---|---|
+| warm, N = 8 | +51.8 % | +65.8 % | -8.4 % |
+| warm, N = 10 | +49.9 % | +67.8 % | -10.7 % |
+| cool, N = 8 | -35.2 % | -39.9 % | +7.8 % |
+| cool, N = 10 | -34.7 % | -40.1 % | +9.0 % |
+
+| condition | bias block's ibias_ring | vpreset |
+|---|---|---|
+| -40 C, 1.89 V | 16.57 uA | 0.945 V |
+| -40 C, 1.71 V | 16.09 uA | 0.853 V |
+| 125 C, 1.89 V | 25.06 uA | 0.946 V |
+| 125 C, 1.71 V | 24.58 uA | 0.854 V |
+
+## Cause
+
+Temperature is most of the drift, and it comes from two parts that add. The bias block is a beta multiplier,
+whose current goes as 1/(mobility · R²). Its res_high_po resistor has a temperature coefficient of only
+about +500 ppm/K, so the falling mobility wins and ibias_ring rises by 51 % from -40 to 125 C. The ring
+itself also speeds up when hot at a fixed current. A scratch run of the ring on an ideal current (ring of
+commit 5e60d63, before the tuning branch of commit a78e22a, band 20, vctrl 0.9 V) gave +22 % at 1.89 V and
++25 % at 1.71 V from -40 to 125 C at 20 uA, and a frequency that goes as the current to the power 0.68 (125
+C) to 0.77 (-40 C). Together, 1.51^0.72 × 1.22 ≈ 1.64, as measured.
+
+The supply part has the opposite sign to the estimate of a starved ring at fixed current, which runs as
+I/(C·Vdd) and would speed up at the lower supply. The ring is only lightly starved (its starving devices are
+eight times their diodes), so it likely behaves partly as a plain inverter ring, whose speed falls with the
+supply, and its short (l = 0.5 um) mirrors lose current with their drain voltage. The two were not
+separated. On the ideal current the ring slows by 8.0 % at -40 C and 5.5 % at 125 C from 1.89 to 1.71 V. The
+bias current falls 3 % with the supply as well, which adds about 2 %.
+
+## What fine range would budget it
+
+To keep N·fref inside the band at both conditions, the fine range would have to span the drift plus the
+search's acceptance (up to 2.3 % at N = 8) on both sides of the preset: from about -37 % to +54 % of the
+searched frequency, some 90 % of it. The fine gain row (ring_fine_gain, at most 150 MHz/V about 0.9 V)
+allows at most 120 MHz over 0.5 to 1.3 V, 12 % at 1.0 GHz and 15 % at 800 MHz, so no fine range that the
+gain limit admits can hold this drift. Power points the same way. A tuning branch that moved the ring's
+current by the ±45 % needed would add about as much again to a ring whose supply current already rises from
+0.76 mA (-40 C, 1.89 V) to 1.28 mA (125 C, 1.89 V) in the scratch runs below, against a ring budget of 3 mW
+at typical. The drift must be taken out at its source. With the 9 to 11 % fine range that the ring's repair
+aims at, and 2.3 % of acceptance, the band holds when the total drift between the two conditions stays
+within about ±2.5 %.
+
+## Attempts
+
+Each attempt changes a copy of the bias block under build/drift/ and leaves cells/ alone. The first runs
+measured band 20 at vctrl 0.9 V at the four conditions with the bias block on the ring of commit 5e60d63
+(scratch runs of the bench's measurement, about 17 s of CPU a point). The percentages are from -40 C and
+1.89 V.
+
+| attempt | copy of the bias block | -40 to 125 C at 1.89 V | 1.89 to 1.71 V at -40 C / 125 C | from -40 C, 1.89 V to 125 C, 1.71 V | the reverse |
+|---|---|---|---|---|---|
+| none | as committed | +62.7 % | -9.7 % / -8.4 % | +49.0 % | -32.9 % |
+| 1a | half of the core's source resistor in sky130_fd_pr__res_iso_pw | +30.3 % | -9.5 % / -6.5 % | +21.8 % | -17.9 % |
+| 1b | three quarters in res_iso_pw | +15.9 % | -9.8 % / -3.8 % | +11.5 % | -10.3 % |
+| 1c | all of it in res_iso_pw | +0.8 % | -10.4 % / -6.1 % | -5.3 % | +5.6 % |
+| 2a | 1c, and a current of (vdd - Vgs)/75 kohm (res_high_po) taken from ibias_ring, 7 output units | -7.1 % | -7.1 % / -1.7 % | -8.6 % | +9.5 % |
+| 2b | 1c, 37 kohm and 10 units (the ring then runs at 38 uA) | -7.6 % | -7.5 % / -2.5 % | -9.9 % | +11.0 % |
+| 2c | 90 % res_iso_pw, 56 kohm res_high_po, 7 units | +5.8 % | +0.4 % / +3.6 % | +9.6 % | -8.8 % |
+| 3 | all res_iso_pw, 56 kohm of res_generic_nd (0.5 um × 233 um), 6 units | -5.8 % | +4.1 % / +9.4 % | +3.1 % | -3.0 % |
+
+Attempt 1 makes the core's resistor rise with temperature (res_iso_pw, +3530 ppm/K, against +514 ppm/K for
+res_high_po), so that the bias current falls as the ring speeds up. With all of it in res_iso_pw the core's
+current falls 23 % from -40 to 125 C and the temperature part is gone, while the supply part (about -10 %
+cold) stays.
+
+Attempt 2 adds a supply-following current: a res_high_po resistor from vdd into a 2/2 um NMOS diode,
+mirrored 1:1 and turned by a 4/2 um PMOS mirror into a current that flows into ibias_ring, so that the
+ring's diode gets the core's sink less (vdd - Vgs)/R. The sink grows by the units that this current takes
+away. The beta multiplier's own output rises with the supply by 0.11 to 0.16 of its current a volt, which
+took about half of the subtracted slope, and the ring is less sensitive to the supply when hot (5.5 %
+against 8.0 % cold), so one slope over-corrects when hot or under-corrects when cold. A first sizing with
+part of the supply resistor in res_iso_pw did not run (time step too small at that resistor's deep n-well
+diode at the start of every transient at -40 C and 1.89 V) and was given up. Sizing 2c came nearest the 20
+uA design point.
+
+Attempt 3 takes the supply resistor in n-diffusion (+1420 ppm/K), so that the subtracted slope falls when
+hot, and all of the core's resistor in res_iso_pw to make up for the current it no longer takes away when
+hot. In the two directions of the case the over-corrections of temperature and supply now cancel, but not
+between the other two corners: from -40 C and 1.71 V to 125 C and 1.89 V the band moves by -9.5 %.
+
+Attempts 2c and 3 were then run through the whole bench (benches/drift.py run outside signoff with the
+header of the run above and SPICE_USERINIT_DIR set) on copies of the cells of commit 6df199b, the bias block
+changed as in the table, 2026-12-21.
+
+| figure | committed | attempt 2c | attempt 3 |
+|---|---|---|---|
+| margin, warm, N = 8 | -45.0 % | -2.6 % | +5.4 % |
+| margin, warm, N = 10 | -42.4 % | -3.0 % | +1.2 % |
+| margin, cool, N = 8 | -29.1 % | -2.8 % | +2.9 % |
+| margin, cool, N = 10 | -30.6 % | -5.2 % | -1.8 % |
+| s1_margin_pct | -45.0 % | -5.2 % | -1.8 % |
+| drift at fixed vctrl, warm, N = 8 / 10 | +51.8 / +49.9 % | +11.7 / +10.8 % | +4.7 / +6.1 % |
+| drift at fixed vctrl, cool, N = 8 / 10 | -35.2 / -34.7 % | -10.0 / -9.5 % | -4.5 / -6.6 % |
+| ibias_ring at -40 C, 1.89 V / 125 C, 1.71 V | 16.6 / 24.6 uA | 20.6 / 19.3 uA | 18.3 / 15.1 uA |
+| ngspice CPU of the bench | 819 s | 495 s | 481 s |
+
+None of the three reaches the row. The best, attempt 3, misses it by 1.8 % at N = 10 when cooling, and its
+drift of up to 6.6 % between the two conditions would need a fine range of about 18 % of the band's
+frequency, 225 MHz/V at 1.0 GHz, above the gain limit of 150 MHz/V.
+
+## Proposal
+
+Temperature and supply have to be taken out where they enter, and the bias block alone cannot do both with
+the ring as it is. The proposal, for review before anything is built into cells/, has three parts.
+
+1. The ring's starving current from a core whose resistor rises with temperature (res_iso_pw, as in
+   attempt 1c), sized so that the ring's frequency at fixed vctrl is flat from -40 to 125 C. The charge
+   pump keeps a current from the present constant-gm core, because its loop gain was set on that current's
+   behaviour, so the block carries two cores.
+2. The ring made insensitive to its supply, instead of correcting the supply in the bias current:
+   cascoded or longer starving devices and mirrors (today l = 0.5 um), and heavier starving, so that the
+   ring runs as a current-starved ring and its frequency at fixed current moves by well under 2 % from
+   1.71 to 1.89 V. This changes the ring's stages and its fine gain, so the fine-range and band rows and
+   the injection replica (injpulse's copies of the stage) follow it.
+3. The case's own fix in the logic, which no bias can replace: the alarm raised when vctrl leaves 0.5 to
+   1.3 V, and a re-search on that alarm when auto_recal is set, since a drifted loop is held at the right
+   count by injection and the frequency monitor never sees it.
+
+Attempt 3's supply slope and core resistor are not proposed, because they meet the two directions of the
+case only by cancelling a temperature over-correction against a supply over-correction, and drift by 9.5 %
+between the other two corners. res_iso_pw also needs a deep n-well beside the bias block, spreads by its own
+process corner and would make the pump current fall 23 % when hot if the pump shared its core.
