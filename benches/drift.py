@@ -221,12 +221,22 @@ class Bench:
                 return self.points[key]
         raise BenchError(f"band {code} at {condition} was not resolved in {RERUNS} runs")
 
+    def guess(self, condition, code, vctrl, otherwise):
+        """The frequency of the nearest band measured at the same condition and vctrl."""
+        known = [(abs(other - code), f) for (where, other, v), (f, _) in list(self.points.items())
+                 if where == condition and v == round(vctrl, 6)]
+        return min(known)[1] if known else otherwise
+
     def search(self, condition):
         """Bands that the logic's search can end on at a condition, at the bias block's preset vctrl."""
         preset = self.operating_point(condition)
         chosen = {}
         for n in THRESHOLDS:
-            ends = search_ends(lambda code: count_of(self.frequency(condition, code, preset, n * FREF)[0]), n)
+            def reading(code):
+                guess = self.guess(condition, code, preset, n * FREF)
+                return count_of(self.frequency(condition, code, preset, guess)[0])
+
+            ends = search_ends(reading, n)
             if None in ends or not ends:
                 raise BenchError(f"the search at {condition} ends in failure at N = {n}")
             chosen[n] = sorted(ends)
@@ -245,19 +255,24 @@ def main():
                            pool.map(bench.search, (first for first, _, _ in searched))))
         list(pool.map(bench.operating_point, (middle for _, _, middle in searched)))
 
-    # band ends at the second condition, and the band at the search's vctrl at the second and middle ones
-    jobs = []
-    for direction, (first, second, middle) in DIRECTIONS.items():
-        preset, chosen = results[first]
-        for n, codes in chosen.items():
-            for code in codes:
-                guess = bench.points[(first, code, round(preset, 6))][0]
-                jobs += [(second, code, VCTRL_LOW, guess), (second, code, VCTRL_HIGH, guess),
-                         (second, code, preset, guess), (middle, code, preset, guess)]
-    # one run a point, so that no two runs write the same deck
-    jobs = list({job[:3]: job for job in jobs}.values())
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        list(pool.map(lambda job: bench.frequency(*job), jobs))
+    # the band at the search's vctrl at the second and middle conditions, then its ends at the second
+    # one, each run guessed from the last so that few runs are repeated
+    for stage in ("drift", "ends"):
+        jobs = []
+        for direction, (first, second, middle) in DIRECTIONS.items():
+            preset, chosen = results[first]
+            for n, codes in chosen.items():
+                for code in codes:
+                    if stage == "drift":
+                        guess = bench.points[(first, code, round(preset, 6))][0]
+                        jobs += [(second, code, preset, guess), (middle, code, preset, guess)]
+                    else:
+                        guess = bench.points[(second, code, round(preset, 6))][0]
+                        jobs += [(second, code, VCTRL_LOW, guess), (second, code, VCTRL_HIGH, guess)]
+        # one run a point, so that no two runs write the same deck
+        jobs = list({job[:3]: job for job in jobs}.values())
+        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+            list(pool.map(lambda job: bench.frequency(*job), jobs))
 
     figures = {}
     cases = {}

@@ -25,7 +25,10 @@ commit a78e22a, bias of commit 2520551), 2026-12-21, 819 s of ngspice CPU on a s
 | cool, N = 10 | 125 C, 1.71 V | 27, 28 | -40 C, 1.89 V | 614 / 694 (band 28) | -30.6 % |
 
 s1_margin_pct is -45.0 %. No case keeps its target inside the band, and in every case the target lies far
-outside the whole fine range.
+outside the whole fine range. The same bench, run outside signoff on the schematic cells of commit f29eb08 (the tuning
+branch of commit f3d7a9d), 2026-12-21, read s1_margin_pct -43.8 % at N = 8 when warming, every case
+within 1.3 % of the table, in 845 s of ngspice CPU. There the search can end on one of two adjacent bands
+in every case.
 
 | case | drift at fixed vctrl | temperature part | supply part |
 |---|---|---|---|
