@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout figures-layout
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -10,7 +10,7 @@ all:
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-test: all pytest layout signoff pending
+test: all pytest layout extracted signoff pending
 
 layout: build/layout/ring.gds
 
@@ -20,6 +20,13 @@ build/layout/ring.gds: layout/ring.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		../../layout/ring.tcl < /dev/null > magic.log 2>&1
 	test -s build/layout/ring.gds
+
+# the benches of signoff/ammolite.toml simulate Magic's extraction with its parallel fingers merged
+extracted: build/extracted/ring_merged.spice
+
+build/extracted/ring_merged.spice: build/layout/ring.gds scripts/merge_parallel.py cells/ring.spice
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) scripts/merge_parallel.py build/extracted/ring.spice $@
 
 figures-layout: build/layout/ring.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ring.gds doc/figures/ring_layout.png
