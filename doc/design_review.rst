@@ -73,7 +73,7 @@ covers it. A finding whose covering part is not built yet names that part and is
      - Each deck's CPU time is recorded in the README from its own run.
 
 A second reading of the plan found five more cases. Each holds for the plan as written. None was simulated
-for this table. S1 belongs to the ring's repair and is listed in ``signoff/pending``.
+for this table. S1 belongs to the ring's repair and its row is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -91,7 +91,9 @@ for this table. S1 belongs to the ring's repair and is listed in ``signoff/pendi
      - wrong status in the field
      - Budget temperature and supply drift in the fine range (a compensated ring bias or a wider range), and
        raise the alarm when vctrl leaves its range.
-     - A ring bench that keeps the band found at -40 C and checks range and spur at 125 C. Not built yet.
+     - The drift bench (benches/drift.py, row ring_drift_s1) replays the search at -40 C and 1.89 V and
+       reads the band's range at 125 C and 1.71 V, and the reverse, at both N. The row is open: the
+       constant-gm bias current rises by half from -40 to 125 C (doc/notes/ring-drift-s1.md).
    * - S2
      - A stopped ring or prescaler returns no count, so the reference domain never sees a bad window: alarm
        stays 0 and locked stays 1 with no output, and a ring that never starts leaves the search waiting.
