@@ -1,12 +1,15 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the tuning branch and bits 0 and 1: tuning MOSFETs as total w, l and
-# fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
+# parts that change with the bias, the tuning branch and bits 0 and 1: the stage inverter as
+# pfet and nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
 set sizes {
+    inverter  {8 4 4}
+    dioden    {2.4 0.5 2}
+    diodep    {4.2 0.5 3}
     tune      {0.42 2.5 1}
-    tunep     {8 1 2}
+    tunep     {20 1 4}
     mirrorn   {5.2 0.5 2}
-    degen     {0.35 12}
+    degen     {0.35 4.8}
     cap0      1
     divider0  3
     switch0   {1.26 1}
@@ -16,7 +19,7 @@ set sizes {
     switch1   {2.52 1}
     keeper1   {0.42 1}
 }
-set unit {2 2}
+set unit {2 2.4}
 
 snap internal
 set pitch 0.7
@@ -263,18 +266,25 @@ proc stage {} {
     begin ring_stage
     set y [channel nsd {vss bottom - out} 0.8]
     set yn [expr {$y + 0.2}]
+    lassign [dict get $::sizes inverter] wp wn count
+    set nfets {}
+    set pfets {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend nfets xn_$k
+        lappend pfets xp_$k
+    }
     set x 8.0
-    foreach name {xn_a xn_b} { set x [mos $name nfet 4 0.15 $x $yn] }
+    foreach name $nfets { set x [mos $name nfet $wn 0.15 $x $yn] }
     set x [mos xinject nfet 2 0.15 $x $yn]
     set x [mos xstarven nfet 6 0.5 $x $yn 8]
-    set y [channel gates {vbn g - in - vbp} [expr {[top {xn_a xn_b xstarven xinject}] + 0.8}]]
+    set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven xinject]] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 8.0
-    foreach name {xp_a xp_b} { set x [mos $name pfet 8 0.15 $x $yp] }
+    foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
     set x [mos xstarvep pfet 6 0.5 $x $yp 14]
-    channel psd {vdd top - out} [expr {[top {xp_a xp_b xstarvep}] + 0.8}]
+    channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
 
-    foreach name {xn_a xn_b} {
+    foreach name $nfets {
         gate $name in [y gates in]
         drain $name 0 out [y nsd out]
         drain $name 1 bottom [y nsd bottom]
@@ -287,7 +297,7 @@ proc stage {} {
     drain xinject 0 out [y nsd out]
     drain xinject 1 vss [y nsd vss]
     body xinject vss [y nsd vss]
-    foreach name {xp_a xp_b} {
+    foreach name $pfets {
         gate $name in [y gates in]
         drain $name 0 out [y psd out]
         drain $name 1 top [y psd top]
@@ -330,7 +340,7 @@ proc tap {} {
 # one MIM unit centred at x y: its plate (metal3), top contact and bottom-plate pad (metal4)
 proc mim {name x y} {
     lassign $::unit w l
-    lassign [place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x - 1.93}] [expr {$y - 1.2}]] ox oy layers
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x - 1.93}] [expr {$y - $l / 2.0 - 0.2}]] ox oy layers
     set ::M($name) [lindex [shift [dict get $layers mimcapcontact] $ox $oy] 0]
 }
 
@@ -379,9 +389,10 @@ proc bank {} {
 
     # MIM columns: an upper unit shares its lower neighbour's plate, and its top plate joins
     # the lower one's straight down; one node strap runs under the lower row
+    set half [expr {[lindex $::unit 1] / 2.0}]
     set strap [expr {$y + 0.6}]
-    set lower [expr {$strap + 2.6}]
-    set upper [expr {$lower + 3.0}]
+    set lower [expr {$strap + $half + 1.6}]
+    set upper [expr {$lower + 2 * $half + 1.0}]
     set first 16.5
     set column 0
     set xc $first
@@ -390,8 +401,8 @@ proc bank {} {
     topplate xcap0_0 $strap
     lassign $::M(xcap2) x1 - x2 y2
     rect m4 $x1 [lindex $::M(xcap0_0) 1] $x2 $y2
-    riser plate0 [expr {$xc - 1.0}] "" [expr {$lower - 1.0}]
-    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1] fixed vss 1]
+    riser plate0 [expr {$xc - 1.0}] "" [expr {$lower - $half}]
+    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1]]
     foreach {group net count} $groups {
         set start [expr {$column + 1}]
         for {set k 0} {$k < $count} {incr k} {
@@ -401,24 +412,24 @@ proc bank {} {
                 mim x${group}_$k $xc $lower
                 topplate x${group}_$k $strap
                 if {$column > $start} {
-                    rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
+                    rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
                 }
             } else {
                 mim x${group}_$k $xc $upper
-                rect m3 [expr {$xc - 1.93}] [expr {$lower + 1.1}] [expr {$xc + 1.93}] [expr {$upper - 1.1}]
+                rect m3 [expr {$xc - 1.93}] [expr {$lower + $half + 0.1}] [expr {$xc + 1.93}] [expr {$upper - $half - 0.1}]
                 lassign $::M(x${group}_$k) x1 - x2 y2
                 rect m4 $x1 [lindex $::M(x${group}_[expr {$k - 1}]) 1] $x2 $y2
             }
         }
-        if {$count > 0 && $group ne "fixed"} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - 1.0}] }
+        if {$count > 0} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - $half}] }
     }
     set nodeend $xc
     rect m4 [expr {$first - 1.6}] [expr {$strap - 0.25}] [expr {$nodeend + 0.1}] [expr {$strap + 0.25}]
     via via3 [expr {$first + 1.0}] $strap
     riser node [expr {$first + 1.0}] "" $strap
 
-    # dividers to vss, their plates bridged to the fixed capacitor's
-    set xfixed $xc
+    # dividers to vss, their plates bridged to one another
+    set xvss [expr {$xc + $::mimpitch}]
     foreach {group net} {divider1 plate1 divider0 plate0} {
         set start [expr {$column + 1}]
         for {set k 0} {$k < [dict get $sizes $group]} {incr k} {
@@ -426,14 +437,16 @@ proc bank {} {
             set xc [expr {$first + $column * $::mimpitch}]
             mim x${group}_$k $xc $lower
             topplate x${group}_$k $strap
-            rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - 1.0}] [expr {$xc - 1.9}] [expr {$lower + 1.0}]
+            if {$xc > $xvss} {
+                rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
+            }
         }
         set x1 [expr {$first + $start * $::mimpitch}]
         rect m4 [expr {$x1 - 1.6}] [expr {$strap - 0.25}] [expr {$xc + 0.1}] [expr {$strap + 0.25}]
         via via3 [expr {$x1 + 1.0}] $strap
         riser $net [expr {$x1 + 1.0}] "" $strap
     }
-    riser vss [expr {$xfixed - 1.0}] "" [expr {$lower - 1.0}]
+    riser vss [expr {$xvss - 1.0}] "" [expr {$lower - $half}]
 
     # bit 2 plate leaves on the left, past the lower unit
     rect m3 12.43 [expr {$upper + 0.5}] [expr {$first - 1.9}] [expr {$upper + 1.1}]
@@ -484,8 +497,7 @@ proc bias {} {
     set y [channel nsd {vss ibias_ring vbn vbp degen} 0.8]
     set yn [expr {$y + 0.2}]
     set x 10.0
-    set x [mos xdioden nfet 3 0.5 $x $yn 2]
-    foreach name {mirrorn tune tunep} {
+    foreach name {dioden mirrorn tune tunep} {
         lassign [dict get $::sizes $name] w l nf
         set x [mos x$name nfet [expr {$w / $nf}] $l $x $yn $nf]
     }
@@ -496,7 +508,8 @@ proc bias {} {
     set x 10.0
     set x [mos xdiode pfet 3 0.5 $x $yp]
     set x [mos xmirror pfet 3 0.5 $x $yp 4]
-    set x [mos xdiodep pfet 3.5 0.5 $x $yp 3]
+    lassign [dict get $::sizes diodep] w l nf
+    set x [mos xdiodep pfet [expr {$w / $nf}] $l $x $yp $nf]
     channel psd {vdd ibias_ring vbn vbp} [expr {[top $::devices(ring_bias)] + 0.8}]
 
     gate xdioden vbn [y gates vbn]
