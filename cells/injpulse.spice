@@ -21,28 +21,28 @@ cw_bottom bottom vss 8f $ wire estimate
 .subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=3 m=3
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=3 m=3
 xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=6 m=6
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=6 m=6
 xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bits 2 to 5
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
 xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=2 m=2
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
 xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=4 m=4
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=4 m=4
 xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=8 m=8
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=8 m=8
 xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -1,11 +1,11 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13.92 pd=88.06 ps=100.64 $ 20x its diode, l=0.5 for flicker
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=14 ad=12.18 as=13.92 pd=88.06 ps=100.64 $ 30x its diode, l=0.5 for flicker
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ the fast bands at ss_125c_1v71 are limited by the inverter
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 20x its diode
 .ends
 
-* Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 2.4 um) with switches scaled alike. Their off
+* Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 4 um) with switches scaled alike. Their off
 * plate follows the ring node through a keeper that conducts while the node is low, so the plate
 * swings from 0 V to about 1.7 V and never below ground. Bits 0 and 1 divide a unit MIM against
 * a MIM to vss (quarter and half a unit step, because a smaller MIM is not sensible). Their off
@@ -17,28 +17,28 @@ xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8
 .subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=3 m=3 $ sets the quarter step
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=3 m=3 $ sets the quarter step
 xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=6 m=6 $ sets the half step
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=6 m=6 $ sets the half step
 xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bits 2 to 5
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
 xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um a unit
 xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=2 m=2
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
 xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=4 m=4
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=4 m=4
 xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 mult=8 m=8
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=8 m=8
 xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
 xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
@@ -66,7 +66,7 @@ xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ about 75 uA at vct
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.5x starving current against the extracted node
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ the pfet line limits the fast bands at ss_125c_1v71
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage

@@ -5,7 +5,7 @@
 set sizes {
     inverter  {8 4 4}
     dioden    {2.4 0.5 2}
-    diodep    {4.2 0.5 3}
+    diodep    {2.8 0.5 2}
     tune      {0.42 2.5 1}
     tunep     {20 1 4}
     mirrorn   {5.2 0.5 2}
@@ -19,7 +19,7 @@ set sizes {
     switch1   {2.52 1}
     keeper1   {0.42 1}
 }
-set unit {2 2.4}
+set unit {2 4}
 
 snap internal
 set pitch 0.7
