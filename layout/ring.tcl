@@ -4,8 +4,9 @@
 # pfet and nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
 set sizes {
     inverter  {8 4 4}
+    starvep   {126 0.5 21}
     dioden    {2.4 0.5 2}
-    diodep    {2.8 0.5 2}
+    diodep    {4.2 0.5 3}
     tune      {0.42 2.5 1}
     tunep     {20 1 4}
     mirrorn   {5.2 0.5 2}
@@ -281,7 +282,8 @@ proc stage {} {
     set yp [expr {$y + 0.2}]
     set x 8.0
     foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
-    set x [mos xstarvep pfet 6 0.5 $x $yp 14]
+    lassign [dict get $::sizes starvep] w l nf
+    set x [mos xstarvep pfet [expr {$w / $nf}] $l $x $yp $nf]
     channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
 
     foreach name $nfets {
