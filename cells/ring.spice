@@ -1,5 +1,5 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.5 nf=21 ad=19.14 as=19.14 pd=138.38 ps=138.38 $ 30x its diode, because the pfet line limits the fast bands at ss_125c_1v71; l=0.5 for flicker
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.5 nf=21 ad=19.14 as=19.14 pd=138.38 ps=138.38 $ 30x its diode, wide for band 0 at ss_125c_1v71, l=0.5 for flicker
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ the fast bands at ss_125c_1v71 are limited by the inverter
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 20x its diode
@@ -66,7 +66,7 @@ xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ about 75 uA at vct
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.5x starving current against the extracted node
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ narrower leaves xmirrorn too little drain voltage at ss_125c_1v71
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ a narrower one did not speed the fast bands at ss_125c_1v71
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage

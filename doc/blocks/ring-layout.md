@@ -4,50 +4,50 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank and r
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit f3d7a9d by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 09864f1 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
-The block is 178 um x 200 um (35 681 um², ring.area_um2). It is built of four rows, each over its own horizontal channel of metal2 tracks. The bottom row holds the band bit drivers and the starving bias. Each of the three rows above it holds one ring node: its band bank, a 10 um gap, its stage and its tap. The rows for ring1, ring2 and ring3 are the same three cells placed alike, so that the three nodes see the same devices and wires. Nets shared by all rows (vdd, vss, vbn, vbp and the twelve bit lines) run up the left edge in metal3 and meet each channel's track through a via.
+The block is 182.5 um x 211.6 um (38 601 um², ring.area_um2). It is built of four rows, each over its own horizontal channel of metal2 tracks. The bottom row holds the band bit drivers and the starving bias. Each of the three rows above it holds one ring node: its band bank, a 10 um gap, its stage and its tap. The rows for ring1, ring2 and ring3 are the same three cells placed alike, so that the three nodes see the same devices and wires. Nets shared by all rows (vdd, vss, vbn, vbp and the twelve bit lines) run up the left edge in metal3 and meet each channel's track through a via.
 
 The ring nodes run up the gap between the banks and the stages. Node k joins its own row (stage k output, tap k input, bank k) with the row above (the input of stage k + 1), and node 3 joins row 3 with row 1. Node 3's riser therefore spans two rows, and the risers of nodes 1 and 2 are drawn over two rows as well, so that all three have the same length. The banks are mirrored, so that their ports face the gap.
 
 | cell | contents | size (um) |
 |---|---|---|
-| ring_stage | starving pfet (14 fingers of 6 um), two 8 um pfets, two 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (2 um) | 24.8 x 29.9 |
+| ring_stage | starving pfet (21 fingers of 6 um), four 8 um pfets, four 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (2 um) | 34.5 x 29.9 |
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
-| ring_bank | 28 MIM units in two rows (18 band units, 9 divider units, the fixed node unit), 15 band switches of 0.84 um, one of 1.26 um and one of 2.52 um, 6 keepers | 115.4 x 29.9 |
+| ring_bank | 27 MIM units of 2 um x 4 um in two rows (18 band units, 9 divider units), 15 band switches of 0.84 um, one of 1.26 um and one of 2.52 um, 6 keepers | 110.0 x 33.9 |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
-| ring_bias | diode, mirrors, the two tuning nfets and the 12 um degeneration resistor | 27.7 x 34.7 |
+| ring_bias | diode, mirrors, the two tuning nfets and the 4.8 um degeneration resistor | 30.3 x 27.0 |
 
 Inside a cell the nfets stand in a row with their gate contacts up and the pfets in a row above with their gate contacts down, so that the gates share one channel between the rows. Drains and sources run in metal1 to a channel below the nfets and above the pfets. A cell's ports drop in metal3 to its bottom edge. The generator alternates the gate contacts of short multi-finger devices between top and bottom, so the 0.15 um devices are drawn as parallel single fingers, which LVS merges. Only the long-channel devices (0.5 um and more) use several fingers.
 
 In the bank each upper MIM unit shares its plate with the unit below it, and its top plate joins the lower unit's straight down in metal4. One metal4 strap under the lower row carries the node, and each plate rises in metal3 to its track. Bits 0 and 1 divide their units against three and six units to vss in the same row. The keepers that touch the node stand first in the device row, so that the node's metal2 track stays short.
 
-The parts that change with the tuning branch and with bits 0 and 1 (xtune, xtunep, xmirrorn, xdegen, and the MIM counts, switches and keepers of bits 0 and 1) are sized from one table at the top of the script.
+The parts that change with the bias, the tuning branch and bits 0 and 1 (the stage inverters, xstarvep, xdioden, xdiodep, xtune, xtunep, xmirrorn, xdegen, and the MIM counts, switches and keepers of bits 0 and 1) are sized from one table at the top of the script, and the MIM unit from the line below it.
 
 ## Checks
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml`, commit f3d7a9d |
-| LVS against cells/ring.spice of commit 0cea900 | match | same run |
-| planted fault (bit 2 unit of ring3's bank at 2 um x 1 um) | caught: LVS fails, xbank3/xcap2 area 2 against 4 | same run, tests/faults/ring_cap_half.patch |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 09864f1 |
+| LVS against cells/ring.spice of commit 09864f1 | match | same run |
+| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 09864f1, tests/faults/ring_cap_half.patch |
 
 ## Extracted node capacitance
 
-The sums below are of every capacitor that Magic's capacitance-only extraction (`signoff extract signoff/ring.toml ring`, layout of commit f3d7a9d) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
+The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 09864f1) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
 
 | net | wiring capacitance (fF) | largest parts (fF) |
 |---|---|---|
-| ring1 | 80.6 | vss 32.9, bank plate 5 7.6, vdd 7.2, ring2 6.0 |
-| ring2 | 81.0 | vss 31.5, bank plate 5 7.6, vdd 7.0, ring1 6.0 |
-| ring3 | 80.2 | vss 30.0, vdd 7.8, bank plate 5 7.6, ring2 5.8 |
+| ring1 | 105.2 | vss 36.7, bank plate 5 12.6, vdd 9.9, stage 1 top 7.0 |
+| ring2 | 105.6 | vss 35.0, bank plate 5 12.6, vdd 9.7, stage 2 top 7.0 |
+| ring3 | 104.8 | vss 33.4, bank plate 5 12.6, vdd 10.6, stage 3 top 7.0 |
 | out_div | 9.5 | vss 3.5, vdd 2.0, ring1 1.9 |
 | out_pre | 9.4 | vss 3.4, vdd 2.0, ring2 1.8 |
 | out_buf | 9.4 | vss 3.4, vdd 2.0, ring3 1.8 |
 
-The three nodes agree within 1 %. Extractions of the single cells put about 33 fF of each node in its bank, 15 fF in the stage that drives it, 7 fF in the stage it drives and 4 fF in its tap. The rest, about 22 fF, is the row channels and the node risers. Of the bank's share about 13 fF comes with the kit's MIM unit itself: Magic extracts 0.51 fF from a 2 um x 2 um unit's top plate to its bottom plate and 0.17 fF to the substrate beside the MIM device, and the node carries 19 such units.
+The three nodes agree within 1 %. With 2 um x 2 um MIM units, single inverters and the fixed node unit (commit f3d7a9d) each node carried 80.6 fF, about 13 fF of it from the MIM units' own parasitics. The longer units and the doubled inverters of the re-centred ring add about 25 fF, which the bank and the stronger stages are sized for (doc/notes/ring-recentre.md).
 
 ## Drawn span
 
@@ -55,8 +55,8 @@ The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the 
 
 | corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct | CPU (s) |
 |---|---|---|---|---|
-| tt_27c_1v80 | 0.715 | 0.350 | -28.5 | 89 |
-| ss_125c_1v71 | 0.623 | 0.294 | -37.7 | 83 |
-| ff_m40c_1v89 | 0.857 | 0.445 | -14.3 | 96 |
+| tt_27c_1v80 | 1.298 | 0.584 | 26.9 | 115 |
+| ss_125c_1v71 | 1.051 | 0.479 | 5.1 | 105 |
+| ff_m40c_1v89 | 1.622 | 0.712 | 11.1 | 133 |
 
-These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/layout_C -j 1` on the layout of commit f3d7a9d and the bench of commit f6e8e88, with up to four other ngspice runs on the machine. The row drawn_span (at least 5 %) is missed at every corner, on the fast side: no band reaches 1.0 GHz. The same bench on the schematic of commit 0cea900 (`--schematic`) reads a fastest band of 1.642, 1.392 and 2.090 GHz and a slowest band of 0.455, 0.383 and 0.565 GHz at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, so the extracted ring runs at 0.41 to 0.45 of its schematic in band 0 and at 0.77 to 0.79 in band 63. The slow end keeps 44 % or more of margin at every corner. The bank has to be re-centred from this extraction (less fixed node capacitance or stronger stages) before the drawn ring can cover 1.0 GHz; see the note on the node capacitance.
+These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/recentre3_C -j 1` on the layout and schematic of commit 09864f1, with up to three other ngspice runs on the machine. The row drawn_span (at least 5 %) is met at every corner, at ss_125c_1v71 by 0.1 %. The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
