@@ -1,5 +1,5 @@
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.5 nf=21 ad=19.14 as=19.14 pd=138.38 ps=138.38 $ as ring_stage
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 $ as ring_stage
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
@@ -10,7 +10,7 @@ cw_bottom bottom vss 2f $ wire estimate
 * the first replica stage carries four times the ring stage's starving current through the ring
 * stage's own inverter pair, so it is fast and still follows the ring's bias
 .subckt injpulse_stage_fast in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=0.5 nf=21 ad=19.14 as=19.14 pd=138.38 ps=138.38 mult=4 m=4
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 mult=4 m=4
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 mult=4 m=4

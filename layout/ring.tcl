@@ -4,7 +4,7 @@
 # pfet and nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
 set sizes {
     inverter  {8 4 4}
-    starvep   {126 0.5 21}
+    starvep   {168 0.5 28}
     dioden    {2.4 0.5 2}
     diodep    {4.2 0.5 3}
     tune      {0.42 2.5 1}
