@@ -4,17 +4,17 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank and r
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 09864f1 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 3e0c75f by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
-The block is 182.5 um x 211.6 um (38 601 um², ring.area_um2). It is built of four rows, each over its own horizontal channel of metal2 tracks. The bottom row holds the band bit drivers and the starving bias. Each of the three rows above it holds one ring node: its band bank, a 10 um gap, its stage and its tap. The rows for ring1, ring2 and ring3 are the same three cells placed alike, so that the three nodes see the same devices and wires. Nets shared by all rows (vdd, vss, vbn, vbp and the twelve bit lines) run up the left edge in metal3 and meet each channel's track through a via.
+The block is 188.0 um x 211.6 um (39 771 um², ring.area_um2). It is built of four rows, each over its own horizontal channel of metal2 tracks. The bottom row holds the band bit drivers and the starving bias. Each of the three rows above it holds one ring node: its band bank, a 10 um gap, its stage and its tap. The rows for ring1, ring2 and ring3 are the same three cells placed alike, so that the three nodes see the same devices and wires. Nets shared by all rows (vdd, vss, vbn, vbp and the twelve bit lines) run up the left edge in metal3 and meet each channel's track through a via.
 
 The ring nodes run up the gap between the banks and the stages. Node k joins its own row (stage k output, tap k input, bank k) with the row above (the input of stage k + 1), and node 3 joins row 3 with row 1. Node 3's riser therefore spans two rows, and the risers of nodes 1 and 2 are drawn over two rows as well, so that all three have the same length. The banks are mirrored, so that their ports face the gap.
 
 | cell | contents | size (um) |
 |---|---|---|
-| ring_stage | starving pfet (21 fingers of 6 um), four 8 um pfets, four 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (2 um) | 34.5 x 29.9 |
+| ring_stage | starving pfet (28 fingers of 6 um), four 8 um pfets, four 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (2 um) | 40.0 x 29.9 |
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
 | ring_bank | 27 MIM units of 2 um x 4 um in two rows (18 band units, 9 divider units), 15 band switches of 0.84 um, one of 1.26 um and one of 2.52 um, 6 keepers | 110.0 x 33.9 |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
@@ -30,19 +30,19 @@ The parts that change with the bias, the tuning branch and bits 0 and 1 (the sta
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 09864f1 |
-| LVS against cells/ring.spice of commit 09864f1 | match | same run |
-| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 09864f1, tests/faults/ring_cap_half.patch |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 3e0c75f |
+| LVS against cells/ring.spice of commit 3e0c75f | match | same run |
+| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 09864f1 (the bank is unchanged since), tests/faults/ring_cap_half.patch |
 
 ## Extracted node capacitance
 
-The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 09864f1) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
+The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 3e0c75f) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
 
 | net | wiring capacitance (fF) | largest parts (fF) |
 |---|---|---|
-| ring1 | 105.2 | vss 36.7, bank plate 5 12.6, vdd 9.9, stage 1 top 7.0 |
-| ring2 | 105.6 | vss 35.0, bank plate 5 12.6, vdd 9.7, stage 2 top 7.0 |
-| ring3 | 104.8 | vss 33.4, bank plate 5 12.6, vdd 10.6, stage 3 top 7.0 |
+| ring1 | 105.6 | vss 37.1, bank plate 5 12.6, vdd 9.9, stage 1 top 7.0 |
+| ring2 | 106.0 | vss 35.5, bank plate 5 12.6, vdd 9.7, stage 2 top 7.0 |
+| ring3 | 105.2 | vss 33.9, bank plate 5 12.6, vdd 10.6, stage 3 top 7.0 |
 | out_div | 9.5 | vss 3.5, vdd 2.0, ring1 1.9 |
 | out_pre | 9.4 | vss 3.4, vdd 2.0, ring2 1.8 |
 | out_buf | 9.4 | vss 3.4, vdd 2.0, ring3 1.8 |
@@ -55,8 +55,8 @@ The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the 
 
 | corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct | CPU (s) |
 |---|---|---|---|---|
-| tt_27c_1v80 | 1.298 | 0.584 | 26.9 | 115 |
-| ss_125c_1v71 | 1.051 | 0.479 | 5.1 | 105 |
-| ff_m40c_1v89 | 1.622 | 0.712 | 11.1 | 133 |
+| tt_27c_1v80 | 1.349 | 0.609 | 23.9 | 136 |
+| ss_125c_1v71 | 1.102 | 0.505 | 10.2 | 124 |
+| ff_m40c_1v89 | 1.666 | 0.734 | 8.2 | 147 |
 
-These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/recentre3_C -j 1` on the layout and schematic of commit 09864f1, with up to three other ngspice runs on the machine. The row drawn_span (at least 5 %) is met at every corner, at ss_125c_1v71 by 0.1 %. The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
+These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/recentre4_C -j 1` on the layout and schematic of commit 3e0c75f, with up to three other ngspice runs on the machine. The row drawn_span (at least 5 %) is met at every corner. The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
