@@ -32,7 +32,7 @@ The parts that change with the bias, the tuning branch and bits 0 and 1 (the sta
 |---|---|---|
 | DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 3e0c75f |
 | LVS against cells/ring.spice of commit 3e0c75f | match | same run |
-| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 09864f1 (the bank is unchanged since), tests/faults/ring_cap_half.patch |
+| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 3e0c75f, tests/faults/ring_cap_half.patch |
 
 ## Extracted node capacitance
 

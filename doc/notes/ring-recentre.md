@@ -71,12 +71,12 @@ In commit d7b5753 the narrower pfet diode gave the fast bands at ss_125c_1v71 al
 | 09864f1, tt_27c_1v80 | 3.68 / 7.07 | 2.29 / 5.88 | 10.61 | 137.5 | 2.51 / -0.19 | 3.96 | 332 | recentre_ring_tt_27c_1v80 |
 | 09864f1, ss_125c_1v71 | not measured | not measured | not measured | not measured | not measured | not measured | | recentre_ring_ss_125c_1v71 |
 | 09864f1, ff_m40c_1v89 | 3.02 / 18.67 | 2.25 / 18.40 | 19.41 | 190.3 | 2.08 / 1.68 | 4.75 | 389 | recentre_ring_ff_m40c_1v89 |
-| 3e0c75f, tt_27c_1v80 | RTT |
+| 3e0c75f, tt_27c_1v80 | 1.84 / 10.28 | 2.91 / 6.54 | 10.97 | 140.2 | 3.00 / 3.69 | 4.07 | 375 | recentre4_ring_tt_27c_1v80 |
 | 3e0c75f, ss_125c_1v71 | 1.90 / 3.99 | 1.15 / 3.68 | 4.77 | 67.8 | 1.61 / -18.41 | 3.39 | 340 | recentre4_ring_ss_125c_1v71 |
-| 3e0c75f, ff_m40c_1v89 | RFF |
+| 3e0c75f, ff_m40c_1v89 | 2.56 / 18.96 | 2.24 / 15.90 | 19.68 | 190.1 | 2.72 / 2.89 | 4.87 | 420 | recentre4_ring_ff_m40c_1v89 |
 
-At ss_125c_1v71 the bench of commit 09864f1 stopped with no band near 1000 MHz in its search with the extra node capacitance, although the plain search found band 2 at 1.000 GHz at the preset vctrl. The mismatch run (`--samples 8` at tt_27c_1v80) was not made.
+At ss_125c_1v71 the bench of commit 09864f1 stopped with no band near 1000 MHz in its search with the extra node capacitance, although the plain search found band 2 at 1.000 GHz at the preset vctrl. With commit 3e0c75f every row is met at tt_27c_1v80. At ss_125c_1v71 the fine range and the 1.0 GHz band's extraction margin are missed, and at ff_m40c_1v89 the fine gain.
 
 ## Open
 
-The span now holds at every corner, but the tuning branch no longer holds the fine range over corners. Its split between both lines and the pfet line alone was set for starving lines of about equal current. The pfet starving devices now carry several times the nfet line's current, so the ring follows the nfet line most of all, and the split no longer cancels the spread over corners: the fine range reads 4.8 % at ss_125c_1v71 and the gain about 190 MHz/V at ff_m40c_1v89. A shorter degeneration resistor (4.8 um in place of 12 um) also degenerates the tuning nfets less, which may add to the spread. The split between xtune and xtunep has to be set again for these starving lines. The ring's power, about 4 mW at tt_27c_1v80, is over the architecture's 3.0 mW for the ring with taps.
+The span now holds at every corner, but the tuning branch no longer holds the fine range over corners. Its split between both lines and the pfet line alone was set for starving lines of about equal current. The pfet starving devices now carry several times the nfet line's current, so the ring follows the nfet line most of all, and the split no longer cancels the spread over corners: the fine range reads 4.8 % at ss_125c_1v71 and the gain about 190 MHz/V at ff_m40c_1v89. A shorter degeneration resistor (4.8 um in place of 12 um) also degenerates the tuning nfets less, which may add to the spread. The split between xtune and xtunep has to be set again for these starving lines. The ring's power, 4.07 mW at tt_27c_1v80, is over the architecture's 3.0 mW for the ring with taps.
