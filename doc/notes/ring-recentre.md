@@ -11,9 +11,9 @@ The wiring is fixed capacitance, which both slows band 0 and shrinks the ratio o
 | part | before | now | why |
 |---|---|---|---|
 | xdioden | 6 um | 2.4 um | nfet starving line 20 times its diode, 2.5 times the current |
-| xdiodep | 10.5 um | 4.2 um | pfet line follows the nfet line through xmirrorn, so it rises 2.5 times as well |
+| xdiodep | 10.5 um | 4.2 um | xmirrorn already carries 2.5 times its current from vbn, and the stage pfets now mirror the diode 40 times in place of 8 |
 | xstarvep | 84 um, 14 fingers | 168 um, 28 fingers | 40 times its diode, which lifts band 0 at ss_125c_1v71 more than band 63 at ff_m40c_1v89 |
-| xp, xn | 16 um and 8 um | 32 um and 16 um | the inverters no longer limit band 0 at ss_125c_1v71 |
+| xp, xn | 16 um and 8 um | 32 um and 16 um | lifts band 0 at ss_125c_1v71 more than band 63 at ff_m40c_1v89 |
 | xtunep | 8 um | 20 um | carries 2.5 times the tuning current |
 | xdegen | 12 um long | 4.8 um long | sets 2.5 times the tuning current |
 | MIM unit | 2 um x 2 um | 2 um x 4 um | the bank's step against the fixed capacitance |
