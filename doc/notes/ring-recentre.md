@@ -75,7 +75,7 @@ In commit d7b5753 the narrower pfet diode gave the fast bands at ss_125c_1v71 al
 | 3e0c75f, ss_125c_1v71 | 1.90 / 3.99 | 1.15 / 3.68 | 4.77 | 67.8 | 1.61 / -18.41 | 3.39 | 340 | recentre4_ring_ss_125c_1v71 |
 | 3e0c75f, ff_m40c_1v89 | 2.56 / 18.96 | 2.24 / 15.90 | 19.68 | 190.1 | 2.72 / 2.89 | 4.87 | 420 | recentre4_ring_ff_m40c_1v89 |
 
-At ss_125c_1v71 the bench of commit 09864f1 stopped with no band near 1000 MHz in its search with the extra node capacitance, although the plain search found band 2 at 1.000 GHz at the preset vctrl. With commit 3e0c75f every row is met at tt_27c_1v80. At ss_125c_1v71 the fine range and the 1.0 GHz band's extraction margin are missed, and at ff_m40c_1v89 the fine gain.
+At ss_125c_1v71 the bench of commit 09864f1 stopped with no band near 1000 MHz in its search with the extra node capacitance, although the plain search found band 2 at 1.000 GHz at the preset vctrl. With commit 3e0c75f every row is met at tt_27c_1v80. Under mismatch (`--samples 8` at tt_27c_1v80, build/runs/recentre4_ring_mc, 210 to 239 CPU s a sample) band_800_overlap_mismatch reads 8.07 % at its least (sample 7) and band_1000_overlap_mismatch 6.42 % (sample 6), limit at least 3 %. At ss_125c_1v71 the fine range and the 1.0 GHz band's extraction margin are missed, and at ff_m40c_1v89 the fine gain.
 
 ## Open
 
