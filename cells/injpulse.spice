@@ -150,22 +150,20 @@ xhold_d bias_d vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
 * replica stages
 xreplica1 ref_drive replica_1 vdd vss bias_p bias_n injpulse_stage_fast
 xreplica2 replica_1 replica_2 vdd vss bias_p bias_n injpulse_stage
-xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ gates of a ring stage as the next stage's load
-xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gates of a ring stage as the next stage's load
+xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * replica nodes, loaded as ring nodes
 xbank1 replica_1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
 xbank2 replica_2 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
-xfixed1 replica_1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ as the ring's fixed node capacitance
-xfixed2 replica_2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xdummy1 replica_1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the injection switch
 xdummy2 replica_2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtap1_n tap_1 replica_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a ring tap's input
 xtap1_p tap_1 replica_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
 xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_replica_1 replica_1 vss 8f $ wire estimate, as a ring node
-cw_replica_2 replica_2 vss 8f $ wire estimate
+cw_replica_1 replica_1 vss 100f $ wire estimate, as a drawn ring node (about 105 fF in the ring's extraction)
+cw_replica_2 replica_2 vss 100f $ wire estimate
 cw_tap_1 tap_1 vss 1f $ wire estimate
 cw_late_b late_b vss 1f $ wire estimate
 

@@ -148,11 +148,11 @@ def test_a_changed_width_is_caught():
     text = (CELLS / "injpulse.spice").read_text()
     stage = text[text.index(".subckt injpulse_stage"):]
     stage = stage[:stage.index(".ends") + 5]
-    changed = stage.replace("w=84 ", "w=80 ", 1)
+    changed = re.sub(r"^(xstarvep \S+ \S+ \S+ \S+ \S+ w=)\d+", r"\g<1>7", stage, count=1, flags=re.M)
     assert changed != stage
     original, copy = pair("injpulse_stage", "ring_stage", text.replace(stage, changed))
     found = differences(original, copy)
-    assert len(found) == 1 and found[0].startswith("xstarvep: w = 80")
+    assert len(found) == 1 and found[0].startswith("xstarvep: w = 7")
 
 
 def test_a_swapped_node_is_caught():
