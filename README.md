@@ -18,8 +18,10 @@ A switched-capacitor band search first places the ring in one of 64 narrow bands
 ```
 
 Every analog block is a hand-written SPICE subcircuit of kit devices (`cells/`), simulated with junction
-areas and estimated wire loads. The top subcircuit `ammolite` (`top/ammolite.spice`) joins them and is
-included by the loop decks. The behavioural views of the blocks (`behavioural/`) close the same loop for
+areas and estimated wire loads. The ring is drawn in Magic by `layout/ring.tcl`, and every bench that holds it
+simulates its capacitance-only extraction (`make extracted`: Magic's extraction through signoff, with its
+parallel fingers merged into arrayed devices). The top subcircuit `ammolite` (`top/ammolite.spice`) joins the
+blocks and is included by the loop decks. The behavioural views of the blocks (`behavioural/`) close the same loop for
 development and for the corner runs.
 
 ## Results
@@ -107,7 +109,9 @@ The band ends that the ring bench measured at tt_27c_1v80 in the run of commit d
 
 The project needs the `signoff` command, which is installed on the design machines and in CI. It runs
 every bench of `signoff/ammolite.toml` at the typical, slow and fast corners and holds each figure to the
-specification's locked limits (`signoff/ammolite.limits.toml`, copied unchanged). The last line of a run
+specification's locked limits (`signoff/ammolite.limits.toml`, copied unchanged). `signoff/ring.toml` holds
+the drawn ring alone to its DRC (Magic's full rules and the kit's KLayout deck), its LVS against
+`cells/ring.spice` and its locked row drawn_span (`signoff/ring.limits.toml`). The last line of a run
 is its verdict, and only SIGNOFF PASS is signed off. Every limit not met yet, and every part of the
 specification not built yet, is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -133,10 +137,14 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 | settle-slow | the settle bench at ss_125c_1v71 | doc/blocks/loop.md |
 | ff-operating-point | operating points of the loop decks' parts at ff_m40c_1v89 | doc/notes/loop-ff-operating-point.md |
 | datasheet | doc/datasheet.md from a signoff run's report.json | doc/datasheet.md |
+| layout | build/layout/ring.gds from layout/ring.tcl (part of `make test`) | doc/blocks/ring-layout.md |
+| extracted | build/extracted/ring_merged.spice, the netlist that the benches simulate (part of `make test`) | doc/blocks/ring-layout.md |
+| figures-layout | doc/figures/ring_layout.png from the built GDS, KLayout in batch mode | doc/blocks/ring-layout.md |
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block |
+| layout/ | the ring's Magic script |
 | top/ | the top subcircuit |
 | rtl/ | the control logic, SystemVerilog |
 | behavioural/ | behavioural views of the blocks |

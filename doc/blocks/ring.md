@@ -1,6 +1,10 @@
 # Ring oscillator (ring)
 
-The ring is three current-starved inverter stages. Each stage has a pfet and an nfet starving device (l = 0.5 um) in series with an inverter (16 um / 8 um, l = 0.15 um, two fingers). The starving current is eight times the current of two bias diodes, which carry four times the current drawn from ibias_ring. The pfet diode at ibias_ring takes the 20 uA that the bias block sinks, and an nfet on vctrl with a res_high_po degeneration resistor (w = 0.35 um, l = 150 um) adds up to about 5 uA to the same diode, so frequency rises with vctrl. The 4x bias branches settle the frequency to 0.05 % within 4 ns of a start.
+The ring is three current-starved inverter stages, drawn in Magic (doc/blocks/ring-layout.md) and simulated from its capacitance-only extraction in every bench. Each stage has a pfet starving device (168 um in 28 fingers, l = 0.5 um), an nfet starving device (48 um in 8 fingers, l = 0.5 um) and an inverter of 32 um and 16 um (l = 0.15 um, four fingers). The pfet diode at ibias_ring takes the 20 uA that the bias block sinks and feeds a 4x mirror into the nfet diode at vbn (2.4 um), whose line is 20 times the diode. A copy from vbn feeds the pfet diode at vbp (4.2 um), whose line is 40 times the diode. The starving current is 2.5 times that of the first schematic, because each drawn ring node carries about 105 fF of wiring.
+
+## Fine tuning
+
+An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um), which sets a tuning current of about 75 uA at vctrl = 1.3 V. The narrow nfet (0.42 um, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. The ring's gain from both lines rises from the slow corner to the fast one, and its gain from the pfet line falls, so on the schematic the split held the fine range between 8.5 and 9.2 % over the three corners (doc/notes/ring-fine-tuning.md). On the re-centred drawn ring the pfet line carries several times the nfet line's current, the split no longer cancels the spread, and the fine range runs from 4.8 % at ss_125c_1v71 to 19.7 % at ff_m40c_1v89. Both rows are open.
 
 ## Ports
 
@@ -13,30 +17,31 @@ The ring is three current-starved inverter stages. Each stage has a pfet and an 
 | inj | input | gate of the nfet injection switch (2 um) on ring1 |
 | out_div | output | tap of ring1, the injected node, rising when ring1 falls |
 | out_pre, out_buf | output | taps of ring2 and ring3 |
-| cnode_extra | parameter | capacitance added to each ring node's wire estimate, default 0 |
+| vbp, vbn | output | starving bias lines, shared with the injection pulse generator's replica |
+| ring1, ring2, ring3 | inout | the ring nodes, for benches that load or kick them |
 
 ## Band banks
 
-Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 2 um) with nfet switches of 0.84 um a unit. Bits 0 and 1 divide one and two unit MIMs against two and four units to vss, which gives about a quarter and a half of a unit step, because a MIM smaller than the unit is not sensible. Each band bit passes through two kit inverters (bitK_n, then bitK) next to the banks, and bitK drives the switch gates of all three nodes. An off unit plate is tied to its ring node by an nfet keeper gated by bitK_n, which conducts while the node is low, so the plate swings from 0 V to about 1.7 V. An off divided plate is lifted to about vdd - vt by an nfet keeper from vdd, and it swings by only 0.6 V. No plate goes below ground in steady state. A fixed unit MIM, the injection switch on ring1 and its dummies on ring2 and ring3, and one identical tap input complete each node. The node capacitance at band 0 (C0) is about 62 fF at tt_27c_1v80, and the bank adds about 125 fF at band 63.
+Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 MIM units (2 um x 4 um) with nfet switches of 0.84 um a unit. Bits 0 and 1 put one and two units in series with three and six units to vss, which gives a quarter and a half of a unit step. Their switches are 1.26 and 2.52 um, because the divided cells lost a third of their weight at ss_125c_1v71 with narrower ones. Bits 0 and 1 together weigh well under bit 2, so that the step from code 27 to 28 stays monotonic under mismatch (doc/notes/ring-band-steps.md). Each band bit passes through two kit inverters (bitK_n, then bitK) next to the banks, and bitK drives the switch gates of all three nodes. An off unit plate is tied to its ring node by an nfet keeper gated by bitK_n, so the plate swings from 0 V to about 1.7 V. An off divided plate is lifted to about vdd - vt by an nfet keeper from vdd. The injection switch on ring1, its dummies on ring2 and ring3 and one identical tap input complete each node. The fixed node MIM of the first schematic was dropped, because the wiring gives more than enough fixed capacitance.
 
 ## Results
 
-The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0.9 V by bisection and measures that band and its neighbours at vctrl = 0.5 and 1.3 V. The out_div, out_pre and out_buf taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every node, taking the period as proportional to the node capacitance, and the margin runs add 0.3 C0.
+The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0.9 V by bisection and measures that band and its neighbours at vctrl = 0.5 and 1.3 V. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| best band, 800 MHz / 1.0 GHz | 26 / 16 | 18 / 9 | 39 / 26 |
-| inband_800_pct | 3.53 | 2.57 | 5.54 |
-| overlap_800_pct | 7.81 | 4.61 | 11.6 |
-| inband_1000_pct | 4.40 | 2.19 | 4.70 |
-| overlap_1000_pct | 6.81 | 3.68 | 10.4 |
-| kvco_mhz_per_v | 141 | 97 | 193 |
-| fine_range_pct | 9.37 | 6.44 | 12.8 |
-| power_mw | 1.75 | 1.61 | 1.97 |
-| c0_ff | 62.4 | 73.2 | 47.3 |
-| inband_800_extra_pct | 3.68 | 2.21 | not run |
-| inband_1000_extra_pct | 3.84 | 2.25 | not run |
+| best band, 800 MHz / 1.0 GHz | 34 / 16 | 22 / 6 | 54 / 31 |
+| inband_800_pct | 1.84 | 1.90 | 2.56 |
+| overlap_800_pct | 10.3 | 3.99 | 19.0 |
+| inband_1000_pct | 2.91 | 1.15 | 2.24 |
+| overlap_1000_pct | 6.54 | 3.68 | 15.9 |
+| kvco_mhz_per_v | 140 | 67.8 | 190 |
+| fine_range_pct | 11.0 | 4.77 | 19.7 |
+| power_mw | 4.07 | 3.39 | 4.87 |
+| c0_ff | 241 | 255 | 221 |
+| inband_800_extra_pct | 3.00 | 1.61 | 2.72 |
+| inband_1000_extra_pct | 3.69 | -18.4 | 2.89 |
 
-The ff_m40c_1v89 column comes from the bench's own decks run outside signoff with the KLU solver, because the signoff run of the bench did not finish within its budget at that corner (see the note on the stalled deck). Kvco exceeds 150 MHz/V at the fast corner and the fine range is below 8 % at the slow corner (see the note on the fine-gain spread). At ff_m40c_1v89 the step from code 39 to 40 is only 0.15 %, because the divided bits 0 and 1 and bit 2 weigh nearly as much as bit 3 there.
+These are the extracted ring of commit 3e0c75f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs recentre4_ring_C, 340 to 420 s of CPU each). The eight mismatch samples at tt_27c_1v80 hold overlaps of at least 8.07 % at 800 MHz and 6.42 % at 1.0 GHz. The ring draws 4.07 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps.
 
-The mismatch run at tt_27c_1v80 was stopped after five of its eight samples. Samples 1 to 4 gave overlaps of 7.1 to 7.8 % at 800 MHz and 6.3 to 6.8 % at 1.0 GHz, and sample 5 failed at 800 MHz with -10.1 % because the step from code 27 to 28 vanished (see the note on LSB steps under mismatch).
+The schematic before the layout (commit 0cea900, no wiring estimate, 2 um x 2 um units, the first cut's starving current) read, in the same order of corners: fine range 9.19, 8.45 and 8.84 %, gain 137, 124 and 131 MHz/V, 1.0 GHz overlap 7.06, 4.96 and 6.82 %, power 1.61, 1.48 and 1.80 mW, C0 57, 68 and 42 fF (runs ringfix2_C).
