@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,41 +14,6 @@ LOADS = ("cells/div2.spice", "cells/pre32.spice", "cells/outbuf.spice")
 # highest frequency that each point's time step still resolves with 56 steps a cycle, and the
 # lowest that its window still counts; a point outside is run again with a window around it
 WINDOWS = {"fast": (2.0e9, 0.25), "slow": (1.0e9, 0.2)}
-
-
-def circuit(env):
-    vdd = env["vdd"]
-    root = Path.cwd()
-    lines = [
-        "* extracted ring with its next stages",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-    ]
-    lines += [f".include {root / load}" for load in LOADS]
-    lines += [
-        ".options method=trap",
-        "",
-        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
-        f"vring vring 0 {vdd}",
-        f"vctrl vctrl 0 {ringbench.VCTRL_PRESET}",
-        "ibias ibias_ring 0 20u",
-    ]
-    lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
-    lines += [
-        "",
-        "* next stages on their own supply, dividers held in reset for the first ns",
-        f"vloads vloads 0 {vdd}",
-        f"vreset reset 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-        "xdivider vloads 0 out_div reset divided div2",
-        "xprescaler vloads 0 out_pre reset prescaled pre32",
-        "xbuffer vloads 0 out_buf spine outbuf",
-        "cspine spine 0 0.5p",
-        "",
-        "* one injection kick starts the ring",
-        f"vkick kick 0 pwl(0 0 0.3n 0 0.35n {vdd} 0.55n {vdd} 0.6n 0)",
-        ".save v(ring1) i(vring)",
-    ]
-    return lines
 
 
 def control(vdd, points):
@@ -92,18 +55,8 @@ def span_margin(fastest, slowest):
 
 
 def run(env, name, points):
-    deck = env["folder"] / f"{name}.sp"
-    log = env["folder"] / f"{name}.log"
-    text = circuit(env) + ["", ".control", "set num_threads=1", "setplot const"] + control(env["vdd"], points)
-    deck.write_text("\n".join(text + [".endc", ".end", ""]))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=env["folder"])
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small",
-                                         done.stdout + done.stderr):
-        raise BenchError(f"ngspice failed in {deck}; see {log}")
-    return done.stdout, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    loads = [Path.cwd() / load for load in LOADS]
+    return ringbench.run(env, name, control(env["vdd"], points), solver="sparse", loads=loads)
 
 
 def main():

@@ -36,25 +36,29 @@ def environment():
         raise BenchError(f"{missing} is not set; run this bench through signoff") from None
 
 
-def placeholders(netlist, names):
+def placeholders(netlists, names):
     """Cells whose subcircuit holds no kit device, so their inputs load nothing yet."""
-    text = Path(netlist).read_text()
+    text = "\n".join(Path(netlist).read_text() for netlist in netlists)
     empty = []
     for name in names:
         body = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
         if body is None:
-            raise BenchError(f"cell {name} is missing from {netlist}")
+            raise BenchError(f"cell {name} is missing from {', '.join(str(path) for path in netlists)}")
         if "sky130_fd_pr__" not in body[1]:
             empty.append(name)
     return empty
 
 
-def circuit(env, cnode=0.0, solver="sparse"):
+def circuit(env, cnode=0.0, solver="sparse", loads=()):
+    """The ring with its taps' next stages; loads names files that hold those stages where the netlist does not."""
     vdd = env["vdd"]
     lines = [
         "* ring bench",
         f".include {env['header']}",
         f".include {env['netlist']}",
+    ]
+    lines += [f".include {load}" for load in loads]
+    lines += [
         ".options method=trap" + (" klu" if solver == "klu" else ""),
         f".param cnode={cnode:.4e}",
         "",
@@ -83,7 +87,7 @@ def circuit(env, cnode=0.0, solver="sparse"):
     ]
     # A cell that is still a placeholder is stood in for by one kit inverter's gate at its input.
     inputs = {"div2": "out_div", "pre32": "out_pre", "outbuf": "out_buf"}
-    for name in placeholders(env["netlist"], inputs):
+    for name in placeholders([env["netlist"], *loads], inputs):
         node = inputs[name]
         lines += [
             f"xstandin_{name}_n stub_{name} {node} 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
@@ -161,10 +165,10 @@ def point(vdd, target, label, code, vctrl):
     return lines
 
 
-def run(env, name, control, cnode=0.0, solver="klu"):
+def run(env, name, control, cnode=0.0, solver="klu", loads=()):
     deck = env["folder"] / f"{name}.sp"
     log = env["folder"] / f"{name}.log"
-    text = circuit(env, cnode, solver) + ["", ".control", "set num_threads=1", "setplot const"] + control + [".endc", ".end", ""]
+    text = circuit(env, cnode, solver, loads) + ["", ".control", "set num_threads=1", "setplot const"] + control + [".endc", ".end", ""]
     deck.write_text("\n".join(text))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=env["folder"])
