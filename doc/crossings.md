@@ -87,6 +87,29 @@ The reset width of 151 ps at ss_m40c_1v71, the injpulse power at N = 8 (225 and 
 listed as ammolite-injpulse-power-n8) and the output buffer's 3.05 mW at ff_m40c_1v89_rc_high are the
 remaining figures outside their limits.
 
+## The drawn ring
+
+After the ring was repaired and drawn, its bench ran once more at the four crossings on its extraction
+(`make crossings CROSSING_BENCHES=ring` on 2026-12-21, cells and layout of commit 3e0c75f, ideal 20 uA at
+ibias_ring as in CI). The figures at the named corners are in doc/blocks/ring.md.
+
+| figure | limit | ss_m40c_1v71 | ff_125c_1v71 | ff_m40c_1v89_rc_high | ss_125c_1v71_rc_low |
+|---|---|---|---|---|---|
+| best band, 800 MHz / 1.0 GHz | | 15 / 0 | 56 / 32 | 34 / 17 | 34 / 14 |
+| 800 MHz inside / overlap (%) | 0 / 3 | not reached | 2.62 / 8.15 | 2.72 / 18.2 | 2.07 / 4.33 |
+| 1.0 GHz inside / overlap (%) | 0 / 3 | not reached | 4.15 / 5.09 | 2.23 / 17.7 | 1.60 / 4.02 |
+| fine range (%) | 8 | not reached | 9.01 | 19.2 | **4.99** |
+| fine gain (MHz/V) | 150 | not reached | 129 | **175** | 71.0 |
+| 800 MHz and 1.0 GHz with 0.3 C0 more (%) | 0 | not reached | 2.52, 2.63 | 2.59, 1.81 | 1.74, **-9.11** |
+| power (mW) | | | 4.03 | 4.86 | 3.40 |
+
+At ss_m40c_1v71 band 0 runs at 1.003 GHz at the preset vctrl, so the 1.0 GHz target sits at the fast end of
+the whole bank. The bench then stopped in its margin search, where no band oscillated fast enough for the
+window with 0.3 C0 more on every node, and printed no figure. The bias block gives the ring 13.8 uA there in
+place of the bench's 20 uA, so in the loop the drawn ring reaches neither target at that crossing
+(ammolite-crossing-ring-bias). The fine range and gain follow the named corners: the split of the tuning
+current no longer holds them on the re-centred ring (ring_fine_range and ring_fine_gain are open).
+
 ## Loop
 
 The linear estimate over the pfdcp runs of `make pump-crossings` other than ss_125c_1v71_rc_low (which has
