@@ -18,7 +18,7 @@ The injection pulse generator turns each rising edge of the 100 MHz reference in
 
 ## Pulse width
 
-The reference is buffered twice. A strong inverter (ref_drive) drives the first replica stage, and a slower branch through a gate-loaded inverter (start) starts the pulse. The first replica stage (injpulse_stage_fast) has the ring stage's inverter pair and four of its starving devices, so it is fast and still follows the ring's bias. The second (injpulse_stage) is the ring stage device for device, and its node carries what a ring node carries: a copy of the band bank (injpulse_bank) driven by the same band code, the fixed MIM, a dummy injection switch, a tap inverter, the gates of a further ring stage and the node's wire estimate. A copy of the ring tap's first inverter on that node ends the pulse through the NAND. The tests in tests/test_replica.py compare both stages, the bank and the refd path's tap with the ring's subcircuits device for device, with the fast stage's starving devices counted four times.
+The reference is buffered twice. A strong inverter (ref_drive) drives the first replica stage, and a slower branch through a gate-loaded inverter (start) starts the pulse. The first replica stage (injpulse_stage_fast) has the ring stage's inverter pair and four of its starving devices, so it is fast and still follows the ring's bias. The second (injpulse_stage) is the ring stage device for device, and its node carries what a ring node carries: a copy of the band bank (injpulse_bank) driven by the same band code, a dummy injection switch, a tap inverter, the gates of a further ring stage and 100 fF of wire estimate, which stands for the about 105 fF of wiring that the extraction of the drawn ring puts on each of its nodes. A copy of the ring tap's first inverter on that node ends the pulse through the NAND. The tests in tests/test_replica.py compare both stages, the bank and the refd path's tap with the ring's subcircuits device for device, with the fast stage's starving devices counted four times.
 
 The two replica stages set about 0.23 of the ring period. The rest of the width is gate delay of the end path (the tap inverter on a slow node and the NAND) less that of the start path. That remainder is larger at the slow corner and smaller at the fast corner on purpose: it widens the pulse where the injection switch is weak and narrows it where the switch is strong, which holds the phase-response slope near the middle of its window. At nsel = 0 one more unit MIM, switched like a band bit, is added to the second replica node, which widens the N = 8 pulse by about 2 % of the period.
 
@@ -87,6 +87,8 @@ Schematic, from one run of each bench at each corner on the cells committed with
 | band, N = 10 / N = 8 | 16 / 26 | 9 / 18 | 26 / 39 |
 | injpulse CPU (s) | 151 | 173 | 146 |
 | prc CPU (s) | 317 | 288 | 322 |
+
+Since the ring was drawn and re-centred on its extraction (doc/notes/ring-recentre.md), the width still holds at tt_27c_1v80 (0.307 at N = 10, 0.293 at N = 8, injpulse bench, run lead_inj of commit 1969bb5), but the power rose to 334 uW and beta fell to about 0.2 (doc/notes/injpulse-drawn-ring-power.md and injpulse-drawn-ring-strength.md). The figures below are those of the schematic ring before it was drawn.
 
 The widths and slopes meet their windows at every corner and both N. The width is at its narrowest at ff (0.267 at N = 8) and its widest at ss (0.324), as intended. The power budget of 0.2 mW holds at 1.0 GHz at tt. At N = 8 the replica nodes carry more of the bank and the generator takes 215 uW at tt, and at ff_m40c_1v89 it takes 213 and 236 uW.
 
