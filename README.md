@@ -100,10 +100,27 @@ devices at -40 C the bias block's ring current falls to 13.8 uA and no band reac
 at 125 C and low resistors the PFD's reset overtakes its lag chain and the pump moves no charge. These and the
 other misses there are open rows.
 
-![ring bands](doc/figures/bands_tt.png)
+## The drawn ring
 
-The band ends that the ring bench measured at tt_27c_1v80 in the run of commit d818b4f, drawn by
-`scripts/plot_bands.py`: each bar is one band over vctrl 0.5 to 1.3 V.
+![ring layout](doc/figures/ring_layout.png)
+
+The ring is drawn by `layout/ring.tcl` (188 um x 212 um, doc/blocks/ring-layout.md) from the kit's device
+generators in Magic, one row a ring node with its bank, stage and tap, and a row of band bit drivers and the
+starving bias. It passes DRC in Magic's full rules and the kit's KLayout deck and matches its schematic in
+LVS (signoff/ring.toml). Its extraction carries about 105 fF of wiring on each ring node against the first
+schematic's 8 fF estimate, so the ring was re-centred on it: 2.5 times the starving current, inverters twice as
+wide, MIM units of 2 um x 4 um and no fixed node MIM (doc/notes/ring-recentre.md). The drawn ring alone covers
+both targets with 23.9, 10.2 and 8.2 % of margin at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (drawn bench,
+runs recentre4 of commit 3e0c75f). The price is 4.07 mW in the ring at tt against the 3.0 mW budget, and a
+node four times heavier than the injection switch was sized for, which weakens the injection (beta about 0.2)
+and opens the injection, spur and agreement rows listed in `signoff/pending`.
+
+![tuning curves](doc/figures/tuning_extracted.png)
+
+Tuning curves of the bands next to each target on the extracted ring at the three corners, from the ring
+bench in the CI run of commit 7314239, drawn by `scripts/plot_tuning.py`. The fine range is 11.0 % at tt but
+4.8 % at ss_125c_1v71 and 19.7 % at ff_m40c_1v89, where the tuning current's split between the starving
+lines no longer cancels the corners' spread.
 
 ## Sign-off
 
