@@ -89,13 +89,8 @@ def main():
         "low_margin_pct": low,
         "cpu_s": cpu,
     }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ringbench.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"drawn bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ringbench.entry(main, "drawn")

@@ -308,13 +308,8 @@ def main():
     for direction, (first, _, _) in DIRECTIONS.items():
         for n, codes in results[first][1].items():
             print(f"{direction} N = {n}: search at {first} can end on bands {codes}", file=sys.stderr)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    ring.report(figures)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except BenchError as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    ring.entry(main, "drift")

@@ -363,13 +363,22 @@ def main():
             figures[f"inband_{target / 1e6:.0f}_extra_pct"] = inband(target, *ends)
 
     figures["cpu_s"] = cpu
+    report(figures)
+
+
+def report(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def entry(main, bench):
+    """Run a bench's main; a BenchError is printed and fails the run."""
     try:
         main()
     except BenchError as error:
-        print(f"ring bench failed: {error}", file=sys.stderr)
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    entry(main, "ring")
