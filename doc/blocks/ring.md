@@ -42,6 +42,6 @@ The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0
 | inband_800_extra_pct | 3.00 | 1.61 | 2.72 |
 | inband_1000_extra_pct | 3.69 | -18.4 | 2.89 |
 
-These are the extracted ring of commit 3e0c75f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs recentre4_ring_C, 340 to 420 s of CPU each). The eight mismatch samples at tt_27c_1v80 hold overlaps of at least 8.07 % at 800 MHz and 6.42 % at 1.0 GHz. The ring draws 4.07 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps.
+These are the extracted ring of commit 3e0c75f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs recentre4_ring_C, 340 to 420 s of CPU each), and the CI run of commit 7314239 read the same figures in 373 to 455 s. The eight mismatch samples at tt_27c_1v80 hold overlaps of at least 8.07 % at 800 MHz and 6.42 % at 1.0 GHz, and the 1.0 GHz target at least 0.42 % inside its band (CI run of commit 7314239). The ring draws 4.07 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps.
 
 The schematic before the layout (commit 0cea900, no wiring estimate, 2 um x 2 um units, the first cut's starving current) read, in the same order of corners: fine range 9.19, 8.45 and 8.84 %, gain 137, 124 and 131 MHz/V, 1.0 GHz overlap 7.06, 4.96 and 6.82 %, power 1.61, 1.48 and 1.80 mW, C0 57, 68 and 42 fF (runs ringfix2_C).
