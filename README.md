@@ -26,36 +26,38 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 2572715, the CI run of
-that commit on 2026-12-20 in a fresh clone with an empty HOME: 89 minutes on 8 cores, verdict SIGNOFF OPEN
-with every miss listed, and the three planted faults caught. Every figure is from the schematic netlists
-(junction areas and estimated wire loads, no layout) or from the model fitted to them at the same corner, and
-the table names which. The worst value over the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples
-of a row is given. `doc/datasheet.md` has every row of the run, and `signoff/pending` every row that is not
-met or not built yet, with its reason.
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 7314239, the CI run of
+that commit on 2026-12-21 in a fresh clone with an empty HOME: 112 minutes on 8 cores, the three planted
+faults caught. Its verdict was SIGNOFF FAIL, because eleven rows that the drawn ring opened were not yet listed;
+they are listed in `signoff/pending` since commit 7314239, with the figures of that run. The ring is its
+capacitance-only extraction in every bench that holds it, and the other blocks are their schematics
+(junction areas and estimated wire loads); the model is fitted to them at the same corner. The worst value over
+the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has
+every row of the run beside its figure on the schematic ring (CI run of commit 05ec211), and
+`signoff/pending` every row that is not met or not built yet, with its reason.
 
 | row | limit | worst figure | run | status |
 |---|---|---|---|---|
-| band_800_inside | at least 0 % | 2.582 % at ss_125c_1v71 | schematic, ring bench | met |
-| band_800_overlap | at least 3 % | 4.55987 % at ss_125c_1v71 | schematic, ring bench | met |
-| band_1000_inside | at least 0 % | 2.321 % at ss_125c_1v71 | schematic, ring bench | met |
-| band_1000_overlap | at least 3 % | 3.716 % at ss_125c_1v71 | schematic, ring bench | met |
-| band_1000_overlap_mismatch | at least 3 % | 6.3941 % at tt_27c_1v80 | schematic, ring bench | met |
-| band_800_overlap_mismatch | at least 3 % | -10.0151 % at tt_27c_1v80 sample 5 | schematic, ring bench | open |
-| lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | schematic, whole transistor loop, settle bench | met |
-| lock_corners | at least 10, at most 10 | 10 at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
-| correction_sign_corners | at least 1 | 1 at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
-| spur_settle_typical | at most -30 dBc | -41.279 dBc at tt_27c_1v80 | schematic, whole transistor loop, settle bench | met |
-| spur_corners | at most -30 dBc | -40.8194 dBc at ss_125c_1v71 | schematic, transistor loop, corner bench | met |
-| spur_mismatch | at most -30 dBc | -30.446 dBc at tt_27c_1v80 | schematic, transistor loop, corner bench | met |
-| power_typical | at most 12 mW | there is no [[bench]] named power yet | schematic, transistor loop and synthesised logic | open |
-| jitter_typical | at most 8 ps | no value: the model prints no jitter yet | model | open |
-| lock_time | at most 400 us | 220.3 us at ss_125c_1v71 | model | met |
-| phase_margin | at least 50 deg | 58.1713 deg at ff_m40c_1v89 | model | met |
-| tracking_bandwidth | at most 1 MHz | 0.455086 MHz at ff_m40c_1v89 | model | met |
-| monitor_detect | at most 3 windows | 2.05469 windows at tt_27c_1v80 | model | met |
-| monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model | met |
-| model_agreement | at most 20 % | 12.0612 % at ff_m40c_1v89 | model and transistor loop | met |
+| band_800_inside | at least 0 % | 1.84437 % at tt_27c_1v80 | extracted ring, ring bench | met |
+| band_800_overlap | at least 3 % | 3.99325 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_inside | at least 0 % | 1.1526 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap | at least 3 % | 3.6835 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap_mismatch | at least 3 % | 6.42 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
+| band_800_overlap_mismatch | at least 3 % | 8.069 % at tt_27c_1v80 sample 7 | extracted ring, ring bench | met |
+| lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
+| lock_corners | at least 10, at most 10 | 10 at ss_125c_1v71, ff_m40c_1v89 and in 5 samples; no value at tt_27c_1v80, where the run did not finish in its 60 minutes | extracted ring in the transistor loop, corner bench | open |
+| correction_sign_corners | at least 1 | 1 at ss_125c_1v71, ff_m40c_1v89 and in 5 samples; no value at tt_27c_1v80, as above | extracted ring in the transistor loop, corner bench | open |
+| spur_settle_typical | at most -30 dBc | -31.6678 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
+| spur_corners | at most -30 dBc | -29.6015 dBc at ss_125c_1v71; no value at tt_27c_1v80, as above | extracted ring in the transistor loop, corner bench | open |
+| spur_mismatch | at most -30 dBc | -30.9296 dBc at tt_27c_1v80 sample 3 | extracted ring in the transistor loop, corner bench | met |
+| power_typical | at most 12 mW | there is no [[bench]] named power yet | extracted ring in the transistor loop and synthesised logic | open |
+| jitter_typical | at most 8 ps | no value: the model prints no jitter yet | model fitted to the extracted ring | open |
+| lock_time | at most 400 us | 240.81 us at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| phase_margin | at least 50 deg | 66.333 deg at ss_125c_1v71 | model fitted to the extracted ring | met |
+| tracking_bandwidth | at most 1 MHz | 0.432891 MHz at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| monitor_detect | at most 3 windows | 2.05273 windows at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model fitted to the extracted ring | met |
+| model_agreement | at most 20 % | no value: the agree bench's open-loop start did not injection-lock the transistor ring (beta about 0.2) | model and transistor loop with the extracted ring | open |
 | logic_bench | at most 0 | 0 at tt_27c_1v80 | RTL with model | met |
 | logic_end_codes | at least 2 | 2 at tt_27c_1v80 | RTL with model | met |
 | logic_no_band | at least 1 | 3 at tt_27c_1v80 | RTL with model | met |
@@ -67,11 +69,12 @@ met or not built yet, with its reason.
 | flow_route | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
 | flow_antenna | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
 
-The project's own rows hold the architecture's block budgets at every corner. All are met except the
-pump's offset under mismatch (cp_offset_mismatch, -22.7 to +15.7 ps in 8 samples against 5 ps) and the ring's
-fine range and gain (6.5 % at ss_125c_1v71, 192 MHz/V at ff_m40c_1v89). The injection pulse width lies at 0.267
-to 0.324 of the period and beta at 0.375 to 0.435 over the three corners and both N. At N = 8 the corner run at
-tt_27c_1v80 counted 8 cycles in every read cycle with a correction of the right sign and a spur of -43.2 dBc.
+The project's own rows hold the architecture's block budgets at every corner. On the extracted ring the
+band steps now hold under mismatch, while the ring's fine range (4.8 % at ss_125c_1v71) and gain (190 MHz/V at
+ff_m40c_1v89), the 1.0 GHz band with 0.3 C0 more at ss_125c_1v71, the injection's slope (beta 0.16 to 0.22),
+width at N = 8 at ff_m40c_1v89 and power (334 uW), the pump's offset under mismatch and the drift row of
+review case S1 (-17.7 %) are open. The transistor loop still counts 10 cycles in every read cycle wherever
+its run finished, with a correction of the right sign.
 
 The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
 N = 8 at typical. Each run finds its own balance point by short closed-loop runs started in lock (the net pump
@@ -175,22 +178,18 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 ## CPU time
 
 CPU time of each bench run in the CI run named above, one ngspice thread, with eight runs sharing the
-processor; `doc/datasheet.md` lists every run. CI took 89 minutes on 8 cores, over its aim of 60: 66 minutes
-for the benches and 23 for the three planted faults, of which the filter-resistor fault reruns the model bench
-at the three corners. The corner and agree benches are over their planned CPU and are listed in
-`signoff/pending`.
+processor; `doc/datasheet.md` lists every run. CI took 112 minutes on 8 cores, over its aim of 60: 84 minutes
+for the benches and 27 for the three planted faults. The extracted ring slows every bench that holds it by 1.3
+to 2 times against the schematic (89 minutes in the CI run of commit 2572715), and the corner run at
+tt_27c_1v80, which closes both N, did not finish within its 60 minutes. These are listed in `signoff/pending`.
 
 | bench | runs in CI | CPU of one run (s) |
 |---|---|---|
-| corner | tt (both N), ss, ff; 5 mismatch samples at tt | 2532, 872, 1161; samples 952 to 2019 |
-| agree | tt, ss, ff | 2121, 2288, 2086 |
-| settle | tt | 1003 |
-| model | tt, ss, ff | 684, 637, 731 |
-| logic | once (model fitted at tt) | 679 |
-| prc | tt, ss, ff | 419, 407, 458 |
-| ring | tt, ss, ff; 8 mismatch samples at tt | 195, 193, 228; samples 105 to 123 |
-| injpulse | tt, ss, ff | 208, 210, 196 |
-| dividers | tt, ss, ff | 188, 160, 167 (elapsed) |
-| pfdcp | tt, ss, ff; 8 mismatch samples at tt | not printed; 3 to 4 minutes a run in its design runs |
-| bias, outbuf, reset | tt, ss, ff (reset once) | not printed; seconds |
-| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1383 s of wall time in all |
+| corner | tt (both N, not finished), ss, ff; 5 mismatch samples at tt | N = 10 part at tt 2191, 1889, 1972; samples 1476 to 2463 |
+| settle | tt | 3256 |
+| agree | tt, ss, ff | fits 649, 573, 610; stopped before its step runs |
+| model | tt, ss, ff | 803, 830, 851 |
+| prc | tt, ss, ff | 513, 545, 527 |
+| drift | tt | 690 |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 413, 373, 455; samples 238 to 259 |
+| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1627 s of wall time in all |
