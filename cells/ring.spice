@@ -58,7 +58,9 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * The tuning current is split between the diode at ibias_ring, which feeds both starving lines, and
 * vbp, which feeds the pfet line alone. From ss_125c_1v71 to ff_m40c_1v89 the ring's gain from both
 * lines rises by about 1.36 and its gain from the pfet line falls by about 1.35, so the split holds
-* the fine range within a few percent over corners.
+* the fine range within a few percent over corners at the first cut's starving current. At 2.5
+* times that current the pfet line carries several times the nfet line's, and the split no longer
+* holds the range: it is 4.8 % at ss_125c_1v71 and 19.7 % at ff_m40c_1v89.
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
 xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA of the tuning current, times 4 in the mirror
 xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5x with the pfet line
