@@ -110,7 +110,8 @@ other misses there are open rows.
 The ring is drawn by `layout/ring.tcl` (188 um x 212 um, doc/blocks/ring-layout.md) from the kit's device
 generators in Magic, one row a ring node with its bank, stage and tap, and a row of band bit drivers and the
 starving bias. It passes DRC in Magic's full rules and the kit's KLayout deck and matches its schematic in
-LVS (signoff/ring.toml). Its extraction carries about 105 fF of wiring on each ring node against the first
+LVS: `signoff run signoff/ring.toml` ended SIGNOFF PASS in the clone of the CI run of commit 7314239
+(DRC, LVS, extraction, drawn_span and the half-size MIM unit fault). Its extraction carries about 105 fF of wiring on each ring node against the first
 schematic's 8 fF estimate, so the ring was re-centred on it: 2.5 times the starving current, inverters twice as
 wide, MIM units of 2 um x 4 um and no fixed node MIM (doc/notes/ring-recentre.md). The drawn ring alone covers
 both targets with 23.9, 10.2 and 8.2 % of margin at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (drawn bench,
