@@ -29,7 +29,7 @@ development and for the corner runs.
 The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 7314239, the CI run of
 that commit on 2026-12-21 in a fresh clone with an empty HOME: 112 minutes on 8 cores, the three planted
 faults caught. Its verdict was SIGNOFF FAIL, because eleven rows that the drawn ring opened were not yet listed;
-they are listed in `signoff/pending` since commit 7314239, with the figures of that run. The ring is its
+they are listed in `signoff/pending` since commit 235333b, with the figures of that run. The ring is its
 capacitance-only extraction in every bench that holds it, and the other blocks are their schematics
 (junction areas and estimated wire loads); the model is fitted to them at the same corner. The worst value over
 the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has
