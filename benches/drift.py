@@ -2,7 +2,6 @@
 import math
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -173,20 +172,13 @@ class Bench:
         self.log = []
 
     def simulate(self, name, control, condition):
-        for solver in ("sparse", "klu"):
-            deck = self.env["folder"] / f"{name}.sp"
-            log = self.env["folder"] / f"{name}.log"
-            text = circuit(self.env, condition, solver) + ["", ".control", "set num_threads=1", "setplot const"]
-            deck.write_text("\n".join(text + control + [".endc", ".end", ""]))
-            done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=self.env["folder"])
-            output = done.stdout + done.stderr
-            log.write_text(output)
-            failed = done.returncode != 0 or re.search(
-                r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small", output)
-            if not failed:
-                return done.stdout
         # the operating point of some bands needs the other solver, so both are tried before the run fails
-        raise BenchError(f"ngspice failed in {deck} with either solver; see {log}")
+        for solver in ("sparse", "klu"):
+            try:
+                return ring.simulate(self.env, name, circuit(self.env, condition, solver), control)[0]
+            except BenchError as error:
+                failure = error
+        raise BenchError(f"{failure}, with either solver")
 
     def operating_point(self, condition):
         control = ["op", "let vp = v(vpreset)", "let ib = i(vsense)", "echo drift_bias $&vp $&ib"]

@@ -166,9 +166,14 @@ def point(vdd, target, label, code, vctrl):
 
 
 def run(env, name, control, cnode=0.0, solver="klu", loads=()):
+    return simulate(env, name, circuit(env, cnode, solver, loads), control)
+
+
+def simulate(env, name, circuit_lines, control):
+    """Write the deck, run ngspice once and fail on any error; the output and the run's CPU seconds."""
     deck = env["folder"] / f"{name}.sp"
     log = env["folder"] / f"{name}.log"
-    text = circuit(env, cnode, solver, loads) + ["", ".control", "set num_threads=1", "setplot const"] + control + [".endc", ".end", ""]
+    text = circuit_lines + ["", ".control", "set num_threads=1", "setplot const"] + control + [".endc", ".end", ""]
     deck.write_text("\n".join(text))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=env["folder"])
