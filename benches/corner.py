@@ -8,8 +8,10 @@ transistor loop comes from those cycles.
 """
 
 import argparse
+import multiprocessing
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -121,30 +123,57 @@ def print_figures(results, suffix):
         figure(f"{stem}{suffix}_{unit}" if unit else f"{stem}{suffix}", results[key])
 
 
+def close_ratio(header, netlist, folder, vdd, ratio, offset):
+    """One ratio's search in its own folder; returns its figures, CPU, run count and report lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    loop = balance.Loop(header, netlist, folder, vdd, ratio=ratio)
+    try:
+        results = corner_run(loop, offset, lines.append)
+    except MeasurementError as error:
+        return None, loop.cpu, loop.runs, lines, str(error)
+    return results, loop.cpu, loop.runs, lines, None
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--offset", type=float, default=0.0, help="volts added to the first vctrl")
     parser.add_argument("--ratios", type=int, nargs="*", help="division ratios to run (default: 10, and 8 at tt)")
     args = parser.parse_args()
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
+    netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     typical = os.environ.get("SIGNOFF_PROCESS", "") == "tt"
     ratios = args.ratios or ([10, 8] if typical and not sample else [10])
 
+    # the ratios share nothing, so each closes in its own process and folder, one ngspice thread each,
+    # and the typical run takes the time of the longer one
+    folders = [folder if index == 0 else folder / f"n{ratio}" for index, ratio in enumerate(ratios)]
+    with ProcessPoolExecutor(max_workers=len(ratios), mp_context=multiprocessing.get_context("fork")) as pool:
+        jobs = [pool.submit(close_ratio, header, netlist, path, vdd, ratio, args.offset)
+                for path, ratio in zip(folders, ratios)]
+        outcomes = [job.result() for job in jobs]
+
     cpu = 0.0
     runs = 0
-    for ratio in ratios:
-        loop = balance.Loop(header, netlist, folder, vdd, ratio=ratio)
-        results = corner_run(loop, args.offset, print)
+    failures = []
+    for ratio, (results, ratio_cpu, ratio_runs, lines, error) in zip(ratios, outcomes):
         suffix = "" if ratio == 10 else f"_n{ratio}"
+        for line in lines:
+            print(line)
+        cpu += ratio_cpu
+        runs += ratio_runs
+        figure(f"cpu{suffix}_s", ratio_cpu)
+        if error is not None:
+            failures.append(f"N = {ratio}: {error}")
+            continue
         print_figures(results, suffix)
-        cpu += loop.cpu
-        runs += loop.runs
-        figure(f"cpu{suffix}_s", loop.cpu)
     figure("runs", runs)
     figure("cpu_total_s", cpu)
+    if failures:
+        raise MeasurementError("; ".join(failures))
 
 
 if __name__ == "__main__":
