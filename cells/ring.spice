@@ -62,13 +62,13 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * times that current the pfet line carries several times the nfet line's, and the split no longer
 * holds the range: it is 4.8 % at ss_125c_1v71 and 19.7 % at ff_m40c_1v89.
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
-xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 1 uA of the tuning current, times 4 in the mirror
+xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.84 l=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2 uA of the tuning current at vctrl = 0.9 V, times 4 in the mirror
 xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.5x with the pfet line
 xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ about 75 uA at vctrl = 1.3 V, sets the fine gain
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.5x starving current against the extracted node
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.5 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ a narrower one did not speed the fast bands at ss_125c_1v71
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ lifts vbp off ground, so that the pfet line starves
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage

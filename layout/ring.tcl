@@ -6,8 +6,8 @@ set sizes {
     inverter  {8 4 4}
     starvep   {168 0.5 28}
     dioden    {2.4 0.5 2}
-    diodep    {4.2 0.5 3}
-    tune      {0.42 2.5 1}
+    diodep    {8.4 0.5 6}
+    tune      {0.84 2.5 2}
     tunep     {20 1 4}
     mirrorn   {5.2 0.5 2}
     degen     {0.35 4.8}
