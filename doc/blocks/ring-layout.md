@@ -4,7 +4,7 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank and r
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 3e0c75f by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 8e83112 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
@@ -18,7 +18,7 @@ The ring nodes run up the gap between the banks and the stages. Node k joins its
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
 | ring_bank | 27 MIM units of 2 um x 4 um in two rows (18 band units, 9 divider units), 15 band switches of 0.84 um, one of 1.26 um and one of 2.52 um, 6 keepers | 110.0 x 33.9 |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
-| ring_bias | diode, mirrors, the two tuning nfets and the 4.8 um degeneration resistor | 30.3 x 27.0 |
+| ring_bias | diode, mirrors, the two tuning nfets and the 4.8 um degeneration resistor | 33.1 x 27.0 |
 
 Inside a cell the nfets stand in a row with their gate contacts up and the pfets in a row above with their gate contacts down, so that the gates share one channel between the rows. Drains and sources run in metal1 to a channel below the nfets and above the pfets. A cell's ports drop in metal3 to its bottom edge. The generator alternates the gate contacts of short multi-finger devices between top and bottom, so the 0.15 um devices are drawn as parallel single fingers, which LVS merges. Only the long-channel devices (0.5 um and more) use several fingers.
 
@@ -30,13 +30,13 @@ The parts that change with the bias, the tuning branch and bits 0 and 1 (the sta
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 3e0c75f |
-| LVS against cells/ring.spice of commit 3e0c75f | match | same run |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 8e83112 |
+| LVS against cells/ring.spice of commit 8e83112 | match | same run |
 | planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 3e0c75f, tests/faults/ring_cap_half.patch |
 
 ## Extracted node capacitance
 
-The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 3e0c75f) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
+The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 8e83112, the same to 0.01 fF as that of commit 3e0c75f) puts on each net, listed by `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance.
 
 | net | wiring capacitance (fF) | largest parts (fF) |
 |---|---|---|
@@ -55,8 +55,8 @@ The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the 
 
 | corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct | CPU (s) |
 |---|---|---|---|---|
-| tt_27c_1v80 | 1.349 | 0.609 | 23.9 | 136 |
-| ss_125c_1v71 | 1.102 | 0.505 | 10.2 | 124 |
-| ff_m40c_1v89 | 1.666 | 0.734 | 8.2 | 147 |
+| tt_27c_1v80 | 1.354 | 0.588 | 26.5 | 92 |
+| ss_125c_1v71 | 1.092 | 0.487 | 9.2 | 88 |
+| ff_m40c_1v89 | 1.680 | 0.707 | 11.6 | 107 |
 
-These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/recentre4_C -j 1` on the layout and schematic of commit 3e0c75f, with up to three other ngspice runs on the machine. The row drawn_span (at least 5 %) is met at every corner. The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
+These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/tune_drawn_C -j 1` on the layout and schematic of commit 8e83112, run three at a time. The row drawn_span (at least 5 %) is met at every corner. Commit 3e0c75f, with the narrower pfet diode and tuning nfet, read 23.9, 10.2 and 8.2 % (runs recentre4_C). The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.

@@ -1,10 +1,10 @@
 # Ring oscillator (ring)
 
-The ring is three current-starved inverter stages, drawn in Magic (doc/blocks/ring-layout.md) and simulated from its capacitance-only extraction in every bench. Each stage has a pfet starving device (168 um in 28 fingers, l = 0.5 um), an nfet starving device (48 um in 8 fingers, l = 0.5 um) and an inverter of 32 um and 16 um (l = 0.15 um, four fingers). The pfet diode at ibias_ring takes the 20 uA that the bias block sinks and feeds a 4x mirror into the nfet diode at vbn (2.4 um), whose line is 20 times the diode. A copy from vbn feeds the pfet diode at vbp (4.2 um), whose line is 40 times the diode. The starving current is 2.5 times that of the first schematic, because each drawn ring node carries about 105 fF of wiring.
+The ring is three current-starved inverter stages, drawn in Magic (doc/blocks/ring-layout.md) and simulated from its capacitance-only extraction in every bench. Each stage has a pfet starving device (168 um in 28 fingers, l = 0.5 um), an nfet starving device (48 um in 8 fingers, l = 0.5 um) and an inverter of 32 um and 16 um (l = 0.15 um, four fingers). The pfet diode at ibias_ring takes the 20 uA that the bias block sinks and feeds a 4x mirror into the nfet diode at vbn (2.4 um), whose line is 20 times the diode. A copy from vbn feeds the pfet diode at vbp (8.4 um), whose line is 20 times the diode. The starving current is 2.5 times that of the first schematic, because each drawn ring node carries about 105 fF of wiring.
 
 ## Fine tuning
 
-An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um), which sets a tuning current of about 75 uA at vctrl = 1.3 V. The narrow nfet (0.42 um, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. The ring's gain from both lines rises from the slow corner to the fast one, and its gain from the pfet line falls, so on the schematic the split held the fine range between 8.5 and 9.2 % over the three corners (doc/notes/ring-fine-tuning.md). On the re-centred drawn ring the pfet line carries several times the nfet line's current, the split no longer cancels the spread, and the fine range runs from 4.8 % at ss_125c_1v71 to 19.7 % at ff_m40c_1v89. Both rows are open.
+An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um). The narrow nfet (0.84 um in two fingers, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. On the schematic the split held the fine range between 8.5 and 9.2 % over the three corners. The drawn ring follows its nfet line and hardly its pfet line, and its gain from the nfet line is 0.29 at ss_125c_1v71 and 0.63 at ff_m40c_1v89 (d ln f / d ln I), so the fine range spreads from 6.5 % at ss_125c_1v71 to 23 % at ff_m40c_1v89 (doc/notes/ring-fine-tuning.md). The split is set to hold the gain under 140 MHz/V at every corner, and the fine range at ss_125c_1v71 is open.
 
 ## Ports
 
@@ -30,17 +30,17 @@ The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| best band, 800 MHz / 1.0 GHz | 34 / 16 | 22 / 6 | 54 / 31 |
-| inband_800_pct | 1.84 | 1.90 | 2.56 |
-| overlap_800_pct | 10.3 | 3.99 | 19.0 |
-| inband_1000_pct | 2.91 | 1.15 | 2.24 |
-| overlap_1000_pct | 6.54 | 3.68 | 15.9 |
-| kvco_mhz_per_v | 140 | 67.8 | 190 |
-| fine_range_pct | 11.0 | 4.77 | 19.7 |
-| power_mw | 4.07 | 3.39 | 4.87 |
-| c0_ff | 241 | 255 | 221 |
-| inband_800_extra_pct | 3.00 | 1.61 | 2.72 |
-| inband_1000_extra_pct | 3.69 | -18.4 | 2.89 |
+| best band, 800 MHz / 1.0 GHz | 32 / 15 | 19 / 4 | 51 / 30 |
+| inband_800_pct | 2.84 | 1.59 | 4.28 |
+| overlap_800_pct | 10.9 | 5.59 | 23.1 |
+| inband_1000_pct | 1.11 | 1.97 | 4.17 |
+| overlap_1000_pct | 9.33 | 4.46 | 22.3 |
+| kvco_mhz_per_v | 128 | 75.6 | 136 |
+| fine_range_pct | 14.1 | 6.47 | 23.4 |
+| power_mw | 4.11 | 3.40 | 4.84 |
+| c0_ff | 237 | 252 | 216 |
+| inband_800_extra_pct | 2.42 | 1.59 | 5.01 |
+| inband_1000_extra_pct | 4.29 | -17.4 | 3.42 |
 
 These are the extracted ring of commit 3e0c75f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs recentre4_ring_C, 340 to 420 s of CPU each), and the CI run of commit 7314239 read the same figures in 373 to 455 s. The eight mismatch samples at tt_27c_1v80 hold overlaps of at least 8.07 % at 800 MHz and 6.42 % at 1.0 GHz, and the 1.0 GHz target at least 0.42 % inside its band (CI run of commit 7314239). The ring draws 4.07 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps.
 
