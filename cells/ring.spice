@@ -57,16 +57,16 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * starving bias
 * The tuning current is split between the diode at ibias_ring, which feeds both starving lines, and
 * vbp, which feeds the pfet line alone. The ring follows the nfet line, whose gain d ln f / d ln I is
-* 0.29 at ss_125c_1v71 and 0.63 at ff_m40c_1v89, and the pfet line hardly moves it. The split is set
+* 0.30 at ss_125c_1v71 and 0.67 at ff_m40c_1v89, and the pfet line hardly moves it. The split is set
 * for the gain limit at every corner, which leaves the fine range at 6.5 % at ss_125c_1v71.
 xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
-xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.84 l=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ about 2 uA of the tuning current at vctrl = 0.9 V, times 4 in the mirror
-xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sets degen, so that xtune works from about 0.13 V
+xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.84 l=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.75 uA at vctrl = 0.9 V and 6 uA at 1.3 V (tt_27c_1v80), times 4 in the mirror
+xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds degen at about 0.17 V at the preset, which degenerates xtune
 xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ shared by both tuning nfets
 xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.5x starving current against the extracted node
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ lifts vbp off ground, so that the pfet line starves
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ vbp at 0.24 to 0.39 V, against 0.14 to 0.22 V with 4.2 um, which narrows the spread over corners
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage

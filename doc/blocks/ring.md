@@ -4,7 +4,7 @@ The ring is three current-starved inverter stages, drawn in Magic (doc/blocks/ri
 
 ## Fine tuning
 
-An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um). The narrow nfet (0.84 um in two fingers, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. On the schematic the split held the fine range between 8.5 and 9.2 % over the three corners. The drawn ring follows its nfet line and hardly its pfet line, and its gain from the nfet line is 0.29 at ss_125c_1v71 and 0.63 at ff_m40c_1v89 (d ln f / d ln I), so the fine range spreads from 6.5 % at ss_125c_1v71 to 23 % at ff_m40c_1v89 (doc/notes/ring-fine-tuning.md). The split is set to hold the gain under 140 MHz/V at every corner, and the fine range at ss_125c_1v71 is open.
+An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um). The narrow nfet (0.84 um in two fingers, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. On the schematic the split held the fine range between 8.5 and 9.2 % over the three corners. The drawn ring follows its nfet line and hardly its pfet line, and its gain from the nfet line is 0.30 at ss_125c_1v71 and 0.67 at ff_m40c_1v89 (d ln f / d ln I), so the fine range spreads from 6.5 % at ss_125c_1v71 to 23 % at ff_m40c_1v89 (doc/notes/ring-fine-tuning.md). The split is set to hold the gain under 140 MHz/V at every corner, and the fine range at ss_125c_1v71 is open.
 
 ## Ports
 
@@ -42,6 +42,6 @@ The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0
 | inband_800_extra_pct | 2.42 | 1.59 | 5.01 |
 | inband_1000_extra_pct | 4.29 | -17.4 | 3.42 |
 
-These are the extracted ring of commit 3e0c75f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs recentre4_ring_C, 340 to 420 s of CPU each), and the CI run of commit 7314239 read the same figures in 373 to 455 s. The eight mismatch samples at tt_27c_1v80 hold overlaps of at least 8.07 % at 800 MHz and 6.42 % at 1.0 GHz, and the 1.0 GHz target at least 0.42 % inside its band (CI run of commit 7314239). The ring draws 4.07 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps.
+These are the extracted ring of commit 8e83112 (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs tune_ring_C, 228 to 271 s of CPU each). The eight mismatch samples at tt_27c_1v80 (`--samples 8`, run tune_ring_mc, 200 to 219 s of CPU a sample) hold overlaps of at least 11.10 % at 800 MHz (sample 1) and 8.64 % at 1.0 GHz (sample 2), and the targets at least 1.29 % (800 MHz) and 2.50 % (1.0 GHz) inside their bands. The fine range at ss_125c_1v71 and the 1.0 GHz band's extraction margin there are missed. With 0.3 C0 more, band 0 at ss_125c_1v71 runs at only 0.84 GHz at vctrl = 1.3 V, so the margin is a matter of the span, not of the fine range. The ring draws 4.11 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps, most of it the charge of its nodes.
 
 The schematic before the layout (commit 0cea900, no wiring estimate, 2 um x 2 um units, the first cut's starving current) read, in the same order of corners: fine range 9.19, 8.45 and 8.84 %, gain 137, 124 and 131 MHz/V, 1.0 GHz overlap 7.06, 4.96 and 6.82 %, power 1.61, 1.48 and 1.80 mW, C0 57, 68 and 42 fF (runs ringfix2_C).

@@ -53,7 +53,7 @@ wrong way over corners.
 ### Cause
 
 A .dc sweep of the bias section alone (vctrl 0.3 to 1.5 V, 20 uA at ibias_ring, build/scratch/biasdc.py)
-found vbp at 0.14 to 0.18 V at every corner. xmirrorn, whose gate sits at vbn = 1.0 V, asks for more
+found vbp at 0.14 to 0.22 V at every corner. xmirrorn, whose gate sits at vbn = 1.0 V, asks for more
 current than the 4.2 um pfet diode gives in saturation, so it runs in triode and holds vbp near ground.
 The pfet starving devices are then fully on, and xtunep has only 0.02 to 0.05 V across it. Its current
 peaks at about 21 uA near vctrl = 1.0 V and falls above it. xtune works from the 0.13 V at degen with
@@ -110,6 +110,13 @@ build/runs/tune_drawn_C -j 1`, after `make layout extracted`.
 | 8e83112 | xdiodep 4.2 to 8.4 um (6 fingers), xtune 0.42 to 0.84 um (2 fingers) | tt_27c_1v80 | 14.06 | 128.3 | 2.84 / 10.90 | 1.11 / 9.33 | 2.42 / 4.29 | 4.11 | 26.52 | 253 / 92 |
 | 8e83112 | | ss_125c_1v71 | 6.47 | 75.6 | 1.59 / 5.59 | 1.97 / 4.46 | 1.59 / -17.35 | 3.40 | 9.23 | 228 / 88 |
 | 8e83112 | | ff_m40c_1v89 | 23.42 | 135.9 | 4.28 / 23.14 | 4.17 / 22.30 | 5.01 / 3.42 | 4.84 | 11.57 | 271 / 107 |
+
+Under mismatch (`--samples 8` at tt_27c_1v80, run tune_ring_mc, 200 to 219 CPU s a sample)
+band_800_overlap_mismatch reads 11.10 % at its least (sample 1) and band_1000_overlap_mismatch 8.64 %
+(sample 2), limit at least 3 %, with every neighbour in order. On the bias of attempt 1 the .dc sweep
+finds vbp at 0.24 to 0.39 V, and the ring's gain from the nfet line (10 % more at ibias_ring) is 0.30,
+0.51 and 0.67 at ss_125c_1v71, tt_27c_1v80 and ff_m40c_1v89, while 15 uA more from vbp moves it by 0.53 to
+0.54 %.
 
 The 1.0 GHz band's extraction margin at ss_125c_1v71 is set by the span, not by the fine range. With 0.3
 C0 more on each node, band 0 runs at 0.80 GHz at vctrl = 0.9 V and 0.84 GHz at 1.3 V
