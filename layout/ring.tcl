@@ -262,7 +262,7 @@ proc top {names} {
     return $high
 }
 
-# ring stage: current-starved inverter, with one injection switch or its dummy on the output
+# ring stage: current-starved inverter, with the injection switch or its dummy on the output as three 2 um devices
 proc stage {} {
     begin ring_stage
     set y [channel nsd {vss bottom - out} 0.8]
@@ -276,9 +276,10 @@ proc stage {} {
     }
     set x 8.0
     foreach name $nfets { set x [mos $name nfet $wn 0.15 $x $yn] }
-    set x [mos xinject nfet 2 0.15 $x $yn]
+    set injectors {xinject_0 xinject_1 xinject_2}
+    foreach name $injectors { set x [mos $name nfet 2 0.15 $x $yn] }
     set x [mos xstarven nfet 6 0.5 $x $yn 8]
-    set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven xinject]] + 0.8}]]
+    set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven $injectors]] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 8.0
     foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
@@ -295,10 +296,12 @@ proc stage {} {
     gate xstarven vbn [y gates vbn]
     fingers xstarven vss bottom [y nsd vss] [y nsd bottom]
     body xstarven vss [y nsd vss]
-    gate xinject g [y gates g]
-    drain xinject 0 out [y nsd out]
-    drain xinject 1 vss [y nsd vss]
-    body xinject vss [y nsd vss]
+    foreach name $injectors {
+        gate $name g [y gates g]
+        drain $name 0 out [y nsd out]
+        drain $name 1 vss [y nsd vss]
+        body $name vss [y nsd vss]
+    }
     foreach name $pfets {
         gate $name in [y gates in]
         drain $name 0 out [y psd out]
