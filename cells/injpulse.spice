@@ -1,49 +1,41 @@
+* the replica is the ring stage and its node at a quarter scale: a quarter of each device's fingers
+* and a quarter of the node's capacitance keep the ring stage's delay at a quarter of its power
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 $ as ring_stage
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-cw_top top vss 2f $ wire estimate
-cw_bottom bottom vss 2f $ wire estimate
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ ring_stage, 7 of 28 fingers
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 of 4
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 of 4
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2 of 8
+cw_top top vss 1f $ wire estimate
+cw_bottom bottom vss 1f $ wire estimate
 .ends
 
-* the first replica stage carries four times the ring stage's starving current through the ring
-* stage's own inverter pair, so it is fast and still follows the ring's bias
-.subckt injpulse_stage_fast in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 mult=4 m=4
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 mult=4 m=4
-cw_top top vss 8f $ wire estimate, four starving devices
-cw_bottom bottom vss 8f $ wire estimate
-.ends
-
+* ring_bank at a quarter scale: units of 2 um x 1 um, switches a quarter wide but no narrower than 0.42 um
 .subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=3 m=3
-xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=3 m=3
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=6 m=6
-xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=2 m=2
+xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=6 m=6
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bits 2 to 5
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1
+xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
-xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=2 m=2
+xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=4 m=4
-xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=4 m=4
+xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=8 m=8
-xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=8 m=8
+xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
 
@@ -93,7 +85,6 @@ cw_ref_drive ref_drive vss 2f $ wire estimate
 * pulse start
 xstart1_n start_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart1_p start_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart_load vss start_b vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ sets where the pulse starts
 xstart2_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xstart2_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_start_b start_b vss 1f $ wire estimate
@@ -148,30 +139,30 @@ xhold_n bias_n vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
 xhold_d bias_d vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
 
 * replica stages
-xreplica1 ref_drive replica_1 vdd vss bias_p bias_n injpulse_stage_fast
+xreplica1 ref_drive replica_1 vdd vss bias_p bias_n injpulse_stage
 xreplica2 replica_1 replica_2 vdd vss bias_p bias_n injpulse_stage
-xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ gates of a ring stage as the next stage's load
-xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gates of a quarter stage as the next stage's load
+xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* replica nodes, loaded as ring nodes
+* replica nodes, loaded as quarter ring nodes
 xbank1 replica_1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
 xbank2 replica_2 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
-xdummy1 replica_1 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the injection switch
-xdummy2 replica_2 vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy1 replica_1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ a quarter of the injection switch's three 2 um devices
+xdummy2 replica_2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtap1_n tap_1 replica_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a ring tap's input
 xtap1_p tap_1 replica_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
 xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_replica_1 replica_1 vss 100f $ wire estimate, as a drawn ring node (about 105 fF in the ring's extraction)
-cw_replica_2 replica_2 vss 100f $ wire estimate
+cw_replica_1 replica_1 vss 6f $ wire estimate, below a quarter of a drawn node's 105 fF, sets the width
+cw_replica_2 replica_2 vss 6f $ wire estimate
 cw_tap_1 tap_1 vss 1f $ wire estimate
 cw_late_b late_b vss 1f $ wire estimate
 
 * width extension for n = 8
-* one more unit on the second replica node, switched as a band bit, adds about 2 % of the period
+* one more small mim on the second replica node, switched as a band bit, widens the n = 8 pulse
 xselect_n nsel_b nsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselect_p nsel_b nsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xextend_cap replica_2 extend_plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xextend_cap replica_2 extend_plate sky130_fd_pr__cap_mim_m3_1 w=1 l=0.5
 xextend_switch extend_plate nsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xextend_keeper extend_plate nsel replica_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_nsel_b nsel_b vss 1f $ wire estimate
@@ -211,7 +202,8 @@ xcopy_driver_n copy copy_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the injection switch's gate
 cw_copy_b copy_b vss 1f $ wire estimate
 cw_copy copy vss 12f $ wire estimate, as inj with its route
-xstand_n stand copy vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ stands for the injected node's fall
+xstand_n stand copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stands for the injected node's fall
+xstand_load stand vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5 $ slows the fall as the drawn node's load does
 xstand_p stand copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_stand stand vss 2f $ wire estimate
 xcopy_tap stand counted vdd vss injpulse_tap

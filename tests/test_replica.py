@@ -5,10 +5,11 @@ import pytest
 
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 
-# replica subcircuit in injpulse, ring subcircuit it copies, and the multiplicity of each device in the copy
-FAST = {"xstarvep": 4, "xstarven": 4, "cw_top": 4, "cw_bottom": 4}
-COPIES = [("injpulse_stage", "ring_stage", {}), ("injpulse_stage_fast", "ring_stage", FAST),
-          ("injpulse_bank", "ring_bank", {}), ("injpulse_tap", "ring_tap", {})]
+# replica subcircuit in injpulse, ring subcircuit it copies, and whether the copy is at a quarter scale.
+# the replica stages and bank are, so that a replica node takes a quarter of a ring node's charge at the
+# same delay, which keeps the generator's power within its budget.
+COPIES = [("injpulse_stage", "ring_stage", True), ("injpulse_bank", "ring_bank", True),
+          ("injpulse_tap", "ring_tap", False)]
 COMPARED = ("w", "l", "nf", "ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -120,6 +121,43 @@ def differences(original, copy, multiplicity=None):
     return found
 
 
+def quarter(subcircuit):
+    """The quarter-scale copy of a subcircuit.
+
+    A MOSFET of several fingers keeps its finger width and a quarter of its fingers, and one of a single
+    finger is a quarter as wide, but no narrower than 0.42 um. Its junctions are those of its fingers,
+    0.29 um of diffusion beside each, with the end diffusions as sources. A MIM unit is a quarter as long.
+    """
+    ports, devices = subcircuit
+    scaled = {}
+    for name, (nodes, model, settings) in devices.items():
+        settings = dict(settings)
+        if "fet" in model:
+            fingers = settings.get("nf", 1.0)
+            if fingers > 1:
+                if fingers % 4:
+                    raise NetlistError(f"{name}: {fingers:g} fingers do not divide by 4")
+                finger = settings["w"] / fingers
+                fingers /= 4
+                settings["w"] = finger * fingers
+                if fingers > 1:
+                    settings["nf"] = fingers
+                else:
+                    settings.pop("nf")
+            else:
+                finger = settings["w"] = max(settings["w"] / 4, 0.42)
+            drains = fingers // 2 if fingers % 2 == 0 else (fingers + 1) // 2
+            sources = fingers - drains + 1 if fingers % 2 == 0 else drains
+            for key, count in (("ad", drains), ("as", sources)):
+                settings[key] = round(count * finger * 0.29, 4)
+            for key, count in (("pd", drains), ("ps", sources)):
+                settings[key] = round(count * 2 * (finger + 0.29), 4)
+        elif "cap_mim" in model:
+            settings["l"] = settings["l"] / 4
+        scaled[name] = (nodes, model, settings)
+    return ports, scaled
+
+
 def read(name):
     path = CELLS / f"{name}.spice"
     if not path.exists():
@@ -138,10 +176,29 @@ def pair(replica_name, ring_name, replica_text=None):
     return ring[ring_name], replica[replica_name]
 
 
-@pytest.mark.parametrize("replica_name, ring_name, multiplicity", COPIES)
-def test_replica_matches_the_ring_device_for_device(replica_name, ring_name, multiplicity):
+@pytest.mark.parametrize("replica_name, ring_name, scaled", COPIES)
+def test_replica_matches_the_ring_device_for_device(replica_name, ring_name, scaled):
     original, copy = pair(replica_name, ring_name)
-    assert differences(original, copy, multiplicity) == []
+    if scaled:
+        original = quarter(original)
+    assert differences(original, copy) == []
+
+
+def test_quarter_scale():
+    ports = ["in", "out"]
+    devices = {"xa": (["out", "in", "top", "vdd"], "sky130_fd_pr__pfet_01v8", {"w": 168.0, "l": 0.5, "nf": 28.0}),
+               "xb": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 16.0, "l": 0.15, "nf": 4.0}),
+               "xc": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 2.52, "l": 0.15}),
+               "xd": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 0.84, "l": 0.15}),
+               "xe": (["out", "vss"], "sky130_fd_pr__cap_mim_m3_1", {"w": 2.0, "l": 4.0, "m": 8.0, "mult": 8.0})}
+    _, scaled = quarter((ports, devices))
+    assert scaled["xa"][2] == {"w": 42.0, "l": 0.5, "nf": 7.0, "ad": 6.96, "as": 6.96, "pd": 50.32, "ps": 50.32}
+    assert scaled["xb"][2] == {"w": 4.0, "l": 0.15, "ad": 1.16, "as": 1.16, "pd": 8.58, "ps": 8.58}
+    assert scaled["xc"][2]["w"] == pytest.approx(0.63) and scaled["xc"][2]["pd"] == pytest.approx(1.84)
+    assert scaled["xd"][2]["w"] == 0.42
+    assert scaled["xe"][2] == {"w": 2.0, "l": 1.0, "m": 8.0, "mult": 8.0}
+    with pytest.raises(NetlistError):
+        quarter((ports, {"xf": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 6.0, "l": 0.15, "nf": 6.0})}))
 
 
 def test_a_changed_width_is_caught():
@@ -151,7 +208,7 @@ def test_a_changed_width_is_caught():
     changed = re.sub(r"^(xstarvep \S+ \S+ \S+ \S+ \S+ w=)\d+", r"\g<1>7", stage, count=1, flags=re.M)
     assert changed != stage
     original, copy = pair("injpulse_stage", "ring_stage", text.replace(stage, changed))
-    found = differences(original, copy)
+    found = differences(quarter(original), copy)
     assert len(found) == 1 and found[0].startswith("xstarvep: w = 7")
 
 
@@ -160,15 +217,18 @@ def test_a_swapped_node_is_caught():
     swapped = text.replace("xn out in bottom vss", "xn in out bottom vss", 1)
     assert swapped != text
     original, copy = pair("injpulse_stage", "ring_stage", swapped)
-    assert any(line.startswith("xn: nodes") for line in differences(original, copy))
+    assert any(line.startswith("xn: nodes") for line in differences(quarter(original), copy))
 
 
 def test_a_wrong_multiplicity_is_caught():
     original, copy = pair("injpulse_bank", "ring_bank")
-    assert any("mult" in line for line in differences(original, copy, {"xcap5": 2}))
-    original, copy = pair("injpulse_stage_fast", "ring_stage")
+    assert any("mult" in line for line in differences(quarter(original), copy, {"xcap5": 2}))
+
+
+def test_a_full_size_copy_is_caught():
+    original, copy = pair("injpulse_stage", "ring_stage")
     found = differences(original, copy)
-    assert any(line.startswith("xstarvep: m ") for line in found)
+    assert "xn: w = 4.0 against 16.0" in found and "xstarvep: nf = 7.0 against 28.0" in found
 
 
 def test_a_dropped_device_is_caught():
@@ -176,7 +236,7 @@ def test_a_dropped_device_is_caught():
     bank = text[text.index(".subckt injpulse_bank"):]
     line = next(row for row in bank.splitlines() if row.startswith("xkeeper5 "))
     original, copy = pair("injpulse_bank", "ring_bank", text.replace(line + "\n", "", 1))
-    assert differences(original, copy) == ["xkeeper5: present in one subcircuit only"]
+    assert differences(quarter(original), copy) == ["xkeeper5: present in one subcircuit only"]
 
 
 def test_a_missing_subcircuit_fails():
