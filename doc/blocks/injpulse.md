@@ -18,9 +18,9 @@ The injection pulse generator turns each rising edge of the 100 MHz reference in
 
 ## Pulse width
 
-The reference is buffered twice. A strong inverter (ref_drive) drives the first replica stage, and a slower branch through a gate-loaded inverter (start) starts the pulse. The first replica stage (injpulse_stage_fast) has the ring stage's inverter pair and four of its starving devices, so it is fast and still follows the ring's bias. The second (injpulse_stage) is the ring stage device for device, and its node carries what a ring node carries: a copy of the band bank (injpulse_bank) driven by the same band code, a dummy injection switch, a tap inverter, the gates of a further ring stage and 100 fF of wire estimate, which stands for the about 105 fF of wiring that the extraction of the drawn ring puts on each of its nodes. A copy of the ring tap's first inverter on that node ends the pulse through the NAND. The tests in tests/test_replica.py compare both stages, the bank and the refd path's tap with the ring's subcircuits device for device, with the fast stage's starving devices counted four times.
+The reference is buffered twice. A strong inverter (ref_drive) drives the first replica stage, and a slower branch through two small inverters (start) starts the pulse. Both replica stages (injpulse_stage) are the ring stage at a quarter of its scale: each device keeps its finger width and has a quarter of the ring stage's fingers (7 of the starving pfet's 28, one of each inverter device's four, 2 of the starving nfet's 8). Each replica node carries a quarter of what a ring node carries: a quarter-scale copy of the band bank (injpulse_bank, MIM units of 2 um x 1 um, switches a quarter as wide but no narrower than 0.42 um) driven by the same band code, a dummy injection switch of 1.5 um, a tap inverter, on the second node the gates of a further quarter stage, and a wire estimate. A stage's delay is its node's charge over its starving current, and both are a quarter of the ring's, so the replica follows the ring's stage delay at a quarter of the power (doc/notes/injpulse-drawn-ring-power.md). The wire estimate (6 fF on each node) is not a quarter of the drawn node's 105 fF but sets the width: with 16 fF, and a further 0.9 um gate on the start inverter, the pulse was 0.315 to 0.348 of the period. A copy of the ring tap's first inverter on the second node ends the pulse through the NAND. tests/test_replica.py derives the quarter-scale stage and bank from the ring's subcircuits by this rule and compares them, and the refd path's tap, with the ring device for device.
 
-The two replica stages set about 0.23 of the ring period. The rest of the width is gate delay of the end path (the tap inverter on a slow node and the NAND) less that of the start path. That remainder is larger at the slow corner and smaller at the fast corner on purpose: it widens the pulse where the injection switch is weak and narrows it where the switch is strong, which holds the phase-response slope near the middle of its window. At nsel = 0 one more unit MIM, switched like a band bit, is added to the second replica node, which widens the N = 8 pulse by about 2 % of the period.
+The rest of the width is gate delay of the end path (the tap inverter on a slow node and the NAND) less that of the start path. At nsel = 0 a small MIM (1 um x 0.5 um), switched like a band bit, is added to the second replica node, which widens the N = 8 pulse.
 
 The replica chain is driven from ref and has no path back to its input, so it cannot oscillate by itself, and each reference edge overwrites whatever state it held. With the ring's bias off the replica stages do not switch, and a pulse enabled by inj_en then lasts as long as ref is high, so injection must be enabled only once the ring runs.
 
@@ -34,7 +34,7 @@ The NAND's output switches the driver. During the pulse a 12 um pfet connects in
 
 ## refd path
 
-refd follows the counted edge through copies of its gates: the pulse NAND and driver (with the switch's gate and the inj route as load), an inverter that stands for the injected node's fall, a copy of the ring tap with the out_div wire, div2's input buffer, a TSPC flip-flop of the dividers' type with div2's output inverter and its load (the clock gates of div45 and the route), and a second such flip-flop with div45's minimum output inverter, whose load is the PFD input and its route as for fb. The flip-flops have their data inputs tied high and are reset while ref is low, so each rising reference edge makes one rising edge of refd. The stand-in inverter's width (3.36 um) sets the remaining offset. Because refd is not gated by inj_en, the PFD has its reference edge with injection off, as the start-up sequence needs.
+refd follows the counted edge through copies of its gates: the pulse NAND and driver (with the switch's gate and the inj route as load), an inverter that stands for the injected node's fall (a 0.84 um nfet on a 3 um x 3.5 um MIM, which follows the slower fall of the drawn node), a copy of the ring tap with the out_div wire, div2's input buffer, a TSPC flip-flop of the dividers' type with div2's output inverter and its load (the clock gates of div45 and the route), and a second such flip-flop with div45's minimum output inverter, whose load is the PFD input and its route as for fb. The flip-flops have their data inputs tied high and are reset while ref is low, so each rising reference edge makes one rising edge of refd. The stand-in's nfet and MIM set the remaining offset. Because refd is not gated by inj_en, the PFD has its reference edge with injection off, as the start-up sequence needs.
 
 The error that matters for the spur is delta t, refd's arrival less that of fb when the ring edge sits at the operating point of the phase response. From the block benches it is estimated as refd_delay_ps less the sum of inj_delay_ps (injpulse bench), the operating lateness (prc bench, measured from the injection instant to out_div) and fb_delay_ps (dividers bench, from the counted edge at div2's input to fb). The estimate leaves out the PFD and pump offset, which has its own 5 ps budget, and the corner bench measures the loop's own delta t.
 

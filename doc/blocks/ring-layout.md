@@ -4,7 +4,7 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank and r
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 3e0c75f by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit bc76645 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
@@ -14,7 +14,7 @@ The ring nodes run up the gap between the banks and the stages. Node k joins its
 
 | cell | contents | size (um) |
 |---|---|---|
-| ring_stage | starving pfet (28 fingers of 6 um), four 8 um pfets, four 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (2 um) | 40.0 x 29.9 |
+| ring_stage | starving pfet (28 fingers of 6 um), four 8 um pfets, four 4 um nfets, starving nfet (8 fingers of 6 um), and the injection switch or its dummy (three 2 um nfets) | 40.0 x 29.9 |
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
 | ring_bank | 27 MIM units of 2 um x 4 um in two rows (18 band units, 9 divider units), 15 band switches of 0.84 um, one of 1.26 um and one of 2.52 um, 6 keepers | 110.0 x 33.9 |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
@@ -40,14 +40,14 @@ The sums below are of every capacitor that Magic's capacitance-only extraction (
 
 | net | wiring capacitance (fF) | largest parts (fF) |
 |---|---|---|
-| ring1 | 105.6 | vss 37.1, bank plate 5 12.6, vdd 9.9, stage 1 top 7.0 |
-| ring2 | 106.0 | vss 35.5, bank plate 5 12.6, vdd 9.7, stage 2 top 7.0 |
-| ring3 | 105.2 | vss 33.9, bank plate 5 12.6, vdd 10.6, stage 3 top 7.0 |
+| ring1 | 108.2 | vss 39.5, bank plate 5 12.6, vdd 9.9, stage 1 top 7.0 |
+| ring2 | 108.6 | vss 37.9, bank plate 5 12.6, vdd 9.7, stage 2 top 7.0 |
+| ring3 | 107.8 | vss 36.3, bank plate 5 12.6, vdd 10.6, stage 3 top 7.0 |
 | out_div | 9.5 | vss 3.5, vdd 2.0, ring1 1.9 |
 | out_pre | 9.4 | vss 3.4, vdd 2.0, ring2 1.8 |
 | out_buf | 9.4 | vss 3.4, vdd 2.0, ring3 1.8 |
 
-The three nodes agree within 1 %. With 2 um x 2 um MIM units, single inverters and the fixed node unit (commit f3d7a9d) each node carried 80.6 fF, about 13 fF of it from the MIM units' own parasitics. The longer units and the doubled inverters of the re-centred ring add about 25 fF, which the bank and the stronger stages are sized for (doc/notes/ring-recentre.md).
+The three nodes agree within 1 %. The injection switch and its dummies, grown from one to three 2 um devices, added about 2.6 fF to each node. With 2 um x 2 um MIM units, single inverters and the fixed node unit (commit f3d7a9d) each node carried 80.6 fF, about 13 fF of it from the MIM units' own parasitics. The longer units and the doubled inverters of the re-centred ring add about 25 fF, which the bank and the stronger stages are sized for (doc/notes/ring-recentre.md).
 
 ## Drawn span
 
@@ -60,3 +60,5 @@ The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the 
 | ff_m40c_1v89 | 1.666 | 0.734 | 8.2 | 147 |
 
 These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/recentre4_C -j 1` on the layout and schematic of commit 3e0c75f, with up to three other ngspice runs on the machine. The row drawn_span (at least 5 %) is met at every corner. The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
+
+With the injection switch and its dummies grown to three 2 um devices (commit bc76645), DRC was clean and LVS matched (`signoff run signoff/ring.toml --only drc,lvs`), and the same bench read span_margin_pct 24.8, 7.8 and 9.3 % at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (fastest band 1.319, 1.078 and 1.630 GHz, slowest 0.601, 0.499 and 0.725 GHz, 99, 65 and 79 CPU s, runs inj_drawn_C).

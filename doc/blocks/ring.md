@@ -14,7 +14,7 @@ An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um,
 | vctrl | input | fine tuning, 0.5 to 1.3 V, preset 0.9 V |
 | ibias_ring | input | 20 uA sunk by the bias block from the ring's pfet diode |
 | band5 ... band0 | input | band code, 0 fastest, a 1 switches its capacitors in |
-| inj | input | gate of the nfet injection switch (2 um) on ring1 |
+| inj | input | gate of the nfet injection switch (three 2 um devices) on ring1 |
 | out_div | output | tap of ring1, the injected node, rising when ring1 falls |
 | out_pre, out_buf | output | taps of ring2 and ring3 |
 | vbp, vbn | output | starving bias lines, shared with the injection pulse generator's replica |
@@ -22,7 +22,7 @@ An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um,
 
 ## Band banks
 
-Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 MIM units (2 um x 4 um) with nfet switches of 0.84 um a unit. Bits 0 and 1 put one and two units in series with three and six units to vss, which gives a quarter and a half of a unit step. Their switches are 1.26 and 2.52 um, because the divided cells lost a third of their weight at ss_125c_1v71 with narrower ones. Bits 0 and 1 together weigh well under bit 2, so that the step from code 27 to 28 stays monotonic under mismatch (doc/notes/ring-band-steps.md). Each band bit passes through two kit inverters (bitK_n, then bitK) next to the banks, and bitK drives the switch gates of all three nodes. An off unit plate is tied to its ring node by an nfet keeper gated by bitK_n, so the plate swings from 0 V to about 1.7 V. An off divided plate is lifted to about vdd - vt by an nfet keeper from vdd. The injection switch on ring1, its dummies on ring2 and ring3 and one identical tap input complete each node. The fixed node MIM of the first schematic was dropped, because the wiring gives more than enough fixed capacitance.
+Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 MIM units (2 um x 4 um) with nfet switches of 0.84 um a unit. Bits 0 and 1 put one and two units in series with three and six units to vss, which gives a quarter and a half of a unit step. Their switches are 1.26 and 2.52 um, because the divided cells lost a third of their weight at ss_125c_1v71 with narrower ones. Bits 0 and 1 together weigh well under bit 2, so that the step from code 27 to 28 stays monotonic under mismatch (doc/notes/ring-band-steps.md). Each band bit passes through two kit inverters (bitK_n, then bitK) next to the banks, and bitK drives the switch gates of all three nodes. An off unit plate is tied to its ring node by an nfet keeper gated by bitK_n, so the plate swings from 0 V to about 1.7 V. An off divided plate is lifted to about vdd - vt by an nfet keeper from vdd. The injection switch on ring1, its dummies on ring2 and ring3 (each three 2 um nfets, sized against the drawn node's capacitance, doc/notes/injpulse-drawn-ring-strength.md) and one identical tap input complete each node. The fixed node MIM of the first schematic was dropped, because the wiring gives more than enough fixed capacitance.
 
 ## Results
 
