@@ -88,9 +88,29 @@ Schematic, from one run of each bench at each corner on the cells committed with
 | injpulse CPU (s) | 151 | 173 | 146 |
 | prc CPU (s) | 317 | 288 | 322 |
 
-Since the ring was drawn and re-centred on its extraction (doc/notes/ring-recentre.md), the width still holds at tt_27c_1v80 (0.307 at N = 10, 0.293 at N = 8, injpulse bench, run lead_inj of commit 1969bb5), but the power rose to 334 uW and beta fell to about 0.2 (doc/notes/injpulse-drawn-ring-power.md and injpulse-drawn-ring-strength.md). The figures below are those of the schematic ring before it was drawn.
-
 The widths and slopes meet their windows at every corner and both N. The width is at its narrowest at ff (0.267 at N = 8) and its widest at ss (0.324), as intended. The power budget of 0.2 mW holds at 1.0 GHz at tt. At N = 8 the replica nodes carry more of the bank and the generator takes 215 uW at tt, and at ff_m40c_1v89 it takes 213 and 236 uW.
+
+### Drawn ring
+
+The table above is of the schematic ring and the first generator. On the drawn ring the node carries about 241 fF against 57 fF, the injection switch is three 2 um devices and the replica runs at a quarter scale (doc/notes/injpulse-drawn-ring-strength.md and injpulse-drawn-ring-power.md). One run of each bench at each corner on the extracted ring and the cells of commit 54208e1 (signoff sim, runs inj_prc_C and inj_pulse_C) gave:
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| width_over_t, N = 10 / 8 | 0.311 / 0.330 | 0.304 / 0.336 | 0.306 / 0.320 |
+| beta, N = 10 / 8 | 0.426 / 0.480 | 0.318 / 0.441 | 0.493 / 0.529, missed at N = 8 |
+| prc_least_slope, N = 10 / 8 | 0.398 / 0.420 | 0.286 / 0.395 | 0.434 / 0.348 |
+| prc_lateness_ps, N = 10 / 8 | 276.3 / 285.2 | 335.2 / 365.3 | 231.8 / 233.9 |
+| prc_max_advance_ps / prc_max_delay_ps | 264.9 / 140.4 | 186.0 / 116.9 | 367.4 / 139.5 |
+| inj_delay_ps | 300.3 | 403.0 | 231.9 |
+| refd_delay_ps | 988.0 | 1320.5 | 764.1 |
+| injpulse_power_uw, N = 10 / 8 | 164.1 / 188.5 | 141.4 / 162.8 | 192.5 / 220.5 |
+| pulse level, peak (V) | 1.51 | 1.47 | 1.54 |
+| band, N = 10 / N = 8 | 15 / 33 | 4 / 20 | 30 / 53 |
+| delta t estimate (ps), N = 10 / 8 | -16.5 / -26.2 | +31.8 / +1.8 | -43.9 / -45.8 |
+| injpulse CPU (s) | 292 | 307 | 251 |
+| prc CPU (s) | 659 | 647 | 674 |
+
+The delta t estimate takes fb_delay_ps from the dividers bench's table. The quarter replica gives nearly the same width at every corner, where the first one made the slow corner the widest, and beta rises with the width by about 2.4 per unit of the period at tt and ff and 3.4 at ss. So the slope at N = 8 at ff_m40c_1v89 lies just above its window while that at N = 10 at ss_125c_1v71 lies near its lower end, and no common change of the width serves both. The delta t estimate, -123 ps at tt with the first stand-in on the drawn ring, now lies between -46 and +32 ps, outside the paths' 10 ps.
 
 ## Crossings
 

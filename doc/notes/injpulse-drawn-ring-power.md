@@ -36,5 +36,8 @@ injpulse bench, scratch copies of the cells (build/scratchK), runs inj_sK_C:
 | 4 (s4) | as 3, start load 4.5 um | 0.269 / 0.298, -, 0.299 / 0.314 | 172.8 |
 | 5 (s5) | as 3, start load 0.9 um, 16 fF wire estimate | 0.334 / 0.348, 0.315 / 0.347, 0.331 / 0.340 | 168.1 |
 | 6 (c1) | as 5, 12 fF wire estimate, refd stand-in of 0.84 um on a 4 um x 5 um MIM | -, 0.291 / 0.329, - | - |
+| 7 (commit 54208e1) | as 6, 6 fF wire estimate, no start load, N = 8 MIM 1 um x 0.5 um, stand-in MIM 3 um x 3.5 um | 0.311 / 0.330, 0.304 / 0.336, 0.306 / 0.320 | 164.1 |
 
 The four-fold first stage on a quarter node (attempt 2) gave too short a pulse. With a quarter first stage the width rose more at ff than at tt (197 against 161 ps), so the fast corner, not the slow one, came out widest. A larger start load narrowed all corners, the slow one most, so the start load was kept at 0.9 um and the wire estimate on the replica nodes was lowered instead, which moves all corners alike.
+
+Attempt 7 is the committed generator (runs inj_pulse_C). Its power at N = 10 is 164.1, 141.4 and 192.5 uW at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, and 188.5, 162.8 and 220.5 uW at N = 8, so injection_power (tt_27c_1v80, N = 10) is met. The prc runs of attempts 6 and 7 are in doc/notes/injpulse-drawn-ring-strength.md.

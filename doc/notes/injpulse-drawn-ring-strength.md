@@ -38,3 +38,13 @@ The slopes are within their window at every corner. The lateness of the operatin
 | lateness (ps), N = 10 / N = 8 | 276.9 / 287.0 | 329.7 / 362.0 | 235.9 / 238.2 |
 
 With three switch devices beta rose with the width by about 2.4 per unit of the period at tt and ff and 3.4 at ss. The quarter replica gives nearly the same width at every corner, where the first replica made the slow corner widest, so ss at N = 10 fell below the window while ff rose above it.
+
+4. The committed generator, attempt 7 of the power note (commit 54208e1, runs inj_prc_C), with the pulse 0.311 / 0.330, 0.304 / 0.336 and 0.306 / 0.320 of the period at N = 10 / N = 8 at tt, ss and ff:
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| beta, N = 10 / N = 8 | 0.426 / 0.480 | 0.318 / 0.441 | 0.493 / 0.529 |
+| least slope, N = 10 / N = 8 | 0.398 / 0.420 | 0.286 / 0.395 | 0.434 / 0.348 |
+| lateness (ps), N = 10 / N = 8 | 276.3 / 285.2 | 335.2 / 365.3 | 231.8 / 233.9 |
+
+Every slope is within its window but beta_n8 at ff_m40c_1v89 (0.529), and every flat zone is held. Not mended: a width that is narrower at ff than at ss, as the first generator's gate-delay remainder gave, would bring beta_n8 at ff and beta at ss both nearer the middle, and the level of the pulse, which now peaks at about 1.5 V, is a second handle that has not been tried.
