@@ -16,6 +16,8 @@ CYCLES = 10
 STEPS_PER_CYCLE = 56    # at least 50 up to 1.1 times the target
 PROBE_CAP = 20e-15    # added to each ring node to estimate C0
 MARGIN = 0.3
+# with the extra capacitance the fastest band may fall short of a target, so its windows reach slower
+MARGIN_SLOWEST = 0.6
 STOPPED = -2          # frequency read for a ring with fewer than three edges after the skip
 
 
@@ -146,21 +148,21 @@ def measurement(vdd, target, slowest, vctrl=None):
     return lines
 
 
-def search(vdd, target, label, top=CODES):
+def search(vdd, target, label, top=CODES, slowest=0.9):
     """Bisection over the codes below top at the preset vctrl: lo is the slowest code still at or above target."""
     lines = [f"alter vctrl dc = {VCTRL_PRESET}", "let lo = 0", f"let hi = {top}", "let flo = -1", "let fhi = -1",
              "while hi - lo > 1", "let code = floor((lo + hi)/2)"]
-    lines += measurement(vdd, target, 0.9)
+    lines += measurement(vdd, target, slowest)
     lines += [f"echo ring_search {label} $&code $&f $&iring", f"if f >= {target:.6e}", "let lo = code", "let flo = f",
               "else", "let hi = code", "let fhi = f", "end", "end"]
-    lines += ["if flo < 0", "let code = 0"] + measurement(vdd, target, 0.9)
+    lines += ["if flo < 0", "let code = 0"] + measurement(vdd, target, slowest)
     lines += [f"echo ring_search {label} $&code $&f $&iring", "let flo = f", "end"]
     lines.append(f"echo ring_bracket {label} $&lo $&flo $&hi $&fhi")
     return lines
 
 
-def point(vdd, target, label, code, vctrl):
-    lines = [f"let code = {code}"] + measurement(vdd, target, 0.85, vctrl)
+def point(vdd, target, label, code, vctrl, slowest=0.85):
+    lines = [f"let code = {code}"] + measurement(vdd, target, slowest, vctrl)
     lines.append(f"echo ring_point {label} {code} {vctrl} $&f $&iring")
     return lines
 
@@ -345,7 +347,7 @@ def main():
         # the margin search covers every code, so a ring that is not monotonic in its code still reads a figure
         control = []
         for target in TARGETS:
-            control += search(vdd, target, label(target, True), CODES)
+            control += search(vdd, target, label(target, True), CODES, MARGIN_SLOWEST)
         text, seconds = run(env, "ring_margin_search", control, MARGIN * c0)
         cpu += seconds
         extra = brackets(text)
@@ -357,7 +359,7 @@ def main():
             chosen[target] = best_code(target, *extra[label(target, True)], CODES,
                                        visited=visited(text, label(target, True)))
             for vctrl in (VCTRL_LOW, VCTRL_HIGH):
-                control += point(vdd, target, label(target, True), chosen[target], vctrl)
+                control += point(vdd, target, label(target, True), chosen[target], vctrl, MARGIN_SLOWEST)
         text, seconds = run(env, "ring_margin", control, MARGIN * c0)
         cpu += seconds
         measured = points(text)
