@@ -48,3 +48,5 @@ With three switch devices beta rose with the width by about 2.4 per unit of the 
 | lateness (ps), N = 10 / N = 8 | 276.3 / 285.2 | 335.2 / 365.3 | 231.8 / 233.9 |
 
 Every slope is within its window but beta_n8 at ff_m40c_1v89 (0.529), and every flat zone is held. Not mended: a width that is narrower at ff than at ss, as the first generator's gate-delay remainder gave, would bring beta_n8 at ff and beta at ss both nearer the middle, and the level of the pulse, which now peaks at about 1.5 V, is a second handle that has not been tried.
+
+With the drawn ring's tuning split of commit 8e83112 merged in (commit 5e3225b, where the doubled pfet diode lifts vbp, which the replica stages share), the same bench read beta 0.440 / 0.484 at tt_27c_1v80, 0.312 / 0.434 at ss_125c_1v71 and 0.500 / 0.528 at ff_m40c_1v89, least slope 0.386 / 0.419, 0.273 / 0.388 and 0.440 / 0.313 (runs m_prc_C, 473 to 485 s of CPU each). The injpulse bench read widths of 0.311 / 0.330, 0.297 / 0.329 and 0.305 / 0.318 of the period and 163.3 uW at tt_27c_1v80 and N = 10 (runs m_pulse_C).
