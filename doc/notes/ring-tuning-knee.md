@@ -2,7 +2,7 @@
 
 The agree bench in the CI run of commit 9b8b400 found no transistor balance within its eight runs at tt_27c_1v80 and ff_m40c_1v89. It starts from the model's balance (0.754 V in band 15 at tt), and the transistor loop balanced near 0.95 V, so every run but the last stepped the full 30 mV. At ss_125c_1v71 it found the balance, but no model vctrl gave the transistor run's settled drift. The injection itself now pulls the ring in within the first alignment run at every corner.
 
-A scratch sweep of the ring alone (the model's own ring deck with the bias block, on the cells and extraction of that CI run, build by ammolite.fits.ring_runs) gave the free-running frequency in the band that the model chose for 1.0 GHz:
+A scratch sweep of the ring alone (the model's own ring deck with the bias block, on the cells and extraction of that CI run, run through ammolite.fits.ring_runs) gave the free-running frequency in the band that the model chose for 1.0 GHz:
 
 | vctrl (V) | tt_27c_1v80, band 15 (GHz) | ss_125c_1v71, band 4 | ff_m40c_1v89, band 29 | tt, commit 7314239, band 15 |
 |---|---|---|---|---|
