@@ -4,4 +4,6 @@ In the CI run of commit 7314239 the corner bench at tt_27c_1v80, which closes N 
 
 The drawn ring's extraction puts 635 parasitic capacitors and about four times the node capacitance into every loop deck, and merging its parallel fingers (ring-extraction-simulation-time.md) only took back the cost of the extra devices.
 
-Not mended yet. Splitting N = 8 into a run of its own, or a longer time for the bench once the CPU plan allows it, is the fix; the rows are open with this reason.
+## Fix
+
+Two changes close the run within its time. The bench closes the two ratios at typical in two concurrent processes, each in its own folder with one ngspice thread, so that the run takes the time of the longer ratio and not of both (commit 409aee9). And the injection switch grown to three 2 um devices (doc/notes/injpulse-drawn-ring-strength.md) locks the ring from its start within the first 12 cycles of the alignment run, where the weak switch needed the 24-cycle retry, and leaves the balance nearer the first vctrl. In the CI run of commit 9b8b400 the run at tt_27c_1v80 took 1070 s of CPU for N = 10 and 1700 s for N = 8, at the same time, and read 10 cycles in every read cycle at both ratios. The other corners took 973 s (ss_125c_1v71) and 1248 s (ff_m40c_1v89), and the five samples 1067 to 1819 s.
