@@ -26,38 +26,37 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 7314239, the CI run of
-that commit on 2026-12-21 in a fresh clone with an empty HOME: 112 minutes on 8 cores, the three planted
-faults caught. Its verdict was SIGNOFF FAIL, because eleven rows that the drawn ring opened were not yet listed;
-they are listed in `signoff/pending` since commit 235333b, with the figures of that run. The ring is its
-capacitance-only extraction in every bench that holds it, and the other blocks are their schematics
-(junction areas and estimated wire loads); the model is fitted to them at the same corner. The worst value over
-the corners (tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has
-every row of the run beside its figure on the schematic ring (CI run of commit 05ec211), and
-`signoff/pending` every row that is not met or not built yet, with its reason.
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 9b8b400, the CI run of
+that commit on 2026-12-21 in a fresh clone with an empty HOME: 91 minutes on 8 cores, the three planted faults
+caught, verdict SIGNOFF OPEN (every failing row listed in `signoff/pending`). The ring is its capacitance-only
+extraction in every bench that holds it, and the other blocks are their schematics (junction areas and
+estimated wire loads); the model is fitted to them at the same corner. The worst value over the corners
+(tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has every row of
+the run beside its figure on the schematic ring (CI run of commit 05ec211), and `signoff/pending` every row
+that is not met or not built yet, with its reason.
 
 | row | limit | worst figure | run | status |
 |---|---|---|---|---|
-| band_800_inside | at least 0 % | 1.84437 % at tt_27c_1v80 | extracted ring, ring bench | met |
-| band_800_overlap | at least 3 % | 3.99325 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_inside | at least 0 % | 1.1526 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap | at least 3 % | 3.6835 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap_mismatch | at least 3 % | 6.42 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
-| band_800_overlap_mismatch | at least 3 % | 8.069 % at tt_27c_1v80 sample 7 | extracted ring, ring bench | met |
+| band_800_inside | at least 0 % | 2.54725 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_800_overlap | at least 3 % | 5.83337 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_inside | at least 0 % | 1.492 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap | at least 3 % | 5.3357 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap_mismatch | at least 3 % | 8.5016 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
+| band_800_overlap_mismatch | at least 3 % | 10.333 % at tt_27c_1v80 sample 8 | extracted ring, ring bench | met |
 | lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
-| lock_corners | at least 10, at most 10 | 10 at ss_125c_1v71, ff_m40c_1v89 and in 5 samples; no value at tt_27c_1v80, where the run did not finish in its 60 minutes | extracted ring in the transistor loop, corner bench | open |
-| correction_sign_corners | at least 1 | 1 at ss_125c_1v71, ff_m40c_1v89 and in 5 samples; no value at tt_27c_1v80, as above | extracted ring in the transistor loop, corner bench | open |
-| spur_settle_typical | at most -30 dBc | -31.6678 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
-| spur_corners | at most -30 dBc | -29.6015 dBc at ss_125c_1v71; no value at tt_27c_1v80, as above | extracted ring in the transistor loop, corner bench | open |
-| spur_mismatch | at most -30 dBc | -30.9296 dBc at tt_27c_1v80 sample 3 | extracted ring in the transistor loop, corner bench | met |
+| lock_corners | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
+| correction_sign_corners | at least 1 | 1 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
+| spur_settle_typical | at most -30 dBc | -41.7746 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
+| spur_corners | at most -30 dBc | -32.4 dBc at ss_125c_1v71 | extracted ring in the transistor loop, corner bench | met |
+| spur_mismatch | at most -30 dBc | -31.9126 dBc at tt_27c_1v80 sample 2 | extracted ring in the transistor loop, corner bench | met |
 | power_typical | at most 12 mW | there is no [[bench]] named power yet | extracted ring in the transistor loop and synthesised logic | open |
-| jitter_typical | at most 8 ps | no value: the model prints no jitter yet | model fitted to the extracted ring | open |
-| lock_time | at most 400 us | 240.81 us at ff_m40c_1v89 | model fitted to the extracted ring | met |
-| phase_margin | at least 50 deg | 66.333 deg at ss_125c_1v71 | model fitted to the extracted ring | met |
-| tracking_bandwidth | at most 1 MHz | 0.432891 MHz at ff_m40c_1v89 | model fitted to the extracted ring | met |
-| monitor_detect | at most 3 windows | 2.05273 windows at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| jitter_typical | at most 8 ps | 1 of 1 runs gave no value: at tt_27c_1v80, no line 'jitter_rms_ps = number' was printed (only: fit_cpu_s, filter_r_kohm, filter_c1_pf, filter_c2_pf, charge_gain_fc_per_ps, vpreset_v, preset_resistance_kohm, preset_settle_us and 18 more); see build/signoff/ammolite/spec/model/tt_27c_1v80/command.log | model fitted to the extracted ring | open |
+| lock_time | at most 400 us | 235.67 us at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| phase_margin | at least 50 deg | 65.0651 deg at ss_125c_1v71 | model fitted to the extracted ring | met |
+| tracking_bandwidth | at most 1 MHz | 0.527109 MHz at ff_m40c_1v89 | model fitted to the extracted ring | met |
+| monitor_detect | at most 3 windows | 2.04883 windows at ss_125c_1v71 | model fitted to the extracted ring | met |
 | monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model fitted to the extracted ring | met |
-| model_agreement | at most 20 % | no value: the agree bench's open-loop start did not injection-lock the transistor ring (beta about 0.2) | model and transistor loop with the extracted ring | open |
+| model_agreement | at most 20 % | no value: at tt_27c_1v80 and ff_m40c_1v89 the balance search from the model's balance did not converge in eight runs, and at ss_125c_1v71 no model vctrl gave the transistor run's drift (the drawn ring's tuning knee) | model and transistor loop with the extracted ring | open |
 | logic_bench | at most 0 | 0 at tt_27c_1v80 | RTL with model | met |
 | logic_end_codes | at least 2 | 2 at tt_27c_1v80 | RTL with model | met |
 | logic_no_band | at least 1 | 3 at tt_27c_1v80 | RTL with model | met |
@@ -70,11 +69,12 @@ every row of the run beside its figure on the schematic ring (CI run of commit 0
 | flow_antenna | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
 
 The project's own rows hold the architecture's block budgets at every corner. On the extracted ring the
-band steps now hold under mismatch, while the ring's fine range (4.8 % at ss_125c_1v71) and gain (190 MHz/V at
-ff_m40c_1v89), the 1.0 GHz band with 0.3 C0 more at ss_125c_1v71, the injection's slope (beta 0.16 to 0.22),
-width at N = 8 at ff_m40c_1v89 and power (334 uW), the pump's offset under mismatch and the drift row of
-review case S1 (-17.7 %) are open. The transistor loop still counts 10 cycles in every read cycle wherever
-its run finished, with a correction of the right sign.
+transistor loop counts 10 cycles in every read cycle at every corner, in every sample and at N = 8, with a
+correction of the right sign and the spur at -32.4 dBc or better, and the injection's width, slope and power
+hold but for beta at N = 8 at ff_m40c_1v89 (0.528). Open are the ring's fine range at ss_125c_1v71 (6.4 %), the
+1.0 GHz band with 0.3 C0 more at ss_125c_1v71, the pump's offset under mismatch, the drift row of review case
+S1 (-17.6 %) and the model's agreement, which has no value because the drawn ring's tuning curve bends at about
+1.0 V where the model's tuning law is a quadratic (doc/notes/ring-tuning-knee.md).
 
 The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
 N = 8 at typical. Each run finds its own balance point by short closed-loop runs started in lock (the net pump
@@ -109,22 +109,24 @@ other misses there are open rows.
 
 The ring is drawn by `layout/ring.tcl` (188 um x 212 um, doc/blocks/ring-layout.md) from the kit's device
 generators in Magic, one row a ring node with its bank, stage and tap, and a row of band bit drivers and the
-starving bias. It passes DRC in Magic's full rules and the kit's KLayout deck and matches its schematic in
-LVS: `signoff run signoff/ring.toml` ended SIGNOFF PASS in the clone of the CI run of commit 7314239
-(DRC, LVS, extraction, drawn_span and the half-size MIM unit fault). Its extraction carries about 105 fF of wiring on each ring node against the first
-schematic's 8 fF estimate, so the ring was re-centred on it: 2.5 times the starving current, inverters twice as
-wide, MIM units of 2 um x 4 um and no fixed node MIM (doc/notes/ring-recentre.md). The drawn ring alone covers
-both targets with 23.9, 10.2 and 8.2 % of margin at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (drawn bench,
-runs recentre4 of commit 3e0c75f). The price is 4.07 mW in the ring at tt against the 3.0 mW budget, and a
-node four times heavier than the injection switch was sized for, which weakens the injection (beta about 0.2)
-and opens the injection, spur and agreement rows listed in `signoff/pending`.
+starving bias. In the CI run of commit 9b8b400 `signoff run signoff/ring.toml` ended SIGNOFF PASS: DRC in
+Magic's full rules and the kit's KLayout deck, LVS against `cells/ring.spice`, extraction, the row
+drawn_span (27.4, 6.8 and 12.6 % at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89) and the half-size MIM unit
+fault. Its extraction carries about 108 fF of wiring on each ring node against the first schematic's 8 fF
+estimate, so the ring was re-centred on it: 2.5 times the starving current, inverters twice as wide, MIM units
+of 2 um x 4 um and no fixed node MIM (doc/notes/ring-recentre.md). The node, about 240 fF at tt, is four times
+what the first injection switch was sized for, so the switch and its dummies are now three 2 um devices on
+every node, and the pulse generator's replica stages and bank are the ring's at a quarter scale, which holds
+the pulse at 0.30 to 0.33 of the period for 163 uW at tt (doc/notes/injpulse-drawn-ring-strength.md,
+injpulse-drawn-ring-power.md). The price of the re-centring is 4.1 mW in the ring at tt against its 3.0 mW
+budget, which is listed in `signoff/pending`.
 
 ![tuning curves](doc/figures/tuning_extracted.png)
 
 Tuning curves of the bands next to each target on the extracted ring at the three corners, from the ring
-bench in the CI run of commit 7314239, drawn by `scripts/plot_tuning.py`. The fine range is 11.0 % at tt but
-4.8 % at ss_125c_1v71 and 19.7 % at ff_m40c_1v89, where the tuning current's split between the starving
-lines no longer cancels the corners' spread.
+bench in the CI run of commit 9b8b400, drawn by `scripts/plot_tuning.py`. The fine range (0.5 to 1.3 V) is
+14.1 % at tt, 6.4 % at ss_125c_1v71 and 23.4 % at ff_m40c_1v89, and the gain rises steeply above about 1.0 V
+(doc/notes/ring-tuning-knee.md), because the tuning nfets carry almost no current below their threshold.
 
 ## Sign-off
 
@@ -179,18 +181,18 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 ## CPU time
 
 CPU time of each bench run in the CI run named above, one ngspice thread, with eight runs sharing the
-processor; `doc/datasheet.md` lists every run. CI took 112 minutes on 8 cores, over its aim of 60: 84 minutes
-for the benches and 27 for the three planted faults. The extracted ring slows every bench that holds it by 1.3
-to 2 times against the schematic (89 minutes in the CI run of commit 2572715), and the corner run at
-tt_27c_1v80, which closes both N, did not finish within its 60 minutes. These are listed in `signoff/pending`.
+processor; `doc/datasheet.md` lists every run. CI took 91 minutes on 8 cores, over its aim of 60: 68 minutes
+for the benches and 22 for the three planted faults (112 minutes in the CI run of commit 7314239, 89 on the
+schematic ring). The corner bench at tt_27c_1v80 closes N = 10 and N = 8 in two concurrent processes. The
+time over the aim is listed in `signoff/pending`.
 
 | bench | runs in CI | CPU of one run (s) |
 |---|---|---|
-| corner | tt (both N, not finished), ss, ff; 5 mismatch samples at tt | N = 10 part at tt 2191, 1889, 1972; samples 1476 to 2463 |
-| settle | tt | 3256 |
-| agree | tt, ss, ff | fits 649, 573, 610; stopped before its step runs |
-| model | tt, ss, ff | 803, 830, 851 |
-| prc | tt, ss, ff | 513, 545, 527 |
-| drift | tt | 690 |
-| ring | tt, ss, ff; 8 mismatch samples at tt | 413, 373, 455; samples 238 to 259 |
-| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1627 s of wall time in all |
+| corner | tt (both N at once), ss, ff; 5 mismatch samples at tt | 1070 and 1700 at tt, 973, 1248; samples 1067 to 1819 |
+| settle | tt | 1375 |
+| agree | tt, ss, ff | fits 390, 397, 535; stopped after 29 to 40 minutes each (model_agreement) |
+| model | tt, ss, ff | 574, 528, 598 |
+| prc | tt, ss, ff | 484, 468, 465 |
+| drift | tt | 679 |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 268, 251, 286; samples 139 to 144 |
+| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1304 s of wall time in all |
