@@ -4,7 +4,7 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank and r
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 8e83112 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 5e3225b by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
@@ -30,9 +30,9 @@ The parts that change with the bias, the tuning branch and bits 0 and 1 (the sta
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml --only drc,lvs`, commit 8e83112 |
-| LVS against cells/ring.spice of commit 8e83112 | match | same run |
-| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um) | caught: LVS fails, xbank3/xcap2 area 4 against 8 | `signoff run signoff/ring.toml --only faults`, commit 3e0c75f, tests/faults/ring_cap_half.patch |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml` in the CI run of commit 9b8b400 |
+| LVS against cells/ring.spice | match | same run |
+| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um, tests/faults/ring_cap_half.patch) | caught: LVS fails | same run |
 
 ## Extracted node capacitance
 
@@ -53,10 +53,10 @@ The three nodes agree within 1 %. The injection switch and its dummies, grown fr
 
 The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 20 uA, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V with the ring bench's measurement (ten cycles of ring1 after 3 ns, trap, at least 56 steps a cycle) and prints span_margin_pct, the lesser of the two margins.
 
-| corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct | CPU (s) |
-|---|---|---|---|---|
-| tt_27c_1v80 | 1.354 | 0.588 | 26.5 | 92 |
-| ss_125c_1v71 | 1.092 | 0.487 | 9.2 | 88 |
-| ff_m40c_1v89 | 1.680 | 0.707 | 11.6 | 107 |
+| corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct |
+|---|---|---|---|
+| tt_27c_1v80 | 1.325 | 0.581 | 27.4 |
+| ss_125c_1v71 | 1.068 | 0.481 | 6.8 |
+| ff_m40c_1v89 | 1.643 | 0.699 | 12.6 |
 
-These are `signoff sim signoff/ring.toml drawn --corner C --out build/runs/tune_drawn_C -j 1` on the layout and schematic of commit 8e83112, run three at a time. The row drawn_span (at least 5 %) is met at every corner. Commit 3e0c75f, with the narrower pfet diode and tuning nfet, read 23.9, 10.2 and 8.2 % (runs recentre4_C). The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
+These are the drawn bench in `signoff run signoff/ring.toml` of the CI run of commit 9b8b400, with the tuning split of commit 8e83112 and the three-device injection switch of commit bc76645 together. The row drawn_span (at least 5 %) is met at every corner. The tuning split alone read 26.5, 9.2 and 11.6 % (`signoff sim signoff/ring.toml drawn --corner C --out build/runs/tune_drawn_C -j 1` on commit 8e83112), so the larger switch and dummies cost the slow corner 2.4 points. Commit 3e0c75f, with the narrower pfet diode and tuning nfet, read 23.9, 10.2 and 8.2 % (runs recentre4_C). The first layout (commit f3d7a9d) read -28.5, -37.7 and -14.3 %, and the note on the re-centring gives the steps between.
