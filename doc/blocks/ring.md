@@ -30,17 +30,19 @@ The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| best band, 800 MHz / 1.0 GHz | 32 / 15 | 19 / 4 | 51 / 30 |
-| inband_800_pct | 2.84 | 1.59 | 4.28 |
-| overlap_800_pct | 10.9 | 5.59 | 23.1 |
-| inband_1000_pct | 1.11 | 1.97 | 4.17 |
-| overlap_1000_pct | 9.33 | 4.46 | 22.3 |
-| kvco_mhz_per_v | 128 | 75.6 | 136 |
-| fine_range_pct | 14.1 | 6.47 | 23.4 |
-| power_mw | 4.11 | 3.40 | 4.84 |
-| c0_ff | 237 | 252 | 216 |
-| inband_800_extra_pct | 2.42 | 1.59 | 5.01 |
-| inband_1000_extra_pct | 4.29 | -17.4 | 3.42 |
+| best band, 800 MHz / 1.0 GHz | 32 / 15 | 18 / 2 | 49 / 28 |
+| inband_800_pct | 4.27 | 2.55 | 3.78 |
+| overlap_800_pct | 10.7 | 5.83 | 22.8 |
+| inband_1000_pct | 3.08 | 1.49 | 3.83 |
+| overlap_1000_pct | 9.28 | 5.34 | 22.3 |
+| kvco_mhz_per_v | 127 | 75.5 | 136 |
+| fine_range_pct | 14.1 | 6.42 | 23.4 |
+| power_mw | 4.10 | 3.40 | 4.84 |
+| c0_ff | 239 | 257 | 219 |
+| inband_800_extra_pct | 3.18 | 2.89 | 3.79 |
+| inband_1000_extra_pct | 2.25 | -17.7 | 3.40 |
+
+These are the ring bench in the CI run of commit 9b8b400, on the extraction with the tuning split of commit 8e83112 and the three-device injection switch of commit bc76645 (251 to 286 s of CPU a corner). The gain is read about the preset vctrl; inside a band it is far lower below 0.8 V and far higher above 1.0 V (doc/notes/ring-tuning-knee.md). The figures before the switch grew follow.
 
 These are the extracted ring of commit 8e83112 (`signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs tune_ring_C, 228 to 271 s of CPU each). The eight mismatch samples at tt_27c_1v80 (`--samples 8`, run tune_ring_mc, 200 to 219 s of CPU a sample) hold overlaps of at least 11.10 % at 800 MHz (sample 1) and 8.64 % at 1.0 GHz (sample 2), and the targets at least 1.29 % (800 MHz) and 2.50 % (1.0 GHz) inside their bands. The fine range at ss_125c_1v71 and the 1.0 GHz band's extraction margin there are missed. With 0.3 C0 more, band 0 at ss_125c_1v71 runs at only 0.84 GHz at vctrl = 1.3 V, so the margin is a matter of the span, not of the fine range. The ring draws 4.11 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps, most of it the charge of its nodes.
 
