@@ -79,6 +79,33 @@ and a spur of at most -30 dBc.
 
 ## Results
 
+Corner bench on the extracted ring, from the CI run of commit 9b8b400 in a fresh clone (signoff run,
+2026-12-21): the drawn ring with its three-device injection switch, the quarter-scale pulse generator and the
+re-set tuning split. Every run balanced and held its count in all ten read cycles, with a correction of the
+right sign. CPU is that of each ratio's own process, one ngspice thread, with eight runs sharing the
+processor; at tt_27c_1v80 the two ratios ran at once. The band in parentheses is the one that the ring alone
+chose.
+
+| run | band | vctrl | counts | sign | correction | beta | delta t | spur | FM estimate | residual, filter / widths | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 14 (14 alone) | 0.86671 V | 10 × 10 | 1 | +0.23 ps | 0.373 | +0.39 ps | -42.3 dBc | -135.9 dBc | +0.005 / -0.010 fC | 1070 s |
+| ss_125c_1v71 | 3 (3 alone) | 0.66928 V | 10 × 10 | 1 | +21.82 ps | 0.363 | +38.32 ps | -32.4 dBc | -131.3 dBc | +0.018 / -0.004 fC | 973 s |
+| ff_m40c_1v89 | 29 (29 alone) | 0.97715 V | 10 × 10 | 1 | -9.59 ps | 0.469 | -10.85 ps | -38.4 dBc | -130.2 dBc | +0.013 / +0.032 fC | 1248 s |
+| tt_27c_1v80, N = 8 | 32 (32 alone) | 1.00479 V | 8 × 10 | 1 | -5.62 ps | 0.442 | -7.11 ps | -38.1 dBc | -138.1 dBc | -0.012 / -0.036 fC | 1700 s |
+| tt, sample 1 | 14 (14 alone) | 0.85959 V | 10 × 10 | 1 | +5.85 ps | 0.450 | +7.15 ps | -38.5 dBc | -132.3 dBc | +0.006 / +0.037 fC | 1085 s |
+| tt, sample 2 | 13 (13 alone) | 0.88471 V | 10 × 10 | 1 | +21.94 ps | 0.474 | +24.39 ps | -31.9 dBc | -135.1 dBc | -0.005 / +0.039 fC | 1067 s |
+| tt, sample 3 | 16 (16 alone) | 1.01437 V | 10 × 10 | 1 | -9.06 ps | 0.306 | -20.55 ps | -39.5 dBc | -127.8 dBc | +0.007 / -0.197 fC | 1490 s |
+| tt, sample 4 | 15 (15 alone) | 0.83813 V | 10 × 10 | 1 | +12.67 ps | 0.357 | +22.83 ps | -36.7 dBc | -133.2 dBc | +0.005 / +0.051 fC | 1207 s |
+| tt, sample 5 | 12 (11 alone) | 0.75949 V | 10 × 10 | 1 | -6.87 ps | 0.485 | -7.31 ps | -38.5 dBc | -127.1 dBc | -0.017 / -0.037 fC | 1819 s |
+
+The worst spur is -31.9 dBc in sample 2 and -32.4 dBc at ss_125c_1v71, where the correction is +21.8 ps.
+delta t reads +0.4 and -7.1 ps at tt for the two ratios and -10.8 ps at ff, but +38.3 ps at ss and +24.4,
+-20.6 and +22.8 ps in samples 2 to 4, against the 15 ps budget: the refd path's stand-in for the injected
+node follows the drawn node's lateness only in part, and the pump's offset under mismatch adds its share.
+Both are listed in signoff/pending.
+
+## Results on the schematic ring
+
 Corner bench of commit 2572715 on its cells, from the CI run of that commit in a fresh clone (signoff run,
 2026-12-20). Every run balanced and held its count in all ten read cycles, with a correction of the right
 sign. CPU is that of the run at N = 10, one ngspice thread, with eight runs sharing the processor; the
