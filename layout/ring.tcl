@@ -210,6 +210,14 @@ proc body {name net y} {
     stub $net $y [list [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]]
 }
 
+# a device's gate on the gate channel, its two diffusions and its body on one source-drain channel
+proc hookup {name gatenet channel first second bodynet} {
+    gate $name $gatenet [y gates $gatenet]
+    drain $name 0 $first [y $channel $first]
+    drain $name 1 $second [y $channel $second]
+    body $name $bodynet [y $channel $bodynet]
+}
+
 # vertical metal3 through every track of a net, down to the cell's edge for a port
 proc riser {net x {bottom ""} {top ""}} {
     set ys {}
@@ -287,27 +295,12 @@ proc stage {} {
     set x [mos xstarvep pfet [expr {$w / $nf}] $l $x $yp $nf]
     channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
 
-    foreach name $nfets {
-        gate $name in [y gates in]
-        drain $name 0 out [y nsd out]
-        drain $name 1 bottom [y nsd bottom]
-        body $name vss [y nsd vss]
-    }
+    foreach name $nfets { hookup $name in nsd out bottom vss }
     gate xstarven vbn [y gates vbn]
     fingers xstarven vss bottom [y nsd vss] [y nsd bottom]
     body xstarven vss [y nsd vss]
-    foreach name $injectors {
-        gate $name g [y gates g]
-        drain $name 0 out [y nsd out]
-        drain $name 1 vss [y nsd vss]
-        body $name vss [y nsd vss]
-    }
-    foreach name $pfets {
-        gate $name in [y gates in]
-        drain $name 0 out [y psd out]
-        drain $name 1 top [y psd top]
-        body $name vdd [y psd vdd]
-    }
+    foreach name $injectors { hookup $name g nsd out vss vss }
+    foreach name $pfets { hookup $name in psd out top vdd }
     gate xstarvep vbp [y gates vbp]
     fingers xstarvep vdd top [y psd vdd] [y psd top]
     body xstarvep vdd [y psd vdd]
@@ -330,10 +323,7 @@ proc tap {} {
 
     foreach {stage input output} {1 in stage1 2 stage1 stage2 3 stage2 out} {
         foreach {type channel rail} {n nsd vss p psd vdd} {
-            gate x$type$stage $input [y gates $input]
-            drain x$type$stage 0 $output [y $channel $output]
-            drain x$type$stage 1 $rail [y $channel $rail]
-            body x$type$stage $rail [y $channel $rail]
+            hookup x$type$stage $input $channel $output $rail $rail
         }
     }
     set x [ports {vss vdd in out}]
@@ -379,17 +369,9 @@ proc bank {} {
     set y [channel gates {bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n} [expr {[top $::devices(ring_bank)] + 0.8}]]
 
     foreach bit {0 1 2 3 4 5} {
-        foreach name $::parts($bit) {
-            gate $name bit$bit [y gates bit$bit]
-            drain $name 0 plate$bit [y sd plate$bit]
-            drain $name 1 vss [y sd vss]
-            body $name vss [y sd vss]
-        }
+        foreach name $::parts($bit) { hookup $name bit$bit sd plate$bit vss vss }
         set far [expr {$bit < 2 ? "vdd" : "node"}]
-        gate xkeeper$bit bit${bit}_n [y gates bit${bit}_n]
-        drain xkeeper$bit 0 $far [y sd $far]
-        drain xkeeper$bit 1 plate$bit [y sd plate$bit]
-        body xkeeper$bit vss [y sd vss]
+        hookup xkeeper$bit bit${bit}_n sd $far plate$bit vss
     }
 
     # MIM columns: an upper unit shares its lower neighbour's plate, and its top plate joins
