@@ -345,6 +345,18 @@ proc topplate {name y} {
     rect m4 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
+# a lower-row MIM unit in a column, its top plate down to the node strap, its plate bridged
+# in metal3 to the column before where asked; returns the column's centre
+proc lower_unit {name column first lower strap half bridged} {
+    set xc [expr {$first + $column * $::mimpitch}]
+    mim $name $xc $lower
+    topplate $name $strap
+    if {$bridged} {
+        rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
+    }
+    return $xc
+}
+
 # band bank: binary MIM units on the node, each bit's plate grounded by its switch
 proc bank {} {
     begin ring_bank
@@ -395,12 +407,7 @@ proc bank {} {
         for {set k 0} {$k < $count} {incr k} {
             if {$k % 2 == 0} {
                 incr column
-                set xc [expr {$first + $column * $::mimpitch}]
-                mim x${group}_$k $xc $lower
-                topplate x${group}_$k $strap
-                if {$column > $start} {
-                    rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
-                }
+                set xc [lower_unit x${group}_$k $column $first $lower $strap $half [expr {$column > $start}]]
             } else {
                 mim x${group}_$k $xc $upper
                 rect m3 [expr {$xc - 1.93}] [expr {$lower + $half + 0.1}] [expr {$xc + 1.93}] [expr {$upper - $half - 0.1}]
@@ -421,12 +428,8 @@ proc bank {} {
         set start [expr {$column + 1}]
         for {set k 0} {$k < [dict get $sizes $group]} {incr k} {
             incr column
-            set xc [expr {$first + $column * $::mimpitch}]
-            mim x${group}_$k $xc $lower
-            topplate x${group}_$k $strap
-            if {$xc > $xvss} {
-                rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
-            }
+            set bridged [expr {$first + $column * $::mimpitch > $xvss}]
+            set xc [lower_unit x${group}_$k $column $first $lower $strap $half $bridged]
         }
         set x1 [expr {$first + $start * $::mimpitch}]
         rect m4 [expr {$x1 - 1.6}] [expr {$strap - 0.25}] [expr {$xc + 0.1}] [expr {$strap + 0.25}]
