@@ -41,10 +41,10 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-settle:
+settle: extracted
 	signoff sim signoff/ammolite.toml settle --corner $(CORNER)
 
-bench:
+bench: extracted
 	signoff sim signoff/ammolite.toml $(BENCH) --corner $(CORNER)
 
 # HEADER and NETLIST name the header.spice and cells.spice that a signoff run of the settle bench left
@@ -62,7 +62,7 @@ corner-skew:
 corner-start:
 	$(PYTHON) scripts/corner_sweep.py start $(HEADER) $(NETLIST) build/sweeps/start -10 10 $(SWEEP_RING)
 
-settle-slow:
+settle-slow: extracted
 	signoff sim signoff/ammolite.toml settle --corner ss_125c_1v71 --samples 0
 
 ff-operating-point:
@@ -98,7 +98,7 @@ pump-crossings: $(PUMP_DIR)/crossings.toml
 CROSSINGS := ss_m40c_1v71 ff_125c_1v71 ff_m40c_1v89_rc_high ss_125c_1v71_rc_low
 CROSSING_BENCHES := bias outbuf dividers ring injpulse prc pfdcp model
 
-crossings: $(PUMP_DIR)/crossings.toml
+crossings: $(PUMP_DIR)/crossings.toml extracted
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do \
 		( for bench in $(CROSSING_BENCHES); do \
