@@ -36,6 +36,7 @@ module ctrl_sequencer #(
     localparam int LOCK_TIMEOUT_WINDOWS = 8;
     localparam int COARSE_STEP = 4;
     localparam int COARSE_DISTANCE = 8;
+    localparam int LONG_WINDOWS = 4;
 
     localparam logic [2:0] PRESET = 3'd0;
     localparam logic [2:0] SEARCH = 3'd1;
@@ -45,16 +46,22 @@ module ctrl_sequencer #(
     localparam logic [2:0] ALARM = 3'd5;
     localparam logic [2:0] FAIL = 3'd6;
 
-    localparam logic [1:0] COARSE = 2'd0;
-    localparam logic [1:0] FINE = 2'd1;
-    localparam logic [1:0] UNDO = 2'd2;
+    localparam logic [2:0] COARSE = 3'd0;
+    localparam logic [2:0] FINE = 3'd1;
+    localparam logic [2:0] UNDO = 3'd2;
+    localparam logic [2:0] HOLD = 3'd3;
+    localparam logic [2:0] NEIGHBOUR = 3'd4;
 
     localparam int TIMER_WIDTH = $clog2(PRESET_CYCLES);
 
     logic [TIMER_WIDTH-1:0] timer;
     logic [3:0]             windows;
     logic                   in_row;
-    logic [1:0]             mode;
+    logic [2:0]             mode;
+    logic                   settling;
+    logic [WIDTH+1:0]       sum;
+    logic [WIDTH+1:0]       kept_distance;
+    logic [5:0]             kept_code;
     logic                   have_previous;
     logic                   previous_above;
     logic                   previous_coarse;
@@ -79,6 +86,14 @@ module ctrl_sequencer #(
     logic [5:0]       stepped;
     logic [5:0]       single;
 
+    // long counts, four windows summed
+    logic [WIDTH+1:0] long_target;
+    logic [WIDTH+1:0] long_count;
+    logic             long_above;
+    logic [WIDTH+1:0] long_distance;
+    logic             long_done;
+    logic             no_neighbour;
+
     assign target = nsel ? WIDTH'(160) : WIDTH'(128);
     assign bracketed = search_lo <= target && target <= search_hi && mon_lo <= target && target <= mon_hi;
 
@@ -100,6 +115,13 @@ module ctrl_sequencer #(
                            : (lowered[6] ? 6'd0 : lowered[5:0]);
     assign single = above ? band_code + 6'd1 : band_code - 6'd1;
 
+    assign long_target = {target, 2'b00};
+    assign long_count = sum + (WIDTH + 2)'(window_count);
+    assign long_above = long_count > long_target;
+    assign long_distance = long_above ? long_count - long_target : long_target - long_count;
+    assign long_done = windows == 4'(LONG_WINDOWS - 1);
+    assign no_neighbour = long_count == long_target || (long_above ? band_code == 6'd63 : band_code == 6'd0);
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state <= PRESET;
@@ -107,6 +129,10 @@ module ctrl_sequencer #(
             windows <= '0;
             in_row <= 1'b0;
             mode <= COARSE;
+            settling <= 1'b0;
+            sum <= '0;
+            kept_distance <= '0;
+            kept_code <= '0;
             have_previous <= 1'b0;
             previous_above <= 1'b0;
             previous_coarse <= 1'b0;
@@ -133,7 +159,10 @@ module ctrl_sequencer #(
                         fail <= 1'b1;
                     end else if (timer == TIMER_WIDTH'(PRESET_CYCLES - 1)) begin
                         timer <= '0;
+                        windows <= '0;
                         mode <= COARSE;
+                        settling <= 1'b0;
+                        sum <= '0;
                         have_previous <= 1'b0;
                         state <= manual_band ? ACQUIRE : SEARCH;
                     end else
@@ -144,15 +173,43 @@ module ctrl_sequencer #(
                         if (window_missing) begin
                             state <= FAIL;
                             fail <= 1'b1;
+                        end else if (settling)
+                            // the window in which the band changed is not counted
+                            settling <= 1'b0;
+                        else if (mode == HOLD || mode == NEIGHBOUR) begin
+                            sum <= long_count;
+                            windows <= windows + 1'b1;
+                            if (long_done) begin
+                                sum <= '0;
+                                windows <= '0;
+                                if (mode == NEIGHBOUR) begin
+                                    // a tie keeps the band found by the search
+                                    if (long_distance >= kept_distance) begin
+                                        band_update <= 1'b1;
+                                        band_next <= kept_code;
+                                    end
+                                    state <= ACQUIRE;
+                                end else if (no_neighbour)
+                                    state <= ACQUIRE;
+                                else begin
+                                    mode <= NEIGHBOUR;
+                                    settling <= 1'b1;
+                                    kept_code <= band_code;
+                                    kept_distance <= long_distance;
+                                    band_update <= 1'b1;
+                                    band_next <= long_above ? band_code + 6'd1 : band_code - 6'd1;
+                                end
+                            end
                         end else if (exact || (mode != UNDO && in_search))
-                            state <= ACQUIRE;
+                            mode <= HOLD;
                         else if (reversal && !previous_coarse) begin
                             // adjacent codes on either side of the target: keep the nearer
                             if (previous_distance < distance) begin
                                 band_update <= 1'b1;
                                 band_next <= previous_code;
+                                settling <= 1'b1;
                             end
-                            state <= ACQUIRE;
+                            mode <= HOLD;
                         end else if (reversal) begin
                             mode <= UNDO;
                             band_update <= 1'b1;
@@ -163,7 +220,7 @@ module ctrl_sequencer #(
                             previous_code <= band_code;
                         end else if (at_end) begin
                             if (in_search)
-                                state <= ACQUIRE;
+                                mode <= HOLD;
                             else begin
                                 state <= FAIL;
                                 fail <= 1'b1;

@@ -145,6 +145,56 @@ def test_the_1g16_table_reads_the_review_counts():
     assert bench.nearest_code(table, 1) == 6
 
 
+def test_between_tables_put_both_codes_inside_the_window():
+    nominal = Parameters.nominal()
+    table = bench.between_table(nominal, 1, 29, 28)
+    assert [bench.window_count(table, code) for code in (29, 28)] == pytest.approx([159.29, 161.66], abs=0.02)
+    assert bench.nearest_code(table, 1) == 29
+    slower = bench.between_table(nominal, 0, 27, 28)
+    assert [bench.window_count(slower, code) for code in (27, 28)] == pytest.approx([128.58, 126.67], abs=0.02)
+    assert bench.nearest_code(slower, 0) == 27
+
+
+def test_between_table_refuses_codes_that_are_not_neighbours():
+    with pytest.raises(ValueError):
+        bench.between_table(Parameters.nominal(), 1, 29, 31)
+    with pytest.raises(ValueError):
+        bench.between_table(Parameters.nominal(), 1, 29, 28, share=0.6)
+
+
+def search_run(counts, end):
+    """A search whose windows read counts, each (count, band), and which ends on code end."""
+    windows = [(60e-6 + index * WINDOW, count, 0, SEARCH, band) for index, (count, band) in enumerate(counts)]
+    finished = 60e-6 + len(counts) * WINDOW
+    events = start() + [(50e-6, "state", SEARCH), (finished, "band", end), (finished, "state", ACQUIRE),
+                        (finished + 20e-6, "state", INJECT), (finished + 30e-6, "state", LOCKED),
+                        (finished + 30e-6, "locked", 1)]
+    events.sort(key=lambda event: event[0])
+    return cosim.analyse(record(events, windows=windows))
+
+
+def test_first_inside_is_the_first_code_read_inside():
+    run = search_run([(175, 24), (163, 28), (161, 29), (159, 30)], 30)
+    assert bench.first_inside(run, 158, 162) == 29
+    assert bench.first_inside(run, 126, 130) is None
+
+
+def test_nearer_sweep_passes_a_search_that_moves_to_the_nearer_code():
+    moved = search_run([(175, 24), (162, 28), (162, 28), (159, 29)], 29)
+    direct = search_run([(175, 24), (159, 29)], 29)
+    assert bench.nearer_sweep([direct, moved], 1, 29, 28) == []
+    assert bench.nearer_sweep([moved, direct], 1, 29, 28) == []
+
+
+def test_nearer_sweep_fails_on_the_farther_code_or_an_untested_case():
+    stayed = search_run([(175, 24), (162, 28), (162, 28)], 28)
+    moved = search_run([(175, 24), (162, 28), (159, 29)], 29)
+    direct = search_run([(175, 24), (159, 29)], 29)
+    assert bench.nearer_sweep([moved, stayed], 1, 29, 28)
+    assert bench.nearer_sweep([stayed, moved], 1, 29, 28)
+    assert bench.nearer_sweep([direct, direct], 1, 29, 28)
+
+
 def test_the_gap_table_leaves_no_band_near_the_target():
     table = bench.with_table(Parameters.nominal(), None, table=bench.gap_table(Parameters.nominal()))
     counts = [bench.window_count(table, code) for code in range(64)]

@@ -26,6 +26,9 @@ SPAN = 2.6
 PHASE_STEP = 7e-9
 PHASES = 8
 
+# 16 N lies this share of a band step from the nearer of two bands that both read inside the window
+BETWEEN_SHARE = 0.3
+
 
 class Case:
     def __init__(self, name, scenario, check, parameters=None, phases=1, loses_reference=False):
@@ -61,6 +64,18 @@ def with_table(parameters, fastest, slowest=None, table=None):
     if table is None:
         table = inverse_capacitance_table(fastest, slowest or fastest / SPAN, vpreset=parameters.vpreset)
     return parameters.replace(tuning_vctrl=[0.5, 0.9, 1.3], tuning_hz=table)
+
+
+def between_table(parameters, nsel, nearer, farther, share=BETWEEN_SHARE):
+    """1/C table of the bench's span with 16 N counts share of the band step from code nearer toward code farther."""
+    if abs(nearer - farther) != 1 or not 0 <= min(nearer, farther) < max(nearer, farther) < BANDS:
+        raise ValueError(f"codes {nearer} and {farther} are not adjacent bands")
+    if not 0 < share < 0.5:
+        raise ValueError(f"share {share} does not leave code {nearer} the nearer")
+    relative = [1 / (1 + (SPAN - 1) * code / (BANDS - 1)) for code in (nearer, farther)]
+    frequency = target(nsel) * 32 / WINDOW
+    fastest = frequency * (relative[0] / relative[1]) ** share / relative[0]
+    return with_table(parameters, fastest)
 
 
 def gap_table(parameters):
@@ -149,6 +164,26 @@ def phase_sweep(results, code, passing):
     visited = [{band for _, _, _, state, band in result["record"]["windows"] if state == SEARCH} for result in results]
     if not any(passing in bands for bands in visited):
         failed.append(f"no count phase reached code {passing}, so no coarse step crossed the window")
+    return failed
+
+
+def first_inside(result, low, high):
+    """Band of the first search window whose count lies within low to high, None if there was none."""
+    for _, count, missing, state, band in result["record"]["windows"]:
+        if state == SEARCH and not missing and low <= count <= high:
+            return band
+    return None
+
+
+def nearer_sweep(results, nsel, nearer, farther):
+    """Every count phase ends on the nearer code and locks, and in one of them the short windows reach the farther
+    code first, so that only the long counts can pick the nearer."""
+    failed = []
+    for index, result in enumerate(results):
+        failed += [f"phase {index}: {text}" for text in search_case(result, nearer)]
+    firsts = [first_inside(result, target(nsel) - 2, target(nsel) + 2) for result in results]
+    if farther not in firsts:
+        failed.append(f"no count phase read code {farther} inside the window first (first codes {firsts})")
     return failed
 
 
@@ -363,6 +398,8 @@ def cases(parameters):
     slow = with_table(parameters, 0.9e9)
     too_fast = with_table(parameters, 2.4e9, 1.3e9)
     gap = with_table(parameters, None, table=gap_table(parameters))
+    # the pairs of bands around 16 N whose farther code each search reaches first
+    between = [(1, 0, 29, 28), (1, 63, 30, 31), (0, 0, 28, 27), (0, 63, 27, 28)]
     manual_code = nearest_code(parameters, 1)
     registers, expected = register_scenario()
 
@@ -374,6 +411,12 @@ def cases(parameters):
         Case("table_1g16_from_0", lock_scenario(1, 0, hold=0), lambda r: phase_sweep(r, 6, 8), fast, phases=PHASES),
         Case("table_1g056_from_0", lock_scenario(1, 0), lambda r: search_case(r, nearest_code(early, 1)), early),
         Case("table_1g044_from_32", lock_scenario(1, 32), lambda r: search_case(r, nearest_code(late, 1)), late),
+    ] + [
+        Case(f"nearer_n{10 if nsel else 8}_from_{code}", lock_scenario(nsel, code, hold=0),
+             lambda r, nsel=nsel, nearer=nearer, farther=farther: nearer_sweep(r, nsel, nearer, farther),
+             between_table(parameters, nsel, nearer, farther), phases=PHASES)
+        for nsel, code, nearer, farther in between
+    ] + [
         Case("no_band_too_slow_from_63", fail_run(1, 63), lambda r: fail_at_end_code(r, 0), slow),
         Case("no_band_too_fast_from_0", fail_run(1, 0), lambda r: fail_at_end_code(r, 63), too_fast),
         Case("no_band_gap", fail_run(1, 32, duration=LOCK_LIMIT + 100e-6), gap_case, gap),
