@@ -149,6 +149,7 @@ def rtl_figures(parameters, folder):
 
     # band search sweep: placement, end code and count phase, N = 10
     worst, failures = 0.0, 0
+    errors = []
     step = band_step(parameters)
     for placement in PLACEMENTS:
         moved = scaled(parameters, 1 + placement * step)
@@ -157,13 +158,43 @@ def rtl_figures(parameters, folder):
                 name = f"sweep_{round(placement * 100)}_from_{code}_phase{index}"
                 scenario = shifted(cosim.lock_scenario(1, code), delay, seed=index)
                 result = cosim.run(name, moved, scenario, base=base)
-                if result["lock_time"] is None or result["fails"]:
+                if result["lock_time"] is None or result["fails"] or not result["end_codes"]:
                     failures += 1
                     note(f"{name}: no lock (final state {result['final_state']})")
                     continue
                 worst = max(worst, result["lock_time"])
+                band = result["end_codes"][0]
+                chosen, nearest = band_errors(moved, band, 10)
+                errors.append((chosen, nearest))
+                note(f"{name}: band {band} at {chosen:+.3f} % from 1.0 GHz, the nearest band at {nearest:+.3f} %")
     figure("search_sweep_worst_us", worst * 1e6)
     figure("search_sweep_failures", failures)
+    error, excess = worst_band_errors(errors)
+    figure("search_sweep_band_error_pct", error)
+    figure("search_sweep_excess_pct", excess)
+
+
+def band_errors(parameters, band, ratio):
+    """Error of a band against ratio x fref at vpreset, and the error of the band nearest that target, in percent."""
+    tuning = parameters.parts()["tuning"]
+    codes = range(len(parameters.tuning_hz))
+    if band not in codes:
+        raise BenchError(f"band {band} is not a code of the table")
+    target = ratio * parameters.fref
+    errors = [100 * (tuning.frequency(code, parameters.vpreset) / target - 1) for code in codes]
+    return errors[band], min(errors, key=abs)
+
+
+def worst_band_errors(errors):
+    """Largest error of a chosen band and largest excess over the nearest band's own error, from (chosen, nearest)
+    pairs in percent."""
+    if not errors:
+        raise BenchError("no search of the sweep ended on a band")
+    worst = max(abs(chosen) for chosen, _ in errors)
+    excess = max(abs(chosen) - abs(nearest) for chosen, nearest in errors)
+    if excess < 0:
+        raise BenchError(f"a chosen band lies {-excess:.3f} % nearer than the nearest band")
+    return worst, excess
 
 
 def band_step(parameters):
