@@ -82,7 +82,7 @@ charge read from the filter), then reads ten reference cycles: the output count 
 injection's correction and the spur from the clk_out edges. doc/blocks/loop.md has every run's figures. The
 model (ammolite/model.py) is fitted at each corner from short block runs and closes the loop with the RTL
 through cocotb for lock time and the monitor, and the agree bench compares it with the transistor loop on a
-50 ps step with injection on and a 1 ns step with injection off (doc/blocks/model.md). The logic bench runs 27
+50 ps step with injection on and a 1 ns step with injection off (doc/blocks/model.md). The logic bench runs 31
 cases of the RTL against the model fitted at typical (doc/blocks/logic.md).
 
 ![agreement at tt](doc/figures/agree_tt.png)

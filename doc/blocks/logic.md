@@ -1,6 +1,6 @@
 # Control logic (ammolite_ctrl)
 
-The control logic brings the ring up from reset and watches it afterwards. It holds vctrl at its preset while the ring settles, searches the 64 bands for the one nearest N·fref by counting the prescaler output over a window of 512 reference cycles, closes the tracking loop with injection off, and enables injection once the loop has acquired. Lock is declared by count, and in mission mode the same counter keeps comparing every window with the monitor thresholds. A watchdog clocked by the ring detects a lost reference and puts the analog side into its safe state. The logic is synthesisable SystemVerilog (rtl/) with two clocks, clk_ref and pre_clk, and contains no latch.
+The control logic brings the ring up from reset and watches it afterwards. It holds vctrl at its preset while the ring settles, searches the 64 bands for a band near N·fref by counting the prescaler output over windows of 512 reference cycles and keeps the nearer of that band and its neighbour over four windows, closes the tracking loop with injection off, and enables injection once the loop has acquired. Lock is declared by count, and in mission mode the same counter keeps comparing every window with the monitor thresholds. A watchdog clocked by the ring detects a lost reference and puts the analog side into its safe state. The logic is synthesisable SystemVerilog (rtl/) with two clocks, clk_ref and pre_clk, and contains no latch.
 
 | file | module | contents |
 |---|---|---|
@@ -41,7 +41,7 @@ The control logic brings the ring up from reset and watches it afterwards. It ho
 | MON_LO | 4 | 158 | read, write | lower monitor threshold, 10 bits |
 | MON_HI | 5 | 162 | read, write | upper monitor threshold, 10 bits |
 | STATUS | 6 | 0 | read | bits 2:0 state, bit 3 locked, bit 4 fail, bit 5 alarm, bit 6 ref_lost |
-| COUNT | 7 | 0 | read | last window count, 0 for a window whose count never returned |
+| COUNT | 7 | 0 | read | last window count over 512 reference cycles, 0 for a window whose count never returned |
 
 A window of 512 reference cycles (5.12 us) holds 16·N prescaler periods in lock, so 128 at 800 MHz and 160 at 1.0 GHz (1 GHz / 32 × 5.12 us = 160). A write that changes nsel loads both threshold pairs with 16·N ± 2 (126 and 130, or 158 and 162).
 
@@ -67,6 +67,7 @@ The sequence runs by itself after reset. Each state sets the analog controls, wh
 | ACQUIRE_CYCLES | 2000 (20 us) | acquisition of the tracking loop with injection off, bandwidth 0.3 to 0.8 MHz |
 | lock timeout | 8 windows after injection is enabled | |
 | coarse step | 4 codes while the count is more than 8 from 16·N | |
+| LONG_WINDOWS | 4 windows (2048 reference cycles, 20.48 us), 64·N = 640 or 512 at N·fref | one count is 0.16 % at N = 10 and 0.2 % at N = 8 |
 
 The preset time is one named constant in ctrl_sequencer.sv and follows the charge pump's preset time constant.
 
@@ -74,13 +75,21 @@ inj_en is taken from the sequencer through a flip-flop on the falling edge of cl
 
 ## Band search
 
-Each window count c is compared with the search thresholds and with the target 16·N. A count between SEARCH_LO and SEARCH_HI ends the search on the current code. Otherwise the code steps toward faster bands (lower codes) when c is below the window and toward slower bands when it is above. The step is 4 codes while c is more than 8 from 16·N and 1 code after that.
+The search runs in two stages. The short stage steps the band code on single windows until it has found a code near 16·N, and the long stage then compares that code with its neighbour over four windows each and keeps the nearer.
 
-A coarse step that carries the count across 16·N is undone by single steps in the other direction. During this undo a count inside the window does not end the search. Only a reversal between adjacent codes does, or a count of exactly 16·N, and the search ends on whichever of the two adjacent codes reads nearer to 16·N. A reversal between adjacent single steps outside the undo ends the search in the same way. This is the case where no band falls inside the ±2 count window, and the tracking loop's fine range takes up the rest.
+Each window count c is compared with the search thresholds and with the target 16·N. A count between SEARCH_LO and SEARCH_HI ends the short stage on the current code. Otherwise the code steps toward faster bands (lower codes) when c is below the window and toward slower bands when it is above. The step is 4 codes while c is more than 8 from 16·N and 1 code after that.
+
+A coarse step that carries the count across 16·N is undone by single steps in the other direction. During this undo a count inside the window does not end the short stage. Only a reversal between adjacent codes does, or a count of exactly 16·N, and the short stage ends on whichever of the two adjacent codes reads nearer to 16·N. A reversal between adjacent single steps outside the undo ends it in the same way. This is the case where no band falls inside the ±2 count window, and the tracking loop's fine range takes up the rest.
+
+The short stage alone does not find the nearest band. A band that reads inside the ±2 count window can lie 1.25 % from N·fref at N = 10 and 1.56 % at N = 8, and one count of quantization adds 0.63 % and 0.78 %. Wherever the step is under 2.5 % (3.1 % at N = 8), two adjacent bands can both read inside the window, and the short stage stops on whichever it meets first. Each such choice spends fine range that the ring's drift needs later. Every short stage that ends on a code, by whichever of the rules above, is followed by the long stage. It counts the code found over LONG_WINDOWS windows, whose counts the sequencer adds into a 12-bit long count (64·N at N·fref). A long count of exactly 64·N keeps the code, and so does an error toward code 0 or 63 when the code is already there. Otherwise the code steps by one toward the error (a long count above 64·N selects the next higher, slower code) and the neighbour is counted over LONG_WINDOWS windows in the same way. The search ends on the neighbour when its long count is nearer 64·N than the first one, and returns to the code found when it is not, a tie included.
+
+Only one neighbour is compared. A band found inside the window can lie up to three counts from 16·N (1.88 % at N = 10, 2.34 % at N = 8), and the neighbour is the nearest band only where that error is under about one and a half steps, so for equal steps of at least 1.25 % at N = 10 and 1.56 % at N = 8. The drawn ring's fitted band table at ff_m40c_1v89, moved half a step faster in the model bench's sweep, has steps of 0.28 % (codes 35 to 36) and 0.82 % (34 to 35) beside 1.0 GHz, and there a search from code 63 stopped on code 37 (-1.76 %), moved to code 36 (-0.96 %) and ended there while code 34 lies at +0.13 % (doc/notes/logic-search-single-neighbour.md).
+
+A band change reaches the ring four to five clk_ref cycles after the pre_clk domain has begun the next window, because the count must first return to the reference domain. That window therefore runs under the old code for about 1 % of its length, which moves its count by about 1 % of the step. The short stage accepts this. The long stage discards the window in which the step to the neighbour takes effect, and also the one after a reversal that returns to the previous code, so that each long count holds a single band. Every window keeps its 512 reference cycles, so the watchdog's limit and the monitor are unchanged, and COUNT reads each window's own count during the long stage as at any other time.
+
+The long stage adds nine windows (46.1 us) to the search, and ten (51.2 us) where a reversal has first returned to the previous code. The model bench's latest lock from an end code is given in the results below.
 
 The code saturates at 0 and 63, and the end code is measured like any other. If the count at code 0 is still below SEARCH_LO, or at code 63 still above SEARCH_HI, the search fails. It also fails when a window's count does not return within one more window, which means that the ring or the prescaler has stopped.
-
-A band change reaches the ring four to five clk_ref cycles after the pre_clk domain has begun the next window, because the count must first return to the reference domain. That window therefore runs under the old code for about 1 % of its length, which moves its count by about 1 % of the step.
 
 ## Lock and frequency monitor
 
@@ -107,7 +116,7 @@ pre_clk is never sampled by clk_ref, because at up to 63 MHz against 100 MHz it 
 
 ## Synthesis
 
-Yosys (read_slang, synth -top ammolite_ctrl) maps the RTL to 183 flip-flops and 1051 generic gates with no latch. The pytest case tests/test_logic_rtl.py runs this synthesis and fails on a latch or an error, and Icarus reads the RTL with -Wall and no warning.
+Yosys (read_slang, synth -top ammolite_ctrl) maps the RTL to 218 flip-flops and 1328 generic gates with no latch. The pytest case tests/test_logic_rtl.py runs this synthesis and fails on a latch or an error, and Icarus reads the RTL with -Wall and no warning.
 
 ## Testbench
 
@@ -120,6 +129,7 @@ Register writes are placed on falling edges of clk_ref. Every case starts with r
 | end_code_n10_from_0, _from_63, end_code_n8_from_0, _from_63 | search from code 0 or 63 at N = 10 or 8 | lock within 400 us of reset, every locked window within 16·N ± 2, no fail or alarm |
 | table_1g16_from_0 | 1/C table with the fastest band at 1.16 GHz (2.6:1 span), from code 0, at eight count phases (release moved by 7 ns steps) | every phase ends on code 6 and locks, and one phase takes the coarse step through code 8 |
 | table_1g056_from_0, table_1g044_from_32 | fastest band at 1.056 GHz from code 0, and at 1.044 GHz from code 32 | the search ends on the code whose count is nearest 160, and the loop locks |
+| nearer_n10_from_0, nearer_n10_from_63, nearer_n8_from_0, nearer_n8_from_63 | 1/C table (2.6:1 span) with 16·N 0.3 of a band step from the nearer of two adjacent codes, both inside 16·N ± 2 over a window: codes 29 (nearer) and 28 from code 0 and codes 30 and 31 from code 63 at N = 10, codes 28 and 27 from code 0 and codes 27 and 28 from code 63 at N = 8, each at eight count phases | every phase ends on the nearer code and locks, and in one phase at least the first count inside the window is on the farther code |
 | no_band_too_slow_from_63 | fastest band at 0.9 GHz, from code 63 | fail, on code 0, loop and injection never enabled |
 | no_band_too_fast_from_0 | bands from 2.4 to 1.3 GHz, from code 0 | fail, on code 63 |
 | no_band_gap | codes 0 to 31 above 1.3 GHz, 32 to 63 below 0.75 GHz, from code 32 | ends in fail (lock timeout), never locks |
@@ -148,36 +158,67 @@ The planted fault (tests/faults/search_direction.patch) makes the search step th
 
 ## Results
 
-From the logic bench in the CI run of commit 2572715 (signoff run in a fresh clone, bench logic,
-tt_27c_1v80, 2026-12-20), with the model fitted at typical (483 s of CPU) and 679 s of CPU in all, one thread,
-eight runs sharing the processor. The fit gave a preset settling time of 54.0 us at typical against the
-sequencer's 120 us. Lock times count from reset release and include the 120 us preset wait.
+From `signoff sim signoff/ammolite.toml logic --out build/runs/logic_logic -j 1` on commit 933df13 (cells as in
+commit fc694c5, the ring extracted by `make layout extracted`), bench logic at tt_27c_1v80, one thread, with
+the model fitted at typical (219 s of CPU) and 462 s of CPU in all. The fit gave a preset settling time of
+54.0 us at typical against the sequencer's 120 us. Lock times count from reset release and include the 120 us
+preset wait.
 
 | case | result |
 |---|---|
-| end_code_n10_from_0 | search ended on code 16, lock at 169.1 us |
-| end_code_n10_from_63 | code 15, lock at 210.1 us |
-| end_code_n8_from_0 | code 26, lock at 189.6 us |
-| end_code_n8_from_63 | code 27, lock at 194.7 us |
-| table_1g16_from_0 | code 6 at all eight phases, each through counts of about 186, 169, 155, 157 and 161 (the coarse step through code 8 and back). Lock at 169.1 us at worst |
-| table_1g056_from_0 | code 2, lock at 164.0 us |
-| table_1g044_from_32 | code 2, lock at 199.8 us |
+| end_code_n10_from_0 | search ended on code 16, lock at 215.2 us |
+| end_code_n10_from_63 | code 16, lock at 276.6 us |
+| end_code_n8_from_0 | code 33, lock at 235.7 us |
+| end_code_n8_from_63 | code 34, lock at 245.9 us |
+| table_1g16_from_0 | code 6 at all eight phases, each through counts of about 186, 169, 155, 157 and 161 (the coarse step through code 8 and back), then long counts of 644 at code 6 and 630 at code 7 in every phase. Lock at 215.2 us at worst |
+| table_1g056_from_0 | code 2, lock at 210.0 us |
+| table_1g044_from_32 | code 2, lock at 245.9 us |
+| nearer_n10_from_0 | code 29 at all eight phases, after the first count inside the window on code 28 (161 or 162), long counts 646 or 647 at code 28 and 637 or 638 at code 29. Lock at 230.5 us at worst |
+| nearer_n10_from_63 | code 30 at all eight phases, after the first count inside the window on code 31 (158), long counts 634 at code 31 and 642 or 643 at code 30. Lock at 235.6 us at worst |
+| nearer_n8_from_0 | code 28 at all eight phases, after the first count inside the window on code 27 (129), long counts 518 at code 27 and 510 at code 28. Lock at 240.8 us at worst |
+| nearer_n8_from_63 | code 27 at all eight phases, after the first count inside the window on code 28 (127), long counts 506 or 507 at code 28 and 514 at code 27. Lock at 251.0 us at worst |
 | no_band_too_slow_from_63, no_band_too_fast_from_0, no_band_gap | fail in all three (gap: search ended on code 32, then lock timeout) |
 | mon_lo_above_mon_hi, search_window_above_16n, n8_with_n10_thresholds | fail, loop never closed |
-| reference_loss_n8 | ref_lost 0.60 windows after the stop, relock on code 27 |
-| reference_loss_after_boundary | ref_lost 1.55 windows after the stop, relock on code 16 |
-| reference_late_50us | lock at 224.1 us |
+| reference_loss_n8 | ref_lost 0.61 windows after the stop, relock on code 33 |
+| reference_loss_after_boundary | ref_lost 1.56 windows after the stop, relock on code 16 |
+| reference_late_50us | lock at 280.4 us |
 | prescaler_stopped_after_lock | alarm 2.07 windows after the stop |
 | prescaler_never_started | fail in the search |
-| divider_reset_in_search | passed, lock at 210.1 us |
-| n_written_after_lock | relock at N = 8 on code 28 |
-| monitor_plus_3pct, monitor_minus_3pct | alarm 2.05 and 2.04 windows after the fault |
+| divider_reset_in_search | passed, lock at 276.6 us |
+| n_written_after_lock | relock at N = 8 on code 33 |
+| monitor_plus_3pct, monitor_minus_3pct | alarm 2.04 windows after the fault |
 | locked_1ms_no_alarm | no alarm in 1 ms |
-| auto_recal_after_alarm | alarm 2.05 windows after the fault, relock on code 16 |
+| auto_recal_after_alarm | alarm 2.04 windows after the fault, relock on code 16 |
 | manual_band | lock at 148.6 us on code 16 |
 | registers, inj_en_in_low_half | passed |
 
-Every check passed: failures = 0, end_codes_locked = 2, no_band_failures = 3. The 1 ms locked run took 28 s of
-CPU. The reset bench in the same run printed unknown_outputs = 0. The planted fault
-(tests/faults/search_direction.patch) is applied to a copy by signoff's fault check, which runs the logic
-bench on it and requires the row logic_bench to fail.
+Every check passed: failures = 0, end_codes_locked = 2, no_band_failures = 3. The four nearer cases took 115 s
+of CPU together and the 1 ms locked run 15 s. At N = 8 the searches from codes 0 and 63 end on codes 33 and 34,
+whose long counts read 514 and 510, each 2 counts (0.4 %) from 512, so the two bands are equally near 800 MHz
+within the resolution of a long count. The reset bench (`signoff sim signoff/ammolite.toml reset --out
+build/runs/logic_reset -j 1`, same commit) printed unknown_outputs = 0.
+
+The planted fault (tests/faults/search_direction.patch) is applied to a copy by signoff's fault check, which
+runs the logic bench on it and requires the row logic_bench to fail. Applied by hand to a copy of commit ad5a5b6
+and run with the same command, it gave failures = 158, end_codes_locked = 0 and no_band_failures = 3 in 567 s of
+CPU.
+
+The model bench runs the same RTL for lock time and the search sweep (doc/blocks/model.md). From `signoff sim
+signoff/ammolite.toml model --corner CORNER --samples 0 -j 1` on commit ad5a5b6 (cells as in commit fc694c5), one
+thread:
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| lock_time_us | 276.6 | 281.7 | 281.8 |
+| latest lock | N = 10 from code 63 | N = 10 from code 63 | N = 8 from code 0 |
+| end codes at N = 10, from codes 0 and 63 | 16, 16 | 4, 4 | 32, 32 |
+| end codes at N = 8, from codes 0 and 63 | 33, 34 | 20, 20 | 57, 60 |
+| search_sweep_worst_us (failures) | 276.6 (0) | 281.7 (0) | 245.9 (0) |
+| search_sweep_band_error_pct | 1.83 | 0.76 | 0.96 |
+| search_sweep_excess_pct | 0 | 0.013 | 0.83 |
+| bench CPU (s) | 325 | 340 | 407 |
+
+The band error at tt comes from the bank's 4.4 % step between codes 15 and 16, where code 16 is the nearest band.
+The excess at ss is a tie within one long count (codes 4 and 5 at +0.75 and -0.76 %). The excess at ff, and the
+N = 8 end codes 57 and 60 at ff where code 58 is the nearest, come from comparing one neighbour only
+(doc/notes/logic-search-single-neighbour.md).

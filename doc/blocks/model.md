@@ -99,6 +99,7 @@ figures, then runs the RTL against the model through ammolite/cosim.py with the 
 | monitor_flag_windows | after lock, the output forced 3 % above and below N·fref at both N with the loop open; windows from the fault to alarm, the most |
 | monitor_false_flags | alarms in a millisecond of lock at N = 10 |
 | search_sweep_worst_us, search_sweep_failures | lock from reset at N = 10, every band faster by 0, 1/4, 1/2 and 3/4 of the band step at 1.0 GHz, from codes 0 and 63, reset released 0 and 13 ns later; the latest lock and the runs that did not lock |
+| search_sweep_band_error_pct, search_sweep_excess_pct | the same runs: the largest distance of the band each search ended on from 1.0 GHz at vpreset, and the largest amount by which it exceeds the distance of the band nearest 1.0 GHz in that table (0 when every search ended on the nearest band), both in percent |
 | delta_t_ps, delta_t_ps_n8 | refd delay plus the pump's balance offset, less the pulse delay, the PRC's lock lateness and the divider delay |
 
 The model gives no random jitter yet (model.jitter_rms_ps is not printed).
