@@ -280,21 +280,13 @@ def model_step(parameters, band, vctrl, step, cycles_after, injection_after):
 
 
 def model_vctrl_for_drift(parameters, band, drift):
-    """vctrl at which the model's free-running ring loses `drift` seconds a reference cycle.
-
-    Found by bracketing on the band's frequency, because the quadratic formula of Tuning.vctrl_for loses
-    about 3e-4 of the frequency to cancellation where the band is nearly straight.
-    """
+    """vctrl at which the model's free-running ring loses `drift` seconds a reference cycle."""
     tuning = parameters.parts()["tuning"]
     frequency = RATIO / (TREF + drift)
-
-    def error(vctrl):
-        return tuning.frequency(band, vctrl) - frequency
-
-    low, high = parameters.vctrl_min, parameters.vctrl_max
-    if error(low) * error(high) > 0:
+    vctrl = tuning.vctrl_for(band, frequency, parameters.vctrl_min, parameters.vctrl_max)
+    if vctrl is None:
         raise AgreementError(f"band {band} does not reach {frequency / 1e9:.4f} GHz")
-    return optimize.brentq(error, low, high, xtol=1e-9, rtol=1e-12)
+    return vctrl
 
 
 def settled_slope(offsets, settled_cycles=SETTLED_CYCLES):

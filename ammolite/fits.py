@@ -13,13 +13,12 @@ from scipy import optimize
 
 from ammolite import loopdeck, measure
 from ammolite.measure import MeasurementError
-from ammolite.model import BANDS, FREF, LoopFilter, ModelError, Parameters, Trajectory
+from ammolite.model import BANDS, FREF, TUNING_VCTRL, Curve, LoopFilter, ModelError, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 TARGETS = {1: 1.0e9, 0: 0.8e9}
-FINE_RANGE = (0.5, 1.3)
 LAW_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
 RING_SETTLE = 3e-9
 RING_WINDOW = 6e-9
@@ -218,75 +217,81 @@ def law_design(codes):
     return np.array([[1.0] + [float((code >> bit) & 1) for bit in range(6)] for code in codes])
 
 
-def band_law(points, vctrl_points):
-    """Period = a(v) + b(v) C(code), C summing the bit weights read at the middle vctrl, the preset.
+def band_law(points):
+    """Period = a + sum of the bit weights of the code, fitted to `points`, a map of code to its frequency at
+    one vctrl. Returns the law's frequency of a code and its worst relative error at the points."""
+    codes = sorted(points)
+    if len(codes) < 7:
+        raise FitError("the band law needs at least seven distinct codes")
+    solution, *_ = np.linalg.lstsq(law_design(codes), np.array([1 / points[code] for code in codes]), rcond=None)
+    if not np.all(np.isfinite(solution)):
+        raise FitError("the band law's fit is not finite")
 
-    `points` maps (code, vctrl) to a frequency. Returns C, the (a, b) of each vctrl and the worst relative error
-    of the law at the measured points.
+    def law(code):
+        return 1 / float((law_design([code]) @ solution)[0])
+
+    error = max(abs(law(code) / points[code] - 1) for code in codes)
+    return law, error
+
+
+def tuning_table(measured, preset, law, vpreset):
+    """Rows of the tuning table, one for each band, at the vctrl points of TUNING_VCTRL.
+
+    `measured` maps a code to its frequencies at those points, and `preset` a code to a frequency measured at
+    vpreset. A measured band enters as measured. Any other band takes the shape of the measured band nearest
+    to it in frequency at vpreset, scaled to its own frequency there: the one measured at vpreset where there is
+    one, else the band law's.
     """
-    preset = [(code, 1 / f) for (code, vctrl), f in points.items() if vctrl == vctrl_points[1]]
-    codes = [code for code, _ in preset]
-    if len(set(codes)) < 7:
-        raise FitError("the band law needs at least seven distinct codes at the preset vctrl")
-    solution, *_ = np.linalg.lstsq(law_design(codes), np.array([period for _, period in preset]), rcond=None)
-    weights = solution[1:]
-
-    def capacitance(code):
-        return float(sum(weights[bit] for bit in range(6) if (code >> bit) & 1))
-
-    laws = {}
-    for vctrl in vctrl_points:
-        at = [(code, 1 / f) for (code, v), f in points.items() if v == vctrl]
-        spread = {capacitance(code) for code, _ in at}
-        if len(spread) < 2:
-            raise FitError(f"the band law at {vctrl} V needs two codes of different capacitance")
-        design = np.array([[1.0, capacitance(code)] for code, _ in at])
-        (a, b), *_ = np.linalg.lstsq(design, np.array([period for _, period in at]), rcond=None)
-        laws[vctrl] = (float(a), float(b))
-    error = max(abs((laws[v][0] + laws[v][1] * capacitance(code)) * f - 1) for (code, v), f in points.items())
-    return capacitance, laws, error
+    curves = {}
+    for code, row in measured.items():
+        try:
+            curves[code] = Curve(TUNING_VCTRL, row)
+        except ModelError as error:
+            raise FitError(f"band {code}: {error}") from None
+    if not curves:
+        raise FitError("no band was measured over the fine range")
+    centre = {code: curve.frequency(vpreset) for code, curve in curves.items()}
+    table = []
+    for code in range(BANDS):
+        if code in measured:
+            table.append([float(value) for value in measured[code]])
+            continue
+        own = preset.get(code, law(code))
+        nearest = min(sorted(curves), key=lambda other: abs(math.log(own / centre[other])))
+        table.append([float(value) * own / centre[nearest] for value in measured[nearest]])
+    return table
 
 
 def fit_tuning(corner, vpreset):
     """Band law from the law codes at the preset vctrl, then the bands around each target that the law points
-    to: two either side at the preset vctrl, one either side at both ends of the fine range."""
-    vctrl_points = (FINE_RANGE[0], vpreset, FINE_RANGE[1])
+    to, two either side, at every vctrl of the tuning table."""
     points = [(code, vpreset, LAW_FASTEST / (1 + LAW_SLOWING * code)) for code in LAW_CODES]
-    measured = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_law", points,
-                                                                                      vpreset)}
-    solution, *_ = np.linalg.lstsq(law_design(LAW_CODES), np.array([1 / measured[(code, vpreset)]
-                                                                    for code in LAW_CODES]), rcond=None)
-
-    def predicted(code):
-        return 1 / float((law_design([code]) @ solution)[0])
+    preset = {ring["code"]: ring["frequency"] for ring in ring_runs(corner, "tuning_law", points, vpreset)}
+    law, law_error = band_law(preset)
 
     def around(centre, reach):
         return range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1)
 
-    centres = {nsel: min(range(BANDS), key=lambda code: abs(math.log(predicted(code) / target)))
+    centres = {nsel: min(range(BANDS), key=lambda code: abs(math.log(law(code) / target)))
                for nsel, target in TARGETS.items()}
-    points = []
-    for centre in centres.values():
-        for code in around(centre, 2):
-            for vctrl in vctrl_points if code in around(centre, 1) else (vpreset,):
-                if (code, vctrl) not in measured and (code, vctrl) not in [point[:2] for point in points]:
-                    points.append((code, vctrl, TARGET_HEADROOM * predicted(code)))
-    for ring in ring_runs(corner, "tuning_targets", points, vpreset):
-        measured[(ring["code"], ring["vctrl"])] = ring["frequency"]
+    codes = sorted({code for centre in centres.values() for code in around(centre, 2)})
+    points = [(code, vctrl, TARGET_HEADROOM * law(code)) for code in codes for vctrl in TUNING_VCTRL]
+    runs = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_targets", points,
+                                                                                    vpreset)}
+    measured = {code: [runs[(code, vctrl)] for vctrl in TUNING_VCTRL] for code in codes}
+    table = tuning_table(measured, preset, law, vpreset)
 
     # the band nearest each target at the preset vctrl, among the measured ones
-    chosen = {nsel: min(around(centre, 1), key=lambda code: abs(math.log(measured[(code, vpreset)] / TARGETS[nsel])))
+    curves = {code: Curve(TUNING_VCTRL, row) for code, row in measured.items()}
+    chosen = {nsel: min(around(centre, 1), key=lambda code: abs(math.log(curves[code].frequency(vpreset)
+                                                                           / TARGETS[nsel])))
               for nsel, centre in centres.items()}
+    frequencies = {nsel: curves[code].frequency(vpreset) for nsel, code in chosen.items()}
 
-    capacitance, laws, error = band_law(measured, vctrl_points)
-    table = []
-    for code in range(BANDS):
-        row = []
-        for vctrl in vctrl_points:
-            a, b = laws[vctrl]
-            row.append(measured.get((code, vctrl), 1 / (a + b * capacitance(code))))
-        table.append(row)
-    return list(vctrl_points), table, chosen, error
+    # the band law's worst error at the law codes and at the measured bands, at the preset vctrl
+    error = max([law_error] + [abs(law(code) / curve.frequency(vpreset) - 1) for code, curve in curves.items()])
+    return dict(vctrl=list(TUNING_VCTRL), table=table, chosen=chosen, frequencies=frequencies, law_error=error,
+                measured=codes)
 
 
 # injection and delays
@@ -298,7 +303,7 @@ def prc_module(corner):
     return prc
 
 
-def fit_phase_response(corner, chosen, table):
+def fit_phase_response(corner, chosen, frequencies):
     """Phase response at both N with the prc bench's own measurement, on fewer phases."""
     prc = prc_module(corner)
     responses, betas = {}, {}
@@ -306,7 +311,7 @@ def fit_phase_response(corner, chosen, table):
         tag = f"n{10 if nsel else 8}"
         before = cpu_seconds()
         try:
-            offsets, shifts, period, residual = prc.phase_response(code, nsel, 1 / table[code][1], tag)
+            offsets, shifts, period, residual = prc.phase_response(code, nsel, 1 / frequencies[nsel], tag)
             crossing, slope = prc.operating_slope(offsets, shifts, period)
         except (prc.BenchError, MeasurementError) as error:
             raise FitError(f"phase response at {tag}: {error}") from None
@@ -624,18 +629,20 @@ def fit(environment=None):
 
     resistance, c1, c2, filter_error = fit_filter(corner)
     vpreset, preset_resistance, preset_error, preset_settle = fit_preset(corner, resistance, c1, c2)
-    vctrl_points, table, chosen, law_error = fit_tuning(corner, vpreset)
-    responses, betas = fit_phase_response(corner, chosen, table)
+    tuning = fit_tuning(corner, vpreset)
+    chosen = tuning["chosen"]
+    responses, betas = fit_phase_response(corner, chosen, tuning["frequencies"])
     delays = fit_delays(corner, chosen, vpreset)
     prescaler, prescaler_first = fit_prescaler(corner)
     offsets, charges, source, sink, overlap = fit_pump(corner)
-    report = dict(band_n10=chosen[1], band_n8=chosen[0], tuning_law_error_pct=law_error * 100,
+    report = dict(band_n10=chosen[1], band_n8=chosen[0], tuning_bands=tuning["measured"],
+                  tuning_law_error_pct=tuning["law_error"] * 100,
                   pulse_delay_n8=delays[0]["inj"], refd_delay_n8=delays[0]["refd"],
                   filter_fit_error=filter_error, preset_fit_error_v=preset_error, preset_settle_s=preset_settle,
                   cpu_s=dict(corner.cpu), fit_cpu_s=cpu_seconds() - start)
     try:
         return Parameters(
-            corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=vctrl_points, tuning_hz=table,
+            corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=tuning["vctrl"], tuning_hz=tuning["table"],
             prc_n10=responses[1], prc_n8=responses[0], beta_n10=betas[1], beta_n8=betas[0],
             pulse_delay=delays[1]["inj"], refd_delay=delays[1]["refd"],
             divider_delay_n10=delays[1]["divider"], divider_delay_n8=delays[0]["divider"], prescaler_delay=prescaler,

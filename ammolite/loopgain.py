@@ -7,6 +7,9 @@ from scipy import optimize
 
 GRID_POINTS = 4000
 LOWEST_HZ = 1.0
+FINE_RANGE = (0.5, 1.3)
+FINE_STEP = 0.1
+BALANCE_REACH = 10e-12
 
 
 class LoopError(RuntimeError):
@@ -108,52 +111,97 @@ def worst(cases, key, pick):
     raise LoopError(f"unknown choice {pick}")
 
 
-def cases(parameters, fine_range=(0.5, 1.3)):
-    """The loop at both N, in the band nearest each target and the bands either side, at both ends of the fine
-    range and at the lock vctrl, over the pump's slopes within 10 ps of its balance, injection off and on."""
-    parts = parameters.parts()
-    tuning, pump = parts["tuning"], parts["pump"]
+def pump_slopes(pump):
+    """Slopes of the pump's charge (C per second of offset) on every measured segment within 10 ps of its
+    balance."""
     balance = pump.balance()
     slopes = []
     for index in range(len(pump.offsets) - 1):
         low, high = pump.offsets[index], pump.offsets[index + 1]
-        if high > balance - 10e-12 and low < balance + 10e-12:
+        if high > balance - BALANCE_REACH and low < balance + BALANCE_REACH:
             slopes.append((pump.charges[index + 1] - pump.charges[index]) / (high - low))
     if not slopes or min(slopes) <= 0:
         raise LoopError("the pump's charge does not rise with offset near its balance")
+    return min(slopes), max(slopes)
+
+
+def steps(tuning, band, fine_range=FINE_RANGE, step=FINE_STEP):
+    """Lower end and chord gain (Hz/V) of every step of the fine range."""
+    count = round((fine_range[1] - fine_range[0]) / step)
     found = []
-    for nsel, ratio in ((1, 10), (0, 8)):
-        target = ratio * parameters.fref
-        vpreset = parameters.vpreset
-        chosen = min(range(len(parameters.tuning_hz)),
-                     key=lambda code: abs(math.log(tuning.frequency(code, vpreset) / target)))
-        beta = parameters.beta_n10 if nsel else parameters.beta_n8
+    for index in range(count):
+        low = round(fine_range[0] + index * step, 9)
+        high = round(low + step, 9)
+        found.append((low, (tuning.frequency(band, high) - tuning.frequency(band, low)) / (high - low)))
+    return found
+
+
+def chosen_band(parameters, tuning, ratio):
+    """The band nearest ratio times fref at vpreset."""
+    target = ratio * parameters.fref
+    return min(range(len(parameters.tuning_hz)),
+               key=lambda code: abs(math.log(tuning.frequency(code, parameters.vpreset) / target)))
+
+
+def evaluate(parameters, slopes, case):
+    """The loop of one case (ratio, band, vctrl, kvco) at both pump slopes, injection off and on."""
+    beta = parameters.beta_n10 if case["ratio"] == 10 else parameters.beta_n8
+    found = []
+    for gain in slopes:
+        for state, injection in (("off", None), ("on", beta)):
+            loop = Loop(gain, parameters.filter_resistance, parameters.filter_c1, parameters.filter_c2,
+                        case["kvco"], case["ratio"], parameters.fref, injection)
+            result = dict(case, gain=gain, injection=state, beta=injection, crossover=loop.crossover(),
+                          margin=loop.phase_margin())
+            if injection is None:
+                result["bandwidth"] = loop.bandwidth()
+            found.append(result)
+    return found
+
+
+def cases(parameters, fine_range=FINE_RANGE):
+    """The loop at both N, in the band nearest each target at vpreset and the bands either side, at the chord gain
+    of every step of the fine range, over the pump's slopes near its balance, injection off and on."""
+    tuning = parameters.parts()["tuning"]
+    slopes = pump_slopes(parameters.parts()["pump"])
+    found = []
+    for ratio in (10, 8):
+        chosen = chosen_band(parameters, tuning, ratio)
         for band in range(max(chosen - 1, 0), min(chosen + 1, len(parameters.tuning_hz) - 1) + 1):
-            points = list(fine_range)
-            lock = tuning.vctrl_for(band, target, *fine_range)
-            if lock is not None:
-                points.append(lock)
-            for vctrl in points:
-                kvco = tuning.gain(band, vctrl)
-                for gain in (min(slopes), max(slopes)):
-                    for state, injection in (("off", None), ("on", beta)):
-                        loop = Loop(gain, parameters.filter_resistance, parameters.filter_c1, parameters.filter_c2,
-                                    kvco, ratio, parameters.fref, injection)
-                        case = dict(ratio=ratio, band=band, vctrl=vctrl, kvco=kvco, gain=gain, injection=state,
-                                    beta=injection, crossover=loop.crossover(), margin=loop.phase_margin())
-                        if injection is None:
-                            case["bandwidth"] = loop.bandwidth()
-                        found.append(case)
+            for low, kvco in steps(tuning, band, fine_range):
+                found += evaluate(parameters, slopes, dict(ratio=ratio, band=band, vctrl=low, step=FINE_STEP,
+                                                           kvco=kvco))
+    return found
+
+
+def lock_cases(parameters):
+    """The loop at both N in the band nearest each target at vpreset, at the gain of its own lock vctrl."""
+    tuning = parameters.parts()["tuning"]
+    slopes = pump_slopes(parameters.parts()["pump"])
+    found = []
+    for ratio in (10, 8):
+        band = chosen_band(parameters, tuning, ratio)
+        lock = tuning.vctrl_for(band, ratio * parameters.fref, parameters.vctrl_min, parameters.vctrl_max)
+        if lock is None:
+            raise LoopError(f"band {band} does not reach {ratio * parameters.fref / 1e6:.0f} MHz at any vctrl")
+        found += evaluate(parameters, slopes, dict(ratio=ratio, band=band, vctrl=lock, step=None,
+                                                   kvco=tuning.gain(band, lock)))
     return found
 
 
 def summary(parameters):
-    """Worst margin over every case, worst bandwidth and highest crossover with injection off."""
+    """Worst margin and bandwidth over the steps of the fine range, the highest crossover with injection off, the
+    least margin with injection on, and the least margin at the lock vctrl."""
     found = cases(parameters)
     margin = worst(found, "margin", "min")
     off = [case for case in found if case["injection"] == "off"]
     bandwidth = worst(off, "bandwidth", "max")
     crossover = worst(off, "crossover", "max")
+    injection = worst([case for case in found if case["injection"] == "on"], "margin", "min")
+    locked = lock_cases(parameters)
+    lock = worst(locked, "margin", "min")
     return dict(phase_margin_deg=margin["margin"], tracking_bw_mhz=bandwidth["bandwidth"] / 1e6,
-                crossover_mhz=crossover["crossover"] / 1e6, worst_margin=margin, worst_bandwidth=bandwidth,
-                worst_crossover=crossover, cases=found)
+                crossover_mhz=crossover["crossover"] / 1e6, phase_margin_injection_deg=injection["margin"],
+                phase_margin_lock_deg=lock["margin"], worst_margin=margin, worst_bandwidth=bandwidth,
+                worst_crossover=crossover, worst_injection=injection, worst_lock=lock, cases=found,
+                lock_cases=locked)

@@ -7,6 +7,7 @@ import json
 import math
 
 import numpy as np
+from scipy import optimize
 
 from ammolite import measure
 
@@ -15,26 +16,40 @@ BANDS = 64
 PRESCALE = 32
 CONTROLS = ("band", "inj_en", "ftl_en", "preset", "nsel", "div_rst", "pre_rst")
 
-# series below this |x|, where the closed forms lose digits to cancellation
-SERIES_LIMIT = 1e-2
+# moments() sums its series below this |x|, where the closed forms lose digits to cancellation; eight terms
+# leave less than 3e-14 of the moment
+MOMENT_LIMIT = 0.1
+MOMENT_SERIES = tuple((1 / (math.factorial(n) * (n + 2)), 1 / (math.factorial(n) * (n + 3)))
+                      for n in reversed(range(8)))
+
+# tuning table: the fine range's vctrl grid, and the least number of points a band needs
+TUNING_VCTRL = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+TUNING_POINTS = 9
+# beyond the table each band runs on as a line with its end step's slope, floored at this share of its
+# lowest tabulated frequency, so that it stays positive and never falls
+FLOOR_SHARE = 0.05
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def phi1(x):
-    """(exp(x) - 1) / x, the mean of exp(x u) for u over [0, 1]."""
-    if abs(x) < SERIES_LIMIT:
-        return 1 + x / 2 + x * x / 6 + x ** 3 / 24 + x ** 4 / 120
-    return math.expm1(x) / x
+def moments(x):
+    """Integrals of u exp(x u) and u^2 exp(x u) for u over [0, 1]."""
+    if abs(x) < MOMENT_LIMIT:
+        first = second = 0.0
+        for one, two in MOMENT_SERIES:
+            first = first * x + one
+            second = second * x + two
+        return first, second
+    grown = math.exp(x)
+    first = (grown - math.expm1(x) / x) / x
+    return first, (grown - 2 * first) / x
 
 
-def psi(x):
-    """Integral of u exp(x u) for u over [0, 1]."""
-    if abs(x) < SERIES_LIMIT:
-        return 1 / 2 + x / 3 + x * x / 8 + x ** 3 / 30 + x ** 4 / 144
-    return (x * math.exp(x) - math.expm1(x)) / (x * x)
+def mean_exponential(x):
+    """Integral of exp(x u) for u over [0, 1]."""
+    return math.expm1(x) / x if x else 1.0
 
 
 def interpolate(x, y, value):
@@ -47,12 +62,13 @@ def interpolate(x, y, value):
 class Trajectory:
     """vctrl(s) = c + d s + a0 exp(r0 s) + a1 exp(r1 s) between two events, and the zero node likewise."""
 
-    __slots__ = ("c", "d", "a0", "r0", "a1", "r1", "zero_c", "zero_a0", "zero_a1")
+    __slots__ = ("c", "d", "a0", "r0", "a1", "r1", "zero_c", "zero_a0", "zero_a1", "_turn")
 
     def __init__(self, c, d, a0, r0, a1, r1, zero_c, zero_a0, zero_a1):
         self.c, self.d = c, d
         self.a0, self.r0, self.a1, self.r1 = a0, r0, a1, r1
         self.zero_c, self.zero_a0, self.zero_a1 = zero_c, zero_a0, zero_a1
+        self._turn = False
 
     def vctrl(self, s):
         value = self.c + self.d * s + self.a0 * math.exp(self.r0 * s)
@@ -60,28 +76,86 @@ class Trajectory:
             value += self.a1 * math.exp(self.r1 * s)
         return value
 
+    def turn(self):
+        """Time after the start at which vctrl turns back, None where it never does.
+
+        The filter gives either a ramp with one exponential or two exponentials without a ramp, and in both
+        the slope crosses zero at most once, so vctrl is monotonic on either side of this time.
+        """
+        if self._turn is not False:
+            return self._turn
+        d, a0, r0, a1, r1 = self.d, self.a0, self.r0, self.a1, self.r1
+        if d and a1:
+            raise ModelError("a trajectory with a ramp and two exponentials has no closed-form turning point")
+        turn = None
+        if a0 * r0 and a1 * r1:
+            ratio = -a1 * r1 / (a0 * r0)
+            if ratio > 0 and r0 != r1:
+                turn = math.log(ratio) / (r0 - r1)
+        elif a0 * r0 and d:
+            ratio = -d / (a0 * r0)
+            if ratio > 0:
+                turn = math.log(ratio) / r0
+        self._turn = turn if turn is not None and turn > 0 else None
+        return self._turn
+
+    def powers(self, s, origin):
+        """Integrals of u, u^2 and u^3 over [0, s], u being vctrl less origin.
+
+        With u = p + e, p = c + d s the ramp and e the exponentials, each power expands into terms of the form
+        s^m exp(r s) with m at most 2, whose integrals are s^(m + 1) times moments(r s).
+        """
+        c, d, a0 = self.c - origin, self.d, self.a0
+        one = c * s
+        two = c * c * s
+        three = c * c * c * s
+        if d:
+            one += d * s * s / 2
+            two += c * d * s * s + d * d * s ** 3 / 3
+            three += 1.5 * c * c * d * s * s + c * d * d * s ** 3 + d ** 3 * s ** 4 / 4
+        if self.a1:
+            if d:
+                raise ModelError("a trajectory with a ramp and two exponentials has no closed-form phase integral")
+            return self._exponential_powers(s, c, one, two, three)
+        if not a0:
+            return one, two, three
+
+        # one exponential: exp(2x) - 1 and exp(3x) - 1 both follow from expm1(x) without cancellation
+        x = self.r0 * s
+        grown = math.expm1(x) if x else 0.0
+        single = s * grown / x if x else s
+        double = s * grown * (2 + grown) / (2 * x) if x else s
+        triple = s * grown * (3 + grown * (3 + grown)) / (3 * x) if x else s
+        if d:
+            m1, m2 = moments(x)
+            n1, _ = moments(2 * x)
+            ramped = c * single + d * s * s * m1
+            squared = c * c * single + 2 * c * d * s * s * m1 + d * d * s ** 3 * m2
+            ramped_double = c * double + d * s * s * n1
+        else:
+            ramped, squared, ramped_double = c * single, c * c * single, c * double
+        one += a0 * single
+        two += 2 * a0 * ramped + a0 * a0 * double
+        three += 3 * a0 * squared + 3 * a0 * a0 * ramped_double + a0 ** 3 * triple
+        return one, two, three
+
+    def _exponential_powers(self, s, c, one, two, three):
+        """powers() for two exponentials without a ramp, term by term."""
+        a0, r0, a1, r1 = self.a0, self.r0, self.a1, self.r1
+        first = a0 * s * mean_exponential(r0 * s) + a1 * s * mean_exponential(r1 * s)
+        second = (a0 * a0 * s * mean_exponential(2 * r0 * s) + 2 * a0 * a1 * s * mean_exponential((r0 + r1) * s)
+                  + a1 * a1 * s * mean_exponential(2 * r1 * s))
+        third = (a0 ** 3 * s * mean_exponential(3 * r0 * s)
+                 + 3 * a0 * a0 * a1 * s * mean_exponential((2 * r0 + r1) * s)
+                 + 3 * a0 * a1 * a1 * s * mean_exponential((r0 + 2 * r1) * s)
+                 + a1 ** 3 * s * mean_exponential(3 * r1 * s))
+        return one + first, two + 2 * c * first + second, three + 3 * c * c * first + 3 * c * second + third
+
     def zero(self, s):
         value = self.zero_c + self.d * s + self.zero_a0 * math.exp(self.r0 * s)
         if self.zero_a1:
             value += self.zero_a1 * math.exp(self.r1 * s)
         return value
-
-    def integrals(self, s):
-        """Integrals of vctrl and of vctrl squared over [0, s]."""
-        c, d, a0, r0, a1, r1 = self.c, self.d, self.a0, self.r0, self.a1, self.r1
-        mean0 = phi1(r0 * s)
-        linear = c * s + d * s * s / 2 + a0 * s * mean0
-        square = (c * c * s + c * d * s * s + d * d * s ** 3 / 3 + 2 * c * a0 * s * mean0
-                  + a0 * a0 * s * phi1(2 * r0 * s))
-        if d:
-            square += 2 * d * a0 * s * s * psi(r0 * s)
-        if a1:
-            mean1 = phi1(r1 * s)
-            linear += a1 * s * mean1
-            square += 2 * c * a1 * s * mean1 + a1 * a1 * s * phi1(2 * r1 * s) + 2 * a0 * a1 * s * phi1((r0 + r1) * s)
-            if d:
-                square += 2 * d * a1 * s * s * psi(r1 * s)
-        return linear, square
 
 
 class LoopFilter:
@@ -131,66 +205,154 @@ class LoopFilter:
         return Trajectory(final, 0.0, w0 * e0[0], r0, w1 * e1[0], r1, final, w0 * e0[1], w1 * e1[1])
 
 
-class Tuning:
-    """Ring frequency f = p0 + p1 v + p2 v^2 in each band, through the table's points at its vctrl values."""
+class Curve:
+    """One band's frequency against vctrl: a monotone piecewise cubic through its points.
 
-    def __init__(self, vctrl_points, table_hz, vctrl_min, vctrl_max):
-        points = np.asarray(vctrl_points, dtype=float)
-        table = np.asarray(table_hz, dtype=float)
-        if points.ndim != 1 or not 1 <= points.size <= 3 or np.any(np.diff(points) <= 0):
-            raise ModelError("the tuning table needs one to three increasing vctrl values")
-        if table.shape != (BANDS, points.size) or not np.all(np.isfinite(table)) or np.any(table <= 0):
-            raise ModelError(f"the tuning table must hold {BANDS} rows of {points.size} positive frequencies")
-        self.coefficients = []
-        self.shapes = []
-        for row in table:
-            coefficients, shape = self._fit(points, row, vctrl_min, vctrl_max)
-            self.coefficients.append(coefficients)
-            self.shapes.append(shape)
+    The slope at each inner point is the weighted harmonic mean of the steps either side (Fritsch and Butland,
+    the rule of scipy's PchipInterpolator), and at the two end points the slope of the end step, which keeps
+    every piece monotonic. Beyond the points the curve runs on as a line with that end slope, floored at
+    FLOOR_SHARE of the first point's frequency. Each piece is held as y + b1 u + b2 u^2 + b3 u^3 in u, vctrl less
+    the piece's origin.
+
+    The phase over a filter trajectory is integrated exactly. The span is split where vctrl crosses a knot, and
+    within a piece the cubic of the trajectory has a closed form (Trajectory.powers). What is left is rounding
+    and the truncated series of moments(), below 1e-12 of the integral.
+    """
+
+    __slots__ = ("knots", "pieces")
+
+    def __init__(self, points, frequencies):
+        points = [float(value) for value in points]
+        if len(frequencies) != len(points):
+            raise ModelError(f"{len(frequencies)} frequencies for {len(points)} vctrl points")
+        values = []
+        for v, value in zip(points, frequencies):
+            try:
+                value = float(value)
+            except (TypeError, ValueError):
+                value = math.nan
+            if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"at {v:.3f} V the frequency {value!r} is missing or not a positive number")
+            values.append(value)
+        for k in range(len(points) - 1):
+            if not values[k + 1] > values[k]:
+                raise ModelError(f"the frequency does not rise from {points[k]:.3f} V to {points[k + 1]:.3f} V "
+                                 f"({values[k] / 1e9:.6f} to {values[k + 1] / 1e9:.6f} GHz)")
+
+        # slopes at the points
+        widths = [b - a for a, b in zip(points, points[1:])]
+        steps = [(b - a) / width for a, b, width in zip(values, values[1:], widths)]
+        slopes = [steps[0]]
+        for k in range(1, len(points) - 1):
+            before, after = 2 * widths[k] + widths[k - 1], widths[k] + 2 * widths[k - 1]
+            slopes.append((before + after) / (before / steps[k - 1] + after / steps[k]))
+        slopes.append(steps[-1])
+
+        # the floor, the line below, the cubics and the line above
+        floor = FLOOR_SHARE * values[0]
+        start = points[0] - (values[0] - floor) / slopes[0]
+        self.knots = [start] + points
+        self.pieces = [(start, floor, 0.0, 0.0, 0.0), (points[0], values[0], slopes[0], 0.0, 0.0)]
+        for k, width in enumerate(widths):
+            second = (3 * steps[k] - 2 * slopes[k] - slopes[k + 1]) / width
+            third = (slopes[k] + slopes[k + 1] - 2 * steps[k]) / (width * width)
+            self.pieces.append((points[k], values[k], slopes[k], second, third))
+        self.pieces.append((points[-1], values[-1], slopes[-1], 0.0, 0.0))
+
+    def frequency(self, vctrl):
+        origin, y, b1, b2, b3 = self.pieces[bisect.bisect_right(self.knots, vctrl)]
+        u = vctrl - origin
+        return y + u * (b1 + u * (b2 + u * b3))
+
+    def gain(self, vctrl):
+        origin, _, b1, b2, b3 = self.pieces[bisect.bisect_right(self.knots, vctrl)]
+        u = vctrl - origin
+        return b1 + u * (2 * b2 + 3 * u * b3)
 
     @staticmethod
-    def _fit(points, row, vctrl_min, vctrl_max):
-        """The interpolating quadratic where it is positive and monotonic over the vctrl range, else a line."""
-        span = np.linspace(vctrl_min, vctrl_max, 65)
-        if points.size == 3:
-            p2, p1, p0 = np.polyfit(points, row, 2)
-            slope = p1 + 2 * p2 * span
-            if (np.all(slope > 0) or np.all(slope < 0)) and np.all(p0 + p1 * span + p2 * span ** 2 > 0):
-                return (float(p0), float(p1), float(p2)), "quadratic"
-        if points.size == 1:
-            return (float(row[0]), 0.0, 0.0), "constant"
-        p1, p0 = np.polyfit(points, row, 1)
-        if not np.all(p0 + p1 * span > 0):
-            raise ModelError("a band's frequency falls to zero inside the vctrl range")
-        return (float(p0), float(p1), 0.0), "line"
+    def _integral(piece, trajectory, s):
+        if s <= 0:
+            return 0.0
+        origin, y, b1, b2, b3 = piece
+        one, two, three = trajectory.powers(s, origin)
+        return y * s + b1 * one + b2 * two + b3 * three
+
+    def cycles(self, trajectory, s):
+        if s <= 0:
+            return 0.0
+        knots, pieces = self.knots, self.pieces
+        index = bisect.bisect_right(knots, trajectory.c + trajectory.a0 + trajectory.a1)
+        turn = trajectory.turn()
+        inside = turn is not None and turn < s
+        if bisect.bisect_right(knots, trajectory.vctrl(s)) == index and \
+                (not inside or bisect.bisect_right(knots, trajectory.vctrl(turn)) == index):
+            return self._integral(pieces[index], trajectory, s)
+
+        # split where vctrl crosses a knot, on each monotonic part
+        bounds = [0.0, turn, s] if inside else [0.0, s]
+        times = list(bounds)
+        for start, stop in zip(bounds, bounds[1:]):
+            low, high = sorted((trajectory.vctrl(start), trajectory.vctrl(stop)))
+            for knot in knots[bisect.bisect_right(knots, low):bisect.bisect_left(knots, high)]:
+                times.append(optimize.brentq(lambda t: trajectory.vctrl(t) - knot, start, stop, xtol=1e-20,
+                                             rtol=4 * np.finfo(float).eps))
+        times.sort()
+        total = 0.0
+        for start, stop in zip(times, times[1:]):
+            if stop > start:
+                piece = pieces[bisect.bisect_right(knots, trajectory.vctrl((start + stop) / 2))]
+                total += self._integral(piece, trajectory, stop) - self._integral(piece, trajectory, start)
+        return total
+
+    def vctrl_for(self, frequency, vctrl_min, vctrl_max):
+        low, high = self.frequency(vctrl_min), self.frequency(vctrl_max)
+        if not low <= frequency <= high:
+            return None
+        if frequency == low:
+            return vctrl_min
+        return optimize.brentq(lambda v: self.frequency(v) - frequency, vctrl_min, vctrl_max, xtol=1e-12,
+                               rtol=4 * np.finfo(float).eps)
+
+
+class Tuning:
+    """Ring frequency against vctrl in every band, each a Curve through the table's points."""
+
+    def __init__(self, vctrl_points, table_hz, vctrl_min, vctrl_max):
+        try:
+            points = np.asarray(vctrl_points, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError(f"the tuning table's vctrl points are not numbers: {vctrl_points!r}") from None
+        if points.ndim != 1 or points.size < TUNING_POINTS or not np.all(np.isfinite(points)) \
+                or np.any(np.diff(points) <= 0):
+            raise ModelError(f"the tuning table needs at least {TUNING_POINTS} increasing finite vctrl points, "
+                             f"not {vctrl_points!r}")
+        if not vctrl_min <= points[0] < points[-1] <= vctrl_max:
+            raise ModelError(f"the tuning table's points must lie within the vctrl range {vctrl_min} to {vctrl_max} V")
+        if not isinstance(table_hz, (list, tuple, np.ndarray)) or len(table_hz) != BANDS:
+            raise ModelError(f"the tuning table must hold {BANDS} bands")
+        self.curves = []
+        for band, row in enumerate(table_hz):
+            if not isinstance(row, (list, tuple, np.ndarray)) or len(row) != points.size:
+                raise ModelError(f"band {band} of the tuning table does not hold {points.size} frequencies: {row!r}")
+            try:
+                self.curves.append(Curve(points, row))
+            except ModelError as error:
+                raise ModelError(f"band {band} of the tuning table: {error}") from None
 
     def frequency(self, band, vctrl):
-        p0, p1, p2 = self.coefficients[band]
-        return p0 + p1 * vctrl + p2 * vctrl * vctrl
+        return self.curves[band].frequency(vctrl)
 
     def gain(self, band, vctrl):
-        """Fine gain in Hz/V."""
-        p0, p1, p2 = self.coefficients[band]
-        return p1 + 2 * p2 * vctrl
+        """Fine gain in Hz/V, the derivative of the law."""
+        return self.curves[band].gain(vctrl)
 
     def cycles(self, band, trajectory, s):
         """Ring cycles over [0, s] of a filter trajectory: the phase integral."""
-        p0, p1, p2 = self.coefficients[band]
-        linear, square = trajectory.integrals(s)
-        return p0 * s + p1 * linear + p2 * square
+        return self.curves[band].cycles(trajectory, s)
 
     def vctrl_for(self, band, frequency, vctrl_min, vctrl_max):
         """vctrl within the range at which the band runs at `frequency`, None where it cannot."""
-        p0, p1, p2 = self.coefficients[band]
-        if p2 == 0:
-            roots = [] if p1 == 0 else [(frequency - p0) / p1]
-        else:
-            discriminant = p1 * p1 - 4 * p2 * (p0 - frequency)
-            if discriminant < 0:
-                return None
-            roots = [(-p1 + sign * math.sqrt(discriminant)) / (2 * p2) for sign in (1, -1)]
-        inside = [root for root in roots if vctrl_min <= root <= vctrl_max]
-        return inside[0] if inside else None
+        return self.curves[band].vctrl_for(frequency, vctrl_min, vctrl_max)
 
 
 class PhaseResponse:
@@ -276,7 +438,7 @@ class Pump:
         raise ModelError("the pump curve does not rise through zero")
 
 
-def inverse_capacitance_table(fastest_hz, slowest_hz, fine_range=0.09, vctrl=(0.5, 0.9, 1.3), vpreset=0.9):
+def inverse_capacitance_table(fastest_hz, slowest_hz, fine_range=0.09, vctrl=TUNING_VCTRL, vpreset=0.9):
     """Synthetic band table: 1/(a + b code) at vpreset, the fine range spread linearly over vctrl."""
     a = 1 / fastest_hz
     b = (1 / slowest_hz - a) / (BANDS - 1)
@@ -376,7 +538,7 @@ class Parameters:
     def nominal(cls):
         """Typical set from the block runs at tt_27c_1v80 on the cells of commit 5797a74 (prc and pfdcp benches,
         and the fits' delay, prescaler, filter and preset runs), for use until the fits run."""
-        vctrl = [0.5, 0.9, 1.3]
+        vctrl = list(TUNING_VCTRL)
         # 1/(a + b code): 0.9925 GHz at band 16 and 0.8082 GHz at band 26, 141 MHz/V near 1.0 GHz
         table = [[(1 + 0.141 * (v - 0.9)) / (0.640e-9 + 0.02298e-9 * code) for v in vctrl] for code in range(BANDS)]
         prc_n10 = dict(
@@ -552,7 +714,7 @@ class Analog:
     def _cycles(self, trajectory, s):
         if self.forced_frequency is not None:
             return self.forced_frequency * s
-        return self.tuning.cycles(self.band, trajectory, s)
+        return self.tuning.curves[self.band].cycles(trajectory, s)
 
     def _crossing(self, trajectory, span, needed):
         """Time within the span at which the ring has made `needed` more cycles, by safeguarded Newton."""

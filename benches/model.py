@@ -48,8 +48,12 @@ def note(text):
 
 def describe(case):
     state = "on" if case["injection"] == "on" else "off"
-    return (f"N = {case['ratio']}, band {case['band']}, vctrl {case['vctrl']:.3f} V, Kvco {case['kvco'] / 1e6:.1f} "
-            f"MHz/V, charge gain {case['gain'] * 1e3:.4f} fC/ps, injection {state}")
+    if case["step"]:
+        where = f"step {case['vctrl']:.1f} to {case['vctrl'] + case['step']:.1f} V"
+    else:
+        where = f"lock vctrl {case['vctrl']:.3f} V"
+    return (f"N = {case['ratio']}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.1f} MHz/V, charge gain "
+            f"{case['gain'] * 1e3:.4f} fC/ps, injection {state}, crossover {case['crossover'] / 1e6:.3f} MHz")
 
 
 def fitted_figures(parameters):
@@ -79,23 +83,38 @@ def fitted_figures(parameters):
         figure(f"lock_vctrl_v{suffix}", vctrl)
         figure(f"beta{suffix}", parameters.beta_n10 if nsel else parameters.beta_n8)
         figure(f"delta_t_ps{suffix}", delta * 1e12)
-    note(f"model fit at {parameters.corner}: bands {report['band_n10']} and {report['band_n8']}, band law within "
-         f"{report['tuning_law_error_pct']:.2f} % of the measured bands, filter fit within "
+    note(f"model fit at {parameters.corner}: bands {report['band_n10']} and {report['band_n8']}, bands "
+         f"{', '.join(str(code) for code in report['tuning_bands'])} measured over the fine range, band law within "
+         f"{report['tuning_law_error_pct']:.2f} % of the measured bands at the preset, filter fit within "
          f"{report['filter_fit_error']:.1e} (log of impedance), preset fit within "
          f"{report['preset_fit_error_v'] * 1e3:.2f} mV; CPU s by run: "
          + ", ".join(f"{name} {seconds:.1f}" for name, seconds in report["cpu_s"].items()))
 
 
+def worst_case_figures(name, case):
+    figure(f"{name}_band", case["band"])
+    figure(f"{name}_vctrl_v", case["vctrl"])
+    figure(f"{name}_ratio", case["ratio"])
+    figure(f"{name}_kvco_mhz_per_v", case["kvco"] / 1e6)
+    figure(f"{name}_crossover_mhz", case["crossover"] / 1e6)
+
+
 def loop_figures(parameters):
     summary = loopgain.summary(parameters)
     figure("phase_margin_deg", summary["phase_margin_deg"])
+    worst_case_figures("phase_margin", summary["worst_margin"])
     figure("tracking_bw_mhz", summary["tracking_bw_mhz"])
+    worst_case_figures("tracking_bw", summary["worst_bandwidth"])
     figure("crossover_mhz", summary["crossover_mhz"])
-    on = [case for case in summary["cases"] if case["injection"] == "on"]
-    figure("phase_margin_injection_deg", loopgain.worst(on, "margin", "min")["margin"])
+    figure("phase_margin_injection_deg", summary["phase_margin_injection_deg"])
+    figure("phase_margin_lock_deg", summary["phase_margin_lock_deg"])
     note(f"least margin {summary['phase_margin_deg']:.1f} deg: {describe(summary['worst_margin'])}")
     note(f"widest bandwidth {summary['tracking_bw_mhz']:.3f} MHz: {describe(summary['worst_bandwidth'])}")
     note(f"highest crossover {summary['crossover_mhz']:.3f} MHz: {describe(summary['worst_crossover'])}")
+    note(f"least margin with injection on {summary['phase_margin_injection_deg']:.1f} deg: "
+         f"{describe(summary['worst_injection'])}")
+    note(f"least margin at the lock vctrl {summary['phase_margin_lock_deg']:.1f} deg: "
+         f"{describe(summary['worst_lock'])}")
 
 
 def shifted(scenario, delay, seed):
@@ -209,7 +228,9 @@ def main():
         agreement_figures(parameters, folder)
     else:
         loop_figures(parameters)
+        before = cpu_seconds()
         rtl_figures(parameters, folder)
+        figure("cosim_cpu_s", cpu_seconds() - before)
     figure("cpu_s", cpu_seconds() - started)
 
 

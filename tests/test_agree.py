@@ -239,7 +239,8 @@ def test_model_balance_passes_over_a_slipped_divider():
     # bands four times as steep slip the divider against refd 20 mV above the lock, where the offset jumps
     # by a reference period and an end-to-end bracket has one sign
     parameters = Parameters.nominal()
-    table = [[row[1] * (1 + 4 * (value / row[1] - 1)) for value in row] for row in parameters.tuning_hz]
+    middle = parameters.tuning_vctrl.index(0.9)
+    table = [[row[middle] * (1 + 4 * (value / row[middle] - 1)) for value in row] for row in parameters.tuning_hz]
     steep = parameters.replace(tuning_hz=table)
     lock = agree.model_vctrl_for_drift(steep, 16, 0.0)
     assert agree.model_offset(steep, 16, lock + 0.03) > TREF / 2

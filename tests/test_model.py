@@ -5,7 +5,7 @@ import pytest
 from scipy import integrate
 
 from ammolite import model
-from ammolite.model import Analog, LoopFilter, ModelError, Parameters, PhaseResponse, Pump, Tuning
+from ammolite.model import Analog, LoopFilter, ModelError, Parameters, PhaseResponse, Pump
 
 R, C1, C2 = 20e3, 100e-12, 5e-12
 
@@ -54,35 +54,6 @@ def test_filter_matches_the_circuit_equations(preset):
 def test_preset_settles_to_vpreset_plus_current_drop():
     trajectory = LoopFilter(R, C1, C2, 50e3, 0.9).trajectory(0.0, 0.0, 1e-6, True)
     assert trajectory.vctrl(1e-3) == pytest.approx(0.9 + 1e-6 * 50e3, rel=1e-9)
-
-
-@pytest.mark.parametrize("preset,current", [(False, 9e-6), (False, -4e-6), (True, 3e-6)])
-def test_phase_integral_is_exact_for_the_quadratic(preset, current):
-    table = [[1.0e9 + 0.1e9 * v - 0.05e9 * v * v for v in (0.5, 0.9, 1.3)]] * model.BANDS
-    tuning = Tuning([0.5, 0.9, 1.3], table, 0.0, 1.8)
-    trajectory = LoopFilter(R, C1, C2, 50e3, 0.9).trajectory(0.7, 0.95, current, preset)
-    for span in (1e-10, 10e-9, 3e-6):
-        expected, _ = integrate.quad(lambda t: tuning.frequency(0, trajectory.vctrl(t)), 0, span, epsabs=0,
-                                     epsrel=1e-13, limit=200)
-        assert tuning.cycles(0, trajectory, span) == pytest.approx(expected, rel=1e-11)
-
-
-def test_tuning_interpolates_its_points_and_gain():
-    tuning = Tuning([0.5, 0.9, 1.3], [[0.95e9, 1.0e9, 1.04e9]] * model.BANDS, 0.0, 1.8)
-    assert tuning.frequency(3, 0.9) == pytest.approx(1.0e9, rel=1e-12)
-    assert tuning.frequency(3, 1.3) == pytest.approx(1.04e9, rel=1e-12)
-    assert tuning.gain(3, 0.9) == pytest.approx((1.04e9 - 0.95e9) / 0.8, rel=1e-9)
-    assert tuning.vctrl_for(3, 1.0e9, 0.5, 1.3) == pytest.approx(0.9, abs=1e-9)
-    assert tuning.vctrl_for(3, 1.2e9, 0.5, 1.3) is None
-
-
-def test_tuning_rejects_a_garbled_table():
-    with pytest.raises(ModelError):
-        Tuning([0.5, 0.9, 1.3], [[1e9, 1e9]] * model.BANDS, 0.0, 1.8)
-    with pytest.raises(ModelError):
-        Tuning([0.5, 0.9, 1.3], [[1e9, float("nan"), 1e9]] * model.BANDS, 0.0, 1.8)
-    with pytest.raises(ModelError):
-        Tuning([0.9, 0.5], [[1e9, 1e9]] * model.BANDS, 0.0, 1.8)
 
 
 def line_response(slope=0.4, centre=0.1):
@@ -159,9 +130,9 @@ def test_parameters_reject_missing_or_garbled_values(change):
 
 
 def fixed_ring(frequency, **changes):
-    """Parameters with every band at one frequency whatever vctrl is."""
-    table = [[frequency]] * model.BANDS
-    return Parameters.nominal().replace(tuning_vctrl=[0.9], tuning_hz=table, **changes)
+    """Parameters with every band at one frequency, to within 1e-9 a volt."""
+    table = [[frequency * (1 + 1e-9 * (v - 0.9)) for v in model.TUNING_VCTRL]] * model.BANDS
+    return Parameters.nominal().replace(tuning_hz=table, **changes)
 
 
 CONTROLS = dict(band=16, inj_en=0, ftl_en=0, preset=1, nsel=1, div_rst=1, pre_rst=0)

@@ -60,7 +60,7 @@ def nearest_code(parameters, nsel):
 def with_table(parameters, fastest, slowest=None, table=None):
     if table is None:
         table = inverse_capacitance_table(fastest, slowest or fastest / SPAN, vpreset=parameters.vpreset)
-    return parameters.replace(tuning_vctrl=[0.5, 0.9, 1.3], tuning_hz=table)
+    return parameters.replace(tuning_vctrl=[0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3], tuning_hz=table)
 
 
 def gap_table(parameters):
