@@ -262,9 +262,9 @@ def tuning_table(measured, preset, law, vpreset):
     return table
 
 
-def fit_tuning(corner, vpreset):
-    """Band law from the law codes at the preset vctrl, then the bands around each target that the law points
-    to, two either side, at every vctrl of the tuning table."""
+def fit_tuning(corner, vpreset, targets=TARGETS):
+    """Band law from the law codes at the preset vctrl, then the bands around each target (by nsel) that the law
+    points to, two either side, at every vctrl of the tuning table."""
     points = [(code, vpreset, LAW_FASTEST / (1 + LAW_SLOWING * code)) for code in LAW_CODES]
     preset = {ring["code"]: ring["frequency"] for ring in ring_runs(corner, "tuning_law", points, vpreset)}
     law, law_error = band_law(preset)
@@ -273,7 +273,7 @@ def fit_tuning(corner, vpreset):
         return range(max(centre - reach, 0), min(centre + reach, BANDS - 1) + 1)
 
     centres = {nsel: min(range(BANDS), key=lambda code: abs(math.log(law(code) / target)))
-               for nsel, target in TARGETS.items()}
+               for nsel, target in targets.items()}
     codes = sorted({code for centre in centres.values() for code in around(centre, 2)})
     points = [(code, vctrl, TARGET_HEADROOM * law(code)) for code in codes for vctrl in TUNING_VCTRL]
     runs = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_targets", points,
@@ -284,7 +284,7 @@ def fit_tuning(corner, vpreset):
     # the band nearest each target at the preset vctrl, among the measured ones
     curves = {code: Curve(TUNING_VCTRL, row) for code, row in measured.items()}
     chosen = {nsel: min(around(centre, 1), key=lambda code: abs(math.log(curves[code].frequency(vpreset)
-                                                                           / TARGETS[nsel])))
+                                                                           / targets[nsel])))
               for nsel, centre in centres.items()}
     frequencies = {nsel: curves[code].frequency(vpreset) for nsel, code in chosen.items()}
 
@@ -622,24 +622,34 @@ def fit_preset(corner, resistance, c1, c2):
     return float(fitted.x[0]), float(math.exp(fitted.x[1])), worst, float(settle)
 
 
-def fit(environment=None):
-    """Parameters of the model at the corner that `environment` (default: os.environ) describes."""
+def fit(environment=None, ratios=(10, 8)):
+    """Parameters of the model at the corner that `environment` (default: os.environ) describes.
+
+    With ratios (10,) only the N = 10 target's bands, phase response and delays are fitted, and the N = 10
+    values stand in for those of N = 8, which the sources record; such a set serves runs at N = 10 alone.
+    """
+    if 10 not in ratios or not set(ratios) <= {8, 10}:
+        raise FitError(f"the fit serves N = 10, or N = 10 and 8, not {ratios}")
     corner = Corner(os.environ if environment is None else environment)
     start = cpu_seconds()
 
     resistance, c1, c2, filter_error = fit_filter(corner)
     vpreset, preset_resistance, preset_error, preset_settle = fit_preset(corner, resistance, c1, c2)
-    tuning = fit_tuning(corner, vpreset)
+    targets = {nsel: target for nsel, target in TARGETS.items() if (10 if nsel else 8) in ratios}
+    tuning = fit_tuning(corner, vpreset, targets)
     chosen = tuning["chosen"]
     responses, betas = fit_phase_response(corner, chosen, tuning["frequencies"])
     delays = fit_delays(corner, chosen, vpreset)
     prescaler, prescaler_first = fit_prescaler(corner)
     offsets, charges, source, sink, overlap = fit_pump(corner)
-    report = dict(band_n10=chosen[1], band_n8=chosen[0], tuning_bands=tuning["measured"],
+    report = dict(band_n10=chosen[1], band_n8=chosen.get(0), tuning_bands=tuning["measured"],
                   tuning_law_error_pct=tuning["law_error"] * 100,
-                  pulse_delay_n8=delays[0]["inj"], refd_delay_n8=delays[0]["refd"],
+                  pulse_delay_n8=delays.get(0, {}).get("inj"), refd_delay_n8=delays.get(0, {}).get("refd"),
                   filter_fit_error=filter_error, preset_fit_error_v=preset_error, preset_settle_s=preset_settle,
-                  cpu_s=dict(corner.cpu), fit_cpu_s=cpu_seconds() - start)
+                  cpu_s=dict(corner.cpu), fit_cpu_s=cpu_seconds() - start, ratios=list(ratios))
+    if 0 not in chosen:
+        responses[0], betas[0], delays[0] = responses[1], betas[1], delays[1]
+        report["n8"] = "not fitted: the N = 10 phase response, slope and divider delay stand in"
     try:
         return Parameters(
             corner=corner.name, fref=FREF, vdd=corner.vdd, tuning_vctrl=tuning["vctrl"], tuning_hz=tuning["table"],

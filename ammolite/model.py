@@ -1,13 +1,13 @@
 """Edge-by-edge model of the analog side of ammolite-clock, resolved at events."""
 
-import dataclasses
 import bisect
+import copy
+import dataclasses
 import heapq
 import json
 import math
 
 import numpy as np
-from scipy import optimize
 
 from ammolite import measure
 
@@ -47,9 +47,40 @@ def moments(x):
     return first, (grown - 2 * first) / x
 
 
-def mean_exponential(x):
-    """Integral of exp(x u) for u over [0, 1]."""
-    return math.expm1(x) / x if x else 1.0
+def solve(function, low, high, tolerance):
+    """Root of a function that changes sign once between low and high, to within tolerance, by regula falsi
+    with the Illinois halving, which keeps the root bracketed.
+
+    scipy is not imported here because the model loads in every cosim run, where its import would cost about
+    a second of CPU.
+    """
+    f_low, f_high = function(low), function(high)
+    if f_low == 0:
+        return low
+    if f_high == 0:
+        return high
+    if (f_low > 0) == (f_high > 0):
+        raise ModelError(f"no root between {low!r} and {high!r}")
+    side, last = 0, low
+    for _ in range(200):
+        x = (low * f_high - high * f_low) / (f_high - f_low)
+        if not low < x < high:
+            x = (low + high) / 2
+        value = function(x)
+        if value == 0 or abs(x - last) <= tolerance:
+            return x
+        last = x
+        if (value > 0) == (f_high > 0):
+            high, f_high = x, value
+            if side == 1:
+                f_low /= 2
+            side = 1
+        else:
+            low, f_low = x, value
+            if side == -1:
+                f_high /= 2
+            side = -1
+    raise ModelError(f"no root to within {tolerance!r} between {low!r} and {high!r}")
 
 
 def interpolate(x, y, value):
@@ -140,15 +171,22 @@ class Trajectory:
         return one, two, three
 
     def _exponential_powers(self, s, c, one, two, three):
-        """powers() for two exponentials without a ramp, term by term."""
+        """powers() for two exponentials without a ramp.
+
+        Every product of the two exponentials less one is formed from expm1 of each, whose terms share one sign
+        for the filter's negative rates, so nothing cancels.
+        """
         a0, r0, a1, r1 = self.a0, self.r0, self.a1, self.r1
-        first = a0 * s * mean_exponential(r0 * s) + a1 * s * mean_exponential(r1 * s)
-        second = (a0 * a0 * s * mean_exponential(2 * r0 * s) + 2 * a0 * a1 * s * mean_exponential((r0 + r1) * s)
-                  + a1 * a1 * s * mean_exponential(2 * r1 * s))
-        third = (a0 ** 3 * s * mean_exponential(3 * r0 * s)
-                 + 3 * a0 * a0 * a1 * s * mean_exponential((2 * r0 + r1) * s)
-                 + 3 * a0 * a1 * a1 * s * mean_exponential((r0 + 2 * r1) * s)
-                 + a1 ** 3 * s * mean_exponential(3 * r1 * s))
+        x0, x1 = r0 * s, r1 * s
+        e0, e1 = math.expm1(x0), math.expm1(x1)
+        square0, square1 = e0 * (2 + e0), e1 * (2 + e1)
+        first = a0 * s * e0 / x0 + a1 * s * e1 / x1
+        second = (a0 * a0 * s * square0 / (2 * x0) + 2 * a0 * a1 * s * (e0 + e1 + e0 * e1) / (x0 + x1)
+                  + a1 * a1 * s * square1 / (2 * x1))
+        third = (a0 ** 3 * s * e0 * (3 + e0 * (3 + e0)) / (3 * x0)
+                 + 3 * a0 * a0 * a1 * s * (square0 * (1 + e1) + e1) / (2 * x0 + x1)
+                 + 3 * a0 * a1 * a1 * s * (square1 * (1 + e0) + e0) / (x0 + 2 * x1)
+                 + a1 ** 3 * s * e1 * (3 + e1 * (3 + e1)) / (3 * x1))
         return one + first, two + 2 * c * first + second, three + 3 * c * c * first + 3 * c * second + third
 
     def zero(self, s):
@@ -294,8 +332,7 @@ class Curve:
         for start, stop in zip(bounds, bounds[1:]):
             low, high = sorted((trajectory.vctrl(start), trajectory.vctrl(stop)))
             for knot in knots[bisect.bisect_right(knots, low):bisect.bisect_left(knots, high)]:
-                times.append(optimize.brentq(lambda t: trajectory.vctrl(t) - knot, start, stop, xtol=1e-20,
-                                             rtol=4 * np.finfo(float).eps))
+                times.append(solve(lambda t: trajectory.vctrl(t) - knot, start, stop, 1e-9 * (stop - start)))
         times.sort()
         total = 0.0
         for start, stop in zip(times, times[1:]):
@@ -310,8 +347,7 @@ class Curve:
             return None
         if frequency == low:
             return vctrl_min
-        return optimize.brentq(lambda v: self.frequency(v) - frequency, vctrl_min, vctrl_max, xtol=1e-12,
-                               rtol=4 * np.finfo(float).eps)
+        return solve(lambda v: self.frequency(v) - frequency, vctrl_min, vctrl_max, 1e-13)
 
 
 class Tuning:
@@ -569,6 +605,9 @@ class Parameters:
 class Analog:
     """The ring, injection, dividers, PFD, pump and filter, advanced from event to event."""
 
+    # built once from the parameters and never changed by a run
+    SHARED = ("parameters", "tuning", "filter", "pump", "responses")
+
     def __init__(self, parameters, seed=0, vctrl=0.0):
         self.parameters = parameters
         parts = parameters.parts()
@@ -610,6 +649,15 @@ class Analog:
         self.references = 0
         self.cycles_per_reference = None
         self._counted_at_reference = self.counted
+
+    def __deepcopy__(self, memo):
+        # a snapshot copies the state alone, because the cosim takes one every few microseconds and a copy of
+        # the 64 tuning curves would cost more than the run between snapshots
+        clone = copy.copy(self)
+        for name, value in vars(self).items():
+            if name not in self.SHARED:
+                setattr(clone, name, copy.deepcopy(value, memo))
+        return clone
 
     # observables
 

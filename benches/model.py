@@ -53,10 +53,10 @@ def describe(case):
     else:
         where = f"lock vctrl {case['vctrl']:.3f} V"
     return (f"N = {case['ratio']}, band {case['band']}, {where}, Kvco {case['kvco'] / 1e6:.1f} MHz/V, charge gain "
-            f"{case['gain'] * 1e3:.4f} fC/ps, injection {state}, crossover {case['crossover'] / 1e6:.3f} MHz")
+            f"{case['gain'] * 1e3:.4f} fC/ps, injection {state}, crossover {case['crossover'] / 1e6:.3g} MHz")
 
 
-def fitted_figures(parameters):
+def fitted_figures(parameters, ratios=(10, 8)):
     parts = parameters.parts()
     tuning, pump, responses = parts["tuning"], parts["pump"], parts["responses"]
     report = parameters.sources
@@ -68,7 +68,8 @@ def fitted_figures(parameters):
     figure("vpreset_v", parameters.vpreset)
     figure("preset_resistance_kohm", parameters.preset_resistance / 1e3)
     figure("preset_settle_us", report["preset_settle_s"] * 1e6)
-    for nsel, ratio in ((1, 10), (0, 8)):
+    for ratio in ratios:
+        nsel = 1 if ratio == 10 else 0
         band = report[f"band_n{ratio}"]
         lateness, slope = responses[nsel].operating_point()
         vctrl = tuning.vctrl_for(band, ratio * parameters.fref, parameters.vctrl_min, parameters.vctrl_max)
@@ -83,9 +84,10 @@ def fitted_figures(parameters):
         figure(f"lock_vctrl_v{suffix}", vctrl)
         figure(f"beta{suffix}", parameters.beta_n10 if nsel else parameters.beta_n8)
         figure(f"delta_t_ps{suffix}", delta * 1e12)
-    note(f"model fit at {parameters.corner}: bands {report['band_n10']} and {report['band_n8']}, bands "
-         f"{', '.join(str(code) for code in report['tuning_bands'])} measured over the fine range, band law within "
-         f"{report['tuning_law_error_pct']:.2f} % of the measured bands at the preset, filter fit within "
+    chosen = " and ".join(f"{report[f'band_n{ratio}']} (N = {ratio})" for ratio in ratios)
+    measured = ", ".join(str(code) for code in report["tuning_bands"])
+    note(f"model fit at {parameters.corner}: bands {chosen}, bands {measured} measured over the fine range, band law "
+         f"within {report['tuning_law_error_pct']:.2f} % of the measured bands at the preset, filter fit within "
          f"{report['filter_fit_error']:.1e} (log of impedance), preset fit within "
          f"{report['preset_fit_error_v'] * 1e3:.2f} mV; CPU s by run: "
          + ", ".join(f"{name} {seconds:.1f}" for name, seconds in report["cpu_s"].items()))
@@ -222,8 +224,10 @@ def main():
     args = parser.parse_args()
     started = cpu_seconds()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    parameters = fits.fit()
-    fitted_figures(parameters)
+    # the agree bench runs at N = 10 alone, so it fits that target's bands, phase response and delays only
+    ratios = (agree.RATIO,) if args.agree else (10, 8)
+    parameters = fits.fit(ratios=ratios)
+    fitted_figures(parameters, ratios)
     if args.agree:
         agreement_figures(parameters, folder)
     else:

@@ -1,3 +1,4 @@
+import copy
 import math
 
 import numpy as np
@@ -54,6 +55,16 @@ def test_filter_matches_the_circuit_equations(preset):
 def test_preset_settles_to_vpreset_plus_current_drop():
     trajectory = LoopFilter(R, C1, C2, 50e3, 0.9).trajectory(0.0, 0.0, 1e-6, True)
     assert trajectory.vctrl(1e-3) == pytest.approx(0.9 + 1e-6 * 50e3, rel=1e-9)
+
+
+def test_solve_finds_a_known_root_from_either_side():
+    assert model.solve(lambda x: x ** 3 - 2, 0.0, 3.0, 1e-14) == pytest.approx(2 ** (1 / 3), abs=1e-13)
+    assert model.solve(lambda x: 2 - x ** 3, 0.0, 3.0, 1e-14) == pytest.approx(2 ** (1 / 3), abs=1e-13)
+    assert model.solve(lambda x: math.exp(-x / 7e-9) - 0.25, 0.0, 50e-9, 1e-20) == pytest.approx(7e-9 * math.log(4),
+                                                                                             rel=1e-12)
+    assert model.solve(lambda x: x - 1.0, 1.0, 2.0, 1e-12) == 1.0
+    with pytest.raises(ModelError):
+        model.solve(lambda x: x * x + 1, -1.0, 1.0, 1e-12)
 
 
 def line_response(slope=0.4, centre=0.1):
@@ -197,6 +208,18 @@ def test_controls_must_be_complete():
         analog.advance(1e-6, {key: value for key, value in CONTROLS.items() if key != "nsel"})
     with pytest.raises(ModelError):
         analog.advance(-1.0, CONTROLS)
+
+
+def test_a_copied_model_runs_on_alone_and_shares_its_parts():
+    analog = Analog(Parameters.nominal(), seed=5, vctrl=0.3)
+    closed = dict(CONTROLS, preset=0, ftl_en=1, div_rst=0)
+    analog.advance(2e-6, closed)
+    snapshot = copy.deepcopy(analog)
+    assert snapshot.tuning is analog.tuning and snapshot.parameters is analog.parameters
+    analog.advance(4e-6, closed)
+    assert snapshot.time == pytest.approx(2e-6)
+    snapshot.advance(4e-6, closed)
+    assert snapshot.phase == analog.phase and snapshot.vctrl == analog.vctrl and snapshot.offset == analog.offset
 
 
 def test_loop_locks_at_n_from_preset():

@@ -191,6 +191,12 @@ def test_fit_needs_its_environment(tmp_path):
                          SIGNOFF_VDD="high", SIGNOFF_DIR=str(tmp_path)))
 
 
+def test_fit_serves_n10_alone_or_both():
+    for ratios in ((8,), (10, 9), ()):
+        with pytest.raises(FitError):
+            fits.fit(ENVIRONMENT, ratios=ratios)
+
+
 class Printing:
     """A corner whose decks print a given text instead of running."""
 
