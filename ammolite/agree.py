@@ -38,9 +38,12 @@ SPAN = 1e-3
 # model timing: the ring injection-locks from its random start before the divider is released
 MODEL_RELEASE = 20
 MODEL_SETTLE = 25
-MODEL_SPAN = 0.03
+# the balance and the vctrl of a given settled slope are searched this far from the model's free-running lock;
+# on the flat bottom of the drawn ring's curve (40 MHz/V at ss_125c_1v71, delta t 38 ps) the balance lies 41 mV
+# below it
+MODEL_SPAN = 0.1
 MODEL_STEP = 2e-3
-MODEL_SLOPE_SPAN = 0.01
+MODEL_SLOPE_SPAN = 0.03
 
 
 class AgreementError(RuntimeError):

@@ -252,9 +252,11 @@ class Curve:
     FLOOR_SHARE of the first point's frequency. Each piece is held as y + b1 u + b2 u^2 + b3 u^3 in u, vctrl less
     the piece's origin.
 
-    The phase over a filter trajectory is integrated exactly. The span is split where vctrl crosses a knot, and
-    within a piece the cubic of the trajectory has a closed form (Trajectory.powers). What is left is rounding
-    and the truncated series of moments(), below 1e-12 of the integral.
+    The phase over a filter trajectory is integrated exactly. vctrl turns back at most once in a span, and each
+    monotonic part is split where vctrl crosses a knot, found to 1e-9 of the span. The law is continuous in value
+    and slope at its points and in value at the floor, so that tolerance enters at the third or second order.
+    Within a piece the cubic of the trajectory has a closed form (Trajectory.powers). The error is rounding,
+    below 1e-12 of the integral.
     """
 
     __slots__ = ("knots", "pieces")

@@ -248,6 +248,18 @@ def test_model_balance_passes_over_a_slipped_divider():
     assert agree.model_offset(steep, 16, vctrl) == pytest.approx(steep.parts()["pump"].balance(), abs=1e-15)
 
 
+def test_model_balance_far_from_the_lock_of_a_flat_band():
+    # a band at 42 MHz/V with refd 30 ps later puts the balance some 60 mV below the free-running lock
+    parameters = Parameters.nominal()
+    middle = parameters.tuning_vctrl.index(0.9)
+    table = [[row[middle] * (1 + 0.3 * (value / row[middle] - 1)) for value in row] for row in parameters.tuning_hz]
+    flat = parameters.replace(tuning_hz=table, refd_delay=parameters.refd_delay + 30e-12)
+    lock = agree.model_vctrl_for_drift(flat, 16, 0.0)
+    vctrl, _ = agree.model_balance(flat, 16)
+    assert lock - vctrl > 0.04
+    assert agree.model_offset(flat, 16, vctrl) == pytest.approx(flat.parts()["pump"].balance(), abs=1e-15)
+
+
 def test_model_injection_step_pulls_back_by_its_slope(nominal):
     parameters, band, vctrl, _ = nominal
     offsets, samples = agree.model_step(parameters, band, vctrl, agree.INJECTION_STEP, agree.INJECTION_CYCLES, True)

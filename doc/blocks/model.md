@@ -20,10 +20,9 @@ With the preset open the total charge C1 z + C2 v rises at i, and v - z relaxes 
 
     v(s) = c + d s + a0 exp(r0 s) + a1 exp(r1 s)
 
-from the last event. The ring runs at f(v) = p0 + p1 v + p2 v² in each band, the quadratic through the
-tuning table's three points (a straight line where the quadratic is not positive and monotonic from 0 V to vdd),
-so the phase gained over s is p0 s + p1 ∫v + p2 ∫v², which is integrated in closed form. The time of a given
-phase is found by Newton's method on that closed form, bracketed, to 1e-10 of a cycle.
+from the last event. The ring runs at f(v), the band's tuning law, so the phase gained over s is the integral of
+f(v(s)), which is taken in closed form (see Tuning law). The time of a given phase is found by Newton's method on
+that integral, bracketed, to 1e-10 of a cycle.
 
 | event | what the model does |
 |---|---|
@@ -39,6 +38,42 @@ away from the filter. The pump delivers nothing towards a rail that vctrl has re
 injection delays the ring. After div_rst falls the divider counts from the first rising edge that follows a whole
 low phase, and fb then comes every N edges. pre32 has its own reset, and its output first rises a fitted number
 of counted edges after release. A forced frequency replaces f(v) and turns the injection off.
+
+## Tuning law
+
+The tuning table holds each band's free-running frequency at nine or more increasing vctrl points, which the fit
+takes at 0.5 to 1.3 V, 0.1 V apart. Each band's law is a monotone piecewise cubic through its points (class Curve).
+The slope at an inner point is the weighted harmonic mean of the steps on either side, the rule of Fritsch and
+Butland that scipy's PchipInterpolator also uses, and the slope at an end point is that of the end step. With
+these slopes no piece can overshoot its two points, so the law rises wherever the table rises. Outside the table,
+where the model runs during preset and acquisition (0 V to vdd), each band continues as a straight line:
+
+| vctrl | frequency |
+|---|---|
+| below the floor knot | 0.05 times the frequency at the first point |
+| floor knot to the first point | line with the slope of the first step, falling to the floor at the floor knot |
+| between the points | cubic pieces |
+| above the last point | line with the slope of the last step |
+
+The law is therefore positive and never falls anywhere. gain() is its derivative in Hz/V, and vctrl_for() inverts
+it by regula falsi to 1e-13 V. Tuning refuses, with a ModelError that names the band and the vctrl, a table with
+fewer than nine points, points that do not rise or lie outside the vctrl range, a band count other than 64, a
+missing, non-finite or non-positive frequency, and a band whose frequency does not rise from one point to the
+next.
+
+On band 15 of the drawn ring at tt_27c_1v80 (tests/cases/ring_tuning_tt_band15.csv), the law built with any one
+point left out finds that point within 0.35 %, and the law through every other point finds the rest within
+0.27 %. A quadratic through 0.5, 0.9 and 1.3 V misses that band by up to 0.73 %, and a straight line by 2.9 %.
+
+The phase over a span is the integral of f(v(s)). A ramp with one exponential, or two exponentials without a
+ramp, turns back at most once, at a time that has a closed form, so vctrl is monotonic on either side of it. Each
+monotonic part is split where vctrl crosses a knot, found by regula falsi to 1e-9 of the span. Within a piece
+u = v - v0 and f = y + b1 u + b2 u² + b3 u³, and every power of u expands into terms s^m exp(r s) with m at most
+2, whose integrals are closed forms (a series below |r s| = 0.1, where the closed forms cancel). The law is
+continuous in value and slope at its points, so an error δ in a crossing time enters as δ³, and as δ² at the
+floor knot. The integral is exact but for rounding, below 1e-12 of its value. The tests compare it with scipy's
+quad at a relative tolerance of 1e-13 on trajectories that cross several knots, turn back, run under preset and
+leave the table, and it agrees within 1e-11, which is the limit of quad there.
 
 ## Interface
 
@@ -62,12 +97,27 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so a change of any 
 |---|---|
 | filter_resistance, filter_c1, filter_c2 | AC run of the lpf cell, 1 Hz to 10 GHz, least squares on the log of Z(s) |
 | vpreset, preset_resistance | vctrl from 0 V with preset = 1, bias block, cp and lpf, 60 µs; least squares on the model's own preset solution with the fitted R, C1, C2 |
-| tuning_vctrl, tuning_hz | one ring with its bias block and div2, kit gates for the first stages of pre32 and outbuf, started by one injection pulse; codes 0, 1, 2, 4, 8, 16, 32, 63 at vpreset give each bit's weight, then the bands that this law puts nearest each target, two either side at vpreset and one either side at 0.5 and 1.3 V; measured bands enter the table as measured, the rest from the law period = a(v) + b(v) C(code) |
+| tuning_vctrl, tuning_hz | one ring with its bias block and div2, kit gates for the first stages of pre32 and outbuf, started by one injection pulse; codes 0, 1, 2, 4, 8, 16, 32, 63 at vpreset give the band law, then the band that this law puts nearest each target and two either side run at the nine vctrl points 0.5, 0.6, ... 1.3 V, all in one deck; measured bands enter the table as measured, the others as below |
 | prc_n10, prc_n8, beta_n10, beta_n8 | the prc bench's own measurement and slope estimator, 30 pulses, in the band nearest each target |
 | pulse_delay, refd_delay, divider_delay_n10, divider_delay_n8 | both nearest bands with bias block, injpulse on the ring's bias lines, div2 and div45 released after one reference pulse, the PFD on refd and fb |
 | prescaler_delay, prescaler_first | two pre32 clocked at 1.0 and 1.25 GHz after one release |
 | pump_offsets, pump_charges, pump_reset | PFD and pump fed by the bias block, vctrl held at 0.9 V, fb offset by -20 to +20 ps; charge integrated from the held source; up and dn overlap at zero offset |
 | pump_source, pump_sink | operating point with up or dn held on, each pump with its own bias block |
+
+The band law is period = a + Σ w_k bit_k(code), fitted by least squares to the eight law codes at vpreset. A band
+that was not run over the fine range takes the shape of the measured band nearest to it in frequency at vpreset,
+scaled to its own frequency there. Its own frequency is the one measured at vpreset for a law code and the band
+law's for any other code. With m that measured band, F its own frequency and f_m the law of band m, its row is
+
+    f(v_i) = f_m table(v_i) · F / f_m(vpreset)
+
+Ties go to the lower code. At tt_27c_1v80 the measured bands are 12 to 16 and 30 to 34, so band 0 takes the shape
+of band 12 and band 63 that of band 34. The figure tuning_law_error_pct is the band law's worst error at vpreset,
+over the law codes and the measured bands.
+
+The agree bench runs at N = 10 alone and fits only what that needs: the bands around 1.0 GHz, the phase response
+at N = 10 and the delays of that band. Its set holds the N = 10 values in place of those of N = 8, and its
+sources say so. The model bench always fits both N.
 
 The fit fails, and with it the model bench, on any ngspice error, a ring that does not oscillate or settle, a
 ring faster than its time step allows, a missing edge, a pump pulse outside its finely stepped window, or a set
@@ -84,9 +134,22 @@ Z(s) = (1 + s R C1)/(s (C1 + C2)(1 + s R C1 C2/(C1 + C2))), the loop from the PF
 The second form comes from the lateness recursion x[k+1] = (1 - β) x[k] + Kvco v[k]/(N fref²), in which the
 PFD sees (1 - β) x. Far below the filter's zero it is an integrator, whose control-voltage time constant is
 N fref β (C1 + C2)/(g Kvco (1 - β)). The phase margin is the least over every crossover, and the closed-loop
-bandwidth is the highest frequency at which G/(1 + G) is within 3 dB of its low end. The bench takes the worst
-over both N, the band nearest each target at vpreset and the bands either side, Kvco at 0.5 V, 1.3 V and the
-lock vctrl, the pump slopes of every measured segment within 10 ps of its balance, and injection off and on.
+bandwidth is the highest frequency at which G/(1 + G) is within 3 dB of its low end.
+
+The tuning gain changes several times over the fine range of the drawn ring, so the loop is read at every 0.1 V
+step of it. phase_margin_deg and tracking_bw_mhz are the worst over these cases:
+
+| quantity | cases |
+|---|---|
+| N | 10 and 8 |
+| band | the band nearest N·fref at vpreset, and the bands either side |
+| Kvco | the chord of each step, (f(v + 0.1 V) - f(v))/0.1 V, for v = 0.5, 0.6, ... 1.2 V |
+| charge gain | the lowest and highest slope of the pump's measured segments within 10 ps of its balance |
+| injection | off and on (the bandwidth with injection off only) |
+
+phase_margin_lock_deg is the least margin in the band nearest each N·fref at its own lock vctrl, with Kvco the
+law's derivative there, at both N, both charge gains and injection off and on. It is the row that the planted
+filter fault moves (see Results).
 
 ## Model bench
 
@@ -100,6 +163,14 @@ figures, then runs the RTL against the model through ammolite/cosim.py with the 
 | monitor_false_flags | alarms in a millisecond of lock at N = 10 |
 | search_sweep_worst_us, search_sweep_failures | lock from reset at N = 10, every band faster by 0, 1/4, 1/2 and 3/4 of the band step at 1.0 GHz, from codes 0 and 63, reset released 0 and 13 ns later; the latest lock and the runs that did not lock |
 | delta_t_ps, delta_t_ps_n8 | refd delay plus the pump's balance offset, less the pulse delay, the PRC's lock lateness and the divider delay |
+| kvco_mhz_per_v, kvco_mhz_per_v_n8, lock_vctrl_v, lock_vctrl_v_n8 | the law's derivative at the vctrl where the band nearest N·fref runs at N·fref |
+| phase_margin_deg, tracking_bw_mhz | the worst of the Linear loop cases |
+| phase_margin_band, _vctrl_v, _ratio, _kvco_mhz_per_v, _crossover_mhz | the worst margin's band, the lower end of its step, its N, its chord gain and its crossover |
+| tracking_bw_band, _vctrl_v, _ratio, _kvco_mhz_per_v, _crossover_mhz | the same for the widest bandwidth |
+| crossover_mhz | the highest crossover with injection off |
+| phase_margin_injection_deg | the least margin with injection on |
+| phase_margin_lock_deg | the least margin at the lock vctrl |
+| fit_cpu_s, cosim_cpu_s, cpu_s | CPU of the fits, of the runs of the RTL and of the whole bench, children included |
 
 The model gives no random jitter yet (model.jitter_rms_ps is not printed).
 
