@@ -20,7 +20,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 TARGETS = {1: 1.0e9, 0: 0.8e9}
 LAW_CODES = (0, 1, 2, 4, 8, 16, 32, 63)
-RING_SETTLE = 3e-9
+# the ring's frequency settles with a time constant of about 3 ns after its start with the bias block: a window
+# from 3 ns read 0.26 to 0.51 % fast at the three corners, one from 15 ns within 0.03 % of a run of 40 ns
+RING_SETTLE = 15e-9
 RING_WINDOW = 6e-9
 # each run lasts at least three periods of a ring that is this much slower than its time step's frequency
 RING_WINDOW_CYCLES = 3

@@ -176,44 +176,53 @@ The model gives no random jitter yet (model.jitter_rms_ps is not printed).
 
 ## Results
 
-Model bench, one run at each corner, from the CI run of commit 2572715 in a fresh clone (signoff run,
-2026-12-20), one thread, eight runs sharing the processor. Every corner meets lock_time, phase_margin,
-tracking_bandwidth, monitor_detect and monitor_false_flags.
+Model bench, one run at each corner (`signoff sim signoff/ammolite.toml model --corner CORNER --samples 0 -j 1`)
+on commit 9d545df, whose cells are those of commit fc694c5 with the drawn ring's extraction, one ngspice thread,
+other runs sharing the processor. lock_time, monitor_detect and monitor_false_flags are met at every corner.
+phase_margin is missed at tt_27c_1v80 and ff_m40c_1v89, and tracking_bandwidth at ff_m40c_1v89
+(doc/notes/loop-fine-range-margin.md).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| phase_margin_deg | 65.0 | 67.7 | 58.2 |
-| tracking_bw_mhz | 0.393 | 0.337 | 0.455 |
-| crossover_mhz | 0.272 | 0.229 | 0.320 |
-| phase_margin_injection_deg | 90.7 | 90.7 | 90.4 |
-| lock_time_us | 210.1 | 220.3 | 199.9 |
+| phase_margin_deg | 47.3 | 58.3 | 40.1 |
+| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 10, 16, 0.5, 27.8, 0.053 | 8, 20, 0.5, 21.0, 0.063 | 10, 28, 0.5, 33.1, 0.054 |
+| tracking_bw_mhz | 0.910 | 0.458 | 1.518 |
+| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 8, 31, 1.1, 299.0, 0.567 | 8, 18, 1.1, 100.2, 0.299 | 8, 50, 1.2, 633.7, 0.933 |
+| crossover_mhz | 0.567 | 0.299 | 0.933 |
+| phase_margin_injection_deg | 90.2 | 90.2 | 90.1 |
+| phase_margin_lock_deg | 67.6 | 64.3 | 63.0 |
+| lock_time_us | 210.1 | 225.4 | 215.2 |
 | monitor_flag_windows | 2.05 | 2.05 | 2.05 |
 | monitor_false_flags | 0 | 0 | 0 |
-| search_sweep_worst_us (failures) | 220.3 (0) | 220.3 (0) | 194.7 (0) |
-| bands nearest 1.0 GHz / 800 MHz at vpreset | 16 / 26 | 10 / 20 | 28 / 40 |
+| search_sweep_worst_us (failures) | 210.1 (0) | 230.5 (0) | 204.9 (0) |
+| bands nearest 1.0 GHz / 800 MHz at vpreset | 15 / 32 | 3 / 19 | 29 / 51 |
+| bands measured over the fine range | 12 to 16, 30 to 34 | 1 to 5, 16 to 20 | 27 to 31, 49 to 53 |
+| lock_vctrl_v, N = 10 / 8 | 0.915 / 0.983 | 0.642 / 0.844 | 0.939 / 0.970 |
+| kvco_mhz_per_v at the lock vctrl, N = 10 / 8 | 129.2 / 155.5 | 40.4 / 47.8 | 128.3 / 127.0 |
 | charge_gain_fc_per_ps | 0.0059 | 0.0074 | 0.0059 |
-| kvco_mhz_per_v, N = 10 / 8, at the lock vctrl | 121.9 / 95.4 | 71.2 / 62.7 | 168.8 / 132.3 |
-| beta, N = 10 / 8 | 0.377 / 0.380 | 0.390 / 0.378 | 0.437 / 0.385 |
-| delta_t_ps, N = 10 / 8 | 6.0 / 12.6 | 2.7 / 7.6 | -2.0 / 82.2 |
+| beta, N = 10 / 8 | 0.442 / 0.484 | 0.314 / 0.448 | 0.504 / 0.540 |
+| delta_t_ps, N = 10 / 8 | -15.4 / -22.4 | 37.5 / 8.3 | -38.0 / -40.4 |
 | filter R (kohm), C1, C2 (pF) | 17.6, 202.4, 7.60 | 21.1, 227.4, 8.53 | 14.7, 178.8, 6.71 |
 | vpreset (V), preset resistance (kohm) | 0.896, 26.4 | 0.848, 31.1 | 0.943, 22.5 |
 | preset settling to 0.1 % (us) | 54.0 | 56.8 | 45.6 |
-| band law, worst error at a measured band (%) | 1.38 | 2.43 | 1.08 |
-| fit CPU (s) | 504 | 461 | 553 |
-| bench CPU (s) | 684 | 637 | 731 |
+| tuning_law_error_pct | 0.94 | 1.90 | 0.54 |
+| fit_cpu_s (of it, the 90 runs over the fine range) | 317 (101) | 290 (99) | 315 (89) |
+| cosim_cpu_s | 104 | 98 | 105 |
+| cpu_s | 421 | 389 | 421 |
 
-The least margin comes from N = 10 at vctrl 0.5 V at tt_27c_1v80 and ff_m40c_1v89 (Kvco 85 and 92 MHz/V,
-charge gain 0.0053 and 0.0049 fC/ps), and from N = 8 at vctrl 1.3 V at ss_125c_1v71. The widest bandwidth
-comes from N = 8 at vctrl 1.3 V in the band below the nearest one at every corner, where Kvco is highest (132,
-75 and 190 MHz/V). Kvco there is the slope at the end of the quadratic through the band's three measured
-points. About two thirds of the fit's CPU goes to the two phase responses. The fitted delta t at N = 8 and
-ff_m40c_1v89 reads 82.2 ps, where the corner bench's transistor loop at N = 10 reads +11.3 ps and no
-transistor run at N = 8 and ff was made; its cause was not found.
+The least margin comes from the bottom step of the fine range at every corner, and the widest bandwidth from
+the steps above 1.1 V at N = 8, because the drawn ring's gain rises about twentyfold over the fine range. At the
+lock vctrl the gain lies between these, and the margin there is at least 63°. At ss_125c_1v71 1.0 GHz is reached
+at 0.642 V, low on the flat part of band 3. The fits at nine points cost about 95 s more than the fits at three
+(220 s at tt_27c_1v80 on commit fc694c5, the same command run from a copy of that commit), and the runs of the
+RTL against the model took 100 s there against 104 s here.
 
 The planted fault (tests/faults/lpf_quarter_resistor.patch) draws the filter resistor at a quarter of its
 length. In the fault check of the CI run of commit 2572715 the model bench on the patched copy read R = 4.62,
 5.52 and 3.87 kohm from the AC fit and a least margin of 23.6, 28.2 and 18.5 deg at tt_27c_1v80, ss_125c_1v71
-and ff_m40c_1v89, so the row phase_margin fails at every corner.
+and ff_m40c_1v89. With those resistances in place of the fitted ones, ammolite.loopgain gives
+phase_margin_lock_deg of 28.8, 22.8 and 21.8 deg on the parameters of the runs above, a calculation and not a
+run of the patched copy.
 
 ## Agreement with the transistor loop
 
