@@ -20,8 +20,10 @@ INJECTION_STEP = 50e-12
 INJECTION_CYCLES = 20
 OPEN_STEP = 1e-9
 
-# the open-loop run lasts this many times as long as the model takes to reach its vctrl peak
-PEAK_MARGIN = 1.3
+# the open-loop run lasts this many times as long as the model takes to fall back by PASSED from its vctrl peak;
+# a run sized on the peak alone (1.3 times its cycle) ended at ss_125c_1v71, where 40 MHz/V gives a flat peak,
+# with the transistor loop fallen back by 1.9 %
+FALL_MARGIN = 1.15
 OPEN_CYCLES_MIN = 20
 OPEN_CYCLES_MAX = 100
 # a peak counts as passed once the response has fallen back by this share of it
@@ -105,6 +107,19 @@ def step_response(series, settled_cycles=SETTLED_CYCLES, steady=STEADY):
         raise AgreementError(f"the cycles before the step spread by {spread:.3g}, more than {steady:.0%} of the"
                              f" response's peak {peak:.3g}")
     return response
+
+
+def fall_back(response, share=PASSED):
+    """First cycle after the peak of a response at which it has fallen back by `share` of the peak."""
+    values = np.abs(np.asarray(response, dtype=float))
+    if values.ndim != 1 or values.size < 3 or not np.all(np.isfinite(values)):
+        raise AgreementError("a response needs three or more finite cycles")
+    peak = int(np.argmax(values))
+    fallen = np.nonzero(values[peak:] <= (1 - share) * values[peak])[0]
+    if not fallen.size:
+        raise AgreementError(f"the response did not fall back by {share:.0%} from its peak in {values.size} cycles"
+                             f" (peak {values[peak]:.3g} at cycle {peak}, last {values[-1]:.3g})")
+    return peak + int(fallen[0])
 
 
 def peak_passed(response, share=PASSED):
@@ -417,9 +432,11 @@ def compare(parameters, loop, report=print):
     report(f"# model: band {band}, balance {balance_vctrl:.5f} V, {charge_slope * 1e12:+.4f} fC a cycle per mV")
     lock = model_vctrl_for_drift(parameters, band, 0.0)
     _, sizing = model_step(parameters, band, lock, OPEN_STEP, OPEN_CYCLES_MAX, False)
-    peak = peak_passed(step_response(sizing))
-    open_cycles = int(min(OPEN_CYCLES_MAX, max(OPEN_CYCLES_MIN, math.ceil(PEAK_MARGIN * (peak + 1)))))
-    report(f"# model vctrl peak {peak} cycles after the 1 ns step; {open_cycles} cycles run")
+    sizing = step_response(sizing)
+    peak, fallen = peak_passed(sizing), fall_back(sizing)
+    open_cycles = int(min(OPEN_CYCLES_MAX, max(OPEN_CYCLES_MIN, math.ceil(FALL_MARGIN * (fallen + 1)))))
+    report(f"# model vctrl peak {peak} cycles after the 1 ns step, fallen back by {PASSED:.0%} after {fallen}; "
+           f"{open_cycles} cycles run")
 
     runs = transistor_runs(loop, parameters, band, balance_vctrl, charge_slope, open_cycles, report)
     on, off = runs["on"], runs["off"]

@@ -107,6 +107,18 @@ def test_a_response_still_at_its_peak_fails(response):
         agree.peak_passed(response)
 
 
+def test_fall_back_after_the_peak_of_a_known_response():
+    # peak 1.0 at cycle 10, then down by 0.005 a cycle: 2 % below the peak at cycle 14
+    response = np.concatenate([np.linspace(0.1, 1.0, 11), 1.0 - 0.005 * np.arange(1, 20)])
+    assert agree.fall_back(response) == 14
+    assert agree.fall_back(-response) == 14
+    assert agree.fall_back(response, 0.05) == 20
+    with pytest.raises(AgreementError):
+        agree.fall_back(response[:14])
+    with pytest.raises(AgreementError):
+        agree.fall_back([1.0, math.nan, 0.5])
+
+
 # edges
 
 def ring_edges(references, offset, ratio=10):

@@ -97,7 +97,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so a change of any 
 |---|---|
 | filter_resistance, filter_c1, filter_c2 | AC run of the lpf cell, 1 Hz to 10 GHz, least squares on the log of Z(s) |
 | vpreset, preset_resistance | vctrl from 0 V with preset = 1, bias block, cp and lpf, 60 µs; least squares on the model's own preset solution with the fitted R, C1, C2 |
-| tuning_vctrl, tuning_hz | one ring with its bias block and div2, kit gates for the first stages of pre32 and outbuf, started by one injection pulse; codes 0, 1, 2, 4, 8, 16, 32, 63 at vpreset give the band law, then the band that this law puts nearest each target and two either side run at the nine vctrl points 0.5, 0.6, ... 1.3 V, all in one deck; measured bands enter the table as measured, the others as below |
+| tuning_vctrl, tuning_hz | one ring with its bias block and div2, kit gates for the first stages of pre32 and outbuf, started by one injection pulse and read from 15 to 21 ns (doc/notes/model-ring-settling.md); codes 0, 1, 2, 4, 8, 16, 32, 63 at vpreset give the band law, then the band that this law puts nearest each target and two either side run at the nine vctrl points 0.5, 0.6, ... 1.3 V, all in one deck; measured bands enter the table as measured, the others as below |
 | prc_n10, prc_n8, beta_n10, beta_n8 | the prc bench's own measurement and slope estimator, 30 pulses, in the band nearest each target |
 | pulse_delay, refd_delay, divider_delay_n10, divider_delay_n8 | both nearest bands with bias block, injpulse on the ring's bias lines, div2 and div45 released after one reference pulse, the PFD on refd and fb |
 | prescaler_delay, prescaler_first | two pre32 clocked at 1.0 and 1.25 GHz after one release |
@@ -226,25 +226,25 @@ run of the patched copy.
 
 ## Agreement with the transistor loop
 
-The agree bench (`python3 benches/model.py --agree`, ammolite/agree.py) fits the model as the model bench does
-and then takes the whole transistor loop of the same corner and the model through two reference steps at
-N = 10. Both run in the band that the fit puts nearest 1.0 GHz at vpreset. Each cycle k of a model run is the
+The agree bench (`python3 benches/model.py --agree`, ammolite/agree.py) fits the model for N = 10 (see
+Parameters and fits) and then takes the whole transistor loop of the same corner and the model through two
+reference steps at N = 10. Both run in the band that the fit puts nearest 1.0 GHz at vpreset. Each cycle k of a model run is the
 cycle k of the transistor run, so the two series are compared cycle by cycle.
 
 | run | transistor loop | model |
 |---|---|---|
-| start | divider alignment, then the balance search of the corner bench (ammolite/balance.py) from the model's balance vctrl, to 0.05 fC a cycle | the vctrl at which the injection-locked model, vctrl held, puts the PFD at the pump's balance offset |
-| injection on | at its balance, the reference 50 ps late from edge 8 on, 20 cycles after the step | at its balance, the same cycles |
-| injection off | at the vctrl of free-running lock, estimated from the drift of the balance runs; inj_en falls midway through cycle 4, the reference steps 1 ns late on edge 8 | the same cycles, at the vctrl at which its cycles 5 to 7 show the transistor run's slope |
+| start | divider alignment, then the balance search of the corner bench (ammolite/balance.py) from the model's balance vctrl, to 0.05 fC a cycle | the vctrl at which the injection-locked model, vctrl held, puts the PFD at the pump's balance offset, searched within 100 mV of the model's free-running lock |
+| injection on | at its balance, the reference 50 ps late from edge 12 on, 20 cycles after the step | at its balance, the same cycles |
+| injection off | at the vctrl of free-running lock, estimated from the drift of the balance runs; inj_en falls midway through cycle 8, the reference steps 1 ns late on edge 12 | the same cycles, at the vctrl within 30 mV of its free-running lock at which its cycles 9 to 11 show the transistor run's slope |
 
 The injection-off run lasts 1.3 times as many cycles after the step as the model, started at its own free-running
 lock, takes to reach its vctrl peak, and each loop's vctrl must have passed its peak and fallen back by 2 % before
-the run ends. The three cycles before the step (cycles 5 to 7) are the settled cycles. With injection off they
+the run ends. The three cycles before the step (cycles 9 to 11) are the settled cycles. With injection off they
 show the drift that the start leaves, and the model is matched on their slope because the transistor's drift
 reading under injection lock is about 3 ps a cycle off (doc/notes/agree-open-start.md).
 
 The phase of a cycle is the offset of one counted out_div edge from its reference edge. In the transistor run
-this is the first out_div edge after the injection pulse of cycle 4 ends, and every tenth edge after it, so the
+this is the first out_div edge after the injection pulse of cycle 8 ends, and every tenth edge after it, so the
 edge is found by its number and the 1 ns step, one whole output period, is seen. The edge after the pulse is
 taken because the edge that rises during the pulse shows only part of the correction
 (doc/notes/agree-pulled-edge.md). In the model it is the edge that the divider counts, after the injection's
