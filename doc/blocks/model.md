@@ -177,52 +177,54 @@ The model gives no random jitter yet (model.jitter_rms_ps is not printed).
 ## Results
 
 Model bench, one run at each corner (`signoff sim signoff/ammolite.toml model --corner CORNER --samples 0 -j 1`)
-on commit 9d545df, whose cells are those of commit fc694c5 with the drawn ring's extraction, one ngspice thread,
+on commit 7f7af0f, whose cells are those of commit fc694c5 with the drawn ring's extraction, one ngspice thread,
 other runs sharing the processor. lock_time, monitor_detect and monitor_false_flags are met at every corner.
-phase_margin is missed at tt_27c_1v80 and ff_m40c_1v89, and tracking_bandwidth at ff_m40c_1v89
-(doc/notes/loop-fine-range-margin.md).
+phase_margin and tracking_bandwidth are missed at ff_m40c_1v89 (doc/notes/loop-fine-range-margin.md).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| phase_margin_deg | 47.3 | 58.3 | 40.1 |
-| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 10, 16, 0.5, 27.8, 0.053 | 8, 20, 0.5, 21.0, 0.063 | 10, 28, 0.5, 33.1, 0.054 |
-| tracking_bw_mhz | 0.910 | 0.458 | 1.518 |
-| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 8, 31, 1.1, 299.0, 0.567 | 8, 18, 1.1, 100.2, 0.299 | 8, 50, 1.2, 633.7, 0.933 |
-| crossover_mhz | 0.567 | 0.299 | 0.933 |
-| phase_margin_injection_deg | 90.2 | 90.2 | 90.1 |
-| phase_margin_lock_deg | 67.6 | 64.3 | 63.0 |
+| phase_margin_deg | 51.4 | 59.1 | 39.6 |
+| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 10, 15, 0.5, 34.8, 0.062 | 10, 4, 0.5, 27.7, 0.065 | 10, 30, 0.5, 32.2, 0.053 |
+| tracking_bw_mhz | 0.908 | 0.461 | 1.526 |
+| its N, band, step from (V), Kvco (MHz/V), crossover (MHz) | 8, 31, 1.1, 298.3, 0.566 | 8, 18, 1.1, 100.9, 0.301 | 8, 49, 1.2, 637.8, 0.937 |
+| crossover_mhz | 0.566 | 0.301 | 0.937 |
+| phase_margin_injection_deg | 90.2 | 90.3 | 90.1 |
+| phase_margin_lock_deg | 65.7 | 65.1 | 63.4 |
 | lock_time_us | 210.1 | 225.4 | 215.2 |
 | monitor_flag_windows | 2.05 | 2.05 | 2.05 |
 | monitor_false_flags | 0 | 0 | 0 |
-| search_sweep_worst_us (failures) | 210.1 (0) | 230.5 (0) | 204.9 (0) |
-| bands nearest 1.0 GHz / 800 MHz at vpreset | 15 / 32 | 3 / 19 | 29 / 51 |
-| bands measured over the fine range | 12 to 16, 30 to 34 | 1 to 5, 16 to 20 | 27 to 31, 49 to 53 |
-| lock_vctrl_v, N = 10 / 8 | 0.915 / 0.983 | 0.642 / 0.844 | 0.939 / 0.970 |
-| kvco_mhz_per_v at the lock vctrl, N = 10 / 8 | 129.2 / 155.5 | 40.4 / 47.8 | 128.3 / 127.0 |
+| search_sweep_worst_us (failures) | 210.1 (0) | 225.4 (0) | 199.8 (0) |
+| bands nearest 1.0 GHz / 800 MHz at vpreset | 14 / 32 | 3 / 19 | 29 / 50 |
+| bands measured over the fine range | 12 to 16, 29 to 33 | 1 to 5, 16 to 20 | 27 to 31, 49 to 53 |
+| lock_vctrl_v, N = 10 / 8 | 0.864 / 1.003 | 0.707 / 0.882 | 0.970 / 0.935 |
+| kvco_mhz_per_v at the lock vctrl, N = 10 / 8 | 90.7 / 169.1 | 43.7 / 55.1 | 149.4 / 105.9 |
 | charge_gain_fc_per_ps | 0.0059 | 0.0074 | 0.0059 |
-| beta, N = 10 / 8 | 0.442 / 0.484 | 0.314 / 0.448 | 0.504 / 0.540 |
-| delta_t_ps, N = 10 / 8 | -15.4 / -22.4 | 37.5 / 8.3 | -38.0 / -40.4 |
+| beta, N = 10 / 8 | 0.430 / 0.487 | 0.311 / 0.449 | 0.502 / 0.534 |
+| delta_t_ps, N = 10 / 8 | -17.5 / -22.2 | 37.5 / 8.5 | -40.7 / -42.1 |
 | filter R (kohm), C1, C2 (pF) | 17.6, 202.4, 7.60 | 21.1, 227.4, 8.53 | 14.7, 178.8, 6.71 |
 | vpreset (V), preset resistance (kohm) | 0.896, 26.4 | 0.848, 31.1 | 0.943, 22.5 |
 | preset settling to 0.1 % (us) | 54.0 | 56.8 | 45.6 |
-| tuning_law_error_pct | 0.94 | 1.90 | 0.54 |
-| fit_cpu_s (of it, the 90 runs over the fine range) | 317 (101) | 290 (99) | 315 (89) |
-| cosim_cpu_s | 104 | 98 | 105 |
-| cpu_s | 421 | 389 | 421 |
+| tuning_law_error_pct | 0.85 | 1.84 | 0.53 |
+| fit_cpu_s (of it, the 90 runs over the fine range) | 446 (205) | 457 (192) | 479 (244) |
+| cosim_cpu_s | 113 | 111 | 91 |
+| cpu_s | 559 | 568 | 569 |
 
-The least margin comes from the bottom step of the fine range at every corner, and the widest bandwidth from
-the steps above 1.1 V at N = 8, because the drawn ring's gain rises about twentyfold over the fine range. At the
-lock vctrl the gain lies between these, and the margin there is at least 63°. At ss_125c_1v71 1.0 GHz is reached
-at 0.642 V, low on the flat part of band 3. The fits at nine points cost about 95 s more than the fits at three
-(220 s at tt_27c_1v80 on commit fc694c5, the same command run from a copy of that commit), and the runs of the
-RTL against the model took 100 s there against 104 s here.
+The least margin comes from the bottom step of the fine range at every corner, and the widest bandwidth from a
+step above 1.1 V at N = 8, because the drawn ring's gain rises four- to twenty-fivefold over the fine range. The
+gain at the lock vctrl lies between these, and the margin there is at least 63°. At ss_125c_1v71 1.0 GHz is
+reached at 0.707 V, on the flat part of band 3.
+
+The same bench on commit fc694c5, the three-point law with ring runs read from 3 ns, took 220 s for the fits
+and 100 s for the runs of the RTL at tt_27c_1v80 (run from a copy of that commit). The nine-point fits with their
+15 ns of settling cost about 225 s more, most of it in the 90 ring runs over the fine range (2.3 s each), and the
+runs of the RTL 113 s, 1.12 times as long.
 
 The planted fault (tests/faults/lpf_quarter_resistor.patch) draws the filter resistor at a quarter of its
-length. In the fault check of the CI run of commit 2572715 the model bench on the patched copy read R = 4.62,
-5.52 and 3.87 kohm from the AC fit and a least margin of 23.6, 28.2 and 18.5 deg at tt_27c_1v80, ss_125c_1v71
-and ff_m40c_1v89. With those resistances in place of the fitted ones, ammolite.loopgain gives
-phase_margin_lock_deg of 28.8, 22.8 and 21.8 deg on the parameters of the runs above, a calculation and not a
-run of the patched copy.
+length. The model bench on a patched copy of commit 07fdfab at tt_27c_1v80 (same command) read R = 4.62 kohm,
+phase_margin_deg 15.3 and phase_margin_lock_deg 24.3, so the fault fails both at the typical corner. With the
+resistances that the fault check of the CI run of commit 2572715 read at the other corners (5.52 and 3.87 kohm)
+in place of the fitted ones, ammolite.loopgain gives phase_margin_lock_deg of 23.7 and 22.1° on the parameters of
+the ss and ff runs above, a calculation and not a run of the patched copy.
 
 ## Agreement with the transistor loop
 
@@ -237,9 +239,9 @@ cycle k of the transistor run, so the two series are compared cycle by cycle.
 | injection on | at its balance, the reference 50 ps late from edge 12 on, 20 cycles after the step | at its balance, the same cycles |
 | injection off | at the vctrl of free-running lock, estimated from the drift of the balance runs; inj_en falls midway through cycle 8, the reference steps 1 ns late on edge 12 | the same cycles, at the vctrl within 30 mV of its free-running lock at which its cycles 9 to 11 show the transistor run's slope |
 
-The injection-off run lasts 1.3 times as many cycles after the step as the model, started at its own free-running
-lock, takes to reach its vctrl peak, and each loop's vctrl must have passed its peak and fallen back by 2 % before
-the run ends. The three cycles before the step (cycles 9 to 11) are the settled cycles. With injection off they
+The injection-off run lasts 1.15 times as many cycles after the step as the model, started at its own
+free-running lock, takes to pass its vctrl peak and fall back by 2 % (20 to 100 cycles), and each loop's vctrl
+must have passed its peak and fallen back by 2 % before the run ends. The three cycles before the step (cycles 9 to 11) are the settled cycles. With injection off they
 show the drift that the start leaves, and the model is matched on their slope because the transistor's drift
 reading under injection lock is about 3 ps a cycle off (doc/notes/agree-open-start.md).
 
@@ -267,42 +269,45 @@ folder with the fitted parameters and every series, which no bench reads.
 
 ### Agreement results
 
-Agree bench, one run at each corner with the bench of commit 4a37747 on the cells of commit 4888dcb
-(`signoff sim signoff/ammolite.toml agree --corner CORNER`), one ngspice thread, the three corners and other
-runs sharing the processor. Every corner meets the 20 % row. The plots below come from the tt and ss runs'
+Agree bench, one run at each corner (`signoff sim signoff/ammolite.toml agree --corner CORNER --samples 0 -j 1`)
+on commit 07fdfab, whose cells are those of commit fc694c5 with the drawn ring's extraction, one ngspice thread,
+other runs sharing the processor. Every corner meets the 20 % row. The plots below come from the tt and ss runs'
 agree.json, drawn by `scripts/plot_agree.py`.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| phase_step_error_pct | 5.49 | 4.42 | 12.06 |
-| injection_on_error_pct | 5.49 | 1.47 | 12.06 |
-| injection_off_vctrl_error_pct | 0.76 | 1.69 | 1.43 |
-| injection_off_phase_error_pct | 1.80 | 4.42 | 3.45 |
-| band | 16 | 10 | 28 |
-| balance vctrl, transistor / model (V) | 0.97913 / 0.97169 | 0.81429 / 0.76276 | 0.97703 / 0.97703 |
-| balance runs, residual (fC a cycle) | 3, +0.035 | 4, +0.023 | 1, -0.030 |
-| first cycle after the 50 ps step, transistor / model (ps) | -35.3 / -33.8 | -33.7 / -32.9 | -34.8 / -33.6 |
-| injection-off start vctrl, transistor / model (V) | 0.98275 / 0.97129 | 0.82107 / 0.76253 | 0.97897 / 0.97456 |
-| settled slope before the 1 ns step (ps a cycle) | +2.75 | +1.61 | +2.14 |
-| cycles after the 1 ns step | 46 | 62 | 37 |
-| vctrl peak, transistor / model (mV at cycle) | -6.72 at 31 / -6.77 at 30 | -8.61 at 41 / -8.78 at 42 | -5.78 at 23 / -5.94 at 24 |
-| phase at the last cycle, transistor / model (ps) | -553.5 / -571.1 | -547.5 / -591.6 | -592.3 / -626.1 |
-| fit CPU (s) | 446 | 408 | 470 |
-| transistor runs, CPU (s) | 7, 1587 | 8, 1714 | 5, 1510 |
-| bench CPU (s) | 2034 | 2124 | 1982 |
+| phase_step_error_pct | 3.92 | 4.89 | 6.36 |
+| injection_on_error_pct | 3.92 | 4.89 | 6.36 |
+| injection_off_vctrl_error_pct | 2.79 | 0.99 | 2.38 |
+| injection_off_phase_error_pct | 3.38 | 1.23 | 1.25 |
+| band | 14 | 3 | 29 |
+| balance vctrl, transistor / model (V) | 0.86677 / 0.87656 | 0.67191 / 0.67191 | 0.97629 / 0.99359 |
+| balance_runs, residual (fC a cycle) | 3, +0.003 | 1, +0.002 | 2, +0.022 |
+| first cycle after the 50 ps step, transistor / model (ps) | -28.9 / -27.4 | -36.1 / -35.4 | -25.5 / -20.7 |
+| injection-off start vctrl, transistor / model (V) | 0.86687 / 0.86357 | 0.71929 / 0.70818 | 0.97119 / 0.97007 |
+| settled slope before the 1 ns step (ps a cycle) | +0.74 | -0.24 | +0.28 |
+| cycles after the 1 ns step | 60 | 88 | 45 |
+| vctrl peak, transistor / model (mV at cycle) | -7.53 at 40 / -7.40 at 37 | -10.28 at 57 / -10.35 at 58 | -6.19 at 29 / -6.23 at 28 |
+| phase at the last cycle, transistor / model (ps) | -667.2 / -633.3 | -681.5 / -693.9 | -667.2 / -655.7 |
+| fit_cpu_s | 261 | 262 | 285 |
+| transistor runs, CPU (s) | 7, 893 | 5, 904 | 6, 768 |
+| cpu_s | 1155 | 1167 | 1054 |
 
-With injection off the two vctrl responses agree within 1.7 % of their peaks, and the phase within 4.5 %. The
-model's balance vctrl lies 7 mV (tt) and 52 mV (ss) below the transistor loop's in the same band, because the
-tuning fit's ring runs with its bias block and its taps' first loads but without the rest of the loop.
+The balance search starts at the model's balance on the nine-point law and ends in one to three runs. The
+transistor loop's free-running lock lies 2, 12 and 1 mV above the model's lock_vctrl_v (0.864, 0.707 and 0.970 V
+at tt, ss and ff). The balances differ more at ff_m40c_1v89 (17 mV), where the model's injection-locked balance lies 23 mV above its free-running lock
+and the transistor loop's 5 mV: the model's delta t (-40.7 ps) or phase-response slope at that corner is the
+likely cause, which was not pursued because the bench reached its balance in two runs.
 
-With injection on, the worst part at ff_m40c_1v89 is the tail of the 50 ps step: the model removes the last
-third of the error more slowly than the transistor loop, by up to 12 % of the peak at the sixth cycle. The
-model's decay follows its fitted slope at the lock point (beta 0.437). Why the transistor loop's error falls
-faster from the sixth cycle on was not found.
+With injection on, the worst part at every corner is the pull-in after the 50 ps step. The model removes the
+error faster than the transistor loop at tt and ff and more slowly at ss, by at most 6.4 % of the peak (ff, one
+cycle after the step), and the transistor loop's error settles 1 to 2.5 % of the peak above zero, where the
+model's returns to zero. The cause was not found.
 
-The bench's CPU is over its budget of about 15 minutes a corner (listed in signoff/pending). Five to eight
-transistor runs cost 1.5 to 1.7 ks: two for the divider alignment, one to four short balance runs from the
-model's balance, the 32-cycle injection-on run and the injection-off run of 49 to 74 cycles.
+The fit for N = 10 alone costs 261 to 285 s against 446 to 479 s for the model bench's fit of both N, which saves
+about 560 s over the three corners. The bench still exceeds its budget of about 15 minutes a corner: two runs
+for the divider alignment, one to three balance runs, the 32-cycle injection-on run and the injection-off run
+of 45 to 88 cycles cost 768 to 904 s.
 
 ![agreement at tt](../figures/agree_tt.png)
 
