@@ -107,12 +107,13 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so a change of any 
 The band law is period = a + Σ w_k bit_k(code), fitted by least squares to the eight law codes at vpreset. A band
 that was not run over the fine range takes the shape of the measured band nearest to it in frequency at vpreset,
 scaled to its own frequency there. Its own frequency is the one measured at vpreset for a law code and the band
-law's for any other code. With m that measured band, F its own frequency and f_m the law of band m, its row is
+law's for any other code. With m that measured band, f_m its law and F the band's own frequency, the band's
+row at the table's points v_i is
 
-    f(v_i) = f_m table(v_i) · F / f_m(vpreset)
+    f(v_i) = f_m(v_i) · F / f_m(vpreset)
 
-Ties go to the lower code. At tt_27c_1v80 the measured bands are 12 to 16 and 30 to 34, so band 0 takes the shape
-of band 12 and band 63 that of band 34. The figure tuning_law_error_pct is the band law's worst error at vpreset,
+Ties go to the lower code. At tt_27c_1v80 the measured bands are 12 to 16 and 29 to 33, so band 0 takes the shape
+of band 12 and band 63 that of band 33. The figure tuning_law_error_pct is the band law's worst error at vpreset,
 over the law codes and the measured bands.
 
 The agree bench runs at N = 10 alone and fits only what that needs: the bands around 1.0 GHz, the phase response
