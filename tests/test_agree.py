@@ -107,6 +107,18 @@ def test_a_response_still_at_its_peak_fails(response):
         agree.peak_passed(response)
 
 
+def test_fall_back_after_the_peak_of_a_known_response():
+    # peak 1.0 at cycle 10, then down by 0.005 a cycle: 2 % below the peak at cycle 14
+    response = np.concatenate([np.linspace(0.1, 1.0, 11), 1.0 - 0.005 * np.arange(1, 20)])
+    assert agree.fall_back(response) == 14
+    assert agree.fall_back(-response) == 14
+    assert agree.fall_back(response, 0.05) == 20
+    with pytest.raises(AgreementError):
+        agree.fall_back(response[:14])
+    with pytest.raises(AgreementError):
+        agree.fall_back([1.0, math.nan, 0.5])
+
+
 # edges
 
 def ring_edges(references, offset, ratio=10):
@@ -239,12 +251,25 @@ def test_model_balance_passes_over_a_slipped_divider():
     # bands four times as steep slip the divider against refd 20 mV above the lock, where the offset jumps
     # by a reference period and an end-to-end bracket has one sign
     parameters = Parameters.nominal()
-    table = [[row[1] * (1 + 4 * (value / row[1] - 1)) for value in row] for row in parameters.tuning_hz]
+    middle = parameters.tuning_vctrl.index(0.9)
+    table = [[row[middle] * (1 + 4 * (value / row[middle] - 1)) for value in row] for row in parameters.tuning_hz]
     steep = parameters.replace(tuning_hz=table)
     lock = agree.model_vctrl_for_drift(steep, 16, 0.0)
     assert agree.model_offset(steep, 16, lock + 0.03) > TREF / 2
     vctrl, _ = agree.model_balance(steep, 16)
     assert agree.model_offset(steep, 16, vctrl) == pytest.approx(steep.parts()["pump"].balance(), abs=1e-15)
+
+
+def test_model_balance_far_from_the_lock_of_a_flat_band():
+    # a band at 42 MHz/V with refd 30 ps later puts the balance some 60 mV below the free-running lock
+    parameters = Parameters.nominal()
+    middle = parameters.tuning_vctrl.index(0.9)
+    table = [[row[middle] * (1 + 0.3 * (value / row[middle] - 1)) for value in row] for row in parameters.tuning_hz]
+    flat = parameters.replace(tuning_hz=table, refd_delay=parameters.refd_delay + 30e-12)
+    lock = agree.model_vctrl_for_drift(flat, 16, 0.0)
+    vctrl, _ = agree.model_balance(flat, 16)
+    assert lock - vctrl > 0.04
+    assert agree.model_offset(flat, 16, vctrl) == pytest.approx(flat.parts()["pump"].balance(), abs=1e-15)
 
 
 def test_model_injection_step_pulls_back_by_its_slope(nominal):
