@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from ammolite.model import BANDS, Parameters, inverse_capacitance_table
+from ammolite.model import BANDS, TUNING_VCTRL, Parameters, inverse_capacitance_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -13,10 +13,10 @@ specification.loader.exec_module(bench)
 
 
 def table(fastest):
-    """1/C bands from fastest down to fastest / 2.6, flat over vctrl."""
+    """1/C bands from fastest down to fastest / 2.6, nearly flat over vctrl and exact at vpreset."""
     nominal = Parameters.nominal()
-    rows = inverse_capacitance_table(fastest, fastest / 2.6, fine_range=0.0, vpreset=nominal.vpreset)
-    return nominal.replace(tuning_vctrl=[0.5, 0.9, 1.3], tuning_hz=rows)
+    rows = inverse_capacitance_table(fastest, fastest / 2.6, fine_range=1e-6, vpreset=nominal.vpreset)
+    return nominal.replace(tuning_vctrl=list(TUNING_VCTRL), tuning_hz=rows)
 
 
 def test_band_errors_read_a_known_table():

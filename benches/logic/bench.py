@@ -12,7 +12,7 @@ from ammolite import cosim
 from ammolite.cosim import (ACQUIRE, AUTO_RECAL, BAND, CTRL, HOLD, LOCK_LIMIT, MANUAL_BAND, MON_HI, MON_LO, NSEL,
                             PRESET, SEARCH, SEARCH_HI, SEARCH_LO, SETUP, WINDOW, CosimError, forced_scenario,
                             lock_scenario, locked_scenario, start_writes)
-from ammolite.model import BANDS, ModelError, Tuning, inverse_capacitance_table
+from ammolite.model import BANDS, TUNING_VCTRL, ModelError, Tuning, inverse_capacitance_table
 
 ACQUIRE_TIME = 20e-6
 PRESET_WAIT = 120e-6
@@ -63,7 +63,7 @@ def nearest_code(parameters, nsel):
 def with_table(parameters, fastest, slowest=None, table=None):
     if table is None:
         table = inverse_capacitance_table(fastest, slowest or fastest / SPAN, vpreset=parameters.vpreset)
-    return parameters.replace(tuning_vctrl=[0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3], tuning_hz=table)
+    return parameters.replace(tuning_vctrl=list(TUNING_VCTRL), tuning_hz=table)
 
 
 def between_table(parameters, nsel, nearer, farther, share=BETWEEN_SHARE):
