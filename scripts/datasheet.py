@@ -33,6 +33,36 @@ SOURCES = {
     "prc": "schematic with the extracted ring, prc bench",
 }
 
+PINS = """## Pins
+
+The IP is the analog top (subcircuit ammolite) and the control logic (module ammolite_ctrl) joined as below.
+The reset values hold while rst_n is low.
+
+| pin | direction | function | domain | reset |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.8 V ±5 % and ground of every block | | |
+| en | input | bias enable, 1 in operation | static | |
+| ref | input | 100 MHz reference to injpulse, also clk_ref of the logic | reference | |
+| rst_n | input | asynchronous reset of the logic, active low | asynchronous, released on clk_ref | |
+| reg_addr[2:0], reg_wdata[15:0], reg_we | input | register port | clk_ref, rising | |
+| reg_rdata[15:0] | output | register read data, one clk_ref cycle after reg_addr | clk_ref | 0 |
+| clk_out | output | N·fref to the 0.5 pF clock spine | ring | |
+| locked | output | lock declared | clk_ref | 0 |
+| alarm | output | frequency alarm of the monitor | clk_ref | 0 |
+| ref_lost | output | no reference seen by the watchdog for two windows | pre_clk | 0 |
+
+| internal net | from | to | function | domain | reset |
+|---|---|---|---|---|---|
+| band[5:0] | logic | ring, injpulse | band code, a higher code is slower | clk_ref | 32 |
+| inj_en | logic | injpulse | injection enable, changes on the falling clk_ref edge | clk_ref, falling | 0 |
+| ftl_en | logic | cp | 1 closes the tracking loop | clk_ref | 0 |
+| preset | logic | cp | 1 holds vctrl at vpreset | clk_ref | 1 |
+| nsel | logic | div45, injpulse | 1 selects N = 10, 0 selects N = 8 | clk_ref | 1 |
+| div_rst | logic | div2, div45 | holds the feedback divider in reset | clk_ref | 1 |
+| pre_rst | logic | pre32 | the inverse of rst_n | asynchronous | 1 |
+| pre_clk | pre32 | logic | ring frequency / 32, the counter's clock | ring / 32 | |
+"""
+
 
 def limit(spec):
     parts = []
@@ -92,6 +122,7 @@ def main():
         out.append("| " + " | ".join(columns) + " |")
     if notes:
         out += ["", "## Open rows", ""] + notes
+    out += [""] + PINS.strip().splitlines()
     out += cpu_table(Path(report).parent / "spec")
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(out) + "\n")
 
