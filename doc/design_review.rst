@@ -268,3 +268,139 @@ Review of the plan for the remaining work
      - a false failure
      - N = 8 figures carry names of their own.
      - The corner bench's _n8 figures and their rows.
+
+Review of the drawn ring in the loop
+------------------------------------
+
+The loop with the drawn ring was read as a designer would: the ring and pulse generator netlists, the
+extraction, the layout script, the model's fits and loop figures, the RTL and the logs of a whole CI run. The
+numbers come from that run's decks, from a sweep of every band code on the extraction at tt and ss, from the
+third-order loop gain with the model's own fitted filter and pump, and from a testbench of the RTL with band
+tables of its own. Findings marked as built in the ring's rebuild are listed in ``signoff/pending`` until
+then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - X1
+     - phase_margin and tracking_bandwidth were met on a straight line. The model's quadratic law turned into
+       a least-squares line where it was not monotonic (174, 74 and 279 MHz/V at every vctrl), while the
+       drawn ring's gain runs from 33 to 775 MHz/V over the fine range at ff. With the ff filter, 775 MHz/V
+       gives 1.48 MHz at -3 dB and 33 MHz/V a margin of 43.5 degrees.
+     - violates two stated limits, unseen
+     - The tuning law is a monotone piecewise cubic through nine measured points (0.5 to 1.3 V) in every
+       measured band, integrated exactly piece by piece. Margin and bandwidth are read at the gain of every
+       0.1 V step, in the chosen band and its neighbours, at both N, with injection on and off. The ring's
+       tuning branch itself is rebuilt with the ring (X3).
+     - tests/test_tuning.py (the drawn ring's knee at tt reproduced at left-out points within 0.5 %, a line
+       or quadratic through three points missing it, the phase integral against quadrature, refused
+       tables); the model bench prints both rows with the band, step, N and crossover of the worst case at
+       every corner. Both rows are open at ff_m40c_1v89 and listed in ``signoff/pending``.
+   * - X2
+     - model_agreement had no value. The line put 1.0 GHz 0.17 to 0.2 V below the curve, so the agree bench's
+       balance search started far from the transistor loop's and ran out of runs.
+     - blocks the agreement row
+     - The law of X1, and the agree bench started from the model's balance on it. The fits also read each
+       ring after 15 ns instead of 3 ns, because the bias had not settled and the early window read
+       0.3 to 0.5 % fast (doc/notes/model-ring-settling.md).
+     - The agree bench at every corner, with its balance runs printed.
+   * - X3
+     - The pfet starving device carries twice the nfet line's current, so the rising edge is not starved and
+       d ln f / d ln I spreads from 0.30 (ss) to 0.67 (ff). The tuning knee comes from xtunep, whose drain
+       sits at vbp and leaves xtune without its degeneration above about 1.0 V.
+     - spreads the gain over corners and the fine range
+     - Both edges starved, inverters strong enough that the starving devices set the delay, and a tuning
+       branch linear over 0.5 to 1.3 V. Not built yet: the ring's rebuild.
+     - The ring bench's gain of every 0.1 V step and d ln f / d ln I; the model rows of X1.
+   * - X4
+     - Each bit's plate carries its own stray capacitance, so the bank weighs 0.25 : 0.54 : 1 : 2.4 : 5.3 :
+       10.6 at tt. Steps of 4.45 % (codes 15 to 16) and 3.6 % (31 to 32) against about 1 % elsewhere; at ss
+       codes 15 and 16 overlap by 2.53 %, and at ff two steps are not monotonic. The band rows read only the
+       targets' neighbours.
+     - hides a broken band plan
+     - Every bit built from identical unit cells with their own switch, keeper and wiring, the fractional
+       LSBs to the same rule, the bank re-centred. Not built yet: the ring's rebuild.
+     - The ring bench sweeping every code at every corner, as the project's own row.
+   * - X5
+     - The pulse generator's replica node carries 6 fF of wire against about 27 fF for a quarter of the drawn
+       node, with keepers and tap at full size, so the width tracks the period by 0.7 to 0.9.
+     - degrades the injection rows at the band ends
+     - A true quarter node, the width read at the end bands of each corner. Not built yet: the ring's rebuild.
+     - The injpulse and prc rows at every corner, both N and the end bands.
+   * - X6
+     - The spur rests on one mismatch draw: delta t spreads with a sigma of about 17 ps over the typical
+       samples (12.3 ps from the pump) and ss carries +38.3 ps, so some parts would exceed -30 dBc.
+     - a yield loss in the spur row
+     - fb and refd retimed by the same flip-flop type, the pump offset within 5 ps, and a mismatch run of the
+       corner bench at ss. Not built yet: the ring's rebuild.
+     - The corner bench's delta t and spur, and a make target at ss with five samples.
+   * - X7
+     - The band search stopped on the first band inside the window, up to about 2 % from N fref at N = 8
+       while a neighbour was nearer.
+     - spends the fine range that drift needs
+     - After the first count inside the window the band and its neighbour toward the error are each counted
+       over four windows, and the nearer is kept. With the drawn ring's uneven steps at ff one neighbour is
+       not always enough (0.83 % beyond the nearest band in the model's sweep), which the bank of X4 removes.
+     - The logic bench's four cases with the target between two bands inside the window, both N and both end
+       codes, at eight count phases; the model bench's search_sweep_band_error_pct and
+       search_sweep_excess_pct at every corner.
+   * - X8
+     - The ring draws 4.10 mW against 3.0 mW: the divided LSB cells put 46 fF on each node in every code, a
+       67 um riser is a dead stub, and the bias lines draw 0.48 mW to settle.
+     - over the power budget
+     - A clustered floorplan, the LSB cells of X4, bias lines settled by decoupling. Not built yet: the ring's
+       rebuild.
+     - The ring bench's power; power_typical.
+   * - X9
+     - CI took 91 and 112 minutes before the power, jitter and flow benches existed. The agree bench repeated
+       the model's whole fits, the corner bench's final run repeated the last balance run's cycles.
+     - CI past its limit on two cores
+     - CPU budgets by run count, the run that meets the balance tolerance gives the figures, the agree bench
+       fits N = 10 alone, and the filter-resistor fault is aimed at a row held at typical.
+     - .ci/run prints its wall and CPU time; README.md holds the budget table with each run's measured CPU.
+
+Review of the plan's changes for the drawn ring
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - Y1
+     - A fine range of 8 % with every 0.1 V step at most 150 MHz/V needs the gain held within 1.33 : 1 over
+       corners, bands and samples, and a pfet tuning pair cannot conduct at ff with vpreset at vdd/2.
+     - a limit that no branch meets
+     - The per-step limit is the loop's window (about 60 to 400 MHz/V); ring_fine_gain stays at 150 MHz/V
+       about 0.9 V; a fixed 0.9 V preset and a tail that is a fixed fraction of the ring current. Not built
+       yet: the ring's rebuild.
+     - The model rows of X1 and the ring bench's gain of every step.
+   * - Y2
+     - The plan's own budgets counted by run summed to about 20,000 s of CPU against 14,000 s.
+     - CI past its limit on two cores
+     - A budget table by run count, the filter fault aimed at a row held at typical, a price on every sweep.
+     - README.md's CPU table against the CPU that .ci/run prints.
+   * - Y3
+     - A lone 2 um x 4 um unit with 10 fF of stray leaves 6.5 fF when off, so fifteen such units would put 97
+       fF on each node in every code.
+     - costs power and range
+     - At most about 2 fF of stray a unit plate, switch and keeper at the plate, the two least significant
+       bits as divided cells. Not built yet: the ring's rebuild.
+     - The ring bench's node capacitance of every code.
+   * - Y4
+     - Comparing a 512-cycle count with a 2048-cycle count of the neighbour keeps the wrong band in some count
+       phases.
+     - spends the fine range
+     - Both the band and its neighbour are counted over the long window; a long count of exactly 64 N keeps
+       the band.
+     - The logic bench's nearer-band cases at eight count phases each.
