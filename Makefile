@@ -52,8 +52,8 @@ swaps:
 	$(PYTHON) scripts/swaps.py $(HEADER) $(NETLIST)
 
 # corner-run sweeps outside CI; HEADER and NETLIST name the header.spice and cells.spice that a corner-bench
-# run left at tt_27c_1v80, BAND, GAIN and CENTRE the band, fine gain (Hz/V) and band frequency it printed
-SWEEP_RING = $(if $(BAND),--band $(BAND) --gain $(GAIN) --centre $(CENTRE))
+# run left at tt_27c_1v80, BAND the band it printed
+SWEEP_RING = $(if $(BAND),--band $(BAND))
 
 corner-skew:
 	$(PYTHON) scripts/corner_sweep.py calibrate $(HEADER) $(NETLIST) build/sweeps/skew

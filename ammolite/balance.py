@@ -1,5 +1,6 @@
 """Band choice, divider alignment and balance search of the whole loop, shared by the loop benches."""
 
+import math
 import re
 import resource
 import subprocess
@@ -13,24 +14,47 @@ TARGET = 1.0e9
 RATIO = 10
 TREF = 1 / loopdeck.FREF
 FIRST_EDGE = 5e-9
-ALIGN_CYCLES = 12
+# the open-loop alignment run pauses after every cycle from LOCK_FIRST on and stops once the counted edge has
+# held within LOCK_SPREAD over four cycles, at most ALIGN_CYCLES of them
+LOCK_FIRST = 5
+ALIGN_CYCLES = 24
 LOCK_SPREAD = 10e-12
-ALIGN_RUN_CYCLES = 5
+ALIGN_RUN_CYCLES = 3
 
 # free-running ring runs
 # the slowest band at the slow corner and the lowest vctrl runs at about 0.4 GHz; 0.3 GHz leaves room
 SLOWEST = 0.3e9
 RING_SETTLE = 5e-9
 RING_EDGES = 5
+TUNING_VCTRL = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
+# the loop deck's ring is checked at this share of the frequency that the ring alone gives, and slower rings
+# are still read from the edges they made
+CHECK_MARGIN = 0.7
 
-# short locked runs and the balance search
+# short locked runs of the agree bench
 PRELOCK_CYCLES = 8
-# cycles more before the ten read cycles of a final run, so that its start error has died away there
-FINAL_EXTRA_CYCLES = 8
 BALANCE_CYCLES = 4
+
+# balance runs of the corner and settle benches, every time point at most READ_STEP apart
+READ_STEP = 5e-12
 START_ERROR = 40e-12
+# once a run has shown where the counted edge locks at READ_STEP, the next run is placed by it and starts this
+# far out of phase, which still leaves beta a decay over four cycles or more
+PLACED_ERROR = 20e-12
+SETTLE_FIRST = 8
+SETTLE_MOST = 20
+# the start error has died away to about half a picosecond once two successive changes of the first edge's
+# offset lie below this
+SETTLED_CHANGE = 0.3e-12
+CHECK_CYCLES = 4
+# a run whose charge lies this many tolerances off the balance at SETTLE_FIRST, or outside the tolerance
+# after CHECK_CYCLES read cycles, is stopped there and only gives the next step
+EARLY_FACTOR = 4
 MAX_STEP = 0.03
 FILTER_FREQUENCY = 100e3
+# pump gain: each offset held for PUMP_HOLD cycles, the last of them read
+PUMP_OFFSET = 8e-12
+PUMP_HOLD = 3
 
 
 class Loop:
@@ -49,17 +73,34 @@ class Loop:
         self.nsel = 1 if ratio == 10 else 0
         # xspice bridges resolve an edge to one time step, so behavioural digital views need a fine one
         digital = {"injpulse", "div2", "div45", "pfd", "pre32"}
-        self.step = 5e-12 if digital & set(self.views) else 20e-12
+        self.step = READ_STEP if digital & set(self.views) else 20e-12
         # at least 50 steps a cycle up to 1.2 times the target
         self.ring_step = min(self.step, 1 / (50 * 1.2 * self.target))
         self.cpu = 0.0
         self.runs = 0
         self.session = None
 
-    def simulate(self, name, band, vctrl, ref_edges, stop, controls, fine_from=None):
+    def circuit(self, name, band, vctrl, ref_edges, controls, stepped_edges=None):
+        return loopdeck.loop_circuit(f"ammolite loop {name}", self.header, self.netlist, self.views, self.vdd, band,
+                                     vctrl, ref_edges, controls, stepped_edges)
+
+    def simulate(self, name, band, vctrl, ref_edges, stop, controls, step=None):
         deck = loopdeck.loop_deck(f"ammolite loop {name}", self.header, self.netlist, self.views, self.vdd, band,
-                                  vctrl, ref_edges, stop, controls, fine_from=fine_from, step=self.step)
+                                  vctrl, ref_edges, stop, controls, step=step or self.step)
         return self._run(deck, name)
+
+    def staged(self, name, band, vctrl, ref_edges, stop, controls, step=None, stepped_edges=None):
+        """A loop run in its own session, to be advanced by run_to and ended by finish."""
+        self.close()
+        self.runs += 1
+        return loopdeck.Staged(self.circuit(name, band, vctrl, ref_edges, controls, stepped_edges), self.folder, name,
+                               step or self.step, stop)
+
+    def finish(self, staged):
+        """End a staged run and count its CPU time; returns that time."""
+        seconds = staged.close()
+        self.cpu += seconds
+        return seconds
 
     def free_run(self, name, band, vctrl, stop):
         """One run of the free-running ring, in an ngspice session kept for every such run."""
@@ -115,14 +156,16 @@ class Timing:
     """Where a short locked run puts its reference edges and releases the divider and the loop.
 
     `error` delays every reference edge after the first from where the ring already is, so that each run
-    starts with a known phase error whose decay gives beta.
+    starts with a known phase error whose decay gives beta. `lock` is the offset of the counted edge from its
+    reference edge in lock that the first edge was placed for.
     """
 
-    def __init__(self, first_edge, release_offset, nsel=1, error=0.0):
+    def __init__(self, first_edge, release_offset, nsel=1, error=0.0, lock=0.0):
         self.first_edge = first_edge
         self.release_offset = release_offset
         self.nsel = nsel
         self.error = error
+        self.lock = lock
 
     def edges(self, cycles, step_cycle=None, step=0.0):
         return np.array([self.first_edge + k * TREF + self.error
@@ -134,17 +177,24 @@ class Timing:
         return closed_loop(release, vdd, self.nsel)
 
     def with_error(self, error):
-        return Timing(self.first_edge, self.release_offset, self.nsel, error)
+        return Timing(self.first_edge, self.release_offset, self.nsel, error, self.lock)
+
+    def relocked(self, lock, error):
+        """The same ring phase for a counted edge that locks at `lock`: the reference edges move against the
+        ring by the change, and the divider release stays midway between the locked ring edges."""
+        shift = lock - self.lock
+        return Timing(self.first_edge - shift, self.release_offset + shift, self.nsel, error, lock)
 
 
-def free_frequency(loop, band, vctrl, name):
+def free_frequency(loop, band, vctrl, name, expected=SLOWEST):
     """Free-running frequency of the ring with its bias and loads, vctrl held.
 
-    The run is long enough for RING_EDGES edges at the slowest frequency that any band reaches after the
-    bias has settled. A ring slower than that still reads its frequency from the edges it made, while a ring
-    that stopped fails.
+    The run is long enough for RING_EDGES edges after the bias has settled at the slowest frequency that any
+    band reaches, or at CHECK_MARGIN of an `expected` frequency. A ring slower than that still reads its
+    frequency from the edges it made, while a ring that stopped fails.
     """
-    stop = RING_SETTLE + (RING_EDGES + 0.5) / SLOWEST
+    slowest = SLOWEST if expected <= SLOWEST else CHECK_MARGIN * expected
+    stop = RING_SETTLE + (RING_EDGES + 0.5) / slowest
     time, vectors = loop.free_run(name, band, vctrl, stop)
     edges = loop.edges(time, vectors, "out_div")
     try:
@@ -153,46 +203,21 @@ def free_frequency(loop, band, vctrl, name):
         raise MeasurementError(f"{name}: band {band} at {vctrl:.4f} V: {error}") from None
 
 
-def loop_frequency(loop, band, vctrl, name="loop_ring"):
+def loop_frequency(loop, band, vctrl, name="loop_ring", expected=SLOWEST, step=None):
     """Free-running frequency of the ring inside the whole loop deck, vctrl held by the filter.
 
     Only the start pulse reaches the ring, the divider is held in reset and the pump is open. Under mismatch
-    this is the ring of the loop runs, while the ring-alone deck draws its own devices.
+    this is the ring of the loop runs, while the ring-alone deck draws its own devices. The run holds
+    RING_EDGES edges at CHECK_MARGIN of the `expected` frequency.
     """
-    stop = RING_SETTLE + (RING_EDGES + 0.5) / SLOWEST
+    stop = RING_SETTLE + (RING_EDGES + 0.5) / (CHECK_MARGIN * min(expected, loop.target))
     controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=loop.nsel, div_rst=1, pre_rst=0)
-    time, vectors = loop.simulate(name, band, vctrl, np.array([]), stop, controls)
+    time, vectors = loop.simulate(name, band, vctrl, np.array([]), stop, controls, step=step)
     edges = loop.edges(time, vectors, "xtop.out_div")
     try:
         return loopmeasure.ring_frequency(edges, RING_SETTLE, time[-1])
     except MeasurementError as error:
         raise MeasurementError(f"{name}: band {band} at {vctrl:.4f} V in the loop deck: {error}") from None
-
-
-def loop_band(loop, band, gain, vctrl, report=print, largest_error=0.015):
-    """Band and start vctrl for the ring of the loop deck, from the band that the ring alone gave.
-
-    The loop deck's ring is run free at vctrl. Where it misses the target by more than `largest_error`
-    (about half a band step), the next band towards the target is tried while that comes nearer. The start
-    then comes from the fine gain, and one more run at the start corrects it for the curvature.
-    """
-    frequency = loop_frequency(loop, band, vctrl, f"loop_band{band}")
-    report(f"# the loop deck's ring runs at {frequency / 1e9:.4f} GHz in band {band}")
-    direction = 1 if frequency > loop.target else -1
-    while abs(frequency - loop.target) > largest_error * loop.target and 0 <= band + direction <= 63:
-        neighbour = loop_frequency(loop, band + direction, vctrl, f"loop_band{band + direction}")
-        report(f"# the loop deck's ring runs at {neighbour / 1e9:.4f} GHz in band {band + direction}")
-        if abs(neighbour - loop.target) >= abs(frequency - loop.target):
-            break
-        band, frequency = band + direction, neighbour
-        if (frequency > loop.target) != (direction > 0):
-            break
-    start = vctrl + (loop.target - frequency) / gain
-    check = loop_frequency(loop, band, start, "loop_start")
-    start += (loop.target - check) / gain
-    report(f"# at {start - (loop.target - check) / gain:.4f} V it runs at {check / 1e9:.4f} GHz, so the start is"
-           f" {start:.4f} V")
-    return band, start, frequency
 
 
 def find_band(loop, vctrl, target=None):
@@ -226,6 +251,78 @@ def tuning_gain(loop, band, vctrl, delta=0.1):
     return (upper - lower) / (2 * delta), (upper + lower) / 2
 
 
+def tuning_curve(loop, band, expected=SLOWEST):
+    """The ring alone's tuning curve in a band, from runs at the TUNING_VCTRL points, the lowest first.
+
+    Each run is long enough for the frequency of the run below it, the first for `expected`.
+    """
+    frequencies = []
+    for vctrl in TUNING_VCTRL:
+        frequencies.append(free_frequency(loop, band, vctrl, f"tune{band}_{vctrl:.1f}",
+                                          frequencies[-1] if frequencies else expected))
+    return loopmeasure.TuningCurve(TUNING_VCTRL, frequencies)
+
+
+class Start:
+    """Band and first vctrl of the loop runs, with the ring alone's curve in that band."""
+
+    def __init__(self, band, curve, fitted, start, ratio, ring_band, chord, centre):
+        self.band = band
+        self.curve = curve
+        self.fitted = fitted
+        self.start = start
+        self.ratio = ratio
+        self.ring_band = ring_band
+        self.chord = chord
+        self.centre = centre
+
+
+def ring_start(loop, report=print, band=None, largest_error=0.015):
+    """Band and first vctrl for the loop runs, from the ring alone and one free run of the loop deck's ring.
+
+    The ring alone gives the band nearest the target at the preset vctrl, its chord gain about the preset and
+    its tuning curve. The loop deck's ring, run free at READ_STEP where the curve puts the target, gives the
+    ratio of the two rings. Where that ratio leaves the loop deck's ring more than `largest_error` (about half
+    a band step) from the target at the preset vctrl, the next band towards the target is tried while it comes
+    nearer. The start is where the curve, times that ratio, meets the target. `band` given skips the band
+    search.
+    """
+    vpreset = loop.vdd / 2
+    ring_band = find_band(loop, vpreset)[0] if band is None else band
+    chord, centre = tuning_gain(loop, ring_band, vpreset)
+
+    def measured(band):
+        # the fine range spans less than a fifth of the band's frequency at every corner
+        curve = tuning_curve(loop, band, 0.8 * loop.target)
+        target = loop.target if curve.reaches(loop.target) else min(max(loop.target, curve.points[0]),
+                                                                    curve.points[-1])
+        fitted = curve.vctrl_for(target)
+        frequency = loop_frequency(loop, band, fitted, f"loop_band{band}", curve.frequency(fitted), READ_STEP)
+        ratio = frequency / curve.frequency(fitted)
+        report(f"# band {band}: the ring alone runs at {curve.frequency(fitted) / 1e9:.4f} GHz at {fitted:.4f} V,"
+               f" the loop deck's ring at {frequency / 1e9:.4f} GHz")
+        return curve, fitted, ratio, abs(ratio * curve.frequency(vpreset) - loop.target)
+
+    band = ring_band
+    curve, fitted, ratio, miss = measured(band)
+    direction = 1 if ratio * curve.frequency(vpreset) > loop.target else -1
+    while miss > largest_error * loop.target and 0 <= band + direction <= 63:
+        other = measured(band + direction)
+        if other[3] >= miss:
+            break
+        band += direction
+        curve, fitted, ratio, miss = other
+        if (ratio * curve.frequency(vpreset) > loop.target) != (direction > 0):
+            break
+    if not curve.reaches(loop.target / ratio):
+        raise MeasurementError(f"the loop deck's ring cannot reach {loop.target / 1e9:.1f} GHz in band {band}:"
+                               f" {ratio * curve.points[0] / 1e9:.4f} to {ratio * curve.points[-1] / 1e9:.4f} GHz")
+    start = curve.vctrl_for(loop.target / ratio)
+    report(f"# band {band} from the loop deck's ring ({ring_band} from the ring alone), start {start:.5f} V")
+    return Start(band, curve, curve.vctrl_for(loop.target) if curve.reaches(loop.target) else math.nan, start, ratio,
+                 ring_band, chord, centre)
+
+
 def reset_pwl(release, vdd, edge=50e-12):
     return f"pwl(0 {vdd} {release:.6e} {vdd} {release + edge:.6e} 0)"
 
@@ -252,35 +349,47 @@ def first_after(edges, instants):
     return np.array(result)
 
 
+def pause_after(edges, cycle):
+    """Pause instant once reference cycle `cycle` is over: after both reference sources have fallen and before
+    the next edge, where no pump pulse is on."""
+    return edges[cycle] + TREF / 2 + 0.5e-9
+
+
 def align(loop, band, vctrl):
     """Timing of the short runs, from open-loop runs that injection-lock the ring from its start.
 
     The first run holds the divider in reset and gives the ring's own phase before the first injection and
     the locked offset of the counted edge from the reference edge, which place the first reference edge of
-    every later run where the ring already is. The divider reset is then released midway between ring edges
-    and moved by whole ring periods until fb lands within half a period of refd.
+    every later run where the ring already is. It pauses after each cycle and ends once the counted edge has
+    held still. The divider reset is then released midway between ring edges and moved by whole ring periods
+    until fb lands within half a period of refd.
     """
     period = 1 / loop.target
     controls = dict(en=1, inj_en=1, ftl_en=0, preset=0, nsel=loop.nsel, div_rst=1, pre_rst=0)
-    # a ring that starts near half a period from the injection locks slowly, so the run is made longer
-    # until the counted edge holds still
-    for cycles in (ALIGN_CYCLES, 2 * ALIGN_CYCLES):
-        edges = np.array([FIRST_EDGE + k * TREF for k in range(cycles + 1)])
-        time, vectors = loop.simulate("align0", band, vctrl, edges, edges[-1] + 2e-9, controls)
-        ring = loop.edges(time, vectors, "xtop.out_div")
-        offsets = first_after(ring, edges[-5:-1])
-        if np.ptp(offsets) < LOCK_SPREAD:
-            break
-    else:
-        raise MeasurementError(f"the ring did not injection-lock in {cycles} cycles: the counted edge moved by"
-                               f" {np.ptp(offsets) * 1e12:.1f} ps over the last four")
+    # a ring that starts near half a period from the injection locks slowly, so the run goes on until the
+    # counted edge holds still
+    edges = np.array([FIRST_EDGE + k * TREF for k in range(ALIGN_CYCLES + 1)])
+    staged = loop.staged("align0", band, vctrl, edges, pause_after(edges, ALIGN_CYCLES), controls)
+    try:
+        for cycle in range(LOCK_FIRST, ALIGN_CYCLES + 1):
+            time, vectors = staged.run_to(pause_after(edges, cycle))
+            ring = loop.edges(time, vectors, "xtop.out_div")
+            offsets = first_after(ring, edges[cycle - 3:cycle + 1])
+            if np.ptp(offsets) < LOCK_SPREAD:
+                break
+        else:
+            raise MeasurementError(f"the ring did not injection-lock in {ALIGN_CYCLES} cycles: the counted edge"
+                                   f" moved by {np.ptp(offsets) * 1e12:.1f} ps over the last four")
+    finally:
+        loop.finish(staged)
     lock_offset = float(offsets[-1])
     free = ring[ring < FIRST_EDGE]
     if free.size < 3:
         raise MeasurementError("the ring made too few edges before the first injection")
     free_period = float(np.median(np.diff(free[-3:])))
     candidates = free[-1] + free_period * np.arange(-6, 1) - lock_offset
-    timing = Timing(float(candidates[candidates > 2e-9][0]), lock_offset + 0.5 * period, loop.nsel)
+    timing = Timing(float(candidates[candidates > 2e-9][0]), lock_offset + 0.5 * period, loop.nsel,
+                    lock=lock_offset)
 
     # one period of release moves fb by exactly one period, so one run finds the slot; the balance runs
     # check the count of every cycle
@@ -364,6 +473,71 @@ def pump_currents(loop, vctrl):
     return source_current, sink_current
 
 
+def pump_gain(loop, vctrl):
+    """Net charge a cycle per second of fb lateness of the PFD and pump, fed by the bias block, into vctrl held.
+
+    fb arrives PUMP_OFFSET early for PUMP_HOLD cycles and then as late for as many, each clock through two kit
+    inverters, and the last cycle of each group is read, where the pump's own nodes have settled.
+    """
+    vdd = loop.vdd
+    edges = 1e-9 + TREF * np.arange(2 * PUMP_HOLD + 1)
+    offsets = np.where(np.arange(edges.size) <= PUMP_HOLD, -PUMP_OFFSET, PUMP_OFFSET)
+    offsets[0] = 0.0
+
+    def clock(instants):
+        points = ["0 0"]
+        for instant in instants:
+            points += [f"{instant:.6e} 0", f"{instant + 50e-12:.6e} {vdd}", f"{instant + TREF / 2:.6e} {vdd}",
+                       f"{instant + TREF / 2 + 50e-12:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+    lines = ["ammolite pump gain"] + loop.includes(("bias", "pfd", "cp"))
+    lines += [f"vvdd vdd 0 {vdd}", f"vrefd_source refd_source 0 {clock(edges)}",
+              f"vfb_source fb_source 0 {clock(edges + offsets)}"]
+    for name in ("refd", "fb"):
+        lines += [
+            f"rsource_{name} {name}_source {name}_pad 50",
+            f"xdrive1n_{name} {name}_mid {name}_pad 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885"
+            " pd=1.88 ps=1.88",
+            f"xdrive1p_{name} {name}_mid {name}_pad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29"
+            " pd=2.58 ps=2.58",
+            f"xdrive2n_{name} {name} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885"
+            " pd=1.88 ps=1.88",
+            f"xdrive2p_{name} {name} {name}_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29"
+            " pd=2.58 ps=2.58",
+            f"cw_{name} {name} 0 10f",
+        ]
+    lines += [
+        f"xbias vdd 0 vdd ibias_cp ibias_ring vpreset {loop.views.get('bias', 'bias')}",
+        "vring_load vdd ibias_ring 1.3",
+        f"xpfd vdd 0 refd fb up upb dn dnb {loop.views.get('pfd', 'pfd')}",
+        f"xcp vdd 0 up upb dn dnb ibias_cp vdd 0 vpreset vctrl {loop.views.get('cp', 'cp')}",
+        f"vhold vctrl 0 {vctrl:.6g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "save i(vhold)",
+        f"tran {READ_STEP:.3e} {edges[-1] + TREF / 2 + 1e-9:.6e} 0 {READ_STEP:.3e}",
+        "write pump_gain.raw",
+        ".endc",
+        ".end",
+    ]
+    loop.close()
+    time, vectors, seconds = loopdeck.run("\n".join(lines) + "\n", loop.folder, "pump_gain")
+    loop.cpu += seconds
+    loop.runs += 1
+    # a source's current is positive flowing into its plus node, which is vctrl here
+    current = vectors["i(vhold)"]
+    charges = [loopmeasure.window_charge(time, current, edges[cycle] - TREF / 2, edges[cycle] + TREF / 2)
+               for cycle in (PUMP_HOLD, 2 * PUMP_HOLD)]
+    gain = (charges[1] - charges[0]) / (2 * PUMP_OFFSET)
+    if not gain > 0:
+        raise MeasurementError(f"the pump's charge does not rise with fb lateness: {charges[0] * 1e15:+.4f} fC at"
+                               f" {-PUMP_OFFSET * 1e12:.0f} ps, {charges[1] * 1e15:+.4f} fC at"
+                               f" {PUMP_OFFSET * 1e12:+.0f} ps")
+    return gain
+
+
 def filter_capacitance(loop, vctrl):
     """C1 and C2 of the loop filter at this corner, from a small-signal run of the filter cell alone."""
     lpf = loop.views.get("lpf", "lpf")
@@ -393,8 +567,9 @@ def filter_capacitance(loop, vctrl):
 
 
 class Reading:
-    """One short locked run at one vctrl: the mean net charge of its last cycles by both readings, the charge
-    that the filter reading settles at, and the run itself."""
+    """One locked run at one vctrl: the mean net charge of its read cycles by both readings, the charge that
+    the filter reading settles at, and the run itself. `complete` marks a run that holds every read cycle that
+    the figures need."""
 
     def __init__(self, vctrl, filter_charge, width_charge, settled, run):
         self.vctrl = vctrl
@@ -404,20 +579,21 @@ class Reading:
         self.run = run
         self.cycles = None
         self.resolution = 0.0
+        self.complete = True
+        self.beta = None
+        self.cpu = 0.0
 
 
-def locked_run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
-    """A short run started in lock; a final one (fine_cycles) reads them at 5 ps time points at its end."""
-    prelock = PRELOCK_CYCLES + (FINAL_EXTRA_CYCLES if fine_cycles else 0)
-    edges = timing.edges(prelock + cycles)
+def locked_run(loop, band, vctrl, timing, cycles, name):
+    """A short run of the agree bench, started in lock, whose last `cycles` cycles are read."""
+    edges = timing.edges(PRELOCK_CYCLES + cycles)
     controls = timing.controls(loop.vdd)
-    fine_from = edges[-fine_cycles - 1] - 2e-9 if fine_cycles else None
-    time, vectors = loop.simulate(name, band, vctrl, edges, edges[-1] + 2e-9, controls, fine_from=fine_from)
+    time, vectors = loop.simulate(name, band, vctrl, edges, edges[-1] + 2e-9, controls)
     out = loop.edges(time, vectors, "clk_out")
-    counts = measure.cycles_per_ref(out, edges[prelock:])
+    counts = measure.cycles_per_ref(out, edges[PRELOCK_CYCLES:])
     if np.any(counts != loop.ratio):
         raise MeasurementError(f"run {name} at {vctrl:.4f} V is not locked: {counts.tolist()}")
-    return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts, fine=fine_cycles)
+    return dict(time=time, vectors=vectors, edges=edges, out=out, counts=counts)
 
 
 def read_charge(loop, run, cycles, currents, capacitance, vctrl):
@@ -435,6 +611,89 @@ def read_charge(loop, run, cycles, currents, capacitance, vctrl):
     return reading
 
 
+def counted_offsets(loop, time, vectors, edges):
+    """Offset of the divider tap's first edge after each reference edge, the edge that the timing places."""
+    return first_after(loop.edges(time, vectors, "xtop.out_div"), edges)
+
+
+def balance_run(loop, band, vctrl, timing, read_cycles, name, currents, capacitance, tolerance, stepped=None):
+    """One run of the corner and settle benches at READ_STEP, started in lock, in a session that pauses after
+    each cycle from SETTLE_FIRST on.
+
+    The start error has died away once the first output edge's offset has changed by less than SETTLED_CHANGE
+    over each of two cycles, at most SETTLE_MOST cycles in, and the read cycles follow. A run whose settling
+    charge is plainly off the balance at SETTLE_FIRST, or whose first CHECK_CYCLES read cycles settle outside
+    the tolerance, ends there as an incomplete reading. `stepped` gives the edges that the
+    reference follows once vstep is altered to 1 (stepped.edges) and how many cycles to add for them
+    (stepped.cycles); a complete and balanced run is then returned open in run["staged"], for the bench to go
+    on with.
+    """
+    edges = timing.edges(SETTLE_MOST + read_cycles + (stepped.cycles if stepped else 0))
+    stepped_edges = stepped.edges(edges) if stepped else None
+    staged = loop.staged(name, band, vctrl, edges, edges[-1] + 2e-9, timing.controls(loop.vdd), READ_STEP,
+                         stepped_edges)
+    try:
+        reading = follow_run(loop, staged, vctrl, edges, read_cycles, currents, capacitance, tolerance)
+    except BaseException:
+        loop.finish(staged)
+        raise
+    if stepped is None or not reading.complete or abs(reading.settled) >= max(tolerance, 2 * reading.resolution):
+        reading.cpu = loop.finish(staged)
+    else:
+        reading.run["staged"] = staged
+    return reading
+
+
+def follow_run(loop, staged, vctrl, edges, read_cycles, currents, capacitance, tolerance):
+    """Advance a staged balance run cycle by cycle and return its reading; see balance_run."""
+    def reached(cycles, instant):
+        time, vectors = staged.run_to(instant)
+        return dict(time=time, vectors=vectors, edges=edges[:cycles + 1], out=loop.edges(time, vectors, "clk_out"),
+                    cycles=cycles)
+
+    def offsets_of(run):
+        return loopmeasure.edge_offsets(run["out"], run["edges"][:-1])
+
+    def reading_of(run, cycles, complete):
+        reading = read_charge(loop, run, cycles, currents, capacitance, vctrl)
+        reading.complete = complete
+        offsets = offsets_of(run)
+        try:
+            reading.beta = loopmeasure.decay_fraction(offsets, loopmeasure.settled_value(offsets[-3:]))
+        except MeasurementError:
+            reading.beta = None
+        counted = counted_offsets(loop, run["time"], run["vectors"], run["edges"][-4:-1])
+        reading.lock = loopmeasure.settled_value(counted)
+        return reading
+
+    # cycle k is over, and its charge complete, half a period after its reference edge
+    cycle = SETTLE_FIRST
+    run = reached(cycle + 1, pause_after(edges, cycle))
+    early = reading_of(run, CHECK_CYCLES, False)
+    if abs(early.settled) > EARLY_FACTOR * tolerance:
+        return early
+    while not loopmeasure.decayed(offsets_of(run), SETTLED_CHANGE) and cycle < SETTLE_MOST:
+        cycle += 1
+        run = reached(cycle + 1, pause_after(edges, cycle))
+    read_from = cycle + 1
+    if read_cycles > CHECK_CYCLES:
+        check_end = read_from + CHECK_CYCLES
+        check = reading_of(reached(check_end, pause_after(edges, check_end - 1)), CHECK_CYCLES, False)
+        check.run["read_from"] = read_from
+        if abs(check.settled) >= max(tolerance, 2 * check.resolution):
+            return check
+
+    # the counts need the output edges a little past the last read cycle's end
+    read_end = read_from + read_cycles
+    run = reached(read_end, edges[read_end] + 2e-9)
+    counts = measure.cycles_per_ref(run["out"], run["edges"][read_from:])
+    if np.any(counts != loop.ratio):
+        raise MeasurementError(f"the run at {vctrl:.4f} V is not locked: {counts.tolist()}")
+    reading = reading_of(run, read_cycles, True)
+    reading.run["read_from"] = read_from
+    return reading
+
+
 def charge_gain(loop, gain_hz_per_volt, currents, beta=0.35, pump_factor=2.0):
     """First estimate of d(net charge per cycle)/d(vctrl), before two runs give a measured one.
 
@@ -447,57 +706,67 @@ def charge_gain(loop, gain_hz_per_volt, currents, beta=0.35, pump_factor=2.0):
     return -pump_factor * float(np.mean(currents)) * (1 - beta) / beta * lead
 
 
-def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, fine_cycles=0,
-                   attempts=8, report=print):
+def measured_gain(loop, pump, kvco, beta):
+    """d(net charge per cycle)/d(vctrl) from the pump's measured charge gain (C per second of fb lateness),
+    the ring's slope at the run's vctrl and the run's own beta."""
+    lead = loop.ratio * kvco / loop.target ** 2
+    return -pump * (1 - beta) / beta * lead
+
+
+def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, read_cycles=0,
+                   attempts=8, report=print, stepped=None, pump=None):
     """Newton search on vctrl for zero net charge into the filter per reference cycle.
 
-    Each run is short and starts in lock, and the charge that it settles at is taken. The first step uses the
-    estimated charge gain, later steps the gain that the last two runs measured. Once two runs lie on either
-    side of the balance, the steps stay inside that bracket by regula falsi, whose retained end is halved
-    after it has been kept twice and bisected after three times, because the charge can be nearly flat on
-    one side and steep on the other.
-    With fine_cycles, the search ends on a run that reads its last fine_cycles cycles at 5 ps time points,
-    so that it serves the figures. That run is made once a coarse run is within the tolerance, or within
-    three times it with a measured gain, and it must itself be within the tolerance or twice the standard
-    error of its cycle charges. Returns the last reading and every reading.
+    Each run starts in lock and the charge that it settles at is taken. The first step uses `gain`, or where
+    that is a function, its value for the first run's beta; later steps the gain that the last two runs
+    measured. Once two runs lie on either side of the balance, the steps stay inside that bracket by regula
+    falsi, whose retained end is halved after it has been kept twice and bisected after three times, because
+    the charge can be nearly flat on one side and steep on the other.
+
+    Without read_cycles every run is a short one at the loop's own step whose last BALANCE_CYCLES cycles are
+    read. With read_cycles every run is a balance_run at READ_STEP, and the search ends on the first one that
+    holds all its read cycles and is within the tolerance, or within twice the standard error of its cycle
+    charges where that is larger; that run serves the figures. Each such run is placed where the last one
+    locked, moved by the charge that the step is meant to change over `pump`, the pump's charge gain, where
+    that is given. Returns the last reading and every reading.
     """
     history = []
     guess = vctrl
-    fine = False
     # (vctrl, charge) on the side of positive charge, which lies at the lower vctrl, and of negative charge
     positive = negative = None
     last_side = None
     repeats = 0
     for attempt in range(attempts):
-        cycles = fine_cycles if fine else BALANCE_CYCLES
-        run = locked_run(loop, band, guess, timing, cycles, f"balance{attempt}", fine_cycles if fine else 0)
-        reading = read_charge(loop, run, cycles, currents, capacitance, guess)
+        name = f"balance{attempt}"
+        if read_cycles:
+            reading = balance_run(loop, band, guess, timing, read_cycles, name, currents, capacitance, tolerance,
+                                  stepped)
+            reading.run["timing"] = timing
+        else:
+            run = locked_run(loop, band, guess, timing, BALANCE_CYCLES, name)
+            reading = read_charge(loop, run, BALANCE_CYCLES, currents, capacitance, guess)
         history.append(reading)
+        form = "" if not read_cycles else (f", {reading.run.get('cycles')} cycles, {reading.cpu:.0f} s"
+                                           + ("" if reading.complete else ", stopped early"))
         report(f"# balance {attempt}: vctrl {guess:.5f} V, net charge {reading.filter_charge * 1e15:+.4f} fC a cycle"
                f" from the filter (settling at {reading.settled * 1e15:+.4f}), {reading.width_charge * 1e15:+.4f} fC"
-               f" from the pump widths{', fine' if fine else ''}")
+               f" from the pump widths{form}")
         if reading.cycles is not None:
             report("#   cycles " + " ".join(f"{value * 1e15:+.4f}" for value in reading.cycles)
                    + f", resolving {reading.resolution * 1e15:.4f} fC")
         charge = reading.settled
         # where the cycle charges scatter (ff_m40c_1v89), a run is balanced within what its reading resolves
-        if abs(charge) < (max(tolerance, 2 * reading.resolution) if fine else tolerance):
-            if fine or not fine_cycles:
-                return reading, history
-            fine = True
-            positive = negative = last_side = None
-            repeats = 0
-            continue
+        if reading.complete and abs(charge) < max(tolerance, 2 * reading.resolution):
+            return reading, history
 
-        measured = False
-        # a gain only from two runs of the same kind, which settle alike
-        same_kind = len(history) >= 2 and (history[-2].run.get("fine") or 0) == (run.get("fine") or 0)
-        if same_kind and history[-2].vctrl != guess:
+        if callable(gain):
+            gain = gain(reading)
+            report(f"#   first step on {gain * 1e12:+.4f} fC a cycle per mV")
+        if len(history) >= 2 and history[-2].vctrl != guess:
             slope = (charge - history[-2].settled) / (guess - history[-2].vctrl)
             # keep the previous gain where two runs were too close to resolve one of the right sign
             if slope < 0:
-                gain, measured = slope, True
-        run_fine = fine
+                gain = slope
         newton = guess + float(np.clip(-charge / gain, -MAX_STEP, MAX_STEP))
         side = charge > 0
         if side:
@@ -519,13 +788,11 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
                 guess = (low + high) / 2
         else:
             guess = newton
-        if fine_cycles and not fine and measured and abs(charge) < 3 * tolerance:
-            fine = True
-        if fine and not run_fine:
-            # the final runs read later cycles, which settle elsewhere at ff_m40c_1v89, so they start a
-            # bracket of their own
-            positive = negative = last_side = None
-            repeats = 0
         guess = round(guess, 6)
+        if read_cycles:
+            # the counted edge locks earlier as vctrl rises, by the charge change over the pump's gain, so the
+            # next run is placed where it will lock
+            lock = reading.lock if pump is None else reading.lock + gain * (guess - reading.vctrl) / pump
+            timing = timing.relocked(lock, PLACED_ERROR)
     raise MeasurementError("balance search did not converge: "
                            + ", ".join(f"{r.vctrl:.5f} V {r.settled * 1e15:+.4f} fC" for r in history))

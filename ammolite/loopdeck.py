@@ -47,18 +47,28 @@ def band_bits(code):
     return [(code >> bit) & 1 for bit in (5, 4, 3, 2, 1, 0)]
 
 
-def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls,
-              step=20e-12, fine_from=None, fine_step=5e-12, raw="loop.raw", probes=PROBES):
-    """Text of one loop run. `controls` maps en, inj_en, ftl_en, preset, nsel, pre_rst to 0/1 or a PWL string for div_rst."""
+def loop_circuit(title, header, netlist, views, vdd, band, vctrl, ref_edges, controls, stepped_edges=None):
+    """Lines of the whole loop with its stimulus, without an analysis. `controls` maps en, inj_en, ftl_en,
+    preset, nsel, div_rst and pre_rst to 0/1 or a PWL string.
+
+    With `stepped_edges`, the reference source follows those edges once the source vstep is altered to 1. The
+    two edge lists are low together between their edges, where the switch-over is made.
+    """
     lines = [title, f".include {header}", f".include {netlist}"]
     if any(view != block for block, view in views.items()):
         lines += [f".include {ROOT / name}" for name in BEHAVIOURAL_FILES]
     lines.append(top_text(views))
-    lines += [
-        f"vvdd vdd 0 {vdd}",
-        f"vrefsrc refsrc 0 {reference_pwl(ref_edges, vdd)}",
-        "rref refsrc ref 50",
-    ]
+    lines.append(f"vvdd vdd 0 {vdd}")
+    if stepped_edges is None:
+        lines.append(f"vrefsrc refsrc 0 {reference_pwl(ref_edges, vdd)}")
+    else:
+        lines += [
+            f"vrefsrc_held refsrc_held 0 {reference_pwl(ref_edges, vdd)}",
+            f"vrefsrc_stepped refsrc_stepped 0 {reference_pwl(stepped_edges, vdd)}",
+            "vstep step 0 dc 0",
+            "brefsrc refsrc 0 v = v(refsrc_held) + (v(refsrc_stepped) - v(refsrc_held)) * v(step)",
+        ]
+    lines.append("rref refsrc ref 50")
     for name in ("en", "inj_en", "ftl_en", "preset", "nsel", "div_rst", "pre_rst"):
         value = controls[name]
         source = value if isinstance(value, str) else f"dc {vdd * value}"
@@ -82,17 +92,18 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
         "cpins spine5 0 0.5p",
         "cprelogic pre_clk 0 3f",
     ]
-    if fine_from is not None:
-        lines += [
-            "* time points every fine_step from fine_from on, where the spur is read",
-            f"vfine fine 0 pulse(0 1 {fine_from:.6e} {fine_step:.3e} {fine_step:.3e} 0 {2 * fine_step:.3e})",
-            "rfine fine 0 1meg",
-        ]
     settings = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": vctrl}
     lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in settings.items()))
+    # klu reads the same edges as the default solver to below a femtosecond, in about two thirds the time
+    lines.append(".options method=trap klu")
+    return lines
+
+
+def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, controls, step=20e-12,
+              raw="loop.raw", probes=PROBES):
+    """Text of one loop run in batch mode, every time step at most `step`."""
+    lines = loop_circuit(title, header, netlist, views, vdd, band, vctrl, ref_edges, controls)
     lines += [
-        # klu reads the same edges as the default solver to below a femtosecond, in about two thirds the time
-        ".options method=trap klu",
         ".control",
         "set num_threads=1",
         "save " + " ".join(f"v({probe})" for probe in probes),
@@ -240,3 +251,48 @@ class Session:
         self.log.close()
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         return (after.ru_utime + after.ru_stime) - (self.before.ru_utime + self.before.ru_stime)
+
+
+class Staged:
+    """One loop run in its own ngspice session, paused where the bench asks so that it can read the cycles so
+    far and choose how far to go.
+
+    A pause puts a time point where it falls, after which ngspice takes one backward-Euler step, as it does at
+    every corner of the reference source's PWL.
+    """
+
+    def __init__(self, lines, folder, name, step, stop, probes=PROBES):
+        self.session = Session(lines, folder, name)
+        self.name = name
+        self.step = step
+        self.stop = stop
+        self.probes = [f"v({probe})" for probe in probes]
+        self.started = False
+        self.session.command(["save " + " ".join(self.probes)])
+
+    def run_to(self, instant):
+        """Simulate on to the first time point after `instant`, or to the end, and return every point so far."""
+        lines = ["delete all"] if self.started else []
+        if instant < self.stop:
+            lines.append(f"stop when time > {instant:.6e}")
+        lines.append("resume" if self.started else f"tran {self.step:.3e} {self.stop:.6e} 0 {self.step:.3e}")
+        self.started = True
+        self.session.command(lines)
+        return self.read()
+
+    def alter(self, source, value):
+        self.session.command([f"alter {source} dc = {value:.6g}"])
+
+    def read(self):
+        raw = self.session.folder / f"{self.name}.raw"
+        if raw.exists():
+            raw.unlink()
+        self.session.command([f"write {raw.name} " + " ".join(self.probes)])
+        time, vectors = read_raw(raw)
+        if os.environ.get("AMMOLITE_KEEP_RAW") != "1":
+            raw.unlink()
+        return time, vectors
+
+    def close(self):
+        """End the session; returns its CPU seconds."""
+        return self.session.close()

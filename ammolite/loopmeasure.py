@@ -3,6 +3,8 @@
 import math
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
 
 from ammolite import measure
 from ammolite.measure import MeasurementError
@@ -167,3 +169,84 @@ def settled_value(series, largest_ratio=0.7):
     if not 0 < ratio < largest_ratio:
         return later
     return float(series[-1] + last * ratio / (1 - ratio))
+
+
+class TuningCurve:
+    """A band's free-running frequency against vctrl, a monotone piecewise cubic through measured points."""
+
+    def __init__(self, vctrl, frequency):
+        vctrl = np.asarray(vctrl, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        if vctrl.ndim != 1 or vctrl.shape != frequency.shape or vctrl.size < 4:
+            raise MeasurementError("a tuning curve needs four or more (vctrl, frequency) pairs")
+        if not (np.all(np.isfinite(vctrl)) and np.all(np.isfinite(frequency)) and np.all(frequency > 0)):
+            raise MeasurementError("a tuning curve needs finite vctrl points and positive frequencies")
+        if np.any(np.diff(vctrl) <= 0):
+            raise MeasurementError("the vctrl points of a tuning curve must rise")
+        if np.any(np.diff(frequency) <= 0):
+            steps = ", ".join(f"{v:.2f} V {f / 1e9:.5f} GHz" for v, f in zip(vctrl, frequency))
+            raise MeasurementError(f"the ring's frequency does not rise with vctrl: {steps}")
+        self.vctrl = vctrl
+        self.points = frequency
+        self.law = PchipInterpolator(vctrl, frequency, extrapolate=False)
+        self.slope = self.law.derivative()
+
+    def _inside(self, vctrl):
+        if not self.vctrl[0] <= vctrl <= self.vctrl[-1]:
+            raise MeasurementError(f"{vctrl:.4f} V lies outside the tuning curve's {self.vctrl[0]:.2f} to"
+                                   f" {self.vctrl[-1]:.2f} V")
+
+    def frequency(self, vctrl):
+        self._inside(vctrl)
+        return float(self.law(vctrl))
+
+    def gain(self, vctrl):
+        """Slope in Hz/V."""
+        self._inside(vctrl)
+        return float(self.slope(vctrl))
+
+    def reaches(self, frequency):
+        return self.points[0] <= frequency <= self.points[-1]
+
+    def vctrl_for(self, frequency):
+        """vctrl at which the band runs at `frequency`; fails where the band cannot reach it."""
+        if not self.reaches(frequency):
+            raise MeasurementError(f"{frequency / 1e9:.4f} GHz lies outside the band's {self.points[0] / 1e9:.4f}"
+                                   f" to {self.points[-1] / 1e9:.4f} GHz")
+        if frequency == self.points[0]:
+            return float(self.vctrl[0])
+        if frequency == self.points[-1]:
+            return float(self.vctrl[-1])
+        return float(brentq(lambda v: float(self.law(v)) - frequency, self.vctrl[0], self.vctrl[-1], xtol=1e-7))
+
+
+def decayed(offsets, largest_change):
+    """True where the last two changes of a series of edge offsets are both smaller than `largest_change`."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 3 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("three or more finite offsets are needed to judge their decay")
+    return bool(np.all(np.abs(np.diff(offsets[-3:])) < largest_change))
+
+
+def window_charge(time, current, start, stop):
+    """Charge that a sampled current carries between two instants, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
+        raise MeasurementError("time and current must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise and both must be finite")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("the window must lie inside the run")
+    inside = (time > start) & (time < stop)
+    instants = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(instants, time, current)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(instants)) / 2)
+
+
+def correction_spur_dbc(frequency, correction):
+    """Reference spur that a phase correction of `correction` seconds each reference cycle makes on a carrier
+    at `frequency`, 20 log10(f0 epsilon)."""
+    if not (frequency > 0 and math.isfinite(frequency) and math.isfinite(correction)) or correction == 0:
+        raise MeasurementError("the correction spur needs a positive frequency and a finite, non-zero correction")
+    return 20 * math.log10(frequency * abs(correction))

@@ -1,13 +1,14 @@
 """Corner run of the whole transistor loop: balance point found on transistors, then ten locked cycles read.
 
-The ring alone gives the band and its fine gain, the ring of the loop deck, run free, confirms the band and
-gives the first vctrl, and short runs of the whole loop started in lock move vctrl by Newton steps on the net
-charge that enters the filter each cycle.
-The run that ends the search holds its last ten reference cycles at 5 ps time points, and every figure of the
-transistor loop comes from those cycles.
+The ring alone gives the band and its tuning curve, the ring of the loop deck, run free, gives the first
+vctrl, and locked runs of the whole loop move vctrl by Newton steps on the net charge that enters the filter
+each cycle. Every locked run is at 5 ps time points and ends on the ten read cycles that the figures need,
+unless its charge shows early that it is off the balance, so the run that meets the tolerance gives every
+figure of the transistor loop.
 """
 
 import argparse
+import math
 import multiprocessing
 import os
 import sys
@@ -24,45 +25,48 @@ from ammolite.measure import MeasurementError  # noqa: E402
 SPUR_CYCLES = 10
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
+# beta for the first step where the first run's decay cannot be read
+BETA_GUESS = 0.4
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def corner_run(loop, offset, report, ring=None):
-    """Band, start, alignment and balance search at one division ratio; returns the figures by name.
+def corner_run(loop, offset, report, band=None):
+    """Start, alignment and balance search at one division ratio; returns the figures by name.
 
-    ring, a (band, gain, centre) found before on the same cells, skips the band search.
+    `band`, found before on the same cells, skips the ring alone's band search.
     """
-    vpreset = loop.vdd / 2
-    if ring is None:
-        band, table = balance.find_band(loop, vpreset)
-        gain, centre = balance.tuning_gain(loop, band, vpreset)
-    else:
-        band, gain, centre = ring
-    fitted = vpreset + (loop.target - centre) / gain
-    report(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V; fitted ring at"
-           f" {loop.target / 1e9:.1f} GHz from {fitted:.4f} V")
-
-    # under mismatch the loop deck draws its own devices, so its ring is another sample than the ring alone
-    ring_band = band
-    band, start, loop_ring = balance.loop_band(loop, band, gain, vpreset, report)
-    start += offset
-
-    timing, fb_offset = balance.align(loop, band, start)
+    start = balance.ring_start(loop, report, band)
+    spent = [loop.cpu]
+    vstart = start.start + offset
+    timing, fb_offset = balance.align(loop, start.band, vstart)
     timing = timing.with_error(balance.START_ERROR)
+    spent.append(loop.cpu)
     report(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {fb_offset * 1e12:+.1f} ps from refd")
-    currents = balance.pump_currents(loop, start)
-    capacitance = balance.filter_capacitance(loop, start)
-    report(f"# pump {currents[0] * 1e6:.3f} / {currents[1] * 1e6:.3f} uA, filter C1 {capacitance[0] * 1e12:.2f} pF,"
-           f" C2 {capacitance[1] * 1e12:.3f} pF")
-    estimate = balance.charge_gain(loop, gain, currents)
-    final, history = balance.balance_search(loop, band, start, timing, currents, capacitance, estimate, TOLERANCE,
-                                            fine_cycles=SPUR_CYCLES, report=report)
+    currents = balance.pump_currents(loop, vstart)
+    capacitance = balance.filter_capacitance(loop, vstart)
+    pump = balance.pump_gain(loop, vstart)
+    spent.append(loop.cpu)
+    report(f"# pump {currents[0] * 1e6:.3f} / {currents[1] * 1e6:.3f} uA, {pump * 1e3:.5f} fC a cycle per ps of fb"
+           f" lateness, filter C1 {capacitance[0] * 1e12:.2f} pF, C2 {capacitance[1] * 1e12:.3f} pF")
+    report(f"# CPU: band and start {spent[0]:.0f} s, alignment {spent[1] - spent[0]:.0f} s, pump and filter"
+           f" {spent[2] - spent[1]:.0f} s")
+    first = {}
+
+    def first_gain(reading):
+        beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
+        first["beta"] = beta
+        first["gain"] = balance.measured_gain(loop, pump, start.curve.gain(reading.vctrl), beta)
+        return first["gain"]
+
+    final, history = balance.balance_search(loop, start.band, vstart, timing, currents, capacitance, first_gain,
+                                            TOLERANCE, read_cycles=SPUR_CYCLES, report=report, pump=pump)
 
     run = final.run
-    out, edges, time, vectors = run["out"], run["edges"], run["time"], run["vectors"]
+    out, time, vectors = run["out"], run["time"], run["vectors"]
+    edges = run["edges"]
     last = edges[-SPUR_CYCLES - 1:]
     counts = measure.cycles_per_ref(out, last)
     corrections = measure.corrections(out, last, loop.ratio)
@@ -73,6 +77,7 @@ def corner_run(loop, offset, report, ring=None):
     offsets = loopmeasure.edge_offsets(out, edges)
     beta = loopmeasure.decay_fraction(offsets, float(np.median(offsets[-SPUR_CYCLES:])))
     epsilon = float(np.mean(corrections))
+    kvco = start.curve.gain(final.vctrl)
     for index, (correction, error) in enumerate(zip(corrections, errors)):
         report(f"# cycle {index}: correction {correction * 1e12:+.3f} ps, accumulated {error * 1e12:+.3f} ps")
 
@@ -80,35 +85,41 @@ def corner_run(loop, offset, report, ring=None):
         counts=counts,
         correction_sign=loopmeasure.correction_sign(corrections, errors),
         spur=spur,
-        spur_fm=measure.fm_spur_dbc(gain, ripple, loopdeck.FREF),
+        spur_fm=measure.fm_spur_dbc(kvco, ripple, loopdeck.FREF),
+        spur_correction=loopmeasure.correction_spur_dbc(loop.target, epsilon),
         beta=beta,
         delta_t_ps=epsilon * (1 - beta) / beta * 1e12,
         correction_ps=epsilon * 1e12,
         ripple_uv=ripple * 1e6,
-        start_vctrl_v=start,
-        fitted_vctrl_v=fitted,
-        ring_band=ring_band,
-        loop_ring_ghz=loop_ring / 1e9,
+        start_vctrl_v=vstart,
+        fitted_vctrl_v=start.fitted,
+        ring_band=start.ring_band,
+        loop_ring_ratio=start.ratio,
         vctrl_balance_v=final.vctrl,
         start_residual_fc=final.filter_charge * 1e15,
         start_residual_widths_fc=final.width_charge * 1e15,
         start_residual_settled_fc=final.settled * 1e15,
         first_residual_fc=history[0].settled * 1e15,
+        first_gain_fc_per_mv=first.get("gain", math.nan) * 1e12,
         balance_runs=len(history),
-        band=band,
-        kvco_mhz_per_v=gain / 1e6,
+        read_from=run["read_from"],
+        band=start.band,
+        kvco_mhz_per_v=start.chord / 1e6,
+        kvco_balance_mhz_per_v=kvco / 1e6,
+        pump_gain_fc_per_ps=pump * 1e3,
         icp_ua=float(np.mean(currents)) * 1e6,
         c1_pf=capacitance[0] * 1e12,
         c2_pf=capacitance[1] * 1e12,
-        centre_ghz=centre / 1e9,
+        centre_ghz=start.centre / 1e9,
     )
 
 
 FIGURES = (("beta", ""), ("delta_t", "ps"), ("correction", "ps"), ("ripple", "uv"), ("start_vctrl", "v"),
            ("vctrl_balance", "v"), ("start_residual", "fc"), ("start_residual_widths", "fc"),
-           ("start_residual_settled", "fc"), ("first_residual", "fc"), ("balance_runs", ""), ("band", ""),
-           ("kvco", "mhz_per_v"), ("fitted_vctrl", "v"), ("ring_band", ""), ("loop_ring", "ghz"), ("icp", "ua"),
-           ("c1", "pf"), ("c2", "pf"))
+           ("start_residual_settled", "fc"), ("first_residual", "fc"), ("first_gain", "fc_per_mv"),
+           ("balance_runs", ""), ("read_from", ""), ("band", ""), ("kvco", "mhz_per_v"),
+           ("kvco_balance", "mhz_per_v"), ("fitted_vctrl", "v"), ("ring_band", ""), ("loop_ring_ratio", ""),
+           ("pump_gain", "fc_per_ps"), ("icp", "ua"), ("c1", "pf"), ("c2", "pf"))
 
 
 def print_figures(results, suffix):
@@ -118,9 +129,12 @@ def print_figures(results, suffix):
     figure(f"correction_sign{suffix}", results["correction_sign"])
     figure(f"spur{suffix}_dbc", results["spur"])
     figure(f"spur_fm{suffix}_dbc", results["spur_fm"])
+    figure(f"spur_correction{suffix}_dbc", results["spur_correction"])
     for stem, unit in FIGURES:
         key = f"{stem}_{unit}" if unit else stem
-        figure(f"{stem}{suffix}_{unit}" if unit else f"{stem}{suffix}", results[key])
+        # the ring alone's fitted vctrl and the first step's gain exist only where there is one
+        if math.isfinite(results[key]):
+            figure(f"{stem}{suffix}_{unit}" if unit else f"{stem}{suffix}", results[key])
 
 
 def close_ratio(header, netlist, folder, vdd, ratio, offset):
@@ -129,10 +143,11 @@ def close_ratio(header, netlist, folder, vdd, ratio, offset):
     lines = []
     loop = balance.Loop(header, netlist, folder, vdd, ratio=ratio)
     try:
-        results = corner_run(loop, offset, lines.append)
-    except MeasurementError as error:
-        return None, loop.cpu, loop.runs, lines, str(error)
-    return results, loop.cpu, loop.runs, lines, None
+        results, error = corner_run(loop, offset, lines.append), None
+    except MeasurementError as failure:
+        results, error = None, str(failure)
+    loop.close()
+    return results, loop.cpu, loop.runs, lines, error
 
 
 def main():

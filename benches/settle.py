@@ -1,7 +1,9 @@
 """Settling run of the whole transistor loop at 1.0 GHz from its own balance point.
 
 The divider reset and the loop enable are released once near the start, with the ring already injection
-locked. Every control line is static after that, so no logic acts in the measured part of the run.
+locked. Every control line is static after that, so no logic acts in the measured part of the run. The run
+that ends the balance search goes on with the reference stepped late, at 5 ps time points throughout, until
+the injection's correction is quiet.
 """
 
 import argparse
@@ -16,48 +18,75 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from ammolite import balance, loopdeck, measure  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 
-STEP_CYCLE = 12
 STEP_PS = 100
 QUIET_PS = 0.5
 QUIET_CYCLES = 20
 SPUR_CYCLES = 10
-RUN_LENGTHS = (36, 56)
+# the correction is judged after every cycle from QUIET_CYCLES on after the step, at most AFTER_MOST of them
+AFTER_MOST = 56
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
+# fine gain and beta for the first step where neither the curve nor the first run's decay gives one
+GAIN_GUESS = 150e6
+BETA_GUESS = 0.4
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def settle(loop, band, vctrl, timing):
-    """Runs from the balance point with the reference stepped late by STEP_PS, until the correction is quiet."""
-    controls = timing.controls(loop.vdd)
-    for length in RUN_LENGTHS:
-        cycles = STEP_CYCLE + length
-        edges = timing.edges(cycles, STEP_CYCLE, STEP_PS * 1e-12)
-        fine_from = edges[-QUIET_CYCLES - 3] - 2e-9
-        time, vectors = loop.simulate(f"settle{length}", band, vctrl, edges, edges[-1] + 2e-9, controls,
-                                      fine_from=fine_from)
-        out = loop.edges(time, vectors, "clk_out")
-        corrections = measure.corrections(out, edges[STEP_CYCLE - 1:], balance.RATIO)
-        quiet = 0
-        for change in np.abs(np.diff(corrections)):
-            quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
-        if quiet >= QUIET_CYCLES:
-            return time, vectors, out, edges, corrections
-        print(f"# settle run of {length} cycles ended with {quiet} of {QUIET_CYCLES} quiet cycles")
-    raise MeasurementError("the injection's correction did not settle within the longest run")
+class Step:
+    """The reference of the settle run: every edge STEP_PS later once the source vstep is altered to 1."""
+
+    cycles = AFTER_MOST + 1
+
+    @staticmethod
+    def edges(edges):
+        return np.asarray(edges) + STEP_PS * 1e-12
 
 
-def pull_fraction(out, edges):
+def quiet_cycles(corrections):
+    """Cycles at the end whose correction changed by less than QUIET_PS from the cycle before."""
+    quiet = 0
+    for change in np.abs(np.diff(corrections)):
+        quiet = quiet + 1 if change < QUIET_PS * 1e-12 else 0
+    return quiet
+
+
+def settle(loop, reading):
+    """Go on with the balanced run: the reference steps late after its read cycles, and the run ends once the
+    correction has been quiet for QUIET_CYCLES cycles. Returns the run, its reference edges and the cycle of the
+    step."""
+    staged = reading.run["staged"]
+    quiet = 0
+    held = reading.run["timing"].edges(balance.SETTLE_MOST + balance.CHECK_CYCLES + Step.cycles)
+    step_cycle = reading.run["cycles"] + 1
+    edges = np.concatenate([held[:step_cycle], Step.edges(held[step_cycle:])])
+    try:
+        # the balanced run stands 2 ns after its last reference edge, where both sources are high
+        staged.alter("vstep", 1)
+        for cycles in range(step_cycle + QUIET_CYCLES, min(step_cycle + AFTER_MOST, edges.size - 1) + 1):
+            time, vectors = staged.run_to(edges[cycles] + 2e-9)
+            out = loop.edges(time, vectors, "clk_out")
+            corrections = measure.corrections(out, edges[step_cycle - 1:cycles + 1], balance.RATIO)
+            quiet = quiet_cycles(corrections)
+            if quiet >= QUIET_CYCLES:
+                run = dict(time=time, vectors=vectors, out=out, edges=edges[:cycles + 1], corrections=corrections)
+                return run, step_cycle
+    finally:
+        reading.cpu = loop.finish(staged)
+    raise MeasurementError(f"the injection's correction was quiet for only {quiet} of {QUIET_CYCLES} cycles"
+                           f" {AFTER_MOST} cycles after the step")
+
+
+def pull_fraction(out, edges, step_cycle):
     """beta, the share of the phase error that one injection removes, from the response to the step.
 
     The phase error of each cycle is the first output edge's offset from its reference edge, less its
     settled value. beta is one less the median ratio of successive errors while the error lies between 5 and
     60 ps, where the phase response is read at its operating point.
     """
-    references = edges[STEP_CYCLE - 1:]
+    references = edges[step_cycle - 1:]
     starts = measure.boundaries(out, references)
     offsets = np.array([out[np.searchsorted(out, start)] - edge for start, edge in zip(starts, references)])
     error = np.median(offsets[-QUIET_CYCLES // 2:]) - offsets
@@ -78,32 +107,41 @@ def main():
     loop = balance.Loop(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
                         float(os.environ["SIGNOFF_VDD"]), views)
 
-    vpreset = loop.vdd / 2
-    if args.band is None:
-        band, table = balance.find_band(loop, vpreset)
-        gain, centre = balance.tuning_gain(loop, band, vpreset)
-        start = vpreset + (balance.TARGET - centre) / gain
-        print(f"# band {band} at {centre / 1e9:.4f} GHz, {gain / 1e6:.1f} MHz/V, first vctrl {start:.4f} V")
-    else:
-        band, gain, start = args.band, float("nan"), args.vctrl
-
-    timing, offset = balance.align(loop, band, start)
+    start = balance.ring_start(loop, print, args.band)
+    spent = [loop.cpu]
+    vstart = args.vctrl if args.vctrl is not None else start.start
+    timing, offset = balance.align(loop, start.band, vstart)
+    timing = timing.with_error(balance.START_ERROR)
+    spent.append(loop.cpu)
     print(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {offset * 1e12:+.1f} ps from refd")
-    currents = balance.pump_currents(loop, start)
-    capacitance = balance.filter_capacitance(loop, start)
-    estimate = balance.charge_gain(loop, gain if np.isfinite(gain) else 150e6, currents)
-    reading, history = balance.balance_search(loop, band, start, timing, currents, capacitance, estimate, TOLERANCE)
-    vctrl = reading.vctrl
+    currents = balance.pump_currents(loop, vstart)
+    capacitance = balance.filter_capacitance(loop, vstart)
+    pump = balance.pump_gain(loop, vstart)
+    spent.append(loop.cpu)
+    print(f"# pump {pump * 1e3:.5f} fC a cycle per ps of fb lateness")
+    print(f"# CPU: band and start {spent[0]:.0f} s, alignment {spent[1] - spent[0]:.0f} s, pump and filter"
+          f" {spent[2] - spent[1]:.0f} s")
 
-    time, vectors, out, edges, corrections = settle(loop, band, vctrl, timing)
+    def first_gain(reading):
+        beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
+        return balance.measured_gain(loop, pump, start.curve.gain(reading.vctrl), beta)
+
+    reading, history = balance.balance_search(loop, start.band, vstart, timing, currents, capacitance, first_gain,
+                                              TOLERANCE, read_cycles=balance.CHECK_CYCLES, stepped=Step(),
+                                              pump=pump)
+    run, step_cycle = settle(loop, reading)
+    print(f"# settle: step on cycle {step_cycle}, quiet after {run['edges'].size - 1 - step_cycle} cycles,"
+          f" {reading.cpu:.0f} s for the whole run")
+
+    out, edges, time, vectors = run["out"], run["edges"], run["time"], run["vectors"]
     end_filter = float(np.mean(balance.filter_charges(time, vectors, edges, capacitance, SPUR_CYCLES)))
     end_widths = float(np.mean(balance.pump_charges(loop, time, vectors, edges, currents, SPUR_CYCLES)))
     counts = measure.cycles_per_ref(out, edges[-QUIET_CYCLES - 1:])
     spur_edges = edges[-SPUR_CYCLES - 1:]
     window = out[(out >= spur_edges[0]) & (out < spur_edges[-1])]
     spur = measure.spur_dbc(window, loopdeck.FREF)
-    beta = pull_fraction(out, edges)
-    epsilon = float(np.mean(corrections[-SPUR_CYCLES:]))
+    beta = pull_fraction(out, edges, step_cycle)
+    epsilon = float(np.mean(run["corrections"][-SPUR_CYCLES:]))
 
     for count in counts:
         figure("cycles_per_ref", count)
@@ -117,10 +155,12 @@ def main():
     figure("end_residual_fc", end_filter * 1e15)
     figure("end_residual_widths_fc", end_widths * 1e15)
     figure("balance_runs", len(history))
-    figure("vctrl_balance_v", vctrl)
-    figure("band", band)
-    if args.band is None:
-        figure("kvco_mhz_per_v", gain / 1e6)
+    figure("settle_cycles", edges.size - 1 - step_cycle)
+    figure("vctrl_balance_v", reading.vctrl)
+    figure("band", start.band)
+    figure("kvco_mhz_per_v", start.chord / 1e6)
+    figure("kvco_balance_mhz_per_v", start.curve.gain(reading.vctrl) / 1e6)
+    figure("pump_gain_fc_per_ps", pump * 1e3)
     figure("icp_ua", float(np.mean(currents)) * 1e6)
     figure("c1_pf", capacitance[0] * 1e12)
     figure("c2_pf", capacitance[1] * 1e12)

@@ -7,7 +7,7 @@ Usage:
 
 HEADER and NETLIST are the header.spice and cells.spice of a corner-bench run at one corner. Each point runs
 the corner bench's flow (alignment, Newton balance search, ten cycles at 5 ps) at N = 10 in a folder of its
-own under FOLDER, with the band and fine gain given by --band, --gain and --centre from that run. A skew is
+own under FOLDER, with the band given by --band from that run. A skew is
 made on a copy of the cells: the gate of a kit nfet on refd inside injpulse, its length chosen from
 `calibrate`, which measures the refd delay against that length. Nothing of this reaches the product netlists.
 """
@@ -83,14 +83,16 @@ def refd_delay(header, netlist, folder, length):
     return float(found.group(1))
 
 
-def one_point(header, netlist, folder, offset, ring):
+def one_point(header, netlist, folder, offset, band):
     spice_folder(folder)
     loop = balance.Loop(str(header), str(netlist), folder, vdd_of(header))
     lines = []
     try:
-        results = corner.corner_run(loop, offset, lines.append, ring=ring)
+        results = corner.corner_run(loop, offset, lines.append, band=band)
     except measure.MeasurementError as error:
+        loop.close()
         return dict(error=str(error), log=lines, cpu=loop.cpu)
+    loop.close()
     results["cpu"] = loop.cpu
     results["log"] = lines
     return results
@@ -112,9 +114,7 @@ def main():
     parser.add_argument("netlist")
     parser.add_argument("folder")
     parser.add_argument("points", type=float, nargs="*")
-    parser.add_argument("--band", type=int)
-    parser.add_argument("--gain", type=float, help="fine gain, Hz/V")
-    parser.add_argument("--centre", type=float, help="band frequency at vpreset, Hz")
+    parser.add_argument("--band", type=int, help="band of the loop runs, which skips the band search")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     header, netlist, folder = Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.folder).resolve()
@@ -126,17 +126,16 @@ def main():
             print(f"load l = {length} um: refd delay {delay * 1e12:.2f} ps, skew {(delay - delays[0]) * 1e12:+.2f} ps")
         return
 
-    ring = (args.band, args.gain, args.centre) if args.band is not None else None
     jobs = {}
     with ProcessPoolExecutor(max_workers=args.jobs) as pool:
         for point in args.points:
             if args.mode == "skew":
                 cells = skewed_netlist(netlist, point, folder / f"cells_skew_{point:g}.spice")
                 jobs[f"load l = {point:g} um"] = pool.submit(one_point, header, cells, folder / f"skew_{point:g}", 0.0,
-                                                             ring)
+                                                             args.band)
             else:
                 jobs[f"start {point:+g} mV"] = pool.submit(one_point, header, netlist, folder / f"start_{point:+g}",
-                                                           point * 1e-3, ring)
+                                                           point * 1e-3, args.band)
         for name, job in jobs.items():
             results = job.result()
             for line in results["log"]:

@@ -163,34 +163,143 @@ class LinearLoop:
     ratio = 10
 
 
-def linear_search(monkeypatch, root, slope, start, estimate):
-    def run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
-        return dict(vctrl=vctrl, fine=fine_cycles)
+def reading_at(vctrl, charge, complete=True, resolution=0.0, lock=0.2e-9):
+    reading = balance.Reading(vctrl, charge, charge, charge, dict(vctrl=vctrl))
+    reading.complete = complete
+    reading.resolution = resolution
+    reading.lock = lock
+    reading.beta = 0.4
+    return reading
 
-    def read(loop, run, cycles, currents, capacitance, vctrl):
-        charge = slope * (vctrl - root)
-        return balance.Reading(vctrl, charge + 0.004e-15, charge * 0.8, charge, run)
 
-    monkeypatch.setattr(balance, "locked_run", run)
-    monkeypatch.setattr(balance, "read_charge", read)
-    return balance.balance_search(LinearLoop(), 16, start, None, None, None, estimate, 0.01e-15, fine_cycles=10,
-                                  report=lambda line: None)
+def staged_search(monkeypatch, charge_at, start, gain, tolerance=0.02e-15, complete=lambda vctrl: True, **options):
+    """balance_search over runs of the corner bench's kind, each reading charge_at(vctrl)."""
+    timings = []
+
+    def run(loop, band, vctrl, timing, read_cycles, name, currents, capacitance, tolerance, stepped=None):
+        timings.append(timing)
+        return reading_at(vctrl, charge_at(vctrl), complete(vctrl))
+
+    monkeypatch.setattr(balance, "balance_run", run)
+    timing = balance.Timing(2e-9, 0.7e-9, 1, balance.START_ERROR, 0.2e-9)
+    final, history = balance.balance_search(LinearLoop(), 16, start, timing, None, None, gain, tolerance,
+                                            read_cycles=10, report=lambda line: None, **options)
+    return final, history, timings
 
 
 @pytest.mark.parametrize("start", [0.86, 0.90])
 def test_balance_search_finds_the_root_from_either_side(monkeypatch, start):
     # the estimate is 2.5 times too small, as the pump's charge gain can make it
-    final, history = linear_search(monkeypatch, 0.8803, -0.016e-15 / 1e-3, start, -0.0064e-15 / 1e-3)
+    final, history, _ = staged_search(monkeypatch, lambda v: -0.016e-15 / 1e-3 * (v - 0.8803), start,
+                                      -0.0064e-15 / 1e-3, tolerance=0.01e-15)
     assert abs(final.settled) < 0.01e-15
     assert final.vctrl == pytest.approx(0.8803, abs=1e-3)
-    assert final.run["fine"] == 10
+    assert final.complete
     assert len(history) <= 4
 
 
 def test_balance_search_fails_when_it_cannot_converge(monkeypatch):
     with pytest.raises(MeasurementError):
         # a charge that rises with vctrl drives the steps away from the root
-        linear_search(monkeypatch, 0.88, +0.016e-15 / 1e-3, 0.90, -0.016e-15 / 1e-3)
+        staged_search(monkeypatch, lambda v: 0.016e-15 / 1e-3 * (v - 0.88), 0.90, -0.016e-15 / 1e-3)
+
+
+def test_a_run_stopped_early_is_never_the_final_one(monkeypatch):
+    # every run reads within the tolerance, but only the runs from the third on hold their read cycles
+    calls = []
+
+    def complete(vctrl):
+        calls.append(vctrl)
+        return len(calls) >= 3
+
+    final, history, _ = staged_search(monkeypatch, lambda v: 0.005e-15, 0.9, -0.02e-12, complete=complete)
+    assert len(history) == 3 and final.complete
+
+
+def test_a_scattered_run_is_balanced_within_what_it_resolves(monkeypatch):
+    def run(loop, band, vctrl, timing, read_cycles, name, currents, capacitance, tolerance, stepped=None):
+        # 0.03 fC off with 0.02 fC of standard error
+        return reading_at(vctrl, 0.03e-15, resolution=0.02e-15)
+
+    monkeypatch.setattr(balance, "balance_run", run)
+    timing = balance.Timing(2e-9, 0.7e-9, 1, balance.START_ERROR, 0.2e-9)
+    final, history = balance.balance_search(LinearLoop(), 27, 0.994, timing, None, None, -0.1e-12, 0.02e-15,
+                                            read_cycles=10, report=lambda line: None)
+    assert len(history) == 1 and final.complete
+
+
+def test_balance_search_closes_in_on_a_root_beside_a_flat_stretch(monkeypatch):
+    def charge_at(vctrl):
+        # falling 0.02 fC per mV to +0.03 fC at 0.9070 V, then 0.2 fC per mV
+        flat = 0.03e-15 - 0.02e-15 * (vctrl - 0.9070) / 1e-3
+        return flat if vctrl < 0.9070 else flat - 0.2e-15 * (vctrl - 0.9070) / 1e-3
+
+    final, history, _ = staged_search(monkeypatch, charge_at, 0.9087, -0.05e-12)
+    assert abs(final.settled) < 0.02e-15 and final.complete
+    assert len(history) <= 8
+
+
+def test_the_first_step_takes_the_gain_for_the_first_run(monkeypatch):
+    seen = []
+
+    def gain(reading):
+        seen.append(reading.vctrl)
+        return -0.016e-15 / 1e-3
+
+    final, history, _ = staged_search(monkeypatch, lambda v: -0.016e-15 / 1e-3 * (v - 0.8803), 0.87, gain)
+    assert seen == [0.87]
+    # an exact gain lands on the root in one step
+    assert len(history) == 2 and final.vctrl == pytest.approx(0.8803, abs=1e-6)
+
+
+@pytest.mark.parametrize("step", [+2e-3, -2e-3])
+def test_each_run_is_placed_where_the_pump_gain_says_it_will_lock(monkeypatch, step):
+    # 0.02 fC a cycle per mV and 0.005 fC per ps of fb lateness: the counted edge moves 4 ps per mV, earlier
+    # as vctrl rises
+    slope, pump = -0.02e-15 / 1e-3, 0.005e-15 / 1e-12
+    root = 0.9 + step
+    final, history, timings = staged_search(monkeypatch, lambda v: slope * (v - root), 0.9, slope, pump=pump)
+    assert len(timings) == 2
+    assert timings[1].lock - timings[0].lock == pytest.approx(-4e-12 * step / 1e-3, rel=1e-6)
+    # the reference edges move with the lock, the divider release keeps its place against the ring
+    assert timings[1].first_edge - timings[0].first_edge == pytest.approx(-(timings[1].lock - timings[0].lock))
+    assert timings[1].release_offset - timings[0].release_offset == pytest.approx(timings[1].lock - timings[0].lock)
+
+
+class ShortLoop:
+    ratio = 10
+
+    def __init__(self):
+        self.runs = []
+
+    def simulate(self, *arguments, **options):
+        raise AssertionError("not used")
+
+
+def test_the_agree_benchs_short_runs_are_read_as_before(monkeypatch):
+    def run(loop, band, vctrl, timing, cycles, name):
+        assert cycles == balance.BALANCE_CYCLES
+        return dict(vctrl=vctrl)
+
+    def read(loop, run, cycles, currents, capacitance, vctrl):
+        charge = -0.02e-15 / 1e-3 * (vctrl - 0.88)
+        return balance.Reading(vctrl, charge, charge, charge, run)
+
+    monkeypatch.setattr(balance, "locked_run", run)
+    monkeypatch.setattr(balance, "read_charge", read)
+    final, history = balance.balance_search(LinearLoop(), 16, 0.87, None, None, None, -0.02e-12, 0.02e-15,
+                                            report=lambda line: None)
+    assert final.vctrl == pytest.approx(0.88, abs=1e-3) and len(history) == 2
+
+
+def test_measured_gain_is_negative_and_follows_beta_and_the_ring_slope():
+    class Ten:
+        ratio, target = 10, 1e9
+
+    gain = balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.4)
+    assert gain == pytest.approx(-0.006e-3 * 1.5 * 10 * 150e6 / 1e18)
+    assert balance.measured_gain(Ten(), 0.006e-3, 300e6, 0.4) == pytest.approx(2 * gain)
+    assert balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.6) == pytest.approx(gain * (0.4 / 0.6) / 1.5)
 
 
 def test_charge_gain_estimate_is_negative_and_scales_with_ratio():
@@ -235,40 +344,89 @@ def test_settled_value_fails_on_short_or_garbled_series():
         loopmeasure.settled_value([1.0, float("nan"), 2.0])
 
 
-def test_a_scattered_fine_run_is_balanced_within_what_it_resolves(monkeypatch):
-    def run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
-        return dict(vctrl=vctrl, fine=fine_cycles)
-
-    def read(loop, run, cycles, currents, capacitance, vctrl):
-        # the coarse run reads within the tolerance, the fine one 0.03 fC off with 0.02 fC of standard error
-        charge = 0.005e-15 if not run["fine"] else 0.03e-15
-        reading = balance.Reading(vctrl, charge, charge, charge, run)
-        reading.resolution = 0.02e-15 if run["fine"] else 0.0
-        return reading
-
-    monkeypatch.setattr(balance, "locked_run", run)
-    monkeypatch.setattr(balance, "read_charge", read)
-    final, history = balance.balance_search(LinearLoop(), 27, 0.994, None, None, None, -0.1e-12, 0.02e-15,
-                                            fine_cycles=10, report=lambda line: None)
-    assert len(history) == 2 and final.run["fine"] == 10
 
 
-def test_balance_search_closes_in_on_a_root_beside_a_flat_stretch(monkeypatch):
-    def charge_at(vctrl):
-        # falling 0.02 fC per mV to +0.03 fC at 0.9070 V, then 0.2 fC per mV
-        flat = 0.03e-15 - 0.02e-15 * (vctrl - 0.9070) / 1e-3
-        return flat if vctrl < 0.9070 else flat - 0.2e-15 * (vctrl - 0.9070) / 1e-3
+# tuning curve
 
-    def run(loop, band, vctrl, timing, cycles, name, fine_cycles=0):
-        return dict(vctrl=vctrl, fine=fine_cycles)
+def knee(vctrl):
+    """A band that tunes at 50 MHz/V up to 0.9 V and at 300 MHz/V above, rounded over 0.1 V."""
+    vctrl = np.asarray(vctrl, dtype=float)
+    return 0.95e9 + 50e6 * (vctrl - 0.5) + 250e6 * 0.05 * np.log1p(np.exp((vctrl - 0.9) / 0.05))
 
-    def read(loop, run, cycles, currents, capacitance, vctrl):
-        charge = charge_at(vctrl)
-        return balance.Reading(vctrl, charge, charge, charge, run)
 
-    monkeypatch.setattr(balance, "locked_run", run)
-    monkeypatch.setattr(balance, "read_charge", read)
-    final, history = balance.balance_search(LinearLoop(), 15, 0.9087, None, None, None, -0.05e-12, 0.02e-15,
-                                            fine_cycles=10, report=lambda line: None)
-    assert abs(final.settled) < 0.02e-15 and final.run["fine"] == 10
-    assert len(history) <= 8
+def test_tuning_curve_reads_frequency_slope_and_inverse():
+    points = balance.TUNING_VCTRL
+    curve = loopmeasure.TuningCurve(points, knee(points))
+    for vctrl in (0.55, 0.87, 1.24):
+        assert curve.frequency(vctrl) == pytest.approx(float(knee(vctrl)), rel=5e-4)
+    # the slope tells the flat part from the steep one
+    assert curve.gain(0.6) == pytest.approx(50e6, rel=0.1)
+    assert curve.gain(1.2) == pytest.approx(300e6, rel=0.1)
+    assert curve.vctrl_for(curve.frequency(1.05)) == pytest.approx(1.05, abs=1e-6)
+
+
+def test_tuning_curve_fails_on_a_frequency_that_falls():
+    frequencies = knee(balance.TUNING_VCTRL)
+    frequencies[4], frequencies[5] = frequencies[5], frequencies[4]
+    with pytest.raises(MeasurementError, match="does not rise"):
+        loopmeasure.TuningCurve(balance.TUNING_VCTRL, frequencies)
+
+
+def test_tuning_curve_fails_outside_its_points_and_on_garbled_input():
+    curve = loopmeasure.TuningCurve(balance.TUNING_VCTRL, knee(balance.TUNING_VCTRL))
+    with pytest.raises(MeasurementError):
+        curve.gain(1.35)
+    with pytest.raises(MeasurementError):
+        curve.vctrl_for(2e9)
+    with pytest.raises(MeasurementError):
+        loopmeasure.TuningCurve(balance.TUNING_VCTRL, [1e9] * 8 + [float("nan")])
+    with pytest.raises(MeasurementError):
+        loopmeasure.TuningCurve(balance.TUNING_VCTRL[:3], knee(balance.TUNING_VCTRL[:3]))
+
+
+# decay of the start error
+
+def test_decayed_waits_for_two_small_changes_in_either_direction():
+    decay = 0.2e-9 - 40e-12 * 0.6 ** np.arange(12)
+    # changes of 0.45 and 0.27 ps, then 0.27 and 0.16 ps
+    assert not loopmeasure.decayed(decay[:10], 0.3e-12)
+    assert loopmeasure.decayed(decay[:11], 0.3e-12)
+    assert loopmeasure.decayed(2 * 0.2e-9 - decay[:11], 0.3e-12)
+    assert not loopmeasure.decayed(2 * 0.2e-9 - decay[:10], 0.3e-12)
+
+
+def test_decayed_fails_on_short_or_garbled_offsets():
+    with pytest.raises(MeasurementError):
+        loopmeasure.decayed([1e-12, 2e-12], 0.3e-12)
+    with pytest.raises(MeasurementError):
+        loopmeasure.decayed([1e-12, float("nan"), 2e-12, 2e-12], 0.3e-12)
+
+
+# charge of a current window and the correction's spur
+
+def test_window_charge_of_a_pulse_and_of_part_of_it():
+    time = np.linspace(0, 10e-9, 2001)
+    current = np.where((time >= 2e-9) & (time < 2.2e-9), 5e-6, 0.0) - np.where(time >= 6e-9, 1e-6, 0.0)
+    assert loopmeasure.window_charge(time, current, 1e-9, 5e-9) == pytest.approx(1e-15, rel=0.03)
+    assert loopmeasure.window_charge(time, current, 7e-9, 9e-9) == pytest.approx(-2e-15, rel=1e-9)
+    assert loopmeasure.window_charge(time, current, 2e-9, 2.1e-9) == pytest.approx(0.5e-15, rel=0.03)
+
+
+def test_window_charge_fails_outside_the_run_and_on_garbled_input():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        loopmeasure.window_charge(time, np.zeros(101), 5e-9, 11e-9)
+    broken = np.zeros(101)
+    broken[3] = float("inf")
+    with pytest.raises(MeasurementError):
+        loopmeasure.window_charge(time, broken, 1e-9, 2e-9)
+
+
+def test_correction_spur_of_known_corrections_either_sign():
+    assert loopmeasure.correction_spur_dbc(1e9, 31.62e-12) == pytest.approx(-30.0, abs=0.01)
+    assert loopmeasure.correction_spur_dbc(1e9, -15.81e-12) == pytest.approx(-36.02, abs=0.01)
+    assert loopmeasure.correction_spur_dbc(0.8e9, 31.62e-12) == pytest.approx(-31.94, abs=0.01)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_spur_dbc(1e9, 0.0)
+    with pytest.raises(MeasurementError):
+        loopmeasure.correction_spur_dbc(1e9, float("nan"))

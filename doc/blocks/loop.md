@@ -5,38 +5,61 @@ cell, the clock spine as five RC sections and 0.5 pF of pins, and the reference 
 edges. Each bench finds its own balance point first, because the control voltage of the injection-locked
 loop settles in about 100 us, far beyond a transistor run. The control lines are static once the divider
 reset and the loop enable have been released near the start of each run, so no logic acts in the read
-cycles.
+cycles. Every run that the figures or the balance come from steps at most 5 ps from its start, 200 time
+points an output cycle at 1.0 GHz, with trap integration.
 
 ## Corner run
 
 The corner bench (`benches/corner.py`, bench corner) runs N = 10 at each corner and in each mismatch sample,
-and N = 8 as well at tt_27c_1v80.
+and N = 8 as well at tt_27c_1v80, each ratio in its own process.
 
-1. The ring alone, with its bias block and real loads and the dividers held in reset, runs free at the
-   preset vctrl (vdd/2). A bisection over the band code finds the band nearest N·fref, and runs at
-   vctrl ± 0.1 V give its fine gain. All these runs share one ngspice process.
-2. The ring inside the loop deck runs free with only the start pulse, the divider in reset and the pump
-   open, at the preset vctrl and then at the vctrl that the fine gain predicts for N·fref. This gives the
-   start. Where that ring misses N·fref by more than 1.5 % at the preset vctrl, the next band towards the
-   target is tried while it comes nearer. Under mismatch each deck draws its own devices, so the ring
-   alone and the ring of the loop deck are two samples.
-3. An open-loop run of 12 reference cycles with the divider in reset injection-locks the ring from its
-   start. It gives the ring's phase before the first injection and the offset of the counted edge, which
-   must hold within 10 ps over the last four cycles (else the run is repeated with 24 cycles). Every later
-   run places its first reference edge where the ring already is, 40 ps late, so that it starts in lock with
-   a known phase error whose decay gives beta. A second open-loop run moves the divider release by the whole
-   ring periods that put fb within half a period of refd.
-4. The pump's source and sink currents come from an operating point of the pump fed by the bias block, and
-   C1 and C2 from a small-signal run of the lpf cell at the corner.
-5. Closed-loop runs of 8 cycles and 4 read cycles move vctrl by Newton steps on the net charge into the
-   filter, and by regula falsi with Illinois halving once two runs bracket the balance. The run that ends
-   the search holds 16 cycles before ten read cycles at 5 ps time points, and every figure comes from those
-   ten cycles.
+1. The ring alone, with its bias block and real loads and the dividers held in reset, runs free in one ngspice
+   session at a 16.7 ps step (20 ps at N = 8). A bisection over the band code at the preset vctrl (vdd/2)
+   finds the band nearest N·fref, runs at vctrl ± 0.1 V give its chord gain about the preset, and runs at
+   the nine vctrl points from 0.5 to 1.3 V give the band's tuning curve, a monotone piecewise cubic (scipy's
+   PchipInterpolator).
+2. The ring of the loop deck runs free at 5 ps where the curve puts N·fref, with only the start pulse, the
+   divider in reset and the pump open. The ratio of the two rings scales the curve, and the run starts where
+   the scaled curve meets N·fref. Where the scaled curve misses N·fref by more than 1.5 % at the preset
+   vctrl, the next band towards the target is measured the same way while it comes nearer. Under mismatch
+   each deck draws its own devices, so the ring alone and the ring of the loop deck are two samples.
+3. An open-loop run with the divider in reset injection-locks the ring from its start. It pauses after every
+   cycle from the fifth and ends once the counted edge has held within 10 ps over four cycles, at most 24
+   cycles in. It gives the ring's phase before the first injection and the offset of the counted edge, which
+   place the first reference edge of every later run where the ring already is, 40 ps late, so that the run
+   starts in lock with a known phase error whose decay gives beta. A second open-loop run of three cycles
+   moves the divider release by the whole ring periods that put fb within half a period of refd.
+4. The pump's source and sink currents come from an operating point of the pump fed by the bias block, C1
+   and C2 from a small-signal run of the lpf cell at the corner, and the pump's charge gain from the PFD and
+   pump with the bias block, fb 8 ps early for three cycles and 8 ps late for three, at a 5 ps step.
+5. Locked runs of the whole loop at 5 ps move vctrl by Newton steps on the net charge into the filter, and by
+   regula falsi with Illinois halving once two runs bracket the balance. The first step takes its gain from
+   the pump's charge gain, the run's own beta and the slope of the tuning curve at the run's vctrl. Each later
+   run is placed where the last one locked, moved by the charge that the step should change over the pump's
+   charge gain, and starts 20 ps out of phase.
 
-The search stops when the charge that a run settles at is within 0.02 fC a cycle, or, in the final run,
-within twice the standard error of its ten cycle charges where that is larger. The model of the loop does
-not give the start here, because its fit takes about 6 minutes of CPU at a corner, half of this bench's
-budget.
+Every locked run runs in its own ngspice session, which pauses after each cycle from the eighth. A run whose
+charge over cycles 5 to 8 settles more than 0.08 fC a cycle from zero ends there. Otherwise it goes on until
+the first output edge after each reference edge has moved by less than 0.3 ps over each of two cycles, at
+most 20 cycles in, which leaves about half a picosecond of the start error. Ten read cycles follow. A run
+whose first four read cycles settle outside the tolerance ends after them. The search ends on the first run
+that holds all ten read cycles and settles within 0.02 fC a cycle, or within twice the standard error of its
+ten cycle charges where that is larger, and every figure comes from those ten cycles. Each pause puts a time
+point where it falls, after which ngspice takes one backward-Euler step, as it does at every corner of the
+reference source. The model of the loop does not give the start here, because its fit takes about 6 minutes
+of CPU at a corner.
+
+## Settle run
+
+The settle bench (`benches/settle.py`, bench settle) runs N = 10 at typical. It finds the band, the start, the
+timing and the balance as the corner bench does, but reads four cycles for the balance. Its deck holds a second
+reference source whose edges lie 100 ps later, and a behavioural source in the bench chooses between the two.
+The run that ends the balance search goes on without a restart: 2 ns after its last read cycle's reference
+edge, where both sources are high, the choice switches to the late edges, and the run pauses after every
+cycle from the 20th after the step. It ends once the injection's correction has changed by less than 0.5 ps
+from cycle to cycle over 20 cycles, and fails if that has not happened 56 cycles after the step. The count of
+each of the last 20 cycles, the spur and the correction of the last ten, and beta from the response to the
+step come from that run.
 
 ## Balance reading
 
@@ -44,16 +67,17 @@ The net charge of a reference cycle is read from the filter itself: C1 times the
 plus C2 times the change of vctrl, over cycles cut half a reference period before each reference edge, where
 no pump pulse is on. C1 and C2 come from the lpf cell at the corner (the current into vctrl and the voltage of
 the zero node at 100 kHz), so they follow the corner's MIM capacitance. The reading of the pump widths (pulse
-widths at vdd/2 times the pump's DC currents) is printed beside it. The two differ by 0.02 to 0.5 fC a cycle,
-so the widths reading cannot place the balance point to the tolerance.
+widths at vdd/2 times the pump's DC currents) is printed beside it. The two differ by 0.016 to 0.034 fC a
+cycle in the final runs at the three corners, so the widths reading cannot place the balance point to the
+tolerance.
 
 The charge of each cycle follows the phase error that the run starts with, which the injection shrinks by
-0.5 to 0.7 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
-of their last two changes where that ratio is below 0.7. A series whose last steps do not shrink that fast
-(a slow drift of about 0.001 fC a cycle at ss_125c_1v71, a scatter of about 0.03 fC at ff_m40c_1v89, a slow
-rise) is read by the mean of its later half. Against 20 ps, the
-5 ps time points change a cycle's reading by less than 0.0002 fC (tt_27c_1v80, one 30-cycle run read both
-ways).
+0.5 to 0.65 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
+of their last two changes where that ratio is below 0.7, and the mean of the later half of the cycles
+elsewhere. At a 20 ps step the charge of a cycle carries an error that jumps by about 0.04 fC between runs a
+fraction of a millivolt apart, twice the tolerance, and the ring runs slow (by about 0.07 % at N = 8 and
+tt_27c_1v80), which moves the balance point by 2 to 23 mV (doc/notes/loop-read-step.md). At 5 ps two runs 0.36 mV apart differ by the
+0.0075 fC that the slope around them gives.
 
 ## Figures
 
@@ -62,20 +86,28 @@ ways).
 | cycles_per_ref | output cycles in each of the ten read cycles, one line each |
 | correction_sign | 1 where in every read cycle the correction has the sign of the time that the ring, running free, would have lost against the reference, so that it removes it |
 | spur_dbc | reference spur from the clk_out edges of the read cycles |
-| spur_fm_dbc | narrow-band FM estimate from this corner's fine gain and the vctrl ripple at fref in the read cycles |
+| spur_fm_dbc | narrow-band FM estimate Kvco·Vm/(4π·fref), Kvco the slope of the tuning curve at the balance vctrl and Vm the vctrl ripple at fref in the read cycles |
+| spur_correction_dbc | the correction's own spur, 20·log10(f0·ε) for the mean correction ε of the read cycles |
 | beta | share of the start phase error removed per injection, from the decay of the first edge offset |
 | delta_t_ps | correction × (1 - beta) / beta |
 | correction_ps | mean correction of the read cycles |
 | start_residual_fc, start_residual_widths_fc | mean net charge per read cycle, from the filter and from the widths |
 | start_residual_settled_fc | the charge that the final run settles at |
 | first_residual_fc | settled charge of the first run, at the start |
+| first_gain_fc_per_mv | gain of the first Newton step |
+| balance_runs, read_from | runs of the search, and the cycle on which the final run's read cycles begin |
 | vctrl_balance_v, start_vctrl_v, fitted_vctrl_v | balance point, start, and the vctrl where the ring alone runs at N·fref |
-| band, ring_band, loop_ring_ghz | band of the loop runs, band that the ring alone chose, loop deck's ring at the preset vctrl |
-| kvco_mhz_per_v | fine gain of the ring alone |
+| band, ring_band, loop_ring_ratio | band of the loop runs, band that the ring alone chose, the loop deck's ring over the ring alone |
+| kvco_mhz_per_v | chord gain of the ring alone about the preset vctrl, ± 0.1 V |
+| kvco_balance_mhz_per_v | slope of the ring alone's tuning curve at the balance vctrl |
+| pump_gain_fc_per_ps | net pump charge a cycle per picosecond of fb lateness |
+| cpu_s, cpu_n8_s, cpu_total_s | CPU of ngspice at N = 10, at N = 8, and both |
 
 The N = 8 figures carry `_n8` after their stem (cycles_per_ref_n8, spur_n8_dbc, beta_n8, delta_t_n8_ps),
 and the project holds them in rows of its own at typical: exactly 8 cycles, a correction of the right sign,
-and a spur of at most -30 dBc.
+and a spur of at most -30 dBc. The settle bench prints cycles_per_ref for each of its last 20 cycles,
+spur_dbc, correction_ps, beta, delta_t_ps, the start residuals, end_residual_fc and end_residual_widths_fc of
+its last ten cycles, settle_cycles after the step, the balance runs, both gains, cpu_s and runs.
 
 ## Results
 
