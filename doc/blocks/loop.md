@@ -71,13 +71,13 @@ widths at vdd/2 times the pump's DC currents) is printed beside it. The two diff
 cycle in the final runs at the three corners, so the widths reading cannot place the balance point to the
 tolerance.
 
-The charge of each cycle follows the phase error that the run starts with, which the injection shrinks by
-0.5 to 0.65 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio
-of their last two changes where that ratio is below 0.7, and the mean of the later half of the cycles
-elsewhere. At a 20 ps step the charge of a cycle carries an error that jumps by about 0.04 fC between runs a
-fraction of a millivolt apart, twice the tolerance, and the ring runs slow (by about 0.07 % at N = 8 and
-tt_27c_1v80), which moves the balance point by 2 to 23 mV (doc/notes/loop-read-step.md). At 5 ps two runs 0.36 mV apart differ by the
-0.0075 fC that the slope around them gives.
+The charge of each cycle follows the phase error that the run starts with, which the injection shrinks by 0.5
+to 0.65 a cycle. The search therefore steps on the value that the cycle charges settle at, from the ratio of
+their last two changes where that ratio is below 0.7, and the mean of the later half of the cycles elsewhere.
+At a 20 ps step the charge of a cycle carries an error that jumps by about 0.04 fC between runs a fraction of
+a millivolt apart, twice the tolerance, and the ring runs slow (by about 0.07 % at N = 8 and tt_27c_1v80),
+which moves the balance point by 2 to 23 mV (doc/notes/loop-read-step.md). At 5 ps two runs 0.36 mV apart
+differ by the 0.0075 fC that the slope around them gives.
 
 ## Figures
 
@@ -111,8 +111,43 @@ its last ten cycles, settle_cycles after the step, the balance runs, both gains,
 
 ## Results
 
+Corner and settle benches of commit ae38dbf at 5 ps on the extracted ring and the cells of commit 4a8b48e, each
+from `signoff sim signoff/ammolite.toml BENCH --corner CORNER` with `--samples 0` (and `--samples 2` for the
+samples, of which sample 1 is given here), with other benches sharing the machine. Every run balanced and held
+its count in all ten read cycles, with a correction of the right sign. CPU is that of ngspice in each ratio's
+own process, one thread; at tt_27c_1v80 the two ratios ran at once. The band in parentheses is the one that
+the ring alone chose, and the FM estimate gives in parentheses the slope of the tuning curve that it used.
+
+| run | band | vctrl | counts | sign | correction | beta | delta t | spur | correction's spur | FM estimate | residual, filter / widths | runs | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 14 (14 alone) | 0.85598 V | 10 × 10 | 1 | -0.20 ps | 0.401 | -0.29 ps | -42.0 dBc | -74.1 dBc | -138.0 dBc (87.2 MHz/V) | +0.004 / -0.012 fC | 3 | 1189 s |
+| ss_125c_1v71 | 3 (3 alone) | 0.64602 V | 10 × 10 | 1 | +20.46 ps | 0.355 | +37.16 ps | -32.9 dBc | -33.8 dBc | -142.3 dBc (40.8 MHz/V) | +0.010 / -0.013 fC | 3 | 1197 s |
+| ff_m40c_1v89 | 29 (29 alone) | 0.97514 V | 10 × 10 | 1 | -15.91 ps | 0.490 | -16.55 ps | -35.0 dBc | -36.0 dBc | -154.3 dBc (158.3 MHz/V) | +0.006 / -0.012 fC | 3 | 1057 s |
+| tt_27c_1v80, N = 8 | 32 (32 alone) | 1.00203 V | 8 × 10 | 1 | -6.37 ps | 0.455 | -7.64 ps | -37.9 dBc | -45.9 dBc | -123.1 dBc (171.0 MHz/V) | +0.004 / -0.029 fC | 4 | 1315 s |
+| tt, sample 1 | 14 (14 alone) | 0.84945 V | 10 × 10 | 1 | +5.83 ps | 0.457 | +6.92 ps | -38.8 dBc | -44.7 dBc | -137.7 dBc (83.6 MHz/V) | +0.003 / +0.037 fC | 3 | 1004 s |
+
+The settle run at tt_27c_1v80 balanced at 0.85598 V in three runs (start residual +0.004 fC by the filter and
+-0.012 fC by the widths), stepped the reference on the 18th cycle, and held 10 output cycles in each of the
+last 20 reference cycles. Its correction was quiet 28 cycles after the step: spur -42.0 dBc, correction
+-0.10 ps, beta 0.410 from the step, delta t -0.15 ps, end residual +0.005 fC by the filter and -0.011 fC by
+the widths, 26 ngspice runs and 1237 s of CPU.
+
+Against the runs at a 20 ps step below, the balance moves by 2 to 23 mV and the figures at tt_27c_1v80 and
+ss_125c_1v71 stay within 0.5 dB, but at ff_m40c_1v89 the correction grows from -9.6 to -15.9 ps, the spur from
+-38.4 to -35.0 dBc, and delta t to -16.6 ps, over its 15 ps budget. The correction's own spur lies within 1 dB
+of the simulated one where the correction is 16 ps or more (ss_125c_1v71, ff_m40c_1v89), 6 to 8 dB below it
+at about 6 ps, and far below it at tt_27c_1v80, where the correction is -0.2 ps and the -42.0 dBc come from
+another part of the phase modulation. The FM estimate now takes the slope of the tuning curve at the balance,
+40.8 against the chord's 59.9 MHz/V at ss_125c_1v71, 87.2 against 124.2 MHz/V at tt_27c_1v80, 158.3 against
+160.8 MHz/V at ff_m40c_1v89 and 171.0 against 102.4 MHz/V at N = 8, where the balance lies above the curve's
+knee. It stays 85 dB or more below the simulated spur. The CPU of every run is two to three times the 450 s
+planned (doc/notes/loop-cpu-budget.md).
+
+## Results at a 20 ps step
+
 Corner bench on the extracted ring, from the CI run of commit 9b8b400 in a fresh clone (signoff run,
-2026-12-21): the drawn ring with its three-device injection switch, the quarter-scale pulse generator and the
+2026-12-21), every run at a 20 ps step throughout, read cycles included (doc/notes/loop-read-step.md): the
+drawn ring with its three-device injection switch, the quarter-scale pulse generator and the
 re-set tuning split. Every run balanced and held its count in all ten read cycles, with a correction of the
 right sign. CPU is that of each ratio's own process, one ngspice thread, with eight runs sharing the
 processor; at tt_27c_1v80 the two ratios ran at once. The band in parentheses is the one that the ring alone

@@ -9,11 +9,11 @@ cycles, and gave them a bracket of their own.
 
 Rerunning the coarse deck of 1.00515 V, and the same deck at 1.00479 V, showed that the read cycles were not
 the cause. At 1.00479 V cycles 9 to 12 read -0.020 to -0.016 fC, drifting on to the -0.014 to -0.012 fC of
-cycles 17 to 26 of the final run there, while at 1.00515 V they read -0.067 to -0.058 fC: 0.042 fC apart for 0.36 mV. Both decks at a 5 ps step
-read 0.0075 fC apart. Every run of that search, the final ones too, stepped at 20 ps
-(doc/notes/loop-read-step.md), and the charge error of that step jumps by about twice the 0.02 fC tolerance
-between runs a fraction of a millivolt apart. The search ended on the first run whose error happened to lie
-within the tolerance.
+cycles 17 to 26 of the final run there, while at 1.00515 V they read -0.067 to -0.058 fC: 0.042 fC apart for
+0.36 mV. Both decks at a 5 ps step read 0.0075 fC apart. Every run of that search, the final ones too, stepped
+at 20 ps (doc/notes/loop-read-step.md), and the charge error of that step jumps by about twice the 0.02 fC
+tolerance between runs a fraction of a millivolt apart. The search ended on the first run whose error happened
+to lie within the tolerance.
 
 ## Fix
 

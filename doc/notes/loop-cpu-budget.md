@@ -1,0 +1,66 @@
+# Loop: the corner and settle runs over their CPU budget
+
+CI must end within 120 minutes on two cores, so the plan holds each corner run to about 450 s of CPU, the nine
+corner runs of CI to about 4,000 s and the settle run to about 700 s. The profile of commit 4a8b48e at
+tt_27c_1v80 took 496 s at N = 10 and 836 s at N = 8. At N = 10 the ring alone took 42 s, the loop deck's ring
+30 s, the two alignment runs 103 s, three coarse balance runs of 12 cycles about 62 s each, and the final run
+of 26 cycles 132 s, most of it repeating cycles that the last coarse run had already made. Every one of those
+runs stepped at 20 ps, read cycles included (doc/notes/loop-read-step.md).
+
+## Changes
+
+The runs were cut where they repeated work or ran on after they had shown what the search needs.
+
+1. Every balance run is of one kind, at 5 ps time points from its start, and the run that meets the tolerance
+   gives every figure. No run is repeated to read figures.
+2. Each run has its own ngspice session, which pauses after every cycle from the eighth. A run whose charge
+   over cycles 5 to 8 lies more than 0.08 fC a cycle from zero stops there. Otherwise the read cycles start
+   once the start error has died away, and a run whose first four read cycles settle outside the tolerance
+   stops after them.
+3. The start comes from the ring alone's tuning curve through nine vctrl points and one run of the loop deck's
+   ring at 5 ps. The first Newton step uses the pump's measured charge gain (a 6-cycle run of the PFD and
+   pump, about 20 s), the run's own beta and the slope of the curve. Each later run is placed where the last
+   one locked, moved by the charge change that its step aims at, and starts 20 ps out of phase.
+4. The first alignment run pauses after every cycle from the fifth and ends once the counted edge has held
+   within 10 ps over four cycles. The second holds three cycles.
+5. The settle run is the balanced run, continued with the reference stepped late, and ends once the stop rule
+   holds.
+
+## What the read needs
+
+Every run starts 40 ps out of phase (20 ps once placed by an earlier run), and each injection removes beta of
+what is left, so n cycles leave 40·(1 - beta)^n. The figures tolerate about half a picosecond at the first read
+cycle. The first read cycle's correction then carries about beta times that, 0.2 ps, which cannot flip the sign
+of a settled correction larger than that (the smallest one, at tt_27c_1v80 and N = 10, is -0.20 ps, with the
+same sign as the remainder). The mean correction over ten cycles carries about a tenth of it, 0.05 ps, because
+the ten injections remove all of it. The charge reading extrapolates a geometric remainder away. From 40 ps,
+0.5 ps takes 6.3 cycles at beta 0.5, 8.6 at 0.4 and 12.3 at 0.3, so a fixed count would have to be set for the
+smallest beta. The run judges it itself: the read cycles start once the first output edge's offset has changed
+by less than 0.3 ps over each of two cycles, which leaves 0.3·(1 - beta)/beta, at most 0.55 ps for beta of 0.35
+or more. The final runs began their read cycles on cycle 11 at ff_m40c_1v89 (beta 0.49), 12 and 13 at
+tt_27c_1v80 and 15 at ss_125c_1v71 (beta 0.355). At tt_27c_1v80 and N = 10 the first read cycle's correction
+was -0.25 ps against -0.17 ps in the last.
+
+## Result
+
+CPU of ngspice, one thread, from `signoff sim signoff/ammolite.toml corner --corner CORNER --samples 0` with
+the bench code of commit ae38dbf and the cells of commit 4a8b48e, with other benches sharing the machine. The
+first column holds the ring alone and the loop deck's ring, the two alignment runs, and the pump and filter
+runs.
+
+| run | before the search | balance runs: cycles (CPU) | total | 20 ps profile or CI |
+|---|---|---|---|---|
+| tt_27c_1v80, N = 10 | 114 + 79 + 21 s | 9 (233 s), 17 (356 s), 23 (386 s) | 1189 s | 496 s |
+| tt_27c_1v80, N = 8 | 109 + 66 + 19 s | 9 (233 s), 9 (217 s), 16 (294 s), 22 (376 s) | 1315 s | 836 s |
+| ss_125c_1v71 | 105 + 50 + 14 s | 9 (132 s), 18 (334 s), 25 (561 s) | 1197 s | 973 s |
+| ff_m40c_1v89 | 122 + 59 + 20 s | 9 (167 s), 9 (181 s), 21 (508 s) | 1057 s | 1248 s |
+
+The budget is not met. A cycle at 5 ps costs 15 to 25 s of CPU against 5 s at 20 ps, so a final run of 21 to
+25 cycles takes 380 to 560 s by itself, more than a whole corner run was to take. Two things cost one balance
+run in most searches. The start lies 11 to 20 mV from the balance, because the balance lies where the
+correction meets the closed loop's own lag (+20.5 ps a cycle at ss_125c_1v71, -15.9 ps at ff_m40c_1v89) and
+the ring in the closed loop runs 0.13 to 0.17 % slower than the loop deck's free ring at the same vctrl. The
+first step's gain also falls short of the slope that the first two runs then show, by a factor of 1.15 at
+tt_27c_1v80 and N = 10, 1.32 at ss_125c_1v71, 1.39 at ff_m40c_1v89 and 1.45 at N = 8, because the static
+pump gain times (1 - beta)/beta with beta from the decay does not give how far the locked edge moves with the
+ring's lag. The second run therefore lands 3 to 4 mV from the balance, and a third is needed.
