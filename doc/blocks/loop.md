@@ -113,7 +113,7 @@ its last ten cycles, settle_cycles after the step, the balance runs, both gains,
 
 Corner and settle benches of commit ae38dbf at 5 ps on the extracted ring and the cells of commit 4a8b48e, each
 from `signoff sim signoff/ammolite.toml BENCH --corner CORNER` with `--samples 0` (and `--samples 2` for the
-samples, of which sample 1 is given here), with other benches sharing the machine. Every run balanced and held
+samples, the fewest that the command runs), with other benches sharing the machine. Every run balanced and held
 its count in all ten read cycles, with a correction of the right sign. CPU is that of ngspice in each ratio's
 own process, one thread; at tt_27c_1v80 the two ratios ran at once. The band in parentheses is the one that
 the ring alone chose, and the FM estimate gives in parentheses the slope of the tuning curve that it used.
@@ -125,6 +125,7 @@ the ring alone chose, and the FM estimate gives in parentheses the slope of the 
 | ff_m40c_1v89 | 29 (29 alone) | 0.97514 V | 10 × 10 | 1 | -15.91 ps | 0.490 | -16.55 ps | -35.0 dBc | -36.0 dBc | -154.3 dBc (158.3 MHz/V) | +0.006 / -0.012 fC | 3 | 1057 s |
 | tt_27c_1v80, N = 8 | 32 (32 alone) | 1.00203 V | 8 × 10 | 1 | -6.37 ps | 0.455 | -7.64 ps | -37.9 dBc | -45.9 dBc | -123.1 dBc (171.0 MHz/V) | +0.004 / -0.029 fC | 4 | 1315 s |
 | tt, sample 1 | 14 (14 alone) | 0.84945 V | 10 × 10 | 1 | +5.83 ps | 0.457 | +6.92 ps | -38.8 dBc | -44.7 dBc | -137.7 dBc (83.6 MHz/V) | +0.003 / +0.037 fC | 3 | 1004 s |
+| tt, sample 2 | 13 (13 alone) | 0.87461 V | 10 × 10 | 1 | +23.00 ps | 0.483 | +24.63 ps | -31.9 dBc | -32.8 dBc | -128.2 dBc (98.6 MHz/V) | +0.011 / +0.028 fC | 2 | 777 s |
 
 The settle run at tt_27c_1v80 balanced at 0.85598 V in three runs (start residual +0.004 fC by the filter and
 -0.012 fC by the widths), stepped the reference on the 18th cycle, and held 10 output cycles in each of the
@@ -132,16 +133,16 @@ last 20 reference cycles. Its correction was quiet 28 cycles after the step: spu
 -0.10 ps, beta 0.410 from the step, delta t -0.15 ps, end residual +0.005 fC by the filter and -0.011 fC by
 the widths, 26 ngspice runs and 1237 s of CPU.
 
-Against the runs at a 20 ps step below, the balance moves by 2 to 23 mV and the figures at tt_27c_1v80 and
-ss_125c_1v71 stay within 0.5 dB, but at ff_m40c_1v89 the correction grows from -9.6 to -15.9 ps, the spur from
--38.4 to -35.0 dBc, and delta t to -16.6 ps, over its 15 ps budget. The correction's own spur lies within 1 dB
-of the simulated one where the correction is 16 ps or more (ss_125c_1v71, ff_m40c_1v89), 6 to 8 dB below it
-at about 6 ps, and far below it at tt_27c_1v80, where the correction is -0.2 ps and the -42.0 dBc come from
-another part of the phase modulation. The FM estimate now takes the slope of the tuning curve at the balance,
-40.8 against the chord's 59.9 MHz/V at ss_125c_1v71, 87.2 against 124.2 MHz/V at tt_27c_1v80, 158.3 against
-160.8 MHz/V at ff_m40c_1v89 and 171.0 against 102.4 MHz/V at N = 8, where the balance lies above the curve's
-knee. It stays 85 dB or more below the simulated spur. The CPU of every run is two to three times the 450 s
-planned (doc/notes/loop-cpu-budget.md).
+Against the runs at a 20 ps step below, the balance moves by 2 to 23 mV and the figures at tt_27c_1v80,
+ss_125c_1v71 and in samples 1 and 2 stay within 0.5 dB, but at ff_m40c_1v89 the correction grows from -9.6 to
+-15.9 ps, the spur from -38.4 to -35.0 dBc, and delta t to -16.6 ps, over its 15 ps budget. The correction's
+own spur lies within 1 dB of the simulated one where the correction is 16 ps or more (ss_125c_1v71,
+ff_m40c_1v89, sample 2), 6 to 8 dB below it at about 6 ps, and far below it at tt_27c_1v80, where the
+correction is -0.2 ps and the -42.0 dBc come from another part of the phase modulation. The FM estimate now
+takes the slope of the tuning curve at the balance, 40.8 against the chord's 59.9 MHz/V at ss_125c_1v71, 87.2
+against 124.2 MHz/V at tt_27c_1v80, 158.3 against 160.8 MHz/V at ff_m40c_1v89 and 171.0 against 102.4 MHz/V at
+N = 8, where the balance lies above the curve's knee. It stays 85 dB or more below the simulated spur. The CPU
+of every run is two to three times the 450 s planned (doc/notes/loop-cpu-budget.md).
 
 ## Results at a 20 ps step
 

@@ -43,10 +43,10 @@ was -0.25 ps against -0.17 ps in the last.
 
 ## Result
 
-CPU of ngspice, one thread, from `signoff sim signoff/ammolite.toml corner --corner CORNER --samples 0` with
-the bench code of commit ae38dbf and the cells of commit 4a8b48e, with other benches sharing the machine. The
-first column holds the ring alone and the loop deck's ring, the two alignment runs, and the pump and filter
-runs.
+CPU of ngspice, one thread, from `signoff sim signoff/ammolite.toml corner --corner CORNER --samples 0` (2 for
+the samples) with the bench code of commit ae38dbf and the cells of commit 4a8b48e, with other benches sharing
+the machine. The first column holds the ring alone and the loop deck's ring, the two alignment runs, and the
+pump and filter runs.
 
 | run | before the search | balance runs: cycles (CPU) | total | 20 ps profile or CI |
 |---|---|---|---|---|
@@ -54,13 +54,16 @@ runs.
 | tt_27c_1v80, N = 8 | 109 + 66 + 19 s | 9 (233 s), 9 (217 s), 16 (294 s), 22 (376 s) | 1315 s | 836 s |
 | ss_125c_1v71 | 105 + 50 + 14 s | 9 (132 s), 18 (334 s), 25 (561 s) | 1197 s | 973 s |
 | ff_m40c_1v89 | 122 + 59 + 20 s | 9 (167 s), 9 (181 s), 21 (508 s) | 1057 s | 1248 s |
+| tt, sample 1 | 113 + 79 + 23 s | 16 (307 s), 16 (182 s), 22 (300 s) | 1004 s | 1085 s |
+| tt, sample 2 | 99 + 52 + 17 s | 16 (277 s), 22 (332 s) | 777 s | 1067 s |
 
-The budget is not met. A cycle at 5 ps costs 15 to 25 s of CPU against 5 s at 20 ps, so a final run of 21 to
-25 cycles takes 380 to 560 s by itself, more than a whole corner run was to take. Two things cost one balance
-run in most searches. The start lies 11 to 20 mV from the balance, because the balance lies where the
-correction meets the closed loop's own lag (+20.5 ps a cycle at ss_125c_1v71, -15.9 ps at ff_m40c_1v89) and
-the ring in the closed loop runs 0.13 to 0.17 % slower than the loop deck's free ring at the same vctrl. The
-first step's gain also falls short of the slope that the first two runs then show, by a factor of 1.15 at
-tt_27c_1v80 and N = 10, 1.32 at ss_125c_1v71, 1.39 at ff_m40c_1v89 and 1.45 at N = 8, because the static
-pump gain times (1 - beta)/beta with beta from the decay does not give how far the locked edge moves with the
-ring's lag. The second run therefore lands 3 to 4 mV from the balance, and a third is needed.
+The budget is not met. A cycle at 5 ps costs 14 to 25 s of CPU against 5 s at 20 ps, so a final run of 21 to
+25 cycles takes 300 to 560 s by itself, and a corner run with the 170 to 215 s before its search takes 780 to
+1320 s. Two things cost one balance run in most searches. The start lies 8 to 20 mV from the balance, because
+the balance lies where the correction meets the closed loop's own lag (+20.5 ps a cycle at ss_125c_1v71, -15.9
+ps at ff_m40c_1v89) and the ring in the closed loop runs 0.13 to 0.17 % slower than the loop deck's free ring
+at the same vctrl. The first step's gain also falls short of the slope that the first two runs then show, by a
+factor of 1.15 at tt_27c_1v80 and N = 10, 1.32 at ss_125c_1v71, 1.39 at ff_m40c_1v89, 1.45 at N = 8 and 1.36
+and 1.22 in the two samples, because the static pump gain times (1 - beta)/beta with beta from the decay does
+not give how far the locked edge moves with the ring's lag. The second run therefore lands 3 to 5 mV from the
+balance, and a third is needed.
