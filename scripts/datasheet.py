@@ -122,9 +122,52 @@ def main():
         out.append("| " + " | ".join(columns) + " |")
     if notes:
         out += ["", "## Open rows", ""] + notes
+    out += spur_table(Path(report).parent / "spec" / "corner")
     out += [""] + PINS.strip().splitlines()
     out += cpu_table(Path(report).parent / "spec")
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(out) + "\n")
+
+
+def printed(folder):
+    """Every 'name = number' line of a run's command.log, the last value of each name."""
+    values = {}
+    for name, value in re.findall(r"(?m)^([a-z0-9_]+) = (\S+)$", (folder / "command.log").read_text()):
+        values[name] = float(value)
+    return values
+
+
+SPUR_COLUMNS = (("kvco_balance", "_mhz_per_v", "{:.1f}"), ("ripple", "_uv", "{:.3f}"), ("spur_fm", "_dbc", "{:.1f}"),
+                ("correction", "_ps", "{:+.2f}"), ("spur_correction", "_dbc", "{:.1f}"), ("spur", "_dbc", "{:.1f}"))
+
+
+def spur_table(corner):
+    """The FM estimate from the control-voltage ripple beside the correction's own estimate and the simulated
+    spur, for every corner run of the report."""
+    if not corner.is_dir():
+        raise SystemExit(f"{corner} holds no corner runs")
+    lines = ["", "## Reference spur", "",
+             "The corner bench reads every figure below from the same ten cycles of the transistor loop at its",
+             "balance point. Kvco is the slope of the ring's tuning curve (nine points, monotone piecewise cubic) at",
+             "the balance vctrl, Vm the amplitude of the 100 MHz tone on vctrl, and the FM estimate",
+             "Kvco·Vm/(4π·fref) with Kvco in rad/s/V. The correction's estimate is 20·log10(f0·ε) for the mean",
+             "correction ε that the injection applies every reference cycle.", "",
+             "| run | N | Kvco (MHz/V) | Vm (uV) | FM estimate (dBc) | ε (ps) | 20·log10(f0·ε) (dBc) | simulated spur (dBc) |",
+             "|---|---|---|---|---|---|---|---|"]
+    for run in sorted(path for path in corner.iterdir() if path.is_dir()):
+        values = printed(run)
+        for ratio, suffix in ((10, ""), (8, "_n8")):
+            names = [stem + suffix + unit for stem, unit, _ in SPUR_COLUMNS]
+            if not any(name in values for name in names):
+                continue
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise SystemExit(f"{run.name}: the corner run printed no {', '.join(missing)}")
+            cells = [form.format(values[name]) for name, (_, _, form) in zip(names, SPUR_COLUMNS)]
+            lines.append(f"| {run.name} | {ratio} | " + " | ".join(cells) + " |")
+    lines += ["", "The ripple on vctrl is some microvolts, so its FM sidebands lie near -125 to -155 dBc. The spur is",
+              "set by the injection's correction, whose own estimate follows the simulated spur, while the FM estimate",
+              "lies some 80 to 110 dB below it."]
+    return lines
 
 
 def cpu_seconds(folder):

@@ -14,3 +14,6 @@ The agree bench now finds every model vctrl by a bracketed root of the band's ow
 to 1e-9 V), and a test holds the frequency at the found vctrl to 1e-12 of 1.0 GHz. `Tuning.vctrl_for` is
 unchanged. The model bench's lock_vctrl_v figures and the vctrl at which the linear loop reads Kvco come from
 it, and carry the same error of a few millivolts.
+
+Since commit 5620ab2 the tuning law is a monotone piecewise cubic through nine points, and `Tuning.vctrl_for`
+finds a bracketed root of the curve itself, so the cancellation above no longer arises.
