@@ -136,6 +136,7 @@ def printed(folder):
     return values
 
 
+SPUR_AGREEMENT_DB = 3
 SPUR_COLUMNS = (("kvco_balance", "_mhz_per_v", "{:.1f}"), ("ripple", "_uv", "{:.3f}"), ("spur_fm", "_dbc", "{:.1f}"),
                 ("correction", "_ps", "{:+.2f}"), ("spur_correction", "_dbc", "{:.1f}"), ("spur", "_dbc", "{:.1f}"))
 
@@ -145,6 +146,7 @@ def spur_table(corner):
     spur, for every corner run of the report."""
     if not corner.is_dir():
         raise SystemExit(f"{corner} holds no corner runs")
+    rows = []
     lines = ["", "## Reference spur", "",
              "The corner bench reads every figure below from the same ten cycles of the transistor loop at its",
              "balance point. Kvco is the slope of the ring's tuning curve (nine points, monotone piecewise cubic) at",
@@ -164,10 +166,26 @@ def spur_table(corner):
                 raise SystemExit(f"{run.name}: the corner run printed no {', '.join(missing)}")
             cells = [form.format(values[name]) for name, (_, _, form) in zip(names, SPUR_COLUMNS)]
             lines.append(f"| {run.name} | {ratio} | " + " | ".join(cells) + " |")
-    lines += ["", "The ripple on vctrl is some microvolts, so its FM sidebands lie near -125 to -155 dBc. The spur is",
-              "set by the injection's correction, whose own estimate follows the simulated spur, while the FM estimate",
-              "lies some 80 to 110 dB below it."]
-    return lines
+            rows.append((f"{run.name} at N = {ratio}", values[names[2]], values[names[4]], values[names[5]]))
+    if not rows:
+        raise SystemExit(f"{corner} holds no corner run with the spur figures")
+    return lines + ["", spur_mechanism(rows)]
+
+
+def spur_mechanism(rows):
+    """One sentence on what sets the spur, from (run, FM estimate, correction's estimate, simulated spur)."""
+    near = [run for run, _, correction, spur in rows if abs(correction - spur) <= SPUR_AGREEMENT_DB]
+    far = [run for run, _, correction, spur in rows if abs(correction - spur) > SPUR_AGREEMENT_DB]
+    below = [spur - fm for _, fm, _, spur in rows]
+    text = (f"In {len(near)} of {len(rows)} runs the correction's own estimate lies within {SPUR_AGREEMENT_DB:g} dB "
+            "of the simulated spur, so the injection's standing correction sets the spur there.")
+    if far:
+        excess = [spur - correction for run, _, correction, spur in rows if run in far]
+        names = far[0] if len(far) == 1 else ", ".join(far[:-1]) + " and " + far[-1]
+        text += (f" In {names} the simulated spur lies {min(excess):.1f} to {max(excess):.1f} dB above that estimate, "
+                 "so another mechanism adds to it there, which these runs do not identify.")
+    return text + (f" The FM estimate lies {min(below):.0f} to {max(below):.0f} dB below the simulated spur in every "
+                   "run, so the ripple on vctrl does not set it.")
 
 
 def cpu_seconds(folder):

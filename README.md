@@ -26,37 +26,38 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 9b8b400, the CI run of
-that commit on 2026-12-21 in a fresh clone with an empty HOME: 91 minutes on 8 cores, the three planted faults
-caught, verdict SIGNOFF OPEN (every failing row listed in `signoff/pending`). The ring is its capacitance-only
-extraction in every bench that holds it, and the other blocks are their schematics (junction areas and
-estimated wire loads); the model is fitted to them at the same corner. The worst value over the corners
-(tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has every row of
-the run beside its figure on the schematic ring (CI run of commit 05ec211), and `signoff/pending` every row
-that is not met or not built yet, with its reason.
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 5538441, the CI run of
+that commit on 2026-12-21 in a fresh clone with an empty HOME: 61 minutes and 22,280 s of CPU on 8 cores (another
+30-minute bench run shared the machine), the three planted faults caught, verdict SIGNOFF OPEN with every failing
+row listed in `signoff/pending`. `signoff run signoff/ring.toml` in the same CI ended SIGNOFF PASS. The ring is
+its capacitance-only extraction in every bench that holds it, and the other blocks are their schematics (junction
+areas and estimated wire loads); the model is fitted to them at the same corner. The worst value over the corners
+(tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has every row of the
+run beside its figure on the schematic ring (CI run of commit 05ec211), and `signoff/pending` every row that is
+not met or not built yet, with its reason.
 
 | row | limit | worst figure | run | status |
 |---|---|---|---|---|
-| band_800_inside | at least 0 % | 2.54725 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_800_overlap | at least 3 % | 5.83337 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_800_inside | at least 0 % | 2.547 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_800_overlap | at least 3 % | 5.833 % at ss_125c_1v71 | extracted ring, ring bench | met |
 | band_1000_inside | at least 0 % | 1.492 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap | at least 3 % | 5.3357 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap_mismatch | at least 3 % | 8.5016 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
-| band_800_overlap_mismatch | at least 3 % | 10.333 % at tt_27c_1v80 sample 8 | extracted ring, ring bench | met |
+| band_1000_overlap | at least 3 % | 5.336 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap_mismatch | at least 3 % | 8.502 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
+| band_800_overlap_mismatch | at least 3 % | 10.33 % at tt_27c_1v80 sample 8 | extracted ring, ring bench | met |
 | lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
 | lock_corners | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
 | correction_sign_corners | at least 1 | 1 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
-| spur_settle_typical | at most -30 dBc | -41.7746 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
-| spur_corners | at most -30 dBc | -32.4 dBc at ss_125c_1v71 | extracted ring in the transistor loop, corner bench | met |
-| spur_mismatch | at most -30 dBc | -31.9126 dBc at tt_27c_1v80 sample 2 | extracted ring in the transistor loop, corner bench | met |
+| spur_settle_typical | at most -30 dBc | -42.04 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
+| spur_corners | at most -30 dBc | -32.89 dBc at ss_125c_1v71 | extracted ring in the transistor loop, corner bench | met |
+| spur_mismatch | at most -30 dBc | -31.86 dBc at tt_27c_1v80 sample 2 | extracted ring in the transistor loop, corner bench | met |
 | power_typical | at most 12 mW | there is no [[bench]] named power yet | extracted ring in the transistor loop and synthesised logic | open |
-| jitter_typical | at most 8 ps | 1 of 1 runs gave no value: at tt_27c_1v80, no line 'jitter_rms_ps = number' was printed (only: fit_cpu_s, filter_r_kohm, filter_c1_pf, filter_c2_pf, charge_gain_fc_per_ps, vpreset_v, preset_resistance_kohm, preset_settle_us and 18 more); see build/signoff/ammolite/spec/model/tt_27c_1v80/command.log | model fitted to the extracted ring | open |
-| lock_time | at most 400 us | 235.67 us at ff_m40c_1v89 | model fitted to the extracted ring | met |
-| phase_margin | at least 50 deg | 65.0651 deg at ss_125c_1v71 | model fitted to the extracted ring | met |
-| tracking_bandwidth | at most 1 MHz | 0.527109 MHz at ff_m40c_1v89 | model fitted to the extracted ring | met |
-| monitor_detect | at most 3 windows | 2.04883 windows at ss_125c_1v71 | model fitted to the extracted ring | met |
+| jitter_typical | at most 8 ps | no value: the model bench prints no jitter estimate yet | model fitted to the extracted ring | open |
+| lock_time | at most 400 us | 271.5 us at ss_125c_1v71 | model fitted to the extracted ring | met |
+| phase_margin | at least 50 deg | 39.64 deg at ff_m40c_1v89 | model fitted to the extracted ring | open |
+| tracking_bandwidth | at most 1 MHz | 1.526 MHz at ff_m40c_1v89 | model fitted to the extracted ring | open |
+| monitor_detect | at most 3 windows | 2.051 windows at tt_27c_1v80 | model fitted to the extracted ring | met |
 | monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model fitted to the extracted ring | met |
-| model_agreement | at most 20 % | no value: at tt_27c_1v80 and ff_m40c_1v89 the balance search from the model's balance did not converge in eight runs, and at ss_125c_1v71 no model vctrl gave the transistor run's drift (the drawn ring's tuning knee) | model and transistor loop with the extracted ring | open |
+| model_agreement | at most 20 % | 6.356 % at ff_m40c_1v89 | model and transistor loop with the extracted ring | met |
 | logic_bench | at most 0 | 0 at tt_27c_1v80 | RTL with model | met |
 | logic_end_codes | at least 2 | 2 at tt_27c_1v80 | RTL with model | met |
 | logic_no_band | at least 1 | 3 at tt_27c_1v80 | RTL with model | met |
@@ -70,25 +71,31 @@ that is not met or not built yet, with its reason.
 
 The project's own rows hold the architecture's block budgets at every corner. On the extracted ring the
 transistor loop counts 10 cycles in every read cycle at every corner, in every sample and at N = 8, with a
-correction of the right sign and the spur at -32.4 dBc or better, and the injection's width, slope and power
-hold but for beta at N = 8 at ff_m40c_1v89 (0.528). Open are the ring's fine range at ss_125c_1v71 (6.4 %), the
-1.0 GHz band with 0.3 C0 more at ss_125c_1v71, the pump's offset under mismatch, the drift row of review case
-S1 (-17.6 %) and the model's agreement, which has no value because the drawn ring's tuning curve bends at about
-1.0 V where the model's tuning law is a quadratic (doc/notes/ring-tuning-knee.md).
+correction of the right sign and the spur at -31.9 dBc or better, read from ten cycles at 5 ps time points. The
+injection's width, slope and power hold but for beta at N = 8 at ff_m40c_1v89 (0.528). The model follows the
+drawn ring's tuning curve through nine points in every measured band and agrees with the transistor loop within
+3.9 to 6.4 %. Read at the gain of every 0.1 V step of the fine range, the tracking loop misses its margin at the
+bottom of the range and its bandwidth at the top at ff_m40c_1v89 (39.6 degrees, 1.53 MHz), because the drawn
+ring's gain runs from about 30 to 640 MHz/V over the range (doc/notes/ring-tuning-knee.md); at the lock vctrl the
+margin is 63.4 to 65.7 degrees. Also open are the ring's fine range at ss_125c_1v71 (6.4 %), the 1.0 GHz band
+with 0.3 C0 more at ss_125c_1v71, the pump's offset under mismatch and the drift row of review case S1 (-17.6 %).
+The ring's tuning branch, bank and current are rebuilt next, and those rows with them.
 
 The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
-N = 8 at typical. Each run finds its own balance point by short closed-loop runs started in lock (the net pump
-charge read from the filter), then reads ten reference cycles: the output count of each, the sign of the
-injection's correction and the spur from the clk_out edges. doc/blocks/loop.md has every run's figures. The
-model (ammolite/model.py) is fitted at each corner from short block runs and closes the loop with the RTL
-through cocotb for lock time and the monitor, and the agree bench compares it with the transistor loop on a
-50 ps step with injection on and a 1 ns step with injection off (doc/blocks/model.md). The logic bench runs 31
-cases of the RTL against the model fitted at typical (doc/blocks/logic.md).
+N = 8 at typical. Each run finds its own balance point by short closed-loop runs at 5 ps time points started in
+lock (the net pump charge read from the filter), and the run that meets the tolerance gives the figures of its
+last ten reference cycles: the output count of each, the sign of the injection's correction and the spur from
+the clk_out edges. doc/blocks/loop.md has every run's figures, and the datasheet compares the spur with the FM
+estimate and with the correction's own estimate. The model (ammolite/model.py) is fitted at each corner from
+short block runs and closes the loop with the RTL through cocotb for lock time and the monitor, and the agree
+bench compares it with the transistor loop on a 50 ps step with injection on and a 1 ns step with injection off
+(doc/blocks/model.md). The logic bench runs 31 cases of the RTL against the model fitted at typical, four of
+them with the target between two bands that both read inside the search window (doc/blocks/logic.md).
 
 ![agreement at tt](doc/figures/agree_tt.png)
 
-The responses of the agree run at tt_27c_1v80 (bench of commit 4a37747, cells of commit 4888dcb), drawn by
-`scripts/plot_agree.py`, each as a percentage of its own peak.
+The responses of the agree run at tt_27c_1v80 (`signoff sim` of commit 07fdfab, whose cells are those of commit
+fc694c5 with the drawn ring's extraction), drawn by `scripts/plot_agree.py`, each as a percentage of its own peak.
 
 ![settle run](doc/figures/settle_tt.png)
 
@@ -180,19 +187,42 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 
 ## CPU time
 
-CPU time of each bench run in the CI run named above, one ngspice thread, with eight runs sharing the
-processor; `doc/datasheet.md` lists every run. CI took 91 minutes on 8 cores, over its aim of 60: 68 minutes
-for the benches and 22 for the three planted faults (112 minutes in the CI run of commit 7314239, 89 on the
-schematic ring). The corner bench at tt_27c_1v80 closes N = 10 and N = 8 in two concurrent processes. The
-time over the aim is listed in `signoff/pending`.
+A machine of this project may have two cores, and CI must end within 120 minutes on it, so the summed CPU of
+CI, planted faults included, is held to about 14,000 s. `.ci/run` prints the wall and CPU time of `make test`.
+The table gives each bench's budget by run count beside the CPU of each run in the CI run named above (one
+ngspice thread, eight runs sharing the machine, as the bench printed it or the elapsed time of a plain deck);
+`doc/datasheet.md` lists every run.
 
-| bench | runs in CI | CPU of one run (s) |
-|---|---|---|
-| corner | tt (both N at once), ss, ff; 5 mismatch samples at tt | 1070 and 1700 at tt, 973, 1248; samples 1067 to 1819 |
-| settle | tt | 1375 |
-| agree | tt, ss, ff | fits 390, 397, 535; stopped after 29 to 40 minutes each (model_agreement) |
-| model | tt, ss, ff | 574, 528, 598 |
-| prc | tt, ss, ff | 484, 468, 465 |
-| drift | tt | 679 |
-| ring | tt, ss, ff; 8 mismatch samples at tt | 268, 251, 286; samples 139 to 144 |
-| faults | logic bench on the inverted search; model bench at three corners on the quarter-length filter resistor; ring bench at three corners on band bit 4's polarity | 1304 s of wall time in all |
+| bench | runs in CI | budget a run (s) | budget (s) | measured a run (s) | measured (s) |
+|---|---|---|---|---|---|
+| ring | tt, ss, ff; 8 mismatch samples at tt | 130; 75 | 990 | 148, 149, 170; 73 to 82 | 1,081 |
+| prc | tt, ss, ff | 220 | 660 | 198, 211, 236 | 645 |
+| injpulse | tt, ss, ff | 110 | 330 | 117, 104, 115 | 336 |
+| drift | tt | 320 | 320 | 313 | 313 |
+| bias, outbuf | tt, ss, ff each | 1 | 6 | about 1 (elapsed) | 6 |
+| dividers | tt, ss, ff | 100 | 300 | 101, 92, 81 | 274 |
+| pfdcp | tt, ss, ff; 8 mismatch samples at tt | 80 | 880 | 75 to 104 (elapsed) | about 950 |
+| settle | tt | 700 | 700 | 1,631 | 1,631 |
+| corner | tt at N = 10 and N = 8, ss, ff; 5 mismatch samples at tt | 430 | 3,870 | 1,196 and 1,296 at tt, 1,120, 1,022; samples 661 to 1,265 | 9,496 |
+| model | tt, ss, ff | 400 | 1,200 | 556, 546, 583 | 1,685 |
+| agree | tt, ss, ff | 500 | 1,500 | 1,239, 1,065, 1,126 | 3,430 |
+| logic | tt | 500 | 500 | 643 | 643 |
+| reset | tt | 1 | 1 | under 1 | 1 |
+| fault: band bit 4 (ring bench) | tt, ss, ff | 130 | 390 | 117, 109, 153 | 379 |
+| fault: filter resistor (model bench) | tt | 400 | 400 | 492 | 492 |
+| fault: search direction (logic bench) | tt | 500 | 500 | 676 | 676 |
+| signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 36, 36, 40; the rest not printed | |
+| pytest, layout, extraction | once | 60 | 60 | not printed | |
+| power (not built yet) | tt | 480 | 480 |  |  |
+| flow (not built yet) | once | 600 | 600 |  |  |
+| total | | | 13,887 | | 22,280 (printed by .ci/run) |
+
+The budgets sum to 13,887 s, and the CI run took 22,280 s (22,082 s user and 198 s system) and 61 minutes.
+The loop benches are over their budgets because every balance run of the corner and settle benches now steps at
+5 ps, 200 time points a cycle, which the spur needs and which the earlier runs lacked (doc/notes/loop-read-step.md):
+a 5 ps cycle of the whole loop costs 14 to 25 s against 5 s at 20 ps. The cuts made are the balance run that
+meets the tolerance giving the figures (no final run repeating its cycles), runs that stop once they have shown
+what the search needs, the start from the ring's nine-point tuning curve, the agree bench's fits of N = 10 alone
+and the filter fault aimed at a row held at typical (doc/notes/loop-cpu-budget.md). The overrun is listed in
+`signoff/pending`.
+
