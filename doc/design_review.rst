@@ -364,6 +364,8 @@ then.
      - CPU budgets by run count, the run that meets the balance tolerance gives the figures, the agree bench
        fits N = 10 alone, and the filter-resistor fault is aimed at a row held at typical.
      - .ci/run prints its wall and CPU time; README.md holds the budget table with each run's measured CPU.
+       The loop runs' 5 ps time points, which they lacked before, outweigh the cuts: the CI run of commit
+       5538441 took 22,280 s, listed in ``signoff/pending``.
 
 Review of the plan's changes for the drawn ring
 -----------------------------------------------
