@@ -3,11 +3,10 @@
 import math
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
 
 from ammolite import measure
 from ammolite.measure import MeasurementError
+from ammolite.model import Curve, ModelError
 
 
 def ring_frequency(edges, settle, stop, steady=1.2):
@@ -172,7 +171,8 @@ def settled_value(series, largest_ratio=0.7):
 
 
 class TuningCurve:
-    """A band's free-running frequency against vctrl, a monotone piecewise cubic through measured points."""
+    """A band's free-running frequency against vctrl, measured at its points: the model's tuning law, read only
+    between its first and last point."""
 
     def __init__(self, vctrl, frequency):
         vctrl = np.asarray(vctrl, dtype=float)
@@ -188,8 +188,10 @@ class TuningCurve:
             raise MeasurementError(f"the ring's frequency does not rise with vctrl: {steps}")
         self.vctrl = vctrl
         self.points = frequency
-        self.law = PchipInterpolator(vctrl, frequency, extrapolate=False)
-        self.slope = self.law.derivative()
+        try:
+            self.law = Curve(vctrl, frequency)
+        except ModelError as error:
+            raise MeasurementError(str(error)) from None
 
     def _inside(self, vctrl):
         if not self.vctrl[0] <= vctrl <= self.vctrl[-1]:
@@ -198,12 +200,12 @@ class TuningCurve:
 
     def frequency(self, vctrl):
         self._inside(vctrl)
-        return float(self.law(vctrl))
+        return float(self.law.frequency(vctrl))
 
     def gain(self, vctrl):
         """Slope in Hz/V."""
         self._inside(vctrl)
-        return float(self.slope(vctrl))
+        return float(self.law.gain(vctrl))
 
     def reaches(self, frequency):
         return self.points[0] <= frequency <= self.points[-1]
@@ -213,11 +215,7 @@ class TuningCurve:
         if not self.reaches(frequency):
             raise MeasurementError(f"{frequency / 1e9:.4f} GHz lies outside the band's {self.points[0] / 1e9:.4f}"
                                    f" to {self.points[-1] / 1e9:.4f} GHz")
-        if frequency == self.points[0]:
-            return float(self.vctrl[0])
-        if frequency == self.points[-1]:
-            return float(self.vctrl[-1])
-        return float(brentq(lambda v: float(self.law(v)) - frequency, self.vctrl[0], self.vctrl[-1], xtol=1e-7))
+        return float(self.law.vctrl_for(frequency, float(self.vctrl[0]), float(self.vctrl[-1])))
 
 
 def decayed(offsets, largest_change):
