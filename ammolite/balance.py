@@ -484,29 +484,11 @@ def pump_gain(loop, vctrl):
     offsets = np.where(np.arange(edges.size) <= PUMP_HOLD, -PUMP_OFFSET, PUMP_OFFSET)
     offsets[0] = 0.0
 
-    def clock(instants):
-        points = ["0 0"]
-        for instant in instants:
-            points += [f"{instant:.6e} 0", f"{instant + 50e-12:.6e} {vdd}", f"{instant + TREF / 2:.6e} {vdd}",
-                       f"{instant + TREF / 2 + 50e-12:.6e} 0"]
-        return "pwl(" + " ".join(points) + ")"
-
     lines = ["ammolite pump gain"] + loop.includes(("bias", "pfd", "cp"))
-    lines += [f"vvdd vdd 0 {vdd}", f"vrefd_source refd_source 0 {clock(edges)}",
-              f"vfb_source fb_source 0 {clock(edges + offsets)}"]
+    lines += [f"vvdd vdd 0 {vdd}", f"vrefd_source refd_source 0 {loopdeck.clock_pwl(edges, vdd)}",
+              f"vfb_source fb_source 0 {loopdeck.clock_pwl(edges + offsets, vdd)}"]
     for name in ("refd", "fb"):
-        lines += [
-            f"rsource_{name} {name}_source {name}_pad 50",
-            f"xdrive1n_{name} {name}_mid {name}_pad 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885"
-            " pd=1.88 ps=1.88",
-            f"xdrive1p_{name} {name}_mid {name}_pad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29"
-            " pd=2.58 ps=2.58",
-            f"xdrive2n_{name} {name} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885"
-            " pd=1.88 ps=1.88",
-            f"xdrive2p_{name} {name} {name}_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29"
-            " pd=2.58 ps=2.58",
-            f"cw_{name} {name} 0 10f",
-        ]
+        lines += loopdeck.driver_lines(name)
     lines += [
         f"xbias vdd 0 vdd ibias_cp ibias_ring vpreset {loop.views.get('bias', 'bias')}",
         "vring_load vdd ibias_ring 1.3",

@@ -448,13 +448,6 @@ def pump_lines(corner):
     refd = [first + k * period for k in range(len(PUMP_OFFSETS) + 1)]
     fb = [refd[0]] + [edge + offset for edge, offset in zip(refd[1:], PUMP_OFFSETS)]
 
-    def clock(edges):
-        points = ["0 0"]
-        for edge in edges:
-            points += [f"{edge:.6e} 0", f"{edge + 50e-12:.6e} {vdd}", f"{edge + period / 2:.6e} {vdd}",
-                       f"{edge + period / 2 + 50e-12:.6e} 0"]
-        return "pwl(" + " ".join(points) + ")"
-
     # time points every PUMP_FINE_STEP where the pump pulses are, coarse ones between
     fine = ["0 0"]
     level = 0
@@ -466,25 +459,13 @@ def pump_lines(corner):
             instant += PUMP_FINE_STEP
     lines = [
         f"vvdd vdd 0 {vdd}",
-        f"vrefd_source refd_source 0 {clock(refd)}",
-        f"vfb_source fb_source 0 {clock(fb)}",
+        f"vrefd_source refd_source 0 {loopdeck.clock_pwl(refd, vdd, period=period)}",
+        f"vfb_source fb_source 0 {loopdeck.clock_pwl(fb, vdd, period=period)}",
         f"vfine fine 0 pwl({' '.join(fine)})",
         "rfine fine 0 1meg",
     ]
-    # each clock through a source impedance and two kit inverters, because the PFD's drivers are gates
     for name in ("refd", "fb"):
-        lines += [
-            f"rsource_{name} {name}_source {name}_pad 50",
-            f"xdrive1n_{name} {name}_mid {name}_pad 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
-            "pd=1.88 ps=1.88",
-            f"xdrive1p_{name} {name}_mid {name}_pad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
-            "pd=2.58 ps=2.58",
-            f"xdrive2n_{name} {name} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
-            "pd=1.88 ps=1.88",
-            f"xdrive2p_{name} {name} {name}_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
-            "pd=2.58 ps=2.58",
-            f"cw_{name} {name} 0 10f",
-        ]
+        lines += loopdeck.driver_lines(name)
     lines += [
         "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
         "vring_load vdd ibias_ring 1.3",

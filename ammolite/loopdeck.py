@@ -29,6 +29,37 @@ def top_text(views):
     return text
 
 
+def clock_points(edges, high, edge_time, period):
+    """PWL points of a clock whose rising edges start at `edges`, high for half a period."""
+    points = []
+    for start in edges:
+        fall = start + period / 2
+        points += [f"{start:.6e} 0", f"{start + edge_time:.6e} {high}", f"{fall:.6e} {high}",
+                   f"{fall + edge_time:.6e} 0"]
+    return points
+
+
+def clock_pwl(edges, high, edge_time=50e-12, period=1 / FREF):
+    return "pwl(" + " ".join(["0 0"] + clock_points(edges, high, edge_time, period)) + ")"
+
+
+def driver_lines(name):
+    """The clock `name`_source through 50 ohm and two kit inverters onto `name`, because a PFD's drivers are
+    gates."""
+    return [
+        f"rsource_{name} {name}_source {name}_pad 50",
+        f"xdrive1n_{name} {name}_mid {name}_pad 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
+        "pd=1.88 ps=1.88",
+        f"xdrive1p_{name} {name}_mid {name}_pad vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
+        "pd=2.58 ps=2.58",
+        f"xdrive2n_{name} {name} {name}_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 "
+        "pd=1.88 ps=1.88",
+        f"xdrive2p_{name} {name} {name}_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 "
+        "pd=2.58 ps=2.58",
+        f"cw_{name} {name} 0 10f",
+    ]
+
+
 def reference_pwl(edges, high, edge_time=100e-12, period=1 / FREF):
     """A reference clock whose rising edges start at `edges`, high for half a period.
 
@@ -36,11 +67,7 @@ def reference_pwl(edges, high, edge_time=100e-12, period=1 / FREF):
     """
     points = ["0 0", f"{KICK:.6e} 0", f"{KICK + edge_time:.6e} {high}", f"{KICK + 4 * edge_time:.6e} {high}",
               f"{KICK + 5 * edge_time:.6e} 0"]
-    for start in edges:
-        fall = start + period / 2
-        points += [f"{start:.6e} 0", f"{start + edge_time:.6e} {high}", f"{fall:.6e} {high}",
-                   f"{fall + edge_time:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
+    return "pwl(" + " ".join(points + clock_points(edges, high, edge_time, period)) + ")"
 
 
 def band_bits(code):
