@@ -223,6 +223,9 @@ The loop benches are over their budgets because every balance run of the corner 
 a 5 ps cycle of the whole loop costs 14 to 25 s against 5 s at 20 ps. The cuts made are the balance run that
 meets the tolerance giving the figures (no final run repeating its cycles), runs that stop once they have shown
 what the search needs, the start from the ring's nine-point tuning curve, the agree bench's fits of N = 10 alone
-and the filter fault aimed at a row held at typical (doc/notes/loop-cpu-budget.md). The overrun is listed in
-`signoff/pending`.
+and the filter fault aimed at a row held at typical (doc/notes/loop-cpu-budget.md). The CPU of a run also grows
+with the load on the machine: the corner run at ff_m40c_1v89 took 443 s with two runs on the machine (commit
+9da1b8c, every figure the same as in CI) against 1,022 s in CI with eight, and the model bench at tt_27c_1v80
+325 s against 556 s. A two-core machine will therefore likely need less than the CI figure, but no CI has been
+run on two cores. The overrun is listed in `signoff/pending`.
 
