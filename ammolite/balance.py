@@ -676,18 +676,6 @@ def follow_run(loop, staged, vctrl, edges, read_cycles, currents, capacitance, t
     return reading
 
 
-def charge_gain(loop, gain_hz_per_volt, currents, beta=0.35, pump_factor=2.0):
-    """First estimate of d(net charge per cycle)/d(vctrl), before two runs give a measured one.
-
-    A vctrl higher by dv makes the free-running ring gain ratio * Kvco * dv / f0^2 of time each reference
-    cycle. The injection then holds the ring (1 - beta) / beta of that further ahead, so fb arrives that
-    much earlier against refd, and the pump returns charge against it at its charge gain, which the pfdcp
-    bench reads as about twice Icp.
-    """
-    lead = loop.ratio * gain_hz_per_volt / loop.target ** 2
-    return -pump_factor * float(np.mean(currents)) * (1 - beta) / beta * lead
-
-
 def measured_gain(loop, pump, kvco, beta):
     """d(net charge per cycle)/d(vctrl) from the pump's measured charge gain (C per second of fb lateness),
     the ring's slope at the run's vctrl and the run's own beta."""

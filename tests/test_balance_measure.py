@@ -301,19 +301,10 @@ def test_measured_gain_is_negative_and_follows_beta_and_the_ring_slope():
     assert balance.measured_gain(Ten(), 0.006e-3, 300e6, 0.4) == pytest.approx(2 * gain)
     assert balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.6) == pytest.approx(gain * (0.4 / 0.6) / 1.5)
 
-
-def test_charge_gain_estimate_is_negative_and_scales_with_ratio():
-    class Ten:
-        ratio, target = 10, 1e9
-
     class Eight:
         ratio, target = 8, 0.8e9
 
-    ten = balance.charge_gain(Ten(), 143e6, (10e-6, 10e-6))
-    eight = balance.charge_gain(Eight(), 143e6, (10e-6, 10e-6))
-    assert ten == pytest.approx(-2 * 10e-6 * 0.65 / 0.35 * 10 * 143e6 / 1e18)
-    assert ten < 0 and eight < 0
-    assert eight / ten == pytest.approx(8 / 0.64 / 10)
+    assert balance.measured_gain(Eight(), 0.006e-3, 150e6, 0.4) == pytest.approx(gain * 8 / 0.64 / 10)
 
 
 # settled value of a run's cycle charges
