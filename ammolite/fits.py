@@ -236,6 +236,17 @@ def band_law(points):
     return law, error
 
 
+def band_curves(measured):
+    """The tuning law of each measured band, from its frequencies at the vctrl points of TUNING_VCTRL."""
+    curves = {}
+    for code, row in measured.items():
+        try:
+            curves[code] = Curve(TUNING_VCTRL, row)
+        except ModelError as error:
+            raise FitError(f"band {code}: {error}") from None
+    return curves
+
+
 def tuning_table(measured, preset, law, vpreset):
     """Rows of the tuning table, one for each band, at the vctrl points of TUNING_VCTRL.
 
@@ -244,12 +255,7 @@ def tuning_table(measured, preset, law, vpreset):
     to it in frequency at vpreset, scaled to its own frequency there: the one measured at vpreset where there is
     one, else the band law's.
     """
-    curves = {}
-    for code, row in measured.items():
-        try:
-            curves[code] = Curve(TUNING_VCTRL, row)
-        except ModelError as error:
-            raise FitError(f"band {code}: {error}") from None
+    curves = band_curves(measured)
     if not curves:
         raise FitError("no band was measured over the fine range")
     centre = {code: curve.frequency(vpreset) for code, curve in curves.items()}
@@ -284,7 +290,7 @@ def fit_tuning(corner, vpreset, targets=TARGETS):
     table = tuning_table(measured, preset, law, vpreset)
 
     # the band nearest each target at the preset vctrl, among the measured ones
-    curves = {code: Curve(TUNING_VCTRL, row) for code, row in measured.items()}
+    curves = band_curves(measured)
     chosen = {nsel: min(around(centre, 1), key=lambda code: abs(math.log(curves[code].frequency(vpreset)
                                                                            / targets[nsel])))
               for nsel, centre in centres.items()}
