@@ -38,6 +38,8 @@ BALANCE_CYCLES = 4
 # balance runs of the corner and settle benches, every time point at most READ_STEP apart
 READ_STEP = 5e-12
 START_ERROR = 40e-12
+# beta of the first Newton step where the first run's decay gives none
+BETA_GUESS = 0.4
 # once a run has shown where the counted edge locks at READ_STEP, the next run is placed by it and starts this
 # far out of phase, which still leaves beta a decay over four cycles or more
 PLACED_ERROR = 20e-12
@@ -681,6 +683,38 @@ def measured_gain(loop, pump, kvco, beta):
     the ring's slope at the run's vctrl and the run's own beta."""
     lead = loop.ratio * kvco / loop.target ** 2
     return -pump * (1 - beta) / beta * lead
+
+
+class Setup:
+    """Everything the corner and settle benches need before their balance search: the ring's start, the timing
+    of the locked runs, the pump's currents and charge gain, and the filter's capacitance."""
+
+    def __init__(self, loop, report=print, band=None, vctrl=None, offset=0.0):
+        self.loop = loop
+        self.start = ring_start(loop, report, band)
+        spent = [loop.cpu]
+        self.vstart = (self.start.start if vctrl is None else vctrl) + offset
+        timing, fb_offset = align(loop, self.start.band, self.vstart)
+        self.timing = timing.with_error(START_ERROR)
+        spent.append(loop.cpu)
+        report(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {fb_offset * 1e12:+.1f} ps from refd")
+        self.currents = pump_currents(loop, self.vstart)
+        self.capacitance = filter_capacitance(loop, self.vstart)
+        self.pump = pump_gain(loop, self.vstart)
+        spent.append(loop.cpu)
+        report(f"# pump {self.currents[0] * 1e6:.3f} / {self.currents[1] * 1e6:.3f} uA, {self.pump * 1e3:.5f} fC a"
+               f" cycle per ps of fb lateness, filter C1 {self.capacitance[0] * 1e12:.2f} pF, C2"
+               f" {self.capacitance[1] * 1e12:.3f} pF")
+        report(f"# CPU: band and start {spent[0]:.0f} s, alignment {spent[1] - spent[0]:.0f} s, pump and filter"
+               f" {spent[2] - spent[1]:.0f} s")
+        self.first = {}
+
+    def first_gain(self, reading):
+        """Charge gain of the first Newton step, from the first run's own beta (BETA_GUESS where it gave none)."""
+        beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
+        self.first["beta"] = beta
+        self.first["gain"] = measured_gain(self.loop, self.pump, self.start.curve.gain(reading.vctrl), beta)
+        return self.first["gain"]
 
 
 def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, tolerance, read_cycles=0,

@@ -26,7 +26,6 @@ SPUR_CYCLES = 10
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
 # beta for the first step where the first run's decay cannot be read
-BETA_GUESS = 0.4
 
 
 def figure(name, value):
@@ -38,31 +37,12 @@ def corner_run(loop, offset, report, band=None):
 
     `band`, found before on the same cells, skips the ring alone's band search.
     """
-    start = balance.ring_start(loop, report, band)
-    spent = [loop.cpu]
-    vstart = start.start + offset
-    timing, fb_offset = balance.align(loop, start.band, vstart)
-    timing = timing.with_error(balance.START_ERROR)
-    spent.append(loop.cpu)
-    report(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {fb_offset * 1e12:+.1f} ps from refd")
-    currents = balance.pump_currents(loop, vstart)
-    capacitance = balance.filter_capacitance(loop, vstart)
-    pump = balance.pump_gain(loop, vstart)
-    spent.append(loop.cpu)
-    report(f"# pump {currents[0] * 1e6:.3f} / {currents[1] * 1e6:.3f} uA, {pump * 1e3:.5f} fC a cycle per ps of fb"
-           f" lateness, filter C1 {capacitance[0] * 1e12:.2f} pF, C2 {capacitance[1] * 1e12:.3f} pF")
-    report(f"# CPU: band and start {spent[0]:.0f} s, alignment {spent[1] - spent[0]:.0f} s, pump and filter"
-           f" {spent[2] - spent[1]:.0f} s")
-    first = {}
-
-    def first_gain(reading):
-        beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
-        first["beta"] = beta
-        first["gain"] = balance.measured_gain(loop, pump, start.curve.gain(reading.vctrl), beta)
-        return first["gain"]
-
-    final, history = balance.balance_search(loop, start.band, vstart, timing, currents, capacitance, first_gain,
-                                            TOLERANCE, read_cycles=SPUR_CYCLES, report=report, pump=pump)
+    setup = balance.Setup(loop, report, band, offset=offset)
+    start, vstart, currents, capacitance, pump = setup.start, setup.vstart, setup.currents, setup.capacitance, \
+        setup.pump
+    final, history = balance.balance_search(loop, start.band, vstart, setup.timing, currents, capacitance,
+                                            setup.first_gain, TOLERANCE, read_cycles=SPUR_CYCLES, report=report,
+                                            pump=pump)
 
     run = final.run
     out, time, vectors = run["out"], run["time"], run["vectors"]
@@ -100,7 +80,7 @@ def corner_run(loop, offset, report, band=None):
         start_residual_widths_fc=final.width_charge * 1e15,
         start_residual_settled_fc=final.settled * 1e15,
         first_residual_fc=history[0].settled * 1e15,
-        first_gain_fc_per_mv=first.get("gain", math.nan) * 1e12,
+        first_gain_fc_per_mv=setup.first.get("gain", math.nan) * 1e12,
         balance_runs=len(history),
         read_from=run["read_from"],
         band=start.band,

@@ -28,7 +28,6 @@ AFTER_MOST = 56
 TOLERANCE = 0.02e-15
 # fine gain and beta for the first step where neither the curve nor the first run's decay gives one
 GAIN_GUESS = 150e6
-BETA_GUESS = 0.4
 
 
 def figure(name, value):
@@ -107,28 +106,11 @@ def main():
     loop = balance.Loop(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder,
                         float(os.environ["SIGNOFF_VDD"]), views)
 
-    start = balance.ring_start(loop, print, args.band)
-    spent = [loop.cpu]
-    vstart = args.vctrl if args.vctrl is not None else start.start
-    timing, offset = balance.align(loop, start.band, vstart)
-    timing = timing.with_error(balance.START_ERROR)
-    spent.append(loop.cpu)
-    print(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {offset * 1e12:+.1f} ps from refd")
-    currents = balance.pump_currents(loop, vstart)
-    capacitance = balance.filter_capacitance(loop, vstart)
-    pump = balance.pump_gain(loop, vstart)
-    spent.append(loop.cpu)
-    print(f"# pump {pump * 1e3:.5f} fC a cycle per ps of fb lateness")
-    print(f"# CPU: band and start {spent[0]:.0f} s, alignment {spent[1] - spent[0]:.0f} s, pump and filter"
-          f" {spent[2] - spent[1]:.0f} s")
-
-    def first_gain(reading):
-        beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
-        return balance.measured_gain(loop, pump, start.curve.gain(reading.vctrl), beta)
-
-    reading, history = balance.balance_search(loop, start.band, vstart, timing, currents, capacitance, first_gain,
-                                              TOLERANCE, read_cycles=balance.CHECK_CYCLES, stepped=Step(),
-                                              pump=pump)
+    setup = balance.Setup(loop, print, args.band, args.vctrl)
+    start, pump, currents, capacitance = setup.start, setup.pump, setup.currents, setup.capacitance
+    reading, history = balance.balance_search(loop, setup.start.band, setup.vstart, setup.timing, currents,
+                                              capacitance, setup.first_gain, TOLERANCE,
+                                              read_cycles=balance.CHECK_CYCLES, stepped=Step(), pump=pump)
     run, step_cycle = settle(loop, reading)
     print(f"# settle: step on cycle {step_cycle}, quiet after {run['edges'].size - 1 - step_cycle} cycles,"
           f" {reading.cpu:.0f} s for the whole run")
