@@ -3,7 +3,8 @@
     python3 scripts/datasheet.py build/signoff/ammolite/report.json "signoff run of commit abc1234"
         [EARLIER_REPORT "label of the earlier run"]
 
-With an earlier report, its figures stand in a column of their own beside the new ones, for comparison.
+With an earlier report, its figures stand in a column of their own beside the new ones, for comparison. The
+drawn ring's own configuration is read from ring/report.json beside the given report.
 """
 
 import json
@@ -64,6 +65,28 @@ The reset values hold while rst_n is low.
 """
 
 
+POWER_BUDGET = (
+    ("ring with taps", ("ring",), 3.0),
+    ("output buffer and 0.5 pF spine", ("outbuf",), 2.8),
+    ("dividers and prescaler", ("div2", "div45", "pre32"), 1.0),
+    ("injpulse, pfd, cp, bias", ("injpulse", "pfd", "cp", "bias"), 0.5),
+    ("logic at 100 MHz, the larger of search and mission mode", ("logic_search", "logic_mission"), 0.8),
+)
+
+JITTER_BUDGET = (
+    ("ring, high-passed by injection", "jitter_ring_ps", 3.0),
+    ("injection path", "jitter_injection_ps", 1.0),
+    ("output buffer", "jitter_outbuf_ps", 0.8),
+    ("tracking loop and divider", "jitter_loop_ps", 0.6),
+)
+
+
+def where(item):
+    """The corner (and sample) of a row's worst figure, from the report's text of the item."""
+    match = re.search(r"\) at (\S+(?: sample \d+)?)", item["text"])
+    return match.group(1) if match else ""
+
+
 def limit(spec):
     parts = []
     if "min" in spec:
@@ -98,10 +121,10 @@ def main():
         "",
     ]
     if earlier is None:
-        out += ["| row | limit | worst | unit | status | source |", "|---|---|---|---|---|---|"]
+        out += ["| row | limit | worst | at | unit | status | source |", "|---|---|---|---|---|---|---|"]
     else:
         out += [f"The column 'before' holds each row's worst figure in the {earlier_run}, for comparison.", "",
-                "| row | limit | worst | before | unit | status | source |", "|---|---|---|---|---|---|---|"]
+                "| row | limit | worst | at | before | unit | status | source |", "|---|---|---|---|---|---|---|---|"]
     notes = []
     for item in items:
         name = item["name"]
@@ -114,7 +137,7 @@ def main():
             status = f"stretch, {status}"
         if name in pending:
             notes.append(f"- {name}: {pending[name]}")
-        columns = [name, limit(spec), worst]
+        columns = [name, limit(spec), worst, where(item)]
         if earlier is not None:
             before = earlier.get(f"spec.{name}")
             columns.append("" if before is None else f"{before:.4g}")
@@ -122,6 +145,9 @@ def main():
         out.append("| " + " | ".join(columns) + " |")
     if notes:
         out += ["", "## Open rows", ""] + notes
+    out += ring_table(Path(report).parent.parent / "ring" / "report.json")
+    out += power_table(Path(report).parent / "spec" / "power")
+    out += jitter_table(Path(report).parent / "spec" / "model" / "tt_27c_1v80")
     out += spur_table(Path(report).parent / "spec" / "corner")
     out += [""] + PINS.strip().splitlines()
     out += cpu_table(Path(report).parent / "spec")
@@ -134,6 +160,71 @@ def printed(folder):
     for name, value in re.findall(r"(?m)^([a-z0-9_]+) = (\S+)$", (folder / "command.log").read_text()):
         values[name] = float(value)
     return values
+
+
+def ring_table(report):
+    """The drawn ring's own configuration: its checks and its row."""
+    if not report.exists():
+        raise SystemExit(f"{report} is missing: run signoff/ring.toml first")
+    data = json.loads(report.read_text())
+    lines = ["", "## Drawn ring", "",
+             f"signoff/ring.toml judges the ring's layout alone (verdict {data['verdict']}).", "",
+             "| check | item | status | result |", "|---|---|---|---|"]
+    for check in ("drc", "lvs", "pex", "spec", "faults"):
+        for item in data["checks"].get(check, {}).get("items", []):
+            lines.append(f"| {check} | {item['name']} | {item['status']} | {item.get('text', '')} |")
+    return lines
+
+
+def single_run(folder):
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
+    if len(runs) != 1:
+        raise SystemExit(f"{folder} holds {len(runs)} runs, where one was expected")
+    return printed(runs[0])
+
+
+def power_table(folder):
+    """Power by block of the power bench against the architecture's budget."""
+    values = single_run(folder)
+    lines = ["", "## Power by block", "",
+             "The power bench runs the whole transistor loop in lock at 1.0 GHz at tt_27c_1v80, with the extracted",
+             "ring and the output buffer driving the 0.5 pF spine, and the synthesised logic on the kit's cell",
+             "netlists in a run of its own at the reference rate.", "",
+             "| block | figure (mW) | budget (mW) |", "|---|---|---|"]
+    for label, blocks, budget in POWER_BUDGET:
+        names = [f"{block}_mw" for block in blocks]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise SystemExit(f"the power run printed no {', '.join(missing)}")
+        shares = [values[name] for name in names]
+        total = max(shares) if label.startswith("logic") else sum(shares)
+        lines.append(f"| {label} | {total:.3f} | {budget:.1f} |")
+    if "total_mw" not in values:
+        raise SystemExit("the power run printed no total_mw")
+    lines.append(f"| total | {values['total_mw']:.3f} | 8.1 (limit 12) |")
+    return lines
+
+
+def jitter_table(folder):
+    """Random jitter by source of the model bench at typical against the architecture's budget."""
+    if not folder.is_dir():
+        raise SystemExit(f"{folder} is missing")
+    values = printed(folder)
+    lines = ["", "## Random jitter by source", "",
+             "Estimated from the extracted ring's impulse sensitivity (charge kicks in one transient) and the",
+             "device noise that .noise gives at bias points across the cycle, with the injection's discrete-time",
+             "high-pass, integrated from 10 kHz to 50 MHz at 1.0 GHz and tt_27c_1v80. The reference is taken as",
+             "noiseless. ngspice has no periodic noise analysis and its devices are silent in transient, so every",
+             "figure is an estimate from simulated sensitivities and device noise.", "",
+             "| source | ps rms | budget (ps rms) |", "|---|---|---|"]
+    for label, name, budget in JITTER_BUDGET:
+        if name not in values:
+            raise SystemExit(f"the model run at typical printed no {name}")
+        lines.append(f"| {label} | {values[name]:.2f} | {budget:.1f} |")
+    if "jitter_rms_ps" not in values:
+        raise SystemExit("the model run at typical printed no jitter_rms_ps")
+    lines.append(f"| total, root sum of squares | {values['jitter_rms_ps']:.2f} | 3.4 (limit 8, stretch 6) |")
+    return lines
 
 
 SPUR_AGREEMENT_DB = 3
