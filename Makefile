@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout flow figures-flow
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -30,6 +30,15 @@ build/extracted/ring_merged.spice: build/layout/ring.gds scripts/merge_parallel.
 
 figures-layout: build/layout/ring.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ring.gds doc/figures/ring_layout.png
+
+# the logic through the stock ORFS flow into build/flow, timed after routing at each Liberty corner
+FLOW_GDS := build/flow/results/sky130hd/ammolite_ctrl/base/6_final.gds
+
+flow:
+	$(PYTHON) scripts/flow.py
+
+figures-flow:
+	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) doc/figures/flow_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q
