@@ -38,7 +38,7 @@ flow:
 	$(PYTHON) scripts/flow.py
 
 figures-flow:
-	$(PYTHON_EXE) scripts/plot_layout.py $(FLOW_GDS) doc/figures/flow_layout.png
+	$(PYTHON_EXE) scripts/plot_flow_layout.py $(FLOW_GDS) doc/figures/flow_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q
