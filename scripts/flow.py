@@ -42,7 +42,6 @@ def worst_slacks(text):
 
 
 def derate_pct(sdc_text):
-    """Least deviation from 1 among the design-wide early and late derates, in percent."""
     factors = {"early": [], "late": []}
     for line in sdc_text.splitlines():
         words = line.split()
@@ -86,7 +85,6 @@ def antenna_violations(log_text):
 
 
 def corner_figures(timed, expected):
-    """Worst slacks over every corner, printed only when each expected corner was timed."""
     figures = []
     if len(timed) == expected:
         figures.append(f"setup_slack_ns = {min(setup for _, setup, _, _ in timed):.4f}")
@@ -100,6 +98,9 @@ def corner_figures(timed, expected):
 # flow
 
 def run_flow(work):
+    for name in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise FlowError(f"{name} is not set")
     for stage in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / stage, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
@@ -170,10 +171,12 @@ def main():
     figures += corner_figures(timed, len(CORNERS))
 
     # routed layout
-    for name, read in (("route_violations", route_violations), ("antenna_violations", antenna_violations)):
+    # The antenna check writes an empty report file when it passes, so its count is read from the router's log.
+    for name, read, report in (("route_violations", route_violations, reports / "5_route_drc.rpt"),
+                               ("antenna_violations", antenna_violations, reports / "drt_antennas.log")):
         try:
-            if not (reports / "drt_antennas.log").is_file():
-                raise FlowError("the flow wrote no antenna report")
+            if not report.is_file():
+                raise FlowError(f"the flow wrote no {report.name}")
             figures.append(f"{name} = {read((logs / '5_2_route.log').read_text())}")
         except (FlowError, OSError) as problem:
             failures.append(f"{name}: {problem}")
