@@ -4,7 +4,7 @@ The control logic (rtl/, top ammolite_ctrl) is placed and routed by the stock Op
 
 ![routed logic](../figures/flow_layout.png)
 
-The plot shows the routing metals (met1 to met5) of the final GDS of that run, drawn by `make figures-flow` (scripts/plot_flow_layout.py, KLayout in batch mode).
+The plot shows the routing metals (met1 to met5) of the final GDS of the run named under Results, drawn by `make figures-flow FLOW_GDS=build/runs/flow_try2/spec/flow/tt_27c_1v80/flow/results/sky130hd/ammolite_ctrl/base/6_final.gds` (scripts/plot_flow_layout.py, KLayout in batch mode). Without FLOW_GDS the target draws the GDS of `make flow`.
 
 ## Flow settings
 
@@ -57,6 +57,6 @@ The worst setup path is the sequencer's long count into band_next at ss_n40C_1v6
 | standard cells | 2281, of which 218 flip-flops and 455 taps |
 | cell area | 17 338 um² |
 | die | 190.56 um x 190.56 um, core 34 798 um² |
-| CPU of the bench | 500 s (480.6 s user, 19.8 s system), 5 min 52 s wall |
+| CPU of the bench | 485 s (466.3 s user, 19.0 s system), 5 min 30 s wall |
 
-The figures come from `signoff sim signoff/ammolite.toml flow --out build/runs/flow_try1` on commit 458b28e (RTL as of commit f350736), on this machine, with OpenROAD at two threads. The CPU was measured with /usr/bin/time around that command. Detailed routing takes about 300 s of it and global routing with its repair about 115 s.
+The figures come from `signoff sim signoff/ammolite.toml flow --out build/runs/flow_try2` on commit 132de90 (RTL as of commit f350736), on this machine, with OpenROAD at two threads. Two earlier runs of the same flow settings gave the same figures to the last digit, at 500 and 501 s of CPU. The CPU was measured with /usr/bin/time around that command. Detailed routing takes about 300 s of it and global routing with its repair about 115 s.
