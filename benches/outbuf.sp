@@ -5,6 +5,16 @@ vsource source 0 {vdd}
 vbuf1g vbuf1g 0 {vdd}
 vbuf800 vbuf800 0 {vdd}
 
+* spine wire
+* The spine is 500 um of met4, 2 um wide, with a stack of 12 vias a level from the driver. It
+* crosses met3 routing on a third of its tracks, met5 straps cover a fifth of it, and other met4
+* wires run 2 um away on both sides. Magic's extraction of that structure with the kit's rules
+* gives 169 fF, 252 fF at high and 121 fF at low capacitance. The kit's corner files carry no
+* metal capacitance, so the corner is read from rm4, which moves with it. The resistance takes
+* rm4, tol_m4 and the via resistances of the corner (12.7 ohm at typical).
+.param spine_r = {rm4*500/(2 + tol_m4*1e6) + (rcvia + rcvia2 + rcvia3)/12}
+.param spine_c = {rm4 > 0.05 ? 252e-15 : (rm4 < 0.044 ? 121e-15 : 169e-15)}
+
 * 1.0 ghz clock through an inverter sized as the ring's tap
 vclk1g clk1g 0 pulse(0 {vdd} 0.3n 50p 50p 450p 1n)
 xtapn1g in1g clk1g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -12,17 +22,16 @@ xtapp1g in1g clk1g source source sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0
 xdut1g vbuf1g 0 in1g out1g outbuf
 
 * spine at 1.0 ghz
-* The spine is 500 um of met3, 2 um wide (12.5 ohm, 0.2 fF/um), in five sections, with the 0.5 pF load at its far end.
-r1g1 out1g s1g1 2.5
-c1g1 s1g1 0 20f
-r1g2 s1g1 s1g2 2.5
-c1g2 s1g2 0 20f
-r1g3 s1g2 s1g3 2.5
-c1g3 s1g3 0 20f
-r1g4 s1g3 s1g4 2.5
-c1g4 s1g4 0 20f
-r1g5 s1g4 spine1g 2.5
-c1g5 spine1g 0 20f
+r1g1 out1g s1g1 {spine_r/5}
+c1g1 s1g1 0 {spine_c/5}
+r1g2 s1g1 s1g2 {spine_r/5}
+c1g2 s1g2 0 {spine_c/5}
+r1g3 s1g2 s1g3 {spine_r/5}
+c1g3 s1g3 0 {spine_c/5}
+r1g4 s1g3 s1g4 {spine_r/5}
+c1g4 s1g4 0 {spine_c/5}
+r1g5 s1g4 spine1g {spine_r/5}
+c1g5 spine1g 0 {spine_c/5}
 cload1g spine1g 0 0.5p
 
 * 800 mhz clock through an inverter sized as the ring's tap
@@ -32,16 +41,16 @@ xtapp800 in800 clk800 source source sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 a
 xdut800 vbuf800 0 in800 out800 outbuf
 
 * spine at 800 mhz
-r800a out800 s800a 2.5
-c800a s800a 0 20f
-r800b s800a s800b 2.5
-c800b s800b 0 20f
-r800c s800b s800c 2.5
-c800c s800c 0 20f
-r800d s800c s800d 2.5
-c800d s800d 0 20f
-r800e s800d spine800 2.5
-c800e spine800 0 20f
+r800a out800 s800a {spine_r/5}
+c800a s800a 0 {spine_c/5}
+r800b s800a s800b {spine_r/5}
+c800b s800b 0 {spine_c/5}
+r800c s800b s800c {spine_r/5}
+c800c s800c 0 {spine_c/5}
+r800d s800c s800d {spine_r/5}
+c800d s800d 0 {spine_c/5}
+r800e s800d spine800 {spine_r/5}
+c800e spine800 0 {spine_c/5}
 cload800 spine800 0 0.5p
 
 .control
@@ -55,6 +64,12 @@ let vddv = v(source)[0]
 let first = 10000
 let last = 19999
 let dt = 0.5e-12
+
+* spine as the corner draws it
+let spine_r_ohm = 5*@r1g1[resistance]
+let spine_c_ff = 5*@c1g1[capacitance]*1e15
+echo "spine_r_ohm = $&spine_r_ohm"
+echo "spine_c_ff = $&spine_c_ff"
 
 * edge times from samples counted in each band
 foreach rate 1g 800
