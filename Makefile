@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout spine-wire
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -30,6 +30,15 @@ build/extracted/ring_merged.spice: build/layout/ring.gds scripts/merge_parallel.
 
 figures-layout: build/layout/ring.gds
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/ring.gds doc/figures/ring_layout.png
+
+# the output buffer's spine wire at nominal, high and low capacitance (Magic's extraction styles)
+spine-wire: layout/spine_wire.tcl scripts/node_caps.py
+	mkdir -p build/spine_wire
+	for style in "()" "(hrhc)" "(lrlc)"; do \
+		( cd build/spine_wire && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			../../layout/spine_wire.tcl "$$style" < /dev/null > magic.log 2>&1 ) && \
+		printf '%s ' "style $$style:" && $(PYTHON) scripts/node_caps.py build/spine_wire/spine.spice spine || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q

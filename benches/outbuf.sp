@@ -9,11 +9,11 @@ vbuf800 vbuf800 0 {vdd}
 * The spine is 500 um of met4, 2 um wide, with a stack of 12 vias a level from the driver. It
 * crosses met3 routing on a third of its tracks, met5 straps cover a fifth of it, and other met4
 * wires run 2 um away on both sides. Magic's extraction of that structure with the kit's rules
-* gives 169 fF, 252 fF at high and 121 fF at low capacitance. The kit's corner files carry no
-* metal capacitance, so the corner is read from rm4, which moves with it. The resistance takes
-* rm4, tol_m4 and the via resistances of the corner (12.7 ohm at typical).
+* (make spine-wire) gives 168 fF, 252 fF at high and 120 fF at low capacitance. The kit's corner
+* files carry no metal capacitance, so the corner is read from rm4, which moves with it. The
+* resistance takes rm4, tol_m4 and the via resistances of the corner (12.7 ohm at typical).
 .param spine_r = {rm4*500/(2 + tol_m4*1e6) + (rcvia + rcvia2 + rcvia3)/12}
-.param spine_c = {rm4 > 0.05 ? 252e-15 : (rm4 < 0.044 ? 121e-15 : 169e-15)}
+.param spine_c = {rm4 > 0.05 ? 252e-15 : (rm4 < 0.044 ? 120e-15 : 168e-15)}
 
 * 1.0 ghz clock through an inverter sized as the ring's tap
 vclk1g clk1g 0 pulse(0 {vdd} 0.3n 50p 50p 450p 1n)
