@@ -19,7 +19,9 @@ unchanged. The block benches ran through `make crossings`. The ring bench, which
 and the model bench ran through `signoff sim` on the same configuration with the benches of commit 4a37747,
 the model at ff_125c_1v71, ff_m40c_1v89_rc_high and ss_125c_1v71_rc_low with an earlier form of the band-law
 repeat, which lengthened the window of a repeated run only where it had made too few edges, not where it had
-not settled. A row that holds at tt_27c_1v80 alone (injection_power, outbuf_power) is printed here for its
+not settled. The outbuf and pfdcp rows come from later runs of the same configuration: the output buffer on the cells of
+commit 17130e2 with the bench's spine of commit 3994908 (`signoff sim`), and the pfdcp bench on the cells of commit
+145a4bb (`make pump-crossings`). A row that holds at tt_27c_1v80 alone (injection_power, outbuf_power) is printed here for its
 spread, and is no miss.
 
 ## Blocks
@@ -31,9 +33,9 @@ spread, and is no miss.
 | bias: power (mW) | 0.15 | 0.074 | 0.133 | 0.083 | 0.140 |
 | bias: starts on both ramps | 1 | 1 | 1 | 1 | 1 |
 | dividers: every ratio and count | exact | met | met | met | met |
-| outbuf: rise / fall (ps) | 100 | 98.5 / 80 | 78 / 81 | 68 / 61 | 92.5 / 99 |
-| outbuf: duty (%) | 45 to 55 | 48.2 | 50.7 | 49.5 | 50.2 |
-| outbuf: power (mW), typical only | 2.8 | 2.48 | 2.59 | 3.05 | 2.54 |
+| outbuf: rise / fall (ps) | 100 | 86.5 / 69.5 | 61 / 61 | 61 / 53.5 | 72 / 73 |
+| outbuf: duty (%) | 45 to 55 | 48.95 | 50.95 | 49.8 | 50.6 |
+| outbuf: power (mW), typical only | 2.8 | 3.26 | 3.06 | 4.03 | 2.98 |
 | ring: 800 MHz band overlap (%) | 3 | 3.49 | 9.17 | 7.80 | **-8.67** |
 | ring: 1.0 GHz band overlap (%) | 3 | **2.67** | 8.00 | 6.63 | 5.96 |
 | ring: fine range (%) | 8 | **6.41** | 10.03 | 10.19 | 8.05 |
@@ -44,21 +46,19 @@ spread, and is no miss.
 | prc: beta at N = 10 | 0.3 to 0.5 | **0.274** | **0.534** | 0.456 | 0.370 |
 | prc: beta at N = 8 | 0.3 to 0.5 | 0.306 | 0.449 | 0.420 | 0.362 |
 | prc: least slope at N = 10 and 8 | 0.1 | 0.198, 0.217 | 0.395, 0.317 | 0.304, 0.167 | 0.308, 0.245 |
-| pfdcp: reset width (ps) | 100 to 150 | **151.0** | 102.1 | **174.8** | **no pulse** |
-| pfdcp: charge gain (fC/ps) | | 0.0042 | 0.0095 | 0.0037 | 0 |
-| pfdcp: pump mismatch (%) | 3 | 1.41 | 1.49 | 1.61 | |
-| pfdcp: preset settling to 0.1 % (us) | | 119.7 | 56.3 | 83.8 | |
+| pfdcp: reset width (ps) | 100 to 150 | 142.3 | 114.8 | 132.3 | 105.9 |
+| pfdcp: charge gain (fC/ps) | | 0.0044 | 0.0090 | 0.0039 | 0.0170 |
+| pfdcp: pump mismatch (%) | 3 | 1.41 | 1.49 | 1.61 | 2.60 |
+| pfdcp: preset settling to 0.1 % (us) | | 119.7 | 56.3 | 83.8 | 57.8 |
 
 ## Misses
 
-**The PFD gives no pulse at ss_125c_1v71 with low resistors and capacitors.** The up and down outputs start
-after the lag chain, a chain of weak long devices, and end on the delayed reset, whose delay is set by a
-25 um sky130_fd_pr__res_high_po strip. The overlap is the difference of a resistor delay and a device delay.
-With slow hot devices and low resistance the reset can arrive before the lag chain releases the output. The
-run shows neither output rising, and the pump moving no charge at any offset (0.13 aC a cycle from -20 to +20
-ps); the node waveforms were not examined. The other way round, fast cold devices with high resistance widen the overlap to 175 ps. A reset
-delay built from devices that track the lag chain is the repair. It is listed in `signoff/pending` as
-ammolite-crossing-pfd-reset.
+**The PFD's charge gain is 2.2 times the pump current at ss_125c_1v71 with low resistors and capacitors.**
+The lag chain now cancels only the reset loop's gate delay, so the overlap is the delay resistor's stage and
+stays within 100 to 150 ps at every crossing (see the note on the reset tracking). At the slow hot crossing
+with low resistors the pulses are the shortest, and the net charge moves by 0.0170 fC per ps of offset against
+1.16 to 1.30 times the pump current elsewhere. The linear loop estimate there is 1.41 MHz (N = 8, Kvco 180
+MHz/V), over the 1.0 MHz limit. The cause was not examined.
 
 **The ring cannot reach 1.0 GHz at ss_m40c_1v71.** The constant-gm bias sets its current in inverse
 proportion to mobility and to the square of its resistor, so it gives the ring 13.8 uA at ss_m40c_1v71 and
@@ -83,9 +83,9 @@ band_800_overlap_mismatch, which lighter bit-0 and bit-1 cells are to mend with 
 **The preset has no margin at ss_m40c_1v71.** vctrl settles to 0.1 % in 119.7 us there, against the 120 us
 that the sequencer waits before the search.
 
-The reset width of 151 ps at ss_m40c_1v71, the injpulse power at N = 8 (225 and 238 uW at the fast crossings,
-listed as ammolite-injpulse-power-n8) and the output buffer's 3.05 mW at ff_m40c_1v89_rc_high are the
-remaining figures outside their limits.
+The injpulse power at N = 8 (225 and 238 uW at the fast crossings, listed as ammolite-injpulse-power-n8) and
+the output buffer's power (3.06 to 4.03 mW, over 2.8 mW at every crossing with the spine of commit 3994908)
+are the remaining figures outside their limits.
 
 ## The drawn ring
 
@@ -112,17 +112,18 @@ current no longer holds them on the re-centred ring (ring_fine_range and ring_fi
 
 ## Loop
 
-The linear estimate over the pfdcp runs of `make pump-crossings` other than ss_125c_1v71_rc_low (which has
-no charge curve), with Kvco from 80 to 180 MHz/V at N = 8 and 10, gives:
+The linear estimate over the pfdcp runs of `make pump-crossings` (cells of commit 145a4bb), with Kvco from 80
+to 180 MHz/V at N = 8 and 10, gives:
 
 | corner | -3 dB bandwidth, largest (MHz) | phase margin, least (deg) |
 |---|---|---|
-| tt_27c_1v80 | 0.538 | 64.4 |
-| ss_125c_1v71 | 0.809 | 57.7 |
-| ff_m40c_1v89 | 0.448 | 56.2 |
-| ss_m40c_1v71 | 0.435 | 63.6 |
-| ff_125c_1v71 | 0.805 | 65.1 |
-| ff_m40c_1v89_rc_high | 0.408 | 61.8 |
+| tt_27c_1v80 | 0.547 | 64.6 |
+| ss_125c_1v71 | 0.719 | 59.8 |
+| ff_m40c_1v89 | 0.485 | 56.3 |
+| ss_m40c_1v71 | 0.444 | 64.1 |
+| ff_125c_1v71 | 0.751 | 65.4 |
+| ff_m40c_1v89_rc_high | 0.429 | 63.1 |
+| ss_125c_1v71_rc_low | **1.406** | 57.2 |
 
 The model bench ran once at each crossing, with its band-law runs repeated where they had not settled (note
 "Model: band-law runs too short or too coarse at the crossings"). At ff_m40c_1v89_rc_high it gives a phase

@@ -4,9 +4,9 @@
 
 The PFD is a tri-state detector built from two NAND-gate edge-triggered flip-flops with D tied high, one clocked by refd and one by fb, and a common delayed reset. Each flip-flop is the four-NAND core of the classic six-NAND D flip-flop. Its node x2 falls on the clock's rising edge and is the inverted output. A lockout latch (x1, x3, x4) holds x2 high after a reset until the clock has fallen again.
 
-The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 25 um sky130_fd_pr__res_high_po strip, and an inverter drives clear_b into the eight clear inputs of the flip-flops. Two more inverters copy clear_b onto stop_b, which drives only the two output gates.
+The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 10.1 um sky130_fd_pr__res_high_po strip, and an inverter drives clear_b into the eight clear inputs of the flip-flops. Two more inverters copy clear_b onto stop_b, which drives only the two output gates.
 
-Each output pulse is formed by a three-input NAND of qi (x2 inverted), a lagged copy of qi, and stop_b. The pulse starts when the lagged copy rises, six inverters after x2 fell, and ends when stop_b falls. Both outputs therefore end on the same edge, taken from the reset line and not from the heavily loaded x2 node, and the width difference of up and dn equals the offset of their starting edges. qi blocks a second pulse after the reset, because it falls one gate after x2 rises while stop_b returns only five gates later. The overlap of up and dn is the reset loop's delay less the lag. The lag chain's falling stages use long, weak NMOS devices, so that the lag spreads over corners like the slow edges of the reset loop and the overlap stays within 100 to 150 ps at the three corners.
+Each output pulse is formed by a three-input NAND of qi (x2 inverted), a lagged copy of qi, and stop_b. The pulse starts when the lagged copy rises, five inverters after x2 fell, and ends when stop_b falls. Both outputs therefore end on the same edge, taken from the reset line and not from the heavily loaded x2 node, and the width difference of up and dn equals the offset of their starting edges. qi blocks a second pulse after the reset, because it falls one gate after x2 rises while stop_b returns only five gates later. The overlap of up and dn is the reset loop's delay less the lag. The lag chain is sized to the gate delay of the reset loop alone, so the overlap is the resistor stage's delay and follows the resistor's corner and temperature rather than the devices'. The resistor moves by about 1.37 between its extreme corners and the window of 100 to 150 ps allows 1.5, so the margin is small at every corner (see the note on the reset tracking).
 
 upb is the NAND output buffered by two inverters and up is the same node through a pass gate and one inverter, so each pair switches within about 10 ps of each other. Every output drives one steering gate of the charge pump.
 
@@ -52,19 +52,19 @@ with Kvco in Hz/V. The closed-loop bandwidth is where |G/(1 + G)| falls 3 dB bel
 
 The first cut's PFD and pump gave 1.5 to 3 times Icp because the PFD's output pulses ended before they had settled (see the note on the charge gain). The present PFD and pump give 1.20, 1.42 and 1.15 times the pump current at tt, ss and ff. The product of charge gain and filter resistance still moves by 2.2:1 from ff to ss, the filter's zero moves 1.8:1 with it, and together with Kvco and N the crossover spans more than 10:1 relative to the zero. With C2/C1 = 1/20 no resistor and capacitor met a bandwidth of 0.8 MHz with 55 degrees of margin at all three corners (at best 53 degrees), so the filter uses C2/C1 = 1/27.
 
-Linear estimate from the pfdcp runs of `make pump-crossings` on the cells of commit 2520551, Kvco 80 and 180 MHz/V, N = 8 and 10:
+Linear estimate from the pfdcp runs of `make pump-crossings` on the cells of commit 145a4bb, Kvco 80 and 180 MHz/V, N = 8 and 10:
 
 | corner | bandwidth, worst (MHz) | margin, worst (deg) | crossover, highest (MHz) |
 |---|---|---|---|
-| tt_27c_1v80 | 0.538 | 64.4 | 0.358 |
-| ss_125c_1v71 | 0.809 | 57.7 | 0.498 |
-| ff_m40c_1v89 | 0.448 | 56.2 | 0.315 |
-| ss devices, -40 C, 1.71 V, high R and C | 0.435 | 63.6 | 0.290 |
-| ff devices, 125 C, 1.71 V, low R and C | 0.805 | 65.1 | 0.522 |
-| ff devices, -40 C, 1.89 V, high R and C | 0.408 | 61.8 | 0.273 |
-| ss devices, 125 C, 1.71 V, low R and C | no figure | no figure | no figure |
+| tt_27c_1v80 | 0.547 | 64.6 | 0.363 |
+| ss_125c_1v71 | 0.719 | 59.8 | 0.446 |
+| ff_m40c_1v89 | 0.485 | 56.3 | 0.339 |
+| ss devices, -40 C, 1.71 V, high R and C | 0.444 | 64.1 | 0.295 |
+| ff devices, 125 C, 1.71 V, low R and C | 0.751 | 65.4 | 0.492 |
+| ff devices, -40 C, 1.89 V, high R and C | 0.429 | 63.1 | 0.285 |
+| ss devices, 125 C, 1.71 V, low R and C | **1.406** | 57.2 | 0.864 |
 
-The widest bandwidth is 0.809 MHz (ss_125c_1v71, N = 8, Kvco 180 MHz/V) and the least margin 56.2 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). With ss devices and low resistors at 125 C the PFD gives no output pulse from -20 to 20 ps (see Results), so that crossing has no loop figure. The model bench computes the margin with injection on as well.
+The least margin is 56.3 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). The widest bandwidth at the named corners is 0.719 MHz (ss_125c_1v71). With ss devices and low resistors at 125 C the pump's charge gain is 0.0170 fC/ps, 2.2 times its current, and the estimate reaches 1.41 MHz (N = 8, Kvco 180 MHz/V), over the 1.0 MHz limit. The output pulses are shortest there. The cause of the high gain was not examined. The model bench computes the margin with injection on as well.
 
 ## Preset
 
@@ -103,24 +103,24 @@ The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources throu
 
 ## Results
 
-Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` on the cells of commit 2520551 (signoff sim, one run a corner, CPU 3 to 3.6 min a run on one thread).
+Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` on the cells of commit 145a4bb (signoff sim, one run a corner, 49 to 62 s of CPU a run on one thread).
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | lpf_r_kohm, lpf_c1_pf, lpf_c2_pf | 17.6, 202, 7.6 | 21.1, 227, 8.5 | 14.7, 179, 6.7 |
 | icp_up_ua, icp_dn_ua | 4.97, 4.93 | 5.25, 5.24 | 4.99, 4.93 |
 | cp_mismatch_pct | 0.76 | 0.60 | 1.21 |
-| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.086, -0.032, -0.004, 0.027, 0.057, 0.087, 0.145 | -0.112, -0.045, -0.010, 0.027, 0.065, 0.103, 0.177 | -0.097, -0.047, -0.019, 0.010, 0.041, 0.067, 0.119 |
-| reset_width_ps | 129.5 | 128.9 | 109.7 |
-| up_skew_ps, dn_skew_ps | 7.5, 7.5 | 10, 12.5 | 7.5, 5 |
-| charge_gain_fc_per_ps | 0.00593 | 0.00743 | 0.00570 |
+| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.089, -0.034, -0.006, 0.025, 0.056, 0.086, 0.145 | -0.098, -0.037, -0.005, 0.027, 0.060, 0.093, 0.160 | -0.101, -0.051, -0.024, 0.006, 0.035, 0.069, 0.121 |
+| reset_width_ps | 125.7 | 147.7 | 102.3 |
+| up_skew_ps, dn_skew_ps | 7.5, 10 | 10, 10 | 7.5, 7.5 |
+| charge_gain_fc_per_ps | 0.00603 | 0.00651 | 0.00599 |
 | charge_monotonic | 1 | 1 | 1 |
-| cp_offset_ps | -4.38 | -3.64 | -1.76 |
+| cp_offset_ps | -4.02 | -4.16 | -1.00 |
 | leak_ftl_off_na | -3.3 | -1.5 | -6.9 |
-| pfdcp_power_uw | 196 | 189 | 210 |
+| pfdcp_power_uw | 187 | 181 | 200 |
 | preset_v | 0.899 | 0.854 | 0.945 |
 
-The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners. The charge gain is 1.20, 1.42 and 1.15 times the pump current. Every corner balances with fb 1.8 to 4.4 ps early, which the pump's switching charge and the up and dn paths' skew set, and this adds to the loop's timing error.
+The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners. The charge gain is 1.21, 1.24 and 1.20 times the pump current. Every corner balances with fb 1.0 to 4.2 ps early, which the pump's switching charge and the up and dn paths' skew set, and this adds to the loop's timing error.
 
 Crossings of the specification's ranges (same runs):
 
@@ -128,12 +128,12 @@ Crossings of the specification's ranges (same runs):
 |---|---|---|---|---|
 | icp_up_ua, icp_dn_ua | 3.44, 3.39 | 7.46, 7.45 | 3.39, 3.34 | 7.86, 7.85 |
 | cp_mismatch_pct | 1.41 | 1.49 | 1.61 | 2.60 |
-| reset_width_ps | 151.0 | 102.1 | 174.8 | no pulse |
-| charge_gain_fc_per_ps | 0.00420 | 0.00954 | 0.00368 | 0.0000 |
-| cp_offset_ps | -0.30 | -1.62 | -1.07 | none |
-| pfdcp_power_uw | 156 | 226 | 192 | |
+| reset_width_ps | 142.3 | 114.8 | 132.3 | 105.9 |
+| charge_gain_fc_per_ps | 0.00444 | 0.00895 | 0.00390 | 0.0170 |
+| cp_offset_ps | -0.05 | -1.79 | 1.04 | -4.40 |
+| pfdcp_power_uw | 149 | 216 | 181 | 205 |
 
-Two crossings break the overlap row. The overlap is the reset loop's delay, of which the delay resistor's stage is the largest part, less the gate delay of the lag chain. Fast devices with high resistors lengthen it to 175 ps, and slow devices with low resistors at 125 C shorten it below zero, so that neither output pulses for offsets within 20 ps (the charge stays at 0.00013 fC, a dead zone). The first cut's PFD, run in a scratch deck at the second crossing, also lost its pulses with the edges aligned. A delay that tracks both the devices and the resistors is needed and is not built.
+The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment.
 
 Mismatch, 8 samples at tt_27c_1v80 (signoff sim with --samples 8, 27.5 min of CPU for the nominal run and the eight samples):
 
