@@ -135,12 +135,13 @@ Crossings of the specification's ranges (same runs):
 
 The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment.
 
-Mismatch, 8 samples at tt_27c_1v80 (signoff sim with --samples 8, 27.5 min of CPU for the nominal run and the eight samples):
+Mismatch, 8 samples at tt_27c_1v80 (signoff sim with --samples 8, cells of commit 145a4bb, 471 s of CPU for the nominal run and the eight samples):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| cp_offset_ps | 0.20 | -22.69 | 15.70 | 1.47 | -14.52 | 4.22 | 3.05 | 8.14 |
+| cp_offset_ps | -19.69 | 3.43 | 4.62 | 4.18 | -6.40 | -15.45 | -7.13 | -3.89 |
+| reset_width_ps | 122.7 | 126.2 | 127.3 | 107.6 | 114.6 | 131.6 | 118.8 | 119.5 |
 
-The offsets spread with a standard deviation of 12.3 ps, and four samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.069 fC, while the up and down mirrors account for about 1 ps; the rest is the steering node's charge (see the note on the steering node). Across the samples the overlap stays within 121 to 135 ps, the charge gain within 0.0057 to 0.0061 fC/ps, and the charge is monotonic in every sample.
+The offsets spread with a standard deviation of 9.1 ps, and four samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.052 fC, while the up and down mirrors account for about 1 ps; the rest is the steering node's charge (see the note on the steering node). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. The overlap spreads with a standard deviation of 7.7 ps (107.6 to 131.6 ps), against 121 to 135 ps with the previous 25 um resistor and six-stage lag chain, because the shorter resistor matches worse and the overlap is now the resistor's delay alone. The samples draw other values than those of the previous cell, so the two sets of offsets are not compared sample by sample.
 
 Under mismatch the two static pumps draw their currents from two separate bias blocks, so cp_mismatch_pct in the samples also holds the mismatch between bias blocks. The row holds only the named corners' runs.
