@@ -32,7 +32,7 @@ The spine is taken as 500 um of met4, 2 um wide, fed through a stack of 12 vias 
 | res and cap high | 15.7 | 252 |
 | res and cap low | 10.4 | 120 |
 
-Each 100 fF of spine costs 0.32 mW at typical and about 12 ps on the edges at ss with the present driver. The spine must be drawn with no more capacitance and resistance than this estimate.
+Each 100 fF of spine costs 0.33 mW at typical and about 8 ps on the edges at ss_125c_1v71 with the present driver. The spine must be drawn with no more capacitance and resistance than this estimate.
 
 ## Testbench
 
