@@ -45,8 +45,9 @@ PRESCALER_RELEASE = 3e-9
 PRC_PHASES = 30
 PUMP_OFFSETS = (-20e-12, -10e-12, -5e-12, 0.0, 5e-12, 10e-12, 20e-12)
 PUMP_VCTRL = 0.9
-PUMP_FINE_STEP = 4e-12
-PUMP_COARSE_STEP = 50e-12
+# the pump run steps at most 2 ps throughout and sets no breakpoint grid, because ngspice integrates by backward
+# Euler after every breakpoint; a 4 ps maximum step fails at tt with a time step too small
+PUMP_STEP = 2e-12
 PUMP_WINDOW = (-50e-12, 1300e-12)
 PRESET_START = 0.0
 PRESET_SPAN = 60e-6
@@ -453,22 +454,10 @@ def pump_lines(corner):
     first = 1e-9
     refd = [first + k * period for k in range(len(PUMP_OFFSETS) + 1)]
     fb = [refd[0]] + [edge + offset for edge, offset in zip(refd[1:], PUMP_OFFSETS)]
-
-    # time points every PUMP_FINE_STEP where the pump pulses are, coarse ones between
-    fine = ["0 0"]
-    level = 0
-    for edge in refd:
-        instant = edge + PUMP_WINDOW[0]
-        while instant < edge + PUMP_WINDOW[1]:
-            fine.append(f"{instant:.6e} {level}")
-            level = 1 - level
-            instant += PUMP_FINE_STEP
     lines = [
         f"vvdd vdd 0 {vdd}",
         f"vrefd_source refd_source 0 {loopdeck.clock_pwl(refd, vdd, period=period)}",
         f"vfb_source fb_source 0 {loopdeck.clock_pwl(fb, vdd, period=period)}",
-        f"vfine fine 0 pwl({' '.join(fine)})",
-        "rfine fine 0 1meg",
     ]
     for name in ("refd", "fb"):
         lines += loopdeck.driver_lines(name)
@@ -513,21 +502,16 @@ def fit_pump(corner):
     overlap of up and dn."""
     lines, refd, fb = pump_lines(corner)
     stop = refd[-1] + 1 / FREF - 1e-9
-    time, vectors = corner.transient("pump", lines, ["i(vhold)", "v(up)", "v(dn)"], stop, PUMP_COARSE_STEP)
+    time, vectors = corner.transient("pump", lines, ["i(vhold)", "v(up)", "v(dn)"], stop, PUMP_STEP)
     into = vectors["i(vhold)"]
     charges = []
     for edge in refd[1:]:
         window = (time >= edge - 1e-9) & (time <= edge + 1 / FREF - 1e-9)
+        if np.count_nonzero(window) < 2 or time[-1] < edge + 1 / FREF - 1e-9 - PUMP_STEP:
+            raise FitError(f"the pump run ends at {time[-1] * 1e9:.3f} ns, before the cycle from {edge * 1e9:.0f} ns")
         charges.append(float(np.trapezoid(into[window], time[window])))
     if any(not math.isfinite(charge) for charge in charges):
         raise FitError("the pump run gave a non-finite charge")
-
-    # every pump pulse must lie in the finely stepped window after its edges
-    for node in ("up", "dn"):
-        for rising in (True, False):
-            for instant in corner.edges(time, vectors, node, rising):
-                if not any(edge + PUMP_WINDOW[0] < instant < edge + PUMP_WINDOW[1] for edge in refd):
-                    raise FitError(f"the {node} pulse edge at {instant * 1e9:.3f} ns lies outside the fine window")
 
     # overlap of up and dn in the cycle with no offset
     index = PUMP_OFFSETS.index(0.0) + 1
