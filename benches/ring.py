@@ -11,8 +11,10 @@ TARGETS = (800e6, 1000e6)
 VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH = 0.9, 0.5, 1.3
 KVCO_STEP = 0.1
 CODES = 64
-SKIP = 3e-9           # start-up and bias settling
-CYCLES = 10
+# the ring's frequency settles with a time constant of about 3 ns after the kick: a read of ten cycles from
+# 3 ns ran up to 0.44 % fast, one of six cycles from 10 ns stays within 0.08 % of a read from 20 to 40 ns
+SKIP = 10e-9
+CYCLES = 6
 STEPS_PER_CYCLE = 56    # at least 50 up to 1.1 times the target
 PROBE_CAP = 20e-15    # added to each ring node to estimate C0
 MARGIN = 0.3

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ammolite import fits  # noqa: E402
-from ammolite.model import Pump  # noqa: E402
+from ammolite.model import ModelError, Pump  # noqa: E402
 
 GRID_STEP = 4e-12
 COARSE_STEP = 50e-12
@@ -67,10 +67,14 @@ def main():
     runs += [(f"step{step * 1e12:g}p", plain, step) for step in args.steps]
     for name, lines, step in runs:
         charges, points = curve(corner, f"pump_{name}", lines, refd, step)
-        pump = Pump(fits.PUMP_OFFSETS, charges, source, sink, 130e-12)
-        print(json.dumps(dict(run=name, charges_fc=[round(charge * 1e15, 5) for charge in charges],
-                              gain_fc_per_ps=pump.gain() * 1e3, balance_ps=pump.balance() * 1e12,
-                              points=points, cpu_s=round(corner.cpu[f"pump_{name}"], 1))))
+        row = dict(run=name, charges_fc=[round(charge * 1e15, 5) for charge in charges], points=points,
+                   cpu_s=round(corner.cpu[f"pump_{name}"], 1))
+        try:
+            pump = Pump(fits.PUMP_OFFSETS, charges, source, sink, 130e-12)
+            row.update(gain_fc_per_ps=pump.gain() * 1e3, balance_ps=pump.balance() * 1e12)
+        except ModelError as error:
+            row.update(error=str(error))
+        print(json.dumps(row))
 
 
 if __name__ == "__main__":

@@ -101,7 +101,7 @@ Every run goes through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so a change of any 
 | prc_n10, prc_n8, beta_n10, beta_n8 | the prc bench's own measurement and slope estimator, 30 pulses, in the band nearest each target |
 | pulse_delay, refd_delay, divider_delay_n10, divider_delay_n8 | both nearest bands with bias block, injpulse on the ring's bias lines, div2 and div45 released after one reference pulse, the PFD on refd and fb |
 | prescaler_delay, prescaler_first | two pre32 clocked at 1.0 and 1.25 GHz after one release |
-| pump_offsets, pump_charges, pump_reset | PFD and pump fed by the bias block, vctrl held at 0.9 V, fb offset by -20 to +20 ps; charge integrated from the held source; up and dn overlap at zero offset |
+| pump_offsets, pump_charges, pump_reset | PFD and pump fed by the bias block, vctrl held at 0.9 V, fb offset by -20 to +20 ps, one run at a 2 ps maximum step with no breakpoint grid (doc/notes/model-pump-breakpoints.md); charge integrated from the held source; up and dn overlap at zero offset |
 | pump_source, pump_sink | operating point with up or dn held on, each pump with its own bias block |
 
 The band law is period = a + Σ w_k bit_k(code), fitted by least squares to the eight law codes at vpreset. A band
@@ -121,7 +121,7 @@ at N = 10 and the delays of that band. Its set holds the N = 10 values in place 
 sources say so. The model bench always fits both N.
 
 The fit fails, and with it the model bench, on any ngspice error, a ring that does not oscillate or settle, a
-ring faster than its time step allows, a missing edge, a pump pulse outside its finely stepped window, or a set
+ring faster than its time step allows, a missing edge, a pump run that ends before its last cycle, or a set
 of values that does not form a model (Parameters checks every part when it is made).
 
 ## Linear loop

@@ -51,7 +51,7 @@ The three nodes agree within 1 %. The injection switch and its dummies, grown fr
 
 ## Drawn span
 
-The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 20 uA, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V with the ring bench's measurement (ten cycles of ring1 after 3 ns, trap, at least 56 steps a cycle) and prints span_margin_pct, the lesser of the two margins.
+The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 20 uA, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V with the ring bench's measurement (six cycles of ring1 after 10 ns, trap, at least 56 steps a cycle; doc/notes/ring-bench-read-settling.md) and prints span_margin_pct, the lesser of the two margins.
 
 | corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct |
 |---|---|---|---|
