@@ -42,7 +42,7 @@ The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0
 | inband_800_extra_pct | 3.18 | 2.89 | 3.79 |
 | inband_1000_extra_pct | 2.25 | -17.7 | 3.40 |
 
-These are the ring bench in the CI run of commit 9b8b400, on the extraction with the tuning split of commit 8e83112 and the three-device injection switch of commit bc76645 (251 to 286 s of CPU a corner). The gain is read about the preset vctrl; inside a band it is far lower below 0.8 V and far higher above 1.0 V (doc/notes/ring-tuning-knee.md).
+These are the ring bench in the CI run of commit 9b8b400, on the extraction with the tuning split of commit 8e83112 and the three-device injection switch of commit bc76645 (251 to 286 s of CPU a corner). They were read from ten cycles after 3 ns. The bench now reads six cycles after 10 ns, where the ring has settled, which moves the bands nearest 1.0 GHz at tt and ff and 800 MHz at ss by one code (doc/notes/ring-bench-read-settling.md). The gain is read about the preset vctrl; inside a band it is far lower below 0.8 V and far higher above 1.0 V (doc/notes/ring-tuning-knee.md).
 
 On the tuning split alone (commit 8e83112, `signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs tune_ring_C, 228 to 271 s of CPU each) the fine range read 14.06, 6.47 and 23.42 % and the gain 128, 75.6 and 136 MHz/V. The eight mismatch samples at tt_27c_1v80 (`--samples 8`, run tune_ring_mc, 200 to 219 s of CPU a sample) hold overlaps of at least 11.10 % at 800 MHz (sample 1) and 8.64 % at 1.0 GHz (sample 2), and the targets at least 1.29 % (800 MHz) and 2.50 % (1.0 GHz) inside their bands. The fine range at ss_125c_1v71 and the 1.0 GHz band's extraction margin there are missed. With 0.3 C0 more, band 0 at ss_125c_1v71 runs at only 0.84 GHz at vctrl = 1.3 V, so the margin is a matter of the span, not of the fine range. The ring draws 4.11 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps, most of it the charge of its nodes.
 

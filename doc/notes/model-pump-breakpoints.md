@@ -2,9 +2,9 @@
 
 The model's pump curve came from one transient of the PFD and pump with a PWL source that toggled every 4 ps from
 50 ps before to 1.3 ns after each pair of refd and fb edges, at a 50 ps maximum step elsewhere
-(doc/notes/model-pump-window.md). Every corner of that PWL is a breakpoint, and ngspice restarts after each one
-with a backward Euler step cut to a tenth of the breakpoint spacing, so the pulses were integrated mostly at
-first order. The earlier check against a 2 ps grid compared one grid with another.
+(doc/notes/model-pump-window.md). Every corner of that PWL is a breakpoint, and ngspice takes the step after
+each one by backward Euler, at most a tenth of the breakpoint spacing long, so over the pulses the integration
+restarted at first order every 4 ps. The earlier check against a 2 ps grid compared one grid with another.
 
 The same deck was rerun with the grid removed and the step set by the deck's maximum step alone
 (`tran S stop 0 S`), by `python3 scripts/pump_step.py HEADER NETLIST VDD FOLDER --steps ...` on the netlist of
@@ -32,6 +32,13 @@ Against the 1 ps runs the grid reads the gain 0.42, 1.29 and 1.00 % high (tt, ss
 2 ps runs lie within 0.12, 0.07 and 0.36 % of the 1 ps gain and 0.03 ps of its balance, with every charge
 within 0.0004 fC. The balance moves delta_t by less than 0.1 ps, far inside the 0.5 ps that would matter, but
 the gain error reaches the 1 % that the loop figures can bear at two corners.
+
+At the crossings (the corners of build/pump_crossings/crossings.toml, the same netlist) the grid read the gain
+0.79 % high at ss_m40c_1v71 (0.004121 against 0.004088 fC/ps at 2 ps), 1.58 % low at ff_125c_1v71 (0.009423
+against 0.009574) and 0.76 % high at ff_m40c_1v89 with high R and C, with the balance within 0.13 ps. The 2 ps
+run completed at all four crossings. At ss_125c_1v71 with low R and C neither run has a pump pulse (every cycle
+reads +0.00013 fC), the PFD reset failure that the crossing record already lists, so the fit fails there with or
+without the grid.
 
 ## Fix
 

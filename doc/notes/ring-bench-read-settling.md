@@ -28,9 +28,39 @@ and 1.3 V carry errors that differ by up to 0.23 %.
 ## Fix
 
 The bench now reads six cycles from the first rising edge after 10 ns (SKIP and CYCLES in benches/ring.py),
-which leaves at most 0.073 %. Six cycles keep the run about as long as before at the bands near the targets, so
-the CPU of a run hardly changes. The drawn bench of signoff/ring.toml shares this read. The ring bench's figures
-before and after are in doc/blocks/ring.md.
+which leaves at most 0.073 %. Six cycles keep each transient 2.5 ns longer than before at 1.0 GHz and as long
+in the margin runs, and the bench's CPU changed by -1 to +10 % (below). The drawn bench of signoff/ring.toml
+shares this read.
+
+The ring bench (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`) on commit f350736 (runs
+fits_ring_C_before) and with the new read (runs fits_ring_C) printed:
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| best_band_800 | 32 | 32 | 18 | 17 | 49 | 49 |
+| inband_800_pct | 4.266 | 4.473 | 2.547 | 1.557 | 3.777 | 3.977 |
+| overlap_800_pct | 10.70 | 10.77 | 5.833 | 5.903 | 22.79 | 22.72 |
+| best_band_1000 | 15 | 14 | 2 | 2 | 28 | 27 |
+| inband_1000_pct | 3.082 | 2.301 | 1.492 | 1.636 | 3.828 | 3.912 |
+| overlap_1000_pct | 9.279 | 12.85 | 5.336 | 5.350 | 22.26 | 22.27 |
+| kvco_mhz_per_v | 126.5 | 125.4 | 75.47 | 75.34 | 135.9 | 136.1 |
+| fine_range_pct | 14.08 | 13.97 | 6.422 | 6.444 | 23.36 | 23.28 |
+| power_mw | 4.096 | 4.087 | 3.400 | 3.396 | 4.837 | 4.840 |
+| c0_ff | 239.5 | 240.7 | 257.1 | 257.8 | 219.4 | 220.4 |
+| inband_800_extra_pct | 3.179 | 2.520 | 2.888 | 2.699 | 3.786 | 4.058 |
+| inband_1000_extra_pct | 2.248 | 1.936 | -17.66 | -17.81 | 3.405 | 3.686 |
+| cpu_s | 86.4 | 85.4 | 85.4 | 86.2 | 98.0 | 108.2 |
+
+The settled reads moved the band nearest a target by one code in three of the six cases, each time to the
+band that the 40 ns runs put nearer: band 14 runs at +0.43 % and band 15 at -0.57 % of 1.0 GHz at tt_27c_1v80,
+band 17 at +0.47 % and band 18 at -0.68 % of 800 MHz at ss_125c_1v71. Two mismatch samples at tt_27c_1v80 with
+the new read (`--samples 2`, run fits_ring_mc, 50 and 51 s of CPU a sample) chose band 14 and bands 31 and 32,
+with overlaps of at least 10.47 % (800 MHz) and 12.56 % (1.0 GHz). In sample 1 the old read was 0.21 to 0.29 %
+fast in bands 14 and 31 and the new one 0.031 to 0.048 %. The eight-sample run was not repeated.
+
+The drawn bench (`signoff sim signoff/ring.toml drawn --corner C --samples 0 -j 1`) read span_margin_pct 27.39,
+6.831 and 12.64 % before (runs fits_drawn_C_before) and 27.48, 6.692 and 12.78 % after (runs fits_drawn_C) at
+tt, ss and ff, with 17 to 21 s of CPU a run against 20 to 25 s.
 
 ## The ring's bias in the ring bench
 
