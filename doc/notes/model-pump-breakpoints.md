@@ -1,4 +1,4 @@
-# Model: the pump fit's breakpoint grid read the charge gain up to 1.3 % high
+# Model: the pump fit's breakpoint grid moved the charge gain by up to 1.6 %
 
 The model's pump curve came from one transient of the PFD and pump with a PWL source that toggled every 4 ps from
 50 ps before to 1.3 ns after each pair of refd and fb edges, at a 50 ps maximum step elsewhere
@@ -27,11 +27,13 @@ as the model bench prints it.
 | ff_m40c_1v89 | 2 ps maximum step | 0.005840 | -1.483 | 29.1 |
 | ff_m40c_1v89 | 1 ps maximum step | 0.005861 | -1.451 | 61.0 |
 
-Against the 1 ps runs the grid reads the gain 0.42, 1.29 and 1.00 % high (tt, ss, ff) and the balance 0.08,
-0.07 and 0.03 ps late, and its charge at any one offset differs by at most 0.0006, 0.0013 and 0.0007 fC. The
-2 ps runs lie within 0.12, 0.07 and 0.36 % of the 1 ps gain and 0.03 ps of its balance, with every charge
-within 0.0004 fC. The balance moves delta_t by less than 0.1 ps, far inside the 0.5 ps that would matter, but
-the gain error reaches the 1 % that the loop figures can bear at two corners.
+A 0.5 ps run at ff_m40c_1v89 (`--no-grid --steps 0.5e-12`, 120.5 s) read 0.005860 fC/ps and -1.427 ps, within
+0.02 % and 0.03 ps of the 1 ps run, so the 1 ps runs serve as the reference. Against them the grid reads the
+gain 0.42, 1.29 and 1.00 % high (tt, ss, ff) and the balance 0.08, 0.07 and 0.03 ps less negative, and its
+charge at any one offset differs by at most 0.0006, 0.0013 and 0.0007 fC. The 2 ps runs lie within 0.12, 0.07
+and 0.36 % of the 1 ps gain and 0.03 ps of its balance, with every charge within 0.0004 fC. The balance moves
+delta_t by less than 0.1 ps, far inside 0.5 ps, but the gain error reaches 1 % at two corners, which is more
+than the fit should add to the loop figures.
 
 At the crossings (the corners of build/pump_crossings/crossings.toml, the same netlist) the grid read the gain
 0.79 % high at ss_m40c_1v71 (0.004121 against 0.004088 fC/ps at 2 ps), 1.58 % low at ff_125c_1v71 (0.009423

@@ -58,6 +58,15 @@ the new read (`--samples 2`, run fits_ring_mc, 50 and 51 s of CPU a sample) chos
 with overlaps of at least 10.47 % (800 MHz) and 12.56 % (1.0 GHz). In sample 1 the old read was 0.21 to 0.29 %
 fast in bands 14 and 31 and the new one 0.031 to 0.048 %. The eight-sample run was not repeated.
 
+The planted band-bit fault (tests/faults/band_bit4_polarity.patch, applied to a copy of this commit with
+`make -B extracted`, then the ring bench) now reads band_1000_overlap of +12.85 % at tt_27c_1v80, +5.35 % at
+ss_125c_1v71 and -15.49 % at ff_m40c_1v89, so it fails its row at ff_m40c_1v89 alone (and band_800_overlap at
+-27.2 and -104.4 % at tt and ss). At tt_27c_1v80 it read -96.9 % before (doc/notes/ring-bench-non-monotonic.md):
+the band nearest 1.0 GHz there is now 14, whose neighbours 13 and 15 share its bit 4, so the inverted bit only
+renumbers the three (codes 29 to 31), where band 15 had band 16 beside it. Whether this fault reaches the
+1.0 GHz row depends on where the target falls among the codes; a sweep of every code would catch it wherever
+the target falls.
+
 The drawn bench (`signoff sim signoff/ring.toml drawn --corner C --samples 0 -j 1`) read span_margin_pct 27.39,
 6.831 and 12.64 % before (runs fits_drawn_C_before) and 27.48, 6.692 and 12.78 % after (runs fits_drawn_C) at
 tt, ss and ff, with 17 to 21 s of CPU a run against 20 to 25 s.
