@@ -89,4 +89,5 @@ cycles from 10 ns). At the crossings the bias block's current spreads much furth
 31.1 uA at ss_125c_1v71 with low R and C, doc/crossings.md). The source was not changed here.
 
 The loop benches' ring-alone runs (ammolite/balance.py) read from 5 ns with the bias block, where the runs above
-read 0.06 to 0.23 % fast from 6 ns. They only place the balance runs, and they were not changed.
+with the bias block read 0.06 to 0.17 % fast over ten cycles from 6 ns. They only place the balance runs, and
+they were not changed.
