@@ -66,6 +66,19 @@ differently, and every other figure alike:
 | cpu_s | 335.8 | 349.5 |
 
 The bandwidth moves more than the gain at the balance, because the widest case takes the slope of the 0 to 5 ps
-segment, which fell by 1.1 %. At ss_125c_1v71 and ff_m40c_1v89, where the grid read the gain 1.3 and 1.0 % high,
-the model bench was not rerun, and neither was the agree bench at any corner. A change of about 1 % in the
-charge gain scales the model's loop gain alike, against the 20 % of model_agreement.
+segment, which fell by 1.1 %. The same command at ss_125c_1v71, on a copy of commit f350736 (run
+fits_model_ss_before) and with the change (run fits_model_ss), printed:
+
+| figure | breakpoint grid | 2 ps maximum step |
+|---|---|---|
+| charge_gain_fc_per_ps | 0.0074445 | 0.0073451 |
+| delta_t_ps, N = 10 / 8 | 37.509 / 8.463 | 37.430 / 8.384 |
+| phase_margin_deg | 59.081 | 59.316 |
+| tracking_bw_mhz | 0.46124 | 0.45943 |
+| crossover_mhz | 0.30085 | 0.29983 |
+| phase_margin_lock_deg | 65.134 | 65.287 |
+| pump run CPU (s) | 15.4 | 34.6 |
+| cpu_s | 344.8 | 371.5 |
+
+The agree bench was not rerun at any corner. A change of about 1 % in the charge gain scales the model's loop
+gain alike, against the 20 % that model_agreement allows.
