@@ -66,19 +66,21 @@ differently, and every other figure alike:
 | cpu_s | 335.8 | 349.5 |
 
 The bandwidth moves more than the gain at the balance, because the widest case takes the slope of the 0 to 5 ps
-segment, which fell by 1.1 %. The same command at ss_125c_1v71, on a copy of commit f350736 (run
-fits_model_ss_before) and with the change (run fits_model_ss), printed:
+segment, which fell by 1.1 %. The same command at ss_125c_1v71 and ff_m40c_1v89, on a copy of commit f350736
+(runs fits_model_C_before) and with the change (runs fits_model_C), printed:
 
-| figure | breakpoint grid | 2 ps maximum step |
-|---|---|---|
-| charge_gain_fc_per_ps | 0.0074445 | 0.0073451 |
-| delta_t_ps, N = 10 / 8 | 37.509 / 8.463 | 37.430 / 8.384 |
-| phase_margin_deg | 59.081 | 59.316 |
-| tracking_bw_mhz | 0.46124 | 0.45943 |
-| crossover_mhz | 0.30085 | 0.29983 |
-| phase_margin_lock_deg | 65.134 | 65.287 |
-| pump run CPU (s) | 15.4 | 34.6 |
-| cpu_s | 344.8 | 371.5 |
+| figure | ss, grid | ss, 2 ps step | ff, grid | ff, 2 ps step |
+|---|---|---|---|---|
+| charge_gain_fc_per_ps | 0.0074445 | 0.0073451 | 0.0059198 | 0.0058399 |
+| delta_t_ps, N = 10 / 8 | 37.509 / 8.463 | 37.430 / 8.384 | -40.656 / -42.113 | -40.722 / -42.179 |
+| phase_margin_deg | 59.081 | 59.316 | 39.643 | 39.846 |
+| tracking_bw_mhz | 0.46124 | 0.45943 | 1.52625 | 1.52614 |
+| crossover_mhz | 0.30085 | 0.29983 | 0.93744 | 0.93737 |
+| phase_margin_lock_deg | 65.134 | 65.287 | 63.422 | 63.568 |
+| pump run CPU (s) | 15.4 | 34.6 | 13.2 | 31.9 |
+| cpu_s | 344.8 | 371.5 | 359.8 | 376.7 |
+
+Every other figure printed alike. phase_margin_deg at ff_m40c_1v89 stays under its 50° (a row already pending).
 
 The agree bench was not rerun at any corner. A change of about 1 % in the charge gain scales the model's loop
 gain alike, against the 20 % that model_agreement allows.
