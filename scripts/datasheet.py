@@ -123,6 +123,7 @@ def main():
     if notes:
         out += ["", "## Open rows", ""] + notes
     out += spur_table(Path(report).parent / "spec" / "corner")
+    out += power_table(Path(report).parent / "spec" / "power")
     out += [""] + PINS.strip().splitlines()
     out += cpu_table(Path(report).parent / "spec")
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(out) + "\n")
@@ -186,6 +187,41 @@ def spur_mechanism(rows):
                  "so another mechanism adds to it there, which these runs do not identify.")
     return text + (f" The FM estimate lies {min(below):.0f} to {max(below):.0f} dB below the simulated spur in every "
                    "run, so the ripple on vctrl does not set it.")
+
+
+# the architecture's budget at 1.0 GHz and typical: (line, printed figures that it sums, mW)
+POWER_BUDGET = (
+    ("ring with taps", ("ring_mw",), 3.0),
+    ("output buffer and 0.5 pF spine", ("outbuf_mw",), 2.8),
+    ("dividers and prescaler", ("div2_mw", "div45_mw", "pre32_mw"), 1.0),
+    ("injpulse, pfd, cp, bias", ("injpulse_mw", "pfd_mw", "cp_mw", "bias_mw"), 0.5),
+    ("logic at 100 MHz, the larger of search and mission", ("logic_mw",), 0.8),
+)
+
+
+def power_table(spec):
+    """Power by block of the power bench's run against the architecture's budget."""
+    runs = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
+    if not runs:
+        raise SystemExit(f"{spec} holds no power run")
+    lines = ["", "## Power", "",
+             "The power bench measures each block's supply current in the transistor loop, locked at 1.0 GHz with",
+             "the output buffer driving the 0.5 pF spine, over ten reference cycles, and the synthesised logic on",
+             "the kit's cell netlists at 100 MHz in the band search and in mission mode. The budget is the",
+             "architecture's.", "",
+             "| run | part | measured (mW) | budget (mW) |", "|---|---|---|---|"]
+    for run in runs:
+        values = printed(run)
+        if "logic_search_mw" in values and "logic_mission_mw" in values:
+            values["logic_mw"] = max(values["logic_search_mw"], values["logic_mission_mw"])
+        missing = [name for _, names, _ in POWER_BUDGET for name in names if name not in values]
+        if missing or "total_mw" not in values:
+            raise SystemExit(f"{run.name}: the power run printed no {', '.join(missing or ['total_mw'])}")
+        for part, names, budget in POWER_BUDGET:
+            lines.append(f"| {run.name} | {part} | {sum(values[name] for name in names):.3f} | {budget:g} |")
+        budget = sum(budget for _, _, budget in POWER_BUDGET)
+        lines.append(f"| {run.name} | total | {values['total_mw']:.3f} | {budget:g} |")
+    return lines
 
 
 def cpu_seconds(folder):

@@ -1,0 +1,197 @@
+"""Power of the whole IP at 1.0 GHz in lock: the transistor loop by block, and the synthesised logic.
+
+The loop starts where the ring's nine-point curve puts 1.0 GHz, with the reference edges placed by the
+alignment run of the loop benches, and runs with the loop closed and injection on. Its exact balance is not
+needed, because the supply currents barely move with a few millivolts of vctrl. The logic runs apart, at the
+reference rate, because its thousands of cell transistors would cost minutes at the ring's time step.
+"""
+
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from ammolite import balance, loopdeck, power  # noqa: E402
+from ammolite.measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / power.LIBRARY
+LIBERTY = KIT / "lib" / f"{power.LIBRARY}__tt_025C_1v80.lib"
+
+# the supply currents need no 5 ps points: 20 ps moved the mean by under 1 % (doc/notes/power-time-step.md)
+STEP = 20e-12
+SETTLE_CYCLES = 8
+READ_CYCLES = 10
+
+BLOCKS = ("bias", "injpulse", "ring", "div2", "div45", "pfd", "cp", "outbuf", "pre32")
+
+# the search keeps stepping the band while the ring runs 10 % fast (count 176 against 158 to 162); the mission
+# run counts 160, inside the monitor window; the sequencer leaves its preset after 12,000 reference cycles
+SEARCH = power.Mode("search", 1.1e9 / 32, 13300, state=1)
+MISSION = power.Mode("mission", 1.0e9 / 32, 21000, state=4)
+# 32 reference cycles hold exactly 10 and 11 pre_clk cycles of the two runs; 4 cycles let the start settle
+LOGIC_SETTLE_PS = 40_000
+LOGIC_READ_PS = 320_000
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def loop_power(loop, step=STEP, report=print):
+    """Mean supply power in W of every block of the locked loop over its last READ_CYCLES reference cycles."""
+    start = balance.ring_start(loop, report)
+    timing, fb_offset = balance.align(loop, start.band, start.start)
+    report(f"# band {start.band}, vctrl {start.start:.4f} V, first reference edge {timing.first_edge * 1e9:.3f} ns,"
+           f" fb {fb_offset * 1e12:+.1f} ps from refd")
+
+    edges = timing.edges(SETTLE_CYCLES + READ_CYCLES)
+    lines = loop.circuit("power", start.band, start.start, edges, timing.controls(loop.vdd))
+    plain = loopdeck.top_text(loop.views)
+    metered, blocks = power.metered_top(plain)
+    if lines.count(plain) != 1:
+        raise MeasurementError("the loop deck does not hold the top level once")
+    lines[lines.index(plain)] = metered
+    probes = ["v(clk_out)"] + [power.meter_vector(block) for block in blocks]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(probes),
+        f"tran {step:.3e} {edges[-1] + 2e-9:.6e} 0 {step:.3e}",
+        "write power.raw",
+        ".endc",
+        ".end",
+    ]
+    loop.close()
+    time, vectors, seconds = loopdeck.run("\n".join(lines) + "\n", loop.folder, "power")
+    loop.cpu += seconds
+    loop.runs += 1
+    report(f"# power run: {seconds:.0f} s, {time.size} time points")
+
+    read = edges[-READ_CYCLES - 1:]
+    out = loop.edges(time, vectors, "clk_out")
+    counts = power.check_lock(out, read, loop.ratio)
+    watts = power.block_power(time, vectors, blocks, read[0], read[-1], loop.vdd)
+    return watts, counts, start
+
+
+def tool(command, folder, name):
+    """Run a tool in `folder`, keeping its output in name.log; returns its standard output."""
+    if shutil.which(command[0]) is None:
+        raise MeasurementError(f"{command[0]} is not on the PATH")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"{command[0]} failed: see {folder / (name + '.log')}")
+    return result.stdout
+
+
+def synthesise(folder):
+    """The control logic mapped to the kit's cells; returns its ports, instances and flip-flops."""
+    if not LIBERTY.is_file():
+        raise MeasurementError(f"no Liberty at {LIBERTY}")
+    netlist = folder / "ammolite_ctrl.v"
+    (folder / "synth.ys").write_text(power.synthesis_script(ROOT / "rtl", LIBERTY, netlist))
+    tool(["yosys", "-q", "-l", "synth.log", "synth.ys"], folder, "yosys")
+    ports, instances, aliases = power.parse_netlist(netlist.read_text())
+    return ports, instances, aliases, power.flip_flops(instances)
+
+
+def snapshot(folder, ports, flops, mode):
+    """Flip-flop states of the gate-level netlist at the mode's snapshot, from Icarus with the kit's models."""
+    models = KIT / "verilog"
+    bench = folder / f"gate_{mode.name}.v"
+    bench.write_text(power.gate_testbench(ports, flops, mode))
+    image = f"gate_{mode.name}.vvp"
+    tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", image, str(models / "primitives.v"),
+          str(models / f"{power.LIBRARY}.v"), "ammolite_ctrl.v", bench.name], folder, f"iverilog_{mode.name}")
+    output = tool(["vvp", "-n", image], folder, f"vvp_{mode.name}")
+    state, locked = power.status_state(output)
+    if state != mode.state:
+        raise MeasurementError(f"the gate-level run is in state {state}, not {mode.state}, at the {mode.name}"
+                               " snapshot")
+    return power.read_states(output, flops)
+
+
+def logic_power(folder, header, vdd, report=print):
+    """Supply power in W of the synthesised logic in each mode, on the kit's cell netlists at the reference
+    rate."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ports, instances, aliases, flops = synthesise(folder)
+    cells = {cell for cell, _, _ in instances} | {f"{power.LIBRARY}__clkbuf_16", f"{power.LIBRARY}__clkbuf_4"}
+    kit_netlist = KIT / "spice" / f"{power.LIBRARY}.spice"
+    if not kit_netlist.is_file():
+        raise MeasurementError(f"no cell netlist at {kit_netlist}")
+    subcircuits = power.cell_subcircuits(kit_netlist.read_text(), cells)
+    logic = power.logic_subckt(ports, instances, subcircuits, aliases)
+    report(f"# logic: {len(instances)} cells, {len(flops)} flip-flops")
+
+    result = {}
+    for mode in (SEARCH, MISSION):
+        states = snapshot(folder, ports, flops, mode)
+        ic_lines = power.state_ic(flops, states, vdd)
+        stop = LOGIC_SETTLE_PS + LOGIC_READ_PS
+        deck = power.logic_deck(f"ammolite logic power, {mode.name}", header, subcircuits, logic, ports, ic_lines,
+                                mode, vdd, stop)
+        time, vectors, seconds = loopdeck.run(deck, folder, f"logic_{mode.name}")
+        state, locked = power.final_status(vectors, vdd)
+        if state != mode.state:
+            raise MeasurementError(f"the transistor run of the logic ends in state {state}, not {mode.state}")
+        watts = power.block_power(time, vectors, ["logic"], LOGIC_SETTLE_PS * 1e-12, stop * 1e-12, vdd,
+                                  instance=None)["logic"]
+        report(f"# logic {mode.name}: {seconds:.0f} s, {time.size} time points, state {state}, locked {locked}")
+        result[mode.name] = watts
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--step", type=float, default=STEP, help="largest time step of the loop run, seconds")
+    parser.add_argument("--parts", nargs="*", choices=("loop", "logic"), default=["loop", "logic"],
+                        help="runs to make; the total needs both")
+    args = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
+    netlist = str(Path(os.environ["SIGNOFF_NETLIST"]).resolve())
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    watts = logic = None
+
+    if "loop" in args.parts:
+        loop = balance.Loop(header, netlist, folder, vdd)
+        try:
+            watts, counts, start = loop_power(loop, args.step)
+        finally:
+            loop.close()
+        for count in counts:
+            figure("cycles_per_ref", count)
+        for block in BLOCKS:
+            if block not in watts:
+                raise MeasurementError(f"block {block} has no supply meter")
+            figure(f"{block}_mw", watts[block] * 1e3)
+        figure("loop_mw", sum(watts.values()) * 1e3)
+        figure("band", start.band)
+        figure("vctrl_v", start.start)
+        figure("loop_cpu_s", loop.cpu)
+
+    if "logic" in args.parts:
+        logic = logic_power(folder / "logic", header, vdd)
+        for name, value in logic.items():
+            figure(f"logic_{name}_mw", value * 1e3)
+
+    if watts and logic:
+        figure("total_mw", power.total_power(watts, logic) * 1e3)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figure("cpu_s", used.ru_utime + used.ru_stime)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"power failed: {error}", file=sys.stderr)
+        sys.exit(1)
