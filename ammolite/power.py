@@ -264,6 +264,30 @@ def read_states(text, flops):
     return states
 
 
+def read_levels(text, nets):
+    """{net: 0 or 1} from the gate-level run's 'net NAME VALUE' lines; an unknown level is refused."""
+    levels = {}
+    for name, value in re.findall(r"^net (\S+) (\S+)$", text, flags=re.M):
+        if value not in ("0", "1"):
+            raise MeasurementError(f"net {name} is {value} in the gate-level run")
+        levels[name] = int(value)
+    missing = [net for net in nets if net not in levels]
+    if missing:
+        raise MeasurementError(f"the gate-level run gave no level for {len(missing)} nets ({missing[0]} first)")
+    return levels
+
+
+def net_ic(levels, ports, vdd, top="xlogic"):
+    """.ic lines that start every net at its level from the gate-level run, so that the operating point of
+    thousands of cell transistors needs no gmin stepping. A port's node is named outside the subcircuit."""
+    outside = {name for _, name in ports}
+    settings = []
+    for net, level in sorted(levels.items()):
+        node = spice_net(net) if net in outside else f"{top}.{spice_net(net)}"
+        settings.append(f"v({node})={vdd * level:.4g}")
+    return [".ic " + " ".join(settings[index:index + 8]) for index in range(0, len(settings), 8)]
+
+
 def escaped(name):
     """A Verilog reference to a name, escaped where it needs to be."""
     return name if re.fullmatch(r"[A-Za-z_]\w*", name) else f"\\{name} "
@@ -320,9 +344,10 @@ def clock_source(edges_ps, vdd, edge=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def gate_testbench(ports, flops, mode):
-    """Icarus testbench of the gate-level netlist that prints every flip-flop's state and the STATUS read at
-    the mode's snapshot."""
+def gate_testbench(ports, flops, mode, nets=(), window_ps=0, vcd="activity.vcd"):
+    """Icarus testbench of the gate-level netlist that prints every flip-flop's state, the level of each of
+    `nets` and the STATUS read at the mode's snapshot, and with `window_ps` dumps the netlist's activity over
+    that long after it and reads STATUS again."""
     buses = {}
     singles = []
     for direction, name in ports:
@@ -358,18 +383,19 @@ def gate_testbench(ports, flops, mode):
     ]
     for instance, _ in flops:
         lines.append(f'        $display("state {instance} %b", dut.{escaped(instance)}.Q);')
-    lines += [
-        '        $display("status %b", reg_rdata);',
-        "        $finish;",
-        "    end",
-        "endmodule",
-    ]
+    for net in nets:
+        lines.append(f'        $display("net {net} %b", dut.{escaped(net)});')
+    lines.append('        $display("status %b", reg_rdata);')
+    if window_ps:
+        lines += [f'        $dumpfile("{vcd}");', "        $dumpvars(0, dut);", f"        #{window_ps};",
+                  "        $dumpoff;", '        $display("window status %b", reg_rdata);']
+    lines += ["        $finish;", "    end", "endmodule"]
     return "\n".join(lines) + "\n"
 
 
-def status_state(text):
-    """The sequencer state from the gate-level run's STATUS read."""
-    found = re.search(r"^status ([01]{16})$", text, flags=re.M)
+def status_state(text, prefix="status"):
+    """The sequencer state and locked bit from the gate-level run's STATUS read."""
+    found = re.search(rf"^{prefix} ([01]{{16}})$", text, flags=re.M)
     if not found:
         raise MeasurementError("the gate-level run printed no known STATUS word")
     return int(found.group(1)[-3:], 2), int(found.group(1)[-4])
@@ -437,6 +463,31 @@ def final_status(vectors, vdd):
             raise MeasurementError(f"the logic run lacks {name}")
         bits.append(int(vectors[name][-1] > vdd / 2))
     return bits[0] + 2 * bits[1] + 4 * bits[2], bits[3]
+
+
+def power_script(liberty, netlist, vcd, clocks, top="ammolite_ctrl", scope="power_logic_bench/dut"):
+    """OpenSTA commands that read the mapped netlist and its gate-level activity and report its power."""
+    lines = [f"read_liberty {liberty}", f"read_verilog {netlist}", f"link_design {top}"]
+    lines += [f"create_clock -name {name} -period {period_ns:.6g} [get_ports {name}]"
+              for name, period_ns in clocks.items()]
+    lines += [f"read_vcd -scope {scope} {vcd}", "report_power -digits 6"]
+    return "\n".join(lines) + "\n"
+
+
+def reported_power(text):
+    """(internal, switching, leakage, total) in W of the Total line of an OpenSTA power report."""
+    found = re.search(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text, flags=re.M)
+    if not found:
+        raise MeasurementError("the power report has no Total line")
+    try:
+        values = [float(value) for value in found.groups()]
+    except ValueError:
+        raise MeasurementError(f"the power report's Total line is not numeric: {found.group(0)}") from None
+    if not all(np.isfinite(values)) or min(values) < 0 or not values[3] > 0:
+        raise MeasurementError(f"the power report's Total line reads {values}")
+    if abs(sum(values[:3]) - values[3]) > 0.01 * values[3]:
+        raise MeasurementError(f"the power report's parts do not add up to its total: {values}")
+    return tuple(values)
 
 
 def total_power(blocks, logic):

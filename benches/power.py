@@ -34,7 +34,9 @@ BLOCKS = ("bias", "injpulse", "ring", "div2", "div45", "pfd", "cp", "outbuf", "p
 # run counts 160, inside the monitor window; the sequencer leaves its preset after 12,000 reference cycles
 SEARCH = power.Mode("search", 1.1e9 / 32, 13300, state=1)
 MISSION = power.Mode("mission", 1.0e9 / 32, 21000, state=4)
-# 32 reference cycles hold exactly 10 and 11 pre_clk cycles of the two runs; 4 cycles let the start settle
+# one whole count window of 512 reference cycles, which holds 176 and 160 pre_clk cycles of the two runs
+ACTIVITY_PS = 5_120_000
+# a transistor run reads 32 reference cycles, exactly 10 and 11 pre_clk cycles, after 4 that let the start settle
 LOGIC_SETTLE_PS = 40_000
 LOGIC_READ_PS = 320_000
 
@@ -102,50 +104,75 @@ def synthesise(folder):
     return ports, instances, aliases, power.flip_flops(instances)
 
 
-def snapshot(folder, ports, flops, mode):
-    """Flip-flop states of the gate-level netlist at the mode's snapshot, from Icarus with the kit's models."""
+def gate_run(folder, ports, flops, nets, mode, window_ps):
+    """The gate-level netlist in Icarus with the kit's models up to the mode's snapshot and on over
+    `window_ps`, its activity dumped there; returns the flip-flop states and net levels at the snapshot and the
+    dump. The sequencer must be in the mode's state at both ends of the window."""
     models = KIT / "verilog"
     bench = folder / f"gate_{mode.name}.v"
-    bench.write_text(power.gate_testbench(ports, flops, mode))
+    vcd = f"activity_{mode.name}.vcd"
+    bench.write_text(power.gate_testbench(ports, flops, mode, nets, window_ps, vcd))
     image = f"gate_{mode.name}.vvp"
     tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", image, str(models / "primitives.v"),
           str(models / f"{power.LIBRARY}.v"), "ammolite_ctrl.v", bench.name], folder, f"iverilog_{mode.name}")
     output = tool(["vvp", "-n", image], folder, f"vvp_{mode.name}")
-    state, locked = power.status_state(output)
-    if state != mode.state:
-        raise MeasurementError(f"the gate-level run is in state {state}, not {mode.state}, at the {mode.name}"
-                               " snapshot")
-    return power.read_states(output, flops)
+    for prefix in ("status", "window status"):
+        state, locked = power.status_state(output, prefix)
+        if state != mode.state:
+            raise MeasurementError(f"the gate-level run is in state {state}, not {mode.state}, at the {mode.name}"
+                                   f" {'snapshot' if prefix == 'status' else 'window end'}")
+    return power.read_states(output, flops), power.read_levels(output, nets), folder / vcd
 
 
-def logic_power(folder, header, vdd, report=print):
-    """Supply power in W of the synthesised logic in each mode, on the kit's cell netlists at the reference
-    rate."""
-    folder.mkdir(parents=True, exist_ok=True)
-    ports, instances, aliases, flops = synthesise(folder)
+def transistor_power(folder, header, vdd, ports, instances, aliases, flops, states, levels, mode, report):
+    """Supply power in W of the logic on the kit's cell netlists over LOGIC_READ_PS after the snapshot."""
     cells = {cell for cell, _, _ in instances} | {f"{power.LIBRARY}__clkbuf_16", f"{power.LIBRARY}__clkbuf_4"}
     kit_netlist = KIT / "spice" / f"{power.LIBRARY}.spice"
     if not kit_netlist.is_file():
         raise MeasurementError(f"no cell netlist at {kit_netlist}")
     subcircuits = power.cell_subcircuits(kit_netlist.read_text(), cells)
     logic = power.logic_subckt(ports, instances, subcircuits, aliases)
-    report(f"# logic: {len(instances)} cells, {len(flops)} flip-flops")
+    ic_lines = power.state_ic(flops, states, vdd) + power.net_ic(levels, ports, vdd)
+    stop = LOGIC_SETTLE_PS + LOGIC_READ_PS
+    deck = power.logic_deck(f"ammolite logic power, {mode.name}", header, subcircuits, logic, ports, ic_lines,
+                            mode, vdd, stop)
+    time, vectors, seconds = loopdeck.run(deck, folder, f"logic_{mode.name}")
+    state, locked = power.final_status(vectors, vdd)
+    if state != mode.state:
+        raise MeasurementError(f"the transistor run of the logic ends in state {state}, not {mode.state}")
+    report(f"# logic {mode.name} on transistors: {seconds:.0f} s, {time.size} time points")
+    return power.block_power(time, vectors, ["logic"], LOGIC_SETTLE_PS * 1e-12, stop * 1e-12, vdd,
+                             instance=None)["logic"]
 
+
+def liberty_power(folder, vcd, mode, report):
+    """Power in W of the mapped logic from the kit's Liberty tables and the gate-level activity."""
+    script = folder / f"power_{mode.name}.tcl"
+    clocks = {"clk_ref": 2 * mode.REF_HALF_PS / 1000, "pre_clk": 2 * mode.pre_half_ps / 1000}
+    script.write_text(power.power_script(LIBERTY, "ammolite_ctrl.v", vcd.name, clocks))
+    internal, switching, leakage, total = power.reported_power(
+        tool(["sta", "-no_init", "-exit", script.name], folder, f"sta_{mode.name}"))
+    report(f"# logic {mode.name}: internal {internal * 1e3:.4f} mW, switching {switching * 1e3:.4f} mW, leakage"
+           f" {leakage * 1e6:.4f} uW")
+    return total
+
+
+def logic_power(folder, header, vdd, transistors=False, report=print):
+    """Supply power in W of the synthesised logic in each mode: from its gate-level activity over one whole
+    count window and the kit's Liberty tables, or with `transistors` from a run on the kit's cell netlists."""
+    folder.mkdir(parents=True, exist_ok=True)
+    ports, instances, aliases, flops = synthesise(folder)
+    nets = sorted({net for _, _, pins in instances for net in pins.values()} | {name for _, name in ports})
+    report(f"# logic: {len(instances)} cells, {len(flops)} flip-flops")
     result = {}
     for mode in (SEARCH, MISSION):
-        states = snapshot(folder, ports, flops, mode)
-        ic_lines = power.state_ic(flops, states, vdd)
-        stop = LOGIC_SETTLE_PS + LOGIC_READ_PS
-        deck = power.logic_deck(f"ammolite logic power, {mode.name}", header, subcircuits, logic, ports, ic_lines,
-                                mode, vdd, stop)
-        time, vectors, seconds = loopdeck.run(deck, folder, f"logic_{mode.name}")
-        state, locked = power.final_status(vectors, vdd)
-        if state != mode.state:
-            raise MeasurementError(f"the transistor run of the logic ends in state {state}, not {mode.state}")
-        watts = power.block_power(time, vectors, ["logic"], LOGIC_SETTLE_PS * 1e-12, stop * 1e-12, vdd,
-                                  instance=None)["logic"]
-        report(f"# logic {mode.name}: {seconds:.0f} s, {time.size} time points, state {state}, locked {locked}")
-        result[mode.name] = watts
+        window = LOGIC_READ_PS if transistors else ACTIVITY_PS
+        states, levels, vcd = gate_run(folder, ports, flops, nets, mode, window)
+        if transistors:
+            result[mode.name] = transistor_power(folder, header, vdd, ports, instances, aliases, flops, states,
+                                                 levels, mode, report)
+        else:
+            result[mode.name] = liberty_power(folder, vcd, mode, report)
     return result
 
 
@@ -154,6 +181,8 @@ def main():
     parser.add_argument("--step", type=float, default=STEP, help="largest time step of the loop run, seconds")
     parser.add_argument("--parts", nargs="*", choices=("loop", "logic"), default=["loop", "logic"],
                         help="runs to make; the total needs both")
+    parser.add_argument("--logic-transistors", action="store_true",
+                        help="run the logic on the kit's cell netlists (hours of CPU) instead of its Liberty")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
@@ -179,7 +208,7 @@ def main():
         figure("loop_cpu_s", loop.cpu)
 
     if "logic" in args.parts:
-        logic = logic_power(folder / "logic", header, vdd)
+        logic = logic_power(folder / "logic", header, vdd, args.logic_transistors)
         for name, value in logic.items():
             figure(f"logic_{name}_mw", value * 1e3)
 

@@ -256,3 +256,51 @@ def test_total_refuses_a_missing_part_or_a_negative_supply():
         power.total_power({"ring": 4e-3}, {})
     with pytest.raises(MeasurementError):
         power.total_power({"ring": -4e-3}, {"search": 0.3e-3})
+
+
+REPORT = """Group                    Internal    Switching      Leakage        Total
+                            Power        Power        Power        Power (Watts)
+------------------------------------------------------------------------
+Sequential           8.294990e-04 1.220763e-05 2.738533e-09 8.417094e-04  96.4%
+Combinational        1.417318e-05 1.756366e-05 2.279722e-09 3.173912e-05   3.6%
+------------------------------------------------------------------------
+Total                8.436723e-04 2.977128e-05 5.018248e-09 8.734486e-04 100.0%
+"""
+
+
+def test_power_report_total_is_read():
+    internal, switching, leakage, total = power.reported_power(REPORT)
+    assert total == pytest.approx(0.8734486e-3)
+    assert internal == pytest.approx(0.8436723e-3)
+    assert leakage == pytest.approx(5.018248e-9)
+
+
+def test_power_report_without_total_or_with_parts_that_disagree_fails():
+    with pytest.raises(MeasurementError):
+        power.reported_power(REPORT.replace("Total ", "Sum "))
+    with pytest.raises(MeasurementError):
+        power.reported_power(REPORT.replace("8.734486e-04", "1.746897e-03"))
+    with pytest.raises(MeasurementError):
+        power.reported_power(REPORT.replace("8.734486e-04", "nan"))
+
+
+def test_window_status_is_read_apart_from_the_snapshot_status():
+    text = "status 0000000000000001\nwindow status 0000000000001100\n"
+    assert power.status_state(text) == (1, 0)
+    assert power.status_state(text, "window status") == (4, 1)
+    with pytest.raises(MeasurementError):
+        power.status_state("status 0000000000000001\n", "window status")
+
+
+def test_gate_testbench_dumps_the_window_after_the_snapshot():
+    ports = [("input", "clk_ref"), ("input", "pre_clk"), ("input", "rst_n"), ("input", "reg_we"),
+             ("input", "reg_addr[0]"), ("input", "reg_wdata[0]"), ("output", "reg_rdata[0]")]
+    mode = power.Mode("test", 1.0e9 / 32, 100, state=1)
+    text = power.gate_testbench(ports, [("_7_", "sky130_fd_sc_hd__dfrtp_1")], mode, ["_1_"], 5_120_000, "a.vcd")
+    lines = [line.strip() for line in text.splitlines()]
+    snapshot = lines.index(f"#{mode.snapshot_ps()};")
+    assert lines.index('$dumpvars(0, dut);') > snapshot
+    assert "#5120000;" in lines
+    assert '$display("state _7_ %b", dut._7_.Q);' in lines
+    assert '$display("net _1_ %b", dut._1_);' in lines
+    assert ".\\reg_addr[0] (reg_addr[0] )" in text
