@@ -2,8 +2,9 @@
 
 The loop starts where the ring's nine-point curve puts 1.0 GHz, with the reference edges placed by the
 alignment run of the loop benches, and runs with the loop closed and injection on. Its exact balance is not
-needed, because the supply currents barely move with a few millivolts of vctrl. The logic runs apart, at the
-reference rate, because its thousands of cell transistors would cost minutes at the ring's time step.
+needed, because the supply currents barely move with a few millivolts of vctrl. The logic's power comes from
+the activity of its gate-level netlist and the kit's Liberty, because a transistor run of its cells takes
+hours of CPU here (doc/notes/power-logic-transistor-run.md).
 """
 
 import argparse

@@ -19,7 +19,7 @@ SOURCES = {
     "drift": "extracted ring with the bias block, drift bench",
     "settle": "extracted ring in the whole transistor loop, settle bench",
     "corner": "extracted ring in the transistor loop, corner bench",
-    "power": "extracted ring in the transistor loop and synthesised logic",
+    "power": "extracted ring in the transistor loop; logic from the kit's Liberty with its gate-level activity",
     "model": "model fitted to the extracted ring",
     "agree": "model and transistor loop with the extracted ring",
     "logic": "RTL with model",
@@ -206,8 +206,9 @@ def power_table(spec):
         raise SystemExit(f"{spec} holds no power run")
     lines = ["", "## Power", "",
              "The power bench measures each block's supply current in the transistor loop, locked at 1.0 GHz with",
-             "the output buffer driving the 0.5 pF spine, over ten reference cycles, and the synthesised logic on",
-             "the kit's cell netlists at 100 MHz in the band search and in mission mode. The budget is the",
+             "the output buffer driving the 0.5 pF spine, over ten reference cycles. The synthesised logic's power",
+             "comes from the kit's Liberty with the activity of its gate-level netlist over one count window at",
+             "100 MHz, in the band search and in mission mode, without a clock tree. The budget is the",
              "architecture's.", "",
              "| run | part | measured (mW) | budget (mW) |", "|---|---|---|---|"]
     for run in runs:

@@ -213,7 +213,7 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 | fault: search direction (logic bench) | tt | 500 | 500 | 676 | 676 |
 | signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 36, 36, 40; the rest not printed | |
 | pytest, layout, extraction | once | 60 | 60 | not printed | |
-| power (not built yet) | tt | 480 | 480 |  |  |
+| power | tt | 480 | 480 | not in that run |  |
 | flow (not built yet) | once | 600 | 600 |  |  |
 | total | | | 13,887 | | 22,280 (printed by .ci/run) |
 
