@@ -490,6 +490,46 @@ def reported_power(text):
     return tuple(values)
 
 
+def flop_deck(title, header, subcircuit, cell, vdd, stop=125e-9, load=2e-15):
+    """One flip-flop clocked at 100 MHz through 50 ohm with D low, its supply and its clock pin's charging
+    current metered from 20 ns to 120 ns."""
+    pins, text = subcircuit
+    wiring = {"CLK": "clk", "CLK_N": "clk", "D": "0", "RESET_B": "high", "SET_B": "high", "VGND": "0",
+              "VNB": "0", "VPB": "vdd_cell", "VPWR": "vdd_cell", "Q": "q"}
+    missing = [pin for pin in pins if pin not in wiring]
+    if missing:
+        raise MeasurementError(f"{cell} has pins {missing} that the flip-flop run does not drive")
+    return "\n".join([
+        title, f".include {header}", text,
+        f"vvdd vdd 0 {vdd:.4g}", "vmeter vdd vdd_cell 0", f"vhigh high 0 {vdd:.4g}",
+        f"vclk clk_source 0 pulse(0 {vdd:.4g} 5n 100p 100p 4.9n 10n)", "rclk clk_source clk_pad 50",
+        "vclkmeter clk_pad clk 0",
+        f"xflop " + " ".join(wiring[pin] for pin in pins) + f" {cell}",
+        f"cq q 0 {load:.3g}",
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        f"tran 5p {stop:.4e} 0 20p",
+        "meas tran flop_supply_a avg i(vmeter) from=20n to=120n",
+        "let clock_charging = i(vclkmeter) * (i(vclkmeter) gt 0)",
+        "meas tran flop_clock_a avg clock_charging from=20n to=120n",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def flop_currents(text):
+    """(supply, clock pin charging) currents in A that the flip-flop run measured."""
+    found = {name: re.search(rf"^{name}\s*=\s*(\S+)", text, flags=re.M) for name in ("flop_supply_a", "flop_clock_a")}
+    missing = [name for name, match in found.items() if not match]
+    if missing:
+        raise MeasurementError(f"the flip-flop run printed no {', '.join(missing)}")
+    values = [float(match.group(1)) for match in found.values()]
+    if not all(np.isfinite(values)) or min(values) <= 0:
+        raise MeasurementError(f"the flip-flop run measured {values}")
+    return tuple(values)
+
+
 def total_power(blocks, logic):
     """The IP's power: every block of the loop plus the logic in whichever mode draws more."""
     if not blocks or not logic:

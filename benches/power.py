@@ -158,6 +158,51 @@ def liberty_power(folder, vcd, mode, report):
     return total
 
 
+FLOP = f"{power.LIBRARY}__dfrtp_1"
+FLOP_NETLIST = """module flop (clk, q);
+  input clk;
+  output q;
+  {cell} flop (.CLK(clk), .D(1'b0), .RESET_B(1'b1), .Q(q));
+endmodule
+"""
+FLOP_BENCH = """`timescale 1ps/1ps
+module flop_bench;
+  reg clk = 0;
+  wire q;
+  flop dut (.clk(clk), .q(q));
+  initial begin #5000; forever begin clk = 1; #5000; clk = 0; #5000; end end
+  initial begin $dumpfile("flop.vcd"); $dumpvars(0, dut); #1000000; $finish; end
+endmodule
+"""
+
+
+def flop_check(folder, header, vdd, report=print):
+    """The clocked flip-flop that carries most of the logic's power, at 100 MHz with D low, on the kit's cell
+    netlist and from its Liberty; returns (transistor, Liberty) power in W. The transistor figure adds the
+    charge that the clock pin takes, drawn from vdd by whatever drives it."""
+    kit_netlist = KIT / "spice" / f"{power.LIBRARY}.spice"
+    if not kit_netlist.is_file():
+        raise MeasurementError(f"no cell netlist at {kit_netlist}")
+    subcircuit = power.cell_subcircuits(kit_netlist.read_text(), {FLOP})[FLOP]
+    deck = folder / "flop.sp"
+    deck.write_text(power.flop_deck("ammolite flip-flop power", header, subcircuit, FLOP, vdd))
+    supply, clock = power.flop_currents(tool(["ngspice", "-b", deck.name], folder, "flop"))
+    transistor = vdd * (supply + clock)
+
+    (folder / "flop.v").write_text(FLOP_NETLIST.format(cell=FLOP))
+    (folder / "flop_bench.v").write_text(FLOP_BENCH)
+    models = KIT / "verilog"
+    tool(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-o", "flop.vvp", str(models / "primitives.v"),
+          str(models / f"{power.LIBRARY}.v"), "flop.v", "flop_bench.v"], folder, "iverilog_flop")
+    tool(["vvp", "-n", "flop.vvp"], folder, "vvp_flop")
+    (folder / "flop.tcl").write_text(power.power_script(LIBERTY, "flop.v", "flop.vcd", {"clk": 10}, top="flop",
+                                                        scope="flop_bench/dut"))
+    liberty = power.reported_power(tool(["sta", "-no_init", "-exit", "flop.tcl"], folder, "sta_flop"))[3]
+    report(f"# {FLOP} at 100 MHz: supply {vdd * supply * 1e6:.3f} uW and clock pin {vdd * clock * 1e6:.3f} uW on"
+           f" transistors, {liberty * 1e6:.3f} uW from the Liberty")
+    return transistor, liberty
+
+
 def logic_power(folder, header, vdd, transistors=False, report=print):
     """Supply power in W of the synthesised logic in each mode: from its gate-level activity over one whole
     count window and the kit's Liberty tables, or with `transistors` from a run on the kit's cell netlists."""
@@ -212,6 +257,9 @@ def main():
         logic = logic_power(folder / "logic", header, vdd, args.logic_transistors)
         for name, value in logic.items():
             figure(f"logic_{name}_mw", value * 1e3)
+        transistor, liberty = flop_check(folder / "logic", header, vdd)
+        figure("flop_transistor_uw", transistor * 1e6)
+        figure("flop_liberty_uw", liberty * 1e6)
 
     if watts and logic:
         figure("total_mw", power.total_power(watts, logic) * 1e3)

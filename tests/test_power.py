@@ -304,3 +304,20 @@ def test_gate_testbench_dumps_the_window_after_the_snapshot():
     assert '$display("state _7_ %b", dut._7_.Q);' in lines
     assert '$display("net _1_ %b", dut._1_);' in lines
     assert ".\\reg_addr[0] (reg_addr[0] )" in text
+
+
+def test_flip_flop_currents_are_read_and_a_missing_one_fails():
+    text = "flop_supply_a        =  9.329192e-07 from= 2e-08 to= 1.2e-07\nflop_clock_a = 3.310264e-07 from=2e-08\n"
+    assert power.flop_currents(text) == pytest.approx((9.329192e-07, 3.310264e-07))
+    with pytest.raises(MeasurementError, match="flop_clock_a"):
+        power.flop_currents(text.splitlines()[0])
+    with pytest.raises(MeasurementError):
+        power.flop_currents(text.replace("9.329192e-07", "-9.329192e-07"))
+
+
+def test_flip_flop_run_drives_every_pin():
+    subcircuit = (["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"], ".subckt f CLK D RESET_B VGND VNB VPB VPWR Q\n.ends")
+    deck = power.flop_deck("t", "header.spice", subcircuit, "f", VDD)
+    assert "xflop clk 0 high 0 0 vdd_cell vdd_cell q f" in deck.splitlines()
+    with pytest.raises(MeasurementError, match="SCE"):
+        power.flop_deck("t", "header.spice", (["CLK", "SCE"], ""), "f", VDD)
