@@ -222,6 +222,14 @@ def power_table(spec):
             lines.append(f"| {run.name} | {part} | {sum(values[name] for name in names):.3f} | {budget:g} |")
         budget = sum(budget for _, _, budget in POWER_BUDGET)
         lines.append(f"| {run.name} | total | {values['total_mw']:.3f} | {budget:g} |")
+    for run in runs:
+        values = printed(run)
+        if "flop_transistor_uw" not in values or "flop_liberty_uw" not in values:
+            raise SystemExit(f"{run.name}: the power run printed no flip-flop check")
+        lines += ["", f"In {run.name} one sky130_fd_sc_hd__dfrtp_1, the cell of most of the logic's flip-flops, "
+                  f"draws {values['flop_transistor_uw']:.2f} uW at 100 MHz on transistors (its supply and its clock "
+                  f"pin's charge) against {values['flop_liberty_uw']:.2f} uW from the Liberty, so the logic's "
+                  "figure above is likely high rather than low."]
     return lines
 
 

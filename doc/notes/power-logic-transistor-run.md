@@ -21,6 +21,13 @@ with the register port left on STATUS, and checks the sequencer's state at both 
 The transistor run stays as an option (`benches/power.py --logic-transistors`), started from the gate-level
 state through .ic, for a run outside CI; it has not been run to its end.
 
+The bench also runs the flip-flop that carries most of the logic's power (sky130_fd_sc_hd__dfrtp_1, 196 of
+the 218) alone at 100 MHz with D low, on the kit's cell netlist with the header's models, and from the
+Liberty with the same activity. At tt_27c_1v80 it drew 1.68 uW from its supply and 0.60 uW to charge its clock
+pin through 50 ohm with 100 ps edges, 2.28 uW in all, against 4.13 uW from the Liberty. The Liberty's
+sequential internal power is 96 % of the logic's figure, so that figure (0.84 mW) is likely high by up to about
+1.8 times.
+
 The Liberty figure leaves out two things. Unit delay shows no glitches, and the netlist has no clock tree, so
 clk_ref drives 196 flip-flop clock pins directly. A tree of kit clock buffers adds about C·V²·f for the clock
 pins and wiring, some 0.2 mW for 0.5 to 0.6 pF at 100 MHz.
