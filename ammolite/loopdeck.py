@@ -120,7 +120,8 @@ def loop_circuit(title, header, netlist, views, vdd, band, vctrl, ref_edges, con
         "rspine5 spine4 spine5 {spine_r/5}",
         "cspine5 spine5 0 {spine_c/5}",
         "cpins spine5 0 0.5p",
-        "cprelogic pre_clk 0 3f",
+        "* the counter's flip-flop clock pins (about 22) and their wire",
+        "cprelogic pre_clk 0 40f",
     ]
     settings = {"xtop.vctrl": vctrl, "xtop.xlpf.zero": vctrl}
     lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in settings.items()))
@@ -193,7 +194,8 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
         f"xoutbuf vdd 0 out_buf clk_out {views.get('outbuf', 'outbuf')}",
         "cspine clk_out 0 0.6p",
         "cfb fb 0 3f",
-        "cprelogic pre_clk 0 3f",
+        "* the counter's flip-flop clock pins (about 22) and their wire",
+        "cprelogic pre_clk 0 40f",
         ".options method=trap klu",
     ]
     return lines

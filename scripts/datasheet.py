@@ -65,14 +65,6 @@ The reset values hold while rst_n is low.
 """
 
 
-POWER_BUDGET = (
-    ("ring with taps", ("ring",), 3.0),
-    ("output buffer and 0.5 pF spine", ("outbuf",), 2.8),
-    ("dividers and prescaler", ("div2", "div45", "pre32"), 1.0),
-    ("injpulse, pfd, cp, bias", ("injpulse", "pfd", "cp", "bias"), 0.5),
-    ("logic at 100 MHz, the larger of search and mission mode", ("logic_search", "logic_mission"), 0.8),
-)
-
 JITTER_BUDGET = (
     ("ring, high-passed by injection", "jitter_ring_ps", 3.0),
     ("injection path", "jitter_injection_ps", 1.0),
@@ -146,7 +138,6 @@ def main():
     if notes:
         out += ["", "## Open rows", ""] + notes
     out += ring_table(Path(report).parent.parent / "ring" / "report.json")
-    out += power_table(Path(report).parent / "spec" / "power")
     out += jitter_table(Path(report).parent / "spec" / "model" / "tt_27c_1v80")
     out += spur_table(Path(report).parent / "spec" / "corner")
     out += power_table(Path(report).parent / "spec" / "power")
@@ -174,35 +165,6 @@ def ring_table(report):
     for check in ("drc", "lvs", "pex", "spec", "faults"):
         for item in data["checks"].get(check, {}).get("items", []):
             lines.append(f"| {check} | {item['name']} | {item['status']} | {item.get('text', '')} |")
-    return lines
-
-
-def single_run(folder):
-    runs = sorted(path for path in folder.iterdir() if path.is_dir()) if folder.is_dir() else []
-    if len(runs) != 1:
-        raise SystemExit(f"{folder} holds {len(runs)} runs, where one was expected")
-    return printed(runs[0])
-
-
-def power_table(folder):
-    """Power by block of the power bench against the architecture's budget."""
-    values = single_run(folder)
-    lines = ["", "## Power by block", "",
-             "The power bench runs the whole transistor loop in lock at 1.0 GHz at tt_27c_1v80, with the extracted",
-             "ring and the output buffer driving the 0.5 pF spine, and the synthesised logic on the kit's cell",
-             "netlists in a run of its own at the reference rate.", "",
-             "| block | figure (mW) | budget (mW) |", "|---|---|---|"]
-    for label, blocks, budget in POWER_BUDGET:
-        names = [f"{block}_mw" for block in blocks]
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise SystemExit(f"the power run printed no {', '.join(missing)}")
-        shares = [values[name] for name in names]
-        total = max(shares) if label.startswith("logic") else sum(shares)
-        lines.append(f"| {label} | {total:.3f} | {budget:.1f} |")
-    if "total_mw" not in values:
-        raise SystemExit("the power run printed no total_mw")
-    lines.append(f"| total | {values['total_mw']:.3f} | 8.1 (limit 12) |")
     return lines
 
 
