@@ -9,10 +9,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ammolite import agree, balance, cosim, fits, loopgain  # noqa: E402
+from ammolite import agree, balance, cosim, fits, jitter, loopgain  # noqa: E402
 from ammolite.agree import AgreementError  # noqa: E402
 from ammolite.cosim import CosimError  # noqa: E402
 from ammolite.fits import FitError  # noqa: E402
+from ammolite.jitter import JitterError  # noqa: E402
 from ammolite.loopgain import LoopError  # noqa: E402
 from ammolite.measure import MeasurementError  # noqa: E402
 from ammolite.model import ModelError  # noqa: E402
@@ -24,6 +25,7 @@ END_CODES = (0, 63)
 MONITOR_OFFSET = 0.03
 QUIET = 1e-3
 RELEASE = 100e-9
+JITTER_CORNER = "tt_27c_1v80"
 
 
 class BenchError(RuntimeError):
@@ -228,6 +230,22 @@ def band_step(parameters):
     return abs(math.log(upper / values[below]))
 
 
+def jitter_figures(parameters, folder):
+    """Random jitter at 1.0 GHz by source, an estimate from kicked sensitivities and .noise."""
+    result = jitter.estimate(parameters)
+    # spectra and sensitivities, for plots; no bench reads it back
+    (folder / "jitter.json").write_text(json.dumps(result, indent=1))
+    for name in ("jitter_rms_ps", "jitter_ring_ps", "jitter_injection_ps", "jitter_outbuf_ps", "jitter_loop_ps",
+                 "ring_pn_1mhz_dbc", "jitter_cpu_s"):
+        figure(name, result["figures"][name])
+    kicks = result["kicks"]
+    note(f"jitter at band {result['band']}, vctrl {result['vctrl']:.4f} V, beta {result['beta']:.3f}: kicked period "
+         f"{kicks['period'] * 1e12:.2f} ps, largest shift {kicks['largest_shift'] * 1e12:.3f} ps, fit residual "
+         f"{kicks['residual'] * 1e15:.1f} fs, linearity " + ", ".join(f"{value:.3f}" for value in kicks["linearity"])
+         + f"; resistor noise {result['resistor_ratio']:.3f} x 4kT/R; CPU s by run: "
+         + ", ".join(f"{name} {seconds:.1f}" for name, seconds in result["cpu"].items()))
+
+
 def agreement_figures(parameters, folder):
     """The corner's whole transistor loop and the model on the same reference steps."""
     try:
@@ -263,6 +281,8 @@ def main():
         agreement_figures(parameters, folder)
     else:
         loop_figures(parameters)
+        if parameters.corner == JITTER_CORNER:
+            jitter_figures(parameters, folder)
         before = cpu_seconds()
         rtl_figures(parameters, folder)
         figure("cosim_cpu_s", cpu_seconds() - before)
@@ -272,6 +292,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (FitError, ModelError, LoopError, CosimError, BenchError, MeasurementError, AgreementError) as error:
+    except (FitError, ModelError, LoopError, CosimError, BenchError, MeasurementError, AgreementError,
+            JitterError) as error:
         print(f"{'agree' if '--agree' in sys.argv else 'model'} bench failed: {error}", file=sys.stderr)
         sys.exit(1)
