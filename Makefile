@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout figures-jitter jitter-check
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -110,3 +110,13 @@ crossings: $(PUMP_DIR)/crossings.toml extracted
 
 clean:
 	rm -rf build spec
+
+# phase noise by source from the jitter.json of a model-bench run at tt_27c_1v80; RUN names the run folder
+figures-jitter:
+	$(PYTHON) scripts/plot_phase_noise.py $(RUN)/spec/model/tt_27c_1v80/jitter.json doc/figures/phase_noise.png
+
+# the kicked sensitivity against a transient of the ring with seeded trrandom noise on its nodes, outside CI;
+# HEADER and NETLIST name the header.spice and cells.spice of a model-bench run at tt_27c_1v80, BAND and VCTRL
+# the band and vctrl that its jitter note printed
+jitter-check:
+	$(PYTHON) scripts/jitter_check.py $(HEADER) $(NETLIST) $(BAND) $(VCTRL) build/sweeps/jitter_check

@@ -469,6 +469,7 @@ def resistor_check(corner):
         raise JitterError("the resistor run printed no current")
     resistance = 0.5 / abs(float(match.group(1)))
     frequency, density = read_spectrum(corner.folder / "jitter_resistor.txt")
+    (corner.folder / "jitter_resistor.txt").unlink()
     kelvin = temperature(corner.header) + 273.15
     return float(np.interp(1e7, frequency, density)) / (4 * BOLTZMANN * kelvin / resistance)
 
@@ -537,12 +538,14 @@ def loop_noise(corner, parameters, vctrl):
     filter_lines = NOISE_INPUT + ["xlpf vctrl 0 lpf", "rdc vctrl 0 1e12"]
     corner.printed("jitter_filter", filter_lines, noise_control("vctrl", "jitter_filter.txt"))
     frequency, density = read_spectrum(corner.folder / "jitter_filter.txt")
+    (corner.folder / "jitter_filter.txt").unlink()
     pump_lines = NOISE_INPUT + [
         f"vvdd vdd 0 {vdd}", "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias", "vring_load vdd ibias_ring 1.3",
         "xcp vdd 0 vdd 0 vdd 0 ibias_cp vdd 0 vpreset vctrl cp", f"vhold vctrl 0 {vctrl:.4f}",
         "hsense sense 0 vhold 1"]
     corner.printed("jitter_pump", pump_lines, noise_control("sense", "jitter_pump.txt"))
     pump_frequency, pump_density = read_spectrum(corner.folder / "jitter_pump.txt")
+    (corner.folder / "jitter_pump.txt").unlink()
     white, flicker, _ = fit_noise(pump_frequency, pump_density)
     duty = parameters.pump_reset * parameters.fref
     return frequency, density, (white * duty, flicker * duty)
