@@ -474,6 +474,16 @@ def resistor_check(corner):
     return float(np.interp(1e7, frequency, density)) / (4 * BOLTZMANN * kelvin / resistance)
 
 
+def stage_timing(drive, capacitance, vdd, white, flicker):
+    """Per-edge timing variance and flicker timing coefficient of one gate stage whose output node of
+    `capacitance` is driven through half the supply by `drive`, with current noise white + flicker / f."""
+    values = finite("stage values", [drive, capacitance, vdd, white, flicker])
+    if np.any(values[:3] <= 0) or np.any(values[3:] < 0):
+        raise JitterError("a stage needs positive drive, capacitance and supply and non-negative noise")
+    window = capacitance * vdd / 2 / drive
+    return white * window / (2 * drive ** 2), flicker * window ** 2 / drive ** 2
+
+
 def gate_path(corner, lines, path, name):
     """Per-edge timing variance and flicker timing coefficient of a chain of gates.
 
@@ -504,9 +514,9 @@ def gate_path(corner, lines, path, name):
         frequency, density = read_spectrum(corner.folder / f"jitter_{tag}.txt")
         (corner.folder / f"jitter_{tag}.txt").unlink()
         white, flicker, _ = fit_noise(frequency, density)
-        window = capacitance * vdd / 2 / drive
-        variance += white * window / (2 * drive ** 2)
-        coefficient += flicker * window ** 2 / drive ** 2
+        own_variance, own_coefficient = stage_timing(drive, capacitance, vdd, white, flicker)
+        variance += own_variance
+        coefficient += own_coefficient
         rows.append(dict(node=after, drive=drive, capacitance=capacitance, white=white, flicker=flicker))
     return variance, coefficient, rows
 
@@ -551,21 +561,25 @@ def loop_noise(corner, parameters, vctrl):
     return frequency, density, (white * duty, flicker * duty)
 
 
+def tracking(frequency, parameters, band, vctrl, beta):
+    """|1 / (1 + G)|^2 of the tracking loop with injection on, which acts on every drift of the ring's timing."""
+    kvco = parameters.parts()["tuning"].gain(band, vctrl)
+    loop = loopgain.Loop(parameters.parts()["pump"].gain(), parameters.filter_resistance, parameters.filter_c1,
+                         parameters.filter_c2, kvco, 10, parameters.fref, beta)
+    return 1 / np.abs(1 + loop.open_loop(frequency)) ** 2
+
+
 def loop_timing(frequency, parameters, band, vctrl, beta, vctrl_frequency, vctrl_density, pump):
-    """Timing PSD of the locked ring from vctrl noise: the drift per reference period, the injection's poles and
-    the tracking loop's correction 1 / (1 + G) with injection on."""
-    tuning, charge_pump = parameters.parts()["tuning"], parameters.parts()["pump"]
-    ratio = 10
-    kvco = tuning.gain(band, vctrl)
-    carrier = ratio * parameters.fref
+    """Timing PSD of the locked ring from vctrl noise with the loop open: the drift per reference period through
+    the injection's poles."""
+    kvco = parameters.parts()["tuning"].gain(band, vctrl)
+    carrier = 10 * parameters.fref
     impedance = loopgain.filter_impedance(2j * math.pi * frequency, parameters.filter_resistance,
                                           parameters.filter_c1, parameters.filter_c2)
     filtered = np.exp(np.interp(np.log(frequency), np.log(vctrl_frequency), np.log(vctrl_density)))
     voltage = filtered + (pump[0] + pump[1] / frequency) * np.abs(impedance) ** 2
     drift = (kvco / carrier / parameters.fref) ** 2 * voltage
-    loop = loopgain.Loop(charge_pump.gain(), parameters.filter_resistance, parameters.filter_c1,
-                         parameters.filter_c2, kvco, ratio, parameters.fref, beta)
-    return drift / injection_poles(frequency, parameters.fref, beta) / np.abs(1 + loop.open_loop(frequency)) ** 2
+    return drift / injection_poles(frequency, parameters.fref, beta)
 
 
 def estimate(parameters, environment=None):
@@ -621,12 +635,14 @@ def estimate(parameters, environment=None):
         corner, injection_lines(corner, band, vctrl), INJECTION_PATH, "injection")
     output_variance, output_flicker, output_rows = gate_path(corner, output_lines(corner), OUTPUT_PATH, "output")
     vctrl_frequency, vctrl_density, pump = loop_noise(corner, parameters, vctrl)
+    correction = tracking(frequency, parameters, band, vctrl, beta)
     spectra = dict(
-        ring=ring_locked(frequency, parameters.fref, beta, rate),
+        ring=ring_locked(frequency, parameters.fref, beta, rate) * correction,
         injection=edge_timing(frequency, parameters.fref, injection_variance, injection_flicker) * beta ** 2
-        / injection_poles(frequency, parameters.fref, beta),
+        / injection_poles(frequency, parameters.fref, beta) * correction,
         outbuf=edge_timing(frequency, carrier, output_variance, output_flicker),
-        loop=loop_timing(frequency, parameters, band, vctrl, beta, vctrl_frequency, vctrl_density, pump),
+        loop=loop_timing(frequency, parameters, band, vctrl, beta, vctrl_frequency, vctrl_density, pump)
+        * correction,
     )
     shares = {name: integrate(frequency, density) for name, density in spectra.items()}
     figures = {f"jitter_{name}_ps": value * 1e12 for name, value in shares.items()}

@@ -158,3 +158,14 @@ def test_rate_table_is_zero_beyond_its_range():
     assert low == pytest.approx(1e-16 + 1e-20)
     assert middle == pytest.approx(1e-20 + 10 ** (-16 - 2 / 3), rel=1e-6)
     assert high == pytest.approx(1e-20)
+
+
+def test_stage_timing_by_hand():
+    # 100 fF through 0.9 V at 100 uA takes 0.9 ns; white 1e-23 A^2/Hz gathers 4.5e-33 C^2 over it
+    variance, coefficient = jitter.stage_timing(100e-6, 100e-15, 1.8, 1e-23, 2e-17)
+    assert variance == pytest.approx(1e-23 * 0.9e-9 / 2 / 1e-8)
+    assert coefficient == pytest.approx(2e-17 * (0.9e-9 / 100e-6) ** 2)
+    with pytest.raises(JitterError):
+        jitter.stage_timing(0.0, 100e-15, 1.8, 1e-23, 0.0)
+    with pytest.raises(JitterError):
+        jitter.stage_timing(100e-6, 100e-15, 1.8, math.nan, 0.0)
