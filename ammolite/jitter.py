@@ -49,8 +49,8 @@ BAND_POINTS = 2000
 INJECTION_PATH = (("ref", "xpulse.ref_b", 1), ("xpulse.ref_b", "xpulse.ref_buf", 0),
                   ("xpulse.ref_buf", "xpulse.start_b", 1), ("xpulse.start_b", "xpulse.start", 0),
                   ("xpulse.start", "xpulse.inj_b", 1), ("xpulse.inj_b", "inj", 0))
-OUTPUT_PATH = (("in", "xout.stage1", 0), ("xout.stage1", "xout.stage2", 1), ("xout.stage2", "xout.stage3", 0),
-               ("xout.stage3", "clk_out", 1))
+OUTPUT_PATH = (("in", "xout.stage1", 1), ("xout.stage1", "xout.stage2", 0), ("xout.stage2", "xout.stage3", 1),
+               ("xout.stage3", "clk_out", 0))
 CAPACITANCE_FREQUENCY = 100e6
 TRANSFER_FREQUENCY = 1e3
 
@@ -421,9 +421,8 @@ def ring_noise(corner, band, vctrl, points, held):
         values = re.findall(r"(?m)^real\(i\(vhold_(ring\d)\)\)\s*=\s*([-+0-9.eE]+)", output)
         if len(values) != len(NODES) * len(phases):
             raise JitterError(f"the bias transfer printed {len(values)} of {len(NODES) * len(phases)} values")
-        # a source's current is positive flowing into its plus node, here the ring node, so the current that
-        # the ring drives into the node is its negative
-        transfer = -np.array([float(value) for _, value in values]).reshape(len(phases), len(NODES)).T
+        # a held node's source current is positive where the ring drives current into the node
+        transfer = np.array([float(value) for _, value in values]).reshape(len(phases), len(NODES)).T
     spectra = None
     for number, node, name in files:
         frequency, density = read_spectrum(corner.folder / name)

@@ -174,7 +174,9 @@ figures, then runs the RTL against the model through ammolite/cosim.py with the 
 | phase_margin_lock_deg | the least margin at the lock vctrl |
 | fit_cpu_s, cosim_cpu_s, cpu_s | CPU of the fits, of the runs of the RTL and of the whole bench, children included |
 
-The model gives no random jitter yet (model.jitter_rms_ps is not printed).
+At tt_27c_1v80 the bench also prints the random jitter estimate (jitter_rms_ps, jitter_ring_ps,
+jitter_injection_ps, jitter_outbuf_ps, jitter_loop_ps, ring_pn_1mhz_dbc and jitter_cpu_s), described in
+doc/blocks/jitter.md.
 
 ## Results
 
