@@ -31,6 +31,9 @@ SEEDS = {"local": 11, "common": 12}
 SUMS = (1, 2, 4, 8, 16, 32)
 WHITE_RANGE = (100e3, 1e6)
 TOLERANCE = 0.3
+STEP_CURRENT = 0.5e-6
+STEP_RUN = 60e-9
+STEP_WINDOW = 40e-9
 
 
 class CheckError(RuntimeError):
@@ -44,6 +47,27 @@ def noisy_deck(corner, band, vctrl, sources, seed, stop, step):
                      + lines + [".options method=trap", ".control", "set num_threads=1", f"set rndseed={seed}",
                                 "save " + " ".join(f"v({node})" for node in jitter.NODES),
                                 f"tran {step:.4e} {stop:.6e} 0 {step:.4e}", "write check.raw", ".endc", ".end"]) + "\n"
+
+
+def current_step(corner, band, vctrl):
+    """The ring's frequency change per ampere into ibias_ring, from runs at plus and minus STEP_CURRENT, read
+    after STEP_WINDOW."""
+    lines = jitter.band_lines(fits.ring_lines(corner.vdd, vctrl), band, corner.vdd) + [
+        "istep 0 ibias_ring dc 0", ".options method=trap"]
+    control = []
+    for index, current in enumerate((STEP_CURRENT, -STEP_CURRENT)):
+        control += [f"alter istep dc = {current}", f"tran 5p {STEP_RUN:.3e} 0 5p",
+                    f"wrdata jitter_step_{index}.txt v(ring1)", "destroy all"]
+    corner.printed("jitter_step", lines, control)
+    frequencies = []
+    for index in range(2):
+        time, vectors = measure.read_wrdata(corner.folder / f"jitter_step_{index}.txt", ["ring1"])
+        edges = measure.crossings(time, vectors["ring1"], corner.vdd / 2)
+        edges = edges[edges > STEP_WINDOW]
+        if edges.size < 3:
+            raise CheckError(f"the current step run {index} made {edges.size} edges after its window")
+        frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return (frequencies[0] - frequencies[1]) / (2 * STEP_CURRENT)
 
 
 def period_sums(edges, sums=SUMS):
@@ -87,6 +111,12 @@ def main():
 
     # stationary white sources: the node's mean over the cycle, and the bias input's level
     node_density = {node: float(np.mean(white[index])) for index, node in enumerate(jitter.NODES)}
+    # the common path's DC sensitivity, directly: df/dI = -f0 sum of mean(h g)
+    slope = current_step(corner, band, vctrl)
+    expected_slope = -float(np.sum(np.mean(isf * on_grid, axis=1))) / period
+    print(f"ibias_ring step: {slope / 1e12:.2f} MHz/uA, predicted from the frozen transfer {expected_slope / 1e12:.2f} "
+          f"MHz/uA")
+
     predicted = {
         "local": sum(float(np.mean(isf[index] ** 2)) * node_density[node] for index, node in enumerate(jitter.NODES)),
         "common": float(np.sum(np.mean(isf * on_grid, axis=1))) ** 2 * bias_density,
@@ -105,6 +135,7 @@ def main():
         runs[name] = subprocess.Popen(["ngspice", "-b", "check.sp"], cwd=place, stdout=open(place / "check.log", "w"),
                                       stderr=subprocess.STDOUT)
     result = dict(band=band, vctrl=vctrl, seeds=SEEDS, cycles=CYCLES, node_density=node_density,
+                  step_hz_per_a=slope, step_predicted_hz_per_a=expected_slope,
                   bias_density=bias_density, isf_residual=kicked["residual"], rows=[])
     failures = 0
     for name, process in runs.items():

@@ -55,7 +55,8 @@ reaches the output through β/(1 - (1 - β) z⁻¹) at fref, the output buffer's
 filter's own .noise at vctrl and the pump's current noise with up and dn both on, weighted by the reset
 overlap's share of the reference period, give the vctrl noise, which Kvco turns into drift. The reference is
 taken as noiseless. The divider's noise reaches the output only through the tracking loop, whose gain with
-injection on is below 0.06 in the band, so it is not simulated. The taps inside the extracted ring are not
+injection on is at most 0.055 in the band (at 10 kHz, linearised with the fitted values at tt_27c_1v80), so it
+is not simulated. The taps inside the extracted ring are not
 included.
 
 Every source is integrated from 10 kHz to 50 MHz.
@@ -63,15 +64,71 @@ Every source is integrated from 10 kHz to 50 MHz.
 ## Results
 
 Model bench at tt_27c_1v80 (`signoff sim signoff/ammolite.toml model --corner tt_27c_1v80 --samples 0 -j 1`),
-RESULTS_RUN. The figure below is from the same run (`make figures-jitter RUN=...`).
+run jitter_try2 of commit 1aa15f0 (cells and ring layout of commit fc2b766, the drawn ring's extraction), one
+ngspice thread, other runs sharing the processor. The figure below is from the same run
+(`make figures-jitter RUN=build/runs/jitter_try2`). jitter_typical and its stretch row are missed.
 
-RESULTS_TABLE
+| source | model figure | estimate (ps rms) | architecture budget (ps rms) |
+|---|---|---|---|
+| ring, high-passed by injection | jitter_ring_ps | 25.60 | 3.0 |
+| injection path | jitter_injection_ps | 0.086 | 1.0 |
+| output buffer | jitter_outbuf_ps | 0.033 | 0.8 |
+| tracking loop (pump, filter) | jitter_loop_ps | 0.046 | 0.6 (with the divider) |
+| total, root sum of squares | jitter_rms_ps | 25.60 | 3.4 (limit 8, stretch 6) |
+
+| reading | value |
+|---|---|
+| band, lock vctrl, β | 14, 0.8645 V, 0.430 |
+| free-running L(1 MHz), ring_pn_1mhz_dbc | -68.1 dBc/Hz (architecture: at most -88) |
+| the same from the ring's own devices alone | -97.6 dBc/Hz, 1.25 ps when locked |
+| timing-rate noise of the own devices, white and flicker | 7.46e-17 /Hz, 2.73e-10 |
+| kicked period, largest shift of a 4 fC kick, residual of the tail fit | 999.35 ps, 2.69 ps, 8.2 fs |
+| 8 fC kicks against twice the 4 fC curve, in parts of its peak | -0.073, 0.017, 0.024, -0.029 |
+| worst departure of a node's own noise from W + A/f, 10 kHz to 1 GHz | 0.51 of its density |
+| res_high_po noise against 4kT/R | 1.000 |
+| jitter_cpu_s (of it, the kicked transient) | 157 s (141 s) |
+| cpu_s of the whole bench (fits, jitter, runs of the RTL) | 494 s (267, 157, 68) |
+
+The bias lines' common noise sets the ring's figure (doc/notes/jitter-bias-noise.md). The tail fit's τ is
+poorly set by the data: its residual changes by less than 10 % for τ from 1 to 20 periods, and the shifts move
+by at most 0.03 ps between τ of 2.3 periods (read in a run with kicks 20 ns apart) and the fitted 6.
 
 ![phase noise by source](../figures/phase_noise.png)
 
 ## Check with seeded noise
 
-CHECK_TEXT
+`make jitter-check` (scripts/jitter_check.py, outside CI) kicks the ring and runs its .noise sets as the bench
+does, then runs two transients of the free-running extracted ring for 2500 cycles at 5 ps steps with white
+current noise from seeded trrandom sources (gaussian, a new value every 10 ps, rndseed 11 and 12). In the first
+each ring node gets a source sized from its own devices' white noise averaged over the cycle. In the second one
+source drives ibias_ring, sized from the bias lines' common density between 100 kHz and 1 MHz. The variance of
+the sum of k periods, after a quadratic trend is taken from the edge times, is compared with (S/2) k T, S being
+the same sensitivities' timing-rate density for those stationary sources. A row passes within 30 % of the
+predicted variance.
+
+Run of commit 9670e9e on the header and netlist of run jitter_try1, band 14 at 0.86447 V, at tt_27c_1v80
+(each transient about 28 minutes of CPU). The three nodes read alike to within 1 %, so ring1 stands for them.
+
+| k (periods) | 1 | 2 | 4 | 8 | 16 | 32 |
+|---|---|---|---|---|---|---|
+| own devices, measured (ps) | 0.168 | 0.242 | 0.343 | 0.473 | 0.666 | 0.889 |
+| own devices, predicted (ps) | 0.170 | 0.240 | 0.340 | 0.481 | 0.680 | 0.962 |
+| variance ratio | 0.97 | 1.01 | 1.02 | 0.97 | 0.96 | 0.86 |
+| bias input, measured (ps) | 5.32 | 10.28 | 18.96 | 32.60 | 50.69 | 71.36 |
+| bias input, predicted (ps) | 15.21 | 21.51 | 30.42 | 43.02 | 60.84 | 86.04 |
+| variance ratio | 0.12 (miss) | 0.23 (miss) | 0.39 (miss) | 0.57 (miss) | 0.69 (miss) | 0.69 (miss) |
+
+The nodes' own noise, which sets the white and flicker terms, agrees within 4 % up to 16 periods, where the
+statistics of 2500 cycles allow about 13 %. The bias input misses at every k. Below 8 periods the miss is
+expected, because the bias lines do not pass the white source's content above some tens of megahertz to the
+stages, while the prediction takes the DC transfer at every frequency. The bias lines' real noise lies below
+a few megahertz. From 16 periods the ratio stays at 0.69, so the frozen transfer overstates the ring's
+sensitivity to ibias_ring by about 17 % in amplitude. In the estimate the common source's density is found by
+dividing the nodes' common current noise by the same transfer squared, so a uniform error of the transfer
+cancels there, but whether it is uniform was not checked. Even a common part 30 % lower in variance would leave
+the ring near 21 ps.
+
+18 of 36 rows miss, all of them on the bias input.
 
 ## Limits of the estimate
 

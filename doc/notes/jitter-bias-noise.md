@@ -1,7 +1,7 @@
 # Jitter: the ring's bias lines carry flicker noise to all three stages
 
-The model bench's jitter estimate at tt_27c_1v80 reads NOTE_TOTAL ps against the specification's 8 ps (stretch 6 ps)
-and the architecture's 3.0 ps for the ring, with the free-running ring at NOTE_L1M dBc/Hz at 1 MHz against -88.
+The model bench's jitter estimate at tt_27c_1v80 (run jitter_try2 of commit 1aa15f0) reads 25.6 ps against the specification's 8 ps (stretch 6 ps)
+and the architecture's 3.0 ps for the ring, with the free-running ring at -68.1 dBc/Hz at 1 MHz against -88.
 Almost all of it is the ring's. The ring's own devices alone (the .noise set with vbp and vbn held, each node
 independent) give 1.25 ps and -97.6 dBc/Hz, which would meet the ring's budget. The rest is the noise that the
 bias lines carry to every stage at once, so the three nodes' shares add coherently and do not cancel over the
@@ -14,8 +14,8 @@ The .noise contributions into ring1 held at its falling phase, 100 kHz to 1 MHz,
 the ring's own diodes on its bias lines (xdioden on vbn, 1.2 um by 0.5 um in two fingers, and xdiode at
 ibias_ring), whose flicker noise is large for their small area.
 
-Runs in copies, outside the project (the same kicked sensitivity, the .noise runs redone), show how far each
-repair reaches:
+Runs in copies, outside the project (the same kicked sensitivity, the .noise runs redone, on the estimate of
+commits 5388652 to f62f6ec, whose figures differ by less than 0.5 %), show how far each repair reaches:
 
 | copy | jitter_ring_ps | L(1 MHz) (dBc/Hz) |
 |---|---|---|
