@@ -106,8 +106,13 @@ the sum of k periods, after a quadratic trend is taken from the edge times, is c
 the same sensitivities' timing-rate density for those stationary sources. A row passes within 30 % of the
 predicted variance.
 
-Run of commit 9670e9e on the header and netlist of run jitter_try1, band 14 at 0.86447 V, at tt_27c_1v80
-(each transient about 28 minutes of CPU). The three nodes read alike to within 1 %, so ring1 stands for them.
+The script also steps the current into ibias_ring by plus and minus 0.5 uA in two runs of 60 ns and reads
+the frequency after 40 ns, against -f0 Σ mean(h g) from the frozen transfer.
+
+Run of commit 366c761 on the header and netlist of run jitter_try2, band 14 at 0.86447 V, at tt_27c_1v80, each
+noisy transient about 25 minutes of CPU. A run of commit 9670e9e on those of run jitter_try1 gave the same rows
+to the last digit. The three nodes read alike to within 1 %, so ring1 stands for them. The current step read
+-25.29 MHz/uA against -28.39 MHz/uA predicted.
 
 | k (periods) | 1 | 2 | 4 | 8 | 16 | 32 |
 |---|---|---|---|---|---|---|
@@ -122,8 +127,8 @@ The nodes' own noise, which sets the white and flicker terms, agrees within 4 % 
 statistics of 2500 cycles allow about 13 %. The bias input misses at every k. Below 8 periods the miss is
 expected, because the bias lines do not pass the white source's content above some tens of megahertz to the
 stages, while the prediction takes the DC transfer at every frequency. The bias lines' real noise lies below
-a few megahertz. From 16 periods the ratio stays at 0.69, so the frozen transfer overstates the ring's
-sensitivity to ibias_ring by about 17 % in amplitude. In the estimate the common source's density is found by
+a few megahertz. From 16 periods the ratio stays at 0.69, and the current step reads 0.89 of its prediction, so the
+frozen transfer overstates the ring's sensitivity to ibias_ring by 11 to 17 % in amplitude, with the right sign. In the estimate the common source's density is found by
 dividing the nodes' common current noise by the same transfer squared, so a uniform error of the transfer
 cancels there, but whether it is uniform was not checked. Even a common part 30 % lower in variance would leave
 the ring near 21 ps.
