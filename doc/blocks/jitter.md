@@ -123,15 +123,16 @@ to the last digit. The three nodes read alike to within 1 %, so ring1 stands for
 | bias input, predicted (ps) | 15.21 | 21.51 | 30.42 | 43.02 | 60.84 | 86.04 |
 | variance ratio | 0.12 (miss) | 0.23 (miss) | 0.39 (miss) | 0.57 (miss) | 0.69 (miss) | 0.69 (miss) |
 
-The nodes' own noise, which sets the white and flicker terms, agrees within 4 % up to 16 periods, where the
-statistics of 2500 cycles allow about 13 %. The bias input misses at every k. Below 8 periods the miss is
-expected, because the bias lines do not pass the white source's content above some tens of megahertz to the
-stages, while the prediction takes the DC transfer at every frequency. The bias lines' real noise lies below
-a few megahertz. From 16 periods the ratio stays at 0.69, and the current step reads 0.89 of its prediction, so the
-frozen transfer overstates the ring's sensitivity to ibias_ring by 11 to 17 % in amplitude, with the right sign. In the estimate the common source's density is found by
-dividing the nodes' common current noise by the same transfer squared, so a uniform error of the transfer
-cancels there, but whether it is uniform was not checked. Even a common part 30 % lower in variance would leave
-the ring near 21 ps.
+The nodes' own white noise agrees within 4 % up to 16 periods, where the statistics of 2500 cycles allow
+about 11 %, which checks the kicked sensitivity's scale and the white term. The flicker term is not in the
+check, because trrandom is white. The bias input misses at every k. Below 8 periods the miss is expected,
+because the bias lines do not pass the white source's content above some tens of megahertz to the stages,
+while the prediction takes the DC transfer at every frequency. The bias lines' real noise lies below a few
+megahertz. From 16 periods the ratio stays at 0.69, and the current step reads 0.89 of its prediction, so the
+frozen transfer overstates the ring's sensitivity to ibias_ring by 11 to 17 % in amplitude, with the right
+sign. In the estimate the common source's density is found by dividing the nodes' common current noise by the
+same transfer squared, so a uniform error of the transfer cancels there, but whether it is uniform was not
+checked. Even a common part 30 % lower in variance would leave the ring near 21 ps.
 
 18 of 36 rows miss, all of them on the bias input.
 
