@@ -52,6 +52,8 @@ CHECK_CYCLES = 4
 # a run whose charge lies this many tolerances off the balance at SETTLE_FIRST, or outside the tolerance
 # after CHECK_CYCLES read cycles, is stopped there and only gives the next step
 EARLY_FACTOR = 4
+# the loop is enabled a cycle and a half after the divider's release, so the edge lead is read from this cycle
+LEAD_FIRST = 2
 MAX_STEP = 0.03
 FILTER_FREQUENCY = 100e3
 # pump gain: each offset held for PUMP_HOLD cycles, the last of them read
@@ -565,6 +567,7 @@ class Reading:
         self.resolution = 0.0
         self.complete = True
         self.beta = None
+        self.lead = None
         self.cpu = 0.0
 
 
@@ -598,6 +601,19 @@ def read_charge(loop, run, cycles, currents, capacitance, vctrl):
 def counted_offsets(loop, time, vectors, edges):
     """Offset of the divider tap's first edge after each reference edge, the edge that the timing places."""
     return first_after(loop.edges(time, vectors, "xtop.out_div"), edges)
+
+
+def run_lead(loop, run):
+    """Edge lead of a balance run so far (loopmeasure.edge_lead), from the cycle after the loop is enabled to the
+    last whole one, or None where those cycles give none. Each cycle pairs the counted edge after its reference
+    edge with the correction over the cycle that it starts."""
+    edges = run["edges"][LEAD_FIRST:-1]
+    try:
+        corrections = measure.corrections(run["out"], edges, loop.ratio)
+        counted = counted_offsets(loop, run["time"], run["vectors"], edges[:-1])
+        return loopmeasure.edge_lead(counted, corrections)
+    except MeasurementError:
+        return None
 
 
 def balance_run(loop, band, vctrl, timing, read_cycles, name, currents, capacitance, tolerance, stepped=None):
@@ -648,6 +664,7 @@ def follow_run(loop, staged, vctrl, edges, read_cycles, currents, capacitance, t
             reading.beta = None
         counted = counted_offsets(loop, run["time"], run["vectors"], run["edges"][-4:-1])
         reading.lock = loopmeasure.settled_value(counted)
+        reading.lead = run_lead(loop, run)
         return reading
 
     # cycle k is over, and its charge complete, half a period after its reference edge
@@ -678,11 +695,19 @@ def follow_run(loop, staged, vctrl, edges, read_cycles, currents, capacitance, t
     return reading
 
 
-def measured_gain(loop, pump, kvco, beta):
+def measured_gain(loop, pump, kvco, lead):
     """d(net charge per cycle)/d(vctrl) from the pump's measured charge gain (C per second of fb lateness),
-    the ring's slope at the run's vctrl and the run's own beta."""
-    lead = loop.ratio * kvco / loop.target ** 2
-    return -pump * (1 - beta) / beta * lead
+    the ring's slope at the run's vctrl and the edge lead (seconds of the locked edge per second of lag)."""
+    return -pump * lead * loop.ratio * kvco / loop.target ** 2
+
+
+def lag_vctrl(curve, vctrl, lag):
+    """vctrl at which the ring loses `lag` more each reference period than at `vctrl`, read along its tuning
+    curve rather than its slope, because the drawn ring's gain can change by half within a step (the knee)."""
+    frequency = curve.frequency(vctrl) * TREF / (TREF + lag)
+    if not curve.reaches(frequency):
+        raise MeasurementError(f"a lag of {lag * 1e12:+.1f} ps from {vctrl:.4f} V leaves the band")
+    return curve.vctrl_for(frequency)
 
 
 class Setup:
@@ -710,10 +735,25 @@ class Setup:
         self.first = {}
 
     def first_gain(self, reading):
-        """Charge gain of the first Newton step, from the first run's own beta (BETA_GUESS where it gave none)."""
+        """Charge gain of the first Newton step.
+
+        The step removes the first run's charge by the lag that moves the locked edge to the pump's balance, the
+        charge over the pump's gain and the run's own edge lead, and finds the vctrl of that lag along the tuning
+        curve. The gain returned is the first run's charge over that step. A run without an edge lead takes
+        (1 - beta) / beta from its own beta (BETA_GUESS where it gave none).
+        """
         beta = reading.beta if reading.beta is not None and 0 < reading.beta < 1 else BETA_GUESS
-        self.first["beta"] = beta
-        self.first["gain"] = measured_gain(self.loop, self.pump, self.start.curve.gain(reading.vctrl), beta)
+        lead = reading.lead if reading.lead is not None else (1 - beta) / beta
+        self.first.update(beta=beta, lead=lead)
+        lag = -reading.settled / (self.pump * lead)
+        try:
+            step = lag_vctrl(self.start.curve, reading.vctrl, lag) - reading.vctrl
+        except MeasurementError:
+            step = 0.0
+        if step * reading.settled > 0:
+            self.first["gain"] = -reading.settled / step
+        else:
+            self.first["gain"] = measured_gain(self.loop, self.pump, self.start.curve.gain(reading.vctrl), lead)
         return self.first["gain"]
 
 
@@ -757,7 +797,8 @@ def balance_search(loop, band, vctrl, timing, currents, capacitance, gain, toler
                f" from the pump widths{form}")
         if reading.cycles is not None:
             report("#   cycles " + " ".join(f"{value * 1e15:+.4f}" for value in reading.cycles)
-                   + f", resolving {reading.resolution * 1e15:.4f} fC")
+                   + f", resolving {reading.resolution * 1e15:.4f} fC"
+                   + ("" if reading.lead is None else f", edge lead {reading.lead:.3f}"))
         charge = reading.settled
         # where the cycle charges scatter (ff_m40c_1v89), a run is balanced within what its reading resolves
         if reading.complete and abs(charge) < max(tolerance, 2 * reading.resolution):

@@ -148,6 +148,30 @@ def decay_fraction(offsets, settled, low=2e-12, high=100e-12):
     return 1 - float(np.median(error[1:][chosen] / error[:-1][chosen]))
 
 
+def edge_lead(offsets, corrections, smallest=0.2e-12):
+    """How far the locked edge moves for each second of the ring's lag, from the cycles of a settling run.
+
+    While a run settles, the edge's offset and the injection's correction approach their locked values
+    together, so the ratio of their changes from cycle to cycle gives the slope of the locked edge against the
+    lag that the injection corrects. The median is taken over the cycles whose correction changed by at least
+    `smallest`.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    corrections = np.asarray(corrections, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != corrections.shape or offsets.size < 3:
+        raise MeasurementError("the edge lead needs equal series of three or more offsets and corrections")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(corrections))):
+        raise MeasurementError("non-finite offsets or corrections")
+    moved, corrected = np.diff(offsets), np.diff(corrections)
+    chosen = np.abs(corrected) >= smallest
+    if np.count_nonzero(chosen) < 2:
+        raise MeasurementError("too few cycles whose correction changed to read the edge lead")
+    lead = float(np.median(moved[chosen] / corrected[chosen]))
+    if not lead > 0:
+        raise MeasurementError(f"the locked edge moves against the lag: {lead:+.3f}")
+    return lead
+
+
 def settled_value(series, largest_ratio=0.7):
     """Value that a series approaching its end geometrically settles at, from its last three terms.
 

@@ -292,19 +292,19 @@ def test_the_agree_benchs_short_runs_are_read_as_before(monkeypatch):
     assert final.vctrl == pytest.approx(0.88, abs=1e-3) and len(history) == 2
 
 
-def test_measured_gain_is_negative_and_follows_beta_and_the_ring_slope():
+def test_measured_gain_is_negative_and_follows_the_lead_and_the_ring_slope():
     class Ten:
         ratio, target = 10, 1e9
 
-    gain = balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.4)
+    gain = balance.measured_gain(Ten(), 0.006e-3, 150e6, 1.5)
     assert gain == pytest.approx(-0.006e-3 * 1.5 * 10 * 150e6 / 1e18)
-    assert balance.measured_gain(Ten(), 0.006e-3, 300e6, 0.4) == pytest.approx(2 * gain)
-    assert balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.6) == pytest.approx(gain * (0.4 / 0.6) / 1.5)
+    assert balance.measured_gain(Ten(), 0.006e-3, 300e6, 1.5) == pytest.approx(2 * gain)
+    assert balance.measured_gain(Ten(), 0.006e-3, 150e6, 0.75) == pytest.approx(gain / 2)
 
     class Eight:
         ratio, target = 8, 0.8e9
 
-    assert balance.measured_gain(Eight(), 0.006e-3, 150e6, 0.4) == pytest.approx(gain * 8 / 0.64 / 10)
+    assert balance.measured_gain(Eight(), 0.006e-3, 150e6, 1.5) == pytest.approx(gain * 8 / 0.64 / 10)
 
 
 # settled value of a run's cycle charges
@@ -373,6 +373,131 @@ def test_tuning_curve_fails_outside_its_points_and_on_garbled_input():
         loopmeasure.TuningCurve(balance.TUNING_VCTRL, [1e9] * 8 + [float("nan")])
     with pytest.raises(MeasurementError):
         loopmeasure.TuningCurve(balance.TUNING_VCTRL[:3], knee(balance.TUNING_VCTRL[:3]))
+
+
+def straight(vctrl):
+    return 1e9 + 100e6 * (np.asarray(vctrl, dtype=float) - 0.9)
+
+
+def test_lag_vctrl_follows_the_curve_either_way():
+    curve = loopmeasure.TuningCurve(balance.TUNING_VCTRL, straight(balance.TUNING_VCTRL))
+    # 10 ps more lag a 10 ns period is 0.1 % slower, 0.999 MHz or 9.99 mV at 100 MHz/V
+    assert balance.lag_vctrl(curve, 0.9, 10e-12) == pytest.approx(0.9 - 9.990e-3, abs=2e-6)
+    assert balance.lag_vctrl(curve, 0.9, -10e-12) == pytest.approx(0.9 + 10.010e-3, abs=2e-6)
+
+
+def test_lag_vctrl_steps_less_where_the_curve_steepens():
+    curve = loopmeasure.TuningCurve(balance.TUNING_VCTRL, knee(balance.TUNING_VCTRL))
+    target = balance.lag_vctrl(curve, 0.85, -40e-12)
+    assert curve.frequency(target) == pytest.approx(curve.frequency(0.85) * 10 / (10 - 0.04), rel=1e-7)
+    linear = curve.frequency(0.85) * 0.04 / (10 - 0.04) / curve.gain(0.85)
+    assert 0 < target - 0.85 < 0.95 * linear
+
+
+def test_lag_vctrl_fails_outside_the_band():
+    curve = loopmeasure.TuningCurve(balance.TUNING_VCTRL, straight(balance.TUNING_VCTRL))
+    with pytest.raises(MeasurementError, match="leaves the band"):
+        balance.lag_vctrl(curve, 0.9, -1e-9)
+
+
+def settling(lead, correction=20e-12, settled=5e-12, ratio=0.6, cycles=7):
+    decay = ratio ** np.arange(cycles)
+    corrections = settled - correction * decay
+    offsets = 300e-12 - lead * correction * decay
+    return offsets, corrections
+
+
+@pytest.mark.parametrize("lead", [1.4, 2.5])
+def test_edge_lead_reads_the_ratio_of_the_changes(lead):
+    offsets, corrections = settling(lead)
+    assert loopmeasure.edge_lead(offsets, corrections) == pytest.approx(lead)
+    # from the other side alike
+    offsets, corrections = settling(lead, correction=-20e-12)
+    assert loopmeasure.edge_lead(offsets, corrections) == pytest.approx(lead)
+
+
+def test_edge_lead_skips_cycles_whose_correction_hardly_changed():
+    offsets, corrections = settling(1.4, cycles=12)
+    offsets[-1] += 0.5e-12
+    assert loopmeasure.edge_lead(offsets, corrections) == pytest.approx(1.4)
+
+
+def test_edge_lead_fails_on_an_edge_moving_against_the_lag_and_on_garbled_input():
+    offsets, corrections = settling(1.4)
+    with pytest.raises(MeasurementError, match="against"):
+        loopmeasure.edge_lead(offsets, -corrections)
+    with pytest.raises(MeasurementError):
+        loopmeasure.edge_lead(offsets[:2], corrections[:2])
+    with pytest.raises(MeasurementError):
+        loopmeasure.edge_lead(offsets, corrections[:-1])
+    offsets[3] = np.nan
+    with pytest.raises(MeasurementError):
+        loopmeasure.edge_lead(offsets, corrections)
+    with pytest.raises(MeasurementError, match="too few"):
+        loopmeasure.edge_lead(np.full(6, 1e-12), np.full(6, 2e-12))
+
+
+def settling_run(ratio=0.6, cycles=10):
+    """A run whose injected edge settles geometrically onto its reference edges, its other edges a free ring's."""
+    period = 1.0002e-9
+    references = 2e-9 + 10e-9 * np.arange(cycles + 1)
+    injected = references + 300e-12 + 30e-12 * ratio ** np.arange(cycles + 1)
+    out = np.concatenate([first + period * np.arange(10) for first in injected])
+
+    class Loop:
+        def edges(self, time, vectors, probe, rising=True):
+            return out
+
+    Loop.ratio = 10
+    return Loop(), dict(time=None, vectors=None, edges=references, out=out)
+
+
+def test_run_lead_pairs_each_counted_edge_with_the_correction_of_its_own_cycle():
+    # the correction of cycle k is (1 - r) times the edge's change over it, so the lead is 1 / (1 - r)
+    loop, run = settling_run(0.6)
+    assert balance.run_lead(loop, run) == pytest.approx(2.5, rel=1e-3)
+    loop, run = settling_run(0.4)
+    assert balance.run_lead(loop, run) == pytest.approx(1 / 0.6, rel=1e-3)
+
+
+def test_run_lead_is_none_for_a_run_without_a_settling_edge():
+    loop, run = settling_run(0.6, cycles=3)
+    assert balance.run_lead(loop, run) is None
+
+
+def first_step_setup(curve):
+    class Ten:
+        ratio, target = 10, 1e9
+
+    class Start:
+        pass
+
+    setup = object.__new__(balance.Setup)
+    setup.loop, setup.pump, setup.start, setup.first = Ten(), 0.006e-3, Start(), {}
+    setup.start.curve = curve
+    return setup
+
+
+@pytest.mark.parametrize("charge", [0.1e-15, -0.1e-15])
+def test_first_step_removes_the_charge_through_the_lead(charge):
+    setup = first_step_setup(loopmeasure.TuningCurve(balance.TUNING_VCTRL, straight(balance.TUNING_VCTRL)))
+    reading = balance.Reading(0.9, charge, charge, charge, None)
+    reading.lead, reading.beta = 1.5, 0.2
+    gain = setup.first_gain(reading)
+    # 0.006 fC a cycle per ps, times 1.5 ps per ps of lag, times 1 ps of lag per mV at 100 MHz/V
+    assert gain == pytest.approx(-0.009e-15 / 1e-3, rel=2e-3)
+    assert setup.first["lead"] == 1.5
+    # without a lead the run's own beta gives (1 - beta) / beta
+    reading.lead = None
+    assert setup.first_gain(reading) == pytest.approx(gain * 4 / 1.5, rel=2e-3)
+
+
+def test_first_step_takes_the_curve_and_not_the_slope():
+    setup = first_step_setup(loopmeasure.TuningCurve(balance.TUNING_VCTRL, knee(balance.TUNING_VCTRL)))
+    reading = balance.Reading(0.85, 0.4e-15, 0.4e-15, 0.4e-15, None)
+    reading.lead = 1.5
+    slope_gain = balance.measured_gain(setup.loop, 0.006e-3, setup.start.curve.gain(0.85), 1.5)
+    assert setup.first_gain(reading) < 1.05 * slope_gain
 
 
 # decay of the start error
