@@ -33,10 +33,12 @@ and N = 8 as well at tt_27c_1v80, each ratio in its own process.
    and C2 from a small-signal run of the lpf cell at the corner, and the pump's charge gain from the PFD and
    pump with the bias block, fb 8 ps early for three cycles and 8 ps late for three, at a 5 ps step.
 5. Locked runs of the whole loop at 5 ps move vctrl by Newton steps on the net charge into the filter, and by
-   regula falsi with Illinois halving once two runs bracket the balance. The first step takes its gain from
-   the pump's charge gain, the run's own beta and the slope of the tuning curve at the run's vctrl. Each later
-   run is placed where the last one locked, moved by the charge that the step should change over the pump's
-   charge gain, and starts 20 ps out of phase.
+   regula falsi with Illinois halving once two runs bracket the balance. The first step changes the ring's
+   lag by the first run's charge over the pump's charge gain and over the run's edge lead, and takes the vctrl
+   of that lag from the tuning curve. The edge lead is the median ratio of the counted edge's change to the
+   correction's change from cycle to cycle while the first run settles (cycles 2 to 8). Each later run is
+   placed where the last one locked, moved by the charge that the step should change over the pump's charge
+   gain, and starts 20 ps out of phase.
 
 Every locked run runs in its own ngspice session, which pauses after each cycle from the eighth. A run whose
 charge over cycles 5 to 8 settles more than 0.08 fC a cycle from zero ends there. Otherwise it goes on until

@@ -19,8 +19,9 @@ The runs were cut where they repeated work or ran on after they had shown what t
    stops after them.
 3. The start comes from the ring alone's tuning curve through nine vctrl points and one run of the loop deck's
    ring at 5 ps. The first Newton step uses the pump's measured charge gain (a 6-cycle run of the PFD and
-   pump, about 20 s), the run's own beta and the slope of the curve. Each later run is placed where the last
-   one locked, moved by the charge change that its step aims at, and starts 20 ps out of phase.
+   pump, about 20 s), the first run's edge lead and the tuning curve itself (attempt 1 below). Each later run
+   is placed where the last one locked, moved by the charge change that its step aims at, and starts 20 ps out
+   of phase.
 4. The first alignment run pauses after every cycle from the fifth and ends once the counted edge has held
    within 10 ps over four cycles. The second holds three cycles.
 5. The settle run is the balanced run, continued with the reference stepped late, and ends once the stop rule
@@ -67,3 +68,49 @@ factor of 1.15 at tt_27c_1v80 and N = 10, 1.32 at ss_125c_1v71, 1.39 at ff_m40c_
 and 1.22 in the two samples, because the static pump gain times (1 - beta)/beta with beta from the decay does
 not give how far the locked edge moves with the ring's lag. The second run therefore lands 3 to 5 mV from the
 balance, and a third is needed.
+## Attempt 1: the first step through the edge lead and the tuning curve
+
+The runs of commit f350736 were read again with their waveforms kept (`AMMOLITE_KEEP_RAW=1`). Two things make
+the first step fall short. The counted edge moves with the ring's lag by more than (1 - beta) / beta. While
+the first run settles, the counted edge's change from cycle to cycle over the change of the injection's
+correction in the same cycle, the edge lead, reads 1.39 at ff_m40c_1v89 and 2.65 at ss_125c_1v71, where the
+decays of the same runs give (1 - beta) / beta of 1.07 and 1.73. The drawn ring's gain also changes within the
+step (the knee of doc/notes/ring-tuning-knee.md), so the slope at the first run's vctrl misplaces the second
+run. The settled charge of the balanced runs equals the pump's static gain times fb's offset from the pump's
+static zero to within 0.003 fC, so the pump's own gain holds.
+
+The first step now changes the lag by the first run's settled charge over the pump's gain times the run's edge
+lead (cycles 2 to 8), and reads the vctrl of that lag from the tuning curve. `first_gain_fc_per_mv` prints the
+charge over that step. A run without a readable lead falls back to (1 - beta) / beta.
+
+CPU of ngspice as the bench printed it, from `signoff sim signoff/ammolite.toml corner --corner CORNER
+--samples 0 -j 1`, cells of commit f350736, bench code of commit f350736 (before) and 8d0761a (after). Each
+run shared the machine with the other one of its pair and with other benches (load average 6 to 9 on 8
+cores), both before and after. The second column holds the band and start, the alignment, and the pump and
+filter runs.
+
+| run | before the search | balance runs: cycles (CPU) | total | before |
+|---|---|---|---|---|
+| tt_27c_1v80, N = 10 | 60 + 32 + 14 s | 9 (80 s), 23 (203 s) | 388 s | 542 s: 9 (71 s), 17 (156 s), 23 (211 s) |
+| tt_27c_1v80, N = 8 | 54 + 33 + 14 s | 9 (73 s), 22 (198 s) | 372 s | 587 s: 9, 9, 16, 22 cycles |
+| ss_125c_1v71 | 55 + 29 + 12 s | 9 (73 s), 25 (219 s) | 387 s | 543 s: 9, 18, 25 cycles |
+| ff_m40c_1v89 | 66 + 39 + 15 s | 9 (78 s), 21 (216 s) | 414 s | 492 s: 9, 9, 21 cycles |
+
+Every search now ends on its second run, which lands 0.2 to 1.9 mV from the root that the runs around it
+place, against 2.9 to 7.6 mV for the earlier first step. The figures against those of the runs before:
+
+| run | spur (dBc) | delta t (ps) | correction (ps) | beta | final residual (fC) | vctrl (V) |
+|---|---|---|---|---|---|---|
+| tt_27c_1v80, N = 10 | -42.04 / -41.94 | -0.29 / +1.49 | -0.20 / +1.00 | 0.4006 / 0.4009 | +0.0047 / +0.0171 | 0.85598 / 0.85461 |
+| tt_27c_1v80, N = 8 | -37.88 / -37.98 | -7.64 / -7.10 | -6.37 / -5.88 | 0.4546 / 0.4533 | +0.0052 / +0.0099 | 1.00203 / 1.00181 |
+| ss_125c_1v71 | -32.89 / -33.24 | +37.16 / +36.68 | +20.46 / +19.56 | 0.3551 / 0.3477 | +0.0100 / -0.0014 | 0.64602 / 0.64823 |
+| ff_m40c_1v89 | -35.02 / -35.10 | -16.55 / -16.56 | -15.91 / -15.73 | 0.4901 / 0.4872 | +0.0070 / +0.0086 | 0.97514 / 0.97501 |
+
+cycles_per_ref reads 10 (8 at N = 8) in every read cycle and correction_sign 1 in every run, as before. Two
+figures move by more than the comparison allows: delta t at tt_27c_1v80 and N = 10 by 1.78 ps (1 ps allowed)
+and the spur at ss_125c_1v71 by 0.35 dB (0.3 dB allowed). Both come from where the final run lies inside the
+balance tolerance of 0.02 fC a cycle, which the search does not change. At tt_27c_1v80 the final run settles
+at +0.0171 fC against +0.0047 fC, 1.4 mV lower, and delta t moves by 144 ps per fC of residual there, so the
+tolerance alone spans 5.8 ps of delta t. At ss_125c_1v71 the new run lies nearer the root (-0.0014 fC), and
+the spur follows the correction, 20 log10(19.56 / 20.46) = -0.39 dB. A closer comparison needs a tighter
+balance tolerance, which costs runs.
