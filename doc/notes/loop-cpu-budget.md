@@ -96,8 +96,8 @@ filter runs.
 | ss_125c_1v71 | 55 + 29 + 12 s | 9 (73 s), 25 (219 s) | 387 s | 543 s: 9, 18, 25 cycles |
 | ff_m40c_1v89 | 66 + 39 + 15 s | 9 (78 s), 21 (216 s) | 414 s | 492 s: 9, 9, 21 cycles |
 
-Every search now ends on its second run, which lands 0.2 to 1.9 mV from the root that the runs around it
-place, against 2.9 to 7.6 mV for the earlier first step. The figures against those of the runs before:
+Every search now ends on its second run, which lands 0.3 to 1.9 mV from the root that the runs around it
+place, against 2.4 to 7.7 mV for the earlier first step. The figures against those of the runs before:
 
 | run | spur (dBc) | delta t (ps) | correction (ps) | beta | final residual (fC) | vctrl (V) |
 |---|---|---|---|---|---|---|
