@@ -25,7 +25,6 @@ from ammolite.measure import MeasurementError  # noqa: E402
 SPUR_CYCLES = 10
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
-# beta for the first step where the first run's decay cannot be read
 
 
 def figure(name, value):

@@ -26,8 +26,6 @@ SPUR_CYCLES = 10
 AFTER_MOST = 56
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
-# fine gain and beta for the first step where neither the curve nor the first run's decay gives one
-GAIN_GUESS = 150e6
 
 
 def figure(name, value):
