@@ -219,9 +219,10 @@ ps per ps of skew.
 
 The slope between the first two points is 0.60 ps per ps, 12 % below 0.68, and its sign is the expected one.
 At +20.8 ps the search of that code stopped after six runs: the settled charge read -0.084 to -0.093 fC from
-0.8388 to 0.8414 V and +0.085 fC at 0.8376 V, and the Newton steps did not close in on the root. The search
-has since been given a bracket (regula falsi with Illinois halving), which the point has not been rerun
-with.
+0.8388 to 0.8414 V and +0.085 fC at 0.8376 V, and the Newton steps did not close in on the root. Rerun with
+the bracketing search on the drawn ring (cells and bench code of commit 8d0761a, band 14), where a 0.78 um
+load gives +20.86 ps, the point balanced on its first run at 0.83682 V with a correction of +16.39 ps, beta
+0.408, delta t +23.7 ps and a spur of -34.61 dBc (doc/notes/loop-refd-skew.md).
 
 R3, start moved (`make corner-start`, bench code of commit 19a2768). The corner run of that code at
 tt_27c_1v80 balanced at 0.84824 V with a spur of -49.01 dBc and a correction of -4.10 ps.
