@@ -114,3 +114,7 @@ at +0.0171 fC against +0.0047 fC, 1.4 mV lower, and delta t moves by 144 ps per 
 tolerance alone spans 5.8 ps of delta t. At ss_125c_1v71 the new run lies nearer the root (-0.0014 fC), and
 the spur follows the correction, 20 log10(19.56 / 20.46) = -0.39 dB. A closer comparison needs a tighter
 balance tolerance, which costs runs.
+
+The agree bench keeps its own first step, the charge slope of the fitted model, and its short runs start in
+phase at 20 ps, so they show no settling from which a lead could be read. The change does not reach it, and
+it was not rerun.
