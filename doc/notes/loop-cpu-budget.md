@@ -115,6 +115,13 @@ tolerance alone spans 5.8 ps of delta t. At ss_125c_1v71 the new run lies nearer
 the spur follows the correction, 20 log10(19.56 / 20.46) = -0.39 dB. A closer comparison needs a tighter
 balance tolerance, which costs runs.
 
+The settle bench shares the set-up and the search. At tt_27c_1v80 (`signoff sim signoff/ammolite.toml settle
+--corner tt_27c_1v80 --samples 0 -j 1`, commit 8d0761a, alongside one other loop run) it balanced on its
+second run at 0.85460 V (+0.0168 fC), stepped the reference on cycle 18, was quiet 28 cycles later, and read
+cycles_per_ref 10 in each of the last 20 cycles and a spur of -41.92 dBc (-42.04 dBc in the CI run of commit
+5538441), with a correction of +1.09 ps, beta 0.409 from the step, and 554 s of CPU, 380 s of them in the
+balanced run with its step. It was not run before the change on this machine.
+
 The agree bench keeps its own first step, the charge slope of the fitted model, and its short runs start in
 phase at 20 ps, so they show no settling from which a lead could be read. The change does not reach it, and
 it was not rerun.
