@@ -737,8 +737,8 @@ class Setup:
     def first_gain(self, reading):
         """Charge gain of the first Newton step.
 
-        The step removes the first run's charge by the lag that moves the locked edge to the pump's balance, the
-        charge over the pump's gain and the run's own edge lead, and finds the vctrl of that lag along the tuning
+        The step changes the ring's lag by the first run's charge over the pump's gain times the run's own edge
+        lead, which moves the locked edge to the pump's balance, and takes the vctrl of that lag from the tuning
         curve. The gain returned is the first run's charge over that step. A run without an edge lead takes
         (1 - beta) / beta from its own beta (BETA_GUESS where it gave none).
         """
