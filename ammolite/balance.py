@@ -50,8 +50,9 @@ SETTLE_MOST = 20
 SETTLED_CHANGE = 0.3e-12
 CHECK_CYCLES = 4
 # a run whose charge lies this many tolerances off the balance at SETTLE_FIRST, or outside the tolerance
-# after CHECK_CYCLES read cycles, is stopped there and only gives the next step
-EARLY_FACTOR = 4
+# after CHECK_CYCLES read cycles, is stopped there and only gives the next step; the reading at SETTLE_FIRST
+# still lies up to about one tolerance below the settled charge, because the start error's charge decays slowly
+EARLY_FACTOR = 3
 # the loop is enabled a cycle and a half after the divider's release, so the edge lead is read from this cycle
 LEAD_FIRST = 2
 MAX_STEP = 0.03
