@@ -115,6 +115,18 @@ tolerance alone spans 5.8 ps of delta t. At ss_125c_1v71 the new run lies nearer
 the spur follows the correction, 20 log10(19.56 / 20.46) = -0.39 dB. A closer comparison needs a tighter
 balance tolerance, which costs runs.
 
+Mismatch samples 1 and 2 at tt_27c_1v80 (`--samples 2`, commit 8d0761a, one run on the machine at a time
+besides the other benches) also ended on their second run. Their first runs settled only 0.085 and -0.051 fC
+off the balance, under the 0.08 fC that stops a run at its eighth cycle, so each ran to its check at cycle 16.
+
+| run | balance runs: cycles (CPU) | total | spur | correction | delta t | beta | CI run of commit 5538441 |
+|---|---|---|---|---|---|---|---|
+| sample 1 | 16 (131 s), 22 (191 s) | 427 s | -39.06 dBc | +5.07 ps | +6.05 ps | 0.456 | 1265 s, -38.8 dBc, +5.83 ps |
+| sample 2 | 16 (138 s), 22 (204 s) | 451 s | -32.23 dBc | +21.84 ps | +23.69 ps | 0.480 | 923 s, -31.9 dBc, +23.00 ps |
+
+The nominal runs of the same command repeated every figure of the runs above to the last digit, with 384 and
+380 s of CPU.
+
 The settle bench shares the set-up and the search. At tt_27c_1v80 (`signoff sim signoff/ammolite.toml settle
 --corner tt_27c_1v80 --samples 0 -j 1`, commit 8d0761a, alongside one other loop run) it balanced on its
 second run at 0.85460 V (+0.0168 fC), stepped the reference on cycle 18, was quiet 28 cycles later, and read
