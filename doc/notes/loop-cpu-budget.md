@@ -137,3 +137,22 @@ balanced run with its step. It was not run before the change on this machine.
 The agree bench keeps its own first step, the charge slope of the fitted model, and its short runs start in
 phase at 20 ps, so they show no settling from which a lead could be read. The change does not reach it, and
 it was not rerun.
+
+## Attempt 2: the early stop at three tolerances
+
+The charge that a run reads over cycles 5 to 8 lies below the charge that it settles at, because the start
+error's own charge decays more slowly than the edge (sample 1: +0.076 fC at cycle 8, +0.085 fC settled; sample
+2: -0.061 and -0.051 fC; ss_125c_1v71 before the change: +0.019 and +0.039 fC). A run that reads more than
+three tolerances off the balance at cycle 8 therefore cannot settle inside one, and the early stop now takes
+three tolerances (0.06 fC a cycle) in place of four. `signoff sim signoff/ammolite.toml corner --corner
+tt_27c_1v80 --samples 2 -j 1`, commit 193c910:
+
+| run | balance runs: cycles (CPU) | total | spur | correction | delta t | beta | final residual |
+|---|---|---|---|---|---|---|---|
+| sample 1 | 9 (69 s), 22 (174 s) | 343 s (427 s) | -38.48 dBc (-39.06) | +6.51 ps (+5.07) | +7.73 ps (+6.05) | 0.457 (0.456) | +0.0092 fC (-0.0032) |
+| sample 2 | 9 (70 s), 21 (159 s) | 332 s (451 s) | -31.78 dBc (-32.23) | +23.27 ps (+21.84) | +24.77 ps (+23.69) | 0.484 (0.480) | +0.0137 fC (+0.0028) |
+
+The figures in parentheses are those of attempt 1. The nominal runs, whose first runs read 0.15 and 0.19 fC,
+gave every figure of attempt 1 again, with 336 and 329 s of CPU against 384 and 380 s, which is the spread that
+the other benches on the machine make. Both samples moved by more than the comparison allows (spur 0.58 and
+0.45 dB, delta t 1.68 and 1.08 ps), again because their final runs lie elsewhere inside the balance tolerance.
