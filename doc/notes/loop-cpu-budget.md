@@ -14,9 +14,9 @@ The runs were cut where they repeated work or ran on after they had shown what t
 1. Every balance run is of one kind, at 5 ps time points from its start, and the run that meets the tolerance
    gives every figure. No run is repeated to read figures.
 2. Each run has its own ngspice session, which pauses after every cycle from the eighth. A run whose charge
-   over cycles 5 to 8 lies more than 0.06 fC a cycle from zero stops there (0.08 fC before attempt 2). Otherwise the read cycles start
-   once the start error has died away, and a run whose first four read cycles settle outside the tolerance
-   stops after them.
+   over cycles 5 to 8 lies more than 0.06 fC a cycle from zero stops there (0.08 fC before attempt 2).
+   Otherwise the read cycles start once the start error has died away, and a run whose first four read cycles
+   settle outside the tolerance stops after them.
 3. The start comes from the ring alone's tuning curve through nine vctrl points and one run of the loop deck's
    ring at 5 ps. The first Newton step uses the pump's measured charge gain (a 6-cycle run of the PFD and
    pump, about 20 s), the first run's edge lead and the tuning curve itself (attempt 1 below). Each later run
