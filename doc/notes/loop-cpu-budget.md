@@ -156,3 +156,6 @@ The figures in parentheses are those of attempt 1. The nominal runs, whose first
 gave every figure of attempt 1 again, with 336 and 329 s of CPU against 384 and 380 s, which is the spread that
 the other benches on the machine make. Both samples moved by more than the comparison allows (spur 0.58 and
 0.45 dB, delta t 1.68 and 1.08 ps), again because their final runs lie elsewhere inside the balance tolerance.
+At ss_125c_1v71 and ff_m40c_1v89 the runs of attempt 1 read -0.118 and +0.231 fC (first runs) and -0.023 and
++0.011 fC (final runs) at cycle 8, read again from their kept waveforms, so attempt 2 makes the same decisions
+there. Those corners were not rerun.
