@@ -33,13 +33,15 @@ and N = 8 as well at tt_27c_1v80, each ratio in its own process.
    and C2 from a small-signal run of the lpf cell at the corner, and the pump's charge gain from the PFD and
    pump with the bias block, fb 8 ps early for three cycles and 8 ps late for three, at a 5 ps step.
 5. Locked runs of the whole loop at 5 ps move vctrl by Newton steps on the net charge into the filter, and by
-   regula falsi with Illinois halving once two runs bracket the balance. The first step takes its gain from
-   the pump's charge gain, the run's own beta and the slope of the tuning curve at the run's vctrl. Each later
-   run is placed where the last one locked, moved by the charge that the step should change over the pump's
-   charge gain, and starts 20 ps out of phase.
+   regula falsi with Illinois halving once two runs bracket the balance. The first step changes the ring's
+   lag by the first run's charge over the pump's charge gain and over the run's edge lead, and takes the vctrl
+   of that lag from the tuning curve. The edge lead is the median ratio of the counted edge's change to the
+   correction's change from cycle to cycle while the first run settles (cycles 2 to 8). Each later run is
+   placed where the last one locked, moved by the charge that the step should change over the pump's charge
+   gain, and starts 20 ps out of phase.
 
 Every locked run runs in its own ngspice session, which pauses after each cycle from the eighth. A run whose
-charge over cycles 5 to 8 settles more than 0.08 fC a cycle from zero ends there. Otherwise it goes on until
+charge over cycles 5 to 8 settles more than 0.06 fC a cycle from zero ends there. Otherwise it goes on until
 the first output edge after each reference edge has moved by less than 0.3 ps over each of two cycles, at
 most 20 cycles in, which leaves about half a picosecond of the start error. Ten read cycles follow. A run
 whose first four read cycles settle outside the tolerance ends after them. The search ends on the first run
@@ -217,9 +219,10 @@ ps per ps of skew.
 
 The slope between the first two points is 0.60 ps per ps, 12 % below 0.68, and its sign is the expected one.
 At +20.8 ps the search of that code stopped after six runs: the settled charge read -0.084 to -0.093 fC from
-0.8388 to 0.8414 V and +0.085 fC at 0.8376 V, and the Newton steps did not close in on the root. The search
-has since been given a bracket (regula falsi with Illinois halving), which the point has not been rerun
-with.
+0.8388 to 0.8414 V and +0.085 fC at 0.8376 V, and the Newton steps did not close in on the root. Rerun with
+the bracketing search on the drawn ring (cells and bench code of commit 8d0761a, band 14), where a 0.78 um
+load gives +20.86 ps, the point balanced on its first run at 0.83682 V with a correction of +16.39 ps, beta
+0.408, delta t +23.7 ps and a spur of -34.61 dBc (doc/notes/loop-refd-skew.md).
 
 R3, start moved (`make corner-start`, bench code of commit 19a2768). The corner run of that code at
 tt_27c_1v80 balanced at 0.84824 V with a spur of -49.01 dBc and a correction of -4.10 ps.
