@@ -75,7 +75,7 @@ SWEEP_RING = $(if $(BAND),--band $(BAND))
 
 corner-skew:
 	$(PYTHON) scripts/corner_sweep.py calibrate $(HEADER) $(NETLIST) build/sweeps/skew
-	$(PYTHON) scripts/corner_sweep.py skew $(HEADER) $(NETLIST) build/sweeps/skew 0 0.75 1.55 $(SWEEP_RING) --jobs 3
+	$(PYTHON) scripts/corner_sweep.py skew $(HEADER) $(NETLIST) build/sweeps/skew 0 0.33 0.78 $(SWEEP_RING) --jobs 3
 
 corner-start:
 	$(PYTHON) scripts/corner_sweep.py start $(HEADER) $(NETLIST) build/sweeps/start -10 10 $(SWEEP_RING)
