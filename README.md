@@ -162,7 +162,7 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 |---|---|---|
 | crossings | each block's bench and the model at four crossings of process, supply, temperature and passives | doc/crossings.md |
 | pump-crossings | pfdcp and bias at the named corners and the crossings, then the linear loop estimate | doc/crossings.md |
-| corner-skew | the corner run with refd skewed late by +10 and +20 ps (review case R1) | doc/blocks/loop.md |
+| corner-skew | the corner run with refd skewed late by +10 and +20 ps (review case R1) | doc/notes/loop-refd-skew.md |
 | corner-start | the corner run started 10 mV either side of its start (review case R3) | doc/blocks/loop.md |
 | settle-slow | the settle bench at ss_125c_1v71 | doc/blocks/loop.md |
 | ff-operating-point | operating points of the loop decks' parts at ff_m40c_1v89 | doc/notes/loop-ff-operating-point.md |
@@ -170,11 +170,17 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 | layout | build/layout/ring.gds from layout/ring.tcl (part of `make test`) | doc/blocks/ring-layout.md |
 | extracted | build/extracted/ring_merged.spice, the netlist that the benches simulate (part of `make test`) | doc/blocks/ring-layout.md |
 | figures-layout | doc/figures/ring_layout.png from the built GDS, KLayout in batch mode | doc/blocks/ring-layout.md |
+| flow | the logic through the stock OpenROAD flow into build/flow, timed at each Liberty corner (also the flow bench) | doc/blocks/logic-flow.md |
+| figures-flow | doc/figures/flow_layout.png from the flow's routed GDS | doc/blocks/logic-flow.md |
+| spine-wire | Magic's extraction of the clock spine's wire at nominal, high and low capacitance | doc/blocks/outbuf.md |
+| figures-jitter | doc/figures/phase_noise.png from the model bench's jitter record | doc/blocks/jitter.md |
+| jitter-check | the free-running extracted ring with seeded noise sources against the kicked sensitivity | doc/blocks/jitter.md |
 
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block |
-| layout/ | the ring's Magic script |
+| layout/ | the ring's Magic script and the spine wire's |
+| flow/ | the logic's OpenROAD configuration, constraints and per-corner timing script |
 | top/ | the top subcircuit |
 | rtl/ | the control logic, SystemVerilog |
 | behavioural/ | behavioural views of the blocks |
