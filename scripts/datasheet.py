@@ -75,7 +75,7 @@ JITTER_BUDGET = (
 
 def where(item):
     """The corner (and sample) of a row's worst figure, from the report's text of the item."""
-    match = re.search(r"\) at (\S+(?: sample \d+)?)", item["text"])
+    match = re.search(r"\) at ([^\s;]+(?: sample \d+)?)", item["text"])
     return match.group(1) if match else ""
 
 
@@ -293,6 +293,7 @@ def cpu_seconds(folder):
         text = command.read_text()
         found = re.findall(r"(?m)^cpu_total_s = (\S+)$", text) or re.findall(r"(?m)^cpu_s = (\S+)$", text)
         found = found or re.findall(r"(?m)^# (\S+) s of CPU in all$", text) or re.findall(r"(?m)cpu (\S+) s$", text)
+        found = found or re.findall(r"(?m)^# cpu (\S+) s in ", text)
         return float(found[-1]) if found else None
     run = folder / "run.log"
     if run.exists():

@@ -26,60 +26,81 @@ development and for the corner runs.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 5538441, the CI run of
-that commit on 2026-12-21 in a fresh clone with an empty HOME: 61 minutes and 22,280 s of CPU on 8 cores (another
-30-minute bench run shared the machine), the three planted faults caught, verdict SIGNOFF OPEN with every failing
-row listed in `signoff/pending`. `signoff run signoff/ring.toml` in the same CI ended SIGNOFF PASS. The ring is
-its capacitance-only extraction in every bench that holds it, and the other blocks are their schematics (junction
-areas and estimated wire loads); the model is fitted to them at the same corner. The worst value over the corners
-(tt_27c_1v80, ss_125c_1v71, ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has every row of the
-run beside its figure on the schematic ring (CI run of commit 05ec211), and `signoff/pending` every row that is
-not met or not built yet, with its reason.
+The figures below come from one whole `signoff run signoff/ammolite.toml` of commit 3f7294f, the CI run of
+that commit on 2026-12-22 in a fresh clone with an empty HOME: 30 minutes of wall time and 11,190 s of CPU
+(11,058 s user, 132 s system) on 8 cores with nothing else on the machine, the three planted faults caught,
+verdict SIGNOFF OPEN with every failing row listed in `signoff/pending`. `signoff run signoff/ring.toml` in the
+same CI ended SIGNOFF PASS with its planted fault caught. The ring is its capacitance-only extraction in every
+bench that holds it, and the other blocks are their schematics (junction areas and estimated wire loads); the
+model is fitted to them at the same corner. The worst value over the corners (tt_27c_1v80, ss_125c_1v71,
+ff_m40c_1v89) and samples of a row is given. `doc/datasheet.md` has every row of the run, the project's own
+included, beside its figure on the schematic ring (CI run of commit 05ec211), with power by block and jitter by
+source against the architecture's budgets, and `signoff/pending` every row that is not met, with its reason.
 
 | row | limit | worst figure | run | status |
 |---|---|---|---|---|
-| band_800_inside | at least 0 % | 2.547 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_800_overlap | at least 3 % | 5.833 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_inside | at least 0 % | 1.492 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap | at least 3 % | 5.336 % at ss_125c_1v71 | extracted ring, ring bench | met |
-| band_1000_overlap_mismatch | at least 3 % | 8.502 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
-| band_800_overlap_mismatch | at least 3 % | 10.33 % at tt_27c_1v80 sample 8 | extracted ring, ring bench | met |
+| band_800_inside | at least 0 % | 1.554 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_800_overlap | at least 3 % | 5.903 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_inside | at least 0 % | 1.636 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap | at least 3 % | 5.357 % at ss_125c_1v71 | extracted ring, ring bench | met |
+| band_1000_overlap_mismatch | at least 3 % | 8.481 % at tt_27c_1v80 sample 6 | extracted ring, ring bench | met |
+| band_800_overlap_mismatch | at least 3 % | 10.4 % at tt_27c_1v80 sample 8 | extracted ring, ring bench | met |
 | lock_settle_typical | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
 | lock_corners | at least 10, at most 10 | 10 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
 | correction_sign_corners | at least 1 | 1 at tt_27c_1v80 | extracted ring in the transistor loop, corner bench | met |
-| spur_settle_typical | at most -30 dBc | -42.04 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
-| spur_corners | at most -30 dBc | -32.89 dBc at ss_125c_1v71 | extracted ring in the transistor loop, corner bench | met |
-| spur_mismatch | at most -30 dBc | -31.86 dBc at tt_27c_1v80 sample 2 | extracted ring in the transistor loop, corner bench | met |
-| power_typical | at most 12 mW | there is no [[bench]] named power yet | extracted ring in the transistor loop and synthesised logic | open |
-| jitter_typical | at most 8 ps | no value: the model bench prints no jitter estimate yet | model fitted to the extracted ring | open |
+| spur_settle_typical | at most -30 dBc | -41.85 dBc at tt_27c_1v80 | extracted ring in the whole transistor loop, settle bench | met |
+| spur_corners | at most -30 dBc | -33.53 dBc at ss_125c_1v71 | extracted ring in the transistor loop, corner bench | met |
+| spur_mismatch | at most -30 dBc | -35.59 dBc at tt_27c_1v80 sample 3 | extracted ring in the transistor loop, corner bench | met |
+| power_typical | at most 12 mW | 8.934 mW at tt_27c_1v80 | extracted ring in the transistor loop; logic from the kit's Liberty with its gate-level activity | met |
+| jitter_typical | at most 8 ps | 25.6 ps at tt_27c_1v80 | model fitted to the extracted ring | open |
 | lock_time | at most 400 us | 271.5 us at ss_125c_1v71 | model fitted to the extracted ring | met |
-| phase_margin | at least 50 deg | 39.64 deg at ff_m40c_1v89 | model fitted to the extracted ring | open |
-| tracking_bandwidth | at most 1 MHz | 1.526 MHz at ff_m40c_1v89 | model fitted to the extracted ring | open |
+| phase_margin | at least 50 deg | 39.8 deg at ff_m40c_1v89 | model fitted to the extracted ring | open |
+| tracking_bandwidth | at most 1 MHz | 1.546 MHz at ff_m40c_1v89 | model fitted to the extracted ring | open |
 | monitor_detect | at most 3 windows | 2.051 windows at tt_27c_1v80 | model fitted to the extracted ring | met |
 | monitor_false_flags | at most 0 | 0 at tt_27c_1v80 | model fitted to the extracted ring | met |
-| model_agreement | at most 20 % | 6.356 % at ff_m40c_1v89 | model and transistor loop with the extracted ring | met |
+| model_agreement | at most 20 % | 6.656 % at ff_m40c_1v89 | model and transistor loop with the extracted ring | met |
 | logic_bench | at most 0 | 0 at tt_27c_1v80 | RTL with model | met |
 | logic_end_codes | at least 2 | 2 at tt_27c_1v80 | RTL with model | met |
 | logic_no_band | at least 1 | 3 at tt_27c_1v80 | RTL with model | met |
 | logic_reset | at most 0 | 0 at tt_27c_1v80 | RTL in Icarus | met |
-| flow_setup | at least 0 ns | there is no [[bench]] named flow yet | logic flow | open |
-| flow_hold | at least 0 ns | there is no [[bench]] named flow yet | logic flow | open |
-| flow_corners | at least 2 | there is no [[bench]] named flow yet | logic flow | open |
-| flow_derate | at least 5 % | there is no [[bench]] named flow yet | logic flow | open |
-| flow_route | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
-| flow_antenna | at most 0 | there is no [[bench]] named flow yet | logic flow | open |
+| flow_setup | at least 0 ns | 0.3438 ns at ss_n40C_1v60 (worst of three Liberty corners) | logic flow | met |
+| flow_hold | at least 0 ns | 0.0985 ns at ff_n40C_1v95 (worst of three Liberty corners) | logic flow | met |
+| flow_corners | at least 2 | 3 at tt_27c_1v80 | logic flow | met |
+| flow_derate | at least 5 % | 5 % at tt_27c_1v80 | logic flow | met |
+| flow_route | at most 0 | 0 at tt_27c_1v80 | logic flow | met |
+| flow_antenna | at most 0 | 0 at tt_27c_1v80 | logic flow | met |
 
-The project's own rows hold the architecture's block budgets at every corner. On the extracted ring the
-transistor loop counts 10 cycles in every read cycle at every corner, in every sample and at N = 8, with a
-correction of the right sign and the spur at -31.9 dBc or better, read from ten cycles at 5 ps time points. The
-injection's width, slope and power hold but for beta at N = 8 at ff_m40c_1v89 (0.528). The model follows the
-drawn ring's tuning curve through nine points in every measured band and agrees with the transistor loop within
-3.9 to 6.4 %. Read at the gain of every 0.1 V step of the fine range, the tracking loop misses its margin at the
-bottom of the range and its bandwidth at the top at ff_m40c_1v89 (39.6 degrees, 1.53 MHz), because the drawn
-ring's gain runs from about 30 to 640 MHz/V over the range (doc/notes/ring-tuning-knee.md); at the lock vctrl the
-margin is 63.4 to 65.7 degrees. Also open are the ring's fine range at ss_125c_1v71 (6.4 %), the 1.0 GHz band
-with 0.3 C0 more at ss_125c_1v71, the pump's offset under mismatch and the drift row of review case S1 (-17.6 %).
-The ring's tuning branch, bank and current are rebuilt next, and those rows with them.
+On the extracted ring the transistor loop counts 10 cycles in every read cycle at every corner, in every sample
+and at N = 8, with a correction of the right sign and the spur at -33.5 dBc or better, read from ten cycles at
+5 ps time points. The whole IP draws 8.93 mW at 1.0 GHz and typical: the loop's blocks measured on transistors in
+lock, the output buffer into the spine and its extracted met4 wire, and the logic (0.84 mW) from the kit's
+Liberty with the activity of its gate-level netlist, because a transistor run of its 9,000 devices takes hours
+(doc/notes/power-logic-transistor-run.md). The logic goes through the stock OpenROAD flow on sky130hd and meets
+setup and hold after routing at the kit's slow, cold slow and fast Liberty with a 5 % derate, with no routing or
+antenna violation (doc/blocks/logic-flow.md).
+
+The random jitter is an estimate from the extracted ring's impulse sensitivity, read from 52 charge kicks in one
+transient, and from the device noise of .noise at twelve bias points of its cycle (doc/blocks/jitter.md). It
+reads 25.6 ps against 8 ps, because the ring's bias lines carry the flicker of the ring's own bias diodes and the
+bias block's noise to all three stages at once. The stage devices alone give 1.25 ps. A seeded-noise transient
+(make jitter-check) gives the variance of a sum of up to 16 periods within 4 % of the estimate for noise on the
+ring nodes, and reads the bias current's transfer 11 to 17 % lower than the estimate does.
+
+![phase noise by source](doc/figures/phase_noise.png)
+
+Phase noise of the locked output by source and of the free-running ring at tt_27c_1v80, from the model bench of
+commit 1aa15f0 on the cells of commit fc2b766, drawn by `scripts/plot_phase_noise.py`.
+
+The model follows the drawn ring's tuning curve through nine points in every measured band and agrees with the
+transistor loop within 6.7 %. Read at the gain of every 0.1 V step of the fine range, the tracking loop misses
+its margin at the bottom of the range and its bandwidth at the top at ff_m40c_1v89 (39.8 degrees, 1.55 MHz),
+because the drawn ring's gain runs from about 30 to 640 MHz/V over the range (doc/notes/ring-tuning-knee.md); at
+the lock vctrl the margin is 63 to 66 degrees. Also open are the ring's fine range at ss_125c_1v71 (6.5 %), the
+1.0 GHz band with 0.3 C0 more at ss_125c_1v71, the pump's offset under mismatch, the drift row of review case S1
+(-17.6 %) and beta at N = 8 at ff_m40c_1v89 (0.528). The output buffer holds 85 ps edges at ss_125c_1v71 on the
+extracted spine wire but draws 3.41 mW against its 2.8 mW budget, which that wire puts out of reach
+(doc/blocks/outbuf.md). The ring's tuning branch, bank, current and bias lines are rebuilt next, and the jitter,
+margin, bandwidth, fine range, drift and band rows with them.
 
 The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
 N = 8 at typical. Each run finds its own balance point by short closed-loop runs at 5 ps time points started in
@@ -106,9 +127,10 @@ the cells of commit 7b1432f at tt_27c_1v80, with band 16 given and the waveforms
 
 Outside the named corners the IP does not hold. `make crossings` ran each block's bench and the model at ss
 devices cold, ff devices hot at 1.71 V, and the passives against the transistors (doc/crossings.md). With ss
-devices at -40 C the bias block's ring current falls to 13.8 uA and no band reaches 1.0 GHz. With ss devices
-at 125 C and low resistors the PFD's reset overtakes its lag chain and the pump moves no charge. These and the
-other misses there are open rows.
+devices at -40 C the bias block's ring current falls to 13.8 uA and no band reaches 1.0 GHz. The PFD's reset
+pulse, which vanished at ss devices, 125 C and low resistors, now follows its resistor alone and holds 106 to
+148 ps at every crossing (doc/notes/pfdcp-reset-tracking.md), but the pump's charge gain there reads 2.2 times
+its current. These and the other misses there are open rows.
 
 ## The drawn ring
 
@@ -201,37 +223,32 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 
 | bench | runs in CI | budget a run (s) | budget (s) | measured a run (s) | measured (s) |
 |---|---|---|---|---|---|
-| ring | tt, ss, ff; 8 mismatch samples at tt | 130; 75 | 990 | 148, 149, 170; 73 to 82 | 1,081 |
-| prc | tt, ss, ff | 220 | 660 | 198, 211, 236 | 645 |
-| injpulse | tt, ss, ff | 110 | 330 | 117, 104, 115 | 336 |
-| drift | tt | 320 | 320 | 313 | 313 |
-| bias, outbuf | tt, ss, ff each | 1 | 6 | about 1 (elapsed) | 6 |
-| dividers | tt, ss, ff | 100 | 300 | 101, 92, 81 | 274 |
-| pfdcp | tt, ss, ff; 8 mismatch samples at tt | 80 | 880 | 75 to 104 (elapsed) | about 950 |
-| settle | tt | 700 | 700 | 1,631 | 1,631 |
-| corner | tt at N = 10 and N = 8, ss, ff; 5 mismatch samples at tt | 430 | 3,870 | 1,196 and 1,296 at tt, 1,120, 1,022; samples 661 to 1,265 | 9,496 |
-| model | tt, ss, ff | 400 | 1,200 | 556, 546, 583 | 1,685 |
-| agree | tt, ss, ff | 500 | 1,500 | 1,239, 1,065, 1,126 | 3,430 |
-| logic | tt | 500 | 500 | 643 | 643 |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 130; 75 | 990 | 90, 85, 101; 47 to 50 | 665 |
+| prc | tt, ss, ff | 220 | 660 | 117, 118, 126 | 361 |
+| injpulse | tt, ss, ff | 110 | 330 | 54, 60, 58 | 172 |
+| drift | tt | 320 | 320 | 182 | 182 |
+| bias, outbuf | tt, ss, ff each | 1 | 6 | not printed | |
+| dividers | tt, ss, ff | 100 | 300 | 42, 39, 44 | 125 |
+| pfdcp | tt, ss, ff; 8 mismatch samples at tt | 80 | 880 | not printed | |
+| settle | tt | 700 | 700 | 535 | 535 |
+| corner | tt at N = 10 and N = 8, ss, ff; 5 mismatch samples at tt | 430 | 3,870 | 721 at tt (both N), 370, 500; samples 309 to 510 | 3,456 |
+| model | tt, ss, ff | 400 | 1,200 | 477, 333, 352 | 1,162 |
+| agree | tt, ss, ff | 500 | 1,500 | 558, 541, 573 | 1,672 |
+| logic | tt | 500 | 500 | 408 | 408 |
 | reset | tt | 1 | 1 | under 1 | 1 |
-| fault: band bit 4 (ring bench) | tt, ss, ff | 130 | 390 | 117, 109, 153 | 379 |
-| fault: filter resistor (model bench) | tt | 400 | 400 | 492 | 492 |
-| fault: search direction (logic bench) | tt | 500 | 500 | 676 | 676 |
-| signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 36, 36, 40; the rest not printed | |
+| power | tt | 480 | 480 | 149 | 149 |
+| flow | once | 600 | 600 | 459 | 459 |
+| fault: band bit 4 (ring bench) | tt, ss, ff | 130 | 390 | 87, 82, 94 | 262 |
+| fault: filter resistor (model bench) | tt | 400 | 400 | 469 | 469 |
+| fault: search direction (logic bench) | tt | 500 | 500 | 447 | 447 |
+| signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 18, 17, 21; the rest not printed | |
 | pytest, layout, extraction | once | 60 | 60 | not printed | |
-| power | tt | 480 | 480 | not in that run |  |
-| flow (not built yet) | once | 600 | 600 |  |  |
-| total | | | 13,887 | | 22,280 (printed by .ci/run) |
+| total | | | 13,887 | | 11,190 (printed by .ci/run) |
 
-The budgets sum to 13,887 s, and the CI run took 22,280 s (22,082 s user and 198 s system) and 61 minutes.
-The loop benches are over their budgets because every balance run of the corner and settle benches now steps at
-5 ps, 200 time points a cycle, which the spur needs and which the earlier runs lacked (doc/notes/loop-read-step.md):
-a 5 ps cycle of the whole loop costs 14 to 25 s against 5 s at 20 ps. The cuts made are the balance run that
-meets the tolerance giving the figures (no final run repeating its cycles), runs that stop once they have shown
-what the search needs, the start from the ring's nine-point tuning curve, the agree bench's fits of N = 10 alone
-and the filter fault aimed at a row held at typical (doc/notes/loop-cpu-budget.md). The CPU of a run also grows
-with the load on the machine: the corner run at ff_m40c_1v89 took 443 s with two runs on the machine (commit
-9da1b8c, every figure the same as in CI) against 1,022 s in CI with eight, and the model bench at tt_27c_1v80
-325 s against 556 s. A two-core machine will therefore likely need less than the CI figure, but no CI has been
-run on two cores. The overrun is listed in `signoff/pending`.
-
+The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. Every
+search of the corner and settle benches now ends on its second balance run, because the first Newton step reads
+how far the locked edge moves from the first run's own settling cycles (doc/notes/loop-cpu-budget.md). The CPU
+of a run grows with the load on the machine: the previous CI run (commit 5538441) shared the machine with one
+more 30-minute bench run and took 22,280 s, and its corner run at ff_m40c_1v89 took 1,022 s against 443 s with
+two runs on the machine. The corner runs at ff_m40c_1v89 and in sample 5, the model run at tt_27c_1v80 (which now
+holds the jitter estimate) and the agree runs stay over their budgets a run, which `signoff/pending` lists. No CI has been run on two cores.
