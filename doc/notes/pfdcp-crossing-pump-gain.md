@@ -8,7 +8,7 @@ The overlap of up and dn is 106 ps at this crossing, and the output chain of the
 
 The steering pulses widen by 1.40 ps in sum for every ps of offset, where an ideal detector gives 1 and the named corners give 1.15. From the fall of stop_b to the end of a steering pulse takes 105 to 114 ps here, and that delay grows with the pulse's own width. Between -10 and +10 ps it goes from 114.4 to 109.2 ps for dn, which shortens, and from 104.6 to 107.7 ps for upb, which lengthens. The end of dn therefore stays within 3 ps of 1294 ps into the cycle from -20 to +10 ps, while stop_b moves by 9 ps.
 
-Each ps of dn width carries 14.4 uA, 1.83 times the static current, where the named corners carry 1.04 to 1.07 times. The current that the down switch draws from vctrl is still changing when a short dn pulse ends. Its peak falls from 11.4 uA to 9.5 uA as dn shortens from 116 to 99 ps, while at ss_125c_1v71 and tt_27c_1v80 the peak stays at 8.4 to 8.5 uA and 7.9 to 8.0 uA at every offset. The steering node of the sink (steer_sink) swings between 0.64 and 0.73 V around each dn edge and refills through the switch during the pulse, so the probable mechanism is that vctrl supplies that refill only for as long as dn lasts. This part was not separated further. The source side is not affected (1.08 to 1.11 times at all three corners).
+Each ps of dn width carries 14.4 uA, 1.83 times the static current, where the named corners carry 1.04 to 1.07 times. The current that the down switch draws from vctrl is still changing when a short dn pulse ends. Its peak falls from 11.4 uA to 9.5 uA as dn shortens from 116 to 99 ps, while at ss_125c_1v71 and tt_27c_1v80 the peak stays at 8.4 to 8.5 uA and 7.9 to 8.0 uA at every offset. The steering node of the sink (steer_sink) swings between 0.64 and 0.73 V around each dn edge and refills through the switch during the pulse, so the probable mechanism is that vctrl supplies that refill only for as long as dn lasts. This part was not separated further. The source side is not affected (1.08 to 1.11 times at all three corners), and the dump node holds 0.889 V within 1 mV through every pulse, 11 mV below vctrl, so it takes no part.
 
 With the measured widths, 1.11 × 0.545 + 1.83 × 0.85 = 2.16 times the pump current. The pump current itself is 1.5 times that of the named corners at this crossing (ibias_cp 15.8 uA from the bias block), so the gain is 2.8 times the figure at tt_27c_1v80. At 1.24 times its current the pump would give 0.0097 fC/ps, and `scripts/pump_loop.py` on the measured curve replaced by a line of that slope through its 0 ps point gives 0.780 MHz at N = 8 and 180 MHz/V. That figure is a calculation on an edited curve, not a run.
 
