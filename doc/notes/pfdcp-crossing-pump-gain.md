@@ -30,7 +30,7 @@ Each attempt changed a copy of the cells and ran the probe deck at ss_125c_1v71_
 
 | attempt | change | charge gain at the crossing (fC/ps) | result |
 |---|---|---|---|
-| 1 | both down switches 1 um wide in place of 0.5 um | 0.0195 | worse. steer_sink sits 74 mV higher (0.771 V at rest), so the switch needs more gate voltage, and the peak current moves by 2.3 uA over the sweep in place of 1.9 uA |
+| 1 | both down switches 1 um wide in place of 0.5 um, and in a second copy the two up switches 2 um wide as well | 0.0195, 0.0199 with the up switches | worse. steer_sink sits 74 mV higher (0.771 V at rest), so the switch needs more gate voltage, and the peak current moves by 2.3 uA over the sweep in place of 1.9 uA |
 | 2 | output buffers of up, upb, dn and dnb (b2, b3, the pass gate, b4) two and three times wider | 0.0296 at twice | worse. The heavier load on the output gate's node shortens the pulses to an overlap of 87.5 ps at twice, and at three times the lagging pulse vanishes and the net charge stays within 0.007 fC of zero from -10 to +5 ps (dead zone, curve not monotonic) |
 | 3 | both down switches as sky130_fd_pr__nfet_01v8_lvt | 0.0158 | 7 % lower, 2.0 times the pump current. The net charge at 0 ps falls from 0.076 to 0.004 fC. The peak current now moves by 0.6 uA, but the widths still change by 1.40 ps per ps and each ps of dn still carries 12.9 uA |
 
