@@ -130,7 +130,8 @@ devices cold, ff devices hot at 1.71 V, and the passives against the transistors
 devices at -40 C the bias block's ring current falls to 13.8 uA and no band reaches 1.0 GHz. The PFD's reset
 pulse, which vanished at ss devices, 125 C and low resistors, now follows its resistor alone and holds 106 to
 148 ps at every crossing (doc/notes/pfdcp-reset-tracking.md), but the pump's charge gain there reads 2.2 times
-its current. These and the other misses there are open rows.
+its current, because the short overlap leaves the sink current still changing when a pulse ends
+(doc/notes/pfdcp-crossing-pump-gain.md). These and the other misses there are open rows.
 
 ## The drawn ring
 

@@ -58,7 +58,8 @@ The lag chain now cancels only the reset loop's gate delay, so the overlap is th
 stays within 100 to 150 ps at every crossing (see the note on the reset tracking). At the slow hot crossing
 with low resistors the pulses are the shortest, and the net charge moves by 0.0170 fC per ps of offset against
 1.16 to 1.30 times the pump current elsewhere. The linear loop estimate there is 1.41 MHz (N = 8, Kvco 180
-MHz/V), over the 1.0 MHz limit. The cause was not examined.
+MHz/V), over the 1.0 MHz limit. The short overlap leaves the sink current still changing when a short dn pulse
+ends (doc/notes/pfdcp-crossing-pump-gain.md).
 
 **The ring cannot reach 1.0 GHz at ss_m40c_1v71.** The constant-gm bias sets its current in inverse
 proportion to mobility and to the square of its resistor, so it gives the ring 13.8 uA at ss_m40c_1v71 and

@@ -64,7 +64,7 @@ Linear estimate from the pfdcp runs of `make pump-crossings` on the cells of com
 | ff devices, -40 C, 1.89 V, high R and C | 0.429 | 63.1 | 0.285 |
 | ss devices, 125 C, 1.71 V, low R and C | **1.406** | 57.2 | 0.864 |
 
-The least margin is 56.3 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). The widest bandwidth at the named corners is 0.719 MHz (ss_125c_1v71). With ss devices and low resistors at 125 C the pump's charge gain is 0.0170 fC/ps, 2.2 times its current, and the estimate reaches 1.41 MHz (N = 8, Kvco 180 MHz/V), over the 1.0 MHz limit. The output pulses are shortest there. The cause of the high gain was not examined. The model bench computes the margin with injection on as well.
+The least margin is 56.3 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). The widest bandwidth at the named corners is 0.719 MHz (ss_125c_1v71). With ss devices and low resistors at 125 C the pump's charge gain is 0.0170 fC/ps, 2.2 times its current, and the estimate reaches 1.41 MHz (N = 8, Kvco 180 MHz/V), over the 1.0 MHz limit. The output pulses are shortest there, and the 106 ps overlap leaves the sink current still changing when a short dn pulse ends, so each picosecond of dn carries 1.83 times the pump current (doc/notes/pfdcp-crossing-pump-gain.md). The model bench computes the margin with injection on as well.
 
 ## Preset
 
