@@ -133,6 +133,18 @@ pulse, which vanished at ss devices, 125 C and low resistors, now follows its re
 its current, because the short overlap leaves the sink current still changing when a pulse ends
 (doc/notes/pfdcp-crossing-pump-gain.md). These and the other misses there are open rows.
 
+## Release
+
+`signoff run signoff/ring.toml --release` and `signoff run signoff/ammolite.toml --release` ran once on commit
+40003a7 (the design of commit 3f7294f), in a fresh clone with an empty HOME on 2026-12-22. The drawn ring ended
+SIGNOFF PASS. The IP ended SIGNOFF FAIL, with 54 of 63 spec items passed and its three faults caught. The nine
+rows that keep it from passing are jitter_typical (25.6 ps), phase_margin (39.8 deg at ff_m40c_1v89),
+tracking_bandwidth (1.55 MHz at ff_m40c_1v89), cp_offset_mismatch (-19.7 ps in sample 1), outbuf_power
+(3.41 mW), injection_slope_n8 (0.528 at ff_m40c_1v89), ring_fine_range (6.45 % at ss_125c_1v71),
+band_1000_extraction_margin (-17.8 % at ss_125c_1v71) and ring_drift_s1 (-17.6 %). Each is in `signoff/pending`
+with its attempts and analysis. The ring's rebuild takes up all but outbuf_power, which the extracted spine wire
+puts out of reach of its 2.8 mW budget.
+
 ## The drawn ring
 
 ![ring layout](doc/figures/ring_layout.png)
