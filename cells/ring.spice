@@ -5,42 +5,56 @@ xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 20x its diode
 .ends
 
-* Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 4 um) with switches scaled alike. Their off
-* plate follows the ring node through a keeper that conducts while the node is low, so the plate
-* swings from 0 V to about 1.7 V and never below ground. Bits 0 and 1 divide a unit MIM against
-* a MIM to vss (quarter and half a unit step, because a smaller MIM is not sensible). Their off
-* plate swings only about 0.6 V, and a keeper to vdd lifts it to about vdd - vt, so it also stays
-* above ground. Dividers of three and six units keep the two cells together well below one unit,
-* so that mismatch cannot reverse the step from code x11 to the next x00. Their switches are 1.5
-* times the unit width, because the larger plate capacitance otherwise left the cells at about two
-* thirds of their weight at ss_125c_1v71.
+* Every unit is a 2 um x 4 um MIM from the node to its own plate, with its own switch and keeper
+* drawn at the plate, so that every unit carries the same small stray capacitance and the bits weigh
+* 1, 2, 4 and 8 units. An off unit's keeper conducts while the node is low, so its plate swings from
+* 0 V to about 1.6 V and never below ground.
+.subckt ring_unit node vss bit bit_n
+xcap node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xswitch plate bit vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper plate bit_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends
+
+* Bit 1 is a unit of the kit's smallest MIM (2 um x 2 um), which with its plate's stray weighs half a
+* unit. Bit 0 divides that MIM against another to vss, for a quarter unit. Its off plate swings only
+* about 0.8 V, so its keeper lifts it from vdd to about vdd - vt, where it stays above ground. The two
+* cells leave about 6.5 fF on the node in every code, and together weigh about three quarters of a
+* unit, so that mismatch cannot reverse the step from code x11 to the next x00.
 .subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=3 m=3 $ sets the quarter step
-xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=6 m=6 $ sets the half step
-xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper1 plate1 bit1_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bits 2 to 5
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
-xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.84 um a unit
-xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=2 m=2
-xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=4 m=4
-xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=4 mult=8 m=8
-xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.9488 as=1.9488 pd=14.02 ps=14.02
-xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 2
+xunit2_0 node vss bit2 bit2_n ring_unit
+
+* bit 3
+xunit3_0 node vss bit3 bit3_n ring_unit
+xunit3_1 node vss bit3 bit3_n ring_unit
+
+* bit 4
+xunit4_0 node vss bit4 bit4_n ring_unit
+xunit4_1 node vss bit4 bit4_n ring_unit
+xunit4_2 node vss bit4 bit4_n ring_unit
+xunit4_3 node vss bit4 bit4_n ring_unit
+
+* bit 5
+xunit5_0 node vss bit5 bit5_n ring_unit
+xunit5_1 node vss bit5 bit5_n ring_unit
+xunit5_2 node vss bit5 bit5_n ring_unit
+xunit5_3 node vss bit5 bit5_n ring_unit
+xunit5_4 node vss bit5 bit5_n ring_unit
+xunit5_5 node vss bit5 bit5_n ring_unit
+xunit5_6 node vss bit5 bit5_n ring_unit
+xunit5_7 node vss bit5 bit5_n ring_unit
 .ends
 
 .subckt ring_tap in out vdd vss

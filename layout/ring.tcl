@@ -1,7 +1,7 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the bias, the tuning branch and bits 0 and 1: the stage inverter as
-# pfet and nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l, MIMs in units, switches as w and count, keepers as w and l
+# parts that change with the stage, the bias and the tuning branch: the stage inverter as pfet and
+# nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l
 set sizes {
     inverter  {8 4 4}
     starvep   {168 0.5 28}
@@ -11,20 +11,12 @@ set sizes {
     tunep     {20 1 4}
     mirrorn   {5.2 0.5 2}
     degen     {0.35 4.8}
-    cap0      1
-    divider0  3
-    switch0   {1.26 1}
-    keeper0   {0.42 1}
-    cap1      2
-    divider1  6
-    switch1   {2.52 1}
-    keeper1   {0.42 1}
 }
-set unit {2 4}
 
 snap internal
 set pitch 0.7
-set mimpitch 5.4
+# bank column pitch, which keeps each MIM 1.34 um from its neighbour's plate (capm.11)
+set column 5.05
 
 # um to Magic's internal grid of 5 nm
 proc grid {um} { return [expr {round($um * 200)}] }
@@ -103,9 +95,11 @@ proc place {name gencell params x y {edge b}} {
     return [list [expr {$ox + $dx}] [expr {$oy + $dy}] $layers]
 }
 
-# a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet
-proc mos {name type w l x y {nf 1} {edge b}} {
+# a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet,
+# unless a side is given
+proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
     if {$type eq "nfet"} { set c {topc 1 botc 0}; set tap psubdiffcont } else { set c {topc 0 botc 1}; set tap nsubdiffcont }
+    if {$side eq "top"} { set c {topc 1 botc 0} } elseif {$side eq "bottom"} { set c {topc 0 botc 1} }
     # a gate contact over 3 um long would be wide metal beside the drains: local interconnect only,
     # with one contact to metal in its middle
     if {$l > 3} { lappend c viagate 0 }
@@ -332,117 +326,135 @@ proc tap {} {
     tracks
 }
 
-# one MIM unit centred at x y: its plate (metal3), top contact and bottom-plate pad (metal4)
-proc mim {name x y} {
-    lassign $::unit w l
-    lassign [place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x - 1.93}] [expr {$y - $l / 2.0 - 0.2}]] ox oy layers
-    set ::M($name) [lindex [shift [dict get $layers mimcapcontact] $ox $oy] 0]
-}
-
-# metal4 from a unit's top contact to a strap at height y
-proc topplate {name y} {
-    lassign $::M($name) x1 y1 x2 y2
-    rect m4 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
-}
-
-# a lower-row MIM unit in a column, its top plate down to the node strap, its plate bridged
-# in metal3 to the column before where asked; returns the column's centre
-proc lower_unit {name column first lower strap half bridged} {
-    set xc [expr {$first + $column * $::mimpitch}]
-    mim $name $xc $lower
-    topplate $name $strap
-    if {$bridged} {
-        rect m3 [expr {$xc - $::mimpitch + 1.9}] [expr {$lower - $half}] [expr {$xc - 1.9}] [expr {$lower + $half}]
+# vias from metal1 up to metal3, or metal4, at one point
+proc stack {x y {upto m3}} {
+    via via1 $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via2 $x $y
+    if {$upto eq "m4"} {
+        via via3 $x $y
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.22}] [expr {$x + 0.3}] [expr {$y + 0.22}]
     }
-    return $xc
 }
 
-# band bank: binary MIM units on the node, each bit's plate grounded by its switch
+# metal1 from a contact to height y; returns its centre
+proc lead {contact y} {
+    lassign $contact x1 y1 x2 y2
+    rect m1 [expr {$x1 - 0.03}] [expr {min($y - 0.16, $y1)}] [expr {$x2 + 0.03}] [expr {max($y + 0.16, $y2)}]
+    return [expr {($x1 + $x2) / 2}]
+}
+
+# a MIM centred on x whose edge nearest the bus is at y, on the side dir of it (1 above, -1 below)
+proc mim {name size x y dir} {
+    lassign $size w l
+    lassign [place $name sky130_fd_pr__cap_mim_m3_1 [list w $w l $l] [expr {$x - 1.93}] $y [expr {$dir > 0 ? "b" : "t"}]] ox oy layers
+    set ::M($name) [lindex [shift [dict get $layers mimcapcontact] $ox $oy] 0]
+    set ::P($name) [lindex [shift [dict get $layers via3] $ox $oy] 0]
+}
+
+# one bank cell in the column centred on x, on the side dir of the bus edge y: the switch (plate
+# to vss) and the keeper (plate to node, or vdd to plate in a divided cell) against the bus, the
+# plate and node leads beyond them, then the MIM; a divided cell's second MIM, to vss, takes the
+# next column. Returns the height of the node strap.
+proc cell {name size x y dir bit {divided 0}} {
+    set side [expr {$dir > 0 ? "bottom" : "top"}]
+    set edge [expr {$dir > 0 ? "b" : "t"}]
+    set switch ${name}_switch
+    set keeper ${name}_keeper
+    set right [mos $switch nfet 0.84 0.15 [expr {$x - 1.75}] $y 1 $edge $side]
+    mos $keeper nfet 0.42 0.15 $right $y 1 $edge $side
+    lassign $::box($switch) - low - high
+    set bar [expr {$dir > 0 ? $high + 0.3 : $low - 0.3}]
+    set strap [expr {$bar + $dir * 0.7}]
+    set base [expr {$strap + $dir * 1.45}]
+
+    gate $switch $bit [y bus $bit]
+    gate $keeper ${bit}_n [y bus ${bit}_n]
+    body $switch vss [y bus vss]
+    lassign [lindex $::SD($switch) 0] x1 y1 x2 y2
+    lassign $::B($switch) bx1 by1 bx2 by2
+    set yc [expr {($by1 + $by2) / 2}]
+    rect m1 [expr {($bx1 + $bx2) / 2}] [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
+
+    # plate
+    set left [lead [lindex $::SD($switch) 1] $bar]
+    set middle [lead [lindex $::SD($keeper) 0] $bar]
+    rect m1 [expr {$left - 0.145}] [expr {$bar - 0.16}] [expr {$middle + 0.145}] [expr {$bar + 0.16}]
+    set xp [expr {($left + $middle) / 2}]
+    stack $xp $bar
+    rect m3 [expr {$xp - 0.17}] $bar [expr {$xp + 0.17}] [expr {$base + $dir * 0.5}]
+    mim ${name}_cap $size $x $base $dir
+
+    # node, or vdd around the keeper
+    set far [lindex $::SD($keeper) 1]
+    if {$divided} {
+        set xn [lead $far $bar]
+        set xh [expr {$::right($keeper) + 0.3}]
+        rect m1 [expr {$xn - 0.145}] [expr {$bar - 0.16}] [expr {$xh + 0.115}] [expr {$bar + 0.16}]
+        stub vdd [y bus vdd] [list [expr {$xh - 0.085}] [expr {$bar - 0.085}] [expr {$xh + 0.085}] [expr {$bar + 0.085}]]
+    } else {
+        stack [lead $far $strap] $strap m4
+    }
+    lassign $::M(${name}_cap) x1 y1 x2 y2
+    rect m4 $x1 $strap $x2 [expr {($y1 + $y2) / 2}]
+
+    if {$divided} {
+        set xd [expr {$x + $::column}]
+        mim ${name}_divider $size $xd $base $dir
+        lassign $::P(${name}_cap) x1 y1 x2 y2
+        lassign $::M(${name}_divider) - - x4 -
+        set ym [expr {($y1 + $y2) / 2}]
+        rect m4 $x1 [expr {$ym - 0.2}] $x4 [expr {$ym + 0.2}]
+        rect m3 [expr {$xd - 0.17}] [expr {$base + $dir * 0.5}] [expr {$xd + 0.17}] [y bus vss]
+        via via2 $xd [y bus vss]
+        reach vss [y bus vss] $xd
+    }
+    return $strap
+}
+
+# band bank: the bus of bit lines and supplies between two rows of cells, bit 5 and bit 2 below
+# it and the rest above, each row's MIMs beyond its devices, and a node strap in metal4 along
+# each row between the two
 proc bank {} {
     begin ring_bank
-    set sizes $::sizes
-    set y [channel sd {node - vdd vss plate0 plate1 plate2 plate3 plate4 plate5} 0.8]
-    set yn [expr {$y + 0.2}]
-
-    # keepers on the node first, so that its track stays short
-    set x 14.0
-    foreach bit {5 4 3 2 1 0} {
-        if {$bit < 2} { lassign [dict get $sizes keeper$bit] kw kl } else { set kw 0.42; set kl 0.15 }
-        set x [mos xkeeper$bit nfet $kw $kl $x $yn]
+    set nets {bit5 bit5_n bit2 bit2_n vss vdd bit0 bit0_n bit1 bit1_n bit3 bit3_n bit4 bit4_n}
+    set floor 9.6
+    channel bus $nets $floor
+    set below [expr {$floor - 0.7}]
+    set above [expr {[y bus bit4_n] + 0.7}]
+    set first 2.4
+    set k 0
+    foreach {name size bit} {
+        unit5_0 {2 4} bit5 unit5_1 {2 4} bit5 unit5_2 {2 4} bit5 unit5_3 {2 4} bit5
+        unit5_4 {2 4} bit5 unit5_5 {2 4} bit5 unit5_6 {2 4} bit5 unit5_7 {2 4} bit5 unit2_0 {2 4} bit2
+    } {
+        set lower [cell $name $size [expr {$first + $k * $::column}] $below -1 $bit]
+        incr k
     }
-    foreach bit {0 1 2 3 4 5} {
-        if {$bit < 2} { lassign [dict get $sizes switch$bit] w count } else { set w 0.84; set count [expr {1 << ($bit - 2)}] }
-        set ::parts($bit) {}
-        for {set k 0} {$k < $count} {incr k} {
-            lappend ::parts($bit) xswitch${bit}_$k
-            set x [mos xswitch${bit}_$k nfet $w 0.15 $x $yn]
-        }
+    set k 0
+    foreach {name size bit} {
+        unit4_0 {2 4} bit4 unit4_1 {2 4} bit4 unit4_2 {2 4} bit4 unit4_3 {2 4} bit4
+        unit3_0 {2 4} bit3 unit3_1 {2 4} bit3 half1 {2 2} bit1
+    } {
+        set upper [cell $name $size [expr {$first + $k * $::column}] $above 1 $bit]
+        incr k
     }
-    set y [channel gates {bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n} [expr {[top $::devices(ring_bank)] + 0.8}]]
+    cell divided0 {2 2} [expr {$first + $k * $::column}] $above 1 bit0 1
 
-    foreach bit {0 1 2 3 4 5} {
-        foreach name $::parts($bit) { hookup $name bit$bit sd plate$bit vss vss }
-        set far [expr {$bit < 2 ? "vdd" : "node"}]
-        hookup xkeeper$bit bit${bit}_n sd $far plate$bit vss
+    # node straps, joined past the last column and brought up to the top edge
+    set edge [expr {$first + 8 * $::column + 2.6}]
+    set height [expr {$above + 9.6}]
+    foreach strap [list $lower $upper] {
+        rect m4 [expr {$first - 2.0}] [expr {$strap - 0.25}] [expr {$edge + 0.2}] [expr {$strap + 0.25}]
     }
-
-    # MIM columns: an upper unit shares its lower neighbour's plate, and its top plate joins
-    # the lower one's straight down; one node strap runs under the lower row
-    set half [expr {[lindex $::unit 1] / 2.0}]
-    set strap [expr {$y + 0.6}]
-    set lower [expr {$strap + $half + 1.6}]
-    set upper [expr {$lower + 2 * $half + 1.0}]
-    set first 16.5
-    set column 0
-    set xc $first
-    mim xcap2 $xc [expr {$upper + 0.8}]
-    mim xcap0_0 $xc $lower
-    topplate xcap0_0 $strap
-    lassign $::M(xcap2) x1 - x2 y2
-    rect m4 $x1 [lindex $::M(xcap0_0) 1] $x2 $y2
-    riser plate0 [expr {$xc - 1.0}] "" [expr {$lower - $half}]
-    set groups [list cap0 plate0 [expr {[dict get $sizes cap0] - 1}] cap5 plate5 8 cap4 plate4 4 cap3 plate3 2 cap1 plate1 [dict get $sizes cap1]]
-    foreach {group net count} $groups {
-        set start [expr {$column + 1}]
-        for {set k 0} {$k < $count} {incr k} {
-            if {$k % 2 == 0} {
-                incr column
-                set xc [lower_unit x${group}_$k $column $first $lower $strap $half [expr {$column > $start}]]
-            } else {
-                mim x${group}_$k $xc $upper
-                rect m3 [expr {$xc - 1.93}] [expr {$lower + $half + 0.1}] [expr {$xc + 1.93}] [expr {$upper - $half - 0.1}]
-                lassign $::M(x${group}_$k) x1 - x2 y2
-                rect m4 $x1 [lindex $::M(x${group}_[expr {$k - 1}]) 1] $x2 $y2
-            }
-        }
-        if {$count > 0} { riser $net [expr {$first + $start * $::mimpitch - 1.0}] "" [expr {$lower - $half}] }
+    rect m4 [expr {$edge - 0.2}] $lower [expr {$edge + 0.2}] $upper
+    via via3 $edge $upper
+    rect m3 [expr {$edge - 0.17}] $upper [expr {$edge + 0.17}] $height
+    set ::port(ring_bank,node) $edge
+    foreach net $nets {
+        reach $net [y bus $net] 0.3
+        reach $net [y bus $net] [expr {$edge + 0.7}]
     }
-    set nodeend $xc
-    rect m4 [expr {$first - 1.6}] [expr {$strap - 0.25}] [expr {$nodeend + 0.1}] [expr {$strap + 0.25}]
-    via via3 [expr {$first + 1.0}] $strap
-    riser node [expr {$first + 1.0}] "" $strap
-
-    # dividers to vss, their plates bridged to one another
-    set xvss [expr {$xc + $::mimpitch}]
-    foreach {group net} {divider1 plate1 divider0 plate0} {
-        set start [expr {$column + 1}]
-        for {set k 0} {$k < [dict get $sizes $group]} {incr k} {
-            incr column
-            set bridged [expr {$first + $column * $::mimpitch > $xvss}]
-            set xc [lower_unit x${group}_$k $column $first $lower $strap $half $bridged]
-        }
-        set x1 [expr {$first + $start * $::mimpitch}]
-        rect m4 [expr {$x1 - 1.6}] [expr {$strap - 0.25}] [expr {$xc + 0.1}] [expr {$strap + 0.25}]
-        via via3 [expr {$x1 + 1.0}] $strap
-        riser $net [expr {$x1 + 1.0}] "" $strap
-    }
-    riser vss [expr {$xvss - 1.0}] "" [expr {$lower - $half}]
-
-    # bit 2 plate leaves on the left, past the lower unit
-    rect m3 12.43 [expr {$upper + 0.5}] [expr {$first - 1.9}] [expr {$upper + 1.1}]
-    riser plate2 12.6 "" [expr {$upper + 1.1}]
-
-    ports {node vss vdd bit0 bit0_n bit1 bit1_n bit2 bit2_n bit3 bit3_n bit4 bit4_n bit5 bit5_n}
     tracks
 }
 
@@ -525,89 +537,71 @@ proc bias {} {
     tracks
 }
 
-# metal3 from a port at height top down to the tracks of its net that lie above floor
-proc drop {net x top floor} {
-    set low $top
+# metal3 from a port at height edge to the tracks of its net between edge and far
+proc drop {net x edge far} {
+    set ends [list $edge]
     foreach key [array names ::T $net,*] {
         set y [lindex $::T($key) 0]
-        if {$y < $floor || $y > $top} { continue }
+        if {$y < min($edge, $far) || $y > max($edge, $far)} { continue }
         reach $net $y $x
         via via2 $x $y
-        set low [expr {min($low, $y)}]
+        lappend ends $y
     }
-    if {$low == $top} { error "port $net at $x has no track" }
-    rect m3 [expr {$x - 0.17}] [expr {$low - 0.17}] [expr {$x + 0.17}] [expr {$top + 0.17}]
+    if {[llength $ends] == 1} { error "port $net at $x has no track" }
+    rect m3 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ends] - 0.17}] [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ends] + 0.17}]
 }
 
-# top: one row for the drivers and the bias, then one row a ring node (bank, stage, tap),
-# each over its own channel; shared nets run up the left edge, the ring nodes up a gap
-# between the banks and the stages, each over two rows so that all three are alike
+# a cell with its bottom left corner at x y, and its ports dropped to the channel between y and far
+proc put {piece map x y far} {
+    lassign $::size($piece) x1 y1 x2 y2
+    getcell $piece child 0 0 parent [grid [expr {$x - $x1}]] [grid [expr {$y - $y1}]]
+    foreach key [array names ::port $piece,*] {
+        set net [lindex [split $key ,] 1]
+        if {[dict exists $map $net]} { set net [dict get $map $net] }
+        set edge [expr {$far < $y ? $y : $y + $y2 - $y1}]
+        drop $net [expr {$x - $x1 + $::port($key)}] $edge $far
+    }
+    return [expr {$x + $x2 - $x1}]
+}
+
+# top: the drivers, the bias and the three stages with their taps in one row over one channel,
+# each bank below the channel under its own stage; the bank bus runs through the three banks and
+# meets the channel left of the first
 proc ring {} {
     begin ring
-    set bits {}
-    foreach bit {0 1 2 3 4 5} { lappend bits bit$bit bit${bit}_n }
+    set bus {bit5 bit5_n bit2 bit2_n vss vdd bit0 bit0_n bit1 bit1_n bit3 bit3_n bit4 bit4_n}
     set bands {band0 band1 band2 band3 band4 band5}
-    set rows [list [list [concat vss vdd vctrl ibias_ring vbn vbp $bands $bits] ring_drivers {} ring_bias {}]]
+    lassign $::size(ring_bank) bx1 by1 bx2 by2
+    set bankbase 0.8
+    set floor [expr {$bankbase + $by2 - $by1 + 1.0}]
+
+    # ring nodes nearest the stages, each between two empty tracks, because ring3 runs the width
+    # of all three columns and its neighbours would otherwise load it most
+    set nets [concat [lsort $bus] $bands ibias_ring vctrl vss vdd vbn vbp inj out_buf out_pre out_div - ring3 - ring2 - ring1]
+    set ceiling [expr {[channel top $nets $floor] + 0.3}]
+
+    set x 0.0
+    set x [expr {[put ring_drivers {} $x $ceiling $floor] + 1.0}]
+    set x [expr {[put ring_bias {} $x $ceiling $floor] + 1.0}]
+    set first $x
+    set outs {out_div out_pre out_buf}
     foreach k {1 2 3} {
-        set before [expr {($k + 1) % 3 + 1}]
-        set out [lindex {out_div out_pre out_buf} [expr {$k - 1}]]
-        set gate [expr {$k == 1 ? "inj" : "vss"}]
-        set nets [concat ring$before - - vdd vbp vbn vss $out - - ring$k - - $bits [expr {$k == 1 ? "inj" : ""}]]
-        lappend rows [list $nets ring_bank [list node ring$k] gap {} ring_stage [list g $gate in ring$before out ring$k] ring_tap [list in ring$k out $out]]
+        set before [expr {$k == 1 ? 3 : $k - 1}]
+        set column($k) $x
+        set map [list g [expr {$k == 1 ? "inj" : "vss"}] in ring$before out ring$k]
+        set x [expr {[put ring_stage $map $x $ceiling $floor] + 1.0}]
+        set x [expr {[put ring_tap [list in ring$k out [lindex $outs [expr {$k - 1}]]] $x $ceiling $floor] + 1.0}]
     }
+    foreach k {1 2 3} { set last [put ring_bank [list node ring$k] $column($k) $bankbase $ceiling] }
 
-    set y 0.8
-    set row 0
-    foreach entry $rows {
-        set floor $y
-        foreach net [lindex $entry 0] {
-            if {$net ne "-"} {
-                track $net $y
-                set ::Y(row$row,$net) $y
-            }
-            set y [expr {$y + $::pitch}]
-        }
-        set base [expr {$y + 0.5}]
-        set x 0.0
-        set height 0
-        foreach {piece map} [lrange $entry 1 end] {
-            if {$piece eq "gap"} {
-                set ::gap $x
-                set x [expr {$x + 10.0}]
-                continue
-            }
-            lassign $::size($piece) x1 y1 x2 y2
-            set width [expr {$x2 - $x1}]
-            # the bank is mirrored, so that its ports face the stage
-            if {$piece eq "ring_bank"} {
-                set origin [expr {$x + $x2}]
-                getcell $piece h child 0 0 parent [grid $origin] [grid $base]
-            } else {
-                set origin [expr {$x - $x1}]
-                getcell $piece child 0 0 parent [grid $origin] [grid $base]
-            }
-            foreach key [array names ::port $piece,*] {
-                set net [lindex [split $key ,] 1]
-                if {[dict exists $map $net]} { set net [dict get $map $net] }
-                set px [expr {$piece eq "ring_bank" ? $origin - $::port($key) : $origin + $::port($key)}]
-                drop $net $px $base $floor
-            }
-            set x [expr {$x + $width + 1.0}]
-            set height [expr {max($height, $y2)}]
-        }
-        set y [expr {$base + $height + 1.5}]
-        incr row
-    }
-
-    set x -1.0
-    foreach net [concat vss vdd vbn vbp $bits] {
-        riser $net $x
+    # bank bus, through the banks and up to the channel left of the first
+    set x [expr {$first - 1.0}]
+    foreach net $bus {
+        set y [expr {$bankbase - $by1 + [y bus $net]}]
+        track $net $y
+        reach $net $y $last
+        drop $net $x $y $ceiling
         set x [expr {$x - 0.8}]
-    }
-    set span [expr {$::Y(row3,ring3) - $::Y(row1,ring3)}]
-    foreach k {1 2 3} {
-        set low [dict get [list 1 $::Y(row1,ring1) 2 [expr {$::Y(row3,ring2) - $span}] 3 $::Y(row1,ring3)] $k]
-        riser ring$k [expr {$::gap + 2.5 * $k - 1.0}] $low [expr {$low + $span}]
     }
 
     foreach net [concat vdd vss vctrl ibias_ring $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
