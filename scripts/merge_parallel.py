@@ -6,8 +6,14 @@ Magic draws a multi-finger device as fingers of its own, so the extracted ring h
 MOSFETs of its schematic and simulates that much slower. MOSFETs with the same gate, bulk, model, w and l
 between the same two nets (either way round) become one device with m and mult equal to their number,
 and with each junction's area and perimeter averaged over the fingers, so that the totals are kept. MIM
-units with the same plates and size become one arrayed unit. Every capacitor and every other device is
-copied as it is. The output is generated: it is remade from Magic's extraction and never edited.
+units with the same plates and size become one arrayed unit.
+
+The band bank's identical units each have a plate of their own, which no other device shares, so their
+devices are not parallel as drawn. Internal nets whose devices connect the same other nets in the same
+way (the units of one bit in one bank) are first joined into one plate node. Their capacitors to other
+nets are summed, and those between two plates of the same group, which always carry the same voltage,
+are dropped; the units' devices then merge as above. Every other capacitor and device is copied as it
+is. The output is generated: it is remade from Magic's extraction and never edited.
 """
 
 import re
@@ -55,12 +61,106 @@ def number(text):
         raise NetlistError(f"not a plain number: {text}") from None
 
 
+def signature(net, line):
+    """How one device line touches net, with net itself written as '*'."""
+    _, nodes, model, settings = parse_device(line)
+    nodes = ["*" if node == net else node for node in nodes]
+    if MOSFET.match(model) and len(nodes) == 4:
+        nodes = [tuple(sorted((nodes[0], nodes[2]))), nodes[1], nodes[3]]
+    sizes = tuple(sorted((key, value) for key, value in settings.items() if key not in JUNCTION))
+    return (model, tuple(nodes), sizes)
+
+
+def join_plates(lines):
+    """The lines of one subcircuit with every group of alike internal nets joined into its first net.
+
+    Two internal nets are alike when the devices on each connect the same other nets in the same way;
+    no device may touch two nets of a group. The capacitors of a group are summed by the pair of nets
+    they join, and those within a group are dropped.
+    """
+    ports = set(lines[0].split()[2:])
+    touching = {}
+    for line in lines[1:]:
+        if line.split() and line.split()[0].lower().startswith("x"):
+            _, nodes, _, _ = parse_device(line)
+            for node in set(nodes):
+                touching.setdefault(node, []).append(line)
+    alike = {}
+    for net, devices in touching.items():
+        if net not in ports:
+            alike.setdefault(tuple(sorted(signature(net, line) for line in devices)), []).append(net)
+    rename = {}
+    for nets in alike.values():
+        if len(nets) < 2:
+            continue
+        group = set(nets)
+        if any(len(group & set(parse_device(line)[1])) > 1 for net in nets for line in touching[net]):
+            continue
+        for net in nets[1:]:
+            rename[net] = nets[0]
+    if not rename:
+        return lines
+
+    joined, summed = [], {}
+    for line in lines:
+        tokens = line.split()
+        head = tokens[0].lower() if tokens else ""
+        if head.startswith("x"):
+            _, nodes, _, _ = parse_device(line)
+            line = " ".join([tokens[0]] + [rename.get(node, node) for node in nodes] + tokens[1 + len(nodes):])
+        elif head.startswith("c"):
+            if len(tokens) < 4:
+                raise NetlistError(f"capacitor without a value: {line}")
+            first, second = rename.get(tokens[1], tokens[1]), rename.get(tokens[2], tokens[2])
+            if (first, second) != (tokens[1], tokens[2]):
+                if first != second:
+                    pair = tuple(sorted((first, second)))
+                    if pair not in summed:
+                        summed[pair] = [tokens[0], 0.0]
+                        joined.append(pair)
+                    summed[pair][1] += farads(tokens[3])
+                continue
+        joined.append(line)
+    return [f"{summed[item][0]} {item[0]} {item[1]} {summed[item][1]:.6g}" if isinstance(item, tuple) else item
+            for item in joined]
+
+
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fapn]?)F?", text)
+    if match is None:
+        raise NetlistError(f"unreadable capacitance {text!r}")
+    return float(match[1]) * {"f": 1e-15, "a": 1e-18, "p": 1e-12, "n": 1e-9}.get(match[2], 1.0)
+
+
+def subcircuits(text):
+    """The logical lines, with each subcircuit's alike internal nets joined."""
+    lines, body = [], None
+    for line in logical_lines(text):
+        head = line.split()[0].lower() if line.split() else ""
+        if head == ".subckt":
+            if body is not None:
+                raise NetlistError("subcircuit inside a subcircuit")
+            body = [line]
+        elif head == ".ends":
+            if body is None:
+                raise NetlistError(".ends without .subckt")
+            lines += join_plates(body) + [line]
+            body = None
+        elif body is not None:
+            body.append(line)
+        else:
+            lines.append(line)
+    if body is not None:
+        raise NetlistError("subcircuit has no .ends")
+    return lines
+
+
 def merge(text):
     """The merged netlist, and the number of device lines before and after."""
     out, groups, order = [], {}, []
     inside = False
     before = after = 0
-    for line in logical_lines(text):
+    for line in subcircuits(text):
         head = line.split()[0].lower() if line.split() else ""
         if head == ".subckt":
             if inside:

@@ -68,3 +68,81 @@ def test_a_missing_end_fails():
 def test_a_garbled_junction_fails():
     with pytest.raises(merge_parallel.NetlistError):
         merge_parallel.merge(FINGERS.replace("ad=0.5", "ad=half"))
+
+
+UNITS = """.subckt bank node vss bit bit_n other other_n
+X0 node p1 sky130_fd_pr__cap_mim_m3_1 l=4 w=2
+X1 p1 bit vss vss sky130_fd_pr__nfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
+X2 node bit_n p1 vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X3 node p2 sky130_fd_pr__cap_mim_m3_1 l=4 w=2
+X4 vss bit p2 vss sky130_fd_pr__nfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
+X5 p2 bit_n node vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+X6 node p3 sky130_fd_pr__cap_mim_m3_1 l=4 w=2
+X7 p3 other vss vss sky130_fd_pr__nfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 l=0.15
+X8 node other_n p3 vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.15
+C0 p1 vss 1f
+C1 vss p2 2.5f
+C2 p1 p2 0.5f
+C3 p1 node 1f
+C4 p2 node 1.5f
+C5 p3 vss 4f
+C6 p2 p3 0.25f
+C7 p1 p3 0.5f
+.ends bank
+"""
+
+
+def capacitors(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            _, first, second, value = line.split()
+            found[tuple(sorted((first, second)))] = merge_parallel.farads(value)
+    return found
+
+
+def test_units_of_one_bit_join_on_one_plate_with_their_capacitances_summed():
+    text, before, after = merge_parallel.merge(UNITS)
+    assert (before, after) == (9, 6)
+    rows = devices(text)
+    assert rows["X0"][1:3] == ["node", "p1"] and settings(rows["X0"])["m"] == "2"
+    assert settings(rows["X1"])["m"] == "2" and settings(rows["X2"])["m"] == "2"
+    assert "p2" not in text
+    found = capacitors(text)
+    assert found[("p1", "vss")] == pytest.approx(3.5e-15)
+    assert found[("node", "p1")] == pytest.approx(2.5e-15)
+    assert found[("p1", "p3")] == pytest.approx(0.75e-15)
+    assert ("p1", "p1") not in found and len(found) == 4
+
+
+def test_a_unit_of_another_bit_keeps_its_own_plate():
+    text, _, _ = merge_parallel.merge(UNITS)
+    rows = devices(text)
+    assert rows["X6"][1:3] == ["node", "p3"] and "m" not in settings(rows["X6"])
+    assert rows["X7"][1:3] == ["p3", "other"]
+    assert capacitors(text)[("p3", "vss")] == pytest.approx(4e-15)
+
+
+def test_the_order_of_the_units_does_not_change_the_sums():
+    lines = UNITS.splitlines()
+    swapped = "\n".join([lines[0]] + lines[4:7] + lines[1:4] + lines[7:]) + "\n"
+    text, _, _ = merge_parallel.merge(swapped)
+    found = capacitors(text)
+    assert found[("p2", "vss")] == pytest.approx(3.5e-15) and found[("node", "p2")] == pytest.approx(2.5e-15)
+    assert "p1" not in text
+
+
+def test_ports_are_never_joined():
+    text, _, _ = merge_parallel.merge(UNITS.replace(".subckt bank node vss", ".subckt bank node vss p1 p2"))
+    assert "p1" in text and "p2" in text
+    assert capacitors(text)[("p1", "p2")] == pytest.approx(0.5e-15)
+
+
+def test_nets_joined_by_a_device_stay_apart():
+    text, _, _ = merge_parallel.merge(UNITS.replace("C0 p1 vss", "X9 p1 p2 sky130_fd_pr__res_high_po_0p35 l=2\nC0 p1 vss"))
+    assert "p2" in text and capacitors(text)[("p1", "p2")] == pytest.approx(0.5e-15)
+
+
+def test_a_garbled_capacitance_on_a_joined_plate_fails():
+    with pytest.raises(merge_parallel.NetlistError):
+        merge_parallel.merge(UNITS.replace("C1 vss p2 2.5f", "C1 vss p2 lots"))
