@@ -102,7 +102,7 @@ def capacitors(text):
 
 
 def test_units_of_one_bit_join_on_one_plate_with_their_capacitances_summed():
-    text, before, after = merge_parallel.merge(UNITS)
+    text, before, after = merge_parallel.merge(UNITS, join=True)
     assert (before, after) == (9, 6)
     rows = devices(text)
     assert rows["X0"][1:3] == ["node", "p1"] and settings(rows["X0"])["m"] == "2"
@@ -116,7 +116,7 @@ def test_units_of_one_bit_join_on_one_plate_with_their_capacitances_summed():
 
 
 def test_a_unit_of_another_bit_keeps_its_own_plate():
-    text, _, _ = merge_parallel.merge(UNITS)
+    text, _, _ = merge_parallel.merge(UNITS, join=True)
     rows = devices(text)
     assert rows["X6"][1:3] == ["node", "p3"] and "m" not in settings(rows["X6"])
     assert rows["X7"][1:3] == ["p3", "other"]
@@ -126,23 +126,29 @@ def test_a_unit_of_another_bit_keeps_its_own_plate():
 def test_the_order_of_the_units_does_not_change_the_sums():
     lines = UNITS.splitlines()
     swapped = "\n".join([lines[0]] + lines[4:7] + lines[1:4] + lines[7:]) + "\n"
-    text, _, _ = merge_parallel.merge(swapped)
+    text, _, _ = merge_parallel.merge(swapped, join=True)
     found = capacitors(text)
     assert found[("p2", "vss")] == pytest.approx(3.5e-15) and found[("node", "p2")] == pytest.approx(2.5e-15)
     assert "p1" not in text
 
 
 def test_ports_are_never_joined():
-    text, _, _ = merge_parallel.merge(UNITS.replace(".subckt bank node vss", ".subckt bank node vss p1 p2"))
+    text, _, _ = merge_parallel.merge(UNITS.replace(".subckt bank node vss", ".subckt bank node vss p1 p2"), join=True)
     assert "p1" in text and "p2" in text
     assert capacitors(text)[("p1", "p2")] == pytest.approx(0.5e-15)
 
 
 def test_nets_joined_by_a_device_stay_apart():
-    text, _, _ = merge_parallel.merge(UNITS.replace("C0 p1 vss", "X9 p1 p2 sky130_fd_pr__res_high_po_0p35 l=2\nC0 p1 vss"))
+    text, _, _ = merge_parallel.merge(UNITS.replace("C0 p1 vss", "X9 p1 p2 sky130_fd_pr__res_high_po_0p35 l=2\nC0 p1 vss"), join=True)
     assert "p2" in text and capacitors(text)[("p1", "p2")] == pytest.approx(0.5e-15)
 
 
 def test_a_garbled_capacitance_on_a_joined_plate_fails():
     with pytest.raises(merge_parallel.NetlistError):
-        merge_parallel.merge(UNITS.replace("C1 vss p2 2.5f", "C1 vss p2 lots"))
+        merge_parallel.merge(UNITS.replace("C1 vss p2 2.5f", "C1 vss p2 lots"), join=True)
+
+
+def test_units_stay_apart_unless_asked():
+    text, before, after = merge_parallel.merge(UNITS)
+    assert (before, after) == (9, 9)
+    assert "p2" in text and capacitors(text)[("p1", "p2")] == pytest.approx(0.5e-15)
