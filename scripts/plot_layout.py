@@ -22,7 +22,8 @@ def main():
     view.load_layer_props(str(properties))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(output), 900, 800)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    view.save_image(str(output), 1200, max(200, round(1200 * box.height() / box.width()) + 40))
     if not output.is_file() or output.stat().st_size == 0:
         raise SystemExit(f"{output}: not written")
 
