@@ -18,8 +18,8 @@ xkeeper plate bit_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * Bit 1 is a unit of the kit's smallest MIM (2 um x 2 um), which with its plate's stray weighs half a
 * unit. Bit 0 divides that MIM against another to vss, for a quarter unit. Its off plate swings only
 * about 0.8 V, so its keeper lifts it from vdd to about vdd - vt, where it stays above ground. The two
-* cells leave about 6.5 fF on the node in every code, and together weigh about three quarters of a
-* unit, so that mismatch cannot reverse the step from code x11 to the next x00.
+* cells leave about 8 fF on the node in every code, and together weigh about three quarters of a unit,
+* so that mismatch cannot reverse the step from code x11 to the next x00.
 .subckt ring_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 0

@@ -352,10 +352,9 @@ proc mim {name size x y dir} {
     set ::P($name) [lindex [shift [dict get $layers via3] $ox $oy] 0]
 }
 
-# one bank cell in the column centred on x, on the side dir of the bus edge y: the switch (plate
-# to vss) and the keeper (plate to node, or vdd to plate in a divided cell) against the bus, the
-# plate and node leads beyond them, then the MIM; a divided cell's second MIM, to vss, takes the
-# next column. Returns the height of the node strap.
+# one bank cell in the column centred on x, on the side dir of the bus edge y: switch and keeper
+# against the bus, plate and node leads beyond them, then the MIM, and a divided cell's divider in
+# the next column; returns the height of the node strap
 proc cell {name size x y dir bit {divided 0}} {
     set side [expr {$dir > 0 ? "bottom" : "top"}]
     set edge [expr {$dir > 0 ? "b" : "t"}]
