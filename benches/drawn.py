@@ -56,7 +56,7 @@ def span_margin(fastest, slowest):
 
 def run(env, name, points):
     loads = [Path.cwd() / load for load in LOADS]
-    return ringbench.run(env, name, control(env["vdd"], points), solver="sparse", loads=loads)
+    return ringbench.run(env, name, control(env["vdd"], points), solver="sparse", loads=loads, bias="ideal")
 
 
 def main():

@@ -144,21 +144,9 @@ def parse(text, tag, fields):
 
 
 def circuit(env, condition, solver):
-    """The ring bench's circuit at a condition, with the bias block in place of its ideal 20 uA."""
+    """The ring bench's circuit, with its bias block, at a condition."""
     temperature, vdd = CONDITIONS[condition]
     lines = ring.circuit(dict(env, vdd=vdd), 0.0, solver)
-    sources = [index for index, line in enumerate(lines) if line.split()[:2] == ["ibias", "ibias_ring"]]
-    if len(sources) != 1:
-        raise BenchError("the ring bench's circuit no longer has one ideal ibias_ring source")
-    lines[sources[0]:sources[0] + 1] = [
-        "",
-        "* bias block as at the top level, its other outputs loaded as there",
-        f"vbias vbias 0 {vdd}",
-        "xbias vbias 0 vbias ibias_cp bias_ring vpreset bias",
-        "vsense ibias_ring bias_ring 0",
-        "xcp_reference ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8",
-        "xpreset_load 0 vpreset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    ]
     # the header sets the corner's temperature; a later .temp takes over
     lines += [".save v(vpreset) i(vsense)", f".temp {temperature:g}"]
     return lines

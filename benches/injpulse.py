@@ -24,7 +24,7 @@ def main():
         body += band_sources(name, code)
         body += ring_with_loads(name, f"enable_{name}", f"nsel_{name}", full_loads=True, supply=f"supply_{name}")
         body += pad_source(name, f"ref_{name}", EDGES, stop)
-    vectors = " ".join(f"v(ref_{name}) v(inj_{name}) v(refd_{name}) v(div_{name}) i(vsupply_{name})"
+    vectors = " ".join(f"v(ref_{name}) v(inj_{name}) v(refd_{name}) v(div_{name}) i(vsupply_{name}) i(vsense_{name})"
                        for name, _, _, _ in rings)
     run_deck("injpulse", body, f"tran 10p {stop:.4g} 0 10p\nwrdata injpulse.txt {vectors}")
     table = read_table("injpulse.txt")
@@ -74,7 +74,8 @@ def main():
         print(f"{name}: band {bands[dict((n, f) for n, _, f, _ in CASES)[name]][0]}, ring period "
               f"{values['period'] * 1e12:.1f} ps, width {values['width'] * 1e12:.1f} ps "
               f"({values['width'] / values['nominal']:.4f} of the nominal period), "
-              f"inj {values['level']:.3f} V at its peak", file=sys.stderr)
+              f"inj {values['level']:.3f} V at its peak, {np.mean(table[f'i(vsense_{name})']) * 1e6:.2f} uA from the "
+              "bias block into the ring", file=sys.stderr)
     print(f"inj stays below {peak * 1e3:.1f} mV with inj_en = 0; cpu {cpu_seconds():.1f} s", file=sys.stderr)
 
 

@@ -6,7 +6,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import ring  # noqa: E402
 from ammolite import measure  # noqa: E402
 from ammolite.measure import MeasurementError, crossings  # noqa: E402
 
@@ -15,7 +17,6 @@ NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
 WORKDIR = os.environ.get("SIGNOFF_DIR", ".")
 VDD = float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
-BIAS_RING = 20e-6
 VCTRL = 0.9
 REF_EDGE = 50e-12
 KICK = 1e-9
@@ -115,19 +116,22 @@ def gate_load(name, node, wn, wp):
 
 
 def ring_with_loads(name, enable, nsel, full_loads, supply="vdd"):
-    """Ring with its bias sink and the injection pulse generator; div2 on the injected tap.
+    """Ring with its bias block and the injection pulse generator; div2 on the injected tap.
 
-    With full_loads the prescaler and the output buffer with its spine sit on the other taps. Without
-    it those taps carry kit gates the size of the first stage of pre32 and of outbuf: the taps are
-    buffered inside the ring, so what lies behind those gates does not reach the ring's nodes. inj and
-    refd carry the top level's route capacitance, and refd the gates of the PFD's refd input.
+    The bias block runs from a supply of its own and feeds the ring through the meter vsense_NAME. With
+    full_loads the prescaler and the output buffer with its spine sit on the other taps. Without it those
+    taps carry kit gates the size of the first stage of pre32 and of outbuf: the taps are buffered inside
+    the ring, so what lies behind those gates does not reach the ring's nodes. inj and refd carry the top
+    level's route capacitance, and refd the gates of the PFD's refd input.
     """
     bands = " ".join(f"band{bit}_{name}" for bit in range(5, -1, -1))
-    text = (f"ibias_{name} ibias_{name} 0 {BIAS_RING}\n"
-            f"xring_{name} vdd 0 vctrl ibias_{name} {bands} inj_{name} div_{name} pre_{name} buf_{name} vbp_{name} vbn_{name} ring1_{name} ring2_{name} ring3_{name} ring\n"
-            f"xpulse_{name} {supply} 0 ref_{name} {enable} {nsel} vbp_{name} vbn_{name} {bands} inj_{name} refd_{name} injpulse\n"
-            f"xdiv2_{name} vdd 0 div_{name} 0 half_{name} div2\n"
-            f"cw_inj_{name} inj_{name} 0 8f\n")
+    nets = {"vdd": "vdd", "vss": "0", "vctrl": "vctrl", "inj": f"inj_{name}", "out_div": f"div_{name}",
+            "out_pre": f"pre_{name}", "out_buf": f"buf_{name}"}
+    text = "\n".join(ring.bias_block(VDD, f"_{name}")) + "\n"
+    text += ring.ring_instance(f"ring_{name}", nets, f"_{name}") + "\n"
+    text += (f"xpulse_{name} {supply} 0 ref_{name} {enable} {nsel} vbp_{name} vbn_{name} {bands} inj_{name} refd_{name} injpulse\n"
+             f"xdiv2_{name} vdd 0 div_{name} 0 half_{name} div2\n"
+             f"cw_inj_{name} inj_{name} 0 8f\n")
     if full_loads:
         text += (f"xpre32_{name} vdd 0 pre_{name} 0 prescaled_{name} pre32\n"
                  f"xoutbuf_{name} vdd 0 buf_{name} spine_{name} outbuf\n"

@@ -27,18 +27,10 @@ WINDOWS = ((3e-9, 10), (6e-9, 10), (9e-9, 10), (12e-9, 10), (15e-9, 10), (10e-9,
 
 
 def deck(header, netlist, vdd, bias):
+    """The ring bench's circuit, with the bias block's sink current through its meter or the ideal 20 uA."""
     env = {"header": header, "netlist": netlist, "vdd": vdd}
-    lines = ring.circuit(env, solver="klu")
-    lines = [line for line in lines if not line.startswith(".save")]
-    if bias:
-        # the bias block's sink current through a meter in place of the ideal 20 uA
-        index = lines.index("ibias ibias_ring 0 20u")
-        lines[index:index + 1] = [
-            "xbias vring 0 vring ibias_cp ibias_block vpreset bias",
-            "vcp_load vring ibias_cp 0.6",
-            "vmeter ibias_ring ibias_block 0",
-        ]
-    return lines
+    lines = ring.circuit(env, solver="klu", bias="block" if bias else "ideal")
+    return [line for line in lines if not line.startswith(".save")]
 
 
 def window_read(edges, start, cycles):
@@ -80,7 +72,7 @@ def main():
             runs.append((code, vctrl))
             control += [f"alter vband{bit} dc = {args.vdd * ((code >> bit) & 1)}" for bit in range(6)]
             control += [f"alter vctrl dc = {vctrl}", f"tran {step:.4e} {STOP:.4e} 0 {step:.4e}",
-                        f"wrdata {args.name}_{index}.txt v(ring1)" + (" i(vmeter)" if args.bias else ""),
+                        f"wrdata {args.name}_{index}.txt v(ring1)" + (" i(vsense)" if args.bias else ""),
                         "destroy all"]
     env = {"folder": folder}
     text, seconds = ring.simulate(env, args.name, deck(args.header, args.netlist, args.vdd, args.bias), control)
