@@ -26,7 +26,40 @@ Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 MIM units (2 um x
 
 ## Results
 
-The ring bench (benches/ring.py) finds the band nearest each target at vctrl = 0.9 V by bisection and measures that band and its neighbours at vctrl = 0.5 and 1.3 V. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there.
+The ring bench (benches/ring.py) feeds the ring from the bias block, which runs from a supply of its own, so that power_mw is the ring's alone. It finds the band nearest each target at vctrl = 0.9 V by bisection, sweeps every code at vctrl = 0.5 and 1.3 V, and measures the two chosen bands at every 0.1 V from 0.5 to 1.3 V. The 1.0 GHz band is also run at 0.9 V with the ring's current 5 % below and above the bias block's, which gives d ln f / d ln I. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there. Each code's node capacitance is C0 times its period over code 0's (the mean of both vctrl ends), and the bench's log holds it with the table of every code.
+
+A sweep is one transient that steps the band code, in two decks of 32 codes with the time step of each deck's fastest code. Bits 0 and 1 settle far slower than the others, because their divided plates drift after a step: in scratch transients at tt_27c_1v80 and vctrl = 0.5 V, a code read over 4 ns ran 0.04 to 0.08 % off its settled frequency 8 ns after a step of bit 0, against at most 0.03 % 6 ns after a step of bits 2 to 5 (0.04 to 0.06 % on steps across bit 4 or 5). Each deck therefore holds bits 0 and 1 for a group of eight codes, rising and falling in turn, and changes them only between groups, each time by one code, with 12 ns to settle. The other steps get 5 ns, and each code is read over 3.2 periods planned from the frequencies that the search read. An earlier run at tt_27c_1v80 with 6 ns and 3.5 periods read code_step_pct 0.156 and code_overlap_pct 9.07, against 0.161 and 9.05 in the table below. A deck in which a window holds fewer than three rising edges, or whose step gives the fastest code fewer than 50 points a cycle, is run again. In a mismatch sample the bench sweeps every code at 0.9 V alone, reads the bisection from that table, and measures the chosen bands and their neighbours at both vctrl ends.
+
+| figure | meaning |
+|---|---|
+| code_overlap_pct, code_overlap_at | least overlap of two adjacent codes over 0.5 to 1.3 V, in % of the pair's mean frequency (negative for a pair out of order), and the lower code of that pair |
+| code_step_pct, code_step_at | least fall in frequency from a code to the next, in % (at either vctrl end, and at 0.9 V in a sample), and the lower code |
+| kvco_step_min_mhz_per_v, kvco_step_max_mhz_per_v | least and largest gain of a 0.1 V step over 0.5 to 1.3 V in both chosen bands |
+| dlnf_dlni | d ln f / d ln I of the 1.0 GHz band at 0.9 V, from the ring's current stepped by 5 % either way |
+| c0_ff, c63_ff | node capacitance of codes 0 and 63 |
+| ibias_ring_ua | the bias block's current into the ring at the operating point |
+
+The bench on the cells of commit d74ce2f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bench_tt and bench_ss, bench commit 3035b3a) read:
+
+| figure | tt_27c_1v80 | ss_125c_1v71 |
+|---|---|---|
+| best band, 800 MHz / 1.0 GHz | 32 / 14 | 19 / 4 |
+| inband_800_pct, inband_1000_pct | 4.52, 2.37 | 1.78, 2.45 |
+| overlap_800_pct, overlap_1000_pct | 10.8, 12.8 | 5.04, 4.12 |
+| code_overlap_pct (codes) | 9.05 (15, 16) | 1.41 (15, 16) |
+| code_step_pct (codes) | 0.161 (59, 60) | 0.471 (59, 60) |
+| kvco_step_min_mhz_per_v, kvco_step_max_mhz_per_v | 29.9, 353 | 25.2, 115 |
+| kvco_mhz_per_v, fine_range_pct | 125, 13.9 | 69.8, 5.88 |
+| dlnf_dlni | 0.502 | 0.281 |
+| c0_ff, c63_ff | 241, 480 | 258, 534 |
+| power_mw | 4.08 | 3.44 |
+| ibias_ring_ua | 19.97 | 21.08 |
+| inband_800_extra_pct, inband_1000_extra_pct | 2.59, 1.82 | 2.32, -16.9 |
+| cpu_s | 267 | 240 |
+
+At ss_125c_1v71 the bias block's 21.1 uA runs the ring faster than the former ideal 20 uA, so the chosen bands move by one and two codes. The pair of codes 15 and 16 (bit 4 against bits 0 to 3) misses the 3 % of ring_code_overlap there (doc/notes/ring-code-overlap.md). The smallest step is the step from code 59 to 60 at every corner run, where bits 0 and 1 give way to bit 2.
+
+The earlier bench, on an ideal 20 uA and with only the bands next to each target, read:
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
