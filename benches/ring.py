@@ -516,7 +516,7 @@ def sweep(env, vctrl, codes, known):
     periods = {code: period * stretch for code, period in period_estimate(known).items()}
     step = periods[min(codes)] / stretch / (STEPS_PER_CYCLE * SWEEP_HEADROOM[vctrl])
     name = f"ring_sweep_{vctrl:.1f}_{min(codes)}".replace(".", "p")
-    for attempt in range(SWEEP_RERUNS + 1):
+    for _ in range(SWEEP_RERUNS + 1):
         slots = schedule(order, periods)
         stop = slots[-1][3]
         control = [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {name}.txt v(ring1)"]
@@ -659,7 +659,8 @@ def nominal(env):
     figures["code_step_pct"], figures["code_step_at"] = min(least_step(table[vctrl]) for vctrl in table)
 
     # node capacitance of every code from its period against code 0's, the mean of both vctrl ends
-    capacitance = {code: c0 * np.mean([table[v][0] / table[v][code] for v in table]) for code in range(CODES)}
+    per_end = [node_capacitance(c0, table[vctrl]) for vctrl in table]
+    capacitance = {code: float(np.mean([caps[code] for caps in per_end])) for code in range(CODES)}
     figures["c0_ff"] = c0 * 1e15
     figures["c63_ff"] = capacitance[CODES - 1] * 1e15
     print(f"node capacitance: C0 from band 0 slowed by {PROBE_CAP * 1e15:.0f} fF more on every ring node at "
