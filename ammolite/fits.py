@@ -142,9 +142,9 @@ def ring_lines(vdd, vctrl):
         "* one injection pulse starts the ring, whose operating point is the balanced one",
         f"vkick kick 0 pwl(0 0 {loopdeck.KICK:.3e} 0 {loopdeck.KICK + 50e-12:.3e} {vdd} "
         f"{loopdeck.KICK + 250e-12:.3e} {vdd} {loopdeck.KICK + 300e-12:.3e} 0)",
-        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset bias",
         "vcp_load vdd ibias_cp 0.6",
-        f"xring vdd 0 vctrl ibias_ring {bands} kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
+        f"xring vdd 0 vctrl vpreset ibias_ring ibias_tune {bands} kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
         "xdiv2 vdd 0 out_div 0 half div2",
     ]
     lines += prc.gate_load("pre", "out_pre", 0.64, 1.28).splitlines()
@@ -352,10 +352,10 @@ def fit_delays(corner, chosen, vpreset):
         lines += prc.band_sources(tag, code).splitlines()
         lines += prc.pad_source(tag, f"ref_{tag}", edges, stop).splitlines()
         lines += [
-            f"xbias_{tag} vdd 0 vdd ibias_cp_{tag} ibias_ring_{tag} vpreset_{tag} bias",
+            f"xbias_{tag} vdd 0 vdd ibias_cp_{tag} ibias_ring_{tag} ibias_tune_{tag} vpreset_{tag} bias",
             f"vcp_{tag} vdd ibias_cp_{tag} 0.6",
             f"xpulse_{tag} vdd 0 ref_{tag} vdd {level} vbp_{tag} vbn_{tag} {bands} inj_{tag} refd_{tag} injpulse",
-            f"xring_{tag} vdd 0 vctrl ibias_ring_{tag} {bands} inj_{tag} out_div_{tag} out_pre_{tag} out_buf_{tag} "
+            f"xring_{tag} vdd 0 vctrl vpreset_{tag} ibias_ring_{tag} ibias_tune_{tag} {bands} inj_{tag} out_div_{tag} out_pre_{tag} out_buf_{tag} "
             f"vbp_{tag} vbn_{tag} ring1_{tag} ring2_{tag} ring3_{tag} ring",
             f"xdiv2_{tag} vdd 0 out_div_{tag} div_rst half_{tag} div2",
             f"xdiv45_{tag} vdd 0 half_{tag} {level} div_rst fb_{tag} div45",
@@ -462,8 +462,9 @@ def pump_lines(corner):
     for name in ("refd", "fb"):
         lines += loopdeck.driver_lines(name)
     lines += [
-        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset bias",
         "vring_load vdd ibias_ring 1.3",
+        "vtune_load vdd ibias_tune 1.3",
         "xpfd vdd 0 refd fb up upb dn dnb pfd",
         "xcp vdd 0 up upb dn dnb ibias_cp vdd 0 vpreset vctrl cp",
         f"vhold vctrl 0 {PUMP_VCTRL}",
@@ -478,8 +479,9 @@ def static_currents(corner):
         upb = "0" if up == "vdd" else "vdd"
         downb = "0" if down == "vdd" else "vdd"
         lines += [
-            f"xbias_{name} vdd 0 vdd ibias_cp_{name} ibias_ring_{name} vpreset_{name} bias",
+            f"xbias_{name} vdd 0 vdd ibias_cp_{name} ibias_ring_{name} ibias_tune_{name} vpreset_{name} bias",
             f"vring_{name} vdd ibias_ring_{name} 1.3",
+            f"vtune_{name} vdd ibias_tune_{name} 1.3",
             f"xcp_{name} vdd 0 {up} {upb} {down} {downb} ibias_cp_{name} vdd 0 vpreset_{name} vctrl_{name} cp",
             f"vhold_{name} vctrl_{name} 0 {PUMP_VCTRL}",
         ]
@@ -566,8 +568,9 @@ def fit_preset(corner, resistance, c1, c2):
     """vpreset and the preset path's resistance, from vctrl settling with preset = 1 through the bias block."""
     lines = [
         f"vvdd vdd 0 {corner.vdd}",
-        "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias",
+        "xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset bias",
         "vring_load vdd ibias_ring 1.3",
+        "vtune_load vdd ibias_tune 1.3",
         "xcp vdd 0 0 vdd 0 vdd ibias_cp 0 vdd vpreset vctrl cp",
         "xlpf vctrl 0 lpf",
         f".ic v(vctrl)={PRESET_START} v(xlpf.zero)={PRESET_START}",

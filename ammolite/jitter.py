@@ -527,7 +527,7 @@ def injection_lines(corner, band, vctrl):
     lines = [line for line in lines if not line.startswith("vkick ") and not line.startswith("xring ")]
     bands = " ".join(f"band{bit}" for bit in range(5, -1, -1))
     return lines + [
-        f"xring vdd 0 vctrl ibias_ring {bands} inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
+        f"xring vdd 0 vctrl vpreset ibias_ring ibias_tune {bands} inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
         f"xpulse vdd 0 ref vdd vdd vbp vbn {bands} inj refd injpulse",
         "vref_source ref_source 0 0", "rref ref_source ref 50",
         "cw_inj inj 0 8f", "cw_refd refd 0 10f",
@@ -549,7 +549,8 @@ def loop_noise(corner, parameters, vctrl):
     frequency, density = read_spectrum(corner.folder / "jitter_filter.txt")
     (corner.folder / "jitter_filter.txt").unlink()
     pump_lines = NOISE_INPUT + [
-        f"vvdd vdd 0 {vdd}", "xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias", "vring_load vdd ibias_ring 1.3",
+        f"vvdd vdd 0 {vdd}", "xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset bias", "vring_load vdd ibias_ring 1.3",
+        "vtune_load vdd ibias_tune 1.3",
         "xcp vdd 0 vdd 0 vdd 0 ibias_cp vdd 0 vpreset vctrl cp", f"vhold vctrl 0 {vctrl:.4f}",
         "hsense sense 0 vhold 1"]
     corner.printed("jitter_pump", pump_lines, noise_control("sense", "jitter_pump.txt"))

@@ -177,7 +177,7 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
         f"ven en 0 {vdd}",
         f"vlow low 0 0",
         f"vctrl vctrl 0 {vctrl:.6g}",
-        f"xbias vdd 0 en ibias_cp ibias_ring vpreset {views.get('bias', 'bias')}",
+        f"xbias vdd 0 en ibias_cp ibias_ring ibias_tune vpreset {views.get('bias', 'bias')}",
         "vcp_load vdd ibias_cp 0.6",
     ]
     for bit, level in zip((5, 4, 3, 2, 1, 0), band_bits(band)):
@@ -185,7 +185,7 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
     lines += [
         "* one injection pulse starts the ring, whose operating point is the balanced one",
         f"vkick kick 0 pwl(0 0 {KICK:.3e} 0 {KICK + 50e-12:.3e} {vdd} {KICK + 250e-12:.3e} {vdd} {KICK + 300e-12:.3e} 0)",
-        f"xring vdd 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 {ring}",
+        f"xring vdd 0 vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 {ring}",
         "* the dividers are held in reset, as in the band search; a free-running div45 with a static clock",
         "* leaves its dynamic nodes to leakage, and at ff_m40c_1v89 the operating point then fails",
         f"xdiv2 vdd 0 out_div en div2_out {views.get('div2', 'div2')}",

@@ -35,11 +35,12 @@ adac [inj_d refd_d] [inj refd] dac_inj
 .model dac_inj dac_bridge(out_low=0 out_high=1.8 t_rise=30e-12 t_fall=30e-12)
 .ends
 
-.subckt bias_beh vdd vss en ibias_cp ibias_ring vpreset
+.subckt bias_beh vdd vss en ibias_cp ibias_ring ibias_tune vpreset
 vpre vpreset vss 0.9
 * the sinks fade below 0.2 V, so a pin with no consumer settles instead of floating
 bcp ibias_cp vss i={10u*min(1, max(0, v(ibias_cp,vss)/0.2))}
-bring ibias_ring vss i={20u*min(1, max(0, v(ibias_ring,vss)/0.2))}
+bring ibias_ring vss i={25u*min(1, max(0, v(ibias_ring,vss)/0.2))}
+btune ibias_tune vss i={5u*min(1, max(0, v(ibias_tune,vss)/0.2))}
 .ends
 
 .subckt outbuf_beh vdd vss in out

@@ -1,5 +1,5 @@
 * behavioural ring: excess phase theta integrated against an exact carrier f0*time
-.subckt ring_beh vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
+.subckt ring_beh vdd vss vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 + f0=1e9 kvco=1e8 vcenter=0.9 kinj=2.1e8 phase0=0 bandstep=0.008
 
 * band code from the bit levels

@@ -7,7 +7,7 @@ bias start-up, currents, preset and power
 
 * running instance, en tied to the supply
 vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
-xbias vdd 0 vdd cp ring vpreset bias
+xbias vdd 0 vdd cp ring tune vpreset bias
 vmeter_cp cp_load cp 0
 vmeter_ring ring_load ring 0
 xload_cp cp_load cp_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -16,7 +16,7 @@ xload_preset 0 vpreset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * instance with en = 0
 vsupply_off vdd_off 0 {vdd}
-xoff vdd_off 0 0 cp_off ring_off vpreset_off bias
+xoff vdd_off 0 0 cp_off ring_off tune_off vpreset_off bias
 vmeter_cp_off cp_load_off cp_off 0
 vmeter_ring_off ring_load_off ring_off 0
 xload_cp_off cp_load_off cp_load_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -147,6 +147,7 @@ def circuit(env, condition, solver):
     """The ring bench's circuit at a condition, with the bias block in place of its ideal 20 uA."""
     temperature, vdd = CONDITIONS[condition]
     lines = ring.circuit(dict(env, vdd=vdd), 0.0, solver)
+    lines = [line for line in lines if line.split()[:2] not in (["itune", "ibias_tune"], ["vpreset", "vpreset"])]
     sources = [index for index, line in enumerate(lines) if line.split()[:2] == ["ibias", "ibias_ring"]]
     if len(sources) != 1:
         raise BenchError("the ring bench's circuit no longer has one ideal ibias_ring source")
@@ -154,7 +155,7 @@ def circuit(env, condition, solver):
         "",
         "* bias block as at the top level, its other outputs loaded as there",
         f"vbias vbias 0 {vdd}",
-        "xbias vbias 0 vbias ibias_cp bias_ring vpreset bias",
+        "xbias vbias 0 vbias ibias_cp bias_ring ibias_tune vpreset bias",
         "vsense ibias_ring bias_ring 0",
         "xcp_reference ibias_cp ibias_cp vbias vbias sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8",
         "xpreset_load 0 vpreset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",

@@ -15,8 +15,9 @@ xn2 out mid 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.8
 
 * bias block with the ring's diode as the load of its second output
 .subckt biased vdd ibias_cp vpreset
-xbias vdd 0 vdd ibias_cp ibias_ring vpreset bias
+xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset bias
 xring_load ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtune_load ibias_tune ibias_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends
 
 * 100 mhz reference, fb offset by -20, -10, -5, 0, 5, 10, 20 ps, then 500 ps with the loop open

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en ibias_cp ibias_ring vpreset
+.subckt bias vdd vss en ibias_cp ibias_ring ibias_tune vpreset
 
 * enable
 xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,9 +22,26 @@ xmn_wide gate_p gate_n source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.3
 * w=0.69 for matching at a still short 27.5 um
 xr_source source vss vss sky130_fd_pr__res_high_po w=0.69 l=27.5
 
-* outputs, 2 and 4 units
+* falling current, vgs over a resistor
+* xmn_vgs runs at the core current and xmn_follow holds its vgs across xr_ctat, so the current falls
+* with the threshold as the core current rises with temperature.
+xmp_ctat_ref ctat_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_vgs ctat_gate ctat_source vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, for a steep vgs
+xmn_follow ctat_drain ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_ctat ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ring current, a share of each
+* the shares hold the ring's frequency at a fixed band between -40 c at 1.89 v and 125 c at 1.71 v.
+xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=4 ad=1.682 as=1.682 pd=12.18 ps=12.18
+xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* outputs
+* ibias_cp is 2 core units, ibias_ring 5 and ibias_tune 1 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
+xmn_tune ibias_tune sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preset divider, 2 x 50 kohm
 * 18 uA through 100 kohm, 25 kohm seen from vpreset, which sets how fast the loop filter presets.
@@ -52,4 +69,6 @@ cw_kick kick vss 2f
 cw_vpreset vpreset vss 6f
 cw_ibias_cp ibias_cp vss 4f
 cw_ibias_ring ibias_ring vss 4f
+cw_ibias_tune ibias_tune vss 4f
+cw_ctat_gate ctat_gate vss 4f
 .ends

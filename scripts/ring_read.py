@@ -31,10 +31,11 @@ def deck(header, netlist, vdd, bias):
     lines = ring.circuit(env, solver="klu")
     lines = [line for line in lines if not line.startswith(".save")]
     if bias:
-        # the bias block's sink current through a meter in place of the ideal 20 uA
-        index = lines.index("ibias ibias_ring 0 20u")
+        # the bias block's sink current through a meter in place of the ideal sources
+        lines = [line for line in lines if not line.startswith(("itune ", "vpreset "))]
+        index = lines.index("ibias ibias_ring 0 25u")
         lines[index:index + 1] = [
-            "xbias vring 0 vring ibias_cp ibias_block vpreset bias",
+            "xbias vring 0 vring ibias_cp ibias_block ibias_tune vpreset bias",
             "vcp_load vring ibias_cp 0.6",
             "vmeter ibias_ring ibias_block 0",
         ]

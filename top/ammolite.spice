@@ -3,13 +3,13 @@
 + band5 band4 band3 band2 band1 band0 clk_out pre_clk
 
 * bias
-xbias vdd vss en ibias_cp ibias_ring vpreset bias
+xbias vdd vss en ibias_cp ibias_ring ibias_tune vpreset bias
 
 * reference path
 xinjpulse vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd injpulse
 
 * oscillator
-xring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring
+xring vdd vss vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring
 
 * feedback divider
 xdiv2 vdd vss out_div div_rst div2_out div2
