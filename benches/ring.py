@@ -30,6 +30,7 @@ STOPPED = -2          # frequency read for a ring with fewer than three edges af
 GAIN_VCTRL = tuple(round(0.5 + 0.1 * step, 1) for step in range(9))
 CURRENT_STEP = 0.05
 IDEAL_BIAS = 20e-6
+IDEAL_TUNE = 5e-6
 RUNS_AT_ONCE = 2
 
 # every code in one transient a deck: bits 0 and 1 settle far slower than bits 2 to 5, so each deck
@@ -44,7 +45,7 @@ BAND_EDGE = 50e-12
 # fastest frequency of a sweep against code 0 at the preset vctrl, for its time step
 SWEEP_HEADROOM = {VCTRL_LOW: 1.0, VCTRL_PRESET: 1.0, VCTRL_HIGH: 1.1}
 
-RING_PORTS = ("vdd", "vss", "vctrl", "ibias_ring", "band5", "band4", "band3", "band2", "band1", "band0", "inj",
+RING_PORTS = ("vdd", "vss", "vctrl", "vpreset", "ibias_ring", "ibias_tune", "band5", "band4", "band3", "band2", "band1", "band0", "inj",
               "out_div", "out_pre", "out_buf", "vbp", "vbn", "ring1", "ring2", "ring3")
 
 
@@ -88,7 +89,7 @@ def bias_block(vdd, suffix=""):
     with its pump output and preset loaded as at the top level."""
     return [
         f"vbias{suffix} vbias{suffix} 0 {vdd}",
-        f"xbias{suffix} vbias{suffix} 0 vbias{suffix} ibias_cp{suffix} bias_ring{suffix} vpreset{suffix} bias",
+        f"xbias{suffix} vbias{suffix} 0 vbias{suffix} ibias_cp{suffix} bias_ring{suffix} ibias_tune{suffix} vpreset{suffix} bias",
         f"vsense{suffix} ibias_ring{suffix} bias_ring{suffix} 0",
         f"xcp_reference{suffix} ibias_cp{suffix} ibias_cp{suffix} vbias{suffix} vbias{suffix} sky130_fd_pr__pfet_01v8 "
         "w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8",
@@ -96,8 +97,10 @@ def bias_block(vdd, suffix=""):
     ]
 
 
-def ideal_bias(suffix=""):
-    return [f"ibias{suffix} ibias_ring{suffix} 0 {IDEAL_BIAS:g}"]
+def ideal_bias(vdd, suffix=""):
+    """Fixed ring and tail currents and the preset at half the supply, as the bias block sets them at tt."""
+    return [f"ibias{suffix} ibias_ring{suffix} 0 {IDEAL_BIAS:g}", f"itune{suffix} ibias_tune{suffix} 0 {IDEAL_TUNE:g}",
+            f"vpreset{suffix} vpreset{suffix} 0 {vdd / 2:.4f}"]
 
 
 def circuit(env, cnode=0.0, solver="sparse", loads=(), bias="block", vctrl=VCTRL_PRESET, bands=None):
@@ -127,7 +130,7 @@ def circuit(env, cnode=0.0, solver="sparse", loads=(), bias="block", vctrl=VCTRL
     if bias == "block":
         lines += bias_block(vdd)
     elif bias == "ideal":
-        lines += ideal_bias()
+        lines += ideal_bias(vdd)
     else:
         raise BenchError(f"unknown ring bias {bias!r}")
     lines += bands if bands is not None else [f"vband{bit} band{bit} 0 0" for bit in range(6)]
