@@ -29,10 +29,13 @@ xenable_inv_p ftl_en_b ftl_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0
 xenable_inv_n ftl_en_b ftl_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * steering switches
-xsteer_up vctrl upb steer_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small to keep charge injection low
-xsteer_up_dump dump up steer_source vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsteer_down vctrl dn steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xsteer_down_dump dump dnb steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* The pmos pair works with its source only about a volt above its gate, so a standard device sits near
+* threshold and the steering node follows the pair's threshold mismatch in full. Low-threshold devices
+* conduct well above threshold there.
+xsteer_up vctrl upb steer_source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ shortest low-threshold pmos
+xsteer_up_dump dump up steer_source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsteer_down vctrl dn steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, for a quarter of the threshold mismatch
+xsteer_down_dump dump dnb steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * dump buffer, complementary inputs cover vctrl 0.5 to 1.3 v
 xbuffer_ntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ 10 ua, twice the pump current

@@ -83,7 +83,7 @@ xdown_b1_p down_qi down_x2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.48
 xdown_b1_n down_qi down_x2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * rising edge of dn held back by a copy of the reset loop's gate delay
 xdown_lag1_p down_lag1 down_qi vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdown_lag1_n down_lag1 down_qi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ trims the lag to the reset loop's own gate delay
+xdown_lag1_n down_lag1 down_qi vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ trims the lag to the reset loop's own gate delay, wider than up's to start dn earlier
 xdown_lag2_p down_lag2 down_lag1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdown_lag2_n down_lag2 down_lag1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdown_lag3_p down_lag3 down_lag2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

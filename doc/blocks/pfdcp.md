@@ -26,7 +26,7 @@ Each current passes a cascode and then a complementary steering pair to vctrl or
 
 The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail, so that one input pair is always active from 0.5 V to 1.3 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (2/0.25 um NMOS, 4/0.25 um PMOS) from vctrl to vpreset.
 
-The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the mismatch of the switch pair, and the charge that this moves is the largest part of the pump's offset under mismatch (see the note on the steering node).
+The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the threshold mismatch of the switch pair, and the charge that this moves set most of the pump's offset under mismatch (see the notes on the steering node and on the offset's sources). The up pair is therefore of low-threshold pmos devices (1/0.35 um), which work well above threshold with their source about 1 V above the gate, and the down pair of standard nmos devices 0.6 um long, which quarters their threshold mismatch. The down channel's first lag nfet is 0.6 um against the up channel's 0.5 um, which starts dn slightly earlier and cancels the charge that the long down switches leave at zero offset.
 
 | port | direction | function |
 |---|---|---|
@@ -84,7 +84,7 @@ The longest time, 120 us with slow devices at -40 C, sets the wait, so the logic
 
 ## Testbench
 
-The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources through pairs of kit-sized inverters (0.65 um n, 1 um p) at 100 MHz, each loaded by the 10 fF route estimate of the top level. Every charge pump takes ibias_cp and vpreset from its own bias block, whose ring output is loaded by a diode-connected PMOS. One PFD and charge pump drive vctrl held at 0.9 V by an ideal source, whose current is integrated over each 10 ns cycle. The fb edge is offset by -20, -10, -5, 0, 5, 10 and 20 ps in successive cycles after one settling cycle. ftl_en then falls, and the current into vctrl is averaged over a cycle with 500 ps up pulses. Two more charge pumps with static inputs (up on, dn on) give the DC currents over vctrl = 0.5, 0.9 and 1.3 V. A fourth pump holds a loop filter with preset = 1 from 0 V, and an AC source reads a fifth filter's values. The pulse transient uses trap integration with a 5 ps maximum step (a 2 ps step moved no charge by more than 0.001 fC at tt), and the preset transient runs for 200 us with a 100 ns step once the sources have stopped. Figures are sums over the simulated time points, so a failed analysis leaves them undefined and voids the run.
+The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources at 100 MHz, each through a kit-sized inverter (0.65 um n, 1 um p) and a copy of the output inverter of div45 and of the refd path (0.84 um n, 1.68 um p), and loads each by the 10 fF route estimate of the top level. Every charge pump takes ibias_cp and vpreset from its own bias block, whose ring output is loaded by a diode-connected PMOS. One PFD and charge pump drive vctrl held at 0.9 V by an ideal source, whose current is integrated over each 10 ns cycle. The fb edge is offset by -20, -10, -5, 0, 5, 10 and 20 ps in successive cycles after one settling cycle. ftl_en then falls, and the current into vctrl is averaged over a cycle with 500 ps up pulses. Two more charge pumps with static inputs (up on, dn on) give the DC currents over vctrl = 0.5, 0.9 and 1.3 V. A fourth pump holds a loop filter with preset = 1 from 0 V, and an AC source reads a fifth filter's values. The pulse transient uses trap integration with a 5 ps maximum step (a 2 ps step moved no charge by more than 0.001 fC at tt), and the preset transient runs for 200 us with a 100 ns step once the sources have stopped. Figures are sums over the simulated time points, so a failed analysis leaves them undefined and voids the run.
 
 | figure | meaning |
 |---|---|
