@@ -358,7 +358,7 @@ def fit_delays(corner, chosen, vpreset):
             f"xring_{tag} vdd 0 vctrl ibias_ring_{tag} {bands} inj_{tag} out_div_{tag} out_pre_{tag} out_buf_{tag} "
             f"vbp_{tag} vbn_{tag} ring1_{tag} ring2_{tag} ring3_{tag} ring",
             f"xdiv2_{tag} vdd 0 out_div_{tag} div_rst half_{tag} div2",
-            f"xdiv45_{tag} vdd 0 half_{tag} {level} div_rst fb_{tag} div45",
+            f"xdiv45_{tag} vdd 0 half_{tag} out_div_{tag} {level} div_rst fb_{tag} div45",
             f"xpfd_{tag} vdd 0 refd_{tag} fb_{tag} up_{tag} upb_{tag} dn_{tag} dnb_{tag} pfd",
             f"cw_inj_{tag} inj_{tag} 0 8f",
             f"cw_refd_{tag} refd_{tag} 0 10f",

@@ -189,7 +189,7 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
         "* the dividers are held in reset, as in the band search; a free-running div45 with a static clock",
         "* leaves its dynamic nodes to leakage, and at ff_m40c_1v89 the operating point then fails",
         f"xdiv2 vdd 0 out_div en div2_out {views.get('div2', 'div2')}",
-        f"xdiv45 vdd 0 div2_out en en fb {views.get('div45', 'div45')}",
+        f"xdiv45 vdd 0 div2_out out_div en en fb {views.get('div45', 'div45')}",
         f"xpre32 vdd 0 out_pre low pre_clk {views.get('pre32', 'pre32')}",
         f"xoutbuf vdd 0 out_buf clk_out {views.get('outbuf', 'outbuf')}",
         "cspine clk_out 0 0.6p",

@@ -7,7 +7,7 @@ adac [outd] [out] dac_div
 .model fdiv2 d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)
 .ends
 
-.subckt div45_beh vdd vss clk nsel rst out n45=5 delay=30e-12
+.subckt div45_beh vdd vss clk tap nsel rst out n45=5 delay=30e-12
 aclk [clk rst] [clkd rstd] adc_div
 agate [clkd ~rstd] clkg and_div
 adiv clkg outd fdiv45

@@ -43,7 +43,7 @@ xfast1 vdd 0 source13 fast_bar bench_inverter
 xfast2 vdd 0 fast_bar fast_clk bench_inverter
 cw_fast_clk fast_clk 0 3f $ wire estimate of the ring tap
 xfast_div2 vdd 0 fast_clk rst fast_half div2
-xfast_div45 vdd 0 fast_half vdd rst fast_fb div45
+xfast_div45 vdd 0 fast_half fast_clk vdd rst fast_fb div45
 xfast_pfd vdd 0 fast_fb pfd_input
 cw_fast_fb fast_fb 0 10f $ route to the pfd
 cw_fast_half fast_half 0 4f $ route from div2 to div45
@@ -53,7 +53,7 @@ xten1 vdd 0 source10 ten_bar bench_inverter
 xten2 vdd 0 ten_bar ten_clk bench_inverter
 cw_ten_clk ten_clk 0 3f $ wire estimate of the ring tap
 xten_div2 vdd_div 0 ten_clk rst ten_half div2
-xten_div45 vdd_div 0 ten_half vdd rst ten_fb div45
+xten_div45 vdd_div 0 ten_half ten_clk vdd rst ten_fb div45
 xten_pfd vdd 0 ten_fb pfd_input
 cw_ten_fb ten_fb 0 10f $ route to the pfd
 cw_ten_half ten_half 0 4f $ route from div2 to div45
@@ -63,7 +63,7 @@ xeight1 vdd 0 source10 eight_bar bench_inverter
 xeight2 vdd 0 eight_bar eight_clk bench_inverter
 cw_eight_clk eight_clk 0 3f $ wire estimate of the ring tap
 xeight_div2 vdd 0 eight_clk rst eight_half div2
-xeight_div45 vdd 0 eight_half 0 rst eight_fb div45
+xeight_div45 vdd 0 eight_half eight_clk 0 rst eight_fb div45
 xeight_pfd vdd 0 eight_fb pfd_input
 cw_eight_fb eight_fb 0 10f $ route to the pfd
 cw_eight_half eight_half 0 4f $ route from div2 to div45
@@ -113,27 +113,20 @@ meas tran pre_last when v(pre_out)=half fall=2
 let pre32_ratio_1g0 = (pre_last - pre_first)/(1*t10)
 
 * counted edge and fb delay
-* input edges are exact multiples of t10 after the first, so an output edge follows the last input edge
-* before it. the delay is taken in two legs, div2 and div45, each shorter than its own clock period.
+* input edges are exact multiples of t10 after the first, and fb follows its counted edge by less than
+* one input period, so the delay is the time from the last input edge before an fb edge.
 meas tran clock_first when v(ten_clk)=half rise=1
 meas tran reset_low when v(rst)=half fall=1
-meas tran half_first when v(ten_half)=half rise=1
-meas tran half_fifth when v(ten_half)=half rise=5
 meas tran fb_first when v(ten_fb)=half rise=1
 meas tran fb_third when v(ten_fb)=half rise=3
-let half_edge = floor((half_first - clock_first)/t10)
-let fifth_edge = floor((half_fifth - clock_first)/t10)
-let fb_periods = floor((fb_third - half_fifth)/(2*t10))
-let fb_delay_ps = 1e12*((half_fifth - clock_first - fifth_edge*t10) + (fb_third - half_fifth - fb_periods*2*t10))
+let fb_edge = floor((fb_third - clock_first)/t10)
+let fb_delay_ps = 1e12*(fb_third - clock_first - fb_edge*t10)
 let release_edge = ceil((reset_low - clock_first)/t10)
-let first_periods = floor((fb_first - half_first)/(2*t10))
-let fb_first_edges = half_edge + 2*first_periods - release_edge + 1
+let fb_first_edges = floor((fb_first - clock_first)/t10) - release_edge + 1
 meas tran eight_clock_first when v(eight_clk)=half rise=1
-meas tran eight_half_fifth when v(eight_half)=half rise=5
 meas tran eight_fb_third when v(eight_fb)=half rise=3
-let eight_fifth_edge = floor((eight_half_fifth - eight_clock_first)/t10)
-let eight_fb_periods = floor((eight_fb_third - eight_half_fifth)/(2*t10))
-let fb_delay_n8_ps = 1e12*((eight_half_fifth - eight_clock_first - eight_fifth_edge*t10) + (eight_fb_third - eight_half_fifth - eight_fb_periods*2*t10))
+let eight_fb_edge = floor((eight_fb_third - eight_clock_first)/t10)
+let fb_delay_n8_ps = 1e12*(eight_fb_third - eight_clock_first - eight_fb_edge*t10)
 
 * power at 1.0 GHz over whole output periods
 meas tran div_current avg i(vsupply_div) from=20n to=50n

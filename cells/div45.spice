@@ -1,4 +1,4 @@
-.subckt div45 vdd vss clk nsel rst out
+.subckt div45 vdd vss clk tap nsel rst out
 
 * counter state, reset to 000
 * count2 and count3 hold the complement of the johnson ring. the reset state 000 then lies in both
@@ -89,23 +89,44 @@ xp_decode_count1 decode count1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=
 xp_decode_count2 decode count2_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 cw_decode decode vss 1f $ wire estimate
 
-* retiming flop
-* decode is low for one clock period only, so qbar never holds a high level across an edge and out
-* never carries the dip that a tspc output stage shows in that case.
+* tap buffer, as div2's input buffer
+xn_tap1 tap_bar tap vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the ring's tap
+xp_tap1 tap_bar tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_tap2 tap_clock tap_bar vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xp_tap2 tap_clock tap_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
+cw_tap_bar tap_bar vss 0.5f $ wire estimate
+cw_tap_clock tap_clock vss 1f $ wire estimate
+
+* counted tap edge, low at the tap edge before it only
+* decode is low for the two tap periods that end on the counted edge, and clk is high in the first of
+* them, so select = decode or not clk is low for the one tap edge that precedes the counted one. Both
+* inputs change a div2 delay after a tap edge, which is the retime flop's hold margin.
+xn_decode_bar decode_bar decode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_decode_bar decode_bar decode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_select_decode select decode_bar select_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn_select_clock select_foot clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_select_decode select decode_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_select_clock select clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_decode_bar decode_bar vss 1f $ wire estimate
+cw_select select vss 1f $ wire estimate
+
+* retiming flop on the tap clock
+* fb rises one clock-to-output delay after the counted tap edge, so div2 and the counter leave the edge
+* path. select is low for one tap period only, so qbar never holds a high level across an edge.
 * retime, sized as count1
-xp_retime_hold_data retime_hold_stack decode vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_retime_hold_clock retime_hold clk retime_hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_retime_hold_data retime_hold decode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_retime_hold_data retime_hold_stack select vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_retime_hold_clock retime_hold tap_clock retime_hold_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_retime_hold_data retime_hold select vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_retime_precharge_reset retime_precharge_stack rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xp_retime_precharge_clock retime_precharge clk retime_precharge_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xp_retime_precharge_clock retime_precharge tap_clock retime_precharge_stack vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xn_retime_precharge_hold retime_precharge retime_hold retime_precharge_foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xn_retime_precharge_clock retime_precharge_foot clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn_retime_precharge_clock retime_precharge_foot tap_clock vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xn_retime_precharge_reset retime_precharge rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp_retime_qbar retime_qbar retime_precharge vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xn_retime_qbar_clock retime_qbar clk retime_qbar_foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+xn_retime_qbar_clock retime_qbar tap_clock retime_qbar_foot vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xn_retime_qbar_precharge retime_qbar_foot retime_precharge vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-xn_retime_q out retime_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the pfd input and its wire
-xp_retime_q out retime_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for equal edges
+xn_retime_q out retime_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice minimum: a sharper edge into the pfd, and half the mismatch of its timing
+xp_retime_q out retime_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet for equal edges
 cw_retime_hold retime_hold vss 0.5f $ wire estimate
 cw_retime_precharge retime_precharge vss 0.5f $ wire estimate
 cw_retime_qbar retime_qbar vss 0.5f $ wire estimate

@@ -189,8 +189,8 @@ cw_inj inj vss 4f $ wire estimate, 20 um
 
 * refd path
 * refd passes the same gates as the counted edge: a copy of the pulse nand and driver on the
-* switch's gate, a stand-in for the injected node, a ring tap, div2's input buffer and flip-flop, and
-* div45's retiming flip-flop with its output inverter. the flip-flops are reset while ref is low.
+* switch's gate, a stand-in for the injected node, a ring tap, div45's tap buffer and its retiming
+* flip-flop with the output inverter. the flip-flop is reset while ref is low.
 xcopy_na copy_b start copy_m1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xcopy_nb copy_m1 vdd copy_m2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xcopy_nc copy_m2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -208,22 +208,16 @@ xstand_p stand copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 cw_stand stand vss 2f $ wire estimate
 xcopy_tap stand counted vdd vss injpulse_tap
 cw_counted counted vss 10f $ wire estimate, as out_div
-xclock1_n clock_bar counted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as div2's input buffer
+xtap_load_n vss counted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div2's input buffer, the tap's second load
+xtap_load_p vdd counted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclock1_n clock_bar counted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as div45's tap buffer
 xclock1_p clock_bar counted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xclock2_n clock clock_bar vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 xclock2_p clock clock_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
 cw_clock_bar clock_bar vss 0.5f $ wire estimate
 cw_clock clock vss 1f $ wire estimate
-xhalf_flop clock ref_b half_qbar vdd vss injpulse_flop
-xhalf_hold_n vss half_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ div2's flip-flop feeds qbar back to its hold stage
-xhalf_hold_p vdd half_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xhalf_n half half_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as div2's output inverter
-xhalf_p half half_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xhalf_load_n vss half vss vss sky130_fd_pr__nfet_01v8 w=3.84 l=0.15 ad=1.1136 as=1.1136 pd=8.26 ps=8.26 $ clock gates of div45's other three flip-flops
-xhalf_load_p vdd half vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
-cw_half half vss 7f $ wire estimate, div2's output and the route to div45
-xretime_flop half ref_b retime_qbar vdd vss injpulse_flop
-xretime_n refd retime_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as div45's output inverter, so refd and fb have the same edge into the pfd
-xretime_p refd retime_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xretime_flop clock ref_b retime_qbar vdd vss injpulse_flop
+xretime_n refd retime_qbar vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as div45's output inverter, so refd and fb have the same edge into the pfd
+xretime_p refd retime_qbar vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_refd refd vss 1f $ wire estimate
 .ends injpulse

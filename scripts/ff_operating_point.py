@@ -25,15 +25,15 @@ def div45_deck(header, netlist, vdd, clock, reset):
     return [
         "div45 with a static clock", f".include {header}", f".include {netlist}",
         f"vvdd vdd 0 {vdd}", f"vnsel nsel 0 {vdd}", f"vrst rst 0 {vdd * reset}", f"vclk clk 0 {vdd * clock}",
-        "xdiv45 vdd 0 clk nsel rst fb div45",
+        "xdiv45 vdd 0 clk clk nsel rst fb div45",
     ]
 
 
 def ring_deck(header, netlist, vdd, reset):
     lines = loopdeck.ring_circuit("free-running ring", header, netlist, {}, vdd, 16, vdd / 2)
     if not reset:
-        lines = [line.replace("out_div en div2_out", "out_div low div2_out").replace("div2_out en en fb",
-                                                                                     "div2_out en low fb")
+        lines = [line.replace("out_div en div2_out", "out_div low div2_out").replace("div2_out out_div en en fb",
+                                                                                     "div2_out out_div en low fb")
                  for line in lines]
     return lines
 

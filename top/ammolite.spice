@@ -13,7 +13,7 @@ xring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div o
 
 * feedback divider
 xdiv2 vdd vss out_div div_rst div2_out div2
-xdiv45 vdd vss div2_out nsel div_rst fb div45
+xdiv45 vdd vss div2_out out_div nsel div_rst fb div45
 
 * tracking loop
 xpfd vdd vss refd fb up upb dn dnb pfd

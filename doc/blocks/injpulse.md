@@ -34,7 +34,7 @@ The NAND's output switches the driver. During the pulse a 12 um pfet connects in
 
 ## refd path
 
-refd follows the counted edge through copies of its gates: the pulse NAND and driver (with the switch's gate and the inj route as load), an inverter that stands for the injected node's fall (a 0.84 um nfet on a 3 um x 3.5 um MIM, which follows the slower fall of the drawn node), a copy of the ring tap with the out_div wire, div2's input buffer, a TSPC flip-flop of the dividers' type with div2's output inverter and its load (the clock gates of div45 and the route), and a second such flip-flop with div45's minimum output inverter, whose load is the PFD input and its route as for fb. The flip-flops have their data inputs tied high and are reset while ref is low, so each rising reference edge makes one rising edge of refd. The stand-in's nfet and MIM set the remaining offset. Because refd is not gated by inj_en, the PFD has its reference edge with injection off, as the start-up sequence needs.
+refd follows the counted edge through copies of its gates: the pulse NAND and driver (with the switch's gate and the inj route as load), an inverter that stands for the injected node's fall (a 0.84 um nfet on a 3 um x 3.5 um MIM, which follows the slower fall of the drawn node), a copy of the ring tap with the out_div wire and the gates of div2's input buffer, a copy of div45's tap buffer, and a TSPC flip-flop of the dividers' type with div45's output inverter (0.84/1.68 um), whose load is the PFD input and its route as for fb. The flip-flop has its data input tied high and is reset while ref is low, so each rising reference edge makes one rising edge of refd. As in div45, where the retime flip-flop is clocked from the tap, div2 and the counter are not on the path. The stand-in's nfet and MIM set the remaining offset. Because refd is not gated by inj_en, the PFD has its reference edge with injection off, as the start-up sequence needs.
 
 The error that matters for the spur is delta t, refd's arrival less that of fb when the ring edge sits at the operating point of the phase response. From the block benches it is estimated as refd_delay_ps less the sum of inj_delay_ps (injpulse bench), the operating lateness (prc bench, measured from the injection instant to out_div) and fb_delay_ps (dividers bench, from the counted edge at div2's input to fb). The estimate leaves out the PFD and pump offset, which has its own 5 ps budget, and the corner bench measures the loop's own delta t.
 
