@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt_27c_1v80
 
-.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout flow figures-flow spine-wire figures-jitter jitter-check
+.PHONY: all setup test pytest signoff pending settle bench swaps datasheet pump-crossings clean corner-skew corner-start settle-slow ff-operating-point crossings layout extracted figures-layout flow figures-flow spine-wire figures-jitter jitter-check corner-mismatch-slow
 
 all:
 	$(PYTHON) -m compileall -q ammolite benches
@@ -82,6 +82,16 @@ corner-start:
 
 settle-slow: extracted
 	signoff sim signoff/ammolite.toml settle --corner ss_125c_1v71 --samples 0
+
+# the corner bench at ss_125c_1v71 with five mismatch samples beside the nominal run, outside CI (about 40 minutes
+# of CPU); JOBS runs that many samples at once
+JOBS ?= 2
+
+corner-mismatch-slow: extracted
+	mkdir -p build/sweeps
+	signoff sim signoff/ammolite.toml corner --corner ss_125c_1v71 --samples 5 -j $(JOBS) \
+		--out build/sweeps/corner_mismatch_slow > build/sweeps/corner_mismatch_slow.log 2>&1; \
+		status=$$?; cat build/sweeps/corner_mismatch_slow.log; exit $$status
 
 ff-operating-point:
 	$(PYTHON) scripts/ff_operating_point.py $(HEADER) $(NETLIST) build/sweeps/operating_point
