@@ -69,7 +69,7 @@ fb_delay_ps is taken from the last input edge before the fb edge, because fb fol
 
 ## Results
 
-Schematic with junction areas and wire estimates, deck bench dividers, one run at each corner (`signoff sim signoff/ammolite.toml dividers --corner NAME --samples 0 -j 1`, cells of the commit that retimed fb from the tap). fb_delay_ps was 427.9, 550.5 and 344.3 ps when div45's retime flip-flop was clocked by div2's output.
+Schematic with junction areas and wire estimates, deck bench dividers, one run at each corner (`signoff sim signoff/ammolite.toml dividers --corner NAME --samples 0 -j 1`, cells of commit 6379b14). fb_delay_ps was 427.9, 550.5 and 344.3 ps when div45's retime flip-flop was clocked by div2's output.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | limit |
 |---|---|---|---|---|

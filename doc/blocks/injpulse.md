@@ -112,6 +112,22 @@ The table above is of the schematic ring and the first generator. On the drawn r
 
 The delta t estimate takes fb_delay_ps from the dividers bench's table. The quarter replica gives nearly the same width at every corner, where the first one made the slow corner the widest, and beta rises with the width by about 2.4 per unit of the period at tt and ff and 3.4 at ss. So the slope at N = 8 at ff_m40c_1v89 lies just above its window while that at N = 10 at ss_125c_1v71 lies near its lower end, and no common change of the width serves both. The delta t estimate, -123 ps at tt with the first stand-in on the drawn ring, now lies between -46 and +32 ps, outside the paths' 10 ps.
 
+### Retimed fb and refd
+
+With fb retimed on the tap clock and refd through one flip-flop of the same type (cells of commit 6379b14), the injpulse bench (`signoff sim signoff/ammolite.toml injpulse --corner NAME --samples 0 -j 1`) read, against the cells of commit d74ce2f in the same runs:
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| refd_delay_ps, retimed / before | 770.2 / 987.9 | 1046.8 / 1320.5 | 586.6 / 763.8 |
+| inj_delay_ps, retimed / before | 297.3 / 302.3 | 397.2 / 403.9 | 229.1 / 233.1 |
+| fb_delay_ps (dividers bench), retimed / before | 219.5 / 427.9 | 290.6 / 550.5 | 173.4 / 344.3 |
+| change of the delta t estimate (ps) | -4.3 | -7.1 | -2.3 |
+| width_over_t, N = 10 / 8 | 0.311 / 0.329 | 0.296 / 0.329 | 0.306 / 0.318 |
+| injpulse_power_uw, N = 10 / 8, retimed | 152.7 / 176.0 | 130.1 / 150.4 | 176.6 / 202.6 |
+| injpulse CPU (s), retimed | 73 | 66 | 75 |
+
+The before column of fb_delay_ps is the dividers table of that commit, not rerun. refd loses 218 to 274 ps and fb 171 to 260 ps, and inj moves 4 to 7 ps earlier because ref_b resets one flip-flop in place of two. The delta t estimate moves by -4.3 ps at tt and by 2.8 ps less and 2.0 ps more at ss and ff, so the spread over the corners narrows by about 5 ps. The rest of the spread comes from the stand-in for the injected node, which the retiming does not touch. The corner bench at tt_27c_1v80 on these cells read delta t +0.44 ps at N = 10 (+2.0 ps in the CI run of commit 3f7294f) and -4.92 ps at N = 8 (`signoff sim signoff/ammolite.toml corner --corner tt_27c_1v80 --samples 0 -j 1`, spur -42.1 and -38.3 dBc, 873 s of CPU for both N).
+
 ## Crossings
 
 The injpulse and prc benches were run once, outside CI, at the crossings of the specification's ranges, with `signoff sim signoff/ammolite.toml BENCH --corner ss_125c_1v71 --at temp=-40` (ss devices cold) and `--corner ff_m40c_1v89 --at temp=125 --at vdd=1.71` (ff devices hot at the low supply), on the cells committed with this document.

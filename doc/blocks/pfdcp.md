@@ -103,26 +103,26 @@ The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources at 10
 
 ## Results
 
-Schematic with junction areas and wire estimates, from the pfdcp runs of `make pump-crossings` on the cells of commit 145a4bb (signoff sim, one run a corner, 49 to 62 s of CPU a run on one thread).
+Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` on the pfd and cp of commit 0696d45 (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd and cp of commit 145a4bb follow in parentheses where they moved.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | lpf_r_kohm, lpf_c1_pf, lpf_c2_pf | 17.6, 202, 7.6 | 21.1, 227, 8.5 | 14.7, 179, 6.7 |
 | icp_up_ua, icp_dn_ua | 4.97, 4.93 | 5.25, 5.24 | 4.99, 4.93 |
-| cp_mismatch_pct | 0.76 | 0.60 | 1.21 |
-| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.089, -0.034, -0.006, 0.025, 0.056, 0.086, 0.145 | -0.098, -0.037, -0.005, 0.027, 0.060, 0.093, 0.160 | -0.101, -0.051, -0.024, 0.006, 0.035, 0.069, 0.121 |
-| reset_width_ps | 125.7 | 147.7 | 102.3 |
-| up_skew_ps, dn_skew_ps | 7.5, 10 | 10, 10 | 7.5, 7.5 |
-| charge_gain_fc_per_ps | 0.00603 | 0.00651 | 0.00599 |
+| cp_mismatch_pct | 0.79 (0.76) | 0.87 (0.60) | 1.22 (1.21) |
+| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.107, -0.054, -0.024, 0.006, 0.037, 0.067, 0.124 | -0.138, -0.079, -0.048, -0.017, 0.015, 0.046, 0.109 | -0.102, -0.054, -0.028, 0.002, 0.033, 0.063, 0.118 |
+| reset_width_ps | 124.5 (125.7) | 146.4 (147.7) | 101.4 (102.3) |
+| up_skew_ps, dn_skew_ps | 7.5, 10 | 10, 12.5 | 2.5, 7.5 |
+| charge_gain_fc_per_ps | 0.00603 (0.00603) | 0.00628 (0.00651) | 0.00584 (0.00599) |
 | charge_monotonic | 1 | 1 | 1 |
-| cp_offset_ps | -4.02 | -4.16 | -1.00 |
-| leak_ftl_off_na | -3.3 | -1.5 | -6.9 |
-| pfdcp_power_uw | 187 | 181 | 200 |
+| cp_offset_ps | -1.02 (-4.02) | 2.67 (-4.16) | -0.33 (-1.00) |
+| leak_ftl_off_na | -2.5 | -2.1 | -4.7 |
+| pfdcp_power_uw | 188 | 182 | 201 |
 | preset_v | 0.899 | 0.854 | 0.945 |
 
-The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners. The charge gain is 1.21, 1.24 and 1.20 times the pump current. Every corner balances with fb 1.0 to 4.2 ps early, which the pump's switching charge and the up and dn paths' skew set, and this adds to the loop's timing error.
+The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners, with 1.4 ps to spare at ff_m40c_1v89 and 3.6 ps at ss_125c_1v71. The charge gain is 1.21, 1.20 and 1.17 times the pump current, within 3.5 % of its value before the steering switches changed. Every corner balances within 2.7 ps of alignment.
 
-Crossings of the specification's ranges (same runs):
+Crossings of the specification's ranges, from the runs of `make pump-crossings` on the pfd and cp of commit 145a4bb, before the steering switches changed (not rerun):
 
 | figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
 |---|---|---|---|---|
@@ -135,13 +135,14 @@ Crossings of the specification's ranges (same runs):
 
 The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment.
 
-Mismatch, 8 samples at tt_27c_1v80 (signoff sim with --samples 8, cells of commit 145a4bb, 471 s of CPU for the nominal run and the eight samples):
+Mismatch, 8 samples at tt_27c_1v80 (`signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 1`, pfd and cp of commit 0696d45, 490 s of CPU for the nominal run and the eight samples), with the figures of commit 145a4bb below them:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| cp_offset_ps | -19.69 | 3.43 | 4.62 | 4.18 | -6.40 | -15.45 | -7.13 | -3.89 |
-| reset_width_ps | 122.7 | 126.2 | 127.3 | 107.6 | 114.6 | 131.6 | 118.8 | 119.5 |
+| cp_offset_ps | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
+| reset_width_ps | 129.2 | 123.8 | 126.2 | 106.7 | 119.2 | 134.9 | 121.2 | 117.3 |
+| cp_offset_ps, commit 145a4bb | -19.69 | 3.43 | 4.62 | 4.18 | -6.40 | -15.45 | -7.13 | -3.89 |
 
-The offsets spread with a standard deviation of 9.1 ps, and four samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.052 fC, while the up and down mirrors account for about 1 ps; the rest is the steering node's charge (see the note on the steering node). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. The overlap spreads with a standard deviation of 7.7 ps (107.6 to 131.6 ps), against 121 to 135 ps with the previous 25 um resistor and six-stage lag chain, because the shorter resistor matches worse and the overlap is now the resistor's delay alone. The samples draw other values than those of the previous cell, so the two sets of offsets are not compared sample by sample.
+The offsets spread with a standard deviation of 5.85 ps (9.1 ps before), and three samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.035 fC (0.052 fC before). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. By the device-by-device estimate of the note on the offset's sources, the PFD's start path (the qi inverter, the lag chain and the clock input of x2) now holds about 3.1 ps of the spread, the bench drivers 1.9 ps, the steering pairs 1.6 ps, and the mirrors and the dump buffer 1.1 ps. The overlap spreads with a standard deviation of 8.5 ps (106.7 to 134.9 ps).
 
 Under mismatch the two static pumps draw their currents from two separate bias blocks, so cp_mismatch_pct in the samples also holds the mismatch between bias blocks. The row holds only the named corners' runs.
