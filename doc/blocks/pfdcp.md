@@ -122,7 +122,7 @@ Schematic with junction areas and wire estimates, from `signoff sim signoff/ammo
 
 The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners, with 1.4 ps to spare at ff_m40c_1v89 and 3.6 ps at ss_125c_1v71. The charge gain is 1.21, 1.20 and 1.17 times the pump current, within 3.5 % of its value before the steering switches changed. Every corner balances within 2.7 ps of alignment.
 
-Crossings of the specification's ranges, from the runs of `make pump-crossings` on the pfd and cp of commit 145a4bb, before the steering switches changed (not rerun):
+Crossings of the specification's ranges, from the runs of `make pump-crossings` on the pfd and cp of commit 145a4bb, before the steering switches changed. Two of them were rerun on commit 0696d45 (see the note on the offset's sources): with ss devices, 125 C and low R and C the charge gain fell to 0.0116 fC/ps and the linear estimate to 0.974 MHz, and the reset widths read 104.3 and 131.4 ps.
 
 | figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
 |---|---|---|---|---|

@@ -27,6 +27,10 @@ The sum in quadrature is 7.4 ps against the 9.1 ps of eight samples. The dump bu
 
 The estimate with these changes is 1.4 ps for the up pair, 0.8 ps for the down pair and 1.9 ps for the drivers, and 4.1 ps in all, of which the PFD's start path is 3.1 ps. That path is the reset loop's lag chain, whose sizes hold the reset width inside 100 to 150 ps with about 2 ps to spare at ss_125c_1v71 and ff_m40c_1v89, and it was left as it is.
 
+## Effect at the crossings
+
+Two crossings were run once with the new cells (`signoff sim build/pump_crossings/crossings.toml pfdcp --corner NAME --samples 0 -j 1`, 45 and 53 s of CPU). With ss devices, 125 C and low resistors and capacitors the charge gain is 0.0116 fC/ps, 1.48 times the 7.86 uA pump current, against 0.0170 fC/ps before, and `scripts/pump_loop.py` on that run gives 0.974 MHz at N = 8 and 180 MHz/V against 1.406 MHz. The reset width there is 104.3 ps (105.9 ps before) and the offset +3.7 ps. With ff devices, -40 C and high resistors and capacitors the reset width is 131.4 ps (132.3 ps) and the offset +1.8 ps. The other two crossings were not rerun.
+
 ## Runs
 
 Bench figures with these cells are in doc/blocks/pfdcp.md.
