@@ -9,34 +9,63 @@ cw_top top vss 1f $ wire estimate
 cw_bottom bottom vss 1f $ wire estimate
 .ends
 
-* ring_bank at a quarter scale: units of 2 um x 1 um, switches a quarter wide but no narrower than 0.42 um
+* ring_bank at a quarter of its capacitance, not of its devices. bits 5 to 3 are two, one and a half of
+* the ring's units, each with the ring unit's own switch and keeper. bits 2 to 0 would need mims below the
+* kit's smallest, so each hangs its switched mim behind a 2 um x 2 um mim from the node. the middle plate
+* is held at vdd - vt and its switched plates are lifted like the ring's bit 0, so none swings below ground.
 .subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
-* bit 0
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1
-xdivider0 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=3 m=3
-xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bit 5
+xcap5_0 node plate5_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xswitch5_0 plate5_0 bit5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper5_0 plate5_0 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node5_0 node plate5_0 1.85f $ wire estimates, as a drawn unit
+cw_plate5_0 plate5_0 vss 1.4f
+xcap5_1 node plate5_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xswitch5_1 plate5_1 bit5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper5_1 plate5_1 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node5_1 node plate5_1 1.85f
+cw_plate5_1 plate5_1 vss 1.4f
 
-* bit 1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=2 m=2
-xdivider1 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=6 m=6
-xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* bits 2 to 5
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=1
-xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeeper2 plate2 bit2_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=2 m=2
-xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=4 m=4
+* bit 4
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
 xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap5 node plate5 sky130_fd_pr__cap_mim_m3_1 w=2 l=1 mult=8 m=8
-xswitch5 plate5 bit5 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xkeeper5 plate5 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node4 node plate4 1.85f
+cw_plate4 plate4 vss 1.5f
+
+* bit 3
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node3 node plate3 1.23f
+cw_plate3 plate3 vss 1.1f
+
+* bit 2
+xcap2 node middle2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xhold2 vdd vdd middle2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xseries2 middle2 plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.5
+xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper2 vdd bit2_n plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node2 node middle2 1.2f
+cw_middle2 middle2 vss 1.2f
+cw_plate2 plate2 vss 1.5f
+
+* bits 1 and 0
+* both switched mims share one middle plate. bit 0 weighs less with bit 1 on, but every step stays positive.
+xcap01 node middle01 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xhold01 vdd vdd middle01 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdivider01 middle01 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xseries1 middle01 plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6
+xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xseries0 middle01 plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_node01 node middle01 1.2f
+cw_middle01 middle01 vss 1.2f
+cw_plate1 plate1 vss 1.2f
+cw_plate0 plate0 vss 1.2f
 .ends
 
 .subckt injpulse_tap in out vdd vss
@@ -141,8 +170,7 @@ xhold_d bias_d vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult=2 m=2
 * replica stages
 xreplica1 ref_drive replica_1 vdd vss bias_p bias_n injpulse_stage
 xreplica2 replica_1 replica_2 vdd vss bias_p bias_n injpulse_stage
-xnext_p vdd replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gates of a quarter stage as the next stage's load
-xnext_n vss replica_2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xreplica3 replica_2 replica_3 vdd vss bias_p bias_n injpulse_stage $ the next stage's load, switching as in the ring
 
 * replica nodes, loaded as quarter ring nodes
 xbank1 replica_1 vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n injpulse_bank
@@ -153,18 +181,23 @@ xtap1_n tap_1 replica_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 
 xtap1_p tap_1 replica_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
 xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_replica_1 replica_1 vss 6f $ wire estimate, below a quarter of a drawn node's 105 fF, sets the width
-cw_replica_2 replica_2 vss 6f $ wire estimate
+cw_replica_1 replica_1 vss 6f $ wire estimate, which makes each node a quarter of a drawn ring node
+cw_replica_2 replica_2 vss 3.5f $ wire estimate, less the n = 8 cell's when off
 cw_tap_1 tap_1 vss 1f $ wire estimate
 cw_late_b late_b vss 1f $ wire estimate
 
 * width extension for n = 8
-* one more small mim on the second replica node, switched as a band bit, widens the n = 8 pulse
+* a switched mim behind a 2 um x 2 um mim on the second replica node, built as bank bit 2, widens the n = 8 pulse
 xselect_n nsel_b nsel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xselect_p nsel_b nsel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xextend_cap replica_2 extend_plate sky130_fd_pr__cap_mim_m3_1 w=1 l=0.5
+xextend_cap replica_2 extend_middle sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xextend_hold vdd vdd extend_middle vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xextend_series extend_middle extend_plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xextend_switch extend_plate nsel_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xextend_keeper extend_plate nsel replica_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xextend_keeper vdd nsel extend_plate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cw_extend_node replica_2 extend_middle 1.2f $ wire estimate
+cw_extend_middle extend_middle vss 1.2f $ wire estimate
+cw_extend_plate extend_plate vss 1.2f $ wire estimate
 cw_nsel_b nsel_b vss 1f $ wire estimate
 
 * pulse nand

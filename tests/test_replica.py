@@ -1,15 +1,23 @@
+import json
 import re
+import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-CELLS = Path(__file__).resolve().parent.parent / "cells"
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
+import replica_caps  # noqa: E402
+from injpulse import BenchError, end_bands  # noqa: E402
 
 # replica subcircuit in injpulse, ring subcircuit it copies, and whether the copy is at a quarter scale.
-# the replica stages and bank are, so that a replica node takes a quarter of a ring node's charge at the
-# same delay, which keeps the generator's power within its budget.
-COPIES = [("injpulse_stage", "ring_stage", True), ("injpulse_bank", "ring_bank", True),
-          ("injpulse_tap", "ring_tap", False)]
+# the replica stages are copied device for device, so that a replica node takes a quarter of a ring node's
+# charge at the same delay. the bank copy is a quarter in capacitance, checked against the drawn ring below.
+COPIES = [("injpulse_stage", "ring_stage", True), ("injpulse_tap", "ring_tap", False)]
+RING_NODE = json.loads((Path(__file__).resolve().parent / "cases" / "ring_node_caps.json").read_text())
 COMPARED = ("w", "l", "nf", "ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -221,8 +229,8 @@ def test_a_swapped_node_is_caught():
 
 
 def test_a_wrong_multiplicity_is_caught():
-    original, copy = pair("injpulse_bank", "ring_bank")
-    assert any("mult" in line for line in differences(quarter(original), copy, {"xcap5": 2}))
+    original, copy = pair("injpulse_stage", "ring_stage")
+    assert any("mult" in line for line in differences(quarter(original), copy, {"xn": 2}))
 
 
 def test_a_full_size_copy_is_caught():
@@ -233,11 +241,96 @@ def test_a_full_size_copy_is_caught():
 
 def test_a_dropped_device_is_caught():
     text = (CELLS / "injpulse.spice").read_text()
-    bank = text[text.index(".subckt injpulse_bank"):]
-    line = next(row for row in bank.splitlines() if row.startswith("xkeeper5 "))
-    original, copy = pair("injpulse_bank", "ring_bank", text.replace(line + "\n", "", 1))
-    assert differences(quarter(original), copy) == ["xkeeper5: present in one subcircuit only"]
+    stage = text[text.index(".subckt injpulse_stage"):]
+    line = next(row for row in stage.splitlines() if row.startswith("xn "))
+    original, copy = pair("injpulse_stage", "ring_stage", text.replace(line + "\n", "", 1))
+    assert differences(quarter(original), copy) == ["xn: present in one subcircuit only"]
 
+
+# replica node against a quarter of the drawn ring node
+def replica_node(text, node, nsel):
+    gates = RING_NODE["replica_gates_ff"][node] * 1e-15
+    return [value + gates for value in replica_caps.replica_codes(text, node, nsel)]
+
+
+def quarter_ring():
+    fixed, weights = RING_NODE["code0_ff"], RING_NODE["bit_weights_ff"]
+    return [(fixed + sum(w for k, w in enumerate(weights) if code >> k & 1)) * 0.25e-15 for code in range(64)]
+
+
+@pytest.mark.parametrize("node", replica_caps.REPLICA_NODES)
+def test_replica_node_is_a_quarter_of_the_ring_node(node):
+    replica = replica_node((CELLS / "injpulse.spice").read_text(), node, nsel=1)
+    ratios = np.array(replica) / np.array(quarter_ring())
+    assert list(ratios[[0, 32, 63]]) == pytest.approx([1, 1, 1], abs=0.03)
+    assert np.all(np.abs(ratios - 1) < 0.05)
+    assert np.all(np.diff(replica) > 0)
+
+
+def test_a_doubled_bank_unit_is_caught():
+    text = (CELLS / "injpulse.spice").read_text()
+    changed = text.replace("xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4", "xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=8", 1)
+    assert changed != text
+    ratios = np.array(replica_node(changed, "replica_1", 1)) / np.array(quarter_ring())
+    assert ratios[63] > 1.1 and ratios[0] == pytest.approx(np.array(replica_node(text, "replica_1", 1))[0] / quarter_ring()[0], abs=0.01)
+
+
+def test_series_capacitors_known_answer():
+    pairs = {("a", "m"): 3e-15, ("m", "vss"): 6e-15, ("a", "vss"): 1e-15}
+    assert replica_caps.node_capacitance(pairs, "a") == pytest.approx(3e-15)
+    assert replica_caps.node_capacitance(pairs, "a", grounded={"m"}) == pytest.approx(4e-15)
+
+
+def test_a_switched_plate_follows_its_bit():
+    text = (".subckt injpulse\nxb r vdd vss b5 b4 b3 b2 b1 b0 b5n b4n b3n b2n b1n b0n injpulse_bank\n.ends\n"
+            ".subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n\n"
+            "xcap node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=4\n"
+            "xswitch plate bit5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15\n"
+            "cw_plate plate vss 2f\n.ends\n")
+    devices = replica_caps.flatten(text)
+    pairs, plates = replica_caps.network(devices, "r")
+    mim = 2e-15 * 8 + 0.19e-15 * 12
+    stray = 2e-15 + 0.84 * replica_caps.DEVICE_PER_UM
+    assert plates == {"xb_plate"}
+    assert replica_caps.switched(devices, plates, {"b5"}) == {"xb_plate"}
+    assert replica_caps.switched(devices, plates, {"b4"}) == set()
+    off = replica_caps.node_capacitance(pairs, "r")
+    on = replica_caps.node_capacitance(pairs, "r", {"xb_plate"})
+    assert on == pytest.approx(mim) and off == pytest.approx(mim * stray / (mim + stray))
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt injpulse_bank node vss\nxcap node plate sky130_fd_pr__cap_mim_m3_1 w=2\n.ends\n",
+    ".subckt injpulse_bank node vss\ncw node plate 2q\n.ends\n",
+    ".subckt injpulse_bank node vss\nxcap node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n",
+])
+def test_a_garbled_bank_fails(text):
+    with pytest.raises((replica_caps.ReplicaError, replica_caps.bank_caps.BankError)):
+        devices = replica_caps.subcircuit(text, "injpulse_bank")[1]
+        replica_caps.node_capacitance(replica_caps.network(devices, "node")[0], "node")
+
+
+# end bands of the injpulse bench
+def table(first, last):
+    return {code: float(first + (last - first) * code / 63) for code in range(64)}
+
+
+def test_end_bands_known_answer():
+    measured = table(2.0e9, 0.6e9)
+    codes = [c for c in measured if 0.96e9 <= measured[c] <= 1.04e9]
+    assert end_bands(measured, 1.0e9) == (min(codes), max(codes))
+    assert end_bands(measured, 1.0e9)[0] < end_bands(measured, 1.0e9)[1]
+
+
+def test_end_bands_at_the_ends_of_the_bank():
+    assert end_bands(table(1.02e9, 0.5e9), 1.0e9)[0] == 0
+    assert end_bands(table(2.0e9, 0.97e9), 1.0e9)[1] == 63
+
+
+@pytest.mark.parametrize("measured", [{}, {0: 2e9, 63: float("nan")}, {0: 2e9, 40: 1e9}, {0: 2.0e9, 1: 1.9e9, 63: 0.6e9}])
+def test_end_bands_of_garbled_input_fail(measured):
+    with pytest.raises(BenchError):
+        end_bands(measured, 1.0e9)
 
 def test_a_missing_subcircuit_fails():
     with pytest.raises(NetlistError):
