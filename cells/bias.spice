@@ -29,19 +29,26 @@ xmp_ctat_ref ctat_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as
 xmn_vgs ctat_gate ctat_source vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, for a steep vgs
 xmn_follow ctat_drain ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr_ctat ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=120
-xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for the follower's headroom at ss_m40c_1v71
 
 * ring current, a share of each
-* the shares hold the ring's frequency at a fixed band between -40 c at 1.89 v and 125 c at 1.71 v.
-xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=4 ad=1.682 as=1.682 pd=12.18 ps=12.18
+* the shares hold the ring's frequency at a fixed band between -40 c at 1.89 v and 125 c at 1.71 v, with
+* the tuning tail's rise over temperature taken into account.
+xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.18 ps=10.18
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
-* ibias_cp is 2 core units, ibias_ring 5 and ibias_tune 1 units of the sum
+* ibias_cp is 2 core units and ibias_ring 10 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
-xmn_tune ibias_tune sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10
+
+* tuning tail, 2 core units
+* the tail follows the core current, which is relatively larger where the ring's gain d ln f / d ln i is
+* smallest (ss_125c_1v71), so the fine range spreads less over the corners than at a fixed share.
+xmp_tune_reference tune_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xmn_tune_diode tune_gate tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2 $ weak inversion, for a low vdsat of the tail
+xmn_tune ibias_tune tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2
 
 * preset divider, 2 x 50 kohm
 * 18 uA through 100 kohm, 25 kohm seen from vpreset, which sets how fast the loop filter presets.
@@ -71,4 +78,5 @@ cw_ibias_cp ibias_cp vss 4f
 cw_ibias_ring ibias_ring vss 4f
 cw_ibias_tune ibias_tune vss 4f
 cw_ctat_gate ctat_gate vss 4f
+cw_tune_gate tune_gate vss 4f
 .ends

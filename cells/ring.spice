@@ -1,8 +1,8 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=20 ad=21.75 as=23.93 pd=155.8 ps=171.4 $ 100x its diode, sets the rising edge
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ three times the first cut, so that it drops little at the starving current
-xn out in bottom vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ three times the first cut
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 100x its diode, sets the falling edge
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=14 ad=15.22 as=17.4 pd=109.1 ps=124.6 $ 50x its diode, short so that the gate load keeps the line above 15 MHz
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice the old inverter, less gate load on the node than three times
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ twice the old inverter
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 50x its diode, sets the falling edge
 .ends
 
 * Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 4 um) with switches scaled alike. Their off
@@ -55,25 +55,30 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 .subckt ring vdd vss vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 
 * starving bias
-xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ring current and tuning current, 22.5 uA at the preset
-xfilter ibias_ring vbp vss sky130_fd_pr__res_high_po w=0.35 l=4 $ keeps the edges kick off the diode node
-xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1:1, so both edges carry the same current
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same ratio as the pfet line
-
-* decoupling
-xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 mult=6 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.3 pF holds vbp through the edges
-xdecapn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 mult=6 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.3 pF holds vbn
+* vbp and vbn are held by the starving devices' own gates, about 1 pf and 0.4 pf. the tuning current
+* passes through both lines, and a decoupling capacitor there put a pole of about 3 mhz into the path
+* from vctrl to the frequency, close to the loop's crossover.
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ ring current less the preset side's tuning current, about 49 uA at the preset
+xfilter ibias_ring vbp vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ keeps the edges' kick off the ibias_ring wire
+xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 1:1, so both edges carry the same current
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same ratio as the pfet line
 
 * tuning pair
-* the diode node sits near 0.4 v, below the source of a tuning nfet at the top of the range, so the
-* preset side's current is returned into ibias_ring instead. the diode then carries ibias_ring less
-* the preset side's share of ibias_tune, which rises with vctrl.
-xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, so the pair steers over 0.5 to 1.3 V
-xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its current is taken off the ring current
-xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for flicker noise
-xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns the preset side current into ibias_ring
-xdegen source_tune ibias_tune vss sky130_fd_pr__res_high_po w=0.35 l=90 $ about 85 kohm, not finished steering at 0.5 or 1.3 V
-xdegenp source_preset ibias_tune vss sky130_fd_pr__res_high_po w=0.35 l=90
+* the vctrl side's drain goes to vdd and the preset side's current is taken off the ring current, because
+* the diode node sits too low for a drain. the resistor between the sources degenerates the pair without
+* standing in series with the tail sinks, which keeps them in saturation at vctrl 0.5 and 1.3 v.
+xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low threshold and wide, so the tail sinks keep their headroom
+xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=82 $ about 80 kohm, not finished steering at 0.5 or 1.3 V
+xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for the preset side's drain headroom at ss_m40c_1v71
+xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the preset side's current off the diode
+
+* tail, two sinks of half ibias_tune
+xtaildiode ibias_tune ibias_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailcopy tail_gate ibias_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtailreference tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ weak inversion, vdsat under 0.09 V
+xsinktune source_tune tail_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xsinkpreset source_preset tail_gate vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage
