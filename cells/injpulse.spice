@@ -1,10 +1,10 @@
 * the replica is the ring stage and its node at a quarter scale: a quarter of each device's fingers
 * and a quarter of the node's capacitance keep the ring stage's delay at a quarter of its power
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.5 nf=7 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ ring_stage, 7 of 28 fingers
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 of 4
-xn out in bottom vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 of 4
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 2 of 8
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.25 l=0.35 nf=3 ad=5.075 as=5.075 pd=36.16 ps=36.16 $ ring_stage, 3 of 12 fingers
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 of 8
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 8
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.35 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ 2 of 8
 cw_top top vss 1f $ wire estimate
 cw_bottom bottom vss 1f $ wire estimate
 .ends

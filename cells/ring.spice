@@ -1,5 +1,5 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=14 ad=15.22 as=17.4 pd=109.1 ps=124.6 $ 50x its diode, short so that the gate load keeps the line above 15 MHz
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=12 ad=15.23 as=17.76 pd=108.5 ps=126.6 $ 50x its diode, short so that the gate load keeps the line above 15 MHz
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice the old inverter, less gate load on the node than three times
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ twice the old inverter
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 50x its diode, sets the falling edge

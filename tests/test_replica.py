@@ -228,7 +228,7 @@ def test_a_wrong_multiplicity_is_caught():
 def test_a_full_size_copy_is_caught():
     original, copy = pair("injpulse_stage", "ring_stage")
     found = differences(original, copy)
-    assert "xn: w = 4.0 against 16.0" in found and "xstarvep: nf = 7.0 against 28.0" in found
+    assert "xn: w = 8.0 against 32.0" in found and "xstarvep: nf = 3.0 against 12.0" in found
 
 
 def test_a_dropped_device_is_caught():
