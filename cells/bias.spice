@@ -34,19 +34,19 @@ xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.
 * ring current, a share of each
 * the shares hold the ring's frequency at a fixed band between -40 c at 1.89 v and 125 c at 1.71 v, with
 * the tuning tail's rise over temperature taken into account.
-xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.6 l=4 ad=1.334 as=1.334 pd=10.18 ps=10.18
+xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=4 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.1 l=4 ad=1.479 as=1.479 pd=11.18 ps=11.18
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
-* ibias_cp is 2 core units and ibias_ring 10 units of the sum
+* ibias_cp is 2 core units and ibias_ring 14 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=14 m=14
 
-* tuning tail, 2 core units
+* tuning tail, 2.8 core units
 * the tail follows the core current, which is relatively larger where the ring's gain d ln f / d ln i is
 * smallest (ss_125c_1v71), so the fine range spreads less over the corners than at a fixed share.
-xmp_tune_reference tune_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+xmp_tune_reference tune_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.98 ps=23.98 mult=2 m=2
 xmn_tune_diode tune_gate tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2 $ weak inversion, for a low vdsat of the tail
 xmn_tune ibias_tune tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2
 

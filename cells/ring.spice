@@ -1,8 +1,8 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=12 ad=15.23 as=17.76 pd=108.5 ps=126.6 $ 50x its diode, short so that the gate load keeps the line above 15 MHz
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=12 ad=15.23 as=17.76 pd=108.5 ps=126.6 $ 36x its diode, short so that the gate load keeps the line above 15 MHz
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice the old inverter, less gate load on the node than three times
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ twice the old inverter
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 50x its diode, sets the falling edge
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 36x its diode, sets the falling edge
 .ends
 
 * Bits 2 to 5 are 1, 2, 4 and 8 unit MIMs (2 um x 4 um) with switches scaled alike. Their off
@@ -58,10 +58,10 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * vbp and vbn are held by the starving devices' own gates, about 1 pf and 0.4 pf. the tuning current
 * passes through both lines, and a decoupling capacitor there put a pole of about 3 mhz into the path
 * from vctrl to the frequency, close to the loop's crossover.
-xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ ring current less the preset side's tuning current, about 49 uA at the preset
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ ring current less the preset side's tuning current, about 68 uA at the preset
 xfilter ibias_ring vbp vss sky130_fd_pr__res_high_po w=0.35 l=0.5 $ keeps the edges' kick off the ibias_ring wire
-xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ 1:1, so both edges carry the same current
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ same ratio as the pfet line
+xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 1:1, so both edges carry the same current
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.35 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ same ratio as the pfet line
 
 * tuning pair
 * the vctrl side's drain goes to vdd and the preset side's current is taken off the ring current, because
@@ -69,7 +69,7 @@ xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.243
 * standing in series with the tail sinks, which keeps them in saturation at vctrl 0.5 and 1.3 v.
 xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low threshold and wide, so the tail sinks keep their headroom
 xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=82 $ about 80 kohm, not finished steering at 0.5 or 1.3 V
+xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=59 $ about 57 kohm, not finished steering at 0.5 or 1.3 V
 xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for the preset side's drain headroom at ss_m40c_1v71
 xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the preset side's current off the diode
 
