@@ -144,7 +144,7 @@ def parse(text, tag, fields):
 
 
 def circuit(env, condition, solver):
-    """The ring bench's circuit at a condition, with the bias block in place of its ideal 20 uA."""
+    """The ring bench's circuit at a condition, with the bias block in place of its ideal currents."""
     temperature, vdd = CONDITIONS[condition]
     lines = ring.circuit(dict(env, vdd=vdd), 0.0, solver)
     lines = [line for line in lines if line.split()[:2] not in (["itune", "ibias_tune"], ["vpreset", "vpreset"])]
@@ -184,7 +184,7 @@ class Bench:
     def operating_point(self, condition):
         control = ["op", "let vp = v(vpreset)", "let ib = i(vsense)", "echo drift_bias $&vp $&ib"]
         preset, current = parse(self.simulate(f"drift_op_{condition}", control, condition), "drift_bias", 2)
-        if not 5e-6 < current < 60e-6:
+        if not 5e-6 < current < 150e-6:
             raise BenchError(f"the bias block gives {current * 1e6:.2f} uA to the ring at {condition}")
         self.bias[condition] = (preset, current)
         return preset
