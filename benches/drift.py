@@ -184,7 +184,7 @@ class Bench:
     def operating_point(self, condition):
         control = ["op", "let vp = v(vpreset)", "let ib = i(vsense)", "echo drift_bias $&vp $&ib"]
         preset, current = parse(self.simulate(f"drift_op_{condition}", control, condition), "drift_bias", 2)
-        if not 5e-6 < current < 150e-6:
+        if not 5e-6 < current < 60e-6:
             raise BenchError(f"the bias block gives {current * 1e6:.2f} uA to the ring at {condition}")
         self.bias[condition] = (preset, current)
         return preset

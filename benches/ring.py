@@ -76,8 +76,8 @@ def circuit(env, cnode=0.0, solver="sparse", loads=()):
         "cnode3 ring3 0 {cnode}",
         f"vctrl vctrl 0 {VCTRL_PRESET}",
         f"vpreset vpreset 0 {vdd / 2:.4f}",
-        "ibias ibias_ring 0 76u",
-        "itune ibias_tune 0 16u",
+        "ibias ibias_ring 0 27u",
+        "itune ibias_tune 0 5.3u",
     ]
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
     lines += [

@@ -39,16 +39,14 @@ xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.1 l=4 ad=1
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
-* ibias_cp is 2 core units and ibias_ring 14 units of the sum
+* ibias_cp is 2 core units and ibias_ring 5 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=14 m=14
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
 
-* tuning tail, 2.8 core units
+* tuning tail, 1 core unit
 * the tail follows the core current, which is relatively larger where the ring's gain d ln f / d ln i is
 * smallest (ss_125c_1v71), so the fine range spreads less over the corners than at a fixed share.
-xmp_tune_reference tune_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=11.2 l=4 ad=3.248 as=3.248 pd=23.98 ps=23.98 mult=2 m=2
-xmn_tune_diode tune_gate tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2 $ weak inversion, for a low vdsat of the tail
-xmn_tune ibias_tune tune_gate vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=2 m=2
+xmn_tune ibias_tune gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * preset divider, 2 x 50 kohm
 * 18 uA through 100 kohm, 25 kohm seen from vpreset, which sets how fast the loop filter presets.
@@ -78,5 +76,4 @@ cw_ibias_cp ibias_cp vss 4f
 cw_ibias_ring ibias_ring vss 4f
 cw_ibias_tune ibias_tune vss 4f
 cw_ctat_gate ctat_gate vss 4f
-cw_tune_gate tune_gate vss 4f
 .ends

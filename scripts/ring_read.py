@@ -33,7 +33,7 @@ def deck(header, netlist, vdd, bias):
     if bias:
         # the bias block's sink current through a meter in place of the ideal sources
         lines = [line for line in lines if not line.startswith(("itune ", "vpreset "))]
-        index = lines.index("ibias ibias_ring 0 76u")
+        index = lines.index("ibias ibias_ring 0 27u")
         lines[index:index + 1] = [
             "xbias vring 0 vring ibias_cp ibias_block ibias_tune vpreset bias",
             "vcp_load vring ibias_cp 0.6",
