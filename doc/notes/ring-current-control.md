@@ -50,7 +50,6 @@ which leaves the range 1.32 times wider at the fast corner, against 1.8 at a fix
 
 Code 0 spreads 1.53:1 between ss_125c_1v71 and ff_m40c_1v89 (1.38:1 in the first cut), because the
 falling current, now set by its resistor, is 1.35 times larger at ff_m40c_1v89. Code 63 at
-ff_m40c_1v89 (888 MHz) then lies above 800 MHz. The power at tt_27c_1v80 is 3.86 mW, because every node
-carries about 240 fF at code 0 and the starving current must reach 1.0 GHz at ss_125c_1v71 with margin.
-d ln f / d ln I stays between 0.61 and 0.83, as the starving devices leave saturation near mid-rail at
-1.71 V.
+ff_m40c_1v89 (888 MHz) then lies above 800 MHz. The power at tt_27c_1v80 is 3.86 mW, set by the starving current that code 0 needs to
+reach 1.0 GHz at ss_125c_1v71 with margin. The node capacitance at code 0 was not measured in this round.
+d ln f / d ln I stays between 0.61 and 0.83. Its cause was not isolated in this round.

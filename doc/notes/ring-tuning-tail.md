@@ -13,8 +13,8 @@ and a fine range of 7.2 % at tt_27c_1v80 and 4.9 % at ss_125c_1v71.
 The resistor (xdegen) now sits between the two sources, and each source has its own sink of half the tail
 (xsinktune, xsinkpreset), copied inside the ring from ibias_tune through a wide reference in weak
 inversion (vdsat under 0.09 V). The resistor then carries only the difference current and stands in no
-sink's path to vss. The pair is 16 um wide at l = 0.5 um, which lowers its gate-source voltage by about
-0.1 V against 8/1 and so lifts both sources.
+sink's path to vss. The pair is 16 um wide at l = 0.5 um, to lower its gate-source voltage against 8/1
+and so lift both sources.
 
 | corner, vctrl | source_tune | vdsat of xsinktune | source_preset |
 |---|---|---|---|
@@ -24,6 +24,6 @@ sink's path to vss. The pair is 16 um wide at l = 0.5 um, which lowers its gate-
 | ss_m40c_1v71, 1.3 V | 0.618 V | 0.047 V | 0.346 V |
 
 The table is the operating point with the pair at 8/1 (scratch deck opz_H). At vctrl = 0.5 V the vctrl
-side's sink sits 17 mV (ss_125c_1v71) and 7 mV (ss_m40c_1v71) below its vdsat there. The wider pair of
-the committed ring raises both sources, and the steps between 0.5 and 0.6 V stay within about 20 % of the
-steps about the preset (table of doc/notes/ring-current-control.md).
+side's sink sits 17 mV (ss_125c_1v71) and 7 mV (ss_m40c_1v71) below its vdsat there. The operating point
+was not read again with the wider pair. The steps between 0.5 and 0.6 V are in the table of
+doc/notes/ring-current-control.md.
