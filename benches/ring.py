@@ -29,8 +29,8 @@ MARGIN_SLOWEST = 0.6
 STOPPED = -2          # frequency read for a ring with fewer than three edges after the skip
 GAIN_VCTRL = tuple(round(0.5 + 0.1 * step, 1) for step in range(9))
 CURRENT_STEP = 0.05
-IDEAL_BIAS = 20e-6
-IDEAL_TUNE = 5e-6
+IDEAL_BIAS = 27e-6
+IDEAL_TUNE = 5.3e-6
 RUNS_AT_ONCE = 2
 
 # every code in one transient a deck: bits 0 and 1 settle far slower than bits 2 to 5, so each deck

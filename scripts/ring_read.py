@@ -27,7 +27,7 @@ WINDOWS = ((3e-9, 10), (6e-9, 10), (9e-9, 10), (12e-9, 10), (15e-9, 10), (10e-9,
 
 
 def deck(header, netlist, vdd, bias):
-    """The ring bench's circuit, with the bias block's sink current through its meter or the ideal 20 uA."""
+    """The ring bench's circuit, with the bias block's sink current through its meter or the ideal currents."""
     env = {"header": header, "netlist": netlist, "vdd": vdd}
     lines = ring.circuit(env, solver="klu", bias="block" if bias else "ideal")
     return [line for line in lines if not line.startswith(".save")]
