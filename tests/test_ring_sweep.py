@@ -243,4 +243,12 @@ def test_bias_block_feeds_the_ring_through_its_meter_from_its_own_supply():
     assert supply and supply[0].split()[1:] == ["vbias_a", "0", "1.8"]
     assert meter and meter[0].split()[1:3] == ["ibias_ring_a", "bias_ring_a"]
     assert not any(" vdd" in line or "vring" in line for line in lines)
-    assert math.isclose(ring.IDEAL_BIAS, 20e-6)
+    block = [line for line in lines if line.startswith("xbias_a ")][0].split()
+    assert block[5:8] == ["ibias_tune_a", "vpreset_a", "bias"]
+
+
+def test_ideal_bias_sets_both_currents_and_the_preset():
+    lines = ring.ideal_bias(1.8, "_a")
+    assert any(line.split()[:3] == ["ibias_a", "ibias_ring_a", "0"] for line in lines)
+    assert any(line.split()[:3] == ["itune_a", "ibias_tune_a", "0"] for line in lines)
+    assert ["vpreset_a", "vpreset_a", "0", "0.9000"] in [line.split() for line in lines]
