@@ -244,7 +244,7 @@ def test_bias_block_feeds_the_ring_through_its_meter_from_its_own_supply():
     assert meter and meter[0].split()[1:3] == ["ibias_ring_a", "bias_ring_a"]
     assert not any(" vdd" in line or "vring" in line for line in lines)
     block = [line for line in lines if line.startswith("xbias_a ")][0].split()
-    assert block[5:8] == ["ibias_tune_a", "vpreset_a", "bias"]
+    assert block[6:9] == ["ibias_tune_a", "vpreset_a", "bias"]
 
 
 def test_ideal_bias_sets_both_currents_and_the_preset():
