@@ -406,3 +406,53 @@ Review of the plan's changes for the drawn ring
      - Both the band and its neighbour are counted over the long window; a long count of exactly 64 N keeps
        the band.
      - The logic bench's nearer-band cases at eight count phases each.
+
+Review of the rebuilt ring control
+----------------------------------
+
+Before the ring's current control and bank were rebuilt, the proposed circuit (both edges starved, a
+degenerated low-threshold nfet pair against vpreset with its tail from the bias block, a ring current that
+falls with temperature beside the beta multiplier's, and a bank of unit cells) was reviewed once more, against
+the specification and the plan alone. The reviewer ran DC sweeps of the tuning pair, its tail, the line diodes
+and sixty-fold starving copies at the named corners and at the slow cold crossing, and did not simulate a ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 24 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - Z1
+     - A tail of a quarter of the ring current gives 20 % of fine range even on a straight branch, 251 MHz/V on
+       average, and 364 and 423 MHz/V about 0.9 V at tt and ff; with 30 kohm of degeneration the first step at
+       ff is 3.2 MHz/V. A straight branch needs the tail within 0.093 to 0.143 of the ring current for 8 % and
+       at most 150 MHz/V.
+     - blocks ring_fine_gain and the step window
+     - The pair does not finish steering over 0.5 to 1.3 V: 170 kohm between its sources and a tail of one
+       unit of the beta multiplier's own current, whose share of the ring current rises at the slow hot corner
+       where the ring follows its current least.
+     - The ring bench's gain of every 0.1 V step in both target bands, fine range and gain about 0.9 V at every
+       corner; ``make crossings``.
+   * - Z2
+     - At ss_125c_1v71 and vctrl 0.5 V the tail node sits at 0.069 V against a saturation voltage of 0.18 V, so
+       the tail delivers 2.55 of 5 uA and the tuning current stops at 3.58 uA.
+     - blocks the fine range at ss
+     - Two tail sinks of half the tail, one at each source, in weak inversion (saturation voltage under
+       0.09 V), with the degeneration resistor between the sources and not in series with the sinks.
+     - As Z1, at both ends of the range.
+   * - Z3
+     - A tuning drain at vbp has 0.15 V too little headroom at vctrl 1.3 V at ss devices, -40 C and 1.71 V,
+       so the top steps read 92 and 28 MHz/V.
+     - blocks the step window at the crossing
+     - The vctrl side's drain goes to vdd, and the preset side's current is taken off the ring current through
+       a pfet diode and copy (8/1 um) into the diode at ibias_ring.
+     - The ring bench and ``make crossings`` at ss_m40c_1v71.
+   * - Z4
+     - A 0.3 um pfet copy at mid-rail carries 2 to 10 % less than the nfet line, so the edges are not equal.
+     - low
+     - vbp is set by its own pfet diode, fed from the nfet line through a 1 : 1 nfet copy, and every line
+       device is 0.35 um long.
+     - The ring bench's d ln f / d ln I at every corner.
