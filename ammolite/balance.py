@@ -462,7 +462,6 @@ def pump_currents(loop, vctrl):
             f"xbias_{name} vdd 0 on ibias_cp_{name} ibias_ring_{name} ibias_tune_{name} vpreset_{name} {bias}",
             f"vring_{name} vdd ibias_ring_{name} 1.3",
             f"vtune_{name} vdd ibias_tune_{name} 1.3",
-            f"vtune_{name} vdd ibias_tune_{name} 1.3",
             f"xcp_{name} vdd 0 {up} {upb} {down} {downb} ibias_cp_{name} on 0 vpreset_{name} vctrl_{name} cp",
             f"vhold_{name} vctrl_{name} 0 {vctrl:.6g}",
         ]
@@ -499,7 +498,6 @@ def pump_gain(loop, vctrl):
     lines += [
         f"xbias vdd 0 vdd ibias_cp ibias_ring ibias_tune vpreset {loop.views.get('bias', 'bias')}",
         "vring_load vdd ibias_ring 1.3",
-        "vtune_load vdd ibias_tune 1.3",
         "vtune_load vdd ibias_tune 1.3",
         f"xpfd vdd 0 refd fb up upb dn dnb {loop.views.get('pfd', 'pfd')}",
         f"xcp vdd 0 up upb dn dnb ibias_cp vdd 0 vpreset vctrl {loop.views.get('cp', 'cp')}",
