@@ -31,6 +31,62 @@ The estimate with these changes is 1.4 ps for the up pair, 0.8 ps for the down p
 
 Two crossings were run once with the new cells (`signoff sim build/pump_crossings/crossings.toml pfdcp --corner NAME --samples 0 -j 1`, 45 and 53 s of CPU). With ss devices, 125 C and low resistors and capacitors the charge gain is 0.0116 fC/ps, 1.48 times the 7.86 uA pump current, against 0.0170 fC/ps before, and `scripts/pump_loop.py` on that run gives 0.974 MHz at N = 8 and 180 MHz/V against 1.406 MHz. The reset width there is 104.3 ps (105.9 ps before) and the offset +3.7 ps. With ff devices, -40 C and high resistors and capacitors the reset width is 131.4 ps (132.3 ps) and the offset +1.8 ps. The other two crossings were not rerun.
 
+## The kit's threshold spread of short nfets
+
+The kit does not give sky130_fd_pr__nfet_01v8 the plain spread of its constant (3.356 mV um) over the square root of W L mult. That term is multiplied by three factors of length, width and area, (0.064/L + 0.992), (0.245/W + 0.965) and (0.056/(W L) + 0.999), which reach 2.6 for a 0.84/0.15 um device and 3.6 for a 0.5/0.15 um one. The pmos devices and both low-threshold types carry no such factors. The standard deviations are therefore 24.3 mV for a 0.84/0.15 um nfet and 44.2 mV for the 0.5/0.15 um first lag nfet, against 9.5 and 12.3 mV by the plain rule, and the start path's share was larger than the estimate above.
+
+## Second estimate on the cells of commit 0696d45
+
+The scratch deck was rebuilt with a series source on the gate of each device of the up channel's start and output path, of the steering pairs and of both bench drivers, set in turn to that device's standard deviation with the factors above. It runs three aligned cycles from the bench's bias block and reads the charge into vctrl in the last one, which agreed with the bench's charge at -10, 0 and +10 ps within 0.001 fC. Shares are divided by 0.00606 fC/ps.
+
+| device | sigma of threshold (mV) | share (ps) |
+|---|---|---|
+| xup_lag1_n, 0.5/0.15 um | 44.2 | 3.60 |
+| xup_lag3_n, 0.84/0.15 um | 24.3 | 1.34 |
+| xup_b1_p | 11.7 | 1.22 |
+| xup_g2_n1 (refd input of x2) | 11.2 | 1.14 |
+| xup_b2_n | 20.4 | 0.69 |
+| xup_lag2_p | 11.7 | 0.49 |
+| xup_tn, xup_g5_p3 | | 0.35, 0.31 |
+| steering pairs (up 0.89 and 1.10, down 1.21 and 0.77) | | 2.02 |
+| bench drivers (first-stage nfet 1.16 each, second-stage pfet 1.21 and 1.28) | | 2.41 |
+
+The up channel's start path holds 4.3 ps, so both channels hold about 6.1 ps, and the sum with the steering pairs and the drivers is 6.9 ps, against the 5.85 ps of the eight samples. The drivers' 2.4 ps belongs to the bench's copy of the div45 and refd output stages and cannot be reached from the PFD or the pump.
+
+## Attempt 1: long lag nfets and wider start-path devices
+
+Every change is made in both channels. The lag nfets are long, which takes their spread from 44.2 and 24.3 mV to about 4 and 7 mV. The other start-path devices are wider. Their delay was kept by the lengths of the lag nfets, chosen in the scratch deck for a reset width near the old 124.5 ps at tt.
+
+| device | before (W/L um) | after (W/L um) |
+|---|---|---|
+| xup_lag1_n, xdown_lag1_n | 0.5/0.15, 0.6/0.15 | 1.5/0.6, 1.95/0.6 |
+| lag3_n | 0.84/0.15 | 1.68/0.45 |
+| b1_p, lag2_p | 1.68/0.15 | 3.36/0.15 |
+| g2_n1 to g2_n3 | 2/0.15 | 3/0.15 |
+| b2_n, tn, tp | 1/0.15 | 2/0.15 |
+
+In the scratch deck the lag nfets 1.5/0.45 and 1.68/0.3 um gave a 161.6 ps overlap, 1.0/0.6 and 1.68/0.45 um gave 113.6 ps, 1.5/0.6 and 1.68/0.45 um gave 127.4 ps. The down lag nfet at 1.8 um read -2.7 ps at zero charge and at 1.95 um -1.6 ps.
+
+The pfdcp bench on these cells (commit 8645854, `signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 2`, 432 s of CPU) read the eight samples below. Sample 4 and sample 6 moved in, sample 1 did not, and two samples are still outside 5 ps (standard deviation 5.31 ps against 5.85 ps).
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| cp_offset_ps, commit 8645854 | -10.39 | -1.28 | 3.82 | 3.31 | -3.93 | 1.97 | 5.73 | -3.51 |
+| cp_offset_ps, commit 0696d45 | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
+
+The nominal runs of the same cells (`--samples 0`, 50 and 58 s of CPU at ss and ff) read as follows, with the values of commit 0696d45 in parentheses.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| reset_width_ps | 127.39 (124.54) | 148.06 (146.4) | 107.55 (101.4) |
+| charge_gain_fc_per_ps | 0.00608 (0.00603) | 0.00620 (0.00628) | 0.00590 (0.00584) |
+| cp_offset_ps | -1.01 (-1.02) | 8.51 (2.67) | -0.24 (-0.33) |
+| cp_mismatch_pct | 0.79 | 0.87 | 1.22 |
+
+The overlap gains 6 ps of margin at ff_m40c_1v89 and loses 1.7 ps at ss_125c_1v71, and the charge gain stays within 1.3 % at each corner. The nominal offset at ss_125c_1v71 grew from 2.7 to 8.5 ps, because the trim between the two channels is now a width step on a 0.6 um long device, whose current moves with the corner more than a short device's. That offset is not a row, but it adds to Delta t in the loop.
+
+To see what holds samples 1 and 7, the kit's threshold draws of each sample were read from an operating point of the bench's own netlist at seeds 1 to 8 and multiplied by the shares above. This was used as a diagnosis and not to choose sizes. The bench drivers alone give about -5.2 ps in sample 1 and the steering pairs about +2.7 ps in sample 7, so the drivers and the nominal -1.0 ps alone put sample 1 near -6.2 ps, outside the row unless another block's share happens to cancel it.
+
 ## Runs
 
 Bench figures with these cells are in doc/blocks/pfdcp.md.
