@@ -87,6 +87,17 @@ The overlap gains 6 ps of margin at ff_m40c_1v89 and loses 1.7 ps at ss_125c_1v7
 
 To see what holds samples 1 and 7, the kit's threshold draws of each sample were read from an operating point of the bench's own netlist at seeds 1 to 8 and multiplied by the shares above. This was used as a diagnosis and not to choose sizes. The bench drivers alone give about -5.2 ps in sample 1 and the steering pairs about +2.7 ps in sample 7, so the drivers and the nominal -1.0 ps alone put sample 1 near -6.2 ps, outside the row unless another block's share happens to cancel it.
 
+`make pump-crossings` on the same cells (commit 8645854, seven corners, CPU not timed, about 8 minutes) read the crossings below, with the values of commit 145a4bb or 0696d45 in parentheses where they were run.
+
+| figure | ss_m40c_1v71 | ff_125c_1v71 | ff_m40c_1v89_rc_high | ss_125c_1v71_rc_low |
+|---|---|---|---|---|
+| reset_width_ps | 171.46 (142.29) | 90.55 (114.76) | 138.0 (131.4) | 104.37 (104.3) |
+| charge_gain_fc_per_ps | 0.00409 | 0.00922 | 0.00380 | 0.0133 (0.0116) |
+| cp_offset_ps | 9.73 | 5.97 | 2.90 | 10.68 (3.7) |
+| bandwidth max (MHz) | 0.425 | 0.765 | 0.400 | 1.117 (0.974) |
+
+The overlap leaves 100 to 150 ps at two crossings where it was met before, and the linear estimate at ss_125c_1v71_rc_low is 1.117 MHz (N = 8, 180 MHz/V), over the 1.0 MHz limit again. The named corners read 0.561, 0.686 and 0.446 MHz with at least 56.6 degrees (ff_m40c_1v89, N = 10, 80 MHz/V). The long lag nfets no longer follow the short devices of the reset loop over temperature, so the lag stops cancelling the loop's gate delay, which is what holds the overlap to the resistor's corner. The attempt is therefore withdrawn and the cells are back at commit 0696d45. A next attempt should keep the lag chain at minimum length and widen its nfets with the pfets in proportion (2 to 3 times), so the chain's delay and corner behaviour stay those of short devices, and keep the down channel's trim as a width step on a short device.
+
 ## Runs
 
 Bench figures with these cells are in doc/blocks/pfdcp.md.
