@@ -5,6 +5,7 @@ xinv_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xinv_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmp_off gate_p en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmn_off gate_n enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmn_ctat_off ctat_gate enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pmos mirror, 1:1, 8/4 for matching
 xmp_left gate_n gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -23,25 +24,25 @@ xmn_wide gate_p gate_n source vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.3
 xr_source source vss vss sky130_fd_pr__res_high_po w=0.69 l=27.5
 
 * falling current, vgs over a resistor
-* xmn_vgs runs at the core current and xmn_follow holds its vgs across xr_ctat, so the current falls
+* xmn_vgs runs at half the core current and xmn_follow holds its vgs across xr_ctat, so the current falls
 * with the threshold as the core current rises with temperature.
-xmp_ctat_ref ctat_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp_ctat_ref ctat_gate gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a core unit
 xmn_vgs ctat_gate ctat_source vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, for a steep vgs
 xmn_follow ctat_drain ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr_ctat ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=120
+xr_ctat ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=360 $ long, for a follower current of about 2 uA
 xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for the follower's headroom at ss_m40c_1v71
 
 * ring current, a share of each
 * the shares hold the ring's frequency at a fixed band between -40 c at 1.89 v and 125 c at 1.71 v, with
 * the tuning tail's rise over temperature taken into account.
-xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=2.7 l=4 ad=0.783 as=0.783 pd=5.98 ps=5.98
-xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.1 l=4 ad=1.479 as=1.479 pd=11.18 ps=11.18
+xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.23 l=4 ad=0.357 as=0.357 pd=3.04 ps=3.04
+xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.15 l=4 ad=2.074 as=2.074 pd=15.3 ps=15.3
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
-* ibias_cp is 2 core units and ibias_ring 5 units of the sum
+* ibias_cp is 2 core units and ibias_ring 10 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10
 
 * tuning tail, 1 core unit
 * the tail follows the core current, which is relatively larger where the ring's gain d ln f / d ln i is
