@@ -1,8 +1,8 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=168 l=0.5 nf=28 ad=24.36 as=26.1 pd=176.12 ps=188.7 $ 20x its diode, wide for band 0 at ss_125c_1v71, l=0.5 for flicker
-xp out in top vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ doubled, which lifts band 0 at ss_125c_1v71 more than band 63 at ff_m40c_1v89
-xn out in bottom vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ 20x its diode
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=20 ad=21.75 as=23.93 pd=155.8 ps=171.4 $ 100x its diode, sets the rising edge
+xp out in top vdd sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1 $ three times the first cut, so that it drops little at the starving current
+xn out in bottom vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ three times the first cut
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ 100x its diode, sets the falling edge
 .ends
 
 * Every unit is a 2 um x 4 um MIM from the node to its own plate, with its own switch and keeper
@@ -66,21 +66,28 @@ xn3 out stage2 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872
 xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 .ends
 
-.subckt ring vdd vss vctrl ibias_ring band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
+.subckt ring vdd vss vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3
 
 * starving bias
-* The tuning current is split between the diode at ibias_ring, which feeds both starving lines, and
-* vbp, which feeds the pfet line alone. The ring follows the nfet line, whose gain d ln f / d ln I is
-* 0.30 at ss_125c_1v71 and 0.67 at ff_m40c_1v89, and the pfet line hardly moves it. The split is set
-* for the gain limit at every corner, which leaves the fine range at 6.5 % at ss_125c_1v71.
-xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 20 uA from the bias block
-xtune ibias_ring vctrl degen vss sky130_fd_pr__nfet_01v8 w=0.84 l=2.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 0.75 uA at vctrl = 0.9 V and 6 uA at 1.3 V (tt_27c_1v80), times 4 in the mirror
-xtunep vbp vctrl degen vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds degen at about 0.17 V at the preset, which degenerates xtune
-xdegen degen vss vss sky130_fd_pr__res_high_po w=0.35 l=4.8 $ shared by both tuning nfets
-xmirror vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 4x, so the bias lines settle within 4 ns
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 2.5x starving current against the extracted node
-xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.5 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ short of the nfet line by the pfet tuning current at the preset
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8.4 l=0.5 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ vbp at 0.24 to 0.39 V, against 0.14 to 0.22 V with 4.2 um, which narrows the spread over corners
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ ring current and tuning current, 22.5 uA at the preset
+xfilter ibias_ring vbp vss sky130_fd_pr__res_high_po w=0.35 l=4 $ keeps the edges kick off the diode node
+xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1:1, so both edges carry the same current
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ same ratio as the pfet line
+
+* decoupling
+xdecapp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 mult=6 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.3 pF holds vbp through the edges
+xdecapn vss vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 mult=6 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5.3 pF holds vbn
+
+* tuning pair
+* the diode node sits near 0.4 v, below the source of a tuning nfet at the top of the range, so the
+* preset side's current is returned into ibias_ring instead. the diode then carries ibias_ring less
+* the preset side's share of ibias_tune, which rises with vctrl.
+xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold, so the pair steers over 0.5 to 1.3 V
+xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its current is taken off the ring current
+xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for flicker noise
+xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ returns the preset side current into ibias_ring
+xdegen source_tune ibias_tune vss sky130_fd_pr__res_high_po w=0.35 l=90 $ about 85 kohm, not finished steering at 0.5 or 1.3 V
+xdegenp source_preset ibias_tune vss sky130_fd_pr__res_high_po w=0.35 l=90
 
 * ring
 xstage1 ring3 ring1 vdd vss vbp vbn ring_stage
