@@ -67,14 +67,17 @@ def circuit(env, cnode=0.0, solver="sparse", loads=()):
         f".param cnode={cnode:.4e}",
         "",
         "* ring under test",
-        "xdut vring 0 vctrl ibias_ring band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn ring1 ring2 ring3 ring",
+        "xdut vring 0 vctrl vpreset ibias_ring ibias_tune band5 band4 band3 band2 band1 band0 kick out_div out_pre out_buf vbp vbn "
+        "ring1 ring2 ring3 ring",
         f"vring vring 0 {vdd}",
         # the capacitance probe and the margin load: a known capacitance on each ring node
         "cnode1 ring1 0 {cnode}",
         "cnode2 ring2 0 {cnode}",
         "cnode3 ring3 0 {cnode}",
         f"vctrl vctrl 0 {VCTRL_PRESET}",
-        "ibias ibias_ring 0 20u",
+        f"vpreset vpreset 0 {vdd / 2:.4f}",
+        "ibias ibias_ring 0 25u",
+        "itune ibias_tune 0 5u",
     ]
     lines += [f"vband{bit} band{bit} 0 0" for bit in range(6)]
     lines += [
