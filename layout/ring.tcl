@@ -1,16 +1,24 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
 # parts that change with the stage, the bias and the tuning branch: the stage inverter as pfet and
-# nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l
+# nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistors as w,
+# total l and segments in series, the decoupling capacitors as w, l and count
 set sizes {
-    inverter  {8 4 4}
-    starvep   {168 0.5 28}
-    dioden    {2.4 0.5 2}
-    diodep    {8.4 0.5 6}
-    tune      {0.84 2.5 2}
-    tunep     {20 1 4}
-    mirrorn   {5.2 0.5 2}
-    degen     {0.35 4.8}
+    inverter    {8 4 12}
+    starvep     {150 0.5 20}
+    starven     {60 0.5 12}
+    diode       {1.5 0.5 1}
+    copy        {1.5 0.5 1}
+    dioden      {0.6 0.5 1}
+    presetdiode {2 1 1}
+    presetcopy  {2 1 1}
+    tune        {8 1 2}
+    preset      {8 1 2}
+    filter      {0.35 4 1}
+    degen       {0.35 90 4}
+    degenp      {0.35 90 4}
+    decapp      {10 10 6}
+    decapn      {10 10 6}
 }
 
 snap internal
@@ -98,12 +106,13 @@ proc place {name gencell params x y {edge b}} {
 # a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet,
 # unless a side is given
 proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
-    if {$type eq "nfet"} { set c {topc 1 botc 0}; set tap psubdiffcont } else { set c {topc 0 botc 1}; set tap nsubdiffcont }
+    if {$type eq "pfet"} { set c {topc 0 botc 1}; set tap nsubdiffcont } else { set c {topc 1 botc 0}; set tap psubdiffcont }
     if {$side eq "top"} { set c {topc 1 botc 0} } elseif {$side eq "bottom"} { set c {topc 0 botc 1} }
     # a gate contact over 3 um long would be wide metal beside the drains: local interconnect only,
     # with one contact to metal in its middle
     if {$l > 3} { lappend c viagate 0 }
-    lassign [place $name sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
+    set device [dict get {nfet nfet_01v8 pfet pfet_01v8 lvt nfet_01v8_lvt} $type]
+    lassign [place $name sky130_fd_pr__$device [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
     set ::G($name) {}
     set ::SD($name) {}
     foreach contact [dict get $layers viali] {
@@ -125,21 +134,44 @@ proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
     return $::right($name)
 }
 
-# high-resistance poly, straight, so that its drawn length is its length; the upper end's
-# wire turns down beside the guard ring
-proc resistor {name w l x y} {
-    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx 1] $x $y] ox oy layers
-    lassign [lsort -real -index 1 [shift [dict get $layers viali] $ox $oy]] low high
-    set ::SD($name) [list $low]
-    lassign $high x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2}]
-    set side [expr {$::right($name) + 0.4}]
-    rect m1 [expr {$xc - 0.115}] [expr {$y2 - 0.445}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
-    set bottom [lindex $::box($name) 1]
-    rect m1 [expr {$side - 0.115}] [expr {$bottom + 0.2}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
-    lappend ::SD($name) [list [expr {$side - 0.085}] [expr {$bottom + 0.2}] [expr {$side + 0.085}] [expr {$bottom + 0.4}]]
+# a MOSFET of the size table, by its key
+proc sized {key type x y} {
+    lassign [dict get $::sizes $key] w l nf
+    return [mos x$key $type [expr {double($w) / $nf}] $l $x $y $nf]
+}
+
+# high-resistance poly in straight segments, so that each drawn length is its length, joined in
+# series in metal1 at alternate ends; an odd count's far end turns down beside the guard ring
+proc resistor {key x y} {
+    lassign [dict get $::sizes $key] w l segments
+    set name x$key
+    set length [expr {double($l) / $segments}]
+    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $length nx $segments] $x $y] ox oy layers
+    set ends [lsort -real -index 0 [shift [dict get $layers viali] $ox $oy]]
+    set pairs {}
+    foreach {a b} $ends { lappend pairs [lsort -real -index 1 [list $a $b]] }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? 1 : 0}]
+        lassign [lindex $pairs $k $end] x1 y1
+        lassign [lindex $pairs [expr {$k + 1}] $end] - - x2 y2
+        rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    }
+    set ::SD($name) [list [lindex $pairs 0 0]]
+    if {$segments % 2 == 0} {
+        lappend ::SD($name) [lindex $pairs end 0]
+        set right [expr {$::right($name) + 0.6}]
+    } else {
+        lassign [lindex $pairs end 1] x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set side [expr {$::right($name) + 0.4}]
+        rect m1 [expr {$xc - 0.115}] [expr {$y2 - 0.445}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+        set bottom [lindex $::box($name) 1]
+        rect m1 [expr {$side - 0.115}] [expr {$bottom + 0.2}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+        lappend ::SD($name) [list [expr {$side - 0.085}] [expr {$bottom + 0.2}] [expr {$side + 0.085}] [expr {$bottom + 0.4}]]
+        set right [expr {$side + 1.0}]
+    }
     set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers psubdiffcont]] 0]] $ox $oy] 0]
-    return [expr {$side + 1.0}]
+    return $right
 }
 
 # tracks: horizontal metal2 of one net in one channel
@@ -204,11 +236,10 @@ proc body {name net y} {
     stub $net $y [list [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]]
 }
 
-# a device's gate on the gate channel, its two diffusions and its body on one source-drain channel
+# a device's gate on the gate channel, its diffusions and its body on one source-drain channel
 proc hookup {name gatenet channel first second bodynet} {
     gate $name $gatenet [y gates $gatenet]
-    drain $name 0 $first [y $channel $first]
-    drain $name 1 $second [y $channel $second]
+    fingers $name $first $second [y $channel $first] [y $channel $second]
     body $name $bodynet [y $channel $bodynet]
 }
 
@@ -280,13 +311,12 @@ proc stage {} {
     foreach name $nfets { set x [mos $name nfet $wn 0.15 $x $yn] }
     set injectors {xinject_0 xinject_1 xinject_2}
     foreach name $injectors { set x [mos $name nfet 2 0.15 $x $yn] }
-    set x [mos xstarven nfet 6 0.5 $x $yn 8]
+    set x [sized starven nfet $x $yn]
     set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven $injectors]] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 8.0
     foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
-    lassign [dict get $::sizes starvep] w l nf
-    set x [mos xstarvep pfet [expr {$w / $nf}] $l $x $yp $nf]
+    set x [sized starvep pfet $x $yp]
     channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
 
     foreach name $nfets { hookup $name in nsd out bottom vss }
@@ -492,47 +522,69 @@ proc drivers {} {
     tracks
 }
 
-# starving bias: the tuning branch sets the mirror's current from vctrl
+# starving bias and tuning pair, the resistors beyond both rows of devices
 proc bias {} {
     begin ring_bias
-    set y [channel nsd {vss ibias_ring vbn vbp degen} 0.8]
+    set y [channel nsd {vss vbn vdd source_tune ibias_tune source_preset preset_drain ibias_ring vbp} 0.8]
     set yn [expr {$y + 0.2}]
-    set x 10.0
-    foreach name {dioden mirrorn tune tunep} {
-        lassign [dict get $::sizes $name] w l nf
-        set x [mos x$name nfet [expr {$w / $nf}] $l $x $yn $nf]
-    }
-    lassign [dict get $::sizes degen] rw rl
-    set x [resistor xdegen $rw $rl $x $yn]
-    set y [channel gates {vbn vctrl ibias_ring vbp} [expr {[top $::devices(ring_bias)] + 0.8}]]
+    set x 13.0
+    set x [sized dioden nfet $x $yn]
+    set x [sized tune lvt [expr {$x + 0.5}] $yn]
+    set x [sized preset lvt $x $yn]
+    set nfets $::devices(ring_bias)
+    set y [channel gates {vbn vctrl vpreset preset_drain ibias_ring} [expr {[top $nfets] + 0.8}]]
     set yp [expr {$y + 0.2}]
-    set x 10.0
-    set x [mos xdiode pfet 3 0.5 $x $yp]
-    set x [mos xmirror pfet 3 0.5 $x $yp 4]
-    lassign [dict get $::sizes diodep] w l nf
-    set x [mos xdiodep pfet [expr {$w / $nf}] $l $x $yp $nf]
-    channel psd {vdd ibias_ring vbn vbp} [expr {[top $::devices(ring_bias)] + 0.8}]
+    set x 13.0
+    foreach key {diode copy presetdiode presetcopy} { set x [sized $key pfet $x $yp] }
+    set pfets [lrange $::devices(ring_bias) [llength $nfets] end]
+    channel psd {vdd ibias_ring vbn preset_drain} [expr {[top $pfets] + 0.8}]
+    set x [expr {max($x, $::right(xpreset)) + 0.5}]
+    foreach key {filter degen degenp} { set x [resistor $key $x $yn] }
 
-    gate xdioden vbn [y gates vbn]
-    fingers xdioden vss vbn [y nsd vss] [y nsd vbn]
-    gate xmirrorn vbn [y gates vbn]
-    fingers xmirrorn vss vbp [y nsd vss] [y nsd vbp]
-    gate xtune vctrl [y gates vctrl]
-    fingers xtune ibias_ring degen [y nsd ibias_ring] [y nsd degen]
-    gate xtunep vctrl [y gates vctrl]
-    fingers xtunep degen vbp [y nsd degen] [y nsd vbp]
-    drain xdegen 0 degen [y nsd degen]
-    drain xdegen 1 vss [y nsd vss]
-    foreach name {xdioden xmirrorn xtune xtunep xdegen} { body $name vss [y nsd vss] }
-    gate xdiode ibias_ring [y gates ibias_ring]
-    fingers xdiode ibias_ring vdd [y psd ibias_ring] [y psd vdd]
-    gate xmirror ibias_ring [y gates ibias_ring]
-    fingers xmirror vdd vbn [y psd vdd] [y psd vbn]
-    gate xdiodep vbp [y gates vbp]
-    fingers xdiodep vdd vbp [y psd vdd] [y psd vbp]
-    foreach name {xdiode xmirror xdiodep} { body $name vdd [y psd vdd] }
-    set x [ports {vss vdd vctrl ibias_ring vbn vbp}]
-    riser degen $x
+    hookup xdioden vbn nsd vbn vss vss
+    hookup xtune vctrl nsd source_tune vdd vss
+    hookup xpreset vpreset nsd source_preset preset_drain vss
+    hookup xdiode ibias_ring psd ibias_ring vdd vdd
+    hookup xcopy ibias_ring psd vbn vdd vdd
+    hookup xpresetdiode preset_drain psd preset_drain vdd vdd
+    hookup xpresetcopy preset_drain psd ibias_ring vdd vdd
+    foreach {key first second} {filter ibias_ring vbp degen source_tune ibias_tune degenp source_preset ibias_tune} {
+        drain x$key 0 $first [y nsd $first]
+        drain x$key 1 $second [y nsd $second]
+        body x$key vss [y nsd vss]
+    }
+    set x [ports {vss vdd vctrl vpreset ibias_ring ibias_tune vbn vbp}]
+    foreach net {source_tune source_preset preset_drain} {
+        riser $net $x
+        set x [expr {$x + 0.8}]
+    }
+    tracks
+}
+
+# decoupling of the starving lines: the vbn nfets over the vss track, the vbp pfets under the vdd
+# track, their gates on the tracks between them, and each net rising to the top edge at the right,
+# where no port of the row above comes down
+proc decap {} {
+    begin ring_decap
+    set y [channel low {vss} 0.8]
+    lassign [dict get $::sizes decapn] w l count
+    set right [mos xdecapn nfet $w $l 0.5 [expr {$y + 0.2}] $count]
+    set y [channel gates {vbn vbp} [expr {[top xdecapn] + 0.8}]]
+    lassign [dict get $::sizes decapp] w l count
+    set right [expr {max($right, [mos xdecapp pfet $w $l 0.5 [expr {$y + 0.2}] $count])}]
+    set high [channel high {vdd} [expr {[top xdecapp] + 0.8}]]
+    gate xdecapn vbn [y gates vbn]
+    fingers xdecapn vss vss [y low vss] [y low vss]
+    body xdecapn vss [y low vss]
+    gate xdecapp vbp [y gates vbp]
+    fingers xdecapp vdd vdd [y high vdd] [y high vdd]
+    body xdecapp vdd [y high vdd]
+    set x [expr {$right + 0.8}]
+    foreach net {vss vbn vbp vdd} {
+        riser $net $x "" $high
+        set ::port(ring_decap,$net) $x
+        set x [expr {$x + 0.8}]
+    }
     tracks
 }
 
@@ -576,7 +628,7 @@ proc ring {} {
 
     # ring nodes nearest the stages, each between two empty tracks, because ring3 runs the width
     # of all three columns and its neighbours would otherwise load it most
-    set nets [concat [lsort $bus] $bands ibias_ring vctrl vss vdd vbn vbp inj out_buf out_pre out_div - ring3 - ring2 - ring1]
+    set nets [concat [lsort $bus] $bands ibias_ring ibias_tune vctrl vpreset vss vdd vbn vbp inj out_buf out_pre out_div - ring3 - ring2 - ring1]
     set ceiling [expr {[channel top $nets $floor] + 0.3}]
 
     set x 0.0
@@ -592,6 +644,8 @@ proc ring {} {
         set x [expr {[put ring_tap [list in ring$k out [lindex $outs [expr {$k - 1}]]] $x $ceiling $floor] + 1.0}]
     }
     foreach k {1 2 3} { set last [put ring_bank [list node ring$k] $column($k) $bankbase $ceiling] }
+    lassign $::size(ring_decap) dx1 - dx2 -
+    put ring_decap {} [expr {$first - 12.4 - ($dx2 - $dx1)}] $bankbase $ceiling
 
     # bank bus, through the banks and up to the channel left of the first
     set x [expr {$first - 1.0}]
@@ -603,7 +657,7 @@ proc ring {} {
         set x [expr {$x - 0.8}]
     }
 
-    foreach net [concat vdd vss vctrl ibias_ring $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
+    foreach net [concat vdd vss vctrl vpreset ibias_ring ibias_tune $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
         foreach key [lsort [array names ::T $net,*]] {
             lassign $::T($key) y x1 x2
             if {$x2 < $x1} { continue }
@@ -620,6 +674,7 @@ tap
 bank
 drivers
 bias
+decap
 ring
 gds write ring
 quit -noprompt
