@@ -1,24 +1,27 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the stage, the bias and the tuning branch: the stage inverter as pfet and
-# nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistors as w,
-# total l and segments in series, the decoupling capacitors as w, l and count
+# parts that change with the stage, the bias and the tuning branch: MOSFETs as total w, l and
+# fingers, the resistors as w, total l and segments in series
 set sizes {
-    inverter    {8 4 12}
-    starvep     {150 0.5 20}
-    starven     {60 0.5 12}
-    diode       {1.5 0.5 1}
-    copy        {1.5 0.5 1}
-    dioden      {0.6 0.5 1}
-    presetdiode {2 1 1}
-    presetcopy  {2 1 1}
-    tune        {8 1 2}
-    preset      {8 1 2}
-    filter      {0.35 4 1}
-    degen       {0.35 90 4}
-    degenp      {0.35 90 4}
-    decapp      {10 10 6}
-    decapn      {10 10 6}
+    invp          {64 0.15 8}
+    invn          {32 0.15 8}
+    starvep       {105 0.35 12}
+    starven       {42 0.35 8}
+    diode         {0.98 0.35 1}
+    copy          {2.94 0.35 1}
+    dioden        {1.18 0.35 1}
+    mirrorn       {1.18 0.35 1}
+    diodep        {2.94 0.35 1}
+    tune          {16 0.5 2}
+    preset        {16 0.5 2}
+    presetdiode   {8 1 1}
+    presetcopy    {8 1 1}
+    taildiode     {4 1 1}
+    tailcopy      {4 1 1}
+    tailreference {32 1 4}
+    sinktune      {16 1 2}
+    sinkpreset    {16 1 2}
+    degen         {0.35 175 8}
 }
 
 snap internal
@@ -130,7 +133,9 @@ proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
     }
     set ::SD($name) [lsort -real -index 0 $::SD($name)]
     set ::G($name) [lsort -real -index 0 $::G($name)]
-    set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers $tap]] 0]] $ox $oy] 0]
+    set taps [lsort -real -index 0 [dict get $layers $tap]]
+    set ::B($name) [lindex [shift [list [lindex $taps 0]] $ox $oy] 0]
+    set ::BR($name) [lindex [shift [list [lindex [lsort -real -index 2 $taps] end]] $ox $oy] 0]
     return $::right($name)
 }
 
@@ -207,13 +212,36 @@ proc stub {net y contact} {
     reach $net $y $x
 }
 
+# the generator alternates the gate contacts of short multi-finger devices between both ends of the
+# fingers: each row is joined in metal1 and the far row comes round over the right guard ring
 proc gate {name net y} {
-    set pads $::G($name)
-    if {[llength $pads] > 1} {
+    lassign $::box($name) - low - high
+    set middle [expr {($low + $high) / 2}]
+    set rows [dict create]
+    foreach pad $::G($name) {
+        lassign $pad - y1 - y2
+        dict lappend rows [expr {($y1 + $y2) / 2 > $middle ? "upper" : "lower"}] $pad
+    }
+    foreach row [dict keys $rows] {
+        set pads [dict get $rows $row]
         lassign [lindex $pads 0] x1 y1
         lassign [lindex $pads end] - - x2 y2
+        if {[dict size $rows] > 1} {
+            lassign $::BR($name) gx1 - gx2 -
+            set x2 [expr {($gx1 + $gx2) / 2 + 0.055}]
+        }
         rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
     }
+    if {[dict size $rows] > 1} {
+        lassign [lindex [dict get $rows lower] 0] - y1
+        lassign [lindex [dict get $rows upper] 0] - - - y2
+        lassign $::BR($name) gx1 - gx2 -
+        set xg [expr {($gx1 + $gx2) / 2}]
+        rect m1 [expr {$xg - 0.115}] [expr {$y1 - 0.03}] [expr {$xg + 0.115}] [expr {$y2 + 0.03}]
+    }
+    set near [expr {$y > $middle ? "upper" : "lower"}]
+    if {![dict exists $rows $near]} { set near [lindex [dict keys $rows] 0] }
+    set pads [dict get $rows $near]
     stub $net $y [lindex $pads [expr {[llength $pads] / 2}]]
 }
 
@@ -295,40 +323,96 @@ proc top {names} {
     return $high
 }
 
-# ring stage: current-starved inverter, with the injection switch or its dummy on the output as three 2 um devices
+# stripes of a device, the even (0) or the odd (1) ones
+proc stripes {name parity} {
+    set picked {}
+    set k 0
+    foreach contact $::SD($name) {
+        if {$k % 2 == $parity} { lappend picked $contact }
+        incr k
+    }
+    return $picked
+}
+
+# heights that the stripes of every device in the list cover
+proc span {names} {
+    set low -1e9
+    set high 1e9
+    foreach name $names {
+        foreach contact $::SD($name) {
+            lassign $contact - y1 - y2
+            set low [expr {max($low, $y1)}]
+            set high [expr {min($high, $y2)}]
+        }
+    }
+    return [list $low $high]
+}
+
+# metal2 of a net across devices at height y, with a via on each of the given stripes
+proc cross {net y contacts} {
+    if {![info exists ::T($net,$y)]} { track $net $y }
+    foreach contact $contacts {
+        lassign $contact x1 - x2 -
+        set x [expr {($x1 + $x2) / 2}]
+        via via1 $x $y
+        reach $net $y $x
+    }
+}
+
+# ring stage: multi-finger inverter between its starving devices, the injection switch or its dummy
+# as three 2 um devices left of the inverter. the output and the two inner nodes run in metal2 over
+# the stripes, and the output rises in metal3 over the inverter.
 proc stage {} {
     begin ring_stage
-    set y [channel nsd {vss bottom - out} 0.8]
+    set y [channel nsd {vss} 0.8]
     set yn [expr {$y + 0.2}]
-    lassign [dict get $::sizes inverter] wp wn count
-    set nfets {}
-    set pfets {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend nfets xn_$k
-        lappend pfets xp_$k
-    }
-    set x 8.0
-    foreach name $nfets { set x [mos $name nfet $wn 0.15 $x $yn] }
+    set x 6.5
     set injectors {xinject_0 xinject_1 xinject_2}
     foreach name $injectors { set x [mos $name nfet 2 0.15 $x $yn] }
+    set left $x
+    set x [sized invn nfet $x $yn]
     set x [sized starven nfet $x $yn]
-    set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven $injectors]] + 0.8}]]
+    set y [channel gates {vbn g - in - vbp} [expr {[top $::devices(ring_stage)] + 0.8}]]
     set yp [expr {$y + 0.2}]
-    set x 8.0
-    foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
+    set x [sized invp pfet $left $yp]
     set x [sized starvep pfet $x $yp]
-    channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
+    channel psd {vdd} [expr {[top {xinvp xstarvep}] + 0.8}]
 
-    foreach name $nfets { hookup $name in nsd out bottom vss }
+    # nfet row
+    lassign [span [concat $injectors xinvn]] low
+    set yout [expr {$low + 0.4}]
+    set ybottom [expr {$yout + 0.8}]
+    foreach name $injectors {
+        gate $name g [y gates g]
+        cross out $yout [stripes $name 0]
+        foreach contact [stripes $name 1] { stub vss [y nsd vss] $contact }
+        body $name vss [y nsd vss]
+    }
+    gate xinvn in [y gates in]
+    cross out $yout [stripes xinvn 1]
+    cross bottom $ybottom [stripes xinvn 0]
+    body xinvn vss [y nsd vss]
     gate xstarven vbn [y gates vbn]
-    fingers xstarven vss bottom [y nsd vss] [y nsd bottom]
+    cross bottom $ybottom [stripes xstarven 1]
+    foreach contact [stripes xstarven 0] { stub vss [y nsd vss] $contact }
     body xstarven vss [y nsd vss]
-    foreach name $injectors { hookup $name g nsd out vss vss }
-    foreach name $pfets { hookup $name in psd out top vdd }
+
+    # pfet row
+    lassign [span xinvp] low
+    set yout [expr {$low + 0.4}]
+    set ytop [expr {$yout + 0.8}]
+    gate xinvp in [y gates in]
+    cross out $yout [stripes xinvp 1]
+    cross top $ytop [stripes xinvp 0]
+    body xinvp vdd [y psd vdd]
     gate xstarvep vbp [y gates vbp]
-    fingers xstarvep vdd top [y psd vdd] [y psd top]
+    cross top $ytop [stripes xstarvep 1]
+    foreach contact [stripes xstarvep 0] { stub vdd [y psd vdd] $contact }
     body xstarvep vdd [y psd vdd]
-    ports {vss vdd vbn vbp g in out}
+
+    ports {vss vdd vbn vbp g in}
+    lassign $::box(xinvn) x1 - x2 -
+    riser out [expr {($x1 + $x2) / 2 + 0.24}] 0
     tracks
 }
 
@@ -522,67 +606,45 @@ proc drivers {} {
     tracks
 }
 
-# starving bias and tuning pair, the resistors beyond both rows of devices
+# starving bias, tuning pair and its tail, the resistor beyond both rows of devices
 proc bias {} {
     begin ring_bias
-    set y [channel nsd {vss vbn vdd source_tune ibias_tune source_preset preset_drain ibias_ring vbp} 0.8]
+    set y [channel nsd {vss vbn vdd source_tune preset_drain source_preset tail_gate vbp} 0.8]
     set yn [expr {$y + 0.2}]
-    set x 13.0
-    set x [sized dioden nfet $x $yn]
-    set x [sized tune lvt [expr {$x + 0.5}] $yn]
-    set x [sized preset lvt $x $yn]
+    set x 15.0
+    foreach key {dioden mirrorn} { set x [sized $key nfet $x $yn] }
+    foreach key {tune preset} { set x [sized $key lvt [expr {$x + 0.5}] $yn] }
+    foreach key {tailreference sinktune sinkpreset} { set x [sized $key nfet [expr {$x + 0.5}] $yn] }
     set nfets $::devices(ring_bias)
-    set y [channel gates {vbn vctrl vpreset preset_drain ibias_ring} [expr {[top $nfets] + 0.8}]]
+    set y [channel gates {vbn vctrl vpreset tail_gate preset_drain ibias_ring vbp ibias_tune} [expr {[top $nfets] + 0.8}]]
     set yp [expr {$y + 0.2}]
-    set x 13.0
-    foreach key {diode copy presetdiode presetcopy} { set x [sized $key pfet $x $yp] }
+    set x 15.0
+    foreach key {diode copy diodep presetdiode presetcopy taildiode tailcopy} { set x [sized $key pfet $x $yp] }
     set pfets [lrange $::devices(ring_bias) [llength $nfets] end]
-    channel psd {vdd ibias_ring vbn preset_drain} [expr {[top $pfets] + 0.8}]
-    set x [expr {max($x, $::right(xpreset)) + 0.5}]
-    foreach key {filter degen degenp} { set x [resistor $key $x $yn] }
+    channel psd {vdd ibias_ring vbn vbp preset_drain ibias_tune tail_gate} [expr {[top $pfets] + 0.8}]
+    set x [expr {max($x, $::right(xsinkpreset)) + 0.5}]
+    resistor degen $x $yn
 
     hookup xdioden vbn nsd vbn vss vss
+    hookup xmirrorn vbn nsd vbp vss vss
     hookup xtune vctrl nsd source_tune vdd vss
     hookup xpreset vpreset nsd source_preset preset_drain vss
+    hookup xtailreference tail_gate nsd tail_gate vss vss
+    hookup xsinktune tail_gate nsd source_tune vss vss
+    hookup xsinkpreset tail_gate nsd source_preset vss vss
     hookup xdiode ibias_ring psd ibias_ring vdd vdd
     hookup xcopy ibias_ring psd vbn vdd vdd
+    hookup xdiodep vbp psd vbp vdd vdd
     hookup xpresetdiode preset_drain psd preset_drain vdd vdd
     hookup xpresetcopy preset_drain psd ibias_ring vdd vdd
-    foreach {key first second} {filter ibias_ring vbp degen source_tune ibias_tune degenp source_preset ibias_tune} {
-        drain x$key 0 $first [y nsd $first]
-        drain x$key 1 $second [y nsd $second]
-        body x$key vss [y nsd vss]
-    }
+    hookup xtaildiode ibias_tune psd ibias_tune vdd vdd
+    hookup xtailcopy ibias_tune psd tail_gate vdd vdd
+    drain xdegen 0 source_tune [y nsd source_tune]
+    drain xdegen 1 source_preset [y nsd source_preset]
+    body xdegen vss [y nsd vss]
     set x [ports {vss vdd vctrl vpreset ibias_ring ibias_tune vbn vbp}]
-    foreach net {source_tune source_preset preset_drain} {
+    foreach net {source_tune source_preset preset_drain tail_gate} {
         riser $net $x
-        set x [expr {$x + 0.8}]
-    }
-    tracks
-}
-
-# decoupling of the starving lines: the vbn nfets over the vss track, the vbp pfets under the vdd
-# track, their gates on the tracks between them, and each net rising to the top edge at the right,
-# where no port of the row above comes down
-proc decap {} {
-    begin ring_decap
-    set y [channel low {vss} 0.8]
-    lassign [dict get $::sizes decapn] w l count
-    set right [mos xdecapn nfet $w $l 0.5 [expr {$y + 0.2}] $count]
-    set y [channel gates {vbn vbp} [expr {[top xdecapn] + 0.8}]]
-    lassign [dict get $::sizes decapp] w l count
-    set right [expr {max($right, [mos xdecapp pfet $w $l 0.5 [expr {$y + 0.2}] $count])}]
-    set high [channel high {vdd} [expr {[top xdecapp] + 0.8}]]
-    gate xdecapn vbn [y gates vbn]
-    fingers xdecapn vss vss [y low vss] [y low vss]
-    body xdecapn vss [y low vss]
-    gate xdecapp vbp [y gates vbp]
-    fingers xdecapp vdd vdd [y high vdd] [y high vdd]
-    body xdecapp vdd [y high vdd]
-    set x [expr {$right + 0.8}]
-    foreach net {vss vbn vbp vdd} {
-        riser $net $x "" $high
-        set ::port(ring_decap,$net) $x
         set x [expr {$x + 0.8}]
     }
     tracks
@@ -642,10 +704,9 @@ proc ring {} {
         set map [list g [expr {$k == 1 ? "inj" : "vss"}] in ring$before out ring$k]
         set x [expr {[put ring_stage $map $x $ceiling $floor] + 1.0}]
         set x [expr {[put ring_tap [list in ring$k out [lindex $outs [expr {$k - 1}]]] $x $ceiling $floor] + 1.0}]
+        set x [expr {max($x, $column($k) + $bx2 - $bx1 + 1.0)}]
     }
     foreach k {1 2 3} { set last [put ring_bank [list node ring$k] $column($k) $bankbase $ceiling] }
-    lassign $::size(ring_decap) dx1 - dx2 -
-    put ring_decap {} [expr {$first - 12.4 - ($dx2 - $dx1)}] $bankbase $ceiling
 
     # bank bus, through the banks and up to the channel left of the first
     set x [expr {$first - 1.0}]
@@ -674,7 +735,6 @@ tap
 bank
 drivers
 bias
-decap
 ring
 gds write ring
 quit -noprompt
