@@ -4,24 +4,27 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank, ring
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 22abd6c by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 03f95a9 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
-The block is 277.6 um x 93.2 um (25 875 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
+The block is 238.7 um x 95.7 um (22 831 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A bank is wider than its stage and tap, so the bank sets the pitch of the three columns. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
 
-The ring tracks lie at the top of the channel, next to the stages, with an empty track on each side. Node k joins stage k's output, tap k, bank k and the input of the next stage, so ring1 and ring2 span one column and ring3, which returns from the third stage to the first, spans all three. No node has a wire beyond its last connection, and ring3 carries about 10 fF more wiring than the other two (table below). The starving lines vbp and vbn run along the channel from the bias cell to the three stages. Their decoupling capacitors (ring_decap) stand in the bank row under the drivers and the bias, and rise to the channel at their right edge, where no port of the row above comes down.
+The ring tracks lie at the top of the channel, next to the stages, with an empty track on each side. Node k joins stage k's output, tap k, bank k and the input of the next stage, so ring1 and ring2 span one column and ring3, which returns from the third stage to the first, spans all three. No node has a wire beyond its last connection, and ring3 carries about 9 fF more wiring than the other two (table below). The starving lines vbp and vbn run along the channel from the bias cell to the three stages. They have no decoupling capacitors, because the starving devices' own gates hold them.
 
 | cell | contents | size (um) |
 |---|---|---|
-| ring_stage | starving pfet (20 fingers of 7.5 um), twelve 8 um pfets, twelve 4 um nfets, the injection switch or its dummy (three 2 um nfets) and the starving nfet (12 fingers of 5 um) | 50.6 x 28.9 |
+| ring_stage | starving pfet (12 fingers of 8.75 um), inverter pfet (8 fingers of 8 um) and nfet (8 fingers of 4 um), the injection switch or its dummy (three 2 um nfets) and the starving nfet (8 fingers of 5.25 um) | 27.5 x 25.7 |
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
 | ring_bank | 15 units of 2 um x 4 um, the bit 1 cell and the divided bit 0 cell, each with its 0.84 um switch and 0.42 um keeper | 46.4 x 29.6 |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
-| ring_bias | pfet diode, its 1:1 copy, nfet diode, the low-threshold tuning pair (two fingers of 4 um each), the preset side's pfet diode and copy, the 4 um filter resistor and the two 90 um resistors to ibias_tune | 37.7 x 35.7 |
-| ring_decap | vbp: six 10 um x 10 um pfets as one six-finger device, vbn: six 10 um x 10 um nfets alike | 67.0 x 28.8 |
+| ring_bias | pfet diode at ibias_ring and its 3:1 copy, nfet line diode and its 1:1 mirror into the pfet line diode, the low-threshold tuning pair (two fingers of 8 um each), the 175 um resistor between its sources, the preset side's pfet diode and copy, the tail diode and copy, the tail reference and the two sinks | 52.0 x 38.2 |
 
-Inside the stage, tap, driver and bias cells the nfets stand in a row with their gate contacts up and the pfets in a row above with their gate contacts down, so that the gates share one channel between the rows. Drains and sources run in metal1 to a channel below the nfets and above the pfets. The generator alternates the gate contacts of short multi-finger devices between top and bottom, so the 0.15 um devices are drawn as parallel single fingers, which LVS merges. Only the long-channel devices (0.5 um and more) use several fingers. The parts that change with the stage, the bias and the tuning branch are sized from one table at the top of the script, one line a device. The two 90 um resistors are drawn as four straight segments of 22.5 um each, joined in series in metal1 at alternate ends, which LVS merges into one device. Each segment brings its own two heads, so that the model gives each resistor about 85.5 kohm against 82.8 kohm for the one device of the schematic (3.3 % more).
+Inside the stage, tap, driver and bias cells the nfets stand in a row with their gate contacts up and the pfets in a row above with their gate contacts down, so that the gates share one channel between the rows. In the tap, driver and bias cells drains and sources run in metal1 to a channel below the nfets and above the pfets.
+
+The stage draws its inverter and starving devices as multi-finger devices with shared diffusions. The output and the two inner nodes (top and bottom) run in metal2 straight over the stripes, with a via on each stripe of the net, and the output rises in metal3 over the inverter to the channel. Only the starving devices' outer stripes (vdd and vss) lead in metal1 to the rails. The output takes the inner stripes of the inverter, four on each side against five for top and bottom. The generator alternates the gate contacts of the 0.15 um fingers between both ends of the fingers, so each row of gate contacts is joined in metal1 and the far row comes round over the right side of the device's guard ring. The 0.35 um starving devices have every gate contact on one side.
+
+The parts that change with the stage, the bias and the tuning branch are sized from one table at the top of the script, one line a device. The 175 um resistor is drawn as eight straight segments of 21.9 um each, joined in series in metal1 at alternate ends, which LVS merges into one device.
 
 ## Band bank
 
@@ -35,24 +38,25 @@ The columns are 5.05 um apart, because Magic requires 1.34 um between a capacito
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml -j 2` on commit 22abd6c |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml -j 2` on commit 03f95a9 |
 | LVS against cells/ring.spice | match | same run |
 | planted fault (bit 2 unit of ring3's bank at 2 um x 2 um, tests/faults/ring_cap_half.patch) | caught: LVS fails on xbank3/xunit2_0/xcap | same run |
+| planted fault (bit 4 inverted, tests/faults/band_bit4_polarity.patch) | caught: the ring bench stops because the sweep at 0.5 V reads no edges in codes 7, 10, 11 and 15, so band_1000_overlap is not measured and fails | ring bench at tt_27c_1v80 on a copy of commit 03f95a9 with the patch applied and `make layout extracted` |
 
 ## Extracted capacitance
 
-The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 22abd6c) puts on each net, from `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance. The wiring between a node and its units' plates (about 1.75 fF a unit, 29.7 fF in all) lies in parallel with the MIMs and is counted with them.
+The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 03f95a9) puts on each net, from `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance. The wiring between a node and its units' plates (about 1.75 fF a unit, 29.7 fF in all) lies in parallel with the MIMs and is counted with them.
 
 | net | wiring (fF) | without the plates (fF) | largest parts (fF) |
 |---|---|---|---|
-| ring1 | 148.0 | 118.3 | vss 49.3, stage 1 top 21.3, vdd 18.4, stage 1 bottom 12.3 |
-| ring2 | 148.9 | 119.3 | vss 48.8, stage 2 top 21.3, vdd 18.5, stage 2 bottom 12.3 |
-| ring3 | 158.7 | 129.0 | vss 51.7, stage 3 top 21.3, vdd 19.2, stage 3 bottom 12.3 |
-| out_div, out_pre, out_buf | 8.4 to 8.5 | | vss 3.0 to 3.1, vdd 2.1 |
-| vbp | 145.1 | | vdd 60.6, vss 27.6, vbn 26.2 |
-| vbn | 135.8 | | vss 69.9, vbp 26.2, vdd 20.5 |
+| ring1 | 91.6 | 61.7 | vss 28.7, stage 1 top 10.4, stage 1 bottom 5.8, vdd 4.0 |
+| ring2 | 92.3 | 62.3 | vss 28.5, stage 2 top 10.4, stage 2 bottom 5.8, vdd 4.2 |
+| ring3 | 100.7 | 70.9 | vss 33.1, stage 3 top 10.4, stage 3 bottom 5.8, vdd 4.6 |
+| out_div, out_pre, out_buf | 8.4 to 8.6 | | vss 3.0 to 3.1, vdd 2.1 |
+| vbp | 78.5 | | vbn 21.4, vss 17.8, vdd 17.7 |
+| vbn | 75.4 | | vbp 21.4, vss 21.0, vdd 19.0 |
 
-Most of a node's wiring lies in its stage, where the drains of the twelve inverter fingers on each side run beside the sources at the starving devices' nodes (top and bottom). The decoupling capacitors' own gate capacitance (about 5.3 pF on each line) comes from the devices and is not in these sums.
+The coupling to the stage's inner nodes (top and bottom) lies mostly between the adjacent stripes of the shared diffusions, where each output stripe runs beside two source stripes. The starving devices' gate capacitance (about 1 pF on vbp and 0.4 pF on vbn) comes from the devices and is not in these sums.
 
 A unit plate carries 1.40 to 1.99 fF of wiring to nets other than its node and the plates of its own bit, 1.34 to 1.66 fF of it to vss. Of that, 1.10 fF is the generator's 2 um x 4 um cell itself (its bottom plate to the substrate, extracted from a lone cell). The switch and keeper add about 0.94 fF (a small-signal run of the two devices with the plate at 0.8 V, tt_27c_1v80), so an off unit sees 2.3 to 2.9 fF of stray capacitance in all. The bit 1 plate carries 1.59 fF of wiring and the bit 0 plate 2.58 fF besides its divider.
 
@@ -63,28 +67,40 @@ A unit plate carries 1.40 to 1.99 fF of wiring to nets other than its node and t
 | bank at code 0 | 41.0 fF |
 | bank at code 63 | 322.9 fF |
 | bit weights, in units of bit 2 (17.41 fF) | 0.269, 0.500, 1, 2.041, 4.118, 8.264 |
-| step between adjacent codes | 4.02 to 5.84 fF, every step positive |
+| step between adjacent codes | 4.02 to 5.82 fF, every step positive |
 
 Bits 0 and 1 together weigh 0.77 of a unit, so the step from code x11 to the next x00 keeps 0.23 of a unit under mismatch. The largest step is from code 31 to 32, where bit 5's units, whose neighbours are mostly plates of their own bit, weigh slightly more than eight lone units. With the keeper's conduction while the node is low, an off unit leaves somewhat more than this series estimate.
 
-The ring bench on the extraction (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bank_ring_C, layout of commit 492726c with the stage and bias of commit d74ce2f, 114 to 144 s of CPU a corner) reads C0 from the slow-down of band 0 by 20 fF more on every node.
+The ring bench on the extraction (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bank3_ring_C, layout of commit 03f95a9 with the ring of commit ca7efea) sweeps every code at vctrl 0.5 and 1.3 V. It reads C0 from the slow-down of band 0 by 20 fF more on every node, and the capacitance of every other code from its period against code 0's, so both include the devices.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| c0_ff | 190.6 | 200.4 | 176.4 |
-| best band, 800 MHz / 1.0 GHz | 44 / 27 | 31 / 17 | 63 / 40 |
-| power_mw | 4.10 | 3.45 | 4.84 |
+| c0_ff, c63_ff | 234.5, 476.9 | 250.8, 529.4 | 220.5, 426.5 |
+| code 0 at 0.5 / 1.3 V (MHz) | 1248 / 1361 | 1059 / 1140 | 1510 / 1663 |
+| code 63 at 0.5 / 1.3 V (MHz) | 609 / 674 | 498 / 545 | 775 / 866 |
+| best band, 800 MHz / 1.0 GHz | 39 / 20 | 24 / 7 | 63 / 40 |
+| inband_800_pct, inband_1000_pct | 4.68, 4.74 | 4.08, 3.33 | 3.14, 5.41 |
+| overlap_800_pct, overlap_1000_pct | 8.92, 8.31 | 7.25, 6.36 | 10.57, 9.86 |
+| inband_800_extra_pct, inband_1000_extra_pct | 4.57, 4.34 | 3.57, -12.23 | 5.46, 4.96 |
+| code_overlap_pct (at code) | 7.09 (0) | 5.71 (1) | 8.22 (0) |
+| code_step_pct (at code) | 0.691 (51) | 0.376 (3) | 0.177 (35) |
+| kvco_mhz_per_v, steps min to max | 124.9, 94.6 to 126.3 | 99.9, 78.9 to 102.8 | 143.8, 96.2 to 143.8 |
+| fine_range_pct | 9.68 | 7.86 | 10.94 |
+| dlnf_dlni | 0.793 | 0.653 | 0.904 |
+| power_mw | 4.21 | 3.46 | 5.18 |
+| ibias_ring_ua | 25.7 | 22.5 | 29.8 |
+| CPU (s) | 395 | 335 | 464 |
 
-Against the bank of shared plates (C0 of 239, 257 and 219 fF, doc/blocks/ring.md) each node carries 43 to 57 fF less. The power follows the starving current, which is unchanged, so every band moved up instead of the power falling (doc/notes/layout-unit-bank-span.md). The ring bench has not been run on the edge-starved stage and bias drawn since.
+Code 63 carries 1.9 to 2.1 times C0, but the corners spread the ring's frequency so far that 1.0 GHz lies at code 7 at ss_125c_1v71 and 800 MHz at code 63 at ff_m40c_1v89. With 0.3 C0 more on every node, code 0 at ss_125c_1v71 reaches only 878 MHz at vctrl 1.3 V, so band_1000_extraction_margin is missed there (-12.2 %). The fine range at ss_125c_1v71 (7.86 %) misses ring_fine_range as well.
 
 ## Drawn span
 
-The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 25 uA, ibias_tune with 5 uA, vpreset at half the supply, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V and prints span_margin_pct, the lesser of the two margins.
+The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 27 uA, ibias_tune with 5.3 uA (the ring bench's ideal sources), vpreset at half the supply, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V and prints span_margin_pct, the lesser of the two margins.
 
 | corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct |
 |---|---|---|---|
-| tt_27c_1v80 | 1.083 | 0.562 | 8.3 |
-| ss_125c_1v71 | 0.992 | 0.521 | -0.8 |
-| ff_m40c_1v89 | 1.174 | 0.606 | 17.4 |
+| tt_27c_1v80 | 1.402 | 0.634 | 20.8 |
+| ss_125c_1v71 | 1.247 | 0.572 | 24.7 |
+| ff_m40c_1v89 | 1.540 | 0.693 | 13.4 |
 
-These are the drawn bench in `signoff run signoff/ring.toml -j 2` on commit 22abd6c (24 to 29 s of CPU a corner), with the stage, bias and tuning pair of the first cut of the edge-starved ring (core branch, commit bffe4eb). The row drawn_span (at least 5 %) is missed at ss_125c_1v71, where band 0 at vctrl = 1.3 V stays under 1.0 GHz (doc/notes/layout-first-cut-span.md).
+These are the drawn bench in `signoff run signoff/ring.toml -j 2` on commit 03f95a9 (24 to 29 s of CPU a corner), with the ring of commit ca7efea (the merged current control). The row drawn_span (at least 5 %) is met at every corner.

@@ -7,3 +7,7 @@ The stage's inverter is three times as wide as before (twelve fingers of 8 um an
 The span sits low over every corner, so the fix is in the stage and the bias: a larger starving current against the drawn load, or a narrower inverter, which sheds wiring in proportion. Drawing the 0.15 um inverter devices as multi-finger devices with shared diffusions would roughly halve the stripes on each node, but needs the gate contacts that the generator alternates between the two sides of the gate row to be joined.
 
 Run: `signoff run signoff/ring.toml -j 2` on commit 22abd6c, drawn bench at every corner.
+
+## Fix
+
+The stage of the core branch's finished current control (64/0.15 and 32/0.15 um inverter, eight fingers each, and starving devices of 0.35 um) is drawn with multi-finger devices and shared diffusions. The output and the inner nodes run in metal2 over the stripes, and each row of the alternating gate contacts is joined in metal1 and brought round over the guard ring. Each ring node now carries 62 to 71 fF of wiring besides its bank's plates, with 10.4 fF to the pfet side's inner node and 5.8 fF to the nfet side's. The drawn span is 20.8 % at tt_27c_1v80, 24.7 % at ss_125c_1v71 and 13.4 % at ff_m40c_1v89 (`signoff run signoff/ring.toml -j 2` on commit 03f95a9).
