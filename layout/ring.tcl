@@ -1,16 +1,27 @@
 # run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/ring.tcl
 
-# parts that change with the stage, the bias and the tuning branch: the stage inverter as pfet and
-# nfet finger widths and finger count, other MOSFETs as total w, l and fingers, the resistor as w and l
+# parts that change with the stage, the bias and the tuning branch: MOSFETs as total w, l and
+# fingers, the resistors as w, total l and segments in series
 set sizes {
-    inverter  {8 4 4}
-    starvep   {168 0.5 28}
-    dioden    {2.4 0.5 2}
-    diodep    {8.4 0.5 6}
-    tune      {0.84 2.5 2}
-    tunep     {20 1 4}
-    mirrorn   {5.2 0.5 2}
-    degen     {0.35 4.8}
+    invp          {64 0.15 8}
+    invn          {32 0.15 8}
+    starvep       {105 0.35 12}
+    starven       {42 0.35 8}
+    diode         {0.98 0.35 1}
+    copy          {2.94 0.35 1}
+    dioden        {1.18 0.35 1}
+    mirrorn       {1.18 0.35 1}
+    diodep        {2.94 0.35 1}
+    tune          {16 0.5 2}
+    preset        {16 0.5 2}
+    presetdiode   {8 1 1}
+    presetcopy    {8 1 1}
+    taildiode     {4 1 1}
+    tailcopy      {4 1 1}
+    tailreference {32 1 4}
+    sinktune      {16 1 2}
+    sinkpreset    {16 1 2}
+    degen         {0.35 175 8}
 }
 
 snap internal
@@ -98,12 +109,13 @@ proc place {name gencell params x y {edge b}} {
 # a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet,
 # unless a side is given
 proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
-    if {$type eq "nfet"} { set c {topc 1 botc 0}; set tap psubdiffcont } else { set c {topc 0 botc 1}; set tap nsubdiffcont }
+    if {$type eq "pfet"} { set c {topc 0 botc 1}; set tap nsubdiffcont } else { set c {topc 1 botc 0}; set tap psubdiffcont }
     if {$side eq "top"} { set c {topc 1 botc 0} } elseif {$side eq "bottom"} { set c {topc 0 botc 1} }
     # a gate contact over 3 um long would be wide metal beside the drains: local interconnect only,
     # with one contact to metal in its middle
     if {$l > 3} { lappend c viagate 0 }
-    lassign [place $name sky130_fd_pr__${type}_01v8 [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
+    set device [dict get {nfet nfet_01v8 pfet pfet_01v8 lvt nfet_01v8_lvt} $type]
+    lassign [place $name sky130_fd_pr__$device [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
     set ::G($name) {}
     set ::SD($name) {}
     foreach contact [dict get $layers viali] {
@@ -121,25 +133,50 @@ proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
     }
     set ::SD($name) [lsort -real -index 0 $::SD($name)]
     set ::G($name) [lsort -real -index 0 $::G($name)]
-    set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers $tap]] 0]] $ox $oy] 0]
+    set taps [lsort -real -index 0 [dict get $layers $tap]]
+    set ::B($name) [lindex [shift [list [lindex $taps 0]] $ox $oy] 0]
+    set ::BR($name) [lindex [shift [list [lindex [lsort -real -index 2 $taps] end]] $ox $oy] 0]
     return $::right($name)
 }
 
-# high-resistance poly, straight, so that its drawn length is its length; the upper end's
-# wire turns down beside the guard ring
-proc resistor {name w l x y} {
-    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx 1] $x $y] ox oy layers
-    lassign [lsort -real -index 1 [shift [dict get $layers viali] $ox $oy]] low high
-    set ::SD($name) [list $low]
-    lassign $high x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2}]
-    set side [expr {$::right($name) + 0.4}]
-    rect m1 [expr {$xc - 0.115}] [expr {$y2 - 0.445}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
-    set bottom [lindex $::box($name) 1]
-    rect m1 [expr {$side - 0.115}] [expr {$bottom + 0.2}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
-    lappend ::SD($name) [list [expr {$side - 0.085}] [expr {$bottom + 0.2}] [expr {$side + 0.085}] [expr {$bottom + 0.4}]]
+# a MOSFET of the size table, by its key
+proc sized {key type x y} {
+    lassign [dict get $::sizes $key] w l nf
+    return [mos x$key $type [expr {double($w) / $nf}] $l $x $y $nf]
+}
+
+# high-resistance poly in straight segments, so that each drawn length is its length, joined in
+# series in metal1 at alternate ends; an odd count's far end turns down beside the guard ring
+proc resistor {key x y} {
+    lassign [dict get $::sizes $key] w l segments
+    set name x$key
+    set length [expr {double($l) / $segments}]
+    lassign [place $name sky130_fd_pr__res_high_po_0p35 [list w $w l $length nx $segments] $x $y] ox oy layers
+    set ends [lsort -real -index 0 [shift [dict get $layers viali] $ox $oy]]
+    set pairs {}
+    foreach {a b} $ends { lappend pairs [lsort -real -index 1 [list $a $b]] }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set end [expr {$k % 2 == 0 ? 1 : 0}]
+        lassign [lindex $pairs $k $end] x1 y1
+        lassign [lindex $pairs [expr {$k + 1}] $end] - - x2 y2
+        rect m1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]
+    }
+    set ::SD($name) [list [lindex $pairs 0 0]]
+    if {$segments % 2 == 0} {
+        lappend ::SD($name) [lindex $pairs end 0]
+        set right [expr {$::right($name) + 0.6}]
+    } else {
+        lassign [lindex $pairs end 1] x1 y1 x2 y2
+        set xc [expr {($x1 + $x2) / 2}]
+        set side [expr {$::right($name) + 0.4}]
+        rect m1 [expr {$xc - 0.115}] [expr {$y2 - 0.445}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+        set bottom [lindex $::box($name) 1]
+        rect m1 [expr {$side - 0.115}] [expr {$bottom + 0.2}] [expr {$side + 0.115}] [expr {$y2 - 0.155}]
+        lappend ::SD($name) [list [expr {$side - 0.085}] [expr {$bottom + 0.2}] [expr {$side + 0.085}] [expr {$bottom + 0.4}]]
+        set right [expr {$side + 1.0}]
+    }
     set ::B($name) [lindex [shift [list [lindex [lsort -real -index 0 [dict get $layers psubdiffcont]] 0]] $ox $oy] 0]
-    return [expr {$side + 1.0}]
+    return $right
 }
 
 # tracks: horizontal metal2 of one net in one channel
@@ -175,13 +212,36 @@ proc stub {net y contact} {
     reach $net $y $x
 }
 
+# the generator alternates the gate contacts of short multi-finger devices between both ends of the
+# fingers: each row is joined in metal1 and the far row comes round over the right guard ring
 proc gate {name net y} {
-    set pads $::G($name)
-    if {[llength $pads] > 1} {
+    lassign $::box($name) - low - high
+    set middle [expr {($low + $high) / 2}]
+    set rows [dict create]
+    foreach pad $::G($name) {
+        lassign $pad - y1 - y2
+        dict lappend rows [expr {($y1 + $y2) / 2 > $middle ? "upper" : "lower"}] $pad
+    }
+    foreach row [dict keys $rows] {
+        set pads [dict get $rows $row]
         lassign [lindex $pads 0] x1 y1
         lassign [lindex $pads end] - - x2 y2
+        if {[dict size $rows] > 1} {
+            lassign $::BR($name) gx1 - gx2 -
+            set x2 [expr {($gx1 + $gx2) / 2 + 0.055}]
+        }
         rect m1 [expr {$x1 - 0.06}] [expr {$y1 - 0.03}] [expr {$x2 + 0.06}] [expr {$y2 + 0.03}]
     }
+    if {[dict size $rows] > 1} {
+        lassign [lindex [dict get $rows lower] 0] - y1
+        lassign [lindex [dict get $rows upper] 0] - - - y2
+        lassign $::BR($name) gx1 - gx2 -
+        set xg [expr {($gx1 + $gx2) / 2}]
+        rect m1 [expr {$xg - 0.115}] [expr {$y1 - 0.03}] [expr {$xg + 0.115}] [expr {$y2 + 0.03}]
+    }
+    set near [expr {$y > $middle ? "upper" : "lower"}]
+    if {![dict exists $rows $near]} { set near [lindex [dict keys $rows] 0] }
+    set pads [dict get $rows $near]
     stub $net $y [lindex $pads [expr {[llength $pads] / 2}]]
 }
 
@@ -204,11 +264,10 @@ proc body {name net y} {
     stub $net $y [list [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]]
 }
 
-# a device's gate on the gate channel, its two diffusions and its body on one source-drain channel
+# a device's gate on the gate channel, its diffusions and its body on one source-drain channel
 proc hookup {name gatenet channel first second bodynet} {
     gate $name $gatenet [y gates $gatenet]
-    drain $name 0 $first [y $channel $first]
-    drain $name 1 $second [y $channel $second]
+    fingers $name $first $second [y $channel $first] [y $channel $second]
     body $name $bodynet [y $channel $bodynet]
 }
 
@@ -264,41 +323,96 @@ proc top {names} {
     return $high
 }
 
-# ring stage: current-starved inverter, with the injection switch or its dummy on the output as three 2 um devices
+# stripes of a device, the even (0) or the odd (1) ones
+proc stripes {name parity} {
+    set picked {}
+    set k 0
+    foreach contact $::SD($name) {
+        if {$k % 2 == $parity} { lappend picked $contact }
+        incr k
+    }
+    return $picked
+}
+
+# heights that the stripes of every device in the list cover
+proc span {names} {
+    set low -1e9
+    set high 1e9
+    foreach name $names {
+        foreach contact $::SD($name) {
+            lassign $contact - y1 - y2
+            set low [expr {max($low, $y1)}]
+            set high [expr {min($high, $y2)}]
+        }
+    }
+    return [list $low $high]
+}
+
+# metal2 of a net across devices at height y, with a via on each of the given stripes
+proc cross {net y contacts} {
+    if {![info exists ::T($net,$y)]} { track $net $y }
+    foreach contact $contacts {
+        lassign $contact x1 - x2 -
+        set x [expr {($x1 + $x2) / 2}]
+        via via1 $x $y
+        reach $net $y $x
+    }
+}
+
+# ring stage: multi-finger inverter between its starving devices, the injection switch or its dummy
+# as three 2 um devices left of the inverter. the output and the two inner nodes run in metal2 over
+# the stripes, and the output rises in metal3 over the inverter.
 proc stage {} {
     begin ring_stage
-    set y [channel nsd {vss bottom - out} 0.8]
+    set y [channel nsd {vss} 0.8]
     set yn [expr {$y + 0.2}]
-    lassign [dict get $::sizes inverter] wp wn count
-    set nfets {}
-    set pfets {}
-    for {set k 0} {$k < $count} {incr k} {
-        lappend nfets xn_$k
-        lappend pfets xp_$k
-    }
-    set x 8.0
-    foreach name $nfets { set x [mos $name nfet $wn 0.15 $x $yn] }
+    set x 6.5
     set injectors {xinject_0 xinject_1 xinject_2}
     foreach name $injectors { set x [mos $name nfet 2 0.15 $x $yn] }
-    set x [mos xstarven nfet 6 0.5 $x $yn 8]
-    set y [channel gates {vbn g - in - vbp} [expr {[top [concat $nfets xstarven $injectors]] + 0.8}]]
+    set left $x
+    set x [sized invn nfet $x $yn]
+    set x [sized starven nfet $x $yn]
+    set y [channel gates {vbn g - in - vbp} [expr {[top $::devices(ring_stage)] + 0.8}]]
     set yp [expr {$y + 0.2}]
-    set x 8.0
-    foreach name $pfets { set x [mos $name pfet $wp 0.15 $x $yp] }
-    lassign [dict get $::sizes starvep] w l nf
-    set x [mos xstarvep pfet [expr {$w / $nf}] $l $x $yp $nf]
-    channel psd {vdd top - out} [expr {[top [concat $pfets xstarvep]] + 0.8}]
+    set x [sized invp pfet $left $yp]
+    set x [sized starvep pfet $x $yp]
+    channel psd {vdd} [expr {[top {xinvp xstarvep}] + 0.8}]
 
-    foreach name $nfets { hookup $name in nsd out bottom vss }
+    # nfet row
+    lassign [span [concat $injectors xinvn]] low
+    set yout [expr {$low + 0.4}]
+    set ybottom [expr {$yout + 0.8}]
+    foreach name $injectors {
+        gate $name g [y gates g]
+        cross out $yout [stripes $name 0]
+        foreach contact [stripes $name 1] { stub vss [y nsd vss] $contact }
+        body $name vss [y nsd vss]
+    }
+    gate xinvn in [y gates in]
+    cross out $yout [stripes xinvn 1]
+    cross bottom $ybottom [stripes xinvn 0]
+    body xinvn vss [y nsd vss]
     gate xstarven vbn [y gates vbn]
-    fingers xstarven vss bottom [y nsd vss] [y nsd bottom]
+    cross bottom $ybottom [stripes xstarven 1]
+    foreach contact [stripes xstarven 0] { stub vss [y nsd vss] $contact }
     body xstarven vss [y nsd vss]
-    foreach name $injectors { hookup $name g nsd out vss vss }
-    foreach name $pfets { hookup $name in psd out top vdd }
+
+    # pfet row
+    lassign [span xinvp] low
+    set yout [expr {$low + 0.4}]
+    set ytop [expr {$yout + 0.8}]
+    gate xinvp in [y gates in]
+    cross out $yout [stripes xinvp 1]
+    cross top $ytop [stripes xinvp 0]
+    body xinvp vdd [y psd vdd]
     gate xstarvep vbp [y gates vbp]
-    fingers xstarvep vdd top [y psd vdd] [y psd top]
+    cross top $ytop [stripes xstarvep 1]
+    foreach contact [stripes xstarvep 0] { stub vdd [y psd vdd] $contact }
     body xstarvep vdd [y psd vdd]
-    ports {vss vdd vbn vbp g in out}
+
+    ports {vss vdd vbn vbp g in}
+    lassign $::box(xinvn) x1 - x2 -
+    riser out [expr {($x1 + $x2) / 2 + 0.24}] 0
     tracks
 }
 
@@ -492,47 +606,47 @@ proc drivers {} {
     tracks
 }
 
-# starving bias: the tuning branch sets the mirror's current from vctrl
+# starving bias, tuning pair and its tail, the resistor beyond both rows of devices
 proc bias {} {
     begin ring_bias
-    set y [channel nsd {vss ibias_ring vbn vbp degen} 0.8]
+    set y [channel nsd {vss vbn vdd source_tune preset_drain source_preset tail_gate vbp} 0.8]
     set yn [expr {$y + 0.2}]
-    set x 10.0
-    foreach name {dioden mirrorn tune tunep} {
-        lassign [dict get $::sizes $name] w l nf
-        set x [mos x$name nfet [expr {$w / $nf}] $l $x $yn $nf]
-    }
-    lassign [dict get $::sizes degen] rw rl
-    set x [resistor xdegen $rw $rl $x $yn]
-    set y [channel gates {vbn vctrl ibias_ring vbp} [expr {[top $::devices(ring_bias)] + 0.8}]]
+    set x 15.0
+    foreach key {dioden mirrorn} { set x [sized $key nfet $x $yn] }
+    foreach key {tune preset} { set x [sized $key lvt [expr {$x + 0.5}] $yn] }
+    foreach key {tailreference sinktune sinkpreset} { set x [sized $key nfet [expr {$x + 0.5}] $yn] }
+    set nfets $::devices(ring_bias)
+    set y [channel gates {vbn vctrl vpreset tail_gate preset_drain ibias_ring vbp ibias_tune} [expr {[top $nfets] + 0.8}]]
     set yp [expr {$y + 0.2}]
-    set x 10.0
-    set x [mos xdiode pfet 3 0.5 $x $yp]
-    set x [mos xmirror pfet 3 0.5 $x $yp 4]
-    lassign [dict get $::sizes diodep] w l nf
-    set x [mos xdiodep pfet [expr {$w / $nf}] $l $x $yp $nf]
-    channel psd {vdd ibias_ring vbn vbp} [expr {[top $::devices(ring_bias)] + 0.8}]
+    set x 15.0
+    foreach key {diode copy diodep presetdiode presetcopy taildiode tailcopy} { set x [sized $key pfet $x $yp] }
+    set pfets [lrange $::devices(ring_bias) [llength $nfets] end]
+    channel psd {vdd ibias_ring vbn vbp preset_drain ibias_tune tail_gate} [expr {[top $pfets] + 0.8}]
+    set x [expr {max($x, $::right(xsinkpreset)) + 0.5}]
+    resistor degen $x $yn
 
-    gate xdioden vbn [y gates vbn]
-    fingers xdioden vss vbn [y nsd vss] [y nsd vbn]
-    gate xmirrorn vbn [y gates vbn]
-    fingers xmirrorn vss vbp [y nsd vss] [y nsd vbp]
-    gate xtune vctrl [y gates vctrl]
-    fingers xtune ibias_ring degen [y nsd ibias_ring] [y nsd degen]
-    gate xtunep vctrl [y gates vctrl]
-    fingers xtunep degen vbp [y nsd degen] [y nsd vbp]
-    drain xdegen 0 degen [y nsd degen]
-    drain xdegen 1 vss [y nsd vss]
-    foreach name {xdioden xmirrorn xtune xtunep xdegen} { body $name vss [y nsd vss] }
-    gate xdiode ibias_ring [y gates ibias_ring]
-    fingers xdiode ibias_ring vdd [y psd ibias_ring] [y psd vdd]
-    gate xmirror ibias_ring [y gates ibias_ring]
-    fingers xmirror vdd vbn [y psd vdd] [y psd vbn]
-    gate xdiodep vbp [y gates vbp]
-    fingers xdiodep vdd vbp [y psd vdd] [y psd vbp]
-    foreach name {xdiode xmirror xdiodep} { body $name vdd [y psd vdd] }
-    set x [ports {vss vdd vctrl ibias_ring vbn vbp}]
-    riser degen $x
+    hookup xdioden vbn nsd vbn vss vss
+    hookup xmirrorn vbn nsd vbp vss vss
+    hookup xtune vctrl nsd source_tune vdd vss
+    hookup xpreset vpreset nsd source_preset preset_drain vss
+    hookup xtailreference tail_gate nsd tail_gate vss vss
+    hookup xsinktune tail_gate nsd source_tune vss vss
+    hookup xsinkpreset tail_gate nsd source_preset vss vss
+    hookup xdiode ibias_ring psd ibias_ring vdd vdd
+    hookup xcopy ibias_ring psd vbn vdd vdd
+    hookup xdiodep vbp psd vbp vdd vdd
+    hookup xpresetdiode preset_drain psd preset_drain vdd vdd
+    hookup xpresetcopy preset_drain psd ibias_ring vdd vdd
+    hookup xtaildiode ibias_tune psd ibias_tune vdd vdd
+    hookup xtailcopy ibias_tune psd tail_gate vdd vdd
+    drain xdegen 0 source_tune [y nsd source_tune]
+    drain xdegen 1 source_preset [y nsd source_preset]
+    body xdegen vss [y nsd vss]
+    set x [ports {vss vdd vctrl vpreset ibias_ring ibias_tune vbn vbp}]
+    foreach net {source_tune source_preset preset_drain tail_gate} {
+        riser $net $x
+        set x [expr {$x + 0.8}]
+    }
     tracks
 }
 
@@ -576,7 +690,7 @@ proc ring {} {
 
     # ring nodes nearest the stages, each between two empty tracks, because ring3 runs the width
     # of all three columns and its neighbours would otherwise load it most
-    set nets [concat [lsort $bus] $bands ibias_ring vctrl vss vdd vbn vbp inj out_buf out_pre out_div - ring3 - ring2 - ring1]
+    set nets [concat [lsort $bus] $bands ibias_ring ibias_tune vctrl vpreset vss vdd vbn vbp inj out_buf out_pre out_div - ring3 - ring2 - ring1]
     set ceiling [expr {[channel top $nets $floor] + 0.3}]
 
     set x 0.0
@@ -590,6 +704,7 @@ proc ring {} {
         set map [list g [expr {$k == 1 ? "inj" : "vss"}] in ring$before out ring$k]
         set x [expr {[put ring_stage $map $x $ceiling $floor] + 1.0}]
         set x [expr {[put ring_tap [list in ring$k out [lindex $outs [expr {$k - 1}]]] $x $ceiling $floor] + 1.0}]
+        set x [expr {max($x, $column($k) + $bx2 - $bx1 + 1.0)}]
     }
     foreach k {1 2 3} { set last [put ring_bank [list node ring$k] $column($k) $bankbase $ceiling] }
 
@@ -603,7 +718,7 @@ proc ring {} {
         set x [expr {$x - 0.8}]
     }
 
-    foreach net [concat vdd vss vctrl ibias_ring $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
+    foreach net [concat vdd vss vctrl vpreset ibias_ring ibias_tune $bands inj out_div out_pre out_buf vbp vbn ring1 ring2 ring3] {
         foreach key [lsort [array names ::T $net,*]] {
             lassign $::T($key) y x1 x2
             if {$x2 < $x1} { continue }
