@@ -10,7 +10,9 @@ from ring import BenchError  # noqa: E402
 LOW_TARGET, HIGH_TARGET = 800e6, 1000e6
 FASTEST, SLOWEST = 0, 63
 VCTRL_HIGH, VCTRL_LOW = 1.3, 0.5
-LOADS = ("cells/div2.spice", "cells/pre32.spice", "cells/outbuf.spice")
+# the taps' next stages, and the bias block that feeds the ring at each corner; neither is drawn, so the
+# configuration of the drawn ring lists only the ring and the bench includes their schematics itself
+LOADS = ("cells/div2.spice", "cells/pre32.spice", "cells/outbuf.spice", "cells/bias.spice")
 # highest frequency that each point's time step still resolves with 56 steps a cycle, and the
 # lowest that its window still counts; a point outside is run again with a window around it
 WINDOWS = {"fast": (2.0e9, 0.25), "slow": (1.0e9, 0.2)}
@@ -56,7 +58,7 @@ def span_margin(fastest, slowest):
 
 def run(env, name, points):
     loads = [Path.cwd() / load for load in LOADS]
-    return ringbench.run(env, name, control(env["vdd"], points), solver="sparse", loads=loads, bias="ideal")
+    return ringbench.run(env, name, control(env["vdd"], points), solver="sparse", loads=loads, bias="block")
 
 
 def main():
