@@ -10,7 +10,7 @@ xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=
 * 1, 2, 4 and 8 units. An off unit's keeper conducts while the node is low, so its plate swings from
 * 0 V to about 1.6 V and never below ground.
 .subckt ring_unit node vss bit bit_n
-xcap node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xcap node plate sky130_fd_pr__cap_mim_m3_1 w=2 l=4.2
 xswitch plate bit vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper plate bit_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

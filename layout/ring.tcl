@@ -538,16 +538,16 @@ proc bank {} {
     set first 2.4
     set k 0
     foreach {name size bit} {
-        unit5_0 {2 4} bit5 unit5_1 {2 4} bit5 unit5_2 {2 4} bit5 unit5_3 {2 4} bit5
-        unit5_4 {2 4} bit5 unit5_5 {2 4} bit5 unit5_6 {2 4} bit5 unit5_7 {2 4} bit5 unit2_0 {2 4} bit2
+        unit5_0 {2 4.2} bit5 unit5_1 {2 4.2} bit5 unit5_2 {2 4.2} bit5 unit5_3 {2 4.2} bit5
+        unit5_4 {2 4.2} bit5 unit5_5 {2 4.2} bit5 unit5_6 {2 4.2} bit5 unit5_7 {2 4.2} bit5 unit2_0 {2 4.2} bit2
     } {
         set lower [cell $name $size [expr {$first + $k * $::column}] $below -1 $bit]
         incr k
     }
     set k 0
     foreach {name size bit} {
-        unit4_0 {2 4} bit4 unit4_1 {2 4} bit4 unit4_2 {2 4} bit4 unit4_3 {2 4} bit4
-        unit3_0 {2 4} bit3 unit3_1 {2 4} bit3 half1 {2 2} bit1
+        unit4_0 {2 4.2} bit4 unit4_1 {2 4.2} bit4 unit4_2 {2 4.2} bit4 unit4_3 {2 4.2} bit4
+        unit3_0 {2 4.2} bit3 unit3_1 {2 4.2} bit3 half1 {2 2} bit1
     } {
         set upper [cell $name $size [expr {$first + $k * $::column}] $above 1 $bit]
         incr k
