@@ -11,7 +11,7 @@ CELLS = ROOT / "cells"
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import replica_caps  # noqa: E402
-from injpulse import BenchError, end_bands  # noqa: E402
+from injpulse import BenchError, bank_weight, code_table, end_bands, plan  # noqa: E402
 
 # replica subcircuit in injpulse, ring subcircuit it copies, and whether the copy is at a quarter scale.
 # the replica stages are copied device for device, so that a replica node takes a quarter of a ring node's
@@ -331,6 +331,37 @@ def test_end_bands_at_the_ends_of_the_bank():
 def test_end_bands_of_garbled_input_fail(measured):
     with pytest.raises(BenchError):
         end_bands(measured, 1.0e9)
+
+# codes placed between the measured ones by bank weight
+def straight(first, last, codes):
+    top = bank_weight(63)
+    return {code: float(1 / (1 / first + (1 / last - 1 / first) * bank_weight(code) / top)) for code in codes}
+
+
+def test_code_table_known_answer():
+    measured = straight(2.0e9, 0.6e9, (0, 63))
+    table = code_table(measured)
+    assert table == pytest.approx(straight(2.0e9, 0.6e9, range(64)), rel=1e-12)
+    assert table[3] > table[4] and table[3] - table[4] < table[2] - table[3]
+    bent = {**measured, 32: 1.0e9}
+    assert code_table(bent)[32] == pytest.approx(1.0e9) and code_table(bent)[16] > table[16]
+
+
+def test_plan_places_the_chosen_band_nearest_the_target():
+    measured = straight(2.0e9, 0.6e9, (0, 32, 63))
+    table = code_table(measured)
+    rings = {name: code for name, _, code, _, _ in plan(measured)}
+    assert abs(table[rings["n10"]] - 1.0e9) <= min(abs(f - 1.0e9) for f in table.values())
+    assert rings["n10_low"] < rings["n10"] < rings["n10_high"] < rings["n8"]
+    assert table[rings["n10_low"]] <= 1.04e9 < table[rings["n10_low"] - 1]
+    assert table[rings["n8_high"]] >= 0.768e9 > table[rings["n8_high"] + 1]
+
+
+@pytest.mark.parametrize("measured", [{0: 2e9}, {0: 2e9, 63: -1.0}, {0: 2e9, 32: 0.5e9, 63: 0.6e9}, {0: 2e9, 63: 0.6e9, 5: 7}])
+def test_code_table_of_garbled_input_fails(measured):
+    with pytest.raises(BenchError):
+        code_table(measured)
+
 
 def test_a_missing_subcircuit_fails():
     with pytest.raises(NetlistError):
