@@ -16,7 +16,7 @@ BIT_WEIGHTS = (0.269, 0.500, 1.0, 2.041, 4.118, 8.264)
 FIRST_CODES = (0, 32, 63)
 # the first deck's window holds four edges down to this frequency, below band 63 at every corner at vctrl = 0.9 V
 SLOWEST = 0.45e9
-MAIN_RUNS = 2
+PULSE_ROUNDS = 2
 
 
 def end_bands(measured, target, fine_range=FINE_RANGE):
@@ -80,31 +80,23 @@ def plan(measured):
     return rings
 
 
-def main_deck(deck, rings, with_off):
-    """One transient of every ring in rings with two reference edges; per ring its period, pulse and power."""
+def pulse_deck(name, nsel, code, enable):
+    """One transient of one ring with two reference edges; its waveform table.
+
+    Every ring runs in a deck of its own: seven rings in one deck took 15 s of CPU a ring against 6 s alone.
+    """
     stop = EDGES[-1] + 2.5e-9
     body = supplies()
-    # every ring carries the tap loads as gates, as in the prc bench: the taps are buffered inside the ring
-    entries = [(name, nsel, code, VDD) for name, nsel, code, *_ in rings]
-    if with_off:
-        entries.append(("off", 1, rings[0][2], 0.0))
-    for name, nsel, code, enable in entries:
-        body += f"vsupply_{name} supply_{name} 0 {VDD}\n"
-        body += f"venable_{name} enable_{name} 0 {enable}\nvnsel_{name} nsel_{name} 0 {VDD * nsel}\n"
-        body += band_sources(name, code)
-        body += ring_with_loads(name, f"enable_{name}", f"nsel_{name}", full_loads=False, supply=f"supply_{name}")
-        body += pad_source(name, f"ref_{name}", EDGES, stop)
-    vectors = " ".join(f"v(ref_{name}) v(inj_{name}) v(refd_{name}) v(div_{name}) i(vsupply_{name}) i(vsense_{name})"
-                       for name, *_ in entries)
+    body += f"vsupply_{name} supply_{name} 0 {VDD}\n"
+    body += f"venable_{name} enable_{name} 0 {enable}\nvnsel_{name} nsel_{name} 0 {VDD * nsel}\n"
+    body += band_sources(name, code)
+    # the tap loads as gates, as in the prc bench: the taps are buffered inside the ring
+    body += ring_with_loads(name, f"enable_{name}", f"nsel_{name}", full_loads=False, supply=f"supply_{name}")
+    body += pad_source(name, f"ref_{name}", EDGES, stop)
+    vectors = f"v(ref_{name}) v(inj_{name}) v(refd_{name}) v(div_{name}) i(vsupply_{name}) i(vsense_{name})"
+    deck = f"injpulse_{name}_{code}"
     run_deck(deck, body, f"tran 10p {stop:.4g} 0 10p\nwrdata {deck}.txt {vectors}")
-    table = read_table(f"{deck}.txt")
-    found = {name: pulse_figures(table, name, code) for name, _, code, *_ in rings}
-    if with_off:
-        peak = np.max(table["v(inj_off)"][table["time"] > 0.5e-9])
-        if peak > 0.1 * VDD:
-            raise BenchError(f"inj reaches {peak:.3f} V with inj_en = 0")
-        found["off"] = peak
-    return found
+    return read_table(f"{deck}.txt")
 
 
 def pulse_figures(table, name, code):
@@ -142,24 +134,30 @@ def main():
     os.makedirs(os.environ.get("SIGNOFF_DIR", "."), exist_ok=True)
 
     # codes 0, 32 and 63 free-running, the rest placed between them by bank weight
-    measured = free_running_frequencies(list(FIRST_CODES), SLOWEST)
+    measured = {}
+    for code in FIRST_CODES:
+        measured.update(free_running_frequencies([code], SLOWEST))
     rings = plan(measured)
 
-    # main deck, run again for the rings whose code moved once the main deck's own periods are known
-    results, off_peak, run = {}, None, 0
+    # pulse runs, again for the rings whose code moved once their own periods are known
+    results, run = {}, 0
     wanted = rings
     while wanted:
-        if run == MAIN_RUNS:
+        if run == PULSE_ROUNDS:
             raise BenchError("the chosen and end bands still move after "
-                             f"{MAIN_RUNS} main runs: " + ", ".join(f"{name} {code}" for name, _, code, *_ in wanted))
-        found = main_deck("injpulse" if run == 0 else f"injpulse_{run + 1}", wanted, with_off=run == 0)
-        off_peak = found.pop("off", off_peak)
-        results.update(found)
-        for values in found.values():
-            measured.setdefault(values["code"], 1 / values["period"])
+                             f"{PULSE_ROUNDS} rounds: " + ", ".join(f"{name} {code}" for name, _, code, *_ in wanted))
+        for name, nsel, code, *_ in wanted:
+            results[name] = pulse_figures(pulse_deck(name, nsel, code, VDD), name, code)
+            measured.setdefault(code, 1 / results[name]["period"])
         rings = plan(measured)
-        wanted = [ring for ring in rings if results.get(ring[0], {}).get("code") != ring[2]]
+        wanted = [ring for ring in rings if results[ring[0]]["code"] != ring[2]]
         run += 1
+
+    # inj held low with inj_en = 0
+    table = pulse_deck("off", 1, rings[0][2], 0.0)
+    off_peak = np.max(table["v(inj_off)"][table["time"] > 0.5e-9])
+    if off_peak > 0.1 * VDD:
+        raise BenchError(f"inj reaches {off_peak:.3f} V with inj_en = 0")
 
     for name, nsel, code, case, end in rings:
         values = results[name]
@@ -180,7 +178,7 @@ def main():
               f"{values['sense'] * 1e6:.2f} uA from the bias block into the ring", file=sys.stderr)
     print("measured codes: " + ", ".join(f"{code} {measured[code] / 1e9:.4f} GHz" for code in sorted(measured)),
           file=sys.stderr)
-    print(f"inj stays below {off_peak * 1e3:.1f} mV with inj_en = 0; {run} main runs; cpu {cpu_seconds():.1f} s",
+    print(f"inj stays below {off_peak * 1e3:.1f} mV with inj_en = 0; {run} rounds of pulse runs; cpu {cpu_seconds():.1f} s",
           file=sys.stderr)
 
 

@@ -114,9 +114,17 @@ cw_ref_drive ref_drive vss 2f $ wire estimate
 * pulse start
 xstart1_n start_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart1_p start_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstart2_n start delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstart2_p start delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* two more inverters hold the start back by about 0.06 of the period at 1 GHz, because the end path's
+* gates add about that much to the two replica delays
+xdelay1_n delay_1 start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay1_p delay_1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xdelay2_n delay_b delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdelay2_p delay_b delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_start_b start_b vss 1f $ wire estimate
+cw_delay_1 delay_1 vss 1f $ wire estimate
+cw_delay_b delay_b vss 1f $ wire estimate
 cw_start start vss 2f $ wire estimate
 
 * band bits
@@ -179,8 +187,8 @@ xdummy1 replica_1 vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0
 xdummy2 replica_2 vss vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xtap1_n tap_1 replica_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as a ring tap's input
 xtap1_p tap_1 replica_1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ ends the pulse
-xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtap2_n late_b replica_2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends the pulse, skewed low so that it switches early on the slow rise
+xtap2_p late_b replica_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_replica_1 replica_1 vss 6f $ wire estimate, which makes each node a quarter of a drawn ring node
 cw_replica_2 replica_2 vss 3.5f $ wire estimate, less the n = 8 cell's when off
 cw_tap_1 tap_1 vss 1f $ wire estimate
@@ -205,7 +213,7 @@ xpulse_na inj_b start pulse_m1 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73
 xpulse_nb pulse_m1 late_b pulse_m2 vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpulse_nc pulse_m2 inj_en vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 xpulse_pa inj_b start vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sharp end of the pulse
-xpulse_pb inj_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpulse_pb inj_b late_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ the end of the pulse
 xpulse_pc inj_b inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_inj_b inj_b vss 1f $ wire estimate
 
