@@ -159,6 +159,9 @@ def main():
     if off_peak > 0.1 * VDD:
         raise BenchError(f"inj reaches {off_peak:.3f} V with inj_en = 0")
 
+    for _, _, frequency, _ in CASES:
+        if not measured[63] <= frequency <= measured[0]:
+            print(f"note: {frequency / 1e9:.3f} GHz lies outside the bank at the bench's vctrl", file=sys.stderr)
     for name, nsel, code, case, end in rings:
         values = results[name]
         frequency = dict((n, f) for n, _, f, _ in CASES)[case]
