@@ -26,6 +26,18 @@ The injpulse bench on the extracted ring (cells of commit 70263d5, layout of com
 
 The added start delay is made of plain gates, so it grows at ss_125c_1v71 against a period that the band choice holds at 1 ns, and the width spreads by 0.07 from ss to ff at N = 10. The N = 10 width at ss_125c_1v71 has 0.002 of margin. A start delay that follows the band code, or a replica of the start and end gates on the other side, would narrow this spread; neither was tried. The start delay also moves refd, which passes the same start net, by the same time as inj.
 
+## Slope of the phase response
+
+The prc bench on the same cells and layout (`signoff sim signoff/ammolite.toml prc --corner C --samples 0 -j 1`, runs replica2_prc_C) read:
+
+| corner | beta, N = 10 / 8 | least slope, N = 10 / 8 | CPU (s) |
+|---|---|---|---|
+| tt_27c_1v80 | 0.346 / 0.421 | 0.186 / 0.282 | 187 |
+| ss_125c_1v71 | 0.177 / 0.284 | 0.089 / 0.156 | 193 |
+| ff_m40c_1v89 | 0.556 / 0.572 | 0.405 / 0.465 | 203 |
+
+Beta misses 0.3 to 0.5 at ss_125c_1v71 (both N) and at ff_m40c_1v89 (both N), and the flat zone misses 0.1 at ss_125c_1v71 for N = 10. The width falls from ff to ss while the switch also weakens, so both move beta the same way. A width that grows at the slow corner would work against the switch's spread: the start taken from the first replica node's tap and a gate delay added to the end path, so that the width is one replica delay plus gates. A first transient of that arrangement at tt did not finish and was stopped, so it is untried.
+
 ## Bench time
 
 The bench took 310 to 405 s of CPU a corner with a bracketing band search for six frequencies and one deck of seven rings. It now measures codes 0, 32 and 63 free-running, places every other code between them by the drawn bank's bit weights (0.269, 0.500, 1, 2.041, 4.118 and 8.264 units), runs each chosen and end band in a deck of its own, and runs once more the rings whose band moved when their own periods are added to the table (at most two rounds). A deck of one ring took 6 s of CPU at tt where the seven-ring deck took 106 s. The taps carry kit gates of the size of pre32's and outbuf's first stages instead of those blocks, as in the prc bench; on the schematic ring this changed the width by at most 0.0001 of the period against the full loads (runs replica2_base_tt and replica2_cut_tt).
