@@ -16,35 +16,35 @@ cw_bottom bottom vss 1f $ wire estimate
 .subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
 * bit 5
-xcap5_0 node plate5_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xcap5_0 node plate5_0 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.2
 xswitch5_0 plate5_0 bit5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper5_0 plate5_0 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node5_0 node plate5_0 1.85f $ wire estimates, as a drawn unit
 cw_plate5_0 plate5_0 vss 1.4f
-xcap5_1 node plate5_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xcap5_1 node plate5_1 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.2
 xswitch5_1 plate5_1 bit5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper5_1 plate5_1 bit5_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node5_1 node plate5_1 1.85f
 cw_plate5_1 plate5_1 vss 1.4f
 
 * bit 4
-xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xcap4 node plate4 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.2
 xswitch4 plate4 bit4 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper4 plate4 bit4_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node4 node plate4 1.85f
 cw_plate4 plate4 vss 1.5f
 
 * bit 3
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1
 xswitch3 plate3 bit3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper3 plate3 bit3_n node vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node3 node plate3 1.23f
 cw_plate3 plate3 vss 1.1f
 
 * bit 2
-xcap2 node middle2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcap2 node middle2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1
 xhold2 vdd vdd middle2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xseries2 middle2 plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.5
+xseries2 middle2 plate2 sky130_fd_pr__cap_mim_m3_1 w=2 l=4.725
 xswitch2 plate2 bit2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper2 vdd bit2_n plate2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node2 node middle2 1.2f
@@ -53,13 +53,13 @@ cw_plate2 plate2 vss 1.5f
 
 * bits 1 and 0
 * both switched mims share one middle plate. bit 0 weighs less with bit 1 on, but every step stays positive.
-xcap01 node middle01 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcap01 node middle01 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1
 xhold01 vdd vdd middle01 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdivider01 middle01 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xseries1 middle01 plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6
+xdivider01 middle01 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.1
+xseries1 middle01 plate1 sky130_fd_pr__cap_mim_m3_1 w=2 l=6.3
 xswitch1 plate1 bit1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper1 vdd bit1_n plate1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xseries0 middle01 plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xseries0 middle01 plate0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.625
 xswitch0 plate0 bit0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xkeeper0 vdd bit0_n plate0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cw_node01 node middle01 1.2f
