@@ -221,7 +221,7 @@ cw_inj_b inj_b vss 1f $ wire estimate
 * the pulse rises by charge from the source node and then settles where the level diode takes the
 * source current. that current is a copy of the ring's starving current, so the level falls where
 * the switch is strong and rises where it is weak.
-xsource source bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ a ring starving device of four sevenths the width, on the same bias
+xsource source bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=4.06 as=5.075 pd=37.32 ps=46.65 $ a third of the ring stage's starving pfet, same fingers and length, on the same bias
 xdriver_p inj inj_b source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ passes the source current with little drop
 xdriver_n inj inj_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp end of the pulse
 xlevel inj inj vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ narrow fingers for a level that follows the corner
