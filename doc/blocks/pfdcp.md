@@ -4,9 +4,9 @@
 
 The PFD is a tri-state detector built from two NAND-gate edge-triggered flip-flops with D tied high, one clocked by refd and one by fb, and a common delayed reset. Each flip-flop is the four-NAND core of the classic six-NAND D flip-flop. Its node x2 falls on the clock's rising edge and is the inverted output. A lockout latch (x1, x3, x4) holds x2 high after a reset until the clock has fallen again.
 
-The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 10.1 um sky130_fd_pr__res_high_po strip, and an inverter drives clear_b into the eight clear inputs of the flip-flops. Two more inverters copy clear_b onto stop_b, which drives only the two output gates.
+The reset gate is a NAND of both x2 nodes, each through its own inverter. Its output charges the delay node through a wide PMOS and a 10.35 um sky130_fd_pr__res_high_po strip, and an inverter drives clear_b into the eight clear inputs of the flip-flops. Two more inverters copy clear_b onto stop_b, which drives only the two output gates.
 
-Each output pulse is formed by a three-input NAND of qi (x2 inverted), a lagged copy of qi, and stop_b. The pulse starts when the lagged copy rises, five inverters after x2 fell, and ends when stop_b falls. Both outputs therefore end on the same edge, taken from the reset line and not from the heavily loaded x2 node, and the width difference of up and dn equals the offset of their starting edges. qi blocks a second pulse after the reset, because it falls one gate after x2 rises while stop_b returns only five gates later. The overlap of up and dn is the reset loop's delay less the lag. The lag chain is sized to the gate delay of the reset loop alone, so the overlap is the resistor stage's delay and follows the resistor's corner and temperature rather than the devices'. The resistor moves by about 1.37 between its extreme corners and the window of 100 to 150 ps allows 1.5, so the margin is small at every corner (see the note on the reset tracking).
+Each output pulse is formed by a three-input NAND of qi (x2 inverted), a lagged copy of qi, and stop_b. The pulse starts when the lagged copy rises, five inverters after x2 fell, and ends when stop_b falls. Both outputs therefore end on the same edge, taken from the reset line and not from the heavily loaded x2 node, and the width difference of up and dn equals the offset of their starting edges. qi blocks a second pulse after the reset, because it falls one gate after x2 rises while stop_b returns only five gates later. The overlap of up and dn is the reset loop's delay less the lag. The lag chain is sized to the gate delay of the reset loop alone, so the overlap is the resistor stage's delay and follows the resistor's corner and temperature rather than the devices'. Each lag device is three parallel fingers of a narrow device (0.5 um for the first nfet). The fingers keep the narrow device's corner shift, which the lag needs to follow the reset loop, and divide its threshold spread by 1.7, where one wide device would leave the overlap's spread over corners 10 ps larger. The resistor moves by about 1.37 between its extreme corners and the window of 100 to 150 ps allows 1.5, so the margin is small at every corner (see the note on the reset tracking).
 
 upb is the NAND output buffered by two inverters and up is the same node through a pass gate and one inverter, so each pair switches within about 10 ps of each other. Every output drives one steering gate of the charge pump.
 
@@ -26,7 +26,7 @@ Each current passes a cascode and then a complementary steering pair to vctrl or
 
 The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail, so that one input pair is always active from 0.5 V to 1.3 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (2/0.25 um NMOS, 4/0.25 um PMOS) from vctrl to vpreset.
 
-The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the threshold mismatch of the switch pair, and the charge that this moves set most of the pump's offset under mismatch (see the notes on the steering node and on the offset's sources). The up pair is therefore of low-threshold pmos devices (1/0.35 um), which work well above threshold with their source about 1 V above the gate, and the down pair of standard nmos devices 0.6 um long, which quarters their threshold mismatch. The down channel's first lag nfet is 0.6 um against the up channel's 0.5 um, which starts dn slightly earlier and cancels the charge that the long down switches leave at zero offset.
+The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the threshold mismatch of the switch pair, and the charge that this moves set most of the pump's offset under mismatch (see the notes on the steering node and on the offset's sources). The up pair is therefore of low-threshold pmos devices (1/0.35 um), which work well above threshold with their source about 1 V above the gate, and the down pair of standard nmos devices 0.6 um long, which quarters their threshold mismatch. The fingers of the down channel's first lag nfet are 0.63 um against the up channel's 0.5 um, which starts dn slightly earlier and cancels the charge that the long down switches leave at zero offset.
 
 | port | direction | function |
 |---|---|---|
@@ -52,19 +52,19 @@ with Kvco in Hz/V. The closed-loop bandwidth is where |G/(1 + G)| falls 3 dB bel
 
 The first cut's PFD and pump gave 1.5 to 3 times Icp because the PFD's output pulses ended before they had settled (see the note on the charge gain). The present PFD and pump give 1.20, 1.42 and 1.15 times the pump current at tt, ss and ff. The product of charge gain and filter resistance still moves by 2.2:1 from ff to ss, the filter's zero moves 1.8:1 with it, and together with Kvco and N the crossover spans more than 10:1 relative to the zero. With C2/C1 = 1/20 no resistor and capacitor met a bandwidth of 0.8 MHz with 55 degrees of margin at all three corners (at best 53 degrees), so the filter uses C2/C1 = 1/27.
 
-Linear estimate from the pfdcp runs of `make pump-crossings` on the cells of commit 145a4bb, Kvco 80 and 180 MHz/V, N = 8 and 10:
+Linear estimate from the pfdcp runs of `make pump-crossings` on the pfd of commit 74d9b26 and the cp of commit 0696d45, Kvco 80 and 180 MHz/V, N = 8 and 10:
 
 | corner | bandwidth, worst (MHz) | margin, worst (deg) | crossover, highest (MHz) |
 |---|---|---|---|
-| tt_27c_1v80 | 0.547 | 64.6 | 0.363 |
-| ss_125c_1v71 | 0.719 | 59.8 | 0.446 |
-| ff_m40c_1v89 | 0.485 | 56.3 | 0.339 |
-| ss devices, -40 C, 1.71 V, high R and C | 0.444 | 64.1 | 0.295 |
-| ff devices, 125 C, 1.71 V, low R and C | 0.751 | 65.4 | 0.492 |
-| ff devices, -40 C, 1.89 V, high R and C | 0.429 | 63.1 | 0.285 |
-| ss devices, 125 C, 1.71 V, low R and C | **1.406** | 57.2 | 0.864 |
+| tt_27c_1v80 | 0.549 | 64.6 | 0.364 |
+| ss_125c_1v71 | 0.689 | 60.5 | 0.428 |
+| ff_m40c_1v89 | 0.446 | 55.9 | 0.314 |
+| ss devices, -40 C, 1.71 V, high R and C | 0.438 | 65.5 | 0.291 |
+| ff devices, 125 C, 1.71 V, low R and C | 0.717 | 65.7 | 0.473 |
+| ff devices, -40 C, 1.89 V, high R and C | 0.433 | 62.8 | 0.288 |
+| ss devices, 125 C, 1.71 V, low R and C | 0.975 | 63.1 | 0.618 |
 
-The least margin is 56.3 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V). The widest bandwidth at the named corners is 0.719 MHz (ss_125c_1v71). With ss devices and low resistors at 125 C the pump's charge gain is 0.0170 fC/ps, 2.2 times its current, and the estimate reaches 1.41 MHz (N = 8, Kvco 180 MHz/V), over the 1.0 MHz limit. The output pulses are shortest there, and the 106 ps overlap leaves the sink current still changing when a short dn pulse ends, so each picosecond of dn carries 1.83 times the pump current (doc/notes/pfdcp-crossing-pump-gain.md). The model bench computes the margin with injection on as well.
+The least margin is 55.9 degrees (ff_m40c_1v89, N = 10, Kvco 80 MHz/V) and the widest bandwidth 0.975 MHz (ss devices and low resistors at 125 C, N = 8, Kvco 180 MHz/V), where the charge gain is 0.0116 fC/ps, 1.47 times the pump current. With the pfd of commit 145a4bb and the earlier steering switches it was 0.0170 fC/ps there and the estimate 1.41 MHz, because the short overlap left the sink current still changing when a short dn pulse ended (doc/notes/pfdcp-crossing-pump-gain.md). The model bench computes the margin with injection on as well.
 
 ## Preset
 
@@ -103,46 +103,46 @@ The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources at 10
 
 ## Results
 
-Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` on the pfd and cp of commit 0696d45 (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd and cp of commit 145a4bb follow in parentheses where they moved.
+Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` as run by `make pump-crossings` on the pfd of commit 74d9b26 and the cp of commit 0696d45 (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd of commit 0696d45 follow in parentheses where they moved.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
 | lpf_r_kohm, lpf_c1_pf, lpf_c2_pf | 17.6, 202, 7.6 | 21.1, 227, 8.5 | 14.7, 179, 6.7 |
 | icp_up_ua, icp_dn_ua | 4.97, 4.93 | 5.25, 5.24 | 4.99, 4.93 |
-| cp_mismatch_pct | 0.79 (0.76) | 0.87 (0.60) | 1.22 (1.21) |
-| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.107, -0.054, -0.024, 0.006, 0.037, 0.067, 0.124 | -0.138, -0.079, -0.048, -0.017, 0.015, 0.046, 0.109 | -0.102, -0.054, -0.028, 0.002, 0.033, 0.063, 0.118 |
-| reset_width_ps | 124.5 (125.7) | 146.4 (147.7) | 101.4 (102.3) |
-| up_skew_ps, dn_skew_ps | 7.5, 10 | 10, 12.5 | 2.5, 7.5 |
-| charge_gain_fc_per_ps | 0.00603 (0.00603) | 0.00628 (0.00651) | 0.00584 (0.00599) |
+| cp_mismatch_pct | 0.79 | 0.87 | 1.22 |
+| charge at -20, -10, -5, 0, 5, 10, 20 ps (fC) | -0.111, -0.056, -0.029, 0.002, 0.032, 0.063, 0.121 | -0.146, -0.088, -0.057, -0.025, 0.007, 0.038, 0.101 | -0.105, -0.056, -0.029, 0.002, 0.032, 0.063, 0.118 |
+| reset_width_ps | 124.9 (124.5) | 146.9 (146.4) | 101.7 (101.4) |
+| up_skew_ps, dn_skew_ps | 5, 12.5 (7.5, 10) | 7.5, 12.5 (10, 12.5) | 2.5, 7.5 |
+| charge_gain_fc_per_ps | 0.00598 (0.00603) | 0.00627 (0.00628) | 0.00595 (0.00584) |
 | charge_monotonic | 1 | 1 | 1 |
-| cp_offset_ps | -1.02 (-4.02) | 2.67 (-4.16) | -0.33 (-1.00) |
-| leak_ftl_off_na | -2.5 | -2.1 | -4.7 |
-| pfdcp_power_uw | 188 | 182 | 201 |
+| cp_offset_ps | -0.31 (-1.02) | 3.94 (2.67) | -0.28 (-0.33) |
+| leak_ftl_off_na | -2.6 | -2.2 | -4.7 |
+| pfdcp_power_uw | 232 (188) | 223 (182) | 247 (201) |
 | preset_v | 0.899 | 0.854 | 0.945 |
 
-The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners, with 1.4 ps to spare at ff_m40c_1v89 and 3.6 ps at ss_125c_1v71. The charge gain is 1.21, 1.20 and 1.17 times the pump current, within 3.5 % of its value before the steering switches changed. Every corner balances within 2.7 ps of alignment.
+The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners, with 1.7 ps to spare at ff_m40c_1v89 and 3.2 ps at ss_125c_1v71. The charge gain is 1.21, 1.20 and 1.20 times the pump current. Every corner balances within 4 ps of alignment. The lag chain's fingers add about 45 uW.
 
-Crossings of the specification's ranges, from the runs of `make pump-crossings` on the pfd and cp of commit 145a4bb, before the steering switches changed. Two of them were rerun on commit 0696d45 (see the note on the offset's sources): with ss devices, 125 C and low R and C the charge gain fell to 0.0116 fC/ps and the linear estimate to 0.974 MHz, and the reset widths read 104.3 and 131.4 ps.
+Crossings of the specification's ranges, from the same runs of `make pump-crossings`:
 
 | figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
 |---|---|---|---|---|
-| icp_up_ua, icp_dn_ua | 3.44, 3.39 | 7.46, 7.45 | 3.39, 3.34 | 7.86, 7.85 |
-| cp_mismatch_pct | 1.41 | 1.49 | 1.61 | 2.60 |
-| reset_width_ps | 142.3 | 114.8 | 132.3 | 105.9 |
-| charge_gain_fc_per_ps | 0.00444 | 0.00895 | 0.00390 | 0.0170 |
-| cp_offset_ps | -0.05 | -1.79 | 1.04 | -4.40 |
-| pfdcp_power_uw | 149 | 216 | 181 | 205 |
+| icp_up_ua, icp_dn_ua | 3.44, 3.39 | 7.46, 7.45 | 3.39, 3.34 | 7.86, 7.84 |
+| cp_mismatch_pct | 1.42 | 1.78 | 1.63 | 3.12 |
+| reset_width_ps | 143.6 | 112.1 | 132.3 | 103.9 |
+| charge_gain_fc_per_ps | 0.00432 | 0.00871 | 0.00390 | 0.0116 |
+| cp_offset_ps | 12.97 | 0.70 | 1.82 | 5.06 |
+| pfdcp_power_uw | 187 | 266 | 229 | 248 |
 
-The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment.
+The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment. The static currents with ss devices and low resistors at 125 C differ by 3.12 %, over the 3 % of the row cp_mismatch, with the cp of commit 0696d45 and either pfd, because the static pumps contain no PFD.
 
-Mismatch, 8 samples at tt_27c_1v80 (`signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 1`, pfd and cp of commit 0696d45, 490 s of CPU for the nominal run and the eight samples), with the figures of commit 145a4bb below them:
+Mismatch, 8 samples at tt_27c_1v80 (`signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 2`, pfd of commit 74d9b26 and cp of commit 0696d45, 516 s of CPU for the nominal run and the eight samples), with the figures of the pfd of commit 0696d45 below them:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| cp_offset_ps | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
-| reset_width_ps | 129.2 | 123.8 | 126.2 | 106.7 | 119.2 | 134.9 | 121.2 | 117.3 |
-| cp_offset_ps, commit 145a4bb | -19.69 | 3.43 | 4.62 | 4.18 | -6.40 | -15.45 | -7.13 | -3.89 |
+| cp_offset_ps | -10.19 | 1.63 | 3.31 | 6.01 | -2.82 | -0.36 | 6.31 | -1.50 |
+| reset_width_ps | 131.3 | 125.1 | 125.8 | 111.7 | 121.4 | 133.1 | 122.7 | 117.5 |
+| cp_offset_ps, commit 0696d45 | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
 
-The offsets spread with a standard deviation of 5.85 ps (9.1 ps before), and three samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.035 fC (0.052 fC before). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. By the device-by-device estimate of the note on the offset's sources, the PFD's start path (the qi inverter, the lag chain and the clock input of x2) now holds about 3.1 ps of the spread, the bench drivers 1.9 ps, the steering pairs 1.6 ps, and the mirrors and the dump buffer 1.1 ps. The overlap spreads with a standard deviation of 8.5 ps (106.7 to 134.9 ps).
+The offsets spread with a standard deviation of 5.39 ps (5.85 ps before), and three samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.032 fC (0.035 fC before). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. By the device-by-device estimate of the note on the offset's sources, the PFD's start path of both channels now holds about 4.2 ps of the spread, the bench drivers 2.4 ps and the steering pairs 2.0 ps. The overlap spreads with a standard deviation of 7.0 ps (111.7 to 133.1 ps).
 
 Under mismatch the two static pumps draw their currents from two separate bias blocks, so cp_mismatch_pct in the samples also holds the mismatch between bias blocks. The row holds only the named corners' runs.

@@ -98,6 +98,45 @@ To see what holds samples 1 and 7, the kit's threshold draws of each sample were
 
 The overlap leaves 100 to 150 ps at two crossings where it was met before, and the linear estimate at ss_125c_1v71_rc_low is 1.117 MHz (N = 8, 180 MHz/V), over the 1.0 MHz limit again. The named corners read 0.561, 0.686 and 0.446 MHz with at least 56.6 degrees (ff_m40c_1v89, N = 10, 80 MHz/V). The long lag nfets no longer follow the short devices of the reset loop over temperature, so the lag stops cancelling the loop's gate delay, which is what holds the overlap to the resistor's corner. The attempt is therefore withdrawn and the cells are back at commit 0696d45. A next attempt should keep the lag chain at minimum length and widen its nfets with the pfets in proportion (2 to 3 times), so the chain's delay and corner behaviour stay those of short devices, and keep the down channel's trim as a width step on a short device.
 
+## Attempt 2: the lag chain as fingers of its narrow devices
+
+The scratch deck of the second estimate was extended to run each size set at the named corners and the four crossings, with the reset width and the offset at zero charge read from an aligned cycle and two cycles at -10 and +10 ps. On the cells of commit 0696d45 it reads the bench's reset width within 0.5 ps at tt_27c_1v80.
+
+Single wide devices, as the first attempt's note proposed, do not track. With every lag device 2.5 times wider at 0.15 um the reset width reads 120.5 ps at tt_27c_1v80, 148.5 ps at ss_125c_1v71 and 93.9 ps at ff_m40c_1v89, a spread of 54.6 ps against 45.0 ps on the cells of 0696d45, and 2 and 3 times wider read 53.7 and 54.2 ps. The kit multiplies the corner shift of sky130_fd_pr__nfet_01v8 by the same width factor as its mismatch, so the 0.5 um lag nfet moves more between corners than a wide one, and that extra movement is what lets the lag follow the reset loop. A wider qi pfet shortens the lag as well. At 2.52 um in place of 1.68 um it adds 29 ps of overlap at tt and 11 ps of spread, and at 3.36 um the overlap passes 150 ps at tt.
+
+Parallel fingers keep the corner behaviour of the narrow device and divide its threshold spread by the square root of their number. With three fingers of every lag device (lag4 included, so that lag3 sees the same load per finger) the spread fell to 35.9 ps, and the longer lag needed a slightly longer resistor. The chosen cells (commit 74d9b26) are:
+
+| device, both channels | before (W/L um) | after (W/L um) |
+|---|---|---|
+| lag1 to lag4, p and n | one finger | three fingers of the same size (mult = 3) |
+| xup_lag1_n, xdown_lag1_n | 0.5/0.15, 0.6/0.15 | 3 x 0.5/0.15, 3 x 0.63/0.15 |
+| b1_p (qi inverter) | 1.68/0.15 | 2.1/0.15 |
+| g2_n1 (refd or fb input of x2) | 2/0.15 | 4/0.15 |
+| xdelay_r | 0.35/10.1 | 0.35/10.35 |
+
+In the scratch deck the down fingers at 0.60, 0.62, 0.63 and 0.64 um set the nominal offset at tt_27c_1v80 to -1.7, -0.9, about -0.4 and +0.1 ps and at ss_125c_1v71 to 1.7, 3.2, about 3.9 and 4.5 ps, and 0.63 um centres the tt samples at some cost at ss. The largest shares of the up channel on these cells are xup_lag1_n 2.19 ps (25.5 mV), xup_b1_p 1.35 ps, xup_lag3_n 0.76 ps, xup_b2_n 0.75 ps and xup_g2_n1 0.66 ps. The up channel holds 2.95 ps in quadrature and both channels 4.17 ps against 6.1 ps, and with the steering pairs and the drivers the estimate is 5.2 ps against 6.9 ps.
+
+The pfdcp bench on commit 74d9b26 (`signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 2`, 516 s of CPU) read:
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| cp_offset_ps, commit 74d9b26 | -10.19 | 1.63 | 3.31 | 6.01 | -2.82 | -0.36 | 6.31 | -1.50 |
+| cp_offset_ps, commit 0696d45 | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
+| reset_width_ps, commit 74d9b26 | 131.3 | 125.1 | 125.8 | 111.7 | 121.4 | 133.1 | 122.7 | 117.5 |
+
+The standard deviation fell from 5.85 to 5.39 ps and the worst sample from -10.28 to -10.19 ps, and three samples are still outside 5 ps, so the row is not met. Sample 1 is held by the bench drivers (about -5.2 ps by the diagnosis above), which no change of the PFD reaches. Sample 7 moved out by 0.5 ps. The overlap spreads with a standard deviation of 7.0 ps against 8.5 ps.
+
+`make pump-crossings` on commit 74d9b26 (seven corners with the bias bench, 431 s of CPU) read the figures below, with those of commit 0696d45 in parentheses where they were run.
+
+| figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 | ss_m40c_1v71 | ff_125c_1v71 | ff_m40c_1v89_rc_high | ss_125c_1v71_rc_low |
+|---|---|---|---|---|---|---|---|
+| reset_width_ps | 124.85 (124.54) | 146.85 (146.4) | 101.74 (101.4) | 143.57 | 112.14 | 132.31 (131.4) | 103.88 (104.31) |
+| charge_gain_fc_per_ps | 0.00598 (0.00603) | 0.00627 (0.00628) | 0.00595 (0.00584) | 0.00432 | 0.00871 | 0.00390 | 0.01156 (0.01165) |
+| cp_offset_ps | -0.31 (-1.02) | 3.94 (2.67) | -0.28 (-0.33) | 12.97 | 0.70 | 1.82 | 5.06 (3.66) |
+| bandwidth max (MHz) | 0.549 | 0.689 | 0.446 | 0.438 | 0.717 | 0.433 | 0.975 (0.974) |
+
+The overlap stays within 100 to 150 ps at every corner and crossing with the margins of commit 0696d45 within 0.5 ps (1.7 ps at ff_m40c_1v89, 3.2 ps at ss_125c_1v71, 3.9 ps at the low-resistor crossing), the charge gain moves by 1.9 % at most, and the charge is monotonic everywhere. The worst linear estimate is 0.975 MHz (ss_125c_1v71_rc_low, N = 8, 180 MHz/V) and the least margin 55.9 degrees (ff_m40c_1v89, N = 10, 80 MHz/V). cp_mismatch reads 3.12 % at ss_125c_1v71_rc_low, over its 3 % limit, on these cells and equally on those of commit 0696d45 (one run of each), because the static pumps that measure it contain no PFD. The costs are 44 uW more in the PFD at tt (pfdcp_power_uw 231.9 against 188.5) and a nominal offset at ss_125c_1v71 of 3.9 ps against 2.7 ps, which adds to Delta t in the loop. The attempt is kept because it narrows the spread and breaks no row.
+
 ## Runs
 
 Bench figures with these cells are in doc/blocks/pfdcp.md.
