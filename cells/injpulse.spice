@@ -244,7 +244,7 @@ xcopy_switch vss copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0
 cw_copy_b copy_b vss 1f $ wire estimate
 cw_copy copy vss 12f $ wire estimate, as inj with its route
 xstand_n stand copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stands for the injected node's fall
-xstand_load stand vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3.5 $ slows the fall as the drawn node's load does
+xstand_load stand vss sky130_fd_pr__cap_mim_m3_1 w=3 l=4.8 $ slows the fall as the drawn node's load does; 1.3 um longer for the rebuilt ring, whose node falls about 29 ps later
 xstand_p stand copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 cw_stand stand vss 2f $ wire estimate
 xcopy_tap stand counted vdd vss injpulse_tap
