@@ -29,7 +29,7 @@ MARGIN_SLOWEST = 0.6
 STOPPED = -2          # frequency read for a ring with fewer than three edges after the skip
 GAIN_VCTRL = tuple(round(0.5 + 0.1 * step, 1) for step in range(9))
 CURRENT_STEP = 0.05
-IDEAL_BIAS = 12.6e-6
+IDEAL_BIAS = 27e-6
 IDEAL_TUNE = 5.3e-6
 RUNS_AT_ONCE = 2
 

@@ -40,9 +40,9 @@ xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.15 l=4 ad=
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs
-* ibias_cp is 2 core units and ibias_ring 5 units of the sum
+* ibias_cp is 2 core units and ibias_ring 10 units of the sum
 xmn_cp ibias_cp gate_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=5 m=5
+xmn_ring ibias_ring sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=10 m=10
 
 * tuning tail, 1 core unit
 * the tail follows the core current, which is relatively larger where the ring's gain d ln f / d ln i is

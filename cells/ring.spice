@@ -71,10 +71,10 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * starving bias
 * vbp and vbn are held by the starving devices' own gates, about 1 pf and 0.4 pf. the tuning current
 * passes through both lines, and a decoupling capacitor there put a pole of about 3 mhz into the path
-* from vctrl to the frequency, close to the loop's crossover. the lines run at six times the diode
+* from vctrl to the frequency, close to the loop's crossover. the lines run at three times the diode
 * current at ibias_ring, so that they settle fast without more current from the bias block.
-xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.49 l=0.35 ad=0.1421 as=0.1421 pd=1.56 ps=1.56 $ ibias_ring less half the preset side's tuning current, at the line diodes' current density
-xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 6x into the nfet line, so that the bias block sinks only a sixth of the line current
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.35 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ ring current less the preset side's tuning current, about 24 uA at the preset
+xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 3x into the nfet line
 xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.35 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ 36x in each starving nfet
 xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.35 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ 1:1, so both edges carry the same current
 xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 36x in each starving pfet
@@ -87,7 +87,7 @@ xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2
 xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=175 $ about 170 kohm, not finished steering at 0.5 or 1.3 V
 xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for the preset side's drain headroom at ss_m40c_1v71
-xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ takes half the preset side's current off xdiode, in step with the halved ibias_ring
+xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the preset side's current off xdiode
 
 * tail, two sinks of half ibias_tune
 xtaildiode ibias_tune ibias_tune vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,7 +7,7 @@ set sizes {
     invn          {32 0.15 8}
     starvep       {105 0.35 12}
     starven       {42 0.35 8}
-    diode         {0.49 0.35 1}
+    diode         {0.98 0.35 1}
     copy          {2.94 0.35 1}
     dioden        {1.18 0.35 1}
     mirrorn       {1.18 0.35 1}
@@ -15,7 +15,7 @@ set sizes {
     tune          {16 0.5 2}
     preset        {16 0.5 2}
     presetdiode   {8 1 1}
-    presetcopy    {4 1 1}
+    presetcopy    {8 1 1}
     taildiode     {4 1 1}
     tailcopy      {4 1 1}
     tailreference {32 1 4}
