@@ -12,6 +12,8 @@ vmeter_cp cp_load cp 0
 vmeter_ring ring_load ring 0
 xload_cp cp_load cp_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_ring ring_load ring_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeter_tune tune_load tune 0
+xload_tune tune_load tune_load vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_preset 0 vpreset 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * instance with en = 0
@@ -21,13 +23,15 @@ vmeter_cp_off cp_load_off cp_off 0
 vmeter_ring_off ring_load_off ring_off 0
 xload_cp_off cp_load_off cp_load_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_ring_off ring_load_off ring_load_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vmeter_tune_off tune_load_off tune_off 0
+xload_tune_off tune_load_off tune_load_off vdd_off vdd_off sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xload_preset_off 0 vpreset_off 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 set num_threads=1
 
 * steady supply
-* Power counts the supply current of the cell and of both loads, so the 30 uA of outputs are included.
+* Power counts the supply current of the cell and of its three loads, so the output currents are included.
 op
 let supply = v(vdd)
 let icp = i(vmeter_cp)
