@@ -1,10 +1,11 @@
-* the replica is the ring stage and its node at a quarter scale: a quarter of each device's fingers
-* and a quarter of the node's capacitance keep the ring stage's delay at a quarter of its power
+* the replica stage drives a quarter of a ring node with a quarter of the ring's inverter, so the node
+* stays a quarter. its starving devices are 7/24 and 5/16 of the ring's, in half fingers, so that
+* two replica delays and the pulse's gates make about 0.3 of the period at every corner
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=26.25 l=0.35 nf=3 ad=5.075 as=5.075 pd=36.16 ps=36.16 $ ring_stage, 3 of 12 fingers
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30.625 l=0.35 nf=7 ad=5.075 as=5.075 pd=37.32 ps=37.32 $ 7 of 24 half fingers
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 of 8
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 8
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.35 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ 2 of 8
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=13.125 l=0.35 nf=5 ad=2.2837 as=2.2837 pd=17.49 ps=17.49 $ 5 of 16 half fingers
 cw_top top vss 1f $ wire estimate
 cw_bottom bottom vss 1f $ wire estimate
 .ends
@@ -114,17 +115,9 @@ cw_ref_drive ref_drive vss 2f $ wire estimate
 * pulse start
 xstart1_n start_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xstart1_p start_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_n start delay_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_p start delay_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* two more inverters hold the start back by about 0.06 of the period at 1 GHz, because the end path's
-* gates add about that much to the two replica delays
-xdelay1_n delay_1 start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay1_p delay_1 start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xdelay2_n delay_b delay_1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdelay2_p delay_b delay_1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xstart2_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstart2_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_start_b start_b vss 1f $ wire estimate
-cw_delay_1 delay_1 vss 1f $ wire estimate
-cw_delay_b delay_b vss 1f $ wire estimate
 cw_start start vss 2f $ wire estimate
 
 * band bits

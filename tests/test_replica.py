@@ -1,6 +1,7 @@
 import json
 import re
 import sys
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import replica_caps  # noqa: E402
 from injpulse import BenchError, bank_weight, code_table, end_bands, plan  # noqa: E402
 
-# replica subcircuit in injpulse, ring subcircuit it copies, and whether the copy is at a quarter scale.
-# the replica stages are copied device for device, so that a replica node takes a quarter of a ring node's
-# charge at the same delay. the bank copy is a quarter in capacitance, checked against the drawn ring below.
+# replica subcircuit in injpulse, ring subcircuit it copies, and whether the copy is the stage's scaled copy.
+# the replica inverter is a quarter of the ring's, so the replica node is a quarter of a ring node with the
+# bank copy (checked against the drawn ring below). its starving devices are larger than a quarter, so that
+# each replica delay is a fixed share of a ring stage delay that leaves room for the pulse's gates.
 COPIES = [("injpulse_stage", "ring_stage", True), ("injpulse_tap", "ring_tap", False)]
+STAGE_SCALE = {"xstarvep": Fraction(7, 24), "xstarven": Fraction(5, 16), "xp": Fraction(1, 4), "xn": Fraction(1, 4)}
 RING_NODE = json.loads((Path(__file__).resolve().parent / "cases" / "ring_node_caps.json").read_text())
 COMPARED = ("w", "l", "nf", "ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -129,31 +132,36 @@ def differences(original, copy, multiplicity=None):
     return found
 
 
-def quarter(subcircuit):
-    """The quarter-scale copy of a subcircuit.
+def scaled(subcircuit, factors):
+    """The copy of a subcircuit with each device scaled by its factor (a Fraction, by device name).
 
-    A MOSFET of several fingers keeps its finger width and a quarter of its fingers, and one of a single
-    finger is a quarter as wide, but no narrower than 0.42 um. Its junctions are those of its fingers,
-    0.29 um of diffusion beside each, with the end diffusions as sources. A MIM unit is a quarter as long.
+    A MOSFET of several fingers keeps its finger width and takes that share of its fingers, or of twice as
+    many fingers of half the width where the share is not whole. One of a single finger is that much as wide,
+    but no narrower than 0.42 um. Its junctions are those of its fingers, 0.29 um of diffusion beside each,
+    with the end diffusions as sources. A MIM unit is that much as long.
     """
     ports, devices = subcircuit
-    scaled = {}
+    result = {}
     for name, (nodes, model, settings) in devices.items():
         settings = dict(settings)
+        factor = factors[name]
         if "fet" in model:
             fingers = settings.get("nf", 1.0)
             if fingers > 1:
-                if fingers % 4:
-                    raise NetlistError(f"{name}: {fingers:g} fingers do not divide by 4")
                 finger = settings["w"] / fingers
-                fingers /= 4
+                share = Fraction(int(fingers)) * factor
+                if share.denominator == 2:
+                    finger, share = finger / 2, share * 2
+                if share.denominator != 1:
+                    raise NetlistError(f"{name}: {fingers:g} fingers do not scale by {factor}")
+                fingers = int(share)
                 settings["w"] = finger * fingers
                 if fingers > 1:
                     settings["nf"] = fingers
                 else:
                     settings.pop("nf")
             else:
-                finger = settings["w"] = max(settings["w"] / 4, 0.42)
+                finger = settings["w"] = max(settings["w"] * float(factor), 0.42)
             drains = fingers // 2 if fingers % 2 == 0 else (fingers + 1) // 2
             sources = fingers - drains + 1 if fingers % 2 == 0 else drains
             for key, count in (("ad", drains), ("as", sources)):
@@ -161,9 +169,17 @@ def quarter(subcircuit):
             for key, count in (("pd", drains), ("ps", sources)):
                 settings[key] = round(count * 2 * (finger + 0.29), 4)
         elif "cap_mim" in model:
-            settings["l"] = settings["l"] / 4
-        scaled[name] = (nodes, model, settings)
-    return ports, scaled
+            settings["l"] = settings["l"] * float(factor)
+        result[name] = (nodes, model, settings)
+    return ports, result
+
+
+def quarter(subcircuit):
+    return scaled(subcircuit, {name: Fraction(1, 4) for name in subcircuit[1]})
+
+
+def stage_copy(subcircuit):
+    return scaled(subcircuit, STAGE_SCALE)
 
 
 def read(name):
@@ -188,7 +204,7 @@ def pair(replica_name, ring_name, replica_text=None):
 def test_replica_matches_the_ring_device_for_device(replica_name, ring_name, scaled):
     original, copy = pair(replica_name, ring_name)
     if scaled:
-        original = quarter(original)
+        original = stage_copy(original)
     assert differences(original, copy) == []
 
 
@@ -206,7 +222,20 @@ def test_quarter_scale():
     assert scaled["xd"][2]["w"] == 0.42
     assert scaled["xe"][2] == {"w": 2.0, "l": 1.0, "m": 8.0, "mult": 8.0}
     with pytest.raises(NetlistError):
-        quarter((ports, {"xf": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 6.0, "l": 0.15, "nf": 6.0})}))
+        quarter((ports, {"xf": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 5.0, "l": 0.15, "nf": 5.0})}))
+
+
+def test_scale_by_half_fingers():
+    ports = ["in", "out"]
+    devices = {"xa": (["out", "in", "top", "vdd"], "sky130_fd_pr__pfet_01v8", {"w": 105.0, "l": 0.35, "nf": 12.0}),
+               "xb": (["out", "in", "vss", "vss"], "sky130_fd_pr__nfet_01v8", {"w": 42.0, "l": 0.35, "nf": 8.0})}
+    _, copy = scaled((ports, devices), {"xa": Fraction(7, 24), "xb": Fraction(5, 16)})
+    assert copy["xa"][2] == {"w": 30.625, "l": 0.35, "nf": 7, "ad": 5.075, "as": 5.075, "pd": 37.32, "ps": 37.32}
+    assert copy["xb"][2]["w"] == pytest.approx(13.125) and copy["xb"][2]["nf"] == 5
+    _, copy = scaled((ports, devices), {"xa": Fraction(1, 3), "xb": Fraction(3, 8)})
+    assert copy["xa"][2]["w"] == pytest.approx(35.0) and copy["xa"][2]["nf"] == 4 and copy["xb"][2]["nf"] == 3
+    with pytest.raises(NetlistError):
+        scaled((ports, devices), {"xa": Fraction(1, 5), "xb": Fraction(1, 4)})
 
 
 def test_a_changed_width_is_caught():
@@ -216,7 +245,7 @@ def test_a_changed_width_is_caught():
     changed = re.sub(r"^(xstarvep \S+ \S+ \S+ \S+ \S+ w=)\d+", r"\g<1>7", stage, count=1, flags=re.M)
     assert changed != stage
     original, copy = pair("injpulse_stage", "ring_stage", text.replace(stage, changed))
-    found = differences(quarter(original), copy)
+    found = differences(stage_copy(original), copy)
     assert len(found) == 1 and found[0].startswith("xstarvep: w = 7")
 
 
@@ -225,18 +254,18 @@ def test_a_swapped_node_is_caught():
     swapped = text.replace("xn out in bottom vss", "xn in out bottom vss", 1)
     assert swapped != text
     original, copy = pair("injpulse_stage", "ring_stage", swapped)
-    assert any(line.startswith("xn: nodes") for line in differences(quarter(original), copy))
+    assert any(line.startswith("xn: nodes") for line in differences(stage_copy(original), copy))
 
 
 def test_a_wrong_multiplicity_is_caught():
     original, copy = pair("injpulse_stage", "ring_stage")
-    assert any("mult" in line for line in differences(quarter(original), copy, {"xn": 2}))
+    assert any("mult" in line for line in differences(stage_copy(original), copy, {"xn": 2}))
 
 
 def test_a_full_size_copy_is_caught():
     original, copy = pair("injpulse_stage", "ring_stage")
     found = differences(original, copy)
-    assert "xn: w = 8.0 against 32.0" in found and "xstarvep: nf = 3.0 against 12.0" in found
+    assert "xn: w = 8.0 against 32.0" in found and "xstarvep: nf = 7.0 against 12.0" in found
 
 
 def test_a_dropped_device_is_caught():
@@ -244,7 +273,7 @@ def test_a_dropped_device_is_caught():
     stage = text[text.index(".subckt injpulse_stage"):]
     line = next(row for row in stage.splitlines() if row.startswith("xn "))
     original, copy = pair("injpulse_stage", "ring_stage", text.replace(line + "\n", "", 1))
-    assert differences(quarter(original), copy) == ["xn: present in one subcircuit only"]
+    assert differences(stage_copy(original), copy) == ["xn: present in one subcircuit only"]
 
 
 # replica node against a quarter of the drawn ring node
