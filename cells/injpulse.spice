@@ -1,11 +1,11 @@
 * the replica stage drives a quarter of a ring node with a quarter of the ring's inverter, so the node
-* stays a quarter. its starving devices are 7/24 and 5/16 of the ring's, in half fingers, so that
-* two replica delays and the pulse's gates make about 0.3 of the period at every corner
+* stays a quarter. its starving devices are 3/8 of the ring's, the pfet in half fingers, so two replica
+* delays and the pulse's gates make about 0.3 of the period at every corner
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30.625 l=0.35 nf=7 ad=5.075 as=5.075 pd=37.32 ps=37.32 $ 7 of 24 half fingers
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39.375 l=0.35 nf=9 ad=6.3438 as=6.3438 pd=46.65 ps=46.65 $ 9 of 24 half fingers
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 of 8
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 8
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=13.125 l=0.35 nf=5 ad=2.2837 as=2.2837 pd=17.49 ps=17.49 $ 5 of 16 half fingers
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.35 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16 $ 3 of 8
 cw_top top vss 1f $ wire estimate
 cw_bottom bottom vss 1f $ wire estimate
 .ends
@@ -102,22 +102,16 @@ cw_qbar qbar vss 0.5f $ wire estimate
 .subckt injpulse vdd vss ref inj_en nsel vbp vbn band5 band4 band3 band2 band1 band0 inj refd
 
 * reference buffer
-xbuffer1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three inverters and the flip-flop resets
+xbuffer1_n ref_b ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the pulse start, the replica drive and the flip-flop resets
 xbuffer1_p ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xbuffer2_n ref_buf ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbuffer2_p ref_buf ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xdrive_n ref_drive ref_b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ sharp edge into the first replica stage
 xdrive_p ref_drive ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 cw_ref_b ref_b vss 2f $ wire estimate
-cw_ref_buf ref_buf vss 1f $ wire estimate
 cw_ref_drive ref_drive vss 2f $ wire estimate
 
 * pulse start
-xstart1_n start_b ref_buf vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xstart1_p start_b ref_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_n start start_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xstart2_p start start_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-cw_start_b start_b vss 1f $ wire estimate
+xstart_n start ref_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xstart_p start ref_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_start start vss 2f $ wire estimate
 
 * band bits

@@ -19,7 +19,7 @@ from injpulse import BenchError, bank_weight, code_table, end_bands, plan  # noq
 # bank copy (checked against the drawn ring below). its starving devices are larger than a quarter, so that
 # each replica delay is a fixed share of a ring stage delay that leaves room for the pulse's gates.
 COPIES = [("injpulse_stage", "ring_stage", True), ("injpulse_tap", "ring_tap", False)]
-STAGE_SCALE = {"xstarvep": Fraction(7, 24), "xstarven": Fraction(5, 16), "xp": Fraction(1, 4), "xn": Fraction(1, 4)}
+STAGE_SCALE = {"xstarvep": Fraction(3, 8), "xstarven": Fraction(3, 8), "xp": Fraction(1, 4), "xn": Fraction(1, 4)}
 RING_NODE = json.loads((Path(__file__).resolve().parent / "cases" / "ring_node_caps.json").read_text())
 COMPARED = ("w", "l", "nf", "ad", "as", "pd", "ps")
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -265,7 +265,7 @@ def test_a_wrong_multiplicity_is_caught():
 def test_a_full_size_copy_is_caught():
     original, copy = pair("injpulse_stage", "ring_stage")
     found = differences(original, copy)
-    assert "xn: w = 8.0 against 32.0" in found and "xstarvep: nf = 7.0 against 12.0" in found
+    assert "xn: w = 8.0 against 32.0" in found and "xstarvep: nf = 9.0 against 12.0" in found
 
 
 def test_a_dropped_device_is_caught():
