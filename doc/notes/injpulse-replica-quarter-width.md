@@ -42,7 +42,7 @@ Beta misses 0.3 to 0.5 at ss_125c_1v71 (both N) and at ff_m40c_1v89 (both N), an
 
 The start delay of plain gates does not follow the ring, so the width fell to 0.25 of the period at ss_125c_1v71 and rose to 0.33 at ff_m40c_1v89, and beta followed it. Scaling the whole replica stage to 3/8 of the ring stage on a quarter node was ruled out by the node's capacitance. The stage's own junctions and the next stage's gates then take 69.5 fF of the 71.8 fF that a quarter of the drawn node holds at code 0 (small-signal deck of scripts/replica_caps.py at tt), and the bank copy's off units alone carry more than the rest.
 
-The replica stage now keeps a quarter of the ring's inverter, so each replica node stays close to a quarter of a drawn node. Only its starving devices, whose junctions lie off the node, are 3/8 of the ring's (the pfet as 9 of 24 half fingers of 4.375 um, the nfet as 3 of 8 fingers). Each replica delay is then about 2/3 of a ring stage delay. The start delay was removed, and the start path was cut to one inverter from ref_b, the gate that also drives ref_drive. The fixed gates of the start and end paths are then nearly equal, and the width is made almost entirely by the replica delays.
+The replica stage now keeps a quarter of the ring's inverter, so the bank copy and wire estimates of a quarter node stay as they were. Only its starving devices, whose junctions lie off the node, are 3/8 of the ring's (the pfet as 9 of 24 half fingers of 4.375 um, the nfet as 3 of 8 fingers). Each replica delay is then about 2/3 of a ring stage delay. The start delay was removed, and the start path was cut to one inverter from ref_b, the gate that also drives ref_drive. The fixed gates of the start and end paths are then nearly equal, and the width is made almost entirely by the replica delays.
 
 | variant at tt_27c_1v80 | width over period, N = 10 / 8 |
 |---|---|
@@ -68,6 +68,8 @@ The width now rises slightly at the slow corner, where the injection switch is w
 | ff_m40c_1v89 | 0.442 / 0.392 | 0.276 / 0.204 | 231.6 / 228.2 | 275 |
 
 Every slope and flat-zone row is met at the three corners. Beta at N = 10 at ss_125c_1v71 has 0.006 of margin. The pulse level was read in a transient of the injpulse bench's N = 10 deck at each corner: its middle sits at 1.39 V at tt, 1.37 V at ss and 1.39 V at ff (peaks 1.44, 1.44 and 1.43 V), so it does not follow the switch's strength over these corners, and the width's rise at ss is what holds beta there.
+
+The larger starving pfet's junction at the stage's top node shows on the replica node through the conducting pfet, so the small-signal deck of scripts/replica_caps.py now reads 49.29 and 49.17 fF of devices on the two replica nodes at tt (46.95 and 46.84 fF before). Each node is then 1.029, 1.019 and 1.012 of a quarter of the drawn node at codes 0, 32 and 63 (1.031 at worst, N = 10), inside the 3 % that tests/test_replica.py allows. Trimming the wire estimates by 2.3 fF (3.7 and 1.2 fF) brought the nodes to 0.988 to 0.998 of a quarter, but took the width at ss_125c_1v71 to 0.304 / 0.300 and at ff_m40c_1v89 to 0.282 / 0.277, and beta at ss_125c_1v71 to 0.285 / 0.322 (least slope 0.180 / 0.225, runs replica3_e_ss and replica3_e_prc_ss), so the trim was not kept.
 
 The runs were `signoff sim signoff/ammolite.toml injpulse --corner C --samples 0 -j 1` and the same for prc, on the extracted ring of commit f3a7fc6. The injpulse runs took 86.5, 88.7 and 65.0 s of CPU at tt, ss and ff.
 
