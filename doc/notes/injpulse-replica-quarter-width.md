@@ -71,7 +71,7 @@ Every slope and flat-zone row is met at the three corners. Beta at N = 10 at ss_
 
 The larger starving pfet's junction at the stage's top node shows on the replica node through the conducting pfet, so the small-signal deck of scripts/replica_caps.py now reads 49.29 and 49.17 fF of devices on the two replica nodes at tt (46.95 and 46.84 fF before). Each node is then 1.029, 1.019 and 1.012 of a quarter of the drawn node at codes 0, 32 and 63 (1.031 at worst, N = 10), inside the 3 % that tests/test_replica.py allows. Trimming the wire estimates by 2.3 fF (3.7 and 1.2 fF) brought the nodes to 0.988 to 0.998 of a quarter, but took the width at ss_125c_1v71 to 0.304 / 0.300 and at ff_m40c_1v89 to 0.282 / 0.277, and beta at ss_125c_1v71 to 0.285 / 0.322 (least slope 0.180 / 0.225, runs replica3_e_ss and replica3_e_prc_ss), so the trim was not kept.
 
-The runs were `signoff sim signoff/ammolite.toml injpulse --corner C --samples 0 -j 1` and the same for prc, on the extracted ring of commit f3a7fc6. The injpulse runs took 86.5, 88.7 and 65.0 s of CPU at tt, ss and ff.
+The runs were `signoff sim signoff/ammolite.toml injpulse --corner C --samples 0 -j 1` and the same for prc, on the extracted ring of commit f3a7fc6 (runs replica3_c_prc_C, and for injpulse replica3_d_tt and replica3_c_ss and replica3_c_ff, the last two from a copy of the cells that differs from commit 5a460c8 only in the start inverter's instance name). The injpulse runs took 86.5, 88.7 and 65.0 s of CPU at tt, ss and ff.
 
 ## Bench time
 
