@@ -1,34 +1,64 @@
 # Ring oscillator (ring)
 
-The ring is three current-starved inverter stages, drawn in Magic (doc/blocks/ring-layout.md) and simulated from its capacitance-only extraction in every bench. Each stage has a pfet starving device (168 um in 28 fingers, l = 0.5 um), an nfet starving device (48 um in 8 fingers, l = 0.5 um) and an inverter of 32 um and 16 um (l = 0.15 um, four fingers). The pfet diode at ibias_ring takes the 20 uA that the bias block sinks and feeds a 4x mirror into the nfet diode at vbn (2.4 um), whose line is 20 times the diode. A copy from vbn feeds the pfet diode at vbp (8.4 um), whose line is 20 times the diode. The starving current is 2.5 times that of the first schematic, because each drawn ring node carries about 105 fF of wiring.
+The ring is three current-starved inverter stages with a band bank on every node. It is drawn in Magic (doc/blocks/ring-layout.md) and simulated from its capacitance-only extraction in every bench. The bias block sets the starving current through ibias_ring. A degenerated nfet pair, steered by vctrl against vpreset, takes part of that current away for fine tuning, and the band code switches MIM units onto the three nodes for coarse tuning.
+
+## Stage
+
+Each stage (ring_stage) is an inverter between two starving devices. The inverter is a 64 um pfet and a 32 um nfet at l = 0.15 um, eight fingers each. The pfet starving device above it is 105 um in twelve fingers and the nfet starving device below it 42 um in eight fingers, both at l = 0.35 um.
+
+Both edges are starved, so the rising and the falling edge each carry a current set by a bias line, and the frequency follows the starving current at every corner. In the previous ring the pfet starving device could carry more than twice the nfet line's current. Its rising edge was not starved, and d ln f / d ln I spread from 0.30 at ss_125c_1v71 to 0.67 at ff_m40c_1v89 (design review, finding X3).
+
+The inverter devices keep the minimum length and are twice as wide as in the previous ring, so that the starving devices and not the inverter set the delay. A wider inverter loads every node with more gate and wiring capacitance. A first cut at three times the width carried 118 to 129 fF of wiring on each node (doc/notes/layout-first-cut-span.md). The starving devices are 0.35 um long rather than 0.5 um, which halves their gate area on the bias lines for the same width-to-length ratio. Note that they carry more flicker noise than at 0.5 um.
+
+## Starving bias
+
+The bias block sinks ibias_ring from the pfet diode xdiode (0.98/0.35 um). Its copy xcopy, three times the diode, feeds the nfet line diode xdioden (1.18/0.35 um) at vbn. A 1:1 nfet copy (xmirrorn) returns the same current into the pfet line diode xdiodep (2.94/0.35 um) at vbp. Each starving device is 36 times its line diode, and every line device is 0.35 um long, so both edges carry the same current (design review, finding Z4). xdiode carries the ring current less the preset side's tuning current, which is half the tail at the preset vctrl, and each line carries three times as much.
+
+The lines have no decoupling capacitors. The tuning current reaches the stages through both lines, so a capacitor there puts a pole into the path from vctrl to the frequency. With 5.3 pF on each line that pole lay near 2.7 MHz, while the tracking loop crosses over near 0.3 MHz and its model treats the tuning as static (doc/notes/ring-tuning-pole.md). The lines are held by the starving devices' own gates (about 1 pF on vbp and 0.4 pF on vbn). The line diodes run at three times the current of xdiode, and their transconductance settles the lines without more current from the bias block. In scratch transients of the schematic with a 0.1 V step of vctrl (build/scratch/pole.py, cells of commit 8378545), the pole read 16.9 MHz at tt_27c_1v80 and 13.2 MHz at ss_125c_1v71 in the 1.0 GHz band (doc/notes/ring-current-control.md).
+
+vbp and vbn are also ports. The injection pulse generator's replica takes them through its own filters (doc/blocks/injpulse.md).
 
 ## Fine tuning
 
-An nfet pair on vctrl shares one res_high_po degeneration resistor (w = 0.35 um, l = 4.8 um). The narrow nfet (0.84 um in two fingers, l = 2.5 um) sinks its share from the diode at ibias_ring, so it reaches both starving lines. The wide one (20 um, l = 1 um) sinks its share from vbp, so it reaches the pfet line alone. On the schematic the split held the fine range between 8.5 and 9.2 % over the three corners. The drawn ring follows its nfet line and hardly its pfet line, and its gain from the nfet line is 0.30 at ss_125c_1v71 and 0.67 at ff_m40c_1v89 (d ln f / d ln I), so the fine range spreads from 6.5 % at ss_125c_1v71 to 23 % at ff_m40c_1v89 (doc/notes/ring-fine-tuning.md). The split is set to hold the gain under 140 MHz/V at every corner, and the fine range at ss_125c_1v71 is open.
+The low-threshold nfets xtune and xpreset (16/0.5 um each, two fingers) form a pair with vctrl on one gate and vpreset on the other. The res_high_po resistor xdegen (w = 0.35 um, l = 175 um, about 170 kohm) joins their sources, and each source has its own sink of half the tail (xsinktune and xsinkpreset, 16/1 um each). The tail comes from the bias block at ibias_tune (one core unit, about 5.3 uA at tt_27c_1v80) through the pfet diode xtaildiode and its 1:1 copy into the nfet reference xtailreference (32/1 um). The reference and the sinks run in weak inversion with a saturation voltage under 0.09 V. The resistor carries only the difference of the two sides' currents and lies in neither sink's path to vss, so both sinks stay in saturation at vctrl = 0.5 and 1.3 V (doc/notes/ring-tuning-tail.md, finding Z2). The pair is wide and of low threshold to lift both sources for the same reason.
+
+The vctrl side's drain goes to vdd. The preset side's current flows through the pfet diode xpresetdiode (8/1 um), whose 1:1 copy xpresetcopy feeds it into the diode node at ibias_ring, so it is taken off the ring current. A higher vctrl steers the tail towards the vctrl side, xdiode and both lines carry more current, and the ring runs faster. The pair cannot sink from the diode node itself, because that node sits near 0.4 V and leaves the vctrl side no drain-source voltage at the top of the range (doc/notes/ring-tuning-headroom.md, finding Z3).
+
+At vctrl = vpreset each side carries half the tail. vpreset is the bias block's half supply, the same node to which the charge pump presets vctrl, so the preset lies at the middle of the tuning range. With 170 kohm between the sources the pair does not finish steering over 0.5 to 1.3 V, which keeps the tuning curve nearly straight and the gain of every 0.1 V step close to its mean (finding Z1). The tail follows the beta multiplier's core current, whose share of the ring current is largest at ss_125c_1v71, where the ring follows its current least. The fine range therefore spreads less over the corners than with a tail at a fixed share of the ring current.
+
+## Band bank
+
+Each ring node has its own bank (ring_bank). Bits 2 to 5 are 1, 2, 4 and 8 unit cells (ring_unit). A unit is a 2 um x 4.2 um MIM (cap_mim_m3_1) from the node to a plate of its own, with its own nfet switch (0.84 um) from the plate to vss and its own nfet keeper (0.42 um) from the plate to the node, both drawn at the plate. Every unit therefore carries the same small stray capacitance, and the bits weigh 1, 2, 4 and 8 units. In the previous bank the units of a bit shared one plate whose stray weighed on that bit alone, so bit 4 outweighed bits 0 to 3 together and codes 15 and 16 overlapped by only 1.41 % at ss_125c_1v71 (doc/notes/ring-code-overlap.md, finding X4). The unit is 4.2 um long so that the slowest band at ff_m40c_1v89 stays 5 % below 800 MHz on the bias block's current (row drawn_span).
+
+Bit 1 is one 2 um x 2 um MIM, the kit's smallest, with its own switch and keeper, and weighs about half a unit with its plate's stray. Bit 0 is a 2 um x 2 um MIM in series with another to vss and weighs about a quarter of a unit. Bits 0 and 1 together weigh about three quarters of a unit, so mismatch cannot reverse the step from a code ending in 11 to the next code. The two cells leave about 8 fF on the node in every code.
+
+A unit that is switched in has its plate tied to vss. The keeper of a unit that is switched out conducts while the node is low, so its plate swings from 0 V to about 1.6 V and never falls below ground. The divided plate of bit 0 swings only about 0.8 V, and its keeper lifts it from vdd to about vdd - vt instead. Each band bit passes through two inverters next to the banks (bitK_n, then bitK). bitK drives the switches of all three banks and bitK_n their keepers. Code 0 is the fastest band.
+
+## Injection and taps
+
+The injection switch on ring1 is three 2 um nfets (l = 0.15 um) gated by inj, sized against the drawn node's capacitance (doc/notes/injpulse-drawn-ring-strength.md). ring2 and ring3 carry identical dummies with their gates at vss, so the three nodes are alike. Each node drives a tap of three inverters (0.42/0.84, 0.84/1.68 and 1.68/3.36 um), whose first inverter puts the same small load on every node. out_div is the tap of ring1 and rises when ring1 falls, so the divider counts the edge that the injection switch pulls.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V, ground |
-| vctrl | input | fine tuning, 0.5 to 1.3 V, preset 0.9 V |
-| ibias_ring | input | 20 uA sunk by the bias block from the ring's pfet diode |
-| band5 ... band0 | input | band code, 0 fastest, a 1 switches its capacitors in |
-| inj | input | gate of the nfet injection switch (three 2 um devices) on ring1 |
+| vctrl | input | fine tuning, 0.5 to 1.3 V, preset at vpreset |
+| vpreset | input | reference of the tuning pair, the bias block's half supply |
+| ibias_ring | input | ring current, sunk by the bias block from xdiode |
+| ibias_tune | input | tail of the tuning pair, sunk by the bias block from xtaildiode |
+| band5 ... band0 | input | band code, 0 fastest, a 1 switches its units in |
+| inj | input | gate of the injection switch on ring1 |
 | out_div | output | tap of ring1, the injected node, rising when ring1 falls |
 | out_pre, out_buf | output | taps of ring2 and ring3 |
-| vbp, vbn | output | starving bias lines, shared with the injection pulse generator's replica |
+| vbp, vbn | output | starving bias lines, for the injection pulse generator's replica |
 | ring1, ring2, ring3 | inout | the ring nodes, for benches that load or kick them |
 
-## Band banks
+## Testbench
 
-Each ring node has its own bank. Bits 2 to 5 are 1, 2, 4 and 8 MIM units (2 um x 4 um) with nfet switches of 0.84 um a unit. Bits 0 and 1 put one and two units in series with three and six units to vss, which gives a quarter and a half of a unit step. Their switches are 1.26 and 2.52 um, because the divided cells lost a third of their weight at ss_125c_1v71 with narrower ones. Bits 0 and 1 together weigh well under bit 2, so that the step from code 27 to 28 stays monotonic under mismatch (doc/notes/ring-band-steps.md). Each band bit passes through two kit inverters (bitK_n, then bitK) next to the banks, and bitK drives the switch gates of all three nodes. An off unit plate is tied to its ring node by an nfet keeper gated by bitK_n, so the plate swings from 0 V to about 1.7 V. An off divided plate is lifted to about vdd - vt by an nfet keeper from vdd. The injection switch on ring1, its dummies on ring2 and ring3 (each three 2 um nfets, sized against the drawn node's capacitance, doc/notes/injpulse-drawn-ring-strength.md) and one identical tap input complete each node. The fixed node MIM of the first schematic was dropped, because the wiring gives more than enough fixed capacitance.
+The ring bench (benches/ring.py) feeds the ring from the bias block, which runs from a supply of its own, so that power_mw is the ring's alone. The block's ibias_ring, ibias_tune and vpreset outputs drive the ring, and its pump output and vpreset carry the loads that they have at the top level. The bench finds the band nearest each target at vctrl = 0.9 V by bisection, sweeps every code at vctrl = 0.5 and 1.3 V, and measures the two chosen bands at every 0.1 V from 0.5 to 1.3 V. The 1.0 GHz band is also run at 0.9 V with the ring's current 5 % below and above the bias block's, which gives d ln f / d ln I. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there. Each code's node capacitance is C0 times its period over code 0's (the mean of both vctrl ends), and the bench's log holds it with the table of every code.
 
-## Results
-
-The ring bench (benches/ring.py) feeds the ring from the bias block, which runs from a supply of its own, so that power_mw is the ring's alone. It finds the band nearest each target at vctrl = 0.9 V by bisection, sweeps every code at vctrl = 0.5 and 1.3 V, and measures the two chosen bands at every 0.1 V from 0.5 to 1.3 V. The 1.0 GHz band is also run at 0.9 V with the ring's current 5 % below and above the bias block's, which gives d ln f / d ln I. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there. Each code's node capacitance is C0 times its period over code 0's (the mean of both vctrl ends), and the bench's log holds it with the table of every code.
-
-A sweep is one transient that steps the band code, in two decks of 32 codes with the time step of each deck's fastest code. Bits 0 and 1 settle far slower than the others, because their divided plates drift after a step: in scratch transients at tt_27c_1v80 and vctrl = 0.5 V, a code read over 4 ns ran 0.04 to 0.08 % off its settled frequency 8 ns after a step of bit 0, against at most 0.03 % 6 ns after a step of bits 2 to 5 (0.04 to 0.06 % on steps across bit 4 or 5). Each deck therefore holds bits 0 and 1 for a group of eight codes, rising and falling in turn, and changes them only between groups, each time by one code, with 12 ns to settle. The other steps get 5 ns, and each code is read over 3.2 periods planned from the frequencies that the search read. An earlier run at tt_27c_1v80 with 6 ns and 3.5 periods read code_step_pct 0.156 and code_overlap_pct 9.07, against 0.161 and 9.05 in the table below. A deck in which a window holds fewer than three rising edges, or whose step gives the fastest code fewer than 50 points a cycle, is run again. In a mismatch sample the bench sweeps every code at 0.9 V alone, reads the bisection from that table, and measures the chosen bands and their neighbours at both vctrl ends.
+A sweep is one transient that steps the band code, in two decks of 32 codes with the time step of each deck's fastest code. In the previous bank, whose bits 0 and 1 were both divided plates, those bits settled far slower than the others, because the divided plates drift after a step. In scratch transients at tt_27c_1v80 and vctrl = 0.5 V, a code read over 4 ns ran 0.04 to 0.08 % off its settled frequency 8 ns after a step of bit 0, against at most 0.03 % 6 ns after a step of bits 2 to 5 (0.04 to 0.06 % on steps across bit 4 or 5). Each deck therefore holds bits 0 and 1 for a group of eight codes, rising and falling in turn, and changes them only between groups, each time by one code, with 12 ns to settle. The other steps get 5 ns, and each code is read over 3.2 periods planned from the frequencies that the search read. On the previous ring at tt_27c_1v80, 6 ns and 3.5 periods read code_step_pct 0.156 and code_overlap_pct 9.07, against 0.161 and 9.05 with the present settings (cells of commit d74ce2f). A deck in which a window holds fewer than three rising edges, or whose step gives the fastest code fewer than 50 points a cycle, is run again. In a mismatch sample the bench sweeps every code at 0.9 V alone, reads the bisection from that table, and measures the chosen bands and their neighbours at both vctrl ends.
 
 | figure | meaning |
 |---|---|
@@ -39,44 +69,28 @@ A sweep is one transient that steps the band code, in two decks of 32 codes with
 | c0_ff, c63_ff | node capacitance of codes 0 and 63 |
 | ibias_ring_ua | the bias block's current into the ring at the operating point |
 
-The bench on the cells of commit d74ce2f (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bench_tt and bench_ss, bench commit 3035b3a) read:
+## Results
 
-| figure | tt_27c_1v80 | ss_125c_1v71 |
-|---|---|---|
-| best band, 800 MHz / 1.0 GHz | 32 / 14 | 19 / 4 |
-| inband_800_pct, inband_1000_pct | 4.52, 2.37 | 1.78, 2.45 |
-| overlap_800_pct, overlap_1000_pct | 10.8, 12.8 | 5.04, 4.12 |
-| code_overlap_pct (codes) | 9.05 (15, 16) | 1.41 (15, 16) |
-| code_step_pct (codes) | 0.161 (59, 60) | 0.471 (59, 60) |
-| kvco_step_min_mhz_per_v, kvco_step_max_mhz_per_v | 29.9, 353 | 25.2, 115 |
-| kvco_mhz_per_v, fine_range_pct | 125, 13.9 | 69.8, 5.88 |
-| dlnf_dlni | 0.502 | 0.281 |
-| c0_ff, c63_ff | 241, 480 | 258, 534 |
-| power_mw | 4.08 | 3.44 |
-| ibias_ring_ua | 19.97 | 21.08 |
-| inband_800_extra_pct, inband_1000_extra_pct | 2.59, 1.82 | 2.32, -16.9 |
-| cpu_s | 267 | 240 |
-
-At ss_125c_1v71 the bias block's 21.1 uA runs the ring faster than the former ideal 20 uA, so the chosen bands move by one and two codes. The pair of codes 15 and 16 (bit 4 against bits 0 to 3) misses the 3 % of ring_code_overlap there (doc/notes/ring-code-overlap.md). The smallest step is the step from code 59 to 60 at every corner run, where bits 0 and 1 give way to bit 2.
-
-The earlier bench, on an ideal 20 uA and with only the bands next to each target, read:
+The ring bench on the extraction of commit f3a7fc6 with the bias block's schematic (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs docs_ring_C) read:
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
-| best band, 800 MHz / 1.0 GHz | 32 / 15 | 18 / 2 | 49 / 28 |
-| inband_800_pct | 4.27 | 2.55 | 3.78 |
-| overlap_800_pct | 10.7 | 5.83 | 22.8 |
-| inband_1000_pct | 3.08 | 1.49 | 3.83 |
-| overlap_1000_pct | 9.28 | 5.34 | 22.3 |
-| kvco_mhz_per_v | 127 | 75.5 | 136 |
-| fine_range_pct | 14.1 | 6.42 | 23.4 |
-| power_mw | 4.10 | 3.40 | 4.84 |
-| c0_ff | 239 | 257 | 219 |
-| inband_800_extra_pct | 3.18 | 2.89 | 3.79 |
-| inband_1000_extra_pct | 2.25 | -17.7 | 3.40 |
+| best band, 800 MHz / 1.0 GHz | 36 / 18 | 21 / 5 | 61 / 37 |
+| inband_800_pct, inband_1000_pct | 4.97, 4.58 | 4.21, 3.72 | 5.34, 5.52 |
+| overlap_800_pct, overlap_1000_pct | 9.17, 8.59 | 7.63, 6.53 | 10.53, 10.11 |
+| inband_800_extra_pct, inband_1000_extra_pct | 4.73, 3.46 | 3.69, -13.72 | 5.42, 5.17 |
+| code_overlap_pct (at code) | 7.36 (0) | 6.18 (1) | 8.37 (0) |
+| code_step_pct (at code) | 0.732 (61) | 0.520 (3) | 0.606 (61) |
+| kvco_mhz_per_v, steps least to largest | 128.2, 97.7 to 129.2 | 106.2, 84.4 to 108.7 | 146.2, 96.4 to 146.7 |
+| fine_range_pct | 9.95 | 8.26 | 11.11 |
+| dlnf_dlni | 0.799 | 0.668 | 0.908 |
+| c0_ff, c63_ff | 234.2, 488.6 | 249.7, 541.3 | 220.5, 437.2 |
+| power_mw | 4.15 | 3.41 | 5.14 |
+| ibias_ring_ua | 25.2 | 21.9 | 29.5 |
+| CPU (s) | 437 | 406 | 430 |
 
-These are the ring bench in the CI run of commit 9b8b400, on the extraction with the tuning split of commit 8e83112 and the three-device injection switch of commit bc76645 (251 to 286 s of CPU a corner). They were read from ten cycles after 3 ns. The bench now reads six cycles after 10 ns, where the ring has settled, which moves the bands nearest 1.0 GHz at tt and ff and 800 MHz at ss by one code (doc/notes/ring-bench-read-settling.md). The gain is read about the preset vctrl; inside a band it is far lower below 0.8 V and far higher above 1.0 V (doc/notes/ring-tuning-knee.md).
+With 0.3 C0 more on every node, the 1.0 GHz target at ss_125c_1v71 lies 13.7 % outside the band chosen there, so band_1000_extraction_margin is missed there.
 
-On the tuning split alone (commit 8e83112, `signoff sim signoff/ammolite.toml ring --corner C --samples 0`, runs tune_ring_C, 228 to 271 s of CPU each) the fine range read 14.06, 6.47 and 23.42 % and the gain 128, 75.6 and 136 MHz/V. The eight mismatch samples at tt_27c_1v80 (`--samples 8`, run tune_ring_mc, 200 to 219 s of CPU a sample) hold overlaps of at least 11.10 % at 800 MHz (sample 1) and 8.64 % at 1.0 GHz (sample 2), and the targets at least 1.29 % (800 MHz) and 2.50 % (1.0 GHz) inside their bands. The fine range at ss_125c_1v71 and the 1.0 GHz band's extraction margin there are missed. With 0.3 C0 more, band 0 at ss_125c_1v71 runs at only 0.84 GHz at vctrl = 1.3 V, so the margin is a matter of the span, not of the fine range. The ring draws 4.11 mW at tt_27c_1v80 against the 3.0 mW that the architecture's budget gives the ring with its taps, most of it the charge of its nodes.
+The figures of the CI run are in the README and doc/datasheet.md.
 
-The schematic before the layout (commit 0cea900, no wiring estimate, 2 um x 2 um units, the first cut's starving current) read, in the same order of corners: fine range 9.19, 8.45 and 8.84 %, gain 137, 124 and 131 MHz/V, 1.0 GHz overlap 7.06, 4.96 and 6.82 %, power 1.61, 1.48 and 1.80 mW, C0 57, 68 and 42 fF (runs ringfix2_C).
+The previous drawn ring (CI run of commit 3f7294f) read a fine range of 14.1, 6.45 and 23.4 % and a gain of 126, 75.6 and 136 MHz/V at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89, and C0 of 241, 258 and 219 fF. It drew 4.09 mW at tt_27c_1v80. Its d ln f / d ln I was 0.50 at tt_27c_1v80 and 0.28 at ss_125c_1v71 in the bench run of commit 3035b3a.
