@@ -89,7 +89,7 @@ The ring bench on the extraction of commit f3a7fc6 with the bias block's schemat
 | ibias_ring_ua | 25.2 | 21.9 | 29.5 |
 | CPU (s) | 437 | 406 | 430 |
 
-With 0.3 C0 more on every node, the 1.0 GHz target at ss_125c_1v71 lies 13.7 % outside the band chosen there, so band_1000_extraction_margin is missed there.
+With 0.3 C0 more on every node, the 1.0 GHz target at ss_125c_1v71 lies 13.7 % outside the chosen band, so band_1000_extraction_margin is missed at that corner.
 
 The figures of the CI run are in the README and doc/datasheet.md.
 
