@@ -5,7 +5,7 @@ xn out in bottom vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 36x its diode, sets the falling edge
 .ends
 
-* Every unit is a 2 um x 4 um MIM from the node to its own plate, with its own switch and keeper
+* Every unit is a 2 um x 4.2 um MIM from the node to its own plate, with its own switch and keeper
 * drawn at the plate, so that every unit carries the same small stray capacitance and the bits weigh
 * 1, 2, 4 and 8 units. An off unit's keeper conducts while the node is low, so its plate swings from
 * 0 V to about 1.6 V and never below ground.

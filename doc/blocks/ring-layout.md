@@ -4,11 +4,11 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank, ring
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 03f95a9 by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of commit 03f95a9, with bank units of 2 um x 4.0 um, by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
-The block is 238.7 um x 95.7 um (22 831 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A bank is wider than its stage and tap, so the bank sets the pitch of the three columns. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
+With 4.0 um units the block measured 238.7 um x 95.7 um (22 831 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A bank is wider than its stage and tap, so the bank sets the pitch of the three columns. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
 
 The ring tracks lie at the top of the channel, next to the stages, with an empty track on each side. Node k joins stage k's output, tap k, bank k and the input of the next stage, so ring1 and ring2 span one column and ring3, which returns from the third stage to the first, spans all three. No node has a wire beyond its last connection, and ring3 carries about 9 fF more wiring than the other two (table below). The starving lines vbp and vbn run along the channel from the bias cell to the three stages. They have no decoupling capacitors, because the starving devices' own gates hold them.
 
@@ -16,7 +16,7 @@ The ring tracks lie at the top of the channel, next to the stages, with an empty
 |---|---|---|
 | ring_stage | starving pfet (12 fingers of 8.75 um), inverter pfet (8 fingers of 8 um) and nfet (8 fingers of 4 um), the injection switch or its dummy (three 2 um nfets) and the starving nfet (8 fingers of 5.25 um) | 27.5 x 25.7 |
 | ring_tap | three inverters, 0.42/0.84, 0.84/1.68 and 1.68/3.36 um | 12.6 x 18.8 |
-| ring_bank | 15 units of 2 um x 4 um, the bit 1 cell and the divided bit 0 cell, each with its 0.84 um switch and 0.42 um keeper | 46.4 x 29.6 |
+| ring_bank | 15 units of 2 um x 4.2 um, the bit 1 cell and the divided bit 0 cell, each with its 0.84 um switch and 0.42 um keeper | 46.4 x 29.6 (4.0 um units) |
 | ring_drivers | six buffer and driver inverter pairs | 43.1 x 33.9 |
 | ring_bias | pfet diode at ibias_ring and its 3:1 copy, nfet line diode and its 1:1 mirror into the pfet line diode, the low-threshold tuning pair (two fingers of 8 um each), the 175 um resistor between its sources, the preset side's pfet diode and copy, the tail diode and copy, the tail reference and the two sinks | 52.0 x 38.2 |
 
@@ -36,42 +36,46 @@ The columns are 5.05 um apart, because Magic requires 1.34 um between a capacito
 
 ## Checks
 
+The bank units were lengthened from 2 um x 4.0 um to 2 um x 4.2 um in commit f3a7fc6. With 4.0 um units and the drawn bench fed by the bias block's schematic, drawn_span read 4.33 % at ff_m40c_1v89, below its 5 % (doc/notes/layout-unit-length.md).
+
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml -j 2` on commit 03f95a9 |
-| LVS against cells/ring.spice | match | same run |
-| planted fault (bit 2 unit of ring3's bank at 2 um x 2 um, tests/faults/ring_cap_half.patch) | caught: LVS fails on xbank3/xunit2_0/xcap | same run |
-| planted fault (bit 4 inverted, tests/faults/band_bit4_polarity.patch) | caught: the ring bench stops because the sweep at 0.5 V reads no edges in codes 7, 10, 11 and 15, so band_1000_overlap is not measured and fails | ring bench at tt_27c_1v80 on a copy of commit 03f95a9 with the patch applied and `make layout extracted` |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml -j 2` with 4.0 um units (layout of commit 7a8bb4b); not rerun on 4.2 um units here |
+| LVS against cells/ring.spice | match, 228 devices and 21 ports | same run |
+| planted fault ring_cap_half (bit 2 unit of ring3's bank drawn at 2 um x 2.1 um, tests/faults/ring_cap_half.patch) | caught: LVS fails on xbank3/xunit2_0/xcap | same run, with the fault's unit at 2 um x 2 um |
+| planted fault band_bit4_polarity (bit 4 inverted, tests/faults/band_bit4_polarity.patch) | listed against drawn_span in signoff/ring.toml | not decided in that run, because drawn_span failed without the fault too |
+
+band_bit4_polarity is caught by drawn_span, the drawn bench of signoff/ring.toml fed by the bias block's schematic (commit 7a8bb4b). It was first aimed at the ring bench, which sweeps every code, but under the fault that bench took 837 s a corner, and a fault reruns its row at every corner.
 
 ## Extracted capacitance
 
-The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`, layout of commit 03f95a9) puts on each net, from `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance. The wiring between a node and its units' plates (about 1.75 fF a unit, 29.7 fF in all) lies in parallel with the MIMs and is counted with them.
+The sums below are of every capacitor that Magic's capacitance-only extraction (`make extracted`) puts on each net, from `python3 scripts/node_caps.py build/extracted/ring.spice NET...`. They come on top of the devices' own capacitance. The node rows are from the layout of commit f3a7fc6 (4.2 um units), the other rows from that of commit 03f95a9 (4.0 um units). The wiring between a node and its units' plates (about 1.75 fF a unit, 29.7 fF in all with 4.0 um units) lies in parallel with the MIMs and is counted with them.
 
 | net | wiring (fF) | without the plates (fF) | largest parts (fF) |
 |---|---|---|---|
-| ring1 | 91.6 | 61.7 | vss 28.7, stage 1 top 10.4, stage 1 bottom 5.8, vdd 4.0 |
-| ring2 | 92.3 | 62.3 | vss 28.5, stage 2 top 10.4, stage 2 bottom 5.8, vdd 4.2 |
-| ring3 | 100.7 | 70.9 | vss 33.1, stage 3 top 10.4, stage 3 bottom 5.8, vdd 4.6 |
+| ring1 | 92.5 | 61.7 (4.0 um units) | vss 28.7, stage 1 top 10.4, stage 1 bottom 5.8, vdd 4.0 |
+| ring2 | 93.2 | 62.3 (4.0 um units) | vss 28.5, stage 2 top 10.4, stage 2 bottom 5.8, vdd 4.2 |
+| ring3 | 101.6 | 70.9 (4.0 um units) | vss 33.1, stage 3 top 10.4, stage 3 bottom 5.8, vdd 4.6 |
 | out_div, out_pre, out_buf | 8.4 to 8.6 | | vss 3.0 to 3.1, vdd 2.1 |
 | vbp | 78.5 | | vbn 21.4, vss 17.8, vdd 17.7 |
 | vbn | 75.4 | | vbp 21.4, vss 21.0, vdd 19.0 |
 
 The coupling to the stage's inner nodes (top and bottom) lies mostly between the adjacent stripes of the shared diffusions, where each output stripe runs beside two source stripes. The starving devices' gate capacitance (about 1 pF on vbp and 0.4 pF on vbn) comes from the devices and is not in these sums.
 
-A unit plate carries 1.40 to 1.99 fF of wiring to nets other than its node and the plates of its own bit, 1.34 to 1.66 fF of it to vss. Of that, 1.10 fF is the generator's 2 um x 4 um cell itself (its bottom plate to the substrate, extracted from a lone cell). The switch and keeper add about 0.94 fF (a small-signal run of the two devices with the plate at 0.8 V, tt_27c_1v80), so an off unit sees 2.3 to 2.9 fF of stray capacitance in all. The bit 1 plate carries 1.59 fF of wiring and the bit 0 plate 2.58 fF besides its divider.
+With 4.0 um units a unit plate carried 1.40 to 1.99 fF of wiring to nets other than its node and the plates of its own bit, 1.34 to 1.66 fF of it to vss. Of that, 1.10 fF was the generator's 2 um x 4 um cell itself (its bottom plate to the substrate, extracted from a lone cell). The switch and keeper add about 0.94 fF (a small-signal run of the two devices with the plate at 0.8 V, tt_27c_1v80), so an off unit saw 2.3 to 2.9 fF of stray capacitance in all. The bit 1 plate carried 1.59 fF of wiring and the bit 0 plate 2.58 fF besides its divider.
 
-`python3 scripts/bank_caps.py build/extracted/ring.spice --devices 0.94 ring1 ring2 ring3` combines these into the capacitance that each bank puts on its node in every code. The three banks agree within 0.03 fF.
+`python3 scripts/bank_caps.py build/extracted/ring.spice --devices 0.94 ring1 ring2 ring3` combines these into the capacitance that each bank puts on its node in every code. On the extraction of commit f3a7fc6 (4.2 um units) the three banks agree within 0.1 fF.
 
 | figure | value |
 |---|---|
-| bank at code 0 | 41.0 fF |
-| bank at code 63 | 322.9 fF |
-| bit weights, in units of bit 2 (17.41 fF) | 0.269, 0.500, 1, 2.041, 4.118, 8.264 |
-| step between adjacent codes | 4.02 to 5.82 fF, every step positive |
+| bank at code 0 | 41.3 to 41.4 fF |
+| bank at code 63 | 336.9 fF |
+| bit weights, in units of bit 2 (18.30 to 18.32 fF) | 0.256, 0.475 to 0.476, 1, 2.039 to 2.041, 4.113 to 4.120, 8.253 to 8.264 |
+| step between adjacent codes | 4.02 to 6.80 fF, every step positive |
 
-Bits 0 and 1 together weigh 0.77 of a unit, so the step from code x11 to the next x00 keeps 0.23 of a unit under mismatch. The largest step is from code 31 to 32, where bit 5's units, whose neighbours are mostly plates of their own bit, weigh slightly more than eight lone units. With the keeper's conduction while the node is low, an off unit leaves somewhat more than this series estimate.
+Bits 0 and 1 together weigh 0.73 of a unit, so the step from code x11 to the next x00 keeps 0.27 of a unit under mismatch. The injpulse bench still places its codes by the weights of the 4.0 um bank (0.269, 0.500, 1, 2.041, 4.118, 8.264), which it corrects with each ring's own period. The largest step is from code 31 to 32, where bit 5's units, whose neighbours are mostly plates of their own bit, weigh slightly more than eight lone units. With the keeper's conduction while the node is low, an off unit leaves somewhat more than this series estimate.
 
-The ring bench on the extraction (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bank3_ring_C, layout of commit 03f95a9 with the ring of commit ca7efea) sweeps every code at vctrl 0.5 and 1.3 V. It reads C0 from the slow-down of band 0 by 20 fF more on every node, and the capacitance of every other code from its period against code 0's, so both include the devices.
+The table below is of the 4.0 um units and an ideal ring current. The ring bench on the extraction (`signoff sim signoff/ammolite.toml ring --corner C --samples 0 -j 1`, runs bank3_ring_C, layout of commit 03f95a9 with the ring of commit ca7efea) sweeps every code at vctrl 0.5 and 1.3 V. It reads C0 from the slow-down of band 0 by 20 fF more on every node, and the capacitance of every other code from its period against code 0's, so both include the devices.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -91,16 +95,16 @@ The ring bench on the extraction (`signoff sim signoff/ammolite.toml ring --corn
 | ibias_ring_ua | 25.7 | 22.5 | 29.8 |
 | CPU (s) | 395 | 335 | 464 |
 
-Code 63 carries 1.9 to 2.1 times C0, but the corners spread the ring's frequency so far that 1.0 GHz lies at code 7 at ss_125c_1v71 and 800 MHz at code 63 at ff_m40c_1v89. With 0.3 C0 more on every node, code 0 at ss_125c_1v71 reaches only 878 MHz at vctrl 1.3 V, so band_1000_extraction_margin is missed there (-12.2 %). The fine range at ss_125c_1v71 (7.86 %) misses ring_fine_range as well.
+On the 4.0 um units code 63 carried 1.9 to 2.1 times C0, but the corners spread the ring's frequency so far that 1.0 GHz lies at code 7 at ss_125c_1v71 and 800 MHz at code 63 at ff_m40c_1v89. With 0.3 C0 more on every node, code 0 at ss_125c_1v71 reaches only 878 MHz at vctrl 1.3 V, so band_1000_extraction_margin is missed there (-12.2 %). The fine range at ss_125c_1v71 (7.86 %) missed ring_fine_range as well. The ring bench on the 4.2 um units and the bias block's current is in doc/blocks/ring.md.
 
 ## Drawn span
 
-The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, ibias_ring fed with 27 uA, ibias_tune with 5.3 uA (the ring bench's ideal sources), vpreset at half the supply, one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V and prints span_margin_pct, the lesser of the two margins.
+The drawn bench (benches/drawn.py, command bench of signoff/ring.toml) runs the extracted ring with its taps loaded by div2, pre32 and outbuf (with the 0.5 pF spine) on their own supply, fed by the bias block's schematic, with one injection kick to start and the dividers held in reset for the first ns. It measures band 0 at vctrl = 1.3 V and band 63 at vctrl = 0.5 V and prints span_margin_pct, the lesser of the two margins against 1.0 GHz and 800 MHz.
 
-| corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct |
-|---|---|---|---|
-| tt_27c_1v80 | 1.402 | 0.634 | 20.8 |
-| ss_125c_1v71 | 1.247 | 0.572 | 24.7 |
-| ff_m40c_1v89 | 1.540 | 0.693 | 13.4 |
+| corner | fastest band (GHz) | slowest band (GHz) | span_margin_pct | CPU (s) |
+|---|---|---|---|---|
+| tt_27c_1v80 | 1.342 | 0.584 | 27.0 | 25.5 |
+| ss_125c_1v71 | 1.121 | 0.474 | 12.1 | 27.8 |
+| ff_m40c_1v89 | 1.646 | 0.747 | 6.67 | 29.0 |
 
-These are the drawn bench in `signoff run signoff/ring.toml -j 2` on commit 03f95a9 (24 to 29 s of CPU a corner), with the ring of commit ca7efea (the merged current control). The row drawn_span (at least 5 %) is met at every corner.
+These are `signoff sim signoff/ring.toml drawn --corner C --samples 0 -j 1` on the layout and cells of commit f3a7fc6 (runs docs2_drawn_C). The row drawn_span (at least 5 %) is met at every corner, and its margin is least at ff_m40c_1v89, where the slowest band must stay below 800 MHz.
