@@ -12,7 +12,7 @@ CASES = [("n10", 1, 1.0e9, ""), ("n8", 0, 0.8e9, "_n8")]
 FINE_RANGE = 0.08
 ENDS = ("low", "high")
 # bit weights of the drawn bank in units of bit 2, to place codes between those measured
-BIT_WEIGHTS = (0.269, 0.500, 1.0, 2.041, 4.118, 8.264)
+BIT_WEIGHTS = (0.256, 0.475, 1.0, 2.04, 4.115, 8.255)
 FIRST_CODES = (0, 32, 63)
 # the first deck's window holds four edges down to this frequency, below band 63 at every corner at vctrl = 0.9 V
 SLOWEST = 0.45e9

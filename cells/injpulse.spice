@@ -12,7 +12,7 @@ cw_bottom bottom vss 1f $ wire estimate
 
 * ring_bank at a quarter of its capacitance, not of its devices. bits 5 to 3 are two, one and a half of
 * the ring's units, each with the ring unit's own switch and keeper. bits 2 to 0 would need mims below the
-* kit's smallest, so each hangs its switched mim behind a 2 um x 2 um mim from the node. the middle plate
+* kit's smallest, so each hangs its switched mim behind a 2 um x 2.1 um mim from the node. the middle plate
 * is held at vdd - vt and its switched plates are lifted like the ring's bit 0, so none swings below ground.
 .subckt injpulse_bank node vdd vss bit5 bit4 bit3 bit2 bit1 bit0 bit5_n bit4_n bit3_n bit2_n bit1_n bit0_n
 
