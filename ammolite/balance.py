@@ -631,7 +631,9 @@ def balance_run(loop, band, vctrl, timing, read_cycles, name, currents, capacita
     (stepped.cycles); a complete and balanced run is then returned open in run["staged"], for the bench to go
     on with.
     """
-    edges = timing.edges(SETTLE_MOST + read_cycles + (stepped.cycles if stepped else 0))
+    # a run that settles for all SETTLE_MOST cycles reads from the cycle after, and its last read cycle needs
+    # the reference edge that ends it
+    edges = timing.edges(SETTLE_MOST + 1 + read_cycles + (stepped.cycles if stepped else 0))
     stepped_edges = stepped.edges(edges) if stepped else None
     staged = loop.staged(name, band, vctrl, edges, edges[-1] + 2e-9, timing.controls(loop.vdd), READ_STEP,
                          stepped_edges)
