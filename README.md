@@ -136,39 +136,57 @@ its current, because the short overlap leaves the sink current still changing wh
 ## Release
 
 `signoff run signoff/ring.toml --release` and `signoff run signoff/ammolite.toml --release` ran once on commit
-40003a7 (the design of commit 3f7294f), in a fresh clone with an empty HOME on 2026-12-22. The drawn ring ended
+40003a7 (the design of commit 3f7294f, the previous drawn ring), in a fresh clone with an empty HOME on 2026-12-22. The drawn ring ended
 SIGNOFF PASS. The IP ended SIGNOFF FAIL, with 54 of 63 spec items passed and its three faults caught. The nine
 rows that keep it from passing are jitter_typical (25.6 ps), phase_margin (39.8 deg at ff_m40c_1v89),
 tracking_bandwidth (1.55 MHz at ff_m40c_1v89), cp_offset_mismatch (-19.7 ps in sample 1), outbuf_power
 (3.41 mW), injection_slope_n8 (0.528 at ff_m40c_1v89), ring_fine_range (6.45 % at ss_125c_1v71),
 band_1000_extraction_margin (-17.8 % at ss_125c_1v71) and ring_drift_s1 (-17.6 %). Each is in `signoff/pending`
-with its attempts and analysis. The ring's rebuild takes up all but outbuf_power, which the extracted spine wire
-puts out of reach of its 2.8 mW budget.
+with its attempts and analysis. The ring's rebuild took up all but outbuf_power, which the extracted spine wire
+puts out of reach of its 2.8 mW budget. No release run was made on the rebuilt ring.
 
 ## The drawn ring
 
 ![ring layout](doc/figures/ring_layout.png)
 
-The ring is drawn by `layout/ring.tcl` (188 um x 212 um, doc/blocks/ring-layout.md) from the kit's device
-generators in Magic, one row a ring node with its bank, stage and tap, and a row of band bit drivers and the
-starving bias. In the CI run of commit 9b8b400 `signoff run signoff/ring.toml` ended SIGNOFF PASS: DRC in
-Magic's full rules and the kit's KLayout deck, LVS against `cells/ring.spice`, extraction, the row
-drawn_span (27.4, 6.8 and 12.6 % at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89) and the half-size MIM unit
-fault. Its extraction carries about 108 fF of wiring on each ring node against the first schematic's 8 fF
-estimate, so the ring was re-centred on it: 2.5 times the starving current, inverters twice as wide, MIM units
-of 2 um x 4 um and no fixed node MIM (doc/notes/ring-recentre.md). The node, about 240 fF at tt, is four times
-what the first injection switch was sized for, so the switch and its dummies are now three 2 um devices on
-every node, and the pulse generator's replica stages and bank are the ring's at a quarter scale, which holds
-the pulse at 0.30 to 0.33 of the period for 163 uW at tt (doc/notes/injpulse-drawn-ring-strength.md,
-injpulse-drawn-ring-power.md). The price of the re-centring is 4.1 mW in the ring at tt against its 3.0 mW
-budget, which is listed in `signoff/pending`.
+The ring was rebuilt after the review of the first drawn ring in the loop, and the rebuilt control was reviewed
+before it was built (doc/design_review.rst). Each of its three stages is starved on both edges: a pfet starving
+device (105/0.35 um) and an nfet starving device (42/0.35 um), each 36 times its line diode, around an inverter
+twice as wide as the previous ring's, so that the stage delay follows the line current (d ln f / d ln I 0.67 to
+0.91 over the corners, against 0.28 and 0.50 at ss and tt on the previous ring). The fine tuning is a degenerated
+pair of low-threshold nfets, vctrl against vpreset, with 170 kohm between their sources and a tail of one unit of
+the bias block's core current, and the preset side's current is taken off the ring current. Every 0.1 V step
+over 0.5 to 1.3 V reads 84 to 147 MHz/V in both target bands at the three corners, inside the loop's window of
+about 60 to 400 MHz/V. The bias block adds a current that falls with temperature to a share of its beta
+multiplier's, so that the ring's free-running frequency holds from -40 C at 1.89 V to 125 C at 1.71 V. Every bank
+bit is built from identical 2 um x 4.2 um unit cells with their own switch and keeper at the plate, and bits 1 and
+0 from the kit's smallest MIM, so the ring bench, which sweeps every code at every corner, reads every adjacent
+pair monotonic and overlapping by at least 6.2 % (ring_code_overlap), and every step at least 0.73 % in all eight
+mismatch samples. The layout is clustered (239 um x 96 um, doc/blocks/ring-layout.md): the banks sit under their
+stages with no dead riser, and each ring node carries 92 to 102 fF of wiring.
+
+| ring bench on the extraction | previous ring (CI run of 3f7294f) | rebuilt ring (CI run of e9f4b91) |
+|---|---|---|
+| fine range, tt / ss / ff (%) | 14.0 / 6.45 / 23.3 | 9.95 / 8.26 / 11.1 |
+| gain about 0.9 V, tt / ss / ff (MHz/V) | 126 / 75.6 / 136 | 128 / 106 / 146 |
+| gain of every 0.1 V step (MHz/V) | about 30 to 775 (review sweep) | 84 to 147 |
+| band 1.0 GHz with 0.3 C0 more, ss (%) | -17.8 | -13.7 |
+| least overlap of adjacent codes, every code (%) | 2.53 at ss (review sweep) | 6.18 at ss |
+| C0, tt / ss / ff (fF) | 241 / 258 / 219 | 234 / 250 / 220 |
+| power with taps, tt (mW) | 4.09 | 4.15 |
+| ring current from the bias block, tt / ss / ff (uA) | 20 (ideal source) | 25.2 / 21.9 / 29.5 |
 
 ![tuning curves](doc/figures/tuning_extracted.png)
 
-Tuning curves of the bands next to each target on the extracted ring at the three corners, from the ring
-bench in the CI run of commit 9b8b400, drawn by `scripts/plot_tuning.py`. The fine range (0.5 to 1.3 V) is
-14.1 % at tt, 6.4 % at ss_125c_1v71 and 23.4 % at ff_m40c_1v89, and the gain rises steeply above about 1.0 V
-(doc/notes/ring-tuning-knee.md), because the tuning nfets carry almost no current below their threshold.
+Tuning curves of the bands that the ring bench chose for each target, at every 0.1 V step for the rebuilt ring
+and at the band ends and the preset for the previous one, from the ring bench in the CI runs of commits e9f4b91
+and 3f7294f, drawn by `scripts/plot_tuning.py`. The previous ring's gain rose steeply above about 1.0 V because
+its tuning nfets carried almost no current below their threshold (doc/notes/ring-tuning-knee.md).
+
+Still open on the rebuilt ring: 1.0 GHz with 0.3 C0 more at ss_125c_1v71, because the ring runs 1.48 times faster
+at ff_m40c_1v89 than at ss_125c_1v71 in the same code and the band of 800 MHz at ff must stay inside the bank
+(doc/notes/ring-extraction-margin-ss.md); the ring's power, 4.15 mW against its 3.0 mW budget, because both edges
+now carry the starving current; and the jitter, which the starving lines' flicker noise sets.
 
 ## Sign-off
 
@@ -200,6 +218,7 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 | corner-skew | the corner run with refd skewed late by +10 and +20 ps (review case R1) | doc/notes/loop-refd-skew.md |
 | corner-start | the corner run started 10 mV either side of its start (review case R3) | doc/blocks/loop.md |
 | settle-slow | the settle bench at ss_125c_1v71 | doc/blocks/loop.md |
+| corner-mismatch-slow | the corner bench at ss_125c_1v71 with five mismatch samples (review finding X6) | doc/blocks/loop.md |
 | ff-operating-point | operating points of the loop decks' parts at ff_m40c_1v89 | doc/notes/loop-ff-operating-point.md |
 | datasheet | doc/datasheet.md from a signoff run's report.json | doc/datasheet.md |
 | layout | build/layout/ring.gds from layout/ring.tcl (part of `make test`) | doc/blocks/ring-layout.md |

@@ -136,3 +136,26 @@ neither figure describes the IP at this corner. At ss_m40c_1v71 the fit stopped 
 ss_125c_1v71_rc_low (N = 10) the phase-response fit found too few ring edges between two pulses, because its
 ring ran about 16 % slower on the ideal 20 uA than the band chosen on the bias block's current (1493 ps
 periods where 1250 ps were expected at ff_125c_1v71). The row is ammolite-crossing-model.
+
+## The rebuilt ring
+
+`make crossings` ran once more on the rebuilt ring (commit e9f4b91, nice 19 beside its CI run) and was stopped
+during the prc bench, so the prc, pfdcp and model benches have no figures at the crossings on the rebuilt ring.
+The ring bench takes its current from the bias block, and at every crossing a band reaches each target and its
+neighbours overlap:
+
+| crossing | bands 800 MHz / 1.0 GHz | ibias_ring | fine range | gain about 0.9 V | 1.0 GHz with 0.3 C0 more | least code overlap | ring power |
+|---|---|---|---|---|---|---|---|
+| ss_m40c_1v71 | 15 / 2 | 22.3 uA | 8.16 % | 112 MHz/V | -17.5 % (missed) | 5.94 % | 3.09 mW |
+| ff_125c_1v71 | 61 / 35 | 29.3 uA | 9.19 % | 117 MHz/V | 4.39 % | 6.87 % | 4.55 mW |
+| ff_m40c_1v89_rc_high | 23 / 10 | 21.8 uA | 11.7 % | 157 MHz/V (missed) | -0.08 % (missed) | 8.91 % | 4.17 mW |
+| ss_125c_1v71_rc_low | 49 / 25 | 30.5 uA | 5.63 % (missed) | 71.4 MHz/V | 0.68 % | 3.91 % | 3.98 mW |
+
+The compensated ring current holds 21.8 to 30.5 uA over the crossings (13.8 to 31.1 uA on the previous bias), so
+the bank reaches both targets everywhere. The passives crossings move the tuning: high resistors with ff devices
+raise the gain about 0.9 V to 157 MHz/V, and low resistors with ss devices leave 5.6 % of fine range, because the
+pair's degeneration and the beta multiplier's current both follow the resistor. The pulse width holds 0.28 to 0.31
+of the period at three crossings (injpulse bench, injection power 148 to 198 uW); at ss_125c_1v71 with low R and
+C the injpulse bench stopped because its chosen and end bands still moved after two rounds (the N = 8 high
+end band, code 54). The bias block draws 0.160 and 0.168 mW at ff_125c_1v71 and ss_125c_1v71 with low
+R and C. These misses are open rows in `signoff/pending`.
