@@ -282,7 +282,7 @@ class Start:
         self.centre = centre
 
 
-def ring_start(loop, report=print, band=None, largest_error=0.015):
+def ring_start(loop, report=print, band=None, largest_error=0.015, hold=False):
     """Band and first vctrl for the loop runs, from the ring alone and one free run of the loop deck's ring.
 
     The ring alone gives the band nearest the target at the preset vctrl, its chord gain about the preset and
@@ -290,7 +290,7 @@ def ring_start(loop, report=print, band=None, largest_error=0.015):
     ratio of the two rings. Where that ratio leaves the loop deck's ring more than `largest_error` (about half
     a band step) from the target at the preset vctrl, the next band towards the target is tried while it comes
     nearer. The start is where the curve, times that ratio, meets the target. `band` given skips the band
-    search.
+    search, and `hold` keeps that band as the logic holds it in mission mode.
     """
     vpreset = loop.vdd / 2
     ring_band = find_band(loop, vpreset)[0] if band is None else band
@@ -311,7 +311,7 @@ def ring_start(loop, report=print, band=None, largest_error=0.015):
     band = ring_band
     curve, fitted, ratio, miss = measured(band)
     direction = 1 if ratio * curve.frequency(vpreset) > loop.target else -1
-    while miss > largest_error * loop.target and 0 <= band + direction <= 63:
+    while not hold and miss > largest_error * loop.target and 0 <= band + direction <= 63:
         other = measured(band + direction)
         if other[3] >= miss:
             break
@@ -719,9 +719,9 @@ class Setup:
     """Everything the corner and settle benches need before their balance search: the ring's start, the timing
     of the locked runs, the pump's currents and charge gain, and the filter's capacitance."""
 
-    def __init__(self, loop, report=print, band=None, vctrl=None, offset=0.0):
+    def __init__(self, loop, report=print, band=None, vctrl=None, offset=0.0, hold=False):
         self.loop = loop
-        self.start = ring_start(loop, report, band)
+        self.start = ring_start(loop, report, band, hold=hold)
         spent = [loop.cpu]
         self.vstart = (self.start.start if vctrl is None else vctrl) + offset
         timing, fb_offset = align(loop, self.start.band, self.vstart)

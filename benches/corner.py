@@ -11,6 +11,7 @@ import argparse
 import math
 import multiprocessing
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -25,18 +26,21 @@ from ammolite.measure import MeasurementError  # noqa: E402
 SPUR_CYCLES = 10
 # a ten-cycle filter reading resolves about 0.01 fC where the cycle charges still drift or scatter
 TOLERANCE = 0.02e-15
+# the warm case: the band searched cold at the high supply and held while the die runs hot at the low one
+SEARCH_CONDITION = (-40.0, 1.89)
+RUN_CONDITION = (125.0, 1.71)
 
 
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def corner_run(loop, offset, report, band=None):
+def corner_run(loop, offset, report, band=None, hold=False):
     """Start, alignment and balance search at one division ratio; returns the figures by name.
 
-    `band`, found before on the same cells, skips the ring alone's band search.
+    `band`, found before on the same cells, skips the ring alone's band search, and `hold` keeps it.
     """
-    setup = balance.Setup(loop, report, band, offset=offset)
+    setup = balance.Setup(loop, report, band, offset=offset, hold=hold)
     start, vstart, currents, capacitance, pump = setup.start, setup.vstart, setup.currents, setup.capacitance, \
         setup.pump
     final, history = balance.balance_search(loop, start.band, vstart, setup.timing, currents, capacitance,
@@ -116,6 +120,17 @@ def print_figures(results, suffix):
             figure(f"{stem}{suffix}_{unit}" if unit else f"{stem}{suffix}", results[key])
 
 
+def condition_header(header, path, temperature, vdd):
+    """A copy of the corner's header at another temperature and supply."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"(?im)^\s*\.temp\s+\S+\s*$", f".temp {temperature:g}", text)
+    if count != 1:
+        raise MeasurementError(f"expected one .temp line in {header}, found {count}")
+    text = re.sub(r"(?im)^\s*\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text)
+    path.write_text(text)
+    return str(path)
+
+
 def close_ratio(header, netlist, folder, vdd, ratio, offset):
     """One ratio's search in its own folder; returns its figures, CPU, run count and report lines."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -129,10 +144,42 @@ def close_ratio(header, netlist, folder, vdd, ratio, offset):
     return results, loop.cpu, loop.runs, lines, error
 
 
+def close_warm(header, netlist, folder, vdd, ratio, offset):
+    """The band nearest the target at the preset vctrl in the search condition, held while the loop closes in
+    the run condition; returns what close_ratio returns."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    search_folder = folder / "search"
+    search_folder.mkdir(exist_ok=True)
+    cpu = runs = 0
+    try:
+        cold = condition_header(header, folder / "search_header.spice", *SEARCH_CONDITION)
+        hot = condition_header(header, folder / "run_header.spice", *RUN_CONDITION)
+        search = balance.Loop(cold, netlist, search_folder, SEARCH_CONDITION[1], ratio=ratio)
+        try:
+            band = balance.find_band(search, search.vdd / 2)[0]
+        finally:
+            search.close()
+            cpu, runs = search.cpu, search.runs
+        lines.append(f"# band {band} searched at {SEARCH_CONDITION[0]:g} C and {SEARCH_CONDITION[1]:g} V, held at"
+                     f" {RUN_CONDITION[0]:g} C and {RUN_CONDITION[1]:g} V")
+        loop = balance.Loop(hot, netlist, folder, RUN_CONDITION[1], ratio=ratio)
+        try:
+            results, error = corner_run(loop, offset, lines.append, band=band, hold=True), None
+            results["searched_band"] = band
+        finally:
+            loop.close()
+            cpu, runs = cpu + loop.cpu, runs + loop.runs
+    except MeasurementError as failure:
+        results, error = None, str(failure)
+    return results, cpu, runs, lines, error
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--offset", type=float, default=0.0, help="volts added to the first vctrl")
-    parser.add_argument("--ratios", type=int, nargs="*", help="division ratios to run (default: 10, and 8 at tt)")
+    parser.add_argument("--cases", nargs="*", choices=("10", "8", "warm"),
+                        help="division ratios to run, and the warm case at N = 10 (default: 10, and 8 and warm at tt)")
     args = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     header = str(Path(os.environ["SIGNOFF_HEADER"]).resolve())
@@ -140,29 +187,37 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     sample = bool(os.environ.get("SIGNOFF_SEED", ""))
     typical = os.environ.get("SIGNOFF_PROCESS", "") == "tt"
-    ratios = args.ratios or ([10, 8] if typical and not sample else [10])
+    cases = args.cases or (["10", "8", "warm"] if typical and not sample else ["10"])
 
-    # the ratios share nothing, so each closes in its own process and folder, one ngspice thread each,
-    # and the typical run takes the time of the longer one
-    folders = [folder if index == 0 else folder / f"n{ratio}" for index, ratio in enumerate(ratios)]
-    with ProcessPoolExecutor(max_workers=len(ratios), mp_context=multiprocessing.get_context("fork")) as pool:
-        jobs = [pool.submit(close_ratio, header, netlist, path, vdd, ratio, args.offset)
-                for path, ratio in zip(folders, ratios)]
+    # the cases share nothing, so each closes in its own process and folder, one ngspice thread each,
+    # and the typical run takes the time of the longest one
+    folders = [folder if index == 0 else folder / (case if case == "warm" else f"n{case}")
+               for index, case in enumerate(cases)]
+    with ProcessPoolExecutor(max_workers=len(cases), mp_context=multiprocessing.get_context("fork")) as pool:
+        jobs = [pool.submit(close_warm if case == "warm" else close_ratio, header, netlist, path, vdd,
+                            10 if case == "warm" else int(case), args.offset)
+                for path, case in zip(folders, cases)]
         outcomes = [job.result() for job in jobs]
 
     cpu = 0.0
     runs = 0
     failures = []
-    for ratio, (results, ratio_cpu, ratio_runs, lines, error) in zip(ratios, outcomes):
-        suffix = "" if ratio == 10 else f"_n{ratio}"
+    for case, (results, case_cpu, case_runs, lines, error) in zip(cases, outcomes):
+        suffix = {"10": "", "warm": "_warm"}.get(case, f"_n{case}")
         for line in lines:
             print(line)
-        cpu += ratio_cpu
-        runs += ratio_runs
-        figure(f"cpu{suffix}_s", ratio_cpu)
-        if error is not None:
-            failures.append(f"N = {ratio}: {error}")
+        cpu += case_cpu
+        runs += case_runs
+        figure(f"cpu{suffix}_s", case_cpu)
+        # a warm case that fails leaves its rows without a figure and the ratios' rows standing
+        if error is not None and case == "warm":
+            print(f"warm case failed: {error}", file=sys.stderr)
             continue
+        if error is not None:
+            failures.append(f"N = {case}: {error}")
+            continue
+        if case == "warm":
+            figure("searched_band_warm", results["searched_band"])
         print_figures(results, suffix)
     figure("runs", runs)
     figure("cpu_total_s", cpu)

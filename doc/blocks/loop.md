@@ -11,7 +11,13 @@ points an output cycle at 1.0 GHz, with trap integration.
 ## Corner run
 
 The corner bench (`benches/corner.py`, bench corner) runs N = 10 at each corner and in each mismatch sample,
-and N = 8 as well at tt_27c_1v80, each ratio in its own process.
+and N = 8 and the warm case as well at tt_27c_1v80, each in its own process.
+
+The warm case is the mission-mode hazard of a band searched once and held. The corner's header is copied at
+-40 C with vdd = 1.89 V, and the bisection of step 1 finds the band nearest 1.0 GHz at vdd/2 there. That band
+is then held, without the search towards the target of step 2, while the loop runs through every later step at
+125 C with vdd = 1.71 V. Its figures carry `_warm` (cycles_per_ref_warm, spur_warm_dbc, vctrl_balance_warm_v),
+with searched_band_warm, and the project holds the count and the spur in rows of its own.
 
 1. The ring alone, with its bias block and real loads and the dividers held in reset, runs free in one ngspice
    session at a 16.7 ps step (20 ps at N = 8). A bisection over the band code at the preset vctrl (vdd/2)
@@ -103,7 +109,7 @@ differ by the 0.0075 fC that the slope around them gives.
 | kvco_mhz_per_v | chord gain of the ring alone about the preset vctrl, ± 0.1 V |
 | kvco_balance_mhz_per_v | slope of the ring alone's tuning curve at the balance vctrl |
 | pump_gain_fc_per_ps | net pump charge a cycle per picosecond of fb lateness |
-| cpu_s, cpu_n8_s, cpu_total_s | CPU of ngspice at N = 10, at N = 8, and both |
+| cpu_s, cpu_n8_s, cpu_warm_s, cpu_total_s | CPU of ngspice at N = 10, at N = 8, in the warm case, and in all |
 
 The N = 8 figures carry `_n8` after their stem (cycles_per_ref_n8, spur_n8_dbc, beta_n8, delta_t_n8_ps),
 and the project holds them in rows of its own at typical: exactly 8 cycles, a correction of the right sign,

@@ -101,6 +101,28 @@ The testbench (deck bench pfdcp) drives refd and fb from 50 ps PWL sources at 10
 | pfdcp_power_uw | supply power of the PFD and charge pump, the 10 uA reference branch included |
 | preset_v, preset_settle_us | filter voltage after 200 us of preset, and the time both filter nodes take to come within 0.1 % of it |
 
+## Range testbench
+
+The pumprange bench (`benches/pumprange.py`) reads the pump's balance over the whole fine range. Nine PFDs and
+pumps, each with its own drivers and bias block as in the pfdcp bench, hold vctrl at 0.5 to 1.3 V in 0.1 V
+steps. After one aligned cycle, a second aligned cycle is read, then fb 10 ps early and 10 ps late. The net
+charge into each vctrl source is summed over each cycle's time points by the trapezoid rule, because ngspice's
+`meas integ` read up to 0.01 fC off that sum on the same points. The deck runs at the corner and again with the
+corner's devices at 125 C and vdd = 1.71 V, once at ss_125c_1v71, which is that condition.
+
+The offset at a level is its aligned charge over the charge gain at 0.9 V under the same condition, as the fb
+lateness that cancels it. A pump that has lost its gain at a level still reads an offset that way. The row
+pump_balance_range holds the largest offset to 10 ps. The spur reached -31.6 dBc with 35 ps between refd and fb
+at ss_125c_1v71 (corner bench, CI run of commit e9f4b91), and the pump's mismatch (5 ps) and the skew of the
+refd and fb paths take their own share of that.
+
+| figure | meaning |
+|---|---|
+| offset_0v5_ps to offset_1v3_ps | offset at each vctrl at the corner, with hot_ after offset_ at 125 C and 1.71 V |
+| charge_0v5_fc to charge_1v3_fc | net charge with refd and fb aligned (hot_ as above) |
+| gain_0v5_fc_per_ps to gain_1v3_fc_per_ps | slope of the charge between fb 10 ps early and 10 ps late (hot_ as above) |
+| offset_worst_ps, offset_worst_abs_ps | offset of the largest magnitude over both conditions, and its magnitude |
+
 ## Results
 
 Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` as run by `make pump-crossings` on the pfd of commit 74d9b26 and the cp of commit 0696d45 (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd of commit 0696d45 follow in parentheses where they moved.
