@@ -11,7 +11,8 @@ adac [up_d upb_d dn_d dnb_d] [up upb dn dnb] dac_pfd
 .model dac_pfd dac_bridge(out_low=0 out_high=1.8 t_rise=20e-12 t_fall=20e-12)
 .ends
 
-.subckt cp_beh vdd vss up upb dn dnb ibias_cp ftl_en preset vpreset vctrl icp=10e-6 rpreset=1e3
+* icp is the transistor pump's charge gain at tt over its whole range, 1.2 times its 5 ua static current
+.subckt cp_beh vdd vss up upb dn dnb ibias_cp ftl_en preset vpreset vctrl icp=6e-6 rpreset=1e3
 bpump vctrl vss i={-icp*(v(ftl_en,vss)>0.9)*((v(up,vss)>0.9)-(v(dn,vss)>0.9))}
 bpreset vctrl vss i={(v(preset,vss)>0.9)*(v(vctrl,vss)-v(vpreset,vss))/rpreset}
 .ends

@@ -37,17 +37,20 @@ xsteer_up_dump dump up steer_source vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 a
 xsteer_down vctrl dn steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long, for a quarter of the threshold mismatch
 xsteer_down_dump dump dnb steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* dump buffer, complementary inputs cover vctrl 0.5 to 1.3 v
+* dump follower
+* The nmos stage holds dump from the middle of the range to the top and the pmos stage at the bottom. Its
+* loads are low-threshold pmos, so the pair's drains stay 0.45 to 0.85 v below vdd and the pair in
+* saturation up to vctrl 1.3 v at 1.71 v. Standard 5/4 loads left the drains near 0.4 v there.
 xbuffer_ntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ 10 ua, twice the pump current
 xbuffer_nin nload vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ large pair for a low offset
 xbuffer_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
-xbuffer_nload nload nload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xbuffer_nout dump nload vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbuffer_nload nload nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low threshold, for the headroom above
+xbuffer_nout dump nload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbuffer_ptail ptail ibias_cp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=8 m=8 $ 10 ua
 xbuffer_pin pload vctrl ptail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
 xbuffer_pfb dump dump ptail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=2 m=2
-xbuffer_pload pload pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbuffer_pout dump pload vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbuffer_pload pload pload vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide, holds the pair's drains near dump at vctrl 0.5 v
+xbuffer_pout dump pload vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xdump_cap dump vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds dump through short steering pulses
 
 * preset switch

@@ -366,6 +366,12 @@ then.
      - .ci/run prints its wall and CPU time; README.md holds the budget table with each run's measured CPU.
        The loop runs' 5 ps time points, which they lacked before, outweigh the cuts: the CI run of commit
        5538441 took 22,280 s, listed in ``signoff/pending``.
+   * - X10
+     - Band searched at -40 C and 1.89 V, loop run at 125 C and 1.71 V: the dump follower's pair left
+       saturation above 1.0 V, and the spur read -20.7 dBc.
+     - spur misses
+     - Low-threshold follower loads.
+     - The pumprange bench; the corner bench's warm case.
 
 Review of the plan's changes for the drawn ring
 -----------------------------------------------

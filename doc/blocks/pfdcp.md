@@ -24,7 +24,7 @@ A diode-connected PMOS of eight 5/8 um units takes the 10 uA that the bias block
 
 Each current passes a cascode and then a complementary steering pair to vctrl or to the dump node. The cascode gates come from weak diode-connected devices fed from one mirror unit each, which leave at least 0.3 V across the up mirror and 0.25 V across the down mirror. The cascodes also serve as the loop enable: with ftl_en = 0 their gates are pulled to the rails, and two further switches send both currents to the dump node, so no charge reaches vctrl.
 
-The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail, so that one input pair is always active from 0.5 V to 1.3 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (2/0.25 um NMOS, 4/0.25 um PMOS) from vctrl to vpreset.
+The dump node is held at vctrl by a unity-gain follower made of an NMOS-input and a PMOS-input single-stage OTA in parallel, each with a 10 uA tail. The NMOS stage holds dump from the middle of the range to the top. Its mirror load is of low-threshold PMOS devices (10/2 um), whose small source-gate voltage keeps the input pair in saturation up to vctrl = 1.3 V at a 1.71 V supply. The PMOS stage holds dump at the bottom of the range through a wide NMOS load (8/2 um). With both pump currents steered to dump, dump stays within 3 mV of vctrl from 0.5 to 1.3 V at the three corners and with tt and ff devices at 125 C and 1.71 V. A 0.8 pF MIM capacitor holds the dump node through short steering pulses. preset = 1 closes a transmission gate (2/0.25 um NMOS, 4/0.25 um PMOS) from vctrl to vpreset.
 
 The cascodes keep the mirror drains off the node behind the steering switches. That node still moves at every switch event by the difference of vctrl and dump and by the threshold mismatch of the switch pair, and the charge that this moves set most of the pump's offset under mismatch (see the notes on the steering node and on the offset's sources). The up pair is therefore of low-threshold pmos devices (1/0.35 um), which work well above threshold with their source about 1 V above the gate, and the down pair of standard nmos devices 0.6 um long, which quarters their threshold mismatch. The fingers of the down channel's first lag nfet are 0.63 um against the up channel's 0.5 um, which starts dn slightly earlier and cancels the charge that the long down switches leave at zero offset.
 
