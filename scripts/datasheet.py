@@ -29,6 +29,7 @@ SOURCES = {
     "bias": "schematic, bias bench",
     "dividers": "schematic, dividers bench",
     "pfdcp": "schematic, pfdcp bench",
+    "pumprange": "schematic, pumprange bench",
     "outbuf": "schematic, outbuf bench",
     "injpulse": "schematic with the extracted ring, injpulse bench",
     "prc": "schematic with the extracted ring, prc bench",

@@ -102,8 +102,11 @@ extracted spine wire but draws 3.41 mW against its 2.8 mW budget, which that wir
 (doc/blocks/outbuf.md). The ring's tuning branch, bank, current and bias lines are rebuilt next, and the jitter,
 margin, bandwidth, fine range, drift and band rows with them.
 
-The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, and at
-N = 8 at typical. Each run finds its own balance point by short closed-loop runs at 5 ps time points started in
+The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, at
+N = 8 at typical, and at typical with the band searched at -40 C and 1.89 V and held while the loop runs at
+125 C and 1.71 V (the warm case, rows lock_warm_typical and spur_warm_typical). The pumprange bench reads the
+pump's offset with refd and fb aligned at every 0.1 V of the fine range, at each corner and with its devices
+at 125 C and 1.71 V (row pump_balance_range, doc/blocks/pfdcp.md). Each run finds its own balance point by short closed-loop runs at 5 ps time points started in
 lock (the net pump charge read from the filter), and the run that meets the tolerance gives the figures of its
 last ten reference cycles: the output count of each, the sign of the injection's correction and the spur from
 the clk_out edges. doc/blocks/loop.md has every run's figures, and the datasheet compares the spur with the FM
@@ -262,7 +265,9 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 | bias, outbuf | tt, ss, ff each | 1 | 6 | not printed | |
 | dividers | tt, ss, ff | 100 | 300 | 42, 39, 44 | 125 |
 | pfdcp | tt, ss, ff; 8 mismatch samples at tt | 80 | 880 | not printed | |
+| pumprange | tt, ss, ff; at tt and ff a second run hot and low | 600 | 1,500 | development runs of commit ec800d6: 594, 306, 554 | |
 | settle | tt | 700 | 700 | 535 | 535 |
+| corner, warm case | tt | 2,000 | 2,000 | development runs: 2,054 before the pump's mend, 1,965 after | |
 | corner | tt at N = 10 and N = 8, ss, ff; 5 mismatch samples at tt | 430 | 3,870 | 721 at tt (both N), 370, 500; samples 309 to 510 | 3,456 |
 | model | tt, ss, ff | 400 | 1,200 | 477, 333, 352 | 1,162 |
 | agree | tt, ss, ff | 500 | 1,500 | 558, 541, 573 | 1,672 |
@@ -275,9 +280,9 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 | fault: search direction (logic bench) | tt | 500 | 500 | 447 | 447 |
 | signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 18, 17, 21; the rest not printed | |
 | pytest, layout, extraction | once | 60 | 60 | not printed | |
-| total | | | 13,887 | | 11,190 (printed by .ci/run) |
+| total | | | 17,387 | | 11,190 (printed by .ci/run, before the pumprange bench and the warm case) |
 
-The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. Every
+The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. The pumprange bench and the warm case came later and take the budget to 17,387 s, over what two cores allow, which `signoff/pending` lists (ammolite-ci-cpu). Every
 search of the corner and settle benches now ends on its second balance run, because the first Newton step reads
 how far the locked edge moves from the first run's own settling cycles (doc/notes/loop-cpu-budget.md). The CPU
 of a run grows with the load on the machine: the previous CI run (commit 5538441) shared the machine with one

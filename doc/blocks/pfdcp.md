@@ -123,9 +123,25 @@ refd and fb paths take their own share of that.
 | gain_0v5_fc_per_ps to gain_1v3_fc_per_ps | slope of the charge between fb 10 ps early and 10 ps late (hot_ as above) |
 | offset_worst_ps, offset_worst_abs_ps | offset of the largest magnitude over both conditions, and its magnitude |
 
+Offsets in ps from the pumprange bench on the cells of commit ec800d6 (`signoff sim signoff/ammolite.toml
+pumprange --corner NAME --samples 0 -j 1`, development runs before CI, 250 to 600 s of CPU a corner):
+
+| condition | 0.5 V | 0.6 V | 0.7 V | 0.8 V | 0.9 V | 1.0 V | 1.1 V | 1.2 V | 1.3 V | gain (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_27c_1v80 | 8.6 | 9.7 | 6.3 | 0.4 | -4.8 | -6.1 | -2.0 | 5.5 | 12.7 | 5.76 to 5.99 |
+| tt devices, 125 C, 1.71 V | -1.5 | -4.3 | -7.0 | -7.4 | -4.1 | 1.4 | 5.5 | 9.4 | 14.5 | 7.04 to 7.20 |
+| ss_125c_1v71 | 4.3 | 1.8 | -1.2 | -2.7 | 0.2 | 6.8 | 12.0 | 16.5 | 21.6 | 6.15 to 6.30 |
+| ff_m40c_1v89 | 22.0 | 16.7 | 9.6 | 1.1 | -5.7 | -9.8 | -9.4 | -6.8 | -1.4 | 5.51 to 5.87 |
+| ff devices, 125 C, 1.71 V | -4.6 | -7.1 | -9.3 | -9.2 | -6.0 | -2.0 | 0.9 | 4.4 | 9.7 | 8.58 to 8.77 |
+
+The charge gain holds within 7 % over the range in every condition. The offset stays within 10 ps from 0.6 to
+1.2 V at tt and in both hot conditions, and reaches 22.0 ps at 0.5 V at ff_m40c_1v89 and 21.6 ps at 1.3 V at
+ss_125c_1v71, so pump_balance_range is not met. A copy with an ideal follower reads the same offsets within
+3.5 ps, so the rest does not come from the follower.
+
 ## Results
 
-Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` as run by `make pump-crossings` on the pfd of commit 74d9b26 and the cp of commit 0696d45 (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd of commit 0696d45 follow in parentheses where they moved.
+Schematic with junction areas and wire estimates, from `signoff sim signoff/ammolite.toml pfdcp --corner NAME --samples 0 -j 1` as run by `make pump-crossings` on the pfd of commit 74d9b26 and the cp of commit 0696d45, whose follower held dump only up to about 1.0 V (one run a corner, about 55 s of CPU each on one thread). The figures of the pfd of commit 0696d45 follow in parentheses where they moved.
 
 | figure | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|
@@ -144,7 +160,7 @@ Schematic with junction areas and wire estimates, from `signoff sim signoff/ammo
 
 The overlap lies within 100 to 150 ps and the charge is monotonic with no dead zone at all three corners, with 1.7 ps to spare at ff_m40c_1v89 and 3.2 ps at ss_125c_1v71. The charge gain is 1.21, 1.20 and 1.20 times the pump current. Every corner balances within 4 ps of alignment. The lag chain's fingers add about 45 uW.
 
-Crossings of the specification's ranges, from the same runs of `make pump-crossings`:
+Crossings of the specification's ranges, from the same runs of `make pump-crossings` (the follower before its mend):
 
 | figure | ss, -40 C, 1.71 V, high R and C | ff, 125 C, 1.71 V, low R and C | ff, -40 C, 1.89 V, high R and C | ss, 125 C, 1.71 V, low R and C |
 |---|---|---|---|---|
