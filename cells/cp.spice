@@ -39,8 +39,8 @@ xsteer_down_dump dump dnb steer_sink vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.6 ad=
 
 * dump follower
 * The nmos stage holds dump from the middle of the range to the top and the pmos stage at the bottom. Its
-* loads are low-threshold pmos, so the pair's drains stay 0.45 to 0.85 v below vdd and the pair in
-* saturation up to vctrl 1.3 v at 1.71 v. Standard 5/4 loads left the drains near 0.4 v there.
+* loads are low-threshold pmos, whose small source-gate voltage keeps the pair in saturation up to vctrl
+* 1.3 v at 1.71 v. Standard 5/4 loads let dump fall up to 240 mv below vctrl there.
 xbuffer_ntail ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ 10 ua, twice the pump current
 xbuffer_nin nload vctrl ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2 $ large pair for a low offset
 xbuffer_nfb dump dump ntail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
