@@ -2,7 +2,7 @@
 
 The ring alone gives the band and its tuning curve, the ring of the loop deck, run free, gives the first
 vctrl, and locked runs of the whole loop move vctrl by Newton steps on the net charge that enters the filter
-each cycle. Every locked run is at 5 ps time points and ends on the ten read cycles that the figures need,
+each cycle. Every locked run is at 10 ps time points and ends on the ten read cycles that the figures need,
 unless its charge shows early that it is off the balance, so the run that meets the tolerance gives every
 figure of the transistor loop.
 """

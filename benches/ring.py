@@ -22,6 +22,10 @@ CODES = 64
 SKIP = 10e-9
 CYCLES = 6
 STEPS_PER_CYCLE = 56    # at least 50 up to 1.1 times the target
+# the sweeps at half as many: 28 points a cycle read every code 0.12 to 0.33 % slower than 56 points and each
+# code's step within 0.17 % of the frequency of its step at 56 points (tt_27c_1v80, the rebuilt ring's
+# extraction), at half the CPU
+SWEEP_STEPS_PER_CYCLE = 28
 PROBE_CAP = 20e-15    # added to each ring node to estimate C0
 MARGIN = 0.3
 # with the extra capacitance the fastest band may fall short of a target, so its windows reach slower
@@ -39,7 +43,7 @@ SETTLE = 5e-9
 SETTLE_LOW_BITS = 12e-9
 READ_PERIODS = 3.2    # read window, in estimated periods
 READ_EDGES = 3        # least rising edges in a read window
-LEAST_STEPS = 50      # time steps a cycle of the fastest code read
+LEAST_STEPS = 25      # time steps a cycle of the fastest code a sweep reads
 SWEEP_RERUNS = 2
 BAND_EDGE = 50e-12
 # fastest frequency of a sweep against code 0 at the preset vctrl, for its time step
@@ -517,7 +521,7 @@ def sweep(env, vctrl, codes, known):
     order = sweep_order(codes)
     stretch = 1.05 if vctrl < VCTRL_PRESET else 1.0
     periods = {code: period * stretch for code, period in period_estimate(known).items()}
-    step = periods[min(codes)] / stretch / (STEPS_PER_CYCLE * SWEEP_HEADROOM[vctrl])
+    step = periods[min(codes)] / stretch / (SWEEP_STEPS_PER_CYCLE * SWEEP_HEADROOM[vctrl])
     name = f"ring_sweep_{vctrl:.1f}_{min(codes)}".replace(".", "p")
     for _ in range(SWEEP_RERUNS + 1):
         slots = schedule(order, periods)
@@ -539,7 +543,7 @@ def sweep(env, vctrl, codes, known):
         for code in short:
             periods[code] *= 2
         if coarse:
-            step = 1 / (STEPS_PER_CYCLE * fastest * 1.05)
+            step = 1 / (SWEEP_STEPS_PER_CYCLE * fastest * 1.05)
         print(f"note: sweep at {vctrl} V run again ({len(short)} short windows, "
               f"{1 / (fastest * step):.0f} steps a cycle)", file=sys.stderr)
     raise BenchError(f"the sweep at {vctrl} V had no edges in codes {short} after {SWEEP_RERUNS} reruns")

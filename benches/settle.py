@@ -2,7 +2,7 @@
 
 The divider reset and the loop enable are released once near the start, with the ring already injection
 locked. Every control line is static after that, so no logic acts in the measured part of the run. The run
-that ends the balance search goes on with the reference stepped late, at 5 ps time points throughout, until
+that ends the balance search goes on with the reference stepped late, at 10 ps time points throughout, until
 the injection's correction is quiet.
 """
 

@@ -6,7 +6,7 @@ Usage:
   python3 scripts/corner_sweep.py calibrate HEADER NETLIST FOLDER
 
 HEADER and NETLIST are the header.spice and cells.spice of a corner-bench run at one corner. Each point runs
-the corner bench's flow (alignment, Newton balance search, ten cycles at 5 ps) at N = 10 in a folder of its
+the corner bench's flow (alignment, Newton balance search, ten cycles at 10 ps) at N = 10 in a folder of its
 own under FOLDER, with the band given by --band from that run. A skew is
 made on a copy of the cells: the gate of a kit nfet on refd inside injpulse, its length chosen from
 `calibrate`, which measures the refd delay against that length. Nothing of this reaches the product netlists.

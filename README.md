@@ -106,7 +106,7 @@ The corner bench closes the whole transistor loop at each corner, in five mismat
 N = 8 at typical, and at typical with the band searched at -40 C and 1.89 V and held while the loop runs at
 125 C and 1.71 V (the warm case, rows lock_warm_typical and spur_warm_typical). The pumprange bench reads the
 pump's offset with refd and fb aligned at every 0.1 V of the fine range, at each corner and with its devices
-at 125 C and 1.71 V (row pump_balance_range, doc/blocks/pfdcp.md). Each run finds its own balance point by short closed-loop runs at 5 ps time points started in
+at 125 C and 1.71 V (row pump_balance_range, doc/blocks/pfdcp.md). Each run finds its own balance point by short closed-loop runs at 10 ps time points started in
 lock (the net pump charge read from the filter), and the run that meets the tolerance gives the figures of its
 last ten reference cycles: the output count of each, the sign of the injection's correction and the spur from
 the clk_out edges. doc/blocks/loop.md has every run's figures, and the datasheet compares the spur with the FM
@@ -282,7 +282,7 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 | pytest, layout, extraction | once | 60 | 60 | not printed | |
 | total | | | 17,387 | | 11,190 (printed by .ci/run, before the pumprange bench and the warm case) |
 
-The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. The pumprange bench and the warm case came later and take the budget to 17,387 s, over what two cores allow, which `signoff/pending` lists (ammolite-ci-cpu). Every
+The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. That was on the previous drawn ring. On the rebuilt ring a run of commit c7e8609 took 34,300 s in its corner, settle, ring, model and power runs alone, and its CI did not end within 7,200 s; the balance runs now step at 10 ps and the ring's sweeps at 28 points a cycle, which halves those benches, and `signoff/pending` holds the rest (ammolite-ci-cpu). Every
 search of the corner and settle benches now ends on its second balance run, because the first Newton step reads
 how far the locked edge moves from the first run's own settling cycles (doc/notes/loop-cpu-budget.md). The CPU
 of a run grows with the load on the machine: the previous CI run (commit 5538441) shared the machine with one

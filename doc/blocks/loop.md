@@ -5,8 +5,12 @@ cell, the clock spine as five RC sections and 0.5 pF of pins, and the reference 
 edges. Each bench finds its own balance point first, because the control voltage of the injection-locked
 loop settles in about 100 us, far beyond a transistor run. The control lines are static once the divider
 reset and the loop enable have been released near the start of each run, so no logic acts in the read
-cycles. Every run that the figures or the balance come from steps at most 5 ps from its start, 200 time
-points an output cycle at 1.0 GHz, with trap integration.
+cycles. Every run that the figures or the balance come from steps at most 10 ps from its start, 100 time
+points an output cycle at 1.0 GHz, with trap integration. At tt_27c_1v80 and N = 10 the corner run at 10 ps
+balanced 2.1 mV above the run at 5 ps and read the same count and correction sign, a spur of -52.44 against
+-52.55 dBc and delta t of -3.16 against -2.78 ps, with 1,406 against 2,548 s of CPU (the CI run of commit
+c7e8609 against a run of the same cells at 10 ps, both with the machine loaded by about nine runs;
+doc/notes/loop-cpu-budget.md).
 
 ## Corner run
 
@@ -24,7 +28,7 @@ with searched_band_warm, and the project holds the count and the spur in rows of
    finds the band nearest N·fref, runs at vctrl ± 0.1 V give its chord gain about the preset, and runs at
    the nine vctrl points from 0.5 to 1.3 V give the band's tuning curve, a monotone piecewise cubic (scipy's
    PchipInterpolator).
-2. The ring of the loop deck runs free at 5 ps where the curve puts N·fref, with only the start pulse, the
+2. The ring of the loop deck runs free at 10 ps where the curve puts N·fref, with only the start pulse, the
    divider in reset and the pump open. The ratio of the two rings scales the curve, and the run starts where
    the scaled curve meets N·fref. Where the scaled curve misses N·fref by more than 1.5 % at the preset
    vctrl, the next band towards the target is measured the same way while it comes nearer. Under mismatch
@@ -37,8 +41,8 @@ with searched_band_warm, and the project holds the count and the spur in rows of
    moves the divider release by the whole ring periods that put fb within half a period of refd.
 4. The pump's source and sink currents come from an operating point of the pump fed by the bias block, C1
    and C2 from a small-signal run of the lpf cell at the corner, and the pump's charge gain from the PFD and
-   pump with the bias block, fb 8 ps early for three cycles and 8 ps late for three, at a 5 ps step.
-5. Locked runs of the whole loop at 5 ps move vctrl by Newton steps on the net charge into the filter, and by
+   pump with the bias block, fb 8 ps early for three cycles and 8 ps late for three, at a 10 ps step.
+5. Locked runs of the whole loop at 10 ps move vctrl by Newton steps on the net charge into the filter, and by
    regula falsi with Illinois halving once two runs bracket the balance. The first step changes the ring's
    lag by the first run's charge over the pump's charge gain and over the run's edge lead, and takes the vctrl
    of that lag from the tuning curve. The edge lead is the median ratio of the counted edge's change to the
@@ -47,7 +51,7 @@ with searched_band_warm, and the project holds the count and the spur in rows of
    gain, and starts 20 ps out of phase.
 
 Every locked run runs in its own ngspice session, which pauses after each cycle from the eighth. A run whose
-charge over cycles 5 to 8 settles more than 0.06 fC a cycle from zero ends there. Otherwise it goes on until
+charge over cycles 5 to 8 settles more than 0.04 fC a cycle from zero ends there. Otherwise it goes on until
 the first output edge after each reference edge has moved by less than 0.3 ps over each of two cycles, at
 most 20 cycles in, which leaves about half a picosecond of the start error. Ten read cycles follow. A run
 whose first four read cycles settle outside the tolerance ends after them. The search ends on the first run
@@ -85,7 +89,7 @@ their last two changes where that ratio is below 0.7, and the mean of the later 
 At a 20 ps step the charge of a cycle carries an error that jumps by about 0.04 fC between runs a fraction of
 a millivolt apart, twice the tolerance, and the ring runs slow (by about 0.07 % at N = 8 and tt_27c_1v80),
 which moves the balance point by 2 to 23 mV (doc/notes/loop-read-step.md). At 5 ps two runs 0.36 mV apart
-differ by the 0.0075 fC that the slope around them gives.
+differ by the 0.0075 fC that the slope around them gives, and at 10 ps by 0.011 fC, within the tolerance.
 
 ## Figures
 

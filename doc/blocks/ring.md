@@ -58,7 +58,7 @@ The injection switch on ring1 is three 2 um nfets (l = 0.15 um) gated by inj, si
 
 The ring bench (benches/ring.py) feeds the ring from the bias block, which runs from a supply of its own, so that power_mw is the ring's alone. The block's ibias_ring, ibias_tune and vpreset outputs drive the ring, and its pump output and vpreset carry the loads that they have at the top level. The bench finds the band nearest each target at vctrl = 0.9 V by bisection, sweeps every code at vctrl = 0.5 and 1.3 V, and measures the two chosen bands at every 0.1 V from 0.5 to 1.3 V. The 1.0 GHz band is also run at 0.9 V with the ring's current 5 % below and above the bias block's, which gives d ln f / d ln I. The taps are loaded by div2, pre32 and outbuf, with a 0.5 pF spine on outbuf. C0 is estimated from the slow-down of band 0 by 20 fF more on every ring node, which the bench puts on the ring1, ring2 and ring3 ports, and the margin runs add 0.3 C0 there. Each code's node capacitance is C0 times its period over code 0's (the mean of both vctrl ends), and the bench's log holds it with the table of every code.
 
-A sweep is one transient that steps the band code, in two decks of 32 codes with the time step of each deck's fastest code. In the previous bank, whose bits 0 and 1 were both divided plates, those bits settled far slower than the others, because the divided plates drift after a step. In scratch transients at tt_27c_1v80 and vctrl = 0.5 V, a code read over 4 ns ran 0.04 to 0.08 % off its settled frequency 8 ns after a step of bit 0, against at most 0.03 % 6 ns after a step of bits 2 to 5 (0.04 to 0.06 % on steps across bit 4 or 5). Each deck therefore holds bits 0 and 1 for a group of eight codes, rising and falling in turn, and changes them only between groups, each time by one code, with 12 ns to settle. The other steps get 5 ns, and each code is read over 3.2 periods planned from the frequencies that the search read. On the previous ring at tt_27c_1v80, 6 ns and 3.5 periods read code_step_pct 0.156 and code_overlap_pct 9.07, against 0.161 and 9.05 with the present settings (cells of commit d74ce2f). A deck in which a window holds fewer than three rising edges, or whose step gives the fastest code fewer than 50 points a cycle, is run again. In a mismatch sample the bench sweeps every code at 0.9 V alone, reads the bisection from that table, and measures the chosen bands and their neighbours at both vctrl ends.
+A sweep is one transient that steps the band code, in two decks of 32 codes with the time step of each deck's fastest code. In the previous bank, whose bits 0 and 1 were both divided plates, those bits settled far slower than the others, because the divided plates drift after a step. In scratch transients at tt_27c_1v80 and vctrl = 0.5 V, a code read over 4 ns ran 0.04 to 0.08 % off its settled frequency 8 ns after a step of bit 0, against at most 0.03 % 6 ns after a step of bits 2 to 5 (0.04 to 0.06 % on steps across bit 4 or 5). Each deck therefore holds bits 0 and 1 for a group of eight codes, rising and falling in turn, and changes them only between groups, each time by one code, with 12 ns to settle. The other steps get 5 ns, and each code is read over 3.2 periods planned from the frequencies that the search read. On the previous ring at tt_27c_1v80, 6 ns and 3.5 periods read code_step_pct 0.156 and code_overlap_pct 9.07, against 0.161 and 9.05 with the present settings (cells of commit d74ce2f). The sweeps step at 28 points a cycle of each deck's fastest code, half the 56 of the single-band runs: at tt_27c_1v80 on the rebuilt ring's extraction they read every code 0.12 to 0.33 % slower than at 56 points, and every code's step within 0.17 % of the frequency of the same step at 56 points, at half the CPU (the run of commit c7e8609 before CI against a ring bench run of the same cells at 28 points). A deck in which a window holds fewer than three rising edges, or whose step gives the fastest code fewer than 25 points a cycle, is run again. In a mismatch sample the bench sweeps every code at 0.9 V alone, reads the bisection from that table, and measures the chosen bands and their neighbours at both vctrl ends.
 
 | figure | meaning |
 |---|---|

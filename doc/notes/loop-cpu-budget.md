@@ -159,3 +159,26 @@ the other benches on the machine make. Both samples moved by more than the compa
 At ss_125c_1v71 and ff_m40c_1v89 the runs of attempt 1 read -0.118 and +0.231 fC (first runs) and -0.023 and
 +0.011 fC (final runs) at cycle 8, read again from their kept waveforms, so attempt 2 makes the same decisions
 there. Those corners were not rerun.
+
+## Attempt 3: 10 ps time points and the early stop at two tolerances
+
+On the rebuilt ring (its extraction is slower to simulate) and with the pump's mended follower, the CI run of
+commit c7e8609 on eight cores took 7,528 s of CPU for the corner bench at tt_27c_1v80 (2,548 s at N = 10 over
+four balance runs, 3,300 s at N = 8 over five, 1,680 s for the warm case), 1,516 to 2,668 s for each other
+corner run and 3,250 s for the settle bench over four runs, with about nine runs on the machine throughout. A
+cycle cost 28 to 31 s, and the N = 8 case alone ran for about 70 minutes, so the corner bench at tt set the
+length of CI. Two things cost most: every cycle at 5 ps, and runs read just under three tolerances at cycle 8
+(+0.0597 fC at N = 10, run 2), which went on to 24 cycles only to give the next step.
+
+Every balance run now steps at 10 ps, and a run read more than two tolerances off at cycle 8 stops there. By
+attempt 2's readings the charge at cycle 8 lies 0.009 to 0.020 fC from the settled charge, so such a run
+settles at least one tolerance off. The corner run at tt_27c_1v80 and N = 10 (`signoff sim` of the corner
+bench with the N = 10 case alone, the same cells, the same load on the machine, before the early stop was
+changed) against the CI run at 5 ps:
+
+| step | balance runs: cycles (CPU) | total | vctrl | spur | correction | delta t | count, sign |
+|---|---|---|---|---|---|---|---|
+| 5 ps | 9 (256 s), 9 (254 s), 24 (740 s), 29 (856 s) | 2,548 s | 0.91877 V | -52.55 dBc | -0.80 ps | -2.78 ps | 10 × 10, 1 |
+| 10 ps | 9 (152 s), 9 (157 s), 24 (366 s), 29 (444 s) | 1,406 s | 0.92084 V | -52.44 dBc | -0.89 ps | -3.16 ps | 10 × 10, 1 |
+
+Run 2 at 10 ps read +0.0549 fC at its check, and stops at cycle 9 under the early stop at two tolerances.
