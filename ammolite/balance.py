@@ -51,9 +51,9 @@ SETTLED_CHANGE = 0.3e-12
 CHECK_CYCLES = 4
 # a run whose charge lies this many tolerances off the balance at SETTLE_FIRST, or outside the tolerance
 # after CHECK_CYCLES read cycles, is stopped there and only gives the next step; the reading at SETTLE_FIRST
-# lay 0.009 to 0.020 fC from the settled charge in the runs of doc/notes/loop-cpu-budget.md, about one
-# tolerance, so a run read two tolerances off settles at least one off
-EARLY_FACTOR = 2
+# still lies up to about one tolerance below the settled charge, because the start error's charge decays slowly,
+# and further in a run placed 20 ps out of phase at 10 ps (doc/notes/loop-cpu-budget.md, attempt 3)
+EARLY_FACTOR = 3
 # the loop is enabled a cycle and a half after the divider's release, so the edge lead is read from this cycle
 LEAD_FIRST = 2
 MAX_STEP = 0.03

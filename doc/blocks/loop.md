@@ -51,7 +51,7 @@ with searched_band_warm, and the project holds the count and the spur in rows of
    gain, and starts 20 ps out of phase.
 
 Every locked run runs in its own ngspice session, which pauses after each cycle from the eighth. A run whose
-charge over cycles 5 to 8 settles more than 0.04 fC a cycle from zero ends there. Otherwise it goes on until
+charge over cycles 5 to 8 settles more than 0.06 fC a cycle from zero ends there. Otherwise it goes on until
 the first output edge after each reference edge has moved by less than 0.3 ps over each of two cycles, at
 most 20 cycles in, which leaves about half a picosecond of the start error. Ten read cycles follow. A run
 whose first four read cycles settle outside the tolerance ends after them. The search ends on the first run

@@ -170,15 +170,17 @@ cycle cost 28 to 31 s, and the N = 8 case alone ran for about 70 minutes, so the
 length of CI. Two things cost most: every cycle at 5 ps, and runs read just under three tolerances at cycle 8
 (+0.0597 fC at N = 10, run 2), which went on to 24 cycles only to give the next step.
 
-Every balance run now steps at 10 ps, and a run read more than two tolerances off at cycle 8 stops there. By
-attempt 2's readings the charge at cycle 8 lies 0.009 to 0.020 fC from the settled charge, so such a run
-settles at least one tolerance off. The corner run at tt_27c_1v80 and N = 10 (`signoff sim` of the corner
-bench with the N = 10 case alone, the same cells, the same load on the machine, before the early stop was
-changed) against the CI run at 5 ps:
+Every balance run now steps at 10 ps. The corner run at tt_27c_1v80 and N = 10 (`signoff sim` of the corner
+bench with the N = 10 case alone, the same cells, the same load on the machine) against the run at 5 ps:
 
 | step | balance runs: cycles (CPU) | total | vctrl | spur | correction | delta t | count, sign |
 |---|---|---|---|---|---|---|---|
 | 5 ps | 9 (256 s), 9 (254 s), 24 (740 s), 29 (856 s) | 2,548 s | 0.91877 V | -52.55 dBc | -0.80 ps | -2.78 ps | 10 × 10, 1 |
 | 10 ps | 9 (152 s), 9 (157 s), 24 (366 s), 29 (444 s) | 1,406 s | 0.92084 V | -52.44 dBc | -0.89 ps | -3.16 ps | 10 × 10, 1 |
 
-Run 2 at 10 ps read +0.0549 fC at its check, and stops at cycle 9 under the early stop at two tolerances.
+The early stop was also tried at two tolerances, because by attempt 2's readings the charge at cycle 8 lay
+0.009 to 0.020 fC from the settled charge, and run 2 above (+0.0549 fC at its check) would then have stopped
+at cycle 9. In the CI run of commit f091ae1 it stopped the run at 0.920837 V at cycle 9, the vctrl at which
+the development run above settled at -0.0021 fC, and the searches at tt_27c_1v80 went on to a sixth run at
+both N and in the settle bench. A run placed 20 ps out of phase reads further from its settled charge at
+cycle 8 than those of attempt 2, so the early stop stays at three tolerances, and that CI run was stopped.
