@@ -160,7 +160,7 @@ At ss_125c_1v71 and ff_m40c_1v89 the runs of attempt 1 read -0.118 and +0.231 fC
 +0.011 fC (final runs) at cycle 8, read again from their kept waveforms, so attempt 2 makes the same decisions
 there. Those corners were not rerun.
 
-## Attempt 3: 10 ps time points and the early stop at two tolerances
+## Attempt 3: 10 ps time points
 
 On the rebuilt ring (its extraction is slower to simulate) and with the pump's mended follower, the CI run of
 commit c7e8609 on eight cores took 7,528 s of CPU for the corner bench at tt_27c_1v80 (2,548 s at N = 10 over
