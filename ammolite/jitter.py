@@ -46,8 +46,7 @@ BAND_POINTS = 2000
 
 # gate stages on the timing paths: (stage input, stage output, input level once it has switched); the pulse's
 # start edge from a rising reference, and the spine's rising edge
-INJECTION_PATH = (("ref", "xpulse.ref_b", 1), ("xpulse.ref_b", "xpulse.ref_buf", 0),
-                  ("xpulse.ref_buf", "xpulse.start_b", 1), ("xpulse.start_b", "xpulse.start", 0),
+INJECTION_PATH = (("ref", "xpulse.ref_b", 1), ("xpulse.ref_b", "xpulse.start", 0),
                   ("xpulse.start", "xpulse.inj_b", 1), ("xpulse.inj_b", "inj", 0))
 OUTPUT_PATH = (("in", "xout.stage1", 1), ("xout.stage1", "xout.stage2", 0), ("xout.stage2", "xout.stage3", 1),
                ("xout.stage3", "clk_out", 0))
