@@ -9,5 +9,6 @@ The list still named the earlier pulse generator's reference buffer (ref_b, ref_
 final pulse generator has one inverter from ref_b to start, so the node ref_buf no longer exists. The stage
 probe then drove a floating node of its own and read no current.
 
-Fix: the stage list follows cells/injpulse.spice again, from ref through ref_b, start and inj_b to inj. The fix
-is first read in the CI run of the commit that makes it.
+Fix: the stage list follows cells/injpulse.spice again, from ref through ref_b, start and inj_b to inj. The CI run's
+stage deck of commit 2028428, with start in place of ref_buf, reads a drive of 243 uA and 12.4 fF at
+tt_27c_1v80. The whole estimate with the fix is first read in the CI run of the commit that makes it.
