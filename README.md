@@ -282,7 +282,7 @@ ngspice thread, eight runs sharing the machine, as the bench printed it or the e
 | pytest, layout, extraction | once | 60 | 60 | not printed | |
 | total | | | 17,387 | | 11,190 (printed by .ci/run, before the pumprange bench and the warm case) |
 
-The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. That was on the previous drawn ring. On the rebuilt ring a run of commit c7e8609 took 34,300 s in its corner, settle, ring, model and power runs alone, and its CI did not end within 7,200 s; the balance runs now step at 10 ps and the ring's sweeps at 28 points a cycle, which halves those benches, and `signoff/pending` holds the rest (ammolite-ci-cpu). Every
+The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. That was on the previous drawn ring. On the rebuilt ring a run of commit c7e8609 took 34,300 s in its corner, settle, ring, model and power runs alone, and its CI did not end within 7,200 s; the balance runs now step at 10 ps and the ring's sweeps at 28 points a cycle, and in the CI run of commit 2028428 the ring bench took 5,246 s against 7,182 s, the corner bench at tt_27c_1v80 3,837 s against 7,528 s and the settle bench 2,018 s against 3,250 s; `signoff/pending` holds the rest (ammolite-ci-cpu). Every
 search of the corner and settle benches now ends on its second balance run, because the first Newton step reads
 how far the locked edge moves from the first run's own settling cycles (doc/notes/loop-cpu-budget.md). The CPU
 of a run grows with the load on the machine: the previous CI run (commit 5538441) shared the machine with one
