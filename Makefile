@@ -52,8 +52,13 @@ spine-wire: layout/spine_wire.tcl scripts/node_caps.py
 pytest:
 	$(PYTHON) -m pytest -q
 
+# one memo of ngspice runs for each signoff run, shared by its benches and its planted faults' runs
+# (ammolite/memo.py); it starts empty, so nothing is read from an earlier run
+SIM_MEMO := $(CURDIR)/build/sim-memo
+
 signoff:
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@rm -rf $(SIM_MEMO) && mkdir -p $(SIM_MEMO)
+	@for config in $(CONFIGS); do AMMOLITE_SIM_MEMO=$(SIM_MEMO) signoff run $$config || exit 1; done
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -1,6 +1,7 @@
 """Model against the whole transistor loop on a reference phase step, with injection on and with it off."""
 
 import math
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import optimize
@@ -409,12 +410,18 @@ def transistor_runs(loop, parameters, band, start, gain, open_cycles, report):
     report(f"# first reference edge {timing.first_edge * 1e9:.3f} ns, fb {fb_offset * 1e12:+.1f} ps from refd")
     reading, history = balance.balance_search(loop, band, start, timing, currents, capacitance, gain, TOLERANCE,
                                               report=report)
-    on = loop_step(loop, band, reading.vctrl, timing, INJECTION_STEP, INJECTION_CYCLES, True, "step_on")
     tuning = parameters.parts()["tuning"]
     lock, slope = frequency_lock(history, loop.ratio, tuning.gain(band, reading.vctrl))
     report(f"# free-running at {loop.target / 1e9:.1f} GHz from {lock:.5f} V ({slope * 1e12 * 1e-3:+.3f} ps a cycle"
            " per mV)")
-    off = loop_step(loop, band, lock, timing, OPEN_STEP, open_cycles, False, "step_off")
+
+    # both steps start from what the search found and share nothing else, so they run at once
+    loop.close()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        on = pool.submit(loop_step, loop, band, reading.vctrl, timing, INJECTION_STEP, INJECTION_CYCLES, True,
+                         "step_on")
+        off = pool.submit(loop_step, loop, band, lock, timing, OPEN_STEP, open_cycles, False, "step_off")
+        on, off = on.result(), off.result()
     return dict(reading=reading, history=history, on=on, off=off, lock=lock)
 
 

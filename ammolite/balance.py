@@ -4,6 +4,7 @@ import math
 import re
 import resource
 import subprocess
+import threading
 
 import numpy as np
 
@@ -84,6 +85,7 @@ class Loop:
         self.ring_step = min(self.step, 1 / (50 * 1.2 * self.target))
         self.cpu = 0.0
         self.runs = 0
+        self.counting = threading.Lock()
         self.session = None
 
     def circuit(self, name, band, vctrl, ref_edges, controls, stepped_edges=None):
@@ -129,8 +131,10 @@ class Loop:
     def _run(self, deck, name):
         self.close()
         time, vectors, cpu = loopdeck.run(deck, self.folder, name)
-        self.cpu += cpu
-        self.runs += 1
+        # the agree bench runs its two steps from two threads
+        with self.counting:
+            self.cpu += cpu
+            self.runs += 1
         return time, vectors
 
     def spice(self, name, lines):

@@ -85,6 +85,13 @@ def build(folder):
 _built = {}
 
 
+def prepare(base):
+    """Compile the RTL for runs under base once, before processes that run scenarios fork."""
+    base = Path(base).resolve()
+    if base not in _built:
+        _built[base] = build(base / "build")
+
+
 def run(name, parameters, options=None, base=None):
     """Run one scenario in a fresh folder under base (default $SIGNOFF_DIR/cosim); return its analysed results.
 
@@ -100,9 +107,8 @@ def run(name, parameters, options=None, base=None):
         if "SIGNOFF_DIR" not in os.environ:
             raise CosimError("SIGNOFF_DIR is not set and no folder was given")
         base = Path(os.environ["SIGNOFF_DIR"]) / "cosim"
+    prepare(base)
     base = Path(base).resolve()
-    if base not in _built:
-        _built[base] = build(base / "build")
     runner = _built[base]
 
     folder = base / name

@@ -4,14 +4,14 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy import optimize
 
-from ammolite import loopdeck, measure
+from ammolite import loopdeck, measure, memo
 from ammolite.measure import MeasurementError
 from ammolite.model import BANDS, FREF, TUNING_VCTRL, Curve, LoopFilter, ModelError, Parameters
 
@@ -51,6 +51,10 @@ PUMP_STEP = 2e-12
 PUMP_WINDOW = (-50e-12, 1300e-12)
 PRESET_START = 0.0
 PRESET_SPAN = 60e-6
+# the fit's independent runs go at once, each one ngspice process: the tuning runs around the targets in this
+# many decks, then the phase responses at both N, the delays, the prescaler and the pump; the fit takes about
+# the time of its longest part, a phase response (doc/notes/loop-cpu-budget.md, attempt 4)
+TUNING_DECKS = 3
 
 
 class FitError(RuntimeError):
@@ -96,7 +100,7 @@ class Corner:
             ".end",
         ]
         try:
-            time, vectors, seconds = loopdeck.run("\n".join(text) + "\n", self.folder, name)
+            time, vectors, seconds = loopdeck.run("\n".join(text) + "\n", self.folder, name, remember=True)
         except MeasurementError as error:
             raise FitError(str(error)) from None
         self.cpu[name] = self.cpu.get(name, 0.0) + seconds
@@ -108,11 +112,10 @@ class Corner:
             ".control", "set num_threads=1"] + control + [".endc", ".end"]
         deck = self.folder / f"{name}.sp"
         deck.write_text("\n".join(text) + "\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        # a run of the same deck that another bench of this signoff run made is read back (ammolite/memo.py)
+        result = memo.simulate(deck.name, self.folder)
         (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.cpu[name] = result.seconds
         if result.returncode != 0 or re.search(r"(?im)^\s*error\b", result.stdout + result.stderr):
             raise FitError(f"ngspice failed on {deck}: see {deck.with_suffix('.log')}")
         return result.stdout
@@ -152,17 +155,27 @@ def ring_lines(vdd, vctrl):
     return lines
 
 
-def ring_runs(corner, name, points, vpreset):
+def ring_runs(corner, name, points, vpreset, decks=1):
     """Free-running frequency at each (code, vctrl, highest expected frequency), one transient each on one
     circuit, the time step set by the highest expected frequency.
 
+    With decks above one the runs are shared out over that many decks, simulated at once; each run is the same
+    in whichever deck it lies, because every run sets each source and starts from its own operating point.
     A run that had not settled or made too few edges, or that ran too fast for its time step, is run once
     more in a second deck with a longer settling time and window or a finer step. The law's expected
     frequencies hold at the named corners, and the ring's bias settles more slowly where its current is low
     (ss devices at -40 C).
     """
-    found, again = ring_pass(corner, name, [(code, vctrl, highest, RING_SETTLE, 1) for code, vctrl, highest in points],
-                             vpreset)
+    first = [(code, vctrl, highest, RING_SETTLE, 1) for code, vctrl, highest in points]
+    if decks == 1:
+        found, again = ring_pass(corner, name, first, vpreset)
+    else:
+        # every deck-th point in each deck, so that the decks hold about as many slow and fast bands
+        with ThreadPoolExecutor(max_workers=decks) as pool:
+            parts = list(pool.map(lambda index: ring_pass(corner, f"{name}_{index}", first[index::decks], vpreset),
+                                  range(decks)))
+        found = [ring for part in parts for ring in part[0]]
+        again = [retry for part in parts for retry in part[1]]
     if again:
         retried, failed = ring_pass(corner, f"{name}_again", [point for point, _ in again], vpreset)
         if failed:
@@ -286,7 +299,7 @@ def fit_tuning(corner, vpreset, targets=TARGETS):
     codes = sorted({code for centre in centres.values() for code in around(centre, 2)})
     points = [(code, vctrl, TARGET_HEADROOM * law(code)) for code in codes for vctrl in TUNING_VCTRL]
     runs = {(ring["code"], ring["vctrl"]): ring["frequency"] for ring in ring_runs(corner, "tuning_targets", points,
-                                                                                    vpreset)}
+                                                                                    vpreset, TUNING_DECKS)}
     measured = {code: [runs[(code, vctrl)] for vctrl in TUNING_VCTRL] for code in codes}
     table = tuning_table(measured, preset, law, vpreset)
 
@@ -315,20 +328,23 @@ def prc_module(corner):
 def fit_phase_response(corner, chosen, frequencies):
     """Phase response at both N with the prc bench's own measurement, on fewer phases."""
     prc = prc_module(corner)
-    responses, betas = {}, {}
-    for nsel, code in chosen.items():
+
+    def one(nsel):
         tag = f"n{10 if nsel else 8}"
-        before = cpu_seconds()
+        before = memo.thread_seconds()
         try:
-            offsets, shifts, period, residual = prc.phase_response(code, nsel, 1 / frequencies[nsel], tag)
+            offsets, shifts, period, residual = prc.phase_response(chosen[nsel], nsel, 1 / frequencies[nsel], tag)
             crossing, slope = prc.operating_slope(offsets, shifts, period)
         except (prc.BenchError, MeasurementError) as error:
             raise FitError(f"phase response at {tag}: {error}") from None
-        corner.cpu[f"prc_{tag}"] = cpu_seconds() - before
-        responses[nsel] = dict(lateness=[float(value) for value in offsets / period],
-                               shift=[float(value) for value in shifts / period])
-        betas[nsel] = float(slope)
-    return responses, betas
+        corner.cpu[f"prc_{tag}"] = memo.thread_seconds() - before
+        return dict(lateness=[float(value) for value in offsets / period],
+                    shift=[float(value) for value in shifts / period]), float(slope)
+
+    # both N at once, each in its own thread and decks
+    with ThreadPoolExecutor(max_workers=len(chosen)) as pool:
+        done = dict(zip(chosen, pool.map(one, list(chosen))))
+    return {nsel: pair[0] for nsel, pair in done.items()}, {nsel: pair[1] for nsel, pair in done.items()}
 
 
 def fit_delays(corner, chosen, vpreset):
@@ -608,16 +624,25 @@ def fit(environment=None, ratios=(10, 8)):
         raise FitError(f"the fit serves N = 10, or N = 10 and 8, not {ratios}")
     corner = Corner(os.environ if environment is None else environment)
     start = cpu_seconds()
+    # every fit deck runs with the phase-response bench's .spiceinit, which its runs write in the same folder
+    # while others run beside them
+    prc_module(corner).init_folder(corner.folder)
 
     resistance, c1, c2, filter_error = fit_filter(corner)
     vpreset, preset_resistance, preset_error, preset_settle = fit_preset(corner, resistance, c1, c2)
     targets = {nsel: target for nsel, target in TARGETS.items() if (10 if nsel else 8) in ratios}
     tuning = fit_tuning(corner, vpreset, targets)
     chosen = tuning["chosen"]
-    responses, betas = fit_phase_response(corner, chosen, tuning["frequencies"])
-    delays = fit_delays(corner, chosen, vpreset)
-    prescaler, prescaler_first = fit_prescaler(corner)
-    offsets, charges, source, sink, overlap = fit_pump(corner)
+    # the parts after the tuning share nothing, so they run at once (TUNING_DECKS)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        phase = pool.submit(fit_phase_response, corner, chosen, tuning["frequencies"])
+        delay = pool.submit(fit_delays, corner, chosen, vpreset)
+        prescale = pool.submit(fit_prescaler, corner)
+        pumped = pool.submit(fit_pump, corner)
+        responses, betas = phase.result()
+        delays = delay.result()
+        prescaler, prescaler_first = prescale.result()
+        offsets, charges, source, sink, overlap = pumped.result()
     report = dict(band_n10=chosen[1], band_n8=chosen.get(0), tuning_bands=tuning["measured"],
                   tuning_law_error_pct=tuning["law_error"] * 100,
                   pulse_delay_n8=delays.get(0, {}).get("inj"), refd_delay_n8=delays.get(0, {}).get("refd"),

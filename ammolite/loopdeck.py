@@ -6,6 +6,7 @@ import resource
 import subprocess
 from pathlib import Path
 
+from ammolite import memo
 from ammolite.measure import MeasurementError, read_raw, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -146,20 +147,22 @@ def loop_deck(title, header, netlist, views, vdd, band, vctrl, ref_edges, stop, 
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, folder, name):
-    """Run one deck with ngspice in `folder`; return (time, vectors, cpu seconds)."""
+def run(deck_text, folder, name, remember=False):
+    """Run one deck with ngspice in `folder`; return (time, vectors, cpu seconds).
+
+    With `remember`, a run of the same deck that another bench of this signoff run made is read back instead
+    (ammolite/memo.py), and the seconds are zero."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
     deck.write_text(re.sub(r"^write \S+$", f"write {raw.name}", deck_text, flags=re.MULTILINE))
     log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the run's CPU is read from its own exit, so runs of other threads do not count in it
+    result = memo.simulate(deck.name, folder) if remember else memo.execute(deck.name, folder)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in result.stderr.lower() and "no error" not in result.stderr.lower():
         raise MeasurementError(f"ngspice failed on {deck}: see {log}")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    seconds = result.seconds
     time, vectors = read_raw(raw)
     if os.environ.get("AMMOLITE_KEEP_RAW") != "1":
         raw.unlink()

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ammolite import agree, balance, cosim, fits, jitter, loopgain  # noqa: E402
+from ammolite import agree, balance, cosim, fits, jitter, loopgain, memo  # noqa: E402
 from ammolite.agree import AgreementError  # noqa: E402
 from ammolite.cosim import CosimError  # noqa: E402
 from ammolite.fits import FitError  # noqa: E402
@@ -273,10 +273,14 @@ def main():
     args = parser.parse_args()
     started = cpu_seconds()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    # the agree bench runs at N = 10 alone, so it fits that target's bands, phase response and delays only
+    # the agree bench runs at N = 10 alone, but fits both targets as the model and logic benches do, so that in one
+    # signoff run the three simulate each fit deck once (ammolite/memo.py); it prints the N = 10 figures only
     ratios = (agree.RATIO,) if args.agree else (10, 8)
-    parameters = fits.fit(ratios=ratios)
+    parameters = fits.fit(ratios=(10, 8))
     fitted_figures(parameters, ratios)
+    if memo.remembered:
+        print(f"# fit decks read back from another bench's run of them: {len(memo.remembered)}, "
+              + ", ".join(memo.remembered))
     if args.agree:
         agreement_figures(parameters, folder)
     else:

@@ -1,7 +1,7 @@
 import os
 import resource
-import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.p
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import ring  # noqa: E402
-from ammolite import measure  # noqa: E402
+from ammolite import measure, memo  # noqa: E402
 from ammolite.measure import MeasurementError, crossings  # noqa: E402
 
 HEADER = os.environ.get("SIGNOFF_HEADER", "")
@@ -50,19 +50,35 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def init_folder(folder):
+    """The kit's own ngspice setting in the run folder; without it the model subcircuits expand many times slower.
+
+    It is written whole and at once, because the fit runs decks from threads in one folder, and a run that read it
+    half written would simulate every device in metres."""
+    init = os.path.join(folder, ".spiceinit")
+    content = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+    if os.path.isfile(init):
+        with open(init) as handle:
+            if handle.read() == content:
+                return
+    staged = f"{init}.{os.getpid()}.{threading.get_ident()}"
+    with open(staged, "w") as handle:
+        handle.write(content)
+    os.replace(staged, init)
+
+
 def run_deck(name, body, control):
     if not HEADER or not NETLIST:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    # the kit's own ngspice setting; without it the model subcircuits expand many times slower
-    with open(os.path.join(WORKDIR, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    init_folder(WORKDIR)
     path = os.path.join(WORKDIR, name + ".sp")
     log = os.path.join(WORKDIR, name + ".log")
     text = (f"{name}\n.include {HEADER}\n.include {NETLIST}\n.options method=trap\n\n{body}\n"
             f".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n{control}\n.endc\n.end\n")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], capture_output=True, text=True, cwd=WORKDIR)
+    # a run of the same deck that another bench of this signoff run made is read back (ammolite/memo.py)
+    result = memo.simulate(path, WORKDIR)
     with open(log, "w") as handle:
         handle.write(result.stdout + result.stderr)
     if result.returncode != 0:

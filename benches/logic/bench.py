@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
+import multiprocessing
 import os
 import resource
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,6 +30,10 @@ PHASES = 8
 
 # 16 N lies this share of a band step from the nearer of two bands that both read inside the window
 BETWEEN_SHARE = 0.3
+
+# co-simulations at once, each one Icarus process; the runs share nothing but the compiled RTL, so the bench takes
+# about the time of its longest run (locked_1ms_no_alarm) where the rest fit beside it
+WORKERS = 4
 
 
 class Case:
@@ -468,6 +474,10 @@ def main():
         return 1
     fitted = time.process_time() + cpu_children()
     print(f"# model fitted at {parameters.corner} in {fitted - started:.0f} s of CPU")
+    from ammolite import memo
+    if memo.remembered:
+        print(f"# fit decks read back from another bench's run of them: {len(memo.remembered)}, "
+              + ", ".join(memo.remembered))
     settle = parameters.sources.get("preset_settle_s") if isinstance(parameters.sources, dict) else None
     if settle is not None:
         print(f"# vctrl preset settles in {settle * 1e6:.1f} us (fit), the sequencer waits {PRESET_WAIT * 1e6:.0f} us")
@@ -475,14 +485,20 @@ def main():
     failures = 0
     crashed = 0
     results = {}
-    for case in cases(parameters):
-        begun = time.process_time() + cpu_children()
+    every = cases(parameters)
+    outcomes = simulate_all(every, parameters, folder / "cosim")
+    for case in every:
+        spent = 0.0
         try:
             runs = []
-            for name, scenario in case.runs:
-                results[name] = cosim.run(name, case.parameters or parameters, scenario, base=folder / "cosim")
-                runs.append(results[name])
-        except (CosimError, ModelError) as error:
+            for name, _ in case.runs:
+                result, error, seconds = outcomes[name]
+                spent += seconds
+                if error is not None:
+                    raise CosimError(error)
+                results[name] = result
+                runs.append(result)
+        except CosimError as error:
             failed = [f"could not run: {error}"]
             crashed += 1
         else:
@@ -495,7 +511,6 @@ def main():
                 failed += [f"ref_lost rose at {when * 1e6:.2f} us" for result in runs
                            for when in cosim.rises(result["record"], "ref_lost")]
         failures += len(failed)
-        spent = time.process_time() + cpu_children() - begun
         print(f"# case {case.name}: {'passed' if not failed else 'FAILED: ' + '; '.join(failed)}"
               f"{summary([results[name] for name, _ in case.runs if name in results])} ({spent:.0f} s CPU)")
         if len(case.runs) > 1:
@@ -515,6 +530,33 @@ def main():
     print(f"no_band_failures = {len(ended)}")
     print(f"# {time.process_time() + cpu_children() - started:.0f} s of CPU in all")
     return 1 if crashed else 0
+
+
+_JOBS = []
+
+
+def simulate_one(index):
+    """One run of _JOBS in a worker; returns its result or its error, and its CPU seconds."""
+    name, parameters, scenario, base = _JOBS[index]
+    begun = time.process_time() + cpu_children()
+    try:
+        result, error = cosim.run(name, parameters, scenario, base=base), None
+    except (CosimError, ModelError) as failure:
+        result, error = None, str(failure)
+    return result, error, time.process_time() + cpu_children() - begun
+
+
+def simulate_all(every, parameters, base):
+    """Every run of every case, WORKERS at once, the longest scenarios first; returns them by run name.
+
+    The RTL is compiled once before the workers fork, and the jobs reach them through the fork rather than
+    being pickled."""
+    cosim.prepare(base)
+    _JOBS[:] = [(name, case.parameters or parameters, scenario, base) for case in every for name, scenario in case.runs]
+    order = sorted(range(len(_JOBS)), key=lambda index: -_JOBS[index][2]["duration"])
+    with ProcessPoolExecutor(max_workers=WORKERS, mp_context=multiprocessing.get_context("fork")) as pool:
+        futures = {index: pool.submit(simulate_one, index) for index in order}
+        return {_JOBS[index][0]: futures[index].result() for index in range(len(_JOBS))}
 
 
 def summary(runs):

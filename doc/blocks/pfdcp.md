@@ -173,14 +173,15 @@ Crossings of the specification's ranges, from the same runs of `make pump-crossi
 
 The overlap lies within 100 to 150 ps at every crossing. Before the lag chain was cut to the reset loop's gate delay (cells of commit 2520551) it was 151.0 ps at ss_m40c_1v71 and 174.8 ps with fast devices and high resistors, and slow devices with low resistors at 125 C gave no pulse within 20 ps of alignment. The static currents with ss devices and low resistors at 125 C differ by 3.12 %, over the 3 % of the row cp_mismatch, with the cp of commit 0696d45 and either pfd, because the static pumps contain no PFD.
 
-Mismatch, 8 samples at tt_27c_1v80 (`signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 2`, pfd of commit 74d9b26 and cp of commit 0696d45, 516 s of CPU for the nominal run and the eight samples), with the figures of the pfd of commit 0696d45 below them:
+Mismatch, 8 samples at tt_27c_1v80, from the CI run of commit 2028428 (pfd of commit 74d9b26, cp with the mended follower of commit ec800d6), with the development run of the cp of commit 0696d45 (before the mend, `signoff sim signoff/ammolite.toml pfdcp --corner tt_27c_1v80 -j 2`) below them:
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| cp_offset_ps | -10.19 | 1.63 | 3.31 | 6.01 | -2.82 | -0.36 | 6.31 | -1.50 |
-| reset_width_ps | 131.3 | 125.1 | 125.8 | 111.7 | 121.4 | 133.1 | 122.7 | 117.5 |
-| cp_offset_ps, commit 0696d45 | -10.28 | 1.15 | 3.30 | 8.63 | -2.97 | -2.32 | 5.78 | -0.63 |
+| cp_offset_ps | -19.51 | -5.89 | -5.81 | -3.51 | -0.63 | -3.89 | 1.01 | -3.83 |
+| reset_width_ps | 133.3 | 126.7 | 125.3 | 122.7 | 121.2 | 128.7 | 122.4 | 118.9 |
+| charge_gain_fc_per_ps | 0.00612 | 0.00590 | 0.00625 | 0.00587 | 0.00628 | 0.00588 | 0.00588 | 0.00599 |
+| cp_offset_ps, cp of commit 0696d45 | -10.19 | 1.63 | 3.31 | 6.01 | -2.82 | -0.36 | 6.31 | -1.50 |
 
-The offsets spread with a standard deviation of 5.39 ps (5.85 ps before), and three samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The charge at zero offset spreads with a standard deviation of 0.032 fC (0.035 fC before). The charge gain stays within 0.0057 to 0.0061 fC/ps and the charge is monotonic in every sample. By the device-by-device estimate of the note on the offset's sources, the PFD's start path of both channels now holds about 4.2 ps of the spread, the bench drivers 2.4 ps and the steering pairs 2.0 ps. The overlap spreads with a standard deviation of 7.0 ps (111.7 to 133.1 ps).
+With the mended follower the offsets have a mean of -5.26 ps and a standard deviation of 6.23 ps (5.39 ps before the mend), and three samples lie outside the row cp_offset_mismatch (-5 to 5 ps), which is not met. The nominal run reads -4.53 ps. The mend moved the offsets by -9.5 to +2.2 ps, -5.6 ps on average, so most of the change is a shift of the zero common to the samples. The estimate by sources in the note on the offset's sources was made before the mend. It gave the PFD's start path of both channels about 4.2 ps of the spread, the bench drivers 2.4 ps and the steering pairs 2.0 ps. The charge is monotonic in every sample and the charge gain stays within 0.0059 to 0.0063 fC/ps. The overlap lies within 118.9 to 133.3 ps.
 
 Under mismatch the two static pumps draw their currents from two separate bias blocks, so cp_mismatch_pct in the samples also holds the mismatch between bias blocks. The row holds only the named corners' runs.

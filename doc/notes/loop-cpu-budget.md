@@ -184,3 +184,40 @@ at cycle 9. In the CI run of commit f091ae1 it stopped the run at 0.920837 V at 
 the development run above settled at -0.0021 fC, and the searches at tt_27c_1v80 went on to a sixth run at
 both N and in the settle bench. A run placed 20 ps out of phase reads further from its settled charge at
 cycle 8 than those of attempt 2, so the early stop stays at three tolerances, and that CI run was stopped.
+
+## Attempt 4: one fit a corner, and runs at once
+
+The CI run of commit 7ec56b8 on the project's CI machine ended its spec check inside 7,200 s but was stopped
+during the planted faults. In the CI run of commit 2028428 here (eight cores) the model, agree and logic
+benches each fitted the model again: 1,272 s of CPU for the fit at tt_27c_1v80 in the model bench, 830 to
+894 s in each agree run and about 1,500 s of wall time in the logic run, and each planted fault fitted it once
+more (the filter-resistor fault reruns the model bench, the search-direction fault the logic bench). The agree
+runs' two steps and the logic bench's 67 co-simulations ran one after the other.
+
+Four changes cut the repeated work and the wall time of the longest runs. They leave the simulated circuits
+and their runs as they were, except that the agree bench's fit now holds both N.
+
+1. `ammolite/memo.py` keeps the outputs of every fit deck (and of the phase-response bench's decks) for the
+   length of one `make signoff`, under a key made of the deck's text, the header's text and the subcircuits
+   that the deck reaches in the cells netlist. The model, agree and logic benches fit the same corner from
+   the same decks, so each deck is simulated once. A planted fault's run simulates again only the decks that
+   reach the cell it changes: the filter-resistor fault reruns the filter, preset and filter-noise decks and
+   none of the ring's. The agree bench now fits both N, as the other two do, and prints the N = 10 figures alone.
+2. The fit runs its independent parts at once: the tuning runs around the targets in three decks, then both
+   phase responses, the delays, the prescaler and the pump. Every tuning run sets each source and starts from
+   its own operating point, so it reads the same in whichever deck it lies.
+3. The agree bench runs its injection-on and injection-off steps at once, because both start from what the
+   balance search found.
+4. The logic bench runs its co-simulations four at once, the longest scenarios first.
+
+The development runs of this change at tt_27c_1v80 (model, agree and logic started together, one memo) fitted
+the corner in about 8.5 minutes of wall time between them, the three benches sharing the decks, and gave the
+fitted values of the CI run of commit 2028428 (band law within 2.65 %, preset fit within 4.23 mV, filter
+17.643 kohm, lock vctrl 0.923241 V, beta 0.357506). The logic bench then took 402 s of CPU in all and passed
+every case. The agree bench's steps at once gave the same lines as its steps one after the other at
+tt_27c_1v80, and took 706 s of wall time against 1,203 s. Its fit of both N
+moves delta t at N = 10 from -9.31856 to -9.31695 ps, because the delays deck now holds both dividers, and the
+cycles before its step at tt_27c_1v80 spread by 2.51 ps against 2.65 ps, still more than the bench allows. The
+model bench at ss_125c_1v71 (its own memo) printed every figure of that CI run but delta_t_ps_n8, 0.0001 ps
+lower, because every fit deck now runs beside the phase-response bench's .spiceinit. The jitter estimate at
+tt_27c_1v80 took 920 s of CPU, 882 s of it in the kicked ring's one transient.
