@@ -5,11 +5,11 @@ Where AMMOLITE_SIM_MEMO names a folder (the Makefile's signoff target empties on
 printed output and the files it writes in its run folder are kept there under a key made of everything the
 simulation reads:
 
-- the deck's text, with the path of its run folder taken out;
+- the deck's text, with the paths of its run folder and of the project's root taken out;
 - for each .include of a file outside the kit, that file's text, except that a file defining subcircuits (the
   bench's cells netlist) stands in the key by the subcircuits the deck reaches in it, and by its lines outside
   them; the kit's files stand by their paths, which do not change within a run;
-- the .spiceinit of the run folder and of SPICE_USERINIT_DIR.
+- the .spiceinit of the run folder and of SPICE_USERINIT_DIR, with the project's root taken out.
 
 So the model, agree and logic benches, which fit the same corner from the same decks, simulate each deck once,
 and a planted fault's run simulates again only the decks that reach the cell it changes. Only runs that end
@@ -29,8 +29,9 @@ import threading
 from pathlib import Path
 
 VARIABLE = "AMMOLITE_SIM_MEMO"
+ROOT = Path(__file__).resolve().parent.parent
 # changed whenever an entry's layout or the key's recipe changes
-LAYOUT = "1"
+LAYOUT = "2"
 INCLUDE = re.compile(r"^\s*\.(?:include|inc)\s+(\S+)\s*$", re.IGNORECASE)
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\s*\.ends\b", re.IGNORECASE)
@@ -115,7 +116,7 @@ def key(deck_text, cwd):
         for line in logical_lines(text):
             match = INCLUDE.match(line)
             if not match:
-                own.append(line.replace(str(cwd), "<run>"))
+                own.append(line.replace(str(cwd), "<run>").replace(str(ROOT), "<project>"))
                 continue
             path = (origin / match.group(1).strip("'\"")).resolve()
             if kit_file(path):
@@ -139,7 +140,9 @@ def key(deck_text, cwd):
             parts += netlist.blocks[name]
     for folder in (cwd, os.environ.get("SPICE_USERINIT_DIR")):
         init = Path(folder) / ".spiceinit" if folder else None
-        parts.append(f"* spiceinit {init.read_text() if init and init.is_file() else ''}")
+        # signoff's .spiceinit names the project's root in its sourcepath, which a planted fault's copy moves
+        text = init.read_text().replace(str(ROOT), "<project>") if init and init.is_file() else ""
+        parts.append(f"* spiceinit {text}")
     return hashlib.sha256("\n".join(parts).encode()).hexdigest()
 
 

@@ -92,3 +92,15 @@ def test_a_failed_run_is_not_kept(tmp_path, monkeypatch):
     second = memo.simulate("run.sp", tmp_path)
     assert not second.hit
     assert first.returncode == second.returncode
+
+
+def test_the_key_leaves_out_the_project_root_in_the_spiceinit(tmp_path, monkeypatch):
+    text = deck(tmp_path, CELLS, "xtop in out vdd 0 chain")
+    init = tmp_path / "init"
+    init.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    (init / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{memo.ROOT}' )\n")
+    first = memo.key(text, tmp_path)
+    monkeypatch.setattr(memo, "ROOT", tmp_path / "copy")
+    (init / ".spiceinit").write_text(f"setcs sourcepath = ( $sourcepath '{tmp_path / 'copy'}' )\n")
+    assert memo.key(text, tmp_path) == first

@@ -221,3 +221,10 @@ cycles before its step at tt_27c_1v80 spread by 2.51 ps against 2.65 ps, still m
 model bench at ss_125c_1v71 (its own memo) printed every figure of that CI run but delta_t_ps_n8, 0.0001 ps
 lower, because every fit deck now runs beside the phase-response bench's .spiceinit. The jitter estimate at
 tt_27c_1v80 took 920 s of CPU, 882 s of it in the kicked ring's one transient.
+
+In the CI run of commit 272d54c the spec check took 5,486 s of wall time against 6,087 s, with the model bench
+at tt_27c_1v80 now running its jitter estimate and the logic bench running through (313 s of CPU). The planted
+faults' runs read nothing from the memo, because signoff's .spiceinit names the project's root in its
+sourcepath and a fault runs in a copy of the project elsewhere, so the faults fitted again and the filter-resistor
+fault ran the kicked ring again (about 25 minutes). The key now takes the project's root out of the .spiceinit
+and of the deck.
