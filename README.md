@@ -251,41 +251,27 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 ## CPU time
 
 A machine of this project may have two cores, and CI must end within 120 minutes on it, so the summed CPU of
-CI, planted faults included, is held to about 14,000 s. `.ci/run` prints the wall and CPU time of `make test`.
-The table gives each bench's budget by run count beside the CPU of each run in the CI run named above (one
-ngspice thread, eight runs sharing the machine, as the bench printed it or the elapsed time of a plain deck);
-`doc/datasheet.md` lists every run.
+CI, planted faults included, is planned at about 14,000 s. `.ci/run` prints the wall and CPU time of `make test`.
+The rebuilt ring is far over that plan. The CI run of commit 272d54c on eight cores took 7,340 s of wall time and
+45,562 s of user CPU, its spec check 5,486 s of wall time and its planted faults 1,419 s. The CPU of each bench in
+that run, as the bench printed it (one ngspice thread a run, about eight runs sharing the machine):
 
-| bench | runs in CI | budget a run (s) | budget (s) | measured a run (s) | measured (s) |
-|---|---|---|---|---|---|
-| ring | tt, ss, ff; 8 mismatch samples at tt | 130; 75 | 990 | 90, 85, 101; 47 to 50 | 665 |
-| prc | tt, ss, ff | 220 | 660 | 117, 118, 126 | 361 |
-| injpulse | tt, ss, ff | 110 | 330 | 54, 60, 58 | 172 |
-| drift | tt | 320 | 320 | 182 | 182 |
-| bias, outbuf | tt, ss, ff each | 1 | 6 | not printed | |
-| dividers | tt, ss, ff | 100 | 300 | 42, 39, 44 | 125 |
-| pfdcp | tt, ss, ff; 8 mismatch samples at tt | 80 | 880 | not printed | |
-| pumprange | tt, ss, ff; at tt and ff a second run hot and low | 600 | 1,500 | development runs of commit ec800d6: 594, 306, 554 | |
-| settle | tt | 700 | 700 | 535 | 535 |
-| corner, warm case | tt | 2,000 | 2,000 | development runs: 2,054 before the pump's mend, 1,965 after | |
-| corner | tt at N = 10 and N = 8, ss, ff; 5 mismatch samples at tt | 430 | 3,870 | 721 at tt (both N), 370, 500; samples 309 to 510 | 3,456 |
-| model | tt, ss, ff | 400 | 1,200 | 477, 333, 352 | 1,162 |
-| agree | tt, ss, ff | 500 | 1,500 | 558, 541, 573 | 1,672 |
-| logic | tt | 500 | 500 | 408 | 408 |
-| reset | tt | 1 | 1 | under 1 | 1 |
-| power | tt | 480 | 480 | 149 | 149 |
-| flow | once | 600 | 600 | 459 | 459 |
-| fault: band bit 4 (ring bench) | tt, ss, ff | 130 | 390 | 87, 82, 94 | 262 |
-| fault: filter resistor (model bench) | tt | 400 | 400 | 469 | 469 |
-| fault: search direction (logic bench) | tt | 500 | 500 | 447 | 447 |
-| signoff/ring.toml | drawn at tt, ss, ff; DRC, LVS, extraction, one fault | 200 | 200 | drawn 18, 17, 21; the rest not printed | |
-| pytest, layout, extraction | once | 60 | 60 | not printed | |
-| total | | | 17,387 | | 11,190 (printed by .ci/run, before the pumprange bench and the warm case) |
+| bench | runs in CI | CPU (s) |
+|---|---|---|
+| corner | tt at N = 10 and N = 8 and the warm case, ss, ff; 5 mismatch samples at tt | 16,068 (3,796 at tt, 2,656 in sample 1) |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 5,451 |
+| model | tt (with the jitter estimate, 920 s), ss, ff | 5,016 |
+| agree | tt, ss, ff (the fits read back from the model bench's runs) | 1,334 and 1,538 at ss and ff; tt not printed |
+| settle | tt | 2,096 |
+| prc | tt, ss, ff | 1,603 |
+| pumprange | tt, ss, ff | 1,337 |
+| power | tt | 619 |
+| drift | tt | 539 |
+| logic | tt (the fit read back) | 313 |
 
-The CI run took 11,190 s of CPU and 30 minutes, within the 14,000 s that two cores allow in 120 minutes. That was on the previous drawn ring. On the rebuilt ring a run of commit c7e8609 took 34,300 s in its corner, settle, ring, model and power runs alone, and its CI did not end within 7,200 s; the balance runs now step at 10 ps and the ring's sweeps at 28 points a cycle, and in the CI run of commit 2028428 the ring bench took 5,246 s against 7,182 s, the corner bench at tt_27c_1v80 3,837 s against 7,528 s and the settle bench 2,018 s against 3,250 s; `signoff/pending` holds the rest (ammolite-ci-cpu). Every
-search of the corner and settle benches now ends on its second balance run, because the first Newton step reads
-how far the locked edge moves from the first run's own settling cycles (doc/notes/loop-cpu-budget.md). The CPU
-of a run grows with the load on the machine: the previous CI run (commit 5538441) shared the machine with one
-more 30-minute bench run and took 22,280 s, and its corner run at ff_m40c_1v89 took 1,022 s against 443 s with
-two runs on the machine. The corner runs at ff_m40c_1v89 and in sample 5, the model run at tt_27c_1v80 (which now
-holds the jitter estimate) and the agree runs stay over their budgets a run, which `signoff/pending` lists. No CI has been run on two cores.
+The corner and settle benches search the balance on the whole transistor loop, two to seven runs of 9 to 31
+reference cycles at 15 to 21 s a cycle (doc/notes/loop-cpu-budget.md). Within one `make signoff` the model, agree
+and logic benches and the planted faults share every fit deck through `ammolite/memo.py`, and the fit's parts,
+the agree bench's two steps and the logic bench's co-simulations run at once. In the run named above the faults
+still fitted again, which commit 634518e mends. No CI has been run on two cores, and `signoff/pending` holds the
+miss (ammolite-ci-cpu).
