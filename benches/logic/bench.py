@@ -31,8 +31,7 @@ PHASES = 8
 # 16 N lies this share of a band step from the nearer of two bands that both read inside the window
 BETWEEN_SHARE = 0.3
 
-# co-simulations at once, each one Icarus process; the runs share nothing but the compiled RTL, so the bench takes
-# about the time of its longest run (locked_1ms_no_alarm) where the rest fit beside it
+# co-simulations at once, each one Icarus process; the runs share nothing but the compiled RTL
 WORKERS = 4
 
 
