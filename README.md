@@ -273,5 +273,6 @@ The corner and settle benches search the balance on the whole transistor loop, t
 reference cycles at 15 to 21 s a cycle (doc/notes/loop-cpu-budget.md). Within one `make signoff` the model, agree
 and logic benches and the planted faults share every fit deck through `ammolite/memo.py`, and the fit's parts,
 the agree bench's two steps and the logic bench's co-simulations run at once. In the run named above the faults
-still fitted again, which commit 634518e mends. No CI has been run on two cores, and `signoff/pending` holds the
+still fitted again, which commit 634518e mends: its CI run here took 6,718 s of wall time (its first 15 minutes
+beside the end of the run above), 46,296 s of user CPU, 5,965 s for the spec check and 604 s for the faults. No CI has been run on two cores, and `signoff/pending` holds the
 miss (ammolite-ci-cpu).
