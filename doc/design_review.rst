@@ -372,6 +372,12 @@ then.
      - spur misses
      - Low-threshold follower loads.
      - The pumprange bench; the corner bench's warm case.
+   * - X11
+     - At ss devices the held band misses 1.0 GHz after -40 C at 1.89 V turns to 125 C at 1.71 V, or back:
+       the ring follows its supply.
+     - spur misses
+     - Not built yet.
+     - The drift bench at every corner.
 
 Review of the plan's changes for the drawn ring
 -----------------------------------------------

@@ -3,7 +3,7 @@
 The band is searched once, at the preset vctrl, and the tracking loop must then hold N·fref inside that
 band's fine range (vctrl 0.5 to 1.3 V) for as long as the part runs. The drift bench (bench drift, row
 ring_drift_s1) feeds the ring from the bias block, loads its taps with div2, pre32 and outbuf with its 0.5
-pF spine as the ring bench does, and works at tt process with its own temperatures and supplies. At the
+pF spine as the ring bench does, and works at the corner's process, resistors and capacitors with its own temperatures and supplies. At the
 first condition it finds every band on which the logic's search can end: the sequencer's search is replayed
 window by window from code 32 on the measured counts (frequency × 512 / (32 · 100 MHz)), each window reading
 the floor or the ceiling of its count, at the preset vctrl that the bias block gives (vpreset, 0.945 V at
@@ -154,3 +154,58 @@ Attempt 3's supply slope and core resistor are not proposed, because they meet t
 case only by cancelling a temperature over-correction against a supply over-correction, and drift by 9.5 %
 between the other two corners. res_iso_pw also needs a deep n-well beside the bias block, spreads by its own
 process corner and would make the pump current fall 23 % when hot if the pump shared its core.
+## The rebuilt ring at ss process
+
+The sections above are of the first ring and bias block. The rebuilt ring (both edges starved, 36-fold
+starving copies, the degenerated tuning pair) and the bias block's falling share hold the row at tt and ff
+process, and the drift bench now runs at every corner's process, resistors and capacitors with its own
+temperatures and supplies. `signoff sim signoff/ammolite.toml drift --corner C` on the extraction of the
+rebuilt ring (development runs before CI, 2026-12-23) read:
+
+| case | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| warm, 800 MHz: band, margin | 35, +4.15 % | 24, +1.05 % | 60, +4.02 % |
+| warm, 1.0 GHz: band, range at 125 C and 1.71 V, margin | 20, 915.6 to 1003.9 MHz, +0.39 % | 10, 893.5 to 973.6 MHz, -2.64 % | 37, 938.6 to 1029.7 MHz, +2.97 % |
+| cool, 800 MHz: band, margin | 34, +2.98 % | 22, +3.82 % | 58, +2.84 % |
+| cool, 1.0 GHz: band, range at -40 C and 1.89 V, margin | 17, 964.3 to 1069.5 MHz, +3.58 % | 5, 1016.3 to 1116.7 MHz, -1.63 % | 33, 983.8 to 1098.9 MHz, +1.62 % |
+| drift at fixed vctrl, 1.0 GHz, warm / cool | -1.63 / +1.90 % | -4.32 / +5.56 % | -1.54 / +1.59 % |
+| supply part of that drift, warm (at 125 C) / cool (at -40 C) | -4.00 / +10.81 % | -6.10 / +12.63 % | -2.22 / +8.66 % |
+| ngspice CPU of the bench | 229 s | 295 s | 406 s |
+
+At ss the 1.0 GHz target lies outside the held band's fine range in both directions, so the row reads
+-2.64 % there.
+
+### Cause
+
+Most of the drift is the ring's own supply. Scratch runs of the bench's measurement deck (build/scratch,
+not committed) held the band (10 at ss, 19 at tt, 37 at ff) with vctrl at vpreset and read the frequency at
+the four conditions. On the extraction at ss, band 10 runs 863.5 and 982.0 MHz at -40 C and 1.71 and 1.89 V
+(+13.7 %), and 930.4 and 1000.7 MHz at 125 C (+7.6 %). The same step reads +12.1 and +5.3 % at tt and +10.0
+and +3.4 % at ff. The bias block's own supply moves the frequency by only 0.5 % of it (its supply stepped
+alone), so the ring, not its current, follows the supply. Warming at a fixed supply moves band 10 by +1.9 %
+at 1.89 V and +7.8 % at 1.71 V.
+
+On the ring's schematic at ss the same step reads +14.7 % cold and +8.5 % hot, and with the two lines held at
+fixed gate voltages (vbn fixed, vbp a fixed step below vdd) +8.0 % and +5.3 %. About half of the cold part
+is in the stages, whose starving devices (l = 0.35 um) see a drain voltage of vdd less the inverter's gate
+voltage, and the rest in the line mirrors: vbn rises by 10 mV and the pfet line's gate by 24 mV from 1.71 to
+1.89 V, and at -40 C and 1.71 V the 1:1 nfet copy that feeds the pfet line has 0.28 V across it, below its
+saturation voltage. Copies of the schematic that changed one part each read, cold and hot at ss:
+
+| copy of the ring's schematic | 1.71 to 1.89 V at -40 C / 125 C |
+|---|---|
+| as drawn | +14.7 / +8.5 % |
+| pfet line diode and starving pfets of low threshold (copy at 0.93 V gate) | +13.0 / +8.0 % |
+| pfet line diode and starving pfets twice as wide | +14.5 / +10.0 % |
+| inverters 1.5 times as wide | +13.3 / +5.0 % |
+| low-threshold pfet line, and xdiode and xcopy at l = 1 um | +12.3 / +7.1 % |
+
+None moves the step by more than 2.4 %.
+
+### What a mend needs
+
+The fine range cannot take the drift up: ring_fine_gain reads 146 MHz/V at ff_m40c_1v89 against 150 MHz/V,
+and covering the ss case would need a range about 1.6 times wider at every corner. The ring's frequency at
+a fixed band and vctrl has to move about 4 % less with its supply at both temperatures at ss, without moving
+the temperature part that holds tt. No mend has been tried in the design yet; the row is listed in
+signoff/pending.
