@@ -202,10 +202,51 @@ saturation voltage. Copies of the schematic that changed one part each read, col
 
 None moves the step by more than 2.4 %.
 
+The row's two directions compare the same two conditions. Between the other two ends of the ranges the
+same scratch runs read the band +15.9, +14.5 and +10.8 % faster at 125 C and 1.89 V than at -40 C and 1.71 V
+(ss, tt, ff), because there temperature and supply both raise the frequency. No fine range of the ring
+holds that, and no row reads it; it is listed in signoff/pending.
+
 ### What a mend needs
 
 The fine range cannot take the drift up: ring_fine_gain reads 146 MHz/V at ff_m40c_1v89 against 150 MHz/V,
 and covering the ss case would need a range about 1.6 times wider at every corner. The ring's frequency at
 a fixed band and vctrl has to move about 4 % less with its supply at both temperatures at ss, without moving
-the temperature part that holds tt. No mend has been tried in the design yet; the row is listed in
-signoff/pending.
+the temperature part that holds tt.
+
+### Attempt 1: a supply share taken off the ring current (copies of the bias block, not built in)
+
+A current (vdd - Vgs)/R, drawn from the preset divider's switched top through a res_high_po resistor
+(w = 0.35 um) into a 4 x 4/1 um nfet diode, with a 4/1 um copy sinking a quarter of it from the sum node, so
+that the ring current falls with the supply; both shares were scaled up to keep the ring current. The copies
+replaced cells/bias.spice in scratch worktrees of commit 8d8592a, and each row is the drift bench's
+`signoff sim` (development runs before CI, 2026-12-23); the ring and bias benches ran on the copies marked.
+
+| copy | resistor, shares | tail | ring_drift_s1 tt / ss / ff | ring_fine_gain at ff | ring_fine_range at ss |
+|---|---|---|---|---|---|
+| as built | none | 1 core unit | +0.39 / -2.64 / +1.62 % | 146.2 MHz/V | 8.26 % |
+| 1a | 450 um, shares x 1.29 | 1 core unit | +2.22 / +0.32 / +1.72 % | 152.2 MHz/V | 8.31 % |
+| 1b | 450 um, shares x 1.316 | 1 core unit | +2.52 / -1.48 / +1.31 % | not run | not run |
+| 1c | 330 um, shares x 1.42 | 1 core unit | +1.08 / +0.46 / +0.06 % | not run | not run |
+| 1d | 450 um, shares x 1.29 | 1.28 units less a pfet copy of half the supply current | +1.83 / -0.27 / +2.72 % | not run | not run |
+| 1e | 450 um, shares x 1.29 | 0.98 core unit | +1.99 / +0.14 / +1.48 % | 150.7 MHz/V | 8.23 % |
+
+The share takes about 3 % off the ring's frequency step over the supply at every process (the scratch runs
+read 1.71 to 1.89 V at 125 C as +4.4, +2.0 and +0.2 % at ss, tt and ff with copy 1a, against +7.6, +5.3 and
++3.4 %). It does not close the gap between the processes: from -40 C at 1.89 V to 125 C at 1.71 V the held band (10
+at ss, 37 at ff) moves -3.7 % at ss and +0.1 % at ff with copy 1a, against -5.3 and -2.6 %, because the
+subtracted current rises with temperature through the diode's Vgs, and the warming step at 1.89 V moved by
+-1.35 % at ss and -0.43 % at ff. The row at ss then stays within 0.5 % of its limit in every copy that
+passes it, and 2 % more of both shares (copy 1b) moved it from +0.32 to -1.48 %, with the search when
+warming ending on band 10 instead of 8. The share also
+lowers the ring current at ff_m40c_1v89, at the top of the supply, by about 3 % against the tail, which
+follows the core, so the fine gain there passes 150 MHz/V (copy 1a); cutting the tail by 2 % (copy 1e) still
+read 150.7 MHz/V with the ss row at +0.14 %. A copy of the tail that falls with the supply as well (copy 1d)
+widens the range at ss hot but, through the half tail that the preset side takes off the ring current,
+slows the hot band and misses at ss. At -40 C and 1.89 V the supply current is a larger share of the tail at
+ss than at ff, so no such copy can cut the tail at ff without narrowing the ss range that the cool case
+needs. Copy 1a raised bias_power_mw to 0.140, 0.123 and 0.165 mW at tt, ss and ff (bias bench), against
+0.126, 0.109 and 0.160.
+
+Nothing of attempt 1 is built in. The supply step has to come out of the ring itself, where about half of
+it sits in the line mirrors and half in the stages (above); the row is listed in signoff/pending.
