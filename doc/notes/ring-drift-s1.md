@@ -195,7 +195,7 @@ saturation voltage. Copies of the schematic that changed one part each read, col
 | copy of the ring's schematic | 1.71 to 1.89 V at -40 C / 125 C |
 |---|---|
 | as drawn | +14.7 / +8.5 % |
-| pfet line diode and starving pfets of low threshold (copy at 0.93 V gate) | +13.0 / +8.0 % |
+| pfet line diode and starving pfets of low threshold (the pfet line at 0.93 V below vdd) | +13.0 / +8.0 % |
 | pfet line diode and starving pfets twice as wide | +14.5 / +10.0 % |
 | inverters 1.5 times as wide | +13.3 / +5.0 % |
 | low-threshold pfet line, and xdiode and xcopy at l = 1 um | +12.3 / +7.1 % |
@@ -204,8 +204,8 @@ None moves the step by more than 2.4 %.
 
 The row's two directions compare the same two conditions. Between the other two ends of the ranges the
 same scratch runs read the band +15.9, +14.5 and +10.8 % faster at 125 C and 1.89 V than at -40 C and 1.71 V
-(ss, tt, ff), because there temperature and supply both raise the frequency. No fine range of the ring
-holds that, and no row reads it; it is listed in signoff/pending.
+(ss, tt, ff), because there temperature and supply both raise the frequency. That is two to four times the 4.1 to
+5.6 % that the search leaves on each side of the preset, and no row reads it; it is listed in signoff/pending.
 
 ### What a mend needs
 
@@ -246,7 +246,7 @@ widens the range at ss hot but, through the half tail that the preset side takes
 slows the hot band and misses at ss. At -40 C and 1.89 V the supply current is a larger share of the tail at
 ss than at ff, so no such copy can cut the tail at ff without narrowing the ss range that the cool case
 needs. Copy 1a raised bias_power_mw to 0.140, 0.123 and 0.165 mW at tt, ss and ff (bias bench), against
-0.126, 0.109 and 0.160.
+0.159 mW at ff in the CI run of commit 272d54c.
 
 Nothing of attempt 1 is built in. The supply step has to come out of the ring itself, where about half of
 it sits in the line mirrors and half in the stages (above); the row is listed in signoff/pending.
