@@ -253,27 +253,26 @@ configuration in `signoff/`, then the list of open items. One bench runs at one 
 
 A machine of this project may have two cores, and CI must end within 120 minutes on it, so the summed CPU of
 CI, planted faults included, is planned at about 14,000 s. `.ci/run` prints the wall and CPU time of `make test`.
-The rebuilt ring is far over that plan. The CI run of commit 272d54c on eight cores took 7,340 s of wall time and
-45,562 s of user CPU, its spec check 5,486 s of wall time and its planted faults 1,419 s. The CPU of each bench in
+The rebuilt ring is over that plan. The CI run of commit efbf150 on eight cores took 2,505 s of wall time and
+17,426 s of user CPU, its spec check 2,162 s of wall time and its planted faults 258 s. The CPU of each bench in
 that run, as the bench printed it (one ngspice thread a run, about eight runs sharing the machine):
 
 | bench | runs in CI | CPU (s) |
 |---|---|---|
-| corner | tt at N = 10 and N = 8 and the warm case, ss, ff; 5 mismatch samples at tt | 16,068 (3,796 at tt, 2,656 in sample 1) |
-| ring | tt, ss, ff; 8 mismatch samples at tt | 5,451 |
-| model | tt (with the jitter estimate, 920 s), ss, ff | 5,016 |
-| agree | tt, ss, ff (the fits read back from the model bench's runs) | 1,334 and 1,538 at ss and ff; tt not printed |
-| settle | tt | 2,096 |
-| prc | tt, ss, ff | 1,603 |
-| pumprange | tt, ss, ff | 1,337 |
-| power | tt | 619 |
-| drift | tt | 539 |
-| logic | tt (the fit read back) | 313 |
+| corner | tt at N = 10 and N = 8 and the warm case, ss, ff; 5 mismatch samples at tt | 6,104 (1,508 at tt, 974 in sample 1) |
+| ring | tt, ss, ff; 8 mismatch samples at tt | 2,428 |
+| model | tt (with the jitter estimate, 257 s), ss, ff | 1,815 |
+| agree | tt, ss, ff (the fits read back from the model bench's runs) | 447 and 547 at ss and ff; 0.5 at tt |
+| drift | tt, ss, ff | 879 |
+| settle | tt | 795 |
+| pumprange | tt, ss, ff | 666 |
+| prc | tt, ss, ff | 653 |
+| power | tt | 212 |
 
-The corner and settle benches search the balance on the whole transistor loop, two to seven runs of 9 to 31
-reference cycles at 15 to 21 s a cycle (doc/notes/loop-cpu-budget.md). Within one `make signoff` the model, agree
-and logic benches and the planted faults share every fit deck through `ammolite/memo.py`, and the fit's parts,
-the agree bench's two steps and the logic bench's co-simulations run at once. In the run named above the faults
-still fitted again, which commit 634518e mends: its CI run here took 6,718 s of wall time (its first 15 minutes
-beside the end of the run above), 46,296 s of user CPU, 5,965 s for the spec check and 604 s for the faults. No CI has been run on two cores, and `signoff/pending` holds the
-miss (ammolite-ci-cpu).
+Every row's worst figure but the drift row's reads as in the CI run of commit 272d54c in an earlier session
+(7,340 s of wall time, 45,562 s of user CPU), whose benches each took 2.0 to 2.9 times as much CPU; that
+difference was not investigated. The corner and settle benches search the balance on the whole transistor loop,
+two to seven runs of 9 to 31 reference cycles (doc/notes/loop-cpu-budget.md). Within one `make signoff` the
+model, agree and logic benches and the planted faults share every fit deck through `ammolite/memo.py`, and the
+fit's parts, the agree bench's two steps and the logic bench's co-simulations run at once. No CI has been run on
+two cores, and `signoff/pending` holds the miss (ammolite-ci-cpu).
