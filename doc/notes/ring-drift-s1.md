@@ -202,6 +202,15 @@ saturation voltage. Copies of the schematic that changed one part each read, col
 
 None moves the step by more than 2.4 %.
 
+At the operating point with the ring stopped, vbn also rises by 10 mV from 1.71 to 1.89 V at every process and
+temperature, so that part of the line step is static, and at ss, -40 C and 1.71 V the bias block's ibias_ring
+node sits at 0.23 V, where its sink has little headroom. A schematic copy with xdiode and xcopy four times as
+wide and the pfet line of low threshold read +12.9 / +8.3 % at ss, and moved the band from -40 C and 1.89 V to
+125 C and 1.71 V by +0.0, +1.7 and +1.3 % at ss, tt and ff, against -5.0, -2.8 and -2.6 % for the schematic as
+drawn: the spread over the processes fell from 2.4 to 1.7 %, and the common part can be moved by the shares. The
+same copy runs the ff band about 4 % faster at -40 C and 1.89 V, which drawn_span (6.7 % at ff against 5 %)
+leaves no room for without larger bank units. It was not drawn or run in a bench.
+
 The row's two directions compare the same two conditions. Between the other two ends of the ranges the
 same scratch runs read the band +15.9, +14.5 and +10.8 % faster at 125 C and 1.89 V than at -40 C and 1.71 V
 (ss, tt, ff), because there temperature and supply both raise the frequency. That is two to four times the 4.1 to
