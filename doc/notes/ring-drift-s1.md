@@ -207,7 +207,7 @@ temperature, so that part of the line step is static, and at ss, -40 C and 1.71 
 node sits at 0.23 V, where its sink has little headroom. A schematic copy with xdiode and xcopy four times as
 wide and the pfet line of low threshold read +12.9 / +8.3 % at ss, and moved the band from -40 C and 1.89 V to
 125 C and 1.71 V by +0.0, +1.7 and +1.3 % at ss, tt and ff, against -5.0, -2.8 and -2.6 % for the schematic as
-drawn: the spread over the processes fell from 2.4 to 1.7 %, and the common part can be moved by the shares. The
+drawn: the spread over the processes fell from 2.4 to 1.7 % (moving the common part with the shares was not tried). The
 same copy runs the ff band about 4 % faster at -40 C and 1.89 V, which drawn_span (6.7 % at ff against 5 %)
 leaves no room for without larger bank units. It was not drawn or run in a bench.
 
