@@ -210,8 +210,8 @@ wide and the pfet line of low threshold read +12.9 / +8.3 % at ss, and moved the
 drawn: the spread over the processes fell from 2.4 to 1.7 % (moving the common part with the shares was not tried). The
 same copy runs the ff band about 4 % faster at -40 C and 1.89 V, which drawn_span (6.7 % at ff against 5 %)
 leaves no room for without larger bank units. With only xdiode and xcopy four times as wide the band moved by
--3.3, -2.0 and -3.0 % (a spread of 1.35 %), and the ff band ran 5.3 % faster at -40 C and 1.89 V, where the
-copy had run short of its three-fold current. Neither copy was drawn or run in a bench.
+-3.3, -2.0 and -3.0 % (a spread of 1.35 %), and the ff band ran 5.3 % faster at -40 C and 1.89 V (0.5 % at
+ss); the line currents of these copies were not read. Neither copy was drawn or run in a bench.
 
 The row's two directions compare the same two conditions. Between the other two ends of the ranges the
 same scratch runs read the band +15.9, +14.5 and +10.8 % faster at 125 C and 1.89 V than at -40 C and 1.71 V
