@@ -268,10 +268,12 @@ that run, as the bench printed it (one ngspice thread a run, about eight runs sh
 | pumprange | tt, ss, ff | 666 |
 | prc | tt, ss, ff | 653 |
 | power | tt | 212 |
+| logic | tt (the fit read back) | 155 |
 
 Every row's worst figure but the drift row's reads as in the CI run of commit 272d54c in an earlier session
 (7,340 s of wall time, 45,562 s of user CPU), whose benches each took 2.0 to 2.9 times as much CPU; that
-difference was not investigated. The corner and settle benches search the balance on the whole transistor loop,
+difference was not investigated. The CI run of commit e9903ee, which differs from it in documents alone, read the
+same spec table in 3,017 s of wall time and 21,311 s of user CPU. The corner and settle benches search the balance on the whole transistor loop,
 two to seven runs of 9 to 31 reference cycles (doc/notes/loop-cpu-budget.md). Within one `make signoff` the
 model, agree and logic benches and the planted faults share every fit deck through `ammolite/memo.py`, and the
 fit's parts, the agree bench's two steps and the logic bench's co-simulations run at once. No CI has been run on

@@ -84,7 +84,7 @@ corners and samples of its row. Every open row is in signoff/pending, with the r
 - outbuf_power: 3.41 mW at tt_27c_1v80 against 2.8 mW (outbuf bench, cells of commit 17130e2): the spine wire was 100 fF and 12.5 ohm at every corner, and Magic's extraction of 500 um of met4 between routed layers gives 168 fF (252 fF high, 120 fF low; make spine-wire), so the load and wire alone take 2.17 mW; the previous driver read 3.01 mW and 118 ps at ss_125c_1v71 on that wire, and a driver that holds 100 ps at ss needs about 3.2 mW (0.8 of the present size, 98 and 99 ps); the present one holds 85 ps at ss for margin; with 0.63 mW beside the load for every gate of the taper, no sizing meets both rows on this spine (doc/blocks/outbuf.md, doc/notes/outbuf-spine-wire.md)
 - injection_flat_zone_n8: least slope 0.094 at ff_m40c_1v89 for N = 8 in the CI run of commit e9f4b91 (prc bench; 0.204 in the pulse generator's own run of the same design, 0.17 to 0.25 at tt and ss): the N = 8 band at ff lies at the slow end of the bank (code 61), and the least slope of one PRC is sensitive to where its phases fall (doc/notes/injpulse-prc-slope-scatter.md); not investigated
 - band_1000_extraction_margin: -13.6 % at ss_125c_1v71 on the rebuilt ring's extraction (ring bench; -17.8 % on the previous drawn ring): with 0.3 C0 more on every node band 0 reaches about 0.86 GHz at 1.3 V; the ring runs 1.48 times faster at ff_m40c_1v89 than at ss_125c_1v71 in the same code, mostly because the bias currents fall as 1/R and the MIMs rise at the high resistor and capacitor corner, so a ring fast enough at ss with the margin leaves no band at 800 MHz at ff within the drawn span's 5 %, and more current costs power that the ring has not got (doc/notes/ring-extraction-margin-ss.md; the bank's units were lengthened to 4.2 um to hold drawn_span at ff)
-- ring_drift_s1: -2.64 % at ss_125c_1v71 (drift bench on the rebuilt ring's extraction, CI run of commit efbf150 and the development runs before it; +0.39 % at tt_27c_1v80, +1.62 % at ff_m40c_1v89): band 10, searched at -40 C and 1.89 V for 1.0 GHz, spans 893.5 to 973.6 MHz over vctrl 0.5 to 1.3 V at 125 C and 1.71 V, and band 5, searched at 125 C and 1.71 V, spans 1016.3 to 1116.7 MHz at -40 C and 1.89 V (-1.63 %); the ring's frequency in a fixed band rises 13.7 % from 1.71 to 1.89 V at -40 C and 7.6 % at 125 C at ss, about half in the stages' short starving devices and half in the line mirrors, whose nfet copy leaves saturation at -40 C and 1.71 V; the fine range cannot take it up, because ring_fine_gain reads 146 MHz/V at ff_m40c_1v89 against 150; one attempt, in copies of the bias block and not built in: a supply share (vdd - Vgs)/R taken off the ring current took about 3 % off the supply step at every process and read the row at +0.32 % at ss, but it lowers the ring current at ff_m40c_1v89 against the tail, so ring_fine_gain read 152.2 MHz/V, and with the tail 2 % smaller 150.7 MHz/V with the ss row at +0.14 % (doc/notes/ring-drift-s1.md, attempt 1)
+- ring_drift_s1: -2.64 % at ss_125c_1v71 (drift bench on the rebuilt ring's extraction, CI run of commit efbf150 and the development runs before it; +0.39 % at tt_27c_1v80, +1.62 % at ff_m40c_1v89): band 10, searched at -40 C and 1.89 V for 1.0 GHz, spans 893.5 to 973.6 MHz over vctrl 0.5 to 1.3 V at 125 C and 1.71 V, and band 5, searched at 125 C and 1.71 V, spans 1016.3 to 1116.7 MHz at -40 C and 1.89 V (-1.63 %); the ring's frequency in a fixed band rises 13.7 % from 1.71 to 1.89 V at -40 C and 7.6 % at 125 C at ss, about half in the stages and half in the line mirrors (on the schematic, with the lines held), whose nfet copy leaves saturation at -40 C and 1.71 V; the fine range cannot take it up, because ring_fine_gain reads 146 MHz/V at ff_m40c_1v89 against 150; one attempt, in copies of the bias block and not built in: a supply share (vdd - Vgs)/R taken off the ring current took about 3 % off the supply step at every process and read the row at +0.32 % at ss, but it lowers the ring current at ff_m40c_1v89 against the tail, so ring_fine_gain read 152.2 MHz/V, and with the tail 2 % smaller 150.7 MHz/V with the ss row at +0.14 % (doc/notes/ring-drift-s1.md, attempt 1)
 - correction_sign_n8_typical: the balanced run at N = 8 and tt_27c_1v80 at 10 ps (CI run of commit 2028428) reads corrections of -0.117 to +0.054 ps, passing through zero in the read cycles, against accumulated errors of +0.05 to +0.09 ps, so cycles 0 to 4 read the right sign and cycles 5 to 9 not; the loop balanced where the ring runs within a tenth of a picosecond a reference cycle of 8 x 100 MHz (delta t -0.05 ps, spur -51.9 dBc), and corrections this small lie inside the 0.4 ps of correction that the edge read leaves even at 5 ps (doc/notes/loop-read-step.md); the run at 5 ps (run of commit c7e8609 before CI) balanced 0.8 mV lower and read the right sign in every cycle (delta t -1.01 ps)
 
 ## Drawn ring
