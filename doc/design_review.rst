@@ -373,11 +373,11 @@ then.
      - Low-threshold follower loads.
      - The pumprange bench; the corner bench's warm case.
    * - X11
-     - At ss devices the held band misses 1.0 GHz after -40 C at 1.89 V turns to 125 C at 1.71 V, or back:
-       the ring follows its supply.
-     - spur misses
+     - After the search, temperature or supply moves the held band out of the fine range. One diagonal pair
+       alone holds.
+     - lock lost
      - Not built yet.
-     - The drift bench at every corner.
+     - Drift bench: twelve pairs. Corner bench: worst tt case.
 
 Review of the plan's changes for the drawn ring
 -----------------------------------------------

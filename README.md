@@ -161,8 +161,10 @@ pair of low-threshold nfets, vctrl against vpreset, with 170 kohm between their 
 the bias block's core current, and the preset side's current is taken off the ring current. Every 0.1 V step
 over 0.5 to 1.3 V reads 84 to 147 MHz/V in both target bands at the three corners, inside the loop's window of
 about 60 to 400 MHz/V. The bias block adds a current that falls with temperature to a share of its beta
-multiplier's, so that the ring's free-running frequency holds from -40 C at 1.89 V to 125 C at 1.71 V at tt and ff
-process; at ss process it does not (row ring_drift_s1, listed in `signoff/pending`). Every bank
+multiplier's, so that a held band's free-running frequency holds from -40 C at 1.89 V to 125 C at 1.71 V, and back,
+at tt and ff process, and only there. At ss process, with the supply or the temperature held while the other
+moves, and between -40 C at 1.71 V and 125 C at 1.89 V, N·fref leaves the held band's fine range and the loop can
+lose lock (the drift bench's rows, listed in `signoff/pending`). Every bank
 bit is built from identical 2 um x 4.2 um unit cells with their own switch and keeper at the plate, and bits 1 and
 0 from the kit's smallest MIM, so the ring bench, which sweeps every code at every corner, reads every adjacent
 pair monotonic and overlapping by at least 6.2 % (ring_code_overlap), and every step at least 0.73 % in all eight
