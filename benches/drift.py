@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
 import math
 import re
-import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ring  # noqa: E402
 from ring import BenchError  # noqa: E402
+from ammolite import memo  # noqa: E402
 
 FREF = 100e6
 WINDOW_CYCLES = 512
@@ -27,17 +29,15 @@ RUNS_AT_ONCE = 2
 
 # temperature (C) and supply (V)
 CONDITIONS = {
+    "cold_low": (-40.0, 1.71),
     "cold_high": (-40.0, 1.89),
     "hot_low": (125.0, 1.71),
     "hot_high": (125.0, 1.89),
-    "cold_low": (-40.0, 1.71),
 }
 
-# search condition, run condition, run temperature at the search supply
-DIRECTIONS = {
-    "warm": ("cold_high", "hot_low", "hot_high"),
-    "cool": ("hot_low", "cold_high", "cold_low"),
-}
+# the two directions of review case S1, held by row ring_drift_s1
+S1 = (("cold_high", "hot_low"), ("hot_low", "cold_high"))
+GROUPS = ("s1", "temperature", "supply", "other_diagonal")
 
 COARSE, FINE, UNDO = "coarse", "fine", "undo"
 
@@ -128,6 +128,40 @@ def worst(cases):
     return min(cases.items(), key=lambda item: item[1])
 
 
+def pairs():
+    """Every search condition with each of the three others, where its band is held."""
+    return [(search, run) for search in CONDITIONS for run in CONDITIONS if run != search]
+
+
+def group(search, run):
+    """s1 for the pairs of row ring_drift_s1; otherwise temperature where the supply is held, supply where the
+    temperature is held, and other_diagonal."""
+    if (search, run) in S1:
+        return "s1"
+    (search_temperature, search_vdd), (run_temperature, run_vdd) = CONDITIONS[search], CONDITIONS[run]
+    if search_vdd == run_vdd:
+        return "temperature"
+    if search_temperature == run_temperature:
+        return "supply"
+    return "other_diagonal"
+
+
+def middle(search, run):
+    """The condition at the run's temperature and the search's supply."""
+    wanted = (CONDITIONS[run][0], CONDITIONS[search][1])
+    return next(name for name, condition in CONDITIONS.items() if condition == wanted)
+
+
+def group_margins(margins):
+    """Least margin of each group of pairs, and of every pair, from {(search, run, n): margin}."""
+    figures = {}
+    for name in GROUPS:
+        figures[f"{name}_margin_pct"] = worst({key: value for key, value in margins.items()
+                                               if group(*key[:2]) == name})[1]
+    figures["hold_margin_pct"] = worst(margins)[1]
+    return figures
+
+
 def parse(text, tag, fields):
     """Numbers of the one line starting with tag."""
     found = re.findall(rf"(?m)^{tag} (.*)$", text)
@@ -153,19 +187,29 @@ def circuit(env, condition, solver):
 
 
 class Bench:
-    def __init__(self, env):
+    def __init__(self, env, ratios=tuple(THRESHOLDS)):
         self.env = env
+        self.ratios = tuple(ratios)
         self.points = {}
         self.bias = {}
         self.log = []
+        self.cpu = 0.0
+        self.runs = 0
+        self.counting = threading.Lock()
 
     def simulate(self, name, control, condition):
         # the operating point of some bands needs the other solver, so both are tried before the run fails
         for solver in ("sparse", "klu"):
             try:
-                return ring.simulate(self.env, name, circuit(self.env, condition, solver), control)[0]
+                output, seconds = ring.simulate(self.env, name, circuit(self.env, condition, solver), control,
+                                                remember=True)
             except BenchError as error:
                 failure = error
+                continue
+            with self.counting:
+                self.cpu += seconds
+                self.runs += 1
+            return output
         raise BenchError(f"{failure}, with either solver")
 
     def operating_point(self, condition):
@@ -187,7 +231,8 @@ class Bench:
         for _ in range(RERUNS):
             control = [f"let code = {code}"] + ring.measurement(vdd, reference, SLOWEST, vctrl)
             control.append("echo drift_point $&f $&iring")
-            name = f"drift_{condition}_{code}_{vctrl:.4f}".replace(".", "p")
+            # vctrl to the microvolt, because the presets of two conditions can share their first four digits
+            name = f"drift_{condition}_{code}_{vctrl:.6f}".replace(".", "p")
             f, current = parse(self.simulate(name, control, condition), "drift_point", 2)
             if f == ring.STOPPED:
                 raise BenchError(f"the ring stopped in band {code} at {condition}, vctrl {vctrl:.3f} V")
@@ -211,7 +256,7 @@ class Bench:
         """Bands that the logic's search can end on at a condition, at the bias block's preset vctrl."""
         preset = self.operating_point(condition)
         chosen = {}
-        for n in THRESHOLDS:
+        for n in self.ratios:
             def reading(code):
                 guess = self.guess(condition, code, preset, n * FREF)
                 return count_of(self.frequency(condition, code, preset, guess)[0])
@@ -223,72 +268,118 @@ class Bench:
         return preset, chosen
 
 
-def main():
-    env = ring.environment()
-    bench = Bench(env)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+@dataclass
+class Case:
+    """The band of a search that leaves the least margin where it is held, with its ends there and its change
+    at the search's preset vctrl."""
+    search: str
+    run: str
+    n: int
+    band: int
+    margin: float
+    low: float
+    high: float
+    drift: float
 
-    # searches at both first conditions
-    searched = list(DIRECTIONS.values())
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        results = dict(zip((first for first, _, _ in searched),
-                           pool.map(bench.search, (first for first, _, _ in searched))))
-        list(pool.map(bench.operating_point, (middle for _, _, middle in searched)))
 
-    # the band at the search's vctrl at the second and middle conditions, then its ends at the second
-    # one, each run guessed from the last so that few runs are repeated
+class Analysis:
+    def __init__(self, bench, searched, cases, read_back):
+        self.bench = bench
+        self.searched = searched
+        self.cases = cases
+        self.read_back = read_back
+        self.worst = min(cases.values(), key=lambda case: case.margin)
+
+    def frequency(self, condition, code, vctrl):
+        return self.bench.points[(condition, code, round(vctrl, 6))][0]
+
+
+def analyse(env, ratios=tuple(THRESHOLDS), at_once=RUNS_AT_ONCE):
+    """Searches at every condition, each band that a search can end on held at the three other conditions, at
+    each N of ratios; the cases by (search, run, n) and the worst of them."""
+    bench = Bench(env, ratios)
+    before = len(memo.remembered)
+    with ThreadPoolExecutor(at_once) as pool:
+        searched = dict(zip(CONDITIONS, pool.map(bench.search, CONDITIONS)))
+
+    # the band at the search's vctrl at each other condition, then its ends there, each run guessed from the
+    # last so that few runs are repeated
     for stage in ("drift", "ends"):
         jobs = []
-        for direction, (first, second, middle) in DIRECTIONS.items():
-            preset, chosen = results[first]
-            for n, codes in chosen.items():
+        for search, run in pairs():
+            preset, chosen = searched[search]
+            for codes in chosen.values():
                 for code in codes:
                     if stage == "drift":
-                        guess = bench.points[(first, code, round(preset, 6))][0]
-                        jobs += [(second, code, preset, guess), (middle, code, preset, guess)]
+                        jobs.append((run, code, preset, bench.points[(search, code, round(preset, 6))][0]))
                     else:
-                        guess = bench.points[(second, code, round(preset, 6))][0]
-                        jobs += [(second, code, VCTRL_LOW, guess), (second, code, VCTRL_HIGH, guess)]
-        # one run a point, so that no two runs write the same deck
-        jobs = list({job[:3]: job for job in jobs}.values())
-        with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
+                        guess = bench.points[(run, code, round(preset, 6))][0]
+                        jobs += [(run, code, VCTRL_LOW, guess), (run, code, VCTRL_HIGH, guess)]
+        # one run a point, so that no two runs write the same deck. Every guess comes from an earlier stage, so
+        # the decks do not depend on which run ends first, and another bench's analysis reads them back.
+        jobs = list({(run, code, round(vctrl, 6)): (run, code, vctrl, guess)
+                     for run, code, vctrl, guess in jobs}.values())
+        with ThreadPoolExecutor(at_once) as pool:
             list(pool.map(lambda job: bench.frequency(*job), jobs))
 
-    figures = {}
     cases = {}
-    for direction, (first, second, middle) in DIRECTIONS.items():
-        preset, chosen = results[first]
+    for search, run in pairs():
+        preset, chosen = searched[search]
         for n, codes in chosen.items():
-            target = n * FREF
-            name = f"{direction}_{n * 100}"
-            margins = {}
-            for code in codes:
-                ends = [bench.points[(second, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH)]
-                margins[code] = margin(target, ends)
-            code, cases[name] = worst(margins)
-            total, temperature, supply = drift(*(bench.points[(c, code, round(preset, 6))][0] for c in (first, middle, second)))
-            low, high = (bench.points[(second, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH))
-            figures[f"margin_{name}_pct"] = cases[name]
-            figures[f"band_{name}"] = code
-            figures[f"bands_possible_{name}"] = len(codes)
-            figures[f"low_{name}_mhz"] = low / 1e6
-            figures[f"high_{name}_mhz"] = high / 1e6
-            figures[f"drift_{name}_pct"] = total
-            figures[f"drift_{name}_temperature_pct"] = temperature
-            figures[f"drift_{name}_supply_pct"] = supply
-    figures["s1_margin_pct"] = worst(cases)[1]
-    for condition, (preset, current) in bench.bias.items():
+            margins = {code: margin(n * FREF, [bench.points[(run, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH)])
+                       for code in codes}
+            code, least = worst(margins)
+            low, high = (bench.points[(run, code, v)][0] for v in (VCTRL_LOW, VCTRL_HIGH))
+            first, second = (bench.points[(c, code, round(preset, 6))][0] for c in (search, run))
+            cases[(search, run, n)] = Case(search, run, n, code, least, low, high, (second / first - 1) * 100)
+    return Analysis(bench, searched, cases, len(memo.remembered) - before)
+
+
+def figures_of(analysis):
+    figures = group_margins({key: case.margin for key, case in analysis.cases.items()})
+    for (search, run, n), case in analysis.cases.items():
+        name = f"{search}_to_{run}_{n * 100}"
+        figures[f"margin_{name}_pct"] = case.margin
+        figures[f"band_{name}"] = case.band
+        figures[f"low_{name}_mhz"] = case.low / 1e6
+        figures[f"high_{name}_mhz"] = case.high / 1e6
+        figures[f"drift_{name}_pct"] = case.drift
+        # the diagonals split into a part at the search's supply and a part at the run's temperature
+        if group(search, run) in ("s1", "other_diagonal"):
+            preset = analysis.searched[search][0]
+            split = drift(*(analysis.frequency(condition, case.band, preset)
+                            for condition in (search, middle(search, run), run)))
+            figures[f"drift_{name}_temperature_pct"] = split[1]
+            figures[f"drift_{name}_supply_pct"] = split[2]
+    for search, (_, chosen) in analysis.searched.items():
+        for n, codes in chosen.items():
+            figures[f"bands_possible_{search}_{n * 100}"] = len(codes)
+
+    case = analysis.worst
+    figures["worst_n"] = case.n
+    figures["worst_band"] = case.band
+    figures["worst_search_temp_c"], figures["worst_search_vdd_v"] = CONDITIONS[case.search]
+    figures["worst_run_temp_c"], figures["worst_run_vdd_v"] = CONDITIONS[case.run]
+    for condition, (preset, current) in analysis.bench.bias.items():
         figures[f"vpreset_{condition}_v"] = preset
         figures[f"ibias_ring_{condition}_ua"] = current * 1e6
+    figures["runs"] = analysis.bench.runs
+    figures["runs_read_back"] = analysis.read_back
+    figures["cpu_s"] = analysis.bench.cpu
+    return figures
 
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    for line in bench.log:
+
+def main():
+    analysis = analyse(ring.environment())
+    for line in analysis.bench.log:
         print(line, file=sys.stderr)
-    for direction, (first, _, _) in DIRECTIONS.items():
-        for n, codes in results[first][1].items():
-            print(f"{direction} N = {n}: search at {first} can end on bands {codes}", file=sys.stderr)
-    ring.report(figures)
+    for search, (_, chosen) in analysis.searched.items():
+        for n, codes in chosen.items():
+            print(f"N = {n}: the search at {search} can end on bands {codes}", file=sys.stderr)
+    case = analysis.worst
+    print(f"least margin: band {case.band} at N = {case.n}, searched at {case.search} and held at {case.run}, "
+          f"{case.low / 1e6:.1f} to {case.high / 1e6:.1f} MHz", file=sys.stderr)
+    ring.report(figures_of(analysis))
 
 
 if __name__ == "__main__":

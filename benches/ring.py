@@ -3,7 +3,6 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from ammolite import measure  # noqa: E402
+from ammolite import measure, memo  # noqa: E402
 
 TARGETS = (800e6, 1000e6)
 VCTRL_PRESET, VCTRL_LOW, VCTRL_HIGH = 0.9, 0.5, 1.3
@@ -234,28 +233,22 @@ def run(env, name, control, cnode=0.0, solver="klu", loads=(), **options):
     return simulate(env, name, circuit(env, cnode, solver, loads, **options), control)
 
 
-def simulate(env, name, circuit_lines, control):
-    """Write the deck, run ngspice once and fail on any error; the output and the run's CPU seconds."""
+def simulate(env, name, circuit_lines, control, remember=False):
+    """Write the deck, run ngspice once and fail on any error; the output and the run's CPU seconds. With
+    remember, a run of the same deck that another bench of this signoff run made is read back instead
+    (ammolite/memo.py), and the seconds are zero."""
     deck = env["folder"] / f"{name}.sp"
     log = env["folder"] / f"{name}.log"
     text = circuit_lines + ["", ".control", "set num_threads=1", "setplot const"] + control + [".endc", ".end", ""]
     deck.write_text("\n".join(text))
     # the run's own CPU from wait4, because runs in other threads end in the meantime
-    errors = env["folder"] / f"{name}.stderr"
-    with open(log, "w") as output, open(errors, "w") as error_output:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=output, stderr=error_output,
-                                   cwd=env["folder"])
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    seconds = usage.ru_utime + usage.ru_stime
-    print(f"{name}: {seconds:.1f} s of CPU", file=sys.stderr)
-    output = log.read_text()
-    log.write_text(output + errors.read_text())
-    errors.unlink()
-    if process.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small",
-                                            log.read_text()):
+    result = memo.simulate(deck.name, env["folder"]) if remember else memo.execute(deck.name, env["folder"])
+    print(f"{name}: " + ("read back" if result.hit else f"{result.seconds:.1f} s of CPU"), file=sys.stderr)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b(?!: measure)|simulation\(s\) aborted|timestep too small",
+                                            result.stdout + result.stderr):
         raise BenchError(f"ngspice failed in {deck}; see {log}")
-    return output, seconds
+    return result.stdout, result.seconds
 
 
 def best_code(target, lo, flo, hi, fhi, top=CODES, visited=None):

@@ -122,3 +122,47 @@ def test_parse_reads_one_line():
 def test_parse_of_garbled_output_fails(text):
     with pytest.raises(BenchError):
         drift.parse(text, "drift_point", 2)
+
+
+def test_every_condition_is_held_at_the_three_others():
+    found = drift.pairs()
+    assert len(found) == 12 == len(set(found))
+    assert all(search != run for search, run in found)
+    assert {search for search, _ in found} == set(drift.CONDITIONS)
+
+
+def test_pairs_fall_into_groups_of_two_and_four():
+    groups = {}
+    for search, run in drift.pairs():
+        groups.setdefault(drift.group(search, run), set()).add((search, run))
+    assert groups["s1"] == {("cold_high", "hot_low"), ("hot_low", "cold_high")}
+    assert groups["other_diagonal"] == {("cold_low", "hot_high"), ("hot_high", "cold_low")}
+    assert groups["temperature"] == {("cold_low", "hot_low"), ("hot_low", "cold_low"), ("cold_high", "hot_high"),
+                                     ("hot_high", "cold_high")}
+    assert groups["supply"] == {("cold_low", "cold_high"), ("cold_high", "cold_low"), ("hot_low", "hot_high"),
+                                ("hot_high", "hot_low")}
+
+
+def test_middle_takes_the_run_temperature_at_the_search_supply():
+    assert drift.middle("cold_high", "hot_low") == "hot_high"
+    assert drift.middle("hot_low", "cold_high") == "cold_low"
+    assert drift.middle("cold_low", "hot_high") == "hot_low"
+    assert drift.middle("hot_high", "cold_low") == "cold_high"
+
+
+def test_group_margins_take_the_least_of_each_group_and_of_all():
+    margins = {(search, run, n): 1.0 for search, run in drift.pairs() for n in (8, 10)}
+    margins[("cold_high", "hot_low", 10)] = 0.5
+    margins[("hot_low", "cold_high", 8)] = 0.25
+    margins[("cold_low", "hot_low", 8)] = -2.0
+    margins[("hot_high", "hot_low", 10)] = -1.0
+    margins[("hot_high", "cold_low", 10)] = -3.0
+    figures = drift.group_margins(margins)
+    assert figures == {"s1_margin_pct": 0.25, "temperature_margin_pct": -2.0, "supply_margin_pct": -1.0,
+                       "other_diagonal_margin_pct": -3.0, "hold_margin_pct": -3.0}
+
+
+def test_group_margins_without_a_pair_of_a_group_fail():
+    margins = {(search, run, 10): 1.0 for search, run in drift.pairs() if drift.group(search, run) != "supply"}
+    with pytest.raises(BenchError):
+        drift.group_margins(margins)
