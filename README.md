@@ -104,7 +104,11 @@ margin, bandwidth, fine range, drift and band rows with them.
 
 The corner bench closes the whole transistor loop at each corner, in five mismatch samples at typical, at
 N = 8 at typical, and at typical with the band searched at -40 C and 1.89 V and held while the loop runs at
-125 C and 1.71 V (the warm case, rows lock_warm_typical and spur_warm_typical). The pumprange bench reads the
+125 C and 1.71 V (the warm case, rows lock_warm_typical and spur_warm_typical). At typical it also holds the band
+of least margin that the drift bench's analysis finds, at that case's N and run condition (the drift case, rows
+lock_drift_typical and spur_drift_typical). Where the loop cannot balance there, one locked run of 22 reference
+cycles gives the counts and the spur of its last 20. The analysis reads back the drift bench's runs of the same
+signoff run (`ammolite/memo.py`). The pumprange bench reads the
 pump's offset with refd and fb aligned at every 0.1 V of the fine range, at each corner and with its devices
 at 125 C and 1.71 V (row pump_balance_range, doc/blocks/pfdcp.md). Each run finds its own balance point by short closed-loop runs at 10 ps time points started in
 lock (the net pump charge read from the filter), and the run that meets the tolerance gives the figures of its
@@ -164,7 +168,8 @@ about 60 to 400 MHz/V. The bias block adds a current that falls with temperature
 multiplier's, so that a held band's free-running frequency holds from -40 C at 1.89 V to 125 C at 1.71 V, and back,
 at tt and ff process, and only there. At ss process, with the supply or the temperature held while the other
 moves, and between -40 C at 1.71 V and 125 C at 1.89 V, N·fref leaves the held band's fine range and the loop can
-lose lock (the drift bench's rows, listed in `signoff/pending`). Every bank
+lose lock (the drift bench's rows, listed in `signoff/pending`). The drift bench searches the band at each
+of -40 and 125 C with 1.71 and 1.89 V and holds it at each of the three other conditions, at both N. Every bank
 bit is built from identical 2 um x 4.2 um unit cells with their own switch and keeper at the plate, and bits 1 and
 0 from the kit's smallest MIM, so the ring bench, which sweeps every code at every corner, reads every adjacent
 pair monotonic and overlapping by at least 6.2 % (ring_code_overlap), and every step at least 0.73 % in all eight

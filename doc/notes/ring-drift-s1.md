@@ -1,16 +1,24 @@
 # Ring: the searched band does not hold over temperature and supply (review case S1)
 
 The band is searched once, at the preset vctrl, and the tracking loop must then hold N·fref inside that
-band's fine range (vctrl 0.5 to 1.3 V) for as long as the part runs. The drift bench (bench drift, row
-ring_drift_s1) feeds the ring from the bias block, loads its taps with div2, pre32 and outbuf with its 0.5
-pF spine as the ring bench does, and works at the corner's process, resistors and capacitors with its own temperatures and supplies. At the
-first condition it finds every band on which the logic's search can end: the sequencer's search is replayed
-window by window from code 32 on the measured counts (frequency × 512 / (32 · 100 MHz)), each window reading
-the floor or the ceiling of its count, at the preset vctrl that the bias block gives (vpreset, 0.945 V at
--40 C and 1.89 V, 0.854 V at 125 C and 1.71 V), not the ring bench's 0.9 V. At the second condition it
-measures each such band at vctrl 0.5 and 1.3 V, and the margin is the distance of N·fref inside that range
-in % of N·fref (negative outside), the worse band counting. The drift is the band's frequency change at the
-search's vctrl, split into a temperature part (second temperature, first supply) and a supply part.
+band's fine range (vctrl 0.5 to 1.3 V) for as long as the part runs. The drift bench (bench drift) feeds the
+ring from the bias block, loads its taps with div2, pre32 and outbuf with its 0.5 pF spine as the ring bench
+does, and works at the corner's process, resistors and capacitors with its own temperatures and supplies. It
+searches at each of the four conditions, -40 and 125 C with 1.71 and 1.89 V. There it finds every band on which
+the logic's search can end: the sequencer's search is replayed window by window from code 32 on the measured
+counts (frequency × 512 / (32 · 100 MHz)), each window reading the floor or the ceiling of its count, at the
+preset vctrl that the bias block gives (vpreset, 0.945 V at -40 C and 1.89 V, 0.854 V at 125 C and 1.71 V),
+not the ring bench's 0.9 V. Each such band is then held at each of the three other conditions and measured
+there at the search's vctrl and at 0.5 and 1.3 V. The margin is the distance of N·fref inside the range from
+0.5 to 1.3 V in % of N·fref (negative outside), the worse band counting. The drift is the band's frequency
+change at the search's vctrl, and on the two diagonals it is split into a temperature part (the run's
+temperature at the search's supply) and a supply part.
+
+Row ring_drift_s1 holds the worse of the two directions between -40 C at 1.89 V and 125 C at 1.71 V, both N.
+Rows ring_drift_temperature, ring_drift_supply and ring_drift_other_diagonal hold the four pairs at one
+supply, the four at one temperature, and the two directions between -40 C at 1.71 V and 125 C at 1.89 V.
+hold_margin_pct is the worst of all twelve pairs at both N, and the corner bench closes that case in the whole
+transistor loop at tt (rows lock_drift_typical and spur_drift_typical).
 
 ## What the bench gave
 
