@@ -91,9 +91,9 @@ for this table. S1 belongs to the ring's repair and its row is listed in ``signo
      - wrong status in the field
      - Budget temperature and supply drift in the fine range (a compensated ring bias or a wider range), and
        raise the alarm when vctrl leaves its range.
-     - The drift bench (benches/drift.py, row ring_drift_s1) replays the search at -40 C and 1.89 V and
-       reads the band's range at 125 C and 1.71 V, and the reverse, at both N. The row is open: the
-       constant-gm bias current rises by half from -40 to 125 C (doc/notes/ring-drift-s1.md).
+     - The drift bench (benches/drift.py) replays the search at each of -40 and 125 C with 1.71 and 1.89 V
+       and reads the band's range at the three other conditions, at both N (row ring_drift_s1 and three
+       more). The rows are open (doc/notes/ring-drift-s1.md).
    * - S2
      - A stopped ring or prescaler returns no count, so the reference domain never sees a bad window: alarm
        stays 0 and locked stays 1 with no output, and a ring that never starts leaves the search waiting.

@@ -15,13 +15,21 @@ doc/notes/loop-cpu-budget.md).
 ## Corner run
 
 The corner bench (`benches/corner.py`, bench corner) runs N = 10 at each corner and in each mismatch sample,
-and N = 8 and the warm case as well at tt_27c_1v80, each in its own process.
+and N = 8, the warm case and the drift case as well at tt_27c_1v80, each in its own process.
 
 The warm case is the mission-mode hazard of a band searched once and held. The corner's header is copied at
 -40 C with vdd = 1.89 V, and the bisection of step 1 finds the band nearest 1.0 GHz at vdd/2 there. That band
 is then held, without the search towards the target of step 2, while the loop runs through every later step at
 125 C with vdd = 1.71 V. Its figures carry `_warm` (cycles_per_ref_warm, spur_warm_dbc, vctrl_balance_warm_v),
 with searched_band_warm, and the project holds the count and the spur in rows of its own.
+
+The drift case takes the pair of least margin from the drift bench's analysis at tt process (benches/drift.py,
+its runs read back from the same signoff run): the band that the replayed search ends on at one of the four
+conditions, held at another, at that case's N. The loop then runs at the held condition with that band. Where
+the band cannot reach N·fref and the balance search fails, one locked run of 22 reference cycles, started at the
+end of the fine range nearer N·fref, gives the counts and the spur of its last 20. Its figures carry `_drift`
+(cycles_per_ref_drift, cycles_miss_drift, spur_drift_dbc, balanced_drift), and rows lock_drift_typical and
+spur_drift_typical hold the largest count error and the spur.
 
 1. The ring alone, with its bias block and real loads and the dividers held in reset, runs free in one ngspice
    session at a 16.7 ps step (20 ps at N = 8). A bisection over the band code at the preset vctrl (vdd/2)

@@ -269,3 +269,108 @@ needs. Copy 1a raised bias_power_mw to 0.140, 0.123 and 0.165 mW at tt, ss and f
 
 Nothing of attempt 1 is built in. The supply step has to come out of the ring itself, where about half of
 it sits in the line mirrors and half in the stages (above); the row is listed in signoff/pending.
+
+### All twelve pairs
+
+The drift bench's development runs of `signoff sim` on commit 0b4683b (2026-12-24) read, in % of N·fref:
+
+| row | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| ring_drift_s1 | +0.39 | -2.64 | +1.62 |
+| ring_drift_temperature | -4.42 | -5.79 | -4.98 |
+| ring_drift_supply | -7.97 | -9.71 | -4.91 |
+| ring_drift_other_diagonal | -9.21 | -12.05 | -6.00 |
+| worst case | N = 10, band 21, searched at 125 C and 1.89 V, held at -40 C and 1.71 V | N = 8, band 27, the same pair | N = 8, band 49, searched at -40 C and 1.71 V, held at 125 C and 1.89 V |
+| bench CPU | 830 s | 940 s | 1,226 s |
+
+The shares were sized so that warming makes up for the supply's fall on the one diagonal, so with the supply
+held the warming stays, and on the other diagonal the two add. In the corner bench's drift case at tt the
+loop's own ring reaches only 0.832 to 0.913 GHz in band 21, the loop does not balance, and a locked run of 22
+reference cycles from vctrl 1.3 V counts 9 output cycles in each of its last 20 (spur -23.1 dBc).
+
+To hold every pair, a held band must move by less than about 3.5 % anywhere in the four conditions, at every
+process: the search leaves 4.1 to 5.6 % of fine range on each side of the preset, less up to about 0.6 % of
+band step. So the ring's frequency in a held band needs both a supply step within about ±2 % at -40 C and at
+125 C and a temperature slope within about ±2 % at both supplies.
+
+### Attempt 2: longer and low-threshold line devices (copies of the ring's schematic, not built in)
+
+The ring's own supply was stepped apart from the bias block's, which stayed at 1.8 V, with the band held (10 at
+ss, 19 at tt, 37 at ff) and vctrl at 0.9 V. Each row is a scratch copy of cells/ring.spice with the other cells
+as committed (build/scratch, not committed, 2026-12-24). The step is the frequency change from 1.71 to 1.89 V.
+
+| copy of the ring's schematic | ss, -40 C / 125 C | tt | ff |
+|---|---|---|---|
+| as drawn | +14.2 / +7.7 % | +12.3 / +4.7 % | +9.6 / +2.6 % |
+| as drawn, lines held (vbn and vdd - vbp fixed at their 1.71 V values) | +8.2 / +3.2 % | +6.6 / -0.1 % | +3.8 / -2.5 % |
+| 2a: xdiode, xcopy, xdioden, xmirrorn and xdiodep at l = 1 um, w/l kept | +8.8 / +4.3 % | +8.0 / +2.5 % | +7.0 / +1.7 % |
+| 2b: 2a with xdiodep and the starving pfets of low threshold | +7.4 / +3.5 % | +6.7 / +1.8 % | +5.6 / +0.9 % |
+| 2c: 2b with xdioden, xmirrorn and the starving nfets of low threshold | +7.3 / +3.4 % | +6.6 / +1.8 % | +5.6 / +1.0 % |
+| 2c, lines held | +4.9 / +1.5 % | +4.0 / 0.0 % | +2.7 / -0.8 % |
+| 2b with the inverters half as wide | +10.4 / +9.7 % | +9.4 / +8.3 % | +8.2 / +7.3 % |
+| 2b with the inverters 1.5 times as wide | +6.3 / +0.8 % | +5.5 / -0.8 % | +4.4 / -1.6 % |
+| xdiode, xcopy and xmirrorn alone at l = 1 um | +14.7 / +8.4 % | +12.9 / +5.6 % | +10.8 / +3.7 % |
+| line current 0.8 times (xcopy) | +13.2 / +5.3 % | +11.2 / +1.9 % | +8.0 / -0.4 % |
+| starving devices 0.7 times as wide | +12.8 / +4.7 % | +10.7 / +1.7 % | +7.7 / -0.1 % |
+
+Long line devices halve the step, because the lines no longer follow the supply through the channel-length
+modulation of the short mirrors. The low-threshold pfet line lifts vbp at ss, -40 C and 1.71 V from 0.28 to
+0.64 V but takes off only 1.4 % more. With the lines held, the stages alone still step by 4.9 % at ss and 4.0 %
+at tt when cold, against 1.5 and 0.0 % when hot. The inverters' width turns the step between the two
+temperatures without making both small. A study of the stage (scratch copies, 2026-12-24) found the starving
+devices in triode for most of each edge: at tt and -40 C the pfet starving device has 1.42 V of gate drive but
+0.41 V across it. With ideal current sources in their place the step reads +1.1 % cold and -5.9 % hot at tt,
+and with 300 ohm resistors +15.0 and +10.3 %. Cascoded starving devices left no headroom at 1.71 V, and a stage with
+its current source beside the node ran at 442 MHz in band 19. So no copy of this kind was drawn.
+
+A ring supply regulated below the rails was read on the extraction (bias block at 1.71 V, ring on its own
+supply, band 10 at ss, vctrl 0.9 V): 683, 816, 868 and 982 MHz at 1.55, 1.65, 1.71 and 1.89 V at -40 C, and no
+oscillation inside the window at 1.45 V. Copy 2b moves by 21 % from 1.55 to 1.65 V at -40 C, so the lines and
+the tuning pair need more headroom before a regulator under a 1.71 V supply can feed the ring.
+
+### Attempt 3: a supply-following sink on the nfet line (copies, one of them drawn, not built in)
+
+An nfet with its gate at vdd takes a current that rises with the supply off the nfet line, so that the line
+current falls as the supply rises and cancels the stages' step. On copy 2b with xcopy 1.4 times as wide and a
+0.59/3.5 um sink, the schematic step read -0.8 / +1.6 % at ss, -1.4 / +0.2 % at tt and -1.8 / -0.7 % at ff
+(-40 C / 125 C). The long xdiode and xcopy put about ten times the gate area on the ibias_ring node, so the pole
+from vctrl to the lines fell from 30.5 and 21.4 MHz (vbn, vbp, tt, -40 C) to 10.1 and 9.1 MHz. With xdiode and
+xcopy at l = 0.6 um and the sink at l = 3.75 um, the pole reads 20.9 and 15.9 MHz. That copy was drawn
+(layout/ring.tcl with a low-threshold pfet type, the sink in the bias row, xdiodep in one finger because two
+fingers shorted vbp to vdd) and its extraction matches the schematic. On the extraction, with the bias block as
+committed on the same supply, band held and vctrl 0.9 V:
+
+| process | step at -40 C / 125 C | warming at 1.71 V / 1.89 V |
+|---|---|---|
+| ss | -1.2 / +1.6 % | +28.2 / +32.0 % |
+| tt | -1.8 / +0.6 % | +30.0 / +33.2 % |
+| ff | -2.3 / 0.0 % | +28.6 / +31.6 % |
+
+The supply step is gone, but warming now moves the band by about 30 %, against about 6 % for the committed
+ring at 1.8 V on the schematic. The sink's current falls with mobility when hot, so the line current rises, and
+the long, low-threshold line devices add about 10 % of their own. Copies of the schematic then moved that slope
+into the bias block's shares and mixed the gate sink with a sink fed by a resistor from vdd (whose current
+rises when hot), each with ring and bias block on one supply:
+
+| copy | step ss / tt / ff, -40 C / 125 C | warming ss / tt / ff, 1.71 V / 1.89 V |
+|---|---|---|
+| 80 kohm sink and a 0.59/7.5 um gate sink, xcopy 1.15 times, shares as built | +1.8/+2.4, +1.2/+1.6, +0.6/+1.3 % | +21.5/+22.3, +23.0/+23.5, +20.8/+21.7 % |
+| 65 kohm and 0.59/7.5 um, shares 0.5 and 8.6 um (core, falling) | +0.8/-2.8, +0.2/-3.9, -0.5/-4.5 % | +3.3/-0.5, +4.6/+0.2, +3.8/-0.3 % |
+| 100 kohm and 0.59/5 um, shares 0.45 and 8.7 um | -0.2/-2.6, -0.9/-3.9, -1.7/-4.7 % | +5.3/+2.7, +6.7/+3.4, +5.8/+2.6 % |
+| gate sink alone (0.59/3.75 um), shares 0.45 and 8.7 um | -1.2/-1.6, -2.2/-3.4, -3.2/-4.6 % | +12.1/+11.6, +13.3/+11.9, +12.1/+10.4 % |
+
+The best of them (65 kohm) moves a held band by up to 3.3, 4.6 and 4.7 % at ss, tt and ff over the four
+conditions. The bias block's own output rises by only 1.8 to 2.9 % from 1.71 to 1.89 V in the copy with shares
+of 0.45 and 8.7 um. What couples the two is the sink: a fixed sink takes
+a larger part of a line current that the shares make fall when hot, so it over-corrects the supply when hot.
+The sink also raised the DC gain from vctrl to the lines by 25 to 55 %, which the tail would have to give back
+to hold ring_fine_gain at ff. Nothing of attempt 3 is built in.
+
+### Where the mend stands
+
+The supply step can be cancelled in the ring, and the temperature slope in the shares, but not yet both at
+every process. The next step is a sink that scales with the line current, for example a copy of the nfet line
+current whose share rises with the supply, so that flattening the temperature slope does not move the
+supply's cancellation. Then the tail for the fine gain, the bank re-centred (at tt, -40 C and 1.71 V the copies
+run from 9 % slower to 4 % faster in a band than the committed ring), and the injection replica's starving pfets of the same threshold as the
+ring's.
