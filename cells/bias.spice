@@ -33,11 +33,10 @@ xr_ctat ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=360 $ long, for a
 xmp_ctat ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold for the follower's headroom at ss_m40c_1v71
 
 * ring current, a share of each
-* the shares make the ring run faster when hot by about as much as it slows from 1.89 to 1.71 v, so a held
-* band stays put from -40 c at 1.89 v to 125 c at 1.71 v at tt and ff process. with the supply held, or from
-* -40 c at 1.71 v to 125 c at 1.89 v, it leaves the fine range at every process.
-xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.23 l=4 ad=0.357 as=0.357 pd=3.04 ps=3.04
-xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.15 l=4 ad=2.074 as=2.074 pd=15.3 ps=15.3
+* the falling share carries most of the ring current, so that the current falls by as much as the ring
+* speeds up when hot, with the tuning tail's rise over temperature taken into account
+xmp_share_core sum gate_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp_share_ctat sum ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10.6 l=4 ad=3.074 as=3.074 pd=22.38 ps=22.38
 xmn_sum sum sum vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * outputs

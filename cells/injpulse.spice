@@ -2,7 +2,7 @@
 * stays a quarter. its starving devices are 3/8 of the ring's, the pfet in half fingers, so two replica
 * delays and the pulse's gates make about 0.3 of the period at every corner
 .subckt injpulse_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=39.375 l=0.35 nf=9 ad=6.3438 as=6.3438 pd=46.65 ps=46.65 $ 9 of 24 half fingers
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=39.375 l=0.35 nf=9 ad=6.3438 as=6.3438 pd=46.65 ps=46.65 $ 9 of 24 half fingers
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 of 8
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 2 of 8
 xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=15.75 l=0.35 nf=3 ad=3.045 as=3.045 pd=22.16 ps=22.16 $ 3 of 8
@@ -208,7 +208,7 @@ cw_inj_b inj_b vss 1f $ wire estimate
 * the pulse rises by charge from the source node and then settles where the level diode takes the
 * source current. that current is a copy of the ring's starving current, so the level falls where
 * the switch is strong and rises where it is weak.
-xsource source bias_d vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=0.35 nf=4 ad=4.06 as=5.075 pd=37.32 ps=46.65 $ a third of the ring stage's starving pfet, same fingers and length, on the same bias
+xsource source bias_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=35 l=0.35 nf=4 ad=4.06 as=5.075 pd=37.32 ps=46.65 $ a third of the ring stage's starving pfet, same fingers and length, on the same bias
 xdriver_p inj inj_b source vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ passes the source current with little drop
 xdriver_n inj inj_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sharp end of the pulse
 xlevel inj inj vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ narrow fingers for a level that follows the corner

@@ -1,8 +1,8 @@
 .subckt ring_stage in out vdd vss vbp vbn
-xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8 w=105 l=0.35 nf=12 ad=15.23 as=17.76 pd=108.5 ps=126.6 $ 36x its diode, short so that the gate load keeps the line above 15 MHz
+xstarvep top vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=105 l=0.35 nf=12 ad=15.23 as=17.76 pd=108.5 ps=126.6 $ low threshold like its diode, short so that the gate load keeps the line above 15 MHz
 xp out in top vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice the old inverter, less gate load on the node than three times
 xn out in bottom vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ twice the old inverter
-xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ 36x its diode, sets the falling edge
+xstarven bottom vbn vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.35 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 $ sets the falling edge
 .ends
 
 * Every unit is a 2 um x 4.2 um MIM from the node to its own plate, with its own switch and keeper
@@ -71,13 +71,21 @@ xp3 out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 * starving bias
 * vbp and vbn are held by the starving devices' own gates, about 1 pf and 0.4 pf. the tuning current
 * passes through both lines, and a decoupling capacitor there put a pole of about 3 mhz into the path
-* from vctrl to the frequency, close to the loop's crossover. the lines run at three times the diode
+* from vctrl to the frequency, close to the loop's crossover. the lines run at several times the diode
 * current at ibias_ring, so that they settle fast without more current from the bias block.
-xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=0.98 l=0.35 ad=0.2842 as=0.2842 pd=2.54 ps=2.54 $ ring current less the preset side's tuning current, about 24 uA at the preset
-xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 3x into the nfet line
-xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.35 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ 36x in each starving nfet
-xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.18 l=0.35 ad=0.3422 as=0.3422 pd=2.94 ps=2.94 $ 1:1, so both edges carry the same current
-xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.8526 pd=6.46 ps=6.46 $ 36x in each starving pfet
+* the starving devices sit in triode for much of each edge, so a stage runs faster as its supply rises.
+* two sinks take a current that rises with the supply off the nfet line: xsupply cancels more when cold
+* and xsupplycopy more when hot, which matches the stages' larger step when cold. the long line devices
+* keep the lines from following the supply through their own channel-length modulation.
+xdiode ibias_ring ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.6 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ ring current less the preset side's tuning current; at l = 1 um the line pole fell to about 10 mhz
+xcopy vbn ibias_ring vdd vdd sky130_fd_pr__pfet_01v8 w=7.55 l=0.6 nf=2 ad=1.095 as=2.19 pd=8.13 ps=16.26 $ 4.5x, of which the supply sinks take about a third
+xdioden vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.37 l=1 ad=0.9773 as=0.9773 pd=7.32 ps=7.32
+xmirrorn vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.37 l=1 ad=0.9773 as=0.9773 pd=7.32 ps=7.32 $ 1:1, so both edges carry the same current
+xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.4 l=1 ad=2.436 as=2.436 pd=17.38 ps=17.38 $ low threshold, so that xmirrorn stays in saturation at ss, -40 c and 1.71 v
+xsupply vbn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.77 l=8.5 ad=0.2233 as=0.2233 pd=2.12 ps=2.12 $ long, so that its current follows (vdd - vt) squared, and falls when hot
+xsupplyres vdd supply_diode vss sky130_fd_pr__res_high_po w=0.35 l=127 $ about 124 kohm, (vdd - vgs)/r rises when hot
+xsupplydiode supply_diode supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsupplycopy vbn supply_diode vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tuning pair
 * the vctrl side's drain goes to vdd and the preset side's current is taken off the ring current, because
@@ -85,7 +93,7 @@ xdiodep vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.94 l=0.35 ad=0.8526 as=0.852
 * standing in series with the tail sinks, which keeps them in saturation at vctrl 0.5 and 1.3 v.
 xtune vdd vctrl source_tune vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low threshold and wide, so the tail sinks keep their headroom
 xpreset preset_drain vpreset source_preset vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=175 $ about 170 kohm, not finished steering at 0.5 or 1.3 V
+xdegen source_tune source_preset vss sky130_fd_pr__res_high_po w=0.35 l=248 $ about 240 kohm, not finished steering at 0.5 or 1.3 V, against the gain that the sinks add
 xpresetdiode preset_drain preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for the preset side's drain headroom at ss_m40c_1v71
 xpresetcopy ibias_ring preset_drain vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the preset side's current off xdiode
 

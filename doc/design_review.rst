@@ -373,10 +373,9 @@ then.
      - Low-threshold follower loads.
      - The pumprange bench; the corner bench's warm case.
    * - X11
-     - After the search, temperature or supply moves the held band out of the fine range. One diagonal pair
-       alone holds.
+     - Temperature or supply moved the held band out of the fine range. One diagonal pair alone held.
      - lock lost
-     - Not built yet.
+     - Supply sinks on the nfet line. The falling share carries the ring current.
      - Drift bench: twelve pairs. Corner bench: worst tt case.
 
 Review of the plan's changes for the drawn ring

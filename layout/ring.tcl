@@ -7,11 +7,14 @@ set sizes {
     invn          {32 0.15 8}
     starvep       {105 0.35 12}
     starven       {42 0.35 8}
-    diode         {0.98 0.35 1}
-    copy          {2.94 0.35 1}
-    dioden        {1.18 0.35 1}
-    mirrorn       {1.18 0.35 1}
-    diodep        {2.94 0.35 1}
+    diode         {1.68 0.6 1}
+    copy          {7.55 0.6 2}
+    dioden        {3.37 1 1}
+    mirrorn       {3.37 1 1}
+    diodep        {8.4 1 1}
+    supply        {0.77 8.5 1}
+    supplydiode   {2 1 1}
+    supplycopy    {2 1 1}
     tune          {16 0.5 2}
     preset        {16 0.5 2}
     presetdiode   {8 1 1}
@@ -21,7 +24,8 @@ set sizes {
     tailreference {32 1 4}
     sinktune      {16 1 2}
     sinkpreset    {16 1 2}
-    degen         {0.35 175 8}
+    degen         {0.35 248 8}
+    supplyres     {0.35 127 4}
 }
 
 snap internal
@@ -109,12 +113,12 @@ proc place {name gencell params x y {edge b}} {
 # a MOSFET with its gate contacts on the side of the gate channel: top of an nfet, bottom of a pfet,
 # unless a side is given
 proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
-    if {$type eq "pfet"} { set c {topc 0 botc 1}; set tap nsubdiffcont } else { set c {topc 1 botc 0}; set tap psubdiffcont }
+    if {$type in {pfet plvt}} { set c {topc 0 botc 1}; set tap nsubdiffcont } else { set c {topc 1 botc 0}; set tap psubdiffcont }
     if {$side eq "top"} { set c {topc 1 botc 0} } elseif {$side eq "bottom"} { set c {topc 0 botc 1} }
     # a gate contact over 3 um long would be wide metal beside the drains: local interconnect only,
     # with one contact to metal in its middle
     if {$l > 3} { lappend c viagate 0 }
-    set device [dict get {nfet nfet_01v8 pfet pfet_01v8 lvt nfet_01v8_lvt} $type]
+    set device [dict get {nfet nfet_01v8 pfet pfet_01v8 lvt nfet_01v8_lvt plvt pfet_01v8_lvt} $type]
     lassign [place $name sky130_fd_pr__$device [concat [list w $w l $l nf $nf] $c] $x $y $edge] ox oy layers
     set ::G($name) {}
     set ::SD($name) {}
@@ -375,7 +379,7 @@ proc stage {} {
     set y [channel gates {vbn g - in - vbp} [expr {[top $::devices(ring_stage)] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x [sized invp pfet $left $yp]
-    set x [sized starvep pfet $x $yp]
+    set x [sized starvep plvt $x $yp]
     channel psd {vdd} [expr {[top {xinvp xstarvep}] + 0.8}]
 
     # nfet row
@@ -609,24 +613,30 @@ proc drivers {} {
 # starving bias, tuning pair and its tail, the resistor beyond both rows of devices
 proc bias {} {
     begin ring_bias
-    set y [channel nsd {vss vbn vdd source_tune preset_drain source_preset tail_gate vbp} 0.8]
+    set y [channel nsd {vss vbn vdd source_tune preset_drain source_preset tail_gate vbp supply_diode} 0.8]
     set yn [expr {$y + 0.2}]
     set x 15.0
-    foreach key {dioden mirrorn} { set x [sized $key nfet $x $yn] }
+    foreach key {dioden mirrorn supply supplydiode supplycopy} { set x [sized $key nfet $x $yn] }
     foreach key {tune preset} { set x [sized $key lvt [expr {$x + 0.5}] $yn] }
     foreach key {tailreference sinktune sinkpreset} { set x [sized $key nfet [expr {$x + 0.5}] $yn] }
     set nfets $::devices(ring_bias)
-    set y [channel gates {vbn vctrl vpreset tail_gate preset_drain ibias_ring vbp ibias_tune} [expr {[top $nfets] + 0.8}]]
+    set y [channel gates {vbn vctrl vpreset tail_gate preset_drain ibias_ring vbp ibias_tune vdd supply_diode} [expr {[top $nfets] + 0.8}]]
     set yp [expr {$y + 0.2}]
     set x 15.0
-    foreach key {diode copy diodep presetdiode presetcopy taildiode tailcopy} { set x [sized $key pfet $x $yp] }
+    foreach key {diode copy} { set x [sized $key pfet $x $yp] }
+    set x [sized diodep plvt $x $yp]
+    foreach key {presetdiode presetcopy taildiode tailcopy} { set x [sized $key pfet $x $yp] }
     set pfets [lrange $::devices(ring_bias) [llength $nfets] end]
     channel psd {vdd ibias_ring vbn vbp preset_drain ibias_tune tail_gate} [expr {[top $pfets] + 0.8}]
     set x [expr {max($x, $::right(xsinkpreset)) + 0.5}]
-    resistor degen $x $yn
+    set x [resistor degen $x $yn]
+    resistor supplyres [expr {$x + 1.0}] $yn
 
     hookup xdioden vbn nsd vbn vss vss
     hookup xmirrorn vbn nsd vbp vss vss
+    hookup xsupply vdd nsd vbn vss vss
+    hookup xsupplydiode supply_diode nsd supply_diode vss vss
+    hookup xsupplycopy supply_diode nsd vbn vss vss
     hookup xtune vctrl nsd source_tune vdd vss
     hookup xpreset vpreset nsd source_preset preset_drain vss
     hookup xtailreference tail_gate nsd tail_gate vss vss
@@ -642,8 +652,11 @@ proc bias {} {
     drain xdegen 0 source_tune [y nsd source_tune]
     drain xdegen 1 source_preset [y nsd source_preset]
     body xdegen vss [y nsd vss]
+    drain xsupplyres 0 vdd [y nsd vdd]
+    drain xsupplyres 1 supply_diode [y nsd supply_diode]
+    body xsupplyres vss [y nsd vss]
     set x [ports {vss vdd vctrl vpreset ibias_ring ibias_tune vbn vbp}]
-    foreach net {source_tune source_preset preset_drain tail_gate} {
+    foreach net {source_tune source_preset preset_drain tail_gate supply_diode} {
         riser $net $x
         set x [expr {$x + 0.8}]
     }

@@ -158,22 +158,21 @@ puts out of reach of its 2.8 mW budget. No release run was made on the rebuilt r
 
 The ring was rebuilt after the review of the first drawn ring in the loop, and the rebuilt control was reviewed
 before it was built (doc/design_review.rst). Each of its three stages is starved on both edges: a pfet starving
-device (105/0.35 um) and an nfet starving device (42/0.35 um), each 36 times its line diode, around an inverter
-twice as wide as the previous ring's, so that the stage delay follows the line current (d ln f / d ln I 0.67 to
-0.91 over the corners, against 0.28 and 0.50 at ss and tt on the previous ring). The fine tuning is a degenerated
-pair of low-threshold nfets, vctrl against vpreset, with 170 kohm between their sources and a tail of one unit of
-the bias block's core current, and the preset side's current is taken off the ring current. Every 0.1 V step
-over 0.5 to 1.3 V reads 84 to 147 MHz/V in both target bands at the three corners, inside the loop's window of
-about 60 to 400 MHz/V. The bias block adds a current that falls with temperature to a share of its beta
-multiplier's, so that a held band's free-running frequency holds from -40 C at 1.89 V to 125 C at 1.71 V, and back,
-at tt and ff process, and only there. At ss process, with the supply or the temperature held while the other
-moves, and between -40 C at 1.71 V and 125 C at 1.89 V, N·fref leaves the held band's fine range and the loop can
-lose lock (the drift bench's rows, listed in `signoff/pending`). The drift bench searches the band at each
-of -40 and 125 C with 1.71 and 1.89 V and holds it at each of the three other conditions, at both N. Every bank
+device (105/0.35 um, low threshold) and an nfet starving device (42/0.35 um), each on a long line diode, around
+an inverter twice as wide as the previous ring's, so that the stage delay follows the line current (d ln f / d ln I
+0.96 to 1.21 over the corners in the development runs of the ring bench on this design, against 0.28 and 0.50 at ss
+and tt on the previous ring). The fine tuning is a degenerated pair of low-threshold nfets, vctrl against vpreset,
+with 240 kohm between their sources and a tail of one unit of the bias block's core current, and the preset side's
+current is taken off the ring current. Every 0.1 V step over 0.5 to 1.3 V reads 105 to 146 MHz/V in both target
+bands at the three corners in those runs, inside the loop's window of about 60 to 400 MHz/V. Two sinks on the nfet line take a current that rises with the supply,
+which cancels the stages' own supply step, and the bias block's current that falls with temperature carries most
+of the ring current, so that the ring's speed-up when hot is cancelled too. The drift bench searches the band at
+each of -40 and 125 C with 1.71 and 1.89 V and holds it at each of the three other conditions, at both N, and every
+pair keeps N·fref inside the held band's fine range at every corner (doc/blocks/ring.md). Every bank
 bit is built from identical 2 um x 4.2 um unit cells with their own switch and keeper at the plate, and bits 1 and
 0 from the kit's smallest MIM, so the ring bench, which sweeps every code at every corner, reads every adjacent
 pair monotonic and overlapping by at least 6.2 % (ring_code_overlap), and every step at least 0.73 % in all eight
-mismatch samples. The layout is clustered (239 um x 96 um, doc/blocks/ring-layout.md): the banks sit under their
+mismatch samples. The layout is clustered (262.5 um x 102.7 um, doc/blocks/ring-layout.md): the banks sit under their
 stages with no dead riser, and each ring node carries 92 to 102 fF of wiring.
 
 | ring bench on the extraction | previous ring (CI run of 3f7294f) | rebuilt ring (CI run of e9f4b91) |
@@ -196,7 +195,7 @@ its tuning nfets carried almost no current below their threshold (doc/notes/ring
 
 Still open on the rebuilt ring: 1.0 GHz with 0.3 C0 more at ss_125c_1v71, because the ring runs 1.48 times faster
 at ff_m40c_1v89 than at ss_125c_1v71 in the same code and the band of 800 MHz at ff must stay inside the bank
-(doc/notes/ring-extraction-margin-ss.md); the ring's power, 4.15 mW against its 3.0 mW budget, because both edges
+(doc/notes/ring-extraction-margin-ss.md); the ring's power, 4.38 mW against its 3.0 mW budget in the development run of the ring bench on this design, because both edges
 now carry the starving current; and the jitter, which the starving lines' flicker noise sets.
 
 ## Sign-off

@@ -4,11 +4,11 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank, ring
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of commit 03f95a9, with bank units of 2 um x 4.0 um, by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS of the layout script that adds the supply sinks to the bias row (2026-12-24), by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
-With 4.0 um units the block measured 238.7 um x 95.7 um (22 831 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A bank is wider than its stage and tap, so the bank sets the pitch of the three columns. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
+The block measures 262.5 um x 102.7 um with the supply sinks, the long line devices and the longer degeneration resistor in the bias row. With 4.0 um units and the previous bias row it measured 238.7 um x 95.7 um (22 831 um², ring.area_um2). One row holds the band bit drivers, the starving bias and the three stages, each stage followed by its tap. Below it one channel of metal2 tracks carries every net between the cells, and below the channel each bank stands under its own stage. A bank is wider than its stage and tap, so the bank sets the pitch of the three columns. A cell's ports drop in metal3 from its bottom edge to the channel, and each bank's node rises in metal3 from its top edge to its ring track.
 
 The ring tracks lie at the top of the channel, next to the stages, with an empty track on each side. Node k joins stage k's output, tap k, bank k and the input of the next stage, so ring1 and ring2 span one column and ring3, which returns from the third stage to the first, spans all three. No node has a wire beyond its last connection, and ring3 carries about 9 fF more wiring than the other two (table below). The starving lines vbp and vbn run along the channel from the bias cell to the three stages. They have no decoupling capacitors, because the starving devices' own gates hold them.
 

@@ -8,23 +8,43 @@ Each stage (ring_stage) is an inverter between two starving devices. The inverte
 
 Both edges are starved, so the rising and the falling edge each carry a current set by a bias line, and the frequency follows the starving current at every corner. In the previous ring the pfet starving device could carry more than twice the nfet line's current. Its rising edge was not starved, and d ln f / d ln I spread from 0.30 at ss_125c_1v71 to 0.67 at ff_m40c_1v89 (design review, finding X3).
 
-The inverter devices keep the minimum length and are twice as wide as in the previous ring, so that the starving devices and not the inverter set the delay. A wider inverter loads every node with more gate and wiring capacitance. A first cut at three times the width carried 118 to 129 fF of wiring on each node (doc/notes/layout-first-cut-span.md). The starving devices are 0.35 um long rather than 0.5 um, which halves their gate area on the bias lines for the same width-to-length ratio. Note that they carry more flicker noise than at 0.5 um.
+The inverter devices keep the minimum length and are twice as wide as in the previous ring, so that the delay follows the line current. A wider inverter loads every node with more gate and wiring capacitance. A first cut at three times the width carried 118 to 129 fF of wiring on each node (doc/notes/layout-first-cut-span.md). The starving devices are 0.35 um long rather than 0.5 um, which halves their gate area on the bias lines for the same width-to-length ratio. Note that they carry more flicker noise than at 0.5 um.
 
 ## Starving bias
 
-The bias block sinks ibias_ring from the pfet diode xdiode (0.98/0.35 um). Its copy xcopy, three times the diode, feeds the nfet line diode xdioden (1.18/0.35 um) at vbn. A 1:1 nfet copy (xmirrorn) returns the same current into the pfet line diode xdiodep (2.94/0.35 um) at vbp. Each starving device is 36 times its line diode, and every line device is 0.35 um long, so both edges carry the same current (design review, finding Z4). xdiode carries the ring current less the preset side's tuning current, which is half the tail at the preset vctrl, and each line carries three times as much.
+The bias block sinks ibias_ring from the pfet diode xdiode (1.68/0.6 um). Its copy xcopy (7.55/0.6 um) feeds the nfet line at vbn, and the line diode xdioden (3.37/1 um) takes what the two supply sinks leave of it. A 1:1 nfet copy (xmirrorn, 3.37/1 um) returns the same current into the pfet line diode xdiodep (8.4/1 um) at vbp, so both edges carry the same current (design review, finding Z4). xdiodep and the starving pfets are of low threshold, so that xmirrorn stays in saturation at ss, -40 C and 1.71 V, where vbp sat at 0.28 V with standard pfets. The line devices are long, so that the lines do not follow the supply through their own channel-length modulation. xdiode carries the ring current less the preset side's tuning current, which is half the tail at the preset vctrl.
 
-The lines have no decoupling capacitors. The tuning current reaches the stages through both lines, so a capacitor there puts a pole into the path from vctrl to the frequency. With 5.3 pF on each line that pole lay near 2.7 MHz, while the tracking loop crosses over near 0.3 MHz and its model treats the tuning as static (doc/notes/ring-tuning-pole.md). The lines are held by the starving devices' own gates (about 1 pF on vbp and 0.4 pF on vbn). The line diodes run at three times the current of xdiode, and their transconductance settles the lines without more current from the bias block. In scratch transients of the schematic with a 0.1 V step of vctrl (build/scratch/pole.py, cells of commit 8378545), the pole read 16.9 MHz at tt_27c_1v80 and 13.2 MHz at ss_125c_1v71 in the 1.0 GHz band (doc/notes/ring-current-control.md).
+The lines have no decoupling capacitors. The tuning current reaches the stages through both lines, so a capacitor there puts a pole into the path from vctrl to the frequency. With 5.3 pF on each line that pole lay near 2.7 MHz, while the tracking loop crosses over near 0.3 MHz and its model treats the tuning as static (doc/notes/ring-tuning-pole.md). The lines are held by the starving devices' own gates (about 1 pF on vbp and 0.4 pF on vbn). The line diodes run at several times the current of xdiode, and their transconductance settles the lines without more current from the bias block. The long line devices load ibias_ring and both lines with more gate area. Scratch ac runs of the schematic from vctrl to the lines (band 0, vctrl 0.9 V, 2026-12-24) read the slower pole, on vbp, at 26.0 MHz at tt_27c_1v80 and 12.2 MHz at ss, -40 C and 1.71 V, against 25.1 and 18.1 MHz with the previous line devices.
 
 vbp and vbn are also ports. The injection pulse generator's replica takes them through its own filters (doc/blocks/injpulse.md).
 
+## Supply and temperature
+
+The starving devices are in triode for much of each edge, so a stage runs faster as its supply rises even with its lines held. On the schematic at ss that step was 8.2 % from 1.71 to 1.89 V at -40 C and 3.2 % at 125 C, and the committed ring of the previous bias moved by 14.2 and 7.7 % with its lines (doc/notes/ring-drift-s1.md). Two sinks on the nfet line take a current that rises with the supply, so that the line current falls as the supply rises:
+
+| device | size | current | when hot |
+|---|---|---|---|
+| xsupply | 0.77/8.5 um, gate at vdd | follows (vdd - vt) squared | falls with the mobility |
+| xsupplycopy | 2/1 um, 1:1 copy of xsupplydiode | (vdd - Vgs)/R through xsupplyres (res_high_po, 127 um, about 124 kohm) | rises as Vgs falls |
+
+Together they take about a third of xcopy's current. The stages' own step is larger when cold, so the gate-driven sink, which cancels more when cold, and the resistor-fed one, which cancels more when hot, are mixed to hold the step at both temperatures. The bias block's falling share then carries most of the ring current, so that the current falls by about as much as the ring speeds up when hot (doc/blocks/bias.md). The sinks take a fixed current off a line that the tuning current moves, which raises the gain from vctrl to the frequency, so the degeneration resistor is longer than before.
+
+The drift bench searches the band at each of -40 and 125 C with 1.71 and 1.89 V, as the logic's search does, and holds it at each of the three other conditions at both N. In the development runs of `signoff sim` on this design (2026-12-24) every pair keeps N·fref inside the held band's fine range at every corner, the least margin being at ss, where the band of 1.0 GHz searched at 125 C and 1.71 V is band 1:
+
+| row | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| ring_drift_s1 | +3.33 % | +0.16 % | +3.32 % |
+| ring_drift_temperature | +1.64 % | +1.70 % | +1.81 % |
+| ring_drift_supply | +1.64 % | +0.51 % | +1.14 % |
+| ring_drift_other_diagonal | +3.05 % | +1.70 % | +1.73 % |
+
 ## Fine tuning
 
-The low-threshold nfets xtune and xpreset (16/0.5 um each, two fingers) form a pair with vctrl on one gate and vpreset on the other. The res_high_po resistor xdegen (w = 0.35 um, l = 175 um, about 170 kohm) joins their sources, and each source has its own sink of half the tail (xsinktune and xsinkpreset, 16/1 um each). The tail comes from the bias block at ibias_tune (one core unit, about 5.3 uA at tt_27c_1v80) through the pfet diode xtaildiode and its 1:1 copy into the nfet reference xtailreference (32/1 um). The reference and the sinks run in weak inversion with a saturation voltage under 0.09 V. The resistor carries only the difference of the two sides' currents and lies in neither sink's path to vss, so both sinks stay in saturation at vctrl = 0.5 and 1.3 V (doc/notes/ring-tuning-tail.md, finding Z2). The pair is wide and of low threshold to lift both sources for the same reason.
+The low-threshold nfets xtune and xpreset (16/0.5 um each, two fingers) form a pair with vctrl on one gate and vpreset on the other. The res_high_po resistor xdegen (w = 0.35 um, l = 248 um, about 240 kohm) joins their sources, and each source has its own sink of half the tail (xsinktune and xsinkpreset, 16/1 um each). The tail comes from the bias block at ibias_tune (one core unit, about 5.3 uA at tt_27c_1v80) through the pfet diode xtaildiode and its 1:1 copy into the nfet reference xtailreference (32/1 um). The reference and the sinks run in weak inversion with a saturation voltage under 0.09 V. The resistor carries only the difference of the two sides' currents and lies in neither sink's path to vss, so both sinks stay in saturation at vctrl = 0.5 and 1.3 V (doc/notes/ring-tuning-tail.md, finding Z2). The pair is wide and of low threshold to lift both sources for the same reason.
 
 The vctrl side's drain goes to vdd. The preset side's current flows through the pfet diode xpresetdiode (8/1 um), whose 1:1 copy xpresetcopy feeds it into the diode node at ibias_ring, so it is taken off the ring current. A higher vctrl steers the tail towards the vctrl side, xdiode and both lines carry more current, and the ring runs faster. The pair cannot sink from the diode node itself, because that node sits near 0.4 V and leaves the vctrl side no drain-source voltage at the top of the range (doc/notes/ring-tuning-headroom.md, finding Z3).
 
-At vctrl = vpreset each side carries half the tail. vpreset is the bias block's half supply, the same node to which the charge pump presets vctrl, so the preset lies at the middle of the tuning range. With 170 kohm between the sources the pair does not finish steering over 0.5 to 1.3 V, which keeps the tuning curve nearly straight and the gain of every 0.1 V step close to its mean (finding Z1). The tail follows the beta multiplier's core current, whose share of the ring current is largest at ss_125c_1v71, where the ring follows its current least. The fine range therefore spreads less over the corners than with a tail at a fixed share of the ring current.
+At vctrl = vpreset each side carries half the tail. vpreset is the bias block's half supply, the same node to which the charge pump presets vctrl, so the preset lies at the middle of the tuning range. With 240 kohm between the sources the pair does not finish steering over 0.5 to 1.3 V, which keeps the tuning curve nearly straight and the gain of every 0.1 V step close to its mean (finding Z1). The tail follows the beta multiplier's core current, whose share of the ring current is largest at ss_125c_1v71, where the ring follows its current least. The fine range therefore spreads less over the corners than with a tail at a fixed share of the ring current.
 
 ## Band bank
 

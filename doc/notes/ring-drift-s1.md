@@ -366,11 +366,50 @@ a larger part of a line current that the shares make fall when hot, so it over-c
 The sink also raised the DC gain from vctrl to the lines by 25 to 55 %, which the tail would have to give back
 to hold ring_fine_gain at ff. Nothing of attempt 3 is built in.
 
-### Where the mend stands
+### Attempt 4: both sinks and the falling share (built in)
 
-The supply step can be cancelled in the ring, and the temperature slope in the shares, but not yet both at
-every process. The next step is a sink that scales with the line current, for example a copy of the nfet line
-current whose share rises with the supply, so that flattening the temperature slope does not move the
-supply's cancellation. Then the tail for the fine gain, the bank re-centred (at tt, -40 C and 1.71 V the copies
-run from 9 % slower to 4 % faster in a band than the committed ring), and the injection replica's starving pfets of the same threshold as the
-ring's.
+Attempt 3 showed that a fixed sink over-corrects the supply when hot once the shares lower the line current
+there. A sink fed by a resistor from vdd into an nfet diode and copied onto the nfet line rises when hot, the
+gate-driven sink falls, so the two together can cancel the stages' larger step when cold without the hot
+over-correction. Schematic copies with ring and bias block on one supply (band held, vctrl 0.9 V) then set the
+mix and the shares:
+
+| copy | step ss / tt / ff, -40 C / 125 C | warming ss / tt / ff, 1.71 V / 1.89 V |
+|---|---|---|
+| 85 kohm resistor sink, 0.59/8.5 um gate sink, shares 0.42/4 and 9.2 um | +2.9/-0.6, +2.1/-1.8, +1.3/-2.6 % | +2.3/-1.1, +3.5/-0.5, +2.5/-1.5 % |
+| the same with the kit's resistor (87.5 um) | +3.2/+0.2, +2.2/-1.4, +1.0/-2.7 % | +3.4/+0.5, +4.5/+0.8, +3.2/-0.6 % |
+| 95 um, core share 0.42/8 um, falling share 10.6 um | +3.7/+0.2, +2.4/-1.7, +0.9/-3.4 % | +0.4/-3.0, +1.7/-2.4, +0.6/-3.6 % |
+
+The last copy was drawn and run through the ring, drift and drawn benches (development runs of `signoff sim`,
+2026-12-24). The extraction ran the ff band of 800 MHz off the bank's slow end and read ring_fine_gain at 173 to
+185 MHz/V. A tail of 0.78 core units moved the gain by only 4 %, because the degeneration sets it, so the tail
+stayed at one unit, xcopy was cut from 8.12 to 7.4 um and xdegen lengthened from 175 to 240 um. At ss the drift bench then
+read ring_drift_s1 at -1.95 %, the band searched at 125 C and 1.71 V being band 0, because warming moved a held
+band by -2.6 % at 1.71 V and -4.75 % at 1.89 V there. The gate sink was widened to 0.67/8.5 um and the resistor
+lengthened to 110 um, and ss still read ring_drift_supply at -0.29 % (N = 8, band 20 searched at -40 C and
+1.89 V and held at 1.71 V). The built design widens the gate sink to 0.77/8.5 um and lengthens the resistor to
+127 um, with xcopy at 7.55 um and xdegen at 248 um for the fine gain at ff and for band_1000_extraction_margin
+at tt. Three runs of the drift bench in this work ended without figures while a second run wrote into the same
+folder, and were run again.
+
+The built design's development runs of `signoff sim` (2026-12-24), in % of N·fref:
+
+| row | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
+|---|---|---|---|
+| ring_drift_s1 | +3.33 | +0.16 | +3.32 |
+| ring_drift_temperature | +1.64 | +1.70 | +1.81 |
+| ring_drift_supply | +1.64 | +0.51 | +1.14 |
+| ring_drift_other_diagonal | +3.05 | +1.70 | +1.73 |
+| least margin | N = 10, band 16, searched at -40 C and 1.89 V, held at -40 C and 1.71 V | N = 10, band 1, searched at 125 C and 1.71 V, held at -40 C and 1.89 V | N = 8, band 57, searched at 125 C and 1.89 V, held at 125 C and 1.71 V |
+| bench CPU | 686 s | 963 s | 1,200 s |
+
+The ring bench on the same extraction read ring_fine_gain at 138.7, 131.5 and 146.1 MHz/V, ring_fine_range at
+10.9, 10.5 and 11.3 %, drawn_span at 25.9, 7.9 and 6.6 % (drawn bench), and injection_slope at 0.356, 0.331 and
+0.379 (prc bench), at tt, ss and ff.
+
+Nothing else of the ring moved: the three stages, the inverters, the starving devices' sizes, the banks and the
+injection switch are as before. The injection pulse generator's replica starving pfets and its pulse source
+are of low threshold like the ring's, since they sit on the same vbp. The mend costs power: the ring reads
+4.38, 3.36 and 5.50 mW at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (ring bench, against 4.15, 3.40 and 5.13 mW),
+and band_1000_extraction_margin at ss_125c_1v71 reads -16.9 % against -13.6 %, because the flattened temperature
+slope leaves the ring slower at 125 C in the same code.
