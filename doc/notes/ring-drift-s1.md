@@ -413,3 +413,12 @@ are of low threshold like the ring's, since they sit on the same vbp. The mend c
 4.38, 3.36 and 5.50 mW at tt_27c_1v80, ss_125c_1v71 and ff_m40c_1v89 (ring bench, against 4.15, 3.40 and 5.13 mW),
 and band_1000_extraction_margin at ss_125c_1v71 reads -16.9 % against -13.6 %, because the flattened temperature
 slope leaves the ring slower at 125 C in the same code.
+
+The CI run of commit ac2d02d (fresh clone, empty HOME, 2026-12-24) read the four drift rows as in the table
+above at every corner, and the corner bench's drift case at tt (band 16 at N = 10, searched at -40 C and
+1.89 V, held at -40 C and 1.71 V) balanced at vctrl 1.142 V with 10 output cycles in every read reference
+cycle and a spur of -39.5 dBc. The warm case and N = 8 at tt held as well (-42.4 and -42.0 dBc). That run
+ended SIGNOFF FAIL on two faults that the ring with its sinks brought into other benches and that are not
+mended yet: mismatch sample 4 of the corner bench stalled in its ring session's transient operating point,
+and the model bench's jitter estimate at tt stopped because the kicked ring's edges did not pair with the
+quiet copy's (signoff/pending, ammolite-corner-sample4-op and ammolite-model-jitter-pairing).
