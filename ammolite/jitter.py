@@ -334,7 +334,7 @@ def isf_run(corner, band, vctrl, period):
             quiet = corner.edges(time, vectors, f"quiet_{node}", rising)
             # the kicked copy lags a little at the end, so the run may stop between the two copies' last edges
             count = min(kicked.size, quiet.size)
-            if max(kicked.size, quiet.size) == count + 1 and max(kicked[-1], quiet[-1]) > time[-1] - period:
+            if count and max(kicked.size, quiet.size) == count + 1 and max(kicked[-1], quiet[-1]) > time[-1] - period:
                 kicked, quiet = kicked[:count], quiet[:count]
             if kicked.size != quiet.size or np.any(np.abs(kicked - quiet) > 0.1 * period):
                 raise JitterError(f"the kicked ring's {node} edges do not pair with the quiet copy's")
