@@ -25,6 +25,8 @@ KICK_WIDTH = 20e-12
 KICK_SPACING = 5
 KICK_PHASES = 16
 KICK_SKIP = 1.25
+# an edge this many periods or less before a kick's centroid may fall within the kick's own pulse
+KICK_GUARD = 0.1
 TAIL_PERIODS = tuple(np.arange(0.5, 6.01, 0.25))
 LINEARITY_PHASES = (0.1, 0.35, 0.6, 0.85)
 LINEARITY_FACTOR = 2.0
@@ -90,14 +92,15 @@ def kick_pwl(kicks):
     return "pwl(" + " ".join(points) + ")"
 
 
-def settled_shifts(edges, differences, kick_times, period, skip=KICK_SKIP, tails=TAIL_PERIODS):
+def settled_shifts(edges, differences, kick_times, period, skip=KICK_SKIP, tails=TAIL_PERIODS, guard=KICK_GUARD):
     """Timing shift (seconds, positive late) at each kick from the kicked ring's edges less a quiet copy's.
 
     `edges` and `differences` hold one array a series (one node's crossings in one direction). After a kick the
     difference settles as a + b exp(-t / tau): the amplitude relaxes within a cycle and the bias lines, which the
     kick also moves, within a few. Every series shares a segment's final value a and the time constant tau, each
-    has its own b, and tau is the one of `tails` (in periods) that fits best. A kick's shift is the change of a
-    across it. Returns the shifts, tau and the residual rms.
+    has its own b, and tau is the one of `tails` (in periods) that fits best. A segment's edges run from `skip`
+    periods after its kick to `guard` periods before the next kick, whose pulse already moves an edge that it
+    overlaps. A kick's shift is the change of a across it. Returns the shifts, tau and the residual rms.
     """
     kick_times = finite("kick times", kick_times)
     if np.any(np.diff(kick_times) <= 0):
@@ -112,7 +115,7 @@ def settled_shifts(edges, differences, kick_times, period, skip=KICK_SKIP, tails
         series.append((times, values))
     segments = []
     for kick, start in enumerate(kick_times):
-        end = kick_times[kick + 1] if kick + 1 < len(kick_times) else math.inf
+        end = kick_times[kick + 1] - guard * period if kick + 1 < len(kick_times) else math.inf
         picked = []
         for times, values in series:
             inside = (times > start + skip * period) & (times < end)

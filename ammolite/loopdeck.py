@@ -178,7 +178,10 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
     lines += [
         f"vvdd vdd 0 {vdd}",
         f"ven en 0 {vdd}",
-        f"vlow low 0 0",
+        # pre32 runs from 1 ns, the start that its reset gives it in the IP: at the operating point the ring
+        # sits balanced, and a static clock leaves pre32's dynamic nodes to leakage
+        # (doc/notes/loop-prescaler-operating-point.md)
+        f"vpre_rst pre_rst 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
         f"vctrl vctrl 0 {vctrl:.6g}",
         f"xbias vdd 0 en ibias_cp ibias_ring ibias_tune vpreset {views.get('bias', 'bias')}",
         "vcp_load vdd ibias_cp 0.6",
@@ -193,7 +196,7 @@ def ring_circuit(title, header, netlist, views, vdd, band, vctrl):
         "* leaves its dynamic nodes to leakage, and at ff_m40c_1v89 the operating point then fails",
         f"xdiv2 vdd 0 out_div en div2_out {views.get('div2', 'div2')}",
         f"xdiv45 vdd 0 div2_out out_div en en fb {views.get('div45', 'div45')}",
-        f"xpre32 vdd 0 out_pre low pre_clk {views.get('pre32', 'pre32')}",
+        f"xpre32 vdd 0 out_pre pre_rst pre_clk {views.get('pre32', 'pre32')}",
         f"xoutbuf vdd 0 out_buf clk_out {views.get('outbuf', 'outbuf')}",
         "cspine clk_out 0 0.6p",
         "cfb fb 0 3f",

@@ -35,6 +35,23 @@ def test_settled_shifts_recover_known_kicks():
     assert residual < 1e-16
 
 
+def test_settled_shifts_leave_out_an_edge_inside_the_next_kick():
+    # an edge 5 ps before a kick's centroid lies within the kick's 20 ps pulse, which moves it already
+    kick_times = 10e-9 + np.arange(6) * 5 * PERIOD + 0.37e-9
+    shifts = 1e-12 * np.array([1.0, -2.0, 0.5, 3.0, -1.0, 2.0])
+    edges, differences = kicked_differences(shifts, kick_times)
+    for kick in range(1, len(kick_times)):
+        time = kick_times[kick] - 0.005 * PERIOD
+        settled = sum(shift * (1 - 0.9 * math.exp(-(time - start) / (2.0 * PERIOD)))
+                      for start, shift in zip(kick_times[:kick], shifts[:kick]))
+        index = np.searchsorted(edges[0], time)
+        edges[0] = np.insert(edges[0], index, time)
+        differences[0] = np.insert(differences[0], index, settled + 0.5 * shifts[kick])
+    found, _, residual = jitter.settled_shifts(edges, differences, kick_times, PERIOD)
+    assert found == pytest.approx(shifts, abs=1e-16)
+    assert residual < 1e-16
+
+
 def test_settled_shifts_keep_sign():
     kick_times = 10e-9 + np.arange(4) * 5 * PERIOD
     shifts = np.array([2e-12, -1e-12, 0.5e-12, -3e-12])
