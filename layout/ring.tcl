@@ -126,12 +126,13 @@ proc mos {name type w l x y {nf 1} {edge b} {side ""}} {
         set moved [lindex [shift [list $contact] $ox $oy] 0]
         if {[over $contact [dict get $layers polycont]]} { lappend ::G($name) $moved } else { lappend ::SD($name) $moved }
     }
+    # a gate of local interconnect alone: gate puts the contact to metal where its stub leaves
     if {$::G($name) eq ""} {
-        foreach contact [shift [dict get $layers polycont] $ox $oy] {
+        set ::GL($name) [shift [dict get $layers polycont] $ox $oy]
+        foreach contact $::GL($name) {
             lassign $contact x1 y1 x2 y2
             set xc [expr {($x1 + $x2) / 2}]
             set yc [expr {($y1 + $y2) / 2}]
-            via mcon $xc $yc
             lappend ::G($name) [list [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]]
         }
     }
@@ -217,8 +218,9 @@ proc stub {net y contact} {
 }
 
 # the generator alternates the gate contacts of short multi-finger devices between both ends of the
-# fingers: each row is joined in metal1 and the far row comes round over the right guard ring
-proc gate {name net y} {
+# fingers: each row is joined in metal1 and the far row comes round over the right guard ring; the
+# stub leaves from the row's middle contact, or from the one nearest x = at
+proc gate {name net y {at ""}} {
     lassign $::box($name) - low - high
     set middle [expr {($low + $high) / 2}]
     set rows [dict create]
@@ -226,7 +228,8 @@ proc gate {name net y} {
         lassign $pad - y1 - y2
         dict lappend rows [expr {($y1 + $y2) / 2 > $middle ? "upper" : "lower"}] $pad
     }
-    foreach row [dict keys $rows] {
+    # a gate of local interconnect alone is joined in it already
+    foreach row [expr {[info exists ::GL($name)] ? {} : [dict keys $rows]}] {
         set pads [dict get $rows $row]
         lassign [lindex $pads 0] x1 y1
         lassign [lindex $pads end] - - x2 y2
@@ -246,7 +249,30 @@ proc gate {name net y} {
     set near [expr {$y > $middle ? "upper" : "lower"}]
     if {![dict exists $rows $near]} { set near [lindex [dict keys $rows] 0] }
     set pads [dict get $rows $near]
-    stub $net $y [lindex $pads [expr {[llength $pads] / 2}]]
+    set pad [lindex $pads [expr {[llength $pads] / 2}]]
+    if {$at ne ""} {
+        set pad [lindex [lsort -real -index 0 [lmap p $pads {
+            lassign $p x1 - x2 -
+            list [expr {abs(($x1 + $x2) / 2 - $at)}] $p
+        }]] 0 1]
+    }
+    if {[info exists ::GL($name)]} {
+        lassign $pad x1 y1 x2 y2
+        set yc [expr {($y1 + $y2) / 2}]
+        set xc [expr {($x1 + $x2) / 2}]
+        if {$at ne ""} {
+            set best 1e9
+            foreach strip $::GL($name) {
+                lassign $strip sx1 sy1 sx2 sy2
+                if {$yc < $sy1 || $yc > $sy2} { continue }
+                set x [expr {min(max($at, $sx1 + 0.085), $sx2 - 0.085)}]
+                if {abs($x - $at) < $best} { set best [expr {abs($x - $at)}]; set xc $x }
+            }
+        }
+        via mcon $xc $yc
+        set pad [list [expr {$xc - 0.085}] [expr {$yc - 0.085}] [expr {$xc + 0.085}] [expr {$yc + 0.085}]]
+    }
+    stub $net $y $pad
 }
 
 proc drain {name index net y} { stub $net $y [lindex $::SD($name) $index] }
@@ -634,7 +660,11 @@ proc bias {} {
 
     hookup xdioden vbn nsd vbn vss vss
     hookup xmirrorn vbn nsd vbp vss vss
-    hookup xsupply vdd nsd vbn vss vss
+    # xsupply's vdd stub rises through the gate channel, where the pfets' gate stubs come down: it leaves
+    # from under the edge between xpresetdiode and xpresetcopy, midway between their stubs
+    gate xsupply vdd [y gates vdd] $::right(xpresetdiode)
+    fingers xsupply vbn vss [y nsd vbn] [y nsd vss]
+    body xsupply vss [y nsd vss]
     hookup xsupplydiode supply_diode nsd supply_diode vss vss
     hookup xsupplycopy supply_diode nsd vbn vss vss
     hookup xtune vctrl nsd source_tune vdd vss

@@ -4,7 +4,7 @@ The ring (subcircuit `ring` of cells/ring.spice with ring_stage, ring_bank, ring
 
 ![ring layout](../figures/ring_layout.png)
 
-The plot is drawn from the GDS of the layout script that adds the supply sinks to the bias row (2026-12-24), by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
+The plot is drawn from the GDS that `make layout` builds from layout/ring.tcl as committed with it (2026-12-24, the supply sinks in the bias row), by `make figures-layout` (scripts/plot_layout.py, KLayout in batch mode with the kit's layer colours).
 
 ## Floorplan
 
@@ -40,10 +40,11 @@ The bank units were lengthened from 2 um x 4.0 um to 2 um x 4.2 um in commit f3a
 
 | check | result | run |
 |---|---|---|
-| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml -j 2` with 4.0 um units (layout of commit 7a8bb4b); not rerun on 4.2 um units here |
-| LVS against cells/ring.spice | match, 228 devices and 21 ports | same run |
-| planted fault ring_cap_half (bit 2 unit of ring3's bank drawn at 2 um x 2.1 um, tests/faults/ring_cap_half.patch) | caught: LVS fails on xbank3/xunit2_0/xcap | same run, with the fault's unit at 2 um x 2 um |
-| planted fault band_bit4_polarity (bit 4 inverted, tests/faults/band_bit4_polarity.patch) | listed against drawn_span in signoff/ring.toml | not decided in that run, because drawn_span failed without the fault too |
+| DRC, Magic full rules and the kit's KLayout deck | 0 errors | `signoff run signoff/ring.toml` on the layout with the supply sinks and the moved gate stub of xsupply (2026-12-24, doc/notes/layout-supply-gate-stub.md) |
+| LVS against cells/ring.spice | match, 232 devices and 21 ports | same run |
+| drawn_span | 6.62 % at ff_m40c_1v89 (at least 5 %) | same run |
+| planted fault ring_cap_half (bit 2 unit of ring3's bank drawn at 2 um x 2.1 um, tests/faults/ring_cap_half.patch) | caught: LVS fails on xbank3/xunit2_0/xcap | same run |
+| planted fault band_bit4_polarity (bit 4 inverted, tests/faults/band_bit4_polarity.patch) | caught: drawn_span reads -12.97 % at ss_125c_1v71 | same run |
 
 band_bit4_polarity is caught by drawn_span, the drawn bench of signoff/ring.toml fed by the bias block's schematic (commit 7a8bb4b). It was first aimed at the ring bench, which sweeps every code, but under the fault that bench took 837 s a corner, and a fault reruns its row at every corner.
 
