@@ -7,6 +7,7 @@ With an earlier report, its figures stand in a column of their own beside the ne
 drawn ring's own configuration is read from ring/report.json beside the given report.
 """
 
+import inspect
 import json
 import re
 import sys
@@ -14,6 +15,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ammolite import cosim  # noqa: E402
 
 SOURCES = {
     "ring": "extracted ring, ring bench",
@@ -74,6 +78,13 @@ JITTER_BUDGET = (
 )
 
 
+def conditions():
+    """What a row's figure holds beside its corner, where the row's run fixes more than the corner."""
+    delay = inspect.signature(cosim.forced_scenario).parameters["delay"].default
+    # the figure holds for that one phase of the monitor's 512-cycle count window
+    return {"monitor_detect": f"output forced {delay * 1e6:g} us after lock"}
+
+
 def where(item):
     """The corner (and sample) of a row's worst figure, from the report's text of the item."""
     match = re.search(r"\) at ([^\s;]+(?: sample \d+)?)", item["text"])
@@ -130,7 +141,7 @@ def main():
             status = f"stretch, {status}"
         if name in pending:
             notes.append(f"- {name}: {pending[name]}")
-        columns = [name, limit(spec), worst, where(item)]
+        columns = [name, limit(spec), worst, ", ".join(part for part in (where(item), conditions().get(name)) if part)]
         if earlier is not None:
             before = earlier.get(f"spec.{name}")
             columns.append("" if before is None else f"{before:.4g}")

@@ -133,8 +133,9 @@ the cells of commit 7b1432f at tt_27c_1v80, with band 16 given and the waveforms
 `scripts/plot_settle.py`.
 
 Outside the named corners the IP does not hold. `make crossings` ran each block's bench and the model at ss
-devices cold, ff devices hot at 1.71 V, and the passives against the transistors (doc/crossings.md). With ss
-devices at -40 C the bias block's ring current falls to 13.8 uA and no band reaches 1.0 GHz. The PFD's reset
+devices cold, ff devices hot at 1.71 V, and the passives against the transistors (doc/crossings.md), on
+earlier cells whose commits that page names; those runs were not repeated on the present ring and its bias
+(signoff/pending). The PFD's reset
 pulse, which vanished at ss devices, 125 C and low resistors, now follows its resistor alone and holds 106 to
 148 ps at every crossing (doc/notes/pfdcp-reset-tracking.md), but the pump's charge gain there reads 2.2 times
 its current, because the short overlap leaves the sink current still changing when a pulse ends
