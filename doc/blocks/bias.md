@@ -24,7 +24,7 @@ A half-size copy of the core PMOS (xmp_ctat_ref, 4/4 um) runs xmn_vgs (16/2 um) 
 
 ## Ring current
 
-xmp_share_core (0.42/8 um on the core's PMOS gate) and xmp_share_ctat (10.6/4 um, a low-threshold copy of xmp_ctat) feed one NMOS diode (xmn_sum, 8/4 um), and ibias_ring is 10 units of that sum. The falling share carries most of it, so that the ring current falls by about as much as the ring speeds up when hot, with the rise of the ring's tuning tail over temperature taken into account. The ring's own supply sinks take out its supply step (doc/blocks/ring.md), and a band searched at any of -40 and 125 C with 1.71 and 1.89 V holds at the three others (the drift bench's rows). The tail (ibias_tune) follows the core current alone.
+xmp_share_core (0.42/8 um on the core's PMOS gate) and xmp_share_ctat (10.6/4 um, a low-threshold copy of xmp_ctat) feed one NMOS diode (xmn_sum, 8/4 um), and ibias_ring is 10 units of that sum. The falling share carries most of it, so that the ring current falls by about as much as the ring speeds up when hot, with the rise of the ring's tuning tail over temperature taken into account. The ring's own supply sinks take out its supply step (doc/blocks/ring.md), and a band searched at any of -40 and 125 C with 1.71 and 1.89 V holds at the three others: in the CI run of commit 4f0ef2c N·fref stays at least 0.16 % inside the held band's fine range at every process corner (ring_drift_s1 at ss; doc/blocks/ring.md has every row). The tail (ibias_tune) follows the core current alone.
 
 ## Start-up and off state
 

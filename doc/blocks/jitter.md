@@ -15,7 +15,9 @@ settling, then 4 kicks of 8 fC on ring1 for linearity. The other copy runs witho
 the kicked copy is read against the same edge of the quiet one. The ring's bias still settles for tens of
 nanoseconds after the start, which drifts the period by more than a kick moves it, so the quiet copy is needed
 (doc/notes/jitter-ring-bias-settling.md). After a kick the lateness settles as a + b exp(-t/τ), because the kick
-also moves the bias lines, and a is read from all six edge series of the segment with one τ for the run. The
+also moves the bias lines, and a is read from all six edge series of the segment with one τ for the run. A
+segment's edges run from 1.25 periods after its kick to 0.1 period before the next kick's centroid, because
+the next pulse already moves an edge that it overlaps (doc/notes/jitter-kick-edge-overlap.md). The
 sensitivity h(φ) of a node is the final shift per unit charge (s/C) against the phase of the kick after the
 quiet copy's rising ring1 edge.
 
@@ -63,35 +65,32 @@ Every source is integrated from 10 kHz to 50 MHz.
 
 ## Results
 
-Model bench at tt_27c_1v80 (`signoff sim signoff/ammolite.toml model --corner tt_27c_1v80 --samples 0 -j 1`),
-run jitter_try2 of commit 1aa15f0 (cells and ring layout of commit fc2b766, the drawn ring's extraction), one
-ngspice thread, other runs sharing the processor. The figure below is from the same run
-(`make figures-jitter RUN=build/runs/jitter_try2`). jitter_typical and its stretch row are missed.
+Model bench at tt_27c_1v80 in the CI run of commit 4f0ef2c (2026-12-24, the ring with its supply sinks, the drawn
+ring's extraction), one ngspice thread a run, other runs sharing the processor. The figure below is from the same
+run (`make figures-jitter RUN=build/signoff/ammolite`). jitter_typical and its stretch row are missed.
 
 | source | model figure | estimate (ps rms) | architecture budget (ps rms) |
 |---|---|---|---|
-| ring, high-passed by injection | jitter_ring_ps | 25.60 | 3.0 |
-| injection path | jitter_injection_ps | 0.086 | 1.0 |
-| output buffer | jitter_outbuf_ps | 0.033 | 0.8 |
-| tracking loop (pump, filter) | jitter_loop_ps | 0.046 | 0.6 (with the divider) |
-| total, root sum of squares | jitter_rms_ps | 25.60 | 3.4 (limit 8, stretch 6) |
+| ring, high-passed by injection | jitter_ring_ps | 43.91 | 3.0 |
+| injection path | jitter_injection_ps | 0.058 | 1.0 |
+| output buffer | jitter_outbuf_ps | 0.034 | 0.8 |
+| tracking loop (pump, filter) | jitter_loop_ps | 0.083 | 0.6 (with the divider) |
+| total, root sum of squares | jitter_rms_ps | 43.91 | 3.4 (limit 8, stretch 6) |
 
 | reading | value |
 |---|---|
-| band, lock vctrl, β | 14, 0.8645 V, 0.430 |
-| free-running L(1 MHz), ring_pn_1mhz_dbc | -68.1 dBc/Hz (architecture: at most -88) |
-| the same from the ring's own devices alone | -97.6 dBc/Hz, 1.25 ps when locked |
-| timing-rate noise of the own devices, white and flicker | 7.46e-17 /Hz, 2.73e-10 |
-| kicked period, largest shift of a 4 fC kick, residual of the tail fit | 999.35 ps, 2.69 ps, 8.2 fs |
-| 8 fC kicks against twice the 4 fC curve, in parts of its peak | -0.073, 0.017, 0.024, -0.029 |
-| worst departure of a node's own noise from W + A/f, 10 kHz to 1 GHz | 0.51 of its density |
+| band, lock vctrl, β | 17, 0.8849 V, 0.360 |
+| free-running L(1 MHz), ring_pn_1mhz_dbc | -65.4 dBc/Hz (architecture: at most -88) |
+| the same from the ring's own devices alone | -96.1 dBc/Hz |
+| timing-rate noise of the own devices, white and flicker | 8.59e-17 /Hz, 4.06e-10 |
+| kicked period, largest shift of a 4 fC kick, τ and residual of the tail fit | 999.36 ps, 2.65 ps, 2.0 periods, 0.3 fs |
+| 8 fC kicks against twice the 4 fC curve, in parts of its peak | -0.072, 0.038, 0.020, -0.058 |
+| worst departure of a node's own noise from W + A/f, 10 kHz to 1 GHz | 0.48 of its density |
 | res_high_po noise against 4kT/R | 1.000 |
-| jitter_cpu_s (of it, the kicked transient) | 157 s (141 s) |
-| cpu_s of the whole bench (fits, jitter, runs of the RTL) | 494 s (267, 157, 68) |
+| jitter_cpu_s (of it, the kicked transient) | 345 s (325 s) |
+| cpu_s of the whole bench (fits, jitter, runs of the RTL) | 955 s (535, 345, 73) |
 
-The bias lines' common noise sets the ring's figure (doc/notes/jitter-bias-noise.md). The tail fit's τ is
-poorly set by the data: its residual changes by less than 10 % for τ from 1 to 20 periods, and the shifts move
-by at most 0.03 ps between τ of 2.3 periods (read in a run with kicks 20 ns apart) and the fitted 6.
+The bias lines' common noise sets the ring's figure (doc/notes/jitter-bias-noise.md).
 
 ![phase noise by source](../figures/phase_noise.png)
 
@@ -109,7 +108,8 @@ predicted variance.
 The script also steps the current into ibias_ring by plus and minus 0.5 uA in two runs of 60 ns and reads
 the frequency after 40 ns, against -f0 Σ mean(h g) from the frozen transfer.
 
-Run of commit 366c761 on the header and netlist of run jitter_try2, band 14 at 0.86447 V, at tt_27c_1v80, each
+The check ran on an earlier drawn ring and was not repeated on the present one. Run of commit 366c761 on the
+header and netlist of run jitter_try2, band 14 at 0.86447 V, at tt_27c_1v80, each
 noisy transient about 25 minutes of CPU. A run of commit 9670e9e on those of run jitter_try1 gave the same rows
 to the last digit. The three nodes read alike to within 1 %, so ring1 stands for them. The current step read
 -25.29 MHz/uA against -28.39 MHz/uA predicted.

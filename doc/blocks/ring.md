@@ -29,7 +29,7 @@ The starving devices are in triode for much of each edge, so a stage runs faster
 
 Together they take about a third of xcopy's current. The stages' own step is larger when cold, so the gate-driven sink, which cancels more when cold, and the resistor-fed one, which cancels more when hot, are mixed to hold the step at both temperatures. The bias block's falling share then carries most of the ring current, so that the current falls by about as much as the ring speeds up when hot (doc/blocks/bias.md). The sinks take a fixed current off a line that the tuning current moves, which raises the gain from vctrl to the frequency, so the degeneration resistor is longer than before.
 
-The drift bench searches the band at each of -40 and 125 C with 1.71 and 1.89 V, as the logic's search does, and holds it at each of the three other conditions at both N. In the development runs of `signoff sim` on this design (2026-12-24) every pair keeps N·fref inside the held band's fine range at every corner, the least margin being at ss, where the band of 1.0 GHz searched at 125 C and 1.71 V is band 1:
+The drift bench searches the band at each of -40 and 125 C with 1.71 and 1.89 V, as the logic's search does, and holds it at each of the three other conditions at both N. In the CI run of commit 4f0ef2c every pair keeps N·fref inside the held band's fine range at every corner, the least margin being at ss, where the band of 1.0 GHz searched at 125 C and 1.71 V is band 1 and spans 998.4 to 1105.4 MHz at -40 C and 1.89 V. The corner bench holds the pair of least margin at tt in the whole transistor loop: 10 cycles in every read reference cycle, spur -39.5 dBc (rows lock_drift_typical and spur_drift_typical).
 
 | row | tt_27c_1v80 | ss_125c_1v71 | ff_m40c_1v89 |
 |---|---|---|---|

@@ -418,7 +418,10 @@ The CI run of commit ac2d02d (fresh clone, empty HOME, 2026-12-24) read the four
 above at every corner, and the corner bench's drift case at tt (band 16 at N = 10, searched at -40 C and
 1.89 V, held at -40 C and 1.71 V) balanced at vctrl 1.142 V with 10 output cycles in every read reference
 cycle and a spur of -39.5 dBc. The warm case and N = 8 at tt held as well (-42.4 and -42.0 dBc). That run
-ended SIGNOFF FAIL on two faults that the ring with its sinks brought into other benches and that are not
-mended yet: mismatch sample 4 of the corner bench stalled in its ring session's transient operating point,
-and the model bench's jitter estimate at tt stopped because the kicked ring's edges did not pair with the
-quiet copy's (signoff/pending, ammolite-corner-sample4-op and ammolite-model-jitter-pairing).
+ended SIGNOFF FAIL on two faults that the ring with its sinks brought into other benches: mismatch sample 4
+of the corner bench stalled in its ring session's transient operating point
+(doc/notes/loop-prescaler-operating-point.md), and the model bench's jitter estimate at tt stopped on the
+kicks' fit (doc/notes/jitter-kick-edge-overlap.md). With both mended, and the supply sink's gate stub moved
+off a pfet gate stub (doc/notes/layout-supply-gate-stub.md), the CI run of commit 4f0ef2c ended with the IP
+SIGNOFF OPEN, every failing row listed, and the drawn ring SIGNOFF PASS; it read the drift rows and the drift
+case as above.
