@@ -219,7 +219,7 @@ proc stub {net y contact} {
 
 # the generator alternates the gate contacts of short multi-finger devices between both ends of the
 # fingers: each row is joined in metal1 and the far row comes round over the right guard ring; the
-# stub leaves from the row's middle contact, or from the one nearest x = at
+# stub leaves from the row's middle contact, or for a gate of local interconnect alone from x = at
 proc gate {name net y {at ""}} {
     lassign $::box($name) - low - high
     set middle [expr {($low + $high) / 2}]
@@ -250,12 +250,6 @@ proc gate {name net y {at ""}} {
     if {![dict exists $rows $near]} { set near [lindex [dict keys $rows] 0] }
     set pads [dict get $rows $near]
     set pad [lindex $pads [expr {[llength $pads] / 2}]]
-    if {$at ne ""} {
-        set pad [lindex [lsort -real -index 0 [lmap p $pads {
-            lassign $p x1 - x2 -
-            list [expr {abs(($x1 + $x2) / 2 - $at)}] $p
-        }]] 0 1]
-    }
     if {[info exists ::GL($name)]} {
         lassign $pad x1 y1 x2 y2
         set yc [expr {($y1 + $y2) / 2}]

@@ -130,6 +130,7 @@ def main():
         out += [f"The column 'before' holds each row's worst figure in the {earlier_run}, for comparison.", "",
                 "| row | limit | worst | at | before | unit | status | source |", "|---|---|---|---|---|---|---|---|"]
     notes = []
+    held = conditions()
     for item in items:
         name = item["name"]
         spec = specs[name]
@@ -141,7 +142,7 @@ def main():
             status = f"stretch, {status}"
         if name in pending:
             notes.append(f"- {name}: {pending[name]}")
-        columns = [name, limit(spec), worst, ", ".join(part for part in (where(item), conditions().get(name)) if part)]
+        columns = [name, limit(spec), worst, ", ".join(part for part in (where(item), held.get(name)) if part)]
         if earlier is not None:
             before = earlier.get(f"spec.{name}")
             columns.append("" if before is None else f"{before:.4g}")
